@@ -1,0 +1,109 @@
+Lioq loop: loop gain with probes at the sense pin and at V1, and a small load step
+.param vref=0.5 vdd=3.3 iload=0 cload=100p
+.param istep={2u+0.2*iload}
+
+* The leaf cells are placed here, not through the top, so that the probes can
+* sit between the error amplifier and the stages it drives. Each probe is a
+* series voltage source and a shunt current source, used one at a time.
+vsup vsup 0 {vdd}
+rin vsup vin 1
+vref_src vref_src 0 {vref}
+rref vref_src vref 20k
+cref vref 0 1p
+xbias vin 0 vbp vbpc vbn vbnc bias_gen
+xea   vin 0 vref vfb v1a vout vbp vbpc vbn vbnc error_amp
+xss   vin 0 v1b v2 vbp vout second_stage
+xpw   vin vout v1b v2 power_stage
+xos   vin vout 0 vbp v1b overshoot
+xfb   vsns 0 vfb vin vout 0 0 0 0 feedback_divider
+vpr1 v1b v1a dc 0 ac 0
+ipr1 0 v1a dc 0 ac 0
+vpr2 vsns vout dc 0 ac 0
+ipr2 0 vout dc 0 ac 0
+cl vout 0 {cload}
+* The load is a current sink that fades out below 0.3 V, so the transient
+* operating point from rest does not drive VOUT below VSS. At 1.2 V it is an
+* exact current sink with no conductance. Its small step has a 10 ns edge, not
+* the 1 us of the load-step rows, because the corners of a slow ramp give a
+* bump of their own that would read as overshoot.
+bload vout 0 i = tanh(max(v(vout), 0)/0.1)*(iload + istep*(uramp(time - 30u) - uramp(time - 30.01u))/10n)
+
+.control
+* The operating point comes from a 100 us transient from rest, because the
+* self-biased loop has a dead state that plain Newton steps can land on.
+optran 0 0 0 20n 100u 0
+op
+let chk_vout = v(vout)
+let chk_target = 1.2
+let chk_nres = v(xbias.nres)
+let chk_pgoff = v(xos.npg) - v(xos.nbd)
+.include alive.inc
+set op_plot = $curplot
+
+alter @vpr1[acmag]=1
+ac dec 20 1 1g
+set probe_v1_v = $curplot
+alter @vpr1[acmag]=0
+alter @ipr1[acmag]=1
+ac dec 20 1 1g
+set probe_v1_i = $curplot
+alter @ipr1[acmag]=0
+alter @vpr2[acmag]=1
+ac dec 20 1 1g
+set probe_sns_v = $curplot
+alter @vpr2[acmag]=0
+alter @ipr2[acmag]=1
+ac dec 20 1 1g
+set probe_sns_i = $curplot
+alter @ipr2[acmag]=0
+
+* loop gain from the two injections, T = (Tv Ti - 1)/(Tv + Ti + 2)
+let tv_sns = -{$probe_sns_v}.v(vout)/{$probe_sns_v}.v(vsns)
+let if_sns = -{$probe_sns_i}.i(vpr2)
+let ti_sns = -(if_sns - 1)/if_sns
+let t_sns = (tv_sns*ti_sns - 1)/(tv_sns + ti_sns + 2)
+let tv_v1 = -{$probe_v1_v}.v(v1a)/{$probe_v1_v}.v(v1b)
+let if_v1 = -{$probe_v1_i}.i(vpr1)
+let ti_v1 = -(if_v1 - 1)/if_v1
+let t_v1 = (tv_v1*ti_v1 - 1)/(tv_v1 + ti_v1 + 2)
+let sns_db = db(t_sns)
+let sns_deg = 180/pi*cph(t_sns)
+let v1_db = db(t_v1)
+let v1_deg = 180/pi*cph(t_v1)
+meas ac unity_gain_hz when sns_db=0 fall=1
+meas ac sns_deg_ugf find sns_deg at=unity_gain_hz
+meas ac v1_ugf when v1_db=0 fall=last
+meas ac v1_deg_ugf find v1_deg at=v1_ugf
+meas ac f180 when sns_deg=-180 fall=1
+meas ac gain_at_f180 find sns_db at=f180
+set ac_plot = $curplot
+
+* small load step at 30 us, solved tightly enough to resolve the rebound
+option reltol=1e-6
+tran 20n 70u
+meas tran v_before avg v(vout) from=25u to=30u
+meas tran v_dip min v(vout) from=30u to=70u
+meas tran t_dip min_at v(vout) from=30u to=70u
+meas tran v_settled avg v(vout) from=65u to=70u
+meas tran v_rebound max v(vout) from=$&t_dip to=70u
+let alive_ok = {$op_plot}.alive
+if alive_ok
+  * phases wrapped into (-360, 0] before the margin is taken
+  let sns_phase = {$ac_plot}.sns_deg_ugf
+  let sns_phase = sns_phase - 360*ceil(sns_phase/360)
+  let v1_phase = {$ac_plot}.v1_deg_ugf
+  let v1_phase = v1_phase - 360*ceil(v1_phase/360)
+  let phase_margin_deg = 180 + sns_phase
+  let unity_gain_hz = {$ac_plot}.unity_gain_hz
+  let all_loop_margin_deg = 180 + v1_phase
+  let all_loop_ugf_hz = {$ac_plot}.v1_ugf
+  let gain_margin_db = -{$ac_plot}.gain_at_f180
+  let rebound = v_rebound - v_settled
+  if rebound lt 0
+    let rebound = 0
+  end
+  let step_overshoot_pct = 100*rebound/(v_before - v_dip)
+  print phase_margin_deg unity_gain_hz all_loop_margin_deg all_loop_ugf_hz gain_margin_db step_overshoot_pct
+end
+.endc
+.end

@@ -1,0 +1,28 @@
+Lioq noise: output noise from 10 Hz to 100 kHz at 1 mA and 100 pF
+.param vref=0.5 vdd=3.3 cload=100p trim0=0 trim1=0 trim2=0 trim3=0
+.include fixture.inc
+
+vsup vsup 0 {vdd}
+rin vsup vin 1
+iload vout 0 1m
+
+.control
+* operating point from a 100 us transient from rest, as in the loop bench
+optran 0 0 0 20n 100u 0
+op
+let chk_vout = v(vout)
+let chk_target = 1.2
+let chk_nres = v(xdut.xbias.nres)
+let chk_pgoff = v(xdut.xos.npg) - v(xdut.xos.nbd)
+.include alive.inc
+set op_plot = $curplot
+
+alter @vref_src[acmag]=1
+noise v(vout) vref_src dec 20 10 100k
+let alive_ok = {$op_plot}.alive
+if alive_ok
+  let vout_uvrms = 1e6*onoise_total
+  print vout_uvrms
+end
+.endc
+.end

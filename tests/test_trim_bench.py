@@ -1,0 +1,68 @@
+"""Parsing and judging of the trim bench's operating points, on logs written by hand."""
+
+from pathlib import Path
+
+import pytest
+
+from lioq import trim_bench
+from lioq.trim_bench import BenchError, parse_points, worst_pct
+
+CASES = Path(__file__).parent / "cases" / "trim_bench"
+POINTS = [(0, 3.3, 27.0), (-8, 3.3, 27.0), (0, 1.6, -20.0)]
+
+
+def log():
+    return (CASES / "three_points.log").read_text()
+
+
+def test_reads_every_point_in_order():
+    assert parse_points(log(), POINTS, "case") == [1.2031, 1.161, 1.188]
+
+
+def test_targets_follow_the_code():
+    assert trim_bench.target_v(0) == pytest.approx(1.2)
+    assert trim_bench.target_v(-8) == pytest.approx(1.152)
+    assert trim_bench.target_v(7) == pytest.approx(1.242)
+
+
+def test_worst_error_takes_either_sign():
+    assert worst_pct([1.2031, 1.188]) == pytest.approx(1.0)
+    assert worst_pct([1.188, 1.2031]) == pytest.approx(1.0)
+    assert worst_pct([1.2, 1.212]) == pytest.approx(1.0)
+
+
+def test_missing_point_fails():
+    with pytest.raises(BenchError, match="point 2 printed no result"):
+        parse_points(log().replace("p2_vout", "p9_vout"), POINTS, "case")
+
+
+def test_garbled_value_fails():
+    with pytest.raises(BenchError, match="not a number"):
+        parse_points(log().replace("1.161000e+00", "1.16x"), POINTS, "case")
+
+
+def test_nan_fails():
+    with pytest.raises(BenchError, match="point 1 is not a number"):
+        parse_points(log().replace("1.161000e+00", "nan"), POINTS, "case")
+
+
+def test_dead_bias_is_not_regulating():
+    with pytest.raises(BenchError, match="not regulating at code 0, 1.6 V"):
+        parse_points(log().replace("6.900000e-02", "3.000000e-02"), POINTS, "case")
+
+
+def test_output_off_target_is_not_regulating():
+    # code -8 targets 1.152 V, so 1.26 V is 9 % high
+    with pytest.raises(BenchError, match="not regulating at code -8"):
+        parse_points(log().replace("1.161000e+00", "1.260000e+00"), POINTS, "case")
+
+
+def test_charged_pulldown_gate_is_not_regulating():
+    with pytest.raises(BenchError, match="pull-down gate offset 12.0 mV"):
+        parse_points(log().replace("-2.000000e-06", "1.200000e-02"), POINTS, "case")
+
+
+def test_unset_environment_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(BenchError, match="SIGNOFF_DIR is not set"):
+        trim_bench.setting("DIR")

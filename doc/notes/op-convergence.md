@@ -1,0 +1,12 @@
+# Plain .op does not find the live state
+
+## What was seen
+`.op` of the whole regulator failed gmin stepping and source stepping with a singular matrix in the divider string. ngspice's default 10 us transient fallback then returned VOUT = 1.09 V, which is not settled. Nodesets on VOUT, V1, V2, the bias lines and the trim latches did not help.
+
+## Cause
+The loop is self-biased and has high gain, so it has a dead state and a latched state next to the live one. The rhigh string adds nodes that are nearly floating at the first iterations.
+
+## Fix
+The benches that need an operating point (loop, noise, trim) take it from a transient from rest, with `optran 0 0 0 20n 100u 0` in the loop and noise benches and `optran 0 0 0 100n 100u 0` in the trim bench, and every bench checks that the circuit regulates before it prints. Newton steps seeded from the last live point failed the same way, so every trim point is a fresh 100 us transient operating point rather than a point seeded from the last one.
+
+The step of that transient matters. With 50 ns or 100 ns steps, one or two of the 48 loop points (0 pF, 1 mA or 10 mA) stopped with "Timestep too small, trouble with node vin" in full sign-off runs. With 20 ns steps the same decks ran, which costs about a minute of CPU time for each loop point.
