@@ -5,8 +5,8 @@ The plan was reviewed once, before any circuit existed, by reading and hand
 arithmetic. The table keeps each finding with its failing case, the fix that
 the design carries, and the run or test that covers it. "Shown" gives what that
 run printed, from the schematic, in the sign-off run
-``signoff run signoff/lioq.toml`` whose figures are in the README, unless a
-different run is named.
+``signoff run signoff/lioq.toml`` made by ``.ci/run`` on a clean clone, whose
+figures are in the README, unless a different run is named.
 
 .. list-table::
    :header-rows: 1
@@ -23,55 +23,55 @@ different run is named.
      - high
      - The gate is biased through 5 Mohm of rhigh (10 us with Cr) from its own diode. Every bench checks the gate within 10 mV of its bias before it prints.
      - quiescent (window 200 to 300 us); startup prints pulldown_offset_mv
-     - R1_SHOWN
+     - quiescent 2.80 uA at tt; the pull-down gate ended start-up within 0.11 mV of its bias at every corner, and every bench checked it within 10 mV before printing
    * - R2
      - After 10 to 0 mA only the divider and the pull-down discharge 100 pF, so settling fails at slow above about 120 mV of overshoot.
      - high
-     - Discharge device XMdis, turned on by XMdet when V1 rises about 0.5 V above VBP, with nothing drawn at rest beyond leakage.
+     - Discharge device XMdis, turned on by a current comparator once MSP carries under about 0.7 uA, which draws 33 nA of reference and an 18 nA copy at rest.
      - load_step at every corner (settle_us, overshoot_mv)
-     - R2_SHOWN
+     - settling 4.9 us and overshoot 139 mV at slow, the worst corner. The first discharge device, gated by V1 against VBP, never turned on at slow (doc/notes/load-step-slow.md)
    * - R3
      - Above I_th the inner loop through Cc, V1, the second stage, V2 and MP can be unstable while the VSNS probe still shows margin.
      - high
-     - Probe at V1 and a small load step in the loop bench. A 3 pF Miller capacitor from V2 to VOUT, and dynamic sink current four times the copy so the cascode gm follows MSP.
+     - Probe at V1 and a small load step in the loop bench. A 4 pF Miller capacitor from V2 to VOUT, and dynamic sink current six times the copy so the cascode gm follows MSP.
      - loop (all_loop_margin_deg, step_overshoot_pct) at every locked point
-     - R3_SHOWN
+     - the fault is real: the first cut rang while the VSNS probe showed 80 deg. Now the V1 probe gives at least 45 deg at 42 of 48 points, but 17.6 to 28.0 deg at 0 pF and 0.1 mA, where the VSNS probe gives 86 to 90 deg; the small step rebounds at most 15.8 %. The all-loop row stays pending (doc/notes/loop-damping.md)
    * - R4
      - The phase-margin budget set at tt loses about 11 deg at fast.
      - high
      - Budget at the worst corner.
      - loop at every corner
-     - R4_SHOWN
+     - worst phase margin 59.3 deg at fast, 100 pF, no load, 3.3 V, the corner the review predicted
    * - R5
      - The dynamic tail drives the unity-gain frequency into the VFB pole.
      - medium
-     - Ceiling near 1 uA on the dynamic tail (XMcl) and on the copy (XMcc). The divider got speed-up capacitors that move the VFB lag above 100 MHz.
+     - Ceiling near 1.2 uA on the copy (XMcc) and near 5 uA on the dynamic tail (XMcl). The divider got speed-up capacitors that move the 45 deg lag of VFB above 100 MHz at every code (the divider's own bench at tt).
      - loop at 1 and 10 mA at fast
-     - R5_SHOWN
+     - phase margin at fast, 1 and 10 mA, at least 77.4 deg, with the unity-gain frequency at most 1.48 MHz. The divider's own 0.4 pF had to be cancelled by speed-up capacitors, which the review did not foresee
    * - R6
      - At 1.6 V, 10 mA, slow, the full dynamic tail shrinks the input range below VREF.
      - medium
      - The tail ceiling bounds the extra VSG.
      - line; regulation at slow
-     - R6_SHOWN
+     - dropout row 0.024 % at slow; regulation at slow 0.026 %. The NMOS cascodes had to be widened to 32u so that about 14 uA of dynamic current leaves the sinks in saturation at 1.6 V and 85 C (doc/notes/trim-spread.md)
    * - R7
      - At 0 to 10 mA, slow, MSP must carry about 0.8 mA while V2 falls.
      - medium
      - MSP is 80u/0.4u, sized for 0.8 mA at 1.6 V, ss, -20 C with V1 at 0.35 V (hand run of the device alone).
      - load_step at slow
-     - R7_SHOWN
+     - undershoot 200 mV at slow against 250 mV; not measured: the MSP current during the edge
    * - R8
      - A trim sample with a start-up for each of its 13 points takes too long for CI.
      - medium
      - Code 0 is shared between trimmed and untrimmed. Each point is a 100 us transient operating point (optran), not one seeded from the last point, because seeded Newton steps failed (see the note on operating points).
      - .ci/run prints the wall time of each sign-off run
-     - R8_SHOWN
+     - the whole sign-off took 685 s on 8 cores. The trim points are not seeded, so this fix is only partly carried, and the item stands in the pending list
    * - R9
      - The divider's mismatch and step budgets don't follow from rhigh's data.
      - medium
      - String of 2 um width and 3,381 um2, taps graded for equal output steps with the heads included.
      - trim (untrimmed_spread beside trimmed_accuracy); tests/test_trim.py
-     - R9_SHOWN
+     - untrimmed 0.03 to 2.19 %, trimmed at most 0.43 % over 60 samples; the trim tests pass (pytest). The error amplifier's offset, not the divider, set the spread (doc/notes/ea-offset.md)
    * - R10
      - An open VSNS puts VIN on the 1.2 V domain.
      - low
@@ -89,4 +89,4 @@ different run is named.
      - low
      - Recounted in the plan.
      - quiescent
-     - R12_SHOWN
+     - 2.80 uA in all at tt. The block-by-block split was not measured

@@ -48,7 +48,31 @@ The datasheet (`doc/datasheet.rst`) gives the trim range and the reason VSNS has
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one whole sign-off run, `signoff run signoff/lioq.toml`, made by `.ci/run` on a clean clone (685 s on 8 cores). All of them are from the schematic, with estimated wire loads, because no layout has been drawn or extracted yet. The verdict of that run was SIGNOFF OPEN: 12 of the 14 binding rows are met, and the two that are not stand in `signoff/pending`.
+
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| no-load input current, divider included | at most 4 uA | 2.80 uA | tt | met |
+| output error at code 0, 0, 1 and 10 mA, typical | at most 3.5 % | 0.064 % | tt | met |
+| output error at code 0, 0, 1 and 10 mA | at most 3.5 % | 0.132 % | fast | met |
+| phase margin at the sense pin, 48 points a corner set | at least 45 deg | 59.3 deg | fast, 100 pF, no load, 3.3 V | met |
+| undershoot, 0 to 10 mA in 1 us, 100 pF | at most 250 mV | 200 mV | slow | met |
+| overshoot, 10 to 0 mA in 1 us, 100 pF | at most 200 mV | 139 mV | slow | met |
+| settling to 1 % after either edge | at most 10 us | 4.9 us | slow | met |
+| output at 1.6 V against 3.3 V, 10 mA, -20 C | at most 1 % | 0.024 % | slow | met |
+| start-up to 2 % after a 10 us ramp | at most 50 us | 16.9 us | slow | met |
+| bias start-up to 10 % | at most 50 us | 18.0 us | tt | met |
+| trimmed accuracy at 1 mA, 20 mismatch samples a corner | at most 1.5 % | 0.43 % | slow, sample 20 | met |
+| untrimmed spread beside it (stretch) | no limit | 0.03 to 2.19 % | 60 samples | measured |
+| model against transistors, trimmed VOUT | at most 5 mV | none | | not built yet, pending |
+| model trimmed accuracy over 1,000 draws (stretch) | at most 0.8 % | none | | not built yet |
+| output noise, 10 Hz to 100 kHz, 1 mA, 100 pF (stretch) | at most 150 uVrms | 207 uVrms | fast | missed |
+| all loops, probe at V1 (project row) | at least 45 deg | 17.6 deg | slow, 0 pF, 0.1 mA, 3.3 V | missed, pending |
+| rebound after a small load step (project row) | at most 25 % | 15.8 % | fast, 100 pF, 1 mA, 1.6 V | met |
+
+The same run printed these figures beside the rows: gain margin 24.1 to 39.7 dB, unity-gain frequency 70 kHz to 1.48 MHz, start-up peak 1.21 to 1.24 V, and the pull-down gate within 0.11 mV of its bias at the end of start-up.
+
+The all-loop margin is short only at 0 pF and 0.1 mA (17.6 to 28.0 deg over the corners), where the cascode loop has only the parasitic capacitance of the rail. `doc/notes/loop-damping.md` gives the analysis and three attempts. The noise figure misses its stretch goal because the error amplifier runs its input pair at 50 nA a side at rest.
 
 ## Running it
 
