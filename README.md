@@ -72,7 +72,7 @@ Every figure below comes from one whole sign-off run, `signoff run signoff/lioq.
 
 The same run printed these figures beside the rows: gain margin 24.1 to 39.7 dB, unity-gain frequency 70 kHz to 1.48 MHz, start-up peak 1.21 to 1.24 V, and the pull-down gate within 0.11 mV of its bias at the end of start-up.
 
-The all-loop margin is short only at 0 pF and 0.1 mA (17.6 to 28.0 deg over the corners), where the cascode loop has only the parasitic capacitance of the rail. `doc/notes/loop-damping.md` gives the analysis and three attempts. The noise figure misses its stretch goal because the error amplifier runs its input pair at 50 nA a side at rest.
+The all-loop margin is short only at 0 pF and 0.1 mA (17.6 to 28.0 deg over the corners), where the cascode loop has only the parasitic capacitance of the rail. `doc/notes/loop-damping.md` gives the analysis and three attempts. The noise figure misses its stretch goal. No breakdown of the noise by device has been run yet, so its main source is not known.
 
 ## Running it
 
