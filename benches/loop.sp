@@ -1,6 +1,6 @@
 Lioq loop: loop gain with probes at the sense pin and at V1, and a small load step
 .param vref=0.5 vdd=3.3 iload=0 cload=100p
-.param istep={2u+0.2*iload}
+.param istep={0.2u+0.05*iload} step_at=20n step_edge=0.5n
 
 * The leaf cells are placed here, not through the top, so that the probes can
 * sit between the error amplifier and the stages it drives. Each probe is a
@@ -23,10 +23,10 @@ ipr2 0 vout dc 0 ac 0
 cl vout 0 {cload}
 * The load is a current sink that fades out below 0.3 V, so the transient
 * operating point from rest does not drive VOUT below VSS. At 1.2 V it is an
-* exact current sink with no conductance. Its small step has a 10 ns edge, not
-* the 1 us of the load-step rows, because the corners of a slow ramp give a
-* bump of their own that would read as overshoot.
-bload vout 0 i = tanh(max(v(vout), 0)/0.1)*(iload + istep*(uramp(time - 30u) - uramp(time - 30.01u))/10n)
+* exact current sink with no conductance. Its small step of 5 % (0.2 uA at no
+* load, under the idle MSP current) has a 0.5 ns edge, well under the period
+* of the fastest loop mode.
+bload vout 0 i = tanh(max(v(vout), 0)/0.1)*(iload + istep*(uramp(time - step_at) - uramp(time - step_at - step_edge))/step_edge)
 
 .control
 * The operating point comes from a 100 us transient from rest, because the
@@ -78,14 +78,75 @@ meas ac f180 when sns_deg=-180 fall=1
 meas ac gain_at_f180 find sns_db at=f180
 set ac_plot = $curplot
 
-* small load step at 30 us, solved tightly enough to resolve the rebound
+* small load step, in trapezoidal steps of a fortieth of the faster unity-gain
+* period, over eight such periods
+let f_fast = {$ac_plot}.unity_gain_hz
+let f_v1 = {$ac_plot}.v1_ugf
+if f_v1 gt f_fast
+  let f_fast = f_v1
+end
+let step_max = 1/(40*f_fast)
+let step_stop = 20n + 8/f_fast
+set step_max = "$&step_max"
+set step_stop = "$&step_stop"
 option reltol=1e-6
-tran 20n 70u
-meas tran v_before avg v(vout) from=25u to=30u
-meas tran v_dip min v(vout) from=30u to=70u
-meas tran t_dip min_at v(vout) from=30u to=70u
-meas tran v_settled avg v(vout) from=65u to=70u
-meas tran v_rebound max v(vout) from=$&t_dip to=70u
+option method=trap
+tran $step_max $step_stop 0 $step_max
+meas tran v_before avg v(vout) from=0 to=20n
+meas tran v_dip min v(vout) from=20n to=$step_stop
+
+* ring of the fastest mode: successive extrema that differ by more than 2 %
+* of the dip, so the ratio of two swings is the decay per half period
+let swing_min = 0.02*(v_before - v_dip)
+let vw = v(vout)
+let tw = time
+let npts = length(tw)
+let idx = 0
+while tw[idx] lt 20.5n
+  let idx = idx + 1
+end
+let found = 0
+let extreme = vector(3)
+let dir = -1
+let cand = vw[idx]
+while (idx lt npts) and (found lt 3)
+  let x = vw[idx]
+  if dir lt 0
+    if x lt cand
+      let cand = x
+    else
+      if x gt cand + swing_min
+        let extreme[found] = cand
+        let found = found + 1
+        let dir = 1
+        let cand = x
+      end
+    end
+  else
+    if x gt cand
+      let cand = x
+    else
+      if x lt cand - swing_min
+        let extreme[found] = cand
+        let found = found + 1
+        let dir = -1
+        let cand = x
+      end
+    end
+  end
+  let idx = idx + 1
+end
+let e0 = extreme[0]
+let e1 = extreme[1]
+let e2 = extreme[2]
+* fewer than three extrema: the ring is below the 2 % resolution, so the bound is printed
+let ring = swing_min/(v_before - v_dip)
+if found gt 2
+  let ring = abs(e2 - e1)/abs(e1 - e0)
+end
+if found eq 2
+  let ring = swing_min/abs(e1 - e0)
+end
 let alive_ok = {$op_plot}.alive
 if alive_ok
   * phases wrapped into (-360, 0] before the margin is taken
@@ -98,12 +159,9 @@ if alive_ok
   let all_loop_margin_deg = 180 + v1_phase
   let all_loop_ugf_hz = {$ac_plot}.v1_ugf
   let gain_margin_db = -{$ac_plot}.gain_at_f180
-  let rebound = v_rebound - v_settled
-  if rebound lt 0
-    let rebound = 0
-  end
-  let step_overshoot_pct = 100*rebound/(v_before - v_dip)
-  print phase_margin_deg unity_gain_hz all_loop_margin_deg all_loop_ugf_hz gain_margin_db step_overshoot_pct
+  let step_ring_pct = 100*ring
+  let ring_extrema = found
+  print phase_margin_deg unity_gain_hz all_loop_margin_deg all_loop_ugf_hz gain_margin_db step_ring_pct ring_extrema
 end
 .endc
 .end
