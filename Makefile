@@ -5,14 +5,17 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= regulation
 CORNER ?= tt
+PDK_ROOT ?= /opt/pdk
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: setup signoff test pytest bench clean
+.PHONY: setup signoff test pytest bench layout plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
 # the main job: every configuration signed off, whole
-signoff: setup
+signoff: setup layout
 	@for config in $(CONFIGS); do \
 	  start=$$(date +%s); \
 	  signoff run $$config || exit $$?; \
@@ -20,7 +23,7 @@ signoff: setup
 	done
 
 # the tests: pytest, then the whole sign-off, then the open items
-test: setup
+test: setup layout
 	@mkdir -p build
 	$(PYTHON) -m pytest -q tests
 	@status=0; \
@@ -38,8 +41,20 @@ pytest: setup
 	$(PYTHON) -m pytest -q tests
 
 # one bench at one corner while designing: make bench BENCH=loop CORNER=fast
-bench:
+bench: layout
 	signoff sim signoff/lioq.toml $(BENCH) --corner $(CORNER)
+
+# drawn cells, from their Magic scripts, into build/layout
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(MAGIC_RC) \
+	  ../../layout/second_stage.tcl </dev/null
+
+# pictures of the drawn cells for the docs
+plots: layout
+	mkdir -p doc/plots
+	$(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/second_stage.gds doc/plots/second_stage_layout.png 640
 
 clean:
 	rm -rf build

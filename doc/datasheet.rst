@@ -55,8 +55,8 @@ Characteristics
 ---------------
 
 The figures are in the README's table of results, with the run that made each.
-They come from the schematic with estimated wire loads. No layout has been
-extracted yet.
+They come from a run on the schematic with estimated wire loads, made before
+any block was drawn.
 
 Known limits
 ------------

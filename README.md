@@ -2,7 +2,7 @@
 
 Lioq is an output-capacitorless LDO hard macro in IHP SG13G2. It takes 1.6 to 3.3 V from a single cell and gives a trimmed 1.2 V rail for the always-on digital domain of a wearable patch, from no load to 10 mA, with at most 100 pF on the rail and no external capacitor. Its main figure is the no-load input current, at most 4 uA with the divider included.
 
-The design uses adaptive power transistors, after the paper of S. S. Chong and P. K. Chan on a 0.9 uA output-capacitorless LDO regulator with adaptive power transistors (IEEE Transactions on Circuits and Systems I, vol. 60, no. 4, 2013, sections II and III). A small sub-power PMOS (MSP) carries light loads in a two-stage loop. Above a threshold current (about 400 uA at tt by hand calculation) a non-inverting second stage wakes the main power PMOS (MP), and the loop becomes three-stage. The error amplifier takes extra current from a copy of the MSP current, so it is fast under load and frugal at rest.
+The design uses adaptive power transistors, after the paper of S. S. Chong and P. K. Chan on a 0.9 uA output-capacitorless LDO regulator with adaptive power transistors (IEEE Transactions on Circuits and Systems I, vol. 60, no. 4, 2013, sections II and III). A small sub-power PMOS (MSP) carries light loads in a two-stage loop. Above a threshold current (about 400 uA at tt by hand calculation, 267 uA in the extracted stage's own bench) a non-inverting second stage wakes the main power PMOS (MP), and the loop becomes three-stage. The error amplifier takes extra current from a copy of the MSP current, so it is fast under load and frugal at rest.
 
 ```
 VIN ──┬────────────────┬─────────────────────┬────────────────────────┐
@@ -28,7 +28,7 @@ Each block is one hand-written subcircuit in `cells/`, and `cells/lioq_ldo.spice
 |---|---|
 | bias_gen | rhigh-degenerated beta-multiplier, 100 nA per unit branch, cascode bias lines, capacitive start-up |
 | error_amp | PMOS-input folded cascode with a plain PMOS mirror. A 1:80 copy of MSP, with a ceiling near 1.2 uA, adds four times its current to the tail and six times to each folding sink, so the input pair and the cascodes scale with the load. Cc of 1.1 pF runs from VOUT to the folding node |
-| second_stage | 1:80 copy of MSP into a 1:2 NMOS mirror that pulls V2 against a 10 uA PMOS source, which puts I_th near 400 uA at tt by hand calculation (80 x 10 uA / 2, not simulated), and a 4 pF Miller capacitor from V2 to VOUT |
+| second_stage | 1:80 copy of MSP into a 1:2 NMOS mirror that pulls V2 against a 10 uA PMOS source, which puts I_th near 400 uA at tt by hand calculation (80 x 10 uA / 2), and a 4 pF Miller capacitor from V2 to VOUT. Drawn, see below |
 | power_stage | MSP 80u/0.4u and MP 700u/0.4u |
 | overshoot | pull-down on VOUT with its gate coupled by 2 pF and biased through 5 Mohm from its own diode; a discharge device turned on by a current comparator once MSP carries under about 0.7 uA |
 | feedback_divider | 1.2 Mohm rhigh string with 16 taps graded for equal output steps, a binary tree of NMOS switches, and four level shifters from the 1.2 V domain |
@@ -48,7 +48,7 @@ The datasheet (`doc/datasheet.rst`) gives the trim range and the reason VSNS has
 
 ## Results
 
-Every figure below comes from one whole sign-off run, `signoff run signoff/lioq.toml`, made by `.ci/run` on a clean clone (685 s on 8 cores). All of them are from the schematic, with estimated wire loads, because no layout has been drawn or extracted yet. The verdict of that run was SIGNOFF OPEN: 12 of the 14 binding rows are met, and the two that are not stand in `signoff/pending`.
+Every figure below comes from one whole sign-off run, `signoff run signoff/lioq.toml`, made by `.ci/run` on a clean clone (685 s on 8 cores). All of them are from the schematic, with estimated wire loads, because no block had been drawn when that run was made. The verdict of that run was SIGNOFF OPEN: 12 of the 14 binding rows are met, and the two that are not stand in `signoff/pending`.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
@@ -74,6 +74,22 @@ The same run printed these figures beside the rows: gain margin 24.1 to 39.7 dB,
 
 The all-loop margin is short only at 0 pF and 0.1 mA (17.6 to 28.0 deg over the corners), where the cascode loop has only the parasitic capacitance of the rail. `doc/notes/loop-damping.md` gives the analysis and three attempts. The noise figure misses its stretch goal. No breakdown of the noise by device has been run yet, so its main source is not known.
 
+## Drawn cells
+
+`second_stage` is drawn by `layout/second_stage.tcl`, a Magic script that places the kit's device generators and wires them (`make layout` builds `build/layout/second_stage.gds`). The cell is 55.6 um by 76.6 um (4,259 um2), and the Miller capacitor, four 26 um by 26 um cap_cmim units, takes two thirds of it. The NMOS mirror is common-centroid with dummies in the order dummy, XMo, XMd, XMo, dummy, and the script stops with an error if the centroids of XMo and XMd do not coincide. XMc shares the ntap ring of XMs.
+
+![second_stage layout](doc/plots/second_stage_layout.png)
+
+The picture is drawn by `make plots` from the built GDS. The block has its own sign-off, `signoff run signoff/second_stage.toml`, which ended in SIGNOFF PASS: no DRC violation in the kit's KLayout deck, an LVS match of 9 devices and 6 ports, 136.9 fF of extracted wiring capacitance, and the planted fault (V2 shorted to the capacitor's bottom plate) caught by LVS. Its one row is the wake-up threshold, the MSP current at which MP carries a tenth of it, with VOUT held at 1.2 V and the stage biased from an ideal 100 nA unit current. The figures are from the extracted cell.
+
+| corner | I_th | V2 at I_th |
+|---|---|---|
+| tt, 3.3 V, 27 C | 266.8 uA | 2.83 V |
+| slow, 1.6 V, -20 C | 315.1 uA | 0.96 V |
+| fast, 3.3 V, 85 C | 264.9 uA | 2.96 V |
+
+The row is bounded to 100 uA to 1 mA at every corner. The regulator's benches now simulate the extracted cell. At tt, 10 mA, 100 pF and 3.3 V the loop bench (`signoff sim signoff/lioq.toml loop`) gave a phase margin of 83.1 deg and an all-loop margin of 65.3 deg on it, against 83.1 deg and 65.5 deg on the schematic.
+
 ## Running it
 
 Two commands do all the set-up and the work. The first runs the main job, the whole sign-off of every configuration in `signoff/`. The second runs the tests: pytest, then the whole sign-off, then it prints the open items in `signoff/pending` and the wall time of each sign-off run. CI (`.ci/run`) calls the second.
@@ -92,10 +108,11 @@ The project needs `signoff`, the sign-off tool installed on this machine (`signo
 | folder | contents |
 |---|---|
 | cells/ | one subcircuit a file, and the top `lioq_ldo.spice` |
-| benches/ | ngspice decks, one a locked row group, with `fixture.inc` and the regulation check `alive.inc`; `dev/` holds the blocks' own first benches |
+| benches/ | ngspice decks, one a locked row group, with `fixture.inc` and the regulation check `alive.inc`; `dev/` holds the blocks' own first benches, and `blocks/` the benches of the drawn blocks' own sign-off |
 | lioq/ | `trim.py`, the production trim, and `trim_bench.py`, the trim command bench |
 | signoff/ | the configuration, the locked limits (a copy) and the open items |
-| tests/ | pytest, with the inputs it writes in `tests/cases/` |
-| doc/ | datasheet, design review table, and notes on design failures in `doc/notes/` |
+| tests/ | pytest, with the inputs it writes in `tests/cases/`, and the planted faults in `tests/faults/` |
+| layout/ | the Magic script of each drawn cell, and `plot_layout.py`, which draws a built GDS to a PNG |
+| doc/ | datasheet, design review table, notes on design failures in `doc/notes/`, and the layout picture in `doc/plots/` |
 
 The Python code uses only the standard library, and the tests need pytest (`requirements.txt`).
