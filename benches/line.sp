@@ -21,6 +21,7 @@ meas tran chk_nres avg v(xdut.xbias.nres) from=180u to=200u
 meas tran nres_hi avg v(xdut_hi.xbias.nres) from=180u to=200u
 meas tran pg_gate avg v(xdut.xos.npg) from=180u to=200u
 meas tran pg_bias avg v(xdut.xos.nbd) from=180u to=200u
+meas tran chk_dis avg v(xdut.xos.ndis) from=180u to=200u
 let chk_target = 1.2
 let chk_vout = v_low
 if abs(v_high - 1.2) gt abs(v_low - 1.2)

@@ -37,6 +37,7 @@ let chk_vout = v(vout)
 let chk_target = 1.2
 let chk_nres = v(xbias.nres)
 let chk_pgoff = v(xos.npg) - v(xos.nbd)
+let chk_dis = v(xos.ndis)
 .include alive.inc
 set op_plot = $curplot
 

@@ -14,6 +14,7 @@ let chk_vout = v(vout)
 let chk_target = 1.2
 let chk_nres = v(xdut.xbias.nres)
 let chk_pgoff = v(xdut.xos.npg) - v(xdut.xos.nbd)
+let chk_dis = v(xdut.xos.ndis)
 .include alive.inc
 set op_plot = $curplot
 

@@ -14,6 +14,7 @@ meas tran chk_vout avg v(vout) from=200u to=300u
 meas tran chk_nres avg v(xdut.xbias.nres) from=200u to=300u
 meas tran pg_gate avg v(xdut.xos.npg) from=200u to=300u
 meas tran pg_bias avg v(xdut.xos.nbd) from=200u to=300u
+meas tran chk_dis avg v(xdut.xos.ndis) from=200u to=300u
 let chk_target = 1.2
 let chk_pgoff = pg_gate - pg_bias
 .include alive.inc

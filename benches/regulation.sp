@@ -15,6 +15,7 @@ meas tran v_10ma avg v(vout) from=230u to=250u
 meas tran chk_nres avg v(xdut.xbias.nres) from=130u to=150u
 meas tran pg_gate avg v(xdut.xos.npg) from=130u to=150u
 meas tran pg_bias avg v(xdut.xos.nbd) from=130u to=150u
+meas tran chk_dis avg v(xdut.xos.ndis) from=130u to=150u
 
 * every load must regulate, so the check takes the worst of the three
 let chk_target = 1.2

@@ -12,6 +12,7 @@ meas tran v_final avg v(vout) from=190u to=200u
 meas tran nres_final avg v(xdut.xbias.nres) from=190u to=200u
 meas tran pg_gate avg v(xdut.xos.npg) from=190u to=200u
 meas tran pg_bias avg v(xdut.xos.nbd) from=190u to=200u
+meas tran chk_dis avg v(xdut.xos.ndis) from=190u to=200u
 meas tran vout_peak max v(vout) from=0 to=200u
 let chk_target = 1.2
 let chk_vout = v_final

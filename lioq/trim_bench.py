@@ -15,6 +15,7 @@ CLOAD_F = 100e-12
 SECOND_CODE = -8
 LOGIC_HIGH_V = 1.2
 NRES_NOMINAL_V = 0.0825
+DISCHARGE_REST_V = 0.1
 REPEAT_TOLERANCE_V = 1e-4
 
 # Transient operating points from rest (step, stop, supply ramp), tried in turn.
@@ -70,7 +71,8 @@ def deck_text(points, header, netlist, optran=OPTRAN_SETTINGS[0]):
             f"let p{index}_vout = v(vout)",
             f"let p{index}_nres = v(xdut.xbias.nres)",
             f"let p{index}_pgoff = v(xdut.xos.npg) - v(xdut.xos.nbd)",
-            f"print p{index}_vout p{index}_nres p{index}_pgoff",
+            f"let p{index}_dis = v(xdut.xos.ndis)",
+            f"print p{index}_vout p{index}_nres p{index}_pgoff p{index}_dis",
         ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -102,15 +104,17 @@ def parse_points(log, points, name):
     results = []
     for index, (code, vin, temp) in enumerate(points):
         try:
-            vout, nres, pgoff = (found[f"p{index}_{part}"] for part in ("vout", "nres", "pgoff"))
+            vout, nres, pgoff, dis = (found[f"p{index}_{part}"] for part in ("vout", "nres", "pgoff", "dis"))
         except KeyError:
             raise BenchError(f"{name}: point {index} printed no result") from None
-        if not all(map(math.isfinite, (vout, nres, pgoff))):
+        if not all(map(math.isfinite, (vout, nres, pgoff, dis))):
             raise BenchError(f"{name}: point {index} is not a number")
-        alive = abs(vout / target_v(code) - 1) < 0.05 and nres > NRES_NOMINAL_V / 2 and abs(pgoff) < 0.01
+        alive = (abs(vout / target_v(code) - 1) < 0.05 and nres > NRES_NOMINAL_V / 2 and abs(pgoff) < 0.01
+                 and dis < DISCHARGE_REST_V)
         if not alive:
             raise BenchError(f"{name}: not regulating at code {code}, {vin} V, {temp} C "
-                             f"(vout {vout:.4f} V, nres {nres * 1e3:.1f} mV, pull-down gate offset {pgoff * 1e3:.1f} mV)")
+                             f"(vout {vout:.4f} V, nres {nres * 1e3:.1f} mV, pull-down gate offset {pgoff * 1e3:.1f} mV, "
+                             f"discharge gate {dis * 1e3:.1f} mV)")
         results.append(vout)
     return results
 

@@ -62,6 +62,12 @@ def test_charged_pulldown_gate_is_not_regulating():
         parse_points(log().replace("-2.000000e-06", "1.200000e-02"), POINTS, "case")
 
 
+def test_discharge_on_at_rest_is_not_regulating():
+    log_text = log().replace("p1_dis = 1.500000e-02", "p1_dis = 4.000000e-01")
+    with pytest.raises(BenchError, match="discharge gate 400.0 mV"):
+        parse_points(log_text, POINTS, "case")
+
+
 def test_unset_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(BenchError, match="SIGNOFF_DIR is not set"):

@@ -7,15 +7,29 @@ The first cut had Cc of 2 pF into the folding node, a fixed 600 nA ceiling on th
 Cascode compensation closes a local loop through MSP, the output, Cc and the folding cascode. Its pole pair has a damping of about (1/2Cc) sqrt(gmc C1 CL / gm_MSP), so it falls as the load raises gm_MSP while the cascode current stays put. Above I_th the high-impedance V2 adds an integrator through MP, and the phase runs past -180 deg. The VSNS probe cannot see either loop.
 
 ## Fix
-- The copy of MSP now feeds four times its current into each folding sink, so gmc follows gm_MSP. Cc is 1.1 pF.
+- The copy of MSP now feeds four times its current into each folding sink, so gmc follows gm_MSP. Cc was 1.1 pF then (1.54 pF since the direct Miller capacitor below).
 - A Miller capacitor from V2 to VOUT closes the inner loop around MP. With 1 pF the V1 margin at 1 mA was 32 deg, with 3 pF 79.6 deg. It is 4 pF since the pull-up on V2 was doubled (see load-step-slow.md), which gave 61.3 deg at 10 mA (`signoff sim` of the loop bench, tt, 3.3 V, 100 pF, schematic).
 - The PMOS mirror loads are 8u/2u with L kept short. At 4u/8u, chosen for offset, the mirror pole dropped the V1 margin at 10 mA from 81 to 45 deg (scratch A/B runs of the loop deck at tt).
 
-## Still open: all-loop margin at 0.1 mA with no load capacitor
-The V1 probe gives about 18 deg at 0.1 mA and 0 pF, where the VSNS probe gives 87 deg. With only the parasitic few pF on VOUT, damping needs gmc > gm_MSP Cc^2 / (C_out C1), while the outer loop at no load and 100 pF needs Cc^2 > 3 beta gm1 C1 CL / gm_MSP. C1 and Cc scale both sides alike, and with our currents the two conditions miss each other by a factor of about 20. Attempts, each from `signoff sim` of the loop bench at tt, 3.3 V, 0.1 mA, 0 pF on the schematic:
+## All-loop margin at 0.1 mA with no load capacitor
+The V1 probe gave about 18 deg at 0.1 mA and 0 pF, where the VSNS probe gives 87 deg. With only the parasitic few pF on VOUT, damping needs gmc > gm_MSP Cc^2 / (C_out C1), while the outer loop at no load and 100 pF needs Cc^2 > 3 beta gm1 C1 CL / gm_MSP. C1 and Cc scale both sides alike, and with our currents the two conditions miss each other by a factor of about 20. More folding current would damp it, but it also raises the offset and drift that the sinks' mismatch gives (trim-spread.md). Attempts, each from `signoff sim` of the loop bench at 0.1 mA, 0 pF, 3.3 V on the schematic:
 
-1. Dynamic sink current at four times the copy, Cc 1.1 pF: 18.4 deg (kept).
-2. Add 0.5 pF from V1 to VIN: 29.4 deg, but the locked phase margin at no load and 100 pF fell from 72 to 50 deg at tt and fast. Reverted.
-3. Add 20 pF of cap_cmim on VOUT inside the macro: 23.7 deg, for 13,000 um2. Reverted.
+1. Dynamic sink current at four times the copy, Cc 1.1 pF: 18.4 deg at tt (kept).
+2. Add 0.5 pF from V1 to VIN: 29.4 deg at tt, but the locked phase margin at no load and 100 pF fell from 72 to 50 deg at tt and fast. Reverted.
+3. Add 20 pF of cap_cmim on VOUT inside the macro: 23.7 deg at tt, for 13,000 um2. Reverted.
+4. A direct Miller capacitor from V1 to VOUT beside Cc. The cascode path reaches V1 only after the folding node's delay, Cc/gmc, which is what leaves the local pole pair underdamped. A small capacitor straight across MSP adds a feedback current with no such delay and puts no current through the sinks. Its zero, gm_MSP/Cm1, lies above 1 GHz. Figures at slow (the worst corner before the change):
 
-The row stays in the pending list with its measured figure. A fix needs either a much larger cascode current at light load or another compensation of the light-load loop.
+| Cc | Cm1 | V1 margin, slow, 0.1 mA, 0 pF | ring, same point | VSNS margin, fast, 0 mA, 100 pF | undershoot, slow |
+|---|---|---|---|---|---|
+| 1.1 pF | none | 17.6 deg | 62.8 % | 59.3 deg | 194 mV |
+| 1.1 pF | 0.29 pF | 70.6 deg | 5.3 % | 51.4 deg | |
+| 1.1 pF | 0.15 pF | 55.6 deg | 16.3 % | 53.9 deg | 262 mV |
+| 1.1 pF | 0.22 pF | | | | 268 mV |
+| 1.26 pF | 0.15 pF | 54.7 deg | 17.4 % | 57.0 deg | 228 mV |
+| 1.26 pF | 0.22 pF | 63.1 deg | 10.9 % | 55.7 deg | 272 mV |
+| 1.54 pF | 0.15 pF | | | | 234 mV |
+| 1.54 pF | 0.22 pF | 62.2 deg | 2.4 % | 59.8 deg | 231 mV |
+
+The capacitor alone costs outer margin and load-step undershoot, because V1 must swing against it at the start of the 0 to 10 mA step while the amplifier still runs on its static current. A larger Cc wins both back, so we keep Cc at 1.54 pF (32u x 32u) with Cm1 at 0.22 pF (12u x 12u). The undershoot moves by tens of mV between neighbouring sizes, so it has to be watched on the extracted core.
+
+The first row is also the known bad case for the ring figure of the loop bench (step_ring_pct): it reads 62.8 % against the row's 25 %, where the old rebound figure read 2.4 %.
