@@ -50,11 +50,14 @@ layout:
 	mkdir -p build/layout
 	cd build/layout && PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(MAGIC_RC) \
 	  ../../layout/second_stage.tcl </dev/null
+	cd build/layout && PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(MAGIC_RC) \
+	  ../../layout/error_amp.tcl </dev/null
 
 # pictures of the drawn cells for the docs
 plots: layout
 	mkdir -p doc/plots
 	$(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/second_stage.gds doc/plots/second_stage_layout.png 640
+	$(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/error_amp.gds doc/plots/error_amp_layout.png 640
 
 clean:
 	rm -rf build

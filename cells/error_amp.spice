@@ -35,8 +35,4 @@ XMpd   npd  npd  VIN VIN sg13_hv_pmos w=4u l=1u     $ tail mirror input
 XCc    nfa  VOUT cap_cmim w=29u l=29u               $ 1.26 pF from VOUT into the folding node, 55 deg at fast, no load, 100 pF
 XCm1   V1   VOUT cap_cmim w=12u l=12u               $ 0.22 pF direct Miller across MSP damps the cascode loop at light load
 
-* estimated wire loads
-Cw_v1  V1   VSS 20f   $ estimated wire load
-Cw_nfa nfa  VSS 10f   $ estimated wire load
-Cw_tl  ntail VSS 5f   $ estimated wire load
 .ends error_amp

@@ -27,7 +27,7 @@ Each block is one hand-written subcircuit in `cells/`, and `cells/lioq_ldo.spice
 | cell | contents |
 |---|---|
 | bias_gen | rhigh-degenerated beta-multiplier, 100 nA per unit branch, cascode bias lines, capacitive start-up |
-| error_amp | PMOS-input folded cascode with a plain PMOS mirror. A 1:80 copy of MSP, with a ceiling near 1.2 uA, adds four times its current to the tail and six times to each folding sink, so the input pair and the cascodes scale with the load. Cc of 1.1 pF runs from VOUT to the folding node |
+| error_amp | PMOS-input folded cascode with a plain PMOS mirror. A 1:80 copy of MSP, with a ceiling near 1.2 uA, adds four times its current to the tail and six times to each folding sink, so the input pair and the cascodes scale with the load. Cc of 1.26 pF runs from VOUT to the folding node, and Cm1 of 0.22 pF from V1 to VOUT. Drawn, see below |
 | second_stage | 1:80 copy of MSP into a 1:2 NMOS mirror that pulls V2 against a 10 uA PMOS source, which puts I_th near 400 uA at tt by hand calculation (80 x 10 uA / 2), and a 4 pF Miller capacitor from V2 to VOUT. Drawn, see below |
 | power_stage | MSP 80u/0.4u and MP 700u/0.4u |
 | overshoot | pull-down on VOUT with its gate coupled by 2 pF and biased through 5 Mohm from its own diode; a discharge device turned on by a current comparator once MSP carries under about 0.7 uA |
@@ -89,6 +89,26 @@ The picture is drawn by `make plots` from the built GDS. The block has its own s
 | fast, 3.3 V, 85 C | 264.9 uA | 2.96 V |
 
 The row is bounded to 100 uA to 1 mA at every corner. The regulator's benches now simulate the extracted cell. At tt, 10 mA, 100 pF and 3.3 V the loop bench (`signoff sim signoff/lioq.toml loop`) gave a phase margin of 83.1 deg and an all-loop margin of 65.3 deg on it, against 83.1 deg and 65.5 deg on the schematic.
+
+`error_amp` is drawn by `layout/error_amp.tcl` in the same way. The cell is 100.6 um by 47.6 um (4,789 um2), and Cc and Cm1 take a quarter of it. Each matched group is one to three rows of generator units in its own guard ring, with a dummy at both ends of every row. The input pair and the static sinks are cross-quads, the dynamic sinks and their copy mirror lie in three rows that are point-symmetric about the diode XMnd, and the cascodes, the PMOS loads and the tail mirror are in the order a b b a. The script stops with an error if the centroids of a group's devices do not coincide. The layout's lessons are in `doc/notes/error-amp-layout.md`.
+
+![error_amp layout](doc/plots/error_amp_layout.png)
+
+Its own sign-off, `signoff run signoff/error_amp.toml`, ended in SIGNOFF OPEN: no DRC violation, an LVS match, 351.5 fF of extracted wiring capacitance, and one open row. That row is the open-loop DC gain from VREF to V1 with V1 on the MSP gate, VOUT held at 1.2 V, MSP at 1.1 uA and the bias from ideal 100 nA unit currents. It is bounded at 60 dB, and the extracted cell misses it at tt and fast, because the plain PMOS mirror's output conductance sets the gain (`doc/notes/error-amp-gain.md`).
+
+| corner | DC gain | unity-gain frequency |
+|---|---|---|
+| tt, 3.3 V, 27 C | 59.6 dB | 870 kHz |
+| slow, 1.6 V, -20 C | 65.2 dB | 759 kHz |
+| fast, 3.3 V, 85 C | 53.9 dB | 858 kHz |
+
+Two points of the loop bench (`signoff sim signoff/lioq.toml loop`) were run with both drawn cells extracted and on the schematic, which no longer has estimated wire loads on the error amplifier. The margins agree within 1 deg. After the small load step the extracted cells ring by 9.5 %, while the schematic's ring is below the bench's resolution, so its figure of 2.5 % is only a bound.
+
+| point | figure | extracted | schematic |
+|---|---|---|---|
+| fast, no load, 100 pF, 3.3 V | phase margin | 56.6 deg | 56.5 deg |
+| slow, 0.1 mA, 0 pF, 3.3 V | all-loop margin | 65.0 deg | 64.0 deg |
+| slow, 0.1 mA, 0 pF, 3.3 V | ring after a small step | 9.5 % | under 2.5 % |
 
 ## Running it
 
