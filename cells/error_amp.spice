@@ -32,7 +32,7 @@ XMcl   npd  VBN  ncl VSS sg13_hv_nmos w=50u l=4u    $ ceiling near 5 uA on the d
 XMpd   npd  npd  VIN VIN sg13_hv_pmos w=4u l=1u     $ tail mirror input
 
 * compensation
-XCc    nfa  VOUT cap_cmim w=32u l=32u               $ 1.54 pF from VOUT into the folding node, 60 deg at fast, no load, 100 pF
+XCc    nfa  VOUT cap_cmim w=35.3u l=29u             $ 1.54 pF from VOUT into the folding node, 60 deg at fast, no load, 100 pF
 XCm1   V1   VOUT cap_cmim w=12u l=12u               $ 0.22 pF direct Miller across MSP damps the cascode loop at light load
 
 .ends error_amp

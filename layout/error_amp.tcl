@@ -536,8 +536,8 @@ proc build {} {
     vline metal1 53.0 [expr {$gy + 2.09}] [expr {$ly2 - 2.59}] 0.15
 
     # compensation: Cc beside the folding node, Cm1 beside V1, bottom plates on VOUT
-    foreach {name size x y} {XCc 29 85.5 15.7 XCm1 12 77.0 38.0} {
-        set cell [magic::gencell_makecell sg13g2::cap_cmim w $size l $size nx 1 ny 1 doports 0]
+    foreach {name width length x y} {XCc 35.3 29 88.65 15.7 XCm1 12 12 77.0 38.0} {
+        set cell [magic::gencell_makecell sg13g2::cap_cmim w $width l $length nx 1 ny 1 doports 0]
         getcell $cell child 0 0 parent ${x}um ${y}um
         identify $name
     }
