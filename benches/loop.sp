@@ -29,9 +29,11 @@ cl vout 0 {cload}
 bload vout 0 i = tanh(max(v(vout), 0)/0.1)*(iload + istep*(uramp(time - step_at) - uramp(time - step_at - step_edge))/step_edge)
 
 .control
-* The operating point comes from a 100 us transient from rest, because the
-* self-biased loop has a dead state that plain Newton steps can land on.
-optran 0 0 0 20n 100u 0
+* The operating point comes from a 150 us transient from rest, because the
+* self-biased loop has a dead state that plain Newton steps can land on. At
+* slow the pull-down gate needs more than 100 us to come within 10 mV of its
+* bias. Every analysis below repeats this transient.
+optran 0 0 0 100n 150u 0
 op
 let chk_vout = v(vout)
 let chk_target = 1.2
