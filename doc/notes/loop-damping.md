@@ -33,3 +33,5 @@ The V1 probe gave about 18 deg at 0.1 mA and 0 pF, where the VSNS probe gives 87
 The capacitor alone costs outer margin and load-step undershoot, because V1 must swing against it at the start of the 0 to 10 mA step while the amplifier still runs on its static current. A larger Cc wins both back, so we keep Cc at 1.54 pF (32u x 32u) with Cm1 at 0.22 pF (12u x 12u). The undershoot moves by tens of mV between neighbouring sizes, so it has to be watched on the extracted core.
 
 The first row is also the known bad case for the ring figure of the loop bench (step_ring_pct): it reads 62.8 % against the row's 25 %, where the old rebound figure read 2.4 %.
+
+With the core drawn, the ring at no load and 0 pF is the largest left: 17 to 25 % over the corners (22.8 % at tt, 24.7 to 25.0 % at slow, 3.3 V, on the extracted core), with all-loop margins near 60 deg. A 0.29 pF Cm1 took it to 20.8 % at slow but raised the undershoot at slow to 245 mV, and a 1.74 pF Cc raised it to 29.8 % (schematic, `signoff sim` at slow, 3.3 V, one point each). We kept 0.22 pF, which leaves about 20 mV of undershoot margin and very little ring margin at slow.
