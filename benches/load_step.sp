@@ -18,6 +18,18 @@ let chk_target = 1.2
 let chk_pgoff = pg_gate - pg_bias
 .include alive.inc
 
+* bias lines before the step and their largest excursion over both edges
+* VBP is taken as its VSG, because VIN itself drops by 10 mV across rin.
+let vsg_bp = v(vin) - v(xdut.vbp)
+meas tran vbp_rest avg vsg_bp from=140u to=150u
+meas tran vbn_rest avg v(xdut.vbn) from=140u to=150u
+let dev_vbp = abs(vsg_bp - vbp_rest)
+let dev_vbn = abs(v(xdut.vbn) - vbn_rest)
+let dev_ref = abs(v(xdut.xbias.nres) - chk_nres)
+meas tran vbp_dev max dev_vbp from=150u to=250u
+meas tran vbn_dev max dev_vbn from=150u to=250u
+meas tran ref_dev max dev_ref from=150u to=250u
+
 * edges at 150 us and 200 us, final values over the last 5 us of each
 meas tran v_low min v(vout) from=150u to=200u
 meas tran v_final_up avg v(vout) from=195u to=200u
@@ -44,7 +56,14 @@ if alive
   if settle_down gt settle_us
     let settle_us = settle_down
   end
+  let vbp_excursion_mv = 1000*vbp_dev
+  let vbp_excursion_pct = 100*vbp_dev/vbp_rest
+  let vbn_excursion_mv = 1000*vbn_dev
+  let vbn_excursion_pct = 100*vbn_dev/vbn_rest
+  let ref_excursion_mv = 1000*ref_dev
+  let ref_excursion_pct = 100*ref_dev/chk_nres
   print undershoot_mv overshoot_mv settle_up settle_down settle_us
+  print vbp_excursion_mv vbp_excursion_pct vbn_excursion_mv vbn_excursion_pct ref_excursion_mv ref_excursion_pct
 end
 .endc
 .end

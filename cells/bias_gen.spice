@@ -1,47 +1,146 @@
 * bias_gen: rhigh-degenerated beta-multiplier reference, 100 nA per unit branch
 
-.subckt bias_gen VIN VSS VBP VBPC VBN VBNC
+.subckt bias_gen VIN VSS VBP VBPC VBN VBNC VBPS VREF V1 V2
 
 * PMOS sources and cascodes
 XMP1 pa VBP VIN VIN sg13_hv_pmos w=1u l=4u ng=1  $ unit source, so VBP fits the other blocks
-XMP1C VBN VBPC pa VIN sg13_hv_pmos w=2u l=1u ng=1  $ unit cascode
+XMP1C vbn_core VBPC pa VIN sg13_hv_pmos w=2u l=1u ng=1  $ unit cascode
 XMP2 pb VBP VIN VIN sg13_hv_pmos w=1u l=4u ng=1  $ unit source
 XMP2C VBP VBPC pb VIN sg13_hv_pmos w=2u l=1u ng=1  $ unit cascode, diode side of the loop
-XMP3 pc VBP VIN VIN sg13_hv_pmos w=1u l=4u ng=1  $ unit source, feeds the VBNC replica
-XMP3C VBNC VBPC pc VIN sg13_hv_pmos w=2u l=1u ng=1  $ unit cascode
+XMP3 pc VBP VIN VIN sg13_hv_pmos w=1u l=4u ng=1  $ unit source, feeds the vbnc_core replica
+XMP3C vbnc_core VBPC pc VIN sg13_hv_pmos w=2u l=1u ng=1  $ unit cascode
 
 * NMOS pair and degeneration
-XMN1 na VBN VSS VSS sg13_hv_nmos w=1u l=4u ng=1  $ unit sink, so VBN fits the other blocks
-XMN1C VBN VBNC na VSS sg13_hv_nmos w=2u l=1u ng=1  $ unit cascode
-XMN2 nb VBN nres VSS sg13_hv_nmos w=1u l=4u ng=1 m=8  $ K = 8 gives about 83 mV across XRREF
-XMN2C VBP VBNC nb VSS sg13_hv_nmos w=2u l=1u ng=1  $ unit cascode
+XMN1 na vbn_core VSS VSS sg13_hv_nmos w=1u l=4u ng=1  $ unit sink, so vbn_core fits the other blocks
+XMN1C vbn_core vbnc_core na VSS sg13_hv_nmos w=2u l=1u ng=1  $ unit cascode
+XMN2 nb vbn_core nres VSS sg13_hv_nmos w=1u l=4u ng=1 m=8  $ K = 8 gives about 83 mV across XRREF
+XMN2C VBP vbnc_core nb VSS sg13_hv_nmos w=2u l=1u ng=1  $ unit cascode
 XRREF nres VSS VSS rhigh w=0.5u l=255u  $ 826 kohm at tt, sets 100 nA
 
-* VBNC replica
+* vbnc_core replica
 * The unit sink VDS is the drop across XRNC, because XMN3C is a copy of the unit cascode
 * with the same current and body bias. It is PTAT (0.20 V at slow, 0.35 V at fast), so the
 * 0.2 to 0.35 V window has only a few mV of margin at the corners.
-XMN3C VBNC VBNC nc VSS sg13_hv_nmos w=2u l=1u ng=1  $ diode copy of the unit cascode
+XMN3C vbnc_core vbnc_core nc VSS sg13_hv_nmos w=2u l=1u ng=1  $ diode copy of the unit cascode
 XRNC nc VSS VSS rhigh w=0.5u l=770u  $ 2.5 Mohm, 0.26 V at tt
 
 * VBPC replica
 XRPC VIN pd VSS rhigh w=0.5u l=789u  $ slightly longer than XRNC because the PMOS cascode has less DIBL
 XMP4C VBPC VBPC pd VIN sg13_hv_pmos w=2u l=1u ng=1  $ diode copy of the unit cascode, bulk at VIN like it
-XMN4C VBPC VBNC nd VSS sg13_hv_nmos w=2u l=1u ng=1  $ unit cascode
-XMN4 nd VBN VSS VSS sg13_hv_nmos w=1u l=4u ng=1  $ unit sink
+XMN4C VBPC vbnc_core nd VSS sg13_hv_nmos w=2u l=1u ng=1  $ unit cascode
+XMN4 nd vbn_core VSS VSS sg13_hv_nmos w=1u l=4u ng=1  $ unit sink
+
+* error amplifier line
+* The dynamic tail ceiling in the error amplifier (50u/4u on VBN) has its source on a node
+* that swings with the load, and it kicked the shared VBN by 13 mV and the reference by 9 %
+* on a 10 mA step. The amplifier therefore gets its own copy of the NMOS diode, fed by a
+* unit PMOS branch, and its kicks no longer reach vbn_core.
+XMP6 pe VBP VIN VIN sg13_hv_pmos w=1u l=4u ng=1  $ unit source
+XMP6C VBN VBPC pe VIN sg13_hv_pmos w=2u l=1u ng=1  $ unit cascode
+XMN6 ne VBN VSS VSS sg13_hv_nmos w=1u l=4u ng=1  $ diode copy of XMN1
+XMN6C VBN vbnc_core ne VSS sg13_hv_nmos w=2u l=1u ng=1  $ unit cascode
+XCDN VBN VSS cap_cmim w=20u l=20u  $ 0.6 pF, holds the line against the same kicks
+
+* error amplifier cascode line
+* The amplifier's cascodes (32u/1u) kick VBNC by tens of mV on a load step. They sit
+* behind an RC, so vbnc_core carries only the loop's own cascodes and its start-up kick.
+XRBNC vbnc_core VBNC VSS rhigh w=0.5u l=770u  $ 2.5 Mohm, gates only behind it
+XCDNC VBNC VSS cap_cmim w=20u l=20u  $ 0.6 pF, 1.5 us with XRBNC
+
+* local line for the V2 pull-up
+* The pull-up in the second stage has about 400 um2 of gate, mostly gate to drain while it
+* sits in triode, and V2 swings by volts on a load step. It gets this line of its own, so
+* the step does not reach VBP. XMN5 sees only the gate to drain overlap of its cascode.
+XMN5 ns vbn_core VSS VSS sg13_hv_nmos w=1u l=4u ng=1  $ unit sink
+XMN5C VBPS vbnc_core ns VSS sg13_hv_nmos w=2u l=1u ng=1  $ unit cascode
+XMP5 VBPS VBPS VIN VIN sg13_hv_pmos w=1u l=4u ng=1  $ unit diode, so the pull-up is 100 units
+XCSS VBPS VSS cap_cmim w=20u l=20u  $ 0.6 pF holds the line on a V2 edge and holds the pull-up on during the ramp
+
+* dead-state detector and injection
+* det is high while the bias is alive and low while it is dead. A copy of the current in
+* the PMOS diode pulls it up. That current flows only when the whole loop conducts, because
+* VBP comes down only through the loop's NMOS side and the injection never touches it.
+* Against it a reference that does not depend on the bias pulls det down: a 3 mm stack of
+* minimum-width PMOS in strong inversion, about 10 nA at tt and 1.4 nA at slow, mirrored at
+* half its current. The stack's gate area makes it a line with a time constant near 1 ms,
+* so XCDT holds det at VSS at power-up until the loop proves itself. While det is low,
+* XMI3 and XMI4 lift the NMOS cascode and gate lines and XMI2 pulls the PMOS cascode line
+* down, which turns every branch on.
+* The detector has hysteresis. While det is low only XMSP1, an eighth of a unit, pulls it
+* up, so the injection goes on until the loop carries most of its current. Once det is
+* high, XMSP2 adds a whole unit and holds it there.
+XMST1 nst1 VSS VIN VIN sg13_hv_pmos w=0.3u l=300u ng=1
+XMST2 nst2 VSS nst1 VIN sg13_hv_pmos w=0.3u l=300u ng=1
+XMST3 nst3 VSS nst2 VIN sg13_hv_pmos w=0.3u l=300u ng=1
+XMST4 nst4 VSS nst3 VIN sg13_hv_pmos w=0.3u l=300u ng=1
+XMST5 nst5 VSS nst4 VIN sg13_hv_pmos w=0.3u l=300u ng=1
+XMST6 nst6 VSS nst5 VIN sg13_hv_pmos w=0.3u l=300u ng=1
+XMST7 nst7 VSS nst6 VIN sg13_hv_pmos w=0.3u l=300u ng=1
+XMST8 nst8 VSS nst7 VIN sg13_hv_pmos w=0.3u l=300u ng=1
+XMST9 nst9 VSS nst8 VIN sg13_hv_pmos w=0.3u l=300u ng=1
+XMST10 nsr VSS nst9 VIN sg13_hv_pmos w=0.3u l=300u ng=1
+XMSD nsr nsr VSS VSS sg13_hv_nmos w=1u l=4u ng=1  $ stack current into a diode
+XMSM det nsr VSS VSS sg13_hv_nmos w=1u l=8u ng=1  $ half of it onto det
+XCDT det VSS cap_cmim w=6u l=6u  $ 54 fF, det starts low
+XMSP1 det VBP VIN VIN sg13_hv_pmos w=0.5u l=16u ng=1  $ an eighth of a unit
+XMSP2 nsw VBP VIN VIN sg13_hv_pmos w=1u l=4u ng=1  $ unit source
+XMSW det detn nsw VIN sg13_hv_pmos w=1u l=1u ng=1  $ on once the loop reads alive
+XMDTP detn det VIN VIN sg13_hv_pmos w=0.3u l=4u ng=1  $ detn is high while the bias is dead
+XMDTN detn det VSS VSS sg13_hv_nmos w=0.3u l=4u ng=1
+XMI2 VBPC detn VSS VSS sg13_hv_nmos w=0.3u l=4u ng=1  $ a few uA while the bias is dead, off at rest
+XMI3 vbnc_core det VIN VIN sg13_hv_pmos w=0.3u l=4u ng=1  $ lifts the NMOS cascode line
+XMI4 vbn_core det VIN VIN sg13_hv_pmos w=0.3u l=8u ng=1  $ lifts the NMOS gate line
+
+* hold of the pass devices
+* The error amplifier needs about 1.35 V of VIN before it can pull V1 up again. Below that
+* it leaves MSP and MP fully on, and VOUT follows a slow VIN ramp past its target. V1 and V2
+* are therefore held at VIN while the bias is dead or VIN is short of that headroom. The
+* replica chain (XMRT, XRRH, XMRP) must carry the current of XMRS with XMRP's gate at VREF,
+* so it releases near VREF + VSG + 2 x V(nres), 1.42 to 1.45 V over the corners. The
+* resistor's drop is PTAT and makes up for the VSG falling with temperature.
+XMRT nrt VBP VIN VIN sg13_hv_pmos w=1u l=4u ng=1  $ unit, twice XMRS, so the source stays near VIN at the threshold
+XRRH nrt nrr VSS rhigh w=0.5u l=1020u  $ four times XRREF at half its current, so twice V(nres)
+XMRP ok VREF nrr nrr sg13_hv_pmos w=1u l=2u ng=1  $ replica of the input pair at a higher current density
+XMRS ok vbn_core VSS VSS sg13_hv_nmos w=1u l=8u ng=1  $ half a unit
+XMRD ok det VIN VIN sg13_hv_pmos w=0.3u l=1u ng=1  $ no hold while the bias is dead, see below
+XMB1P okn ok VIN VIN sg13_hv_pmos w=0.3u l=2u ng=1  $ two inverters square up ok
+XMB1N okn ok VSS VSS sg13_hv_nmos w=0.3u l=2u ng=1
+XMB2P hold okn VIN VIN sg13_hv_pmos w=0.3u l=2u ng=1
+XMB2N hold okn VSS VSS sg13_hv_nmos w=0.3u l=2u ng=1
+XMH1 V1 hold VIN VIN sg13_hv_pmos w=2u l=0.5u ng=1  $ outruns the error amplifier on V1
+XMH2 V2 hold VIN VIN sg13_hv_pmos w=2u l=0.5u ng=1  $ outruns the second stage on V2
 
 * start-up coupling
-* The loop stays dead without these. During the VIN ramp they lift the NMOS gates and hold
-* the PMOS gates low, and they carry no current once VIN is steady.
-XCSN VIN VBN cap_cmim w=20u l=20u  $ 0.6 pF, starts a 1 ms ramp too
-XCSNC VIN VBNC cap_cmim w=20u l=20u
-XCSP VBP VSS cap_cmim w=20u l=20u
-XCSPC VBPC VSS cap_cmim w=20u l=20u
+* During a VIN ramp these lift the NMOS gate and cascode lines. Each capacitor acts through
+* a diode, so a falling or drooping VIN leaves the bias alone. Wired straight to the lines
+* they pulled VBN and VBNC down when VIN fell and stopped the reference. The PMOS lines have
+* no such capacitors. Held low through diodes, they stayed low for the whole 10 us ramp
+* and ran the loop at twice its current, which delayed the hold and raised the peak.
+XCSN VIN kn cap_cmim w=20u l=20u  $ 0.6 pF
+XMDN kn kn vbn_core VSS sg13_hv_nmos w=1u l=1u ng=1  $ passes the kick up into vbn_core only
+XCSNC VIN knc cap_cmim w=20u l=20u  $ 0.6 pF
+XMDNC knc knc vbnc_core VSS sg13_hv_nmos w=1u l=1u ng=1  $ same for the cascode line
 
 * estimated wire loads
 Cw_vbp VBP VSS 30f  $ estimated wire load
 Cw_vbpc VBPC VSS 30f  $ estimated wire load
 Cw_vbn VBN VSS 30f  $ estimated wire load
+Cw_vbnco vbn_core VSS 10f  $ estimated wire load
 Cw_vbnc VBNC VSS 30f  $ estimated wire load
+Cw_vbncco vbnc_core VSS 10f  $ estimated wire load
+Cw_vbps VBPS VSS 10f  $ estimated wire load
+Cw_nst1 nst1 VSS 2f  $ estimated wire load
+Cw_nst2 nst2 VSS 2f  $ estimated wire load
+Cw_nst3 nst3 VSS 2f  $ estimated wire load
+Cw_nst4 nst4 VSS 2f  $ estimated wire load
+Cw_nst5 nst5 VSS 2f  $ estimated wire load
+Cw_nst6 nst6 VSS 2f  $ estimated wire load
+Cw_nst7 nst7 VSS 2f  $ estimated wire load
+Cw_nst8 nst8 VSS 2f  $ estimated wire load
+Cw_nst9 nst9 VSS 2f  $ estimated wire load
+Cw_det det VSS 5f  $ estimated wire load
+Cw_nsr nsr VSS 2f  $ estimated wire load
+Cw_detn detn VSS 2f  $ estimated wire load
+Cw_ok ok VSS 5f  $ estimated wire load
 
 .ends bias_gen

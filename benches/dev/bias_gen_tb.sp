@@ -15,7 +15,7 @@ VSUP vsrc 0 pwl(0 0 10u {vsup})
 RSUP vsrc vin 1
 VCELL vin vin_cell 0
 
-XBIAS vin_cell 0 vbp vbpc vbn vbnc bias_gen
+XBIAS vin_cell 0 vbp vbpc vbn vbnc vbps bias_gen
 
 * unit loads
 XLP1 sp vbp vin vin sg13_hv_pmos w=1u l=4u ng=1

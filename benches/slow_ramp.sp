@@ -1,0 +1,48 @@
+Lioq slow ramp: VIN from 0 V to its corner value in tramp, no load, 100 pF
+.param vref=0.5 vdd=3.3 vin_min=1.6 cload=100p trim0=0 trim1=0 trim2=0 trim3=0 tramp=1m
+.csparam tramp={tramp}
+.csparam vdd={vdd}
+.csparam vin_min={vin_min}
+.include fixture.inc
+
+vsup vsup 0 pwl(0 0 {tramp} {vdd})
+rin vsup vin 1
+
+.control
+* 5,000 points over the ramp, and no step above 2 us: longer steps stop with
+* 'timestep too small' where the hold lets go during a 100 ms ramp
+let t_stop = tramp + 200u
+let t_step = tramp/5000
+if t_step gt 2u
+  let t_step = 2u
+end
+let t_final = tramp + 180u
+tran $&t_step $&t_stop
+
+meas tran v_final avg v(vout) from=$&t_final to=$&t_stop
+meas tran nres_final avg v(xdut.xbias.nres) from=$&t_final to=$&t_stop
+meas tran pg_gate avg v(xdut.xos.npg) from=$&t_final to=$&t_stop
+meas tran pg_bias avg v(xdut.xos.nbd) from=$&t_final to=$&t_stop
+meas tran chk_dis avg v(xdut.xos.ndis) from=$&t_final to=$&t_stop
+meas tran vout_peak max v(vout) from=0 to=$&t_stop
+let chk_target = 1.2
+let chk_vout = v_final
+let chk_nres = nres_final
+let chk_pgoff = pg_gate - pg_bias
+.include alive.inc
+
+* settling counted from the moment VIN reaches the low end of the supply range
+let t_supply = tramp*vin_min/vdd
+let band_out = abs(v(vout) - v_final) - 0.02*v_final
+let exit_out = 0
+meas tran exit_out when band_out=0 fall=last from=0 to=$&t_stop
+if alive
+  let peak_v = vout_peak
+  let settle_us = 0
+  if exit_out gt t_supply
+    let settle_us = (exit_out - t_supply)*1e6
+  end
+  print peak_v settle_us
+end
+.endc
+.end
