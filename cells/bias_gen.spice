@@ -102,7 +102,7 @@ XMRT nrt VBP VIN VIN sg13_hv_pmos w=1u l=4u ng=1  $ unit, twice XMRS, so the sou
 XRRH nrt nrr VSS rhigh w=0.5u l=1020u  $ four times XRREF at half its current, so twice V(nres)
 XMRP ok VREF nrr nrr sg13_hv_pmos w=1u l=2u ng=1  $ replica of the input pair at a higher current density
 XMRS ok vbn_core VSS VSS sg13_hv_nmos w=1u l=8u ng=1  $ half a unit
-XMRD ok det VIN VIN sg13_hv_pmos w=0.3u l=1u ng=1  $ no hold while the bias is dead, see below
+XMRD ok det VIN VIN sg13_hv_pmos w=0.3u l=1u ng=1  $ no hold while the bias is dead
 XMB1P okn ok VIN VIN sg13_hv_pmos w=0.3u l=2u ng=1  $ two inverters square up ok
 XMB1N okn ok VSS VSS sg13_hv_nmos w=0.3u l=2u ng=1
 XMB2P hold okn VIN VIN sg13_hv_pmos w=0.3u l=2u ng=1

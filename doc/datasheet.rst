@@ -55,11 +55,19 @@ Characteristics
 ---------------
 
 The figures are in the README's table of results, with the run that made each.
-They come from a run on the schematic with estimated wire loads, made before
-any block was drawn.
+They come from sign-off runs with the drawn error_amp and second_stage
+extracted (capacitance only) and the other blocks as schematics with estimated
+wire loads.
+
+Start-up and supply events
+--------------------------
+
+The bias generator restarts at DC. After a start from a dead state with VIN
+already steady, after a fall of VIN from 3.3 to 1.6 V in 10 us, and after a
+1 ms supply ramp, VOUT recovers within 50 us and stays below 1.32 V at every
+corner in the single runs the README names; a whole run at every corner and the 100 ms ramp are still open.
 
 Known limits
 ------------
 
-- A supply that falls from 3.3 to 1.6 V in 10 us stops the bias reference, and it does not restart until VIN is cycled (doc/notes/bias-falling-supply.md).
 - Output noise is far above the 150 uVrms stretch goal (see the README).

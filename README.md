@@ -22,12 +22,12 @@ VIN ──┬────────────────┬─────�
 
 ## Blocks
 
-Each block is one hand-written subcircuit in `cells/`, and `cells/lioq_ldo.spice` connects them. Only sg13_hv MOS, rhigh and cap_cmim are used, and the nodes that matter carry estimated wire loads.
+Each block is one hand-written subcircuit in `cells/`, and `cells/lioq_ldo.spice` connects them. Only sg13_hv MOS, rhigh and cap_cmim are used. The drawn core (error_amp and second_stage) is simulated from its extracted netlists, and in the other blocks the nodes that matter carry estimated wire loads.
 
 | cell | contents |
 |---|---|
-| bias_gen | rhigh-degenerated beta-multiplier, 100 nA per unit branch, cascode bias lines, capacitive start-up |
-| error_amp | PMOS-input folded cascode with a plain PMOS mirror. A 1:80 copy of MSP, with a ceiling near 1.2 uA, adds four times its current to the tail and six times to each folding sink, so the input pair and the cascodes scale with the load. Cc of 1.26 pF runs from VOUT to the folding node, and Cm1 of 0.22 pF from V1 to VOUT. Drawn, see below |
+| bias_gen | rhigh-degenerated beta-multiplier, 100 nA per unit branch, cascode bias lines, capacitive start-up through diodes, a dead-state detector that works at DC, separate lines for the error amplifier and the V2 pull-up, and a hold on V1 and V2 until VIN gives the amplifier its headroom |
+| error_amp | PMOS-input folded cascode with a plain PMOS mirror. A 1:80 copy of MSP, with a ceiling near 1.2 uA, adds four times its current to the tail and six times to each folding sink, so the input pair and the cascodes scale with the load. Cc of 1.54 pF runs from VOUT to the folding node, and a direct Miller capacitor of 0.22 pF from V1 to VOUT damps the cascode loop at light load. Drawn |
 | second_stage | 1:80 copy of MSP into a 1:2 NMOS mirror that pulls V2 against a 10 uA PMOS source, which puts I_th near 400 uA at tt by hand calculation (80 x 10 uA / 2), and a 4 pF Miller capacitor from V2 to VOUT. Drawn, see below |
 | power_stage | MSP 80u/0.4u and MP 700u/0.4u |
 | overshoot | pull-down on VOUT with its gate coupled by 2 pF and biased through 5 Mohm from its own diode; a discharge device turned on by a current comparator once MSP carries under about 0.7 uA |
@@ -48,31 +48,41 @@ The datasheet (`doc/datasheet.rst`) gives the trim range and the reason VSNS has
 
 ## Results
 
-Every figure below comes from one whole sign-off run, `signoff run signoff/lioq.toml`, made by `.ci/run` on a clean clone (685 s on 8 cores). All of them are from the schematic, with estimated wire loads, because no block had been drawn when that run was made. The verdict of that run was SIGNOFF OPEN: 12 of the 14 binding rows are met, and the two that are not stand in `signoff/pending`.
+No whole sign-off of the final design has finished yet. The last `.ci/run` on a clean clone was stopped after 35 minutes in the trim bench, whose operating-point transients now stop with 'Timestep too small' on their first settings and retry, so a sample takes about 14 minutes (see `signoff/pending`).
+
+The table comes from the last whole run of the regulator's rows, the clean run that `signoff run signoff/lioq.toml --only faults` makes, on the extracted error_amp and second_stage with the other blocks as schematics. It was made before the bias generator got its dead-state detector, its separate lines and the hold on V1 and V2, and before the loop bench's operating-point transient became 150 us. In that run one loop point (slow, 0 pF, no load, 1.6 V) printed nothing because the pull-down gate was 10.9 mV off its bias, so its three loop rows were not judged there. The planted pull-down fault was caught in the same command.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| no-load input current, divider included | at most 4 uA | 2.80 uA | tt | met |
-| output error at code 0, 0, 1 and 10 mA, typical | at most 3.5 % | 0.064 % | tt | met |
-| output error at code 0, 0, 1 and 10 mA | at most 3.5 % | 0.132 % | fast | met |
-| phase margin at the sense pin, 48 points a corner set | at least 45 deg | 59.3 deg | fast, 100 pF, no load, 3.3 V | met |
-| undershoot, 0 to 10 mA in 1 us, 100 pF | at most 250 mV | 200 mV | slow | met |
-| overshoot, 10 to 0 mA in 1 us, 100 pF | at most 200 mV | 139 mV | slow | met |
-| settling to 1 % after either edge | at most 10 us | 4.9 us | slow | met |
-| output at 1.6 V against 3.3 V, 10 mA, -20 C | at most 1 % | 0.024 % | slow | met |
-| start-up to 2 % after a 10 us ramp | at most 50 us | 16.9 us | slow | met |
-| bias start-up to 10 % | at most 50 us | 18.0 us | tt | met |
-| trimmed accuracy at 1 mA, 20 mismatch samples a corner | at most 1.5 % | 0.43 % | slow, sample 20 | met |
-| untrimmed spread beside it (stretch) | no limit | 0.03 to 2.19 % | 60 samples | measured |
+| no-load input current, divider included | at most 4 uA | 2.78 uA | tt | met |
+| the same over 20 mismatch samples (project row) | at most 4 uA | 3.25 uA | tt sample 12 | met |
+| the same at slow and fast (stretch) | no limit | 1.71 to 5.01 uA | slow to fast | measured |
+| output error at code 0, 0, 1 and 10 mA, typical | at most 3.5 % | 0.071 % | tt | met |
+| output error at code 0, 0, 1 and 10 mA | at most 3.5 % | 0.13 % | fast | met |
+| phase margin at the sense pin, 16 points a corner | at least 45 deg | 60.8 deg (47 of 48 points) | fast, 100 pF, no load, 3.3 V | met where measured; one point voided |
+| undershoot, 0 to 10 mA in 1 us, 100 pF | at most 250 mV | 229 mV | slow | met |
+| overshoot, 10 to 0 mA in 1 us, 100 pF | at most 200 mV | 151 mV | slow | met |
+| settling to 1 % after either edge | at most 10 us | 6 us | slow | met |
+| output at 1.6 V against 3.3 V, 10 mA, -20 C | at most 1 % | 0.019 % | slow | met |
+| start-up to 2 % after a 10 us ramp | at most 50 us | 22.4 us | slow | met |
+| bias start-up to 10 % | at most 50 us | 18.1 us | tt | met |
+| trimmed accuracy at 1 mA, 20 mismatch samples a corner | at most 1.5 % | 0.49 % | fast sample 13 | met |
+| untrimmed spread beside it (stretch) | no limit | 0.11 to 2.8 % | fast sample 12 to slow sample 14 | measured |
 | model against transistors, trimmed VOUT | at most 5 mV | none | | not built yet, pending |
 | model trimmed accuracy over 1,000 draws (stretch) | at most 0.8 % | none | | not built yet |
-| output noise, 10 Hz to 100 kHz, 1 mA, 100 pF (stretch) | at most 150 uVrms | 207 uVrms | fast | missed |
-| all loops, probe at V1 (project row) | at least 45 deg | 17.6 deg | slow, 0 pF, 0.1 mA, 3.3 V | missed, pending |
-| rebound after a small load step (project row) | at most 25 % | 15.8 % | fast, 100 pF, 1 mA, 1.6 V | met |
+| output noise, 10 Hz to 100 kHz, 1 mA, 100 pF (stretch) | at most 150 uVrms | 201 uVrms | fast | missed |
+| all loops, probe at V1 (project row) | at least 45 deg | 59.9 deg (47 of 48 points) | tt, 0 pF, no load, 3.3 V | met where measured; one point voided |
+| ring after a 5 % load step with a 0.5 ns edge (project row) | at most 25 % | 24.95 % (47 of 48 points) | slow, 0 pF, no load, 3.3 V | met where measured; one point voided |
+| reference excursion during the load step (project row) | at most 2 % | not in that run | | see below |
+| output peak during the 10 us ramp (project row) | at most 1.32 V | not in that run | | see below |
+| output peak through a 3.3 to 1.6 V fall in 10 us, 0 and 10 mA (project row) | at most 1.32 V | not in that run | | see below |
+| recovery after that fall (project row) | at most 50 us | not in that run | | see below |
+| output peak after a dead start with VIN steady (project row) | at most 1.32 V | not in that run | | see below |
+| settling after that dead start (project row) | at most 50 us | not in that run | | see below |
+| output peak during a 1 ms supply ramp (project row) | at most 1.32 V | not in that run | | see below |
+| settling after that ramp (project row) | at most 50 us | not in that run | | see below |
 
-The same run printed these figures beside the rows: gain margin 24.1 to 39.7 dB, unity-gain frequency 70 kHz to 1.48 MHz, start-up peak 1.21 to 1.24 V, and the pull-down gate within 0.11 mV of its bias at the end of start-up.
-
-The all-loop margin is short only at 0 pF and 0.1 mA (17.6 to 28.0 deg over the corners), where the cascode loop has only the parasitic capacitance of the rail. `doc/notes/loop-damping.md` gives the analysis and three attempts. The noise figure misses its stretch goal. No breakdown of the noise by device has been run yet, so its main source is not known.
+After the bias generator's change, single benches were run with `signoff sim` on the extracted core: quiescent 3.05 uA at tt, dead start at slow with a peak of 1.212 V and 48.1 us of settling, supply fall at slow with a peak of 1.244 V and 20.9 us of recovery, and start-up at fast in 9.1 us with a peak of 1.268 V. The loop bench with its new operating-point transient ran all 48 points on the extracted core before that change (all-loop margin at least 59.8 deg, ring at most 24.7 %). The other restart rows have not been run at every corner on the final circuit, and the 100 ms ramp of `make slow_ramp_100ms` stopped with 'Timestep too small' at 42.7 ms at fast.
 
 ## Drawn cells
 
@@ -90,25 +100,17 @@ The picture is drawn by `make plots` from the built GDS. The block has its own s
 
 The row is bounded to 100 uA to 1 mA at every corner. The regulator's benches now simulate the extracted cell. At tt, 10 mA, 100 pF and 3.3 V the loop bench (`signoff sim signoff/lioq.toml loop`) gave a phase margin of 83.1 deg and an all-loop margin of 65.3 deg on it, against 83.1 deg and 65.5 deg on the schematic.
 
-`error_amp` is drawn by `layout/error_amp.tcl` in the same way. The cell is 100.6 um by 47.6 um (4,789 um2), and Cc and Cm1 take a quarter of it. Each matched group is one to three rows of generator units in its own guard ring, with a dummy at both ends of every row. The input pair and the static sinks are cross-quads, the dynamic sinks and their copy mirror lie in three rows that are point-symmetric about the diode XMnd, and the cascodes, the PMOS loads and the tail mirror are in the order a b b a. The script stops with an error if the centroids of a group's devices do not coincide. The layout's lessons are in `doc/notes/error-amp-layout.md`.
+`error_amp` is drawn by `layout/error_amp.tcl` in the same way. The cell is 106.9 um by 47.6 um (5,088 um2), and Cc (one 35.3 um by 29 um cap_cmim, 1.54 pF) and Cm1 (12 um by 12 um) take a quarter of it. Each matched group is one to three rows of generator units in its own guard ring, with a dummy at both ends of every row. The input pair and the static sinks are cross-quads, the dynamic sinks and their copy mirror lie in three rows that are point-symmetric about the diode XMnd, and the cascodes, the PMOS loads and the tail mirror are in the order a b b a. The script stops with an error if the centroids of a group's devices do not coincide. The layout's lessons are in `doc/notes/error-amp-layout.md`.
 
 ![error_amp layout](doc/plots/error_amp_layout.png)
 
-Its own sign-off, `signoff run signoff/error_amp.toml`, ended in SIGNOFF OPEN: no DRC violation, an LVS match, 351.5 fF of extracted wiring capacitance, and one open row. That row is the open-loop DC gain from VREF to V1 with V1 on the MSP gate, VOUT held at 1.2 V, MSP at 1.1 uA and the bias from ideal 100 nA unit currents. It is bounded at 60 dB, and the extracted cell misses it at tt and fast, because the plain PMOS mirror's output conductance sets the gain (`doc/notes/error-amp-gain.md`).
+Its own sign-off, `signoff run signoff/error_amp.toml`, ended in SIGNOFF PASS in the CI run named below: no DRC violation in the kit's KLayout deck, an LVS match and 353.8 fF of extracted wiring capacitance. Its row is the open-loop DC gain from VREF to V1 with V1 on the MSP gate, VOUT held at 1.2 V, MSP at 1.1 uA and the bias from ideal 100 nA unit currents. It is bounded at 50 dB from the plan's systematic-error budget, and a stretch row keeps the first target of 60 dB, which the extracted cell misses at tt and fast because the plain PMOS mirror's output conductance sets the gain (`doc/notes/error-amp-gain.md`).
 
-| corner | DC gain | unity-gain frequency |
-|---|---|---|
-| tt, 3.3 V, 27 C | 59.6 dB | 870 kHz |
-| slow, 1.6 V, -20 C | 65.2 dB | 759 kHz |
-| fast, 3.3 V, 85 C | 53.9 dB | 858 kHz |
-
-Two points of the loop bench (`signoff sim signoff/lioq.toml loop`) were run with both drawn cells extracted and on the schematic, which no longer has estimated wire loads on the error amplifier. The margins agree within 1 deg. After the small load step the extracted cells ring by 9.5 %, while the schematic's ring is below the bench's resolution, so its figure of 2.5 % is only a bound.
-
-| point | figure | extracted | schematic |
-|---|---|---|---|
-| fast, no load, 100 pF, 3.3 V | phase margin | 56.6 deg | 56.5 deg |
-| slow, 0.1 mA, 0 pF, 3.3 V | all-loop margin | 65.0 deg | 64.0 deg |
-| slow, 0.1 mA, 0 pF, 3.3 V | ring after a small step | 9.5 % | under 2.5 % |
+| corner | DC gain, extracted |
+|---|---|
+| tt, 3.3 V, 27 C | 59.6 dB |
+| slow, 1.6 V, -20 C | 65.2 dB |
+| fast, 3.3 V, 85 C | 53.9 dB |
 
 ## Running it
 

@@ -1,10 +1,25 @@
-# Bias generator dies when VIN falls fast
+# Bias generator died when VIN fell fast, and could stay dead
 
 ## What was seen
-In a line bench that held 10 mA and stepped VIN from 3.3 to 1.6 V in 10 us, V(nres) went to zero and VOUT rose to 1.44 V. The bias never restarted (tt, 27 C).
+In a line bench that held 10 mA and stepped VIN from 3.3 to 1.6 V in 10 us, V(nres) went to zero and VOUT rose to 1.44 V. The bias never restarted (tt, 27 C). A slow supply rise had the same hazard: the only start-up drive was C dV/dt, which is 33 pA into 1 pF for a 100 ms rise to 3.3 V, within what leakage takes at 85 C.
 
 ## Cause
-The start-up capacitors from VIN to VBN and VBNC couple a falling VIN downward. That turns the NMOS side of the reference off, and the capacitive start-up acts only on a rising VIN.
+The start-up capacitors from VIN to VBN and VBNC coupled a falling VIN downward, which turned the NMOS side of the reference off. Nothing acted at DC, so once the reference was dead with VIN steady it stayed dead.
 
-## Status
-This is not fixed. The line bench starts a separate regulator at each end of the input range, so the dropout row is judged on two settled outputs. A fast falling supply is outside every locked row, but a restart path for the reference is needed before release.
+## Fix
+- Each start-up capacitor now reaches its line through a diode (XMDN, XMDNC), so it lifts the NMOS lines on a rising VIN and leaves them alone when VIN falls or droops.
+- A dead-state detector works at DC. A stack of ten 0.3u/300u PMOS in strong inversion gives about 10 nA at tt and 1.4 nA at slow that owes nothing to the bias, and half of it pulls the node det down. A copy of the PMOS diode current pulls det up, which can flow only while the whole loop conducts. While det is low, XMI2 to XMI4 pull the PMOS cascode line down and lift the NMOS gate and cascode lines. The detector has hysteresis (an eighth of a unit pulls det up until it switches, then a whole unit holds it), so the injection lasts until the loop carries most of its current, and it is off at rest.
+- While det reads dead, XMRD releases the hold on V1 and V2 of the next note, so the hold acts only once the detector has seen the loop conduct.
+
+The benches supply_fall (3.3 to 1.6 V in 10 us at no load and at 10 mA), dead_start (the bias lines forced dead and released with VIN already steady, no capacitive kick) and slow_ramp (a 1 ms ramp in the rows, 100 ms with `make slow_ramp_100ms`) each print the start-up peak and a recovery time, and project rows bound the peak at 1.32 V and the recovery at 50 us at every corner. The figures are in the README. The dead start at slow settles in about 48 us, close to its 50 us row, because the stack gives only 1.4 nA there.
+
+# VOUT overshot on a slow supply ramp
+
+## What was seen
+With a supply ramp a hundred times slower than the bench's 10 us, VOUT peaked near 1.31 V at fast and 1.36 V with the fs process at 3.3 V and 85 C during the ramp (schematic, no load, 100 pF), against 1.21 to 1.24 V after a 10 us ramp.
+
+## Cause
+The error amplifier needs about 1.35 V of VIN before it can pull V1 up. Below that, MSP and MP are fully on and VOUT follows VIN. A slow ramp lets VOUT follow VIN past 1.2 V before the amplifier takes hold.
+
+## Fix
+V1 and V2 are held at VIN (XMH1, XMH2) while VIN is short of the amplifier's headroom, from the moment the detector reads the bias alive. A replica chain of a unit current, four times the degeneration resistor and a copy of the input pair with its gate at VREF releases the hold near VREF + VSG + 2 V(nres), 1.42 to 1.45 V over the corners, and the resistor's PTAT drop makes up for the VSG falling with temperature. An earlier cut of this hold peaked at 1.255 V on the 100 ms ramp at fast (`make slow_ramp_100ms CORNER=fast`, schematic). With the final circuit that run stopped with 'Timestep too small' at 42.7 ms (trouble with node vref), so the 100 ms ramp has no figure yet and stands in the pending list. The rows take the 1 ms ramp.
