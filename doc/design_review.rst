@@ -37,8 +37,8 @@ extracted error_amp and second_stage and the schematic of the other blocks.
      - Above I_th the inner loop through Cc, V1, the second stage, V2 and MP can be unstable while the VSNS probe still shows margin.
      - high
      - Probe at V1 and a small load step in the loop bench. A 4 pF Miller capacitor from V2 to VOUT, and dynamic sink current six times the copy so the cascode gm follows MSP.
-     - loop (all_loop_margin_deg, step_overshoot_pct) at every locked point
-     - the fault is real: the first cut rang while the VSNS probe showed 80 deg. Now the V1 probe gives at least 45 deg at 42 of 48 points, but 17.6 to 28.0 deg at 0 pF and 0.1 mA, where the VSNS probe gives 86 to 90 deg; the small step rebounds at most 15.8 %. The all-loop row stays pending (doc/notes/loop-damping.md)
+     - loop (all_loop_margin_deg, step_ring_pct) at every locked point
+     - the fault is real: the first cut rang while the VSNS probe showed 80 deg, and before the direct Miller capacitor the V1 probe gave 17.6 to 28.0 deg at 0 pF and 0.1 mA. With it, the V1 probe gives at least 59.9 deg over the 47 points of the last whole run (see R15)
    * - R4
      - The phase-margin budget set at tt loses about 11 deg at fast.
      - high
