@@ -66,9 +66,12 @@ XCSS VBPS VSS cap_cmim w=20u l=20u  $ 0.6 pF holds the line on a V2 edge and hol
 * so XCDT holds det at VSS at power-up until the loop proves itself. While det is low,
 * XMI3 and XMI4 lift the NMOS cascode and gate lines and XMI2 pulls the PMOS cascode line
 * down, which turns every branch on.
-* The detector has hysteresis. While det is low only XMSP1, an eighth of a unit, pulls it
-* up, so the injection goes on until the loop carries most of its current. Once det is
-* high, XMSP2 adds a whole unit and holds it there.
+* The detector has no hysteresis. A latch here (a whole unit switched onto det once it
+* read alive) made ngspice's transient operating point fail with 'Timestep too small' at
+* about a quarter of the loop bench's points, and the reference needs none: once its loop
+* carries a few percent of its current it regenerates to the operating point by itself.
+* XMSP1 releases the injection once the loop's unit current passes four times the stack
+* current, about 6 nA at slow. At rest det sits 5 to 35 mV below VIN over the corners.
 XMST1 nst1 VSS VIN VIN sg13_hv_pmos w=0.3u l=300u ng=1
 XMST2 nst2 VSS nst1 VIN sg13_hv_pmos w=0.3u l=300u ng=1
 XMST3 nst3 VSS nst2 VIN sg13_hv_pmos w=0.3u l=300u ng=1
@@ -82,9 +85,7 @@ XMST10 nsr VSS nst9 VIN sg13_hv_pmos w=0.3u l=300u ng=1
 XMSD nsr nsr VSS VSS sg13_hv_nmos w=1u l=4u ng=1  $ stack current into a diode
 XMSM det nsr VSS VSS sg13_hv_nmos w=1u l=8u ng=1  $ half of it onto det
 XCDT det VSS cap_cmim w=6u l=6u  $ 54 fF, det starts low
-XMSP1 det VBP VIN VIN sg13_hv_pmos w=0.5u l=16u ng=1  $ an eighth of a unit
-XMSP2 nsw VBP VIN VIN sg13_hv_pmos w=1u l=4u ng=1  $ unit source
-XMSW det detn nsw VIN sg13_hv_pmos w=1u l=1u ng=1  $ on once the loop reads alive
+XMSP1 det VBP VIN VIN sg13_hv_pmos w=0.5u l=16u ng=1  $ an eighth of a unit, against half the stack current
 XMDTP detn det VIN VIN sg13_hv_pmos w=0.3u l=4u ng=1  $ detn is high while the bias is dead
 XMDTN detn det VSS VSS sg13_hv_nmos w=0.3u l=4u ng=1
 XMI2 VBPC detn VSS VSS sg13_hv_nmos w=0.3u l=4u ng=1  $ a few uA while the bias is dead, off at rest
@@ -97,12 +98,15 @@ XMI4 vbn_core det VIN VIN sg13_hv_pmos w=0.3u l=8u ng=1  $ lifts the NMOS gate l
 * are therefore held at VIN while the bias is dead or VIN is short of that headroom. The
 * replica chain (XMRT, XRRH, XMRP) must carry the current of XMRS with XMRP's gate at VREF,
 * so it releases near VREF + VSG + 2 x V(nres), 1.42 to 1.45 V over the corners. The
-* resistor's drop is PTAT and makes up for the VSG falling with temperature.
+* resistor's drop is PTAT and makes up for the VSG falling with temperature. XMRD keeps
+* the hold on while the detector reads dead, so a restart from a dead bias begins with both
+* pass devices off. Without it, V1 drifted while the amplifier had no bias, and a dead
+* start at fast peaked at 1.366 V.
 XMRT nrt VBP VIN VIN sg13_hv_pmos w=1u l=4u ng=1  $ unit, twice XMRS, so the source stays near VIN at the threshold
 XRRH nrt nrr VSS rhigh w=0.5u l=1020u  $ four times XRREF at half its current, so twice V(nres)
 XMRP ok VREF nrr nrr sg13_hv_pmos w=1u l=2u ng=1  $ replica of the input pair at a higher current density
 XMRS ok vbn_core VSS VSS sg13_hv_nmos w=1u l=8u ng=1  $ half a unit
-XMRD ok det VIN VIN sg13_hv_pmos w=0.3u l=1u ng=1  $ no hold while the bias is dead
+XMRD ok detn VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1  $ hold while the bias is dead
 XMB1P okn ok VIN VIN sg13_hv_pmos w=0.3u l=2u ng=1  $ two inverters square up ok
 XMB1N okn ok VSS VSS sg13_hv_nmos w=0.3u l=2u ng=1
 XMB2P hold okn VIN VIN sg13_hv_pmos w=0.3u l=2u ng=1

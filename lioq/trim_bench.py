@@ -19,9 +19,10 @@ DISCHARGE_REST_V = 0.1
 REPEAT_TOLERANCE_V = 1e-4
 
 # Transient operating points from rest (step, stop, supply ramp), tried in turn.
-# Each can stop with 'timestep too small' at some point of some sample, and a
-# group of points that fails is run again whole with the next one.
-OPTRAN_SETTINGS = ("100n 100u 0", "100n 100u 10u", "50n 100u 0", "20n 100u 0")
+# Each can stop with 'timestep too small' at some point of some sample. A group
+# of points that fails on the first is run again one point at a time, and each
+# point tries the settings in turn, so one hard point costs only its own retries.
+OPTRAN_SETTINGS = ("100n 150u 0", "200n 150u 0", "50n 150u 0", "100n 150u 10u", "20n 100u 0")
 
 
 class BenchError(RuntimeError):
@@ -78,19 +79,35 @@ def deck_text(points, header, netlist, optran=OPTRAN_SETTINGS[0]):
     return "\n".join(lines)
 
 
-def simulate(points, name):
+def run_deck(points, name, optran):
+    """One ngspice run of a group of points; the log, or None if ngspice failed."""
     folder = Path(setting("DIR"))
-    for attempt, optran in enumerate(OPTRAN_SETTINGS):
-        deck = folder / f"{name}_{attempt}.sp"
-        deck.write_text(deck_text(points, setting("HEADER"), setting("NETLIST"), optran))
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-        log = done.stdout + done.stderr
-        (folder / f"{name}_{attempt}.log").write_text(log)
-        if done.returncode == 0 and not re.search(r"(?m)^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted", log):
-            break
-    else:
-        raise BenchError(f"ngspice failed in {name} with every operating-point setting; see {name}_*.log")
-    return parse_points(log, points, name)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text(points, setting("HEADER"), setting("NETLIST"), optran))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted", log):
+        return None
+    return log
+
+
+def simulate(points, name):
+    """VOUT at each point: the group in one run, or else each point alone with every setting in turn."""
+    log = run_deck(points, f"{name}_0", OPTRAN_SETTINGS[0])
+    if log is not None:
+        return parse_points(log, points, name)
+    results = []
+    for index, point in enumerate(points):
+        for attempt, optran in enumerate(OPTRAN_SETTINGS):
+            log = run_deck([point], f"{name}_p{index}_{attempt}", optran)
+            if log is not None:
+                break
+        else:
+            raise BenchError(f"ngspice failed in {name} at point {index} with every operating-point setting; "
+                             f"see {name}_p{index}_*.log")
+        results += parse_points(log, [point], f"{name} point {index}")
+    return results
 
 
 def parse_points(log, points, name):

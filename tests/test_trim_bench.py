@@ -72,3 +72,32 @@ def test_unset_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(BenchError, match="SIGNOFF_DIR is not set"):
         trim_bench.setting("DIR")
+
+
+def point_log(index, point):
+    """The lines that a one-point deck prints, taken from the three-point case."""
+    lines = [line for line in log().splitlines() if line.startswith(f"p{index}_")]
+    return "\n".join(line.replace(f"p{index}_", "p0_") for line in lines) + "\n"
+
+
+def test_failed_group_runs_each_point_alone(monkeypatch):
+    calls = []
+
+    def fake_run(points, name, optran):
+        calls.append((name, optran))
+        if len(points) > 1:
+            return None
+        index = POINTS.index(points[0])
+        if index == 1 and optran == trim_bench.OPTRAN_SETTINGS[0]:
+            return None
+        return point_log(index, points[0])
+
+    monkeypatch.setattr(trim_bench, "run_deck", fake_run)
+    assert trim_bench.simulate(POINTS, "case") == [1.2031, 1.161, 1.188]
+    assert [name for name, _ in calls] == ["case_0", "case_p0_0", "case_p1_0", "case_p1_1", "case_p2_0"]
+
+
+def test_point_that_fails_every_setting_fails(monkeypatch):
+    monkeypatch.setattr(trim_bench, "run_deck", lambda points, name, optran: None)
+    with pytest.raises(BenchError, match="at point 0 with every operating-point setting"):
+        trim_bench.simulate(POINTS, "case")
