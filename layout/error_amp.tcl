@@ -1,16 +1,6 @@
 # error_amp layout from the kit's device generators, written to error_amp.gds in the working folder (um throughout)
 
-proc rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-# a port is a top-cell patch of metal with its label
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 proc hline {layer y x1 x2 {half 0.14}} {
     rect $layer [expr {min($x1, $x2)}] [expr {$y - $half}] [expr {max($x1, $x2)}] [expr {$y + $half}]
@@ -154,14 +144,6 @@ proc bus {span net y args} {
     hline metal3 $y [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
 }
 
-proc centre {name} {
-    select cell $name
-    set bbox [box values]
-    select clear
-    return [list [expr {([lindex $bbox 0] + [lindex $bbox 2]) / 2.0}] \
-                 [expr {([lindex $bbox 1] + [lindex $bbox 3]) / 2.0}]]
-}
-
 # every device of a group must have its units' centroid on the same point
 proc check_centroids {group} {
     set units {}
@@ -173,15 +155,7 @@ proc check_centroids {group} {
     }
     set report {}
     dict for {device names} $units {
-        set sx 0.0
-        set sy 0.0
-        foreach name $names {
-            lassign [centre $name] x y
-            set sx [expr {$sx + $x}]
-            set sy [expr {$sy + $y}]
-        }
-        set n [llength $names]
-        lappend report $device [expr {$sx / $n}] [expr {$sy / $n}]
+        lappend report $device {*}[centroid $names]
     }
     lassign $report first x0 y0
     set line "$group centroids:"

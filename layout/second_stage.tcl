@@ -1,42 +1,12 @@
 # second_stage layout from the kit's device generators, written to second_stage.gds in the working folder (um throughout)
 
-proc rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-# a port is a top-cell patch of metal with its label
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # generator cell placed with its own origin at (x, y)
 proc place {device name x y args} {
     set cell [magic::gencell_makecell sg13g2::$device {*}$args doports 0]
     getcell $cell child 0 0 parent ${x}um ${y}um
     identify $name
-}
-
-proc centre {name} {
-    select cell $name
-    set bbox [box values]
-    select clear
-    return [list [expr {([lindex $bbox 0] + [lindex $bbox 2]) / 2.0}] \
-                 [expr {([lindex $bbox 1] + [lindex $bbox 3]) / 2.0}]]
-}
-
-proc centroid {names} {
-    set sx 0.0
-    set sy 0.0
-    foreach name $names {
-        lassign [centre $name] x y
-        set sx [expr {$sx + $x}]
-        set sy [expr {$sy + $y}]
-    }
-    set n [llength $names]
-    return [list [expr {$sx / $n}] [expr {$sy / $n}]]
 }
 
 proc build {} {
