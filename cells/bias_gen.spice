@@ -65,7 +65,9 @@ XCSS VBPS VSS cap_cmim w=20u l=20u  $ 0.6 pF holds the line on a V2 edge and hol
 * half its current. The stack's gate area makes it a line with a time constant near 1 ms,
 * so XCDT holds det at VSS at power-up until the loop proves itself. While det is low,
 * XMI3 and XMI4 lift the NMOS cascode and gate lines and XMI2 pulls the PMOS cascode line
-* down, which turns every branch on.
+* down, which turns every branch on. XMI5 lifts the amplifier's VBN line as well: a dead
+* amplifier leaves its folding node near VIN with Cc behind it, and its own unit branch
+* needs about 10 us to charge VBN's 0.6 pF before the sinks can pull that node down.
 * The detector has no hysteresis. A latch here (a whole unit switched onto det once it
 * read alive) made ngspice's transient operating point fail with 'Timestep too small' at
 * about a quarter of the loop bench's points, and the reference needs none: once its loop
@@ -91,6 +93,7 @@ XMDTN detn det VSS VSS sg13_hv_nmos w=0.3u l=4u ng=1
 XMI2 VBPC detn VSS VSS sg13_hv_nmos w=0.3u l=4u ng=1  $ a few uA while the bias is dead, off at rest
 XMI3 vbnc_core det VIN VIN sg13_hv_pmos w=0.3u l=4u ng=1  $ lifts the NMOS cascode line
 XMI4 vbn_core det VIN VIN sg13_hv_pmos w=0.3u l=8u ng=1  $ lifts the NMOS gate line
+XMI5 VBN det VIN VIN sg13_hv_pmos w=0.3u l=8u ng=1  $ lifts the amplifier's NMOS line, so its sinks drain the folding node early
 
 * hold of the pass devices
 * The error amplifier needs about 1.35 V of VIN before it can pull V1 up again. Below that

@@ -134,7 +134,7 @@ The project needs `signoff`, the sign-off tool installed on this machine (`signo
 | lioq/ | `trim.py`, the production trim, and `trim_bench.py`, the trim command bench |
 | signoff/ | the configuration, the locked limits (a copy) and the open items |
 | tests/ | pytest, with the inputs it writes in `tests/cases/`, and the planted faults in `tests/faults/` |
-| layout/ | the Magic script of each drawn cell, and `plot_layout.py`, which draws a built GDS to a PNG |
+| layout/ | the Magic script of each drawn cell, `draw.tcl` with the drawing procedures that both scripts source, and `plot_layout.py`, which draws a built GDS to a PNG |
 | doc/ | datasheet, design review table, notes on design failures in `doc/notes/`, and the layout picture in `doc/plots/` |
 
 The Python code uses only the standard library, and the tests need pytest (`requirements.txt`).
