@@ -9,7 +9,7 @@ PDK_ROOT ?= /opt/pdk
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: setup signoff test pytest bench layout plots slow_ramp_100ms clean
+.PHONY: setup signoff test pytest bench layout plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -43,10 +43,6 @@ pytest: setup
 # one bench at one corner while designing: make bench BENCH=loop CORNER=fast
 bench: layout
 	signoff sim signoff/lioq.toml $(BENCH) --corner $(CORNER)
-
-# the slow ramp bench with a 100 ms ramp, a few minutes a corner: make slow_ramp_100ms CORNER=fast
-slow_ramp_100ms: layout
-	signoff sim signoff/lioq.toml slow_ramp --corner $(CORNER) --at tramp=100m
 
 # drawn cells, from their Magic scripts, into build/layout
 layout:

@@ -11,7 +11,7 @@ The start-up capacitors from VIN to VBN and VBNC coupled a falling VIN downward,
 - A dead-state detector works at DC. A stack of ten 0.3u/300u PMOS in strong inversion gives about 10 nA at tt and 1.4 nA at slow that owes nothing to the bias, and half of it pulls the node det down. A copy of the PMOS diode current pulls det up, which can flow only while the whole loop conducts. While det is low, XMI2 to XMI4 pull the PMOS cascode line down and lift the NMOS gate and cascode lines. An eighth of a unit pulls det up, so the injection lasts until the loop carries four times the stack current, and it is off at rest. A first cut had hysteresis; it made transient operating points fail (doc/notes/detector-latch-optran.md).
 - While det reads dead, XMRD keeps the hold of the next note on V1 and V2, so a restart from a dead bias begins with both pass devices off. A first cut released the hold while dead, and the dead start at fast peaked at 1.366 V.
 
-The benches supply_fall (3.3 to 1.6 V in 10 us at no load and at 10 mA), dead_start (the bias lines forced dead and released with VIN already steady, no capacitive kick) and slow_ramp (a 1 ms ramp in the rows, 100 ms with `make slow_ramp_100ms`) each print the start-up peak and a recovery time, and project rows bound the peak at 1.32 V and the recovery at 50 us at every corner. The figures are in the README. The dead start at slow settles in about 48 us, close to its 50 us row: the bias is back after about 6 us, and the amplifier then slews V1 from VIN with its minimum tail current.
+The benches supply_fall (3.3 to 1.6 V in 10 us at no load and at 10 mA), dead_start (the bias lines forced dead and released with VIN already steady, no capacitive kick) and slow_ramp (a 1 ms ramp in the rows, 100 ms with `make slow_ramp_100ms`) each print the start-up peak and a recovery time, and project rows bound the peak at 1.32 V and the recovery at 50 us at every corner. The figures are in the README. The dead start at slow first settled in 48.1 us, close to its 50 us row. The bias was back after about 6 us, but a dead amplifier leaves its folding node near VIN, and with Cc (1.54 pF) behind it the sinks needed about 25 us to pull it down, the first 10 of them waiting for the amplifier's own VBN line to charge. XMI5 now lifts that line during the injection too, and the dead start settles in 26.8 us at slow, 25.9 us at tt and 12.2 us at fast (signoff sim, extracted core).
 
 # VOUT overshot on a slow supply ramp
 
