@@ -510,12 +510,12 @@ proc build {} {
     vline metal1 53.0 [expr {$gy + 2.09}] [expr {$ly2 - 2.59}] 0.15
 
     # compensation: Cc beside the folding node, Cm1 beside V1, bottom plates on VOUT
-    foreach {name width length x y} {XCc 35.3 29 88.65 15.7 XCm1 12 12 77.0 38.0} {
+    foreach {name width length x y} {XCc 35.3 29 88.65 15.7 XCm1 12.5 12.5 77.25 38.25} {
         set cell [magic::gencell_makecell sg13g2::cap_cmim w $width l $length nx 1 ny 1 doports 0]
         getcell $cell child 0 0 parent ${x}um ${y}um
         identify $name
     }
-    rect metal5 70.4 30.8 83.6 31.4
+    rect metal5 70.4 30.8 84.1 31.4
     plate_tap 68.5 [expr {$sy + 1.5}] 71.2
     stack 3 4 [dict get $::spine V1] 38.0
     hline metal3 38.0 [expr {[dict get $::spine V1] - 0.2}] 68.7
