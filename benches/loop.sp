@@ -32,8 +32,9 @@ bload vout 0 i = tanh(max(v(vout), 0)/0.1)*(iload + istep*(uramp(time - step_at)
 * The operating point comes from a 150 us transient from rest, because the
 * self-biased loop has a dead state that plain Newton steps can land on. At
 * slow the pull-down gate needs more than 100 us to come within 10 mV of its
-* bias. Every analysis below repeats this transient.
-optran 0 0 0 100n 150u 0
+* bias. Every analysis below repeats this transient. Steps of 200 ns take a
+* quarter less CPU time than 100 ns and give the same operating point.
+optran 0 0 0 200n 150u 0
 op
 let chk_vout = v(vout)
 let chk_target = 1.2

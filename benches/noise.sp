@@ -7,8 +7,8 @@ rin vsup vin 1
 iload vout 0 1m
 
 .control
-* operating point from a 150 us transient from rest in 100 ns steps, as in the loop bench
-optran 0 0 0 100n 150u 0
+* operating point from a 150 us transient from rest in 200 ns steps, as in the loop bench
+optran 0 0 0 200n 150u 0
 op
 let chk_vout = v(vout)
 let chk_target = 1.2

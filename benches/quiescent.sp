@@ -6,7 +6,9 @@ vsup vsup 0 pwl(0 0 10u {vdd})
 rin vsup vin 1
 
 .control
-tran 20n 300u
+* Steps of up to 200 ns: the settled current reads within 0.01 nA of 20 ns steps
+* at tt, for a fifth of the CPU time.
+tran 20n 300u 0 200n
 
 * window after ten time constants of the pull-down gate
 meas tran iin avg i(vsup) from=200u to=300u

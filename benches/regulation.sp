@@ -7,7 +7,8 @@ rin vsup vin 1
 iload vout 0 pwl(0 0 150u 0 151u 1m 200u 1m 201u 10m 250u 10m)
 
 .control
-tran 20n 250u
+* Steps of up to 200 ns: the settled outputs are all that is read.
+tran 20n 250u 0 200n
 
 meas tran v_0ma avg v(vout) from=130u to=150u
 meas tran v_1ma avg v(vout) from=180u to=200u

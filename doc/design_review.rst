@@ -108,7 +108,7 @@ extracted error_amp and second_stage and the schematic of the other blocks.
    * - R15
      - At 0 pF and 0.1 mA the loop rang near 90 MHz with a damping near 0.16, while the small-step figure read 2 %, because its 10 ns edge and 20 ns gear steps could not see the mode and its rebound rode on the slow recovery.
      - medium
-     - The loop bench now steps the load by 5 % with a 0.5 ns edge, in trapezoidal steps of a fortieth of the faster unity-gain period, and takes the ratio of successive swings (step_ring_pct). A 0.22 pF direct Miller capacitor from V1 to VOUT beside Cc, now 1.54 pF, damps the cascode loop without more current in the folding sinks.
+     - The loop bench now steps the load by 5 % with a 0.5 ns edge, in trapezoidal steps of a fortieth of the faster unity-gain period, and takes the ratio of successive swings (step_ring_pct). A 0.24 pF direct Miller capacitor from V1 to VOUT beside Cc, now 1.54 pF, damps the cascode loop without more current in the folding sinks.
      - loop at every locked point and corner; the design without the Miller capacitor as the known bad case
      - the known bad case (no Cm1, Cc 1.1 pF) reads 62.8 % against 25 % at slow, 0.1 mA, 0 pF, where the old figure read 2.4 %. With Cm1 the all-loop margin is at least 59.9 deg and the ring at most 24.95 % over the 47 points of the last whole run, both at no load and 0 pF (doc/notes/loop-damping.md, four attempts)
    * - R16

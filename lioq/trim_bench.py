@@ -22,7 +22,7 @@ REPEAT_TOLERANCE_V = 1e-4
 # Each can stop with 'timestep too small' at some point of some sample. A group
 # of points that fails on the first is run again one point at a time, and each
 # point tries the settings in turn, so one hard point costs only its own retries.
-OPTRAN_SETTINGS = ("100n 150u 0", "200n 150u 0", "50n 150u 0", "100n 150u 10u", "20n 100u 0")
+OPTRAN_SETTINGS = ("200n 150u 0", "100n 150u 0", "50n 150u 0", "100n 150u 10u", "20n 100u 0")
 
 
 class BenchError(RuntimeError):

@@ -26,8 +26,8 @@ Each block is one hand-written subcircuit in `cells/`, and `cells/lioq_ldo.spice
 
 | cell | contents |
 |---|---|
-| bias_gen | rhigh-degenerated beta-multiplier, 100 nA per unit branch, cascode bias lines, capacitive start-up through diodes, a dead-state detector that works at DC, separate lines for the error amplifier and the V2 pull-up, and a hold on V1 and V2 until VIN gives the amplifier its headroom |
-| error_amp | PMOS-input folded cascode with a plain PMOS mirror. A 1:80 copy of MSP, with a ceiling near 1.2 uA, adds four times its current to the tail and six times to each folding sink, so the input pair and the cascodes scale with the load. Cc of 1.54 pF runs from VOUT to the folding node, and a direct Miller capacitor of 0.22 pF from V1 to VOUT damps the cascode loop at light load. Drawn |
+| bias_gen | rhigh-degenerated beta-multiplier, 100 nA per unit branch, cascode bias lines, capacitive start-up through diodes, a dead-state detector that works at DC, separate lines for the error amplifier and the V2 pull-up, and a hold on V1 and V2 while the bias is dead and until VIN gives the amplifier its headroom |
+| error_amp | PMOS-input folded cascode with a plain PMOS mirror. A 1:80 copy of MSP, with a ceiling near 1.2 uA, adds four times its current to the tail and six times to each folding sink, so the input pair and the cascodes scale with the load. Cc of 1.54 pF runs from VOUT to the folding node, and a direct Miller capacitor of 0.24 pF from V1 to VOUT damps the cascode loop at light load. Drawn |
 | second_stage | 1:80 copy of MSP into a 1:2 NMOS mirror that pulls V2 against a 10 uA PMOS source, which puts I_th near 400 uA at tt by hand calculation (80 x 10 uA / 2), and a 4 pF Miller capacitor from V2 to VOUT. Drawn, see below |
 | power_stage | MSP 80u/0.4u and MP 700u/0.4u |
 | overshoot | pull-down on VOUT with its gate coupled by 2 pF and biased through 5 Mohm from its own diode; a discharge device turned on by a current comparator once MSP carries under about 0.7 uA |
@@ -100,7 +100,7 @@ The picture is drawn by `make plots` from the built GDS. The block has its own s
 
 The row is bounded to 100 uA to 1 mA at every corner. The regulator's benches now simulate the extracted cell. At tt, 10 mA, 100 pF and 3.3 V the loop bench (`signoff sim signoff/lioq.toml loop`) gave a phase margin of 83.1 deg and an all-loop margin of 65.3 deg on it, against 83.1 deg and 65.5 deg on the schematic.
 
-`error_amp` is drawn by `layout/error_amp.tcl` in the same way. The cell is 106.9 um by 47.6 um (5,088 um2), and Cc (one 35.3 um by 29 um cap_cmim, 1.54 pF) and Cm1 (12 um by 12 um) take a quarter of it. Each matched group is one to three rows of generator units in its own guard ring, with a dummy at both ends of every row. The input pair and the static sinks are cross-quads, the dynamic sinks and their copy mirror lie in three rows that are point-symmetric about the diode XMnd, and the cascodes, the PMOS loads and the tail mirror are in the order a b b a. The script stops with an error if the centroids of a group's devices do not coincide. The layout's lessons are in `doc/notes/error-amp-layout.md`.
+`error_amp` is drawn by `layout/error_amp.tcl` in the same way. The cell is 106.9 um by 47.6 um (5,088 um2), and Cc (one 35.3 um by 29 um cap_cmim, 1.54 pF) and Cm1 (12.5 um by 12.5 um, 0.24 pF) take a quarter of it. Each matched group is one to three rows of generator units in its own guard ring, with a dummy at both ends of every row. The input pair and the static sinks are cross-quads, the dynamic sinks and their copy mirror lie in three rows that are point-symmetric about the diode XMnd, and the cascodes, the PMOS loads and the tail mirror are in the order a b b a. The script stops with an error if the centroids of a group's devices do not coincide. The layout's lessons are in `doc/notes/error-amp-layout.md`.
 
 ![error_amp layout](doc/plots/error_amp_layout.png)
 

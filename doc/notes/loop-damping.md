@@ -34,4 +34,14 @@ The capacitor alone costs outer margin and load-step undershoot, because V1 must
 
 The first row is also the known bad case for the ring figure of the loop bench (step_ring_pct): it reads 62.8 % against the row's 25 %, where the old rebound figure read 2.4 %.
 
-With the core drawn, the ring at no load and 0 pF is the largest left: 17 to 25 % over the corners (22.8 % at tt, 24.7 to 25.0 % at slow, 3.3 V, on the extracted core), with all-loop margins near 60 deg. A 0.29 pF Cm1 took it to 20.8 % at slow but raised the undershoot at slow to 245 mV, and a 1.74 pF Cc raised it to 29.8 % (schematic, `signoff sim` at slow, 3.3 V, one point each). We kept 0.22 pF, which leaves about 20 mV of undershoot margin and very little ring margin at slow.
+With the core drawn, the ring at no load and 0 pF is the largest left: 17 to 25 % over the corners (22.8 % at tt, 24.7 to 25.0 % at slow, 3.3 V, on the extracted core), with all-loop margins near 60 deg. A 0.29 pF Cm1 took it to 20.8 % at slow but raised the undershoot at slow to 245 mV, and a 1.74 pF Cc raised it to 29.8 % (schematic, `signoff sim` at slow, 3.3 V, one point each). We kept 0.22 pF then, which left about 20 mV of undershoot margin and very little ring margin at slow.
+
+5. After the bias generator got its own lines for the amplifier and the hold on V1 and V2, the whole sign-off run on a clean clone read 25.26 % at slow, no load, 0 pF, 3.3 V, over the row, with the undershoot at slow 230.1 mV. Cm1 was raised in the drawn cell and the cell signed off again (DRC, LVS, extraction), then the two figures were taken at slow with `signoff sim` on the extracted core:
+
+| Cm1 | ring, slow, no load, 0 pF, 3.3 V | undershoot, slow |
+|---|---|---|
+| 12u x 12u, 0.22 pF | 25.26 % (whole run) | 230.1 mV (whole run) |
+| 12.5u x 12.5u, 0.24 pF | 24.07 % | 235.5 mV |
+| 13u x 13u, 0.26 pF | 22.82 % | 241.1 mV |
+
+We keep 12.5u x 12.5u. Each row keeps some margin, and more of it stays on the undershoot, which is a limit of the specification, than on the ring, which is the project's own row. Both stay close to their bounds at slow, and they move against each other with Cm1.
