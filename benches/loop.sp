@@ -93,6 +93,10 @@ let step_max = 1/(40*f_fast)
 let step_stop = 20n + 8/f_fast
 set step_max = "$&step_max"
 set step_stop = "$&step_stop"
+* The step's own operating point is solved with trapezoidal steps at the tight
+* tolerance. There 200 ns steps stopped with 'Timestep too small' at four fast
+* points, so this one takes 100 ns.
+optran 0 0 0 100n 150u 0
 option reltol=1e-6
 option method=trap
 tran $step_max $step_stop 0 $step_max
