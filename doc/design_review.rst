@@ -97,7 +97,7 @@ extracted error_amp and second_stage and the schematic of the other blocks.
      - The bias reference has only capacitive start-up. It dies when VIN falls from 3.3 to 1.6 V in 10 us, it can stay dead after a slow rise, and a slow ramp lifts VOUT to 1.31 V at fast before the loop takes hold.
      - high
      - The start-up capacitors act through diodes, so a falling VIN leaves the lines alone. A dead-state detector compares a bias-independent 10 nA (at tt) from a long PMOS stack with a copy of the loop current and injects into the lines only while the loop is dead; a first cut with hysteresis made transient operating points fail and was dropped. V1 and V2 are held at VIN while the bias is dead and until a replica of the amplifier input shows enough headroom.
-     - supply_fall (no load and 10 mA), dead_start and slow_ramp (1 ms) at every corner, each with a peak row of 1.32 V and a recovery row of 50 us; ``make slow_ramp_100ms`` for the 100 ms ramp
+     - supply_fall (no load and 10 mA), dead_start and slow_ramp (1 ms and 100 ms) at every corner, each with a peak row of 1.32 V and a recovery row of 50 us
      - singly on the final circuit (signoff sim, extracted core): dead start at slow 1.212 V peak and 48.1 us, supply fall at slow 1.244 V and 20.9 us, start-up at fast 1.268 V peak. Not yet run at every corner in a whole sign-off, and the 100 ms ramp stopped with a timestep failure, both in the pending list (doc/notes/bias-falling-supply.md)
    * - R14
      - The 100u/4u pull-up on V2 hangs its gate on the shared VBP line, so a load step moves VBP by up to 47 mV and the reference by 7 to 8 %.
