@@ -5,11 +5,14 @@ The plan was reviewed once, before any circuit existed, by reading and hand
 arithmetic (R1 to R12, and a second reading of the plan, C1 and C2). The first
 circuit that regulated at every corner was reviewed again, with simulation of
 its netlists (R13 to R16). The table keeps each finding with its failing case,
-the fix that the design carries, and the run or test that covers it. "Shown"
-gives what that run printed in the sign-off run ``signoff run
-signoff/lioq.toml`` made by ``.ci/run`` on a clean clone, whose figures are in
-the README, unless a different run is named. Those figures come from the
-extracted error_amp and second_stage and the schematic of the other blocks.
+the fix that the design carries, and the run or test that covers it. For R13
+to R16, C1 and C2, "Shown" gives what the sign-off run ``signoff run
+signoff/lioq.toml`` printed in the ``.ci/run`` on a clean clone whose table is
+in the README, from the extracted error_amp and second_stage and the schematic
+of the other blocks, unless a different run is named. For R1 to R12 it gives
+what the run that closed each finding printed, on the schematic of every block
+before the core was drawn; the current figures of those rows are in the
+README.
 
 .. list-table::
    :header-rows: 1
@@ -98,31 +101,31 @@ extracted error_amp and second_stage and the schematic of the other blocks.
      - high
      - The start-up capacitors act through diodes, so a falling VIN leaves the lines alone. A dead-state detector compares a bias-independent 10 nA (at tt) from a long PMOS stack with a copy of the loop current and injects into the lines only while the loop is dead; a first cut with hysteresis made transient operating points fail and was dropped. V1 and V2 are held at VIN while the bias is dead and until a replica of the amplifier input shows enough headroom.
      - supply_fall (no load and 10 mA), dead_start and slow_ramp (1 ms and 100 ms) at every corner, each with a peak row of 1.32 V and a recovery row of 50 us
-     - singly on the final circuit (signoff sim, extracted core): dead start at slow 1.212 V peak and 48.1 us, supply fall at slow 1.244 V and 20.9 us, start-up at fast 1.268 V peak. Not yet run at every corner in a whole sign-off, and the 100 ms ramp stopped with a timestep failure, both in the pending list (doc/notes/bias-falling-supply.md)
+     - every restart row met at every corner except the 100 ms ramp at fast, which stopped with 'Timestep too small' at 42.7 ms and gave no value (pending): supply fall peak at most 1.268 V (fast) and recovery at most 21.0 us (slow); dead start peak at most 1.247 V (fast) and settling at most 27.1 us (slow); the other slow ramps peak at most 1.230 V (fast tramp=1m), settled by the time VIN reached 1.6 V (0.0 us); 10 us start-up peak at most 1.264 V (fast). The first detector, with hysteresis, voided loop, noise and trim points (doc/notes/detector-latch-optran.md)
    * - R14
      - The 100u/4u pull-up on V2 hangs its gate on the shared VBP line, so a load step moves VBP by up to 47 mV and the reference by 7 to 8 %.
      - medium
      - The V2 pull-up has its own line (VBPS) from a unit branch with 0.6 pF. The error amplifier gets its own copy of the NMOS diode for VBN and its cascode line behind 2.5 Mohm and 0.6 pF, so the reference loop keeps its own lines.
      - load_step prints the excursions of VBP, VBN and the reference; the project's row bounds the reference at 2 %
-     - not yet shown in a whole run of the final circuit; the load_step row is in the configuration (doc/notes/bias-line-kicks.md)
+     - reference excursion during the load step at most 1.53 % (slow); the VBP and VBN excursions are printed beside it (doc/notes/bias-line-kicks.md)
    * - R15
      - At 0 pF and 0.1 mA the loop rang near 90 MHz with a damping near 0.16, while the small-step figure read 2 %, because its 10 ns edge and 20 ns gear steps could not see the mode and its rebound rode on the slow recovery.
      - medium
      - The loop bench now steps the load by 5 % with a 0.5 ns edge, in trapezoidal steps of a fortieth of the faster unity-gain period, and takes the ratio of successive swings (step_ring_pct). A 0.24 pF direct Miller capacitor from V1 to VOUT beside Cc, now 1.54 pF, damps the cascode loop without more current in the folding sinks.
      - loop at every locked point and corner; the design without the Miller capacitor as the known bad case
-     - the known bad case (no Cm1, Cc 1.1 pF) reads 62.8 % against 25 % at slow, 0.1 mA, 0 pF, where the old figure read 2.4 %. With Cm1 the all-loop margin is at least 59.9 deg and the ring at most 24.95 % over the 47 points of the last whole run, both at no load and 0 pF (doc/notes/loop-damping.md, four attempts)
+     - the known bad case (no Cm1, Cc 1.1 pF) reads 62.8 % against 25 % at slow, 0.1 mA, 0 pF, where the old figure read 2.4 %. With Cm1 at 0.24 pF the ring is at most 24.07 % (slow cload=0 iload=0 vdd=3.3) and the all-loop margin at least 60.9 deg (tt cload=0 iload=0 vdd=3.3) over all 48 points; the undershoot beside it is 235.5 mV at slow (doc/notes/loop-damping.md, five attempts)
    * - R16
      - The 1:80 copies of MSP (1u/0.4u, about 20 % sigma in current) set the dynamic bias, the wake-up threshold and the discharge comparator, so mismatch moves the no-load current.
      - medium
      - A project row on the no-load current over 20 fixed-seed samples at tt, a stretch row at slow and fast, and the discharge gate below 0.1 V in every bench's regulation check.
      - quiescent with samples = 20; every bench's regulation check
-     - 3.25 uA worst of 20 samples at tt before the bias change, 1.71 uA at slow and 5.01 uA at fast (stretch); 3.05 uA at tt after it (single run); the discharge gate is in every regulation check
+     - no-load current at most 3.47 uA over 20 samples at tt (tt sample 6); 1.86 uA at slow and 5.55 uA at fast (stretch); the discharge gate is in every regulation check
    * - C1
      - The only start-up drive is C dV/dt. A 100 ms rise injects 33 pA into 1 pF, which leakage at 85 C can absorb, so VIN can sit at 3.3 V with the bias and VOUT dead. Every locked row starts from a 10 us ramp.
      - high
      - The dead-state detector of R13, which works at DC.
      - dead_start (VIN steady from the start, no capacitive kick) and slow_ramp at every corner
-     - dead start at slow recovers in 48.1 us with a 1.212 V peak (single run on the final circuit); other corners not yet in a whole run
+     - dead start with VIN steady: settled within 27.1 us at every corner, peak at most 1.247 V; the 1 ms ramps at every corner and the 100 ms ramps at tt and slow peak at most 1.230 V. The 100 ms ramp at fast stopped with 'Timestep too small' at 42.7 ms, so case 1 stays open in the pending list
    * - C2
      - The plan gave common-centroid only to the input pair. An ABAB order of the other mirror pairs leaves their centroids a finger pitch apart, so a process gradient becomes mirror error and offset, and no check would see it.
      - medium

@@ -48,41 +48,39 @@ The datasheet (`doc/datasheet.rst`) gives the trim range and the reason VSNS has
 
 ## Results
 
-No whole sign-off of the final design has finished yet. The last `.ci/run` on a clean clone was stopped after 35 minutes in the trim bench, whose operating-point transients now stop with 'Timestep too small' on their first settings and retry, so a sample takes about 14 minutes (see `signoff/pending`).
+The table is the one that `signoff run signoff/lioq.toml` wrote to `build/signoff/lioq/spec/table.md` in the `.ci/run` on a clean clone of this design (error_amp and second_stage extracted, capacitance only; bias_gen, power_stage, overshoot and feedback_divider as schematics with estimated wire loads; signoff labels every row "on the schematic" because part of the netlist is). That run ended in SIGNOFF PASS for error_amp and second_stage and in SIGNOFF FAIL for the regulator: besides the model row (pending), the 100 ms supply ramp at fast stopped with 'Timestep too small' at 42.7 ms and gave no value, so the two slow-ramp rows have no line in the table. The other five slow-ramp runs (1 ms at every corner, 100 ms at tt and slow) peaked at most 1.230 V (fast, 1 ms) and were settled when VIN reached 1.6 V; those rows are now in `signoff/pending`, so the same run would end in SIGNOFF OPEN, but it has not been run again. The regulator's sign-off took 3463 s of that run on 8 cores, over the 30 minutes set for it (pending).
 
-The table comes from the last whole run of the regulator's rows, the clean run that `signoff run signoff/lioq.toml --only faults` makes, on the extracted error_amp and second_stage with the other blocks as schematics. It was made before the bias generator got its dead-state detector, its separate lines and the hold on V1 and V2, and before the loop bench's operating-point transient became 150 us. In that run one loop point (slow, 0 pF, no load, 1.6 V) printed nothing because the pull-down gate was 10.9 mV off its bias, so its three loop rows were not judged there. The planted pull-down fault was caught in the same command.
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| input current at no load, divider included, at 3.3 V and 27 C, taken from a settled transient | at most 4 | 3.0545 | uA | tt | 3.0545 | 3.0545 | met on the schematic |
+| worst output error against 1.2 V at trim code 0, loads of 0, 1 and 10 mA; within the trim range | at most 3.5 | 0.070917 | % | tt | 0.070917 | 0.070917 | met on the schematic |
+| worst output error against 1.2 V at trim code 0, loads of 0, 1 and 10 mA; within the trim range | at most 3.5 | 0.12742 | % | fast | 0.02925 | 0.12742 | met on the schematic |
+| loop broken at the sense pin, at 0, 0.1, 1 and 10 mA, 0 and 100 pF, at both ends of the supply | at least 45 | 60.038 | deg | fast cload=100p iload=0 vdd=3.3 | 60.038 | 88.64 | met on the schematic |
+| 0 to 10 mA in 1 us with 100 pF, drop below the output before the edge | at most 250 | 235.49 | mV | slow | 217.96 | 235.49 | met on the schematic |
+| 10 to 0 mA in 1 us with 100 pF, rise above the output before the edge | at most 200 | 150.31 | mV | slow | 95.167 | 150.31 | met on the schematic |
+| from the start of either edge until the output stays within 1% of its final value | at most 10 | 5.1099 | us | slow | 2.3128 | 5.1099 | met on the schematic |
+| output at 1.6 V and 10 mA against the output at 3.3 V and 10 mA, at -20 C | at most 1 | 0.018409 | % | slow | 0.018409 | 0.018409 | met on the schematic |
+| from the start of a 10 us supply ramp, no load, 100 pF, until the output stays within 2% of final | at most 50 | 27.48 | us | slow | 8.7539 | 27.48 | met on the schematic |
+| from the start of the same ramp until the bias generator's reference current stays within 10% of final | at most 50 | 14.992 | us | slow | 11.723 | 14.992 | met on the schematic |
+| output at 1 mA against 1.2 V after one trim at 27 C, over 1.6 to 3.3 V and -20 to 85 C | at most 1.5 | 0.38661 | % | fast sample 20 | 0.045636 | 0.38661 | met on the schematic |
+| reported beside the trimmed accuracy: the same conditions at trim code 0; no limit | no limit | 0.75083 | % | tt sample 1 | 0.054324 | 2.6636 | measured on the schematic (stretch) |
+| trimmed output voltage, model against transistors | at most 5 |  | mV |  |  |  | not measured |
+| worst trimmed error across 1,000 model draws | at most 0.8 |  | % |  |  |  | not measured (stretch) |
+| output noise from 10 Hz to 100 kHz, from .noise, at 1 mA and 100 pF | at most 150 | 201.12 | uVrms | fast | 173.51 | 201.12 | missed on the schematic (stretch) |
+| every loop at once, broken by a probe at V1 between the error amplifier and the stages it drives | at least 45 | 60.929 | deg | tt cload=0 iload=0 vdd=3.3 | 60.929 | 118.51 | met on the schematic |
+| ring of the fastest loop mode after a 5 % load step with a 0.5 ns edge, each swing in percent of the one before, which is the overshoot of the matching second-order step | at most 25 | 24.07 | % | slow cload=0 iload=0 vdd=3.3 | 1.7761 | 24.07 | met on the schematic |
+| input current at no load over 20 fixed-seed mismatch samples, every sample held to the limit | at most 4 | 3.4659 | uA | tt sample 6 | 2.6957 | 3.4659 | met on the schematic |
+| input current at no load at the slow and fast corners, printed for integrators; the specification sets no limit there | no limit | 1.856 | uA | slow | 1.856 | 5.5461 | measured on the schematic (stretch) |
+| largest excursion of the reference across the degeneration resistor during the 0 to 10 mA step and back, in percent of its settled value | at most 2 | 1.5297 | % | slow | 1.0764 | 1.5297 | met on the schematic |
+| highest output during the 10 us supply ramp and after it, 10 % above nominal | at most 1.32 | 1.2638 | V | fast | 1.2118 | 1.2638 | met on the schematic |
+| highest output of either copy, at no load and at 10 mA, through start-up and a fall of VIN from 3.3 to 1.6 V in 10 us | at most 1.32 | 1.2678 | V | fast | 1.2214 | 1.2678 | met on the schematic |
+| from the start of the fall until both outputs stay within 2 % of their final values; printed only if both regulate afterwards | at most 50 | 20.976 | us | slow | 4.9083 | 20.976 | met on the schematic |
+| highest output after the bias is released from its dead state with VIN already steady | at most 1.32 | 1.2475 | V | fast | 1.2107 | 1.2475 | met on the schematic |
+| from the release of the dead bias, with VIN steady and no capacitive kick, until the output stays within 2 % of final | at most 50 | 27.149 | us | slow | 12.258 | 27.149 | met on the schematic |
+| highest output during a supply ramp from 0 V in 1 ms and in 100 ms, no load, 100 pF | at most 1.32 |  | V |  |  |  | not measured |
+| from VIN reaching the low end of the supply range during the ramp until the output stays within 2 % of final, zero where it is in the band by then | at most 50 |  | us |  |  |  | not measured |
 
-| row | limit | worst | where | status |
-|---|---|---|---|---|
-| no-load input current, divider included | at most 4 uA | 2.78 uA | tt | met |
-| the same over 20 mismatch samples (project row) | at most 4 uA | 3.25 uA | tt sample 12 | met |
-| the same at slow and fast (stretch) | no limit | 1.71 to 5.01 uA | slow to fast | measured |
-| output error at code 0, 0, 1 and 10 mA, typical | at most 3.5 % | 0.071 % | tt | met |
-| output error at code 0, 0, 1 and 10 mA | at most 3.5 % | 0.13 % | fast | met |
-| phase margin at the sense pin, 16 points a corner | at least 45 deg | 60.8 deg (47 of 48 points) | fast, 100 pF, no load, 3.3 V | met where measured; one point voided |
-| undershoot, 0 to 10 mA in 1 us, 100 pF | at most 250 mV | 229 mV | slow | met |
-| overshoot, 10 to 0 mA in 1 us, 100 pF | at most 200 mV | 151 mV | slow | met |
-| settling to 1 % after either edge | at most 10 us | 6 us | slow | met |
-| output at 1.6 V against 3.3 V, 10 mA, -20 C | at most 1 % | 0.019 % | slow | met |
-| start-up to 2 % after a 10 us ramp | at most 50 us | 22.4 us | slow | met |
-| bias start-up to 10 % | at most 50 us | 18.1 us | tt | met |
-| trimmed accuracy at 1 mA, 20 mismatch samples a corner | at most 1.5 % | 0.49 % | fast sample 13 | met |
-| untrimmed spread beside it (stretch) | no limit | 0.11 to 2.8 % | fast sample 12 to slow sample 14 | measured |
-| model against transistors, trimmed VOUT | at most 5 mV | none | | not built yet, pending |
-| model trimmed accuracy over 1,000 draws (stretch) | at most 0.8 % | none | | not built yet |
-| output noise, 10 Hz to 100 kHz, 1 mA, 100 pF (stretch) | at most 150 uVrms | 201 uVrms | fast | missed |
-| all loops, probe at V1 (project row) | at least 45 deg | 59.9 deg (47 of 48 points) | tt, 0 pF, no load, 3.3 V | met where measured; one point voided |
-| ring after a 5 % load step with a 0.5 ns edge (project row) | at most 25 % | 24.95 % (47 of 48 points) | slow, 0 pF, no load, 3.3 V | met where measured; one point voided |
-| reference excursion during the load step (project row) | at most 2 % | not in that run | | see below |
-| output peak during the 10 us ramp (project row) | at most 1.32 V | not in that run | | see below |
-| output peak through a 3.3 to 1.6 V fall in 10 us, 0 and 10 mA (project row) | at most 1.32 V | not in that run | | see below |
-| recovery after that fall (project row) | at most 50 us | not in that run | | see below |
-| output peak after a dead start with VIN steady (project row) | at most 1.32 V | not in that run | | see below |
-| settling after that dead start (project row) | at most 50 us | not in that run | | see below |
-| output peak during a 1 ms supply ramp (project row) | at most 1.32 V | not in that run | | see below |
-| settling after that ramp (project row) | at most 50 us | not in that run | | see below |
-
-After the bias generator's change, single benches were run with `signoff sim` on the extracted core: quiescent 3.05 uA at tt, dead start at slow with a peak of 1.212 V and 48.1 us of settling, supply fall at slow with a peak of 1.244 V and 20.9 us of recovery, and start-up at fast in 9.1 us with a peak of 1.268 V. The loop bench with its new operating-point transient ran all 48 points on the extracted core before that change (all-loop margin at least 59.8 deg, ring at most 24.7 %). The other restart rows have not been run at every corner on the final circuit, and the 100 ms ramp of `make slow_ramp_100ms` stopped with 'Timestep too small' at 42.7 ms at fast.
+Rows of the project's own: all-loop margin, ring after a small load step, no-load current over 20 mismatch samples and at slow and fast, reference excursion during the load step, and the peaks and recovery times of the supply ramp, the supply fall, the dead start and the slow ramps. The model rows have no bench yet (`signoff/pending`). The thinnest margins are the ring at slow, no load, 0 pF, 3.3 V and the undershoot at slow, which move against each other with the direct Miller capacitor (`doc/notes/loop-damping.md`).
 
 ## Drawn cells
 
