@@ -33,7 +33,8 @@ bload vout 0 i = tanh(max(v(vout), 0)/0.1)*(iload + istep*(uramp(time - step_at)
 * self-biased loop has a dead state that plain Newton steps can land on. At
 * slow the pull-down gate needs more than 100 us to come within 10 mV of its
 * bias. Every analysis below repeats this transient. Steps of 200 ns take a
-* quarter less CPU time than 100 ns and give the same operating point.
+* quarter less CPU time than 100 ns; at the one point compared (tt, no load,
+* 0 pF, 1.6 V) the margins and the ring read the same to 1e-5.
 optran 0 0 0 200n 150u 0
 op
 let chk_vout = v(vout)
