@@ -10,7 +10,13 @@ rin vsup vin 1
 
 .control
 * 5,000 points over the ramp, and no step above 2 us: longer steps stop with
-* 'timestep too small' where the hold lets go during a 100 ms ramp
+* 'timestep too small' where the hold lets go during a 100 ms ramp. The ramp
+* is integrated by backward Euler (order 1): with the second-order gear steps
+* the 100 ms ramp at fast stopped with 'timestep too small' (trouble with node
+* vref) where the hold's inverters trip, at 1 us steps as at 2 us. A quasi-static
+* ramp loses nothing to the first-order method's damping, and the release of
+* the hold is still taken in the short steps that its edge forces.
+option maxord=1
 let t_stop = tramp + 200u
 let t_step = tramp/5000
 if t_step gt 2u

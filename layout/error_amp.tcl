@@ -175,6 +175,43 @@ proc check_centroids {group} {
 }
 
 # Metal1 strap along the gate contacts of a run of units
+# a matched group in one row, checked for a common centroid and ringed; gives
+# the row and the ring's top edge
+proc ringed_row {type group x y pitch w l devices ring_dx ring_dy} {
+    set units [row $type $group $x $y $pitch $w $l $devices]
+    check_centroids $group
+    set top [expr {$y + $ring_dy}]
+    ring $type [expr {$x - $ring_dx}] [expr {$y - $ring_dy}] [expr {$x + $ring_dx}] $top
+    return [list $units $top]
+}
+
+# a PMOS mirror row's gates: the end dummies tied off to the ring, the rest
+# strapped over the top, and the diode's (the second unit's) gate taken down
+# on Metal2 from y_from to its drain bus at y_bus
+proc mirror_gates {units ring_top y_from y_bus} {
+    foreach name [list [lindex $units 0] [lindex $units end]] {
+        tie_gate $name top $ring_top
+    }
+    strap [lrange $units 1 end-1] top
+    set diode [lindex $units 2]
+    set x [lindex $::geometry($diode) 0]
+    tap h 2 $x [gate $diode top]
+    vline metal2 $x $y_from [expr {[gate $diode top] + 0.2}] 0.1
+    stack 2 3 $x $y_bus
+}
+
+# a matched group in two rows at y + dy and y - dy, checked for a common
+# centroid and ringed; gives the two rows and the ring's top and bottom
+proc quad {type group x y dy pitch w l upper lower ring_dx ring_dy} {
+    set up [row $type $group $x [expr {$y + $dy}] $pitch $w $l $upper]
+    set lo [row $type $group $x [expr {$y - $dy}] $pitch $w $l $lower]
+    check_centroids $group
+    set top [expr {$y + $ring_dy}]
+    set bottom [expr {$y - $ring_dy}]
+    ring $type [expr {$x - $ring_dx}] $bottom [expr {$x + $ring_dx}] $top
+    return [list $up $lo $top $bottom]
+}
+
 proc strap {units side} {
     set first [lindex $units 0]
     set last [lindex $units end]
@@ -229,12 +266,8 @@ proc build {} {
     # static sinks: cross-quad of 3u/16u units, XMsa and XMsb
     set sx 35.0
     set sy 4.9
-    set upper [row n sinks $sx [expr {$sy + 2.0}] 17.0 3 16 {dummy XMsa XMsb dummy}]
-    set lower [row n sinks $sx [expr {$sy - 2.0}] 17.0 3 16 {dummy XMsb XMsa dummy}]
-    check_centroids sinks
-    set top [expr {$sy + 4.09}]
-    set bottom [expr {$sy - 4.09}]
-    ring n [expr {$sx - 34.2}] $bottom [expr {$sx + 34.2}] $top
+    lassign [quad n sinks $sx $sy 2.0 17.0 3 16 {dummy XMsa XMsb dummy} {dummy XMsb XMsa dummy} 34.2 4.09] \
+        upper lower top bottom
     set span [wire_row $upper VSS $top {nfa -0.5 nfb 0.5}]
     bus $span nfa [expr {$sy + 1.5}] 68.5
     bus $span nfb [expr {$sy + 2.5}]
@@ -361,12 +394,8 @@ proc build {} {
     # input pair: cross-quad of 8u/2u units, XM1 on VFB and XM2 on VREF
     set ix 31.75
     set iy 36.9
-    set i_up [row p input $ix [expr {$iy + 4.52}] 2.9 8 2 {dummy XM1 XM2 dummy}]
-    set i_lo [row p input $ix [expr {$iy - 4.52}] 2.9 8 2 {dummy XM2 XM1 dummy}]
-    check_centroids input
-    set top [expr {$iy + 9.11}]
-    set bottom [expr {$iy - 9.11}]
-    ring p [expr {$ix - 6.05}] $bottom [expr {$ix + 6.05}] $top
+    lassign [quad p input $ix $iy 4.52 2.9 8 2 {dummy XM1 XM2 dummy} {dummy XM2 XM1 dummy} 6.05 9.11] \
+        i_up i_lo top bottom
     set span [wire_row $i_up VIN $top {nfb -1.0 ntail 0 nfa 1.0}]
     foreach {name offset} {nfb -1.0 ntail 0 nfa 1.0} {
         bus $span $name [expr {$iy + 4.52 + $offset}]
@@ -399,44 +428,22 @@ proc build {} {
     # PMOS mirror loads: 4u/2u units, XMlb the diode
     set lx2 47.55
     set ly2 43.42
-    set loads [row p loads $lx2 $ly2 2.9 4 2 {dummy XMla XMlb XMlb XMla dummy}]
-    check_centroids loads
-    set top [expr {$ly2 + 2.59}]
-    ring p [expr {$lx2 - 8.95}] [expr {$ly2 - 2.59}] [expr {$lx2 + 8.95}] $top
+    lassign [ringed_row p loads $lx2 $ly2 2.9 4 2 {dummy XMla XMlb XMlb XMla dummy} 8.95 2.59] loads top
     set span [wire_row $loads VIN $top {V1 0.5 nmir -0.5}]
     bus $span V1 [expr {$ly2 + 0.5}]
     bus $span nmir [expr {$ly2 - 0.5}]
-    foreach name [list [lindex $loads 0] [lindex $loads end]] {
-        tie_gate $name top $top
-    }
     # the gates join the diode's drain through the nmir bus, by Metal2 over a channel
-    strap [lrange $loads 1 end-1] top
-    set diode [lindex $loads 2]
-    set x [lindex $::geometry($diode) 0]
-    tap h 2 $x [gate $diode top]
-    vline metal2 $x [expr {$ly2 - 0.7}] [expr {[gate $diode top] + 0.2}] 0.1
-    stack 2 3 $x [expr {$ly2 - 0.5}]
+    mirror_gates $loads $top [expr {$ly2 - 0.7}] [expr {$ly2 - 0.5}]
 
     # tail mirror: 2u/1u units, XMpd the diode
     set tx 44.8
     set ty 38.44
-    set tail [row p tail $tx $ty 2.0 2 1 {dummy XMtd XMpd XMpd XMtd dummy}]
-    check_centroids tail
-    set top [expr {$ty + 1.59}]
-    ring p [expr {$tx - 6.2}] [expr {$ty - 1.59}] [expr {$tx + 6.2}] $top
+    lassign [ringed_row p tail $tx $ty 2.0 2 1 {dummy XMtd XMpd XMpd XMtd dummy} 6.2 1.59] tail top
     set span [wire_row $tail VIN $top {ntail -0.5 npd 0.45}]
     set gx 54.5
     bus $span ntail [expr {$ty - 0.5}] [expr {$gx - 2.19}]
     bus $span npd [expr {$ty + 0.45}]
-    foreach name [list [lindex $tail 0] [lindex $tail end]] {
-        tie_gate $name top $top
-    }
-    strap [lrange $tail 1 end-1] top
-    set diode [lindex $tail 2]
-    set x [lindex $::geometry($diode) 0]
-    tap h 2 $x [gate $diode top]
-    vline metal2 $x [expr {$ty + 0.25}] [expr {[gate $diode top] + 0.2}] 0.1
-    stack 2 3 $x [expr {$ty + 0.45}]
+    mirror_gates $tail $top [expr {$ty + 0.25}] [expr {$ty + 0.45}]
 
     # unmatched PMOS: static tail XMt, copy ceiling XMcc and MSP copy XMcp
     set gy 37.94

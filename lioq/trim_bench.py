@@ -20,8 +20,8 @@ REPEAT_TOLERANCE_V = 1e-4
 
 # Transient operating points from rest (step, stop, supply ramp), tried in turn.
 # Each can stop with 'timestep too small' at some point of some sample. A group
-# of points that fails on the first is run again one point at a time, and each
-# point tries the settings in turn, so one hard point costs only its own retries.
+# of points runs on the first; a point of it that printed nothing is run again
+# alone with the others in turn, so one hard point costs only its own retries.
 OPTRAN_SETTINGS = ("200n 150u 0", "100n 150u 0", "50n 150u 0", "100n 150u 10u", "20n 100u 0")
 
 
@@ -65,7 +65,9 @@ def deck_text(points, header, netlist, optran=OPTRAN_SETTINGS[0]):
         f"optran 0 0 0 {optran}",
     ]
     for index, (code, vin, temp) in enumerate(points):
-        lines += [f"alter vsup dc={vin}", f"option temp={temp}"]
+        # no plot of an earlier point is left to read, so a point whose operating
+        # point fails prints nothing rather than the last point's values
+        lines += ["destroy all", f"alter vsup dc={vin}", f"option temp={temp}"]
         lines += [f"alter vtrim{bit} dc={LOGIC_HIGH_V * level}" for bit, level in enumerate(trim.code_to_bits(code))]
         lines += [
             "op",
@@ -80,59 +82,92 @@ def deck_text(points, header, netlist, optran=OPTRAN_SETTINGS[0]):
 
 
 def run_deck(points, name, optran):
-    """One ngspice run of a group of points; the log, or None if ngspice failed."""
+    """One ngspice run of a group of points; its log, whatever ngspice did."""
     folder = Path(setting("DIR"))
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text(points, setting("HEADER"), setting("NETLIST"), optran))
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted", log):
-        return None
     return log
 
 
 def simulate(points, name):
-    """VOUT at each point: the group in one run, or else each point alone with every setting in turn."""
+    """VOUT at each point: the group in one run, then each point that printed no figures alone.
+
+    A point's operating point that stops with 'timestep too small' prints nothing, and
+    the points after it still run. Only those points are run again, one at a time, with
+    the other settings in turn. A point that printed its figures is judged as printed, so
+    a point that does not regulate fails the bench rather than being run again.
+    """
     log = run_deck(points, f"{name}_0", OPTRAN_SETTINGS[0])
-    if log is not None:
-        return parse_points(log, points, name)
-    results = []
+    done = printed(log, len(points))
+    results = [judge(done[index], point, f"{name} point {index}") if index in done else None
+               for index, point in enumerate(points)]
     for index, point in enumerate(points):
-        for attempt, optran in enumerate(OPTRAN_SETTINGS):
-            log = run_deck([point], f"{name}_p{index}_{attempt}", optran)
-            if log is not None:
+        if index in done:
+            continue
+        for attempt, optran in enumerate(OPTRAN_SETTINGS[1:], start=1):
+            alone = printed(run_deck([point], f"{name}_p{index}_{attempt}", optran), 1)
+            if 0 in alone:
+                results[index] = judge(alone[0], point, f"{name} point {index}")
                 break
         else:
             raise BenchError(f"ngspice failed in {name} at point {index} with every operating-point setting; "
-                             f"see {name}_p{index}_*.log")
-        results += parse_points(log, [point], f"{name} point {index}")
+                             f"see {name}_0.log and {name}_p{index}_*.log")
     return results
 
 
-def parse_points(log, points, name):
-    """VOUT at each point from the lines that the deck prints, each checked as regulating."""
+FIGURES = ("vout", "nres", "pgoff", "dis")
+
+
+def figures(log, name):
+    """Every pN_figure line of a log, as numbers; a value that is not a number fails."""
     found = {}
     for key, value in re.findall(r"(?m)^(p\d+_\w+)\s*=\s*(\S+)", log):
         try:
             found[key] = float(value)
         except ValueError:
             raise BenchError(f"{name}: {key} is not a number: {value!r}") from None
+    return found
+
+
+def printed(log, count):
+    """The points of a run that printed all their figures as finite numbers, by index."""
+    found = figures(log, "ngspice log")
+    done = {}
+    for index in range(count):
+        values = [found.get(f"p{index}_{part}") for part in FIGURES]
+        if all(value is not None and math.isfinite(value) for value in values):
+            done[index] = values
+    return done
+
+
+def judge(values, point, name):
+    """VOUT of one point, checked as regulating."""
+    code, vin, temp = point
+    vout, nres, pgoff, dis = values
+    alive = (abs(vout / target_v(code) - 1) < 0.05 and nres > NRES_NOMINAL_V / 2 and abs(pgoff) < 0.01
+             and dis < DISCHARGE_REST_V)
+    if not alive:
+        raise BenchError(f"{name}: not regulating at code {code}, {vin} V, {temp} C "
+                         f"(vout {vout:.4f} V, nres {nres * 1e3:.1f} mV, pull-down gate offset {pgoff * 1e3:.1f} mV, "
+                         f"discharge gate {dis * 1e3:.1f} mV)")
+    return vout
+
+
+def parse_points(log, points, name):
+    """VOUT at each point from the lines that the deck prints, each checked as regulating."""
+    found = figures(log, name)
     results = []
-    for index, (code, vin, temp) in enumerate(points):
+    for index, point in enumerate(points):
         try:
-            vout, nres, pgoff, dis = (found[f"p{index}_{part}"] for part in ("vout", "nres", "pgoff", "dis"))
+            values = [found[f"p{index}_{part}"] for part in FIGURES]
         except KeyError:
             raise BenchError(f"{name}: point {index} printed no result") from None
-        if not all(map(math.isfinite, (vout, nres, pgoff, dis))):
+        if not all(map(math.isfinite, values)):
             raise BenchError(f"{name}: point {index} is not a number")
-        alive = (abs(vout / target_v(code) - 1) < 0.05 and nres > NRES_NOMINAL_V / 2 and abs(pgoff) < 0.01
-                 and dis < DISCHARGE_REST_V)
-        if not alive:
-            raise BenchError(f"{name}: not regulating at code {code}, {vin} V, {temp} C "
-                             f"(vout {vout:.4f} V, nres {nres * 1e3:.1f} mV, pull-down gate offset {pgoff * 1e3:.1f} mV, "
-                             f"discharge gate {dis * 1e3:.1f} mV)")
-        results.append(vout)
+        results.append(judge(values, point, name))
     return results
 
 
@@ -147,11 +182,13 @@ def main():
     held = [(vin, temp) for vin in (vin_min, vin_max)
             for temp in (float(setting("TEMP_MIN")), temp_trim, float(setting("TEMP_MAX")))]
 
-    # trim readings, then the untrimmed output over the same conditions
-    first = [(0, vin_max, temp_trim), (SECOND_CODE, vin_max, temp_trim)] + [(0, vin, temp) for vin, temp in held]
+    # trim readings, then the untrimmed output over the same conditions; the first
+    # reading is also the untrimmed output at the trim's own supply and temperature
+    first = [(0, vin_max, temp_trim), (SECOND_CODE, vin_max, temp_trim)]
+    first += [(0, vin, temp) for vin, temp in held if (vin, temp) != (vin_max, temp_trim)]
     readings = simulate(first, "untrimmed")
     result = trim.trim(0, readings[0], SECOND_CODE, readings[1])
-    untrimmed = readings[2:]
+    untrimmed = readings[:1] + readings[2:]
 
     # trimmed output, with the code 0 reading repeated to show the draw is the same
     second = [(0, vin_max, temp_trim)] + [(result.code, vin, temp) for vin, temp in held]

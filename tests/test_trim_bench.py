@@ -80,24 +80,85 @@ def point_log(index, point):
     return "\n".join(line.replace(f"p{index}_", "p0_") for line in lines) + "\n"
 
 
-def test_failed_group_runs_each_point_alone(monkeypatch):
+def test_failed_point_alone_runs_again_with_the_next_settings(monkeypatch):
+    # the group printed points 0 and 2; point 1 alone fails once more, then runs
     calls = []
+    group = (CASES / "failed_point.log").read_text()
 
     def fake_run(points, name, optran):
         calls.append((name, optran))
         if len(points) > 1:
-            return None
+            return group
         index = POINTS.index(points[0])
-        if index == 1 and optran == trim_bench.OPTRAN_SETTINGS[0]:
-            return None
+        if optran == trim_bench.OPTRAN_SETTINGS[1]:
+            return "Error: Transient op failed, timestep too small\n"
         return point_log(index, points[0])
 
     monkeypatch.setattr(trim_bench, "run_deck", fake_run)
     assert trim_bench.simulate(POINTS, "case") == [1.2031, 1.161, 1.188]
-    assert [name for name, _ in calls] == ["case_0", "case_p0_0", "case_p1_0", "case_p1_1", "case_p2_0"]
+    assert calls == [("case_0", trim_bench.OPTRAN_SETTINGS[0]), ("case_p1_1", trim_bench.OPTRAN_SETTINGS[1]),
+                     ("case_p1_2", trim_bench.OPTRAN_SETTINGS[2])]
+
+
+def test_group_that_printed_nothing_runs_every_point_alone(monkeypatch):
+    calls = []
+
+    def fake_run(points, name, optran):
+        calls.append(name)
+        if len(points) > 1:
+            return "Error: incomplete or empty netlist\n"
+        return point_log(POINTS.index(points[0]), points[0])
+
+    monkeypatch.setattr(trim_bench, "run_deck", fake_run)
+    assert trim_bench.simulate(POINTS, "case") == [1.2031, 1.161, 1.188]
+    assert calls == ["case_0", "case_p0_1", "case_p1_1", "case_p2_1"]
+
+
+def test_point_printed_as_nan_runs_again(monkeypatch):
+    calls = []
+
+    def fake_run(points, name, optran):
+        calls.append(name)
+        if len(points) > 1:
+            return log().replace("1.161000e+00", "nan")
+        return point_log(POINTS.index(points[0]), points[0])
+
+    monkeypatch.setattr(trim_bench, "run_deck", fake_run)
+    assert trim_bench.simulate(POINTS, "case") == [1.2031, 1.161, 1.188]
+    assert calls == ["case_0", "case_p1_1"]
+
+
+def test_printed_point_that_does_not_regulate_fails_without_a_rerun(monkeypatch):
+    calls = []
+
+    def fake_run(points, name, optran):
+        calls.append(name)
+        return log().replace("6.900000e-02", "3.000000e-02")
+
+    monkeypatch.setattr(trim_bench, "run_deck", fake_run)
+    with pytest.raises(BenchError, match="case point 2: not regulating at code 0, 1.6 V"):
+        trim_bench.simulate(POINTS, "case")
+    assert calls == ["case_0"]
 
 
 def test_point_that_fails_every_setting_fails(monkeypatch):
-    monkeypatch.setattr(trim_bench, "run_deck", lambda points, name, optran: None)
+    monkeypatch.setattr(trim_bench, "run_deck",
+                        lambda points, name, optran: "Error: Transient op failed, timestep too small\n")
     with pytest.raises(BenchError, match="at point 0 with every operating-point setting"):
         trim_bench.simulate(POINTS, "case")
+
+
+def test_garbled_value_in_a_group_fails(monkeypatch):
+    monkeypatch.setattr(trim_bench, "run_deck", lambda points, name, optran: log().replace("1.161000e+00", "1.16x"))
+    with pytest.raises(BenchError, match="p1_vout is not a number"):
+        trim_bench.simulate(POINTS, "case")
+
+
+def test_deck_clears_the_last_plot_before_each_point(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VREF", "0.5")
+    text = trim_bench.deck_text(POINTS, "header.spice", "cells.spice")
+    lines = text.splitlines()
+    ops = [i for i, line in enumerate(lines) if line == "op"]
+    assert len(ops) == len(POINTS)
+    for i in ops:
+        assert "destroy all" in lines[i - 7:i]

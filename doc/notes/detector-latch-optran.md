@@ -11,4 +11,4 @@ The peak had a separate cause: XMRD released the hold on V1 and V2 while the det
 ## Fix
 - The latch is gone (XMSW and XMSP2 removed). XMSP1, an eighth of a unit, alone pulls det up, so the injection ends once the loop carries four times the stack current, and the reference regenerates from there by itself. At rest det sits 5 to 35 mV below VIN (dead_start bench at slow, tt and fast, extracted core).
 - XMRD is now an NMOS from ok to VSS gated by detn, so the pass devices are held off while the bias is dead. The dead start then peaked at 1.248 V and settled in 11.8 us at fast, 1.236 V and 28.7 us at tt, 1.212 V and 48.1 us at slow (signoff sim, extracted core). The slow settling was then cut to 26.8 us by lifting the amplifier's VBN line during the injection (doc/notes/bias-falling-supply.md); the loop bench's operating point again ran at all 48 decks with that change.
-- With both changes, the loop bench's operating point ran at all 48 decks with its own setting (100 ns steps, 150 us). The noise bench now takes the same setting, and the trim bench runs a failed group again one point at a time, with five settings for each point.
+- With both changes, the loop bench's operating point ran at all 48 decks with its own setting (100 ns steps, 150 us). The noise bench now takes the same setting, and the trim bench runs again, one at a time, the points of a group that printed nothing, with the other four settings in turn.

@@ -8,3 +8,14 @@ ngspice took `gear` in the options line as nothing, so every run used trapezoida
 
 ## Fix
 The options are `method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7`, and the benches give the VREF pin 1 pF of wiring and decoupling beside its 20 kohm. The slow load step then ran with 10 ns, 20 ns and trapezoidal steps alike, within 1 mV and 0.1 us.
+
+# Timestep too small where the hold lets go on a 100 ms ramp
+
+## What was seen
+The slow_ramp bench's 100 ms ramp at fast stopped with "Timestep too small" at 42.7 ms, trouble with node vref, and gave no value (clean-clone `.ci/run`, extracted core). VIN was 1.41 V there. The 1 ms ramp at fast stopped the same way, at VIN = 1.42 V, once its step bound was raised from 0.2 us to 2 us, which gave a two-second case to work on (scratch decks from the bench's own netlist).
+
+## Cause
+The failure sits where the hold's two inverters trip (ok rises through 0.6 V, okn falls and hold rises within about 50 ns, then V1 is released), so one step of a few microseconds lands on an edge of tens of nanoseconds. With the second-order gear formula the step never converged again: at the 1 ms ramp it passed with step bounds of 1 us and 0.5 us, but at the 100 ms ramp it failed at 1 us as well. A tighter vntol (1e-6) let the 1 ms case through but not the 100 ms one, and more Newton iterations (itl4 = 50), trapezoidal steps, a looser reltol, a larger gmin or an ideal reference pin did not help. At 100 ms, trapezoidal steps with a 1 us bound passed (1.208 V), and so did backward Euler (maxord = 1) with the bench's 2 us bound (1.210 V).
+
+## Fix
+The slow_ramp bench integrates with backward Euler (`option maxord=1` in its control block) and keeps its 2 us bound. The ramp is quasi-static, and the release of the hold is still taken in the short steps that its edge forces. The 100 ms ramp at fast then ran: peak 1.2104 V, final 1.2008 V, settled by the time VIN reached 1.6 V (`signoff sim` at fast, tramp = 100 ms, extracted core), in 108 s of wall time against 38 s to the failure before.
