@@ -10,13 +10,16 @@ rin vsup vin 1
 
 .control
 * 5,000 points over the ramp, and no step above 2 us: longer steps stop with
-* 'timestep too small' where the hold lets go during a 100 ms ramp. The ramp
-* is integrated by backward Euler (order 1): with the second-order gear steps
-* the 100 ms ramp at fast stopped with 'timestep too small' (trouble with node
-* vref) where the hold's inverters trip, at 1 us steps as at 2 us. A quasi-static
-* ramp loses nothing to the first-order method's damping, and the release of
-* the hold is still taken in the short steps that its edge forces.
-option maxord=1
+* 'timestep too small' where the hold lets go during a 100 ms ramp. A ramp
+* longer than 10 ms is integrated by backward Euler (order 1): with the
+* second-order gear steps the 100 ms ramp at fast stopped with 'timestep too
+* small' (trouble with node vref) where the hold's inverters trip, at 1 us steps
+* as at 2 us. That ramp is quasi-static, and the release of the hold is still
+* taken in the short steps that its edge forces. The 1 ms ramp, in 0.2 us steps,
+* keeps the second-order steps, which damp the output less after the release.
+if tramp gt 10m
+  option maxord=1
+end
 let t_stop = tramp + 200u
 let t_step = tramp/5000
 if t_step gt 2u

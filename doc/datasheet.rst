@@ -66,8 +66,7 @@ The bias generator restarts at DC: a detector compares a copy of the loop
 current with a current that owes nothing to the bias, and while the bias is
 dead it injects into the bias lines and holds both pass devices off. In the
 sign-off run that the README names, at every corner, VOUT stayed below
-1.268 V through a 10 us start-up ramp, a 1 ms ramp, a 100 ms ramp (at tt and slow;
-at fast that simulation stopped with a timestep failure), a fall of
+1.268 V through a 10 us start-up ramp, a 1 ms ramp, a 100 ms ramp, a fall of
 VIN from 3.3 to 1.6 V in 10 us at no load and at 10 mA, and a restart from a
 dead bias with VIN already steady. It was back within 2 % at most
 21.0 us after the fall and 27.1 us after the dead restart.

@@ -101,7 +101,7 @@ README.
      - high
      - The start-up capacitors act through diodes, so a falling VIN leaves the lines alone. A dead-state detector compares a bias-independent 10 nA (at tt) from a long PMOS stack with a copy of the loop current and injects into the lines only while the loop is dead; a first cut with hysteresis made transient operating points fail and was dropped. V1 and V2 are held at VIN while the bias is dead and until a replica of the amplifier input shows enough headroom.
      - supply_fall (no load and 10 mA), dead_start and slow_ramp (1 ms and 100 ms) at every corner, each with a peak row of 1.32 V and a recovery row of 50 us
-     - every restart row met at every corner except the 100 ms ramp at fast, which stopped with 'Timestep too small' at 42.7 ms and gave no value (pending): supply fall peak at most 1.268 V (fast) and recovery at most 21.0 us (slow); dead start peak at most 1.247 V (fast) and settling at most 27.1 us (slow); the other slow ramps peak at most 1.230 V (fast tramp=1m), settled by the time VIN reached 1.6 V (0.0 us); 10 us start-up peak at most 1.264 V (fast). The first detector, with hysteresis, voided loop, noise and trim points (doc/notes/detector-latch-optran.md)
+     - every restart row met at every corner: supply fall peak at most 1.268 V (fast) and recovery at most 21.0 us (slow); dead start peak at most 1.247 V (fast) and settling at most 27.1 us (slow); slow ramps of 1 ms and 100 ms peak at most 1.230 V (fast tramp=1m), settled by the time VIN reached 1.6 V (0.0 us); 10 us start-up peak at most 1.264 V (fast). The first detector, with hysteresis, voided loop, noise and trim points (doc/notes/detector-latch-optran.md). The 100 ms ramp at fast runs with backward Euler, since the second-order steps failed where the hold lets go (doc/notes/timestep.md)
    * - R14
      - The 100u/4u pull-up on V2 hangs its gate on the shared VBP line, so a load step moves VBP by up to 47 mV and the reference by 7 to 8 %.
      - medium
@@ -125,7 +125,7 @@ README.
      - high
      - The dead-state detector of R13, which works at DC.
      - dead_start (VIN steady from the start, no capacitive kick) and slow_ramp at every corner
-     - dead start with VIN steady: settled within 27.1 us at every corner, peak at most 1.247 V; the 1 ms ramps at every corner and the 100 ms ramps at tt and slow peak at most 1.230 V. The 100 ms ramp at fast stopped with 'Timestep too small' at 42.7 ms, so case 1 stays open in the pending list
+     - dead start with VIN steady: settled within 27.1 us at every corner, peak at most 1.247 V; the 1 ms and 100 ms ramps at every corner peak at most 1.230 V and are settled by the time VIN reaches 1.6 V
    * - C2
      - The plan gave common-centroid only to the input pair. An ABAB order of the other mirror pairs leaves their centroids a finger pitch apart, so a process gradient becomes mirror error and offset, and no check would see it.
      - medium

@@ -22,4 +22,4 @@ With a supply ramp a hundred times slower than the bench's 10 us, VOUT peaked ne
 The error amplifier needs about 1.35 V of VIN before it can pull V1 up. Below that, MSP and MP are fully on and VOUT follows VIN. A slow ramp lets VOUT follow VIN past 1.2 V before the amplifier takes hold.
 
 ## Fix
-V1 and V2 are held at VIN (XMH1, XMH2) while the bias is dead and while VIN is short of the amplifier's headroom. A replica chain of a unit current, four times the degeneration resistor and a copy of the input pair with its gate at VREF releases the hold near VREF + VSG + 2 V(nres), 1.42 to 1.45 V over the corners, and the resistor's PTAT drop makes up for the VSG falling with temperature. An earlier cut of this hold peaked at 1.255 V on the 100 ms ramp at fast (schematic). With the detector's latch, the 100 ms ramp stopped with 'Timestep too small' at 42.7 ms at fast (trouble with node vref). Without the latch the 100 ms ramp ran at every corner (signoff sim, before Cm1 went to 0.24 pF), and the slow-ramp rows now take both 1 ms and 100 ms. In the final clean-clone run the 100 ms ramp at fast stopped again with 'Timestep too small' at 42.7 ms, trouble with node vref, so those rows stand in the pending list; the cause is not found yet.
+V1 and V2 are held at VIN (XMH1, XMH2) while the bias is dead and while VIN is short of the amplifier's headroom. A replica chain of a unit current, four times the degeneration resistor and a copy of the input pair with its gate at VREF releases the hold near VREF + VSG + 2 V(nres), 1.42 to 1.45 V over the corners, and the resistor's PTAT drop makes up for the VSG falling with temperature. An earlier cut of this hold peaked at 1.255 V on the 100 ms ramp at fast (schematic). With the detector's latch, the 100 ms ramp stopped with 'Timestep too small' at 42.7 ms at fast (trouble with node vref). Without the latch the 100 ms ramp ran at every corner (signoff sim, before Cm1 went to 0.24 pF), and the slow-ramp rows now take both 1 ms and 100 ms. A later clean-clone run stopped again at 42.7 ms at fast, trouble with node vref. That failure is numerical, at the edge where the hold's inverters trip, and a ramp longer than 10 ms is now integrated by backward Euler (doc/notes/timestep.md). Every slow ramp then met its rows: peak at most 1.230 V (fast, 1 ms) and 1.210 V on the 100 ms ramp at fast, settled by the time VIN reached 1.6 V.

@@ -18,4 +18,4 @@ The slow_ramp bench's 100 ms ramp at fast stopped with "Timestep too small" at 4
 The failure sits where the hold's two inverters trip (ok rises through 0.6 V, okn falls and hold rises within about 50 ns, then V1 is released), so one step of a few microseconds lands on an edge of tens of nanoseconds. With the second-order gear formula the step never converged again: at the 1 ms ramp it passed with step bounds of 1 us and 0.5 us, but at the 100 ms ramp it failed at 1 us as well. A tighter vntol (1e-6) let the 1 ms case through but not the 100 ms one, and more Newton iterations (itl4 = 50), trapezoidal steps, a looser reltol, a larger gmin or an ideal reference pin did not help. At 100 ms, trapezoidal steps with a 1 us bound passed (1.208 V), and so did backward Euler (maxord = 1) with the bench's 2 us bound (1.210 V).
 
 ## Fix
-The slow_ramp bench integrates with backward Euler (`option maxord=1` in its control block) and keeps its 2 us bound. The ramp is quasi-static, and the release of the hold is still taken in the short steps that its edge forces. The 100 ms ramp at fast then ran: peak 1.2104 V, final 1.2008 V, settled by the time VIN reached 1.6 V (`signoff sim` at fast, tramp = 100 ms, extracted core), in 108 s of wall time against 38 s to the failure before.
+The slow_ramp bench integrates a ramp longer than 10 ms by backward Euler (`option maxord=1` in its control block) and keeps its 2 us bound. That ramp is quasi-static, and the release of the hold is still taken in the short steps that its edge forces. The 100 ms ramp at fast then ran: peak 1.2104 V, final 1.2008 V, settled by the time VIN reached 1.6 V (`signoff sim` at fast, tramp = 100 ms, extracted core), in 108 s of wall time against 38 s to the failure before. The 1 ms ramp keeps the second-order steps: with backward Euler its peak at fast read 1.2258 V in a clean-clone `.ci/run`, against 1.2302 V with gear, because the first-order method damps the output's rise after the release.
