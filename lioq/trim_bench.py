@@ -100,41 +100,38 @@ def simulate(points, name):
     the other settings in turn. A point that printed its figures is judged as printed, so
     a point that does not regulate fails the bench rather than being run again.
     """
-    log = run_deck(points, f"{name}_0", OPTRAN_SETTINGS[0])
-    done = printed(log, len(points))
-    results = [judge(done[index], point, f"{name} point {index}") if index in done else None
-               for index, point in enumerate(points)]
+    group = f"{name}_0"
+    done = printed(run_deck(points, group, OPTRAN_SETTINGS[0]), len(points), group)
+    results = []
     for index, point in enumerate(points):
-        if index in done:
-            continue
         for attempt, optran in enumerate(OPTRAN_SETTINGS[1:], start=1):
-            alone = printed(run_deck([point], f"{name}_p{index}_{attempt}", optran), 1)
-            if 0 in alone:
-                results[index] = judge(alone[0], point, f"{name} point {index}")
+            if index in done:
                 break
-        else:
+            alone = f"{name}_p{index}_{attempt}"
+            run = printed(run_deck([point], alone, optran), 1, alone)
+            if 0 in run:
+                done[index] = run[0]
+        if index not in done:
             raise BenchError(f"ngspice failed in {name} at point {index} with every operating-point setting; "
-                             f"see {name}_0.log and {name}_p{index}_*.log")
+                             f"see {group}.log and {name}_p{index}_*.log")
+        results.append(judge(done[index], point, f"{name} point {index}"))
     return results
 
 
 FIGURES = ("vout", "nres", "pgoff", "dis")
 
 
-def figures(log, name):
-    """Every pN_figure line of a log, as numbers; a value that is not a number fails."""
+def printed(log, count, name):
+    """The points of a run that printed all their figures as finite numbers, by index.
+
+    A value that is not a number at all is a garbled log, and fails.
+    """
     found = {}
     for key, value in re.findall(r"(?m)^(p\d+_\w+)\s*=\s*(\S+)", log):
         try:
             found[key] = float(value)
         except ValueError:
             raise BenchError(f"{name}: {key} is not a number: {value!r}") from None
-    return found
-
-
-def printed(log, count):
-    """The points of a run that printed all their figures as finite numbers, by index."""
-    found = figures(log, "ngspice log")
     done = {}
     for index in range(count):
         values = [found.get(f"p{index}_{part}") for part in FIGURES]
@@ -154,21 +151,6 @@ def judge(values, point, name):
                          f"(vout {vout:.4f} V, nres {nres * 1e3:.1f} mV, pull-down gate offset {pgoff * 1e3:.1f} mV, "
                          f"discharge gate {dis * 1e3:.1f} mV)")
     return vout
-
-
-def parse_points(log, points, name):
-    """VOUT at each point from the lines that the deck prints, each checked as regulating."""
-    found = figures(log, name)
-    results = []
-    for index, point in enumerate(points):
-        try:
-            values = [found[f"p{index}_{part}"] for part in FIGURES]
-        except KeyError:
-            raise BenchError(f"{name}: point {index} printed no result") from None
-        if not all(map(math.isfinite, values)):
-            raise BenchError(f"{name}: point {index} is not a number")
-        results.append(judge(values, point, name))
-    return results
 
 
 def worst_pct(values):

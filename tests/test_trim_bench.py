@@ -5,18 +5,25 @@ from pathlib import Path
 import pytest
 
 from lioq import trim_bench
-from lioq.trim_bench import BenchError, parse_points, worst_pct
+from lioq.trim_bench import BenchError, worst_pct
 
 CASES = Path(__file__).parent / "cases" / "trim_bench"
 POINTS = [(0, 3.3, 27.0), (-8, 3.3, 27.0), (0, 1.6, -20.0)]
+FAILED_RUN = "Error: Transient op failed, timestep too small\n"
 
 
 def log():
     return (CASES / "three_points.log").read_text()
 
 
-def test_reads_every_point_in_order():
-    assert parse_points(log(), POINTS, "case") == [1.2031, 1.161, 1.188]
+def simulate_group_log(monkeypatch, text):
+    """simulate() on a group run that printed text, where every run of a point alone fails."""
+    monkeypatch.setattr(trim_bench, "run_deck", lambda points, name, optran: text if len(points) > 1 else FAILED_RUN)
+    return trim_bench.simulate(POINTS, "case")
+
+
+def test_reads_every_point_in_order(monkeypatch):
+    assert simulate_group_log(monkeypatch, log()) == [1.2031, 1.161, 1.188]
 
 
 def test_targets_follow_the_code():
@@ -31,41 +38,32 @@ def test_worst_error_takes_either_sign():
     assert worst_pct([1.2, 1.212]) == pytest.approx(1.0)
 
 
-def test_missing_point_fails():
-    with pytest.raises(BenchError, match="point 2 printed no result"):
-        parse_points(log().replace("p2_vout", "p9_vout"), POINTS, "case")
+def test_missing_point_that_never_runs_fails(monkeypatch):
+    with pytest.raises(BenchError, match="at point 2 with every operating-point setting"):
+        simulate_group_log(monkeypatch, log().replace("p2_vout", "p9_vout"))
 
 
-def test_garbled_value_fails():
-    with pytest.raises(BenchError, match="not a number"):
-        parse_points(log().replace("1.161000e+00", "1.16x"), POINTS, "case")
+def test_garbled_value_fails(monkeypatch):
+    with pytest.raises(BenchError, match="case_0: p1_vout is not a number"):
+        simulate_group_log(monkeypatch, log().replace("1.161000e+00", "1.16x"))
 
 
-def test_nan_fails():
-    with pytest.raises(BenchError, match="point 1 is not a number"):
-        parse_points(log().replace("1.161000e+00", "nan"), POINTS, "case")
+def test_nan_that_never_runs_fails(monkeypatch):
+    with pytest.raises(BenchError, match="at point 1 with every operating-point setting"):
+        simulate_group_log(monkeypatch, log().replace("1.161000e+00", "nan"))
 
 
-def test_dead_bias_is_not_regulating():
-    with pytest.raises(BenchError, match="not regulating at code 0, 1.6 V"):
-        parse_points(log().replace("6.900000e-02", "3.000000e-02"), POINTS, "case")
-
-
-def test_output_off_target_is_not_regulating():
+@pytest.mark.parametrize("old, new, message", [
+    # a dead bias reference
+    ("6.900000e-02", "3.000000e-02", "not regulating at code 0, 1.6 V"),
     # code -8 targets 1.152 V, so 1.26 V is 9 % high
-    with pytest.raises(BenchError, match="not regulating at code -8"):
-        parse_points(log().replace("1.161000e+00", "1.260000e+00"), POINTS, "case")
-
-
-def test_charged_pulldown_gate_is_not_regulating():
-    with pytest.raises(BenchError, match="pull-down gate offset 12.0 mV"):
-        parse_points(log().replace("-2.000000e-06", "1.200000e-02"), POINTS, "case")
-
-
-def test_discharge_on_at_rest_is_not_regulating():
-    log_text = log().replace("p1_dis = 1.500000e-02", "p1_dis = 4.000000e-01")
-    with pytest.raises(BenchError, match="discharge gate 400.0 mV"):
-        parse_points(log_text, POINTS, "case")
+    ("1.161000e+00", "1.260000e+00", "not regulating at code -8"),
+    ("-2.000000e-06", "1.200000e-02", "pull-down gate offset 12.0 mV"),
+    ("p1_dis = 1.500000e-02", "p1_dis = 4.000000e-01", "discharge gate 400.0 mV"),
+])
+def test_point_that_does_not_regulate_fails(monkeypatch, old, new, message):
+    with pytest.raises(BenchError, match=message):
+        simulate_group_log(monkeypatch, log().replace(old, new))
 
 
 def test_unset_environment_fails(monkeypatch):
@@ -91,7 +89,7 @@ def test_failed_point_alone_runs_again_with_the_next_settings(monkeypatch):
             return group
         index = POINTS.index(points[0])
         if optran == trim_bench.OPTRAN_SETTINGS[1]:
-            return "Error: Transient op failed, timestep too small\n"
+            return FAILED_RUN
         return point_log(index, points[0])
 
     monkeypatch.setattr(trim_bench, "run_deck", fake_run)
@@ -142,8 +140,7 @@ def test_printed_point_that_does_not_regulate_fails_without_a_rerun(monkeypatch)
 
 
 def test_point_that_fails_every_setting_fails(monkeypatch):
-    monkeypatch.setattr(trim_bench, "run_deck",
-                        lambda points, name, optran: "Error: Transient op failed, timestep too small\n")
+    monkeypatch.setattr(trim_bench, "run_deck", lambda points, name, optran: FAILED_RUN)
     with pytest.raises(BenchError, match="at point 0 with every operating-point setting"):
         trim_bench.simulate(POINTS, "case")
 
