@@ -48,7 +48,7 @@ The datasheet (`doc/datasheet.rst`) gives the trim range and the reason VSNS has
 
 ## Results
 
-The table is the one that `signoff run signoff/lioq.toml` wrote to `build/signoff/lioq/spec/table.md` in the `.ci/run` on a clean clone of this design (error_amp and second_stage extracted, capacitance only; bias_gen, power_stage, overshoot and feedback_divider as schematics with estimated wire loads; signoff labels every row "on the schematic" because part of the netlist is). That run ended in SIGNOFF PASS for error_amp and second_stage and in SIGNOFF OPEN for the regulator, whose only miss is the model row (no bench yet, pending). It took 668 s on 8 cores, 657 s of them in the regulator's sign-off.
+The table is the one that `signoff run signoff/lioq.toml` wrote to `build/signoff/lioq/spec/table.md` in the `.ci/run` on a clean clone of this design (error_amp and second_stage extracted, capacitance only; bias_gen, power_stage, overshoot and feedback_divider as schematics with estimated wire loads; signoff labels every row "on the schematic" because part of the netlist is). That run ended in SIGNOFF PASS for error_amp and second_stage and in SIGNOFF OPEN for the regulator, whose only miss is the model row (no bench yet, pending). It took 714 s on 8 cores, 703 s of them in the regulator's sign-off.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
