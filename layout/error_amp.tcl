@@ -174,7 +174,6 @@ proc check_centroids {group} {
     }
 }
 
-# Metal1 strap along the gate contacts of a run of units
 # a matched group in one row, checked for a common centroid and ringed; gives
 # the row and the ring's top edge
 proc ringed_row {type group x y pitch w l devices ring_dx ring_dy} {
@@ -212,6 +211,7 @@ proc quad {type group x y dy pitch w l upper lower ring_dx ring_dy} {
     return [list $up $lo $top $bottom]
 }
 
+# Metal1 strap along the gate contacts of a run of units
 proc strap {units side} {
     set first [lindex $units 0]
     set last [lindex $units end]
