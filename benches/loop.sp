@@ -10,7 +10,7 @@ rin vsup vin 1
 vref_src vref_src 0 {vref}
 rref vref_src vref 20k
 cref vref 0 1p
-xbias vin 0 vbp vbpc vbn vbnc vbps vref v1b v2 bias_gen
+xbias vin 0 vbp vbpc vbn vbnc vbps vref v1b v2 vout bias_gen
 xea   vin 0 vref vfb v1a vout vbp vbpc vbn vbnc error_amp
 xss   vin 0 v1b v2 vbps vout second_stage
 xpw   vin vout v1b v2 power_stage

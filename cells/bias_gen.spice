@@ -1,12 +1,13 @@
 * bias_gen: rhigh-degenerated beta-multiplier reference, 100 nA per unit branch
 
-.subckt bias_gen VIN VSS VBP VBPC VBN VBNC VBPS VREF V1 V2
+.subckt bias_gen VIN VSS VBP VBPC VBN VBNC VBPS VREF V1 V2 VOUT
 
 * PMOS sources and cascodes
 XMP1 pa VBP VIN VIN sg13_hv_pmos w=1u l=4u ng=1  $ unit source, so VBP fits the other blocks
 XMP1C vbn_core VBPC pa VIN sg13_hv_pmos w=2u l=1u ng=1  $ unit cascode
 XMP2 pb VBP VIN VIN sg13_hv_pmos w=1u l=4u ng=1  $ unit source
 XMP2C VBP VBPC pb VIN sg13_hv_pmos w=2u l=1u ng=1  $ unit cascode, diode side of the loop
+XCPB VIN VBP cap_cmim w=10u l=10u  $ 0.15 pF, VBP follows a fast fall of VIN so the sources keep their VSG
 XMP3 pc VBP VIN VIN sg13_hv_pmos w=1u l=4u ng=1  $ unit source, feeds the vbnc_core replica
 XMP3C vbnc_core VBPC pc VIN sg13_hv_pmos w=2u l=1u ng=1  $ unit cascode
 
@@ -29,6 +30,7 @@ XRPC VIN pd VSS rhigh w=0.5u l=789u  $ slightly longer than XRNC because the PMO
 XMP4C VBPC VBPC pd VIN sg13_hv_pmos w=2u l=1u ng=1  $ diode copy of the unit cascode, bulk at VIN like it
 XMN4C VBPC vbnc_core nd VSS sg13_hv_nmos w=2u l=1u ng=1  $ unit cascode
 XMN4 nd vbn_core VSS VSS sg13_hv_nmos w=1u l=4u ng=1  $ unit sink
+XCPC VIN VBPC cap_cmim w=14u l=14u  $ 0.3 pF, VBPC follows a fast fall of VIN so the cascodes keep their VSG
 
 * error amplifier line
 * The dynamic tail ceiling in the error amplifier (50u/4u on VBN) has its source on a node
@@ -54,7 +56,13 @@ XCDNC VBNC VSS cap_cmim w=20u l=20u  $ 0.6 pF, 1.5 us with XRBNC
 XMN5 ns vbn_core VSS VSS sg13_hv_nmos w=1u l=4u ng=1  $ unit sink
 XMN5C VBPS vbnc_core ns VSS sg13_hv_nmos w=2u l=1u ng=1  $ unit cascode
 XMP5 VBPS VBPS VIN VIN sg13_hv_pmos w=1u l=4u ng=1  $ unit diode, so the pull-up is 100 units
-XCSS VBPS VSS cap_cmim w=20u l=20u  $ 0.6 pF holds the line on a V2 edge and holds the pull-up on during the ramp
+* The line's capacitor is split. The part to VIN lets the pull-up keep its VSG when VIN
+* falls fast, so V2 follows VIN down and MP does not overshoot the load. The part to VSS
+* lifts the pull-up's VSG while VIN rises fast, so V2 follows VIN up and MP does not
+* flood VOUT. All to VIN, a 1 us rise from 2.0 V at 10 mA peaked at 1.354 V at slow; all
+* to VSS, VOUT stayed outside 2 % for 19 us after a 1 us fall to 1.6 V.
+XCSS VBPS VIN cap_cmim w=17.3u l=17.3u  $ 0.45 pF, and both parts hold the line on a V2 edge
+XCSSG VBPS VSS cap_cmim w=10u l=10u  $ 0.15 pF
 
 * dead-state detector and injection
 * det is high while the bias is alive and low while it is dead. A copy of the current in
@@ -87,7 +95,8 @@ XMST10 nsr VSS nst9 VIN sg13_hv_pmos w=0.3u l=300u ng=1
 XMSD nsr nsr VSS VSS sg13_hv_nmos w=1u l=4u ng=1  $ stack current into a diode
 XMSM det nsr VSS VSS sg13_hv_nmos w=1u l=8u ng=1  $ half of it onto det
 XCDT det VSS cap_cmim w=6u l=6u  $ 54 fF, det starts low
-XMSP1 det VBP VIN VIN sg13_hv_pmos w=0.5u l=16u ng=1  $ an eighth of a unit, against half the stack current
+XMSP1 nsp VBP VIN VIN sg13_hv_pmos w=0.5u l=16u ng=1  $ an eighth of a unit, against half the stack current
+XMSP1C det VBPC nsp VIN sg13_hv_pmos w=0.5u l=2u ng=1  $ an eighth of the unit cascode, so the copy starves with the loop
 XMDTP detn det VIN VIN sg13_hv_pmos w=0.3u l=4u ng=1  $ detn is high while the bias is dead
 XMDTN detn det VSS VSS sg13_hv_nmos w=0.3u l=4u ng=1
 XMI2 VBPC detn VSS VSS sg13_hv_nmos w=0.3u l=4u ng=1  $ a few uA while the bias is dead, off at rest
@@ -109,7 +118,10 @@ XMRT nrt VBP VIN VIN sg13_hv_pmos w=1u l=4u ng=1  $ unit, twice XMRS, so the sou
 XRRH nrt nrr VSS rhigh w=0.5u l=1020u  $ four times XRREF at half its current, so twice V(nres)
 XMRP ok VREF nrr nrr sg13_hv_pmos w=1u l=2u ng=1  $ replica of the input pair at a higher current density
 XMRS ok vbn_core VSS VSS sg13_hv_nmos w=1u l=8u ng=1  $ half a unit
-XMRD ok detn VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1  $ hold while the bias is dead
+XMRD ok deadlow VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1  $ hold while the bias is dead and VOUT is down
+XMG1 deadlow det VIN VIN sg13_hv_pmos w=0.3u l=8u ng=1  $ weak, so a live VOUT overrules it
+XMG2 deadlow det VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1  $ no hold from here while the bias is alive
+XMG3 deadlow VOUT VSS VSS sg13_hv_nmos w=1u l=1u ng=1  $ VOUT above about 0.6 V keeps the pass devices on through a restart
 XMB1P okn ok VIN VIN sg13_hv_pmos w=0.3u l=2u ng=1  $ two inverters square up ok
 XMB1N okn ok VSS VSS sg13_hv_nmos w=0.3u l=2u ng=1
 XMB2P hold okn VIN VIN sg13_hv_pmos w=0.3u l=2u ng=1
@@ -146,8 +158,10 @@ Cw_nst7 nst7 VSS 2f  $ estimated wire load
 Cw_nst8 nst8 VSS 2f  $ estimated wire load
 Cw_nst9 nst9 VSS 2f  $ estimated wire load
 Cw_det det VSS 5f  $ estimated wire load
+Cw_nsp nsp VSS 2f  $ estimated wire load
 Cw_nsr nsr VSS 2f  $ estimated wire load
 Cw_detn detn VSS 2f  $ estimated wire load
 Cw_ok ok VSS 5f  $ estimated wire load
+Cw_deadlow deadlow VSS 2f  $ estimated wire load
 
 .ends bias_gen

@@ -15,7 +15,13 @@ VSUP vsrc 0 pwl(0 0 10u {vsup})
 RSUP vsrc vin 1
 VCELL vin vin_cell 0
 
-XBIAS vin_cell 0 vbp vbpc vbn vbnc vbps bias_gen
+XBIAS vin_cell 0 vbp vbpc vbn vbnc vbps vref v1 v2 vout bias_gen
+
+* reference pin, pass-device gates and an output still at VSS
+VREFB vref 0 0.5
+CV1 v1 0 100f
+CV2 v2 0 100f
+VOUTB vout 0 0
 
 * unit loads
 XLP1 sp vbp vin vin sg13_hv_pmos w=1u l=4u ng=1

@@ -19,3 +19,13 @@ The failure sits where the hold's two inverters trip (ok rises through 0.6 V, ok
 
 ## Fix
 The slow_ramp bench integrates a ramp longer than 10 ms by backward Euler (`option maxord=1` in its control block) and keeps its 2 us bound. That ramp is quasi-static, and the release of the hold is still taken in the short steps that its edge forces. The 100 ms ramp at fast then ran: peak 1.2104 V, final 1.2008 V, settled by the time VIN reached 1.6 V (`signoff sim` at fast, tramp = 100 ms, extracted core), in 108 s of wall time against 38 s to the failure before. The 1 ms ramp keeps the second-order steps: with backward Euler its peak at fast read 1.2258 V in a clean-clone `.ci/run`, against 1.2302 V with gear, because the first-order method damps the output's rise after the release.
+
+## One attempt at the cause
+The stall was reproduced in 8 s with the 1 ms ramp at fast and a 2 us step bound (scratch copy of the slow_ramp deck, extracted core, gear). The failing step is the one that spans the release: ok rises through the first inverter's threshold, hold rises within about 30 ns, V1 falls by 0.5 V in 1 us, the discharge gate drops within 100 ns and VOUT comes up in 1.5 us. The last accepted point has ok at 0.20 V and hold still at 0 V.
+
+- The fixes of the fast-fall dead state (capacitors from VBP and VBPC to VIN, the split VBPS capacitor) let the 1 ms ramp at fast through at a 2 us bound, where it had stopped before. At 5, 10 and 20 us it still stopped at the release.
+- Slowing the hold's edge (XMB2 at l = 8u and 0.2 pF on hold, so hold rises in about 0.7 us) did not let the 5, 10 or 20 us cases through.
+- 50 fF and 200 fF on ok moved the failure later by the same delay as the release, and 10 pF on the reference pin did not move it.
+- The 100 ms ramp at fast in gear, with the 2 us bound and the fixed bias, stopped at 42.7 ms as before, trouble with node vref.
+
+So no single edge in the hold is the cause, and the bench keeps backward Euler for ramps longer than 10 ms. The 5 ms ramp at fs with a 1.2 kohm load, from the review of the drawn core, ran in gear at -20, 27 and 85 C and at 1.6 and 3.3 V (scratch copies of the slow_ramp deck, peak 1.225 to 1.229 V), and so did the same deck with the bias generator as it was before these changes, so that stall was not reproduced here.
