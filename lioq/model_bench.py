@@ -1,0 +1,532 @@
+"""Model bench: block runs at one corner give the error model its parameters, then the model meets the transistors."""
+
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from lioq import model, trim, trim_bench
+
+LOAD_A = 1e-3
+CLOAD_F = 100e-12
+SECOND_CODE = -8
+LOGIC_HIGH_V = 1.2
+NRES_NOMINAL_V = 0.0825
+DISCHARGE_REST_V = 0.1
+DIVIDER_WINDOW = (0.39, 0.45)
+NOISE_SWEEP = "dec 20 10 100k"
+
+# Fixed seeds: the amplifier's samples, the divider's samples, the model's draws
+AMPLIFIER_SEEDS = (1, 2, 3, 4)
+DIVIDER_SEED = 101
+DIVIDER_SAMPLES = 20
+DRAWS = 1000
+DRAW_SEED = 1
+
+# Transients from rest of the amplifier's loop (step, stop), tried in turn. Only
+# the settled state is read, so the first takes 1 us steps: at tt its offset read
+# within 2 uV of 200 ns steps. The start from rest can come late and leave the
+# loop still moving, so a point counts only once its offset has moved by under
+# SETTLED_V over the last SETTLE_S.
+AMPLIFIER_RUNS = (("1u", "150u"), ("200n", "150u"), ("100n", "150u"), ("50n", "150u"), ("1u", "300u"))
+SETTLE_S = 50e-6
+SETTLED_V = 10e-6
+
+# The bias generator, the one line to edit when its ports change
+BIAS_GEN = "xbias vin 0 vbp vbpc vbn vbnc vbps vref v1 v2 bias_gen"
+
+# Noise contributors of the amplifier's loop, by instance
+NOISE_GROUPS = {"xbias": "bias_gen", "xea": "error_amp", "xss": "second_stage", "xpw": "power_stage",
+                "xos": "overshoot", "rref": "reference_source", "rin": "supply_source"}
+
+
+class BenchError(RuntimeError):
+    """A simulation that failed, a result that could not be read, or a block that was not alive."""
+
+
+def setting(name):
+    value = os.environ.get(f"SIGNOFF_{name}")
+    if value is None or value == "":
+        raise BenchError(f"SIGNOFF_{name} is not set; run this bench through signoff")
+    return value
+
+
+def number(name):
+    try:
+        return float(setting(name))
+    except ValueError:
+        raise BenchError(f"SIGNOFF_{name} is not a number: {setting(name)!r}") from None
+
+
+# Decks and runs
+
+def sample_header(header_text, seed, library_path=Path):
+    """The corner's header with each kit library switched to its mismatch section, and the seed set."""
+    lines, switched = [], 0
+    for line in header_text.splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[0].lower() == ".lib":
+            section = f"{fields[2]}_mismatch"
+            text = library_path(fields[1]).read_text()
+            if re.search(rf"(?im)^\.lib\s+{re.escape(section)}\s*$", text):
+                line, switched = f".lib {fields[1]} {section}", switched + 1
+        lines.append(line)
+    if not switched:
+        raise BenchError("the corner's header has no library with a mismatch section")
+    text = "\n".join(lines) + "\n"
+    if re.search(r"(?im)^\.option.*\bseed=\d+", text):
+        return re.sub(r"(?im)^(\.option.*\bseed=)\d+", rf"\g<1>{seed}", text)
+    return text + f".option seed={seed}\n"
+
+
+def header_for(seed):
+    """The header file of a run: the corner's own for nominal devices, or a mismatch sample."""
+    if seed is None:
+        return setting("HEADER")
+    path = Path(setting("DIR")) / f"header_seed{seed}.spice"
+    path.write_text(sample_header(Path(setting("HEADER")).read_text(), seed))
+    return str(path)
+
+
+def run_deck(text, name):
+    """One ngspice run in the bench's folder; its log, whatever ngspice did."""
+    folder = Path(setting("DIR"))
+    (folder / f"{name}.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    return log
+
+
+def printed(log, prefix, name):
+    """Every 'prefixNAME = number' line of a log; a value that is not a number fails."""
+    found = {}
+    for key, value in re.findall(rf"(?m)^({prefix}\w*)\s*=\s*(\S+)\s*$", log):
+        try:
+            found[key] = float(value)
+        except ValueError:
+            raise BenchError(f"{name}: {key} is not a number: {value!r}") from None
+    return found
+
+
+def parse_raw(text, name):
+    """Vectors of an ngspice ASCII raw file of real values, by name; repeated names keep a list."""
+    lines = text.splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise BenchError(f"{name}: not an ASCII raw file with its header") from None
+    names = [line.split()[1] for line in lines[start:start + count] if len(line.split()) >= 2]
+    if len(names) != count or values_at != start + count + 1:
+        raise BenchError(f"{name}: the raw file lists {len(names)} of its {count} variables")
+    fields = " ".join(lines[values_at:]).split()
+    if len(fields) != points * (count + 1):
+        raise BenchError(f"{name}: {len(fields)} values where {points} points of {count} variables need "
+                         f"{points * (count + 1)}")
+    try:
+        table = np.array(fields, float).reshape(points, count + 1)
+    except ValueError:
+        raise BenchError(f"{name}: a value in the raw file is not a number") from None
+    if np.any(table[:, 0] != np.arange(points)):
+        raise BenchError(f"{name}: the raw file's points are not numbered in order")
+    vectors = {}
+    for index, vector in enumerate(names):
+        vectors.setdefault(vector, []).append(table[:, index + 1])
+    return vectors
+
+
+def check_noise_sweep(vectors, name):
+    if "frequency" not in vectors or "onoise_spectrum" not in vectors or "inoise_spectrum" not in vectors:
+        raise BenchError(f"{name}: the noise sweep lacks frequency, onoise_spectrum or inoise_spectrum")
+    frequency = vectors["frequency"][0]
+    if frequency.size < 2 or not np.all(np.isfinite(frequency)):
+        raise BenchError(f"{name}: the noise sweep has no usable frequencies")
+    return frequency
+
+
+# Feedback divider
+
+def divider_supplies():
+    bits = []
+    for bit in range(trim.BITS):
+        weight = 2 ** bit
+        bits.append(f"bt{bit} trim{bit} 0 v = {LOGIC_HIGH_V}*(floor(v(word)/{weight} + 1e-3) "
+                    f"- 2*floor(v(word)/{2 * weight} + 1e-3))")
+    return [
+        f"vsup vin 0 {setting('VDD')}",
+        "vsns vsns 0 dc 1.2 ac 1",
+        "vout vout 0 1.2",
+        "vword word 0 0",
+    ] + bits
+
+
+def word_code(word):
+    """Trim code of the unsigned word TRIM3..TRIM0 that the sweep steps through."""
+    return trim.bits_to_code([(word >> bit) & 1 for bit in range(trim.BITS)])
+
+
+def sweep_lines(label):
+    """A DC sweep of the 16 words, printing label_wN = beta and the string current at word 0."""
+    # With the kit's reltol of 1e-4, Newton left VFB up to 20 uV off at codes whose
+    # level shifters had just flipped, 0.04 mV on a trim step, so the sweep runs tighter.
+    lines = ["option reltol=1e-7", "dc vword 0 15 1", f"let {label}_beta = v(vfb)/v(vsns)", f"let {label}_isns = -i(vsns)"]
+    lines += [f"let {label}_w{word} = {label}_beta[{word}]" for word in range(16)]
+    lines += [f"let {label}_i = {label}_isns[0]"]
+    lines += ["print " + " ".join(f"{label}_w{word}" for word in range(16)) + f" {label}_i"]
+    return lines
+
+
+def read_sweep(log, label, name):
+    values = printed(log, f"{label}_", name)
+    missing = [f"{label}_w{word}" for word in range(16) if f"{label}_w{word}" not in values]
+    if missing or f"{label}_i" not in values:
+        raise BenchError(f"{name}: the divider sweep printed no {', '.join(missing) or label + '_i'}; see {name}.log")
+    ratios = {}
+    for word in range(16):
+        beta = values[f"{label}_w{word}"]
+        if not DIVIDER_WINDOW[0] <= beta <= DIVIDER_WINDOW[1]:
+            raise BenchError(f"{name}: V(VFB)/V(VSNS) = {beta:.6f} at code {word_code(word)} is outside "
+                             f"{DIVIDER_WINDOW[0]} to {DIVIDER_WINDOW[1]}, so a tap or a level shifter is wrong")
+        ratios[word_code(word)] = beta
+    return ratios, values[f"{label}_i"]
+
+
+def divider_nominal(temps):
+    """beta(code, T) and the string current at each temperature, and the noise at the tap at the corner."""
+    name = "divider"
+    lines = ["* Lioq model bench: feedback divider alone at every code, VSNS and VOUT at 1.2 V",
+             f'.include "{header_for(None)}"', f'.include "{setting("NETLIST")}"'] + divider_supplies()
+    lines += ["xfb vsns 0 vfb vin vout trim0 trim1 trim2 trim3 feedback_divider", ".control"]
+    for index, temp in enumerate(temps):
+        lines += [f"option temp={temp}"] + sweep_lines(f"t{index}")
+    raw = Path(setting("DIR")) / f"{name}_noise.raw"
+    lines += [f"option temp={setting('TEMP')}", "alter vword dc=0", f"noise v(vfb) vsns {NOISE_SWEEP}",
+              "setplot previous", "set filetype=ascii", f"write {raw.name} frequency onoise_spectrum inoise_spectrum",
+              ".endc", ".end", ""]
+    if raw.exists():
+        raw.unlink()
+    log = run_deck("\n".join(lines), name)
+
+    ratios, currents = {}, {}
+    for index, temp in enumerate(temps):
+        by_code, currents[temp] = read_sweep(log, f"t{index}", name)
+        ratios.update({(code, temp): beta for code, beta in by_code.items()})
+    if not raw.exists():
+        raise BenchError(f"{name}: the noise analysis wrote no {raw.name}; see {name}.log")
+    vectors = parse_raw(raw.read_text(), raw.name)
+    frequency = check_noise_sweep(vectors, raw.name)
+    tap = model.NoiseSource("feedback_divider", frequency, vectors["onoise_spectrum"][0])
+    return model.Divider.from_runs(ratios), currents, tap
+
+
+def tap(code):
+    return "tap_0" if code == 0 else f"tap_{'m' if code < 0 else 'p'}{abs(code)}"
+
+
+def divider_samples(seed, count, temp):
+    """beta at every code of count dividers in one run, each its own mismatch draw.
+
+    The samples read the taps themselves in one operating point. The tree between the
+    taps and VFB carries no current, and the nominal sweep through VFB covers it.
+    """
+    name = f"divider_seed{seed}"
+    lines = [f"* Lioq model bench: {count} feedback dividers, mismatch samples of seed {seed}",
+             f'.include "{header_for(seed)}"', f'.include "{setting("NETLIST")}"'] + divider_supplies()
+    lines += [f"xfb{sample} vsns 0 vfb{sample} vin vout trim0 trim1 trim2 trim3 feedback_divider" for sample in range(count)]
+    raw = Path(setting("DIR")) / f"{name}.raw"
+    # the whole plot in one raw file, because a print of every tap took longer than the run
+    lines += [".control", "option reltol=1e-7", f"option temp={temp}", "op", "set filetype=ascii", f"write {raw.name}",
+              ".endc", ".end", ""]
+    if raw.exists():
+        raw.unlink()
+    run_deck("\n".join(lines), name)
+    if not raw.exists():
+        raise BenchError(f"{name}: the operating point wrote no {raw.name}; see {name}.log")
+    vectors = parse_raw(raw.read_text(), raw.name)
+
+    samples = []
+    for sample in range(count):
+        ratios = {}
+        for code in model.CODES:
+            node, supply = vectors.get(f"v(xfb{sample}.{tap(code)})"), vectors.get("v(vsns)")
+            if node is None or supply is None:
+                raise BenchError(f"{name}: sample {sample} has no tap voltage at code {code}; see {name}.log")
+            beta = float(node[0][0] / supply[0][0])
+            if not DIVIDER_WINDOW[0] <= beta <= DIVIDER_WINDOW[1]:
+                raise BenchError(f"{name}: sample {sample} has a tap ratio of {beta:.6f} at code {code}, outside "
+                                 f"{DIVIDER_WINDOW[0]} to {DIVIDER_WINDOW[1]}")
+            ratios[(code, temp)] = beta
+        samples.append(model.Divider.from_runs(ratios))
+    return samples
+
+
+# Error amplifier in its loop
+
+def amplifier_circuit(header, load_a):
+    """The amplifier with the bias generator and its real stages, and an ideal divider of VREF / 1.2 V."""
+    vref = number("VREF")
+    return [
+        f'.include "{header}"',
+        f'.include "{setting("NETLIST")}"',
+        "vsup vsup 0 3.3",
+        "rin vsup vin 1",
+        f"vref_src vref_src 0 dc {vref} ac 1",
+        "rref vref_src vref 20k",
+        "cref vref 0 1p",
+        BIAS_GEN,
+        "xea vin 0 vref vfb v1 vout vbp vbpc vbn vbnc error_amp",
+        "xss vin 0 v1 v2 vbps vout second_stage",
+        "xpw vin vout v1 v2 power_stage",
+        "xos vin vout 0 vbp v1 overshoot",
+        # the divider's place, so VOUT sits at 1.2 V times (1 + Vos / VREF)
+        f"efb vfb 0 vout 0 {vref / trim.TARGET_V:.12g}",
+        f"cl vout 0 {CLOAD_F}",
+        f"vload nload 0 {load_a}",
+        # the load fades out below 0.3 V, so the transient from rest keeps VOUT above VSS
+        "bload vout 0 i = tanh(max(v(vout), 0)/0.1)*v(nload)",
+    ]
+
+
+AMPLIFIER_FIGURES = ("os", "drift", "vout", "nres", "dis", "v1")
+
+
+def amplifier_deck(points, seed, step, stop):
+    lines = [f"* Lioq model bench: error amplifier at {LOAD_A * 1e3:g} mA with its stages, "
+             + ("nominal devices" if seed is None else f"mismatch sample of seed {seed}")]
+    lines += amplifier_circuit(header_for(seed), points[0][2])
+    lines += [".control", "save v(vfb) v(vref) v(vout) v(v1) v(xbias.nres) v(xos.ndis)"]
+    before = f"{spice_seconds(stop) - SETTLE_S:.6g}"
+    for index, (vin, temp, load) in enumerate(points):
+        # no plot of an earlier point is left to read, so a failed point prints nothing
+        lines += ["destroy all", f"alter vsup dc={vin}", f"alter vload dc={load}", f"option temp={temp}",
+                  f"tran {step} {stop} 0 {step} uic", f"let p{index}_wave = v(vfb) - v(vref)",
+                  f"meas tran p{index}_os find p{index}_wave at={stop}",
+                  f"meas tran p{index}_before find p{index}_wave at={before}",
+                  f"let p{index}_drift = p{index}_os - p{index}_before",
+                  f"meas tran p{index}_vout find v(vout) at={stop}",
+                  f"meas tran p{index}_nres find v(xbias.nres) at={stop}",
+                  f"meas tran p{index}_dis find v(xos.ndis) at={stop}",
+                  f"meas tran p{index}_v1 find v(v1) at={stop}",
+                  "print " + " ".join(f"p{index}_{figure}" for figure in AMPLIFIER_FIGURES)]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def spice_seconds(text):
+    scale = {"m": 1e-3, "u": 1e-6, "n": 1e-9}
+    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
+
+
+def complete_points(log, count, name):
+    """The points of a run that printed every figure as a finite number and had settled, by index."""
+    found = printed(log, "p", name)
+    done = {}
+    for index in range(count):
+        values = [found.get(f"p{index}_{figure}") for figure in AMPLIFIER_FIGURES]
+        if not all(value is not None and math.isfinite(value) for value in values):
+            continue
+        values = dict(zip(AMPLIFIER_FIGURES, values))
+        if abs(values["drift"]) < SETTLED_V:
+            done[index] = values
+        else:
+            print(f"model bench: {name} point {index} still moved by {values['drift'] * 1e6:.1f} uV "
+                  f"over its last {SETTLE_S * 1e6:g} us, so it runs again", file=sys.stderr)
+    return done
+
+
+def judge_amplifier(values, point, name):
+    """The offset of one point, once the bias is alive and the loop regulates."""
+    vin, temp, _ = point
+    alive = (abs(values["vout"] / trim.TARGET_V - 1) < 0.05 and values["nres"] > NRES_NOMINAL_V / 2
+             and values["dis"] < DISCHARGE_REST_V and 0.05 < values["v1"] < vin - 0.05)
+    if not alive:
+        raise BenchError(f"{name}: not regulating at {vin} V, {temp} C (vout {values['vout']:.4f} V, "
+                         f"nres {values['nres'] * 1e3:.1f} mV, discharge gate {values['dis'] * 1e3:.1f} mV, "
+                         f"V1 {values['v1']:.3f} V)")
+    return values["os"]
+
+
+def amplifier_offsets(points, seed):
+    """Vos at each (vin, temp, load) point: the group in one run, then each point that printed nothing alone."""
+    name = "amplifier" if seed is None else f"amplifier_seed{seed}"
+    group = f"{name}_0"
+    done = complete_points(run_deck(amplifier_deck(points, seed, *AMPLIFIER_RUNS[0]), group), len(points), group)
+    offsets = []
+    for index, point in enumerate(points):
+        for attempt, run in enumerate(AMPLIFIER_RUNS[1:], start=1):
+            if index in done:
+                break
+            alone = f"{name}_p{index}_{attempt}"
+            result = complete_points(run_deck(amplifier_deck([point], seed, *run), alone), 1, alone)
+            if 0 in result:
+                done[index] = result[0]
+        if index not in done:
+            raise BenchError(f"ngspice failed or did not settle in {name} at point {index} with every setting; "
+                             f"see {group}.log and {name}_p{index}_*.log")
+        offsets.append(judge_amplifier(done[index], point, f"{name} point {index}"))
+    return offsets
+
+
+def amplifier_noise(point):
+    """Densities referred to the amplifier's input, one source for each block of the loop."""
+    name = "amplifier_noise"
+    raw = Path(setting("DIR")) / f"{name}.raw"
+    for attempt, (step, stop) in enumerate(AMPLIFIER_RUNS):
+        vin, temp, load = point
+        lines = [f"* Lioq model bench: noise of the error amplifier's loop at {LOAD_A * 1e3:g} mA"]
+        lines += amplifier_circuit(header_for(None), load) + [
+            ".control", f"optran 0 0 0 {step} {stop} 0", f"alter vsup dc={vin}",
+            f"option temp={temp}", "op", "let n_os = v(vfb) - v(vref)", "let n_vout = v(vout)",
+            "let n_nres = v(xbias.nres)", "let n_dis = v(xos.ndis)", "let n_v1 = v(v1)",
+            "print n_os n_vout n_nres n_dis n_v1",
+            # the noise analysis repeats the same transient from rest for its operating point
+            f"noise v(vout) vref_src {NOISE_SWEEP} 1", "setplot previous", "set filetype=ascii", f"write {raw.name}",
+            ".endc", ".end", ""]
+        if raw.exists():
+            raw.unlink()
+        run = f"{name}_{attempt}"
+        found = printed(run_deck("\n".join(lines), run), "n_", run)
+        if raw.exists() and all(f"n_{figure}" in found for figure in AMPLIFIER_FIGURES if figure != "drift"):
+            judge_amplifier({figure: found.get(f"n_{figure}") for figure in AMPLIFIER_FIGURES}, point, run)
+            return noise_sources(parse_raw(raw.read_text(), raw.name), raw.name)
+    raise BenchError(f"ngspice failed in {name} with every operating-point setting; see {name}_*.log")
+
+
+def noise_sources(vectors, name):
+    """Each block's share of the output noise, referred back to the input through the loop's own gain."""
+    frequency = check_noise_sweep(vectors, name)
+    output, referred = vectors["onoise_spectrum"][0], vectors["inoise_spectrum"][0]
+    if np.any(output <= 0) or np.any(referred <= 0):
+        raise BenchError(f"{name}: a noise density is not positive")
+    devices = {vector[len("onoise_"):] for vector in vectors if vector.startswith("onoise_")} - {"spectrum"}
+    # a device's parts (its thermal, flicker, ... noise) carry the device's name and a suffix;
+    # each is a density in V/rtHz, and they add in power
+    totals = sorted(device for device in devices
+                    if not any(device[:at] in devices for at, letter in enumerate(device) if letter == "_"))
+    if not totals:
+        raise BenchError(f"{name}: the noise sweep holds no device contributions")
+    groups = {}
+    for device in totals:
+        if len(vectors[f"onoise_{device}"]) > 1:
+            raise BenchError(f"{name}: device {device} is listed twice")
+        instance = device.split(".")[1] if "." in device else device
+        if instance not in NOISE_GROUPS:
+            raise BenchError(f"{name}: noise from {device}, which is in no block of the loop")
+        groups.setdefault(NOISE_GROUPS[instance], np.zeros_like(frequency))
+        groups[NOISE_GROUPS[instance]] += vectors[f"onoise_{device}"][0] ** 2
+    power = sum(groups.values())
+    if np.max(np.abs(power / output ** 2 - 1)) > 0.01:
+        raise BenchError(f"{name}: the device contributions do not add up to the output noise")
+    gain = output / referred
+    return [model.NoiseSource(group, frequency, np.sqrt(density) / gain) for group, density in groups.items()]
+
+
+# Whole regulator
+
+def regulator_points(vin_min, vin_max, temps, temp_trim):
+    """Transistor VOUT at the two readings, the trimmed code over supply and temperature, and the range's ends."""
+    extremes = [(vin, temp) for vin in (vin_min, vin_max) for temp in (temps[0], temps[-1])]
+    first = [(0, vin_max, temp_trim), (SECOND_CODE, vin_max, temp_trim)]
+    first += [(code, vin, temp) for code in (model.CODES[0], model.CODES[-1]) for vin, temp in extremes]
+    vouts = dict(zip(first, trim_bench.simulate(first, "regulator")))
+    result = trim.trim(0, vouts[first[0]], SECOND_CODE, vouts[first[1]])
+    trimmed = [(result.code, vin, temp) for vin in (vin_min, vin_max) for temp in temps]
+    fresh = [point for point in trimmed if point not in vouts]
+    if fresh:
+        vouts.update(zip(fresh, trim_bench.simulate(fresh, "regulator_trimmed")))
+    return result, vouts
+
+
+# Figures
+
+def cpu_s():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
+def report(figures):
+    return "\n".join(f"{name} = {value:.6g}" for name, value in figures)
+
+
+def main():
+    vin_min, vin_max = number("VIN_MIN"), number("VIN_MAX")
+    temps = (number("TEMP_MIN"), number("TEMP_TRIM"), number("TEMP_MAX"))
+    temp_trim, vref = number("TEMP_TRIM"), number("VREF")
+    corner = (number("VDD"), number("TEMP"))
+    conditions = [(temp, vin) for vin in (vin_min, vin_max) for temp in temps]
+
+    stages = [("start", cpu_s())]
+
+    # divider: ratio at every code, its string current, its tap noise, its samples
+    divider, string_a, tap_noise = divider_nominal(temps)
+    dividers = divider_samples(DIVIDER_SEED, DIVIDER_SAMPLES, temp_trim)
+    stages.append(("divider runs", cpu_s()))
+
+    # amplifier: offset with the real stages, carrying the load and the string
+    points = [(vin, temp, LOAD_A + string_a[temp]) for temp, vin in conditions]
+    offset = model.Offset.from_runs({(temp, vin): vos for (temp, vin), vos
+                                     in zip(conditions, amplifier_offsets(points, None))})
+    stages.append(("amplifier runs", cpu_s()))
+    offset_samples = [model.Offset.from_runs({(temp, vin): vos for (temp, vin), vos
+                                              in zip(conditions, amplifier_offsets(points, seed))})
+                      for seed in AMPLIFIER_SEEDS]
+    stages.append(("amplifier samples", cpu_s()))
+    corner_load = LOAD_A + np.interp(corner[1], temps, [string_a[temp] for temp in temps])
+    amplifier_sources = amplifier_noise((corner[0], corner[1], corner_load))
+    stages.append(("amplifier noise", cpu_s()))
+
+    regulator = model.Regulator(vref, offset, divider)
+    mismatch = model.Mismatch.from_samples(offset, offset_samples, divider, dividers, temp_trim)
+
+    # agreement at the transistors' own trimmed code, and at the readings and the range's ends
+    result, transistors = regulator_points(vin_min, vin_max, temps, temp_trim)
+    stages.append((f"{len(transistors)} regulator points", cpu_s()))
+    predicted = {(code, vin, temp): regulator.vout(code, temp, vin) for code, vin, temp in transistors}
+    own = model.production_trim(regulator, temp_trim, vin_max, SECOND_CODE)
+
+    # draws, noise, trim step
+    spread = model.spread(regulator, mismatch, conditions, (temp_trim, vin_max), SECOND_CODE, DRAWS, DRAW_SEED)
+    noise = model.output_noise(amplifier_sources + [tap_noise], divider.ratio(0, corner[1]))
+    low_pct, high_pct = model.trim_range_pct(divider, temp_trim)
+    at_trim = mismatch.offset[:, list(offset.temps).index(temp_trim), list(offset.vins).index(vin_max)]
+
+    figures = [
+        ("vout_error_mv", 1e3 * model.worst_difference(predicted, transistors)),
+        ("transistor_code", result.code),
+        ("model_code", own.code),
+        ("trimmed_error_pct", spread.trimmed_error_pct),
+        ("untrimmed_error_pct", spread.untrimmed_error_pct),
+        ("offset_mv", 1e3 * offset.at(temp_trim, vin_max)),
+        ("offset_sigma_mv", 1e3 * float(np.sqrt(np.mean(at_trim ** 2)))),
+        ("divider_sigma_pct", 100 * float(np.sqrt(np.mean(mismatch.divider[:, model.CODES.index(0)] ** 2)))),
+        ("vout_noise_uvrms", 1e6 * noise.total_v),
+    ]
+    figures += [(f"noise_{name}_pct", share) for name, share in noise.largest(3)]
+    figures += [
+        ("step_deviation_mv", 1e3 * model.worst_step_deviation_v(divider, vref)),
+        ("trim_low_pct", low_pct),
+        ("trim_high_pct", high_pct),
+    ]
+    print(report(figures))
+
+    for point in sorted(transistors):
+        print(f"model bench: code {point[0]:+d}, {point[1]} V, {point[2]:g} C: transistors {transistors[point]:.6f} V, "
+              f"model {predicted[point]:.6f} V", file=sys.stderr)
+    for (_, before), (stage, after) in zip(stages, stages[1:]):
+        print(f"model bench: {stage}: {after - before:.1f} s of ngspice CPU time", file=sys.stderr)
+    print(f"model bench: ngspice CPU time {cpu_s():.1f} s", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as error:
+        print(f"model bench: error: {type(error).__name__}: {error}", file=sys.stderr)
+        sys.exit(1)

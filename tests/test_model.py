@@ -1,0 +1,325 @@
+"""The error model and the model bench's readers, on parameters and logs written for the tests."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lioq import model, model_bench
+from lioq.model import CODES, ModelError
+from lioq.model_bench import BenchError
+
+CASES = Path(__file__).parent / "cases" / "model"
+TEMPS = (-20.0, 27.0, 85.0)
+VINS = (1.6, 3.3)
+VREF = 0.5
+
+
+def ideal_divider(scale=1.0, deviations=None):
+    """beta for equal 0.5 % steps around 1.2 V, times scale, with optional step errors in volts of VOUT."""
+    ratios = {}
+    for code in CODES:
+        vout = 1.2 * (1 + 0.005 * code) + (deviations or {}).get(code, 0.0)
+        for temp in TEMPS:
+            ratios[(code, temp)] = scale * VREF / vout
+    return model.Divider.from_runs(ratios)
+
+
+def flat_offset(volts=0.0):
+    return model.Offset.from_runs({(temp, vin): volts for temp in TEMPS for vin in VINS})
+
+
+def regulator(scale=1.0, offset_v=0.0):
+    return model.Regulator(VREF, flat_offset(offset_v), ideal_divider(scale))
+
+
+# Output voltage
+
+def test_ideal_parameters_give_1v2_at_code_0():
+    assert regulator().vout(0, 27.0, 3.3) == pytest.approx(1.2, abs=1e-15)
+    assert regulator().vout(0, -20.0, 1.6) == pytest.approx(1.2, abs=1e-15)
+
+
+def test_codes_step_by_half_a_percent():
+    assert regulator().vout(-8, 27.0, 3.3) == pytest.approx(1.152)
+    assert regulator().vout(7, 85.0, 1.6) == pytest.approx(1.242)
+
+
+@pytest.mark.parametrize("offset_v, vout", [(2e-3, 1.2048), (-2e-3, 1.1952)])
+def test_offset_of_either_sign_scales_the_output(offset_v, vout):
+    assert regulator(offset_v=offset_v).vout(0, 27.0, 3.3) == pytest.approx(vout)
+
+
+@pytest.mark.parametrize("offset_v, code, residual_pct", [
+    # +0.4 %: ideal code -0.8, so -1 and 1.2 x 1.004 x 0.995
+    (2e-3, -1, 100 * (1.004 * 0.995 - 1)),
+    # -0.4 %: ideal code +0.803, so +1 and 1.2 x 0.996 x 1.005
+    (-2e-3, 1, 100 * (0.996 * 1.005 - 1)),
+])
+def test_offset_of_either_sign_trims_to_the_hand_code(offset_v, code, residual_pct):
+    result = model.production_trim(regulator(offset_v=offset_v), 27.0, 3.3, -8)
+    assert result.code == code
+    assert result.predicted_error_pct == pytest.approx(residual_pct)
+
+
+def test_ratio_1pct_high_trims_to_code_2_with_no_residual():
+    # VOUT(c) = 1.2 (1 + 0.005 c) / 1.01, so the ideal code is (1.01 - 1) / 0.005 = 2
+    result = model.production_trim(regulator(scale=1.01), 27.0, 3.3, -8)
+    assert result.code == 2
+    assert result.predicted_error_pct == pytest.approx(0.0, abs=1e-9)
+    assert regulator(scale=1.01).vout(2, 85.0, 1.6) == pytest.approx(1.2)
+
+
+def test_ratio_1p3pct_high_trims_to_code_3_with_its_residual():
+    # ideal code 2.6, so 3 and 1.2 x 1.015 / 1.013
+    result = model.production_trim(regulator(scale=1.013), 27.0, 3.3, -8)
+    assert result.code == 3
+    assert result.predicted_error_pct == pytest.approx(100 * (1.015 / 1.013 - 1))
+
+
+def test_ratio_error_shows_at_the_transistors_code():
+    # transistors that trim to code 0 against a model whose ratio is 1 % high: 1.2 - 1.2 / 1.01
+    points = {(0, 3.3, 27.0): 1.2, (-8, 3.3, 27.0): 1.152}
+    wrong = regulator(scale=1.01)
+    predicted = {point: wrong.vout(point[0], point[2], point[1]) for point in points}
+    assert model.worst_difference(predicted, points) == pytest.approx(1.2 - 1.2 / 1.01)
+
+
+def test_temperature_between_runs_is_interpolated_and_outside_fails():
+    ratios = {(code, temp): 0.4 + 0.001 * TEMPS.index(temp) for code in CODES for temp in TEMPS}
+    divider = model.Divider.from_runs(ratios)
+    assert divider.ratio(0, 56.0) == pytest.approx(0.4015)
+    with pytest.raises(ModelError, match="temperature 100 lies outside"):
+        divider.ratio(0, 100.0)
+
+
+# Worst picks, both orders
+
+@pytest.mark.parametrize("values", [[1.212, 1.194], [1.194, 1.212]])
+def test_worst_error_takes_the_larger_of_either_sign(values):
+    assert model.worst_error_pct(values) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("first, second", [(1.2011, 1.1970), (1.1970, 1.2011)])
+def test_worst_difference_takes_the_larger(first, second):
+    transistors = {"a": 1.2, "b": 1.2}
+    assert model.worst_difference({"a": first, "b": second}, transistors) == pytest.approx(3e-3)
+
+
+@pytest.mark.parametrize("deviations", [{2: 0.2e-3, 5: -0.5e-3}, {2: -0.5e-3, 5: 0.2e-3}])
+def test_worst_step_takes_the_larger_deviation(deviations):
+    # a code moved by d changes the steps on either side of it by d
+    assert model.worst_step_deviation_v(ideal_divider(deviations=deviations), VREF) == pytest.approx(0.5e-3)
+
+
+def test_ideal_divider_has_exact_steps_and_range():
+    divider = ideal_divider()
+    assert model.worst_step_deviation_v(divider, VREF) < 1e-12
+    assert model.trim_range_pct(divider, 27.0) == pytest.approx((-4.0, 3.5))
+
+
+@pytest.mark.parametrize("volts", [{"error_amp": 3e-6, "feedback_divider": 4e-6},
+                                   {"feedback_divider": 4e-6, "error_amp": 3e-6}])
+def test_largest_contributors_come_first(volts):
+    noise = model.OutputNoise(5e-6, volts)
+    assert noise.largest(2) == [("feedback_divider", pytest.approx(64.0)), ("error_amp", pytest.approx(36.0))]
+
+
+# Noise
+
+def test_flat_density_integrates_to_its_rms():
+    frequency = np.logspace(1, 5, 81)
+    rms = model.band_rms(frequency, np.full_like(frequency, 100e-9))
+    assert rms == pytest.approx(100e-9 * math.sqrt(100e3 - 10), rel=1e-12)
+
+
+def test_output_noise_adds_sources_in_power_through_the_noise_gain():
+    frequency = np.logspace(1, 5, 81)
+    sources = [model.NoiseSource("a", frequency, np.full_like(frequency, 30e-9)),
+               model.NoiseSource("b", frequency, np.full_like(frequency, 40e-9))]
+    noise = model.output_noise(sources, 0.5)
+    assert noise.total_v == pytest.approx(2 * 50e-9 * math.sqrt(100e3 - 10))
+
+
+def test_sweep_short_of_the_band_fails():
+    frequency = np.logspace(1, 4, 61)
+    with pytest.raises(ModelError, match="not 10 to 100000 Hz"):
+        model.band_rms(frequency, np.full_like(frequency, 1e-9))
+
+
+def test_garbled_density_fails():
+    frequency = np.logspace(1, 5, 5)
+    with pytest.raises(ModelError, match="not a finite density"):
+        model.band_rms(frequency, np.array([1e-9, np.nan, 1e-9, 1e-9, 1e-9]))
+
+
+# Mismatch draws
+
+def test_draws_have_the_samples_spread_and_are_repeatable():
+    nominal = flat_offset()
+    samples = [flat_offset(2e-3), flat_offset(-2e-3)]
+    dividers = [ideal_divider(1.001), ideal_divider(0.999)]
+    mismatch = model.Mismatch.from_samples(nominal, samples, ideal_divider(), dividers, 27.0)
+    offset, divider = mismatch.draws(20000, seed=3)
+    assert np.std(offset[:, 1, 1]) == pytest.approx(2e-3, rel=0.03)
+    assert np.std(divider[:, CODES.index(0)]) == pytest.approx(1e-3, rel=0.03)
+    again, _ = mismatch.draws(20000, seed=3)
+    assert np.array_equal(offset, again)
+
+
+def test_spread_of_a_pure_offset_is_trimmed_to_quantisation():
+    mismatch = model.Mismatch.from_samples(flat_offset(), [flat_offset(5e-3)], ideal_divider(), [ideal_divider()], 27.0)
+    spread = model.spread(regulator(), mismatch, [(temp, vin) for temp in TEMPS for vin in VINS],
+                          (27.0, 3.3), -8, count=200, seed=5)
+    # an offset that does not drift leaves at most half a step, 0.25 %
+    assert spread.trimmed_error_pct <= 0.25 + 1e-9
+    assert spread.untrimmed_error_pct > 1.0
+
+
+# Missing or garbled block results
+
+def test_missing_divider_code_fails():
+    ratios = {(code, temp): 0.41 for code in CODES for temp in TEMPS}
+    del ratios[(3, 85.0)]
+    with pytest.raises(ModelError, match="divider ratio missing at code 3, 85 C"):
+        model.Divider.from_runs(ratios)
+
+
+@pytest.mark.parametrize("value, message", [("0.41x", "not a number"), (float("nan"), "not finite"),
+                                            (1.3, "not between 0 and 1")])
+def test_garbled_divider_ratio_fails(value, message):
+    ratios = {(code, temp): 0.41 for code in CODES for temp in TEMPS}
+    ratios[(-8, 27.0)] = value
+    with pytest.raises(ModelError, match=message):
+        model.Divider.from_runs(ratios)
+
+
+def test_missing_offset_fails():
+    offsets = {(temp, vin): 0.0 for temp in TEMPS for vin in VINS}
+    del offsets[(-20.0, 1.6)]
+    with pytest.raises(ModelError, match="offset missing at -20 C, 1.6 V"):
+        model.Offset.from_runs(offsets)
+
+
+def test_transistor_point_missing_from_the_model_fails():
+    with pytest.raises(ModelError, match="not in both"):
+        model.worst_difference({"a": 1.2}, {"a": 1.2, "b": 1.2})
+
+
+# The bench's readers
+
+def test_divider_sweep_is_read_by_code():
+    ratios, current = model_bench.read_sweep((CASES / "divider_sweep.log").read_text(), "s", "case")
+    assert ratios[0] == pytest.approx(0.5 / 1.2)
+    assert ratios[-8] == pytest.approx(0.5 / 1.152)
+    assert ratios[7] == pytest.approx(0.5 / 1.242)
+    assert current == pytest.approx(1e-6, rel=1e-4)
+
+
+def test_divider_sweep_with_a_missing_word_fails():
+    text = (CASES / "divider_sweep.log").read_text().replace("s_w9 =", "s_x9 =")
+    with pytest.raises(BenchError, match="printed no s_w9"):
+        model_bench.read_sweep(text, "s", "case")
+
+
+def test_divider_sweep_with_a_garbled_value_fails():
+    text = (CASES / "divider_sweep.log").read_text().replace("s_w3 = 4", "s_w3 = 4x")
+    with pytest.raises(BenchError, match="s_w3 is not a number"):
+        model_bench.read_sweep(text, "s", "case")
+
+
+def test_divider_ratio_outside_the_window_fails():
+    text = (CASES / "divider_sweep.log").read_text().replace("s_w0 = 4.1", "s_w0 = 5.1")
+    with pytest.raises(BenchError, match="outside 0.39 to 0.45"):
+        model_bench.read_sweep(text, "s", "case")
+
+
+def test_words_map_to_twos_complement_codes():
+    assert [model_bench.word_code(word) for word in (0, 7, 8, 15)] == [0, 7, -8, -1]
+
+
+def test_amplifier_points_that_printed_everything_are_kept():
+    done = model_bench.complete_points((CASES / "amplifier_points.log").read_text(), 3, "case")
+    assert sorted(done) == [0, 2]
+    assert done[2]["os"] == pytest.approx(-1.2e-3)
+
+
+@pytest.mark.parametrize("drift", ["5.0000000000e-05", "-5.0000000000e-05"])
+def test_amplifier_point_still_moving_runs_again(drift):
+    text = (CASES / "amplifier_points.log").read_text().replace("p0_drift = 1.9284000000e-06", f"p0_drift = {drift}")
+    assert sorted(model_bench.complete_points(text, 3, "case")) == [2]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("p0_nres = 8.2643330000e-02", "p0_nres = 1.0e-03", "nres 1.0 mV"),
+    ("p0_vout = 1.2008540000e+00", "p0_vout = 1.3e+00", "vout 1.3000 V"),
+    ("p0_dis = 3.9806950000e-04", "p0_dis = 1.2e+00", "discharge gate 1200.0 mV"),
+])
+def test_amplifier_point_that_is_not_alive_fails(old, new, message):
+    text = (CASES / "amplifier_points.log").read_text().replace(old, new)
+    done = model_bench.complete_points(text, 1, "case")
+    with pytest.raises(BenchError, match=message):
+        model_bench.judge_amplifier(done[0], (3.3, 27.0, 1e-3), "case")
+
+
+def test_noise_is_grouped_by_block_and_referred_to_the_input():
+    sources = model_bench.noise_sources(model_bench.parse_raw((CASES / "two_contributors.raw").read_text(), "case"),
+                                        "case")
+    by_name = {source.name: source for source in sources}
+    assert sorted(by_name) == ["error_amp", "reference_source"]
+    assert by_name["error_amp"].density == pytest.approx(np.array([3e-7, 2e-7, 1e-7]) / 2.4)
+    assert by_name["reference_source"].density == pytest.approx(np.full(3, 4e-7) / 2.4)
+
+
+def test_noise_that_does_not_add_up_fails():
+    text = (CASES / "two_contributors.raw").read_text().replace("\t4.000000000000000e-07\n\t4.000000000000000e-07\n\t5",
+                                                                 "\t1.000000000000000e-07\n\t4.000000000000000e-07\n\t5", 1)
+    with pytest.raises(BenchError, match="do not add up"):
+        model_bench.noise_sources(model_bench.parse_raw(text, "case"), "case")
+
+
+def test_noise_from_an_unknown_instance_fails():
+    text = (CASES / "two_contributors.raw").read_text().replace("onoise_rref\t", "onoise_rstray\t")
+    text = text.replace("onoise_rref_thermal", "onoise_rstray_thermal")
+    with pytest.raises(BenchError, match="rstray, which is in no block"):
+        model_bench.noise_sources(model_bench.parse_raw(text, "case"), "case")
+
+
+def test_truncated_raw_file_fails():
+    text = (CASES / "two_contributors.raw").read_text()
+    with pytest.raises(BenchError, match="values where 3 points"):
+        model_bench.parse_raw(text[:text.rindex("\t")], "case")
+
+
+def test_raw_file_without_its_header_fails():
+    with pytest.raises(BenchError, match="not an ASCII raw file"):
+        model_bench.parse_raw("p0_os = 1\n", "case")
+
+
+class Library:
+    def __init__(self, text):
+        self.text = text
+
+    def read_text(self):
+        return self.text
+
+
+def test_sample_header_switches_to_mismatch_sections_and_sets_the_seed():
+    header = ".lib /kit/cornerMOShv.lib mos_tt\n.lib /kit/cornerDIO.lib dio_tt\n.option seed=1 reltol=1e-4\n"
+    sections = {"/kit/cornerMOShv.lib": ".LIB mos_tt\n.LIB mos_tt_mismatch\n", "/kit/cornerDIO.lib": ".LIB dio_tt\n"}
+    text = model_bench.sample_header(header, 7, library_path=lambda path: Library(sections[path]))
+    assert ".lib /kit/cornerMOShv.lib mos_tt_mismatch" in text
+    assert ".lib /kit/cornerDIO.lib dio_tt\n" in text
+    assert ".option seed=7 reltol=1e-4" in text
+
+
+def test_sample_header_without_mismatch_sections_fails():
+    with pytest.raises(BenchError, match="no library with a mismatch section"):
+        model_bench.sample_header(".lib /kit/cornerDIO.lib dio_tt\n", 7, library_path=lambda path: Library(".LIB dio_tt\n"))
+
+
+def test_unset_environment_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(BenchError, match="SIGNOFF_HEADER is not set"):
+        model_bench.setting("HEADER")
