@@ -52,10 +52,10 @@ From `signoff sim signoff/lioq.toml model --corner NAME`, one run per corner, wi
 
 The error amplifier gives 88 to 94 % of the output noise power, the divider 6 to 11 % and the 20 kohm reference source about 0.6 %. The noise bench of the whole regulator read 173.5 to 201.1 uVrms in the last clean-clone run, so both miss the stretch limit of 150 uVrms by the same amount. The systematic offset is 0.22 to 0.54 mV at 27 C and 3.3 V, and the four samples put the random offset at about 5.5 mV rms at the input, 13 mV or 1.1 % at the output. That random offset sets the untrimmed spread. The trim bench's 20 transistor samples at each corner reached 2.7 % untrimmed in the last clean-clone run, and 1,000 draws reach further into the tail. The trimmed spread is half a step of quantisation plus the random drift over supply and temperature.
 
-At slow and fast the steps are a little short and long (rhigh at wcs and bcs), because the taps' heads do not scale with the sheet resistance. The planted fault (`tests/faults/divider_segment_short.patch`, XRSP3 at 3.03 um for 3.33 um) moves one step by 0.52 mV and fails model_trim_step.
+At slow and fast the steps are a little short and long (rhigh at wcs and bcs), because the taps' heads do not scale with the sheet resistance. The planted fault (`tests/faults/divider_segment_short.patch`, XRSP3 at 3.03 um for 3.33 um) shortens the step from code +2 to +3. On a patched copy, `signoff sim` of the model bench read step_deviation_mv at 0.521 mV at tt, 0.559 mV at slow and 0.459 mV at fast, so model_trim_step fails at every corner. The sign-off's own fault run was not made here.
 
 ## Limits of the model
 
-The random offset's covariance comes from four samples, so its spread is known to about a third. A run with more samples costs about 28 s of CPU time per sample and corner. The divider's random part is taken at 27 C and applied at every temperature. The amplifier's offset is taken with VOUT near 1.2 V and used at every code, and the agreement at codes -8 and +7 shows what that costs. One model bench takes 340 to 430 s of ngspice CPU time per corner on a loaded machine, about half of it in the fifteen regulator points.
+The random offset's covariance comes from four samples, so its spread is known to about a third. A run with more samples costs about 28 s of CPU time per sample and corner. The divider's random part is taken at 27 C and applied at every temperature. The amplifier's offset is taken with VOUT near 1.2 V and used at every code, and the agreement at codes -8 and +7 shows what that costs. One model bench took 342 s of ngspice CPU time at tt, 432 s at slow and 426 s at fast on a loaded machine. Of that, the divider's runs took about 14 s, the amplifier's nominal points 32 to 43 s, its four samples 134 to 141 s, its noise 9 to 12 s and the fifteen regulator points the rest, 165 s or more. Under heavier load, with a few regulator points run again after 'Timestep too small', the runs on the patched copy took up to 658 s.
 
 The model and its bench need numpy and scipy beside pytest (`requirements.txt`).
