@@ -56,6 +56,6 @@ At slow and fast the steps are a little short and long (rhigh at wcs and bcs), b
 
 ## Limits of the model
 
-The random offset's covariance comes from four samples, so its spread is known to about a third. A run with more samples costs about 28 s of CPU time per sample and corner. The divider's random part is taken at 27 C and applied at every temperature. The amplifier's offset is taken with VOUT near 1.2 V and used at every code, and the agreement at codes -8 and +7 shows what that costs. One model bench took 342 s of ngspice CPU time at tt, 432 s at slow and 426 s at fast on a loaded machine. Of that, the divider's runs took about 14 s, the amplifier's nominal points 32 to 43 s, its four samples 134 to 141 s, its noise 9 to 12 s and the fifteen regulator points the rest, 165 s or more. Under heavier load, with a few regulator points run again after 'Timestep too small', the runs on the patched copy took up to 658 s.
+The random offset's covariance comes from four samples, so its spread is known to about a third. A run with more samples costs about 28 s of CPU time per sample and corner. The divider's random part is taken at 27 C and applied at every temperature. The amplifier's offset is taken with VOUT near 1.2 V and used at every code, and the agreement at codes -8 and +7 shows what that costs. One model bench took 342 s of ngspice CPU time at tt, 432 s at slow and 426 s at fast on a loaded machine. The runs on the patched copy, which print the time of each stage, took 360 to 658 s under heavier load. In them the divider's runs took 13 to 14 s, the amplifier's nominal points 32 to 43 s, its four samples 134 to 141 s, its noise 9 to 12 s and the fifteen regulator points 165 to 452 s, the most where points ran again after 'Timestep too small'.
 
 The model and its bench need numpy and scipy beside pytest (`requirements.txt`).
