@@ -494,7 +494,6 @@ def main():
     # draws, noise, trim step
     spread = model.spread(regulator, mismatch, conditions, (temp_trim, vin_max), SECOND_CODE, DRAWS, DRAW_SEED)
     noise = model.output_noise(amplifier_sources + [tap_noise], divider.ratio(0, corner[1]))
-    low_pct, high_pct = model.trim_range_pct(divider, temp_trim)
     at_trim = mismatch.offset[:, list(offset.temps).index(temp_trim), list(offset.vins).index(vin_max)]
 
     figures = [
@@ -509,11 +508,6 @@ def main():
         ("vout_noise_uvrms", 1e6 * noise.total_v),
     ]
     figures += [(f"noise_{name}_pct", share) for name, share in noise.largest(3)]
-    figures += [
-        ("step_deviation_mv", 1e3 * model.worst_step_deviation_v(divider, vref)),
-        ("trim_low_pct", low_pct),
-        ("trim_high_pct", high_pct),
-    ]
     print(report(figures))
 
     for point in sorted(transistors):
@@ -524,9 +518,26 @@ def main():
     print(f"model bench: ngspice CPU time {cpu_s():.1f} s", file=sys.stderr)
 
 
+def steps():
+    """The trim step and range from the divider's own runs, the model bench's short part."""
+    temps = (number("TEMP_MIN"), number("TEMP_TRIM"), number("TEMP_MAX"))
+    divider, _, _ = divider_nominal(temps)
+    low_pct, high_pct = model.trim_range_pct(divider, number("TEMP_TRIM"))
+    print(report([
+        ("step_deviation_mv", 1e3 * model.worst_step_deviation_v(divider, number("VREF"))),
+        ("trim_low_pct", low_pct),
+        ("trim_high_pct", high_pct),
+    ]))
+
+
 if __name__ == "__main__":
     try:
-        main()
+        if sys.argv[1:] == ["steps"]:
+            steps()
+        elif sys.argv[1:]:
+            raise BenchError(f"unknown arguments {sys.argv[1:]}; give none, or 'steps'")
+        else:
+            main()
     except Exception as error:
         print(f"model bench: error: {type(error).__name__}: {error}", file=sys.stderr)
         sys.exit(1)
