@@ -23,8 +23,8 @@ The slow_ramp bench integrates a ramp longer than 10 ms by backward Euler (`opti
 ## One attempt at the cause
 The stall was reproduced in 8 s with the 1 ms ramp at fast and a 2 us step bound (scratch copy of the slow_ramp deck, extracted core, gear). The failing step is the one that spans the release: ok rises through the first inverter's threshold, hold rises within about 30 ns, V1 falls by 0.5 V in 1 us, the discharge gate drops within 100 ns and VOUT comes up in 1.5 us. The last accepted point has ok at 0.20 V and hold still at 0 V.
 
-- The fixes of the fast-fall dead state (capacitors from VBP and VBPC to VIN, the split VBPS capacitor) let the 1 ms ramp at fast through at a 2 us bound, where it had stopped before. At 5, 10 and 20 us it still stopped at the release.
-- Slowing the hold's edge (XMB2 at l = 8u and 0.2 pF on hold, so hold rises in about 0.7 us) did not let the 5, 10 or 20 us cases through.
+- An intermediate version of the fast-fall fix (0.3 pF from VBP to VIN, all of the VBPS capacitor to VIN) let the 1 ms ramp at fast through at a 2 us bound, but not at 5, 10 or 20 us. With the final fix (0.15 pF on VBP, the VBPS capacitor split) it stops at 2 us again, at the release.
+- On that intermediate version, slowing the hold's edge (XMB2 at l = 8u and 0.2 pF on hold, so hold rises in about 0.7 us) did not let the 5, 10 or 20 us cases through.
 - 50 fF and 200 fF on ok moved the failure later by the same delay as the release, and 10 pF on the reference pin did not move it.
 - The 100 ms ramp at fast in gear, with the 2 us bound and the fixed bias, stopped at 42.7 ms as before, trouble with node vref.
 
