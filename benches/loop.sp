@@ -32,18 +32,15 @@ bload vout 0 i = tanh(max(v(vout), 0)/0.1)*(iload + istep*(uramp(time - step_at)
 * The operating point comes from a 150 us transient from rest, because the
 * self-biased loop has a dead state that plain Newton steps can land on. At
 * slow the pull-down gate needs more than 100 us to come within 10 mV of its
-* bias. Every analysis below repeats this transient. Steps of 200 ns take a
-* quarter less CPU time than 100 ns; at the one point compared (tt, no load,
-* 0 pF, 1.6 V) the margins and the ring read the same to 1e-5.
+* bias. Steps of 200 ns take a quarter less CPU time than 100 ns; at the one
+* point compared (tt, no load, 0 pF, 1.6 V) the margins and the ring read the
+* same to 1e-5.
+* ngspice sets the circuit up afresh for every analysis, so each AC analysis
+* and the step below repeat this transient from rest. The four AC analyses
+* solve the same operating point, and the first one keeps it (plot op1) for
+* the regulation check, so no separate op is run.
 optran 0 0 0 200n 150u 0
-op
-let chk_vout = v(vout)
-let chk_target = 1.2
-let chk_nres = v(xbias.nres)
-let chk_pgoff = v(xos.npg) - v(xos.nbd)
-let chk_dis = v(xos.ndis)
-.include alive.inc
-set op_plot = $curplot
+option keepopinfo
 
 alter @vpr1[acmag]=1
 ac dec 20 1 1g
@@ -61,6 +58,16 @@ alter @ipr2[acmag]=1
 ac dec 20 1 1g
 set probe_sns_i = $curplot
 alter @ipr2[acmag]=0
+
+setplot op1
+let chk_vout = v(vout)
+let chk_target = 1.2
+let chk_nres = v(xbias.nres)
+let chk_pgoff = v(xos.npg) - v(xos.nbd)
+let chk_dis = v(xos.ndis)
+.include alive.inc
+set op_plot = $curplot
+setplot $probe_sns_i
 
 * loop gain from the two injections, T = (Tv Ti - 1)/(Tv + Ti + 2)
 let tv_sns = -{$probe_sns_v}.v(vout)/{$probe_sns_v}.v(vsns)

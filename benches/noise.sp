@@ -7,9 +7,16 @@ rin vsup vin 1
 iload vout 0 1m
 
 .control
-* operating point from a 150 us transient from rest in 200 ns steps, as in the loop bench
+* The noise analysis solves its own operating point, a 150 us transient from
+* rest in 200 ns steps as in the loop bench. It keeps it as plot op1, and the
+* regulation check reads it there, so no separate op is run.
 optran 0 0 0 200n 150u 0
-op
+option keepopinfo
+alter @vref_src[acmag]=1
+noise v(vout) vref_src dec 20 10 100k
+set noise_plot = $curplot
+
+setplot op1
 let chk_vout = v(vout)
 let chk_target = 1.2
 let chk_nres = v(xdut.xbias.nres)
@@ -18,8 +25,7 @@ let chk_dis = v(xdut.xos.ndis)
 .include alive.inc
 set op_plot = $curplot
 
-alter @vref_src[acmag]=1
-noise v(vout) vref_src dec 20 10 100k
+setplot $noise_plot
 let alive_ok = {$op_plot}.alive
 if alive_ok
   let vout_uvrms = 1e6*onoise_total

@@ -1,30 +1,235 @@
-"""Parsing and judging of the trim bench's operating points, on logs written by hand."""
-
-from pathlib import Path
+"""Schedule, reading and judging of the trim bench's transients, on data written by the tests."""
 
 import pytest
 
 from lioq import trim_bench
 from lioq.trim_bench import BenchError, worst_pct
 
-CASES = Path(__file__).parent / "cases" / "trim_bench"
-POINTS = [(0, 3.3, 27.0), (-8, 3.3, 27.0), (0, 1.6, -20.0)]
-FAILED_RUN = "Error: Transient op failed, timestep too small\n"
+POINTS = [(0, 3.3, 27.0), (-8, 3.3, 27.0), (0, 1.6, -20.0), (0, 1.6, 27.0)]
+VOUTS = {(0, 3.3, 27.0): 1.2031, (-8, 3.3, 27.0): 1.161, (0, 1.6, -20.0): 1.188, (0, 1.6, 27.0): 1.2022}
+HEADER = "time " + " ".join(trim_bench.NODES)
 
 
-def log():
-    return (CASES / "three_points.log").read_text()
+def row(time, vout, nres=0.0825, pgoff=1e-4, dis=0.015):
+    return f"{time:.9e} {vout:.9e} {nres:.9e} {0.5 + pgoff:.9e} {0.5:.9e} {dis:.9e}"
 
 
-def simulate_group_log(monkeypatch, text):
-    """simulate() on a group run that printed text, where every run of a point alone fails."""
-    monkeypatch.setattr(trim_bench, "run_deck", lambda points, name, optran: text if len(points) > 1 else FAILED_RUN)
-    return trim_bench.simulate(POINTS, "case")
+def data(points, vouts=VOUTS, changes=None, drift=0.0):
+    """What ngspice would write for a run of points: each point's VOUT held over its two windows.
+
+    changes maps a point to other node values, and drift is added to VOUT over each second window.
+    """
+    windows = trim_bench.schedule(points)[0]
+    lines = [HEADER]
+    for point, (first, second, end) in zip(points, windows):
+        values = (changes or {}).get(point, {})
+        vout = vouts[point]
+        lines += [row(first, vout, **values), row(second, vout, **values), row(end, vout + drift, **values)]
+    return "\n".join(lines) + "\n"
 
 
-def test_reads_every_point_in_order(monkeypatch):
-    assert simulate_group_log(monkeypatch, log()) == [1.2031, 1.161, 1.188]
+def flat(pairs):
+    return [value for pair in pairs for value in pair]
 
+
+def fake_deck(calls, make=data):
+    def run_deck(runs, name, optran):
+        calls.append((name, optran, runs))
+        return [make(points) for points in runs]
+    return run_deck
+
+
+# Schedule
+
+def test_points_run_by_temperature_from_the_highest_supply_down():
+    points = [(0, 1.6, 27.0), (0, 3.3, -20.0), (3, 3.3, 27.0), (3, 1.6, -20.0), (0, 3.3, 27.0)]
+    assert trim_bench.groups(points) == [[2, 4, 0], [1, 3]]
+
+
+def test_lower_supply_starts_at_the_last_code():
+    points = [(0, 3.3, 27.0), (0, 1.6, 27.0), (-2, 1.6, 27.0), (-2, 3.3, 27.0)]
+    assert trim_bench.groups(points) == [[0, 3, 2, 1]]
+
+
+def test_schedule_steps_the_code_then_the_supply():
+    windows, vin, pins, stop = trim_bench.schedule([(0, 3.3, 27.0), (-8, 3.3, 27.0), (-8, 1.6, 27.0)])
+    start, window, edge = trim_bench.START_SETTLE_S, trim_bench.WINDOW_S, trim_bench.VIN_EDGE_S
+    code_at = start + 2 * window
+    code_read = code_at + trim_bench.CODE_EDGE_S + trim_bench.CODE_SETTLE_S
+    vin_at = code_read + 2 * window
+    vin_read = vin_at + edge + trim_bench.VIN_SETTLE_S
+    assert flat(windows) == pytest.approx(flat([(start, start + window, start + 2 * window),
+                                                (code_read, code_read + window, code_read + 2 * window),
+                                                (vin_read, vin_read + window, vin_read + 2 * window)]))
+    assert flat(vin) == pytest.approx(flat([(0, 3.3), (vin_at, 3.3), (vin_at + edge, 1.6), (stop, 1.6)]))
+    # code -8 is TRIM3 alone
+    assert flat(pins[3]) == pytest.approx(flat([(0, 0), (code_at, 0), (code_at + trim_bench.CODE_EDGE_S, 1.2),
+                                                (stop, 1.2)]))
+    assert flat(pins[0]) == pytest.approx(flat([(0, 0), (stop, 0)]))
+    assert stop == pytest.approx(vin_read + 2 * window)
+
+
+def test_supply_and_code_that_move_together_wait_for_the_supply():
+    windows, vin, pins, _ = trim_bench.schedule([(-1, 3.3, 27.0), (0, 1.6, 27.0)])
+    at = windows[0][2]
+    assert windows[1][0] == pytest.approx(at + trim_bench.VIN_EDGE_S + trim_bench.VIN_SETTLE_S)
+    # code -1 is every pin high, and each falls at the start of the supply's edge
+    assert all(corners[1] == pytest.approx((at, 1.2)) for corners in pins)
+    assert vin[1] == pytest.approx((at, 3.3))
+
+
+def test_repeated_point_is_read_again_without_an_edge():
+    windows = trim_bench.schedule([(0, 3.3, 27.0), (0, 3.3, 27.0)])[0]
+    assert windows[1][0] == pytest.approx(windows[0][2])
+
+
+def test_deck_clears_the_last_plot_before_each_transient(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VREF", "0.5")
+    runs = [[(0, 3.3, 27.0), (-8, 3.3, 27.0)], [(0, 1.6, -20.0)]]
+    lines = trim_bench.deck_text(runs, "header.spice", "cells.spice", data="case").splitlines()
+    trans = [number for number, line in enumerate(lines) if line.startswith("tran ")]
+    assert len(trans) == 2
+    for number in trans:
+        assert "destroy all" in lines[number - 7:number]
+    assert "option temp=-20.0" in lines[trans[0]:trans[1]]
+    assert lines[trans[1] + 1].startswith("wrdata case_1.txt v(vout)")
+
+
+# Reading
+
+def test_mean_of_a_ramp_is_its_middle():
+    rows = [[0.0, 0.0], [1.0, 2.0], [3.0, 2.0]]
+    assert trim_bench.mean(rows, 1, 0.5, 1.0) == pytest.approx(1.5)
+    assert trim_bench.mean(rows, 1, 0.0, 3.0) == pytest.approx(5.0 / 3)
+    assert trim_bench.mean(rows, 1, 2.0, 3.0) == pytest.approx(2.0)
+
+
+def test_readings_take_the_second_window_and_keep_the_first():
+    points = POINTS[:2]
+    text = data(points, changes={points[1]: {"nres": 0.08, "pgoff": -3e-3, "dis": 0.02}}, drift=1e-5)
+    windows = trim_bench.schedule(points)[0]
+    first, second = trim_bench.readings(text, windows, "case")
+    assert first == pytest.approx([1.2031, 1.2031 + 5e-6, 0.0825, 1e-4, 0.015])
+    assert second == pytest.approx([1.161, 1.161 + 5e-6, 0.08, -3e-3, 0.02])
+
+
+def test_data_that_ends_early_leaves_the_later_points_unread():
+    points = POINTS[:2]
+    text = "\n".join(data(points).splitlines()[:-2]) + "\n"
+    values = trim_bench.readings(text, trim_bench.schedule(points)[0], "case")
+    assert values[0] is not None and values[1] is None
+
+
+def test_data_that_diverges_ends_there():
+    points = POINTS[:2]
+    lines = data(points).splitlines()
+    lines[4] = lines[4].replace(lines[4].split()[1], "nan", 1)
+    values = trim_bench.readings("\n".join(lines), trim_bench.schedule(points)[0], "case")
+    assert values[0] is not None and values[1] is None
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("e+00", "x+00", 1), "line 2 is not numbers"),
+    (lambda text: text.replace("v(vout)", "v(out)"), "the header is not"),
+    (lambda text: "", "the header is not"),
+    (lambda text: text.replace("e-02\n", "e-02 1.0\n", 1), "line 2 holds 7 values"),
+])
+def test_garbled_data_fails(change, message):
+    points = POINTS[:2]
+    with pytest.raises(BenchError, match=message):
+        trim_bench.readings(change(data(points)), trim_bench.schedule(points)[0], "case")
+
+
+# Simulation
+
+def test_reads_every_point_in_its_own_order(monkeypatch):
+    calls = []
+    monkeypatch.setattr(trim_bench, "run_deck", fake_deck(calls))
+    assert trim_bench.simulate(POINTS, "case") == [1.2031, 1.161, 1.188, 1.2022]
+    assert len(calls) == 1
+    name, optran, runs = calls[0]
+    assert (name, optran) == ("case_0", trim_bench.OPTRAN_SETTINGS[0])
+    assert runs == [[POINTS[0], POINTS[1], POINTS[3]], [POINTS[2]]]
+
+
+def test_points_not_reached_run_again_with_the_next_setting(monkeypatch):
+    calls = []
+
+    def make(points):
+        if len(calls) == 1 and len(points) == 3:
+            # the first transient at 27 C stops after its first point
+            return "\n".join(data(points).splitlines()[:4]) + "\n"
+        return data(points)
+
+    monkeypatch.setattr(trim_bench, "run_deck", fake_deck(calls, make))
+    assert trim_bench.simulate(POINTS, "case") == [1.2031, 1.161, 1.188, 1.2022]
+    assert [(name, optran) for name, optran, _ in calls] == [("case_0", trim_bench.OPTRAN_SETTINGS[0]),
+                                                            ("case_1", trim_bench.OPTRAN_SETTINGS[1])]
+    assert calls[1][2] == [[POINTS[1], POINTS[3]]]
+
+
+def test_transient_that_wrote_nothing_runs_again(monkeypatch):
+    calls = []
+
+    def run_deck(runs, name, optran):
+        calls.append(name)
+        return [None if name == "case_0" else data(points) for points in runs]
+
+    monkeypatch.setattr(trim_bench, "run_deck", run_deck)
+    assert trim_bench.simulate(POINTS, "case") == [1.2031, 1.161, 1.188, 1.2022]
+    assert calls == ["case_0", "case_1"]
+
+
+def test_point_that_fails_every_setting_fails(monkeypatch):
+    monkeypatch.setattr(trim_bench, "run_deck", lambda runs, name, optran: [None for _ in runs])
+    with pytest.raises(BenchError, match="at point 0 with every operating-point setting"):
+        trim_bench.simulate(POINTS, "case")
+
+
+def test_garbled_data_in_a_run_fails(monkeypatch):
+    calls = []
+    monkeypatch.setattr(trim_bench, "run_deck", fake_deck(calls, lambda points: data(points).replace("e-02", "e-0x")))
+    with pytest.raises(BenchError, match="is not numbers"):
+        trim_bench.simulate(POINTS, "case")
+
+
+@pytest.mark.parametrize("point, change, message", [
+    # a dead bias reference
+    (POINTS[2], {"nres": 0.03}, "not regulating at code 0, 1.6 V, -20.0 C"),
+    (POINTS[1], {"pgoff": 0.012}, "pull-down gate offset 12.0 mV"),
+    (POINTS[1], {"dis": 0.4}, "discharge gate 400.0 mV"),
+])
+def test_point_that_does_not_regulate_fails_without_a_rerun(monkeypatch, point, change, message):
+    calls = []
+    monkeypatch.setattr(trim_bench, "run_deck", fake_deck(calls, lambda points: data(points, changes={point: change})))
+    with pytest.raises(BenchError, match=message):
+        trim_bench.simulate(POINTS, "case")
+    assert len(calls) == 1
+
+
+def test_output_off_its_target_fails(monkeypatch):
+    # code -8 targets 1.152 V, so 1.26 V is 9 % high
+    vouts = dict(VOUTS)
+    vouts[POINTS[1]] = 1.26
+    monkeypatch.setattr(trim_bench, "run_deck", fake_deck([], lambda points: data(points, vouts)))
+    with pytest.raises(BenchError, match="not regulating at code -8"):
+        trim_bench.simulate(POINTS, "case")
+
+
+@pytest.mark.parametrize("drift", [3e-5, -3e-5])
+def test_point_still_moving_fails(monkeypatch, drift):
+    # the second window's mean is drift/2 away from the first
+    monkeypatch.setattr(trim_bench, "run_deck", fake_deck([], lambda points: data(points, drift=2 * drift)))
+    with pytest.raises(BenchError, match="not settled at code 0, 3.3 V"):
+        trim_bench.simulate(POINTS, "case")
+
+
+def test_point_within_the_settling_bound_passes(monkeypatch):
+    monkeypatch.setattr(trim_bench, "run_deck", fake_deck([], lambda points: data(points, drift=2e-5)))
+    assert trim_bench.simulate(POINTS, "case") == pytest.approx([1.2031, 1.161, 1.188, 1.2022], abs=2e-5)
+
+
+# Figures
 
 def test_targets_follow_the_code():
     assert trim_bench.target_v(0) == pytest.approx(1.2)
@@ -38,124 +243,46 @@ def test_worst_error_takes_either_sign():
     assert worst_pct([1.2, 1.212]) == pytest.approx(1.0)
 
 
-def test_missing_point_that_never_runs_fails(monkeypatch):
-    with pytest.raises(BenchError, match="at point 2 with every operating-point setting"):
-        simulate_group_log(monkeypatch, log().replace("p2_vout", "p9_vout"))
+def fake_simulate(moved=0.0):
+    """simulate() for main(): 1 % high untrimmed, 6 mV a code, and the trimmed code 0.8 % high at 1.6 V, 85 C."""
+    def simulate(points, name):
+        values = []
+        for code, vin, temp in points:
+            vout = 1.212 + 0.006 * code
+            if (vin, temp) == (1.6, 85.0):
+                vout += 0.0096
+            values.append(vout)
+        if name == "held":
+            values[0] += moved
+        return values
+    return simulate
 
 
-def test_garbled_value_fails(monkeypatch):
-    with pytest.raises(BenchError, match="case_0: p1_vout is not a number"):
-        simulate_group_log(monkeypatch, log().replace("1.161000e+00", "1.16x"))
+@pytest.fixture
+def corner(monkeypatch):
+    for name, value in (("VIN_MIN", "1.6"), ("VIN_MAX", "3.3"), ("TEMP_MIN", "-20"), ("TEMP_MAX", "85"),
+                        ("TEMP_TRIM", "27")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", value)
 
 
-def test_nan_that_never_runs_fails(monkeypatch):
-    with pytest.raises(BenchError, match="at point 1 with every operating-point setting"):
-        simulate_group_log(monkeypatch, log().replace("1.161000e+00", "nan"))
+def test_main_prints_the_trim_and_both_spreads(monkeypatch, capsys, corner):
+    monkeypatch.setattr(trim_bench, "simulate", fake_simulate())
+    trim_bench.main()
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert int(figures["code"]) == -2
+    assert float(figures["predicted_error_pct"]) == pytest.approx(0.0, abs=1e-9)
+    assert float(figures["untrimmed_error_pct"]) == pytest.approx(1.8)
+    assert float(figures["trimmed_error_pct"]) == pytest.approx(0.8)
 
 
-@pytest.mark.parametrize("old, new, message", [
-    # a dead bias reference
-    ("6.900000e-02", "3.000000e-02", "not regulating at code 0, 1.6 V"),
-    # code -8 targets 1.152 V, so 1.26 V is 9 % high
-    ("1.161000e+00", "1.260000e+00", "not regulating at code -8"),
-    ("-2.000000e-06", "1.200000e-02", "pull-down gate offset 12.0 mV"),
-    ("p1_dis = 1.500000e-02", "p1_dis = 4.000000e-01", "discharge gate 400.0 mV"),
-])
-def test_point_that_does_not_regulate_fails(monkeypatch, old, new, message):
-    with pytest.raises(BenchError, match=message):
-        simulate_group_log(monkeypatch, log().replace(old, new))
+@pytest.mark.parametrize("moved", [2e-4, -2e-4])
+def test_repeated_point_that_moved_fails(monkeypatch, corner, moved):
+    monkeypatch.setattr(trim_bench, "simulate", fake_simulate(moved))
+    with pytest.raises(BenchError, match="repeated code 0 point moved"):
+        trim_bench.main()
 
 
 def test_unset_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(BenchError, match="SIGNOFF_DIR is not set"):
         trim_bench.setting("DIR")
-
-
-def point_log(index, point):
-    """The lines that a one-point deck prints, taken from the three-point case."""
-    lines = [line for line in log().splitlines() if line.startswith(f"p{index}_")]
-    return "\n".join(line.replace(f"p{index}_", "p0_") for line in lines) + "\n"
-
-
-def test_failed_point_alone_runs_again_with_the_next_settings(monkeypatch):
-    # the group printed points 0 and 2; point 1 alone fails once more, then runs
-    calls = []
-    group = (CASES / "failed_point.log").read_text()
-
-    def fake_run(points, name, optran):
-        calls.append((name, optran))
-        if len(points) > 1:
-            return group
-        index = POINTS.index(points[0])
-        if optran == trim_bench.OPTRAN_SETTINGS[1]:
-            return FAILED_RUN
-        return point_log(index, points[0])
-
-    monkeypatch.setattr(trim_bench, "run_deck", fake_run)
-    assert trim_bench.simulate(POINTS, "case") == [1.2031, 1.161, 1.188]
-    assert calls == [("case_0", trim_bench.OPTRAN_SETTINGS[0]), ("case_p1_1", trim_bench.OPTRAN_SETTINGS[1]),
-                     ("case_p1_2", trim_bench.OPTRAN_SETTINGS[2])]
-
-
-def test_group_that_printed_nothing_runs_every_point_alone(monkeypatch):
-    calls = []
-
-    def fake_run(points, name, optran):
-        calls.append(name)
-        if len(points) > 1:
-            return "Error: incomplete or empty netlist\n"
-        return point_log(POINTS.index(points[0]), points[0])
-
-    monkeypatch.setattr(trim_bench, "run_deck", fake_run)
-    assert trim_bench.simulate(POINTS, "case") == [1.2031, 1.161, 1.188]
-    assert calls == ["case_0", "case_p0_1", "case_p1_1", "case_p2_1"]
-
-
-def test_point_printed_as_nan_runs_again(monkeypatch):
-    calls = []
-
-    def fake_run(points, name, optran):
-        calls.append(name)
-        if len(points) > 1:
-            return log().replace("1.161000e+00", "nan")
-        return point_log(POINTS.index(points[0]), points[0])
-
-    monkeypatch.setattr(trim_bench, "run_deck", fake_run)
-    assert trim_bench.simulate(POINTS, "case") == [1.2031, 1.161, 1.188]
-    assert calls == ["case_0", "case_p1_1"]
-
-
-def test_printed_point_that_does_not_regulate_fails_without_a_rerun(monkeypatch):
-    calls = []
-
-    def fake_run(points, name, optran):
-        calls.append(name)
-        return log().replace("6.900000e-02", "3.000000e-02")
-
-    monkeypatch.setattr(trim_bench, "run_deck", fake_run)
-    with pytest.raises(BenchError, match="case point 2: not regulating at code 0, 1.6 V"):
-        trim_bench.simulate(POINTS, "case")
-    assert calls == ["case_0"]
-
-
-def test_point_that_fails_every_setting_fails(monkeypatch):
-    monkeypatch.setattr(trim_bench, "run_deck", lambda points, name, optran: FAILED_RUN)
-    with pytest.raises(BenchError, match="at point 0 with every operating-point setting"):
-        trim_bench.simulate(POINTS, "case")
-
-
-def test_garbled_value_in_a_group_fails(monkeypatch):
-    monkeypatch.setattr(trim_bench, "run_deck", lambda points, name, optran: log().replace("1.161000e+00", "1.16x"))
-    with pytest.raises(BenchError, match="p1_vout is not a number"):
-        trim_bench.simulate(POINTS, "case")
-
-
-def test_deck_clears_the_last_plot_before_each_point(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_VREF", "0.5")
-    text = trim_bench.deck_text(POINTS, "header.spice", "cells.spice")
-    lines = text.splitlines()
-    ops = [i for i, line in enumerate(lines) if line == "op"]
-    assert len(ops) == len(POINTS)
-    for i in ops:
-        assert "destroy all" in lines[i - 7:i]
