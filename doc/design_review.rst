@@ -69,9 +69,9 @@ README.
    * - R8
      - A trim sample with a start-up for each of its 13 points takes too long for CI.
      - medium
-     - Code 0 is shared between trimmed and untrimmed. Each point is a 100 us transient operating point (optran), not one seeded from the last point, because seeded Newton steps failed (see the note on operating points).
-     - .ci/run prints the wall time of each sign-off run
-     - the whole sign-off took 685 s on 8 cores. The trim points are not seeded, so this fix is only partly carried, and the item stands in the pending list
+     - Code 0 is shared between trimmed and untrimmed. Each temperature of a sample is one transient from rest with VIN and the trim pins stepped inside it, so every later point starts from the last live one, and each point is read over two windows that must agree (see the notes on operating points and on CPU time).
+     - .ci/run prints the wall time of each sign-off run, and the trim bench checks that every point has settled and that its repeated point agrees
+     - the whole sign-off took 685 s on 8 cores with a transient operating point for every point. With the stepped transients, ``signoff sim`` of the trim bench at tt with 20 samples gave the same code in every sample in 30 % of the CPU time (doc/notes/cpu-time.md). The whole sign-off has not been run with it yet
    * - R9
      - The divider's mismatch and step budgets don't follow from rhigh's data.
      - medium

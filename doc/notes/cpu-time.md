@@ -1,0 +1,31 @@
+# CPU time of the trim, loop and noise benches
+
+Every bench that needs an operating point takes it from a transient from rest (`optran`, see op-convergence.md), and with the drawn core that transient is about 3,000 Newton iterations on 1,787 equations, some 10 s of CPU time. ngspice sets the circuit up afresh for every analysis command, so each `op`, `ac`, `noise` or `tran` repeats the whole transient from rest. We checked this in a scratch copy of a loop deck: a 5 us `optran` run after a settled `op` started again from 0 V. A deck's CPU time is therefore close to the number of analyses it runs times that transient, and the work went into running fewer of them.
+
+| bench | transients from rest, before | now |
+|---|---|---|
+| trim, per mismatch sample | 13 or 14, one per point, and again for each point that failed | 4, one per temperature and deck, with the points stepped inside them |
+| loop, per point | 6: an `op`, four AC analyses and the small step | 5: the four AC analyses and the small step |
+| noise, per point | 2: an `op` and the noise analysis | 1 |
+
+## Trim bench
+Each temperature of a sample is one transient, and VIN and the trim pins step from point to point inside it (op-convergence.md gives the schedule and the checks). The untrimmed readings at 27 C are one deck, and the other points of the sample are a second deck with one transient per temperature, so the kit's model files are parsed twice per sample instead of twice plus once for each point that failed. The first transient operating point stops after 50 us, and the transient settles the next 100 us in steps of up to 1 us. At tt sample 1 those 100 us took 440 Newton iterations, where the last 100 us of a 150 us transient operating point in 200 ns steps took 1,137.
+
+## Loop and noise benches
+The AC analyses and the noise analysis keep the operating point they solve (`option keepopinfo`, plot op1), and the regulation check reads it there, so the separate `op` is gone. The four AC analyses solve the same operating point from rest with the same setting, so the first one stands for all four, and it is the same operating point that the `op` solved before (VOUT agreed to the tenth digit). The small step still solves its own, in 100 ns steps at reltol = 1e-6 with trapezoidal integration, which takes two to three times the iterations of the others. Nothing else in the loop bench could go without moving a figure: the AC sweeps cost about 2 % of a point, and the step's bound of a fortieth of the fastest period and its eight periods set what the ring figure resolves.
+
+## Before and after
+Each bench ran with `signoff sim signoff/lioq.toml BENCH --corner tt -j 1`, the earlier bench from a copy of commit a1732f0 and the new one from commit 1650935, on the netlists that signoff extracts (drawn core extracted, the other blocks schematic). The CPU time is user plus system time of `signoff sim` and its children (`/usr/bin/time`), the netlist extraction included. The same work took a third more CPU time when other jobs loaded the machine, and the two trim runs overlapped for only a third of the earlier one, while the loop and noise runs went one after the other. So one deck of each was also run again, the earlier and the new side by side, with its Newton iterations counted (`rusage totiter`), and those are the fair figures.
+
+| bench at tt | run | figures | CPU time before | after |
+|---|---|---|---|---|
+| trim | `signoff sim`, 20 samples | the same code in all 20 samples, untrimmed and trimmed error within 0.0024 % of the earlier bench, and every point's VOUT within 33 uV (tt sample 20, code -1, 1.6 V, -20 C) | 3,411 s | 1,021 s |
+| trim | both decks of sample 1, side by side | as above | 125.7 s, 47,917 iterations | 41.6 s, 16,225 iterations |
+| loop | `signoff sim`, 16 points | phase margin, all-loop margin, gain margin, unity-gain frequency and ring the same to every printed digit | 1,378 s | 979 s |
+| loop | the deck at no load, 0 pF, 1.6 V, side by side | as above | 57.8 s, 22,989 iterations | 50.2 s, 20,009 iterations |
+| noise | `signoff sim` | 178.53 uVrms both | 24.2 s | 14.9 s |
+
+A trim sample takes a third of the CPU time it did and a loop point seven eighths. The loop's 29 % over the whole bench came from the load, not the bench. The new trim bench also ran at slow and fast with 20 samples each (`signoff sim -j 1`, 889 s and 823 s). Every sample passed its checks. The largest drift between the two windows of a point was 3.2 uV (slow sample 20, 3.3 V, -20 C), and the pull-down gate was at most 2.5 mV off its bias (slow sample 14, code -8). At fast the transient operating point at -20 C stopped with "Timestep too small" in 4 of the 20 samples, and those points ran again with the second setting.
+
+## What is left
+The loop bench is now bound by its five transients from rest per point. Only a way for the four AC analyses to share one operating point would cut it further. Newton steps did not converge even from a `.nodeset` on every circuit node of a settled run, which ended in NaN (scratch run of a trim deck), and seeded Newton steps had failed before (op-convergence.md). The trim bench is bound by its four start-ups per sample, because the temperature cannot change inside a transient and the trimmed code is known only after the 27 C readings.
