@@ -9,21 +9,23 @@ vsup vsup 0 pwl(0 0 {tramp} {vdd})
 rin vsup vin 1
 
 .control
-* 5,000 points over the ramp, and no step above 2 us: longer steps stop with
-* 'timestep too small' where the hold lets go during a 100 ms ramp. A ramp
-* longer than 10 ms is integrated by backward Euler (order 1): with the
-* second-order gear steps the 100 ms ramp at fast stopped with 'timestep too
-* small' (trouble with node vref) where the hold's inverters trip, at 1 us steps
-* as at 2 us. That ramp is quasi-static, and the release of the hold is still
-* taken in the short steps that its edge forces. The 1 ms ramp, in 0.2 us steps,
+* 5,000 points over the ramp. With the second-order gear steps, a bound above
+* 2 us stops with 'timestep too small' (trouble with node vref) where the hold
+* lets go, and the 100 ms ramp at fast stopped there at 1 us as at 2 us. A ramp
+* longer than 10 ms is therefore integrated by backward Euler (order 1), which
+* gets through the release in the short steps that its edge forces, with a
+* bound of 10 us: the 100 ms ramp at fast then read its peak within 0.03 mV of
+* the 2 us bound in a third of the CPU time. The 1 ms ramp, in 0.2 us steps,
 * keeps the second-order steps, which damp the output less after the release.
-if tramp gt 10m
-  option maxord=1
-end
 let t_stop = tramp + 200u
 let t_step = tramp/5000
-if t_step gt 2u
-  let t_step = 2u
+let t_bound = 2u
+if tramp gt 10m
+  option maxord=1
+  let t_bound = 10u
+end
+if t_step gt t_bound
+  let t_step = t_bound
 end
 let t_final = tramp + 180u
 tran $&t_step $&t_stop
