@@ -29,3 +29,6 @@ A trim sample takes a third of the CPU time it did and a loop point seven eighth
 
 ## What is left
 The loop bench is now bound by its five transients from rest per point. Only a way for the four AC analyses to share one operating point would cut it further. Newton steps did not converge even from a `.nodeset` on every circuit node of a settled run, which ended in NaN (scratch run of a trim deck), and seeded Newton steps had failed before (op-convergence.md). The trim bench is bound by its four start-ups per sample, because the temperature cannot change inside a transient and the trimmed code is known only after the 27 C readings.
+
+## Slow ramp
+The 100 ms ramp took about 430 s of CPU time at each corner, 55,000 accepted steps under the bound of 2 us that the second-order gear steps needed. It runs by backward Euler since the stall at the hold's release (timestep.md), and backward Euler gets through that release with a bound of 10 us: at fast the peak read 1.20984 V against 1.20981 V with 2 us, settled by the time VIN reached 1.6 V either way, in 129 s against 427 s of analysis time (scratch copies of the bench's deck at fast, extracted core, on the same loaded machine). With 20 us it took 105 s, so the bench stops at 10 us. At slow and tt the 100 ms ramp then peaked at 1.2124 V and 1.2126 V and was settled by 1.6 V (`signoff sim` of the slow_ramp bench, tramp = 100 ms).
