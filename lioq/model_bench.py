@@ -1,7 +1,6 @@
 """Model bench: block runs at one corner give the error model its parameters, then the model meets the transistors."""
 
 import math
-import os
 import re
 import resource
 import subprocess
@@ -11,13 +10,9 @@ from pathlib import Path
 import numpy as np
 
 from lioq import model, trim, trim_bench
+from lioq.trim_bench import (CLOAD_F, DISCHARGE_REST_V, LOAD_A, LOGIC_HIGH_V, NRES_NOMINAL_V, SECOND_CODE,
+                              BenchError, setting)
 
-LOAD_A = 1e-3
-CLOAD_F = 100e-12
-SECOND_CODE = -8
-LOGIC_HIGH_V = 1.2
-NRES_NOMINAL_V = 0.0825
-DISCHARGE_REST_V = 0.1
 DIVIDER_WINDOW = (0.39, 0.45)
 NOISE_SWEEP = "dec 20 10 100k"
 
@@ -43,17 +38,6 @@ BIAS_GEN = "xbias vin 0 vbp vbpc vbn vbnc vbps vref v1 v2 vout bias_gen"
 # Noise contributors of the amplifier's loop, by instance
 NOISE_GROUPS = {"xbias": "bias_gen", "xea": "error_amp", "xss": "second_stage", "xpw": "power_stage",
                 "xos": "overshoot", "rref": "reference_source", "rin": "supply_source"}
-
-
-class BenchError(RuntimeError):
-    """A simulation that failed, a result that could not be read, or a block that was not alive."""
-
-
-def setting(name):
-    value = os.environ.get(f"SIGNOFF_{name}")
-    if value is None or value == "":
-        raise BenchError(f"SIGNOFF_{name} is not set; run this bench through signoff")
-    return value
 
 
 def number(name):
