@@ -13,6 +13,11 @@ bload vout 0 i = tanh(max(v(vout), 0)/0.1)*{iload}*min(max((time - 100u)/1u, 0),
 .control
 tran 20n 300u 0 50n
 
+* supply and output for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata line_step.txt v(vin) v(vout)
+
 * regulation before the first edge
 meas tran chk_vout avg v(vout) from=140u to=150u
 meas tran chk_nres avg v(xdut.xbias.nres) from=140u to=150u

@@ -11,6 +11,11 @@ iload vout 0 pwl(0 0 150u 0 151u 10m 200u 10m 201u 0 250u 0)
 * 0.02 us of 20 ns steps at slow, for under a third of the CPU time.
 tran 20n 250u 0 100n
 
+* output for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata load_step.txt v(vout)
+
 meas tran chk_vout avg v(vout) from=140u to=150u
 meas tran chk_nres avg v(xdut.xbias.nres) from=140u to=150u
 meas tran pg_gate avg v(xdut.xos.npg) from=140u to=150u

@@ -82,6 +82,12 @@ let sns_db = db(t_sns)
 let sns_deg = 180/pi*cph(t_sns)
 let v1_db = db(t_v1)
 let v1_deg = 180/pi*cph(t_v1)
+
+* sense-pin loop gain for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.txt sns_db sns_deg
+
 meas ac unity_gain_hz when sns_db=0 fall=1
 meas ac sns_deg_ugf find sns_deg at=unity_gain_hz
 meas ac v1_ugf when v1_db=0 fall=last

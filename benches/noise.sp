@@ -16,6 +16,12 @@ alter @vref_src[acmag]=1
 noise v(vout) vref_src dec 20 10 100k
 set noise_plot = $curplot
 
+* output spectrum for the datasheet, from the plot before the totals
+setplot previous
+set wr_singlescale
+set wr_vecnames
+wrdata noise_spectrum.txt onoise_spectrum
+
 setplot op1
 let chk_vout = v(vout)
 let chk_target = 1.2

@@ -8,6 +8,11 @@ rin vsup vin 1
 .control
 tran 20n 200u
 
+* supply, output and bias reference for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt v(vin) v(vout) v(xdut.xbias.nres)
+
 meas tran v_final avg v(vout) from=190u to=200u
 meas tran nres_final avg v(xdut.xbias.nres) from=190u to=200u
 meas tran pg_gate avg v(xdut.xos.npg) from=190u to=200u

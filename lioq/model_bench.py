@@ -1,5 +1,6 @@
 """Model bench: block runs at one corner give the error model its parameters, then the model meets the transistors."""
 
+import csv
 import math
 import os
 import re
@@ -451,6 +452,29 @@ def cpu_s():
     return used.ru_utime + used.ru_stime
 
 
+def write_table(name, columns, rows):
+    """A small CSV file in the bench's folder, read by the datasheet's curves."""
+    with open(Path(setting("DIR")) / name, "w", newline="") as file:
+        writer = csv.writer(file)
+        writer.writerow(columns)
+        writer.writerows([value if isinstance(value, int) else f"{value:.9g}" for value in row] for row in rows)
+
+
+def write_curves(regulator, transistors, predicted, sources, beta, temp, vin):
+    """The model's VOUT at every code, the transistor points beside the model, and each block's output noise."""
+    write_table("model_vout.csv", ("code", "vin_v", "temp_c", "vout_v"),
+                [(code, vin, temp, regulator.vout(code, temp, vin)) for code in model.CODES])
+    write_table("transistor_vout.csv", ("code", "vin_v", "temp_c", "transistor_v", "model_v"),
+                [(code, point_vin, point_temp, transistors[(code, point_vin, point_temp)],
+                  predicted[(code, point_vin, point_temp)]) for code, point_vin, point_temp in sorted(transistors)])
+    frequency = sources[0].frequency
+    if any(not np.array_equal(source.frequency, frequency) for source in sources):
+        raise BenchError("the noise sources were swept at different frequencies")
+    # densities at VOUT in V/rtHz, each source times the noise gain 1 / beta as the model takes it
+    write_table("noise_by_block.csv", ("frequency_hz", *(source.name for source in sources)),
+                zip(frequency, *(source.density / beta for source in sources)))
+
+
 def report(figures):
     return "\n".join(f"{name} = {value:.6g}" for name, value in figures)
 
@@ -495,6 +519,10 @@ def main():
     spread = model.spread(regulator, mismatch, conditions, (temp_trim, vin_max), SECOND_CODE, DRAWS, DRAW_SEED)
     noise = model.output_noise(amplifier_sources + [tap_noise], divider.ratio(0, corner[1]))
     at_trim = mismatch.offset[:, list(offset.temps).index(temp_trim), list(offset.vins).index(vin_max)]
+
+    # curves for the datasheet
+    write_curves(regulator, transistors, predicted, amplifier_sources + [tap_noise], divider.ratio(0, corner[1]),
+                 temp_trim, vin_max)
 
     figures = [
         ("vout_error_mv", 1e3 * model.worst_difference(predicted, transistors)),
