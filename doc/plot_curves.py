@@ -278,6 +278,15 @@ def grid(*axes):
         axis.grid(True, which="both", lw=0.3)
 
 
+def single(axis, xlabel, ylabel, title, legend_at):
+    """Labels, title, legend and grid of a plot with one axis."""
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(title, fontsize=10)
+    axis.legend(fontsize=7, loc=legend_at)
+    grid(axis)
+
+
 def loop_plot():
     run = RUN_BY_NAME["loop"]
     fig, (gain_axis, phase_axis) = figure(2, 1, height=4.8, sharex=True)
@@ -446,11 +455,8 @@ def noise_plot():
     for color, (block, label) in zip(("C0", "C2", "C1"), names.items()):
         axis.loglog(model["frequency_hz"], 1e9 * model[block], color=color, lw=1.2, label=label)
     axis.set_xlim(bench["frequency"][0], bench["frequency"][-1])
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("output noise (nV/rtHz)")
-    axis.set_title("Output noise density at 1 mA and 100 pF, tt, 3.3 V, 27 C", fontsize=10)
-    axis.legend(fontsize=7, loc="upper right")
-    grid(axis)
+    single(axis, "frequency (Hz)", "output noise (nV/rtHz)", "Output noise density at 1 mA and 100 pF, tt, 3.3 V, 27 C",
+           "upper right")
     caption = ("Output noise density at 1 mA and 100 pF, tt, 3.3 V, 27 C, of the regulator from "
                f"{noise_run.caption_command()} on the {EXTRACTED}, with the model's contributors "
                "(error amplifier, divider, reference source) from the block .noise runs of "
@@ -470,11 +476,7 @@ def quiescent_plot():
     axis.text(vins[0], 4.05, "limit at 3.3 V and 27 C", fontsize=7, color="0.35", va="bottom")
     axis.set_ylim(0, 4.6)
     axis.set_xticks(vins)
-    axis.set_xlabel("VIN (V)")
-    axis.set_ylabel("input current (uA)")
-    axis.set_title("No-load input current, divider included, tt", fontsize=10)
-    axis.legend(fontsize=7, loc="lower right")
-    grid(axis)
+    single(axis, "VIN (V)", "input current (uA)", "No-load input current, divider included, tt", "lower right")
     caption = ("No-load input current, divider included, from a settled transient, against VIN at -20, 27 and 85 C, "
                f"tt, from {run.caption_command()}, on the {EXTRACTED}.")
     return save(fig, "quiescent.png", caption, [run], EXTRACTED)
