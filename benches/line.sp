@@ -14,7 +14,9 @@ cl_hi vout_hi 0 {cload}
 iload_hi vout_hi 0 pwl(0 0 100u 0 101u 10m)
 
 .control
-tran 20n 200u
+* Steps of up to 200 ns: the figure read the same to its six printed digits as
+* 20 ns steps at slow, in a quarter of the CPU time.
+tran 20n 200u 0 200n
 meas tran v_low avg v(vout) from=180u to=200u
 meas tran v_high avg v(vout_hi) from=180u to=200u
 meas tran chk_nres avg v(xdut.xbias.nres) from=180u to=200u

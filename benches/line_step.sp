@@ -11,7 +11,9 @@ rin vsup vin 1
 bload vout 0 i = tanh(max(v(vout), 0)/0.1)*{iload}*min(max((time - 100u)/1u, 0), 1)
 
 .control
-tran 20n 300u 0 50n
+* Steps of up to 100 ns: the peak read within 0.1 mV of 50 ns steps at slow,
+* in two thirds of the CPU time.
+tran 20n 300u 0 100n
 
 * supply and output for the datasheet
 set wr_singlescale

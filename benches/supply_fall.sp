@@ -14,9 +14,11 @@ cl_ld vout_ld 0 {cload}
 bload_ld vout_ld 0 i = tanh(max(v(vout_ld), 0)/0.1)*10m*min(max((time - 100u)/1u, 0), 1)
 
 .control
-* Steps of up to 50 ns. With 100 ns the peak and recovery at slow moved by 0.3 mV and
-* 0.02 us from 20 ns steps, and the no-load dip by 4.7 mV.
-tran 20n 400u 0 50n
+* Steps of up to 100 ns: the peak and recovery at slow read within 0.4 mV and
+* 0.02 us of 20 ns and 50 ns steps, in under half the CPU time. The no-load dip,
+* which is printed but bounded by no row, moves by 4.7 mV; the fast_fall bench
+* bounds the dip of a fast fall.
+tran 20n 400u 0 100n
 
 * both copies must regulate after the fall
 meas tran v_final avg v(vout) from=380u to=400u

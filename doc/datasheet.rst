@@ -3,7 +3,19 @@ Lioq datasheet
 
 Lioq is an output-capacitorless LDO hard macro in IHP SG13G2. It takes 1.6 to
 3.3 V and gives a trimmed 1.2 V rail for an always-on digital domain, from no
-load to 10 mA, with at most 100 pF on the rail and no external capacitor.
+load to 10 mA, with at most 100 pF on the rail and no external capacitor. A
+small sub-power PMOS carries light loads in a two-stage loop. Above a threshold
+current of a few hundred microamps a non-inverting second stage wakes the main
+power PMOS and the loop becomes three-stage. The error amplifier takes extra
+current from a copy of the sub-power current, so it is fast under load and
+draws about 3 uA in all at no load. A 4-bit trim sets the output after one
+measurement at test.
+
+Every figure below names the run that made it. Runs of the regulator simulate
+the drawn error_amp and second_stage from their extracted netlists
+(capacitance only) and the other four blocks as schematics with estimated wire
+loads; the tables say "extracted core" for them. Figures of the error model say
+"model".
 
 Pins
 ----
@@ -31,47 +43,209 @@ Pins
      - 0.5 V reference, sees only a gate
    * - TRIM0 to TRIM3
      - input
-     - trim code in two's complement, levels of the 1.2 V domain
+     - trim code in two's complement, levels of the 1.2 V domain, 0000 nominal
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+     - Note
+   * - VIN
+     - 1.6 to 3.3 V
+     -
+   * - Temperature
+     - -20 to 85 C
+     -
+   * - Load current
+     - 0 to 10 mA
+     -
+   * - Load capacitance
+     - 0 to 100 pF
+     - no external capacitor
+   * - VREF
+     - 0.5 V
+     - characterised from a 20 kohm source with 1 pF to VSS
+   * - TRIM0 to TRIM3
+     - VSS or VOUT
+     - characterised through 10 kohm
+
+Electrical characteristics
+--------------------------
+
+Typical is the tt corner (3.3 V, 27 C). Minimum and maximum are over the tt,
+slow (ss, 1.6 V, -20 C, resistors and capacitors at their worst case) and fast
+(ff, 3.3 V, 85 C, at their best case) corners, and over the mismatch samples
+where a row has them. The sources are the runs of ``signoff run
+signoff/lioq.toml`` in the ``.ci/run`` that the README names.
+
+CHARACTERISTICS_TABLE
 
 Trim
 ----
 
-The trim code is a 4-bit two's complement number on TRIM3 (sign) to TRIM0. Code
-0 (0000) is nominal and each step raises VOUT by 0.5 % of 1.2 V, so the range
-is -4.0 % (1000) to +3.5 % (0111). Four bits can't reach +4.0 %. The pins must
-read 0000 while the rail is still down. The production trim measures VOUT at
-codes 0 and -8 at 27 C, 3.3 V and 1 mA, fits a line through the two readings,
-and programs the code nearest 1.2 V (``python3 -m lioq.trim READINGS``).
+The trim code is a 4-bit two's complement number on TRIM3 (sign) to TRIM0.
+Code 0 (0000) is nominal and each step raises VOUT by 0.5 % of 1.2 V (6 mV), so
+the range is -4.0 % (1000) to +3.5 % (0111). Four bits can't reach +4.0 %. The
+taps of the divider are graded so that the steps are equal, which lets two
+readings predict every code.
 
-Sense pin
----------
+The production trim runs at 27 C, 3.3 V and 1 mA:
 
-VSNS must be tied to VOUT at the load. An open VSNS pulls the feedback node to
-VSS, turns both pass devices fully on and puts VIN on the 1.2 V domain. There
-is no internal tie from VSNS to VOUT because it would shunt the point where the
-stability bench breaks the loop.
+1. Measure VOUT at code 0 and at code -8.
+2. Run ``python3 -m lioq.trim READINGS``, where READINGS holds one ``code
+   volts`` line for each reading. It fits the step and the intercept, checks
+   that the step lies between a quarter and twice its nominal value, and
+   prints the code nearest 1.2 V with the predicted residual.
+3. Program that code.
 
-Characteristics
----------------
-
-The figures are in the README's table of results, with the run that made each.
-They come from sign-off runs with the drawn error_amp and second_stage
-extracted (capacitance only) and the other blocks as schematics with estimated
-wire loads.
+For example, readings of 1.2180 V at code 0 and 1.1700 V at code -8 give a
+step of 6.0 mV and code -3, with a predicted output of 1.2000 V. A reading
+outside 0.6 to 2.0 V, a missing or garbled line, or two readings at the same
+code stop the trim with an error.
 
 Start-up and supply events
 --------------------------
 
-The bias generator restarts at DC: a detector compares a copy of the loop
-current with a current that owes nothing to the bias, and while the bias is
-dead it injects into the bias lines and holds both pass devices off. In the
-sign-off run that the README names, at every corner, VOUT stayed below
-1.268 V through a 10 us start-up ramp, a 1 ms ramp, a 100 ms ramp, a fall of
-VIN from 3.3 to 1.6 V in 10 us at no load and at 10 mA, and a restart from a
-dead bias with VIN already steady. It was back within 2 % at most
-21.0 us after the fall and 27.1 us after the dead restart.
+The bias generator is a self-biased reference, so it has a dead state. A
+detector compares a copy of the reference current, taken through the same
+cascodes as the reference's own branches, with a current from a long PMOS
+stack that owes nothing to the bias. While the copy is short it injects into
+the bias lines. While the bias is dead and VOUT is still down, and until VIN
+gives the amplifier its headroom (about 1.42 to 1.45 V), both pass devices are
+held off, so VOUT can't follow a slow VIN ramp onto the 1.2 V domain.
+
+EVENTS_TABLE
+
+The fast supply fall is harder than any battery will give. At no load the
+output dips for a few microseconds because the main device's Miller capacitor
+couples the falling VIN into VOUT and the discharge comparator reads the
+moment that the sub-power device is cut off as an overshoot (see Known
+limits).
+
+Application notes
+-----------------
+
+Load capacitance
+  The loop is stable from 0 to 100 pF at every load (phase margin in the
+  table). The rail needs no capacitor of its own. More than 100 pF was not
+  simulated, and the settling after a load step is a charge budget that
+  grows with the capacitance.
+
+Sense pin
+  VSNS is the top of the feedback divider, and the regulator holds VSNS, not
+  VOUT, at 1.2 V. If VSNS is left open, the divider pulls the feedback node to
+  VSS, the error amplifier turns both pass devices fully on, and VOUT rises
+  to VIN, up to 3.3 V on the 1.2 V domain. There is no internal tie, so VSNS
+  must be routed to VOUT at the point of load, where it also takes out the
+  IR drop of the VOUT route. The integrator must check that VSNS and VOUT are
+  one net in the top-level LVS netlist, that no test mode, fuse or ECO can
+  separate them, and that the VSNS route stays away from noisy lines: it
+  carries only the divider's 1 uA, and a coupled disturbance on it appears on
+  VOUT with a gain of 2.4 within the loop's bandwidth.
+
+Trim pins at power-up
+  The trim pins are in the 1.2 V domain, so they are valid only once VOUT is
+  up. Each level shifter is preset to 0 by a small capacitor from VIN while
+  the rail rises, so the pins must read 0000 (or float low) until VOUT has
+  settled. The trimmed code is applied after that.
+
+Reference pin
+  VREF sees only the gates of the amplifier's input and of the hold's
+  replica. The figures were taken with VREF from 20 kohm and 1 pF. Noise on
+  VREF appears on VOUT with the same gain of 2.4 as the regulator's own.
+
+Simulation
+  In ngspice, a supply ramp of several milliseconds or more can stop with
+  "Timestep too small" where the hold lets go (VIN near 1.42 V), when it is
+  integrated with the second-order gear method. Backward Euler
+  (``option maxord=1``) runs through it. The project's own ramp bench does
+  this for ramps longer than 10 ms.
+
+Error model
+-----------
+
+The error model predicts VOUT from the blocks' own runs at one corner:
+
+.. code-block:: text
+
+    VOUT(code, T, VIN) = (VREF + Vos(T, VIN)) / beta(code, T)
+
+beta(code, T) is the divider's ratio V(VFB)/V(VSNS), from a DC sweep of the
+divider alone at every code and at -20, 27 and 85 C. Vos(T, VIN) is the error
+amplifier's input offset with its bias generator, the second stage, the power
+stage and the overshoot network as its load, carrying 1 mA, at the three
+temperatures and at 1.6 and 3.3 V. At 1 mA the loop is three-stage, so the
+load stages must be real. The random terms come from the same block runs with
+the kit's mismatch and fixed seeds (four samples of the amplifier's loop and
+twenty dividers), and the noise from ``.noise`` of the amplifier's loop and of
+the divider at its tap, times the noise gain 1 / beta. No parameter is fitted
+to the whole regulator's output. The model bench (``lioq/model_bench.py``) then
+runs the whole regulator through the production trim and compares the two at
+the code that the transistors' readings picked, at the two readings, at the
+trimmed code over 1.6 and 3.3 V and -20, 27 and 85 C, and at codes -8 and +7 at
+the temperature and supply extremes.
+
+MODEL_TABLE
+
+MODEL_TEXT
 
 Known limits
 ------------
 
-- Output noise is far above the 150 uVrms stretch goal (see the README).
+LIMITS_LIST
+
+Typical curves
+--------------
+
+The curves are drawn by ``make plots`` (``doc/plot_curves.py``), which runs the
+named ``signoff sim`` commands into ``build/plots``. No waveform data is kept
+in the project.
+
+.. figure:: plots/loop_gain.png
+
+   Loop gain and phase at the sense pin at 0, 1 and 10 mA with 0 and 100 pF,
+   tt, 3.3 V, 27 C (``signoff sim signoff/lioq.toml loop --corner tt --at
+   iload=0,1m,10m --at cload=0,100p --at vdd=3.3``, extracted core).
+
+.. figure:: plots/load_step.png
+
+   VOUT during a 0 to 10 mA load step and back with 1 us edges and 100 pF at
+   tt, slow and fast (``signoff sim signoff/lioq.toml load_step --corner tt``,
+   ``--corner slow`` and ``--corner fast``, extracted core).
+
+.. figure:: plots/startup.png
+
+   VIN, VOUT and the reference across the degeneration resistor after a 10 us
+   supply ramp to 3.3 V, no load, 100 pF, tt, 27 C (``signoff sim
+   signoff/lioq.toml startup --corner tt``, extracted core).
+
+.. figure:: plots/line_step.png
+
+   VIN and VOUT while VIN falls from 3.3 to 2.0 V and rises back with 1 us
+   edges, at no load and 10 mA with 100 pF, tt, 27 C (``signoff sim
+   signoff/lioq.toml line_step --corner tt --at iload=0,10m``, extracted core).
+
+.. figure:: plots/trim.png
+
+   VOUT against trim code at 1 mA, 3.3 V, 27 C, tt. The line is the error
+   model at every code, and the squares are the transistors at the codes that
+   the model bench simulates there (``signoff sim signoff/lioq.toml model
+   --corner tt``; model, and extracted core for the squares).
+
+.. figure:: plots/noise.png
+
+   Output noise density at 1 mA and 100 pF, tt, 3.3 V, 27 C, of the regulator
+   (``signoff sim signoff/lioq.toml noise --corner tt``, extracted core), with
+   the model's contributors from the block ``.noise`` runs of ``signoff sim
+   signoff/lioq.toml model --corner tt`` (model).
+
+.. figure:: plots/quiescent.png
+
+   No-load input current, divider included, from a settled transient, against
+   VIN at -20, 27 and 85 C, tt (``signoff sim signoff/lioq.toml quiescent
+   --corner tt --at vdd=1.6,1.8,2.0,2.2,2.4,2.6,2.8,3.0,3.3 --at
+   temp=-20,27,85 --samples 0``, extracted core).

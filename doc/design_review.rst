@@ -4,9 +4,11 @@ Design review
 The plan was reviewed once, before any circuit existed, by reading and hand
 arithmetic (R1 to R12, and a second reading of the plan, C1 and C2). The first
 circuit that regulated at every corner was reviewed again, with simulation of
-its netlists (R13 to R16). The table keeps each finding with its failing case,
+its netlists (R13 to R16), and the regulator with its core drawn and extracted
+was reviewed a third time, together with the plan for the error model and the
+restart fix (R17 to R26). The table keeps each finding with its failing case,
 the fix that the design carries, and the run or test that covers it. For R13
-to R16, C1 and C2, "Shown" gives what the sign-off run ``signoff run
+to R26, C1 and C2, "Shown" gives what the sign-off run ``signoff run
 signoff/lioq.toml`` printed in the ``.ci/run`` on a clean clone whose table is
 in the README, from the extracted error_amp and second_stage and the schematic
 of the other blocks, unless a different run is named. For R1 to R12 it gives
@@ -132,3 +134,63 @@ README.
      - Every matched group of error_amp and second_stage is common-centroid with dummies, and each layout script stops with an error when the centroids of a group do not coincide.
      - ``make layout`` (the scripts' centroid checks); DRC and LVS of each drawn cell
      - every group's centroids coincide in ``make layout`` of the CI run (printed by each script); both cells pass DRC and LVS in their own sign-off. A unit moved by 0.2 um in a scratch copy of the second stage's script, and two units swapped in a copy of the amplifier's, each stopped the script with an error
+   * - R17
+     - A 1 us fall of VIN from 3.3 to 2.0 V leaves the reference dead (0.1 to 0.5 mV across the degeneration resistor) while the detector reads alive, because VBPC lags VIN, the cascodes starve every branch, and the detector's copy of the diode current reached det without passing a cascode. VOUT then sat at 1.335 V at no load at tt.
+     - high
+     - The detector's copy passes XMSP1C, an eighth of the unit cascode, so it starves with the loop. VBPC (0.3 pF) and VBP (0.15 pF) have capacitors to VIN, so they follow a fast fall, and the V2 pull-up's line has its capacitor split between VIN and VSS (doc/notes/bias-cascode-dead-state.md).
+     - fast_fall at every corner: 1 us falls to 2.0 and 1.6 V, no load and 10 mA, 200 us after the fall; rows on the reference, VOUT at the end, the peak, the lowest VOUT and the time outside 2 %
+     - SHOWN_R17
+   * - R18
+     - No line transient was benched. With the reference dead, a rise from 2.0 to 3.3 V in 1 us at 10 mA peaked at 1.85 V at tt and 2.11 V at slow.
+     - medium
+     - The line_step bench, and its peak bounded at 1.32 V. The split capacitor of the V2 pull-up's line lets V2 follow a rising VIN: with all of it to VIN the rise peaked at 1.354 V at slow and 10 mA.
+     - line_step at every corner, no load and 10 mA; the curve in the datasheet
+     - SHOWN_R18
+   * - R19
+     - The hold's release stalls gear integration of a slow ramp ('Timestep too small', trouble with node vref), so an integrator's own bench can stall the same way.
+     - low
+     - One attempt at the cause, recorded in doc/notes/timestep.md: slowing the hold's edge, and capacitance on ok, did not let gear through, and the failing step spans the release before hold moves. The slow-ramp bench keeps backward Euler above 10 ms, now with a 10 us bound, and the datasheet tells integrators to do the same.
+     - slow_ramp at every corner (1 ms in gear, 100 ms by backward Euler); datasheet, simulation note
+     - SHOWN_R19
+   * - R20
+     - The sign-off took 19,632 s of user CPU, over the 10,000 CPU-s that two cores can give CI in two hours; the trim bench ran 13 or 14 fresh operating-point transients per sample and the loop bench six per point.
+     - medium
+     - The trim bench steps VIN and the trim pins inside one transient per temperature (four per sample), the loop and noise benches read the operating point their analyses keep, and the 100 ms ramp runs in 10 us steps. The planted divider fault reruns only the divider's runs. ``.ci/run`` prints the CPU time (doc/notes/cpu-time.md).
+     - ``.ci/run``, with a target of at most 10,000 CPU-s
+     - SHOWN_R20
+   * - R21
+     - The datasheet gave the stability bench's break point as the reason for no internal tie on VSNS, which is nothing an integrator can act on.
+     - low
+     - The sense-pin note states the hazard (VIN on the 1.2 V domain), the rule (VSNS tied to VOUT at the load) and what the integrator must check.
+     - datasheet
+     - stated in doc/datasheet.rst, application notes
+   * - R22
+     - If the model and the transistors each trim themselves, an error in the model's intercept is trimmed away: a divider ratio 1 % wrong still agrees within 0.2 mV.
+     - high
+     - The model is evaluated at the code that the production trim picked from the transistors' readings, and prints its own pick beside it.
+     - model bench; tests/test_model.py (a ratio 1 % high)
+     - SHOWN_R22
+   * - R23
+     - The six trimmed points alone agree within 1.5 mV even for a model with no offset, drift or supply term.
+     - high
+     - The agreement also takes the two trim readings and codes -8 and +7 at the temperature and supply extremes, and the datasheet compares the model's spreads with the trim bench's samples.
+     - model bench; datasheet
+     - SHOWN_R23
+   * - R24
+     - At 1 mA the loop is three-stage, and the offset with MSP alone differs from the real one by 2.4 mV of VOUT at slow.
+     - medium
+     - The amplifier's block run carries 1 mA through the second stage and the power stage, with its loop closed through an ideal divider.
+     - model bench at slow
+     - SHOWN_R24
+   * - R25
+     - A bound of a fifth of a step on the trim step misses realistic slips of 0.4 to 0.9 mV.
+     - medium
+     - Each step is bounded at 0.3 mV from the divider's own runs, after the figure was read at every corner, and a slip is planted (XRSP3 drawn at 3.03 um for 3.33 um). The figure has its own short bench, so the fault reruns only the divider.
+     - model_steps at every corner; the planted fault
+     - SHOWN_R25
+   * - R26
+     - Once a fixed detector reads dead, the hold turns V1 and V2 to VIN, and at 10 mA VOUT falls for the whole restart on a fall that stays inside the input range.
+     - medium
+     - The hold acts on a dead bias only while VOUT is below about 0.6 V (XMG1 to XMG3), so a restart with the rail up leaves the pass devices to the loop, and the lowest VOUT and the time outside 2 % after a fall are bounded.
+     - fast_fall (lowest output, time outside 2 %); dead_start for the restart with the rail down
+     - SHOWN_R26

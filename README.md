@@ -26,7 +26,7 @@ Each block is one hand-written subcircuit in `cells/`, and `cells/lioq_ldo.spice
 
 | cell | contents |
 |---|---|
-| bias_gen | rhigh-degenerated beta-multiplier, 100 nA per unit branch, cascode bias lines, capacitive start-up through diodes, a dead-state detector that works at DC, separate lines for the error amplifier and the V2 pull-up, and a hold on V1 and V2 while the bias is dead and until VIN gives the amplifier its headroom |
+| bias_gen | rhigh-degenerated beta-multiplier, 100 nA per unit branch, cascode bias lines that follow a fast fall of VIN, capacitive start-up through diodes, a dead-state detector that works at DC and reads a copy of the reference current taken through the same cascodes, separate lines for the error amplifier and the V2 pull-up, and a hold on V1 and V2 while VIN is short of the amplifier's headroom, or while the bias is dead and VOUT is still down |
 | error_amp | PMOS-input folded cascode with a plain PMOS mirror. A 1:80 copy of MSP, with a ceiling near 1.2 uA, adds four times its current to the tail and six times to each folding sink, so the input pair and the cascodes scale with the load. Cc of 1.54 pF runs from VOUT to the folding node, and a direct Miller capacitor of 0.24 pF from V1 to VOUT damps the cascode loop at light load. Drawn |
 | second_stage | 1:80 copy of MSP into a 1:2 NMOS mirror that pulls V2 against a 10 uA PMOS source, which puts I_th near 400 uA at tt by hand calculation (80 x 10 uA / 2), and a 4 pF Miller capacitor from V2 to VOUT. Drawn, see below |
 | power_stage | MSP 80u/0.4u and MP 700u/0.4u |
@@ -119,7 +119,7 @@ make signoff
 make test
 ```
 
-While designing, one bench runs at one corner with `make bench BENCH=loop CORNER=fast` (that is `signoff sim signoff/lioq.toml loop --corner fast`).
+While designing, one bench runs at one corner with `make bench BENCH=loop CORNER=fast` (that is `signoff sim signoff/lioq.toml loop --corner fast`). `make plots` draws the layout pictures and the datasheet's curves, running the `signoff sim` commands that each caption names into `build/plots` (about 1,400 CPU-s on two cores).
 
 The project needs `signoff`, the sign-off tool installed on this machine (`signoff help`), and ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on items listed in `signoff/pending`, and each of those rows says why.
 
@@ -129,10 +129,10 @@ The project needs `signoff`, the sign-off tool installed on this machine (`signo
 |---|---|
 | cells/ | one subcircuit a file, and the top `lioq_ldo.spice` |
 | benches/ | ngspice decks, one a locked row group, with `fixture.inc` and the regulation check `alive.inc`; `dev/` holds the blocks' own first benches, and `blocks/` the benches of the drawn blocks' own sign-off |
-| lioq/ | `trim.py`, the production trim, and `trim_bench.py`, the trim command bench |
+| lioq/ | `trim.py`, the production trim, `trim_bench.py`, the trim command bench, `model.py`, the error model, and `model_bench.py`, its command bench |
 | signoff/ | the configuration, the locked limits (a copy) and the open items |
 | tests/ | pytest, with the inputs it writes in `tests/cases/`, and the planted faults in `tests/faults/` |
 | layout/ | the Magic script of each drawn cell, `draw.tcl` with the drawing procedures that both scripts source, and `plot_layout.py`, which draws a built GDS to a PNG |
-| doc/ | datasheet, design review table, notes on design failures in `doc/notes/`, and the layout picture in `doc/plots/` |
+| doc/ | datasheet, design review table, notes on design failures in `doc/notes/`, `plot_curves.py`, which draws the datasheet's curves, and the curves and layout pictures in `doc/plots/` |
 
-The Python code uses only the standard library, and the tests need pytest (`requirements.txt`).
+The trim uses only the standard library. The error model needs numpy and scipy, the tests pytest and the curves matplotlib (`requirements.txt`).

@@ -32,3 +32,20 @@ The loop bench is now bound by its five transients from rest per point. Only a w
 
 ## Slow ramp
 The 100 ms ramp took about 430 s of CPU time at each corner, 55,000 accepted steps under the bound of 2 us that the second-order gear steps needed. It runs by backward Euler since the stall at the hold's release (timestep.md), and backward Euler gets through that release with a bound of 10 us: at fast the peak read 1.20984 V against 1.20981 V with 2 us, settled by the time VIN reached 1.6 V either way, in 129 s against 427 s of analysis time (scratch copies of the bench's deck at fast, extracted core, on the same loaded machine). With 20 us it took 105 s, so the bench stops at 10 us. At slow and tt the 100 ms ramp then peaked at 1.2124 V and 1.2126 V and was settled by 1.6 V (`signoff sim` of the slow_ramp bench, tramp = 100 ms).
+
+## The whole sign-off
+The first clean-clone `.ci/run` with the new benches (stepped trim, model, fast fall and line step) took 12,006 CPU-s, 11,928 s of it user time, in 1,584 s of wall time on 8 cores. From the run folders' times, the loop bench took about 3,840 s, the trim bench 3,280 s, the model bench 850 s, fast_fall 800 s, slow_ramp 710 s, supply_fall 610 s, quiescent 470 s, line 410 s, line_step 290 s, startup 260 s and dead_start 220 s.
+
+Five decks still ran with steps far finer than their figures need. line, startup and dead_start gave tran no step bound, so ngspice took 20 ns (the print step) as the bound. Each bound below was checked at slow against the clean-clone run (`signoff sim` of the bench at slow, same netlists):
+
+| bench | bound | figures against the finer steps | time of one run |
+|---|---|---|---|
+| line | 20 ns to 200 ns | the same to the six printed digits | 413 s to 96 s |
+| startup | 20 ns to 100 ns | settling within 0.005 us, peak within 0.4 mV | 103 s to 26 s |
+| dead_start | 20 ns to 100 ns | settling within 0.002 us, peak within 0.4 mV | 68 s to 24 s |
+| fast_fall | 50 ns to 100 ns | every figure within 0.6 mV and 0.09 us | 77 s to 39 s |
+| line_step | 50 ns to 100 ns | peak within 0.1 mV | 57 s to 37 s |
+| supply_fall | 50 ns to 100 ns | peak within 0.4 mV, recovery within 0.02 us | about half |
+| quiescent | 200 ns to 500 ns | within 1 pA at tt | 15 s to 12 s |
+
+Two cuts in the loop bench failed and were dropped. With the operating-point transients in 1 us steps (500 ns for the small step's own), 2 of the 16 points at slow stopped with "Transient op failed, timestep too small". With the small step's operating point cut from 150 us to 80 us, the ring at slow, no load, 0 pF and 1.6 V read 30.2 % against 23.0 %, because the pull-down gate had not settled and its state sets the ring. So the loop bench keeps its five transients of 150 us from rest for each point.
