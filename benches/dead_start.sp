@@ -14,8 +14,9 @@ rin vsup vin 1
 .ic v(xdut.vbp)={vdd} v(xdut.vbpc)={vdd} v(xdut.vbps)={vdd} v(xdut.v1)={vdd} v(xdut.v2)={vdd} v(vout)=0
 
 .control
-* Steps of up to 100 ns: settling and peak read within 0.002 us and 0.4 mV of
-* 20 ns steps at slow, in a third of the CPU time.
+* Steps of up to 100 ns: the settling reads within 0.03 us of 20 ns steps at every
+* corner, in a third of the CPU time. The peak reads higher, by 0.4 mV at slow and
+* 4.8 mV at fast.
 tran 20n 200u 0 100n
 
 meas tran v_start find v(xdut.xbias.nres) at=0

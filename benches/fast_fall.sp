@@ -12,7 +12,8 @@ bload vout 0 i = tanh(max(v(vout), 0)/0.1)*{iload}*min(max((time - 100u)/1u, 0),
 
 .control
 * Steps of up to 100 ns: every figure read within 0.6 mV and 0.09 us of 50 ns
-* steps at slow, in half the CPU time.
+* steps at slow, in half the CPU time. At fast the start-up peak reads 2.1 mV
+* higher and the time outside 2 % at no load up to 0.24 us longer.
 tran 20n 350u 0 100n
 
 * regulation before the fall

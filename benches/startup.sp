@@ -6,8 +6,9 @@ vsup vsup 0 pwl(0 0 10u {vdd})
 rin vsup vin 1
 
 .control
-* Steps of up to 100 ns: the settling times read within 0.005 us and the peak
-* within 0.4 mV of 20 ns steps at slow, in a quarter of the CPU time.
+* Steps of up to 100 ns: the settling times read within 0.01 us of 20 ns steps at
+* every corner, in a quarter of the CPU time. The peak reads higher, by 0.4 mV at
+* slow and 5.2 mV at fast.
 tran 20n 200u 0 100n
 
 * supply, output and bias reference for the datasheet

@@ -15,7 +15,8 @@ bload_ld vout_ld 0 i = tanh(max(v(vout_ld), 0)/0.1)*10m*min(max((time - 100u)/1u
 
 .control
 * Steps of up to 100 ns: the peak and recovery at slow read within 0.4 mV and
-* 0.02 us of 20 ns and 50 ns steps, in under half the CPU time. The no-load dip,
+* 0.02 us of 20 ns and 50 ns steps, in under half the CPU time. At fast the peak
+* reads 2.1 mV higher. The no-load dip,
 * which is printed but bounded by no row, moves by 4.7 mV; the fast_fall bench
 * bounds the dip of a fast fall.
 tran 20n 400u 0 100n

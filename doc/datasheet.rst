@@ -82,7 +82,142 @@ slow (ss, 1.6 V, -20 C, resistors and capacitors at their worst case) and fast
 where a row has them. The sources are the runs of ``signoff run
 signoff/lioq.toml`` in the ``.ci/run`` that the README names.
 
-CHARACTERISTICS_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Run
+   * - Output error at code 0
+     - 0, 1 and 10 mA, against 1.2 V
+     -
+     - 0.071
+     - 0.127 (fast)
+     - %
+     - regulation, extracted core
+   * - Trimmed output error
+     - 1 mA, 1.6 to 3.3 V, -20 to 85 C, one trim at 27 C
+     -
+     -
+     - 0.355 (slow sample 7)
+     - %
+     - trim, 20 samples at each corner, extracted core
+   * - Untrimmed output error
+     - the same at code 0
+     - 0.056
+     -
+     - 2.83 (slow sample 7)
+     - %
+     - trim, the same 60 samples
+   * - Line regulation
+     - 10 mA, 1.6 V against 3.3 V, slow, -20 C
+     -
+     -
+     - 0.018
+     - %
+     - line, extracted core
+   * - No-load input current
+     - 3.3 V, 27 C, divider included
+     -
+     - 3.05
+     - 3.29 (tt sample 9)
+     - uA
+     - quiescent, nominal and 20 samples at tt, extracted core
+   * - No-load input current
+     - slow (1.6 V, -20 C) and fast (3.3 V, 85 C)
+     - 1.86 (slow)
+     -
+     - 5.55 (fast)
+     - uA
+     - quiescent, extracted core
+   * - Phase margin, sense pin
+     - 0, 0.1, 1 and 10 mA, 0 and 100 pF, 1.6 and 3.3 V
+     - 60.0 (fast, 100 pF, no load)
+     - 63.7
+     -
+     - deg
+     - loop, 48 points at each corner, extracted core
+   * - Phase margin, every loop (probe at V1)
+     - the same points
+     - 60.9 (tt, 0 pF, no load)
+     -
+     -
+     - deg
+     - loop, extracted core
+   * - Ring of the fastest loop mode
+     - 5 % load step with a 0.5 ns edge, the same points
+     -
+     - 21.7
+     - 24.1 (slow, 0 pF, no load)
+     - %
+     - loop, extracted core
+   * - Load-step undershoot
+     - 0 to 10 mA in 1 us, 100 pF
+     -
+     - 218
+     - 236 (slow)
+     - mV
+     - load_step, extracted core
+   * - Load-step overshoot
+     - 10 to 0 mA in 1 us, 100 pF
+     -
+     - 98
+     - 154 (slow)
+     - mV
+     - load_step, extracted core
+   * - Load-step settling to 1 %
+     - either edge
+     -
+     - 3.5
+     - 4.9 (slow)
+     - us
+     - load_step, extracted core
+   * - Start-up time to 2 %
+     - 10 us ramp from 0 V, no load, 100 pF
+     - 8.9 (fast)
+     - 23.2
+     - 28.9 (slow)
+     - us
+     - startup, extracted core
+   * - Output noise
+     - 10 Hz to 100 kHz, 1 mA, 100 pF
+     - 173.5 (slow)
+     - 178.5
+     - 201.1 (fast)
+     - uVrms
+     - noise (.noise), extracted core
+   * - Trim step
+     - any code, -20 to 85 C
+     - 5.956 (slow)
+     - 6.000
+     - 6.071 (fast)
+     - mV
+     - model_steps, model from the divider's runs
+   * - Trim range, low end
+     - 27 C, code -8 against code 0
+     - -4.04 (fast)
+     - -4.00
+     - -3.98 (slow)
+     - %
+     - model_steps, model
+   * - Trim range, high end
+     - 27 C, code +7 against code 0
+     - +3.48 (slow)
+     - +3.50
+     - +3.54 (fast)
+     - %
+     - model_steps, model
+   * - Trimmed output error, 1,000 draws
+     - as the trimmed output error
+     -
+     - 0.381
+     - 0.428 (slow)
+     - %
+     - model
 
 Trim
 ----
@@ -118,7 +253,40 @@ the bias lines. While the bias is dead and VOUT is still down, and until VIN
 gives the amplifier its headroom (about 1.42 to 1.45 V), both pass devices are
 held off, so VOUT can't follow a slow VIN ramp onto the 1.2 V domain.
 
-EVENTS_TABLE
+Every figure is the worst over the tt, slow and fast corners, with 100 pF on
+VOUT, from the run of the bench named in the last column (extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Highest VOUT
+     - Recovery
+     - Bench
+   * - 10 us ramp from 0 V to the corner's VIN, no load
+     - 1.270 V (fast)
+     - 28.9 us to within 2 % (slow)
+     - startup
+   * - 1 ms and 100 ms ramps from 0 V, no load
+     - 1.230 V (fast, 1 ms)
+     - within 2 % by the time VIN reaches 1.6 V
+     - slow_ramp
+   * - Dead bias released with VIN already steady
+     - 1.252 V (fast)
+     - 30.8 us to within 2 % (slow)
+     - dead_start
+   * - VIN from 3.3 to 1.6 V in 10 us, no load and 10 mA
+     - 1.271 V (fast)
+     - 11.0 us to within 2 % (slow)
+     - supply_fall
+   * - VIN from 3.3 to 2.0 or 1.6 V in 1 us, no load and 10 mA
+     - 1.270 V (fast, during start-up)
+     - outside 2 % of 1.2 V for at most 6.2 us; lowest 0.955 V (slow, no load, 1.6 V), 1.088 V at 10 mA; reference back within 0.31 %
+     - fast_fall
+   * - VIN 3.3 to 2.0 V and back with 1 us edges, no load and 10 mA
+     - 1.317 V (slow, no load, on the rise)
+     - within 2 % after at most 6.0 us (slow, no load, on the fall); lowest 0.997 V (slow, no load)
+     - line_step
 
 The fast supply fall is harder than any battery will give. At no load the
 output dips for a few microseconds because the main device's Miller capacitor
@@ -189,14 +357,79 @@ the code that the transistors' readings picked, at the two readings, at the
 trimmed code over 1.6 and 3.3 V and -20, 27 and 85 C, and at codes -8 and +7 at
 the temperature and supply extremes.
 
-MODEL_TABLE
+The figures are from the model bench in the clean-clone run that the README
+names. All but the transistors' code are model figures.
 
-MODEL_TEXT
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst model against transistors
+     - Trim code, transistors and model
+     - Trimmed error, 1,000 draws
+     - Untrimmed error, 1,000 draws
+     - Offset at 27 C, 3.3 V, and its random sigma
+     - Output noise
+   * - tt
+     - 5.1 uV
+     - 0, 0
+     - 0.381 %
+     - 2.91 %
+     - 0.36 mV, 4.44 mV
+     - 178.6 uVrms
+   * - slow
+     - 4.6 uV
+     - 0, 0
+     - 0.428 %
+     - 2.91 %
+     - 0.22 mV, 4.46 mV
+     - 173.5 uVrms
+   * - fast
+     - 5.6 uV
+     - 0, 0
+     - 0.383 %
+     - 2.95 %
+     - 0.54 mV, 4.45 mV
+     - 201.3 uVrms
+
+The model and the transistors agree within 6 uV over the 15 points at every
+corner, far inside the 5 mV of the specification. That close agreement is
+expected rather than lucky: the amplifier's block run is the regulator's own
+loop with an ideal divider in the divider's place, so what the comparison
+tests is that the divider's runs and the superposition of the two terms hold
+at every code, temperature and supply. A divider ratio 1 % wrong would show as
+12 mV, because the model is judged at the transistors' code.
+
+The model's untrimmed spread over 1,000 draws, 2.91 to 2.95 %, lies just above
+the worst of the trim bench's 60 transistor samples, 2.83 % (0.056 to 2.83 %),
+as a tail of 1,000 draws should lie above one of 60. The random offset that
+sets it, 4.4 mV rms at the input (10.7 mV or 0.89 % at the output), comes from
+only four samples of the amplifier's loop, so it is known to about a third.
+The trimmed error over the draws, 0.38 to 0.43 %, is half a step of
+quantisation plus the random drift over supply and temperature, and it meets
+the 0.8 % stretch goal. The transistors' 60 samples gave at most 0.355 %.
+
+The model's output noise, 173.5 to 201.3 uVrms, matches the regulator's
+``.noise`` run, 173.5 to 201.1 uVrms. The three largest contributors are the
+error amplifier (88 to 94 % of the noise power), the divider at its tap (6 to
+11 %) and the reference's 20 kohm source (about 0.6 %).
 
 Known limits
 ------------
 
-LIMITS_LIST
+- The 4-bit trim spans -4.0 % to +3.5 % of 1.2 V in 0.5 % steps, not
+  +/-4 %. The worst untrimmed error of the 60 transistor samples, 2.83 %, and
+  of the model's 1,000 draws, 2.95 %, lie inside it.
+- The output noise, 173.5 to 201.1 uVrms from 10 Hz to 100 kHz, misses the
+  stretch goal of 150 uVrms. Nine tenths of it is the error amplifier's.
+- After a fall of VIN by 1.3 to 1.7 V in 1 us at no load, VOUT dips to
+  0.955 V at slow (0.990 V at tt) and spends at most 6.2 us outside 2 % of
+  1.2 V. The project's own row asks for at least 1.1 V and is open, with three
+  attempts recorded.
+- The line transient's peak at slow and no load, 1.317 V, is 3 mV under the
+  project's bound of 1.32 V. Rises faster than 1.3 V/us were not simulated.
+- The no-load current is specified at 3.3 V and 27 C. At 85 C it reaches
+  about 3.9 uA at tt and 5.5 uA at the fast corner.
 
 Typical curves
 --------------

@@ -73,7 +73,7 @@ README.
      - medium
      - Code 0 is shared between trimmed and untrimmed. Each temperature of a sample is one transient from rest with VIN and the trim pins stepped inside it, so every later point starts from the last live one, and each point is read over two windows that must agree (see the notes on operating points and on CPU time).
      - .ci/run prints the wall time of each sign-off run, and the trim bench checks that every point has settled and that its repeated point agrees
-     - the whole sign-off took 685 s on 8 cores with a transient operating point for every point. With the stepped transients, ``signoff sim`` of the trim bench at tt with 20 samples gave the same code in every sample in 30 % of the CPU time (doc/notes/cpu-time.md). The whole sign-off has not been run with it yet
+     - the whole sign-off took 685 s on 8 cores with a transient operating point for every point. With the stepped transients, ``signoff sim`` of the trim bench at tt with 20 samples gave the same code in every sample in 30 % of the CPU time (doc/notes/cpu-time.md). In the clean-clone run named in the README it met the trimmed-accuracy row at every corner (at most 0.355 %, slow sample 7)
    * - R9
      - The divider's mismatch and step budgets don't follow from rhigh's data.
      - medium
@@ -103,31 +103,31 @@ README.
      - high
      - The start-up capacitors act through diodes, so a falling VIN leaves the lines alone. A dead-state detector compares a bias-independent 10 nA (at tt) from a long PMOS stack with a copy of the loop current and injects into the lines only while the loop is dead; a first cut with hysteresis made transient operating points fail and was dropped. V1 and V2 are held at VIN while the bias is dead and until a replica of the amplifier input shows enough headroom.
      - supply_fall (no load and 10 mA), dead_start and slow_ramp (1 ms and 100 ms) at every corner, each with a peak row of 1.32 V and a recovery row of 50 us
-     - every restart row met at every corner: supply fall peak at most 1.268 V (fast) and recovery at most 21.0 us (slow); dead start peak at most 1.247 V (fast) and settling at most 27.1 us (slow); slow ramps of 1 ms and 100 ms peak at most 1.230 V (fast tramp=1m), settled by the time VIN reached 1.6 V (0.0 us); 10 us start-up peak at most 1.264 V (fast). The first detector, with hysteresis, voided loop, noise and trim points (doc/notes/detector-latch-optran.md). The 100 ms ramp at fast runs with backward Euler, since the second-order steps failed where the hold lets go (doc/notes/timestep.md)
+     - every restart row met at every corner: supply fall peak at most 1.271 V (fast) and recovery at most 11.0 us (slow); dead start peak at most 1.252 V (fast) and settling at most 30.8 us (slow); slow ramps of 1 ms and 100 ms peak at most 1.230 V (fast tramp=1m), settled by the time VIN reached 1.6 V (0.0 us); 10 us start-up peak at most 1.270 V (fast). The first detector, with hysteresis, voided loop, noise and trim points (doc/notes/detector-latch-optran.md). The 100 ms ramp at fast runs with backward Euler, since the second-order steps failed where the hold lets go (doc/notes/timestep.md)
    * - R14
      - The 100u/4u pull-up on V2 hangs its gate on the shared VBP line, so a load step moves VBP by up to 47 mV and the reference by 7 to 8 %.
      - medium
      - The V2 pull-up has its own line (VBPS) from a unit branch with 0.6 pF. The error amplifier gets its own copy of the NMOS diode for VBN and its cascode line behind 2.5 Mohm and 0.6 pF, so the reference loop keeps its own lines.
      - load_step prints the excursions of VBP, VBN and the reference; the project's row bounds the reference at 2 %
-     - reference excursion during the load step at most 1.53 % (slow); the VBP and VBN excursions are printed beside it (doc/notes/bias-line-kicks.md)
+     - reference excursion during the load step at most 0.94 % (slow); the VBP and VBN excursions are printed beside it (doc/notes/bias-line-kicks.md)
    * - R15
      - At 0 pF and 0.1 mA the loop rang near 90 MHz with a damping near 0.16, while the small-step figure read 2 %, because its 10 ns edge and 20 ns gear steps could not see the mode and its rebound rode on the slow recovery.
      - medium
      - The loop bench now steps the load by 5 % with a 0.5 ns edge, in trapezoidal steps of a fortieth of the faster unity-gain period, and takes the ratio of successive swings (step_ring_pct). A 0.24 pF direct Miller capacitor from V1 to VOUT beside Cc, now 1.54 pF, damps the cascode loop without more current in the folding sinks.
      - loop at every locked point and corner; the design without the Miller capacitor as the known bad case
-     - the known bad case (no Cm1, Cc 1.1 pF) reads 62.8 % against 25 % at slow, 0.1 mA, 0 pF, where the old figure read 2.4 %. With Cm1 at 0.24 pF the ring is at most 24.07 % (slow cload=0 iload=0 vdd=3.3) and the all-loop margin at least 60.9 deg (tt cload=0 iload=0 vdd=3.3) over all 48 points; the undershoot beside it is 235.5 mV at slow (doc/notes/loop-damping.md, five attempts)
+     - the known bad case (no Cm1, Cc 1.1 pF) reads 62.8 % against 25 % at slow, 0.1 mA, 0 pF, where the old figure read 2.4 %. With Cm1 at 0.24 pF the ring is at most 24.12 % (slow cload=0 iload=0 vdd=3.3) and the all-loop margin at least 60.9 deg (tt cload=0 iload=0 vdd=3.3) over all 48 points; the undershoot beside it is 235.6 mV at slow (doc/notes/loop-damping.md, five attempts)
    * - R16
      - The 1:80 copies of MSP (1u/0.4u, about 20 % sigma in current) set the dynamic bias, the wake-up threshold and the discharge comparator, so mismatch moves the no-load current.
      - medium
      - A project row on the no-load current over 20 fixed-seed samples at tt, a stretch row at slow and fast, and the discharge gate below 0.1 V in every bench's regulation check.
      - quiescent with samples = 20; every bench's regulation check
-     - no-load current at most 3.47 uA over 20 samples at tt (tt sample 6); 1.86 uA at slow and 5.55 uA at fast (stretch); the discharge gate is in every regulation check
+     - no-load current at most 3.29 uA over 20 samples at tt (tt sample 9); 1.86 uA at slow and 5.55 uA at fast (stretch); the discharge gate is in every regulation check
    * - C1
      - The only start-up drive is C dV/dt. A 100 ms rise injects 33 pA into 1 pF, which leakage at 85 C can absorb, so VIN can sit at 3.3 V with the bias and VOUT dead. Every locked row starts from a 10 us ramp.
      - high
      - The dead-state detector of R13, which works at DC.
      - dead_start (VIN steady from the start, no capacitive kick) and slow_ramp at every corner
-     - dead start with VIN steady: settled within 27.1 us at every corner, peak at most 1.247 V; the 1 ms and 100 ms ramps at every corner peak at most 1.230 V and are settled by the time VIN reaches 1.6 V
+     - dead start with VIN steady: settled within 30.8 us at every corner, peak at most 1.252 V; the 1 ms and 100 ms ramps at every corner peak at most 1.230 V and are settled by the time VIN reaches 1.6 V
    * - C2
      - The plan gave common-centroid only to the input pair. An ABAB order of the other mirror pairs leaves their centroids a finger pitch apart, so a process gradient becomes mirror error and offset, and no check would see it.
      - medium
@@ -139,25 +139,25 @@ README.
      - high
      - The detector's copy passes XMSP1C, an eighth of the unit cascode, so it starves with the loop. VBPC (0.3 pF) and VBP (0.15 pF) have capacitors to VIN, so they follow a fast fall, and the V2 pull-up's line has its capacitor split between VIN and VSS (doc/notes/bias-cascode-dead-state.md).
      - fast_fall at every corner: 1 us falls to 2.0 and 1.6 V, no load and 10 mA, 200 us after the fall; rows on the reference, VOUT at the end, the peak, the lowest VOUT and the time outside 2 %
-     - SHOWN_R17
+     - the reference is back within 0.31 % of its value 200 us after every fall at every corner (worst slow, no load, 1.6 V, where it dipped to 37 % during the fall and recovered by itself), VOUT ends within 0.10 % of 1.2 V, and the peak is at most 1.270 V (fast, during start-up). Before the fix the same bench left 0.5 mV across the resistor and VOUT at 1.350 V at tt. A scratch copy without XCPB and XCPC let the reference die again, and the detector read it dead and restarted it about 90 us after the fall (doc/notes/bias-cascode-dead-state.md)
    * - R18
      - No line transient was benched. With the reference dead, a rise from 2.0 to 3.3 V in 1 us at 10 mA peaked at 1.85 V at tt and 2.11 V at slow.
      - medium
      - The line_step bench, and its peak bounded at 1.32 V. The split capacitor of the V2 pull-up's line lets V2 follow a rising VIN: with all of it to VIN the rise peaked at 1.354 V at slow and 10 mA.
      - line_step at every corner, no load and 10 mA; the curve in the datasheet
-     - SHOWN_R18
+     - peak at most 1.317 V (slow, no load, on the rise) against 1.32 V, lowest 0.997 V (slow, no load, on the fall), back within 2 % after at most 6.0 us. With all of the VBPS capacitor to VIN the rise had read 1.354 V at slow and 10 mA (``signoff sim`` of line_step). The curve is in the datasheet
    * - R19
      - The hold's release stalls gear integration of a slow ramp ('Timestep too small', trouble with node vref), so an integrator's own bench can stall the same way.
      - low
      - One attempt at the cause, recorded in doc/notes/timestep.md: slowing the hold's edge, and capacitance on ok, did not let gear through, and the failing step spans the release before hold moves. The slow-ramp bench keeps backward Euler above 10 ms, now with a 10 us bound, and the datasheet tells integrators to do the same.
      - slow_ramp at every corner (1 ms in gear, 100 ms by backward Euler); datasheet, simulation note
-     - SHOWN_R19
+     - both slow-ramp rows met at every corner (peak at most 1.230 V, fast, 1 ms), the 100 ms ramps by backward Euler. Gear still stops at the release of the 100 ms ramp at fast, and of the 1 ms ramp with a 2 us bound (scratch copies of the bench's deck, doc/notes/timestep.md), so the cause is not found
    * - R20
      - The sign-off took 19,632 s of user CPU, over the 10,000 CPU-s that two cores can give CI in two hours; the trim bench ran 13 or 14 fresh operating-point transients per sample and the loop bench six per point.
      - medium
      - The trim bench steps VIN and the trim pins inside one transient per temperature (four per sample), the loop and noise benches read the operating point their analyses keep, and the 100 ms ramp runs in 10 us steps. The planted divider fault reruns only the divider's runs. ``.ci/run`` prints the CPU time (doc/notes/cpu-time.md).
      - ``.ci/run``, with a target of at most 10,000 CPU-s
-     - SHOWN_R20
+     - 10,033 CPU-s (9,963 s user, 70 s system) in 1,333 s of wall time on 8 cores, against 12,006 CPU-s in the first clean-clone run with the new benches. That is 33 s over the target, so the item stands in signoff/pending. The trim bench took 30 % of its earlier CPU time at tt, and the loop bench's five transients from rest per point are now over a third of the total (doc/notes/cpu-time.md)
    * - R21
      - The datasheet gave the stability bench's break point as the reason for no internal tie on VSNS, which is nothing an integrator can act on.
      - low
@@ -169,28 +169,28 @@ README.
      - high
      - The model is evaluated at the code that the production trim picked from the transistors' readings, and prints its own pick beside it.
      - model bench; tests/test_model.py (a ratio 1 % high)
-     - SHOWN_R22
+     - the transistors' code and the model's own pick are both 0 at every corner, and the model meets the transistors within 5.6 uV. tests/test_model.py shows a ratio 1 % high reading 11.9 mV at the transistors' code (pytest, 127 tests pass)
    * - R23
      - The six trimmed points alone agree within 1.5 mV even for a model with no offset, drift or supply term.
      - high
      - The agreement also takes the two trim readings and codes -8 and +7 at the temperature and supply extremes, and the datasheet compares the model's spreads with the trim bench's samples.
      - model bench; datasheet
-     - SHOWN_R23
+     - the agreement takes 15 points at each corner, within 5.6 uV at worst (fast). The model's untrimmed spread over 1,000 draws, 2.91 to 2.95 %, against 0.056 to 2.83 % over the trim bench's 60 samples, is compared in the datasheet
    * - R24
      - At 1 mA the loop is three-stage, and the offset with MSP alone differs from the real one by 2.4 mV of VOUT at slow.
      - medium
      - The amplifier's block run carries 1 mA through the second stage and the power stage, with its loop closed through an ideal divider.
      - model bench at slow
-     - SHOWN_R24
+     - at slow, 1.6 V and -20 C the amplifier's loop sits at V1 = 0.669 V, the three-stage state that the finding describes (the model bench's amplifier run at slow), and the model meets the transistors at slow within 4.6 uV
    * - R25
      - A bound of a fifth of a step on the trim step misses realistic slips of 0.4 to 0.9 mV.
      - medium
      - Each step is bounded at 0.3 mV from the divider's own runs, after the figure was read at every corner, and a slip is planted (XRSP3 drawn at 3.03 um for 3.33 um). The figure has its own short bench, so the fault reruns only the divider.
      - model_steps at every corner; the planted fault
-     - SHOWN_R25
+     - largest step deviation 0.007 mV at tt, 0.044 mV at slow and 0.071 mV at fast against 0.3 mV; the planted slip read 0.521 mV at tt in ``signoff sim`` of a patched copy and was caught by the fault check at every corner
    * - R26
      - Once a fixed detector reads dead, the hold turns V1 and V2 to VIN, and at 10 mA VOUT falls for the whole restart on a fall that stays inside the input range.
      - medium
      - The hold acts on a dead bias only while VOUT is below about 0.6 V (XMG1 to XMG3), so a restart with the rail up leaves the pass devices to the loop, and the lowest VOUT and the time outside 2 % after a fall are bounded.
      - fast_fall (lowest output, time outside 2 %); dead_start for the restart with the rail down
-     - SHOWN_R26
+     - after a fall with the rail up the pass devices stay on, and at 10 mA VOUT stays above 1.088 V (slow, 1.6 V) and within 2 % but for at most 2.1 us. The dead start still holds both pass devices until the bias is alive (peak at most 1.252 V, fast). In the scratch copy with the reference left dead, the restart itself pushed VOUT down to 0.39 V for about 2 us at 10 mA, a limit noted in doc/notes/bias-cascode-dead-state.md. At no load the fall still dips VOUT to 0.955 V at slow, an open item (doc/notes/fast-fall-dip.md)

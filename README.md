@@ -48,39 +48,70 @@ The datasheet (`doc/datasheet.rst`) gives the trim range and the reason VSNS has
 
 ## Results
 
-The table is the one that `signoff run signoff/lioq.toml` wrote to `build/signoff/lioq/spec/table.md` in the `.ci/run` on a clean clone of this design (error_amp and second_stage extracted, capacitance only; bias_gen, power_stage, overshoot and feedback_divider as schematics with estimated wire loads; signoff labels every row "on the schematic" because part of the netlist is). That run ended in SIGNOFF PASS for error_amp and second_stage and in SIGNOFF OPEN for the regulator, whose only miss is the model row (no bench yet, pending). It took 714 s on 8 cores, 703 s of them in the regulator's sign-off.
+The table is the one that `signoff run signoff/lioq.toml` wrote to `build/signoff/lioq/spec/table.md` in the `.ci/run` on a clean clone of commit 4b3037a (error_amp and second_stage extracted, capacitance only; bias_gen, power_stage, overshoot and feedback_divider as schematics with estimated wire loads; signoff labels every row "on the schematic" because part of the netlist is). That run ended with exit 0, in SIGNOFF PASS for error_amp and second_stage and in SIGNOFF OPEN for the regulator, whose only miss is the project's row on the lowest output after a 1 us supply fall at no load (pending, see below). It took 1,333 s of wall time on 8 cores, 1,290 s of them in the regulator's sign-off, and 10,033 CPU-s (9,963 s user, 70 s system).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | input current at no load, divider included, at 3.3 V and 27 C, taken from a settled transient | at most 4 | 3.0545 | uA | tt | 3.0545 | 3.0545 | met on the schematic |
 | worst output error against 1.2 V at trim code 0, loads of 0, 1 and 10 mA; within the trim range | at most 3.5 | 0.070917 | % | tt | 0.070917 | 0.070917 | met on the schematic |
 | worst output error against 1.2 V at trim code 0, loads of 0, 1 and 10 mA; within the trim range | at most 3.5 | 0.12742 | % | fast | 0.02925 | 0.12742 | met on the schematic |
-| loop broken at the sense pin, at 0, 0.1, 1 and 10 mA, 0 and 100 pF, at both ends of the supply | at least 45 | 60.038 | deg | fast cload=100p iload=0 vdd=3.3 | 60.038 | 88.64 | met on the schematic |
-| 0 to 10 mA in 1 us with 100 pF, drop below the output before the edge | at most 250 | 235.49 | mV | slow | 217.96 | 235.49 | met on the schematic |
-| 10 to 0 mA in 1 us with 100 pF, rise above the output before the edge | at most 200 | 150.31 | mV | slow | 95.167 | 150.31 | met on the schematic |
-| from the start of either edge until the output stays within 1% of its final value | at most 10 | 5.1099 | us | slow | 2.3128 | 5.1099 | met on the schematic |
+| loop broken at the sense pin, at 0, 0.1, 1 and 10 mA, 0 and 100 pF, at both ends of the supply | at least 45 | 60.03 | deg | fast cload=100p iload=0 vdd=3.3 | 60.03 | 88.638 | met on the schematic |
+| 0 to 10 mA in 1 us with 100 pF, drop below the output before the edge | at most 250 | 235.61 | mV | slow | 217.89 | 235.61 | met on the schematic |
+| 10 to 0 mA in 1 us with 100 pF, rise above the output before the edge | at most 200 | 154.23 | mV | slow | 94.908 | 154.23 | met on the schematic |
+| from the start of either edge until the output stays within 1% of its final value | at most 10 | 4.9003 | us | slow | 2.3126 | 4.9003 | met on the schematic |
 | output at 1.6 V and 10 mA against the output at 3.3 V and 10 mA, at -20 C | at most 1 | 0.018409 | % | slow | 0.018409 | 0.018409 | met on the schematic |
-| from the start of a 10 us supply ramp, no load, 100 pF, until the output stays within 2% of final | at most 50 | 27.48 | us | slow | 8.7539 | 27.48 | met on the schematic |
-| from the start of the same ramp until the bias generator's reference current stays within 10% of final | at most 50 | 14.992 | us | slow | 11.723 | 14.992 | met on the schematic |
-| output at 1 mA against 1.2 V after one trim at 27 C, over 1.6 to 3.3 V and -20 to 85 C | at most 1.5 | 0.38661 | % | fast sample 20 | 0.045636 | 0.38661 | met on the schematic |
-| reported beside the trimmed accuracy: the same conditions at trim code 0; no limit | no limit | 0.75083 | % | tt sample 1 | 0.054324 | 2.6636 | measured on the schematic (stretch) |
-| trimmed output voltage, model against transistors | at most 5 |  | mV |  |  |  | not measured |
-| worst trimmed error across 1,000 model draws | at most 0.8 |  | % |  |  |  | not measured (stretch) |
-| output noise from 10 Hz to 100 kHz, from .noise, at 1 mA and 100 pF | at most 150 | 201.12 | uVrms | fast | 173.51 | 201.12 | missed on the schematic (stretch) |
-| every loop at once, broken by a probe at V1 between the error amplifier and the stages it drives | at least 45 | 60.929 | deg | tt cload=0 iload=0 vdd=3.3 | 60.929 | 118.51 | met on the schematic |
-| ring of the fastest loop mode after a 5 % load step with a 0.5 ns edge, each swing in percent of the one before, which is the overshoot of the matching second-order step | at most 25 | 24.07 | % | slow cload=0 iload=0 vdd=3.3 | 1.7761 | 24.07 | met on the schematic |
-| input current at no load over 20 fixed-seed mismatch samples, every sample held to the limit | at most 4 | 3.4659 | uA | tt sample 6 | 2.6957 | 3.4659 | met on the schematic |
-| input current at no load at the slow and fast corners, printed for integrators; the specification sets no limit there | no limit | 1.856 | uA | slow | 1.856 | 5.5461 | measured on the schematic (stretch) |
-| largest excursion of the reference across the degeneration resistor during the 0 to 10 mA step and back, in percent of its settled value | at most 2 | 1.5297 | % | slow | 1.0764 | 1.5297 | met on the schematic |
-| highest output during the 10 us supply ramp and after it, 10 % above nominal | at most 1.32 | 1.2638 | V | fast | 1.2118 | 1.2638 | met on the schematic |
-| highest output of either copy, at no load and at 10 mA, through start-up and a fall of VIN from 3.3 to 1.6 V in 10 us | at most 1.32 | 1.2678 | V | fast | 1.2214 | 1.2678 | met on the schematic |
-| from the start of the fall until both outputs stay within 2 % of their final values; printed only if both regulate afterwards | at most 50 | 20.976 | us | slow | 4.9083 | 20.976 | met on the schematic |
-| highest output after the bias is released from its dead state with VIN already steady | at most 1.32 | 1.2475 | V | fast | 1.2107 | 1.2475 | met on the schematic |
-| from the release of the dead bias, with VIN steady and no capacitive kick, until the output stays within 2 % of final | at most 50 | 27.149 | us | slow | 12.258 | 27.149 | met on the schematic |
-| highest output during a supply ramp from 0 V in 1 ms and in 100 ms, no load, 100 pF | at most 1.32 | 1.2302 | V | fast tramp=1m | 1.2104 | 1.2302 | met on the schematic |
+| from the start of a 10 us supply ramp, no load, 100 pF, until the output stays within 2% of final | at most 50 | 28.898 | us | slow | 8.9259 | 28.898 | met on the schematic |
+| from the start of the same ramp until the bias generator's reference current stays within 10% of final | at most 50 | 16.805 | us | slow | 11.821 | 16.805 | met on the schematic |
+| output at 1 mA against 1.2 V after one trim at 27 C, over 1.6 to 3.3 V and -20 to 85 C | at most 1.5 | 0.35535 | % | slow sample 7 | 0.056318 | 0.35535 | met on the schematic |
+| reported beside the trimmed accuracy: the same conditions at trim code 0; no limit | no limit | 0.95152 | % | tt sample 1 | 0.056387 | 2.8312 | measured on the schematic (stretch) |
+| trimmed output voltage, model against transistors | at most 5 | 0.0055819 | mV | fast | 0.0046067 | 0.0055819 | met on the schematic |
+| worst trimmed error across 1,000 model draws | at most 0.8 | 0.4282 | % | slow | 0.38122 | 0.4282 | met on the schematic (stretch) |
+| output noise from 10 Hz to 100 kHz, from .noise, at 1 mA and 100 pF | at most 150 | 201.11 | uVrms | fast | 173.5 | 201.11 | missed on the schematic (stretch) |
+| every loop at once, broken by a probe at V1 between the error amplifier and the stages it drives | at least 45 | 60.913 | deg | tt cload=0 iload=0 vdd=3.3 | 60.913 | 118.49 | met on the schematic |
+| ring of the fastest loop mode after a 5 % load step with a 0.5 ns edge, each swing in percent of the one before, which is the overshoot of the matching second-order step | at most 25 | 24.121 | % | slow cload=0 iload=0 vdd=3.3 | 1.7775 | 24.121 | met on the schematic |
+| input current at no load over 20 fixed-seed mismatch samples, every sample held to the limit | at most 4 | 3.2909 | uA | tt sample 9 | 2.8496 | 3.2909 | met on the schematic |
+| input current at no load at the slow and fast corners, printed for integrators; the specification sets no limit there | no limit | 1.8561 | uA | slow | 1.8561 | 5.5461 | measured on the schematic (stretch) |
+| largest excursion of the reference across the degeneration resistor during the 0 to 10 mA step and back, in percent of its settled value | at most 2 | 0.94156 | % | slow | 0.76147 | 0.94156 | met on the schematic |
+| highest output during the 10 us supply ramp and after it, 10 % above nominal | at most 1.32 | 1.2695 | V | fast | 1.2111 | 1.2695 | met on the schematic |
+| highest output of either copy, at no load and at 10 mA, through start-up and a fall of VIN from 3.3 to 1.6 V in 10 us | at most 1.32 | 1.2706 | V | fast | 1.2155 | 1.2706 | met on the schematic |
+| from the start of the fall until both outputs stay within 2 % of their final values; printed only if both regulate afterwards | at most 50 | 10.954 | us | slow | 4.9485 | 10.954 | met on the schematic |
+| highest output after the bias is released from its dead state with VIN already steady | at most 1.32 | 1.2522 | V | fast | 1.2111 | 1.2522 | met on the schematic |
+| from the release of the dead bias, with VIN steady and no capacitive kick, until the output stays within 2 % of final | at most 50 | 30.79 | us | slow | 13.148 | 30.79 | met on the schematic |
+| highest output during a supply ramp from 0 V in 1 ms and in 100 ms, no load, 100 pF | at most 1.32 | 1.23 | V | fast tramp=1m | 1.2098 | 1.23 | met on the schematic |
 | from VIN reaching the low end of the supply range during the ramp until the output stays within 2 % of final, zero where it is in the band by then | at most 50 | 0 | us | tt tramp=1m | 0 | 0 | met on the schematic |
+| reference across the degeneration resistor 200 us after VIN falls from 3.3 V to vfall in 1 us, against its value before the fall | at most 10 | 0.312 | % | slow iload=0 vfall=1.6 | 0.14684 | 0.312 | met on the schematic |
+| output against 1.2 V 200 us after the same fall | at most 2 | 0.10433 | % | fast iload=10m vfall=1.6 | 0.023917 | 0.10433 | met on the schematic |
+| highest output through start-up and the same fall, 10 % above nominal | at most 1.32 | 1.2695 | V | fast iload=0 vfall=2.0 | 1.2157 | 1.2695 | met on the schematic |
+| lowest output after the same fall | at least 1.1 | 0.95494 | V | slow iload=0 vfall=1.6 | 0.95494 | 1.1792 | missed on the schematic |
+| time the output spends outside 2 % of 1.2 V after the same fall | at most 10 | 6.1524 | us | slow iload=0 vfall=1.6 | 0.27874 | 6.1524 | met on the schematic |
+| highest output while VIN falls from 3.3 to 2.0 V in 1 us and rises back in 1 us, 10 % above nominal | at most 1.32 | 1.3171 | V | slow iload=0 | 1.2351 | 1.3171 | met on the schematic |
+| error model: largest deviation of any trim step from 0.5 % of 1.2 V (6.000 mV), from the divider's own runs at every code at -20, 27 and 85 C | at most 0.3 | 0.070846 | mV | fast | 0.0072836 | 0.070846 | met on the schematic |
+| error model: reported beside its trimmed accuracy, the worst error at trim code 0 across the same 1,000 draws; no limit | no limit | 2.9145 | % | tt | 2.9099 | 2.9482 | measured on the schematic (stretch) |
+| error model: output noise from 10 Hz to 100 kHz at 1 mA, from the amplifier's and the divider's own .noise runs and the noise gain | at most 150 | 201.26 | uVrms | fast | 173.5 | 201.26 | missed on the schematic (stretch) |
 
-Rows of the project's own: all-loop margin, ring after a small load step, no-load current over 20 mismatch samples and at slow and fast, reference excursion during the load step, and the peaks and recovery times of the supply ramp, the supply fall, the dead start and the slow ramps. The model rows have no bench yet (`signoff/pending`). The thinnest margins are the ring at slow, no load, 0 pF, 3.3 V and the undershoot at slow, which move against each other with the direct Miller capacitor (`doc/notes/loop-damping.md`).
+The rows "trimmed output voltage, model against transistors", "worst trimmed error across 1,000 model draws" and the three rows whose text begins with "error model" are figures of the error model (below); the agreement row compares it with the transistors. Every other row is from the transistors.
+
+Rows of the project's own: all-loop margin, ring after a small load step, no-load current over 20 mismatch samples and at slow and fast, reference excursion during the load step, the peaks and recovery times of the supply ramp, the supply fall, the dead start and the slow ramps, the fast supply fall, the line transient, and the model's trim step, untrimmed spread and noise. Two items stand in `signoff/pending`. After a 1 us fall of VIN to 1.6 V at no load the output dips to 0.955 V at slow for a few microseconds, against the row's 1.1 V, after three recorded attempts (`doc/notes/fast-fall-dip.md`). The whole run took 10,033 CPU-s against the target of 10,000 (`doc/notes/cpu-time.md`). The thinnest margins are the ring at slow, no load, 0 pF, 3.3 V (24.1 % against 25 %), the line transient's peak at slow and no load (1.317 V against 1.32 V) and the undershoot at slow (235.6 mV against 250 mV).
+
+## Error model
+
+The error model (`lioq/model.py`) predicts the output from the blocks' own runs at one corner:
+
+```
+VOUT(code, T, VIN) = (VREF + Vos(T, VIN)) / beta(code, T)
+```
+
+beta is the divider's ratio V(VFB)/V(VSNS), from a DC sweep of the divider alone at every code and at -20, 27 and 85 C. Vos is the error amplifier's input offset, from the amplifier with its bias generator and with the second stage, the power stage and the overshoot network as its load carrying 1 mA, at the three temperatures and at 1.6 and 3.3 V. Its loop is closed through an ideal divider, so at 1 mA it runs three-stage as the regulator does. The random terms come from the same runs with the kit's mismatch and fixed seeds (four samples of the amplifier's loop, twenty dividers), and the output noise from the blocks' `.noise` runs times the noise gain 1 / beta. No parameter is fitted to the whole regulator's output.
+
+The model bench (`lioq/model_bench.py`, bench `model`) makes those runs at each corner, draws 1,000 trimmed samples from the model, and runs the whole regulator through the production trim. It compares the two at the code that the transistors' readings picked, at the two trim readings, at the trimmed code over 1.6 and 3.3 V and -20, 27 and 85 C, and at codes -8 and +7 at the temperature and supply extremes, 15 points in all. A short bench (`model_steps`) takes the trim step and range from the divider's runs alone, and the planted divider fault (XRSP3 drawn at 3.03 um for 3.33 um) is caught by its row.
+
+| corner | model against transistors | trim code, transistors and model | trimmed / untrimmed over 1,000 draws | largest step deviation | output noise (model) |
+|---|---|---|---|---|---|
+| tt | 5.1 uV | 0, 0 | 0.381 % / 2.91 % | 0.007 mV | 178.6 uVrms |
+| slow | 4.6 uV | 0, 0 | 0.428 % / 2.91 % | 0.044 mV | 173.5 uVrms |
+| fast | 5.6 uV | 0, 0 | 0.383 % / 2.95 % | 0.071 mV | 201.3 uVrms |
+
+The figures are from the clean-clone run above, and every one but the transistors' code is a model figure. The amplifier gives 88 to 94 % of the output noise power, the divider 6 to 11 % and the reference's 20 kohm source about 0.6 %. The datasheet compares the model's spreads and noise with the transistors.
 
 ## Drawn cells
 

@@ -1,7 +1,7 @@
 # VOUT dips below 1.1 V on a 1 us supply fall at no load
 
 ## What was seen
-With the reference kept alive through the fall (doc/notes/bias-cascode-dead-state.md), a fall of VIN from 3.3 V to 1.6 V in 1 us at no load still took VOUT down to 0.955 V at slow, 0.990 V at tt and 0.999 V at fast, against the project's row of at least 1.1 V. It was back within 2 % of 1.2 V after at most 6.2 us. At 10 mA the lowest was 1.08 to 1.14 V (`signoff sim` of fast_fall at each corner, extracted core).
+With the reference kept alive through the fall (doc/notes/bias-cascode-dead-state.md), a fall of VIN from 3.3 V to 1.6 V in 1 us at no load still took VOUT down to 0.955 V at slow, 0.990 V at tt and 0.998 V at fast, against the project's row of at least 1.1 V. It was outside 2 % of 1.2 V for at most 6.2 us. At 10 mA the lowest was 1.088 V at slow (clean-clone `.ci/run` of commit 4b3037a, extracted core; single `signoff sim` runs of fast_fall before its step bound went from 50 to 100 ns read the same within 0.6 mV).
 
 ## Cause
 Two things pull VOUT down. During the edge V2 sits at VIN, because MP is off at no load, and its 4 pF Miller capacitor to VOUT drags the output down by about 4 % of the fall, 60 to 70 mV. After the edge V1 lags VIN: the amplifier has about 100 nA to slew V1 and its 0.4 pF down by more than a volt, so for 2 to 3 us MSP is cut off. The discharge comparator reads that as an overshoot (MSP under 0.7 uA) and turns the discharge device on, which takes another 100 to 150 mV off VOUT before the amplifier catches up.
