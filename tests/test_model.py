@@ -264,7 +264,7 @@ def test_amplifier_point_that_is_not_alive_fails(old, new, message):
 
 
 def test_noise_is_grouped_by_block_and_referred_to_the_input():
-    sources = model_bench.noise_sources(model_bench.parse_raw((CASES / "two_contributors.raw").read_text(), "case"),
+    sources = model_bench.noise_sources(model_bench.parse_raw((CASES / "two_contributors_noise.txt").read_text(), "case"),
                                         "case")
     by_name = {source.name: source for source in sources}
     assert sorted(by_name) == ["error_amp", "reference_source"]
@@ -273,21 +273,21 @@ def test_noise_is_grouped_by_block_and_referred_to_the_input():
 
 
 def test_noise_that_does_not_add_up_fails():
-    text = (CASES / "two_contributors.raw").read_text().replace("\t4.000000000000000e-07\n\t4.000000000000000e-07\n\t5",
+    text = (CASES / "two_contributors_noise.txt").read_text().replace("\t4.000000000000000e-07\n\t4.000000000000000e-07\n\t5",
                                                                  "\t1.000000000000000e-07\n\t4.000000000000000e-07\n\t5", 1)
     with pytest.raises(BenchError, match="do not add up"):
         model_bench.noise_sources(model_bench.parse_raw(text, "case"), "case")
 
 
 def test_noise_from_an_unknown_instance_fails():
-    text = (CASES / "two_contributors.raw").read_text().replace("onoise_rref\t", "onoise_rstray\t")
+    text = (CASES / "two_contributors_noise.txt").read_text().replace("onoise_rref\t", "onoise_rstray\t")
     text = text.replace("onoise_rref_thermal", "onoise_rstray_thermal")
     with pytest.raises(BenchError, match="rstray, which is in no block"):
         model_bench.noise_sources(model_bench.parse_raw(text, "case"), "case")
 
 
 def test_truncated_raw_file_fails():
-    text = (CASES / "two_contributors.raw").read_text()
+    text = (CASES / "two_contributors_noise.txt").read_text()
     with pytest.raises(BenchError, match="values where 3 points"):
         model_bench.parse_raw(text[:text.rindex("\t")], "case")
 
