@@ -66,8 +66,11 @@ XCSSG VBPS VSS cap_cmim w=10u l=10u  $ 0.15 pF
 
 * dead-state detector and injection
 * det is high while the bias is alive and low while it is dead. A copy of the current in
-* the PMOS diode pulls it up. That current flows only when the whole loop conducts, because
-* VBP comes down only through the loop's NMOS side and the injection never touches it.
+* the PMOS diode, taken through a copy of its cascode, pulls it up. That current flows only
+* when the whole loop conducts, because VBP comes down only through the loop's NMOS side
+* and the injection never touches it, and because the copy starves with the loop's own
+* branches when the cascode lines do. Without the cascode, a fast fall of VIN left VBP low
+* and both cascode lines starving every branch, and the copy read that dead state alive.
 * Against it a reference that does not depend on the bias pulls det down: a 3 mm stack of
 * minimum-width PMOS in strong inversion, about 10 nA at tt and 1.4 nA at slow, mirrored at
 * half its current. The stack's gate area makes it a line with a time constant near 1 ms,
@@ -107,13 +110,16 @@ XMI5 VBN det VIN VIN sg13_hv_pmos w=0.3u l=8u ng=1  $ lifts the amplifier's NMOS
 * hold of the pass devices
 * The error amplifier needs about 1.35 V of VIN before it can pull V1 up again. Below that
 * it leaves MSP and MP fully on, and VOUT follows a slow VIN ramp past its target. V1 and V2
-* are therefore held at VIN while the bias is dead or VIN is short of that headroom. The
+* are therefore held at VIN while VIN is short of that headroom, or while the bias is dead
+* and VOUT is still down. The
 * replica chain (XMRT, XRRH, XMRP) must carry the current of XMRS with XMRP's gate at VREF,
 * so it releases near VREF + VSG + 2 x V(nres), 1.42 to 1.45 V over the corners. The
 * resistor's drop is PTAT and makes up for the VSG falling with temperature. XMRD keeps
-* the hold on while the detector reads dead, so a restart from a dead bias begins with both
-* pass devices off. Without it, V1 drifted while the amplifier had no bias, and a dead
-* start at fast peaked at 1.366 V.
+* the hold on while the detector reads dead and VOUT is below about 0.6 V, so a restart
+* from a dead bias at power-up begins with both pass devices off. Without it, V1 drifted
+* while the amplifier had no bias, and a dead start at fast peaked at 1.366 V. With the
+* rail up, a restart leaves the pass devices to the loop: holding them off there would
+* drop VOUT at 100 mV/us under 10 mA for the whole restart.
 XMRT nrt VBP VIN VIN sg13_hv_pmos w=1u l=4u ng=1  $ unit, twice XMRS, so the source stays near VIN at the threshold
 XRRH nrt nrr VSS rhigh w=0.5u l=1020u  $ four times XRREF at half its current, so twice V(nres)
 XMRP ok VREF nrr nrr sg13_hv_pmos w=1u l=2u ng=1  $ replica of the input pair at a higher current density
