@@ -9,9 +9,10 @@ vsup vsup 0 pwl(0 0 {tramp} {vdd})
 rin vsup vin 1
 
 .control
-* 5,000 points over the ramp. With the second-order gear steps, a bound above
-* 2 us stops with 'timestep too small' (trouble with node vref) where the hold
-* lets go, and the 100 ms ramp at fast stopped there at 1 us as at 2 us. A ramp
+* 5,000 points over the ramp. With the second-order gear steps, a bound of 2 us
+* stopped with 'timestep too small' (trouble with node vref) where the hold lets
+* go on the 1 ms ramp at fast, and the 100 ms ramp at fast stopped there at 1 us
+* as at 2 us. A ramp
 * longer than 10 ms is therefore integrated by backward Euler (order 1), which
 * gets through the release in the short steps that its edge forces, with a
 * bound of 10 us: the 100 ms ramp at fast then read its peak within 0.03 mV of
