@@ -417,15 +417,15 @@ def noise_sources(vectors, name):
 
 def regulator_points(vin_min, vin_max, temps, temp_trim):
     """Transistor VOUT at the two readings, the trimmed code over supply and temperature, and the range's ends."""
-    extremes = [(vin, temp) for vin in (vin_min, vin_max) for temp in (temps[0], temps[-1])]
+    # the readings alone first, as at test, then every other point in one transient per temperature
     first = [(0, vin_max, temp_trim), (SECOND_CODE, vin_max, temp_trim)]
-    first += [(code, vin, temp) for code in (model.CODES[0], model.CODES[-1]) for vin, temp in extremes]
     vouts = dict(zip(first, trim_bench.simulate(first, "regulator")))
     result = trim.trim(0, vouts[first[0]], SECOND_CODE, vouts[first[1]])
-    trimmed = [(result.code, vin, temp) for vin in (vin_min, vin_max) for temp in temps]
-    fresh = [point for point in trimmed if point not in vouts]
-    if fresh:
-        vouts.update(zip(fresh, trim_bench.simulate(fresh, "regulator_trimmed")))
+    extremes = [(vin, temp) for vin in (vin_min, vin_max) for temp in (temps[0], temps[-1])]
+    rest = [(result.code, vin, temp) for vin in (vin_min, vin_max) for temp in temps]
+    rest += [(code, vin, temp) for code in (model.CODES[0], model.CODES[-1]) for vin, temp in extremes]
+    rest = [point for index, point in enumerate(rest) if point not in vouts and point not in rest[:index]]
+    vouts.update(zip(rest, trim_bench.simulate(rest, "regulator_trimmed")))
     return result, vouts
 
 
