@@ -51,3 +51,5 @@ Five decks still ran with steps far finer than their figures need. line, startup
 Two cuts in the loop bench failed and were dropped. With the operating-point transients in 1 us steps (500 ns for the small step's own), 2 of the 16 points at slow stopped with "Transient op failed, timestep too small". With the small step's operating point cut from 150 us to 80 us, the ring at slow, no load, 0 pF and 1.6 V read 30.2 % against 23.0 %, because the pull-down gate had not settled and its state sets the ring. So the loop bench keeps its five transients of 150 us from rest for each point.
 
 With those bounds the clean-clone `.ci/run` of commit 4b3037a took 10,033 CPU-s (9,963 s user, 70 s system) in 1,333 s of wall time on 8 cores. Against the first run, the slow corner read as checked above, but at fast the start-up peaks read higher with the coarser steps: 5.2 mV in startup, 4.8 mV in dead_start, 2.1 mV in supply_fall and fast_fall, and the fast fall's time outside 2 % at no load and 1.6 V 0.24 us longer. Every such move is toward the limit, and the largest peak, 1.271 V, is 49 mV under its row. That is still 33 s over the target of 10,000, and the item stands in the pending list. On two cores the run would take about 1.4 h.
+
+After that run the model bench's regulator points went from six transients from rest to four (the two trim readings at 27 C, then one transient per temperature for the other 13 points). At tt they took 47.7 s of ngspice CPU time against 71.7 s in the clean-clone run, and the agreement read 5.2, 4.6 and 5.5 uV at tt, slow and fast against 5.1, 4.6 and 5.6 uV (`signoff sim` of the model bench at each corner). The whole sign-off was not run again with it.
