@@ -1,6 +1,7 @@
 # Lioq: sign-off, tests and single benches
 SHELL := /bin/bash
 PYTHON ?= python3
+VENV := build/venv
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= regulation
@@ -11,8 +12,17 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 .PHONY: setup signoff test pytest bench layout plots clean
 
-setup:
-	$(PYTHON) -m pip install --quiet -r requirements.txt
+# Debian's python3 refuses a system-wide pip install (PEP 668), so the packages go into
+# a venv, and every recipe below that runs Python finds that venv's python3 first.
+signoff test pytest bench plots: private export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+setup: $(VENV)/installed
+
+# A venv without a working pip is made again: a python3 without ensurepip leaves one behind.
+$(VENV)/installed: requirements.txt
+	$(VENV)/bin/python3 -m pip --version >/dev/null 2>&1 || $(PYTHON) -m venv --clear $(VENV)
+	$(VENV)/bin/python3 -m pip install --quiet -r requirements.txt
+	touch $@
 
 # the main job: every configuration signed off, whole
 signoff: setup layout
@@ -25,7 +35,7 @@ signoff: setup layout
 # the tests: pytest, then the whole sign-off, then the open items
 test: setup layout
 	@mkdir -p build
-	$(PYTHON) -m pytest -q tests
+	python3 -m pytest -q tests
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  start=$$(date +%s); \
@@ -38,10 +48,10 @@ test: setup layout
 	exit $$status
 
 pytest: setup
-	$(PYTHON) -m pytest -q tests
+	python3 -m pytest -q tests
 
 # one bench at one corner while designing: make bench BENCH=loop CORNER=fast
-bench: layout
+bench: setup layout
 	signoff sim signoff/lioq.toml $(BENCH) --corner $(CORNER)
 
 # drawn cells, from their Magic scripts, into build/layout
@@ -58,7 +68,7 @@ plots: setup layout
 	mkdir -p doc/plots
 	$(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/second_stage.gds doc/plots/second_stage_layout.png 640
 	$(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/error_amp.gds doc/plots/error_amp_layout.png 640
-	$(PYTHON) doc/plot_curves.py
+	python3 doc/plot_curves.py
 
 clean:
 	rm -rf build

@@ -150,6 +150,8 @@ make signoff
 make test
 ```
 
+Both start with `make setup`, which makes a virtual environment in `build/venv` with `python3 -m venv` and installs `requirements.txt` into it. pytest, the curves and the command benches of the sign-off run from that environment, and `make clean` removes it with the rest of `build`.
+
 While designing, one bench runs at one corner with `make bench BENCH=loop CORNER=fast` (that is `signoff sim signoff/lioq.toml loop --corner fast`). `make plots` draws the layout pictures and the datasheet's curves, running the `signoff sim` commands that each caption names into `build/plots` (about 1,400 CPU-s on two cores).
 
 The project needs `signoff`, the sign-off tool installed on this machine (`signoff help`), and ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on items listed in `signoff/pending`, and each of those rows says why.
@@ -166,4 +168,4 @@ The project needs `signoff`, the sign-off tool installed on this machine (`signo
 | layout/ | the Magic script of each drawn cell, `draw.tcl` with the drawing procedures that both scripts source, and `plot_layout.py`, which draws a built GDS to a PNG |
 | doc/ | datasheet, design review table, notes on design failures in `doc/notes/`, `plot_curves.py`, which draws the datasheet's curves, and the curves and layout pictures in `doc/plots/` |
 
-The trim uses only the standard library. The error model needs numpy and scipy, the tests pytest and the curves matplotlib (`requirements.txt`).
+The trim uses only the standard library. The error model needs numpy and scipy, the tests pytest and the curves matplotlib (`requirements.txt`). These go into the virtual environment because Debian's own python3 refuses a system-wide `pip install` (PEP 668), and `.ci/run` installs Debian's python3-venv where `python3 -m venv` can't run.
