@@ -14,7 +14,9 @@ in the README, from the extracted error_amp and second_stage and the schematic
 of the other blocks, unless a different run is named. For R1 to R12 it gives
 what the run that closed each finding printed, on the schematic of every block
 before the core was drawn; the current figures of those rows are in the
-README.
+README. The plans for the power-down (R27 to R31) and for the whole macro (R32
+to R36) were reviewed before any of their circuits existed, and their findings
+stand in their own sections below.
 
 .. list-table::
    :header-rows: 1
@@ -194,3 +196,104 @@ README.
      - The hold acts on a dead bias only while VOUT is below about 0.6 V (XMG1 to XMG3), so a restart with the rail up leaves the pass devices to the loop, and the lowest VOUT and the time outside 2 % after a fall are bounded.
      - fast_fall (lowest output, time outside 2 %); dead_start for the restart with the rail down
      - after a fall with the rail up the pass devices stay on, and at 10 mA VOUT stays above 1.088 V (slow, 1.6 V) and within 2 % but for at most 2.1 us. The dead start still holds both pass devices until the bias is alive (peak at most 1.252 V, fast). In the scratch copy with the reference left dead, the restart itself pushed VOUT down to 0.39 V for about 2 us at 10 mA, a limit noted in doc/notes/bias-cascode-dead-state.md. At no load the fall still dips VOUT to 0.955 V at slow, an open item (doc/notes/fast-fall-dip.md)
+
+Review of the plan for the power-down
+-------------------------------------
+
+The plan for the EN pin and its off state was reviewed before any of it was
+designed, by reading the specification, the plan's Power-down section and the
+landed cells and their results, with hand arithmetic on the netlists. Nothing
+was simulated, so every figure in the failing cases is an estimate. The
+covering benches wake, shutdown and enable are planned with the enable cell.
+None of them has run yet, and "Shown" says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 16 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Shown
+   * - R27
+     - In the off state the stack is cut and VBP and VBPC are clamped to VIN, so nothing drives det and it keeps its live level 5 to 35 mV below VIN. After 2 us off at 10 mA and slow, det still reads alive when EN rises. The injection stays off, the steady VIN gives the start-up capacitors no kick, and the hold keeps MSP and MP off while VOUT falls to 0. det reads dead only after 76 us or more, the dead start's 31 us comes on top, and the 50 us wake-up fails. An EN glitch does the same.
+     - high
+     - An NMOS across XCDT, driven by the off line, holds det at VSS while EN is low, so every wake starts from the dead-start state.
+     - wake at every corner, after 2 us and after 1 ms off, at 0 and 10 mA and 0 and 100 pF, printing det at EN rising
+     - Not run yet.
+   * - R28
+     - XMI2 runs from VBPC to VSS, outside the switch in the injection's supply. With det low in the off state, detn sits at VIN and XMI2 sinks a few uA from the VBPC clamp, about a hundred times the 20 nA budget at tt. If another source holds VOUT above 0.6 V with EN low, XMG1 also fights XMG3 (0.4 to 4 uA), and the 10 kohm pull-down takes 120 uA from that source.
+     - high
+     - The off line switches off XMI2 and XMG1. The datasheet states the pull-down's load on a source that holds VOUT up.
+     - shutdown at tt, the input current with EN low with VOUT free and with VOUT held at 1.2 V through 1 kohm; datasheet
+     - Not run yet.
+   * - R29
+     - A series switch in the 3 mm stack leaves its 900 um2 channel charged to about VIN - \|Vtp\| at the foot, several pC. On EN high it drains through XMSD at up to ten times its 10 nA, and half of it lands on det against at most 12.5 nA from XMSP1, so det reads dead and XMRD holds VOUT down for about 100 us. With the switch at the head the stack's current comes back only over about 1 ms, and the dead state of R17 can't be seen meanwhile.
+     - medium
+     - The stack keeps running in the off state. Its 10 nA at tt fits the 20 nA budget together with the leakage of MP and MSP at 27 C.
+     - shutdown at tt with the stack running; wake after 1 ms off
+     - Not run yet.
+   * - R30
+     - The pins allow a 1.2 V driver on EN, but the plan's on level was 1.2 V. A 1.2 V domain fed by another regulator can sit at 1.182 V, the edge of the 1.5 % trimmed accuracy, and a rising threshold of 1.19 V at slow never turns on from it.
+     - low
+     - EN turns on at 0.9 V and above.
+     - wake at slow and 1.6 V with EN driven to 0.9 V; enable (the EN levels of the cell alone)
+     - Not run yet.
+   * - R31
+     - The 50 nA budget of the enable circuit can't be seen in the quiescent row. The worst tt sample leaves 0.71 uA under 4 uA and fast has no limit, so a pull-up ten times over its budget passes every row.
+     - low
+     - A bench of the enable cell alone, with a project row at 50 nA on its current. Shutdown and wake run as one transient per corner each, since the sign-off already takes 10,033 CPU-s.
+     - enable at fast (the cell's current); ``.ci/run`` prints the CPU time
+     - Not run yet.
+
+Review of the plan for the whole macro
+--------------------------------------
+
+The plan for drawing power_stage, feedback_divider, overshoot, bias_gen and
+enable and for assembling the macro was reviewed by reading, with the kit's
+extraction coefficients and via resistances. Nothing was simulated or drawn.
+These findings belong to that work. None of their fixes is built and none of
+their runs has been made yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 16 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Shown
+   * - R32
+     - bias_gen holds V1 and V2 through XMH1 and XMH2, and the floorplan puts bias_gen in a corner beyond error_amp and second_stage. A Metal3 branch of 200 to 300 um adds 15 to 60 fF to the 0.4 pF on V1. At slow the undershoot grows about 0.27 mV for each fF on V1, so the branch costs 4 to 16 mV against 14.4 mV of margin, and on a rising line step it takes 20 to 80 nA of the 100 nA that slews V1.
+     - high
+     - XMH1 and XMH2 move into power_stage, and only the hold line crosses the macro.
+     - the macro script prints the capacitance of each net between blocks; load_step at slow on the macro
+     - Not built or run yet.
+   * - R33
+     - Only load_step and the no-load current were planned on the macro. The rows with the thinnest margins (the ring, the line-step peak, the phase margins and the fast fall) stay in ``signoff/lioq.toml``, where a schematic top with no wiring joins the leaves, and a drawn leaf loses its estimated wire loads. Those rows would pass on less capacitance than the product has and be labelled extracted. The loop bench can't run on the flat macro, and a macro bench whose fixture still includes the schematic top hands ngspice two definitions of lioq_ldo.
+     - high
+     - The macro script writes the capacitance of each net between blocks, from the drawn top, into a generated include that the benches of ``signoff/lioq.toml`` load. A leaf drops its wire loads only with its share of that include. The macro's benches take lioq_ldo from the extracted netlist alone.
+     - a planted slip in the macro script, such as the V1 strap over a VSS plate, that moves the ring and the undershoot in both configurations, or a slip that LVS catches where no row is sensitive enough
+     - Not built or run yet.
+   * - R34
+     - Shielding every bias line with VSS works against the PMOS lines, which must follow VIN through XCPB, XCPC and XCSS on a fast edge. A 300 um VBP run between VSS shields adds 135 fF beside its 30 fF estimate, and a 200 um VBPS run cuts the share of that line tied to VIN from 74 % to 64 %. On the 1 us fall from 3.3 to 1.6 V, charge sharing then leaves VBP 0.65 V behind VIN instead of 0.2 V, and the reference stops until the detector restarts it.
+     - medium
+     - The PMOS lines run between VIN shields and the NMOS lines between VSS shields. The macro script prints each line's capacitance to the opposite rail.
+     - fast_fall and line_step at slow with the top's wiring
+     - Not built or run yet.
+   * - R35
+     - The 0.5 ohm strap budget counted metal alone. The kit gives about 9 ohm for each cut of Via1 to Via4 and 2.2 ohm for each TopVia1 cut, so a single stack from Metal1 to TopMetal1 is about 38 ohm. With the metal at its budget and 4 x 4 arrays from Via2 to TopVia1 at each pin, each end adds 1.8 ohm, and at slow and 1.6 V MP is left 0.343 V against the 0.35 V it was sized for. The line row can't see it, because the extraction is capacitance only.
+     - medium
+     - The macro script counts the cuts at every level, for resistance and for current, and holds the total for each side at 0.5 ohm.
+     - the script's printed figure, and a short test of the count on a path with a known number of cuts
+     - Not built or run yet.
+   * - R36
+     - The CPU budget has no room for the macro. The last whole run took 10,033 CPU-s against 10,000, and five analog configurations, the macro's DRC, LVS and extraction and six regulator transients add roughly 300 to 600 CPU-s before the wake and shutdown benches.
+     - medium
+     - ``.ci/run`` prints the CPU time of each configuration, and each change pays for what it adds. The dead_start rows, for example, can take their release from EN, because EN going high is the same start.
+     - ``.ci/run``, with a target of at most 10,000 CPU-s
+     - Not built or run yet.
