@@ -1,6 +1,6 @@
 * bias_gen: rhigh-degenerated beta-multiplier reference, 100 nA per unit branch
 
-.subckt bias_gen VIN VSS VBP VBPC VBN VBNC VBPS VREF V1 V2 VOUT
+.subckt bias_gen VIN VSS VBP VBPC VBN VBNC VBPS VREF V1 V2 VOUT ON OFF
 
 * PMOS sources and cascodes
 XMP1 pa VBP VIN VIN sg13_hv_pmos w=1u l=4u ng=1  $ unit source, so VBP fits the other blocks
@@ -102,10 +102,12 @@ XMSP1 nsp VBP VIN VIN sg13_hv_pmos w=0.5u l=16u ng=1  $ an eighth of a unit, aga
 XMSP1C det VBPC nsp VIN sg13_hv_pmos w=0.5u l=2u ng=1  $ an eighth of the unit cascode, so the copy starves with the loop
 XMDTP detn det VIN VIN sg13_hv_pmos w=0.3u l=4u ng=1  $ detn is high while the bias is dead
 XMDTN detn det VSS VSS sg13_hv_nmos w=0.3u l=4u ng=1
-XMI2 VBPC detn VSS VSS sg13_hv_nmos w=0.3u l=4u ng=1  $ a few uA while the bias is dead, off at rest
-XMI3 vbnc_core det VIN VIN sg13_hv_pmos w=0.3u l=4u ng=1  $ lifts the NMOS cascode line
-XMI4 vbn_core det VIN VIN sg13_hv_pmos w=0.3u l=8u ng=1  $ lifts the NMOS gate line
-XMI5 VBN det VIN VIN sg13_hv_pmos w=0.3u l=8u ng=1  $ lifts the amplifier's NMOS line, so its sinks drain the folding node early
+XMI2 VBPC detn ni2 VSS sg13_hv_nmos w=0.3u l=4u ng=1  $ a few uA while the bias is dead, off at rest
+XMI2S ni2 ON VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1  $ cuts XMI2 while off, where it would fight the VBPC clamp
+XMIS ninj OFF VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1  $ injection supply, cut while off so det at VSS fights no clamp
+XMI3 vbnc_core det ninj VIN sg13_hv_pmos w=0.3u l=4u ng=1  $ lifts the NMOS cascode line
+XMI4 vbn_core det ninj VIN sg13_hv_pmos w=0.3u l=8u ng=1  $ lifts the NMOS gate line
+XMI5 VBN det ninj VIN sg13_hv_pmos w=0.3u l=8u ng=1  $ lifts the amplifier's NMOS line, so its sinks drain the folding node early
 
 * hold of the pass devices
 * The error amplifier needs about 1.35 V of VIN before it can pull V1 up again. Below that
@@ -125,7 +127,8 @@ XRRH nrt nrr VSS rhigh w=0.5u l=1020u  $ four times XRREF at half its current, s
 XMRP ok VREF nrr nrr sg13_hv_pmos w=1u l=2u ng=1  $ replica of the input pair at a higher current density
 XMRS ok vbn_core VSS VSS sg13_hv_nmos w=1u l=8u ng=1  $ half a unit
 XMRD ok deadlow VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1  $ hold while the bias is dead and VOUT is down
-XMG1 deadlow det VIN VIN sg13_hv_pmos w=0.3u l=8u ng=1  $ weak, so a live VOUT overrules it
+XMG1 deadlow det ng1 VIN sg13_hv_pmos w=0.3u l=8u ng=1  $ weak, so a live VOUT overrules it
+XMG1S ng1 OFF VIN VIN sg13_hv_pmos w=0.5u l=0.5u ng=1  $ cut while off, where a VOUT held up from outside turns XMG3 on against it
 XMG2 deadlow det VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1  $ no hold from here while the bias is alive
 XMG3 deadlow VOUT VSS VSS sg13_hv_nmos w=1u l=1u ng=1  $ VOUT above about 0.6 V keeps the pass devices on through a restart
 XMB1P okn ok VIN VIN sg13_hv_pmos w=0.3u l=2u ng=1  $ two inverters square up ok
@@ -133,7 +136,7 @@ XMB1N okn ok VSS VSS sg13_hv_nmos w=0.3u l=2u ng=1
 XMB2P hold okn VIN VIN sg13_hv_pmos w=0.3u l=2u ng=1
 XMB2N hold okn VSS VSS sg13_hv_nmos w=0.3u l=2u ng=1
 XMH1 V1 hold VIN VIN sg13_hv_pmos w=2u l=0.5u ng=1  $ outruns the error amplifier on V1
-XMH2 V2 hold VIN VIN sg13_hv_pmos w=2u l=0.5u ng=1  $ outruns the second stage on V2
+XMH2 V2 hold VIN VIN sg13_hv_pmos w=10u l=0.5u ng=1  $ outruns the second stage on V2, and lifts V2 ahead of MP on a ramp with EN low
 
 * start-up coupling
 * During a VIN ramp these lift the NMOS gate and cascode lines. Each capacitor acts through
@@ -145,6 +148,24 @@ XCSN VIN kn cap_cmim w=20u l=20u  $ 0.6 pF
 XMDN kn kn vbn_core VSS sg13_hv_nmos w=1u l=1u ng=1  $ passes the kick up into vbn_core only
 XCSNC VIN knc cap_cmim w=20u l=20u  $ 0.6 pF
 XMDNC knc knc vbnc_core VSS sg13_hv_nmos w=1u l=1u ng=1  $ same for the cascode line
+
+* off state
+* EN low forces the dead state that the restart already handles, with every line at a
+* rail. det is held at VSS too, so every wake starts from the dead-start state however
+* short the off state was; left alone it keeps its live level for tens of microseconds.
+* The 3 mm stack keeps running, because a switch in it would leave its channel charge to
+* drain onto det for hundreds of microseconds after a wake. ok low holds V1 and V2 at VIN.
+XMCP1 VBP ON VIN VIN sg13_hv_pmos w=0.3u l=1u ng=1  $ clamps only, nothing fights them while off
+XMCP2 VBPC ON VIN VIN sg13_hv_pmos w=0.3u l=1u ng=1
+XMCP3 VBPS ON VIN VIN sg13_hv_pmos w=0.3u l=1u ng=1
+XMCN1 vbn_core OFF VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1
+XMCN2 vbnc_core OFF VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1
+XMCN3 VBN OFF VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1
+XMCN4 VBNC OFF VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1
+XMCN5 det OFF VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1  $ across XCDT
+XMCN6 deadlow OFF VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1
+XMCN7 ok OFF VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1  $ hold on, V1 and V2 at VIN
+XMCN8 hold OFF VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1  $ hold on early in a VIN ramp, before the inverters work
 
 * estimated wire loads
 Cw_vbp VBP VSS 30f  $ estimated wire load

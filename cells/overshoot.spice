@@ -1,5 +1,5 @@
 * overshoot: coupled pull-down on VOUT
-.subckt overshoot VIN VOUT VSS VBP V1
+.subckt overshoot VIN VOUT VSS VBP V1 OFF
 XMb    nbd  VBP  VIN VIN sg13_hv_pmos w=1u l=12u    $ about 33 nA for the gate bias
 XMbd   nbd  nbd  VSS VSS sg13_hv_nmos w=1u l=4u     $ bias diode, keeps the kick off VBN
 XMpd   VOUT npg VSS VSS sg13_hv_nmos w=10u l=4u     $ 10x the diode, about 330 nA at rest
@@ -24,6 +24,12 @@ XMcd   ncs  ncs  VSS VSS sg13_hv_nmos w=1u l=4u     $ copy diode
 XMcm   ndis ncs  VSS VSS sg13_hv_nmos w=4u l=4u     $ four times the copy
 XMref  ndis VBP  VIN VIN sg13_hv_pmos w=1u l=12u    $ about 33 nA reference, matched to XMb
 XMdis  VOUT ndis VSS VSS sg13_hv_nmos w=10u l=1u    $ discharge device, mA when its gate is at VIN
+
+* off state
+* With the bias dead nothing else drives either gate, and a floating discharge gate could
+* turn XMdis on against a source that holds VOUT up.
+XMCpg  npg  OFF  VSS VSS sg13_hv_nmos w=0.3u l=1u   $ clamp, Cr pulls the gate below VSS as VOUT falls
+XMCdis ndis OFF  VSS VSS sg13_hv_nmos w=0.3u l=1u   $ clamp
 
 * estimated wire loads
 Cw_pg  npg  VSS 5f   $ estimated wire load

@@ -34,11 +34,12 @@ SETTLE_S = 50e-6
 SETTLED_V = 10e-6
 
 # The bias generator, the one line to edit when its ports change
-BIAS_GEN = "xbias vin 0 vbp vbpc vbn vbnc vbps vref v1 v2 vout bias_gen"
+BIAS_GEN = "xbias vin 0 vbp vbpc vbn vbnc vbps vref v1 v2 vout on off bias_gen"
 
 # Noise contributors of the amplifier's loop, by instance
 NOISE_GROUPS = {"xbias": "bias_gen", "xea": "error_amp", "xss": "second_stage", "xpw": "power_stage",
-                "xos": "overshoot", "rref": "reference_source", "rin": "supply_source"}
+                "xos": "overshoot", "xen": "enable", "rref": "reference_source", "rin": "supply_source",
+                "ren": "enable_source"}
 
 
 def number(name):
@@ -270,7 +271,9 @@ def amplifier_circuit(header, load_a):
         "xea vin 0 vref vfb v1 vout vbp vbpc vbn vbnc error_amp",
         "xss vin 0 v1 v2 vbps vout second_stage",
         "xpw vin vout v1 v2 power_stage",
-        "xos vin vout 0 vbp v1 overshoot",
+        "xos vin vout 0 vbp v1 off overshoot",
+        "xen vin 0 en vout on off enable",
+        "ren vin en 10k",
         # the divider's place, so VOUT sits at 1.2 V times (1 + Vos / VREF)
         f"efb vfb 0 vout 0 {vref / trim.TARGET_V:.12g}",
         f"cl vout 0 {CLOAD_F}",

@@ -135,7 +135,8 @@ def deck_text(runs, header, netlist, optran=OPTRAN_SETTINGS[0], data="data"):
     for bit in range(trim.BITS):
         lines += [f"vtrim{bit} trim{bit}_src 0 pwl(0 0 1 0)", f"rtrim{bit} trim{bit}_src trim{bit} 10k"]
     lines += [
-        "xdut vin 0 vout vout vref trim0 trim1 trim2 trim3 lioq_ldo",
+        "ren vin en 10k",
+        "xdut vin 0 vout vout vref trim0 trim1 trim2 trim3 en lioq_ldo",
         f"cl vout 0 {CLOAD_F}",
         # a current sink that fades out below 0.3 V, so the operating point from rest stays above VSS
         f"bload vout 0 i = tanh(max(v(vout), 0)/0.1)*{LOAD_A}",

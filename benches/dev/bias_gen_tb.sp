@@ -15,7 +15,8 @@ VSUP vsrc 0 pwl(0 0 10u {vsup})
 RSUP vsrc vin 1
 VCELL vin vin_cell 0
 
-XBIAS vin_cell 0 vbp vbpc vbn vbnc vbps vref v1 v2 vout bias_gen
+* enabled: ON at VIN, OFF at VSS
+XBIAS vin_cell 0 vbp vbpc vbn vbnc vbps vref v1 v2 vout vin_cell 0 bias_gen
 
 * reference pin, pass-device gates and an output still at VSS
 VREFB vref 0 0.5
