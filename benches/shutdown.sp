@@ -33,6 +33,10 @@ cl_free vout_free 0 100p
 cl_woken vout_woken 0 100p
 
 .control
+* Backward Euler (order 1). With the second-order steps the inner nodes of the bias
+* generator's 3 mm stack ran to several volts below VSS once the steps grew in the
+* static off state, and the run stopped with 'Timestep too small'.
+option maxord=1
 tran 20n 4m 0 10u
 
 * the woken copy regulates before EN falls

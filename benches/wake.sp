@@ -33,7 +33,16 @@ cl11 vout11 0 100p
 ven en_src 0 pwl(0 0 30u 0 31u 0.9 175u 0.9 176u 0 1176u 0 1177u 0.9 1325u 0.9 1326u 0 1328u 0 1329u 0.9 1475u 0.9)
 
 .control
+* Backward Euler (order 1). With the second-order steps the inner nodes of the bias
+* generator's 3 mm stack ran to several volts below VSS once the steps grew in the
+* static off state, and the run stopped with 'Timestep too small'.
+option maxord=1
 tran 20n 1475u 0 1u
+
+* EN, output and bias reference of the 10 mA, 100 pF copy for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata wake.txt v(en_src) v(vout11) v(xc11.xdut.xbias.nres)
 
 * EN edges start at 30, 1176 and 1328 us; each window ends as EN falls again, and its
 * last 10 us give the final values

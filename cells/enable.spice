@@ -23,11 +23,18 @@ XMi2n OFF   n1  VSS VSS sg13_hv_nmos w=1u l=0.45u
 XMco  VIN   OFF VIN VIN sg13_hv_pmos w=4u l=4u       $ couples OFF to VIN while it is not yet driven
 XMi3p ON    OFF VIN VIN sg13_hv_pmos w=0.3u l=2u     $ weaker than XMi2p, so OFF wins a ramp
 XMi3n ON    OFF VSS VSS sg13_hv_nmos w=1u l=0.45u
+* The PMOS clamps elsewhere couple ON up with VIN. Held low by XCon on a ramp, ON keeps
+* XMcs on, so XCs lifts sense and the cell comes up off.
+XCon  ON    VSS cap_cmim w=12u l=12u                 $ 0.22 pF, several times the PMOS gates on ON
+* OFF carries the NMOS clamps and the VOUT switch, whose gates couple it to VSS. XCoff lifts it
+* with VIN, so the clamps, the hold and the pull-down act early in a ramp with EN low. With
+* OFF at half of VIN until 0.8 V, MP lifted VOUT by 0.16 V at tt on a 10 us ramp with 100 pF.
+XCoff VIN   OFF cap_cmim w=14u l=14u                 $ 0.29 pF
 
 * EN pull-down
 * The gate is on OFF, not VIN: with its gate at VIN this device would take 0.5 uA
 * from EN at 3.3 V, ten times the budget of the on state.
-XMpd  EN    OFF VSS VSS sg13_hv_nmos w=0.3u l=300u   $ holds a floating EN low while off, under 0.25 uA
+XMpd  EN    OFF VSS VSS sg13_hv_nmos w=0.15u l=100u  $ holds a floating EN low while off, about 1 uA at 3.3 V; short, so OFF carries little gate
 
 * VOUT pull-down
 XRpd  VOUT  npd VSS rhigh w=2u l=14.7u               $ 7.35 squares, 10 kohm at tt
