@@ -9,13 +9,15 @@ current of a few hundred microamps a non-inverting second stage wakes the main
 power PMOS and the loop becomes three-stage. The error amplifier takes extra
 current from a copy of the sub-power current, so it is fast under load and
 draws about 3 uA in all at no load. A 4-bit trim sets the output after one
-measurement at test.
+measurement at test. EN powers the regulator down. While it is low, every bias
+line sits at a rail, both pass devices are held off and VOUT is pulled to VSS.
 
 Every figure below names the run that made it. Runs of the regulator simulate
 the drawn error_amp and second_stage from their extracted netlists
-(capacitance only) and the other four blocks as schematics with estimated wire
-loads; the tables say "extracted core" for them. Figures of the error model say
-"model".
+(capacitance only) and the other blocks as schematics with estimated wire
+loads; the tables say "extracted core" for them. Figures of the enable cell's
+own bench are from its schematic and say "schematic". Figures of the error
+model say "model".
 
 Pins
 ----
@@ -44,6 +46,10 @@ Pins
    * - TRIM0 to TRIM3
      - input
      - trim code in two's complement, levels of the 1.2 V domain, 0000 nominal
+   * - EN
+     - input
+     - enable, active high, a gate input that may sit above VIN, driven or
+       tied
 
 Operating conditions
 --------------------
@@ -72,6 +78,12 @@ Operating conditions
    * - TRIM0 to TRIM3
      - VSS or VOUT
      - characterised through 10 kohm
+   * - EN, on
+     - 0.9 V and above
+     - characterised through 10 kohm, at 1.6 and 3.3 V
+   * - EN, off
+     - 0.4 V and below
+     - the same
 
 Electrical characteristics
 --------------------------
@@ -80,7 +92,12 @@ Typical is the tt corner (3.3 V, 27 C). Minimum and maximum are over the tt,
 slow (ss, 1.6 V, -20 C, resistors and capacitors at their worst case) and fast
 (ff, 3.3 V, 85 C, at their best case) corners, and over the mismatch samples
 where a row has them. The sources are the runs of ``signoff run
-signoff/lioq.toml`` in the ``.ci/run`` that the README names.
+signoff/lioq.toml`` in the ``.ci/run`` that the README names, which was made
+before EN was added. The EN rows are from ``signoff sim signoff/lioq.toml
+enable`` at ``--corner tt``, ``--corner slow`` and ``--corner fast``, each with
+``--at vdd=1.6,3.3``, so minimum and maximum cover both supplies at every
+corner there. The rows with EN low, and the wake-up figures under Power-down,
+are from (FIGURE: the run that gave the wake and shutdown rows).
 
 .. list-table::
    :header-rows: 1
@@ -134,6 +151,57 @@ signoff/lioq.toml`` in the ``.ci/run`` that the README names.
      - 5.55 (fast)
      - uA
      - quiescent, extracted core
+   * - Input current with EN low
+     - no load, 3.3 V, 27 C, VOUT free and held at 1.2 V through 1 kohm, the
+       higher of the two
+     -
+     - (FIGURE: shutdown_current at tt, in nA)
+     -
+     - nA
+     - shutdown, extracted core
+   * - Input current with EN low
+     - the same at slow and fast
+     -
+     -
+     - (FIGURE: shutdown_current_corners, the higher with its corner, in nA)
+     - nA
+     - shutdown, extracted core
+   * - Output with EN low
+     - 200 us after EN falls, and through a 10 us VIN ramp from 0 V with EN
+       low, no load, 100 pF
+     -
+     -
+     - (FIGURE: shutdown_output, worst with its corner, in V)
+     - V
+     - shutdown, extracted core
+   * - EN rising threshold
+     - 20 V/s ramp, 1.6 and 3.3 V
+     - 0.500 (fast, 1.6 V)
+     - 0.744
+     - 0.857 (slow, 3.3 V)
+     - V
+     - enable, schematic
+   * - EN falling threshold
+     - the same ramp back down
+     - 0.436 (fast, 1.6 V)
+     - 0.652
+     - 0.760 (slow, 3.3 V)
+     - V
+     - enable, schematic
+   * - EN hysteresis
+     - rising less falling threshold
+     - 63.8 (slow, 1.6 V)
+     - 92.6
+     - 97.2 (slow, 3.3 V)
+     - mV
+     - enable, schematic
+   * - Enable cell current, EN high
+     - VIN and EN together, EN at VIN and at 0.9 V, the higher
+     - 3.42 (fast, 1.6 V)
+     - 23.99
+     - 27.45 (slow, 3.3 V)
+     - nA
+     - enable, schematic
    * - Phase margin, sense pin
      - 0, 0.1, 1 and 10 mA, 0 and 100 pF, 1.6 and 3.3 V
      - 60.0 (fast, 100 pF, no load)
@@ -294,6 +362,93 @@ couples the falling VIN into VOUT and the discharge comparator reads the
 moment that the sub-power device is cut off as an overshoot (see Known
 limits).
 
+Power-down
+----------
+
+The enable cell turns EN into an on line and an off line at VIN levels. Its
+threshold is set by an NMOS of W/L 1/33 against a long PMOS pull-up, not by a
+CMOS inverter on VIN, so it stays between 0.4 and 0.9 V from 1.6 to 3.3 V at
+every corner. While the regulator is off, a second pull-up of 2.8 times the
+current is added, which gives the hysteresis. The pull-ups work in triode at
+the trip, so both thresholds rise with VIN (see the EN rows of Electrical
+characteristics).
+
+EN low forces the dead state that the restart already handles. Every node then
+sits at a defined level, and no device fights another.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - With EN low
+     - Held by
+   * - On and off lines
+     - VSS and VIN
+     - enable cell
+   * - EN
+     - pulled to VSS, so a floating EN stays off
+     - long NMOS in the enable cell, gate on the off line
+   * - VOUT
+     - pulled to VSS through about 10 kohm
+     - rhigh resistor and NMOS switch in the enable cell
+   * - PMOS bias lines (VBP, VBPC, VBPS)
+     - VIN
+     - PMOS clamps
+   * - NMOS bias lines (VBN, VBNC and their core lines)
+     - VSS
+     - NMOS clamps
+   * - Dead-state detector (det)
+     - VSS, so every wake starts from the dead-start state however short the
+       off state was
+     - NMOS clamp across its start-up capacitor
+   * - Injection into the bias lines, and the hold's pull-up for a dead bias
+     - cut off, so they fight neither the clamps nor a VOUT held up from
+       outside
+     - series switches on the on and off lines
+   * - Detector's reference stack
+     - keeps running
+     - nothing, because a switch in it would leave its channel charge to drain
+       onto det for hundreds of microseconds after a wake
+   * - Hold
+     - on, with V1 and V2 at VIN, so MSP and MP are off
+     - NMOS clamps on its control lines
+   * - Overshoot network
+     - pull-down and discharge gates at VSS
+     - NMOS clamps
+   * - Divider latches
+     - keep their code, on VIN, and draw no current
+     - nothing
+
+The enable cell's own pull-up is gated off by the off line, so with EN low the
+input current is the detector's stack and leakage (see Input current with EN
+low).
+
+A wake starts when EN crosses its rising threshold. The on line rises, the off
+line falls, and the enable cell lets go of EN and VOUT. The clamps release the
+bias lines, the detector and the overshoot network. Because det starts at VSS,
+the detector reads the bias as dead and injects into the bias lines. The
+reference starts, the loop's copy current pulls det up, and the injection
+stops. The hold stays on while det reads dead and VOUT is still down, and lets
+go once the bias is alive. The loop then brings VOUT up as after the release of
+a dead bias with VIN already steady. As VOUT rises, the divider latches take
+code 0 from the TRIM pins (see Trim code after a wake).
+
+Each figure below is the worst over the tt, slow and fast corners and over 0
+and 10 mA with 0 and 100 pF. Recovery is counted from the start of the EN edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Highest VOUT
+     - Recovery
+     - Bench
+   * - EN to 0.9 V in 1 us, 20 us after VIN came up with EN low, after 1 ms
+       off and after 2 us off
+     - (FIGURE: wake_peak, worst with its corner, in V)
+     - (FIGURE: wake_settling, worst with its corner, in us) to within 2 %
+     - wake
+
 Application notes
 -----------------
 
@@ -325,6 +480,44 @@ Reference pin
   VREF sees only the gates of the amplifier's input and of the hold's
   replica. The figures were taken with VREF from 20 kohm and 1 pF. Noise on
   VREF appears on VOUT with the same gain of 2.4 as the regulator's own.
+
+EN drive
+  EN reaches only the gate of the enable cell's input NMOS and the drain of
+  its pull-down, so it may sit above VIN, for example from a 1.8 V driver
+  while VIN is at 1.6 V. No bench drives EN above VIN. With EN high the
+  pull-down is off and the pin draws only leakage. While Lioq is off, the
+  pull-down sinks at most 0.25 uA from EN below the rising threshold, and the
+  driver must source that to turn Lioq on (schematic, from scratch decks
+  recorded in the design note "EN threshold of the enable cell", section "EN
+  pull-down"). For an always-on rail EN can be tied to VIN. The other benches
+  tie it to VIN through 10 kohm.
+
+Floating EN
+  A floating EN reads off at power-up, because the off line follows VIN from
+  the start of the ramp and turns the EN pull-down on. The pull-down acts
+  only while Lioq is off. An EN that was driven high and is then left
+  floating therefore keeps Lioq on until junction leakage at the pin brings
+  it below the falling threshold. EN must be driven or tied. No bench leaves
+  EN floating.
+
+Output held up while off
+  With EN low, VOUT sees about 10 kohm to VSS. A source that holds VOUT up
+  while Lioq is off, such as a second regulator on the same rail, therefore
+  supplies about 120 uA at 1.2 V with the nominal 10 kohm, and 80 to 165 uA
+  over the corners and supplies (7 to 15 kohm for the resistor and 0.14 to
+  0.38 kohm for its switch, schematic, from scratch decks recorded in the
+  same note, section "VOUT switch"). The enable bench checks at each of its
+  points that the pull-down lies between 5 and 20 kohm. The shutdown bench
+  takes the input current with EN low both with VOUT free and with VOUT held
+  at 1.2 V through 1 kohm, and the table gives the higher.
+
+Trim code after a wake
+  The divider's latches run from VIN and keep their code while EN is low, but
+  the TRIM pins are in the 1.2 V domain, which is down with VOUT, so they read
+  0000. As VOUT comes up the latches take code 0 from the pins, and the output
+  comes up untrimmed (see Untrimmed output error). It moves to the trimmed
+  code once the 1.2 V domain writes that code to the pins again, so the domain
+  must restore the code after every wake, not only after the first power-up.
 
 Simulation
   In ngspice, a supply ramp of several milliseconds or more can stop with
@@ -455,6 +648,13 @@ in the project.
    VIN, VOUT and the reference across the degeneration resistor after a 10 us
    supply ramp to 3.3 V, no load, 100 pF, tt, 27 C (``signoff sim
    signoff/lioq.toml startup --corner tt``, extracted core).
+
+.. figure:: plots/wake.png
+
+   EN, VOUT and the reference across the degeneration resistor as EN rises to
+   0.9 V in 1 us after 1 ms off, 10 mA, 100 pF, at tt, slow and fast
+   (``signoff sim signoff/lioq.toml wake --corner tt``, ``--corner slow`` and
+   ``--corner fast``, extracted core).
 
 .. figure:: plots/line_step.png
 

@@ -31,7 +31,7 @@ QUIESCENT_VIN = ("1.6", "1.8", "2.0", "2.2", "2.4", "2.6", "2.8", "3.0", "3.3")
 QUIESCENT_TEMP = ("-20", "27", "85")
 LOADS = ("0", "1m", "10m")
 CAPS = ("0", "100p")
-STEP_CORNERS = ("tt", "slow", "fast")
+CORNERS = ("tt", "slow", "fast")
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
@@ -83,8 +83,9 @@ RUN_LIST = [
                                    "--samples", "0"), len(QUIESCENT_VIN) * len(QUIESCENT_TEMP)),
     Run("line_step", "line_step", ("--corner", "tt", *at("iload", ["0", "10m"])), 2),
     Run("model", "model", ("--corner", "tt"), 1, header="header.spice"),
-    *[Run(f"load_step_{corner}", "load_step", ("--corner", corner), 1) for corner in STEP_CORNERS],
+    *[Run(f"load_step_{corner}", "load_step", ("--corner", corner), 1) for corner in CORNERS],
     Run("startup", "startup", ("--corner", "tt"), 1),
+    *[Run(f"wake_{corner}", "wake", ("--corner", corner), 1) for corner in CORNERS],
     Run("noise", "noise", ("--corner", "tt"), 1),
 ]
 RUN_BY_NAME = {run.name: run for run in RUN_LIST}
@@ -321,9 +322,9 @@ def loop_plot():
 
 
 def load_step_plot():
-    runs = [RUN_BY_NAME[f"load_step_{corner}"] for corner in STEP_CORNERS]
+    runs = [RUN_BY_NAME[f"load_step_{corner}"] for corner in CORNERS]
     fig, axes = figure(1, 2, height=3.6, sharey=True)
-    for color, corner, run in zip(("C0", "C3", "C2"), STEP_CORNERS, runs):
+    for color, corner, run in zip(("C0", "C3", "C2"), CORNERS, runs):
         row_value(run, "load_undershoot")
         [(folder, params)] = point_folders(run)
         data = wrdata(folder / "load_step.txt", ("time", "v(vout)"), run)
@@ -365,6 +366,33 @@ def startup_plot():
                f"supply ramp to 3.3 V at no load with 100 pF, tt, 27 C, from {run.caption_command()}, "
                f"on the {EXTRACTED}.")
     return save(fig, "startup.png", caption, [run], EXTRACTED)
+
+
+def wake_plot():
+    runs = [RUN_BY_NAME[f"wake_{corner}"] for corner in CORNERS]
+    columns = ("time", "v(en_src)", "v(vout11)", "v(xc11.xdut.xbias.nres)")
+    fig, (voltage_axis, reference_axis) = figure(2, 1, height=4.4, sharex=True, gridspec_kw={"height_ratios": (2, 1)})
+    start, stop = 1170e-6, 1240e-6
+    for color, corner, run in zip(("C0", "C3", "C2"), CORNERS, runs):
+        row_value(run, "wake_settling")
+        [(folder, params)] = point_folders(run)
+        data = wrdata(folder / "wake.txt", columns, run)
+        data["nres_mv"] = 1e3 * data["v(xc11.xdut.xbias.nres)"]
+        if corner == "tt":
+            window(voltage_axis, data, "v(en_src)", start, stop, color="0.3", lw=1.0, ls="--", label="EN")
+        window(voltage_axis, data, "v(vout11)", start, stop, color=color, lw=1.2,
+               label=f"VOUT, {corner_label(corner, params)}")
+        window(reference_axis, data, "nres_mv", start, stop, color=color, lw=1.2)
+    voltage_axis.set_ylabel("voltage (V)")
+    reference_axis.set_ylabel("bias reference (mV)")
+    reference_axis.set_xlabel("time (us)")
+    voltage_axis.legend(fontsize=7, loc="lower right")
+    voltage_axis.set_title("Wake-up after 1 ms off, EN to 0.9 V in 1 us, 10 mA, 100 pF", fontsize=10)
+    grid(voltage_axis, reference_axis)
+    caption = ("EN, VOUT and the bias generator's reference across its degeneration resistor as EN rises to 0.9 V "
+               "in 1 us after 1 ms off, 10 mA, 100 pF, at tt, slow and fast, "
+               f"from {'; '.join(run.caption_command() for run in runs)}, on the {EXTRACTED}.")
+    return save(fig, "wake.png", caption, runs, EXTRACTED)
 
 
 def line_step_plot():
@@ -482,7 +510,8 @@ def quiescent_plot():
     return save(fig, "quiescent.png", caption, [run], EXTRACTED)
 
 
-PLOTTERS = (loop_plot, load_step_plot, startup_plot, line_step_plot, trim_plot, noise_plot, quiescent_plot)
+PLOTTERS = (loop_plot, load_step_plot, startup_plot, wake_plot, line_step_plot, trim_plot, noise_plot,
+            quiescent_plot)
 
 
 def draw():

@@ -26,11 +26,12 @@ Each block is one hand-written subcircuit in `cells/`, and `cells/lioq_ldo.spice
 
 | cell | contents |
 |---|---|
-| bias_gen | rhigh-degenerated beta-multiplier, 100 nA per unit branch, cascode bias lines that follow a fast fall of VIN, capacitive start-up through diodes, a dead-state detector that works at DC and reads a copy of the reference current taken through the same cascodes, separate lines for the error amplifier and the V2 pull-up, and a hold on V1 and V2 while VIN is short of the amplifier's headroom, or while the bias is dead and VOUT is still down |
+| bias_gen | rhigh-degenerated beta-multiplier, 100 nA per unit branch, cascode bias lines that follow a fast fall of VIN, capacitive start-up through diodes, a dead-state detector that works at DC and reads a copy of the reference current taken through the same cascodes, separate lines for the error amplifier and the V2 pull-up, a hold on V1 and V2 while VIN is short of the amplifier's headroom, or while the bias is dead and VOUT is still down, and clamps that hold every line at a rail while EN is low |
 | error_amp | PMOS-input folded cascode with a plain PMOS mirror. A 1:80 copy of MSP, with a ceiling near 1.2 uA, adds four times its current to the tail and six times to each folding sink, so the input pair and the cascodes scale with the load. Cc of 1.54 pF runs from VOUT to the folding node, and a direct Miller capacitor of 0.24 pF from V1 to VOUT damps the cascode loop at light load. Drawn |
 | second_stage | 1:80 copy of MSP into a 1:2 NMOS mirror that pulls V2 against a 10 uA PMOS source, which puts I_th near 400 uA at tt by hand calculation (80 x 10 uA / 2), and a 4 pF Miller capacitor from V2 to VOUT. Drawn, see below |
 | power_stage | MSP 80u/0.4u and MP 700u/0.4u |
-| overshoot | pull-down on VOUT with its gate coupled by 2 pF and biased through 5 Mohm from its own diode; a discharge device turned on by a current comparator once MSP carries under about 0.7 uA |
+| overshoot | pull-down on VOUT with its gate coupled by 2 pF and biased through 5 Mohm from its own diode; a discharge device turned on by a current comparator once MSP carries under about 0.7 uA; both gates clamped to VSS while EN is low |
+| enable | EN threshold set by an NMOS against a current-limited PMOS pull-up, with hysteresis from a second pull-up added while off, on and off lines at VIN levels, and, only while off, a weak pull-down on EN and a 10 kohm rhigh pull-down on VOUT |
 | feedback_divider | 1.2 Mohm rhigh string with 16 taps graded for equal output steps, a binary tree of NMOS switches, and four level shifters from the 1.2 V domain |
 
 ## Pins
@@ -43,8 +44,19 @@ Each block is one hand-written subcircuit in `cells/`, and `cells/lioq_ldo.spice
 | VSNS | input | feedback sense, tied to VOUT at the load |
 | VREF | input | 0.5 V reference, sees only a gate |
 | TRIM0 to TRIM3 | input | trim code in two's complement, levels of the 1.2 V domain, 0000 nominal, one step +0.5 % |
+| EN | input | enable, active high, on at 0.9 V and above and off at 0.4 V and below, a gate input that may sit above VIN, driven or tied |
 
 The datasheet (`doc/datasheet.rst`) gives the trim range and the reason VSNS has no internal tie.
+
+## Power-down
+
+EN low puts Lioq into the dead state that its restart already handles. Every bias line is clamped to a rail, the dead-state detector is held at VSS, the hold keeps V1 and V2 at VIN so that both pass devices are off, and VOUT is pulled to VSS through about 10 kohm. Only the detector's reference stack keeps running, because a switch in it would upset the detector for hundreds of microseconds after a wake. When EN rises, the clamps let go, the detector finds the bias dead and injects, and the regulator comes up as after the release of a dead bias with VIN steady. The TRIM pins read 0000 while the 1.2 V domain is down, so the output comes up at code 0 and takes its trimmed code when that domain writes it again.
+
+The datasheet's sections Power-down and Application notes give the level of every node with EN low, the wake-up figures, the load that the VOUT pull-down puts on a source that holds VOUT up, and why EN must be driven or tied.
+
+![wake-up after 1 ms off](doc/plots/wake.png)
+
+EN, VOUT and the reference across the degeneration resistor as EN rises to 0.9 V in 1 us after 1 ms off, at 10 mA with 100 pF, at tt, slow and fast (`signoff sim signoff/lioq.toml wake` with `--corner tt`, `--corner slow` and `--corner fast`, error_amp and second_stage extracted, the other blocks as schematics), drawn by `make plots`.
 
 ## Results
 
@@ -92,6 +104,8 @@ The table is the one that `signoff run signoff/lioq.toml` wrote to `build/signof
 The rows "trimmed output voltage, model against transistors", "worst trimmed error across 1,000 model draws" and the three rows whose text begins with "error model" are figures of the error model (below); the agreement row compares it with the transistors. Every other row is from the transistors.
 
 Rows of the project's own: all-loop margin, ring after a small load step, no-load current over 20 mismatch samples and at slow and fast, reference excursion during the load step, the peaks and recovery times of the supply ramp, the supply fall, the dead start and the slow ramps, the fast supply fall, the line transient, and the model's trim step, untrimmed spread and noise. Two items stand in `signoff/pending`. After a 1 us fall of VIN to 1.6 V at no load the output dips to 0.955 V at slow for a few microseconds, against the row's 1.1 V, after three recorded attempts (`doc/notes/fast-fall-dip.md`). The whole run took 10,033 CPU-s against the target of 10,000 (`doc/notes/cpu-time.md`). The thinnest margins are the ring at slow, no load, 0 pF, 3.3 V (24.1 % against 25 %), the line transient's peak at slow and no load (1.317 V against 1.32 V) and the undershoot at slow (235.6 mV against 250 mV).
+
+The power-down rows came after that run and are not in the table. The enable cell's four rows were run on their own, with `signoff sim signoff/lioq.toml enable` at tt, slow and fast and `--at vdd=1.6,3.3`, on the cell's schematic, and every one is within its limit. The rising threshold lies between 0.500 and 0.857 V (at most 0.9 V), the falling threshold between 0.436 and 0.760 V (at least 0.4 V), the hysteresis between 63.8 and 97.2 mV (at least 50 mV), and the cell's current with EN high between 3.42 and 27.45 nA (at most 50 nA). They are not signed off until a whole `signoff run` includes them. The wake rows gave (FIGURE: wake_settling and wake_peak, worst of each with its corner, and the run that gave them) against 50 us and 1.32 V. The shutdown rows gave (FIGURE: shutdown_current at tt, shutdown_current_corners at slow and fast, and shutdown_output worst with its corner, from the same run) against 20 nA at tt, no limit at slow and fast, and 0.1 V.
 
 ## Error model
 
@@ -152,7 +166,7 @@ make test
 
 Both start with `make setup`, which makes a virtual environment in `build/venv` with `python3 -m venv` and installs `requirements.txt` into it. pytest, the curves and the command benches of the sign-off run from that environment, and `make clean` removes it with the rest of `build`.
 
-While designing, one bench runs at one corner with `make bench BENCH=loop CORNER=fast` (that is `signoff sim signoff/lioq.toml loop --corner fast`). `make plots` draws the layout pictures and the datasheet's curves, running the `signoff sim` commands that each caption names into `build/plots` (about 1,400 CPU-s on two cores).
+While designing, one bench runs at one corner with `make bench BENCH=loop CORNER=fast` (that is `signoff sim signoff/lioq.toml loop --corner fast`). `make plots` draws the layout pictures and the datasheet's curves, running the `signoff sim` commands that each caption names into `build/plots`, which takes (FIGURE: CPU time that plot_curves prints at the end of make plots, with the three wake runs) on two cores.
 
 The project needs `signoff`, the sign-off tool installed on this machine (`signoff help`), and ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on items listed in `signoff/pending`, and each of those rows says why.
 
