@@ -1,0 +1,12 @@
+# VOUT lifted by MP on a supply ramp with EN low
+
+## What was seen
+With EN low from the start, a 10 us ramp of VIN from 0 to 3.3 V lifted VOUT to 0.25 V at tt with no output capacitor, and to 0.134 V with 100 pF, against the project's row of at most 0.1 V (single scratch transients of the shutdown bench's free copy, schematic with the extracted core, a first enable cell in place). The peak came at VIN near 0.7 V, about 2.4 us into the ramp.
+
+## Cause
+Below about 0.7 V of VIN no transistor conducts well, so every node follows VIN by capacitive division. V2 sits at about 30 % of VIN, held down by its 4 pF Miller capacitor to a VOUT near 0 V, while MP's gate capacitance to VIN is only about 1.5 pF. MP then sees 0.4 to 0.5 V of VSG, and 700 um of it in weak inversion puts tens of microamperes into VOUT. The hold line, whose PMOS gates couple it to VIN, read off until its inverters worked near 0.7 V, and the off line sat at half of VIN, so the clamps and the 10 kohm pull-down acted late.
+
+## Attempts
+1. XMH2 raised from 2u to 10u, and an NMOS on the hold line gated by OFF (XMCN8), so the hold acts before its inverters do. With the first enable cell the peak at 100 pF fell from 0.134 to 0.065 V at tt. XMH2 at 20u gave 0.063 V, and XMH2 at 10u without XMCN8 gave 0.091 V. Kept at 10u with XMCN8; the load step at slow read 235.66 mV against 235.61 mV before.
+2. With the enable cell as designed on its own bench, the peak rose to 0.158 V at tt. Its ON line was coupled up with VIN by the PMOS clamps' gates, which kept XMcs off and let sense lag, so the cell first read on. 96 fF from ON to VSS (XCon) brought the cell up off, but OFF still sat at half of VIN until VIN reached 0.8 V, because the NMOS gates on it couple it to VSS, the EN keeper's 90 um2 most of all.
+3. XCon raised to 0.22 pF, 0.29 pF from VIN to OFF (XCoff), and the EN keeper shortened from 0.3u/300u to 0.15u/100u. The peak fell to 0.071 V at tt (scratch transient). PMOS clamps on V1 and V2 gated by ON, 40u and 4u, took it further to 0.058 V, but were left out because the enable cell alone meets the row.
