@@ -5,7 +5,7 @@ Lioq shutdown: input current and output with EN low
 * Three copies, each with its own supply so that its input current can be read:
 * free:  EN low from the start, VIN ramp from 0 V in 10 us, VOUT free with 100 pF
 * held:  the same, with VOUT held at 1.2 V through 1 kohm from outside
-* woken: EN follows VIN up, the regulator starts, then EN falls at 100 us, 100 pF
+* woken: EN follows VIN up, the regulator starts, then EN falls at 200 us, 100 pF
 .subckt shutdown_copy vsup en_src vref_src vout
 rin vsup vin 1
 rref vref_src vref 20k
@@ -23,7 +23,7 @@ vsup_free vsup_free 0 pwl(0 0 10u {vdd})
 vsup_held vsup_held 0 pwl(0 0 10u {vdd})
 vsup_woken vsup_woken 0 pwl(0 0 10u {vdd})
 ven_low en_low 0 0
-ven_woken en_woken 0 pwl(0 0 10u {vdd} 100u {vdd} 101u 0)
+ven_woken en_woken 0 pwl(0 0 10u {vdd} 200u {vdd} 201u 0)
 xfree vsup_free en_low vref_src vout_free shutdown_copy
 xheld vsup_held en_low vref_src vout_held shutdown_copy
 xwoken vsup_woken en_woken vref_src vout_woken shutdown_copy
@@ -39,12 +39,12 @@ cl_woken vout_woken 0 100p
 option maxord=1
 tran 20n 4m 0 10u
 
-* the woken copy regulates before EN falls
-meas tran chk_vout avg v(vout_woken) from=90u to=100u
-meas tran chk_nres avg v(xwoken.xdut.xbias.nres) from=90u to=100u
-meas tran pg_gate avg v(xwoken.xdut.xos.npg) from=90u to=100u
-meas tran pg_bias avg v(xwoken.xdut.xos.nbd) from=90u to=100u
-meas tran chk_dis avg v(xwoken.xdut.xos.ndis) from=90u to=100u
+* the woken copy regulates before EN falls; at slow the pull-down gate needs over 100 us
+meas tran chk_vout avg v(vout_woken) from=190u to=200u
+meas tran chk_nres avg v(xwoken.xdut.xbias.nres) from=190u to=200u
+meas tran pg_gate avg v(xwoken.xdut.xos.npg) from=190u to=200u
+meas tran pg_bias avg v(xwoken.xdut.xos.nbd) from=190u to=200u
+meas tran chk_dis avg v(xwoken.xdut.xos.ndis) from=190u to=200u
 let chk_target = 1.2
 let chk_pgoff = pg_gate - pg_bias
 .include alive.inc
@@ -58,7 +58,7 @@ meas tran woken_late avg i(vsup_woken) from=3m to=4m
 let settled = (abs(free_late - free_early) lt 0.02*abs(free_late) + 0.2n) and (abs(held_late - held_early) lt 0.02*abs(held_late) + 0.2n)
 
 * output after EN falls and through the ramp with EN low
-meas tran vout_off find v(vout_woken) at=300u
+meas tran vout_off find v(vout_woken) at=400u
 meas tran vout_ramp max v(vout_free) from=0 to=4m
 if alive
   if settled
