@@ -2,7 +2,7 @@
 .subckt enable VIN VSS EN VOUT ON OFF
 
 * threshold
-XMin  sense EN  VSS VSS sg13_hv_nmos w=1u l=33u      $ W/L 1/33 keeps the falling point at fast above 0.4 V
+XMin  sense EN  VSS VSS sg13_hv_nmos w=1u l=28u      $ W/L 1/28 keeps the falling point at fast above 0.4 V
 * Each pull-up is one long channel with no inner node. A stack of 250u pieces left
 * its inner nodes floating while gated off, and ngspice drove them below -10 V and
 * stopped with 'Timestep too small' on a supply ramp.
@@ -11,7 +11,7 @@ XMhy  nhy   VSS VIN VIN sg13_hv_pmos w=0.15u l=270u  $ off-state pull-up, 2.8 ti
 XMsw  sense ON  nhy VIN sg13_hv_pmos w=0.3u l=0.4u   $ connects XMhy only while off
 * XMon is gated by OFF rather than VSS so that a supply ramp with EN low finds its
 * channel off: its 0.5 pF to the gate would otherwise hold sense down and read on.
-XCs   ncs   VIN cap_cmim w=24u l=24u                 $ 0.86 pF, sense follows a 10 us supply ramp within 0.45 V
+XCs   ncs   VIN cap_cmim w=17u l=17u                 $ 0.43 pF, sense follows a 10 us supply ramp; 0.22 pF let the cell read on at fast
 XMcs  sense ON  ncs VIN sg13_hv_pmos w=1u l=0.4u     $ XCs only while off, so EN falling turns off within 30 us
 
 * sense to ON and OFF

@@ -176,23 +176,23 @@ are from (FIGURE: the run that gave the wake and shutdown rows).
      - shutdown, extracted core
    * - EN rising threshold
      - 20 V/s ramp, 1.6 and 3.3 V
-     - 0.500 (fast, 1.6 V)
-     - 0.744
-     - 0.857 (slow, 3.3 V)
+     - 0.489 (fast, 1.6 V)
+     - 0.728
+     - 0.839 (slow, 3.3 V)
      - V
      - enable, schematic
    * - EN falling threshold
      - the same ramp back down
-     - 0.436 (fast, 1.6 V)
-     - 0.652
-     - 0.760 (slow, 3.3 V)
+     - 0.427 (fast, 1.6 V)
+     - 0.640
+     - 0.747 (slow, 3.3 V)
      - V
      - enable, schematic
    * - EN hysteresis
      - rising less falling threshold
-     - 63.8 (slow, 1.6 V)
-     - 92.6
-     - 97.2 (slow, 3.3 V)
+     - 59.1 (slow, 1.6 V)
+     - 87.4
+     - 91.7 (slow, 3.3 V)
      - mV
      - enable, schematic
    * - Enable cell current, EN high
@@ -366,7 +366,7 @@ Power-down
 ----------
 
 The enable cell turns EN into an on line and an off line at VIN levels. Its
-threshold is set by an NMOS of W/L 1/33 against a long PMOS pull-up, not by a
+threshold is set by an NMOS of W/L 1/28 against a long PMOS pull-up, not by a
 CMOS inverter on VIN, so it stays between 0.4 and 0.9 V from 1.6 to 3.3 V at
 every corner. While the regulator is off, a second pull-up of 2.8 times the
 current is added, which gives the hysteresis. The pull-ups work in triode at
@@ -486,10 +486,10 @@ EN drive
   its pull-down, so it may sit above VIN, for example from a 1.8 V driver
   while VIN is at 1.6 V. No bench drives EN above VIN. With EN high the
   pull-down is off and the pin draws only leakage. While Lioq is off, the
-  pull-down sinks at most 0.25 uA from EN below the rising threshold, and the
-  driver must source that to turn Lioq on (schematic, from scratch decks
-  recorded in the design note "EN threshold of the enable cell", section "EN
-  pull-down"). For an always-on rail EN can be tied to VIN. The other benches
+  pull-down sinks up to 0.54 uA from EN at 0.9 V with VIN at 3.3 V, and the
+  driver must source that to turn Lioq on (operating points of the pull-down
+  alone at tt, slow and fast, recorded in the design note "EN threshold of the
+  enable cell", section "In the regulator"). For an always-on rail EN can be tied to VIN. The other benches
   tie it to VIN through 10 kohm.
 
 Floating EN

@@ -204,8 +204,9 @@ The plan for the EN pin and its off state was reviewed before any of it was
 designed, by reading the specification, the plan's Power-down section and the
 landed cells and their results, with hand arithmetic on the netlists. Nothing
 was simulated, so every figure in the failing cases is an estimate. The
-covering benches wake, shutdown and enable are planned with the enable cell.
-None of them has run yet, and "Shown" says so.
+covering benches wake, shutdown and enable came with the enable cell. "Shown"
+gives what single ``signoff sim`` runs of them printed on the schematic with
+the extracted core; the README's table gives the clean-clone run.
 
 .. list-table::
    :header-rows: 1
@@ -228,25 +229,25 @@ None of them has run yet, and "Shown" says so.
      - high
      - The off line switches off XMI2 and XMG1. The datasheet states the pull-down's load on a source that holds VOUT up.
      - shutdown at tt, the input current with EN low with VOUT free and with VOUT held at 1.2 V through 1 kohm; datasheet
-     - Not run yet.
+     - At tt the input current with EN low read 11.99 nA with VOUT free and 11.84 nA with VOUT held at 1.2 V through 1 kohm, against 20 nA (``signoff sim signoff/lioq.toml shutdown --corner tt``). The planted fault that gates XMI2's switch by OFF is a ``[[fault]]`` on this row. The datasheet gives the pull-down's 80 to 165 uA from a source at 1.2 V.
    * - R29
      - A series switch in the 3 mm stack leaves its 900 um2 channel charged to about VIN - \|Vtp\| at the foot, several pC. On EN high it drains through XMSD at up to ten times its 10 nA, and half of it lands on det against at most 12.5 nA from XMSP1, so det reads dead and XMRD holds VOUT down for about 100 us. With the switch at the head the stack's current comes back only over about 1 ms, and the dead state of R17 can't be seen meanwhile.
      - medium
      - The stack keeps running in the off state. Its 10 nA at tt fits the 20 nA budget together with the leakage of MP and MSP at 27 C.
      - shutdown at tt with the stack running; wake after 1 ms off
-     - Not run yet.
+     - The stack runs in the off state, and its current is most of the 11.99 nA at tt (same run). At slow the current read 2.24 nA and at fast 27.6 nA, where MP's leakage takes over (``--corner slow`` and ``--corner fast``).
    * - R30
      - The pins allow a 1.2 V driver on EN, but the plan's on level was 1.2 V. A 1.2 V domain fed by another regulator can sit at 1.182 V, the edge of the 1.5 % trimmed accuracy, and a rising threshold of 1.19 V at slow never turns on from it.
      - low
      - EN turns on at 0.9 V and above.
      - wake at slow and 1.6 V with EN driven to 0.9 V; enable (the EN levels of the cell alone)
-     - Not run yet.
+     - The enable cell's rising threshold reads at most 0.857 V (slow, 3.3 V) and its falling threshold at least 0.436 V (fast, 1.6 V), with at least 63.6 mV of hysteresis (``signoff sim signoff/lioq.toml enable`` at each corner, ``--at vdd=1.6,3.3``). The wake bench drives EN to 0.9 V through 10 kohm.
    * - R31
      - The 50 nA budget of the enable circuit can't be seen in the quiescent row. The worst tt sample leaves 0.71 uA under 4 uA and fast has no limit, so a pull-up ten times over its budget passes every row.
      - low
      - A bench of the enable cell alone, with a project row at 50 nA on its current. Shutdown and wake run as one transient per corner each, since the sign-off already takes 10,033 CPU-s.
      - enable at fast (the cell's current); ``.ci/run`` prints the CPU time
-     - Not run yet.
+     - The cell's current with EN high reads at most 27.45 nA, at slow and 3.3 V, where the pull-up is strongest (same enable runs). The CPU time of the whole run is in the README.
 
 Review of the plan for the whole macro
 --------------------------------------

@@ -370,17 +370,18 @@ def startup_plot():
 
 def wake_plot():
     runs = [RUN_BY_NAME[f"wake_{corner}"] for corner in CORNERS]
-    columns = ("time", "v(en_src)", "v(vout11)", "v(xc11.xdut.xbias.nres)")
+    columns = ("time", "v(en_src)", "v(vout)", "v(xdut.xbias.nres)")
     fig, (voltage_axis, reference_axis) = figure(2, 1, height=4.4, sharex=True, gridspec_kw={"height_ratios": (2, 1)})
     start, stop = 1170e-6, 1240e-6
     for color, corner, run in zip(("C0", "C3", "C2"), CORNERS, runs):
         row_value(run, "wake_settling")
         [(folder, params)] = point_folders(run)
-        data = wrdata(folder / "wake.txt", columns, run)
-        data["nres_mv"] = 1e3 * data["v(xc11.xdut.xbias.nres)"]
+        # the 10 mA, 100 pF case of the four that the bench runs in turn
+        data = wrdata(folder / "wake_10m_100p.txt", columns, run)
+        data["nres_mv"] = 1e3 * data["v(xdut.xbias.nres)"]
         if corner == "tt":
             window(voltage_axis, data, "v(en_src)", start, stop, color="0.3", lw=1.0, ls="--", label="EN")
-        window(voltage_axis, data, "v(vout11)", start, stop, color=color, lw=1.2,
+        window(voltage_axis, data, "v(vout)", start, stop, color=color, lw=1.2,
                label=f"VOUT, {corner_label(corner, params)}")
         window(reference_axis, data, "nres_mv", start, stop, color=color, lw=1.2)
     voltage_axis.set_ylabel("voltage (V)")

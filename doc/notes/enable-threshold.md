@@ -55,3 +55,16 @@ The VOUT switch at l = 0.45u, with VOUT held at 1.2 V, stopped a ramp at tt and 
 
 ### Fix
 XMsp is 20u/1u, which gives 0.14 to 0.38 kohm over the corners and supplies, against 7 to 15 kohm for XRpd.
+
+## In the regulator
+
+### What was seen
+On its own bench the cell held ON under 5 mV through a 10 us supply ramp with EN low, but in the regulator it read on during the ramp and the wake bench stopped with 'Timestep too small' in the off state. After that was mended, a wake at slow, no load and 0 pF took 55.0 us from the EN edge, against the project's row of 50 us, and about 10 us of that passed before ON rose (single wake bench runs at slow, schematic with the extracted core).
+
+### Cause
+The cell's own bench loaded ON and OFF with capacitors to VSS. In the regulator ON drives PMOS clamp gates, which couple it up with VIN, so XMcs stayed off and sense lagged the ramp. OFF carries NMOS gates, the 90 um2 of the EN keeper most of all, which hold it near VSS, so the clamps acted late. At the wake, sense has to discharge XCs (0.86 pF while off) with the little current that XMin carries at 0.9 V at slow, about 80 nA.
+
+### Fix
+- 0.22 pF from ON to VSS (XCon) and 0.29 pF from VIN to OFF (XCoff), and the EN keeper shortened to 0.15u/100u (0.50 to 0.54 uA from EN at 0.9 V with VIN at 3.3 V, 0.07 to 0.11 uA at 1.6 V, operating points of the keeper alone at tt, slow and fast). The output then stays under 0.1 V through the ramp (doc/notes/off-state-ramp.md).
+- XCs cut from 0.86 to 0.43 pF: ON rose 4.1 us earlier and the wake at slow, no load and 0 pF took 50.8 us (single-copy scratch transient). At 0.22 pF the cell read on through the ramp at fast and VOUT rose to 1.27 V, so 0.43 pF stays.
+- XMin from 1u/33u to 1u/28u: ON rose another 0.9 us earlier and the same wake took 49.9 us. The falling threshold at fast and 1.6 V went from 0.436 to 0.427 V, still above 0.4 V.
