@@ -41,6 +41,11 @@ bload vout 0 i = tanh(max(v(vout), 0)/0.1)*(iload + istep*(uramp(time - step_at)
 * and the step below repeat this transient from rest. The four AC analyses
 * solve the same operating point, and the first one keeps it (plot op1) for
 * the regulation check, so no separate op is run.
+* The operating-point transients take backward Euler steps (order 1). From rest
+* the enable cell first holds the regulator off and then wakes it, and there the
+* second-order steps stopped with 'Timestep too small' at six of the 48 points, all
+* at 1.6 V, as they do in the wake bench's off state.
+option maxord=1
 optran 0 0 0 200n 150u 0
 option keepopinfo
 
@@ -115,6 +120,7 @@ set step_stop = "$&step_stop"
 optran 0 0 0 100n 150u 0
 option reltol=1e-6
 option method=trap
+option maxord=2
 tran $step_max $step_stop 0 $step_max
 meas tran v_before avg v(vout) from=0 to=20n
 meas tran v_dip min v(vout) from=20n to=$step_stop

@@ -167,11 +167,17 @@ are from (FIGURE: the run that gave the wake and shutdown rows).
      - nA
      - shutdown, extracted core
    * - Output with EN low
-     - 200 us after EN falls, and through a 10 us VIN ramp from 0 V with EN
-       low, no load, 100 pF
+     - 200 us after EN falls, no load, 100 pF
      -
      -
-     - (FIGURE: shutdown_output, worst with its corner, in V)
+     - (FIGURE: shutdown_output)
+     - V
+     - wake, extracted core
+   * - Output with EN low
+     - through a 10 us VIN ramp from 0 V and 4 ms after it, no load, 100 pF
+     -
+     -
+     - (FIGURE: shutdown_ramp_output)
      - V
      - shutdown, extracted core
    * - EN rising threshold
@@ -443,11 +449,20 @@ and 10 mA with 0 and 100 pF. Recovery is counted from the start of the EN edge.
      - Highest VOUT
      - Recovery
      - Bench
-   * - EN to 0.9 V in 1 us, 20 us after VIN came up with EN low, after 1 ms
-       off and after 2 us off
-     - (FIGURE: wake_peak, worst with its corner, in V)
-     - (FIGURE: wake_settling, worst with its corner, in us) to within 2 %
+   * - EN to 0.9 V in 1 us after 1 ms off, and after a 2 us low pulse
+     - (FIGURE: wake_peak)
+     - (FIGURE: wake_settling) to within 2 %
      - wake
+   * - EN to 0.9 V in 1 us, 20 us after VIN came up with EN low
+     - (same row as above)
+     - (FIGURE: wake_settling_after_supply) to within 2 %
+     - wake
+
+A low pulse on EN shorter than a few microseconds ends before the enable cell
+has turned the regulator off, because the cell's pull-ups carry only nanoamperes.
+In the wake bench the 2 us pulse left det alive and VOUT within 2 % at every
+corner, so its recovery reads zero. At slow the first wake after the supply
+came up was the slowest of the three EN edges.
 
 Application notes
 -----------------

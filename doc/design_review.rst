@@ -223,7 +223,7 @@ the extracted core; the README's table gives the clean-clone run.
      - high
      - An NMOS across XCDT, driven by the off line, holds det at VSS while EN is low, so every wake starts from the dead-start state.
      - wake at every corner, after 2 us and after 1 ms off, at 0 and 10 mA and 0 and 100 pF, printing det at EN rising
-     - Not run yet.
+     - det read 0 V (under 0.1 uV) when EN rose after 1 ms off at every corner and load, and the wake then took at most 46.2 us to 2 % (slow, no load, 0 pF; 33.6 us at tt, 17.4 us at fast), peak at most 1.231 V (``signoff sim signoff/lioq.toml wake`` at each corner). A 2 us low pulse on EN ends before the enable cell turns the regulator off, which takes several microseconds of its nanoampere pull-ups, so det stayed alive (1.59 V at slow) and VOUT stayed within 2 %. A pulse just long enough to turn the regulator off was not run.
    * - R28
      - XMI2 runs from VBPC to VSS, outside the switch in the injection's supply. With det low in the off state, detn sits at VIN and XMI2 sinks a few uA from the VBPC clamp, about a hundred times the 20 nA budget at tt. If another source holds VOUT above 0.6 V with EN low, XMG1 also fights XMG3 (0.4 to 4 uA), and the 10 kohm pull-down takes 120 uA from that source.
      - high

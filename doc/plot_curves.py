@@ -225,6 +225,11 @@ def row_value(run, row, **wanted):
     A bench prints its figures only once the circuit regulates, so a point
     without its row did not regulate, and fails here.
     """
+    return row_values(run, row, 1, **wanted)[0]
+
+
+def row_values(run, row, count, **wanted):
+    """The count values of a row at one point, for a bench that prints one a case."""
     path = fresh(run.folder / "spec" / "values.csv", run)
     found = []
     with open(path, newline="") as file:
@@ -239,10 +244,10 @@ def row_value(run, row, **wanted):
                 raise PlotError(f"build/plots/{run.name}/spec/values.csv: unreadable line {record}") from None
             if matches(params, wanted) and np.isfinite(value):
                 found.append(value)
-    if len(found) != 1:
+    if len(found) != count:
         raise PlotError(f"build/plots/{run.name}/spec/values.csv holds {len(found)} values of {row} at {wanted}, "
-                        "not one")
-    return found[0]
+                        f"not {count}")
+    return found
 
 
 # Drawing
@@ -374,7 +379,8 @@ def wake_plot():
     fig, (voltage_axis, reference_axis) = figure(2, 1, height=4.4, sharex=True, gridspec_kw={"height_ratios": (2, 1)})
     start, stop = 1170e-6, 1240e-6
     for color, corner, run in zip(("C0", "C3", "C2"), CORNERS, runs):
-        row_value(run, "wake_settling")
+        # one value for each of the four loads and capacitances, each printed once that case regulates
+        row_values(run, "wake_settling", 4)
         [(folder, params)] = point_folders(run)
         # the 10 mA, 100 pF case of the four that the bench runs in turn
         data = wrdata(folder / "wake_10m_100p.txt", columns, run)

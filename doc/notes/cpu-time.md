@@ -53,3 +53,6 @@ Two cuts in the loop bench failed and were dropped. With the operating-point tra
 With those bounds the clean-clone `.ci/run` of commit 4b3037a took 10,033 CPU-s (9,963 s user, 70 s system) in 1,333 s of wall time on 8 cores. Against the first run, the slow corner read as checked above, but at fast the start-up peaks read higher with the coarser steps: 5.2 mV in startup, 4.8 mV in dead_start, 2.1 mV in supply_fall and fast_fall, and the fast fall's time outside 2 % at no load and 1.6 V 0.24 us longer. Every such move is toward the limit, and the largest peak, 1.271 V, is 49 mV under its row. That is still 33 s over the target of 10,000, and the item stands in the pending list. On two cores the run would take about 1.4 h.
 
 After that run the model bench's regulator points went from six transients from rest to four (the two trim readings at 27 C, then one transient per temperature for the other 13 points). At tt they took 47.7 s of ngspice CPU time against 71.7 s in the clean-clone run, and the agreement read 5.2, 4.6 and 5.5 uV at tt, slow and fast against 5.1, 4.6 and 5.6 uV (`signoff sim` of the model bench at each corner). The whole sign-off was not run again with it.
+
+## Power-down benches
+The wake bench first ran four copies of the regulator (0 and 10 mA, 0 and 100 pF) in one transient per corner. With the first-order steps that the static off state needs (doc/notes/off-state-integration.md) it had used more than 1,170 CPU-s at slow before it was stopped, because every copy took the steps of the busiest one. A single copy of the same deck took 162 s (no load, 0 pF) and 176 s (10 mA, 100 pF) at slow, so the bench now runs one copy and its four loads in turn, each transient stepping the three EN edges (after the supply came up, after 1 ms off and after 2 us off) inside it. The shutdown bench keeps its three copies in one transient, because only one of them regulates and the two that stay off take long steps; it took about 240 s at tt. The planted fault of the off state reruns that bench at tt only, because its row is set at tt.
