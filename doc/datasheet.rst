@@ -91,13 +91,18 @@ Electrical characteristics
 Typical is the tt corner (3.3 V, 27 C). Minimum and maximum are over the tt,
 slow (ss, 1.6 V, -20 C, resistors and capacitors at their worst case) and fast
 (ff, 3.3 V, 85 C, at their best case) corners, and over the mismatch samples
-where a row has them. The sources are the runs of ``signoff run
-signoff/lioq.toml`` in the ``.ci/run`` that the README names, which was made
-before EN was added. The EN rows are from ``signoff sim signoff/lioq.toml
-enable`` at ``--corner tt``, ``--corner slow`` and ``--corner fast``, each with
-``--at vdd=1.6,3.3``, so minimum and maximum cover both supplies at every
-corner there. The rows with EN low, and the wake-up figures under Power-down,
-are from (FIGURE: the run that gave the wake and shutdown rows).
+where a row has them. The rows without EN are from ``signoff run
+signoff/lioq.toml`` in the clean-clone ``.ci/run`` of commit 4b3037a, made
+before EN was added. The README's table is from the clean-clone run of commit
+28330c4, with EN tied to VIN through 10 kohm, and where the two differ it
+holds. The start-up settling at slow went from 28.9 to 34.4 us, the worst
+trimmed error from 0.355 to 0.420 % and the worst of the model's trimmed
+draws from 0.428 to 0.514 %. The model's agreement and the untrimmed spreads
+moved too (see the README), and the other rows by under 2 %. The EN rows are from ``signoff sim signoff/lioq.toml enable``
+at ``--corner tt``, ``--corner slow`` and ``--corner fast``, each with ``--at
+vdd=1.6,3.3``, so minimum and maximum cover both supplies at every corner
+there, and they read the same in the run of commit 28330c4. The rows with EN
+low, and the wake-up figures under Power-down, are from that run.
 
 .. list-table::
    :header-rows: 1
@@ -155,7 +160,7 @@ are from (FIGURE: the run that gave the wake and shutdown rows).
      - no load, 3.3 V, 27 C, VOUT free and held at 1.2 V through 1 kohm, the
        higher of the two
      -
-     - (FIGURE: shutdown_current at tt, in nA)
+     - 11.99
      -
      - nA
      - shutdown, extracted core
@@ -163,21 +168,21 @@ are from (FIGURE: the run that gave the wake and shutdown rows).
      - the same at slow and fast
      -
      -
-     - (FIGURE: shutdown_current_corners, the higher with its corner, in nA)
+     - 27.60 (fast)
      - nA
      - shutdown, extracted core
    * - Output with EN low
      - 200 us after EN falls, no load, 100 pF
      -
      -
-     - (FIGURE: shutdown_output)
+     - 0.0001 (fast)
      - V
      - wake, extracted core
    * - Output with EN low
      - through a 10 us VIN ramp from 0 V and 4 ms after it, no load, 100 pF
      -
      -
-     - (FIGURE: shutdown_ramp_output)
+     - 0.092 (fast)
      - V
      - shutdown, extracted core
    * - EN rising threshold
@@ -450,12 +455,12 @@ and 10 mA with 0 and 100 pF. Recovery is counted from the start of the EN edge.
      - Recovery
      - Bench
    * - EN to 0.9 V in 1 us after 1 ms off, and after a 2 us low pulse
-     - (FIGURE: wake_peak)
-     - (FIGURE: wake_settling) to within 2 %
+     - 1.231 V (fast, 10 mA, 100 pF)
+     - 46.2 us (slow, no load, 0 pF) to within 2 %
      - wake
    * - EN to 0.9 V in 1 us, 20 us after VIN came up with EN low
      - (same row as above)
-     - (FIGURE: wake_settling_after_supply) to within 2 %
+     - 49.9 us (slow, no load, 0 pF) to within 2 %
      - wake
 
 A low pulse on EN shorter than a few microseconds ends before the enable cell

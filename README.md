@@ -60,52 +60,63 @@ EN, VOUT and the reference across the degeneration resistor as EN rises to 0.9 V
 
 ## Results
 
-The table is the one that `signoff run signoff/lioq.toml` wrote to `build/signoff/lioq/spec/table.md` in the `.ci/run` on a clean clone of commit 4b3037a (error_amp and second_stage extracted, capacitance only; bias_gen, power_stage, overshoot and feedback_divider as schematics with estimated wire loads; signoff labels every row "on the schematic" because part of the netlist is). That run ended with exit 0, in SIGNOFF PASS for error_amp and second_stage and in SIGNOFF OPEN for the regulator, whose only miss is the project's row on the lowest output after a 1 us supply fall at no load (pending, see below). It took 1,333 s of wall time on 8 cores, 1,290 s of them in the regulator's sign-off, and 10,033 CPU-s (9,963 s user, 70 s system).
+The table is the one that `signoff run signoff/lioq.toml` wrote to `build/signoff/lioq/spec/table.md` in the `.ci/run` on a clean clone of commit 28330c4 (error_amp and second_stage extracted, capacitance only; bias_gen, power_stage, overshoot, enable and feedback_divider as schematics with estimated wire loads; signoff labels every row "on the schematic" because part of the netlist is). That run ended in SIGNOFF PASS for error_amp and second_stage and in SIGNOFF OPEN for the regulator, whose only miss is the project's row on the lowest output after a 1 us supply fall at no load (pending, see below), and it caught all three planted circuit faults. Its wall time and CPU time are given under Running it.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| input current at no load, divider included, at 3.3 V and 27 C, taken from a settled transient | at most 4 | 3.0545 | uA | tt | 3.0545 | 3.0545 | met on the schematic |
+| input current at no load, divider included, at 3.3 V and 27 C, taken from a settled transient | at most 4 | 3.0785 | uA | tt | 3.0785 | 3.0785 | met on the schematic |
 | worst output error against 1.2 V at trim code 0, loads of 0, 1 and 10 mA; within the trim range | at most 3.5 | 0.070917 | % | tt | 0.070917 | 0.070917 | met on the schematic |
-| worst output error against 1.2 V at trim code 0, loads of 0, 1 and 10 mA; within the trim range | at most 3.5 | 0.12742 | % | fast | 0.02925 | 0.12742 | met on the schematic |
-| loop broken at the sense pin, at 0, 0.1, 1 and 10 mA, 0 and 100 pF, at both ends of the supply | at least 45 | 60.03 | deg | fast cload=100p iload=0 vdd=3.3 | 60.03 | 88.638 | met on the schematic |
-| 0 to 10 mA in 1 us with 100 pF, drop below the output before the edge | at most 250 | 235.61 | mV | slow | 217.89 | 235.61 | met on the schematic |
-| 10 to 0 mA in 1 us with 100 pF, rise above the output before the edge | at most 200 | 154.23 | mV | slow | 94.908 | 154.23 | met on the schematic |
-| from the start of either edge until the output stays within 1% of its final value | at most 10 | 4.9003 | us | slow | 2.3126 | 4.9003 | met on the schematic |
-| output at 1.6 V and 10 mA against the output at 3.3 V and 10 mA, at -20 C | at most 1 | 0.018409 | % | slow | 0.018409 | 0.018409 | met on the schematic |
-| from the start of a 10 us supply ramp, no load, 100 pF, until the output stays within 2% of final | at most 50 | 28.898 | us | slow | 8.9259 | 28.898 | met on the schematic |
-| from the start of the same ramp until the bias generator's reference current stays within 10% of final | at most 50 | 16.805 | us | slow | 11.821 | 16.805 | met on the schematic |
-| output at 1 mA against 1.2 V after one trim at 27 C, over 1.6 to 3.3 V and -20 to 85 C | at most 1.5 | 0.35535 | % | slow sample 7 | 0.056318 | 0.35535 | met on the schematic |
-| reported beside the trimmed accuracy: the same conditions at trim code 0; no limit | no limit | 0.95152 | % | tt sample 1 | 0.056387 | 2.8312 | measured on the schematic (stretch) |
-| trimmed output voltage, model against transistors | at most 5 | 0.0055819 | mV | fast | 0.0046067 | 0.0055819 | met on the schematic |
-| worst trimmed error across 1,000 model draws | at most 0.8 | 0.4282 | % | slow | 0.38122 | 0.4282 | met on the schematic (stretch) |
-| output noise from 10 Hz to 100 kHz, from .noise, at 1 mA and 100 pF | at most 150 | 201.11 | uVrms | fast | 173.5 | 201.11 | missed on the schematic (stretch) |
-| every loop at once, broken by a probe at V1 between the error amplifier and the stages it drives | at least 45 | 60.913 | deg | tt cload=0 iload=0 vdd=3.3 | 60.913 | 118.49 | met on the schematic |
-| ring of the fastest loop mode after a 5 % load step with a 0.5 ns edge, each swing in percent of the one before, which is the overshoot of the matching second-order step | at most 25 | 24.121 | % | slow cload=0 iload=0 vdd=3.3 | 1.7775 | 24.121 | met on the schematic |
-| input current at no load over 20 fixed-seed mismatch samples, every sample held to the limit | at most 4 | 3.2909 | uA | tt sample 9 | 2.8496 | 3.2909 | met on the schematic |
-| input current at no load at the slow and fast corners, printed for integrators; the specification sets no limit there | no limit | 1.8561 | uA | slow | 1.8561 | 5.5461 | measured on the schematic (stretch) |
-| largest excursion of the reference across the degeneration resistor during the 0 to 10 mA step and back, in percent of its settled value | at most 2 | 0.94156 | % | slow | 0.76147 | 0.94156 | met on the schematic |
-| highest output during the 10 us supply ramp and after it, 10 % above nominal | at most 1.32 | 1.2695 | V | fast | 1.2111 | 1.2695 | met on the schematic |
-| highest output of either copy, at no load and at 10 mA, through start-up and a fall of VIN from 3.3 to 1.6 V in 10 us | at most 1.32 | 1.2706 | V | fast | 1.2155 | 1.2706 | met on the schematic |
-| from the start of the fall until both outputs stay within 2 % of their final values; printed only if both regulate afterwards | at most 50 | 10.954 | us | slow | 4.9485 | 10.954 | met on the schematic |
-| highest output after the bias is released from its dead state with VIN already steady | at most 1.32 | 1.2522 | V | fast | 1.2111 | 1.2522 | met on the schematic |
-| from the release of the dead bias, with VIN steady and no capacitive kick, until the output stays within 2 % of final | at most 50 | 30.79 | us | slow | 13.148 | 30.79 | met on the schematic |
-| highest output during a supply ramp from 0 V in 1 ms and in 100 ms, no load, 100 pF | at most 1.32 | 1.23 | V | fast tramp=1m | 1.2098 | 1.23 | met on the schematic |
+| worst output error against 1.2 V at trim code 0, loads of 0, 1 and 10 mA; within the trim range | at most 3.5 | 0.12742 | % | fast | 0.029333 | 0.12742 | met on the schematic |
+| loop broken at the sense pin, at 0, 0.1, 1 and 10 mA, 0 and 100 pF, at both ends of the supply | at least 45 | 60.027 | deg | fast cload=100p iload=0 vdd=3.3 | 60.027 | 88.642 | met on the schematic |
+| 0 to 10 mA in 1 us with 100 pF, drop below the output before the edge | at most 250 | 235.31 | mV | slow | 217.9 | 235.31 | met on the schematic |
+| 10 to 0 mA in 1 us with 100 pF, rise above the output before the edge | at most 200 | 154.54 | mV | slow | 94.906 | 154.54 | met on the schematic |
+| from the start of either edge until the output stays within 1% of its final value | at most 10 | 4.9101 | us | slow | 2.316 | 4.9101 | met on the schematic |
+| output at 1.6 V and 10 mA against the output at 3.3 V and 10 mA, at -20 C | at most 1 | 0.018325 | % | slow | 0.018325 | 0.018325 | met on the schematic |
+| from the start of a 10 us supply ramp, no load, 100 pF, until the output stays within 2% of final | at most 50 | 34.445 | us | slow | 9.1839 | 34.445 | met on the schematic |
+| from the start of the same ramp until the bias generator's reference current stays within 10% of final | at most 50 | 15.265 | us | slow | 11.805 | 15.265 | met on the schematic |
+| output at 1 mA against 1.2 V after one trim at 27 C, over 1.6 to 3.3 V and -20 to 85 C | at most 1.5 | 0.41971 | % | tt sample 15 | 0.063979 | 0.41971 | met on the schematic |
+| reported beside the trimmed accuracy: the same conditions at trim code 0; no limit | no limit | 1.2703 | % | tt sample 1 | 0.1393 | 2.7288 | measured on the schematic (stretch) |
+| trimmed output voltage, model against transistors | at most 5 | 0.0039969 | mV | slow | 0.0027129 | 0.0039969 | met on the schematic |
+| worst trimmed error across 1,000 model draws | at most 0.8 | 0.51386 | % | slow | 0.44287 | 0.51386 | met on the schematic (stretch) |
+| output noise from 10 Hz to 100 kHz, from .noise, at 1 mA and 100 pF | at most 150 | 201.26 | uVrms | fast | 173.61 | 201.26 | missed on the schematic (stretch) |
+| every loop at once, broken by a probe at V1 between the error amplifier and the stages it drives | at least 45 | 60.838 | deg | tt cload=0 iload=0 vdd=3.3 | 60.838 | 118.43 | met on the schematic |
+| ring of the fastest loop mode after a 5 % load step with a 0.5 ns edge, each swing in percent of the one before, which is the overshoot of the matching second-order step | at most 25 | 24.216 | % | slow cload=0 iload=0 vdd=3.3 | 1.7774 | 24.216 | met on the schematic |
+| input current at no load over 20 fixed-seed mismatch samples, every sample held to the limit | at most 4 | 3.2235 | uA | tt sample 6 | 2.9358 | 3.2235 | met on the schematic |
+| input current at no load at the slow and fast corners, printed for integrators; the specification sets no limit there | no limit | 1.8592 | uA | slow | 1.8592 | 5.5667 | measured on the schematic (stretch) |
+| largest excursion of the reference across the degeneration resistor during the 0 to 10 mA step and back, in percent of its settled value | at most 2 | 0.95433 | % | slow | 0.76112 | 0.95433 | met on the schematic |
+| highest output during the 10 us supply ramp and after it, 10 % above nominal | at most 1.32 | 1.2634 | V | fast | 1.2112 | 1.2634 | met on the schematic |
+| highest output of either copy, at no load and at 10 mA, through start-up and a fall of VIN from 3.3 to 1.6 V in 10 us | at most 1.32 | 1.2645 | V | fast | 1.2153 | 1.2645 | met on the schematic |
+| from the start of the fall until both outputs stay within 2 % of their final values; printed only if both regulate afterwards | at most 50 | 10.95 | us | slow | 4.9486 | 10.95 | met on the schematic |
+| highest output after the bias is released from its dead state with VIN already steady | at most 1.32 | 1.2525 | V | fast | 1.2111 | 1.2525 | met on the schematic |
+| from the release of the dead bias, with VIN steady and no capacitive kick, until the output stays within 2 % of final | at most 50 | 30.844 | us | slow | 13.17 | 30.844 | met on the schematic |
+| highest output during a supply ramp from 0 V in 1 ms and in 100 ms, no load, 100 pF | at most 1.32 | 1.2301 | V | fast tramp=1m | 1.2068 | 1.2301 | met on the schematic |
 | from VIN reaching the low end of the supply range during the ramp until the output stays within 2 % of final, zero where it is in the band by then | at most 50 | 0 | us | tt tramp=1m | 0 | 0 | met on the schematic |
-| reference across the degeneration resistor 200 us after VIN falls from 3.3 V to vfall in 1 us, against its value before the fall | at most 10 | 0.312 | % | slow iload=0 vfall=1.6 | 0.14684 | 0.312 | met on the schematic |
+| reference across the degeneration resistor 200 us after VIN falls from 3.3 V to vfall in 1 us, against its value before the fall | at most 10 | 0.31283 | % | slow iload=0 vfall=1.6 | 0.14684 | 0.31283 | met on the schematic |
 | output against 1.2 V 200 us after the same fall | at most 2 | 0.10433 | % | fast iload=10m vfall=1.6 | 0.023917 | 0.10433 | met on the schematic |
-| highest output through start-up and the same fall, 10 % above nominal | at most 1.32 | 1.2695 | V | fast iload=0 vfall=2.0 | 1.2157 | 1.2695 | met on the schematic |
-| lowest output after the same fall | at least 1.1 | 0.95494 | V | slow iload=0 vfall=1.6 | 0.95494 | 1.1792 | missed on the schematic |
-| time the output spends outside 2 % of 1.2 V after the same fall | at most 10 | 6.1524 | us | slow iload=0 vfall=1.6 | 0.27874 | 6.1524 | met on the schematic |
+| highest output through start-up and the same fall, 10 % above nominal | at most 1.32 | 1.2634 | V | fast iload=0 vfall=2.0 | 1.2156 | 1.2634 | met on the schematic |
+| lowest output after the same fall | at least 1.1 | 0.9552 | V | slow iload=0 vfall=1.6 | 0.9552 | 1.1792 | missed on the schematic |
+| time the output spends outside 2 % of 1.2 V after the same fall | at most 10 | 6.1824 | us | slow iload=0 vfall=1.6 | 0.27429 | 6.1824 | met on the schematic |
 | highest output while VIN falls from 3.3 to 2.0 V in 1 us and rises back in 1 us, 10 % above nominal | at most 1.32 | 1.3171 | V | slow iload=0 | 1.2351 | 1.3171 | met on the schematic |
 | error model: largest deviation of any trim step from 0.5 % of 1.2 V (6.000 mV), from the divider's own runs at every code at -20, 27 and 85 C | at most 0.3 | 0.070846 | mV | fast | 0.0072836 | 0.070846 | met on the schematic |
-| error model: reported beside its trimmed accuracy, the worst error at trim code 0 across the same 1,000 draws; no limit | no limit | 2.9145 | % | tt | 2.9099 | 2.9482 | measured on the schematic (stretch) |
-| error model: output noise from 10 Hz to 100 kHz at 1 mA, from the amplifier's and the divider's own .noise runs and the noise gain | at most 150 | 201.26 | uVrms | fast | 173.5 | 201.26 | missed on the schematic (stretch) |
+| error model: reported beside its trimmed accuracy, the worst error at trim code 0 across the same 1,000 draws; no limit | no limit | 2.4137 | % | tt | 2.3788 | 2.455 | measured on the schematic (stretch) |
+| error model: output noise from 10 Hz to 100 kHz at 1 mA, from the amplifier's and the divider's own .noise runs and the noise gain | at most 150 | 201.26 | uVrms | fast | 173.49 | 201.26 | missed on the schematic (stretch) |
+| from the start of an EN edge to 0.9 V in 1 us, VIN steady, until the output stays within 2 % of final, zero where it never left; 0 and 10 mA, 0 and 100 pF, after 1 ms and after 2 us with EN low | at most 50 | 46.217 | us | slow | 14.348 | 46.217 | met on the schematic |
+| the same settling for an EN edge 20 us after VIN came up with EN low, printed beside the wake-up rows | at most 50 | 49.875 | us | slow | 14.426 | 49.875 | met on the schematic (stretch) |
+| highest output after each EN edge of the wake bench, the one 20 us after VIN came up included, 10 % above nominal | at most 1.32 | 1.2306 | V | fast | 1.204 | 1.2306 | met on the schematic |
+| input current with EN low at no load, with VOUT free and with VOUT held at 1.2 V through 1 kohm, the worse of the two, from the last millisecond of a 4 ms transient | at most 20 | 11.993 | nA | tt | 11.993 | 11.993 | met on the schematic |
+| the same input current with EN low at the slow and fast corners, printed for integrators | no limit | 2.2359 | nA | slow | 2.2359 | 27.601 | measured on the schematic (stretch) |
+| output 200 us after EN falls, no load, 100 pF | at most 0.1 | 0.00012507 | V | fast | 3.921e-08 | 0.00012507 | met on the schematic |
+| highest output through a 10 us VIN ramp from 0 V with EN low and for 4 ms after it, no load, 100 pF | at most 0.1 | 0.091723 | V | fast | 0.075414 | 0.091723 | met on the schematic |
+| EN level at which the on line rises, on a 20 V/s ramp after a supply ramp with EN low; printed only if ON and OFF reached their rails both ways | at most 0.9 | 0.83886 | V | slow vdd=3.3 | 0.48873 | 0.83886 | met on the schematic |
+| EN level at which the on line falls, on the same ramp back down | at least 0.4 | 0.42735 | V | fast vdd=1.6 | 0.42735 | 0.74717 | met on the schematic |
+| rising less falling EN threshold | at least 50 | 59.13 | mV | slow vdd=1.6 | 59.13 | 91.69 | met on the schematic |
+| current of the enable cell with EN high, VIN and EN pin together, the higher of EN at VIN and at 0.9 V, each averaged over the last 300 us of a 500 us hold | at most 50 | 27.447 | nA | slow vdd=3.3 | 3.424 | 27.447 | met on the schematic |
 
 The rows "trimmed output voltage, model against transistors", "worst trimmed error across 1,000 model draws" and the three rows whose text begins with "error model" are figures of the error model (below); the agreement row compares it with the transistors. Every other row is from the transistors.
 
-Rows of the project's own: all-loop margin, ring after a small load step, no-load current over 20 mismatch samples and at slow and fast, reference excursion during the load step, the peaks and recovery times of the supply ramp, the supply fall, the dead start and the slow ramps, the fast supply fall, the line transient, and the model's trim step, untrimmed spread and noise. Two items stand in `signoff/pending`. After a 1 us fall of VIN to 1.6 V at no load the output dips to 0.955 V at slow for a few microseconds, against the row's 1.1 V, after three recorded attempts (`doc/notes/fast-fall-dip.md`). The whole run took 10,033 CPU-s against the target of 10,000 (`doc/notes/cpu-time.md`). The thinnest margins are the ring at slow, no load, 0 pF, 3.3 V (24.1 % against 25 %), the line transient's peak at slow and no load (1.317 V against 1.32 V) and the undershoot at slow (235.6 mV against 250 mV).
+Rows of the project's own: all-loop margin, ring after a small load step, no-load current over 20 mismatch samples and at slow and fast, reference excursion during the load step, the peaks and recovery times of the supply ramp, the supply fall, the dead start and the slow ramps, the fast supply fall, the line transient, the model's trim step, untrimmed spread and noise, and the power-down rows (EN levels and the enable cell's current, wake-up settling and peak, the output and the input current with EN low). Two items stand in `signoff/pending`. After a 1 us fall of VIN to 1.6 V at no load the output dips to 0.955 V at slow for a few microseconds, against the row's 1.1 V, after three recorded attempts (`doc/notes/fast-fall-dip.md`). The whole run took more CPU time than the target of 10,000 CPU-s (`doc/notes/cpu-time.md`). The thinnest margins are the ring at slow, no load, 0 pF, 3.3 V (24.2 % against 25 %), the line transient's peak at slow and no load (1.317 V against 1.32 V), the wake 20 us after the supply came up at slow, no load, 0 pF (49.9 us against 50 us, a stretch row), the falling EN threshold at fast and 1.6 V (0.427 V against 0.4 V) and the wake after 1 ms off at slow, no load, 0 pF (46.2 us against 50 us).
 
-The power-down rows came after that run and are not in the table. The enable cell's four rows were run on their own, with `signoff sim signoff/lioq.toml enable` at tt, slow and fast and `--at vdd=1.6,3.3`, on the cell's schematic, and every one is within its limit. The rising threshold lies between 0.500 and 0.857 V (at most 0.9 V), the falling threshold between 0.436 and 0.760 V (at least 0.4 V), the hysteresis between 63.8 and 97.2 mV (at least 50 mV), and the cell's current with EN high between 3.42 and 27.45 nA (at most 50 nA). They are not signed off until a whole `signoff run` includes them. The wake rows gave (FIGURE: wake_settling and wake_peak, worst of each with its corner, and the run that gave them) against 50 us and 1.32 V. The shutdown rows gave (FIGURE: shutdown_current at tt, shutdown_current_corners at slow and fast, and shutdown_output worst with its corner, from the same run) against 20 nA at tt, no limit at slow and fast, and 0.1 V.
+The three planted circuit faults are the pull-down on VOUT drawn at 0.4u for 4u (caught by the no-load current), the divider segment XRSP3 drawn at 3.03 um for 3.33 um (caught by the model's trim step) and the switch in XMI2's source gated by OFF where ON was meant (caught by the input current with EN low, 25.3 uA against 20 nA at tt in a single `signoff sim` of the patched copy).
 
 ## Error model
 
@@ -121,9 +132,9 @@ The model bench (`lioq/model_bench.py`, bench `model`) makes those runs at each 
 
 | corner | model against transistors | trim code, transistors and model | trimmed / untrimmed over 1,000 draws | largest step deviation | output noise (model) |
 |---|---|---|---|---|---|
-| tt | 5.1 uV | 0, 0 | 0.381 % / 2.91 % | 0.007 mV | 178.6 uVrms |
-| slow | 4.6 uV | 0, 0 | 0.428 % / 2.91 % | 0.044 mV | 173.5 uVrms |
-| fast | 5.6 uV | 0, 0 | 0.383 % / 2.95 % | 0.071 mV | 201.3 uVrms |
+| tt | 2.7 uV | 0, 0 | 0.467 % / 2.41 % | 0.007 mV | 178.6 uVrms |
+| slow | 4.0 uV | 0, 0 | 0.514 % / 2.46 % | 0.044 mV | 173.5 uVrms |
+| fast | 3.2 uV | 0, 0 | 0.443 % / 2.38 % | 0.071 mV | 201.3 uVrms |
 
 The figures are from the clean-clone run above, and every one but the transistors' code is a model figure. The amplifier gives 88 to 94 % of the output noise power, the divider 6 to 11 % and the reference's 20 kohm source about 0.6 %. The datasheet compares the model's spreads and noise with the transistors.
 
@@ -157,7 +168,7 @@ Its own sign-off, `signoff run signoff/error_amp.toml`, ended in SIGNOFF PASS in
 
 ## Running it
 
-Two commands do all the set-up and the work. The first runs the main job, the whole sign-off of every configuration in `signoff/`. The second runs the tests: pytest, then the whole sign-off, then it prints the open items in `signoff/pending` and the wall time of each sign-off run. CI (`.ci/run`) calls the second.
+Two commands do all the set-up and the work. The first runs the main job, the whole sign-off of every configuration in `signoff/`. The second runs the tests: pytest, then the whole sign-off, then it prints the open items in `signoff/pending` and the wall time of each sign-off run. CI (`.ci/run`) calls the second. The last clean-clone `.ci/run` (commit 28330c4) ended with exit 0 after 3,256 s of wall time on 8 cores and printed a CPU time of 20,183 s, twice the target of 10,000 CPU-s (see `signoff/pending`).
 
 ```
 make signoff
@@ -166,7 +177,7 @@ make test
 
 Both start with `make setup`, which makes a virtual environment in `build/venv` with `python3 -m venv` and installs `requirements.txt` into it. pytest, the curves and the command benches of the sign-off run from that environment, and `make clean` removes it with the rest of `build`.
 
-While designing, one bench runs at one corner with `make bench BENCH=loop CORNER=fast` (that is `signoff sim signoff/lioq.toml loop --corner fast`). `make plots` draws the layout pictures and the datasheet's curves, running the `signoff sim` commands that each caption names into `build/plots`, which takes (FIGURE: CPU time that plot_curves prints at the end of make plots, with the three wake runs) on two cores.
+While designing, one bench runs at one corner with `make bench BENCH=loop CORNER=fast` (that is `signoff sim signoff/lioq.toml loop --corner fast`). `make plots` draws the layout pictures and the datasheet's curves, running the `signoff sim` commands that each caption names into `build/plots`, which took 3,102 CPU-s of runs in its last use, two at a time, with the three wake runs among them.
 
 The project needs `signoff`, the sign-off tool installed on this machine (`signoff help`), and ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on items listed in `signoff/pending`, and each of those rows says why.
 

@@ -56,3 +56,5 @@ After that run the model bench's regulator points went from six transients from 
 
 ## Power-down benches
 The wake bench first ran four copies of the regulator (0 and 10 mA, 0 and 100 pF) in one transient per corner. With the first-order steps that the static off state needs (doc/notes/off-state-integration.md) it had used more than 1,170 CPU-s at slow before it was stopped, because every copy took the steps of the busiest one. A single copy of the same deck took 162 s (no load, 0 pF) and 176 s (10 mA, 100 pF) at slow, so the bench now runs one copy and its four loads in turn, each transient stepping the three EN edges (after the supply came up, after 1 ms off and after 2 us off) inside it. The shutdown bench keeps its three copies in one transient, because only one of them regulates and the two that stay off take long steps; it took about 240 s at tt. The planted fault of the off state reruns that bench at tt only, because its row is set at tt.
+
+The clean-clone `.ci/run` of commit 2d59836, with the wake and shutdown benches in place, failed at six loop points and took 14,095 CPU-s in 2,664 s of wall time. With the loop bench's operating-point transients by backward Euler, the run of commit 28330c4 passed and took 20,183 CPU-s in 3,256 s. In both runs `make plots` shared the 8 cores for about the first 17 minutes. At the points compared the first-order operating points moved the margins by under 0.03 deg and the ring by 0.02 % (slow, no load, 0 pF, 3.3 V: 88.597 against 88.596 deg, 24.216 against 24.197 %). Cheaper operating points for the loop bench were not tried yet.
