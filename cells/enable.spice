@@ -34,7 +34,7 @@ XCoff VIN   OFF cap_cmim w=14u l=14u                 $ 0.29 pF
 * EN pull-down
 * The gate is on OFF, not VIN: with its gate at VIN this device would take 0.5 uA
 * from EN at 3.3 V, ten times the budget of the on state.
-XMpd  EN    OFF VSS VSS sg13_hv_nmos w=0.15u l=100u  $ holds a floating EN low while off, about 1 uA at 3.3 V; short, so OFF carries little gate
+XMpd  EN    OFF VSS VSS sg13_hv_nmos w=0.15u l=100u  $ holds a floating EN low while off, up to 0.54 uA from EN at 0.9 V with VIN at 3.3 V; short, so OFF carries little gate
 
 * VOUT pull-down
 XRpd  VOUT  npd VSS rhigh w=2u l=14.7u               $ 7.35 squares, 10 kohm at tt
