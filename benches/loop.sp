@@ -12,10 +12,10 @@ rref vref_src vref 20k
 cref vref 0 1p
 ren vin en 10k
 xen   vin 0 en vout on off enable
-xbias vin 0 vbp vbpc vbn vbnc vbps vref v1b v2 vout on off bias_gen
+xbias vin 0 vbp vbpc vbn vbnc vbps vref hold vout on off bias_gen
 xea   vin 0 vref vfb v1a vout vbp vbpc vbn vbnc error_amp
 xss   vin 0 v1b v2 vbps vout second_stage
-xpw   vin vout v1b v2 power_stage
+xpw   vin vout v1b v2 hold power_stage
 xos   vin vout 0 vbp v1b off overshoot
 xfb   vsns 0 vfb vin vout 0 0 0 0 feedback_divider
 vpr1 v1b v1a dc 0 ac 0

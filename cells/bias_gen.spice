@@ -1,6 +1,6 @@
 * bias_gen: rhigh-degenerated beta-multiplier reference, 100 nA per unit branch
 
-.subckt bias_gen VIN VSS VBP VBPC VBN VBNC VBPS VREF V1 V2 VOUT ON OFF
+.subckt bias_gen VIN VSS VBP VBPC VBN VBNC VBPS VREF HOLD VOUT ON OFF
 
 * PMOS sources and cascodes
 XMP1 pa VBP VIN VIN sg13_hv_pmos w=1u l=4u ng=1  $ unit source, so VBP fits the other blocks
@@ -133,10 +133,10 @@ XMG2 deadlow det VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1  $ no hold from here whil
 XMG3 deadlow VOUT VSS VSS sg13_hv_nmos w=1u l=1u ng=1  $ VOUT above about 0.6 V keeps the pass devices on through a restart
 XMB1P okn ok VIN VIN sg13_hv_pmos w=0.3u l=2u ng=1  $ two inverters square up ok
 XMB1N okn ok VSS VSS sg13_hv_nmos w=0.3u l=2u ng=1
-XMB2P hold okn VIN VIN sg13_hv_pmos w=0.3u l=2u ng=1
-XMB2N hold okn VSS VSS sg13_hv_nmos w=0.3u l=2u ng=1
-XMH1 V1 hold VIN VIN sg13_hv_pmos w=2u l=0.5u ng=1  $ outruns the error amplifier on V1
-XMH2 V2 hold VIN VIN sg13_hv_pmos w=10u l=0.5u ng=1  $ outruns the second stage on V2, and lifts V2 ahead of MP on a ramp with EN low
+XMB2P HOLD okn VIN VIN sg13_hv_pmos w=0.3u l=2u ng=1  $ drives the hold line, low to hold
+XMB2N HOLD okn VSS VSS sg13_hv_nmos w=0.3u l=2u ng=1
+* The hold's pull-ups on V1 and V2 sit in power_stage, beside the pass devices, so only
+* the hold line crosses the macro and V1 and V2 stay short.
 
 * start-up coupling
 * During a VIN ramp these lift the NMOS gate and cascode lines. Each capacitor acts through
@@ -154,7 +154,7 @@ XMDNC knc knc vbnc_core VSS sg13_hv_nmos w=1u l=1u ng=1  $ same for the cascode 
 * rail. det is held at VSS too, so every wake starts from the dead-start state however
 * short the off state was; left alone it keeps its live level for tens of microseconds.
 * The 3 mm stack keeps running, because a switch in it would leave its channel charge to
-* drain onto det for hundreds of microseconds after a wake. ok low holds V1 and V2 at VIN.
+* drain onto det for hundreds of microseconds after a wake. ok low drives the hold line low, which holds V1 and V2 at VIN in power_stage.
 XMCP1 VBP ON VIN VIN sg13_hv_pmos w=0.3u l=1u ng=1  $ clamps only, nothing fights them while off
 XMCP2 VBPC ON VIN VIN sg13_hv_pmos w=0.3u l=1u ng=1
 XMCP3 VBPS ON VIN VIN sg13_hv_pmos w=0.3u l=1u ng=1
@@ -165,7 +165,7 @@ XMCN4 VBNC OFF VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1
 XMCN5 det OFF VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1  $ across XCDT
 XMCN6 deadlow OFF VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1
 XMCN7 ok OFF VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1  $ hold on, V1 and V2 at VIN
-XMCN8 hold OFF VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1  $ hold on early in a VIN ramp, before the inverters work
+XMCN8 HOLD OFF VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1  $ hold on early in a VIN ramp, before the inverters work
 
 * estimated wire loads
 Cw_vbp VBP VSS 30f  $ estimated wire load

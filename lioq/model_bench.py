@@ -34,7 +34,7 @@ SETTLE_S = 50e-6
 SETTLED_V = 10e-6
 
 # The bias generator, the one line to edit when its ports change
-BIAS_GEN = "xbias vin 0 vbp vbpc vbn vbnc vbps vref v1 v2 vout on off bias_gen"
+BIAS_GEN = "xbias vin 0 vbp vbpc vbn vbnc vbps vref hold vout on off bias_gen"
 
 # Noise contributors of the amplifier's loop, by instance
 NOISE_GROUPS = {"xbias": "bias_gen", "xea": "error_amp", "xss": "second_stage", "xpw": "power_stage",
@@ -270,7 +270,7 @@ def amplifier_circuit(header, load_a):
         BIAS_GEN,
         "xea vin 0 vref vfb v1 vout vbp vbpc vbn vbnc error_amp",
         "xss vin 0 v1 v2 vbps vout second_stage",
-        "xpw vin vout v1 v2 power_stage",
+        "xpw vin vout v1 v2 hold power_stage",
         "xos vin vout 0 vbp v1 off overshoot",
         "xen vin 0 en vout on off enable",
         "ren vin en 10k",

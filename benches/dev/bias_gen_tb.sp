@@ -16,7 +16,7 @@ RSUP vsrc vin 1
 VCELL vin vin_cell 0
 
 * enabled: ON at VIN, OFF at VSS
-XBIAS vin_cell 0 vbp vbpc vbn vbnc vbps vref v1 v2 vout vin_cell 0 bias_gen
+XBIAS vin_cell 0 vbp vbpc vbn vbnc vbps vref hold vout vin_cell 0 bias_gen
 
 * reference pin, pass-device gates and an output still at VSS
 VREFB vref 0 0.5
