@@ -9,6 +9,8 @@ CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+# user and system time of a configuration's run and all that it waits for
+CPU_TIME = /usr/bin/time -f "CPU time of signoff run $$config: %U s user, %S s system"
 
 .PHONY: setup signoff test pytest bench layout plots clean
 
@@ -28,7 +30,7 @@ $(VENV)/installed: requirements.txt
 signoff: setup layout
 	@for config in $(CONFIGS); do \
 	  start=$$(date +%s); \
-	  signoff run $$config || exit $$?; \
+	  $(CPU_TIME) signoff run $$config || exit $$?; \
 	  echo "wall time of signoff run $$config: $$(( $$(date +%s) - start )) s"; \
 	done
 
@@ -39,7 +41,7 @@ test: setup layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  start=$$(date +%s); \
-	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
+	  $(CPU_TIME) signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
 	  code=$${PIPESTATUS[0]}; \
 	  echo "wall time of signoff run $$config: $$(( $$(date +%s) - start )) s"; \
 	  [ $$code -eq 0 ] || status=$$code; \

@@ -18,6 +18,8 @@ xss   vin 0 v1b v2 vbps vout second_stage
 xpw   vin vout v1b v2 hold power_stage
 xos   vin vout 0 vbp v1b off overshoot
 xfb   vsns 0 vfb vin vout 0 0 0 0 feedback_divider
+xwire vin 0 vout vfb hold top_wiring
+.include ../cells/top_wiring.spice
 vpr1 v1b v1a dc 0 ac 0
 ipr1 0 v1a dc 0 ac 0
 vpr2 vsns vout dc 0 ac 0
@@ -30,6 +32,12 @@ cl vout 0 {cload}
 * of the fastest loop mode.
 bload vout 0 i = tanh(max(v(vout), 0)/0.1)*(iload + istep*(uramp(time - step_at) - uramp(time - step_at - step_edge))/step_edge)
 
+* The enable cell starts on. From rest it would first hold the regulator off, and
+* in that off state the second-order steps of the transient operating point stopped
+* with 'Timestep too small' at some points at 1.6 V, as they do in the wake bench.
+* The transient from rest takes these values as its start (UIC).
+.ic v(en)={vdd} v(on)={vdd} v(off)=0 v(xen.sense)=0 v(xen.n1)={vdd} v(xen.ncs)={vdd} v(xen.nhy)={vdd}
+
 .control
 * The operating point comes from a 150 us transient from rest, because the
 * self-biased loop has a dead state that plain Newton steps can land on. At
@@ -41,11 +49,6 @@ bload vout 0 i = tanh(max(v(vout), 0)/0.1)*(iload + istep*(uramp(time - step_at)
 * and the step below repeat this transient from rest. The four AC analyses
 * solve the same operating point, and the first one keeps it (plot op1) for
 * the regulation check, so no separate op is run.
-* The operating-point transients take backward Euler steps (order 1). From rest
-* the enable cell first holds the regulator off and then wakes it, and there the
-* second-order steps stopped with 'Timestep too small' at six of the 48 points, all
-* at 1.6 V, as they do in the wake bench's off state.
-option maxord=1
 optran 0 0 0 200n 150u 0
 option keepopinfo
 

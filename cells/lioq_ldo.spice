@@ -1,4 +1,6 @@
 * lioq_ldo: output-capacitorless LDO top
+.include top_wiring.spice
+
 .subckt lioq_ldo VIN VSS VOUT VSNS VREF TRIM0 TRIM1 TRIM2 TRIM3 EN
 xen   VIN VSS EN VOUT ON OFF enable
 xbias VIN VSS VBP VBPC VBN VBNC VBPS VREF HOLD VOUT ON OFF bias_gen
@@ -7,4 +9,5 @@ xss   VIN VSS V1 V2 VBPS VOUT second_stage
 xpw   VIN VOUT V1 V2 HOLD power_stage
 xos   VIN VOUT VSS VBP V1 OFF overshoot
 xfb   VSNS VSS VFB VIN VOUT TRIM0 TRIM1 TRIM2 TRIM3 feedback_divider
+xwire VIN VSS VOUT VFB HOLD top_wiring
 .ends lioq_ldo

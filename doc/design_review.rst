@@ -273,7 +273,7 @@ their runs has been made yet.
      - high
      - XMH1 and XMH2 move into power_stage, and only the hold line crosses the macro.
      - the macro script prints the capacitance of each net between blocks; load_step at slow on the macro
-     - Not built or run yet.
+     - XMH1 and XMH2 are in power_stage, and bias_gen drives only the hold line, which carries an estimated 40 fF in the top's wiring include. ``signoff sim signoff/lioq.toml load_step --corner slow`` and ``dead_start --corner slow`` on the schematic, before any of the loop's other leaves were drawn, read an undershoot of 235.46 mV (235.31 mV in the last clean-clone run), overshoot 154.58 mV (154.54), settling 4.907 us (4.910), and a dead start settling in 30.84 us with a peak of 1.2112 V (30.84 us, 1.2111 V). The macro's own figure waits for the drawn top.
    * - R33
      - Only load_step and the no-load current were planned on the macro. The rows with the thinnest margins (the ring, the line-step peak, the phase margins and the fast fall) stay in ``signoff/lioq.toml``, where a schematic top with no wiring joins the leaves, and a drawn leaf loses its estimated wire loads. Those rows would pass on less capacitance than the product has and be labelled extracted. The loop bench can't run on the flat macro, and a macro bench whose fixture still includes the schematic top hands ngspice two definitions of lioq_ldo.
      - high

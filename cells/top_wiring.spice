@@ -1,0 +1,5 @@
+* top_wiring: estimated loads of the nets between the blocks, until the macro is drawn
+.subckt top_wiring VIN VSS VOUT VFB HOLD
+* the hold line runs from bias_gen's corner to power_stage, about 250 um of Metal3
+Cw_hold HOLD VSS 40f  $ estimated wire load
+.ends top_wiring
