@@ -6,5 +6,4 @@ XMp    VOUT V2 VIN VIN sg13_hv_pmos w=700u l=0.4u ng=70  $ 10 mA at VSD 0.35 V, 
 * bias is dead with VOUT down, and while EN is low
 XMH1   V1 HOLD VIN VIN sg13_hv_pmos w=2u l=0.5u ng=1     $ outruns the error amplifier on V1
 XMH2   V2 HOLD VIN VIN sg13_hv_pmos w=10u l=0.5u ng=1    $ outruns the second stage on V2, and lifts V2 ahead of MP on a ramp with EN low
-Cw_out VOUT VIN 50f   $ estimated wire load
 .ends power_stage

@@ -1,0 +1,237 @@
+# power_stage layout from the kit's device generators, written to power_stage.gds in the working folder (um throughout)
+
+source [file join [file dirname [info script]] draw.tcl]
+source [file join [file dirname [info script]] path_resistance.tcl]
+
+# generator cell placed with its own origin at (x, y)
+proc place {name x y args} {
+    set cell [magic::gencell_makecell sg13g2::sg13_hv_pmos {*}$args guard 0 viagate 0 doports 0]
+    getcell $cell child 0 0 parent ${x}um ${y}um
+    identify $name
+}
+
+# Square cuts of one via level over a rectangle, at the pitch of the kit's array rules,
+# centred in the rectangle less the border. Each cut is painted alone, so the GDS holds
+# exactly the cuts counted here. Returns the number of cuts.
+proc cuts {type x1 y1 x2 y2 size space border} {
+    set pitch [expr {$size + $space}]
+    set nx [expr {int(($x2 - $x1 - 2 * $border + $space) / $pitch + 1e-9)}]
+    set ny [expr {int(($y2 - $y1 - 2 * $border + $space) / $pitch + 1e-9)}]
+    set x0 [expr {($x1 + $x2 - $nx * $pitch + $space) / 2.0}]
+    set y0 [expr {($y1 + $y2 - $ny * $pitch + $space) / 2.0}]
+    # the painted square is the cut and the enclosure that Magic's output rule strips
+    set grow [dict get {via1 0.005 via2 0.005 via3 0.005 via4 0.005 via5 0.1 via6 0.5} $type]
+    for {set i 0} {$i < $nx} {incr i} {
+        for {set j 0} {$j < $ny} {incr j} {
+            set cx [expr {$x0 + $i * $pitch}]
+            set cy [expr {$y0 + $j * $pitch}]
+            rect $type [expr {$cx - $grow}] [expr {$cy - $grow}] \
+                [expr {$cx + $size + $grow}] [expr {$cy + $size + $grow}]
+        }
+    }
+    return [expr {$nx * $ny}]
+}
+
+# A strap: plates from Metal2 to TopMetal1 over one box, with full via arrays between them,
+# TopMetal1 carried on west to x = 0. Returns the cuts of each level.
+proc strap {x1 y1 x2 y2} {
+    set counts [dict create]
+    foreach layer {metal2 metal3 metal4 metal5} {
+        rect $layer $x1 $y1 $x2 $y2
+    }
+    rect metal6 0 $y1 $x2 $y2
+    foreach level {2 3 4} {
+        dict set counts Via$level [cuts via$level $x1 $y1 $x2 $y2 0.19 0.29 0.1]
+    }
+    dict set counts TopVia1 [cuts via5 $x1 $y1 $x2 $y2 0.42 0.42 0.42]
+    return $counts
+}
+
+proc build {} {
+    drc off
+    load power_stage
+    units microns
+    box values 0 0 0 0
+
+    # Floorplan. The west edge lies on the macro's edge and carries VIN and VOUT. MSP sits
+    # at the east end of both rows, facing error_amp, with V1 and HOLD on the east edge;
+    # second_stage lies north of MP, where V2 leaves on the north edge.
+    set pitch 0.78
+    set hold_pitch 0.88
+    set fingers 35
+    set sub_fingers 4
+    set finger_w 10.0
+    set plate_gap 5.6
+    set vin_h 5.0
+    set vout_h 6.0
+    set bar_w 12.0
+    set ring_w 1.0
+    set hold2_x [expr {$ring_w + 0.6 + $hold_pitch / 2.0}]
+    set v2_x [expr {$hold2_x + $hold_pitch / 2.0 + 0.72}]
+    set mp_x0 4.2
+    set mp_x [expr {$mp_x0 + $fingers * $pitch / 2.0}]
+    set msp_x0 [expr {$mp_x0 + ($fingers + 2) * $pitch}]
+    set msp_x [expr {$msp_x0 + $sub_fingers * $pitch / 2.0}]
+    set msp_x1 [expr {$msp_x0 + $sub_fingers * $pitch}]
+    set v1_x [expr {$msp_x1 + 0.82}]
+    set hold1_x [expr {$v1_x + 0.7 + $hold_pitch / 2.0}]
+    set ring_e [expr {$hold1_x + $hold_pitch / 2.0 + 0.6}]
+    set right [expr {$ring_e + 1.0}]
+    set row2_y [expr {$vin_h + $plate_gap}]
+    set row1_y [expr {$row2_y + 2 * $plate_gap + $vout_h}]
+    set top [expr {$row1_y + $plate_gap + $vin_h}]
+    set plate_x1 [expr {$mp_x0 - 0.24}]
+    set plate_x2 [expr {$msp_x1 + 0.24}]
+
+    # devices: MP and MSP in two rows, the hold pull-ups at the ends of the upper row
+    foreach row {1 2} {
+        set y [set row${row}_y]
+        place XMp_$row $mp_x $y w $finger_w l 0.4 nf $fingers conn_gates 1
+        place XMsp_$row $msp_x $y w $finger_w l 0.4 nf $sub_fingers conn_gates 1
+    }
+    place XMH2 $hold2_x $row1_y w 10 l 0.5 nf 1
+    place XMH1 $hold1_x $row1_y w 2 l 0.5 nf 1
+
+    # one ntap ring round both rows, its top and bottom sides under the VIN straps
+    set ring_y1 [expr {$vin_h / 2.0}]
+    set ring_y2 [expr {$top - $vin_h / 2.0}]
+    rect nwell [expr {$ring_w - 0.8}] [expr {$ring_y1 - 1.0}] [expr {$ring_e + 0.8}] [expr {$ring_y2 + 1.0}]
+    box values [expr {($ring_w + $ring_e) / 2.0}] [expr {($ring_y1 + $ring_y2) / 2.0}] \
+        [expr {($ring_w + $ring_e) / 2.0}] [expr {($ring_y1 + $ring_y2) / 2.0}]
+    sg13g2::guard_ring [expr {$ring_e - $ring_w}] [expr {$ring_y2 - $ring_y1}] \
+        [dict merge $sg13g2::ruleset {plus_diff_type hvnsd plus_contact_type hvnsc sub_type nwell
+            guard_sub_surround 0.62 sub_surround 0.62 full_metal 1}]
+    # The thick-oxide marker that Magic writes over a lone ring side is 0.84 um wide, under
+    # the 0.86 um of TGO.f, so the top and bottom sides get a wider tap diffusion.
+    foreach y [list $ring_y1 $ring_y2] {
+        rect hvnsd [expr {$ring_w - 0.15}] [expr {$y + 0.15}] [expr {$ring_e + 0.15}] [expr {$y + 0.19}]
+        rect hvnsd [expr {$ring_w - 0.15}] [expr {$y - 0.19}] [expr {$ring_e + 0.15}] [expr {$y - 0.15}]
+        rect metal1 $plate_x1 [expr {$y - 0.15}] $plate_x2 [expr {$y + 0.15}]
+        cuts via1 $plate_x1 [expr {$y - 0.15}] $plate_x2 [expr {$y + 0.15}] 0.19 0.29 0.05
+    }
+
+    # drains and sources: Metal2 widened over every stripe, sources out to the VIN straps,
+    # drains to the VOUT strap between the rows
+    set half [expr {$finger_w / 2.0}]
+    set sources 0
+    set drains 0
+    foreach row {1 2} {
+        set y [set row${row}_y]
+        set out [expr {$row == 1 ? 1 : -1}]
+        foreach {x0 nf} [list $mp_x0 $fingers $msp_x0 $sub_fingers] {
+            for {set k 0} {$k <= $nf} {incr k} {
+                set x [expr {$x0 + $k * $pitch}]
+                if {$k % 2 == 0} {
+                    set end [expr {$y + $out * $plate_gap}]
+                    incr sources
+                } else {
+                    set end [expr {$y - $out * $plate_gap}]
+                    incr drains
+                }
+                rect metal2 [expr {$x - 0.24}] [expr {min($y - $half + 0.03, $end)}] \
+                    [expr {$x + 0.24}] [expr {max($y + $half - 0.03, $end)}]
+            }
+        }
+    }
+    # the generator's via1 column on each stripe of a 10 um finger, as counted in the written GDS
+    set stripe_cuts 24
+
+    # straps
+    set vin_top [strap $plate_x1 [expr {$row1_y + $plate_gap}] $plate_x2 $top]
+    set vin_bottom [strap $plate_x1 0 $plate_x2 $vin_h]
+    set vout [strap $plate_x1 [expr {$row2_y + $plate_gap}] $plate_x2 [expr {$row1_y - $plate_gap}]]
+
+    # VIN bar on TopMetal2 over the west end, joined to both VIN straps
+    rect metal7 0 0 $bar_w $top
+    set bar_cuts 0
+    foreach y1 [list 0 [expr {$top - $vin_h}]] {
+        incr bar_cuts [cuts via6 0 $y1 $bar_w [expr {$y1 + $vin_h}] 0.9 1.06 0.5]
+    }
+
+    # gates: both gate lines of every row out to the V2 and V1 spines
+    foreach row {1 2} {
+        set y [set row${row}_y]
+        foreach side {1 -1} {
+            set yg [expr {$y + $side * 5.22}]
+            rect metal1 [expr {$v2_x - 0.2}] [expr {$yg - 0.105}] [expr {$mp_x0 + 0.1}] [expr {$yg + 0.105}]
+            rect via1 [expr {$v2_x - 0.1}] [expr {$yg - 0.1}] [expr {$v2_x + 0.1}] [expr {$yg + 0.1}]
+            rect metal1 [expr {$msp_x1 - 0.1}] [expr {$yg - 0.105}] [expr {$v1_x + 0.2}] [expr {$yg + 0.105}]
+            rect via1 [expr {$v1_x - 0.1}] [expr {$yg - 0.1}] [expr {$v1_x + 0.1}] [expr {$yg + 0.1}]
+        }
+    }
+    set spine_y1 [expr {$row2_y - 5.42}]
+    rect metal2 [expr {$v2_x - 0.2}] $spine_y1 [expr {$v2_x + 0.2}] $top
+    rect metal2 [expr {$v1_x - 0.2}] $spine_y1 [expr {$v1_x + 0.2}] [expr {$row1_y + 5.42}]
+
+    # hold pull-ups: drains on the spines, sources on the ring, gates on the HOLD line
+    set hold_y [expr {$row1_y + 5.7}]
+    foreach {x h drain_side} [list $hold2_x 5.0 1 $hold1_x 1.0 -1] {
+        set xd [expr {$x + $drain_side * $hold_pitch / 2.0}]
+        set xs [expr {$x - $drain_side * $hold_pitch / 2.0}]
+        set xv [expr {$drain_side > 0 ? $v2_x : $v1_x}]
+        rect metal2 [expr {min($xd, $xv) - 0.1}] [expr {$row1_y - $h + 0.03}] \
+            [expr {max($xd, $xv) + 0.1}] [expr {$row1_y + $h - 0.03}]
+        set xr [expr {$drain_side > 0 ? $ring_w : $ring_e}]
+        rect metal1 [expr {min($xs, $xr) - 0.08}] [expr {$row1_y - $h + 0.07}] \
+            [expr {max($xs, $xr) + 0.08}] [expr {$row1_y + $h - 0.07}]
+        rect metal1 [expr {$x - 0.25}] [expr {$row1_y + $h + 0.14}] [expr {$x + 0.25}] [expr {$hold_y + 0.1}]
+        rect metal1 [expr {$x - 0.25}] [expr {$row1_y - $h - 0.35}] [expr {$x + 0.25}] [expr {$row1_y - $h - 0.14}]
+    }
+    rect metal1 [expr {$hold2_x - 0.25}] [expr {$hold_y - 0.1}] [expr {$hold1_x + 0.25}] [expr {$hold_y + 0.1}]
+    rect metal1 [expr {$hold1_x - 0.25}] [expr {$hold_y - 0.15}] [expr {$hold1_x + 0.25}] [expr {$hold_y + 0.15}]
+    rect via1 [expr {$hold1_x - 0.1}] [expr {$hold_y - 0.1}] [expr {$hold1_x + 0.1}] [expr {$hold_y + 0.1}]
+
+    # ports
+    pin VIN metal7 0 0 $bar_w $top
+    pin VOUT metal6 0 [expr {$row2_y + $plate_gap}] 2.0 [expr {$row1_y - $plate_gap}]
+    pin V2 metal2 [expr {$v2_x - 0.2}] [expr {$top - 1.0}] [expr {$v2_x + 0.2}] $top
+    pin V1 metal2 [expr {$v1_x - 0.2}] [expr {$row1_y + 2.8}] $right [expr {$row1_y + 3.2}]
+    pin HOLD metal2 [expr {$hold1_x - 0.15}] [expr {$hold_y - 0.2}] $right [expr {$hold_y + 0.2}]
+
+    # the kit's guard ring sets the cell's fixed bounding box, so it is set again to the whole cell
+    select top cell
+    units internal
+    property FIXED_BBOX [box values]
+    units microns
+    puts "power_stage: [box values] um"
+
+    # Power paths, pin to devices. The plates of a strap carry the current only across their
+    # own thickness, between arrays stacked over the same box. The TopMetal1 of a strap and
+    # each stripe over a finger are fed from one end and give up their current evenly along
+    # the row, and each stripe runs through from its strap to the finger.
+    set current 10.0
+    set row_run [expr {$plate_x2 - $plate_x1}]
+    set vin_path [list \
+        [list metal TopMetal2 [expr {$bar_w / 2.0}] $vin_h 2 through] \
+        [list via TopVia2 $bar_cuts] \
+        [list metal TopMetal1 [expr {$plate_x2 - $bar_w / 2.0}] $vin_h 2 end] \
+        [list via TopVia1 [expr {[dict get $vin_top TopVia1] + [dict get $vin_bottom TopVia1]}]] \
+        [list via Via4 [expr {[dict get $vin_top Via4] + [dict get $vin_bottom Via4]}]] \
+        [list via Via3 [expr {[dict get $vin_top Via3] + [dict get $vin_bottom Via3]}]] \
+        [list via Via2 [expr {[dict get $vin_top Via2] + [dict get $vin_bottom Via2]}]] \
+        [list metal Metal2 $vin_h $row_run 2 end] \
+        [list metal Metal2 [expr {$plate_gap - $half}] 0.48 $sources through] \
+        [list metal Metal2 $finger_w 0.48 $sources end] \
+        [list via Via1 [expr {$sources * $stripe_cuts}]]]
+    set vout_path [list \
+        [list metal TopMetal1 $plate_x1 $vout_h 1 through] \
+        [list metal TopMetal1 $row_run $vout_h 1 end] \
+        [list via TopVia1 [dict get $vout TopVia1]] \
+        [list via Via4 [dict get $vout Via4]] \
+        [list via Via3 [dict get $vout Via3]] \
+        [list via Via2 [dict get $vout Via2]] \
+        [list metal Metal2 [expr {$vout_h / 2.0}] $row_run 2 end] \
+        [list metal Metal2 [expr {$plate_gap - $half}] 0.48 $drains through] \
+        [list metal Metal2 $finger_w 0.48 $drains end] \
+        [list via Via1 [expr {$drains * $stripe_cuts}]]]
+    path::check VIN $vin_path $current 0.25
+    path::check VOUT $vout_path $current 0.25
+
+    gds write power_stage.gds
+}
+
+if {[catch build message]} {
+    puts stderr "power_stage layout failed: $message"
+    exit 1
+}
+exit 0
