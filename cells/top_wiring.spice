@@ -2,4 +2,6 @@
 .subckt top_wiring VIN VSS VOUT VFB HOLD
 * the hold line runs from bias_gen's corner to power_stage, about 250 um of Metal3
 Cw_hold HOLD VSS 40f  $ estimated wire load
+* VOUT's straps from power_stage to the pin and the blocks it feeds
+Cw_vout VOUT VIN 50f  $ estimated wire load
 .ends top_wiring
