@@ -30,8 +30,4 @@ XMdis  VOUT ndis VSS VSS sg13_hv_nmos w=10u l=1u    $ discharge device, mA when 
 * turn XMdis on against a source that holds VOUT up.
 XMCpg  npg  OFF  VSS VSS sg13_hv_nmos w=0.3u l=1u   $ clamp, Cr pulls the gate below VSS as VOUT falls
 XMCdis ndis OFF  VSS VSS sg13_hv_nmos w=0.3u l=1u   $ clamp
-
-* estimated wire loads
-Cw_pg  npg  VSS 5f   $ estimated wire load
-Cw_dis ndis VSS 5f   $ estimated wire load
 .ends overshoot

@@ -1,0 +1,304 @@
+# overshoot layout from the kit's device generators, written to overshoot.gds in the working folder (um throughout)
+
+source [file join [file dirname [info script]] draw.tcl]
+
+proc hline {layer y x1 x2 {half 0.14}} {
+    rect $layer [expr {min($x1, $x2)}] [expr {$y - $half}] [expr {max($x1, $x2)}] [expr {$y + $half}]
+}
+
+proc vline {layer x y1 y2 {half 0.1}} {
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
+}
+
+# vias from metal $from up to metal $to at one point, with pads on the metals between
+proc stack {from to x y} {
+    for {set m $from} {$m < $to} {incr m} {
+        if {$m > $from} {
+            rect metal$m [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        }
+        rect via$m [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    }
+}
+
+# A generator device in its own guard ring, centred at (x, y). Gates are joined
+# on both contacts without vias, and the script adds a via where a gate is wired.
+proc device {type name x y w l nf} {
+    set cell [magic::gencell_makecell sg13g2::sg13_hv_${type}mos w $w l $l nf $nf \
+                  guard 1 viagate 0 conn_gates 1 doports 0]
+    getcell $cell child 0 0 parent ${x}um ${y}um
+    identify $name
+    set ::geometry($name) [list $x $y $w $l $nf]
+}
+
+# x of drain or source stripe k, counted from the left
+proc stripe {name k} {
+    lassign $::geometry($name) x y w l nf
+    return [expr {$x + ($k - $nf / 2.0) * ($l + 0.38)}]
+}
+
+# y of the top or bottom gate contact, and of the ring's top side
+proc gate_y {name side} {
+    lassign $::geometry($name) x y w l nf
+    set offset [expr {$w / 2.0 + 0.22}]
+    return [expr {$side eq "top" ? $y + $offset : $y - $offset}]
+}
+
+proc ring_top {name} {
+    lassign $::geometry($name) x y w l nf
+    return [expr {$y + $w / 2.0 + 0.59}]
+}
+
+# half width of the ring's Metal1, outer edge
+proc ring_half {name} {
+    lassign $::geometry($name) x y w l nf
+    return [expr {$nf * ($l + 0.38) / 2.0 + 0.15 + 0.44}]
+}
+
+# a source stripe up on Metal2 to the ring's top side, as in second_stage
+proc source_up {name k} {
+    set x [stripe $name $k]
+    lassign $::geometry($name) xc y w
+    set top [ring_top $name]
+    vline metal2 $x [expr {$y + $w / 2.0 - 0.1}] [expr {$top + 0.46}]
+    rect metal1 [expr {$x - 0.25}] [expr {$top - 0.08}] [expr {$x + 0.25}] [expr {$top + 0.46}]
+    rect via1 [expr {$x - 0.1}] [expr {$top + 0.21}] [expr {$x + 0.1}] [expr {$top + 0.41}]
+}
+
+# the outer stripe on the left by Metal1 across to the ring
+proc source_left {name} {
+    lassign $::geometry($name) x y w l
+    set edge [expr {[stripe $name 0] - 0.15}]
+    set half [expr {min($w / 2.0 - 0.05, 0.2)}]
+    rect metal1 [expr {$edge - 0.36}] [expr {$y - $half}] [expr {$edge + 0.1}] [expr {$y + $half}]
+}
+
+# a drain or source stripe on Metal2 to a Metal3 bus at y_bus
+proc stripe_to {name k y_bus} {
+    set x [stripe $name $k]
+    lassign $::geometry($name) xc y
+    set end [expr {$y_bus > $y ? $y_bus + 0.2 : $y_bus - 0.2}]
+    vline metal2 $x $y $end
+    stack 2 3 $x $y_bus
+}
+
+# a gate contact tapped at x by via1, then Metal2 to a Metal3 bus at y_bus
+proc gate_to {name side x y_bus} {
+    set yg [gate_y $name $side]
+    rect metal1 [expr {$x - 0.25}] [expr {$yg - 0.105}] [expr {$x + 0.25}] [expr {$yg + 0.105}]
+    rect via1 [expr {$x - 0.1}] [expr {$yg - 0.1}] [expr {$x + 0.1}] [expr {$yg + 0.1}]
+    set start [expr {$y_bus > $yg ? $yg - 0.15 : $yg + 0.15}]
+    set end [expr {$y_bus > $yg ? $y_bus + 0.2 : $y_bus - 0.2}]
+    vline metal2 $x $start $end
+    stack 2 3 $x $y_bus
+}
+
+# a diode: the right stripe joined to the top gate contact on Metal1
+proc diode {name} {
+    lassign $::geometry($name) x y w l
+    set right [expr {[stripe $name 1] + 0.15}]
+    rect metal1 [expr {$right - 0.64}] [expr {$y + $w / 2.0 - 0.2}] $right [expr {[gate_y $name top] + 0.105}]
+}
+
+# Metal1 between the facing sides of two neighbouring rings at height y
+proc join_rings {left right y} {
+    set x1 [expr {[lindex $::geometry($left) 0] + [ring_half $left] - 0.1}]
+    set x2 [expr {[lindex $::geometry($right) 0] - [ring_half $right] + 0.1}]
+    hline metal1 $y $x1 $x2 0.15
+}
+
+proc build {} {
+    drc off
+    load overshoot
+    units microns
+    box values 0 0 0 0
+
+    # rows and buses, bottom to top
+    set array_x 108.6
+    set array_y 4.0
+    set vout_low 10.2
+    set row1 12.6
+    set npg_y 15.0
+    set nbd_y 15.7
+    set off_y 16.4
+    set row2 18.6
+    set vout_high 21.2
+    set ncs_y 21.9
+    set ndis_y 22.6
+    set row3 25.0
+    set vbp_y 27.2
+    set top 38.6
+    set cap_x 80.9
+    set cap_y 19.7
+    set vout_x 59.5
+
+    # gate resistor: eight 0.5u x 212u pieces, turned to run along the bottom edge
+    set cell [magic::gencell_makecell sg13g2::rhigh w 0.5 l 212 nx 8 bar 0 guard 0 doports 0]
+    getcell $cell 90 child 0 0 parent ${array_x}um ${array_y}um
+    identify XRb
+    set left [expr {$array_x - 106.24}]
+    set right [expr {$array_x + 106.24}]
+    for {set k 0} {$k < 8} {incr k} {
+        set piece($k) [expr {$array_y + 3.43 - 0.98 * $k}]
+    }
+    # The generator's Metal2 pads on the heads are under the minimum area, so each is
+    # lengthened towards the body.
+    for {set k 0} {$k < 8} {incr k} {
+        rect metal2 [expr {$left - 0.185}] [expr {$piece($k) - 0.18}] [expr {$left + 0.39}] [expr {$piece($k) + 0.18}]
+        rect metal2 [expr {$right - 0.39}] [expr {$piece($k) - 0.18}] [expr {$right + 0.185}] [expr {$piece($k) + 0.18}]
+    }
+
+    # pieces in series from the top one, ends joined on Metal1, turning at alternate ends
+    for {set k 0} {$k < 7} {incr k} {
+        set x [expr {$k % 2 == 0 ? $right : $left}]
+        rect metal1 [expr {$x - 0.145}] [expr {$piece([expr {$k + 1}]) - 0.23}] \
+                    [expr {$x + 0.145}] [expr {$piece($k) + 0.23}]
+    }
+
+    # pull-down and its bias diode: 1u/4u fingers, five of XMpd on each side of XMbd
+    set mid 31.5
+    device n XMpd_a [expr {$mid - 14.96}] $row1 1 4 5
+    device n XMbd $mid $row1 1 4 1
+    device n XMpd_b [expr {$mid + 14.96}] $row1 1 4 5
+    foreach {name sources drains} {XMpd_a {0 2 4} {1 3 5} XMpd_b {1 3 5} {0 2 4}} {
+        foreach k $sources {
+            source_up $name $k
+        }
+        foreach k $drains {
+            set x [stripe $name $k]
+            vline metal2 $x $row1 [expr {$vout_low - 0.15}]
+        }
+        gate_to $name top [lindex $::geometry($name) 0] $npg_y
+    }
+    source_left XMbd
+    diode XMbd
+    gate_to XMbd top $mid $nbd_y
+    join_rings XMpd_a XMbd $row1
+    join_rings XMbd XMpd_b $row1
+    hline metal2 $vout_low [expr {[stripe XMpd_a 1] - 0.1}] [expr {$vout_x + 0.2}] 0.15
+
+    # copy mirror 1:4, the discharge device and the two clamps
+    set mirror 10.0
+    device n XMcm_a $mirror $row2 1 4 2
+    device n XMcd [expr {$mirror + 8.39}] $row2 1 4 1
+    device n XMcm_b [expr {$mirror + 16.78}] $row2 1 4 2
+    device n XMdis 36.43 $row2 2 1 5
+    device n XMCpg 42.39 $row2 0.3 1 1
+    device n XMCdis 45.59 $row2 0.3 1 1
+    foreach name {XMcm_a XMcm_b} {
+        source_left $name
+        set x [lindex $::geometry($name) 0]
+        rect metal1 [expr {[stripe $name 2] - 0.1}] [expr {$row2 - 0.2}] [expr {$x + 4.97 - 0.08}] [expr {$row2 + 0.2}]
+        stripe_to $name 1 $ndis_y
+        gate_to $name top [expr {$x + 2.19}] $ncs_y
+    }
+    source_left XMcd
+    diode XMcd
+    gate_to XMcd top [lindex $::geometry(XMcd) 0] $ncs_y
+    foreach k {0 2 4} {
+        source_up XMdis $k
+    }
+    foreach k {1 3 5} {
+        stripe_to XMdis $k $vout_high
+    }
+    gate_to XMdis top 36.43 $ndis_y
+    # The clamps' stripes are 0.3 um wide, too small alone for the minimum Metal1 and
+    # Metal2 areas. The gate contacts run right up to the stripes, so the drain's Metal1
+    # can only grow sideways, and it stops 0.18 um short of the ring and the gate's via.
+    foreach name {XMCpg XMCdis} {
+        source_left $name
+        vline metal2 [stripe $name 0] [expr {$row2 - 0.4}] [expr {$row2 + 0.4}]
+        set x [stripe $name 1]
+        rect metal1 [expr {$x - 0.26}] [expr {$row2 - 0.105}] [expr {$x + 0.25}] [expr {$row2 + 0.105}]
+        gate_to $name bottom [lindex $::geometry($name) 0] $off_y
+    }
+    stripe_to XMCpg 1 $npg_y
+    stripe_to XMCdis 1 $ndis_y
+    join_rings XMcm_a XMcd $row2
+    join_rings XMcd XMcm_b $row2
+    join_rings XMcm_b XMdis $row2
+    join_rings XMdis XMCpg $row2
+    join_rings XMCpg XMCdis $row2
+    # both rows of rings on VSS
+    vline metal1 8.0 [expr {$row1 + 1.09}] [expr {$row2 - 1.09}] 0.15
+
+    # matched 33 nA sources side by side, then the 1:80 copy of MSP
+    set bias_x 12.0
+    device p XMb $bias_x $row3 1 12 1
+    device p XMref [expr {$bias_x + 14.2}] $row3 1 12 1
+    device p XMcs [expr {$bias_x + 22.6}] $row3 1 0.4 1
+    foreach name {XMb XMref XMcs} {
+        source_left $name
+    }
+    join_rings XMb XMref $row3
+    join_rings XMref XMcs $row3
+    stripe_to XMref 1 $ndis_y
+    stripe_to XMcs 1 $ncs_y
+    # XMb's drain crosses the copy mirror on Metal4 down to nbd
+    set x [stripe XMb 1]
+    vline metal2 $x $row3 [expr {$row3 - 2.1}]
+    stack 2 4 $x [expr {$row3 - 1.7}]
+    vline metal4 $x [expr {$row3 - 1.5}] [expr {$nbd_y - 0.2}] 0.14
+    stack 3 4 $x $nbd_y
+    gate_to XMref top [lindex $::geometry(XMref) 0] $vbp_y
+    # The copy's gate is 0.4 um long, so both its contacts get Metal1 of the minimum area.
+    set x [lindex $::geometry(XMcs) 0]
+    foreach side {top bottom} {
+        set y [gate_y XMcs $side]
+        rect metal1 [expr {$x - 0.25}] [expr {$y - 0.105}] [expr {$x + 0.25}] [expr {$y + 0.105}]
+    }
+    rect via1 [expr {$x - 0.1}] [expr {[gate_y XMcs top] - 0.1}] [expr {$x + 0.1}] [expr {[gate_y XMcs top] + 0.1}]
+
+    # buses
+    hline metal3 $npg_y [expr {$left - 0.14}] [expr {$cap_x - 20.1}]
+    hline metal3 $nbd_y 0.8 [expr {$mid + 0.2}]
+    hline metal3 $off_y 0 [expr {45.59 + 0.2}]
+    hline metal3 $vout_high [expr {[stripe XMdis 1] - 0.2}] [expr {$vout_x + 0.2}]
+    hline metal3 $ncs_y [expr {$mirror + 2.19 - 0.2}] [expr {[stripe XMcs 1] + 0.2}]
+    hline metal3 $ndis_y [expr {[stripe XMcm_a 1] - 0.2}] [expr {[stripe XMCdis 1] + 0.2}]
+    hline metal3 $vbp_y [expr {$bias_x - 0.2}] [expr {$bias_x + 14.4}]
+
+    # npg down to the top piece, nbd on Metal4 to the bottom piece
+    vline metal3 $left $npg_y [expr {$piece(0) - 0.2}] 0.14
+    stack 2 3 $left $piece(0)
+    stack 3 4 1.0 $nbd_y
+    vline metal4 1.0 [expr {$nbd_y + 0.2}] [expr {$piece(7) - 0.2}] 0.14
+    stack 3 4 1.0 $piece(7)
+    hline metal3 $piece(7) 0.8 [expr {$left + 0.2}]
+    stack 2 3 $left $piece(7)
+
+    # Cr: npg on the top plate from the left, VOUT on the bottom plate by Metal4 and Metal5
+    set cell [magic::gencell_makecell sg13g2::cap_cmim w 36 l 36 nx 1 ny 1 doports 0]
+    getcell $cell child 0 0 parent ${cap_x}um ${cap_y}um
+    identify XCr
+    set x [expr {$cap_x - 20.3}]
+    stack 3 5 $x $npg_y
+    rect metal5 [expr {$x - 0.2}] [expr {$npg_y - 0.31}] [expr {$x + 1.4}] [expr {$npg_y + 0.31}]
+    rect via5 [expr {$x + 0.78}] [expr {$npg_y - 0.31}] [expr {$x + 1.4}] [expr {$npg_y + 0.31}]
+    rect metal6 [expr {$x + 0.36}] [expr {$npg_y - 0.82}] [expr {$cap_x - 17.4}] [expr {$npg_y + 0.82}]
+    stack 2 4 $vout_x $vout_low
+    stack 3 4 $vout_x $vout_high
+    vline metal4 $vout_x [expr {$vout_low - 0.2}] [expr {$vout_high + 0.2}] 0.14
+    stack 4 5 $vout_x $vout_high
+    rect metal5 [expr {$vout_x - 0.31}] [expr {$vout_high - 0.31}] [expr {$cap_x - 18.4}] [expr {$vout_high + 0.31}]
+
+    # ports
+    pin VSS metal1 0 [expr {$row1 - 0.15}] [expr {$mid - 14.96 - 11.54 + 0.1}] [expr {$row1 + 0.15}]
+    pin OFF metal3 0 [expr {$off_y - 0.14}] 0.5 [expr {$off_y + 0.14}]
+    set x [expr {$bias_x + 11.2}]
+    pin VIN metal1 [expr {$x - 0.15}] [expr {$row3 + 1.01}] [expr {$x + 0.15}] $top
+    gate_to XMb top $bias_x $vbp_y
+    pin VBP metal2 [expr {$bias_x - 0.1}] $vbp_y [expr {$bias_x + 0.1}] $top
+    set x [lindex $::geometry(XMcs) 0]
+    pin V1 metal2 [expr {$x - 0.1}] [expr {[gate_y XMcs top] - 0.145}] [expr {$x + 0.1}] $top
+    pin VOUT metal5 [expr {$cap_x - 0.5}] [expr {$cap_y + 18.0}] [expr {$cap_x + 0.5}] $top
+
+    select top cell
+    puts "overshoot: [box values] um"
+    gds write overshoot.gds
+}
+
+if {[catch build message]} {
+    puts stderr "overshoot layout failed: $message"
+    exit 1
+}
+exit 0
