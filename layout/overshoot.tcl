@@ -99,6 +99,17 @@ proc diode {name} {
     rect metal1 [expr {$right - 0.64}] [expr {$y + $w / 2.0 - 0.2}] $right [expr {[gate_y $name top] + 0.105}]
 }
 
+# the split device's two halves must have their centroid on the centre of the other
+proc check_centroid {halves centre} {
+    lassign [centroid $halves] x y
+    lassign [centroid [list $centre]] cx cy
+    set offset [expr {hypot($x - $cx, $y - $cy)}]
+    puts "$halves around $centre: offset [format %.4f $offset] um"
+    if {$offset > 0.001} {
+        error "the centroid of $halves is $offset um from $centre"
+    }
+}
+
 # Metal1 between the facing sides of two neighbouring rings at height y
 proc join_rings {left right y} {
     set x1 [expr {[lindex $::geometry($left) 0] + [ring_half $left] - 0.1}]
@@ -122,7 +133,7 @@ proc build {} {
     set off_y 16.4
     set row2 18.6
     set vout_high 21.2
-    set ncs_y 21.9
+    set ncs_y 20.2
     set ndis_y 22.6
     set row3 25.0
     set vbp_y 27.2
@@ -172,6 +183,7 @@ proc build {} {
     source_left XMbd
     diode XMbd
     gate_to XMbd top $mid $nbd_y
+    check_centroid {XMpd_a XMpd_b} XMbd
     join_rings XMpd_a XMbd $row1
     join_rings XMbd XMpd_b $row1
     hline metal2 $vout_low [expr {[stripe XMpd_a 1] - 0.1}] [expr {$vout_x + 0.2}] 0.15
@@ -187,7 +199,7 @@ proc build {} {
     foreach name {XMcm_a XMcm_b} {
         source_left $name
         set x [lindex $::geometry($name) 0]
-        rect metal1 [expr {[stripe $name 2] - 0.1}] [expr {$row2 - 0.2}] [expr {$x + 4.97 - 0.08}] [expr {$row2 + 0.2}]
+        rect metal1 [expr {[stripe $name 2] - 0.1}] [expr {$row2 - 0.2}] [expr {$x + [ring_half $name] - 0.08}] [expr {$row2 + 0.2}]
         stripe_to $name 1 $ndis_y
         gate_to $name top [expr {$x + 2.19}] $ncs_y
     }
@@ -213,13 +225,17 @@ proc build {} {
     }
     stripe_to XMCpg 1 $npg_y
     stripe_to XMCdis 1 $ndis_y
+    check_centroid {XMcm_a XMcm_b} XMcd
     join_rings XMcm_a XMcd $row2
     join_rings XMcd XMcm_b $row2
     join_rings XMcm_b XMdis $row2
     join_rings XMdis XMCpg $row2
     join_rings XMCpg XMCdis $row2
-    # both rows of rings on VSS
-    vline metal1 8.0 [expr {$row1 + 1.09}] [expr {$row2 - 1.09}] 0.15
+    # both rows of rings on VSS, joined left of the rings
+    set x [expr {[lindex $::geometry(XMpd_a) 0] - [ring_half XMpd_a]}]
+    hline metal1 $row1 4.0 [expr {$x + 0.1}] 0.15
+    vline metal1 4.0 [expr {$row1 - 0.15}] [expr {$row2 + 0.15}] 0.15
+    hline metal1 $row2 4.0 [expr {$mirror - [ring_half XMcm_a] + 0.1}] 0.15
 
     # matched 33 nA sources side by side, then the 1:80 copy of MSP
     set bias_x 12.0
@@ -239,6 +255,7 @@ proc build {} {
     stack 2 4 $x [expr {$row3 - 1.7}]
     vline metal4 $x [expr {$row3 - 1.5}] [expr {$nbd_y - 0.2}] 0.14
     stack 3 4 $x $nbd_y
+    gate_to XMb top $bias_x $vbp_y
     gate_to XMref top [lindex $::geometry(XMref) 0] $vbp_y
     # The copy's gate is 0.4 um long, so both its contacts get Metal1 of the minimum area.
     set x [lindex $::geometry(XMcs) 0]
@@ -266,7 +283,9 @@ proc build {} {
     hline metal3 $piece(7) 0.8 [expr {$left + 0.2}]
     stack 2 3 $left $piece(7)
 
-    # Cr: npg on the top plate from the left, VOUT on the bottom plate by Metal4 and Metal5
+    # Cr lies over the middle of the resistor array, which only poly and Metal1 use,
+    # so the cell is no taller than the capacitor. npg reaches the top plate from the
+    # left, VOUT the bottom plate by Metal4 and Metal5.
     set cell [magic::gencell_makecell sg13g2::cap_cmim w 36 l 36 nx 1 ny 1 doports 0]
     getcell $cell child 0 0 parent ${cap_x}um ${cap_y}um
     identify XCr
@@ -282,11 +301,10 @@ proc build {} {
     rect metal5 [expr {$vout_x - 0.31}] [expr {$vout_high - 0.31}] [expr {$cap_x - 18.4}] [expr {$vout_high + 0.31}]
 
     # ports
-    pin VSS metal1 0 [expr {$row1 - 0.15}] [expr {$mid - 14.96 - 11.54 + 0.1}] [expr {$row1 + 0.15}]
+    pin VSS metal1 0 [expr {$row1 - 0.15}] 4.15 [expr {$row1 + 0.15}]
     pin OFF metal3 0 [expr {$off_y - 0.14}] 0.5 [expr {$off_y + 0.14}]
     set x [expr {$bias_x + 11.2}]
     pin VIN metal1 [expr {$x - 0.15}] [expr {$row3 + 1.01}] [expr {$x + 0.15}] $top
-    gate_to XMb top $bias_x $vbp_y
     pin VBP metal2 [expr {$bias_x - 0.1}] $vbp_y [expr {$bias_x + 0.1}] $top
     set x [lindex $::geometry(XMcs) 0]
     pin V1 metal2 [expr {$x - 0.1}] [expr {[gate_y XMcs top] - 0.145}] [expr {$x + 0.1}] $top
