@@ -1,13 +1,13 @@
 # Overshoot layout: floorplan, matching and the fights on the way
 
-The cell is drawn by `layout/overshoot.tcl` from the kit's generators and measures 215.21 um by 38.48 um (8281.3 um2, the area figure of `signoff run signoff/overshoot.toml`). The eight rhigh pieces of the gate resistor make one array along the bottom edge, turned so that each 212 um piece runs across the cell at a pitch of 0.98 um. Their ends are joined on Metal1 at alternate ends, so both ends of the string, npg on the top piece and nbd on the bottom one, come out at the left. The transistors sit in three rows above the left end of the array, and Cr (one 36u by 36u MIM) sits to their right, over the middle of the array. Poly and Metal1 are all the array uses there, so the capacitor costs no height.
+The cell is drawn by `layout/overshoot.tcl` from the kit's generators and measures 215.21 um by 38.48 um (8281.3 um2, the area figure of `signoff run signoff/overshoot.toml`). The eight rhigh pieces of the gate resistor make one array along the bottom edge, turned so that each 212 um piece runs the length of the cell, at a pitch of 0.98 um. Their ends are joined on Metal1 at alternate ends, so both ends of the string, npg on the top piece and nbd on the bottom one, come out at the left. The transistors sit in three rows above the left end of the array, and Cr (one 36u by 36u MIM) sits to their right, over the middle of the array. Poly and Metal1 are all the array uses there, so the capacitor costs no height.
 
 Every transistor is a generator device in its own guard ring, with the rings of a row joined on Metal1. Drains and gates leave on Metal2 to Metal3 buses in the channels between the rows, and Metal4 takes nbd and VOUT across rows.
 
 | row | devices | how they are drawn |
 |---|---|---|
 | bottom | XMpd, XMbd | XMpd as two devices of five 1u/4u fingers, one on each side of the 1u/4u diode XMbd, all in the same orientation |
-| middle | XMcm, XMcd, XMdis, XMCpg, XMCdis | XMcm as two devices of two 1u/4u fingers around the 1u/4u diode XMcd; XMdis as five 2u/1u fingers; the clamps beside it |
+| middle | XMcm, XMcd, XMdis, XMCpg, XMCdis | XMcm as two devices of two 1u/4u fingers around the 1u/4u diode XMcd, XMdis as five 2u/1u fingers, and the clamps beside it |
 | top | XMb, XMref, XMcs | the two 1u/12u sources side by side in the same orientation, then the 1u/0.4u copy of MSP |
 
 The script stops with an error if the centroid of either split device is more than 1 nm from its diode. npg runs from the pull-down's gates along one Metal3 bus, which goes left and down to the top resistor piece and right to the top plate of Cr, about 66 um in all. The only row on VIN is two rows above it. The extraction gives it 36 fF to VSS, against the 5 fF that the schematic used to estimate, and 4.8 fF to VOUT.
