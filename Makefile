@@ -62,12 +62,16 @@ layout:
 	  ../../layout/second_stage.tcl </dev/null
 	cd build/layout && PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(MAGIC_RC) \
 	  ../../layout/error_amp.tcl </dev/null
+	cd build/layout && PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(MAGIC_RC) \
+	  ../../layout/feedback_divider.tcl </dev/null
+	$(KLAYOUT_PYTHON) layout/rhigh_marks.py build/layout/feedback_divider.gds
 
 # pictures of the drawn cells, then the typical curves from their signoff sim runs (2 cores)
 plots: setup layout
 	mkdir -p doc/plots
 	$(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/second_stage.gds doc/plots/second_stage_layout.png 640
 	$(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/error_amp.gds doc/plots/error_amp_layout.png 640
+	$(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/feedback_divider.gds doc/plots/feedback_divider_layout.png 640
 	python3 doc/plot_curves.py
 
 clean:

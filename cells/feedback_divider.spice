@@ -90,8 +90,6 @@ XMC1H sel1_3 bit2 sel2_1 VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMDL sel2_0 bit3_n VFB VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMDH sel2_1 bit3 VFB VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
-Cw_vfb VFB VSS 10f $ estimated wire load
-
 * Level shifters
 * power-up preset
 * Each latch would otherwise resolve mid-ramp, once VOUT is near 0.65 V, and
