@@ -163,12 +163,15 @@ proc plate_tap {from x y y_plate} {
 }
 
 # One level shifter on the centre line y, from x. The tree's bus of bit_n ends
-# on the first Metal2 riser at x; the bus of bit hops over it on Metal3.
+# on the first Metal2 riser at x; the bus of bit hops over the others on Metal3.
 # Gates are taken up to tracks above the row, drains down to tracks below.
+# Until VOUT is up, bit is held low only by its capacitance against the preset
+# on bit_n, so bit and bit_n never run side by side: their tracks lie 1.6 um
+# and 1.8 um apart, and trim_n's riser stands between theirs.
 proc shifter {k x y right} {
-    set up [dict create TRIM 2.7 trim_n 3.3 bit 3.9 bit_n 4.5]
-    set down [dict create bit_n -2.7 bit -3.3 trim_n -3.9]
-    set riser [dict create bit_n 0.0 bit 0.6 trim_n 1.2]
+    set up [dict create TRIM 2.7 trim_n 3.3 bit 3.9 bit_n 5.5]
+    set down [dict create bit_n -2.7 trim_n -3.3 bit -4.5]
+    set riser [dict create bit_n 0.0 trim_n 0.8 bit 1.6]
 
     mos n XMR${k}N [expr {$x + 2.9}] $y 2 0.45
     mos n XML${k}N [expr {$x + 5.3}] $y 2 0.45
@@ -226,8 +229,8 @@ proc shifter {k x y right} {
     }
     set bus_end [expr {$x - 0.8}]
     stack 2 3 $bus_end [expr {$y - 1.3}]
-    hline metal3 [expr {$y - 1.3}] [expr {$bus_end - 0.2}] [expr {$x + 0.8}]
-    stack 2 3 [expr {$x + 0.6}] [expr {$y - 1.3}]
+    hline metal3 [expr {$y - 1.3}] [expr {$bus_end - 0.2}] [expr {$x + 1.8}]
+    stack 2 3 [expr {$x + 1.6}] [expr {$y - 1.3}]
 
     # preset capacitor: VIN on the top plate, bit_n on the bottom plate from its track
     set cap_x [expr {$x + 36.6}]
@@ -235,8 +238,8 @@ proc shifter {k x y right} {
     getcell $cell child 0 0 parent ${cap_x}um ${y}um
     identify XCP$k
     set xb [expr {$cap_x - 4.2}]
-    stack 3 5 $xb [expr {$y + 4.5}]
-    rect metal5 [expr {$xb - 0.3}] [expr {$y + 2.5}] [expr {$cap_x - 2.6}] [expr {$y + 4.8}]
+    stack 3 5 $xb [expr {$y + 5.5}]
+    rect metal5 [expr {$xb - 0.3}] [expr {$y + 2.5}] [expr {$cap_x - 2.6}] [expr {$y + 5.8}]
     dict lappend span up,bit_n $xb
 
     # tracks from their first to their last via; TRIM on to the right edge
@@ -354,7 +357,7 @@ proc build {} {
 
     # Tap tree: four rows of switches under the taps, each row's gates on a
     # Metal2 bus above (bit_n) and below (bit), VFB from the last strap
-    set row_pitch 9.6
+    set row_pitch 11.0
     set row_a 33.8
     set ins {}
     set n 0
@@ -379,7 +382,8 @@ proc build {} {
     }
     set vfb_x [lindex $ins 0 0]
     set row_d $row_y(3)
-    vline metal3 $vfb_x 0.0 [expr {$row_d + 0.2}]
+    set bottom [expr {$row_d - 6.4}]
+    vline metal3 $vfb_x $bottom [expr {$row_d + 0.2}]
     ring n -2.0 [expr {$row_d - 2.3}] 50.0 [expr {$row_a + 2.3}]
     vline metal1 -2.0 [expr {$row_a + 2.3}] $ring_bottom 0.15
 
@@ -403,11 +407,12 @@ proc build {} {
         }
     }
     set cap_x [expr {$shift_x + 36.6}]
-    vline metal1 [expr {$shift_x + 11.6}] [expr {$row_d - 2.1}] 0.0 0.15
-    vline metal1 [expr {$shift_x + 18.4}] [expr {$row_d - 2.1}] 0.6 0.15
-    plate_tap 1 [expr {$shift_x + 18.4}] 0.8 2.2
-    rect metal6 [expr {$shift_x + 18.67}] 0.98 [expr {$cap_x + 1.0}] 2.62
-    rect metal6 [expr {$cap_x - 1.0}] 0.0 [expr {$cap_x + 1.0}] [expr {$row_a + 2.6}]
+    vline metal1 [expr {$shift_x + 11.6}] [expr {$row_d - 2.1}] $bottom 0.15
+    # VIN reaches TopMetal1 below the last capacitor, 1.64 um clear of its top plate (TM1.b)
+    vline metal1 [expr {$shift_x + 18.4}] [expr {$row_d - 2.1}] [expr {$bottom + 0.82}] 0.15
+    plate_tap 1 [expr {$shift_x + 18.4}] [expr {$bottom + 1.02}] [expr {$bottom + 1.84}]
+    rect metal6 [expr {$shift_x + 18.67}] [expr {$bottom + 0.2}] [expr {$cap_x + 1.0}] [expr {$bottom + 1.84}]
+    rect metal6 [expr {$cap_x - 1.0}] $bottom [expr {$cap_x + 1.0}] [expr {$row_a + 2.6}]
 
     # Speed-up capacitors right of the string: XCT on VSNS, XCB on VSS, both top plates tap_0
     set cap_x 70.5
@@ -438,9 +443,9 @@ proc build {} {
 
     # ports
     pin VSNS metal2 [expr {$right - 0.5}] 44.36 $right 44.64
-    pin VFB metal3 [expr {$vfb_x - 0.14}] 0.0 [expr {$vfb_x + 0.14}] 0.5
-    pin VOUT metal1 [expr {$shift_x + 11.45}] 0.0 [expr {$shift_x + 11.75}] 0.5
-    pin VIN metal6 [expr {$shift_x + 35.6}] 0.0 [expr {$shift_x + 37.6}] 1.0
+    pin VFB metal3 [expr {$vfb_x - 0.14}] $bottom [expr {$vfb_x + 0.14}] [expr {$bottom + 0.5}]
+    pin VOUT metal1 [expr {$shift_x + 11.45}] $bottom [expr {$shift_x + 11.75}] [expr {$bottom + 0.5}]
+    pin VIN metal6 [expr {$shift_x + 35.6}] $bottom [expr {$shift_x + 37.6}] [expr {$bottom + 1.0}]
     pin VSS metal1 -6.5 90.0 [expr {$ring_left + 0.08}] 91.0
 
     # The kit's guard ring sets the cell's fixed bounding box, so it is set
