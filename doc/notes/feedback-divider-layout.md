@@ -2,7 +2,7 @@
 
 The cell is drawn by `layout/feedback_divider.tcl` from the kit's generators. The 1.2 Mohm string fills the upper part of the cell as one row of twenty rhigh pieces, 2 um wide, at a 3 um pitch. The fifteen tap segments lie in order in a straight row below it, and under them the tap tree steps down in four rows of switches to VFB, which leaves on the bottom edge. The four level shifters sit to the right of the tree, one beside each row of switches, each with its preset capacitor, and the two speed-up capacitors sit to the right of the string.
 
-The cell is 99.5 um by 150.06 um, 14,931 um2 (the area figure of `signoff run signoff/feedback_divider.toml`).
+The cell is 99.5 um by 150.06 um, 14,931 um2. In `signoff run signoff/feedback_divider.toml` on the landed script, LVS matched 93 devices and 9 ports, and the extraction gave 713.3 fF of wiring capacitance. That run took 75 CPU-s, the planted fault included.
 
 | port | layer | edge |
 |---|---|---|
