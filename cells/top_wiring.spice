@@ -4,4 +4,6 @@
 Cw_hold HOLD VSS 40f  $ estimated wire load
 * VOUT's straps from power_stage to the pin and the blocks it feeds
 Cw_vout VOUT VIN 50f  $ estimated wire load
+* VFB from the divider's tap tree into error_amp
+Cw_vfb VFB VSS 10f  $ estimated wire load
 .ends top_wiring
