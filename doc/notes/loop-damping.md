@@ -45,3 +45,13 @@ With the core drawn, the ring at no load and 0 pF is the largest left: 17 to 25 
 | 13u x 13u, 0.26 pF | 22.82 % | 241.1 mV |
 
 We keep 12.5u x 12.5u. Each row keeps some margin, and more of it stays on the undershoot, which is a limit of the specification, than on the ring, which is the project's own row. Both stay close to their bounds at slow, and they move against each other with Cm1.
+
+6. With power_stage, overshoot and feedback_divider drawn and extracted, the ring at slow, no load, 0 pF, 3.3 V read 25.88 % against the row's 25 % (`signoff sim signoff/lioq.toml loop --corner slow --at cload=0 --at iload=0 --at vdd=3.3`, every leaf but bias_gen and enable extracted). The drawn power stage alone took it from 24.30 % to 25.62 % (the same point with only power_stage or only overshoot left as a schematic). The extracted power stage puts 189 fF between VIN and VOUT, where the schematic carried a 50 fF estimate, and the same capacitance lowered the undershoot at slow from 235.5 mV to 222.8 mV, so that margin went back into Cm1. Cm1 was raised in the drawn cell, which passed `signoff run signoff/error_amp.toml` (DRC, LVS, extraction) at each size, and the two figures were taken at slow with every drawn leaf extracted:
+
+| Cm1 | ring, slow, no load, 0 pF, 3.3 V | undershoot, slow |
+|---|---|---|
+| 12.5u x 12.5u, 0.24 pF | 25.88 % | not run |
+| 13u x 13u, 0.26 pF | 24.60 % | 229.0 mV |
+| 13.5u x 13.5u, 0.27 pF | 23.30 % | 235.1 mV |
+
+We keep 13.5u x 13.5u, which leaves about the margins that the 0.24 pF capacitor had before the leaves were drawn.
