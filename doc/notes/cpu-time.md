@@ -58,3 +58,13 @@ After that run the model bench's regulator points went from six transients from 
 The wake bench first ran four copies of the regulator (0 and 10 mA, 0 and 100 pF) in one transient per corner. With the first-order steps that the static off state needs (doc/notes/off-state-integration.md) it had used more than 1,170 CPU-s at slow before it was stopped, because every copy took the steps of the busiest one. A single copy of the same deck took 162 s (no load, 0 pF) and 176 s (10 mA, 100 pF) at slow, so the bench now runs one copy and its four loads in turn, each transient stepping the three EN edges (after the supply came up, after 1 ms off and after 2 us off) inside it. The shutdown bench keeps its three copies in one transient, because only one of them regulates and the two that stay off take long steps; it took about 240 s at tt. The planted fault of the off state reruns that bench at tt only, because its row is set at tt.
 
 The clean-clone `.ci/run` of commit 2d59836, with the wake and shutdown benches in place, failed at six loop points and took 14,095 CPU-s in 2,664 s of wall time. With the loop bench's operating-point transients by backward Euler, the run of commit 28330c4 passed and took 20,183 CPU-s in 3,256 s. In both runs `make plots` shared the 8 cores for about the first 17 minutes. At the points compared the first-order operating points moved the margins by under 0.03 deg and the ring by 0.02 % (slow, no load, 0 pF, 3.3 V: 88.597 against 88.596 deg, 24.216 against 24.197 %). Cheaper operating points for the loop bench were not tried yet.
+
+## Loop bench from the enable cell's on state
+Backward Euler was the costly part. At slow, no load, 0 pF and 3.3 V one operating-point transient took 29.4 s and 12,997 Newton iterations by backward Euler and 8.6 s and 4,038 iterations with the second-order steps, and the same held at 1.6 V (25.9 s against 10.8 s). Coarser steps did not help: 1 us steps by backward Euler took 35.3 s and left the pull-down gate further from its bias (scratch copies of the bench's deck, error_amp and second_stage extracted).
+
+The second-order steps stop only in the enable cell's off state, which the transient from rest passes through because the cell comes up off on a supply step. The loop is not the bench for that state, so the deck now starts the enable cell on: `.ic` gives EN, the on and off lines and the cell's inner nodes their on-state levels, which the transient operating point takes as its start. With second-order steps all 24 points at 1.6 V (three corners, four loads, two capacitances) then passed, in 8.3 to 10.9 s each. Without the `.ic`, two of them (fast, no load, 0 pF and slow, 1 mA, 0 pF) stopped with 'Timestep too small' after about 65 s each, which is what backward Euler had been brought in for. The bench cannot retry a point with other settings, because the sign-off reads 'Timestep too small' in a run's log as a failure.
+
+At slow the whole loop bench (`signoff sim signoff/lioq.toml loop --corner slow -j 2`) then took 1,157 CPU-s for its 16 points. The ring at the worst point read 24.26 % against 24.22 % in the last clean-clone run, with the hold's pull-ups moved into power_stage and the hold line's estimated 40 fF in the same run.
+
+## Wake bench
+One case of the wake bench (no load, 0 pF) took 167 s at slow and 6,764 accepted time points for its 1,475 us. The time points lie in the two wakes (1,725 and 1,737 in the 50 to 75 us after EN rises) and in the fall of EN (1,187 in the 195 us after it), while the 800 us of the static off state take 801, one for each microsecond of the step bound. A looser truncation-error bound (trtol 20 and 50 against 7) cut the time to 51 s and 34 s but stopped with 'Timestep too small' 10 us after EN fell, so the bench keeps its settings.
