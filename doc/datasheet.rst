@@ -12,12 +12,17 @@ draws about 3 uA in all at no load. A 4-bit trim sets the output after one
 measurement at test. EN powers the regulator down. While it is low, every bias
 line sits at a rail, both pass devices are held off and VOUT is pulled to VSS.
 
-Every figure below names the run that made it. Runs of the regulator simulate
-the drawn error_amp and second_stage from their extracted netlists
-(capacitance only) and the other blocks as schematics with estimated wire
-loads; the tables say "extracted core" for them. Figures of the enable cell's
-own bench are from its schematic and say "schematic". Figures of the error
-model say "model".
+Every figure below names the run that made it. Runs of the regulator now
+simulate the five drawn leaves (error_amp, second_stage, power_stage,
+overshoot and feedback_divider) from their extracted netlists (capacitance
+only). bias_gen and enable are still schematics with estimated wire loads,
+and until the macro is drawn the nets between blocks carry estimated loads
+from the top-wiring include (40 fF on HOLD, 50 fF from VOUT to VIN and 10 fF
+on VFB). The figures in the tables and curves below come from runs made
+while only error_amp and second_stage were drawn, with every other block a
+schematic with estimated wire loads, and they say "extracted core". Figures
+of the enable cell's own bench are from its schematic and say "schematic".
+Figures of the error model say "model".
 
 Pins
 ----

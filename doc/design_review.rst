@@ -255,8 +255,8 @@ Review of the plan for the whole macro
 The plan for drawing power_stage, feedback_divider, overshoot, bias_gen and
 enable and for assembling the macro was reviewed by reading, with the kit's
 extraction coefficients and via resistances. Nothing was simulated or drawn.
-These findings belong to that work. None of their fixes is built and none of
-their runs has been made yet.
+These findings belong to that work. The last column gives what has been built
+and run for each so far.
 
 .. list-table::
    :header-rows: 1
@@ -291,7 +291,7 @@ their runs has been made yet.
      - medium
      - The macro script counts the cuts at every level, for resistance and for current, and holds the total for each side at 0.5 ohm.
      - the script's printed figure, and a short test of the count on a path with a known number of cuts
-     - Not built or run yet.
+     - For the drawn power_stage, the layout script counts metal and via cuts level by level from its own geometry and the typical sheet and cut resistances of the SG13G2 Process Specification, and stops without writing a GDS if either path is over 0.25 ohm, the cell's share of the 0.5 ohm, or any piece is over the kit's current rule at 10 mA. ``make layout`` printed 0.1250 ohm from the cell's VIN pin to MP's sources and 0.1163 ohm from MP's drains to its VOUT pin (script geometry, not extraction), with 1,340 cuts on each of Via2 to Via4 on the VIN side and 804 on the VOUT side, and no piece above 26 % of its rule. At the kit's highest cut resistances the same paths give about 0.21 and 0.18 ohm. ``tests/test_path_resistance.py`` checks the count and the sum on a path with a known number of cuts at each level. The macro's straps take the rest of the 0.5 ohm, and the macro's own figure waits for the drawn top.
    * - R36
      - The CPU budget has no room for the macro. The last whole run took 10,033 CPU-s against 10,000, and five analog configurations, the macro's DRC, LVS and extraction and six regulator transients add roughly 300 to 600 CPU-s before the wake and shutdown benches.
      - medium

@@ -1,4 +1,4 @@
-# Drawing procedures that both cell scripts use (um throughout); each script sources this file
+# Drawing procedures that the five cell scripts source (um throughout)
 
 proc rect {layer x1 y1 x2 y2} {
     box values $x1 $y1 $x2 $y2

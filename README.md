@@ -22,17 +22,17 @@ VIN ──┬────────────────┬─────�
 
 ## Blocks
 
-Each block is one hand-written subcircuit in `cells/`, and `cells/lioq_ldo.spice` connects them. Only sg13_hv MOS, rhigh and cap_cmim are used. The drawn core (error_amp and second_stage) is simulated from its extracted netlists, and in the other blocks the nodes that matter carry estimated wire loads.
+Each block is one hand-written subcircuit in `cells/`, and `cells/lioq_ldo.spice` connects them. Only sg13_hv MOS, rhigh and cap_cmim are used. Five of the seven leaves are drawn (error_amp, second_stage, power_stage, overshoot and feedback_divider), and the regulator's benches simulate them from their extracted netlists. bias_gen and enable are still schematics, and the nodes that matter in them carry estimated wire loads. Until the macro is drawn, the top and the loop bench load `cells/top_wiring.spice`, which puts estimated loads on the nets between blocks (40 fF on HOLD, 50 fF from VOUT to VIN and 10 fF on VFB).
 
 | cell | contents |
 |---|---|
-| bias_gen | rhigh-degenerated beta-multiplier, 100 nA per unit branch, cascode bias lines that follow a fast fall of VIN, capacitive start-up through diodes, a dead-state detector that works at DC and reads a copy of the reference current taken through the same cascodes, separate lines for the error amplifier and the V2 pull-up, a hold on V1 and V2 while VIN is short of the amplifier's headroom, or while the bias is dead and VOUT is still down, and clamps that hold every line at a rail while EN is low |
-| error_amp | PMOS-input folded cascode with a plain PMOS mirror. A 1:80 copy of MSP, with a ceiling near 1.2 uA, adds four times its current to the tail and six times to each folding sink, so the input pair and the cascodes scale with the load. Cc of 1.54 pF runs from VOUT to the folding node, and a direct Miller capacitor of 0.24 pF from V1 to VOUT damps the cascode loop at light load. Drawn |
+| bias_gen | rhigh-degenerated beta-multiplier, 100 nA per unit branch, cascode bias lines that follow a fast fall of VIN, capacitive start-up through diodes, a dead-state detector that works at DC and reads a copy of the reference current taken through the same cascodes, separate lines for the error amplifier and the V2 pull-up, a hold line that turns on the pull-ups on V1 and V2 in power_stage while VIN is short of the amplifier's headroom, or while the bias is dead and VOUT is still down, and clamps that hold every line at a rail while EN is low |
+| error_amp | PMOS-input folded cascode with a plain PMOS mirror. A 1:80 copy of MSP, with a ceiling near 1.2 uA, adds four times its current to the tail and six times to each folding sink, so the input pair and the cascodes scale with the load. Cc of 1.54 pF runs from VOUT to the folding node, and a direct Miller capacitor of 0.27 pF from V1 to VOUT damps the cascode loop at light load. Drawn |
 | second_stage | 1:80 copy of MSP into a 1:2 NMOS mirror that pulls V2 against a 10 uA PMOS source, which puts I_th near 400 uA at tt by hand calculation (80 x 10 uA / 2), and a 4 pF Miller capacitor from V2 to VOUT. Drawn, see below |
-| power_stage | MSP 80u/0.4u and MP 700u/0.4u |
-| overshoot | pull-down on VOUT with its gate coupled by 2 pF and biased through 5 Mohm from its own diode; a discharge device turned on by a current comparator once MSP carries under about 0.7 uA; both gates clamped to VSS while EN is low |
+| power_stage | MSP 80u/0.4u and MP 700u/0.4u, and the hold's pull-ups, XMH1 (2u/0.5u) on V1 and XMH2 (10u/0.5u) on V2, whose gates take the hold line from bias_gen. Drawn, see below |
+| overshoot | pull-down on VOUT with its gate coupled by 2 pF and biased through 5 Mohm from its own diode; a discharge device turned on by a current comparator once MSP carries under about 0.7 uA; both gates clamped to VSS while EN is low. Drawn, see below |
 | enable | EN threshold set by an NMOS against a current-limited PMOS pull-up, with hysteresis from a second pull-up added while off, on and off lines at VIN levels, and, only while off, a weak pull-down on EN and a 10 kohm rhigh pull-down on VOUT |
-| feedback_divider | 1.2 Mohm rhigh string with 16 taps graded for equal output steps, a binary tree of NMOS switches, and four level shifters from the 1.2 V domain |
+| feedback_divider | 1.2 Mohm rhigh string with 16 taps graded for equal output steps, a binary tree of NMOS switches, and four level shifters from the 1.2 V domain. Drawn, see below |
 
 ## Pins
 
@@ -154,7 +154,7 @@ The picture is drawn by `make plots` from the built GDS. The block has its own s
 
 The row is bounded to 100 uA to 1 mA at every corner. The regulator's benches now simulate the extracted cell. At tt, 10 mA, 100 pF and 3.3 V the loop bench (`signoff sim signoff/lioq.toml loop`) gave a phase margin of 83.1 deg and an all-loop margin of 65.3 deg on it, against 83.1 deg and 65.5 deg on the schematic.
 
-`error_amp` is drawn by `layout/error_amp.tcl` in the same way. The cell is 106.9 um by 47.6 um (5,088 um2), and Cc (one 35.3 um by 29 um cap_cmim, 1.54 pF) and Cm1 (12.5 um by 12.5 um, 0.24 pF) take a quarter of it. Each matched group is one to three rows of generator units in its own guard ring, with a dummy at both ends of every row. The input pair and the static sinks are cross-quads, the dynamic sinks and their copy mirror lie in three rows that are point-symmetric about the diode XMnd, and the cascodes, the PMOS loads and the tail mirror are in the order a b b a. The script stops with an error if the centroids of a group's devices do not coincide. The layout's lessons are in `doc/notes/error-amp-layout.md`.
+`error_amp` is drawn by `layout/error_amp.tcl` in the same way. The cell is 106.9 um by 47.6 um (5,088 um2), and Cc (one 35.3 um by 29 um cap_cmim, 1.54 pF) and Cm1 (13.5 um by 13.5 um, 0.27 pF) take a quarter of it. Each matched group is one to three rows of generator units in its own guard ring, with a dummy at both ends of every row. The input pair and the static sinks are cross-quads, the dynamic sinks and their copy mirror lie in three rows that are point-symmetric about the diode XMnd, and the cascodes, the PMOS loads and the tail mirror are in the order a b b a. The script stops with an error if the centroids of a group's devices do not coincide. The layout's lessons are in `doc/notes/error-amp-layout.md`.
 
 ![error_amp layout](doc/plots/error_amp_layout.png)
 
@@ -165,6 +165,57 @@ Its own sign-off, `signoff run signoff/error_amp.toml`, ended in SIGNOFF PASS in
 | tt, 3.3 V, 27 C | 59.6 dB |
 | slow, 1.6 V, -20 C | 65.2 dB |
 | fast, 3.3 V, 85 C | 53.9 dB |
+
+Cm1 was 12.5 um by 12.5 um (0.24 pF) in that run, and the picture above still shows it at that size until `make plots` redraws it. Once power_stage, overshoot and feedback_divider were drawn, the ring at slow, no load, 0 pF and 3.3 V read 25.88 % against the row's 25 % (`signoff sim signoff/lioq.toml loop --corner slow --at cload=0 --at iload=0 --at vdd=3.3`). Most of the rise came with the drawn power stage, whose extraction puts 189 fF between VIN and VOUT where the schematic carried a 50 fF estimate. Cm1 was raised to 13.5 um, and the drawn cell passed DRC, LVS and extraction in `signoff run signoff/error_amp.toml` at that size. With every drawn leaf extracted, the ring at the same point then read 23.30 % and the undershoot at slow 235.1 mV, about the margins that the 0.24 pF capacitor had before the leaves were drawn (`doc/notes/loop-damping.md`, its last part). The area stays at the 5,088 um2 that the sign-off printed.
+
+`power_stage` is drawn by `layout/power_stage.tcl` from the kit's hv PMOS generator. The cell is 40.18 um by 38.4 um (1,543 um2, the area that LVS printed). MP and MSP stand in two rows of 10u/0.4u fingers, 35 of MP and 4 of MSP in each row, with MSP at the east end facing error_amp. Every source and drain stripe carries a 0.48 um Metal2 line over its whole finger. In the upper row the sources rise to a VIN strap above it and the drains fall to the VOUT strap between the rows, and the lower row does the same the other way round, so each row is fed from both sides. A strap is a stack of plates from Metal2 to TopMetal1 over one box, with full via arrays between them. The hold pull-ups sit at the ends of the upper row, XMH2 beside the V2 spine at the west end and XMH1 beside the V1 spine at the east end, so V1 and V2 stay short and only the hold line comes from bias_gen. One ntap ring runs round the cell. VIN arrives on a 12 um TopMetal2 bar along the west edge, which is the macro's edge, and VOUT on the TopMetal1 strap under that bar, so the macro must reach VOUT on TopMetal1 from the west.
+
+The extraction is capacitance only, so the script counts both power paths from the geometry it draws with `layout/path_resistance.tcl`. Each path is a list of metal pieces and via arrays, summed level by level with the typical sheet and cut resistances of the SG13G2 Process Specification (sections 2.13 and 2.14), and every piece is judged at 10 mA against the current rule of section 2.15 of the same document. The script stops with an error and writes no GDS if either path is over 0.25 ohm, which is the cell's share of the 0.5 ohm budget, or if any piece is over the rule. `make layout` printed these figures (script geometry, not extraction):
+
+| path | cuts, Via1 / Via2 to Via4 each / TopVia1 / TopVia2 | resistance | densest piece |
+|---|---|---|---|
+| VIN pin to MP's sources | 1,008 / 1,340 / 380 / 24 | 0.1250 ohm (1.25 mV) | Metal2 stripes, 25 % of the rule |
+| MP's drains to VOUT pin | 960 / 804 / 228 / none | 0.1163 ohm (1.16 mV) | Metal2 stripes, 26 % of the rule |
+
+The cuts are the largest share. With the kit's highest cut resistances the same paths would give about 0.21 ohm and 0.18 ohm. The cut counts were compared once with the written GDS in KLayout, and `tests/test_path_resistance.py` checks the count and the sum on a path with a known number of cuts at each level. The piece-by-piece table and the simplifications are in `doc/notes/power-stage-layout.md`.
+
+![power_stage layout](doc/plots/power_stage_layout.png)
+
+The cell's sign-off, `signoff run signoff/power_stage.toml`, passes DRC, LVS and extraction. The extraction gives 317 fF of wiring, most of it between VIN and VOUT (189 fF, mainly between the interleaved stripes) and between V2 and VIN (64 fF), and the schematic's 50 fF estimate on VOUT is gone. The planted fault (`tests/faults/power_stage_lower_gates_open.patch`, which leaves the lower row's gate lines off both spines) is caught by LVS. The cell's one row is MP's source-drain drop at 10 mA with V2 at 0.15 V, and V1 and HOLD at VIN so that MSP and the pull-ups are off. It is bounded at 0.35 V, the drop MP was sized for. The figures are from the extracted cell.
+
+| corner | drop |
+|---|---|
+| tt, 3.3 V, 27 C | 0.0704 V |
+| slow, 1.6 V, -20 C | 0.2132 V |
+| fast, 3.3 V, 85 C | 0.0636 V |
+
+`overshoot` is drawn by `layout/overshoot.tcl`. The cell is 215.21 um by 38.48 um (8,281 um2, the area figure of its sign-off). The eight rhigh pieces of the 5 Mohm gate resistor form one array along the bottom edge, each 212 um piece running the length of the cell at a 0.98 um pitch. They are joined at alternate ends, so both ends of the string (npg and nbd) come out at the left. The transistors stand in three rows above the left end of the array, and Cr (one 36 um by 36 um cap_cmim, about 2 pF) sits to their right over the middle of the array. The array uses only poly and Metal1 there, so the capacitor costs no height. Every transistor is a generator device in its own guard ring. The pull-down XMpd is two devices of five 1u/4u fingers, one on each side of its bias diode XMbd, and the comparator's mirror device XMcm is two devices of two fingers around its diode XMcd, all in one orientation. The script stops with an error if the centroid of either split device is more than 1 nm from its diode. Magic writes rhigh without nSD and EXTBlock, and the kit's DRC deck and LVS then see no resistor at all, so `make layout` runs `layout/rhigh_marks.py` on the GDS to add both layers over every rhigh body.
+
+![overshoot layout](doc/plots/overshoot_layout.png)
+
+The cell's sign-off is `signoff run signoff/overshoot.toml`. Its one row is the pull-down's rest current into VOUT held at 1.2 V, with the discharge off, V1 where MSP carries its no-load 1.1 uA and VBP from an ideal 100 nA unit PMOS, bounded at 100 to 1000 nA. The design aims at about 330 nA, and the upper bound keeps it well inside the 4 uA no-load budget. The figures are from that run on the extracted cell. The extraction puts 36 fF from npg to VSS, where the schematic used to estimate 5 fF.
+
+| corner | current into VOUT | npg | ndis |
+|---|---|---|---|
+| tt, 3.3 V, 27 C | 325.4 nA | 0.577 V | 12 mV |
+| slow, 1.6 V, -20 C | 315.4 nA | 0.667 V | 21 mV |
+| fast, 3.3 V, 85 C | 326.7 nA | 0.467 V | 12 mV |
+
+The cell's planted fault sits in the regulator's configuration. `tests/faults/overshoot_pulldown_short.patch` draws XMpd at 0.4u for 4u in the layout script and the schematic together, so LVS still matches, and the fault rebuilds the layout with `make layout`. A circuit fault in the schematic alone would no longer reach the benches, which now simulate the extracted cell. The no-load current row catches it (10.88 uA at tt against 4 uA in the quiescent bench on the patched copy). The patched cell fails DRC (0.4 um is under the 0.45 um that Gat.a3 allows for the thick-oxide NMOS), but the fault is aimed at the regulator's row and not at the cell's sign-off. The regulator's figures with the cell drawn and the layout's lessons are in `doc/notes/overshoot-layout.md`.
+
+`feedback_divider` is drawn by `layout/feedback_divider.tcl`. The cell is 99.5 um by 150.06 um (14,931 um2). The 1.2 Mohm string fills the upper part as one row of twenty 2 um wide rhigh pieces at a 3 um pitch. The ten pieces above the taps (95.77 um) and the eight below (85.14 um) share the row in the order T B T B T B T B T T B T B T B T B T, with a dummy of the upper length at each end strapped to the VSS ring. Each group is symmetric about the row's centre, and the script stops with an error if the two centroids are more than 1 nm apart (both lie at (25.5, 94.3) um). The fifteen tap segments stand in order in a row below the string at a 3.2 um pitch, and under them the tap tree steps down in four rows of switches to VFB on the bottom edge. The four level shifters sit to the right of the tree, one beside each row of switches with its preset capacitor, and the two speed-up capacitors to the right of the string. Each piece is one generator instance with its own two heads, as in the schematic, so the kit's model counts the heads the same way before and after layout, and the extracted netlist holds the 35 rhigh instances at exactly the schematic's lengths. `make layout` runs `layout/rhigh_marks.py` on this GDS too.
+
+![feedback_divider layout](doc/plots/feedback_divider_layout.png)
+
+The cell's sign-off, `signoff run signoff/feedback_divider.toml` on the landed script, matched 93 devices and 9 ports in LVS, gave 713.3 fF of wiring capacitance and took 75 CPU-s with its planted fault. Its one row is the largest deviation of any trim step from 6.000 mV, with VOUT = VREF / (V(VFB)/V(VSNS)) at each of the 16 codes at -20, 27 and 85 C and VSNS and VOUT at 1.2 V. It is bounded at 0.3 mV, the bound of the regulator's model_trim_step row. The extracted column is from that run, and the schematic column from `signoff sim signoff/feedback_divider.toml steps --schematic` at each corner.
+
+| corner | step deviation, extracted | step deviation, schematic |
+|---|---|---|
+| tt, 3.3 V, 27 C | 0.0072843 mV | 0.0072836 mV |
+| slow, 1.6 V, -20 C | 0.043918 mV | 0.043921 mV |
+| fast, 3.3 V, 85 C | 0.070845 mV | 0.070846 mV |
+
+The planted fault `tests/faults/divider_segment_short.patch` draws XRSP3 at 3.03 um for 3.33 um in the layout script and the schematic together and rebuilds the layout with `make layout`, so the extracted divider that the benches simulate carries the slip. LVS still matches, because the kit's LVS does not compare resistor bodies. It is the fault of both the cell's trim_step row and the regulator's model_trim_step row. Applied by hand to a copy with the layout rebuilt, it read 0.5214 mV at tt in `model_steps`, and the cell's sign-off run of the landed script catches it. The layout's lessons, among them a Magic crash while writing the GDS and a regulation stall at slow caused by coupling between the level shifters' tracks, are in `doc/notes/feedback-divider-layout.md`.
 
 ## Running it
 
@@ -185,12 +236,12 @@ The project needs `signoff`, the sign-off tool installed on this machine (`signo
 
 | folder | contents |
 |---|---|
-| cells/ | one subcircuit a file, and the top `lioq_ldo.spice` |
-| benches/ | ngspice decks, one a locked row group, with `fixture.inc` and the regulation check `alive.inc`; `dev/` holds the blocks' own first benches, and `blocks/` the benches of the drawn blocks' own sign-off |
+| cells/ | one subcircuit a file, the top `lioq_ldo.spice`, and `top_wiring.spice` with the estimated loads of the nets between blocks, which the top and the loop bench include until the macro is drawn |
+| benches/ | ngspice decks, one a locked row group, with `fixture.inc` and the regulation check `alive.inc`; `dev/` holds the blocks' own first benches, and `blocks/` the bench of each drawn block's one row (second_stage, error_amp, power_stage, overshoot and feedback_divider) |
 | lioq/ | `trim.py`, the production trim, `trim_bench.py`, the trim command bench, `model.py`, the error model, and `model_bench.py`, its command bench |
-| signoff/ | the configuration, the locked limits (a copy) and the open items |
+| signoff/ | the regulator's configuration, one for each drawn cell, the locked limits (a copy) and the open items |
 | tests/ | pytest, with the inputs it writes in `tests/cases/`, and the planted faults in `tests/faults/` |
-| layout/ | the Magic script of each drawn cell, `draw.tcl` with the drawing procedures that both scripts source, and `plot_layout.py`, which draws a built GDS to a PNG |
+| layout/ | the Magic scripts of the five drawn cells, `draw.tcl` with the drawing procedures that they source, `path_resistance.tcl`, which counts the resistance and current density of a power path for the power_stage script, `rhigh_marks.py`, which adds nSD and EXTBlock over the rhigh bodies of a GDS that Magic wrote, and `plot_layout.py`, which draws a built GDS to a PNG |
 | doc/ | datasheet, design review table, notes on design failures in `doc/notes/`, `plot_curves.py`, which draws the datasheet's curves, and the curves and layout pictures in `doc/plots/` |
 
 The trim uses only the standard library. The error model needs numpy and scipy, the tests pytest and the curves matplotlib (`requirements.txt`). These go into the virtual environment because Debian's own python3 refuses a system-wide `pip install` (PEP 668), and `.ci/run` installs Debian's python3-venv where `python3 -m venv` can't run.
