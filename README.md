@@ -166,7 +166,7 @@ Its own sign-off, `signoff run signoff/error_amp.toml`, ended in SIGNOFF PASS in
 | slow, 1.6 V, -20 C | 65.2 dB |
 | fast, 3.3 V, 85 C | 53.9 dB |
 
-Cm1 was 12.5 um by 12.5 um (0.24 pF) in that run, and the picture above still shows it at that size until `make plots` redraws it. Once power_stage, overshoot and feedback_divider were drawn, the ring at slow, no load, 0 pF and 3.3 V read 25.88 % against the row's 25 % (`signoff sim signoff/lioq.toml loop --corner slow --at cload=0 --at iload=0 --at vdd=3.3`). Most of the rise came with the drawn power stage, whose extraction puts 189 fF between VIN and VOUT where the schematic carried a 50 fF estimate. Cm1 was raised to 13.5 um, and the drawn cell passed DRC, LVS and extraction in `signoff run signoff/error_amp.toml` at that size. With every drawn leaf extracted, the ring at the same point then read 23.30 % and the undershoot at slow 235.1 mV, about the margins that the 0.24 pF capacitor had before the leaves were drawn (`doc/notes/loop-damping.md`, its last part). The area stays at the 5,088 um2 that the sign-off printed.
+Cm1 was 12.5 um by 12.5 um (0.24 pF) in that run. The picture above is drawn from the GDS with Cm1 at 13.5 um. Once power_stage, overshoot and feedback_divider were drawn, the ring at slow, no load, 0 pF and 3.3 V read 25.88 % against the row's 25 % (`signoff sim signoff/lioq.toml loop --corner slow --at cload=0 --at iload=0 --at vdd=3.3`). Most of the rise came with the drawn power stage, whose extraction puts 189 fF between VIN and VOUT where the schematic carried a 50 fF estimate. Cm1 was raised to 13.5 um, and the drawn cell passed DRC, LVS and extraction in `signoff run signoff/error_amp.toml` at that size. With every drawn leaf extracted, the ring at the same point then read 23.30 % and the undershoot at slow 235.1 mV, about the margins that the 0.24 pF capacitor had before the leaves were drawn (`doc/notes/loop-damping.md`, its last part). The area stays at the 5,088 um2 that the sign-off printed.
 
 `power_stage` is drawn by `layout/power_stage.tcl` from the kit's hv PMOS generator. The cell is 40.18 um by 38.4 um (1,543 um2, the area that LVS printed). MP and MSP stand in two rows of 10u/0.4u fingers, 35 of MP and 4 of MSP in each row, with MSP at the east end facing error_amp. Every source and drain stripe carries a 0.48 um Metal2 line over its whole finger. In the upper row the sources rise to a VIN strap above it and the drains fall to the VOUT strap between the rows, and the lower row does the same the other way round, so each row is fed from both sides. A strap is a stack of plates from Metal2 to TopMetal1 over one box, with full via arrays between them. The hold pull-ups sit at the ends of the upper row, XMH2 beside the V2 spine at the west end and XMH1 beside the V1 spine at the east end, so V1 and V2 stay short and only the hold line comes from bias_gen. One ntap ring runs round the cell. VIN arrives on a 12 um TopMetal2 bar along the west edge, which is the macro's edge, and VOUT on the TopMetal1 strap under that bar, so the macro must reach VOUT on TopMetal1 from the west.
 
