@@ -9,10 +9,11 @@ CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+DRAWN := second_stage error_amp power_stage overshoot feedback_divider
 # user and system time of a configuration's run and all that it waits for
 CPU_TIME = /usr/bin/time -f "CPU time of signoff run $$config: %U s user, %S s system"
 
-.PHONY: setup signoff test pytest bench layout plots clean
+.PHONY: setup signoff test pytest bench layout extracted plots clean
 
 # Debian's python3 refuses a system-wide pip install (PEP 668), so the packages go into
 # a venv, and every recipe below that runs Python finds that venv's python3 first.
@@ -27,7 +28,7 @@ $(VENV)/installed: requirements.txt
 	touch $@
 
 # the main job: every configuration signed off, whole
-signoff: setup layout
+signoff: setup layout extracted
 	@for config in $(CONFIGS); do \
 	  start=$$(date +%s); \
 	  $(CPU_TIME) signoff run $$config || exit $$?; \
@@ -35,7 +36,7 @@ signoff: setup layout
 	done
 
 # the tests: pytest, then the whole sign-off, then the open items
-test: setup layout
+test: setup layout extracted
 	@mkdir -p build
 	python3 -m pytest -q tests
 	@status=0; \
@@ -53,7 +54,7 @@ pytest: setup
 	python3 -m pytest -q tests
 
 # one bench at one corner while designing: make bench BENCH=loop CORNER=fast
-bench: setup layout
+bench: setup layout extracted
 	signoff sim signoff/lioq.toml $(BENCH) --corner $(CORNER)
 
 # drawn cells, from their Magic scripts, into build/layout
@@ -72,6 +73,14 @@ layout:
 	cd build/layout && PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(MAGIC_RC) \
 	  ../../layout/feedback_divider.tcl </dev/null
 	$(KLAYOUT_PYTHON) layout/rhigh_marks.py build/layout/feedback_divider.gds
+
+# The regulator's rows simulate the drawn cells with each transistor's fingers merged
+# into one device, which Magic extracts one finger at a time.
+extracted: layout
+	for cell in $(DRAWN); do \
+	  signoff extract signoff/$$cell.toml $$cell && \
+	  python3 layout/merge_fingers.py build/extracted/$$cell.spice build/extracted/$$cell.merged.spice || exit 1; \
+	done
 
 # pictures of the drawn cells, then the typical curves from their signoff sim runs (2 cores)
 plots: setup layout

@@ -201,7 +201,7 @@ The cell's sign-off is `signoff run signoff/overshoot.toml`. Its one row is the 
 | slow, 1.6 V, -20 C | 315.4 nA | 0.667 V | 21 mV |
 | fast, 3.3 V, 85 C | 326.7 nA | 0.467 V | 12 mV |
 
-The cell's planted fault sits in the regulator's configuration. `tests/faults/overshoot_pulldown_short.patch` draws XMpd at 0.4u for 4u in the layout script and the schematic together, so LVS still matches, and the fault rebuilds the layout with `make layout`. A circuit fault in the schematic alone would no longer reach the benches, which now simulate the extracted cell. The no-load current row catches it (10.88 uA at tt against 4 uA in the quiescent bench on the patched copy). The patched cell fails DRC (0.4 um is under the 0.45 um that Gat.a3 allows for the thick-oxide NMOS), but the fault is aimed at the regulator's row and not at the cell's sign-off. The regulator's figures with the cell drawn and the layout's lessons are in `doc/notes/overshoot-layout.md`.
+The cell's planted fault sits in the regulator's configuration. `tests/faults/overshoot_pulldown_short.patch` draws XMpd at 0.4u for 4u in the layout script and the schematic together, so LVS still matches, and the fault rebuilds the layout and its netlist with `make extracted`. A circuit fault in the schematic alone would no longer reach the benches, which now simulate the extracted cell. The no-load current row catches it (10.88 uA at tt against 4 uA in the quiescent bench on the patched copy). The patched cell fails DRC (0.4 um is under the 0.45 um that Gat.a3 allows for the thick-oxide NMOS), but the fault is aimed at the regulator's row and not at the cell's sign-off. The regulator's figures with the cell drawn and the layout's lessons are in `doc/notes/overshoot-layout.md`.
 
 `feedback_divider` is drawn by `layout/feedback_divider.tcl`. The cell is 99.5 um by 150.06 um (14,931 um2). The 1.2 Mohm string fills the upper part as one row of twenty 2 um wide rhigh pieces at a 3 um pitch. The ten pieces above the taps (95.77 um) and the eight below (85.14 um) share the row in the order T B T B T B T B T T B T B T B T B T, with a dummy of the upper length at each end strapped to the VSS ring. Each group is symmetric about the row's centre, and the script stops with an error if the two centroids are more than 1 nm apart (both lie at (25.5, 94.3) um). The fifteen tap segments stand in order in a row below the string at a 3.2 um pitch, and under them the tap tree steps down in four rows of switches to VFB on the bottom edge. The four level shifters sit to the right of the tree, one beside each row of switches with its preset capacitor, and the two speed-up capacitors to the right of the string. Each piece is one generator instance with its own two heads, as in the schematic, so the kit's model counts the heads the same way before and after layout, and the extracted netlist holds the 35 rhigh instances at exactly the schematic's lengths. `make layout` runs `layout/rhigh_marks.py` on this GDS too.
 
@@ -215,7 +215,7 @@ The cell's sign-off, `signoff run signoff/feedback_divider.toml` on the landed s
 | slow, 1.6 V, -20 C | 0.043918 mV | 0.043921 mV |
 | fast, 3.3 V, 85 C | 0.070845 mV | 0.070846 mV |
 
-The planted fault `tests/faults/divider_segment_short.patch` draws XRSP3 at 3.03 um for 3.33 um in the layout script and the schematic together and rebuilds the layout with `make layout`, so the extracted divider that the benches simulate carries the slip. LVS still matches, because the kit's LVS does not compare resistor bodies. It is the fault of both the cell's trim_step row and the regulator's model_trim_step row. Applied by hand to a copy with the layout rebuilt, it read 0.5214 mV at tt in `model_steps`, and the cell's sign-off run of the landed script catches it. The layout's lessons, among them a Magic crash while writing the GDS and a regulation stall at slow caused by coupling between the level shifters' tracks, are in `doc/notes/feedback-divider-layout.md`.
+The planted fault `tests/faults/divider_segment_short.patch` draws XRSP3 at 3.03 um for 3.33 um in the layout script and the schematic together and rebuilds the layout and its netlist with `make extracted`, so the extracted divider that the benches simulate carries the slip. LVS still matches, because the kit's LVS does not compare resistor bodies. It is the fault of both the cell's trim_step row and the regulator's model_trim_step row. Applied by hand to a copy with the layout rebuilt, it read 0.5214 mV at tt in `model_steps`, and the cell's sign-off run of the landed script catches it. The layout's lessons, among them a Magic crash while writing the GDS and a regulation stall at slow caused by coupling between the level shifters' tracks, are in `doc/notes/feedback-divider-layout.md`.
 
 ## Running it
 
@@ -228,7 +228,7 @@ make test
 
 Both start with `make setup`, which makes a virtual environment in `build/venv` with `python3 -m venv` and installs `requirements.txt` into it. pytest, the curves and the command benches of the sign-off run from that environment, and `make clean` removes it with the rest of `build`.
 
-While designing, one bench runs at one corner with `make bench BENCH=loop CORNER=fast` (that is `signoff sim signoff/lioq.toml loop --corner fast`). `make plots` draws the layout pictures and the datasheet's curves, running the `signoff sim` commands that each caption names into `build/plots`, which took 3,102 CPU-s of runs in its last use, two at a time, with the three wake runs among them.
+The regulator's rows simulate each drawn cell from its extracted netlist with the fingers of each transistor merged into one device, which `make extracted` writes into `build/extracted` after `make layout` (`doc/notes/cpu-time.md`). While designing, one bench runs at one corner with `make bench BENCH=loop CORNER=fast` (that is `signoff sim signoff/lioq.toml loop --corner fast`). `make plots` draws the layout pictures and the datasheet's curves, running the `signoff sim` commands that each caption names into `build/plots`, which took 3,102 CPU-s of runs in its last use, two at a time, with the three wake runs among them.
 
 The project needs `signoff`, the sign-off tool installed on this machine (`signoff help`), and ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on items listed in `signoff/pending`, and each of those rows says why.
 
@@ -241,7 +241,7 @@ The project needs `signoff`, the sign-off tool installed on this machine (`signo
 | lioq/ | `trim.py`, the production trim, `trim_bench.py`, the trim command bench, `model.py`, the error model, and `model_bench.py`, its command bench |
 | signoff/ | the regulator's configuration, one for each drawn cell, the locked limits (a copy) and the open items |
 | tests/ | pytest, with the inputs it writes in `tests/cases/`, and the planted faults in `tests/faults/` |
-| layout/ | the Magic scripts of the five drawn cells, `draw.tcl` with the drawing procedures that they source, `path_resistance.tcl`, which counts the resistance and current density of a power path for the power_stage script, `rhigh_marks.py`, which adds nSD and EXTBlock over the rhigh bodies of a GDS that Magic wrote, and `plot_layout.py`, which draws a built GDS to a PNG |
+| layout/ | the Magic scripts of the five drawn cells, `draw.tcl` with the drawing procedures that they source, `path_resistance.tcl`, which counts the resistance and current density of a power path for the power_stage script, `merge_fingers.py`, which merges the fingers of each transistor in a drawn cell's extracted netlist into one device for the regulator's rows (`make extracted`), `rhigh_marks.py`, which adds nSD and EXTBlock over the rhigh bodies of a GDS that Magic wrote, and `plot_layout.py`, which draws a built GDS to a PNG |
 | doc/ | datasheet, design review table, notes on design failures in `doc/notes/`, `plot_curves.py`, which draws the datasheet's curves, and the curves and layout pictures in `doc/plots/` |
 
 The trim uses only the standard library. The error model needs numpy and scipy, the tests pytest and the curves matplotlib (`requirements.txt`). These go into the virtual environment because Debian's own python3 refuses a system-wide `pip install` (PEP 668), and `.ci/run` installs Debian's python3-venv where `python3 -m venv` can't run.

@@ -68,3 +68,18 @@ At slow the whole loop bench (`signoff sim signoff/lioq.toml loop --corner slow 
 
 ## Wake bench
 One case of the wake bench (no load, 0 pF) took 167 s at slow and 6,764 accepted time points for its 1,475 us. The time points lie in the two wakes (1,725 and 1,737 in the 50 to 75 us after EN rises) and in the fall of EN (1,187 in the 195 us after it), while the 800 us of the static off state take 801, one for each microsecond of the step bound. A looser truncation-error bound (trtol 20 and 50 against 7) cut the time to 51 s and 34 s but stopped with 'Timestep too small' 10 us after EN fell, so the bench keeps its settings.
+
+## Fingers of the drawn cells
+Magic extracts every finger as a transistor of its own. With power_stage, overshoot and feedback_divider drawn, the regulator's netlist held 402 transistors against 308 with only the core drawn, 70 of them MP's fingers, and one point of the loop bench at slow took 122 s against 72 s. `make extracted` therefore writes each drawn cell's netlist again with the fingers of each transistor merged into one device of ng fingers (`layout/merge_fingers.py`), and the regulator's configuration simulates that netlist (`extracted` in each `[[cell]]`). The fingers merged are those that share their gate, body, model, length and pair of diffusion nets. Their widths, areas and perimeters add up, so the device is the one that the schematic describes with the junctions of the layout, and every wiring capacitance stays as Magic wrote it. The drawn cells then hold 152 transistors in place of 301 (second_stage 16 in 5, error_amp 69 in 23, power_stage 80 in 4, overshoot 26 in 10; the divider's 54 are all different devices).
+
+| run at slow, every drawn leaf extracted | fingers apart | merged |
+|---|---|---|
+| loop, no load, 0 pF, 3.3 V: CPU time | 122 s | 50 s |
+| ring | 23.30 % | 23.35 % |
+| all-loop margin | 62.42 deg | 62.42 deg |
+| load_step: CPU time | 82 s | 52 s |
+| undershoot | 235.1 mV | 236.3 mV |
+| overshoot | 148.8 mV | 147.7 mV |
+| quiescent at tt, no-load current | 3.0213 uA | 3.0213 uA |
+
+Each figure is from `signoff sim signoff/lioq.toml` of that bench alone. The small moves come from the model's own treatment of a device with several fingers, which is how the schematic was simulated too.
