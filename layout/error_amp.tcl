@@ -2,49 +2,6 @@
 
 source [file join [file dirname [info script]] draw.tcl]
 
-proc hline {layer y x1 x2 {half 0.14}} {
-    rect $layer [expr {min($x1, $x2)}] [expr {$y - $half}] [expr {max($x1, $x2)}] [expr {$y + $half}]
-}
-
-proc vline {layer x y1 y2 {half 0.14}} {
-    rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
-}
-
-# vias from metal $from up to metal $to at one point, with pads on the metals between
-proc stack {from to x y} {
-    for {set m $from} {$m < $to} {incr m} {
-        if {$m > $from} {
-            rect metal$m [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-        }
-        rect via$m [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    }
-}
-
-# Metal1 widened to 0.21 um across a gate contact or a ring side, so that a
-# via fits, then a via up to metal $to; dir is the direction the Metal1 runs
-proc tap {dir to x y} {
-    if {$dir eq "h"} {
-        rect metal1 [expr {$x - 0.2}] [expr {$y - 0.105}] [expr {$x + 0.2}] [expr {$y + 0.105}]
-    } else {
-        rect metal1 [expr {$x - 0.105}] [expr {$y - 0.2}] [expr {$x + 0.105}] [expr {$y + 0.2}]
-    }
-    stack 1 $to $x $y
-}
-
-# guard ring of the kit's generator around the box of its centre line
-proc ring {type x1 y1 x2 y2} {
-    if {$type eq "n"} {
-        set kind {plus_diff_type hvpsd plus_contact_type hvpsc sub_type psub}
-    } else {
-        set kind {plus_diff_type hvnsd plus_contact_type hvnsc sub_type nwell
-                  guard_sub_surround 0.62 sub_surround 0.62}
-    }
-    set x [expr {($x1 + $x2) / 2.0}]
-    set y [expr {($y1 + $y2) / 2.0}]
-    box values $x $y $x $y
-    sg13g2::guard_ring [expr {$x2 - $x1}] [expr {$y2 - $y1}] [dict merge $sg13g2::ruleset $kind {full_metal 1}]
-}
-
 # one generator unit with its centre at (x, y), mirrored left to right if flip
 proc unit {type name x y flip w l} {
     set cell [magic::gencell_makecell sg13g2::sg13_hv_${type}mos w $w l $l nf 1 guard 0 viagate 0 doports 0]

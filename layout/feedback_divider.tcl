@@ -2,50 +2,11 @@
 
 source [file join [file dirname [info script]] draw.tcl]
 
-proc hline {layer y x1 x2 {half 0.14}} {
-    rect $layer [expr {min($x1, $x2)}] [expr {$y - $half}] [expr {max($x1, $x2)}] [expr {$y + $half}]
-}
-
-proc vline {layer x y1 y2 {half 0.14}} {
-    rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
-}
-
-# vias from metal $from up to metal $to at one point, with pads on the metals between
-proc stack {from to x y} {
-    for {set m $from} {$m < $to} {incr m} {
-        if {$m > $from} {
-            rect metal$m [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-        }
-        rect via$m [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    }
-}
-
-# Metal1 widened to 0.21 um across a ring side, so that a via fits, then vias up to metal $to
-proc tap {dir to x y} {
-    if {$dir eq "h"} {
-        rect metal1 [expr {$x - 0.2}] [expr {$y - 0.105}] [expr {$x + 0.2}] [expr {$y + 0.105}]
-    } else {
-        rect metal1 [expr {$x - 0.105}] [expr {$y - 0.2}] [expr {$x + 0.105}] [expr {$y + 0.2}]
-    }
-    stack 1 $to $x $y
-}
-
-# guard ring of the kit's generator on the centre line of a box; a PMOS ring
-# gets its n-well over the whole inside, so that every body inside is on it
-proc ring {type x1 y1 x2 y2} {
-    if {$type eq "n"} {
-        set kind {plus_diff_type hvpsd plus_contact_type hvpsc sub_type psub}
-    } else {
-        set kind {plus_diff_type hvnsd plus_contact_type hvnsc sub_type nwell
-                  guard_sub_surround 0.62 sub_surround 0.62}
-    }
-    set x [expr {($x1 + $x2) / 2.0}]
-    set y [expr {($y1 + $y2) / 2.0}]
-    box values $x $y $x $y
-    # The ring's diffusion is 0.34 um wide, not 0.3, because the thick oxide
-    # that Magic grows around a 0.3 um ring is 0.84 um wide (TGO.f wants 0.86).
-    sg13g2::guard_ring [expr {$x2 - $x1}] [expr {$y2 - $y1}] \
-        [dict merge $sg13g2::ruleset $kind {full_metal 1 diff_width 0.34}]
+# A guard ring whose diffusion is 0.34 um wide, not 0.3, because the thick oxide that
+# Magic grows around a 0.3 um ring is 0.84 um wide (TGO.f wants 0.86). A PMOS ring
+# gets its n-well over the whole inside, so that every body inside is on it.
+proc wide_ring {type x1 y1 x2 y2} {
+    ring $type $x1 $y1 $x2 $y2 {diff_width 0.34}
     if {$type eq "p"} {
         rect nwell $x1 $y1 $x2 $y2
     }
@@ -179,9 +140,9 @@ proc shifter {k x y right} {
     mos p XMI${k}P [expr {$x + 13.1}] $y 0.5 0.45
     mos p XML${k}P [expr {$x + 21.5}] $y 0.3 4
     mos p XMR${k}P [expr {$x + 28.0}] $y 0.3 4
-    ring n [expr {$x + 1.8}] [expr {$y - 2.1}] [expr {$x + 9.2}] [expr {$y + 2.1}]
-    ring p [expr {$x + 11.6}] [expr {$y - 2.1}] [expr {$x + 14.6}] [expr {$y + 2.1}]
-    ring p [expr {$x + 18.4}] [expr {$y - 2.1}] [expr {$x + 31.6}] [expr {$y + 2.1}]
+    wide_ring n [expr {$x + 1.8}] [expr {$y - 2.1}] [expr {$x + 9.2}] [expr {$y + 2.1}]
+    wide_ring p [expr {$x + 11.6}] [expr {$y - 2.1}] [expr {$x + 14.6}] [expr {$y + 2.1}]
+    wide_ring p [expr {$x + 18.4}] [expr {$y - 2.1}] [expr {$x + 31.6}] [expr {$y + 2.1}]
 
     # gate, drain and source of each device
     set devices [list \
@@ -315,7 +276,7 @@ proc build {} {
     set ring_right 56.2
     set ring_bottom 37.5
     set ring_top 144.0
-    ring n $ring_left $ring_bottom $ring_right $ring_top
+    wide_ring n $ring_left $ring_bottom $ring_right $ring_top
     foreach end {top bottom} {
         set y [head dummy_left $end]
         rect metal1 [expr {$ring_left - 0.08}] [expr {$y - 0.145}] -2.02 [expr {$y + 0.145}]
@@ -384,7 +345,7 @@ proc build {} {
     set row_d $row_y(3)
     set bottom [expr {$row_d - 6.4}]
     vline metal3 $vfb_x $bottom [expr {$row_d + 0.2}]
-    ring n -2.0 [expr {$row_d - 2.3}] 50.0 [expr {$row_a + 2.3}]
+    wide_ring n -2.0 [expr {$row_d - 2.3}] 50.0 [expr {$row_a + 2.3}]
     vline metal1 -2.0 [expr {$row_a + 2.3}] $ring_bottom 0.15
 
     # Level shifters, one beside each row, on its buses

@@ -2,24 +2,6 @@
 
 source [file join [file dirname [info script]] draw.tcl]
 
-proc hline {layer y x1 x2 {half 0.14}} {
-    rect $layer [expr {min($x1, $x2)}] [expr {$y - $half}] [expr {max($x1, $x2)}] [expr {$y + $half}]
-}
-
-proc vline {layer x y1 y2 {half 0.1}} {
-    rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
-}
-
-# vias from metal $from up to metal $to at one point, with pads on the metals between
-proc stack {from to x y} {
-    for {set m $from} {$m < $to} {incr m} {
-        if {$m > $from} {
-            rect metal$m [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-        }
-        rect via$m [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    }
-}
-
 # A generator device in its own guard ring, centred at (x, y). Gates are joined
 # on both contacts without vias, and the script adds a via where a gate is wired.
 proc device {type name x y w l nf} {
@@ -59,7 +41,7 @@ proc source_up {name k} {
     set x [stripe $name $k]
     lassign $::geometry($name) xc y w
     set top [ring_top $name]
-    vline metal2 $x [expr {$y + $w / 2.0 - 0.1}] [expr {$top + 0.46}]
+    vline metal2 $x [expr {$y + $w / 2.0 - 0.1}] [expr {$top + 0.46}] 0.1
     rect metal1 [expr {$x - 0.25}] [expr {$top - 0.08}] [expr {$x + 0.25}] [expr {$top + 0.46}]
     rect via1 [expr {$x - 0.1}] [expr {$top + 0.21}] [expr {$x + 0.1}] [expr {$top + 0.41}]
 }
@@ -77,7 +59,7 @@ proc stripe_to {name k y_bus} {
     set x [stripe $name $k]
     lassign $::geometry($name) xc y
     set end [expr {$y_bus > $y ? $y_bus + 0.2 : $y_bus - 0.2}]
-    vline metal2 $x $y $end
+    vline metal2 $x $y $end 0.1
     stack 2 3 $x $y_bus
 }
 
@@ -88,7 +70,7 @@ proc gate_to {name side x y_bus} {
     rect via1 [expr {$x - 0.1}] [expr {$yg - 0.1}] [expr {$x + 0.1}] [expr {$yg + 0.1}]
     set start [expr {$y_bus > $yg ? $yg - 0.15 : $yg + 0.15}]
     set end [expr {$y_bus > $yg ? $y_bus + 0.2 : $y_bus - 0.2}]
-    vline metal2 $x $start $end
+    vline metal2 $x $start $end 0.1
     stack 2 3 $x $y_bus
 }
 
@@ -176,7 +158,7 @@ proc build {} {
         }
         foreach k $drains {
             set x [stripe $name $k]
-            vline metal2 $x $row1 [expr {$vout_low - 0.15}]
+            vline metal2 $x $row1 [expr {$vout_low - 0.15}] 0.1
         }
         gate_to $name top [lindex $::geometry($name) 0] $npg_y
     }
@@ -218,7 +200,7 @@ proc build {} {
     # can only grow sideways, and it stops 0.18 um short of the ring and the gate's via.
     foreach name {XMCpg XMCdis} {
         source_left $name
-        vline metal2 [stripe $name 0] [expr {$row2 - 0.4}] [expr {$row2 + 0.4}]
+        vline metal2 [stripe $name 0] [expr {$row2 - 0.4}] [expr {$row2 + 0.4}] 0.1
         set x [stripe $name 1]
         rect metal1 [expr {$x - 0.26}] [expr {$row2 - 0.105}] [expr {$x + 0.25}] [expr {$row2 + 0.105}]
         gate_to $name bottom [lindex $::geometry($name) 0] $off_y
@@ -251,7 +233,7 @@ proc build {} {
     stripe_to XMcs 1 $ncs_y
     # XMb's drain crosses the copy mirror on Metal4 down to nbd
     set x [stripe XMb 1]
-    vline metal2 $x $row3 [expr {$row3 - 2.1}]
+    vline metal2 $x $row3 [expr {$row3 - 2.1}] 0.1
     stack 2 4 $x [expr {$row3 - 1.7}]
     vline metal4 $x [expr {$row3 - 1.5}] [expr {$nbd_y - 0.2}] 0.14
     stack 3 4 $x $nbd_y
