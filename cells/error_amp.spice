@@ -33,6 +33,6 @@ XMpd   npd  npd  VIN VIN sg13_hv_pmos w=4u l=1u     $ tail mirror input
 
 * compensation
 XCc    nfa  VOUT cap_cmim w=35.3u l=29u             $ 1.54 pF from VOUT into the folding node, 60 deg at fast, no load, 100 pF
-XCm1   V1   VOUT cap_cmim w=13.5u l=13.5u           $ 0.27 pF direct Miller across MSP damps the cascode loop at light load
+XCm1   V1   VOUT cap_cmim w=12.5u l=12.5u           $ 0.24 pF direct Miller across MSP damps the cascode loop at light load
 
 .ends error_amp

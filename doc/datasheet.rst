@@ -649,6 +649,68 @@ Known limits
 - The no-load current is specified at 3.3 V and 27 C. At 85 C it reaches
   about 3.9 uA at tt and 5.5 uA at the fast corner.
 
+Drawn cells
+-----------
+
+Five of the seven leaf cells are drawn by Magic scripts on the kit's device
+generators, and the regulator's rows simulate them from their extracted
+netlists (capacitance only). bias_gen and enable are still schematics with
+estimated wire loads, and the nets between the blocks carry estimated loads
+until the macro is drawn. Each drawn cell has its own sign-off with DRC in the
+kit's KLayout deck, LVS, extraction and one row on the cell alone, and the
+figures below are from those runs on the extracted cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size
+     - Matching and checks in the script
+     - Own row, tt / slow / fast
+   * - second_stage
+     - 55.6 x 76.6 um, 4,259 um2
+     - mirror common-centroid with dummies, centroids checked
+     - wake-up threshold 266.8 / 315.1 / 264.9 uA
+   * - error_amp
+     - 106.9 x 47.6 um, 5,088 um2
+     - input pair and static sinks as cross-quads, loads and cascodes a b b a,
+       dummies at both ends of every row, centroids checked
+     - DC gain 59.6 / 65.2 / 53.9 dB (Cm1 at 0.24 pF)
+   * - power_stage
+     - 46.48 x 38.75 um, 1,801 um2
+     - MP in two rows of 35 fingers fed from both sides, MSP at the end that
+       faces error_amp; VIN and VOUT paths counted to 0.125 and 0.116 ohm
+       inside the cell, at most 26 % of the current rule; XCv1 (31 fF) from V1
+       to VIN beside MSP
+     - MP's drop at 10 mA, V2 at 0.15 V: 0.070 / 0.213 / 0.064 V
+   * - overshoot
+     - 215.21 x 38.48 um, 8,281 um2
+     - pull-down split around its diode, the comparator's mirror around its
+       diode, centroids checked
+     - pull-down rest current 325.4 / 315.4 / 326.7 nA
+   * - feedback_divider
+     - 99.5 x 150.06 um, 14,931 um2
+     - string pieces above and below the taps interleaved on one centroid with
+       a dummy at each end, checked; tap segments in order with their own heads
+     - largest trim-step deviation from 6 mV: 0.0073 / 0.044 / 0.071 mV
+
+The pictures are drawn from the built GDS by ``make plots``.
+
+.. figure:: plots/power_stage_layout.png
+
+   power_stage: MP and MSP in two rows, VIN on TopMetal2 and VOUT on TopMetal1
+   at the west edge.
+
+.. figure:: plots/overshoot_layout.png
+
+   overshoot: the 5 Mohm gate resistor along the bottom, the 2 pF coupling
+   capacitor over it and the transistors at the left.
+
+.. figure:: plots/feedback_divider_layout.png
+
+   feedback_divider: the string at the top, the tap segments below it, the tap
+   tree at the bottom left and the level shifters at the bottom right.
+
 Typical curves
 --------------
 

@@ -279,7 +279,7 @@ and run for each so far.
      - high
      - The macro script writes the capacitance of each net between blocks, from the drawn top, into a generated include that the benches of ``signoff/lioq.toml`` load. A leaf drops its wire loads only with its share of that include. The macro's benches take lioq_ldo from the extracted netlist alone.
      - a planted slip in the macro script, such as the V1 strap over a VSS plate, that moves the ring and the undershoot in both configurations, or a slip that LVS catches where no row is sensitive enough
-     - Not built or run yet.
+     - Partly built. ``cells/top_wiring.spice`` holds the estimated loads of the nets between blocks (VOUT 50 fF to VIN and VFB 10 fF, which the drawn power_stage and feedback_divider no longer carry, and 40 fF on the hold line), and ``cells/lioq_ldo.spice`` and the loop bench load it, so every row of ``signoff/lioq.toml`` runs on the drawn leaves with those estimates. The drawn top's figures and the planted slip in the macro script wait for the macro.
    * - R34
      - Shielding every bias line with VSS works against the PMOS lines, which must follow VIN through XCPB, XCPC and XCSS on a fast edge. A 300 um VBP run between VSS shields adds 135 fF beside its 30 fF estimate, and a 200 um VBPS run cuts the share of that line tied to VIN from 74 % to 64 %. On the 1 us fall from 3.3 to 1.6 V, charge sharing then leaves VBP 0.65 V behind VIN instead of 0.2 V, and the reference stops until the detector restarts it.
      - medium

@@ -474,7 +474,7 @@ proc build {} {
     vline metal1 53.0 [expr {$gy + 2.09}] [expr {$ly2 - 2.59}] 0.15
 
     # compensation: Cc beside the folding node, Cm1 beside V1, bottom plates on VOUT
-    foreach {name width length x y} {XCc 35.3 29 88.65 15.7 XCm1 13.5 13.5 77.75 38.75} {
+    foreach {name width length x y} {XCc 35.3 29 88.65 15.7 XCm1 12.5 12.5 77.25 38.25} {
         set cell [magic::gencell_makecell sg13g2::cap_cmim w $width l $length nx 1 ny 1 doports 0]
         getcell $cell child 0 0 parent ${x}um ${y}um
         identify $name

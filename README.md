@@ -27,9 +27,9 @@ Each block is one hand-written subcircuit in `cells/`, and `cells/lioq_ldo.spice
 | cell | contents |
 |---|---|
 | bias_gen | rhigh-degenerated beta-multiplier, 100 nA per unit branch, cascode bias lines that follow a fast fall of VIN, capacitive start-up through diodes, a dead-state detector that works at DC and reads a copy of the reference current taken through the same cascodes, separate lines for the error amplifier and the V2 pull-up, a hold line that turns on the pull-ups on V1 and V2 in power_stage while VIN is short of the amplifier's headroom, or while the bias is dead and VOUT is still down, and clamps that hold every line at a rail while EN is low |
-| error_amp | PMOS-input folded cascode with a plain PMOS mirror. A 1:80 copy of MSP, with a ceiling near 1.2 uA, adds four times its current to the tail and six times to each folding sink, so the input pair and the cascodes scale with the load. Cc of 1.54 pF runs from VOUT to the folding node, and a direct Miller capacitor of 0.27 pF from V1 to VOUT damps the cascode loop at light load. Drawn |
+| error_amp | PMOS-input folded cascode with a plain PMOS mirror. A 1:80 copy of MSP, with a ceiling near 1.2 uA, adds four times its current to the tail and six times to each folding sink, so the input pair and the cascodes scale with the load. Cc of 1.54 pF runs from VOUT to the folding node, and a direct Miller capacitor of 0.24 pF from V1 to VOUT damps the cascode loop at light load. Drawn |
 | second_stage | 1:80 copy of MSP into a 1:2 NMOS mirror that pulls V2 against a 10 uA PMOS source, which puts I_th near 400 uA at tt by hand calculation (80 x 10 uA / 2), and a 4 pF Miller capacitor from V2 to VOUT. Drawn, see below |
-| power_stage | MSP 80u/0.4u and MP 700u/0.4u, and the hold's pull-ups, XMH1 (2u/0.5u) on V1 and XMH2 (10u/0.5u) on V2, whose gates take the hold line from bias_gen. Drawn, see below |
+| power_stage | MSP 80u/0.4u and MP 700u/0.4u, and the hold's pull-ups, XMH1 (2u/0.5u) on V1 and XMH2 (10u/0.5u) on V2, whose gates take the hold line from bias_gen, and a 31 fF capacitor from V1 to VIN that damps the ring at light load. Drawn, see below |
 | overshoot | pull-down on VOUT with its gate coupled by 2 pF and biased through 5 Mohm from its own diode; a discharge device turned on by a current comparator once MSP carries under about 0.7 uA; both gates clamped to VSS while EN is low. Drawn, see below |
 | enable | EN threshold set by an NMOS against a current-limited PMOS pull-up, with hysteresis from a second pull-up added while off, on and off lines at VIN levels, and, only while off, a weak pull-down on EN and a 10 kohm rhigh pull-down on VOUT |
 | feedback_divider | 1.2 Mohm rhigh string with 16 taps graded for equal output steps, a binary tree of NMOS switches, and four level shifters from the 1.2 V domain. Drawn, see below |
@@ -154,7 +154,7 @@ The picture is drawn by `make plots` from the built GDS. The block has its own s
 
 The row is bounded to 100 uA to 1 mA at every corner. The regulator's benches now simulate the extracted cell. At tt, 10 mA, 100 pF and 3.3 V the loop bench (`signoff sim signoff/lioq.toml loop`) gave a phase margin of 83.1 deg and an all-loop margin of 65.3 deg on it, against 83.1 deg and 65.5 deg on the schematic.
 
-`error_amp` is drawn by `layout/error_amp.tcl` in the same way. The cell is 106.9 um by 47.6 um (5,088 um2), and Cc (one 35.3 um by 29 um cap_cmim, 1.54 pF) and Cm1 (13.5 um by 13.5 um, 0.27 pF) take a quarter of it. Each matched group is one to three rows of generator units in its own guard ring, with a dummy at both ends of every row. The input pair and the static sinks are cross-quads, the dynamic sinks and their copy mirror lie in three rows that are point-symmetric about the diode XMnd, and the cascodes, the PMOS loads and the tail mirror are in the order a b b a. The script stops with an error if the centroids of a group's devices do not coincide. The layout's lessons are in `doc/notes/error-amp-layout.md`.
+`error_amp` is drawn by `layout/error_amp.tcl` in the same way. The cell is 106.9 um by 47.6 um (5,088 um2), and Cc (one 35.3 um by 29 um cap_cmim, 1.54 pF) and Cm1 (12.5 um by 12.5 um, 0.24 pF) take a quarter of it. Each matched group is one to three rows of generator units in its own guard ring, with a dummy at both ends of every row. The input pair and the static sinks are cross-quads, the dynamic sinks and their copy mirror lie in three rows that are point-symmetric about the diode XMnd, and the cascodes, the PMOS loads and the tail mirror are in the order a b b a. The script stops with an error if the centroids of a group's devices do not coincide. The layout's lessons are in `doc/notes/error-amp-layout.md`.
 
 ![error_amp layout](doc/plots/error_amp_layout.png)
 
@@ -166,9 +166,9 @@ Its own sign-off, `signoff run signoff/error_amp.toml`, ended in SIGNOFF PASS in
 | slow, 1.6 V, -20 C | 65.2 dB |
 | fast, 3.3 V, 85 C | 53.9 dB |
 
-Cm1 was 12.5 um by 12.5 um (0.24 pF) in that run. The picture above is drawn from the GDS with Cm1 at 13.5 um. Once power_stage, overshoot and feedback_divider were drawn, the ring at slow, no load, 0 pF and 3.3 V read 25.88 % against the row's 25 % (`signoff sim signoff/lioq.toml loop --corner slow --at cload=0 --at iload=0 --at vdd=3.3`). Most of the rise came with the drawn power stage, whose extraction puts 189 fF between VIN and VOUT where the schematic carried a 50 fF estimate. Cm1 was raised to 13.5 um, and the drawn cell passed DRC, LVS and extraction in `signoff run signoff/error_amp.toml` at that size. With every drawn leaf extracted, the ring at the same point then read 23.30 % and the undershoot at slow 235.1 mV, about the margins that the 0.24 pF capacitor had before the leaves were drawn (`doc/notes/loop-damping.md`, its last part). The area stays at the 5,088 um2 that the sign-off printed.
+Once power_stage, overshoot and feedback_divider were drawn, the ring at slow, no load, 0 pF and 3.3 V read 25.9 % against the row's 25 % (`signoff sim signoff/lioq.toml loop --corner slow --at cload=0 --at iload=0 --at vdd=3.3`). Most of the rise came with the drawn power stage, whose extraction puts 189 fF between VIN and VOUT where the schematic carried a 50 fF estimate. A larger Cm1 damps the ring but couples more of a rising VIN into VOUT: at 13 um and 13.5 um the ring read 24.6 % and 23.3 %, and the line transient's peak at slow 1.324 V and 1.329 V against its row's 1.32 V, where 12.5 um gives 1.319 V. No size meets both rows, so Cm1 stays at 12.5 um, and a 31 fF capacitor from V1 to VIN in power_stage (XCv1) damps the ring instead: 24.3 % at the same point, with the line transient's peak at 1.318 V and the undershoot at slow 238.9 mV (`doc/notes/loop-damping.md`, its last part).
 
-`power_stage` is drawn by `layout/power_stage.tcl` from the kit's hv PMOS generator. The cell is 40.18 um by 38.4 um (1,543 um2, the area that LVS printed). MP and MSP stand in two rows of 10u/0.4u fingers, 35 of MP and 4 of MSP in each row, with MSP at the east end facing error_amp. Every source and drain stripe carries a 0.48 um Metal2 line over its whole finger. In the upper row the sources rise to a VIN strap above it and the drains fall to the VOUT strap between the rows, and the lower row does the same the other way round, so each row is fed from both sides. A strap is a stack of plates from Metal2 to TopMetal1 over one box, with full via arrays between them. The hold pull-ups sit at the ends of the upper row, XMH2 beside the V2 spine at the west end and XMH1 beside the V1 spine at the east end, so V1 and V2 stay short and only the hold line comes from bias_gen. One ntap ring runs round the cell. VIN arrives on a 12 um TopMetal2 bar along the west edge, which is the macro's edge, and VOUT on the TopMetal1 strap under that bar, so the macro must reach VOUT on TopMetal1 from the west.
+`power_stage` is drawn by `layout/power_stage.tcl` from the kit's hv PMOS generator. The cell is 46.48 um by 38.75 um (1,801 um2, the area that LVS printed). MP and MSP stand in two rows of 10u/0.4u fingers, 35 of MP and 4 of MSP in each row, with MSP at the east end facing error_amp. Every source and drain stripe carries a 0.48 um Metal2 line over its whole finger. In the upper row the sources rise to a VIN strap above it and the drains fall to the VOUT strap between the rows, and the lower row does the same the other way round, so each row is fed from both sides. A strap is a stack of plates from Metal2 to TopMetal1 over one box, with full via arrays between them. The hold pull-ups sit at the ends of the upper row, XMH2 beside the V2 spine at the west end and XMH1 beside the V1 spine at the east end, so V1 and V2 stay short and only the hold line comes from bias_gen. One ntap ring runs round the cell. VIN arrives on a 12 um TopMetal2 bar along the west edge, which is the macro's edge, and VOUT on the TopMetal1 strap under that bar, so the macro must reach VOUT on TopMetal1 from the west. East of the ring a 4.5 um by 4.5 um cap_cmim (XCv1, 31 fF) joins V1 to VIN, its top plate on the lower VIN strap's TopMetal1 and its bottom plate on the V1 spine.
 
 The extraction is capacitance only, so the script counts both power paths from the geometry it draws with `layout/path_resistance.tcl`. Each path is a list of metal pieces and via arrays, summed level by level with the typical sheet and cut resistances of the SG13G2 Process Specification (sections 2.13 and 2.14), and every piece is judged at 10 mA against the current rule of section 2.15 of the same document. The script stops with an error and writes no GDS if either path is over 0.25 ohm, which is the cell's share of the 0.5 ohm budget, or if any piece is over the rule. `make layout` printed these figures (script geometry, not extraction):
 

@@ -12,3 +12,5 @@ Two things pull VOUT down. During the edge V2 sits at VIN, because MP is off at 
 3. 0.3 pF from VIN to V1 beside MSP, so V1 follows a falling VIN. The lowest output at slow fell from 0.952 to 0.843 V. Dropped.
 
 The fast_fall_low row stays open, with its figure in the pending list. A fix would need V1 to follow a falling VIN, either a slew boost in the amplifier or a comparator that tells a supply fall from an overshoot, and the loop's margins are too thin (the ring at slow reads 24.1 % against 25 %) to add capacitance at V1.
+
+With power_stage, overshoot and feedback_divider drawn and extracted, the dip at slow, no load and a fall to 1.6 V read 0.941 V (`signoff sim signoff/lioq.toml fast_fall --corner slow`), and the fall to 2.0 V at no load and the fall to 1.6 V at 10 mA also stayed under 1.1 V (0.987 V and 1.063 V). No new attempt was made.

@@ -46,12 +46,21 @@ With the core drawn, the ring at no load and 0 pF is the largest left: 17 to 25 
 
 We keep 12.5u x 12.5u. Each row keeps some margin, and more of it stays on the undershoot, which is a limit of the specification, than on the ring, which is the project's own row. Both stay close to their bounds at slow, and they move against each other with Cm1.
 
-6. With power_stage, overshoot and feedback_divider drawn and extracted, the ring at slow, no load, 0 pF, 3.3 V read 25.88 % against the row's 25 % (`signoff sim signoff/lioq.toml loop --corner slow --at cload=0 --at iload=0 --at vdd=3.3`, every leaf but bias_gen and enable extracted). The drawn power stage alone took it from 24.30 % to 25.62 % (the same point with only power_stage or only overshoot left as a schematic). The extracted power stage puts 189 fF between VIN and VOUT, where the schematic carried a 50 fF estimate, and the same capacitance lowered the undershoot at slow from 235.5 mV to 222.8 mV, so that margin went back into Cm1. Cm1 was raised in the drawn cell, which passed `signoff run signoff/error_amp.toml` (DRC, LVS, extraction) at each size, and the two figures were taken at slow with every drawn leaf extracted:
+6. With power_stage, overshoot and feedback_divider drawn and extracted, the ring at slow, no load, 0 pF, 3.3 V read 25.88 % against the row's 25 % (`signoff sim signoff/lioq.toml loop --corner slow --at cload=0 --at iload=0 --at vdd=3.3`, every leaf but bias_gen and enable extracted). The drawn power stage alone took it from 24.30 % to 25.62 % (the same point with only power_stage or only overshoot left as a schematic). The extracted power stage puts 189 fF between VIN and VOUT, where the schematic carried a 50 fF estimate, and the same capacitance lowered the undershoot at slow from 235.5 mV to 222.8 mV. Cm1 was raised in the drawn cell, which passed `signoff run signoff/error_amp.toml` (DRC, LVS, extraction) at each size, and the figures were taken at slow with every drawn leaf extracted. The clean-clone run with 13.5u then found the line transient's peak at slow and no load over its row, and the line_step bench was run again at each size (`signoff sim signoff/lioq.toml line_step --corner slow`, and scratch copies of its deck with the capacitor's size changed in the extracted netlist):
 
-| Cm1 | ring, slow, no load, 0 pF, 3.3 V | undershoot, slow |
-|---|---|---|
-| 12.5u x 12.5u, 0.24 pF | 25.88 % | not run |
-| 13u x 13u, 0.26 pF | 24.60 % | 229.0 mV |
-| 13.5u x 13.5u, 0.27 pF | 23.30 % | 235.1 mV |
+| Cm1 | ring, slow, no load, 0 pF, 3.3 V | undershoot, slow | line transient's peak, slow, no load |
+|---|---|---|---|
+| 12.5u x 12.5u, 0.24 pF | 25.85 % | not run | 1.3185 V |
+| 13u x 13u, 0.26 pF | 24.60 % | 229.0 mV | 1.3238 V |
+| 13.5u x 13.5u, 0.27 pF | 23.35 % | 236.3 mV | 1.3294 V (clean-clone run) |
 
-We keep 13.5u x 13.5u, which leaves about the margins that the 0.24 pF capacitor had before the leaves were drawn.
+On the 1 us rise of VIN from 2.0 to 3.3 V at no load, V1 and V2 follow VIN, and the charge that Cm1 and the 4 pF Miller capacitor on V2 push into VOUT lifts it by about 120 mV before the discharge path fires, about 2 us after the edge. A larger Cm1 pushes more. Two other attempts aimed at the peak with Cm1 at 13u, in scratch copies of the slow line_step deck: a capacitor from V1 to VIN of 20, 40 and 60 fF, so that V1 takes less of its swing through Cm1, gave 1.3234, 1.3230 and 1.3227 V, and a capacitor from V2 to VIN of 50 to 400 fF left the peak at 1.3238 V. Taking the drawn power stage's VIN to VOUT capacitance out of the netlist altogether, which no layout can do, still left the ring at 25.31 % with 12.5u.
+
+No size of Cm1 meets both rows, but the V1 to VIN capacitor that did little for the peak does damp the ring, because it loads V1 without pushing charge into VOUT on a rising VIN. In scratch copies of the slow loop deck with Cm1 at 12.5u, 20, 40 and 80 fF gave a ring of 25.00, 24.17 and 22.49 %, and 40 fF raised the undershoot at slow from 225.1 to 240.1 mV and lowered the phase margin at fast, no load, 100 pF from 59.7 to 58.4 deg. Cm1 stays at 12.5u x 12.5u, and power_stage carries a 4.5u x 4.5u cap_cmim (XCv1, 31 fF) from V1 to VIN east of MSP, which passed `signoff run signoff/power_stage.toml`. With it, every drawn leaf extracted, the figures below are from `signoff sim signoff/lioq.toml` of each bench at one corner; those without it are from the runs above.
+
+| figure | row | Cm1 0.24 pF alone | with XCv1 |
+|---|---|---|---|
+| ring, slow, no load, 0 pF, 3.3 V | at most 25 % | 25.86 % | 24.32 % |
+| line transient's peak, slow, no load | at most 1.32 V | 1.3185 V | 1.3183 V |
+| undershoot, slow | at most 250 mV | 225.1 mV | 238.9 mV |
+| phase margin, fast, no load, 100 pF, 3.3 V | at least 45 deg | 59.7 deg | 58.7 deg |

@@ -10,3 +10,6 @@ Below about 0.7 V of VIN no transistor conducts well, so every node follows VIN 
 1. XMH2 raised from 2u to 10u, and an NMOS on the hold line gated by OFF (XMCN8), so the hold acts before its inverters do. With the first enable cell the peak at 100 pF fell from 0.134 to 0.065 V at tt. XMH2 at 20u gave 0.063 V, and XMH2 at 10u without XMCN8 gave 0.091 V. Kept at 10u with XMCN8; the load step at slow read 235.66 mV against 235.61 mV before.
 2. With the enable cell as designed on its own bench, the peak rose to 0.158 V at tt. Its ON line was coupled up with VIN by the PMOS clamps' gates, which kept XMcs off and let sense lag, so the cell first read on. 96 fF from ON to VSS (XCon) brought the cell up off, but OFF still sat at half of VIN until VIN reached 0.8 V, because the NMOS gates on it couple it to VSS, the EN keeper's 90 um2 most of all.
 3. XCon raised to 0.22 pF, 0.29 pF from VIN to OFF (XCoff), and the EN keeper shortened from 0.3u/300u to 0.15u/100u. The peak fell to 0.071 V at tt (scratch transient). PMOS clamps on V1 and V2 gated by ON, 40u and 4u, took it further to 0.058 V, but were left out because the enable cell alone meets the row.
+
+## With the power stage drawn
+With power_stage, overshoot and feedback_divider extracted, the peak through the ramp with EN low rose to 0.0968 V at tt and 0.0990 V at fast against the row's 0.1 V (`signoff sim signoff/lioq.toml shutdown` at each corner; 0.0835 V at tt with power_stage alone left as a schematic). At fast the peak comes 1.93 us into the ramp, with VIN at 0.636 V and V2 81 mV below it, so MP leaks into VOUT in weak inversion as before. In a scratch copy of the fast run, leaving out every wiring capacitance of the extracted power stage gave 0.0935 V, leaving out VIN to VOUT alone 0.0989 V and V2's two capacitances 0.1033 V, so the wiring explains about 6 mV and the drawn fingers' junctions the rest. The row holds with 1 mV to spare. XCv1, the 31 fF capacitor from V1 to VIN added to power_stage for the ring, brought the peak at fast to 0.0976 V. The next step, if the macro's wiring takes it over, is the pair of PMOS clamps on V1 and V2 gated by ON from attempt 3, which would add gate and junction capacitance on V1 that the undershoot feels.

@@ -11,7 +11,7 @@ The cell is drawn by `layout/power_stage.tcl` from the kit's hv PMOS generator. 
 
 One ntap ring runs round everything, with its top and bottom sides under the VIN straps and tied to them by a row of Via1 cuts. The hold pull-ups take their sources from the ring sides next to them. Both gate lines of every row reach a Metal2 spine, V2 at the west end and V1 at the east end. The HOLD line runs on Metal1 along the top of the upper row.
 
-The cell is 40.18 um by 38.4 um (1,543 um2, the area that LVS prints).
+The cell is 46.48 um by 38.75 um (1,801 um2, the area that LVS prints). It was 40.18 um by 38.4 um (1,543 um2) until the 31 fF capacitor XCv1 from V1 to VIN was added east of the ring (`doc/notes/loop-damping.md`, its last part). Its top plate joins the lower VIN strap's TopMetal1 and its bottom plate the V1 spine through a via stack.
 
 ## Pins
 
