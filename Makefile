@@ -83,7 +83,7 @@ extracted: layout
 	done
 
 # pictures of the drawn cells, then the typical curves from their signoff sim runs (2 cores)
-plots: setup layout
+plots: setup layout extracted
 	mkdir -p doc/plots
 	$(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/second_stage.gds doc/plots/second_stage_layout.png 640
 	$(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/error_amp.gds doc/plots/error_amp_layout.png 640

@@ -12,17 +12,19 @@ draws about 3 uA in all at no load. A 4-bit trim sets the output after one
 measurement at test. EN powers the regulator down. While it is low, every bias
 line sits at a rail, both pass devices are held off and VOUT is pulled to VSS.
 
-Every figure below names the run that made it. Runs of the regulator now
-simulate the five drawn leaves (error_amp, second_stage, power_stage,
-overshoot and feedback_divider) from their extracted netlists (capacitance
-only). bias_gen and enable are still schematics with estimated wire loads,
-and until the macro is drawn the nets between blocks carry estimated loads
-from the top-wiring include (40 fF on HOLD, 50 fF from VOUT to VIN and 10 fF
-on VFB). The figures in the tables and curves below come from runs made
-while only error_amp and second_stage were drawn, with every other block a
-schematic with estimated wire loads, and they say "extracted core". Figures
-of the enable cell's own bench are from its schematic and say "schematic".
-Figures of the error model say "model".
+Every figure below names the run that made it. The regulator's tables come
+from ``signoff run signoff/lioq.toml`` in the clean-clone ``.ci/run`` of
+commit 98d1341. That run simulates the five drawn leaves (error_amp,
+second_stage, power_stage, overshoot and feedback_divider) from their
+extracted netlists (capacitance only), with each transistor's fingers merged
+into one device. bias_gen and enable are still schematics with estimated wire
+loads, and until the macro is drawn the nets between blocks carry estimated
+loads from the top-wiring include (40 fF on HOLD, 50 fF from VOUT to VIN and
+10 fF on VFB). Figures from that run say "drawn leaves extracted", and the
+curves under Typical curves are drawn from the same configuration. signoff's
+own table of the run labels every row "on the schematic", because part of
+the netlist is. Figures of the enable cell's own bench are from its schematic
+and say "schematic". Figures of the error model say "model".
 
 Pins
 ----
@@ -96,18 +98,10 @@ Electrical characteristics
 Typical is the tt corner (3.3 V, 27 C). Minimum and maximum are over the tt,
 slow (ss, 1.6 V, -20 C, resistors and capacitors at their worst case) and fast
 (ff, 3.3 V, 85 C, at their best case) corners, and over the mismatch samples
-where a row has them. The rows without EN are from ``signoff run
-signoff/lioq.toml`` in the clean-clone ``.ci/run`` of commit 4b3037a, made
-before EN was added. The README's table is from the clean-clone run of commit
-28330c4, with EN tied to VIN through 10 kohm, and where the two differ it
-holds. The start-up settling at slow went from 28.9 to 34.4 us, the worst
-trimmed error from 0.355 to 0.420 % and the worst of the model's trimmed
-draws from 0.428 to 0.514 %. The model's agreement and the untrimmed spreads
-moved too (see the README), and the other rows by under 2 %. The EN rows are from ``signoff sim signoff/lioq.toml enable``
-at ``--corner tt``, ``--corner slow`` and ``--corner fast``, each with ``--at
-vdd=1.6,3.3``, so minimum and maximum cover both supplies at every corner
-there, and they read the same in the run of commit 28330c4. The rows with EN
-low, and the wake-up figures under Power-down, are from that run.
+where a row has them. Every row is from the run of commit 98d1341, with EN
+tied to VIN through 10 kohm where a bench does not drive it. The enable bench
+runs at 1.6 and 3.3 V at every corner, so minimum and maximum of the EN rows
+cover both supplies.
 
 .. list-table::
    :header-rows: 1
@@ -125,19 +119,19 @@ low, and the wake-up figures under Power-down, are from that run.
      - 0.071
      - 0.127 (fast)
      - %
-     - regulation, extracted core
+     - regulation, drawn leaves extracted
    * - Trimmed output error
      - 1 mA, 1.6 to 3.3 V, -20 to 85 C, one trim at 27 C
      -
      -
-     - 0.355 (slow sample 7)
+     - 0.383 (slow sample 13)
      - %
-     - trim, 20 samples at each corner, extracted core
+     - trim, 20 samples at each corner, drawn leaves extracted
    * - Untrimmed output error
      - the same at code 0
-     - 0.056
+     - 0.069
      -
-     - 2.83 (slow sample 7)
+     - 2.37 (fast sample 15)
      - %
      - trim, the same 60 samples
    * - Line regulation
@@ -146,50 +140,50 @@ low, and the wake-up figures under Power-down, are from that run.
      -
      - 0.018
      - %
-     - line, extracted core
+     - line, drawn leaves extracted
    * - No-load input current
      - 3.3 V, 27 C, divider included
      -
-     - 3.05
-     - 3.29 (tt sample 9)
+     - 3.02
+     - 3.26 (tt sample 19)
      - uA
-     - quiescent, nominal and 20 samples at tt, extracted core
+     - quiescent, nominal and 20 samples at tt, drawn leaves extracted
    * - No-load input current
      - slow (1.6 V, -20 C) and fast (3.3 V, 85 C)
-     - 1.86 (slow)
+     - 1.82 (slow)
      -
-     - 5.55 (fast)
+     - 5.49 (fast)
      - uA
-     - quiescent, extracted core
+     - quiescent, drawn leaves extracted
    * - Input current with EN low
      - no load, 3.3 V, 27 C, VOUT free and held at 1.2 V through 1 kohm, the
        higher of the two
      -
-     - 11.99
+     - 11.56
      -
      - nA
-     - shutdown, extracted core
+     - shutdown, drawn leaves extracted
    * - Input current with EN low
      - the same at slow and fast
      -
      -
-     - 27.60 (fast)
+     - 23.94 (fast)
      - nA
-     - shutdown, extracted core
+     - shutdown, drawn leaves extracted
    * - Output with EN low
      - 200 us after EN falls, no load, 100 pF
      -
      -
      - 0.0001 (fast)
      - V
-     - wake, extracted core
+     - wake, drawn leaves extracted
    * - Output with EN low
      - through a 10 us VIN ramp from 0 V and 4 ms after it, no load, 100 pF
      -
      -
-     - 0.092 (fast)
+     - 0.0976 (fast)
      - V
-     - shutdown, extracted core
+     - shutdown, drawn leaves extracted
    * - EN rising threshold
      - 20 V/s ramp, 1.6 and 3.3 V
      - 0.489 (fast, 1.6 V)
@@ -220,60 +214,60 @@ low, and the wake-up figures under Power-down, are from that run.
      - enable, schematic
    * - Phase margin, sense pin
      - 0, 0.1, 1 and 10 mA, 0 and 100 pF, 1.6 and 3.3 V
-     - 60.0 (fast, 100 pF, no load)
-     - 63.7
+     - 58.7 (fast, 100 pF, no load)
+     - 62.4
      -
      - deg
-     - loop, 48 points at each corner, extracted core
+     - loop, 48 points at each corner, drawn leaves extracted
    * - Phase margin, every loop (probe at V1)
      - the same points
-     - 60.9 (tt, 0 pF, no load)
+     - 58.8 (tt, 0 pF, no load)
      -
      -
      - deg
-     - loop, extracted core
+     - loop, drawn leaves extracted
    * - Ring of the fastest loop mode
      - 5 % load step with a 0.5 ns edge, the same points
      -
-     - 21.7
-     - 24.1 (slow, 0 pF, no load)
+     - 21.8
+     - 24.3 (slow, 0 pF, no load)
      - %
-     - loop, extracted core
+     - loop, drawn leaves extracted
    * - Load-step undershoot
      - 0 to 10 mA in 1 us, 100 pF
      -
-     - 218
-     - 236 (slow)
+     - 222
+     - 239 (slow)
      - mV
-     - load_step, extracted core
+     - load_step, drawn leaves extracted
    * - Load-step overshoot
      - 10 to 0 mA in 1 us, 100 pF
      -
-     - 98
-     - 154 (slow)
+     - 96
+     - 148 (slow)
      - mV
-     - load_step, extracted core
+     - load_step, drawn leaves extracted
    * - Load-step settling to 1 %
      - either edge
      -
-     - 3.5
-     - 4.9 (slow)
+     - 3.8
+     - 6.0 (slow)
      - us
-     - load_step, extracted core
+     - load_step, drawn leaves extracted
    * - Start-up time to 2 %
      - 10 us ramp from 0 V, no load, 100 pF
-     - 8.9 (fast)
-     - 23.2
-     - 28.9 (slow)
+     - 9.4 (fast)
+     - 27.7
+     - 34.8 (slow)
      - us
-     - startup, extracted core
+     - startup, drawn leaves extracted
    * - Output noise
      - 10 Hz to 100 kHz, 1 mA, 100 pF
-     - 173.5 (slow)
-     - 178.5
-     - 201.1 (fast)
+     - 173.9 (slow)
+     - 178.9
+     - 201.4 (fast)
      - uVrms
-     - noise (.noise), extracted core
+     - noise (.noise), drawn leaves extracted
    * - Trim step
      - any code, -20 to 85 C
      - 5.956 (slow)
@@ -298,8 +292,8 @@ low, and the wake-up figures under Power-down, are from that run.
    * - Trimmed output error, 1,000 draws
      - as the trimmed output error
      -
-     - 0.381
-     - 0.428 (slow)
+     - 0.414
+     - 0.453 (fast)
      - %
      - model
 
@@ -338,7 +332,7 @@ gives the amplifier its headroom (about 1.42 to 1.45 V), both pass devices are
 held off, so VOUT can't follow a slow VIN ramp onto the 1.2 V domain.
 
 Every figure is the worst over the tt, slow and fast corners, with 100 pF on
-VOUT, from the run of the bench named in the last column (extracted core).
+VOUT, from the bench named in the last column (drawn leaves extracted).
 
 .. list-table::
    :header-rows: 1
@@ -348,28 +342,28 @@ VOUT, from the run of the bench named in the last column (extracted core).
      - Recovery
      - Bench
    * - 10 us ramp from 0 V to the corner's VIN, no load
-     - 1.270 V (fast)
-     - 28.9 us to within 2 % (slow)
+     - 1.280 V (fast)
+     - 34.8 us to within 2 % (slow)
      - startup
    * - 1 ms and 100 ms ramps from 0 V, no load
-     - 1.230 V (fast, 1 ms)
+     - 1.241 V (fast, 1 ms)
      - within 2 % by the time VIN reaches 1.6 V
      - slow_ramp
    * - Dead bias released with VIN already steady
-     - 1.252 V (fast)
-     - 30.8 us to within 2 % (slow)
+     - 1.265 V (fast)
+     - 31.0 us to within 2 % (slow)
      - dead_start
    * - VIN from 3.3 to 1.6 V in 10 us, no load and 10 mA
-     - 1.271 V (fast)
-     - 11.0 us to within 2 % (slow)
+     - 1.281 V (fast)
+     - 10.8 us to within 2 % (slow)
      - supply_fall
    * - VIN from 3.3 to 2.0 or 1.6 V in 1 us, no load and 10 mA
-     - 1.270 V (fast, during start-up)
-     - outside 2 % of 1.2 V for at most 6.2 us; lowest 0.955 V (slow, no load, 1.6 V), 1.088 V at 10 mA; reference back within 0.31 %
+     - 1.280 V (fast, during start-up)
+     - outside 2 % of 1.2 V for at most 6.5 us; lowest 0.939 V (slow, no load, 1.6 V), 1.085 V at 10 mA; reference back within 0.31 %
      - fast_fall
    * - VIN 3.3 to 2.0 V and back with 1 us edges, no load and 10 mA
-     - 1.317 V (slow, no load, on the rise)
-     - within 2 % after at most 6.0 us (slow, no load, on the fall); lowest 0.997 V (slow, no load)
+     - 1.318 V (slow, no load, on the rise)
+     - within 2 % after at most 6.3 us (slow, no load, on the fall); lowest 0.986 V (slow, no load)
      - line_step
 
 The fast supply fall is harder than any battery will give. At no load the
@@ -460,12 +454,12 @@ and 10 mA with 0 and 100 pF. Recovery is counted from the start of the EN edge.
      - Recovery
      - Bench
    * - EN to 0.9 V in 1 us after 1 ms off, and after a 2 us low pulse
-     - 1.231 V (fast, 10 mA, 100 pF)
-     - 46.2 us (slow, no load, 0 pF) to within 2 %
+     - 1.242 V (fast, 10 mA, 100 pF)
+     - 46.6 us (slow, no load, 0 pF) to within 2 %
      - wake
    * - EN to 0.9 V in 1 us, 20 us after VIN came up with EN low
      - (same row as above)
-     - 49.9 us (slow, no load, 0 pF) to within 2 %
+     - 50.6 us (slow, no load, 0 pF) to within 2 %
      - wake
 
 A low pulse on EN shorter than a few microseconds ends before the enable cell
@@ -575,8 +569,8 @@ the code that the transistors' readings picked, at the two readings, at the
 trimmed code over 1.6 and 3.3 V and -20, 27 and 85 C, and at codes -8 and +7 at
 the temperature and supply extremes.
 
-The figures are from the model bench in the clean-clone run that the README
-names. All but the transistors' code are model figures.
+The figures are from the model bench in the run of commit 98d1341. All but
+the transistors' code are model figures.
 
 .. list-table::
    :header-rows: 1
@@ -589,46 +583,47 @@ names. All but the transistors' code are model figures.
      - Offset at 27 C, 3.3 V, and its random sigma
      - Output noise
    * - tt
-     - 5.1 uV
+     - 2.7 uV
      - 0, 0
-     - 0.381 %
-     - 2.91 %
-     - 0.36 mV, 4.44 mV
-     - 178.6 uVrms
+     - 0.414 %
+     - 2.60 %
+     - 0.36 mV, 2.90 mV
+     - 178.7 uVrms
    * - slow
-     - 4.6 uV
+     - 4.8 uV
      - 0, 0
-     - 0.428 %
-     - 2.91 %
-     - 0.22 mV, 4.46 mV
-     - 173.5 uVrms
+     - 0.406 %
+     - 2.60 %
+     - 0.22 mV, 2.91 mV
+     - 173.6 uVrms
    * - fast
-     - 5.6 uV
+     - 5.3 uV
      - 0, 0
-     - 0.383 %
-     - 2.95 %
-     - 0.54 mV, 4.45 mV
-     - 201.3 uVrms
+     - 0.453 %
+     - 2.62 %
+     - 0.54 mV, 2.92 mV
+     - 201.4 uVrms
 
-The model and the transistors agree within 6 uV over the 15 points at every
+The model and the transistors agree within 5.3 uV over the 15 points at every
 corner, far inside the 5 mV of the specification. That close agreement is
 expected rather than lucky: the amplifier's block run is the regulator's own
-loop with an ideal divider in the divider's place, so what the comparison
-tests is that the divider's runs and the superposition of the two terms hold
-at every code, temperature and supply. A divider ratio 1 % wrong would show as
-12 mV, because the model is judged at the transistors' code.
+loop with an ideal divider in the divider's place, so what the comparison tests
+is that the divider's runs and the superposition of the two terms hold at every
+code, temperature and supply. A divider ratio 1 % wrong would show as 12 mV,
+because the model is judged at the transistors' code.
 
-The model's untrimmed spread over 1,000 draws, 2.91 to 2.95 %, lies just above
-the worst of the trim bench's 60 transistor samples, 2.83 % (0.056 to 2.83 %),
-as a tail of 1,000 draws should lie above one of 60. The random offset that
-sets it, 4.4 mV rms at the input (10.7 mV or 0.89 % at the output), comes from
-only four samples of the amplifier's loop, so it is known to about a third.
-The trimmed error over the draws, 0.38 to 0.43 %, is half a step of
+The model's untrimmed spread over 1,000 draws, 2.60 to 2.62 %, lies above the
+worst of the trim bench's 60 transistor samples, 2.37 % (0.069 to 2.37 %), as a
+tail of 1,000 draws should lie above one of 60. The amplifier's random offset
+in it, 2.9 mV rms at the input at 27 C and 3.3 V (7.0 mV or 0.58 % at the
+output), comes with the divider's spread, the systematic offset and its drift
+over supply and temperature, and it comes from only four samples of the amplifier's loop, so it is known to about a
+third. The trimmed error over the draws, 0.41 to 0.45 %, is half a step of
 quantisation plus the random drift over supply and temperature, and it meets
-the 0.8 % stretch goal. The transistors' 60 samples gave at most 0.355 %.
+the 0.8 % stretch goal. The transistors' 60 samples gave at most 0.383 %.
 
-The model's output noise, 173.5 to 201.3 uVrms, matches the regulator's
-``.noise`` run, 173.5 to 201.1 uVrms. The three largest contributors are the
+The model's output noise, 173.6 to 201.4 uVrms, matches the regulator's
+``.noise`` run, 173.9 to 201.4 uVrms. The three largest contributors are the
 error amplifier (88 to 94 % of the noise power), the divider at its tap (6 to
 11 %) and the reference's 20 kohm source (about 0.6 %).
 
@@ -636,16 +631,21 @@ Known limits
 ------------
 
 - The 4-bit trim spans -4.0 % to +3.5 % of 1.2 V in 0.5 % steps, not
-  +/-4 %. The worst untrimmed error of the 60 transistor samples, 2.83 %, and
-  of the model's 1,000 draws, 2.95 %, lie inside it.
-- The output noise, 173.5 to 201.1 uVrms from 10 Hz to 100 kHz, misses the
+  +/-4 %. The worst untrimmed error of the 60 transistor samples, 2.37 %, and
+  of the model's 1,000 draws, 2.62 %, lie inside it.
+- The output noise, 173.9 to 201.4 uVrms from 10 Hz to 100 kHz, misses the
   stretch goal of 150 uVrms. Nine tenths of it is the error amplifier's.
 - After a fall of VIN by 1.3 to 1.7 V in 1 us at no load, VOUT dips to
-  0.955 V at slow (0.990 V at tt) and spends at most 6.2 us outside 2 % of
+  0.939 V at slow (0.982 V at tt) and spends at most 6.5 us outside 2 % of
   1.2 V. The project's own row asks for at least 1.1 V and is open, with three
   attempts recorded.
-- The line transient's peak at slow and no load, 1.317 V, is 3 mV under the
+- The line transient's peak at slow and no load, 1.318 V, is 2 mV under the
   project's bound of 1.32 V. Rises faster than 1.3 V/us were not simulated.
+- With EN low, VOUT reaches 0.0976 V at fast through a 10 us VIN ramp from
+  0 V and the 4 ms after it, against the project's bound of 0.1 V.
+- A wake 20 us after VIN came up with EN low takes 50.6 us to settle at slow
+  (no load, 0 pF), beyond the 50 us of the project's stretch row. A wake after
+  1 ms off takes at most 46.6 us.
 - The no-load current is specified at 3.3 V and 27 C. At 85 C it reaches
   about 3.9 uA at tt and 5.5 uA at the fast corner.
 
@@ -657,8 +657,15 @@ generators, and the regulator's rows simulate them from their extracted
 netlists (capacitance only). bias_gen and enable are still schematics with
 estimated wire loads, and the nets between the blocks carry estimated loads
 until the macro is drawn. Each drawn cell has its own sign-off with DRC in the
-kit's KLayout deck, LVS, extraction and one row on the cell alone, and the
-figures below are from those runs on the extracted cells.
+kit's KLayout deck, LVS, extraction and one row on the cell alone. All five
+passed in the clean-clone ``.ci/run`` of commit 98d1341, and the areas and
+power_stage's path resistances below are the ones that run printed. A row that
+is met prints no figure in that log, so the own-row figures are from each
+cell's earlier sign-off on its extracted cell. error_amp's gain also has a
+stretch row (at least 60 dB), which the log prints because it is missed. It
+gives 54.2 dB at fast and 54.2 to 65.2 dB over the three corners, so the fast
+figure below is from that run, and the earlier tt and slow figures fit the
+range.
 
 .. list-table::
    :header-rows: 1
@@ -675,7 +682,7 @@ figures below are from those runs on the extracted cells.
      - 106.9 x 47.6 um, 5,088 um2
      - input pair and static sinks as cross-quads, loads and cascodes a b b a,
        dummies at both ends of every row, centroids checked
-     - DC gain 59.6 / 65.2 / 53.9 dB (Cm1 at 0.24 pF)
+     - DC gain 59.6 / 65.2 / 54.2 dB
    * - power_stage
      - 46.48 x 38.75 um, 1,801 um2
      - MP in two rows of 35 fingers fed from both sides, MSP at the end that
@@ -722,50 +729,51 @@ in the project.
 
    Loop gain and phase at the sense pin at 0, 1 and 10 mA with 0 and 100 pF,
    tt, 3.3 V, 27 C (``signoff sim signoff/lioq.toml loop --corner tt --at
-   iload=0,1m,10m --at cload=0,100p --at vdd=3.3``, extracted core).
+   iload=0,1m,10m --at cload=0,100p --at vdd=3.3``, drawn leaves extracted).
 
 .. figure:: plots/load_step.png
 
    VOUT during a 0 to 10 mA load step and back with 1 us edges and 100 pF at
    tt, slow and fast (``signoff sim signoff/lioq.toml load_step --corner tt``,
-   ``--corner slow`` and ``--corner fast``, extracted core).
+   ``--corner slow`` and ``--corner fast``, drawn leaves extracted).
 
 .. figure:: plots/startup.png
 
    VIN, VOUT and the reference across the degeneration resistor after a 10 us
    supply ramp to 3.3 V, no load, 100 pF, tt, 27 C (``signoff sim
-   signoff/lioq.toml startup --corner tt``, extracted core).
+   signoff/lioq.toml startup --corner tt``, drawn leaves extracted).
 
 .. figure:: plots/wake.png
 
    EN, VOUT and the reference across the degeneration resistor as EN rises to
    0.9 V in 1 us after 1 ms off, 10 mA, 100 pF, at tt, slow and fast
    (``signoff sim signoff/lioq.toml wake --corner tt``, ``--corner slow`` and
-   ``--corner fast``, extracted core).
+   ``--corner fast``, drawn leaves extracted).
 
 .. figure:: plots/line_step.png
 
    VIN and VOUT while VIN falls from 3.3 to 2.0 V and rises back with 1 us
    edges, at no load and 10 mA with 100 pF, tt, 27 C (``signoff sim
-   signoff/lioq.toml line_step --corner tt --at iload=0,10m``, extracted core).
+   signoff/lioq.toml line_step --corner tt --at iload=0,10m``, drawn leaves
+   extracted).
 
 .. figure:: plots/trim.png
 
    VOUT against trim code at 1 mA, 3.3 V, 27 C, tt. The line is the error
    model at every code, and the squares are the transistors at the codes that
    the model bench simulates there (``signoff sim signoff/lioq.toml model
-   --corner tt``; model, and extracted core for the squares).
+   --corner tt``; model, and drawn leaves extracted for the squares).
 
 .. figure:: plots/noise.png
 
    Output noise density at 1 mA and 100 pF, tt, 3.3 V, 27 C, of the regulator
-   (``signoff sim signoff/lioq.toml noise --corner tt``, extracted core), with
-   the model's contributors from the block ``.noise`` runs of ``signoff sim
-   signoff/lioq.toml model --corner tt`` (model).
+   (``signoff sim signoff/lioq.toml noise --corner tt``, drawn leaves
+   extracted), with the model's contributors from the block ``.noise`` runs of
+   ``signoff sim signoff/lioq.toml model --corner tt`` (model).
 
 .. figure:: plots/quiescent.png
 
    No-load input current, divider included, from a settled transient, against
    VIN at -20, 27 and 85 C, tt (``signoff sim signoff/lioq.toml quiescent
    --corner tt --at vdd=1.6,1.8,2.0,2.2,2.4,2.6,2.8,3.0,3.3 --at
-   temp=-20,27,85 --samples 0``, extracted core).
+   temp=-20,27,85 --samples 0``, drawn leaves extracted).

@@ -24,7 +24,7 @@ CONFIG = "signoff/lioq.toml"
 CORES = 2
 WIDTH_IN = 6.4
 DPI = 100
-EXTRACTED = "schematic with error_amp and second_stage extracted"
+EXTRACTED = "schematic of bias_gen and enable with every other leaf extracted"
 GENERATOR = "doc/plot_curves.py"
 
 QUIESCENT_VIN = ("1.6", "1.8", "2.0", "2.2", "2.4", "2.6", "2.8", "3.0", "3.3")

@@ -56,57 +56,57 @@ The datasheet's sections Power-down and Application notes give the level of ever
 
 ![wake-up after 1 ms off](doc/plots/wake.png)
 
-EN, VOUT and the reference across the degeneration resistor as EN rises to 0.9 V in 1 us after 1 ms off, at 10 mA with 100 pF, at tt, slow and fast (`signoff sim signoff/lioq.toml wake` with `--corner tt`, `--corner slow` and `--corner fast`, error_amp and second_stage extracted, the other blocks as schematics), drawn by `make plots`.
+EN, VOUT and the reference across the degeneration resistor as EN rises to 0.9 V in 1 us after 1 ms off, at 10 mA with 100 pF, at tt, slow and fast (`signoff sim signoff/lioq.toml wake` with `--corner tt`, `--corner slow` and `--corner fast`, bias_gen and enable as schematics and every other leaf extracted), drawn by `make plots`.
 
 ## Results
 
-The table is the one that `signoff run signoff/lioq.toml` wrote to `build/signoff/lioq/spec/table.md` in the `.ci/run` on a clean clone of commit 28330c4 (error_amp and second_stage extracted, capacitance only; bias_gen, power_stage, overshoot, enable and feedback_divider as schematics with estimated wire loads; signoff labels every row "on the schematic" because part of the netlist is). That run ended in SIGNOFF PASS for error_amp and second_stage and in SIGNOFF OPEN for the regulator, whose only miss is the project's row on the lowest output after a 1 us supply fall at no load (pending, see below), and it caught all three planted circuit faults. Its wall time and CPU time are given under Running it.
+The table is the one that `signoff run signoff/lioq.toml` wrote to `build/signoff/lioq/spec/table.md` in the `.ci/run` on a clean clone of commit 98d1341 (error_amp, second_stage, power_stage, overshoot and feedback_divider extracted, capacitance only, with each transistor's fingers merged; bias_gen and enable as schematics with estimated wire loads; the nets between blocks with the estimated loads of `cells/top_wiring.spice`; signoff labels every row "on the schematic" because part of the netlist is). That run ended in SIGNOFF PASS for the five drawn cells and in SIGNOFF OPEN for the regulator, whose only miss is the project's row on the lowest output after a 1 us supply fall at no load (pending, see below), and it caught all three planted circuit faults. Its wall time and CPU time are given under Running it.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| input current at no load, divider included, at 3.3 V and 27 C, taken from a settled transient | at most 4 | 3.0785 | uA | tt | 3.0785 | 3.0785 | met on the schematic |
+| input current at no load, divider included, at 3.3 V and 27 C, taken from a settled transient | at most 4 | 3.0213 | uA | tt | 3.0213 | 3.0213 | met on the schematic |
 | worst output error against 1.2 V at trim code 0, loads of 0, 1 and 10 mA; within the trim range | at most 3.5 | 0.070917 | % | tt | 0.070917 | 0.070917 | met on the schematic |
 | worst output error against 1.2 V at trim code 0, loads of 0, 1 and 10 mA; within the trim range | at most 3.5 | 0.12742 | % | fast | 0.029333 | 0.12742 | met on the schematic |
-| loop broken at the sense pin, at 0, 0.1, 1 and 10 mA, 0 and 100 pF, at both ends of the supply | at least 45 | 60.027 | deg | fast cload=100p iload=0 vdd=3.3 | 60.027 | 88.642 | met on the schematic |
-| 0 to 10 mA in 1 us with 100 pF, drop below the output before the edge | at most 250 | 235.31 | mV | slow | 217.9 | 235.31 | met on the schematic |
-| 10 to 0 mA in 1 us with 100 pF, rise above the output before the edge | at most 200 | 154.54 | mV | slow | 94.906 | 154.54 | met on the schematic |
-| from the start of either edge until the output stays within 1% of its final value | at most 10 | 4.9101 | us | slow | 2.316 | 4.9101 | met on the schematic |
+| loop broken at the sense pin, at 0, 0.1, 1 and 10 mA, 0 and 100 pF, at both ends of the supply | at least 45 | 58.708 | deg | fast cload=100p iload=0 vdd=3.3 | 58.708 | 88.129 | met on the schematic |
+| 0 to 10 mA in 1 us with 100 pF, drop below the output before the edge | at most 250 | 238.9 | mV | slow | 222.34 | 238.9 | met on the schematic |
+| 10 to 0 mA in 1 us with 100 pF, rise above the output before the edge | at most 200 | 147.57 | mV | slow | 95.796 | 147.57 | met on the schematic |
+| from the start of either edge until the output stays within 1% of its final value | at most 10 | 5.9645 | us | slow | 2.5135 | 5.9645 | met on the schematic |
 | output at 1.6 V and 10 mA against the output at 3.3 V and 10 mA, at -20 C | at most 1 | 0.018325 | % | slow | 0.018325 | 0.018325 | met on the schematic |
-| from the start of a 10 us supply ramp, no load, 100 pF, until the output stays within 2% of final | at most 50 | 34.445 | us | slow | 9.1839 | 34.445 | met on the schematic |
-| from the start of the same ramp until the bias generator's reference current stays within 10% of final | at most 50 | 15.265 | us | slow | 11.805 | 15.265 | met on the schematic |
-| output at 1 mA against 1.2 V after one trim at 27 C, over 1.6 to 3.3 V and -20 to 85 C | at most 1.5 | 0.41971 | % | tt sample 15 | 0.063979 | 0.41971 | met on the schematic |
-| reported beside the trimmed accuracy: the same conditions at trim code 0; no limit | no limit | 1.2703 | % | tt sample 1 | 0.1393 | 2.7288 | measured on the schematic (stretch) |
-| trimmed output voltage, model against transistors | at most 5 | 0.0039969 | mV | slow | 0.0027129 | 0.0039969 | met on the schematic |
-| worst trimmed error across 1,000 model draws | at most 0.8 | 0.51386 | % | slow | 0.44287 | 0.51386 | met on the schematic (stretch) |
-| output noise from 10 Hz to 100 kHz, from .noise, at 1 mA and 100 pF | at most 150 | 201.26 | uVrms | fast | 173.61 | 201.26 | missed on the schematic (stretch) |
-| every loop at once, broken by a probe at V1 between the error amplifier and the stages it drives | at least 45 | 60.838 | deg | tt cload=0 iload=0 vdd=3.3 | 60.838 | 118.43 | met on the schematic |
-| ring of the fastest loop mode after a 5 % load step with a 0.5 ns edge, each swing in percent of the one before, which is the overshoot of the matching second-order step | at most 25 | 24.216 | % | slow cload=0 iload=0 vdd=3.3 | 1.7774 | 24.216 | met on the schematic |
-| input current at no load over 20 fixed-seed mismatch samples, every sample held to the limit | at most 4 | 3.2235 | uA | tt sample 6 | 2.9358 | 3.2235 | met on the schematic |
-| input current at no load at the slow and fast corners, printed for integrators; the specification sets no limit there | no limit | 1.8592 | uA | slow | 1.8592 | 5.5667 | measured on the schematic (stretch) |
-| largest excursion of the reference across the degeneration resistor during the 0 to 10 mA step and back, in percent of its settled value | at most 2 | 0.95433 | % | slow | 0.76112 | 0.95433 | met on the schematic |
-| highest output during the 10 us supply ramp and after it, 10 % above nominal | at most 1.32 | 1.2634 | V | fast | 1.2112 | 1.2634 | met on the schematic |
-| highest output of either copy, at no load and at 10 mA, through start-up and a fall of VIN from 3.3 to 1.6 V in 10 us | at most 1.32 | 1.2645 | V | fast | 1.2153 | 1.2645 | met on the schematic |
-| from the start of the fall until both outputs stay within 2 % of their final values; printed only if both regulate afterwards | at most 50 | 10.95 | us | slow | 4.9486 | 10.95 | met on the schematic |
-| highest output after the bias is released from its dead state with VIN already steady | at most 1.32 | 1.2525 | V | fast | 1.2111 | 1.2525 | met on the schematic |
-| from the release of the dead bias, with VIN steady and no capacitive kick, until the output stays within 2 % of final | at most 50 | 30.844 | us | slow | 13.17 | 30.844 | met on the schematic |
-| highest output during a supply ramp from 0 V in 1 ms and in 100 ms, no load, 100 pF | at most 1.32 | 1.2301 | V | fast tramp=1m | 1.2068 | 1.2301 | met on the schematic |
+| from the start of a 10 us supply ramp, no load, 100 pF, until the output stays within 2% of final | at most 50 | 34.758 | us | slow | 9.3561 | 34.758 | met on the schematic |
+| from the start of the same ramp until the bias generator's reference current stays within 10% of final | at most 50 | 15.405 | us | slow | 11.822 | 15.405 | met on the schematic |
+| output at 1 mA against 1.2 V after one trim at 27 C, over 1.6 to 3.3 V and -20 to 85 C | at most 1.5 | 0.38266 | % | slow sample 13 | 0.041029 | 0.38266 | met on the schematic |
+| reported beside the trimmed accuracy: the same conditions at trim code 0; no limit | no limit | 1.6597 | % | tt sample 1 | 0.068875 | 2.3723 | measured on the schematic (stretch) |
+| trimmed output voltage, model against transistors | at most 5 | 0.0053234 | mV | fast | 0.002714 | 0.0053234 | met on the schematic |
+| worst trimmed error across 1,000 model draws | at most 0.8 | 0.45321 | % | fast | 0.40613 | 0.45321 | met on the schematic (stretch) |
+| output noise from 10 Hz to 100 kHz, from .noise, at 1 mA and 100 pF | at most 150 | 201.44 | uVrms | fast | 173.94 | 201.44 | missed on the schematic (stretch) |
+| every loop at once, broken by a probe at V1 between the error amplifier and the stages it drives | at least 45 | 58.778 | deg | tt cload=0 iload=0 vdd=3.3 | 58.778 | 118.04 | met on the schematic |
+| ring of the fastest loop mode after a 5 % load step with a 0.5 ns edge, each swing in percent of the one before, which is the overshoot of the matching second-order step | at most 25 | 24.32 | % | slow cload=0 iload=0 vdd=3.3 | 1.7855 | 24.32 | met on the schematic |
+| input current at no load over 20 fixed-seed mismatch samples, every sample held to the limit | at most 4 | 3.2563 | uA | tt sample 19 | 2.8209 | 3.2563 | met on the schematic |
+| input current at no load at the slow and fast corners, printed for integrators; the specification sets no limit there | no limit | 1.8151 | uA | slow | 1.8151 | 5.4871 | measured on the schematic (stretch) |
+| largest excursion of the reference across the degeneration resistor during the 0 to 10 mA step and back, in percent of its settled value | at most 2 | 0.88382 | % | slow | 0.70368 | 0.88382 | met on the schematic |
+| highest output during the 10 us supply ramp and after it, 10 % above nominal | at most 1.32 | 1.2803 | V | fast | 1.2169 | 1.2803 | met on the schematic |
+| highest output of either copy, at no load and at 10 mA, through start-up and a fall of VIN from 3.3 to 1.6 V in 10 us | at most 1.32 | 1.2812 | V | fast | 1.2219 | 1.2812 | met on the schematic |
+| from the start of the fall until both outputs stay within 2 % of their final values; printed only if both regulate afterwards | at most 50 | 10.841 | us | slow | 5.011 | 10.841 | met on the schematic |
+| highest output after the bias is released from its dead state with VIN already steady | at most 1.32 | 1.2652 | V | fast | 1.2162 | 1.2652 | met on the schematic |
+| from the release of the dead bias, with VIN steady and no capacitive kick, until the output stays within 2 % of final | at most 50 | 30.952 | us | slow | 13.209 | 30.952 | met on the schematic |
+| highest output during a supply ramp from 0 V in 1 ms and in 100 ms, no load, 100 pF | at most 1.32 | 1.2412 | V | fast tramp=1m | 1.2171 | 1.2412 | met on the schematic |
 | from VIN reaching the low end of the supply range during the ramp until the output stays within 2 % of final, zero where it is in the band by then | at most 50 | 0 | us | tt tramp=1m | 0 | 0 | met on the schematic |
-| reference across the degeneration resistor 200 us after VIN falls from 3.3 V to vfall in 1 us, against its value before the fall | at most 10 | 0.31283 | % | slow iload=0 vfall=1.6 | 0.14684 | 0.31283 | met on the schematic |
-| output against 1.2 V 200 us after the same fall | at most 2 | 0.10433 | % | fast iload=10m vfall=1.6 | 0.023917 | 0.10433 | met on the schematic |
-| highest output through start-up and the same fall, 10 % above nominal | at most 1.32 | 1.2634 | V | fast iload=0 vfall=2.0 | 1.2156 | 1.2634 | met on the schematic |
-| lowest output after the same fall | at least 1.1 | 0.9552 | V | slow iload=0 vfall=1.6 | 0.9552 | 1.1792 | missed on the schematic |
-| time the output spends outside 2 % of 1.2 V after the same fall | at most 10 | 6.1824 | us | slow iload=0 vfall=1.6 | 0.27429 | 6.1824 | met on the schematic |
-| highest output while VIN falls from 3.3 to 2.0 V in 1 us and rises back in 1 us, 10 % above nominal | at most 1.32 | 1.3171 | V | slow iload=0 | 1.2351 | 1.3171 | met on the schematic |
-| error model: largest deviation of any trim step from 0.5 % of 1.2 V (6.000 mV), from the divider's own runs at every code at -20, 27 and 85 C | at most 0.3 | 0.070846 | mV | fast | 0.0072836 | 0.070846 | met on the schematic |
-| error model: reported beside its trimmed accuracy, the worst error at trim code 0 across the same 1,000 draws; no limit | no limit | 2.4137 | % | tt | 2.3788 | 2.455 | measured on the schematic (stretch) |
-| error model: output noise from 10 Hz to 100 kHz at 1 mA, from the amplifier's and the divider's own .noise runs and the noise gain | at most 150 | 201.26 | uVrms | fast | 173.49 | 201.26 | missed on the schematic (stretch) |
-| from the start of an EN edge to 0.9 V in 1 us, VIN steady, until the output stays within 2 % of final, zero where it never left; 0 and 10 mA, 0 and 100 pF, after 1 ms and after 2 us with EN low | at most 50 | 46.217 | us | slow | 14.348 | 46.217 | met on the schematic |
-| the same settling for an EN edge 20 us after VIN came up with EN low, printed beside the wake-up rows | at most 50 | 49.875 | us | slow | 14.426 | 49.875 | met on the schematic (stretch) |
-| highest output after each EN edge of the wake bench, the one 20 us after VIN came up included, 10 % above nominal | at most 1.32 | 1.2306 | V | fast | 1.204 | 1.2306 | met on the schematic |
-| input current with EN low at no load, with VOUT free and with VOUT held at 1.2 V through 1 kohm, the worse of the two, from the last millisecond of a 4 ms transient | at most 20 | 11.993 | nA | tt | 11.993 | 11.993 | met on the schematic |
-| the same input current with EN low at the slow and fast corners, printed for integrators | no limit | 2.2359 | nA | slow | 2.2359 | 27.601 | measured on the schematic (stretch) |
-| output 200 us after EN falls, no load, 100 pF | at most 0.1 | 0.00012507 | V | fast | 3.921e-08 | 0.00012507 | met on the schematic |
-| highest output through a 10 us VIN ramp from 0 V with EN low and for 4 ms after it, no load, 100 pF | at most 0.1 | 0.091723 | V | fast | 0.075414 | 0.091723 | met on the schematic |
+| reference across the degeneration resistor 200 us after VIN falls from 3.3 V to vfall in 1 us, against its value before the fall | at most 10 | 0.31301 | % | slow iload=0 vfall=1.6 | 0.14693 | 0.31301 | met on the schematic |
+| output against 1.2 V 200 us after the same fall | at most 2 | 0.10433 | % | fast iload=10m vfall=1.6 | 0.024083 | 0.10433 | met on the schematic |
+| highest output through start-up and the same fall, 10 % above nominal | at most 1.32 | 1.2803 | V | fast iload=0 vfall=2.0 | 1.2219 | 1.2803 | met on the schematic |
+| lowest output after the same fall | at least 1.1 | 0.93935 | V | slow iload=0 vfall=1.6 | 0.93935 | 1.1792 | missed on the schematic |
+| time the output spends outside 2 % of 1.2 V after the same fall | at most 10 | 6.5442 | us | slow iload=0 vfall=1.6 | 0.35235 | 6.5442 | met on the schematic |
+| highest output while VIN falls from 3.3 to 2.0 V in 1 us and rises back in 1 us, 10 % above nominal | at most 1.32 | 1.3183 | V | slow iload=0 | 1.2346 | 1.3183 | met on the schematic |
+| error model: largest deviation of any trim step from 0.5 % of 1.2 V (6.000 mV), from the divider's own runs at every code at -20, 27 and 85 C | at most 0.3 | 0.070846 | mV | fast | 0.0072839 | 0.070846 | met |
+| error model: reported beside its trimmed accuracy, the worst error at trim code 0 across the same 1,000 draws; no limit | no limit | 2.5977 | % | tt | 2.5977 | 2.6212 | measured on the schematic (stretch) |
+| error model: output noise from 10 Hz to 100 kHz at 1 mA, from the amplifier's and the divider's own .noise runs and the noise gain | at most 150 | 201.4 | uVrms | fast | 173.57 | 201.4 | missed on the schematic (stretch) |
+| from the start of an EN edge to 0.9 V in 1 us, VIN steady, until the output stays within 2 % of final, zero where it never left; 0 and 10 mA, 0 and 100 pF, after 1 ms and after 2 us with EN low | at most 50 | 46.596 | us | slow | 14.83 | 46.596 | met on the schematic |
+| the same settling for an EN edge 20 us after VIN came up with EN low, printed beside the wake-up rows | at most 50 | 50.598 | us | slow | 14.519 | 50.598 | missed on the schematic (stretch) |
+| highest output after each EN edge of the wake bench, the one 20 us after VIN came up included, 10 % above nominal | at most 1.32 | 1.2415 | V | fast | 1.2054 | 1.2415 | met on the schematic |
+| input current with EN low at no load, with VOUT free and with VOUT held at 1.2 V through 1 kohm, the worse of the two, from the last millisecond of a 4 ms transient | at most 20 | 11.558 | nA | tt | 11.558 | 11.558 | met on the schematic |
+| the same input current with EN low at the slow and fast corners, printed for integrators | no limit | 2.0737 | nA | slow | 2.0737 | 23.935 | measured on the schematic (stretch) |
+| output 200 us after EN falls, no load, 100 pF | at most 0.1 | 9.9516e-05 | V | fast | 6.9023e-08 | 9.9516e-05 | met on the schematic |
+| highest output through a 10 us VIN ramp from 0 V with EN low and for 4 ms after it, no load, 100 pF | at most 0.1 | 0.097623 | V | fast | 0.089763 | 0.097623 | met on the schematic |
 | EN level at which the on line rises, on a 20 V/s ramp after a supply ramp with EN low; printed only if ON and OFF reached their rails both ways | at most 0.9 | 0.83886 | V | slow vdd=3.3 | 0.48873 | 0.83886 | met on the schematic |
 | EN level at which the on line falls, on the same ramp back down | at least 0.4 | 0.42735 | V | fast vdd=1.6 | 0.42735 | 0.74717 | met on the schematic |
 | rising less falling EN threshold | at least 50 | 59.13 | mV | slow vdd=1.6 | 59.13 | 91.69 | met on the schematic |
@@ -114,7 +114,7 @@ The table is the one that `signoff run signoff/lioq.toml` wrote to `build/signof
 
 The rows "trimmed output voltage, model against transistors", "worst trimmed error across 1,000 model draws" and the three rows whose text begins with "error model" are figures of the error model (below); the agreement row compares it with the transistors. Every other row is from the transistors.
 
-Rows of the project's own: all-loop margin, ring after a small load step, no-load current over 20 mismatch samples and at slow and fast, reference excursion during the load step, the peaks and recovery times of the supply ramp, the supply fall, the dead start and the slow ramps, the fast supply fall, the line transient, the model's trim step, untrimmed spread and noise, and the power-down rows (EN levels and the enable cell's current, wake-up settling and peak, the output and the input current with EN low). Two items stand in `signoff/pending`. After a 1 us fall of VIN to 1.6 V at no load the output dips to 0.955 V at slow for a few microseconds, against the row's 1.1 V, after three recorded attempts (`doc/notes/fast-fall-dip.md`). The whole run took more CPU time than the target of 10,000 CPU-s (`doc/notes/cpu-time.md`). The thinnest margins are the ring at slow, no load, 0 pF, 3.3 V (24.2 % against 25 %), the line transient's peak at slow and no load (1.317 V against 1.32 V), the wake 20 us after the supply came up at slow, no load, 0 pF (49.9 us against 50 us, a stretch row), the falling EN threshold at fast and 1.6 V (0.427 V against 0.4 V) and the wake after 1 ms off at slow, no load, 0 pF (46.2 us against 50 us).
+Rows of the project's own: all-loop margin, ring after a small load step, no-load current over 20 mismatch samples and at slow and fast, reference excursion during the load step, the peaks and recovery times of the supply ramp, the supply fall, the dead start and the slow ramps, the fast supply fall, the line transient, the model's trim step, untrimmed spread and noise, and the power-down rows (EN levels and the enable cell's current, wake-up settling and peak, the output and the input current with EN low). Two items stand in `signoff/pending`. After a 1 us fall of VIN to 1.6 V at no load the output dips to 0.939 V at slow for a few microseconds, against the row's 1.1 V, after three recorded attempts (`doc/notes/fast-fall-dip.md`). The whole run took more CPU time than the target of 10,000 CPU-s (`doc/notes/cpu-time.md`). The stretch row on the wake 20 us after the supply came up reads 50.6 us at slow, no load, 0 pF, against its 50 us. The thinnest margins are the line transient's peak at slow and no load (1.318 V against 1.32 V), the output through a supply ramp with EN low at fast (0.098 V against 0.1 V, `doc/notes/off-state-ramp.md`), the ring at slow, no load, 0 pF, 3.3 V (24.3 % against 25 %), the falling EN threshold at fast and 1.6 V (0.427 V against 0.4 V), the wake after 1 ms off at slow (46.6 us against 50 us) and the undershoot at slow (238.9 mV against 250 mV).
 
 The three planted circuit faults are the pull-down on VOUT drawn at 0.4u for 4u (caught by the no-load current), the divider segment XRSP3 drawn at 3.03 um for 3.33 um (caught by the model's trim step) and the switch in XMI2's source gated by OFF where ON was meant (caught by the input current with EN low, 25.3 uA against 20 nA at tt in a single `signoff sim` of the patched copy).
 
@@ -132,11 +132,11 @@ The model bench (`lioq/model_bench.py`, bench `model`) makes those runs at each 
 
 | corner | model against transistors | trim code, transistors and model | trimmed / untrimmed over 1,000 draws | largest step deviation | output noise (model) |
 |---|---|---|---|---|---|
-| tt | 2.7 uV | 0, 0 | 0.467 % / 2.41 % | 0.007 mV | 178.6 uVrms |
-| slow | 4.0 uV | 0, 0 | 0.514 % / 2.46 % | 0.044 mV | 173.5 uVrms |
-| fast | 3.2 uV | 0, 0 | 0.443 % / 2.38 % | 0.071 mV | 201.3 uVrms |
+| tt | 2.7 uV | 0, 0 | 0.414 % / 2.60 % | 0.007 mV | 178.7 uVrms |
+| slow | 4.8 uV | 0, 0 | 0.406 % / 2.60 % | 0.044 mV | 173.6 uVrms |
+| fast | 5.3 uV | 0, 0 | 0.453 % / 2.62 % | 0.071 mV | 201.4 uVrms |
 
-The figures are from the clean-clone run above, and every one but the transistors' code is a model figure. The amplifier gives 88 to 94 % of the output noise power, the divider 6 to 11 % and the reference's 20 kohm source about 0.6 %. The datasheet compares the model's spreads and noise with the transistors.
+The figures are from the clean-clone run above, and every one but the transistors' code is a model figure. The amplifier gives 88 to 94 % of the output noise power, the divider 5 to 11 % and the reference's 20 kohm source about 0.6 %. The datasheet compares the model's spreads and noise with the transistors.
 
 ## Drawn cells
 
@@ -219,7 +219,7 @@ The planted fault `tests/faults/divider_segment_short.patch` draws XRSP3 at 3.03
 
 ## Running it
 
-Two commands do all the set-up and the work. The first runs the main job, the whole sign-off of every configuration in `signoff/`. The second runs the tests: pytest, then the whole sign-off, then it prints the open items in `signoff/pending` and the wall time of each sign-off run. CI (`.ci/run`) calls the second. The last clean-clone `.ci/run` (commit 28330c4) ended with exit 0 after 3,256 s of wall time on 8 cores and printed a CPU time of 20,183 s, twice the target of 10,000 CPU-s (see `signoff/pending`).
+Two commands do all the set-up and the work. The first runs the main job, the whole sign-off of every configuration in `signoff/`. The second runs the tests: pytest, then the whole sign-off, then it prints the open items in `signoff/pending` and the CPU and wall time of each sign-off run. CI (`.ci/run`) calls the second. The last clean-clone `.ci/run` (commit 98d1341) ended with exit 0 after 3,000 s of wall time on 8 cores and printed a CPU time of 16,328 s against the target of 10,000 CPU-s (see `signoff/pending`). Of that, the regulator's configuration took 16,039 s and the five drawn cells' own configurations 31 to 61 s each.
 
 ```
 make signoff

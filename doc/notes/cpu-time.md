@@ -83,3 +83,9 @@ Magic extracts every finger as a transistor of its own. With power_stage, oversh
 | quiescent at tt, no-load current | 3.0213 uA | 3.0213 uA |
 
 Each figure is from `signoff sim signoff/lioq.toml` of that bench alone. The small moves come from the model's own treatment of a device with several fingers, which is how the schematic was simulated too.
+
+## Small step's operating point
+The small step's own transient operating point runs by trapezoidal steps at reltol 1e-6 and takes 25 to 35 s of a loop point's 50 s. With the enable cell started on, 200 ns steps in place of 100 ns took 20 to 25 s against 24 to 30 s at fast and 1.6 V, but stopped with 'Timestep too small' at three of the four points at 3.3 V and 0 pF (scratch copies of the fast loop decks, error_amp and second_stage extracted). The bench keeps 100 ns.
+
+## The whole sign-off with the loop's leaves drawn
+The clean-clone `.ci/run` of commit 98d1341 took 16,328 CPU-s in 3,000 s of wall time on 8 cores. The regulator's configuration took 16,039 CPU-s and the five drawn cells' own configurations 31 to 61 s each (`/usr/bin/time` of each `signoff run`, printed by `make test`). From the times of the run folders, which ran one ngspice each on the 8 cores, trim took about 3,800 s, loop 3,700 s, wake 2,400 s, shutdown 1,400 s, supply_fall 1,050 s, slow_ramp 1,030 s, model 760 s and fast_fall 710 s. The run of commit be4dcc0 an hour earlier, with Cm1 at 13.5u and no XCv1, took 14,270 CPU-s. Most benches took 15 to 30 % less CPU time there (trim 2,855 s, wake 1,792 s, shutdown 989 s), and the loop bench 1 % less. The two runs differ in Cm1 and XCv1, and the difference was not traced.
