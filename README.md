@@ -228,7 +228,7 @@ make test
 
 Both start with `make setup`, which makes a virtual environment in `build/venv` with `python3 -m venv` and installs `requirements.txt` into it. pytest, the curves and the command benches of the sign-off run from that environment, and `make clean` removes it with the rest of `build`.
 
-The regulator's rows simulate each drawn cell from its extracted netlist with the fingers of each transistor merged into one device, which `make extracted` writes into `build/extracted` after `make layout` (`doc/notes/cpu-time.md`). While designing, one bench runs at one corner with `make bench BENCH=loop CORNER=fast` (that is `signoff sim signoff/lioq.toml loop --corner fast`). `make plots` draws the layout pictures and the datasheet's curves, running the `signoff sim` commands that each caption names into `build/plots`, which took 3,102 CPU-s of runs in its last use, two at a time, with the three wake runs among them.
+The regulator's rows simulate each drawn cell from its extracted netlist with the fingers of each transistor merged into one device, which `make extracted` writes into `build/extracted` after `make layout` (`doc/notes/cpu-time.md`). While designing, one bench runs at one corner with `make bench BENCH=loop CORNER=fast` (that is `signoff sim signoff/lioq.toml loop --corner fast`). `make plots` draws the layout pictures and the datasheet's curves, running the `signoff sim` commands that each caption names into `build/plots`, which took 3,408 CPU-s of runs in its last use, two at a time, with the three wake runs among them.
 
 The project needs `signoff`, the sign-off tool installed on this machine (`signoff help`), and ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on items listed in `signoff/pending`, and each of those rows says why.
 
