@@ -3,14 +3,48 @@
 
 * threshold
 XMin  sense EN  VSS VSS sg13_hv_nmos w=1u l=28u      $ W/L 1/28 keeps the falling point at fast above 0.4 V
-* Each pull-up is one long channel with no inner node. A stack of 250u pieces left
-* its inner nodes floating while gated off, and ngspice drove them below -10 V and
-* stopped with 'Timestep too small' on a supply ramp.
-XMon  sense OFF VIN VIN sg13_hv_pmos w=0.15u l=750u  $ on-state pull-up, 3.4 to 3.7 nA at 1.6 V, 21 to 27 nA at 3.3 V
-XMhy  nhy   VSS VIN VIN sg13_hv_pmos w=0.15u l=270u  $ off-state pull-up, 2.8 times XMon for the hysteresis
+* Both pull-ups are chains of 0.15u/30u pieces, short enough to draw. A stack of 250u
+* pieces gated off left its inner nodes floating, and ngspice drove them below -10 V and
+* stopped with 'Timestep too small' on a supply ramp, so every piece but the switch
+* XMon25 has its gate at VSS and no inner node floats.
+* XMon25, at sense, is gated by OFF, which follows VIN on a ramp with EN low. The 0.5 pF
+* from the other pieces' channels to their gates then sits behind it; on sense it held
+* sense down on a ramp and the cell read on.
+XMon1  non1  VSS VIN   VIN sg13_hv_pmos w=0.15u l=30u  $ on-state pull-up, 25 x 30u, 3.4 to 3.7 nA at 1.6 V, 21 to 27 nA at 3.3 V
+XMon2  non2  VSS non1  VIN sg13_hv_pmos w=0.15u l=30u
+XMon3  non3  VSS non2  VIN sg13_hv_pmos w=0.15u l=30u
+XMon4  non4  VSS non3  VIN sg13_hv_pmos w=0.15u l=30u
+XMon5  non5  VSS non4  VIN sg13_hv_pmos w=0.15u l=30u
+XMon6  non6  VSS non5  VIN sg13_hv_pmos w=0.15u l=30u
+XMon7  non7  VSS non6  VIN sg13_hv_pmos w=0.15u l=30u
+XMon8  non8  VSS non7  VIN sg13_hv_pmos w=0.15u l=30u
+XMon9  non9  VSS non8  VIN sg13_hv_pmos w=0.15u l=30u
+XMon10 non10 VSS non9  VIN sg13_hv_pmos w=0.15u l=30u
+XMon11 non11 VSS non10 VIN sg13_hv_pmos w=0.15u l=30u
+XMon12 non12 VSS non11 VIN sg13_hv_pmos w=0.15u l=30u
+XMon13 non13 VSS non12 VIN sg13_hv_pmos w=0.15u l=30u
+XMon14 non14 VSS non13 VIN sg13_hv_pmos w=0.15u l=30u
+XMon15 non15 VSS non14 VIN sg13_hv_pmos w=0.15u l=30u
+XMon16 non16 VSS non15 VIN sg13_hv_pmos w=0.15u l=30u
+XMon17 non17 VSS non16 VIN sg13_hv_pmos w=0.15u l=30u
+XMon18 non18 VSS non17 VIN sg13_hv_pmos w=0.15u l=30u
+XMon19 non19 VSS non18 VIN sg13_hv_pmos w=0.15u l=30u
+XMon20 non20 VSS non19 VIN sg13_hv_pmos w=0.15u l=30u
+XMon21 non21 VSS non20 VIN sg13_hv_pmos w=0.15u l=30u
+XMon22 non22 VSS non21 VIN sg13_hv_pmos w=0.15u l=30u
+XMon23 non23 VSS non22 VIN sg13_hv_pmos w=0.15u l=30u
+XMon24 non24 VSS non23 VIN sg13_hv_pmos w=0.15u l=30u
+XMon25 sense OFF non24 VIN sg13_hv_pmos w=0.15u l=30u
+XMhy1  nhy1  VSS VIN   VIN sg13_hv_pmos w=0.15u l=30u  $ off-state pull-up, 9 x 30u, 2.8 times XMon for the hysteresis
+XMhy2  nhy2  VSS nhy1  VIN sg13_hv_pmos w=0.15u l=30u
+XMhy3  nhy3  VSS nhy2  VIN sg13_hv_pmos w=0.15u l=30u
+XMhy4  nhy4  VSS nhy3  VIN sg13_hv_pmos w=0.15u l=30u
+XMhy5  nhy5  VSS nhy4  VIN sg13_hv_pmos w=0.15u l=30u
+XMhy6  nhy6  VSS nhy5  VIN sg13_hv_pmos w=0.15u l=30u
+XMhy7  nhy7  VSS nhy6  VIN sg13_hv_pmos w=0.15u l=30u
+XMhy8  nhy8  VSS nhy7  VIN sg13_hv_pmos w=0.15u l=30u
+XMhy9  nhy   VSS nhy8  VIN sg13_hv_pmos w=0.15u l=30u
 XMsw  sense ON  nhy VIN sg13_hv_pmos w=0.3u l=0.4u   $ connects XMhy only while off
-* XMon is gated by OFF rather than VSS so that a supply ramp with EN low finds its
-* channel off: its 0.5 pF to the gate would otherwise hold sense down and read on.
 XCs   ncs   VIN cap_cmim w=17u l=17u                 $ 0.43 pF, sense follows a 10 us supply ramp; 0.22 pF let the cell read on at fast
 XMcs  sense ON  ncs VIN sg13_hv_pmos w=1u l=0.4u     $ XCs only while off, so EN falling turns off within 30 us
 
@@ -32,9 +66,13 @@ XCon  ON    VSS cap_cmim w=12u l=12u                 $ 0.22 pF, several times th
 XCoff VIN   OFF cap_cmim w=14u l=14u                 $ 0.29 pF
 
 * EN pull-down
-* The gate is on OFF, not VIN: with its gate at VIN this device would take 0.5 uA
-* from EN at 3.3 V, ten times the budget of the on state.
-XMpd  EN    OFF VSS VSS sg13_hv_nmos w=0.15u l=100u  $ holds a floating EN low while off, up to 0.54 uA from EN at 0.9 V with VIN at 3.3 V; short, so OFF carries little gate
+* Four 0.15u/25u pieces. Only XMpd4, at VSS, is gated by OFF: with the whole chain gated
+* at VIN it would take 0.5 uA from EN at 3.3 V, ten times the budget of the on state. The
+* other three are gated at VIN and on, so their inner nodes follow EN and never float.
+XMpd1 npd1  VIN EN  VSS sg13_hv_nmos w=0.15u l=25u   $ holds a floating EN low while off, up to 0.54 uA from EN at 0.9 V with VIN at 3.3 V
+XMpd2 npd2  VIN npd1 VSS sg13_hv_nmos w=0.15u l=25u
+XMpd3 npd3  VIN npd2 VSS sg13_hv_nmos w=0.15u l=25u
+XMpd4 VSS   OFF npd3 VSS sg13_hv_nmos w=0.15u l=25u
 
 * VOUT pull-down
 XRpd  VOUT  npd VSS rhigh w=2u l=14.7u               $ 7.35 squares, 10 kohm at tt
