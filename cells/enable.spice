@@ -77,8 +77,4 @@ XMpd4 VSS   OFF npd3 VSS sg13_hv_nmos w=0.15u l=25u
 * VOUT pull-down
 XRpd  VOUT  npd VSS rhigh w=2u l=14.7u               $ 7.35 squares, 10 kohm at tt
 XMsp  npd   OFF VSS VSS sg13_hv_nmos w=20u l=1u      $ 0.3 to 0.4 kohm at 1.6 V, small against XRpd
-
-* estimated wire loads
-Cw_sense sense VSS 5f  $ estimated wire load
-Cw_n1    n1    VSS 5f  $ estimated wire load
 .ends enable
