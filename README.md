@@ -22,7 +22,7 @@ VIN ──┬────────────────┬─────�
 
 ## Blocks
 
-Each block is one hand-written subcircuit in `cells/`, and `cells/lioq_ldo.spice` connects them. Only sg13_hv MOS, rhigh and cap_cmim are used. Five of the seven leaves are drawn (error_amp, second_stage, power_stage, overshoot and feedback_divider), and the regulator's benches simulate them from their extracted netlists. bias_gen and enable are still schematics, and the nodes that matter in them carry estimated wire loads. Until the macro is drawn, the top and the loop bench load `cells/top_wiring.spice`, which puts estimated loads on the nets between blocks (40 fF on HOLD, 50 fF from VOUT to VIN and 10 fF on VFB).
+Each block is one hand-written subcircuit in `cells/`, and `cells/lioq_ldo.spice` connects them. Only sg13_hv MOS, rhigh and cap_cmim are used. Six of the seven leaves are drawn (error_amp, second_stage, power_stage, overshoot, feedback_divider and enable), and the regulator's benches simulate them from their extracted netlists. bias_gen is still a schematic, and the nodes that matter in it carry estimated wire loads. Until the macro is drawn, the top and the loop bench load `cells/top_wiring.spice`, which puts estimated loads on the nets between blocks (40 fF on HOLD, 50 fF from VOUT to VIN and 10 fF on VFB).
 
 | cell | contents |
 |---|---|

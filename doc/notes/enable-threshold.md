@@ -32,6 +32,8 @@ When the on-state pull-up was three 250u pieces gated by OFF, ngspice drove the 
 ### Fix
 Each pull-up is one channel (0.15u/750u and 0.15u/270u) with no inner node.
 
+The kit's DRC later refused those channels bent to fit a cell (Gat.f), so the drawn cell has them as chains of 0.15u/30u pieces whose gates are at VSS, except XMon25 at sense on OFF, and no inner node floats. How ngspice takes the chains is in doc/notes/enable-layout.md.
+
 ## Fixed capacitor on sense
 
 ### What was seen
