@@ -54,5 +54,6 @@ Scratch decks on the schematic with 1 fF on every inner node, at fast and slow, 
 - XMon25 as 29.3u at VSS and a 0.4u switch at sense, the same for XMpd4: both fast points stop, and the rising point at slow moves up by 9 to 36 mV, because the chain's charge now reaches sense through the switch.
 - 19 and 7 pieces of about 39u: two points stop. Five and three pieces of 150u and 90u run at all four points within 1 mV of the single channels, but a 150u gate can't be drawn in this cell.
 - A 5 us time step instead of 25 us in the bench lets both extracted points finish (0.622 and 0.711 V rising), but 10 us still stops at fast, so this hides the fault rather than removing it.
+- abstol 1e-12 in place of 1e-13 lets the extracted point at fast and 3.3 V finish (0.622 V rising), but then fast at 1.6 V and both slow points stop, so the simulator's tolerances are not the cure either.
 
 The item stays open.
