@@ -46,7 +46,7 @@ Before the split, `signoff sim signoff/lioq.toml enable` on the schematic with o
 With the pull-ups split into 30u pieces, `signoff sim signoff/lioq.toml enable` on the schematic stopped with 'Timestep too small', trouble with node vin, at fast and slow and both supplies, 3.8 to 7.0 us into the supply ramp. On the extracted cell, `signoff run signoff/enable.toml` ran at all six points, but `signoff sim signoff/lioq.toml enable`, which takes the netlist with XMsp's fingers merged, stopped at fast and 3.3 V (16.456 ms) and at slow and 1.6 V (20.79 ms), both at the rising edge. tt and the other two points ran.
 
 ### Cause
-Not found yet. The ramp stop goes away in scratch decks once every inner node has 1 fF, which the extraction gives in junction and wire. The later stops come just as a chain is switched onto sense: XMon25 turning on at the rising edge, or XMsw at the falling edge with only XMhy split. No node leaves its rails before the stop (the XMon nodes stay between 2.82 and 3.28 V at fast and 3.3 V), and ON does not chatter in the runs that finish.
+Not found yet. The ramp stop goes away in scratch decks once every inner node has 1 fF, and on the extracted cell, whose inner nodes carry the junctions and wires as drawn, every supply ramp ran. The later stops come just as a chain is switched onto sense: XMon25 turning on at the rising edge, or XMsw at the falling edge with only XMhy split. No node leaves its rails before the stop (the XMon nodes stay between 2.82 and 3.28 V at fast and 3.3 V), and ON does not chatter in the runs that finish.
 
 ### Attempts
 Scratch decks on the schematic with 1 fF on every inner node, at fast and slow, 1.6 and 3.3 V:
