@@ -14,19 +14,47 @@ XMP3C vbnc_core VBPC pc VIN sg13_hv_pmos w=2u l=1u ng=1  $ unit cascode
 * NMOS pair and degeneration
 XMN1 na vbn_core VSS VSS sg13_hv_nmos w=1u l=4u ng=1  $ unit sink, so vbn_core fits the other blocks
 XMN1C vbn_core vbnc_core na VSS sg13_hv_nmos w=2u l=1u ng=1  $ unit cascode
-XMN2 nb vbn_core nres VSS sg13_hv_nmos w=1u l=4u ng=1 m=8  $ K = 8 gives about 83 mV across XRREF
+XMN2_1 nb vbn_core nres VSS sg13_hv_nmos w=1u l=4u ng=1  $ K = 8 gives about 83 mV across XRREF
+XMN2_2 nb vbn_core nres VSS sg13_hv_nmos w=1u l=4u ng=1
+XMN2_3 nb vbn_core nres VSS sg13_hv_nmos w=1u l=4u ng=1
+XMN2_4 nb vbn_core nres VSS sg13_hv_nmos w=1u l=4u ng=1
+XMN2_5 nb vbn_core nres VSS sg13_hv_nmos w=1u l=4u ng=1
+XMN2_6 nb vbn_core nres VSS sg13_hv_nmos w=1u l=4u ng=1
+XMN2_7 nb vbn_core nres VSS sg13_hv_nmos w=1u l=4u ng=1
+XMN2_8 nb vbn_core nres VSS sg13_hv_nmos w=1u l=4u ng=1
 XMN2C VBP vbnc_core nb VSS sg13_hv_nmos w=2u l=1u ng=1  $ unit cascode
-XRREF nres VSS VSS rhigh w=0.5u l=255u  $ 826 kohm at tt, sets 100 nA
+* Long resistors are split into equal segments, each (L - (N - 1) x 0.0989 um) / N long,
+* because every segment adds the rhigh model's 320 ohm of heads (0.0989 um of body);
+* each total is within 0.005 % of the single resistor of length L at tt.
+XRREF_1 nres nref1 VSS rhigh w=0.5u l=84.93u  $ 826 kohm at tt in all, sets 100 nA
+XRREF_2 nref1 nref2 VSS rhigh w=0.5u l=84.93u
+XRREF_3 nref2 VSS VSS rhigh w=0.5u l=84.93u
 
 * vbnc_core replica
 * The unit sink VDS is the drop across XRNC, because XMN3C is a copy of the unit cascode
 * with the same current and body bias. It is PTAT (0.20 V at slow, 0.35 V at fast), so the
 * 0.2 to 0.35 V window has only a few mV of margin at the corners.
 XMN3C vbnc_core vbnc_core nc VSS sg13_hv_nmos w=2u l=1u ng=1  $ diode copy of the unit cascode
-XRNC nc VSS VSS rhigh w=0.5u l=770u  $ 2.5 Mohm, 0.26 V at tt
+XRNC_1 nc nnc1 VSS rhigh w=0.5u l=85.47u  $ 2.5 Mohm in all, 0.26 V at tt
+XRNC_2 nnc1 nnc2 VSS rhigh w=0.5u l=85.47u
+XRNC_3 nnc2 nnc3 VSS rhigh w=0.5u l=85.47u
+XRNC_4 nnc3 nnc4 VSS rhigh w=0.5u l=85.47u
+XRNC_5 nnc4 nnc5 VSS rhigh w=0.5u l=85.47u
+XRNC_6 nnc5 nnc6 VSS rhigh w=0.5u l=85.47u
+XRNC_7 nnc6 nnc7 VSS rhigh w=0.5u l=85.47u
+XRNC_8 nnc7 nnc8 VSS rhigh w=0.5u l=85.47u
+XRNC_9 nnc8 VSS VSS rhigh w=0.5u l=85.47u
 
 * VBPC replica
-XRPC VIN pd VSS rhigh w=0.5u l=789u  $ slightly longer than XRNC because the PMOS cascode has less DIBL
+XRPC_1 VIN npc1 VSS rhigh w=0.5u l=87.58u  $ slightly longer than XRNC because the PMOS cascode has less DIBL
+XRPC_2 npc1 npc2 VSS rhigh w=0.5u l=87.58u
+XRPC_3 npc2 npc3 VSS rhigh w=0.5u l=87.58u
+XRPC_4 npc3 npc4 VSS rhigh w=0.5u l=87.58u
+XRPC_5 npc4 npc5 VSS rhigh w=0.5u l=87.58u
+XRPC_6 npc5 npc6 VSS rhigh w=0.5u l=87.58u
+XRPC_7 npc6 npc7 VSS rhigh w=0.5u l=87.58u
+XRPC_8 npc7 npc8 VSS rhigh w=0.5u l=87.58u
+XRPC_9 npc8 pd VSS rhigh w=0.5u l=87.58u
 XMP4C VBPC VBPC pd VIN sg13_hv_pmos w=2u l=1u ng=1  $ diode copy of the unit cascode, bulk at VIN like it
 XMN4C VBPC vbnc_core nd VSS sg13_hv_nmos w=2u l=1u ng=1  $ unit cascode
 XMN4 nd vbn_core VSS VSS sg13_hv_nmos w=1u l=4u ng=1  $ unit sink
@@ -46,7 +74,15 @@ XCDN VBN VSS cap_cmim w=20u l=20u  $ 0.6 pF, holds the line against the same kic
 * error amplifier cascode line
 * The amplifier's cascodes (32u/1u) kick VBNC by tens of mV on a load step. They sit
 * behind an RC, so vbnc_core carries only the loop's own cascodes and its start-up kick.
-XRBNC vbnc_core VBNC VSS rhigh w=0.5u l=770u  $ 2.5 Mohm, gates only behind it
+XRBNC_1 vbnc_core nbnc1 VSS rhigh w=0.5u l=85.47u  $ 2.5 Mohm in all, gates only behind it
+XRBNC_2 nbnc1 nbnc2 VSS rhigh w=0.5u l=85.47u
+XRBNC_3 nbnc2 nbnc3 VSS rhigh w=0.5u l=85.47u
+XRBNC_4 nbnc3 nbnc4 VSS rhigh w=0.5u l=85.47u
+XRBNC_5 nbnc4 nbnc5 VSS rhigh w=0.5u l=85.47u
+XRBNC_6 nbnc5 nbnc6 VSS rhigh w=0.5u l=85.47u
+XRBNC_7 nbnc6 nbnc7 VSS rhigh w=0.5u l=85.47u
+XRBNC_8 nbnc7 nbnc8 VSS rhigh w=0.5u l=85.47u
+XRBNC_9 nbnc8 VBNC VSS rhigh w=0.5u l=85.47u
 XCDNC VBNC VSS cap_cmim w=20u l=20u  $ 0.6 pF, 1.5 us with XRBNC
 
 * local line for the V2 pull-up
@@ -85,16 +121,37 @@ XCSSG VBPS VSS cap_cmim w=10u l=10u  $ 0.15 pF
 * carries a few percent of its current it regenerates to the operating point by itself.
 * XMSP1 releases the injection once the loop's unit current passes four times the stack
 * current, about 6 nA at slow. At rest det sits 5 to 35 mV below VIN over the corners.
-XMST1 nst1 VSS VIN VIN sg13_hv_pmos w=0.3u l=300u ng=1
-XMST2 nst2 VSS nst1 VIN sg13_hv_pmos w=0.3u l=300u ng=1
-XMST3 nst3 VSS nst2 VIN sg13_hv_pmos w=0.3u l=300u ng=1
-XMST4 nst4 VSS nst3 VIN sg13_hv_pmos w=0.3u l=300u ng=1
-XMST5 nst5 VSS nst4 VIN sg13_hv_pmos w=0.3u l=300u ng=1
-XMST6 nst6 VSS nst5 VIN sg13_hv_pmos w=0.3u l=300u ng=1
-XMST7 nst7 VSS nst6 VIN sg13_hv_pmos w=0.3u l=300u ng=1
-XMST8 nst8 VSS nst7 VIN sg13_hv_pmos w=0.3u l=300u ng=1
-XMST9 nst9 VSS nst8 VIN sg13_hv_pmos w=0.3u l=300u ng=1
-XMST10 nsr VSS nst9 VIN sg13_hv_pmos w=0.3u l=300u ng=1
+* Each 300 um device of the stack is drawn as three 100 um pieces in series.
+XMST1_1 nst1a VSS VIN VIN sg13_hv_pmos w=0.3u l=100u ng=1
+XMST1_2 nst1b VSS nst1a VIN sg13_hv_pmos w=0.3u l=100u ng=1
+XMST1_3 nst1 VSS nst1b VIN sg13_hv_pmos w=0.3u l=100u ng=1
+XMST2_1 nst2a VSS nst1 VIN sg13_hv_pmos w=0.3u l=100u ng=1
+XMST2_2 nst2b VSS nst2a VIN sg13_hv_pmos w=0.3u l=100u ng=1
+XMST2_3 nst2 VSS nst2b VIN sg13_hv_pmos w=0.3u l=100u ng=1
+XMST3_1 nst3a VSS nst2 VIN sg13_hv_pmos w=0.3u l=100u ng=1
+XMST3_2 nst3b VSS nst3a VIN sg13_hv_pmos w=0.3u l=100u ng=1
+XMST3_3 nst3 VSS nst3b VIN sg13_hv_pmos w=0.3u l=100u ng=1
+XMST4_1 nst4a VSS nst3 VIN sg13_hv_pmos w=0.3u l=100u ng=1
+XMST4_2 nst4b VSS nst4a VIN sg13_hv_pmos w=0.3u l=100u ng=1
+XMST4_3 nst4 VSS nst4b VIN sg13_hv_pmos w=0.3u l=100u ng=1
+XMST5_1 nst5a VSS nst4 VIN sg13_hv_pmos w=0.3u l=100u ng=1
+XMST5_2 nst5b VSS nst5a VIN sg13_hv_pmos w=0.3u l=100u ng=1
+XMST5_3 nst5 VSS nst5b VIN sg13_hv_pmos w=0.3u l=100u ng=1
+XMST6_1 nst6a VSS nst5 VIN sg13_hv_pmos w=0.3u l=100u ng=1
+XMST6_2 nst6b VSS nst6a VIN sg13_hv_pmos w=0.3u l=100u ng=1
+XMST6_3 nst6 VSS nst6b VIN sg13_hv_pmos w=0.3u l=100u ng=1
+XMST7_1 nst7a VSS nst6 VIN sg13_hv_pmos w=0.3u l=100u ng=1
+XMST7_2 nst7b VSS nst7a VIN sg13_hv_pmos w=0.3u l=100u ng=1
+XMST7_3 nst7 VSS nst7b VIN sg13_hv_pmos w=0.3u l=100u ng=1
+XMST8_1 nst8a VSS nst7 VIN sg13_hv_pmos w=0.3u l=100u ng=1
+XMST8_2 nst8b VSS nst8a VIN sg13_hv_pmos w=0.3u l=100u ng=1
+XMST8_3 nst8 VSS nst8b VIN sg13_hv_pmos w=0.3u l=100u ng=1
+XMST9_1 nst9a VSS nst8 VIN sg13_hv_pmos w=0.3u l=100u ng=1
+XMST9_2 nst9b VSS nst9a VIN sg13_hv_pmos w=0.3u l=100u ng=1
+XMST9_3 nst9 VSS nst9b VIN sg13_hv_pmos w=0.3u l=100u ng=1
+XMST10_1 nst10a VSS nst9 VIN sg13_hv_pmos w=0.3u l=100u ng=1
+XMST10_2 nst10b VSS nst10a VIN sg13_hv_pmos w=0.3u l=100u ng=1
+XMST10_3 nsr VSS nst10b VIN sg13_hv_pmos w=0.3u l=100u ng=1
 XMSD nsr nsr VSS VSS sg13_hv_nmos w=1u l=4u ng=1  $ stack current into a diode
 XMSM det nsr VSS VSS sg13_hv_nmos w=1u l=8u ng=1  $ half of it onto det
 XCDT det VSS cap_cmim w=6u l=6u  $ 54 fF, det starts low
@@ -123,7 +180,18 @@ XMI5 VBN det ninj VIN sg13_hv_pmos w=0.3u l=8u ng=1  $ lifts the amplifier's NMO
 * rail up, a restart leaves the pass devices to the loop: holding them off there would
 * drop VOUT at 100 mV/us under 10 mA for the whole restart.
 XMRT nrt VBP VIN VIN sg13_hv_pmos w=1u l=4u ng=1  $ unit, twice XMRS, so the source stays near VIN at the threshold
-XRRH nrt nrr VSS rhigh w=0.5u l=1020u  $ four times XRREF at half its current, so twice V(nres)
+XRRH_1 nrt nrh1 VSS rhigh w=0.5u l=84.91u  $ four times XRREF at half its current, so twice V(nres)
+XRRH_2 nrh1 nrh2 VSS rhigh w=0.5u l=84.91u
+XRRH_3 nrh2 nrh3 VSS rhigh w=0.5u l=84.91u
+XRRH_4 nrh3 nrh4 VSS rhigh w=0.5u l=84.91u
+XRRH_5 nrh4 nrh5 VSS rhigh w=0.5u l=84.91u
+XRRH_6 nrh5 nrh6 VSS rhigh w=0.5u l=84.91u
+XRRH_7 nrh6 nrh7 VSS rhigh w=0.5u l=84.91u
+XRRH_8 nrh7 nrh8 VSS rhigh w=0.5u l=84.91u
+XRRH_9 nrh8 nrh9 VSS rhigh w=0.5u l=84.91u
+XRRH_10 nrh9 nrh10 VSS rhigh w=0.5u l=84.91u
+XRRH_11 nrh10 nrh11 VSS rhigh w=0.5u l=84.91u
+XRRH_12 nrh11 nrr VSS rhigh w=0.5u l=84.91u
 XMRP ok VREF nrr nrr sg13_hv_pmos w=1u l=2u ng=1  $ replica of the input pair at a higher current density
 XMRS ok vbn_core VSS VSS sg13_hv_nmos w=1u l=8u ng=1  $ half a unit
 XMRD ok deadlow VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1  $ hold while the bias is dead and VOUT is down
@@ -166,29 +234,5 @@ XMCN5 det OFF VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1  $ across XCDT
 XMCN6 deadlow OFF VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1
 XMCN7 ok OFF VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1  $ hold on, V1 and V2 at VIN
 XMCN8 HOLD OFF VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1  $ hold on early in a VIN ramp, before the inverters work
-
-* estimated wire loads
-Cw_vbp VBP VSS 30f  $ estimated wire load
-Cw_vbpc VBPC VSS 30f  $ estimated wire load
-Cw_vbn VBN VSS 30f  $ estimated wire load
-Cw_vbnco vbn_core VSS 10f  $ estimated wire load
-Cw_vbnc VBNC VSS 30f  $ estimated wire load
-Cw_vbncco vbnc_core VSS 10f  $ estimated wire load
-Cw_vbps VBPS VSS 10f  $ estimated wire load
-Cw_nst1 nst1 VSS 2f  $ estimated wire load
-Cw_nst2 nst2 VSS 2f  $ estimated wire load
-Cw_nst3 nst3 VSS 2f  $ estimated wire load
-Cw_nst4 nst4 VSS 2f  $ estimated wire load
-Cw_nst5 nst5 VSS 2f  $ estimated wire load
-Cw_nst6 nst6 VSS 2f  $ estimated wire load
-Cw_nst7 nst7 VSS 2f  $ estimated wire load
-Cw_nst8 nst8 VSS 2f  $ estimated wire load
-Cw_nst9 nst9 VSS 2f  $ estimated wire load
-Cw_det det VSS 5f  $ estimated wire load
-Cw_nsp nsp VSS 2f  $ estimated wire load
-Cw_nsr nsr VSS 2f  $ estimated wire load
-Cw_detn detn VSS 2f  $ estimated wire load
-Cw_ok ok VSS 5f  $ estimated wire load
-Cw_deadlow deadlow VSS 2f  $ estimated wire load
 
 .ends bias_gen
