@@ -9,7 +9,7 @@ CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
-DRAWN := second_stage error_amp power_stage overshoot feedback_divider
+DRAWN := second_stage error_amp power_stage overshoot feedback_divider bias_gen
 # user and system time of a configuration's run and all that it waits for
 CPU_TIME = /usr/bin/time -f "CPU time of signoff run $$config: %U s user, %S s system"
 
@@ -73,6 +73,9 @@ layout:
 	cd build/layout && PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(MAGIC_RC) \
 	  ../../layout/feedback_divider.tcl </dev/null
 	$(KLAYOUT_PYTHON) layout/rhigh_marks.py build/layout/feedback_divider.gds
+	cd build/layout && PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(MAGIC_RC) \
+	  ../../layout/bias_gen.tcl </dev/null
+	$(KLAYOUT_PYTHON) layout/rhigh_marks.py build/layout/bias_gen.gds
 
 # The regulator's rows simulate the drawn cells with each transistor's fingers merged
 # into one device, which Magic extracts one finger at a time.
@@ -90,6 +93,7 @@ plots: setup layout extracted
 	$(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/power_stage.gds doc/plots/power_stage_layout.png 640
 	$(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/overshoot.gds doc/plots/overshoot_layout.png 640
 	$(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/feedback_divider.gds doc/plots/feedback_divider_layout.png 640
+	$(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/bias_gen.gds doc/plots/bias_gen_layout.png 640
 	python3 doc/plot_curves.py
 
 clean:

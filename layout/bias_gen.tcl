@@ -570,6 +570,11 @@ proc build {} {
             set side [expr {($pieces - 1 - $k) % 2 == 0 ? -1 : 1}]
             set x [expr {$xs + $side * $offset}]
             vline metal2 $x [expr {$yk - $stack_pitch - 0.145}] [expr {$yk + 0.145}] 0.1
+            # The node between two pieces also runs on Metal2 along the gate contacts of
+            # the lower piece, for a few fF to VSS. With only the 0.25 fF of the link,
+            # ngspice stopped with 'Timestep too small' in the regulator's start-up.
+            set yc [expr {$yk - $stack_pitch + 0.37}]
+            rect metal2 [expr {min($x, $xs + $side * 0.7)}] [expr {$yc - 0.15}] [expr {max($x, $xs + $side * 0.7)}] [expr {$yc + 0.15}]
         }
     }
     set s_top [expr {$s0 + $stack_pitch * ($pieces - 1)}]
