@@ -86,13 +86,11 @@ set resistors {
     XRRH 12 84.91 nrt nrr
 }
 
-# Pins on the bottom edge, and spines placed by hand for the pins and the capacitors
+# Pins on the bottom edge, and the rails' spines
 set pins {ON 41.0 OFF 44.0 HOLD 46.5 VBPS 70.0 VBP 84.0 VBPC 87.0 VBN 90.0 VBNC 93.0 VREF 96.0 VOUT 99.0}
 set fixed {
-    VIN {1.9 12.0 22.4 25.7 40.2}
+    VIN {3.0 35.0 64.0}
     VSS {61.0 75.5 85.5}
-    VBP {51.0} VBPC {31.7} VBN {49.5} VBNC {73.3} VBPS {1.3 54.0} det {67.8}
-    kn {13.0} knc {37.0}
 }
 
 # half extent of a unit along the row, to the edge of its drain or source Metal1
@@ -223,6 +221,9 @@ proc assign_spines {} {
     foreach {name count l a b} $::resistors {
         dict lappend places $a res
         dict lappend places $b res
+    }
+    foreach net {kn knc VBN VBNC VBPS VBPC VBP det} {
+        dict lappend places $net cap
     }
     dict for {net list} $places {
         if {[dict exists $::spine $net] || [llength [lsort -unique $list]] < 2} {
@@ -422,6 +423,107 @@ proc draw_row {r y tracks ntracks} {
     return [expr {$base + ($ntracks - 1) * $::track_pitch}]
 }
 
+# the spine of a net nearest to x
+proc nearest_spine {net x} {
+    set best ""
+    foreach spine [dict get $::spine $net] {
+        if {$best eq "" || abs($spine - $x) < abs($best - $x)} {
+            set best $spine
+        }
+    }
+    return $best
+}
+
+# an x near the given one, clear of every spine, for a via stack to Metal5
+proc free_x {x} {
+    set all {}
+    dict for {net xs} $::spine {
+        lappend all {*}$xs
+    }
+    for {set k 0} {$k < 100} {incr k} {
+        foreach sign {1 -1} {
+            set candidate [expr {$x + $sign * $k * 0.3}]
+            set free 1
+            foreach spine $all {
+                if {abs($spine - $candidate) < 0.6} {
+                    set free 0
+                }
+            }
+            if {$free} {
+                return $candidate
+            }
+        }
+    }
+    error "no free x near $x"
+}
+
+# a free height between y1 and y2 for a Metal3 jog from x1 to x2
+proc next_jog {y1 y2 x1 x2} {
+    set lo [expr {min($x1, $x2) - 0.5}]
+    set hi [expr {max($x1, $x2) + 0.5}]
+    for {set candidate $y1} {$candidate <= $y2} {set candidate [expr {$candidate + 0.6}]} {
+        set free 1
+        foreach other $::jogs {
+            lassign $other yo a b
+            if {abs($yo - $candidate) < 0.6 && $a < $hi && $b > $lo} {
+                set free 0
+            }
+        }
+        if {$free} {
+            lappend ::jogs [list $candidate $lo $hi]
+            return $candidate
+        }
+    }
+    error "no free jog height from $y1 to $y2"
+}
+
+# A plate's via stack near x, between y1 and y2, to the net's spine: a Metal3 jog
+# where the stack's Metal3 is free, otherwise a Metal4 riser from y1 up to a jog
+# above the stack's ring. The riser may stand up to 1.2 um right of x, clear of
+# the spines. Gives the height at which the via stack meets Metal5.
+proc reach {net x y1 y2 spine_x} {
+    if {$y1 >= $::jog_low} {
+        set yj [next_jog $y1 $y2 $x $spine_x]
+        jog $net $x $spine_x $yj
+        return $yj
+    }
+    set riser ""
+    foreach dx {0.0 0.3 0.6 0.9 1.2} {
+        set candidate [expr {$x + $dx}]
+        set free 1
+        dict for {other xs} $::spine {
+            foreach xo $xs {
+                if {abs($xo - $candidate) < 0.6} {
+                    set free 0
+                }
+            }
+        }
+        if {$free} {
+            set riser $candidate
+            break
+        }
+    }
+    if {$riser eq ""} {
+        error "no room for the riser of $net at $x"
+    }
+    set yj [next_jog $::jog_low [expr {$::jog_low + 8.0}] $riser $spine_x]
+    stack 4 5 $riser $y1
+    vline metal4 $riser [expr {$y1 - 0.2}] [expr {$yj + 0.2}]
+    stack 3 4 $riser $yj
+    hline metal3 $yj [expr {min($riser, $spine_x) - 0.2}] [expr {max($riser, $spine_x) + 0.2}]
+    stack 3 4 $spine_x $yj
+    attach $net $yj
+    return $y1
+}
+
+# Metal3 at y from a plate's via stack at x to the net's spine
+proc jog {net x spine_x y} {
+    stack 3 5 $x $y
+    hline metal3 $y [expr {min($x, $spine_x) - 0.2}] [expr {max($x, $spine_x) + 0.2}]
+    stack 3 4 $spine_x $y
+    attach $net $y
+}
+
 proc build {} {
     drc off
     load bias_gen
@@ -606,32 +708,51 @@ proc build {} {
         attach VIN [expr {$height - 0.3}]
     }
 
-    # MIM capacitors over the stack and the resistors: bottom plate on a spine
-    # under it, top plate by a TopMetal1 tab to a spine on its left
+    # MIM capacitors over the stack, where Metal3 is free. A bottom plate sits on its
+    # net's spine where one passes under it, and otherwise reaches it by a Metal3 jog;
+    # a top plate has a TopMetal1 tab on its left and a Metal3 jog to its net's spine.
+    set ::jogs {}
+    set ::jog_low [expr {$ring_bottom + 0.8}]
     set row_a [expr {$height - 1.5 - 10.6}]
     set row_b [expr {$row_a - 10.6 - 2.5 - 9.25}]
-    foreach {name side x_left y top_net top_x bottom_net bottom_x} [list \
-        XCSN 20 3.6 $row_a VIN 1.9 kn 13.0 \
-        XCSNC 20 27.4 $row_a VIN 25.7 knc 37.0 \
-        XCDN 20 51.2 $row_a VBN 49.5 VSS 61.0 \
-        XCDNC 20 75.0 $row_a VBNC 73.3 VSS 85.5 \
-        XCSS 17.3 3.0 $row_b VBPS 1.3 VIN 12.0 \
-        XCPC 14 24.1 $row_b VIN 22.4 VBPC 31.7 \
-        XCPB 10 41.9 $row_b VIN 40.2 VBP 51.0 \
-        XCSSG 10 55.7 $row_b VBPS 54.0 VSS 61.0 \
-        XCDT 6 69.5 $row_b det 67.8 VSS 75.5] {
+    foreach {name side x_left y top_net bottom_net} [list \
+        XCSN 20 3.6 $row_a VIN kn \
+        XCSNC 20 27.4 $row_a VIN knc \
+        XCDN 20 51.2 $row_a VBN VSS \
+        XCDNC 20 75.0 $row_a VBNC VSS \
+        XCSS 17.3 3.0 $row_b VBPS VIN \
+        XCPC 14 24.1 $row_b VIN VBPC \
+        XCPB 10 41.9 $row_b VIN VBP \
+        XCSSG 10 55.7 $row_b VBPS VSS \
+        XCDT 6 69.5 $row_b det VSS] {
         set xc [expr {$x_left + $side / 2.0 + 0.6}]
         set cell [magic::gencell_makecell sg13g2::cap_cmim w $side l $side nx 1 ny 1 doports 0]
         getcell $cell child 0 0 parent ${xc}um ${y}um
         identify $name
-        stack 4 5 $bottom_x $y
-        attach $bottom_net $y
-        set x $top_x
-        stack 4 5 $x $y
-        rect metal5 [expr {$x - 0.2}] [expr {$y - 0.31}] [expr {$x + 1.4}] [expr {$y + 0.31}]
-        rect via5 [expr {$x + 0.78}] [expr {$y - 0.31}] [expr {$x + 1.4}] [expr {$y + 0.31}]
-        rect metal6 [expr {$x + 0.36}] [expr {$y - 0.82}] [expr {$xc - $side / 2.0 + 0.4}] [expr {$y + 0.82}]
-        attach $top_net $y
+        set x1 [expr {$x_left + 0.8}]
+        set x2 [expr {$x_left + $side + 0.4}]
+
+        set under ""
+        foreach x [dict get $::spine $bottom_net] {
+            if {$x > $x1 && $x < $x2} {
+                set under $x
+            }
+        }
+        if {$under ne ""} {
+            stack 4 5 $under $y
+            attach $bottom_net $y
+        } else {
+            set spine_x [nearest_spine $bottom_net $xc]
+            set x [free_x [expr {min(max($spine_x, $x1), $x2)}]]
+            reach $bottom_net $x [expr {$y - $side / 2.0 + 1.2}] [expr {$y + $side / 2.0 - 1.2}] $spine_x
+        }
+
+        set x [expr {$x_left - 1.7}]
+        set spine_x [nearest_spine $top_net $x]
+        set yt [reach $top_net $x [expr {$y - $side / 2.0 + 1.2}] [expr {$y + $side / 2.0 - 1.2}] $spine_x]
+        rect metal5 [expr {$x - 0.2}] [expr {$yt - 0.31}] [expr {$x + 1.4}] [expr {$yt + 0.31}]
+        rect via5 [expr {$x + 0.78}] [expr {$yt - 0.31}] [expr {$x + 1.4}] [expr {$yt + 0.31}]
+        rect metal6 [expr {$x + 0.36}] [expr {$yt - 0.82}] [expr {$xc - $side / 2.0 + 0.4}] [expr {$yt + 0.82}]
     }
 
     # spines, each over the whole span of its net's places
