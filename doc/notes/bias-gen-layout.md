@@ -54,7 +54,7 @@ The unit current comes from `signoff run signoff/bias_gen.toml` on the extracted
 |---|---|---|
 | tt | 100.12 nA | 100.13 nA |
 | slow | 57.19 nA | 57.21 nA |
-| fast | 205.42 nA | 205.38 nA |
+| fast | 205.42 nA | 205.37 nA |
 
 The extraction gives 1,711 fF of wiring, against 186 fF of estimates in the schematic. The bias lines now carry 97 fF (VBP), 73 fF (VBPC), 70 fF (VBPS), 78 fF (VBN), 20 fF (VBNC), 103 fF (vbn_core) and 59 fF (vbnc_core), most of it from the long tracks of the interdigitated rows and the spines that cross the cell. Neighbouring lines couple by up to 19 fF (vbn_core to vbnc_core, VBPC to VBPS), because the lines are not shielded from each other yet.
 
@@ -70,3 +70,6 @@ The regulator's start-up bench (`signoff sim signoff/lioq.toml startup`) was run
 | slow | peak | | 1.2175 V |
 
 The start-up is slower because the extracted lines and det (82 fF, against 5 fF estimated beside XCDT) take longer to charge from the reference's own currents.
+
+## The planted fault
+`tests/faults/injection_switch_wrong_line.patch` gates XMI2S by OFF where ON was meant, in the layout script's device table and in the schematic together, so LVS still matches and `make extracted` carries the slip into the netlist that the benches simulate. On a patched copy rebuilt with `make extracted`, `signoff sim signoff/lioq.toml shutdown --corner tt` read 25,256 nA with EN low against the row's 20 nA, and the output through the supply ramp with EN low rose to 0.134 V against 0.1 V.
