@@ -570,19 +570,13 @@ proc build {} {
         }
         set top [draw_row $r $y $tracks $ntracks]
         puts "row $r at y $y, $ntracks tracks up to $top"
-        if {$r + 1 < $::row_count} {
-            set next 0
-            foreach group $::groups([expr {$r + 1}]) {
-                set next [expr {max($next, [lindex $group 5])}]
-            }
-            set y [expr {$top + 0.75}]
-        }
+        set y [expr {$top + 0.75}]
     }
 
-    # Resistor array: every segment is its own instance, turned to run along x, at
-    # 0.98 um; the segments of the five resistors are spread evenly through the array
-    # so that XRREF tracks the other four. Segments of one resistor join at alternate
-    # ends on a Metal3 column of that resistor beyond the heads.
+    # Resistor array. Every segment is its own instance, turned to run along x, at a
+    # pitch of 0.98 um. The segments of the five resistors are spread evenly through
+    # the array, so XRREF tracks the other four. Segments of one resistor join at
+    # alternate ends on a Metal3 column of that resistor beyond the heads.
     set order {}
     set index 0
     foreach {name count l a b} $::resistors {
@@ -623,8 +617,7 @@ proc build {} {
                     rect metal2 [expr {$xh - 0.185}] [expr {$yp - 0.18}] [expr {$xh + 0.185}] [expr {$yp + 0.18}]
                     rect metal2 [expr {min($xh, $xh + $sign * 0.3) - 0.185}] [expr {$yp - 0.18}] [expr {max($xh, $xh + $sign * 0.3) + 0.185}] [expr {$yp + 0.18}]
                     stack 2 3 $xh $yp
-                    set xs [joined_spines $net [list $xh]]
-                    set xsp [lindex $xs 0]
+                    set xsp [lindex [joined_spines $net [list $xh]] 0]
                     hline metal3 $yp [expr {min($xh, $xsp) - 0.3}] [expr {max($xh, $xsp) + 0.3}]
                     stack 3 4 $xsp $yp
                     attach $net $yp
