@@ -18,10 +18,11 @@ vhold vhold 0 1.2
 rhold vhold vout 10
 
 .control
-* Steps of up to 25 us. At every corner and both supplies the thresholds read within
-* 3 mV of a ramp four times slower (the hysteresis up to 5 mV wider), and within
-* 0.6 mV of 5 us steps.
-tran 1u 71.53m 0 25u
+* Steps of up to 5 us. With the pull-ups drawn as chains of 30u pieces, steps of 10
+* and 25 us stopped with 'Timestep too small' as a chain switched onto sense, at fast
+* and 3.3 V and at slow and 1.6 V. The schematic's thresholds read within 0.6 mV of
+* 25 us steps, and within 3 mV of a ramp four times slower.
+tran 1u 71.53m 0 5u
 
 let ivdd = -i(vsup) - i(ven)
 let ipull = -i(vhold)

@@ -18,7 +18,7 @@ xss   vin 0 v1b v2 vbps vout second_stage
 xpw   vin vout v1b v2 hold power_stage
 xos   vin vout 0 vbp v1b off overshoot
 xfb   vsns 0 vfb vin vout 0 0 0 0 feedback_divider
-xwire vin 0 vout vfb hold top_wiring
+xwire vin 0 vout vfb hold v1a v2 vbp vbpc vbps vbn vbnc vref en on off vsns 0 0 0 0 top_wiring
 .include ../cells/top_wiring.spice
 vpr1 v1b v1a dc 0 ac 0
 ipr1 0 v1a dc 0 ac 0

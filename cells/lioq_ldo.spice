@@ -9,5 +9,5 @@ xss   VIN VSS V1 V2 VBPS VOUT second_stage
 xpw   VIN VOUT V1 V2 HOLD power_stage
 xos   VIN VOUT VSS VBP V1 OFF overshoot
 xfb   VSNS VSS VFB VIN VOUT TRIM0 TRIM1 TRIM2 TRIM3 feedback_divider
-xwire VIN VSS VOUT VFB HOLD top_wiring
+xwire VIN VSS VOUT VFB HOLD V1 V2 VBP VBPC VBPS VBN VBNC VREF EN ON OFF VSNS TRIM0 TRIM1 TRIM2 TRIM3 top_wiring
 .ends lioq_ldo

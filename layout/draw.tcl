@@ -1,4 +1,4 @@
-# Drawing procedures that the five cell scripts source (um throughout)
+# Drawing procedures that the cell and macro scripts source (um throughout)
 
 proc rect {layer x1 y1 x2 y2} {
     box values $x1 $y1 $x2 $y2
@@ -78,4 +78,26 @@ proc ring {type x1 y1 x2 y2 {options {}}} {
     box values $x $y $x $y
     sg13g2::guard_ring [expr {$x2 - $x1}] [expr {$y2 - $y1}] \
         [dict merge $sg13g2::ruleset $kind {full_metal 1} $options]
+}
+
+# Square cuts of one via level over a rectangle, at the pitch of the kit's array rules,
+# centred in the rectangle less the border. Each cut is painted alone, so the GDS holds
+# exactly the cuts counted here. Returns the number of cuts.
+proc cuts {type x1 y1 x2 y2 size space border} {
+    set pitch [expr {$size + $space}]
+    set nx [expr {int(($x2 - $x1 - 2 * $border + $space) / $pitch + 1e-9)}]
+    set ny [expr {int(($y2 - $y1 - 2 * $border + $space) / $pitch + 1e-9)}]
+    set x0 [expr {($x1 + $x2 - $nx * $pitch + $space) / 2.0}]
+    set y0 [expr {($y1 + $y2 - $ny * $pitch + $space) / 2.0}]
+    # the painted square is the cut and the enclosure that Magic's output rule strips
+    set grow [dict get {via1 0.005 via2 0.005 via3 0.005 via4 0.005 via5 0.1 via6 0.5} $type]
+    for {set i 0} {$i < $nx} {incr i} {
+        for {set j 0} {$j < $ny} {incr j} {
+            set cx [expr {$x0 + $i * $pitch}]
+            set cy [expr {$y0 + $j * $pitch}]
+            rect $type [expr {$cx - $grow}] [expr {$cy - $grow}] \
+                [expr {$cx + $size + $grow}] [expr {$cy + $size + $grow}]
+        }
+    }
+    return [expr {$nx * $ny}]
 }

@@ -10,28 +10,6 @@ proc place {name x y args} {
     identify $name
 }
 
-# Square cuts of one via level over a rectangle, at the pitch of the kit's array rules,
-# centred in the rectangle less the border. Each cut is painted alone, so the GDS holds
-# exactly the cuts counted here. Returns the number of cuts.
-proc cuts {type x1 y1 x2 y2 size space border} {
-    set pitch [expr {$size + $space}]
-    set nx [expr {int(($x2 - $x1 - 2 * $border + $space) / $pitch + 1e-9)}]
-    set ny [expr {int(($y2 - $y1 - 2 * $border + $space) / $pitch + 1e-9)}]
-    set x0 [expr {($x1 + $x2 - $nx * $pitch + $space) / 2.0}]
-    set y0 [expr {($y1 + $y2 - $ny * $pitch + $space) / 2.0}]
-    # the painted square is the cut and the enclosure that Magic's output rule strips
-    set grow [dict get {via1 0.005 via2 0.005 via3 0.005 via4 0.005 via5 0.1 via6 0.5} $type]
-    for {set i 0} {$i < $nx} {incr i} {
-        for {set j 0} {$j < $ny} {incr j} {
-            set cx [expr {$x0 + $i * $pitch}]
-            set cy [expr {$y0 + $j * $pitch}]
-            rect $type [expr {$cx - $grow}] [expr {$cy - $grow}] \
-                [expr {$cx + $size + $grow}] [expr {$cy + $size + $grow}]
-        }
-    }
-    return [expr {$nx * $ny}]
-}
-
 # A strap: plates from Metal2 to TopMetal1 over one box, with full via arrays between them,
 # TopMetal1 carried on west to x = 0. Returns the cuts of each level.
 proc strap {x1 y1 x2 y2} {
@@ -239,6 +217,11 @@ proc build {} {
         [list via Via1 [expr {$drains * $stripe_cuts}]]]
     path::check VIN $vin_path $current 0.25
     path::check VOUT $vout_path $current 0.25
+
+    # the macro carries both paths on from its pins
+    set out [open power_stage.paths w]
+    puts $out [list vin $vin_path vout $vout_path]
+    close $out
 
     gds write power_stage.gds
 }
