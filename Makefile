@@ -105,6 +105,7 @@ build/lvs/lioq_ldo.spice: cells/lioq_ldo.spice $(LEAVES:%=cells/%.spice)
 # pictures of the drawn cells, then the typical curves from their signoff sim runs (2 cores)
 plots: setup layout extracted
 	mkdir -p doc/plots
+	$(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/lioq_ldo.gds doc/plots/lioq_ldo_layout.png 800
 	$(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/second_stage.gds doc/plots/second_stage_layout.png 640
 	$(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/error_amp.gds doc/plots/error_amp_layout.png 640
 	$(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/power_stage.gds doc/plots/power_stage_layout.png 640

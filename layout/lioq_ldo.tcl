@@ -193,6 +193,11 @@ proc build {} {
     v metal3 113.2 49.2 74.4
     v metal3 113.2 75.6 125.0
     h metal3 50.2 111.6 113.2
+    # the shields joined again above VBN's crossing, by Metal2 under VBN
+    foreach x {111.6 113.2} {
+        via 2 3 $x 90.0
+    }
+    h metal2 90.0 111.6 113.2
     h metal3 75.0 112.4 115.5 0.14
     name VBN metal3 112.4 90.0
     # error_amp's VSS rail and second_stage's VSS pin

@@ -1,0 +1,23 @@
+# Macro layout: floorplan, channels and what the first assemblies got wrong
+
+`layout/lioq_ldo.tcl` reads the seven leaves' GDS read-only, places them, and draws every wire between them as a line of the script. The macro is 222 um by 260.1 um (57,742 um2, under the 0.06 mm2 budget). overshoot lies along the south edge. power_stage sits on the west edge with the VIN and VOUT pins, second_stage east of it, and error_amp east of that. enable lies over power_stage and bias_gen over both in the north-west corner. The divider fills the north-east corner over error_amp, and its trim and sense pins are on the east edge with VREF and EN.
+
+The wires run in five channels: a 3 um margin on the west edge (OFF and VSS), a south channel between overshoot and the stages (VOUT's Metal5 spine, VBP between VIN shields, V1), a west gap between power_stage and second_stage (HOLD, VBP between VIN shields, V2, V1 and VOUT), an east gap between second_stage and error_amp (VBN between VSS shields, V1), and the channels north of error_amp and under bias_gen, where the bias lines run as Metal3 rows between their shields. The rows are ordered so that no row crosses a column on the same metal. A row runs on Metal3 and turns onto a Metal2 column, and crossings go over on Metal4 or Metal5.
+
+## What went wrong on the way
+
+- The first floorplan put the divider's south edge 9.9 um above error_amp. VFB and VREF leave error_amp's north edge 0.5 um apart, VFB must reach the divider's pin across the bias rows, and VREF runs both ways (to the east pin and back to bias_gen). The rows, VFB and VREF didn't fit. The divider moved up 4 um, the channel is 13.9 um, and the macro grew from 56,845 to 57,742 um2.
+- The Metal5 tabs that join VOUT's spine to second_stage and error_amp stopped 0.3 um short of the leaves' plates, which start 0.6 um inside the leaf except at the pin. KLayout's deck flagged the gap (M5.f, wide-metal spacing). The tabs now overlap the plates.
+- VBN crosses the east VSS shield to reach error_amp's west pin, so the shield was broken there. That left error_amp's VSS rail, second_stage's VSS pin and the west shield joined to the rest of VSS only through the substrate. signoff's LVS found it ("reaches the rest of its net only through the well or substrate"), although netgen had matched. A Metal2 jumper under VBN now joins the two shields above the crossing.
+- bias_gen's VIN rail was fed from a TopMetal2 drop whose Metal1 pad missed the rail by 0.5 um, which LVS showed as bias_gen's whole VIN on a net of its own. The drop's Metal1 now runs up into the rail.
+- Two via pads 0.59 um apart on the ON line left a 0.185 um notch on Metal2 and Metal3. The pads are joined.
+
+## Figures the script prints
+
+The figures below are from `make layout` on the drawn macro (script geometry and Magic's extraction of the top cell, capacitance only).
+
+| quantity | figure |
+|---|---|
+| VIN pin to MP's sources | 0.1250 ohm, all in power_stage's own path, since the pin is its TopMetal2 bar |
+| MP's drains to the VOUT pin | 0.1409 ohm: 33 TopVia2 cuts from the pin onto power_stage's VOUT strap, then the leaf's path |
+| densest piece at 10 mA | 26 % of the rule of the SG13G2 Process Specification, section 2.15, given at 105 C |
