@@ -9,7 +9,7 @@ CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
-DRAWN := second_stage error_amp power_stage overshoot feedback_divider enable bias_gen
+DRAWN := second_stage error_amp power_stage overshoot feedback_divider bias_gen
 # user and system time of a configuration's run and all that it waits for
 CPU_TIME = /usr/bin/time -f "CPU time of signoff run $$config: %U s user, %S s system"
 
@@ -90,6 +90,8 @@ extracted: layout build/lvs/lioq_ldo.spice
 	  signoff extract signoff/$$cell.toml $$cell && \
 	  python3 layout/merge_fingers.py build/extracted/$$cell.spice build/extracted/$$cell.merged.spice || exit 1; \
 	done
+	signoff extract signoff/enable.toml enable -D merged=
+	python3 layout/merge_fingers.py build/extracted/enable.spice build/extracted/enable.merged.spice
 	signoff extract signoff/lioq_ldo.toml lioq_ldo -D merged=
 	python3 layout/merge_fingers.py build/extracted/lioq_ldo.spice build/extracted/lioq_ldo.merged.spice
 

@@ -17,11 +17,18 @@ coff off 0 400f
 vhold vhold 0 1.2
 rhold vhold vout 10
 
+* shunts at every node, see the step below
+.option rshunt=1e12
+
 .control
-* Steps of up to 5 us. With the pull-ups drawn as chains of 30u pieces, steps of 10
-* and 25 us stopped with 'Timestep too small' as a chain switched onto sense, at fast
-* and 3.3 V and at slow and 1.6 V. The schematic's thresholds read within 0.6 mV of
-* 25 us steps, and within 3 mV of a ramp four times slower.
+* Steps of up to 5 us, and 1e12 ohm from every node to ground (the rshunt option
+* above). With the pull-ups drawn as chains of 30u pieces, ngspice stopped with
+* 'Timestep too small' as a chain switched onto sense, at some corners and supplies,
+* with steps of 5, 10 and 25 us and with gear and trapezoidal integration alike. The
+* shunts let every point finish. They add 1.6 to 3.3 pA for each node, about 0.3 nA to
+* the cell's current (4.09 against 3.77 nA at slow and 1.6 V), and leave the thresholds
+* within 0.1 mV. The schematic's thresholds read within 0.6 mV of 25 us steps, and
+* within 3 mV of a ramp four times slower.
 tran 1u 71.53m 0 5u
 
 let ivdd = -i(vsup) - i(ven)

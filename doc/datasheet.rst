@@ -652,13 +652,104 @@ Known limits
 Drawn cells
 -----------
 
-Five of the seven leaf cells are drawn by Magic scripts on the kit's device
-generators, and the regulator's rows simulate them from their extracted
-netlists (capacitance only). bias_gen and enable are still schematics with
-estimated wire loads, and the nets between the blocks carry estimated loads
-until the macro is drawn. Each drawn cell has its own sign-off with DRC in the
-kit's KLayout deck, LVS, extraction and one row on the cell alone. All five
-passed in the clean-clone ``.ci/run`` of commit 98d1341, and the areas and
+The macro is assembled by ``layout/lioq_ldo.tcl`` from the seven drawn leaves.
+It measures 222 um by 260.1 um (57,742 um2), and its LEF
+(``build/layout/lioq_ldo.lef``, written by Magic) gives the pins below. The
+origin is the lower-left corner. VIN, VOUT and VSS are on TopMetal2, and the
+signal pins end on the east edge. The figures in this section are from ``make
+layout`` on the drawn macro: the script's geometry for the power paths, and
+Magic's extraction of the top cell (capacitance only) for the wiring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction, use
+     - Layer
+     - Rectangle (um)
+   * - VIN
+     - inout, power
+     - TopMetal2
+     - 0.0, 48.5 to 15.0, 87.25
+   * - VOUT
+     - output, power
+     - TopMetal2
+     - 17.5, 43.5 to 39.0, 71.05
+   * - VSS
+     - inout, ground
+     - TopMetal2
+     - 0.0, 1.0 to 15.0, 37.0
+   * - VSNS
+     - input
+     - Metal2
+     - 209.1, 159.96 to 222.0, 160.24
+   * - TRIM0
+     - input
+     - Metal3
+     - 194.2, 151.96 to 222.0, 152.24
+   * - TRIM1
+     - input
+     - Metal3
+     - 194.2, 140.96 to 222.0, 141.24
+   * - TRIM2
+     - input
+     - Metal3
+     - 194.2, 129.96 to 222.0, 130.24
+   * - TRIM3
+     - input
+     - Metal3
+     - 194.2, 118.96 to 222.0, 119.24
+   * - VREF
+     - input
+     - Metal3
+     - 140.6, 106.86 to 222.0, 107.14
+   * - EN
+     - input
+     - Metal4
+     - 122.0, 108.45 to 222.0, 108.75
+
+.. figure:: plots/lioq_ldo_layout.png
+
+   lioq_ldo: power_stage at the west edge under the VIN and VOUT pins,
+   second_stage and error_amp east of it, overshoot along the south edge,
+   enable and bias_gen in the north-west corner, the divider in the north-east
+   corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Figure
+     - Budget
+   * - Resistance from the VIN pin to MP's sources
+     - 0.1250 ohm (1.25 mV at 10 mA); the pin is power_stage's own TopMetal2 bar
+     - 0.5 ohm
+   * - Resistance from MP's drains to the VOUT pin
+     - 0.1409 ohm (1.41 mV at 10 mA), with 33 TopVia2 cuts from the pin onto
+       power_stage's VOUT strap
+     - 0.5 ohm
+   * - Current density at 10 mA
+     - densest piece at 26 % of the kit's rule, which is given at 105 C and so
+       holds at 85 C
+     - 100 %
+   * - Wiring on V1, V2 and HOLD between the blocks
+     - 15.7, 5.6 and 5.8 fF
+     -
+   * - PMOS bias lines to VSS (VBP, VBPC, VBPS)
+     - 1.38, 0.88 and 0.97 fF, against 48.9, 21.5 and 3.4 fF to VIN
+     -
+   * - NMOS bias lines to VIN (VBN, VBNC)
+     - 0.17 and 0.24 fF
+     -
+   * - Coupling into VFB and VREF from V2, VIN and VOUT
+     - at most 0.80 fF
+     - 5 fF each
+
+Every leaf is drawn by its own Magic script on the kit's device generators, and
+the regulator's rows simulate them from their extracted netlists (capacitance
+only) with the drawn top's wiring. Each drawn cell has its own sign-off with
+DRC in the kit's KLayout deck, LVS, extraction and one row on the cell alone.
+The five cells drawn first passed in the clean-clone ``.ci/run`` of commit 98d1341, and the areas and
 power_stage's path resistances below are the ones that run printed. A row that
 is met prints no figure in that log, so the own-row figures are from each
 cell's earlier sign-off on its extracted cell. error_amp's gain also has a
@@ -700,6 +791,17 @@ range.
      - string pieces above and below the taps interleaved on one centroid with
        a dummy at each end, checked; tap segments in order with their own heads
      - largest trim-step deviation from 6 mV: 0.0073 / 0.044 / 0.071 mV
+   * - bias_gen
+     - 105 x 120.83 um, 12,687 um2
+     - unit sources and unit sinks interdigitated between dummies, the five long
+       resistors in straight segments interleaved in one array, the start-up
+       stack in thirty pieces
+     - unit current after a supply ramp 100.13 / 57.21 / 205.37 nA
+   * - enable
+     - 44 x 32 um, 1,408 um2
+     - pull-up and pull-down chains of 25u and 30u pieces as strips on shared
+       poly
+     - current with EN high, the higher of 1.6 and 3.3 V: 24.6 / 28.1 / 21.2 nA
 
 The pictures are drawn from the built GDS by ``make plots``.
 

@@ -426,14 +426,26 @@ proc build {} {
 
     # ------------------------------------------------------------------ pins
     pin VIN metal7 0 48.5 15.0 87.25
+    port use power
+    port class inout
     pin VOUT metal7 $vout_x1 43.5 $vout_x2 $strap_y2
+    port use power
+    port class output
     pin VSS metal7 0 1.0 15.0 37.0
+    port use ground
+    port class inout
     foreach {net layer y} {TRIM0 metal3 36.5 TRIM1 metal3 25.5 TRIM2 metal3 14.5 TRIM3 metal3 3.5 VSNS metal2 44.5} {
         lassign [at xfb 93.0 $y] x yy
         pin $net $layer [expr {$x - 0.5}] [expr {$yy - 0.14}] $x [expr {$yy + 0.14}]
+        port use signal
+        port class input
     }
     pin VREF metal3 [expr {$width - 0.5}] 106.86 $width 107.14
+    port use signal
+    port class input
     pin EN metal4 [expr {$width - 0.5}] 108.46 $width 108.74
+    port use signal
+    port class input
 
     # the macro's outline
     select top cell

@@ -140,6 +140,42 @@ The figures are from the clean-clone run above, and every one but the transistor
 
 ## Drawn cells
 
+The macro `lioq_ldo` is assembled by `layout/lioq_ldo.tcl`, which reads the seven drawn leaves, places them and draws every wire between them, the shields and the pins, and writes `build/layout/lioq_ldo.gds` and its LEF, `build/layout/lioq_ldo.lef`, from Magic (`make layout`). It is 222 um by 260.1 um, 57,742 um2 against the 0.06 mm2 budget. power_stage sits on the west edge under the VIN and VOUT pins, with second_stage and error_amp east of it and overshoot along the south edge. enable and bias_gen share the north-west corner, and the divider fills the north-east corner with the signal pins on the east edge. The PMOS bias lines (VBP, VBPC, VBPS) run between VIN shields and the NMOS lines (VBN, VBNC) and VREF between VSS shields. `doc/notes/macro-layout.md` describes the channels and what the first assemblies got wrong.
+
+![lioq_ldo layout](doc/plots/lioq_ldo_layout.png)
+
+| pin | layer | rectangle in the LEF (um) |
+|---|---|---|
+| VIN | TopMetal2 | 0.0 48.5 to 15.0 87.25 |
+| VOUT | TopMetal2 | 17.5 43.5 to 39.0 71.05 |
+| VSS | TopMetal2 | 0.0 1.0 to 15.0 37.0 |
+| VSNS | Metal2 | 209.1 159.96 to 222.0 160.24 |
+| TRIM0 | Metal3 | 194.2 151.96 to 222.0 152.24 |
+| TRIM1 | Metal3 | 194.2 140.96 to 222.0 141.24 |
+| TRIM2 | Metal3 | 194.2 129.96 to 222.0 130.24 |
+| TRIM3 | Metal3 | 194.2 118.96 to 222.0 119.24 |
+| VREF | Metal3 | 140.6 106.86 to 222.0 107.14 |
+| EN | Metal4 | 122.0 108.45 to 222.0 108.75 |
+
+The script counts both power paths from its own geometry with `layout/path_resistance.tcl`, carrying on power_stage's own count (below): 0.1250 ohm from the VIN pin, which is power_stage's TopMetal2 bar, to MP's sources, and 0.1409 ohm from MP's drains through 33 TopVia2 cuts to the VOUT pin, at most 26 % of the kit's current rule at 10 mA. It also extracts the top cell (capacitance only) and `layout/top_wiring.py` prints the capacitance of every net between the blocks and of each bias line to the opposite rail, and writes `build/layout/top_wiring.spice`. That file is committed as `cells/top_wiring.spice`, which the schematic top and the loop bench include, so every row of `signoff/lioq.toml` sees the drawn top's wiring beside the extracted leaves; a test checks that the committed copy is the generated one.
+
+| net | top wiring, fF | to VIN | to VSS | to VOUT |
+|---|---|---|---|---|
+| V1 | 15.68 | 3.14 | 5.80 | 5.81 |
+| V2 | 5.62 | 2.55 | 2.05 | 0.66 |
+| HOLD | 5.81 | 4.17 | 1.12 | 0.07 |
+| VFB | 3.22 | 0.40 | 2.01 | 0.00 |
+| VBP | 51.80 | 48.94 | 1.38 | 0.33 |
+| VBPC | 23.13 | 21.45 | 0.88 | 0.05 |
+| VBPS | 4.78 | 3.40 | 0.97 | 0.06 |
+| VBN | 13.63 | 0.17 | 12.69 | 0.23 |
+| VBNC | 21.67 | 0.24 | 20.54 | 0.05 |
+| VREF | 24.61 | 0.80 | 22.47 | 0.16 |
+
+The rest of each total is coupling to other nets between the blocks, the largest being V1 to VBP (0.46 fF) and VFB to VREF (0.59 fF). Coupling into VFB and VREF from V2, VIN and VOUT is at most 0.80 fF, under the 5 fF that the plan allows, and the script stops if it is not. The figures are from `make layout` on the drawn macro (Magic's extraction of the top cell, capacitance only; wiring inside a leaf is in that leaf's own extraction).
+
+The macro's own sign-off, `signoff run signoff/lioq_ldo.toml`, runs DRC, LVS, extraction and the LEF check on the top cell, and the load step and the no-load current on the extracted macro, whose benches (`benches/macro/`) include no schematic top. Its planted slip, `tests/faults/macro_vfb_via_on_vref.patch`, puts the via of VFB on the VREF pin line, and LVS catches it.
+
 `second_stage` is drawn by `layout/second_stage.tcl`, a Magic script that places the kit's device generators and wires them (`make layout` builds `build/layout/second_stage.gds`). The cell is 55.6 um by 76.6 um (4,259 um2), and the Miller capacitor, four 26 um by 26 um cap_cmim units, takes two thirds of it. The NMOS mirror is common-centroid with dummies in the order dummy, XMo, XMd, XMo, dummy, and the script stops with an error if the centroids of XMo and XMd do not coincide. XMc shares the ntap ring of XMs.
 
 ![second_stage layout](doc/plots/second_stage_layout.png)
@@ -219,6 +255,8 @@ The planted fault `tests/faults/divider_segment_short.patch` draws XRSP3 at 3.03
 
 `bias_gen` is drawn by `layout/bias_gen.tcl`. The cell is 105 um by 120.83 um (12,687 um2). Its 99 transistors are one-finger generator units in four rows of ringed groups, wired on Metal2 and Metal3 tracks in the channels between the rows and Metal4 spines across them. The unit sources and the unit sinks are interdigitated between dummies. The five long resistors are straight rhigh segments whose lengths allow for the heads, interleaved in one array, the start-up stack is thirty 0.3u/100u pieces in one n-well, and the nine MIM capacitors lie over the stack. The signal pins are Metal2 stubs on the bottom edge and the rails are Metal1 along the bottom and top edges. Its own sign-off, `signoff run signoff/bias_gen.toml`, bounds the unit current after a supply ramp at 40 to 250 nA (100.13 nA at tt, 57.21 nA at slow and 205.37 nA at fast, extracted). The planted fault `tests/faults/injection_switch_wrong_line.patch` gates XMI2S by OFF in the layout script and the schematic together and rebuilds with `make extracted`. The floorplan, the segment lengths and the fix that let the regulator's start-up converge on the extracted cell are in `doc/notes/bias-gen-layout.md`.
 
+`enable` is drawn by `layout/enable.tcl`. The cell is 44 um by 32 um (1,408 um2). Nearly all of it is long channel: the two pull-ups are chains of 0.15u/30u pieces and the EN pull-down a chain of 0.15u/25u pieces, because the kit's DRC refuses a gate that is not a rectangle. The pieces are painted as strips of active on shared poly sheets at a pitch of 0.51 um, and the small devices, the VOUT resistor and the three MIM capacitors come from the kit's generators, the capacitors over the devices. Its own sign-off, `signoff run signoff/enable.toml`, holds the current with EN high at 3.5 to 28.1 nA against 50 nA (worst at slow and 3.3 V, extracted). The chains stopped ngspice with 'Timestep too small' at the switching edges of the enable bench with its 25 us steps, so that bench now takes steps of up to 5 us (`doc/notes/enable-layout.md`).
+
 ## Running it
 
 Two commands do all the set-up and the work. The first runs the main job, the whole sign-off of every configuration in `signoff/`. The second runs the tests: pytest, then the whole sign-off, then it prints the open items in `signoff/pending` and the CPU and wall time of each sign-off run. CI (`.ci/run`) calls the second. The last clean-clone `.ci/run` (commit 98d1341) ended with exit 0 after 3,000 s of wall time on 8 cores and printed a CPU time of 16,328 s against the target of 10,000 CPU-s (see `signoff/pending`). Of that, the regulator's configuration took 16,039 s and the five drawn cells' own configurations 31 to 61 s each.
@@ -238,12 +276,12 @@ The project needs `signoff`, the sign-off tool installed on this machine (`signo
 
 | folder | contents |
 |---|---|
-| cells/ | one subcircuit a file, the top `lioq_ldo.spice`, and `top_wiring.spice` with the estimated loads of the nets between blocks, which the top and the loop bench include until the macro is drawn |
-| benches/ | ngspice decks, one a locked row group, with `fixture.inc` and the regulation check `alive.inc`; `dev/` holds the blocks' own first benches, and `blocks/` the bench of each drawn block's one row (second_stage, error_amp, power_stage, overshoot and feedback_divider) |
+| cells/ | one subcircuit a file, the top `lioq_ldo.spice`, and `top_wiring.spice`, the capacitance of the nets between blocks in the drawn macro, which `make layout` generates and the top and the loop bench include |
+| benches/ | ngspice decks, one a locked row group, with `fixture.inc` and the regulation check `alive.inc`; `dev/` holds the blocks' own first benches, `blocks/` the bench of each drawn block's one row, and `macro/` the extracted macro's benches with their own fixture |
 | lioq/ | `trim.py`, the production trim, `trim_bench.py`, the trim command bench, `model.py`, the error model, and `model_bench.py`, its command bench |
-| signoff/ | the regulator's configuration, one for each drawn cell, the locked limits (a copy) and the open items |
+| signoff/ | the regulator's configuration, one for each drawn cell, the macro's (`lioq_ldo.toml`), the locked limits (a copy) and the open items |
 | tests/ | pytest, with the inputs it writes in `tests/cases/`, and the planted faults in `tests/faults/` |
-| layout/ | the Magic scripts of the five drawn cells, `draw.tcl` with the drawing procedures that they source, `path_resistance.tcl`, which counts the resistance and current density of a power path for the power_stage script, `merge_fingers.py`, which merges the fingers of each transistor in a drawn cell's extracted netlist into one device for the regulator's rows (`make extracted`), `rhigh_marks.py`, which adds nSD and EXTBlock over the rhigh bodies of a GDS that Magic wrote, and `plot_layout.py`, which draws a built GDS to a PNG |
+| layout/ | the Magic scripts of the seven drawn cells and of the macro (`lioq_ldo.tcl`), `draw.tcl` with the drawing procedures that they source, `path_resistance.tcl`, which counts the resistance and current density of a power path for the power_stage and macro scripts, `top_wiring.py`, which writes the wiring include from the macro's extraction, `merge_fingers.py`, which merges the fingers of each transistor in a drawn cell's extracted netlist into one device for the regulator's rows (`make extracted`), `rhigh_marks.py`, which adds nSD and EXTBlock over the rhigh bodies of a GDS that Magic wrote, and `plot_layout.py`, which draws a built GDS to a PNG |
 | doc/ | datasheet, design review table, notes on design failures in `doc/notes/`, `plot_curves.py`, which draws the datasheet's curves, and the curves and layout pictures in `doc/plots/` |
 
 The trim uses only the standard library. The error model needs numpy and scipy, the tests pytest and the curves matplotlib (`requirements.txt`). These go into the virtual environment because Debian's own python3 refuses a system-wide `pip install` (PEP 668), and `.ci/run` installs Debian's python3-venv where `python3 -m venv` can't run.

@@ -57,3 +57,6 @@ Scratch decks on the schematic with 1 fF on every inner node, at fast and slow, 
 - abstol 1e-12 in place of 1e-13 lets the extracted point at fast and 3.3 V finish (0.622 V rising), but then fast at 1.6 V and both slow points stop, so the simulator's tolerances are not the cure either.
 
 The item stays open.
+
+### With the drawn cell in the regulator's rows
+On the merged netlist that the regulator's rows take, the enable bench stopped at other points again: with trapezoidal integration at tt and 1.6 V, at slow and 3.3 V and at fast and 1.6 V, and with gear and 5 us steps the cell's own configuration stopped at slow and 1.6 V on Magic's unmerged netlist. A scratch copy of that point with gmin at 1e-15 or itl4 at 100 stopped at the same instant. With 1e12 ohm from every node to ground (`.option rshunt`) it ran, and with the shunts the bench ran at all six points on the merged netlist, reading the same thresholds within 0.1 mV (0.7114 V rising at slow and 1.6 V) and 0.3 nA more current with EN high (4.09 against 3.77 nA at slow and 1.6 V), which the bench's comment gives. On Magic's own unmerged netlist the same bench still stopped at fast and 3.3 V, so the cell's configuration now simulates the merged netlist, as the regulator's rows do. The cause in the chains is still not known.

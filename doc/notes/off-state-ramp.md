@@ -13,3 +13,13 @@ Below about 0.7 V of VIN no transistor conducts well, so every node follows VIN 
 
 ## With the power stage drawn
 With power_stage, overshoot and feedback_divider extracted, the peak through the ramp with EN low rose to 0.0968 V at tt and 0.0990 V at fast against the row's 0.1 V (`signoff sim signoff/lioq.toml shutdown` at each corner; 0.0835 V at tt with power_stage alone left as a schematic). At fast the peak comes 1.93 us into the ramp, with VIN at 0.636 V and V2 81 mV below it, so MP leaks into VOUT in weak inversion as before. In a scratch copy of the fast run, leaving out every wiring capacitance of the extracted power stage gave 0.0935 V, leaving out VIN to VOUT alone 0.0989 V and V2's two capacitances 0.1033 V, so the wiring explains about 6 mV and the drawn fingers' junctions the rest. The row holds with 1 mV to spare. XCv1, the 31 fF capacitor from V1 to VIN added to power_stage for the ring, brought the peak at fast to 0.0976 V. The next step, if the macro's wiring takes it over, is the pair of PMOS clamps on V1 and V2 gated by ON from attempt 3, which would add gate and junction capacitance on V1 that the undershoot feels.
+
+## With bias_gen, enable and the top drawn
+With every leaf extracted and the drawn top's wiring, the peak through the ramp with EN low reads 0.187 V at fast against the row's 0.1 V (`signoff sim signoff/lioq.toml shutdown --corner fast`), up from 0.0976 V. In a scratch copy of that run, cut to the first 40 us, the schematic bias_gen and enable in place of the drawn ones gave 0.112 V, the schematic bias_gen alone 0.136 V and the schematic enable alone 0.140 V. The top's wiring puts 1.1 fF on HOLD to VSS, where the estimated include had 40 fF. The drawn cells add capacitance to VSS on OFF and HOLD, so at VIN of 0.5 V OFF sits at 74 % of VIN instead of 85 %, HOLD stays at half of VIN, and XMCN8 pulls the hold line down about 0.3 us later. V2 meanwhile follows VIN only by the capacitive division of MP's gate against the 4 pF Miller capacitor (0.12 V at 0.5 V of VIN), so MP leaks into VOUT until the hold takes V2 up.
+
+Attempts, each a scratch copy of the fast run:
+1. 40 fF from HOLD to VSS, the load of the old estimate: 0.164 V.
+2. 150 fF more from VIN to OFF, beside XCoff: 0.153 V; with the 40 fF on HOLD as well, 0.140 V.
+3. 100 fF on HOLD with the 150 fF on OFF: 0.123 V.
+
+None reaches 0.1 V, because below about 0.6 V of VIN the hold's PMOS pull-ups have too little overdrive whatever their gate does. The next step is a PMOS clamp on V2 gated by ON, which sits at VSS through the whole off-state ramp: attempt 3 of the first round took the peak from 0.071 to 0.058 V with it. It needs an ON port on power_stage or a V2 port on enable, so the row stays in `signoff/pending` with its figure.
