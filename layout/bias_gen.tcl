@@ -56,20 +56,21 @@ for {set k 1} {$k <= 8} {incr k} {
 # fingers of XMN2 symmetric about the row's centre.
 set rows {
     {
+        {n VSS 1 4 {XMSM XMSD}}
         {n VSS 1 4 {dummy XMN2_1 XMN1 XMN2_2 XMN4 XMN2_3 XMN2_4 XMN2_5 XMN2_6 XMN5 XMN2_7 XMN6 XMN2_8 dummy}}
-        {n VSS 1 4 {XMSD XMSM XMRS}}
+        {n VSS 1 4 {XMRS}}
     }
     {
-        {n VSS 1 1 {XMN1C XMN2C XMN3C XMN4C XMN5C XMN6C XMDN XMDNC XMG3 XMI2S XMCN8 XMDTN XMI2
-                    XMRD XMG2 XMB1N XMB2N XMCN1 XMCN2 XMCN3 XMCN4 XMCN5 XMCN6 XMCN7}}
+        {n VSS 1 1 {XMCN5 XMDTN XMG2 XMCN6 XMG3 XMI2 XMI2S XMCN1 XMCN2 XMCN3 XMCN4 XMDN XMDNC
+                    XMN1C XMN2C XMN3C XMN4C XMN5C XMN6C XMCN8 XMB2N XMB1N XMRD XMCN7}}
     }
     {
         {p VIN 1 4 {dummy XMP1 XMP2 XMRT XMP3 XMP6 dummy}}
         {p VIN 1 1 {XMP5 XMSP1}}
     }
     {
-        {p VIN 1 1 {XMDTP XMIS XMI3 XMI4 XMI5 XMG1 XMG1S XMB1P XMB2P XMCP1 XMCP2 XMCP3}}
-        {p VIN 1 1 {XMP1C XMP2C XMP3C XMP4C XMP6C XMSP1C}}
+        {p VIN 1 1 {XMCP1 XMCP2 XMCP3 XMIS XMG1S XMSP1C XMDTP XMI3 XMI4 XMI5 XMG1}}
+        {p VIN 1 1 {XMP1C XMP2C XMP3C XMP4C XMP6C XMB2P XMB1P}}
         {p nrr 1 1 {XMRP}}
     }
 }
@@ -477,18 +478,9 @@ proc next_jog {y1 y2 x1 x2} {
     error "no free jog height from $y1 to $y2"
 }
 
-# A plate's via stack near x, between y1 and y2, to the net's spine: a Metal3 jog
-# where the stack's Metal3 is free, otherwise a Metal4 riser from y1 up to a jog
-# above the stack's ring. The riser may stand up to 1.2 um right of x, clear of
-# the spines. Gives the height at which the via stack meets Metal5.
-proc reach {net x y1 y2 spine_x} {
-    if {$y1 >= $::jog_low} {
-        set yj [next_jog $y1 $y2 $x $spine_x]
-        jog $net $x $spine_x $yj
-        return $yj
-    }
-    set riser ""
-    foreach dx {0.0 0.3 0.6 0.9 1.2} {
+# x for a riser near x, clear of the spines, or "" if there is none
+proc riser_x {x} {
+    foreach dx {0.0 0.3 -0.3 0.6 -0.6 0.9 1.2} {
         set candidate [expr {$x + $dx}]
         set free 1
         dict for {other xs} $::spine {
@@ -499,15 +491,30 @@ proc reach {net x y1 y2 spine_x} {
             }
         }
         if {$free} {
-            set riser $candidate
-            break
+            return $candidate
         }
     }
+    return ""
+}
+
+# A plate's via stack near x, between y1 and y2, to the net's spine: a Metal3 jog
+# where the stack's Metal3 is free, otherwise a Metal4 riser from y1 up to a jog
+# above the stack's ring. The riser may stand from 0.6 um left to 1.2 um right of
+# x, clear of the spines, on Metal5 from x. Gives the height at which the via
+# stack meets Metal5.
+proc reach {net x y1 y2 spine_x} {
+    if {$y1 >= $::jog_low} {
+        set yj [next_jog $y1 $y2 $x $spine_x]
+        jog $net $x $spine_x $yj
+        return $yj
+    }
+    set riser [riser_x $x]
     if {$riser eq ""} {
         error "no room for the riser of $net at $x"
     }
     set yj [next_jog $::jog_low [expr {$::jog_low + 8.0}] $riser $spine_x]
     stack 4 5 $riser $y1
+    rect metal5 [expr {min($riser, $x) - 0.2}] [expr {$y1 - 0.31}] [expr {max($riser, $x) + 0.2}] [expr {$y1 + 0.31}]
     vline metal4 $riser [expr {$y1 - 0.2}] [expr {$yj + 0.2}]
     stack 3 4 $riser $yj
     hline metal3 $yj [expr {min($riser, $spine_x) - 0.2}] [expr {max($riser, $spine_x) + 0.2}]
@@ -713,11 +720,22 @@ proc build {} {
         XCSNC 20 27.4 $row_a VIN knc \
         XCDN 20 51.2 $row_a VBN VSS \
         XCDNC 20 75.0 $row_a VBNC VSS \
-        XCSS 17.3 3.0 $row_b VBPS VIN \
-        XCPC 14 24.1 $row_b VIN VBPC \
-        XCPB 10 41.9 $row_b VIN VBP \
-        XCSSG 10 55.7 $row_b VBPS VSS \
-        XCDT 6 69.5 $row_b det VSS] {
+        XCDT 6 3.0 $row_b det VSS \
+        XCSS 17.3 13.2 $row_b VBPS VIN \
+        XCPC 14 34.7 $row_b VIN VBPC \
+        XCPB 10 52.9 $row_b VIN VBP \
+        XCSSG 10 67.1 $row_b VBPS VSS] {
+        # A plate of the lower row moves right until its tab's riser finds room
+        # between the spines, and stays 3 um from the plate on its left.
+        if {$y - $side / 2.0 + 1.2 < $::jog_low} {
+            if {[info exists right_edge($y)]} {
+                set x_left [expr {max($x_left, $right_edge($y) + 3.0)}]
+            }
+            while {[riser_x [expr {$x_left - 1.7}]] eq ""} {
+                set x_left [expr {$x_left + 0.3}]
+            }
+        }
+        set right_edge($y) [expr {$x_left + $side + 1.2}]
         set xc [expr {$x_left + $side / 2.0 + 0.6}]
         set cell [magic::gencell_makecell sg13g2::cap_cmim w $side l $side nx 1 ny 1 doports 0]
         getcell $cell child 0 0 parent ${xc}um ${y}um

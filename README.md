@@ -217,7 +217,7 @@ The cell's sign-off, `signoff run signoff/feedback_divider.toml` on the landed s
 
 The planted fault `tests/faults/divider_segment_short.patch` draws XRSP3 at 3.03 um for 3.33 um in the layout script and the schematic together and rebuilds the layout and its netlist with `make extracted`, so the extracted divider that the benches simulate carries the slip. LVS still matches, because the kit's LVS does not compare resistor bodies. It is the fault of both the cell's trim_step row and the regulator's model_trim_step row. Applied by hand to a copy with the layout rebuilt, it read 0.5214 mV at tt in `model_steps`, and the cell's sign-off run of the landed script catches it. The layout's lessons, among them a Magic crash while writing the GDS and a regulation stall at slow caused by coupling between the level shifters' tracks, are in `doc/notes/feedback-divider-layout.md`.
 
-`bias_gen` is drawn by `layout/bias_gen.tcl`. The cell is 105 um by 120.83 um (12,687 um2). Its 99 transistors are one-finger generator units in four rows of ringed groups, wired on Metal2 and Metal3 tracks in the channels between the rows and Metal4 spines across them. The unit sources and the unit sinks are interdigitated between dummies. The five long resistors are straight rhigh segments whose lengths allow for the heads, interleaved in one array, the start-up stack is thirty 0.3u/100u pieces in one n-well, and the nine MIM capacitors lie over the stack. The signal pins are Metal2 stubs on the bottom edge and the rails are Metal1 along the bottom and top edges. Its own sign-off, `signoff run signoff/bias_gen.toml`, bounds the unit current after a supply ramp at 40 to 250 nA (100.13 nA at tt, 57.21 nA at slow and 205.37 nA at fast, extracted). The planted fault `tests/faults/injection_switch_wrong_line.patch` gates XMI2S by OFF in the layout script and the schematic together and rebuilds with `make extracted`. The floorplan, the segment lengths and the fix that let the regulator's start-up converge on the extracted cell are in `doc/notes/bias-gen-layout.md`.
+`bias_gen` is drawn by `layout/bias_gen.tcl`. The cell is 105 um by 119.83 um (12,582 um2). Its 99 transistors are one-finger generator units in four rows of ringed groups, wired on Metal2 and Metal3 tracks in the channels between the rows and Metal4 spines across them. The unit sources and the unit sinks are interdigitated between dummies. The five long resistors are straight rhigh segments whose lengths allow for the heads, interleaved in one array, the start-up stack is thirty 0.3u/100u pieces in one n-well, and the nine MIM capacitors lie over the stack. The signal pins are Metal2 stubs on the bottom edge and the rails are Metal1 along the bottom and top edges. Its own sign-off, `signoff run signoff/bias_gen.toml`, bounds the unit current after a supply ramp at 40 to 250 nA (100.14 nA at tt, 57.21 nA at slow and 205.37 nA at fast, extracted). The planted fault `tests/faults/injection_switch_wrong_line.patch` gates XMI2S by OFF in the layout script and the schematic together and rebuilds with `make extracted`. The floorplan, the segment lengths and the fix that let the regulator's start-up converge on the extracted cell are in `doc/notes/bias-gen-layout.md`.
 
 ## Running it
 
