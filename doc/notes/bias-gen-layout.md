@@ -71,7 +71,7 @@ The regulator's start-up bench (`signoff sim signoff/lioq.toml startup`) was run
 
 The start-up is slower because det and ok charge from small currents and the extraction put far more on them than the schematic's estimates (5 fF each). In a first cut det carried 82 fF and ok 40 fF, and settling at slow read 41.62 us. In a copy of that netlist without det's wiring it read 37.76 us, without det's and ok's 35.91 us, and without the wiring of every bias line as well only 0.8 us less again, so the two detector nodes were most of the loss. The devices on det and on ok now stand together in their rows, which took det to 59 fF and ok to 22 fF, and settling at slow to 39.19 us. An earlier order that put XMRP at the left end of its row took ok to 13 fF but drew VREF's track across the cell (37 fF, 13 fF of it from VIN), so XMRP stays beside the VREF pin.
 
-The wake bench at slow (EN to 0.9 V in 1 us after 1 ms off) read 52.48 us at no load and 0 pF with the first cut, against the row's 50 us and the 46.6 us that the README table gives with bias_gen as a schematic. It is the regulator row that the drawn cell puts at risk.
+The wake bench at slow (EN to 0.9 V in 1 us after 1 ms off) read 52.48 us at no load and 0 pF with the first cut and 51.27 us with the present one, against the row's 50 us and the 46.6 us that the README table gives with bias_gen as a schematic. Only that first of the bench's four load and capacitance points was run, in `signoff sim signoff/lioq.toml wake --corner slow`, so the row is missed on the drawn cell and the other points are not known. The remedy left open is less wiring on det and ok, or a faster charge of det.
 
 ## The planted fault
 `tests/faults/injection_switch_wrong_line.patch` gates XMI2S by OFF where ON was meant, in the layout script's device table and in the schematic together, so LVS still matches and `make extracted` carries the slip into the netlist that the benches simulate. On a patched copy rebuilt with `make extracted`, `signoff sim signoff/lioq.toml shutdown --corner tt` read 25,256 nA with EN low against the row's 20 nA, and the output through the supply ramp with EN low rose to 0.134 V against 0.1 V.
