@@ -23,7 +23,7 @@ set height 260.1
 # the leaves' pins that the north channel meets, in leaf coordinates: bias_gen's on its south
 # edge and enable's on its north edge
 set bias_ports {ON 41.0 OFF 44.0 HOLD 46.5 VBPS 70.0 VBP 84.0 VBPC 87.0 VBN 90.0 VBNC 93.0 VREF 96.0 VOUT 99.0}
-set bias_height 120.83
+set bias_height 119.83
 set enable_ports {VOUT 34.5 OFF 36.81 ON 40.415 EN 43.5}
 set enable_width 44.0
 set enable_height 32.0
