@@ -42,14 +42,14 @@ bload vout 0 i = tanh(max(v(vout), 0)/0.1)*(iload + istep*(uramp(time - step_at)
 * The operating point comes from a 150 us transient from rest, because the
 * self-biased loop has a dead state that plain Newton steps can land on. At
 * slow the pull-down gate needs more than 100 us to come within 10 mV of its
-* bias. Steps of 200 ns take a quarter less CPU time than 100 ns; at the one
-* point compared (tt, no load, 0 pF, 1.6 V) the margins and the ring read the
-* same to 1e-5.
+* bias. Its steps are at most 50 ns: with bias_gen and enable drawn, steps of
+* 200 and 100 ns stopped with 'Timestep too small' at tt, no load, 0 pF and 1.6 V,
+* in the chains of long pieces, where 50 ns ran through.
 * ngspice sets the circuit up afresh for every analysis, so each AC analysis
 * and the step below repeat this transient from rest. The four AC analyses
 * solve the same operating point, and the first one keeps it (plot op1) for
 * the regulation check, so no separate op is run.
-optran 0 0 0 200n 150u 0
+optran 0 0 0 50n 150u 0
 option keepopinfo
 
 alter @vpr1[acmag]=1

@@ -273,25 +273,25 @@ and run for each so far.
      - high
      - XMH1 and XMH2 move into power_stage, and only the hold line crosses the macro.
      - the macro script prints the capacitance of each net between blocks; load_step at slow on the macro
-     - XMH1 and XMH2 are in power_stage, and bias_gen drives only the hold line, which carries an estimated 40 fF in the top's wiring include. ``signoff sim signoff/lioq.toml load_step --corner slow`` and ``dead_start --corner slow`` on the schematic, before any of the loop's other leaves were drawn, read an undershoot of 235.46 mV (235.31 mV in the last clean-clone run), overshoot 154.58 mV (154.54), settling 4.907 us (4.910), and a dead start settling in 30.84 us with a peak of 1.2112 V (30.84 us, 1.2111 V). The macro's own figure waits for the drawn top.
+     - XMH1 and XMH2 are in power_stage, and bias_gen drives only the hold line. The macro script (``make layout`` on the drawn macro, Magic's extraction of the top, capacitance only) prints 5.8 fF of wiring on HOLD and 15.7 fF on V1, of which 5.8 fF is to VOUT where V1 crosses under second_stage's plate. ``signoff sim signoff/lioq_ldo.toml load_step --corner slow`` on the fully extracted macro read an undershoot of 247.0 mV against 250 mV, overshoot 148.4 mV and settling 6.12 us; the regulator's row with the leaves extracted and the drawn top's include read 244.1 mV (``signoff sim signoff/lioq.toml load_step --corner slow``).
    * - R33
      - Only load_step and the no-load current were planned on the macro. The rows with the thinnest margins (the ring, the line-step peak, the phase margins and the fast fall) stay in ``signoff/lioq.toml``, where a schematic top with no wiring joins the leaves, and a drawn leaf loses its estimated wire loads. Those rows would pass on less capacitance than the product has and be labelled extracted. The loop bench can't run on the flat macro, and a macro bench whose fixture still includes the schematic top hands ngspice two definitions of lioq_ldo.
      - high
      - The macro script writes the capacitance of each net between blocks, from the drawn top, into a generated include that the benches of ``signoff/lioq.toml`` load. A leaf drops its wire loads only with its share of that include. The macro's benches take lioq_ldo from the extracted netlist alone.
      - a planted slip in the macro script, such as the V1 strap over a VSS plate, that moves the ring and the undershoot in both configurations, or a slip that LVS catches where no row is sensitive enough
-     - Partly built. ``cells/top_wiring.spice`` holds the estimated loads of the nets between blocks (VOUT 50 fF to VIN and VFB 10 fF, which the drawn power_stage and feedback_divider no longer carry, and 40 fF on the hold line), and ``cells/lioq_ldo.spice`` and the loop bench load it, so every row of ``signoff/lioq.toml`` runs on the drawn leaves with those estimates. The drawn top's figures and the planted slip in the macro script wait for the macro.
+     - Built. ``layout/top_wiring.py`` writes the capacitance of every net between blocks from the macro's extraction into ``cells/top_wiring.spice``, which the schematic top and the loop bench include, and ``tests/test_top_wiring.py`` checks that the committed file is the generated one. The macro's benches (``benches/macro/``) take lioq_ldo from the extracted netlist through a fixture that includes no schematic top. The planted slip ``tests/faults/macro_vfb_via_on_vref.patch`` puts VFB's via on the VREF pin line and is caught by LVS in ``signoff run signoff/lioq_ldo.toml``.
    * - R34
      - Shielding every bias line with VSS works against the PMOS lines, which must follow VIN through XCPB, XCPC and XCSS on a fast edge. A 300 um VBP run between VSS shields adds 135 fF beside its 30 fF estimate, and a 200 um VBPS run cuts the share of that line tied to VIN from 74 % to 64 %. On the 1 us fall from 3.3 to 1.6 V, charge sharing then leaves VBP 0.65 V behind VIN instead of 0.2 V, and the reference stops until the detector restarts it.
      - medium
      - The PMOS lines run between VIN shields and the NMOS lines between VSS shields. The macro script prints each line's capacitance to the opposite rail.
      - fast_fall and line_step at slow with the top's wiring
-     - Not built or run yet.
+     - Built. The PMOS lines run between VIN shields and the NMOS lines and VREF between VSS shields. The macro script prints VBP, VBPC and VBPS at 1.38, 0.88 and 0.97 fF to VSS against 48.9, 21.5 and 3.4 fF to VIN, and VBN and VBNC at 0.17 and 0.24 fF to VIN. fast_fall and line_step at slow run in ``signoff run signoff/lioq.toml`` with the drawn top's include; the line transient's peak at slow and no load reads 1.3210 V against 1.32 V (``signoff sim signoff/lioq.toml line_step --corner slow``), which stands in ``signoff/pending``.
    * - R35
      - The 0.5 ohm strap budget counted metal alone. The kit gives about 9 ohm for each cut of Via1 to Via4 and 2.2 ohm for each TopVia1 cut, so a single stack from Metal1 to TopMetal1 is about 38 ohm. With the metal at its budget and 4 x 4 arrays from Via2 to TopVia1 at each pin, each end adds 1.8 ohm, and at slow and 1.6 V MP is left 0.343 V against the 0.35 V it was sized for. The line row can't see it, because the extraction is capacitance only.
      - medium
      - The macro script counts the cuts at every level, for resistance and for current, and holds the total for each side at 0.5 ohm.
      - the script's printed figure, and a short test of the count on a path with a known number of cuts
-     - For the drawn power_stage, the layout script counts metal and via cuts level by level from its own geometry and the typical sheet and cut resistances of the SG13G2 Process Specification, and stops without writing a GDS if either path is over 0.25 ohm, the cell's share of the 0.5 ohm, or any piece is over the kit's current rule at 10 mA. ``make layout`` printed 0.1250 ohm from the cell's VIN pin to MP's sources and 0.1163 ohm from MP's drains to its VOUT pin (script geometry, not extraction), with 1,340 cuts on each of Via2 to Via4 on the VIN side and 804 on the VOUT side, and no piece above 26 % of its rule. At the kit's highest cut resistances the same paths give about 0.21 and 0.18 ohm. ``tests/test_path_resistance.py`` checks the count and the sum on a path with a known number of cuts at each level. The macro's straps take the rest of the 0.5 ohm, and the macro's own figure waits for the drawn top.
+     - For the drawn power_stage, the layout script counts metal and via cuts level by level from its own geometry and the typical sheet and cut resistances of the SG13G2 Process Specification, and stops without writing a GDS if either path is over 0.25 ohm, the cell's share of the 0.5 ohm, or any piece is over the kit's current rule at 10 mA. The macro script carries both paths on from the macro's pins and stops at 0.5 ohm: ``make layout`` printed 0.1250 ohm from the VIN pin, which is power_stage's own TopMetal2 bar, to MP's sources, and 0.1409 ohm from MP's drains through 33 TopVia2 cuts to the VOUT pin (script geometry, not extraction), with no piece above 26 % of its rule. ``tests/test_path_resistance.py`` checks the count and the sum on a path with a known number of cuts at each level.
    * - R36
      - The CPU budget has no room for the macro. The last whole run took 10,033 CPU-s against 10,000, and five analog configurations, the macro's DRC, LVS and extraction and six regulator transients add roughly 300 to 600 CPU-s before the wake and shutdown benches.
      - medium
