@@ -37,6 +37,19 @@ bload vout 0 i = tanh(max(v(vout), 0)/0.1)*(iload + istep*(uramp(time - step_at)
 * with 'Timestep too small' at some points at 1.6 V, as they do in the wake bench.
 * The transient from rest takes these values as its start (UIC).
 .ic v(en)={vdd} v(on)={vdd} v(off)=0 v(xen.sense)=0 v(xen.n1)={vdd} v(xen.ncs)={vdd} v(xen.nhy)={vdd}
+* The inner nodes of the drawn pull-up chains and of the EN pull-down start at VIN as
+* well. Left at 0 V they made the transient stop with 'Timestep too small' at some
+* points (tt, 100 uA, 0 pF, 3.3 V among them), where with them it ran and read the
+* same margin as the schematic cell (86.68 deg).
+.ic v(xen.non1)={vdd} v(xen.non2)={vdd} v(xen.non3)={vdd} v(xen.non4)={vdd}
++ v(xen.non5)={vdd} v(xen.non6)={vdd} v(xen.non7)={vdd} v(xen.non8)={vdd}
++ v(xen.non9)={vdd} v(xen.non10)={vdd} v(xen.non11)={vdd} v(xen.non12)={vdd}
++ v(xen.non13)={vdd} v(xen.non14)={vdd} v(xen.non15)={vdd} v(xen.non16)={vdd}
++ v(xen.non17)={vdd} v(xen.non18)={vdd} v(xen.non19)={vdd} v(xen.non20)={vdd}
++ v(xen.non21)={vdd} v(xen.non22)={vdd} v(xen.non23)={vdd} v(xen.non24)={vdd}
++ v(xen.nhy1)={vdd} v(xen.nhy2)={vdd} v(xen.nhy3)={vdd} v(xen.nhy4)={vdd}
++ v(xen.nhy5)={vdd} v(xen.nhy6)={vdd} v(xen.nhy7)={vdd} v(xen.nhy8)={vdd}
++ v(xen.npd1)={vdd} v(xen.npd2)={vdd} v(xen.npd3)={vdd}
 
 .control
 * The operating point comes from a 150 us transient from rest, because the
