@@ -297,4 +297,4 @@ and run for each so far.
      - medium
      - ``.ci/run`` prints the CPU time of each configuration, and each change pays for what it adds. The dead_start rows, for example, can take their release from EN, because EN going high is the same start.
      - ``.ci/run``, with a target of at most 10,000 CPU-s
-     - Built, and the budget is not met. ``make test`` prints the CPU time of each configuration. The clean-clone ``.ci/run`` of commit 98d1341 took 16,328 CPU-s: 16,039 CPU-s for the regulator's configuration and 31 to 61 s for each of the five drawn cells' own. Two cuts came with the drawn leaves: the loop bench starts the enable cell on, so its operating points take second-order steps, and the drawn cells are simulated with each transistor's fingers merged into one device (``doc/notes/cpu-time.md``). The item stands in ``signoff/pending``.
+     - Built, and the budget is not met. ``make test`` prints the CPU time of each configuration. The clean-clone ``.ci/run`` of commit 98d1341 took 16,328 CPU-s: 16,039 CPU-s for the regulator's configuration and 31 to 61 s for each of the five drawn cells' own. Two cuts came with the drawn leaves: the loop bench starts the enable cell on, so its operating points take second-order steps, and the drawn cells are simulated with each transistor's fingers merged into one device (``doc/notes/cpu-time.md``). The item stands in ``signoff/pending``. With bias_gen, enable and the macro drawn, the loop and noise benches take their operating-point transients in 50 ns steps instead of 200 ns, which the drawn chains need, and the macro's configuration adds its DRC, LVS, extraction and six transients of the extracted macro (about 100 CPU-s each at tt). The clean-clone run of that design had not finished when this was written.
