@@ -60,7 +60,7 @@ EN, VOUT and the reference across the degeneration resistor as EN rises to 0.9 V
 
 ## Results
 
-The table is the one that `signoff run signoff/lioq.toml` wrote to `build/signoff/lioq/spec/table.md` in the `.ci/run` on a clean clone of commit 98d1341 (error_amp, second_stage, power_stage, overshoot and feedback_divider extracted, capacitance only, with each transistor's fingers merged; bias_gen and enable as schematics with estimated wire loads; the nets between blocks with the estimated loads of `cells/top_wiring.spice`; signoff labels every row "on the schematic" because part of the netlist is). Since then bias_gen, enable and the macro are drawn, and the rows run on all seven extracted leaves with the drawn top's wiring. A clean-clone run of that design had not finished when this was written, so its table is not here. Single runs of it (`signoff sim signoff/lioq.toml BENCH --corner C`) moved these rows: the output through a supply ramp with EN low reads 0.187 V at fast against 0.1 V, the line transient's peak at slow and no load 1.3210 V against 1.32 V, and the wake after 1 ms off 51.27 us at slow, no load, 0 pF against 50 us, all three in `signoff/pending`; the undershoot at slow reads 244.1 mV (247.0 mV on the fully extracted macro) and the start-up settling at slow 41.1 us. That run ended in SIGNOFF PASS for the five drawn cells and in SIGNOFF OPEN for the regulator, whose only miss is the project's row on the lowest output after a 1 us supply fall at no load (pending, see below), and it caught all three planted circuit faults. Its wall time and CPU time are given under Running it.
+The table is the one that `signoff run signoff/lioq.toml` wrote to `build/signoff/lioq/spec/table.md` in the `.ci/run` on a clean clone of commit 98d1341 (error_amp, second_stage, power_stage, overshoot and feedback_divider extracted, capacitance only, with each transistor's fingers merged; bias_gen and enable as schematics with estimated wire loads; the nets between blocks with the estimated loads of `cells/top_wiring.spice`; signoff labels every row "on the schematic" because part of the netlist is). Since then bias_gen, enable and the macro are drawn, and the rows run on all seven extracted leaves with the drawn top's wiring. A clean-clone run of that design had not finished when this was written, so its table is not here. Single runs of it (`signoff sim signoff/lioq.toml BENCH --corner C`) moved these rows: the output through a supply ramp with EN low reads 0.187 V at fast against 0.1 V, the line transient's peak at slow and no load 1.3210 V against 1.32 V, and the wake after 1 ms off 51.27 us at slow, no load, 0 pF against 50 us, all three in `signoff/pending`; the undershoot at slow reads 244.1 mV (247.0 mV on the fully extracted macro). In the clean-clone run of commit 4c2044a, read from its run folders before it ended, the loop bench gave phase margins of 58.4 deg and more, all-loop margins of 59.1 deg and more and a ring of at most 23.6 % over its 48 points, the load step at slow 244.1 mV, 147.9 mV and 6.07 us, and the start-up at slow 39.4 us. That run ended in SIGNOFF PASS for the five drawn cells and in SIGNOFF OPEN for the regulator, whose only miss is the project's row on the lowest output after a 1 us supply fall at no load (pending, see below), and it caught all three planted circuit faults. Its wall time and CPU time are given under Running it.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
