@@ -14,6 +14,10 @@ rin vsup vin 1
 .ic v(xdut.vbp)={vdd} v(xdut.vbpc)={vdd} v(xdut.vbps)={vdd} v(xdut.v1)={vdd} v(xdut.v2)={vdd} v(vout)=0
 
 .control
+* That held operating point is solved with Sparse 1.3, not the configuration's KLU:
+* with KLU, Newton, gmin and source stepping all failed at fast and the transient
+* operating point stopped with 'Timestep too small'.
+option sparse
 * Steps of up to 100 ns: the settling reads within 0.03 us of 20 ns steps at every
 * corner, in a third of the CPU time. The peak reads higher, by 0.4 mV at slow and
 * 4.8 mV at fast.

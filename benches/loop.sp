@@ -4,7 +4,9 @@ Lioq loop: loop gain with probes at the sense pin and at V1, and a small load st
 
 * The leaf cells are placed here, not through the top, so that the probes can
 * sit between the error amplifier and the stages it drives. Each probe is a
-* series voltage source and a shunt current source, used one at a time.
+* break in the loop (V1 between v1a and v1b, the sense pin between vout and vsns)
+* with a port on either side of it, and one S-parameter analysis measures all
+* four ports at one operating point (see the control section).
 vsup vsup 0 {vdd}
 rin vsup vin 1
 vref_src vref_src 0 {vref}
@@ -20,10 +22,21 @@ xos   vin vout 0 vbp v1b off overshoot
 xfb   vsns 0 vfb vin vout 0 0 0 0 feedback_divider
 xwire vin 0 vout vfb hold v1a v2 vbp vbpc vbps vbn vbnc vref en on off vsns 0 0 0 0 top_wiring
 .include ../cells/top_wiring.spice
-vpr1 v1b v1a dc 0 ac 0
-ipr1 0 v1a dc 0 ac 0
-vpr2 vsns vout dc 0 ac 0
-ipr2 0 vout dc 0 ac 0
+* Each break is 1 mohm at DC and in the transients, and 1e15 ohm in the small-signal
+* analysis, so the loop is closed for the operating point and open for the ports.
+* Each port reaches its node through 1e15 ohm at DC (1 fA at 1 V) and 1 uohm in
+* the small-signal analysis, and its reference impedance of 1 Mohm is of the order
+* of the nodes' own.
+rbr1 v1b v1a r=1m ac=1e15
+rbr2 vsns vout r=1m ac=1e15
+vport1 port1 0 dc 0 ac 1 portnum 1 z0=1e6
+vport2 port2 0 dc 0 ac 1 portnum 2 z0=1e6
+vport3 port3 0 dc 0 ac 1 portnum 3 z0=1e6
+vport4 port4 0 dc 0 ac 1 portnum 4 z0=1e6
+rport1 port1 v1a r=1e15 ac=1e-6
+rport2 port2 v1b r=1e15 ac=1e-6
+rport3 port3 vout r=1e15 ac=1e-6
+rport4 port4 vsns r=1e15 ac=1e-6
 cl vout 0 {cload}
 * The load is a current sink that fades out below 0.3 V, so the transient
 * operating point from rest does not drive VOUT below VSS. At 1.2 V it is an
@@ -57,30 +70,18 @@ bload vout 0 i = tanh(max(v(vout), 0)/0.1)*(iload + istep*(uramp(time - step_at)
 * slow the pull-down gate needs more than 100 us to come within 10 mV of its
 * bias. Its steps are at most 50 ns: with bias_gen and enable drawn, steps of
 * 200 and 100 ns stopped with 'Timestep too small' at tt, no load, 0 pF and 1.6 V,
-* in the chains of long pieces, where 50 ns ran through.
-* ngspice sets the circuit up afresh for every analysis, so each AC analysis
-* and the step below repeat this transient from rest. The four AC analyses
-* solve the same operating point, and the first one keeps it (plot op1) for
-* the regulation check, so no separate op is run.
+* in the chains of long pieces, where 50 ns ran through, and 200 ns steps at
+* 3.3 V ran into NaN in the first steps with Sparse 1.3 and with KLU alike.
+* ngspice sets the circuit up afresh for every analysis, so each analysis
+* repeats this transient from rest. One S-parameter analysis therefore stands
+* for the four AC analyses (voltage and current injection at each probe) that
+* would each solve it again: it solves the operating point once, keeps it (plot
+* op1) for the regulation check, and gives the admittance matrix Y of the
+* circuit at the four ports, from which both injections at both probes follow.
 optran 0 0 0 50n 150u 0
 option keepopinfo
-
-alter @vpr1[acmag]=1
-ac dec 20 1 1g
-set probe_v1_v = $curplot
-alter @vpr1[acmag]=0
-alter @ipr1[acmag]=1
-ac dec 20 1 1g
-set probe_v1_i = $curplot
-alter @ipr1[acmag]=0
-alter @vpr2[acmag]=1
-ac dec 20 1 1g
-set probe_sns_v = $curplot
-alter @vpr2[acmag]=0
-alter @ipr2[acmag]=1
-ac dec 20 1 1g
-set probe_sns_i = $curplot
-alter @ipr2[acmag]=0
+sp dec 20 1 1g
+set probe_sp = $curplot
 
 setplot op1
 let chk_vout = v(vout)
@@ -90,16 +91,30 @@ let chk_pgoff = v(xos.npg) - v(xos.nbd)
 let chk_dis = v(xos.ndis)
 .include alive.inc
 set op_plot = $curplot
-setplot $probe_sns_i
+setplot $probe_sp
 
-* loop gain from the two injections, T = (Tv Ti - 1)/(Tv + Ti + 2)
-let tv_sns = -{$probe_sns_v}.v(vout)/{$probe_sns_v}.v(vsns)
-let if_sns = -{$probe_sns_i}.i(vpr2)
-let ti_sns = -(if_sns - 1)/if_sns
+* Loop gain at a break from the two-port admittance y of the circuit at its
+* driving side (1: v1a or vout) and its driven side (2: v1b or vsns), the other
+* break closed. A series voltage injection gives Tv = -v1/v2 = (y12 + y22)/(y11 + y21)
+* and a shunt current injection into side 1 gives Ti = (y11 + y12)/(y21 + y22);
+* then T = (Tv Ti - 1)/(Tv + Ti + 2). The other break is closed by joining its two
+* ports (same voltage, no current from outside), which reduces the four-port Y:
+* y_ij = Y_ij - (Y_ik + Y_il)(Y_kj + Y_lj)/(Y_kk + Y_kl + Y_lk + Y_ll).
+let sq = Y_1_1 + Y_1_2 + Y_2_1 + Y_2_2
+let a33 = Y_3_3 - (Y_3_1 + Y_3_2)*(Y_1_3 + Y_2_3)/sq
+let a34 = Y_3_4 - (Y_3_1 + Y_3_2)*(Y_1_4 + Y_2_4)/sq
+let a43 = Y_4_3 - (Y_4_1 + Y_4_2)*(Y_1_3 + Y_2_3)/sq
+let a44 = Y_4_4 - (Y_4_1 + Y_4_2)*(Y_1_4 + Y_2_4)/sq
+let tv_sns = (a34 + a44)/(a33 + a43)
+let ti_sns = (a33 + a34)/(a43 + a44)
 let t_sns = (tv_sns*ti_sns - 1)/(tv_sns + ti_sns + 2)
-let tv_v1 = -{$probe_v1_v}.v(v1a)/{$probe_v1_v}.v(v1b)
-let if_v1 = -{$probe_v1_i}.i(vpr1)
-let ti_v1 = -(if_v1 - 1)/if_v1
+let sq2 = Y_3_3 + Y_3_4 + Y_4_3 + Y_4_4
+let b11 = Y_1_1 - (Y_1_3 + Y_1_4)*(Y_3_1 + Y_4_1)/sq2
+let b12 = Y_1_2 - (Y_1_3 + Y_1_4)*(Y_3_2 + Y_4_2)/sq2
+let b21 = Y_2_1 - (Y_2_3 + Y_2_4)*(Y_3_1 + Y_4_1)/sq2
+let b22 = Y_2_2 - (Y_2_3 + Y_2_4)*(Y_3_2 + Y_4_2)/sq2
+let tv_v1 = (b12 + b22)/(b11 + b21)
+let ti_v1 = (b11 + b12)/(b21 + b22)
 let t_v1 = (tv_v1*ti_v1 - 1)/(tv_v1 + ti_v1 + 2)
 let sns_db = db(t_sns)
 let sns_deg = 180/pi*cph(t_sns)

@@ -24,12 +24,18 @@ DIVIDER_SAMPLES = 20
 DRAWS = 1000
 DRAW_SEED = 1
 
-# Transients from rest of the amplifier's loop (step, stop), tried in turn. Only
+# Transients from rest of the amplifier's loop (step, stop, solver), tried in turn. Only
 # the settled state is read, so the first takes 1 us steps: at tt its offset read
 # within 2 uV of 200 ns steps. The start from rest can come late and leave the
 # loop still moving, so a point counts only once its offset has moved by under
-# SETTLED_V over the last SETTLE_S.
-AMPLIFIER_RUNS = (("1u", "150u"), ("200n", "150u"), ("100n", "150u"), ("50n", "150u"), ("1u", "300u"))
+# SETTLED_V over the last SETTLE_S. The first two solve with KLU, the
+# configuration's solver; the start from rest stopped with 'Timestep too small'
+# more often with KLU than with Sparse 1.3 (at fast, mismatch sample of seed 4,
+# every KLU setting at one point), so the later ones are the Sparse 1.3 settings
+# that ran every point of every corner in the clean-clone run of commit 4c2044a.
+SPARSE_RUNS = (("1u", "150u", "sparse"), ("200n", "150u", "sparse"), ("100n", "150u", "sparse"),
+               ("50n", "150u", "sparse"), ("1u", "300u", "sparse"))
+AMPLIFIER_RUNS = (("1u", "150u", "klu"), ("200n", "150u", "klu")) + SPARSE_RUNS
 SETTLE_S = 50e-6
 SETTLED_V = 10e-6
 
@@ -194,7 +200,9 @@ def divider_nominal(temps):
     for index, temp in enumerate(temps):
         lines += [f"option temp={temp}"] + sweep_lines(f"t{index}")
     raw = Path(setting("DIR")) / f"{name}_noise.raw"
-    lines += [f"option temp={setting('TEMP')}", "alter vword dc=0", f"noise v(vfb) vsns {NOISE_SWEEP}",
+    # The configuration solves with KLU, which ngspice's noise analysis refuses, so the
+    # divider's noise goes back to Sparse 1.3.
+    lines += [f"option temp={setting('TEMP')}", "alter vword dc=0", "option sparse", f"noise v(vfb) vsns {NOISE_SWEEP}",
               "setplot previous", "set filetype=ascii", f"write {raw.name} frequency onoise_spectrum inoise_spectrum",
               ".endc", ".end", ""]
     if raw.exists():
@@ -286,11 +294,11 @@ def amplifier_circuit(header, load_a):
 AMPLIFIER_FIGURES = ("os", "drift", "vout", "nres", "dis", "v1")
 
 
-def amplifier_deck(points, seed, step, stop):
+def amplifier_deck(points, seed, step, stop, solver):
     lines = [f"* Lioq model bench: error amplifier at {LOAD_A * 1e3:g} mA with its stages, "
              + ("nominal devices" if seed is None else f"mismatch sample of seed {seed}")]
     lines += amplifier_circuit(header_for(seed), points[0][2])
-    lines += [".control", "save v(vfb) v(vref) v(vout) v(v1) v(xbias.nres) v(xos.ndis)"]
+    lines += [".control", f"option {solver}", "save v(vfb) v(vref) v(vout) v(v1) v(xbias.nres) v(xos.ndis)"]
     before = f"{spice_seconds(stop) - SETTLE_S:.6g}"
     for index, (vin, temp, load) in enumerate(points):
         # no plot of an earlier point is left to read, so a failed point prints nothing
@@ -366,16 +374,20 @@ def amplifier_noise(point):
     """Densities referred to the amplifier's input, one source for each block of the loop."""
     name = "amplifier_noise"
     raw = Path(setting("DIR")) / f"{name}.raw"
-    for attempt, (step, stop) in enumerate(AMPLIFIER_RUNS):
+    # the noise analysis runs only with Sparse 1.3
+    for attempt, (step, stop, _) in enumerate(SPARSE_RUNS):
         vin, temp, load = point
         lines = [f"* Lioq model bench: noise of the error amplifier's loop at {LOAD_A * 1e3:g} mA"]
         lines += amplifier_circuit(header_for(None), load) + [
-            ".control", f"optran 0 0 0 {step} {stop} 0", f"alter vsup dc={vin}",
-            f"option temp={temp}", "op", "let n_os = v(vfb) - v(vref)", "let n_vout = v(vout)",
+            # Sparse 1.3, the one solver that ngspice's noise analysis takes, for this deck
+            ".control", "option sparse", f"optran 0 0 0 {step} {stop} 0", f"alter vsup dc={vin}",
+            # the noise analysis keeps the operating point that its transient from rest
+            # solved (plot op1), so no separate op repeats that transient
+            f"option temp={temp}", "option keepopinfo",
+            f"noise v(vout) vref_src {NOISE_SWEEP} 1", "setplot previous", "set filetype=ascii", f"write {raw.name}",
+            "setplot op1", "let n_os = v(vfb) - v(vref)", "let n_vout = v(vout)",
             "let n_nres = v(xbias.nres)", "let n_dis = v(xos.ndis)", "let n_v1 = v(v1)",
             "print n_os n_vout n_nres n_dis n_v1",
-            # the noise analysis repeats the same transient from rest for its operating point
-            f"noise v(vout) vref_src {NOISE_SWEEP} 1", "setplot previous", "set filetype=ascii", f"write {raw.name}",
             ".endc", ".end", ""]
         if raw.exists():
             raw.unlink()

@@ -31,11 +31,19 @@ VIN_EDGE_S = 20e-6
 VIN_SETTLE_S = 80e-6
 MAX_STEP_S = 1e-6
 
-# Transient operating points from rest (step, stop, supply ramp), tried in turn.
-# Each can stop with 'timestep too small' in some sample. The points that a
-# transient did not reach are run again with the next. The first stops once the
-# start-up is over, and the transient settles the rest in its longer steps.
-OPTRAN_SETTINGS = ("200n 50u 0", "100n 150u 0", "50n 150u 0", "100n 150u 10u", "20n 100u 0")
+# Transient operating points from rest (step, stop, supply ramp) and the solver,
+# tried in turn. Each can stop with 'timestep too small' in some sample. The
+# points that a transient did not reach are run again with the next. The first
+# two stop once the start-up is over, and the transient settles the rest in its
+# longer steps. With bias_gen and enable drawn the first stopped at 85 C in most
+# samples; the second, with 50 ns steps, then ran such a sample's two runs in 55 s
+# against 72 s with 100 ns steps over 150 us, and read VOUT within 22 uV of them
+# after the first 100 us (tt sample 1). Both solve with KLU, the configuration's
+# solver, which stopped at the start more often than Sparse 1.3, so the later
+# settings are the Sparse 1.3 ones that ran every sample of every corner in the
+# clean-clone run of commit 4c2044a.
+OPTRAN_SETTINGS = (("200n 50u 0", "klu"), ("50n 50u 0", "klu"), ("200n 50u 0", "sparse"), ("100n 150u 0", "sparse"),
+                   ("50n 150u 0", "sparse"), ("100n 150u 10u", "sparse"), ("20n 100u 0", "sparse"))
 
 # Nodes written for each transient, in this order after the time column
 NODES = ("v(vout)", "v(xdut.xbias.nres)", "v(xdut.xos.npg)", "v(xdut.xos.nbd)", "v(xdut.xos.ndis)")
@@ -145,7 +153,8 @@ def deck_text(runs, header, netlist, optran=OPTRAN_SETTINGS[0], data="data"):
         "set wr_singlescale",
         "set wr_vecnames",
         "save " + " ".join(NODES),
-        f"optran 0 0 0 {optran}",
+        f"option {optran[1]}",
+        f"optran 0 0 0 {optran[0]}",
     ]
     for number, points in enumerate(runs):
         _, vin_corners, pin_corners, stop = schedule(points)

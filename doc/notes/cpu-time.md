@@ -89,3 +89,14 @@ The small step's own transient operating point runs by trapezoidal steps at relt
 
 ## The whole sign-off with the loop's leaves drawn
 The clean-clone `.ci/run` of commit 98d1341 took 16,328 CPU-s in 3,000 s of wall time on 8 cores. The regulator's configuration took 16,039 CPU-s and the five drawn cells' own configurations 31 to 61 s each (`/usr/bin/time` of each `signoff run`, printed by `make test`). From the times of the run folders, which ran one ngspice each on the 8 cores, trim took about 3,800 s, loop 3,700 s, wake 2,400 s, shutdown 1,400 s, supply_fall 1,050 s, slow_ramp 1,030 s, model 760 s and fast_fall 710 s. The run of commit be4dcc0 an hour earlier, with Cm1 at 13.5u and no XCv1, took 14,270 CPU-s. Most benches took 15 to 30 % less CPU time there (trim 2,855 s, wake 1,792 s, shutdown 989 s), and the loop bench 1 % less. The two runs differ in Cm1 and XCv1, and the difference was not traced.
+
+## The drawn bias_gen and enable: matrix solver and the loop's four operating points
+The clean-clone `.ci/run` of commit 4c2044a, with every leaf and the top drawn, did not finish: on the two cores of the CI machine it ran out of its two hours in the regulator's configuration, and on 8 cores here the run folders of that configuration added up to about 11,000 s for the loop bench alone (48 points, 229 s each). Three causes were found.
+
+**Sparse 1.3 on the drawn netlist.** The drawn bias_gen and enable bring 2,000 extracted capacitors, and the regulator's matrix grew to 2,439 equations. Sparse 1.3 left 29,572 non-zeroes after fill-in, and factoring took 70 of the 98 s of the quiescent bench at tt (`rusage all` in a copy of its run folder). KLU left 6,132 and took 2.8 s, and the bench took 21 s, with the same no-load current to every printed digit (3.021108 uA). The load step at tt took 39 s against 161 s, with the undershoot within 0.03 mV. So every configuration now solves with KLU (`klu` in `[spice] options`). ngspice's noise analysis refuses KLU ('Noise simulation is not (yet) supported'), so the noise bench, the divider's and the amplifier loop's noise in the model bench set `option sparse` in their decks. KLU also stopped more often where a transient starts from rest, with 'singular matrix' at an inner node of an rhigh resistor in bias_gen: dead_start at fast found no held operating point with KLU, and so solves with Sparse 1.3, and the trim and model benches try the Sparse 1.3 settings that passed before once their KLU settings have failed at a point.
+
+**The loop's four operating points.** ngspice solves an operating point afresh for every analysis, and the loop bench's four AC analyses (voltage and current injection at V1 and at the sense pin) each repeated the 150 us transient from rest in 50 ns steps, some 7,800 Newton iterations each. The steps cannot be longer: 200 ns steps ran into NaN in the first steps at 3.3 V with either solver (tt, no load, 0 pF), and 100 ns steps had stopped at 1.6 V before. The bench now runs one S-parameter analysis instead. Each probe is a break in the loop (1 mohm at DC, 1e15 ohm in the small-signal analysis) with a port on either side (1e15 ohm at DC, 1 uohm in the small-signal analysis, 1 Mohm reference), and the analysis gives the 4 x 4 admittance matrix at one operating point. The other break is closed by joining its two ports, and the two injections of each probe follow from the 2 x 2 matrix that is left: Tv = (y12 + y22)/(y11 + y21), Ti = (y11 + y12)/(y21 + y22), as the bench's comments derive. Against the four AC analyses at tt, no load, 0 pF, 3.3 V (both with KLU) the phase margin read 87.2393 against 87.2405 deg, the all-loop margin 59.1427 against 59.1446 deg and the gain margin 28.5678 against 28.5680 dB, and the point took 86 s against 150 s. At slow (`signoff sim signoff/lioq.toml loop --corner slow`, 1,375 CPU-s for 16 points) every phase margin read within 0.02 deg of the clean-clone run of 4c2044a and every all-loop margin within 0.17 deg. The ring at the worst point read 23.50 % against 23.57 %; at 100 pF, no load, 3.3 V it read 2.00 % (two extrema, the bound) against 12.22 % (three extrema).
+
+**Retries of the trim and model benches.** The trim bench's first operating-point setting (200 ns steps over 50 us) stopped at 85 C in most samples, and the sample then ran that temperature again with 100 ns steps over 150 us. A second setting of 50 ns steps over 50 us ran such a sample's two runs in 55 s against 72 s. The model bench's amplifier noise read its figures from a separate `op` before the noise analysis, which solved the same transient from rest again; the noise analysis now keeps its operating point (plot op1), and a copy of the deck at fast gave the same figures and the same spectrum file to every digit in 19 s against 32 s.
+
+With KLU, before the retries and the noise deck were changed, the trim bench took 2,153 CPU-s at tt (20 samples) and the wake bench 752 CPU-s at tt. The other benches at fast (quiescent with its 20 samples, regulation, load_step, line, startup, noise, enable, supply_fall, dead_start, slow_ramp, fast_fall, line_step, shutdown, model_steps) took 2,081 CPU-s in all, while the model bench stopped at the point that its KLU settings missed, which is what brought in its Sparse 1.3 settings (`signoff sim signoff/lioq.toml BENCH --corner CORNER`, 7 cores, on a build of 16:32 that predates the last regrouping of bias_gen).
