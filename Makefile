@@ -57,30 +57,25 @@ pytest: setup
 bench: setup layout extracted
 	signoff sim signoff/lioq.toml $(BENCH) --corner $(CORNER)
 
+# one cell's Magic script, run in build/layout
+magic_cell = cd build/layout && PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/$(1).tcl </dev/null
+
 # drawn cells, from their Magic scripts, into build/layout
 layout:
 	rm -rf build/layout
 	mkdir -p build/layout
-	cd build/layout && PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(MAGIC_RC) \
-	  ../../layout/second_stage.tcl </dev/null
-	cd build/layout && PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(MAGIC_RC) \
-	  ../../layout/error_amp.tcl </dev/null
-	cd build/layout && PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(MAGIC_RC) \
-	  ../../layout/power_stage.tcl </dev/null
-	cd build/layout && PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(MAGIC_RC) \
-	  ../../layout/overshoot.tcl </dev/null
+	$(call magic_cell,second_stage)
+	$(call magic_cell,error_amp)
+	$(call magic_cell,power_stage)
+	$(call magic_cell,overshoot)
 	$(KLAYOUT_PYTHON) layout/rhigh_marks.py build/layout/overshoot.gds
-	cd build/layout && PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(MAGIC_RC) \
-	  ../../layout/feedback_divider.tcl </dev/null
+	$(call magic_cell,feedback_divider)
 	$(KLAYOUT_PYTHON) layout/rhigh_marks.py build/layout/feedback_divider.gds
-	cd build/layout && PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(MAGIC_RC) \
-	  ../../layout/enable.tcl </dev/null
+	$(call magic_cell,enable)
 	$(KLAYOUT_PYTHON) layout/rhigh_marks.py build/layout/enable.gds
-	cd build/layout && PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(MAGIC_RC) \
-	  ../../layout/bias_gen.tcl </dev/null
+	$(call magic_cell,bias_gen)
 	$(KLAYOUT_PYTHON) layout/rhigh_marks.py build/layout/bias_gen.gds
-	cd build/layout && PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(MAGIC_RC) \
-	  ../../layout/lioq_ldo.tcl </dev/null
+	$(call magic_cell,lioq_ldo)
 	python3 layout/top_wiring.py build/layout/lioq_ldo.ext build/layout/top_wiring.spice
 
 # The regulator's rows simulate the drawn cells with each transistor's fingers merged

@@ -101,3 +101,28 @@ proc cuts {type x1 y1 x2 y2 size space border} {
     }
     return [expr {$nx * $ny}]
 }
+
+# A generator device centred at (x, y), in a guard ring of its own (guard 1) or
+# without one (guard 0). Gates are joined on both contacts without vias, and the
+# cell's script adds a via where a gate is wired. Its geometry is kept for stripe
+# and gate_y.
+proc generator_device {type name x y w l nf guard} {
+    set cell [magic::gencell_makecell sg13g2::sg13_hv_${type}mos w $w l $l nf $nf \
+                  guard $guard viagate 0 conn_gates 1 doports 0]
+    getcell $cell child 0 0 parent ${x}um ${y}um
+    identify $name
+    set ::geometry($name) [list $x $y $w $l $nf]
+}
+
+# x of drain or source stripe k of a generator device, counted from the left
+proc stripe {name k} {
+    lassign $::geometry($name) x y w l nf
+    return [expr {$x + ($k - $nf / 2.0) * ($l + 0.38)}]
+}
+
+# y of a generator device's top or bottom gate contact
+proc gate_y {name side} {
+    lassign $::geometry($name) x y w l nf
+    set offset [expr {$w / 2.0 + 0.22}]
+    return [expr {$side eq "top" ? $y + $offset : $y - $offset}]
+}

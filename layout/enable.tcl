@@ -48,25 +48,8 @@ proc link {x y1 y2} {
 }
 
 # A generator device centred at (x, y), without a ring: the cell's taps lie within reach.
-# Gates are joined on both contacts, and the script adds a via where a gate is wired.
 proc device {type name x y w l {nf 1}} {
-    set cell [magic::gencell_makecell sg13g2::sg13_hv_${type}mos w $w l $l nf $nf \
-                  guard 0 viagate 0 conn_gates 1 doports 0]
-    getcell $cell child 0 0 parent ${x}um ${y}um
-    identify $name
-    set ::geometry($name) [list $x $y $w $l $nf]
-}
-
-# x of drain or source stripe k, counted from the left
-proc stripe {name k} {
-    lassign $::geometry($name) x y w l nf
-    return [expr {$x + ($k - $nf / 2.0) * ($l + 0.38)}]
-}
-
-proc gate_y {name side} {
-    lassign $::geometry($name) x y w l nf
-    set offset [expr {$w / 2.0 + 0.22}]
-    return [expr {$side eq "top" ? $y + $offset : $y - $offset}]
+    generator_device $type $name $x $y $w $l $nf 0
 }
 
 # a gate contact widened for a via1 at x, then Metal2 to y_to

@@ -2,29 +2,12 @@
 
 source [file join [file dirname [info script]] draw.tcl]
 
-# A generator device in its own guard ring, centred at (x, y). Gates are joined
-# on both contacts without vias, and the script adds a via where a gate is wired.
+# A generator device in its own guard ring, centred at (x, y)
 proc device {type name x y w l nf} {
-    set cell [magic::gencell_makecell sg13g2::sg13_hv_${type}mos w $w l $l nf $nf \
-                  guard 1 viagate 0 conn_gates 1 doports 0]
-    getcell $cell child 0 0 parent ${x}um ${y}um
-    identify $name
-    set ::geometry($name) [list $x $y $w $l $nf]
+    generator_device $type $name $x $y $w $l $nf 1
 }
 
-# x of drain or source stripe k, counted from the left
-proc stripe {name k} {
-    lassign $::geometry($name) x y w l nf
-    return [expr {$x + ($k - $nf / 2.0) * ($l + 0.38)}]
-}
-
-# y of the top or bottom gate contact, and of the ring's top side
-proc gate_y {name side} {
-    lassign $::geometry($name) x y w l nf
-    set offset [expr {$w / 2.0 + 0.22}]
-    return [expr {$side eq "top" ? $y + $offset : $y - $offset}]
-}
-
+# y of the ring's top side
 proc ring_top {name} {
     lassign $::geometry($name) x y w l nf
     return [expr {$y + $w / 2.0 + 0.59}]
