@@ -145,11 +145,12 @@ let step_max = 1/(40*f_fast)
 let step_stop = 20n + 8/f_fast
 set step_max = "$&step_max"
 set step_stop = "$&step_stop"
-* The step's own operating point is solved with trapezoidal steps at the tight
-* tolerance. There 200 ns steps stopped with 'Timestep too small' at four fast
-* points, so this one takes 100 ns.
+* The step's own operating point is solved with trapezoidal steps, like the step.
+* With 200 ns steps it stopped with 'Timestep too small' at four fast points (at
+* reltol 1e-6), so it takes 100 ns. The step and its operating point keep the
+* configuration's reltol of 1e-4: at 1e-6 the ring at slow, no load, 0 pF, 3.3 V
+* read 23.57 % against 23.59 %, and the deck took 81 s against 56 s.
 optran 0 0 0 100n 150u 0
-option reltol=1e-6
 option method=trap
 option maxord=2
 tran $step_max $step_stop 0 $step_max

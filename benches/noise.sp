@@ -8,16 +8,17 @@ iload vout 0 1m
 
 .control
 * The noise analysis solves its own operating point, a 150 us transient from
-* rest in 200 ns steps as in the loop bench (178.835 against 178.838 uVrms with
-* 50 ns steps at tt). ngspice's noise analysis runs only with the Sparse 1.3
-* solver, so this bench leaves the configuration's KLU. It keeps the operating
-* point as plot op1, and the regulation check reads it there, so no separate op
-* is run. The supplies ramp
+* rest in 50 ns steps as in the loop bench. With 200 ns steps it read 178.835
+* against 178.838 uVrms at tt in half the time, but at slow its transient had
+* not ended after 27 CPU-minutes (clean-clone run of commit c794af3). ngspice's
+* noise analysis runs only with the Sparse 1.3 solver, so this bench leaves the
+* configuration's KLU. It keeps the operating point as plot op1, and the
+* regulation check reads it there, so no separate op is run. The supplies ramp
 * up over the first 10 us of it: from a supply switched on at once, the enable
 * cell's capacitors to VIN kicked the off line up and the transient stopped with
 * 'Timestep too small' at fast.
 option sparse
-optran 0 0 0 200n 150u 10u
+optran 0 0 0 50n 150u 10u
 option keepopinfo
 alter @vref_src[acmag]=1
 noise v(vout) vref_src dec 20 10 100k

@@ -409,12 +409,12 @@ def line_step_plot():
         row_value(run, "line_step_peak", iload=spice_number(load))
         folder, _ = find_point(run, iload=spice_number(load))
         data = wrdata(folder / "line_step.txt", ("time", "v(vin)", "v(vout)"), run)
-        for column, edge in enumerate((150e-6, 200e-6)):
+        for column, edge in enumerate((250e-6, 300e-6)):
             if load == "0":
                 window(axes[0, column], data, "v(vin)", edge - 2e-6, edge + 12e-6, color="0.3", lw=1.2)
             window(axes[1, column], data, "v(vout)", edge - 2e-6, edge + 12e-6, color=color, lw=1.2, label=label)
-    axes[0, 0].set_title("VIN 3.3 to 2.0 V at 150 us", fontsize=9)
-    axes[0, 1].set_title("VIN 2.0 to 3.3 V at 200 us", fontsize=9)
+    axes[0, 0].set_title("VIN 3.3 to 2.0 V at 250 us", fontsize=9)
+    axes[0, 1].set_title("VIN 2.0 to 3.3 V at 300 us", fontsize=9)
     axes[0, 0].set_ylabel("VIN (V)")
     axes[1, 0].set_ylabel("VOUT (V)")
     for axis in axes[1]:

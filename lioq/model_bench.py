@@ -24,18 +24,24 @@ DIVIDER_SAMPLES = 20
 DRAWS = 1000
 DRAW_SEED = 1
 
-# Transients from rest of the amplifier's loop (step, stop, solver), tried in turn. Only
-# the settled state is read, so the first takes 1 us steps: at tt its offset read
-# within 2 uV of 200 ns steps. The start from rest can come late and leave the
-# loop still moving, so a point counts only once its offset has moved by under
-# SETTLED_V over the last SETTLE_S. The first two solve with KLU, the
-# configuration's solver; the start from rest stopped with 'Timestep too small'
-# more often with KLU than with Sparse 1.3 (at fast, mismatch sample of seed 4,
-# every KLU setting at one point), so the later ones are the Sparse 1.3 settings
-# that ran every point of every corner in the clean-clone run of commit 4c2044a.
-SPARSE_RUNS = (("1u", "150u", "sparse"), ("200n", "150u", "sparse"), ("100n", "150u", "sparse"),
-               ("50n", "150u", "sparse"), ("1u", "300u", "sparse"))
-AMPLIFIER_RUNS = (("1u", "150u", "klu"), ("200n", "150u", "klu")) + SPARSE_RUNS
+# Transients from rest of the amplifier's loop (step, stop, solver, and the
+# operating-point transient or None for a start from rest with uic), tried in
+# turn. Only the settled state is read, so the first takes 1 us steps: at tt its
+# offset read within 2 uV of 200 ns steps. The start from rest can come late and
+# leave the loop still moving, so a point counts only once its offset has moved
+# by under SETTLED_V over the last SETTLE_S. The first two solve with KLU, the
+# configuration's solver. With every leaf drawn the start with uic stopped with
+# 'Timestep too small' at some points with every step and both solvers (fast,
+# mismatch sample of seed 1, point 3, in the clean-clone run of commit c794af3),
+# where an operating-point transient from rest, as the trim bench takes, ran and
+# read the same offset with 50 ns steps by KLU and 200 ns steps by Sparse 1.3
+# (4.029359 mV). Those two come next, then the Sparse 1.3 starts with uic that
+# ran every point of every corner in the clean-clone run of commit 4c2044a.
+SPARSE_RUNS = (("1u", "150u", "sparse", None), ("200n", "150u", "sparse", None), ("100n", "150u", "sparse", None),
+               ("50n", "150u", "sparse", None), ("1u", "300u", "sparse", None))
+AMPLIFIER_RUNS = ((("1u", "150u", "klu", None), ("200n", "150u", "klu", None),
+                   ("1u", "150u", "klu", "50n 50u 0"), ("1u", "150u", "sparse", "200n 50u 0"))
+                  + SPARSE_RUNS)
 SETTLE_S = 50e-6
 SETTLED_V = 10e-6
 
@@ -294,16 +300,20 @@ def amplifier_circuit(header, load_a):
 AMPLIFIER_FIGURES = ("os", "drift", "vout", "nres", "dis", "v1")
 
 
-def amplifier_deck(points, seed, step, stop, solver):
+def amplifier_deck(points, seed, step, stop, solver, optran):
     lines = [f"* Lioq model bench: error amplifier at {LOAD_A * 1e3:g} mA with its stages, "
              + ("nominal devices" if seed is None else f"mismatch sample of seed {seed}")]
     lines += amplifier_circuit(header_for(seed), points[0][2])
     lines += [".control", f"option {solver}", "save v(vfb) v(vref) v(vout) v(v1) v(xbias.nres) v(xos.ndis)"]
+    start = "uic"
+    if optran is not None:
+        lines += [f"optran 0 0 0 {optran}"]
+        start = ""
     before = f"{spice_seconds(stop) - SETTLE_S:.6g}"
     for index, (vin, temp, load) in enumerate(points):
         # no plot of an earlier point is left to read, so a failed point prints nothing
         lines += ["destroy all", f"alter vsup dc={vin}", f"alter vload dc={load}", f"option temp={temp}",
-                  f"tran {step} {stop} 0 {step} uic", f"let p{index}_wave = v(vfb) - v(vref)",
+                  f"tran {step} {stop} 0 {step} {start}".rstrip(), f"let p{index}_wave = v(vfb) - v(vref)",
                   f"meas tran p{index}_os find p{index}_wave at={stop}",
                   f"meas tran p{index}_before find p{index}_wave at={before}",
                   f"let p{index}_drift = p{index}_os - p{index}_before",
@@ -375,7 +385,7 @@ def amplifier_noise(point):
     name = "amplifier_noise"
     raw = Path(setting("DIR")) / f"{name}.raw"
     # the noise analysis runs only with Sparse 1.3
-    for attempt, (step, stop, _) in enumerate(SPARSE_RUNS):
+    for attempt, (step, stop, _, _) in enumerate(SPARSE_RUNS):
         vin, temp, load = point
         lines = [f"* Lioq model bench: noise of the error amplifier's loop at {LOAD_A * 1e3:g} mA"]
         lines += amplifier_circuit(header_for(None), load) + [

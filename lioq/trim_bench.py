@@ -22,8 +22,11 @@ SETTLE_TOLERANCE_V = 2e-5
 # turn, and the two must agree. VIN moves in 20 us because a fast fall can leave
 # the bias reference in its dead state. The trim pins move in 10 ns: with 1 us
 # edges the transient stopped with 'timestep too small' where a level shifter
-# flipped inside the edge, and so it did with steps of 5 us.
-START_SETTLE_S = 100e-6
+# flipped inside the edge, and so it did with steps of 5 us. The first point is
+# read 120 us after the operating point: after 100 us one point's VOUT still moved
+# by 20.4 uV between its windows (tt sample 5, code 2, 3.3 V, 27 C, clean-clone
+# run of commit c794af3), against the 20 uV that a settled point may move.
+START_SETTLE_S = 120e-6
 WINDOW_S = 10e-6
 CODE_EDGE_S = 10e-9
 CODE_SETTLE_S = 40e-6
@@ -41,7 +44,10 @@ MAX_STEP_S = 1e-6
 # after the first 100 us (tt sample 1). Both solve with KLU, the configuration's
 # solver, which stopped at the start more often than Sparse 1.3, so the later
 # settings are the Sparse 1.3 ones that ran every sample of every corner in the
-# clean-clone run of commit 4c2044a.
+# clean-clone run of commit 4c2044a. Newton stays at the configuration's reltol of
+# 1e-4: at 1e-3 an untrimmed run took 3,453 iterations against 5,478 (tt sample 2),
+# but at fast the first settings failed more often, and the 20 samples took as
+# long as before.
 OPTRAN_SETTINGS = (("200n 50u 0", "klu"), ("50n 50u 0", "klu"), ("200n 50u 0", "sparse"), ("100n 150u 0", "sparse"),
                    ("50n 150u 0", "sparse"), ("100n 150u 10u", "sparse"), ("20n 100u 0", "sparse"))
 

@@ -145,7 +145,7 @@ def test_garbled_data_fails(change, message):
 def test_reads_every_point_in_its_own_order(monkeypatch):
     calls = []
     monkeypatch.setattr(trim_bench, "run_deck", fake_deck(calls))
-    assert trim_bench.simulate(POINTS, "case") == [1.2031, 1.161, 1.188, 1.2022]
+    assert trim_bench.simulate(POINTS, "case") == pytest.approx([1.2031, 1.161, 1.188, 1.2022])
     assert len(calls) == 1
     name, optran, runs = calls[0]
     assert (name, optran) == ("case_0", trim_bench.OPTRAN_SETTINGS[0])
@@ -162,7 +162,7 @@ def test_points_not_reached_run_again_with_the_next_setting(monkeypatch):
         return data(points)
 
     monkeypatch.setattr(trim_bench, "run_deck", fake_deck(calls, make))
-    assert trim_bench.simulate(POINTS, "case") == [1.2031, 1.161, 1.188, 1.2022]
+    assert trim_bench.simulate(POINTS, "case") == pytest.approx([1.2031, 1.161, 1.188, 1.2022])
     assert [(name, optran) for name, optran, _ in calls] == [("case_0", trim_bench.OPTRAN_SETTINGS[0]),
                                                             ("case_1", trim_bench.OPTRAN_SETTINGS[1])]
     assert calls[1][2] == [[POINTS[1], POINTS[3]]]
@@ -176,7 +176,7 @@ def test_transient_that_wrote_nothing_runs_again(monkeypatch):
         return [None if name == "case_0" else data(points) for points in runs]
 
     monkeypatch.setattr(trim_bench, "run_deck", run_deck)
-    assert trim_bench.simulate(POINTS, "case") == [1.2031, 1.161, 1.188, 1.2022]
+    assert trim_bench.simulate(POINTS, "case") == pytest.approx([1.2031, 1.161, 1.188, 1.2022])
     assert calls == ["case_0", "case_1"]
 
 

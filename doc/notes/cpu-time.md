@@ -93,9 +93,13 @@ The clean-clone `.ci/run` of commit 98d1341 took 16,328 CPU-s in 3,000 s of wall
 ## The drawn bias_gen and enable: matrix solver and the loop's four operating points
 The clean-clone `.ci/run` of commit 4c2044a, with every leaf and the top drawn, did not finish: on the two cores of the CI machine it ran out of its two hours in the regulator's configuration, and on 8 cores here the run folders of that configuration added up to about 11,000 s for the loop bench alone (48 points, 229 s each). Three causes were found.
 
-**Sparse 1.3 on the drawn netlist.** The drawn bias_gen and enable bring 2,000 extracted capacitors, and the regulator's matrix grew to 2,439 equations. Sparse 1.3 left 29,572 non-zeroes after fill-in, and factoring took 70 of the 98 s of the quiescent bench at tt (`rusage all` in a copy of its run folder). KLU left 6,132 and took 2.8 s, and the bench took 21 s, with the same no-load current to every printed digit (3.021108 uA). The load step at tt took 39 s against 161 s, with the undershoot within 0.03 mV. So every configuration now solves with KLU (`klu` in `[spice] options`). ngspice's noise analysis refuses KLU ('Noise simulation is not (yet) supported'), so the noise bench, the divider's and the amplifier loop's noise in the model bench set `option sparse` in their decks. KLU also stopped more often where a transient starts from rest, with 'singular matrix' at an inner node of an rhigh resistor in bias_gen: dead_start at fast found no held operating point with KLU, and so solves with Sparse 1.3, and the trim and model benches try the Sparse 1.3 settings that passed before once their KLU settings have failed at a point.
+**Sparse 1.3 on the drawn netlist.** The drawn bias_gen and enable bring 2,000 extracted capacitors, and the regulator's matrix grew to 2,439 equations. Sparse 1.3 left 29,572 non-zeroes after fill-in, and factoring took 70 of the 98 s of the quiescent bench at tt (`rusage all` in a copy of its run folder). KLU left 6,132 and took 2.8 s, and the bench took 21 s, with the same no-load current to every printed digit (3.021108 uA). The load step at tt took 39 s against 161 s, with the undershoot within 0.03 mV. So the regulator's and the macro's configurations now solve with KLU (`klu` in `[spice] options`); the leaves' own configurations keep Sparse 1.3, because on their small matrices KLU saved nothing (the enable cell's took 400 CPU-s with it in the clean-clone run of commit c794af3, against 298 CPU-s without in that of 4c2044a). ngspice's noise analysis refuses KLU ('Noise simulation is not (yet) supported'), so the noise bench, the divider's and the amplifier loop's noise in the model bench set `option sparse` in their decks. KLU also stopped more often where a transient starts from rest, with 'singular matrix' at an inner node of an rhigh resistor in bias_gen: dead_start at fast found no held operating point with KLU, and so solves with Sparse 1.3, and the trim and model benches try the Sparse 1.3 settings that passed before once their KLU settings have failed at a point.
 
 **The loop's four operating points.** ngspice solves an operating point afresh for every analysis, and the loop bench's four AC analyses (voltage and current injection at V1 and at the sense pin) each repeated the 150 us transient from rest in 50 ns steps, some 7,800 Newton iterations each. The steps cannot be longer: 200 ns steps ran into NaN in the first steps at 3.3 V with either solver (tt, no load, 0 pF), and 100 ns steps had stopped at 1.6 V before. The bench now runs one S-parameter analysis instead. Each probe is a break in the loop (1 mohm at DC, 1e15 ohm in the small-signal analysis) with a port on either side (1e15 ohm at DC, 1 uohm in the small-signal analysis, 1 Mohm reference), and the analysis gives the 4 x 4 admittance matrix at one operating point. The other break is closed by joining its two ports, and the two injections of each probe follow from the 2 x 2 matrix that is left: Tv = (y12 + y22)/(y11 + y21), Ti = (y11 + y12)/(y21 + y22), as the bench's comments derive. Against the four AC analyses at tt, no load, 0 pF, 3.3 V (both with KLU) the phase margin read 87.2393 against 87.2405 deg, the all-loop margin 59.1427 against 59.1446 deg and the gain margin 28.5678 against 28.5680 dB, and the point took 86 s against 150 s. At slow (`signoff sim signoff/lioq.toml loop --corner slow`, 1,375 CPU-s for 16 points) every phase margin read within 0.02 deg of the clean-clone run of 4c2044a and every all-loop margin within 0.17 deg. The ring at the worst point read 23.50 % against 23.57 %; at 100 pF, no load, 3.3 V it read 2.00 % (two extrema, the bound) against 12.22 % (three extrema).
+
+**The small step's tolerance.** The small step and its own operating point ran at reltol 1e-6 by trapezoidal steps. At reltol 1e-4, the configuration's, the deck at slow, no load, 0 pF, 3.3 V (the worst ring) took 56 s against 81 s and read the ring at 23.59 % against 23.57 %, with the dip within 1 uV; the step now keeps the configuration's tolerance. (A switch from 1e-4 to 1e-6 at a breakpoint 10 ns into the step, with `stop` and `resume`, read 23.59 % too, and took as many iterations as 1e-4 throughout, so `resume` does not take up a changed tolerance.)
+
+**Tried and dropped.** The noise bench's operating point in 200 ns steps read 178.835 against 178.838 uVrms at tt in about half the time, but at slow its transient had not ended after 27 CPU-minutes in the clean-clone run of commit c794af3, so it keeps 50 ns. The wake bench at reltol 1e-3 (SPICE's default) took 58 s against 175 s for one case at tt and read the settling 0.15 us later and the peak 3 mV lower, but at slow and fast it stopped with 'Timestep too small' after 34 and 196 us, so it keeps 1e-4. The loop's small step from an operating point solved by Gear steps, as the S-parameter analysis solves it, with the trapezoidal setting given at a breakpoint 10 ns into the transient, took 68 s against 81 s at slow, no load, 0 pF, 3.3 V, but read the ring at 24.03 % against 23.57 %; as `resume` does not take up changed options (see the small step's tolerance above), that run most likely stepped by Gear throughout, and the step keeps its own trapezoidal operating point. The same operating point at reltol 1e-3 for the S-parameter analysis alone saved 4 % of a point and was left out. The trim bench at reltol 1e-3 took 3,453 Newton iterations against 5,478 for one untrimmed run (tt sample 2, VOUT within 1.5 uV), but at fast its first settings failed more often (12 untrimmed and 36 held runs again, against 10 and 21 at 1e-4) and the 20 samples took 2,346 CPU-s, no less than before, so it keeps 1e-4.
 
 **Retries of the trim and model benches.** The trim bench's first operating-point setting (200 ns steps over 50 us) stopped at 85 C in most samples, and the sample then ran that temperature again with 100 ns steps over 150 us. A second setting of 50 ns steps over 50 us ran such a sample's two runs in 55 s against 72 s. The model bench's amplifier noise read its figures from a separate `op` before the noise analysis, which solved the same transient from rest again; the noise analysis now keeps its operating point (plot op1), and a copy of the deck at fast gave the same figures and the same spectrum file to every digit in 19 s against 32 s.
 
