@@ -6,19 +6,31 @@ vsup vsup 0 {vdd}
 rin vsup vin 1
 iload vout 0 1m
 
+* The enable cell starts on, as in the loop bench: the transient operating point
+* takes these values as its start (UIC), and the regulator never passes through
+* the off state, whose supply step made this bench stop or crawl (below).
+.ic v(en)={vdd} v(xdut.on)={vdd} v(xdut.off)=0 v(xdut.xen.sense)=0 v(xdut.xen.n1)={vdd} v(xdut.xen.ncs)={vdd} v(xdut.xen.nhy)={vdd}
+.ic v(xdut.xen.non1)={vdd} v(xdut.xen.non2)={vdd} v(xdut.xen.non3)={vdd} v(xdut.xen.non4)={vdd} v(xdut.xen.non5)={vdd} v(xdut.xen.non6)={vdd} v(xdut.xen.non7)={vdd} v(xdut.xen.non8)={vdd} v(xdut.xen.non9)={vdd} v(xdut.xen.non10)={vdd} v(xdut.xen.non11)={vdd} v(xdut.xen.non12)={vdd}
++ v(xdut.xen.non13)={vdd} v(xdut.xen.non14)={vdd} v(xdut.xen.non15)={vdd} v(xdut.xen.non16)={vdd} v(xdut.xen.non17)={vdd} v(xdut.xen.non18)={vdd} v(xdut.xen.non19)={vdd} v(xdut.xen.non20)={vdd} v(xdut.xen.non21)={vdd} v(xdut.xen.non22)={vdd} v(xdut.xen.non23)={vdd} v(xdut.xen.non24)={vdd}
+.ic v(xdut.xen.nhy1)={vdd} v(xdut.xen.nhy2)={vdd} v(xdut.xen.nhy3)={vdd} v(xdut.xen.nhy4)={vdd} v(xdut.xen.nhy5)={vdd} v(xdut.xen.nhy6)={vdd} v(xdut.xen.nhy7)={vdd} v(xdut.xen.nhy8)={vdd}
++ v(xdut.xen.npd1)={vdd} v(xdut.xen.npd2)={vdd} v(xdut.xen.npd3)={vdd}
+
 .control
 * The noise analysis solves its own operating point, a 150 us transient from
-* rest in 50 ns steps as in the loop bench. With 200 ns steps it read 178.835
-* against 178.838 uVrms at tt in half the time, but at slow its transient had
-* not ended after 27 CPU-minutes (clean-clone run of commit c794af3). ngspice's
-* noise analysis runs only with the Sparse 1.3 solver, so this bench leaves the
-* configuration's KLU. It keeps the operating point as plot op1, and the
-* regulation check reads it there, so no separate op is run. The supplies ramp
-* up over the first 10 us of it: from a supply switched on at once, the enable
-* cell's capacitors to VIN kicked the off line up and the transient stopped with
-* 'Timestep too small' at fast.
+* rest in 50 ns steps as in the loop bench. ngspice's noise analysis runs only
+* with the Sparse 1.3 solver, so this bench leaves the configuration's KLU. It
+* keeps the operating point as plot op1, and the regulation check reads it there,
+* so no separate op is run. The supplies used to ramp up over the first 10 us of
+* it, because from a supply switched on at once the enable cell's capacitors to VIN
+* kicked the off line up and the transient stopped at fast. With every leaf drawn
+* that ramp made the transient crawl at slow: 27 CPU-minutes in 200 ns steps
+* did not end it (clean-clone run of commit c794af3), and in 50 ns steps it took
+* 646 s (that of commit 56c9537). From the enable cell's on state and with no
+* ramp the three corners took 37 to 40 s each and read 178.74, 173.80 and
+* 201.28 uVrms at tt, slow and fast, against 178.84, 173.92 and 201.43 with the
+* ramp in the run of commit 56c9537 (scratch copies of its run folders).
 option sparse
-optran 0 0 0 50n 150u 10u
+optran 0 0 0 50n 150u 0
 option keepopinfo
 alter @vref_src[acmag]=1
 noise v(vout) vref_src dec 20 10 100k

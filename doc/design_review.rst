@@ -279,7 +279,7 @@ and run for each so far.
      - high
      - The macro script writes the capacitance of each net between blocks, from the drawn top, into a generated include that the benches of ``signoff/lioq.toml`` load. A leaf drops its wire loads only with its share of that include. The macro's benches take lioq_ldo from the extracted netlist alone.
      - a planted slip in the macro script, such as the V1 strap over a VSS plate, that moves the ring and the undershoot in both configurations, or a slip that LVS catches where no row is sensitive enough
-     - Built. ``layout/top_wiring.py`` writes the capacitance of every net between blocks from the macro's extraction into ``cells/top_wiring.spice``, which the schematic top and the loop bench include, and ``tests/test_top_wiring.py`` checks that the committed file is the generated one. The macro's benches (``benches/macro/``) take lioq_ldo from the extracted netlist through a fixture that includes no schematic top. The planted slip ``tests/faults/macro_vfb_via_on_vref.patch`` puts VFB's via on the VREF pin line and is caught by LVS in ``signoff run signoff/lioq_ldo.toml``.
+     - Built. ``layout/top_wiring.py`` writes the capacitance of every net between blocks from the macro's extraction into ``cells/top_wiring.spice``, which the schematic top and the loop bench include, and ``tests/test_top_wiring.py`` checks that the committed file is the generated one. The macro's benches (``benches/macro/``) take lioq_ldo from the extracted netlist through a fixture that includes no schematic top. The planted slip ``tests/faults/macro_vfb_via_on_vref.patch`` puts VFB's via on the VREF pin line. ``layout/top_wiring.py`` stops the layout build because VFB and VREF are one net, before LVS runs, so the fault is listed in ``signoff/lioq_ldo.toml`` as ``make layout`` and that message; ``signoff run signoff/lioq_ldo.toml --only faults`` passed with it (124 s).
    * - R34
      - Shielding every bias line with VSS works against the PMOS lines, which must follow VIN through XCPB, XCPC and XCSS on a fast edge. A 300 um VBP run between VSS shields adds 135 fF beside its 30 fF estimate, and a 200 um VBPS run cuts the share of that line tied to VIN from 74 % to 64 %. On the 1 us fall from 3.3 to 1.6 V, charge sharing then leaves VBP 0.65 V behind VIN instead of 0.2 V, and the reference stops until the detector restarts it.
      - medium

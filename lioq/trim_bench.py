@@ -23,10 +23,12 @@ SETTLE_TOLERANCE_V = 2e-5
 # the bias reference in its dead state. The trim pins move in 10 ns: with 1 us
 # edges the transient stopped with 'timestep too small' where a level shifter
 # flipped inside the edge, and so it did with steps of 5 us. The first point is
-# read 120 us after the operating point: after 100 us one point's VOUT still moved
+# read 200 us after the operating point. After 100 us one point's VOUT still moved
 # by 20.4 uV between its windows (tt sample 5, code 2, 3.3 V, 27 C, clean-clone
-# run of commit c794af3), against the 20 uV that a settled point may move.
-START_SETTLE_S = 120e-6
+# run of commit c794af3), against the 20 uV that a settled point may move, and
+# after 120 us eight samples' first points at -20 C moved by 20.1 to 29.5 uV, all
+# of them runs whose operating point had stopped at 50 us (that of commit 56c9537).
+START_SETTLE_S = 200e-6
 WINDOW_S = 10e-6
 CODE_EDGE_S = 10e-9
 CODE_SETTLE_S = 40e-6

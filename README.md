@@ -174,7 +174,7 @@ The script counts both power paths from its own geometry with `layout/path_resis
 
 The rest of each total is coupling to other nets between the blocks, the largest being V1 to VBP (0.46 fF) and VFB to VREF (0.59 fF). Coupling into VFB and VREF from V2, VIN and VOUT is at most 0.80 fF, under the 5 fF that the plan allows, and the script stops if it is not. The figures are from `make layout` on the drawn macro (Magic's extraction of the top cell, capacitance only; wiring inside a leaf is in that leaf's own extraction).
 
-The macro's own sign-off, `signoff run signoff/lioq_ldo.toml`, runs DRC, LVS, extraction and the LEF check on the top cell, and the load step and the no-load current on the extracted macro, whose benches (`benches/macro/`) include no schematic top. Its planted slip, `tests/faults/macro_vfb_via_on_vref.patch`, puts the via of VFB on the VREF pin line, and LVS catches it.
+The macro's own sign-off, `signoff run signoff/lioq_ldo.toml`, runs DRC, LVS, extraction and the LEF check on the top cell, and the load step and the no-load current on the extracted macro, whose benches (`benches/macro/`) include no schematic top. Its planted slip, `tests/faults/macro_vfb_via_on_vref.patch`, puts the via of VFB on the VREF pin line. The layout build catches it before LVS runs: the wiring extraction of the drawn top (`layout/top_wiring.py`) stops because VFB and VREF are one net, and the fault is listed as that command and its message.
 
 `second_stage` is drawn by `layout/second_stage.tcl`, a Magic script that places the kit's device generators and wires them (`make layout` builds `build/layout/second_stage.gds`). The cell is 55.6 um by 76.6 um (4,259 um2), and the Miller capacitor, four 26 um by 26 um cap_cmim units, takes two thirds of it. The NMOS mirror is common-centroid with dummies in the order dummy, XMo, XMd, XMo, dummy, and the script stops with an error if the centroids of XMo and XMd do not coincide. XMc shares the ntap ring of XMs.
 
