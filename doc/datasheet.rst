@@ -15,7 +15,8 @@ line sits at a rail, both pass devices are held off and VOUT is pulled to VSS.
 Every figure below names the run that made it. The tables of the regulator
 are still those of the run of commit 98d1341, before bias_gen, enable and the
 macro were drawn. The section Drawn cells gives the macro's own figures, and
-the README lists the rows that single runs of the drawn design moved. The regulator's tables come
+the README gives the whole table of the clean-clone run of commit d434228, with
+every leaf and the top drawn and extracted. The regulator's tables here come
 from ``signoff run signoff/lioq.toml`` in the clean-clone ``.ci/run`` of
 commit 98d1341. That run simulates the five drawn leaves (error_amp,
 second_stage, power_stage, overshoot and feedback_divider) from their

@@ -285,7 +285,7 @@ and run for each so far.
      - medium
      - The PMOS lines run between VIN shields and the NMOS lines between VSS shields. The macro script prints each line's capacitance to the opposite rail.
      - fast_fall and line_step at slow with the top's wiring
-     - Built. The PMOS lines run between VIN shields and the NMOS lines and VREF between VSS shields. The macro script prints VBP, VBPC and VBPS at 1.38, 0.88 and 0.97 fF to VSS against 48.9, 21.5 and 3.4 fF to VIN, and VBN and VBNC at 0.17 and 0.24 fF to VIN. fast_fall and line_step at slow run in ``signoff run signoff/lioq.toml`` with the drawn top's include; the line transient's peak at slow and no load reads 1.3210 V against 1.32 V (``signoff sim signoff/lioq.toml line_step --corner slow``), which stands in ``signoff/pending``.
+     - Built. The PMOS lines run between VIN shields and the NMOS lines and VREF between VSS shields. The macro script prints VBP, VBPC and VBPS at 1.38, 0.88 and 0.97 fF to VSS against 48.9, 21.5 and 3.4 fF to VIN, and VBN and VBNC at 0.17 and 0.24 fF to VIN. fast_fall and line_step at slow run in ``signoff run signoff/lioq.toml`` with the drawn top's include; the line transient's peak at slow and no load reads 1.3248 V against 1.32 V in the clean-clone run of commit d434228, with the edges after the pull-down gate has settled, and stands in ``signoff/pending``; the rise comes through MP's drain junction to its well during the rising edge, not through the bias lines (``doc/notes/line-step-peak.md``).
    * - R35
      - The 0.5 ohm strap budget counted metal alone. The kit gives about 9 ohm for each cut of Via1 to Via4 and 2.2 ohm for each TopVia1 cut, so a single stack from Metal1 to TopMetal1 is about 38 ohm. With the metal at its budget and 4 x 4 arrays from Via2 to TopVia1 at each pin, each end adds 1.8 ohm, and at slow and 1.6 V MP is left 0.343 V against the 0.35 V it was sized for. The line row can't see it, because the extraction is capacitance only.
      - medium
@@ -297,4 +297,4 @@ and run for each so far.
      - medium
      - ``.ci/run`` prints the CPU time of each configuration, and each change pays for what it adds. The dead_start rows, for example, can take their release from EN, because EN going high is the same start.
      - ``.ci/run``, with a target of at most 10,000 CPU-s
-     - Built, and the budget is not met. ``make test`` prints the CPU time of each configuration. The clean-clone ``.ci/run`` of commit 98d1341 took 16,328 CPU-s: 16,039 CPU-s for the regulator's configuration and 31 to 61 s for each of the five drawn cells' own. Two cuts came with the drawn leaves: the loop bench starts the enable cell on, so its operating points take second-order steps, and the drawn cells are simulated with each transistor's fingers merged into one device (``doc/notes/cpu-time.md``). The item stands in ``signoff/pending``. With bias_gen, enable and the macro drawn, the loop and noise benches take their operating-point transients in 50 ns steps instead of 200 ns, which the drawn chains need, and the macro's configuration adds its DRC, LVS, extraction and six transients of the extracted macro (about 100 CPU-s each at tt). The clean-clone run of that design had not finished when this was written.
+     - Built, and the budget is not met. ``make test`` prints the CPU time of each configuration. The clean-clone ``.ci/run`` of commit 98d1341 took 16,328 CPU-s: 16,039 CPU-s for the regulator's configuration and 31 to 61 s for each of the five drawn cells' own. Two cuts came with the drawn leaves: the loop bench starts the enable cell on, so its operating points take second-order steps, and the drawn cells are simulated with each transistor's fingers merged into one device (``doc/notes/cpu-time.md``). The item stands in ``signoff/pending``. With bias_gen, enable and the macro drawn, the loop and noise benches take their operating-point transients in 50 ns steps instead of 200 ns, which the drawn chains need, and the macro's configuration adds its DRC, LVS, extraction and six transients of the extracted macro (about 100 CPU-s each at tt). The clean-clone run of commit 4c2044a, the first with every leaf drawn, did not end within the CI machine's two hours. Its run folders showed Sparse 1.3's fill-in and the loop bench's four operating points per point as the causes; the regulator's configuration now solves with KLU, the loop bench measures both probes from one S-parameter analysis and its small step at the configuration's tolerance, and the noise bench starts without its supply ramp (``doc/notes/cpu-time.md``). The regulator's configuration still took 19,360 CPU-s in the clean-clone run of commit c794af3 (a 30-minute noise time-out included), about twice the target, and the item stands in ``signoff/pending``.

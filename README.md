@@ -60,61 +60,61 @@ EN, VOUT and the reference across the degeneration resistor as EN rises to 0.9 V
 
 ## Results
 
-The table is the one that `signoff run signoff/lioq.toml` wrote to `build/signoff/lioq/spec/table.md` in the `.ci/run` on a clean clone of commit 98d1341 (error_amp, second_stage, power_stage, overshoot and feedback_divider extracted, capacitance only, with each transistor's fingers merged; bias_gen and enable as schematics with estimated wire loads; the nets between blocks with the estimated loads of `cells/top_wiring.spice`; signoff labels every row "on the schematic" because part of the netlist is). Since then bias_gen, enable and the macro are drawn, and the rows run on all seven extracted leaves with the drawn top's wiring. A clean-clone run of that design had not finished when this was written, so its table is not here. Single runs of it (`signoff sim signoff/lioq.toml BENCH --corner C`) moved these rows: the output through a supply ramp with EN low reads 0.187 V at fast against 0.1 V, the line transient's peak at slow and no load 1.3210 V against 1.32 V, and the wake after 1 ms off 51.27 us at slow, no load, 0 pF against 50 us, all three in `signoff/pending`; the undershoot at slow reads 244.1 mV (247.0 mV on the fully extracted macro). In the clean-clone run of commit 4c2044a, read from its run folders before it ended, the loop bench gave phase margins of 58.4 deg and more, all-loop margins of 59.1 deg and more and a ring of at most 23.6 % over its 48 points, the load step at slow 244.1 mV, 147.9 mV and 6.07 us, and the start-up at slow 39.4 us. That run ended in SIGNOFF PASS for the five drawn cells and in SIGNOFF OPEN for the regulator, whose only miss is the project's row on the lowest output after a 1 us supply fall at no load (pending, see below), and it caught all three planted circuit faults. Its wall time and CPU time are given under Running it.
+The table is the one that `signoff run signoff/lioq.toml` wrote to `build/signoff/lioq/spec/table.md` in the `.ci/run` on a clean clone of commit d434228: all seven leaves extracted from their drawn layouts (capacitance only, each transistor's fingers merged into one device), and the nets between blocks loaded with the drawn top's wiring from `cells/top_wiring.spice`. Every row that it misses stands in `signoff/pending` (below); the run's planted faults and the configurations after the regulator's had not ended when this table was taken. The matrix is solved by KLU except in the noise analyses and the dead start's held operating point, and the loop bench measures both probes from one S-parameter analysis (`doc/notes/cpu-time.md`).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| input current at no load, divider included, at 3.3 V and 27 C, taken from a settled transient | at most 4 | 3.0213 | uA | tt | 3.0213 | 3.0213 | met on the schematic |
-| worst output error against 1.2 V at trim code 0, loads of 0, 1 and 10 mA; within the trim range | at most 3.5 | 0.070917 | % | tt | 0.070917 | 0.070917 | met on the schematic |
-| worst output error against 1.2 V at trim code 0, loads of 0, 1 and 10 mA; within the trim range | at most 3.5 | 0.12742 | % | fast | 0.029333 | 0.12742 | met on the schematic |
-| loop broken at the sense pin, at 0, 0.1, 1 and 10 mA, 0 and 100 pF, at both ends of the supply | at least 45 | 58.708 | deg | fast cload=100p iload=0 vdd=3.3 | 58.708 | 88.129 | met on the schematic |
-| 0 to 10 mA in 1 us with 100 pF, drop below the output before the edge | at most 250 | 238.9 | mV | slow | 222.34 | 238.9 | met on the schematic |
-| 10 to 0 mA in 1 us with 100 pF, rise above the output before the edge | at most 200 | 147.57 | mV | slow | 95.796 | 147.57 | met on the schematic |
-| from the start of either edge until the output stays within 1% of its final value | at most 10 | 5.9645 | us | slow | 2.5135 | 5.9645 | met on the schematic |
-| output at 1.6 V and 10 mA against the output at 3.3 V and 10 mA, at -20 C | at most 1 | 0.018325 | % | slow | 0.018325 | 0.018325 | met on the schematic |
-| from the start of a 10 us supply ramp, no load, 100 pF, until the output stays within 2% of final | at most 50 | 34.758 | us | slow | 9.3561 | 34.758 | met on the schematic |
-| from the start of the same ramp until the bias generator's reference current stays within 10% of final | at most 50 | 15.405 | us | slow | 11.822 | 15.405 | met on the schematic |
-| output at 1 mA against 1.2 V after one trim at 27 C, over 1.6 to 3.3 V and -20 to 85 C | at most 1.5 | 0.38266 | % | slow sample 13 | 0.041029 | 0.38266 | met on the schematic |
-| reported beside the trimmed accuracy: the same conditions at trim code 0; no limit | no limit | 1.6597 | % | tt sample 1 | 0.068875 | 2.3723 | measured on the schematic (stretch) |
-| trimmed output voltage, model against transistors | at most 5 | 0.0053234 | mV | fast | 0.002714 | 0.0053234 | met on the schematic |
-| worst trimmed error across 1,000 model draws | at most 0.8 | 0.45321 | % | fast | 0.40613 | 0.45321 | met on the schematic (stretch) |
-| output noise from 10 Hz to 100 kHz, from .noise, at 1 mA and 100 pF | at most 150 | 201.44 | uVrms | fast | 173.94 | 201.44 | missed on the schematic (stretch) |
-| every loop at once, broken by a probe at V1 between the error amplifier and the stages it drives | at least 45 | 58.778 | deg | tt cload=0 iload=0 vdd=3.3 | 58.778 | 118.04 | met on the schematic |
-| ring of the fastest loop mode after a 5 % load step with a 0.5 ns edge, each swing in percent of the one before, which is the overshoot of the matching second-order step | at most 25 | 24.32 | % | slow cload=0 iload=0 vdd=3.3 | 1.7855 | 24.32 | met on the schematic |
-| input current at no load over 20 fixed-seed mismatch samples, every sample held to the limit | at most 4 | 3.2563 | uA | tt sample 19 | 2.8209 | 3.2563 | met on the schematic |
-| input current at no load at the slow and fast corners, printed for integrators; the specification sets no limit there | no limit | 1.8151 | uA | slow | 1.8151 | 5.4871 | measured on the schematic (stretch) |
-| largest excursion of the reference across the degeneration resistor during the 0 to 10 mA step and back, in percent of its settled value | at most 2 | 0.88382 | % | slow | 0.70368 | 0.88382 | met on the schematic |
-| highest output during the 10 us supply ramp and after it, 10 % above nominal | at most 1.32 | 1.2803 | V | fast | 1.2169 | 1.2803 | met on the schematic |
-| highest output of either copy, at no load and at 10 mA, through start-up and a fall of VIN from 3.3 to 1.6 V in 10 us | at most 1.32 | 1.2812 | V | fast | 1.2219 | 1.2812 | met on the schematic |
-| from the start of the fall until both outputs stay within 2 % of their final values; printed only if both regulate afterwards | at most 50 | 10.841 | us | slow | 5.011 | 10.841 | met on the schematic |
-| highest output after the bias is released from its dead state with VIN already steady | at most 1.32 | 1.2652 | V | fast | 1.2162 | 1.2652 | met on the schematic |
-| from the release of the dead bias, with VIN steady and no capacitive kick, until the output stays within 2 % of final | at most 50 | 30.952 | us | slow | 13.209 | 30.952 | met on the schematic |
-| highest output during a supply ramp from 0 V in 1 ms and in 100 ms, no load, 100 pF | at most 1.32 | 1.2412 | V | fast tramp=1m | 1.2171 | 1.2412 | met on the schematic |
-| from VIN reaching the low end of the supply range during the ramp until the output stays within 2 % of final, zero where it is in the band by then | at most 50 | 0 | us | tt tramp=1m | 0 | 0 | met on the schematic |
-| reference across the degeneration resistor 200 us after VIN falls from 3.3 V to vfall in 1 us, against its value before the fall | at most 10 | 0.31301 | % | slow iload=0 vfall=1.6 | 0.14693 | 0.31301 | met on the schematic |
-| output against 1.2 V 200 us after the same fall | at most 2 | 0.10433 | % | fast iload=10m vfall=1.6 | 0.024083 | 0.10433 | met on the schematic |
-| highest output through start-up and the same fall, 10 % above nominal | at most 1.32 | 1.2803 | V | fast iload=0 vfall=2.0 | 1.2219 | 1.2803 | met on the schematic |
-| lowest output after the same fall | at least 1.1 | 0.93935 | V | slow iload=0 vfall=1.6 | 0.93935 | 1.1792 | missed on the schematic |
-| time the output spends outside 2 % of 1.2 V after the same fall | at most 10 | 6.5442 | us | slow iload=0 vfall=1.6 | 0.35235 | 6.5442 | met on the schematic |
-| highest output while VIN falls from 3.3 to 2.0 V in 1 us and rises back in 1 us, 10 % above nominal | at most 1.32 | 1.3183 | V | slow iload=0 | 1.2346 | 1.3183 | met on the schematic |
-| error model: largest deviation of any trim step from 0.5 % of 1.2 V (6.000 mV), from the divider's own runs at every code at -20, 27 and 85 C | at most 0.3 | 0.070846 | mV | fast | 0.0072839 | 0.070846 | met |
-| error model: reported beside its trimmed accuracy, the worst error at trim code 0 across the same 1,000 draws; no limit | no limit | 2.5977 | % | tt | 2.5977 | 2.6212 | measured on the schematic (stretch) |
-| error model: output noise from 10 Hz to 100 kHz at 1 mA, from the amplifier's and the divider's own .noise runs and the noise gain | at most 150 | 201.4 | uVrms | fast | 173.57 | 201.4 | missed on the schematic (stretch) |
-| from the start of an EN edge to 0.9 V in 1 us, VIN steady, until the output stays within 2 % of final, zero where it never left; 0 and 10 mA, 0 and 100 pF, after 1 ms and after 2 us with EN low | at most 50 | 46.596 | us | slow | 14.83 | 46.596 | met on the schematic |
-| the same settling for an EN edge 20 us after VIN came up with EN low, printed beside the wake-up rows | at most 50 | 50.598 | us | slow | 14.519 | 50.598 | missed on the schematic (stretch) |
-| highest output after each EN edge of the wake bench, the one 20 us after VIN came up included, 10 % above nominal | at most 1.32 | 1.2415 | V | fast | 1.2054 | 1.2415 | met on the schematic |
-| input current with EN low at no load, with VOUT free and with VOUT held at 1.2 V through 1 kohm, the worse of the two, from the last millisecond of a 4 ms transient | at most 20 | 11.558 | nA | tt | 11.558 | 11.558 | met on the schematic |
-| the same input current with EN low at the slow and fast corners, printed for integrators | no limit | 2.0737 | nA | slow | 2.0737 | 23.935 | measured on the schematic (stretch) |
-| output 200 us after EN falls, no load, 100 pF | at most 0.1 | 9.9516e-05 | V | fast | 6.9023e-08 | 9.9516e-05 | met on the schematic |
-| highest output through a 10 us VIN ramp from 0 V with EN low and for 4 ms after it, no load, 100 pF | at most 0.1 | 0.097623 | V | fast | 0.089763 | 0.097623 | met on the schematic |
-| EN level at which the on line rises, on a 20 V/s ramp after a supply ramp with EN low; printed only if ON and OFF reached their rails both ways | at most 0.9 | 0.83886 | V | slow vdd=3.3 | 0.48873 | 0.83886 | met on the schematic |
-| EN level at which the on line falls, on the same ramp back down | at least 0.4 | 0.42735 | V | fast vdd=1.6 | 0.42735 | 0.74717 | met on the schematic |
-| rising less falling EN threshold | at least 50 | 59.13 | mV | slow vdd=1.6 | 59.13 | 91.69 | met on the schematic |
-| current of the enable cell with EN high, VIN and EN pin together, the higher of EN at VIN and at 0.9 V, each averaged over the last 300 us of a 500 us hold | at most 50 | 27.447 | nA | slow vdd=3.3 | 3.424 | 27.447 | met on the schematic |
+| input current at no load, divider included, at 3.3 V and 27 C, taken from a settled transient | at most 4 | 3.0211 | uA | tt | 3.0211 | 3.0211 | met |
+| worst output error against 1.2 V at trim code 0, loads of 0, 1 and 10 mA; within the trim range | at most 3.5 | 0.070833 | % | tt | 0.070833 | 0.070833 | met |
+| worst output error against 1.2 V at trim code 0, loads of 0, 1 and 10 mA; within the trim range | at most 3.5 | 0.12742 | % | fast | 0.030333 | 0.12742 | met |
+| loop broken at the sense pin, at 0, 0.1, 1 and 10 mA, 0 and 100 pF, at both ends of the supply | at least 45 | 58.396 | deg | fast cload=100p iload=0 vdd=3.3 | 58.396 | 88.122 | met |
+| 0 to 10 mA in 1 us with 100 pF, drop below the output before the edge | at most 250 | 244.2 | mV | slow | 227.67 | 244.2 | met |
+| 10 to 0 mA in 1 us with 100 pF, rise above the output before the edge | at most 200 | 148.02 | mV | slow | 96.853 | 148.02 | met |
+| from the start of either edge until the output stays within 1% of its final value | at most 10 | 6.0684 | us | slow | 2.5436 | 6.0684 | met |
+| output at 1.6 V and 10 mA against the output at 3.3 V and 10 mA, at -20 C | at most 1 | 0.017326 | % | slow | 0.017326 | 0.017326 | met |
+| from the start of a 10 us supply ramp, no load, 100 pF, until the output stays within 2% of final | at most 50 | 39.448 | us | slow | 15.148 | 39.448 | met |
+| from the start of the same ramp until the bias generator's reference current stays within 10% of final | at most 50 | 19.348 | us | slow | 11.876 | 19.348 | met |
+| output at 1 mA against 1.2 V after one trim at 27 C, over 1.6 to 3.3 V and -20 to 85 C | at most 1.5 | 0.4843 | % | fast sample 7 | 0.024732 | 0.4843 | met |
+| reported beside the trimmed accuracy: the same conditions at trim code 0; no limit | no limit | 0.50708 | % | tt sample 1 | 0.024692 | 3.4585 | measured (stretch) |
+| trimmed output voltage, model against transistors | at most 5 | 0.0061124 | mV | slow | 0.0035452 | 0.0061124 | met |
+| worst trimmed error across 1,000 model draws | at most 0.8 | 1.604 | % | slow | 1.4823 | 1.604 | missed (stretch) |
+| output noise from 10 Hz to 100 kHz, from .noise, at 1 mA and 100 pF | at most 150 | 201.28 | uVrms | fast | 173.8 | 201.28 | missed (stretch) |
+| every loop at once, broken by a probe at V1 between the error amplifier and the stages it drives | at least 45 | 59.097 | deg | tt cload=0 iload=0 vdd=3.3 | 59.097 | 118.58 | met |
+| ring of the fastest loop mode after a 5 % load step with a 0.5 ns edge, each swing in percent of the one before, which is the overshoot of the matching second-order step | at most 25 | 23.592 | % | slow cload=0 iload=0 vdd=3.3 | 1.7813 | 23.592 | met |
+| input current at no load over 20 fixed-seed mismatch samples, every sample held to the limit | at most 4 | 3.4083 | uA | tt sample 19 | 2.8215 | 3.4083 | met |
+| input current at no load at the slow and fast corners, printed for integrators; the specification sets no limit there | no limit | 1.8163 | uA | slow | 1.8163 | 5.4862 | measured (stretch) |
+| largest excursion of the reference across the degeneration resistor during the 0 to 10 mA step and back, in percent of its settled value | at most 2 | 1.0762 | % | slow | 0.79354 | 1.0762 | met |
+| highest output during the 10 us supply ramp and after it, 10 % above nominal | at most 1.32 | 1.2843 | V | fast | 1.2162 | 1.2843 | met |
+| highest output of either copy, at no load and at 10 mA, through start-up and a fall of VIN from 3.3 to 1.6 V in 10 us | at most 1.32 | 1.2854 | V | fast | 1.221 | 1.2854 | met |
+| from the start of the fall until both outputs stay within 2 % of their final values; printed only if both regulate afterwards | at most 50 | 11.154 | us | slow | 5.6613 | 11.154 | met |
+| highest output after the bias is released from its dead state with VIN already steady | at most 1.32 | 1.2626 | V | fast | 1.2155 | 1.2626 | met |
+| from the release of the dead bias, with VIN steady and no capacitive kick, until the output stays within 2 % of final | at most 50 | 37.029 | us | slow | 16.03 | 37.029 | met |
+| highest output during a supply ramp from 0 V in 1 ms and in 100 ms, no load, 100 pF | at most 1.32 | 1.2402 | V | fast tramp=1m | 1.2175 | 1.2402 | met |
+| from VIN reaching the low end of the supply range during the ramp until the output stays within 2 % of final, zero where it is in the band by then | at most 50 | 0 | us | tt tramp=1m | 0 | 0 | met |
+| reference across the degeneration resistor 200 us after VIN falls from 3.3 V to vfall in 1 us, against its value before the fall | at most 10 | 0.32274 | % | slow iload=0 vfall=1.6 | 0.14657 | 0.32274 | met |
+| output against 1.2 V 200 us after the same fall | at most 2 | 0.10425 | % | fast iload=10m vfall=1.6 | 0.024083 | 0.10425 | met |
+| highest output through start-up and the same fall, 10 % above nominal | at most 1.32 | 1.2843 | V | fast iload=0 vfall=2.0 | 1.221 | 1.2843 | met |
+| lowest output after the same fall | at least 1.1 | 0.91018 | V | slow iload=0 vfall=1.6 | 0.91018 | 1.1774 | missed |
+| time the output spends outside 2 % of 1.2 V after the same fall | at most 10 | 13.518 | us | slow iload=0 vfall=1.6 | 0.29518 | 13.518 | missed |
+| highest output while VIN falls from 3.3 to 2.0 V in 1 us and rises back in 1 us, 10 % above nominal | at most 1.32 | 1.3248 | V | slow iload=0 | 1.2296 | 1.3248 | missed |
+| error model: largest deviation of any trim step from 0.5 % of 1.2 V (6.000 mV), from the divider's own runs at every code at -20, 27 and 85 C | at most 0.3 | 0.070847 | mV | fast | 0.0072859 | 0.070847 | met |
+| error model: reported beside its trimmed accuracy, the worst error at trim code 0 across the same 1,000 draws; no limit | no limit | 4.9241 | % | tt | 4.9013 | 4.9648 | measured (stretch) |
+| error model: output noise from 10 Hz to 100 kHz at 1 mA, from the amplifier's and the divider's own .noise runs and the noise gain | at most 150 | 201.39 | uVrms | fast | 173.58 | 201.39 | missed (stretch) |
+| from the start of an EN edge to 0.9 V in 1 us, VIN steady, until the output stays within 2 % of final, zero where it never left; 0 and 10 mA, 0 and 100 pF, after 1 ms and after 2 us with EN low | at most 50 | 52.155 | us | slow | 17.724 | 52.155 | missed |
+| the same settling for an EN edge 20 us after VIN came up with EN low, printed beside the wake-up rows | at most 50 | 55.694 | us | slow | 17.443 | 55.694 | missed (stretch) |
+| highest output after each EN edge of the wake bench, the one 20 us after VIN came up included, 10 % above nominal | at most 1.32 | 1.2395 | V | fast | 1.2055 | 1.2395 | met |
+| input current with EN low at no load, with VOUT free and with VOUT held at 1.2 V through 1 kohm, the worse of the two, from the last millisecond of a 4 ms transient | at most 20 | 10.242 | nA | tt | 10.242 | 10.242 | met |
+| the same input current with EN low at the slow and fast corners, printed for integrators | no limit | 2.5312 | nA | slow | 2.5312 | 23.895 | measured (stretch) |
+| output 200 us after EN falls, no load, 100 pF | at most 0.1 | 9.959e-05 | V | fast | 7.1039e-08 | 9.959e-05 | met |
+| highest output through a 10 us VIN ramp from 0 V with EN low and for 4 ms after it, no load, 100 pF | at most 0.1 | 0.20878 | V | slow | 0.18879 | 0.20878 | missed |
+| EN level at which the on line rises, on a 20 V/s ramp after a supply ramp with EN low; printed only if ON and OFF reached their rails both ways | at most 0.9 | 0.83869 | V | slow vdd=3.3 | 0.48965 | 0.83869 | met |
+| EN level at which the on line falls, on the same ramp back down | at least 0.4 | 0.4267 | V | fast vdd=1.6 | 0.4267 | 0.74663 | met |
+| rising less falling EN threshold | at least 50 | 60.376 | mV | slow vdd=1.6 | 60.376 | 113.61 | met |
+| current of the enable cell with EN high, VIN and EN pin together, the higher of EN at VIN and at 0.9 V, each averaged over the last 300 us of a 500 us hold | at most 50 | 28.725 | nA | slow vdd=3.3 | 3.8386 | 28.725 | met |
 
 The rows "trimmed output voltage, model against transistors", "worst trimmed error across 1,000 model draws" and the three rows whose text begins with "error model" are figures of the error model (below); the agreement row compares it with the transistors. Every other row is from the transistors.
 
-Rows of the project's own: all-loop margin, ring after a small load step, no-load current over 20 mismatch samples and at slow and fast, reference excursion during the load step, the peaks and recovery times of the supply ramp, the supply fall, the dead start and the slow ramps, the fast supply fall, the line transient, the model's trim step, untrimmed spread and noise, and the power-down rows (EN levels and the enable cell's current, wake-up settling and peak, the output and the input current with EN low). Two items stand in `signoff/pending`. After a 1 us fall of VIN to 1.6 V at no load the output dips to 0.939 V at slow for a few microseconds, against the row's 1.1 V, after three recorded attempts (`doc/notes/fast-fall-dip.md`). The whole run took more CPU time than the target of 10,000 CPU-s (`doc/notes/cpu-time.md`). The stretch row on the wake 20 us after the supply came up reads 50.6 us at slow, no load, 0 pF, against its 50 us. The thinnest margins are the line transient's peak at slow and no load (1.318 V against 1.32 V), the output through a supply ramp with EN low at fast (0.098 V against 0.1 V, `doc/notes/off-state-ramp.md`), the ring at slow, no load, 0 pF, 3.3 V (24.3 % against 25 %), the falling EN threshold at fast and 1.6 V (0.427 V against 0.4 V), the wake after 1 ms off at slow (46.6 us against 50 us) and the undershoot at slow (238.9 mV against 250 mV).
+Rows of the project's own: all-loop margin, ring after a small load step, no-load current over 20 mismatch samples and at slow and fast, reference excursion during the load step, the peaks and recovery times of the supply ramp, the supply fall, the dead start and the slow ramps, the fast supply fall, the line transient, the model's trim step, untrimmed spread and noise, and the power-down rows (EN levels and the enable cell's current, wake-up settling and peak, the output and the input current with EN low). Six items stand in `signoff/pending`, each with its figure from this run and its attempts. After a 1 us fall of VIN to 1.6 V at no load the output dips to 0.910 V at slow against the row's 1.1 V, and stays outside 2 % for 13.52 us against 10 us, after three recorded attempts on that dip (`doc/notes/fast-fall-dip.md`). The line transient's peak at slow and no load is 1.3248 V against 1.32 V: VOUT rises with VIN through MP's drain junction to its well during the rising edge (`doc/notes/line-step-peak.md`). The wake after 1 ms with EN low settles in 52.16 us at slow against 50 us (`doc/notes/bias-gen-layout.md`), and the output through a 10 us supply ramp with EN low reaches 0.209 V at slow against 0.1 V (`doc/notes/off-state-ramp.md`). The whole run takes more CPU time than the target of 10,000 CPU-s, and more than two cores can give in two hours (`doc/notes/cpu-time.md`). Stretch rows missed: the wake 20 us after the supply came up (55.69 us at slow against 50 us), the output noise (201 uVrms at fast against 150 uVrms) and the model's trimmed error over its 1,000 draws. The thinnest margins among the rows met are the undershoot of the load step at slow (244.2 mV against 250 mV), the ring at slow, no load, 0 pF, 3.3 V (23.59 % against 25 %) and the falling EN threshold at fast and 1.6 V (0.427 V against 0.4 V). The trimmed accuracy over 20 samples at each corner is at most 0.484 % against 1.5 %.
 
 The three planted circuit faults are the pull-down on VOUT drawn at 0.4u for 4u (caught by the no-load current), the divider segment XRSP3 drawn at 3.03 um for 3.33 um (caught by the model's trim step) and the switch in XMI2's source gated by OFF where ON was meant (caught by the input current with EN low, 25.3 uA against 20 nA at tt in a single `signoff sim` of the patched copy).
 
@@ -259,7 +259,7 @@ The planted fault `tests/faults/divider_segment_short.patch` draws XRSP3 at 3.03
 
 ## Running it
 
-Two commands do all the set-up and the work. The first runs the main job, the whole sign-off of every configuration in `signoff/`. The second runs the tests: pytest, then the whole sign-off, then it prints the open items in `signoff/pending` and the CPU and wall time of each sign-off run. CI (`.ci/run`) calls the second. The last clean-clone `.ci/run` (commit 98d1341) ended with exit 0 after 3,000 s of wall time on 8 cores and printed a CPU time of 16,328 s against the target of 10,000 CPU-s (see `signoff/pending`). Of that, the regulator's configuration took 16,039 s and the five drawn cells' own configurations 31 to 61 s each.
+Two commands do all the set-up and the work. The first runs the main job, the whole sign-off of every configuration in `signoff/`. The second runs the tests: pytest, then the whole sign-off, then it prints the open items in `signoff/pending` and the CPU and wall time of each sign-off run. CI (`.ci/run`) calls the second. With every leaf and the top drawn the run takes about twice the target of 10,000 CPU-s: the clean-clone `.ci/run` of commit c794af3 printed 20,786 CPU-s in 4,177 s of wall time on 8 cores. The regulator's configuration took 19,360 CPU-s of it (30 minutes of a noise run that timed out included), the seven leaves' own configurations 28 to 400 CPU-s each and the macro's 262 CPU-s. That is more than two cores give in two hours, and it stands in `signoff/pending` (`doc/notes/cpu-time.md`).
 
 ```
 make signoff

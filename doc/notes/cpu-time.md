@@ -99,8 +99,14 @@ The clean-clone `.ci/run` of commit 4c2044a, with every leaf and the top drawn, 
 
 **The small step's tolerance.** The small step and its own operating point ran at reltol 1e-6 by trapezoidal steps. At reltol 1e-4, the configuration's, the deck at slow, no load, 0 pF, 3.3 V (the worst ring) took 56 s against 81 s and read the ring at 23.59 % against 23.57 %, with the dip within 1 uV; the step now keeps the configuration's tolerance. (A switch from 1e-4 to 1e-6 at a breakpoint 10 ns into the step, with `stop` and `resume`, read 23.59 % too, and took as many iterations as 1e-4 throughout, so `resume` does not take up a changed tolerance.)
 
+**The noise bench's start.** Its operating-point transient ramped the supplies over 10 us, because a supply switched on at once had kicked the enable cell's off line and stopped the transient at fast. With every leaf drawn the ramp made the transient crawl at slow: in 200 ns steps it had not ended after 27 CPU-minutes (clean-clone run of commit c794af3), and in 50 ns steps it took 646 s (commit 56c9537). Started from the enable cell's on state, as the loop bench is, and with no ramp, the three corners took 37 to 40 s each and read 178.74, 173.80 and 201.28 uVrms against 178.84, 173.92 and 201.43 (scratch copies of the run folders of commit 56c9537).
+
+**The trim bench's first settling.** A point is read as settled when VOUT moves by at most 20 uV between its two 10 us windows. With the first point read 100 us after the operating point, one point moved by 20.4 uV (c794af3), and with 120 us eight samples' first points at -20 C moved by 20.1 to 29.5 uV (56c9537), so the first point is now read 200 us after it.
+
 **Tried and dropped.** The noise bench's operating point in 200 ns steps read 178.835 against 178.838 uVrms at tt in about half the time, but at slow its transient had not ended after 27 CPU-minutes in the clean-clone run of commit c794af3, so it keeps 50 ns. The wake bench at reltol 1e-3 (SPICE's default) took 58 s against 175 s for one case at tt and read the settling 0.15 us later and the peak 3 mV lower, but at slow and fast it stopped with 'Timestep too small' after 34 and 196 us, so it keeps 1e-4. The loop's small step from an operating point solved by Gear steps, as the S-parameter analysis solves it, with the trapezoidal setting given at a breakpoint 10 ns into the transient, took 68 s against 81 s at slow, no load, 0 pF, 3.3 V, but read the ring at 24.03 % against 23.57 %; as `resume` does not take up changed options (see the small step's tolerance above), that run most likely stepped by Gear throughout, and the step keeps its own trapezoidal operating point. The same operating point at reltol 1e-3 for the S-parameter analysis alone saved 4 % of a point and was left out. The trim bench at reltol 1e-3 took 3,453 Newton iterations against 5,478 for one untrimmed run (tt sample 2, VOUT within 1.5 uV), but at fast its first settings failed more often (12 untrimmed and 36 held runs again, against 10 and 21 at 1e-4) and the 20 samples took 2,346 CPU-s, no less than before, so it keeps 1e-4.
 
 **Retries of the trim and model benches.** The trim bench's first operating-point setting (200 ns steps over 50 us) stopped at 85 C in most samples, and the sample then ran that temperature again with 100 ns steps over 150 us. A second setting of 50 ns steps over 50 us ran such a sample's two runs in 55 s against 72 s. The model bench's amplifier noise read its figures from a separate `op` before the noise analysis, which solved the same transient from rest again; the noise analysis now keeps its operating point (plot op1), and a copy of the deck at fast gave the same figures and the same spectrum file to every digit in 19 s against 32 s.
 
 With KLU, before the retries and the noise deck were changed, the trim bench took 2,153 CPU-s at tt (20 samples) and the wake bench 752 CPU-s at tt. The other benches at fast (quiescent with its 20 samples, regulation, load_step, line, startup, noise, enable, supply_fall, dead_start, slow_ramp, fast_fall, line_step, shutdown, model_steps) took 2,081 CPU-s in all, while the model bench stopped at the point that its KLU settings missed, which is what brought in its Sparse 1.3 settings (`signoff sim signoff/lioq.toml BENCH --corner CORNER`, 7 cores, on a build of 16:32 that predates the last regrouping of bias_gen).
+
+**The whole sign-off after these changes.** The clean-clone `.ci/run` of commit c794af3 (KLU, the S-parameter loop, the model and trim retries) took 19,360 CPU-s in the regulator's configuration, 30 minutes of them in a noise run at slow that timed out; its run folders gave loop 3,701 s (77 s a point, against 229 s in 4c2044a), trim 6,233 s, wake 2,218 s, model 932 s (it stopped at two corners), shutdown 892 s and slow_ramp 651 s. In that of commit 56c9537 the run folders added up to 19,218 s: loop 2,820 s, trim 6,625 s, model 2,259 s, wake 2,152 s, noise 958 s, shutdown 919 s. That is still about twice the target and more than two cores give in two hours, so ci_cpu_time stays open. A third of the work is starts from rest (the trim bench alone has 240 of them), and the transient operating point takes 8 to 15 Newton iterations a step at the start, where the transient that follows takes 3.
