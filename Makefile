@@ -13,7 +13,7 @@ DRAWN := second_stage error_amp power_stage overshoot feedback_divider bias_gen
 # user and system time of a configuration's run and all that it waits for
 CPU_TIME = /usr/bin/time -f "CPU time of signoff run $$config: %U s user, %S s system"
 
-.PHONY: setup signoff test pytest bench layout extracted plots clean
+.PHONY: setup signoff test pytest bench layout extracted cell cell-extracted plots clean
 
 # Debian's python3 refuses a system-wide pip install (PEP 668), so the packages go into
 # a venv, and every recipe below that runs Python finds that venv's python3 first.
@@ -89,6 +89,20 @@ extracted: layout build/lvs/lioq_ldo.spice
 	python3 layout/merge_fingers.py build/extracted/enable.spice build/extracted/enable.merged.spice
 	signoff extract signoff/lioq_ldo.toml lioq_ldo -D merged=
 	python3 layout/merge_fingers.py build/extracted/lioq_ldo.spice build/extracted/lioq_ldo.merged.spice
+
+# One drawn leaf again, for a planted fault that patches that leaf alone (make
+# cell-extracted CELL=overshoot): the other cells keep what layout and extracted built.
+RHIGH_MARKED := overshoot feedback_divider enable bias_gen
+MERGED_VAR := enable
+cell:
+	@[ -n "$(filter $(CELL),$(DRAWN) enable)" ] || { echo "make cell: CELL must be one of $(DRAWN) enable" >&2; exit 1; }
+	@[ -d build/layout ] || { echo "make cell: build/layout is missing, run make layout first" >&2; exit 1; }
+	$(call magic_cell,$(CELL))
+	$(if $(filter $(CELL),$(RHIGH_MARKED)),$(KLAYOUT_PYTHON) layout/rhigh_marks.py build/layout/$(CELL).gds)
+
+cell-extracted: cell
+	signoff extract signoff/$(CELL).toml $(CELL) $(if $(filter $(CELL),$(MERGED_VAR)),-D merged=)
+	python3 layout/merge_fingers.py build/extracted/$(CELL).spice build/extracted/$(CELL).merged.spice
 
 # The macro's LVS schematic: the top without its wiring include, which holds ideal
 # capacitors, followed by the seven leaves.

@@ -24,17 +24,20 @@ DIVIDER_SAMPLES = 20
 DRAWS = 1000
 DRAW_SEED = 1
 
-# Transients from rest of the amplifier's loop (step, stop, solver, and the
-# operating-point transient or None for a start from rest with uic), tried in
-# turn. Only the settled state is read, so the first takes 1 us steps: at tt its
-# offset read within 2 uV of 200 ns steps. The start from rest can come late and
-# leave the loop still moving, so a point counts only once its offset has moved
-# by under SETTLED_V over the last SETTLE_S. The first two solve with KLU, the
-# configuration's solver. With every leaf drawn the start with uic stopped with
-# 'Timestep too small' at some points with every step and both solvers (fast,
-# mismatch sample of seed 1, point 3, in the clean-clone run of commit c794af3),
-# where an operating-point transient from rest, as the trim bench takes, ran and
-# read the same offset with 50 ns steps by KLU and 200 ns steps by Sparse 1.3
+# Transients from rest of the amplifier's loop (step, settling of each point,
+# solver, and the operating-point transient or None for a start from rest with
+# uic), tried in turn. Each temperature is one transient, which starts at the
+# highest supply and steps VIN down to the next point in VIN_EDGE_S, and each
+# point is read once its settling time has passed. Only the settled state is
+# read, so the first takes 1 us steps: at tt its offset read within 2 uV of
+# 200 ns steps. The start from rest can come late and leave the loop still
+# moving, so a point counts only once its offset has moved by under SETTLED_V
+# over the last SETTLE_S. The first two solve with KLU, the configuration's
+# solver. With every leaf drawn the start with uic stopped with 'Timestep too
+# small' at some points with every step and both solvers (fast, mismatch sample
+# of seed 1, point 3, in the clean-clone run of commit c794af3), where an
+# operating-point transient from rest, as the trim bench takes, ran and read the
+# same offset with 50 ns steps by KLU and 200 ns steps by Sparse 1.3
 # (4.029359 mV). Those two come next, then the Sparse 1.3 starts with uic that
 # ran every point of every corner in the clean-clone run of commit 4c2044a.
 SPARSE_RUNS = (("1u", "150u", "sparse", None), ("200n", "150u", "sparse", None), ("100n", "150u", "sparse", None),
@@ -44,6 +47,22 @@ AMPLIFIER_RUNS = ((("1u", "150u", "klu", None), ("200n", "150u", "klu", None),
                   + SPARSE_RUNS)
 SETTLE_S = 50e-6
 SETTLED_V = 10e-6
+VIN_EDGE_S = 20e-6
+
+# Operating-point transients of the amplifier's noise run, by Sparse 1.3, tried in
+# turn. 200 ns steps come first: 1 us steps stopped with 'Timestep too small' at
+# tt and slow after about 55 s, and at fast, where both ran, they read the
+# offset within 23 nV of each other.
+NOISE_RUNS = tuple(SPARSE_RUNS[index] for index in (1, 0, 2, 3, 4))
+
+# A start with uic ramps VIN up from 0 V over SUPPLY_RAMP_S. With the supply there
+# at once, the start stopped with 'Timestep too small' within its first
+# microsecond in 14 of the 24 transients of the four samples at tt, where the ramp
+# ran all 24 and read every offset within 5 uV of the earlier bench save one point
+# that was still moving (14 uV). The first point of a transient is read
+# START_EXTRA_S after the others' settling time, so that the start has settled.
+SUPPLY_RAMP_S = 10e-6
+START_EXTRA_S = 50e-6
 
 # The bias generator, the one line to edit when its ports change
 BIAS_GEN = "xbias vin 0 vbp vbpc vbn vbnc vbps vref hold vout on off bias_gen"
@@ -270,13 +289,13 @@ def divider_samples(seed, count, temp):
 
 # Error amplifier in its loop
 
-def amplifier_circuit(header, load_a):
+def amplifier_circuit(header, load_a, supply="vsup vsup 0 3.3"):
     """The amplifier with the bias generator and its real stages, and an ideal divider of VREF / 1.2 V."""
     vref = number("VREF")
     return [
         f'.include "{header}"',
         f'.include "{setting("NETLIST")}"',
-        "vsup vsup 0 3.3",
+        supply,
         "rin vsup vin 1",
         f"vref_src vref_src 0 dc {vref} ac 1",
         "rref vref_src vref 20k",
@@ -300,28 +319,51 @@ def amplifier_circuit(header, load_a):
 AMPLIFIER_FIGURES = ("os", "drift", "vout", "nres", "dis", "v1")
 
 
-def amplifier_deck(points, seed, step, stop, solver, optran):
+def amplifier_groups(points):
+    """Indices of the points, one list for each temperature and load, from the highest VIN down."""
+    keys = []
+    for _, temp, load in points:
+        if (temp, load) not in keys:
+            keys.append((temp, load))
+    return [sorted((index for index, point in enumerate(points) if point[1:] == key), key=lambda index: -points[index][0])
+            for key in keys]
+
+
+def reading_times(count, stop):
+    """When each point of a group is read: its settling time after the start, or after its own VIN edge."""
+    settle = spice_seconds(stop)
+    return [START_EXTRA_S + settle + number * (VIN_EDGE_S + settle) for number in range(count)]
+
+
+def amplifier_deck(points, groups, seed, step, stop, solver, optran):
     lines = [f"* Lioq model bench: error amplifier at {LOAD_A * 1e3:g} mA with its stages, "
              + ("nominal devices" if seed is None else f"mismatch sample of seed {seed}")]
-    lines += amplifier_circuit(header_for(seed), points[0][2])
+    lines += amplifier_circuit(header_for(seed), points[groups[0][0]][2], "vsup vsup 0 pwl(0 3.3 1 3.3)")
     lines += [".control", f"option {solver}", "save v(vfb) v(vref) v(vout) v(v1) v(xbias.nres) v(xos.ndis)"]
     start = "uic"
     if optran is not None:
         lines += [f"optran 0 0 0 {optran}"]
         start = ""
-    before = f"{spice_seconds(stop) - SETTLE_S:.6g}"
-    for index, (vin, temp, load) in enumerate(points):
-        # no plot of an earlier point is left to read, so a failed point prints nothing
-        lines += ["destroy all", f"alter vsup dc={vin}", f"alter vload dc={load}", f"option temp={temp}",
-                  f"tran {step} {stop} 0 {step} {start}".rstrip(), f"let p{index}_wave = v(vfb) - v(vref)",
-                  f"meas tran p{index}_os find p{index}_wave at={stop}",
-                  f"meas tran p{index}_before find p{index}_wave at={before}",
-                  f"let p{index}_drift = p{index}_os - p{index}_before",
-                  f"meas tran p{index}_vout find v(vout) at={stop}",
-                  f"meas tran p{index}_nres find v(xbias.nres) at={stop}",
-                  f"meas tran p{index}_dis find v(xos.ndis) at={stop}",
-                  f"meas tran p{index}_v1 find v(v1) at={stop}",
-                  "print " + " ".join(f"p{index}_{figure}" for figure in AMPLIFIER_FIGURES)]
+    for group in groups:
+        times = reading_times(len(group), stop)
+        corners = [(0.0, points[group[0]][0])] if optran else [(0.0, 0.0), (SUPPLY_RAMP_S, points[group[0]][0])]
+        for (before, after), at in zip(zip(group, group[1:]), times):
+            corners += [(at, points[before][0]), (at + VIN_EDGE_S, points[after][0])]
+        _, temp, load = points[group[0]]
+        # no plot of an earlier group is left to read, so a failed group prints nothing
+        lines += ["destroy all", f"alter @vsup[pwl] = {trim_bench.pwl(corners + [(times[-1], points[group[-1]][0])])}",
+                  f"alter vload dc={load}", f"option temp={temp}",
+                  # a step past the last reading, which a measure at the very end of the data missed
+                  f"tran {step} {times[-1] + 1e-6:.6g} 0 {step} {start}".rstrip(), "let wave = v(vfb) - v(vref)"]
+        for index, at in zip(group, times):
+            lines += [f"meas tran p{index}_os find wave at={at:.6g}",
+                      f"meas tran p{index}_before find wave at={at - SETTLE_S:.6g}",
+                      f"let p{index}_drift = p{index}_os - p{index}_before",
+                      f"meas tran p{index}_vout find v(vout) at={at:.6g}",
+                      f"meas tran p{index}_nres find v(xbias.nres) at={at:.6g}",
+                      f"meas tran p{index}_dis find v(xos.ndis) at={at:.6g}",
+                      f"meas tran p{index}_v1 find v(v1) at={at:.6g}",
+                      "print " + " ".join(f"p{index}_{figure}" for figure in AMPLIFIER_FIGURES)]
     return "\n".join(lines + [".endc", ".end", ""])
 
 
@@ -360,24 +402,22 @@ def judge_amplifier(values, point, name):
 
 
 def amplifier_offsets(points, seed):
-    """Vos at each (vin, temp, load) point: the group in one run, then each point that printed nothing alone."""
+    """Vos at each (vin, temp, load) point: a transient for each temperature, and the points that one did not read
+    run again with the next setting."""
     name = "amplifier" if seed is None else f"amplifier_seed{seed}"
-    group = f"{name}_0"
-    done = complete_points(run_deck(amplifier_deck(points, seed, *AMPLIFIER_RUNS[0]), group), len(points), group)
-    offsets = []
-    for index, point in enumerate(points):
-        for attempt, run in enumerate(AMPLIFIER_RUNS[1:], start=1):
-            if index in done:
-                break
-            alone = f"{name}_p{index}_{attempt}"
-            result = complete_points(run_deck(amplifier_deck([point], seed, *run), alone), 1, alone)
-            if 0 in result:
-                done[index] = result[0]
-        if index not in done:
-            raise BenchError(f"ngspice failed or did not settle in {name} at point {index} with every setting; "
-                             f"see {group}.log and {name}_p{index}_*.log")
-        offsets.append(judge_amplifier(done[index], point, f"{name} point {index}"))
-    return offsets
+    done = {}
+    for attempt, run in enumerate(AMPLIFIER_RUNS):
+        pending = [[index for index in group if index not in done] for group in amplifier_groups(points)]
+        pending = [group for group in pending if group]
+        if not pending:
+            break
+        deck = f"{name}_{attempt}"
+        done.update(complete_points(run_deck(amplifier_deck(points, pending, seed, *run), deck), len(points), deck))
+    missing = [index for index in range(len(points)) if index not in done]
+    if missing:
+        raise BenchError(f"ngspice failed or did not settle in {name} at point {missing[0]} with every setting; "
+                         f"see {name}_*.log")
+    return [judge_amplifier(done[index], point, f"{name} point {index}") for index, point in enumerate(points)]
 
 
 def amplifier_noise(point):
@@ -385,7 +425,7 @@ def amplifier_noise(point):
     name = "amplifier_noise"
     raw = Path(setting("DIR")) / f"{name}.raw"
     # the noise analysis runs only with Sparse 1.3
-    for attempt, (step, stop, _, _) in enumerate(SPARSE_RUNS):
+    for attempt, (step, stop, _, _) in enumerate(NOISE_RUNS):
         vin, temp, load = point
         lines = [f"* Lioq model bench: noise of the error amplifier's loop at {LOAD_A * 1e3:g} mA"]
         lines += amplifier_circuit(header_for(None), load) + [
@@ -442,16 +482,12 @@ def noise_sources(vectors, name):
 
 def regulator_points(vin_min, vin_max, temps, temp_trim):
     """Transistor VOUT at the two readings, the trimmed code over supply and temperature, and the range's ends."""
-    # the readings alone first, as at test, then every other point in one transient per temperature
+    # the readings as at test, trimmed inside their transient, then every other point in one transient per temperature
     first = [(0, vin_max, temp_trim), (SECOND_CODE, vin_max, temp_trim)]
-    vouts = dict(zip(first, trim_bench.simulate(first, "regulator")))
-    result = trim.trim(0, vouts[first[0]], SECOND_CODE, vouts[first[1]])
     extremes = [(vin, temp) for vin in (vin_min, vin_max) for temp in (temps[0], temps[-1])]
-    rest = [(result.code, vin, temp) for vin in (vin_min, vin_max) for temp in temps]
+    rest = [(trim_bench.TRIMMED, vin, temp) for vin in (vin_min, vin_max) for temp in temps]
     rest += [(code, vin, temp) for code in (model.CODES[0], model.CODES[-1]) for vin, temp in extremes]
-    rest = [point for index, point in enumerate(rest) if point not in vouts and point not in rest[:index]]
-    vouts.update(zip(rest, trim_bench.simulate(rest, "regulator_trimmed")))
-    return result, vouts
+    return trim_bench.trim_and_hold(first, rest, "regulator")
 
 
 # Figures

@@ -1,5 +1,6 @@
 """Trim bench: one mismatch sample trimmed once at 27 C and 1 mA, then held over supply and temperature."""
 
+import json
 import math
 import os
 import subprocess
@@ -15,7 +16,6 @@ SECOND_CODE = -8
 LOGIC_HIGH_V = 1.2
 NRES_NOMINAL_V = 0.0825
 DISCHARGE_REST_V = 0.1
-REPEAT_TOLERANCE_V = 1e-4
 SETTLE_TOLERANCE_V = 2e-5
 
 # Schedule of one transient. Each point is read as the mean over two windows in
@@ -35,6 +35,12 @@ CODE_SETTLE_S = 40e-6
 VIN_EDGE_S = 20e-6
 VIN_SETTLE_S = 80e-6
 MAX_STEP_S = 1e-6
+
+# The first point at the trimmed code waits this long after the two readings. The
+# transient pauses at the first time point past the readings, up to a step later,
+# and the trim pins must not move before it resumes with the code set.
+TRIM_PAUSE_S = 5e-6
+TRIMMED = "trimmed"
 
 # Transient operating points from rest (step, stop, supply ramp) and the solver,
 # tried in turn. Each can stop with 'timestep too small' in some sample. The
@@ -73,7 +79,17 @@ def target_v(code):
 
 
 def pin_levels(code):
+    """The trim pins' levels for a code; for the trimmed code, not yet known, TRIMMED in their place."""
+    if code == TRIMMED:
+        return [TRIMMED] * trim.BITS
     return [LOGIC_HIGH_V * bit for bit in trim.code_to_bits(code)]
+
+
+def filled(pin_corners, code):
+    """Pin corners with the levels of code in place of TRIMMED."""
+    levels = pin_levels(code)
+    return [[(time, levels[bit] if value == TRIMMED else value) for time, value in corners]
+            for bit, corners in enumerate(pin_corners)]
 
 
 def groups(points):
@@ -100,18 +116,21 @@ def groups(points):
     return result
 
 
-def schedule(points):
+def schedule(points, pause_at=None):
     """Reading windows of each point and the corners of the VIN and trim pin sources.
 
     The first point is read START_SETTLE_S after the transient operating point.
     Each later point begins with its edges, which start together, and is read
-    once the slower of them has settled.
+    once the slower of them has settled. The point pause_at begins TRIM_PAUSE_S
+    after the one before it ends.
     """
     windows = []
     vin_corners = [(0.0, points[0][1])]
     pin_corners = [[(0.0, level)] for level in pin_levels(points[0][0])]
     time = START_SETTLE_S
     for number, (code, vin, _) in enumerate(points):
+        if number == pause_at:
+            time += TRIM_PAUSE_S
         if number:
             last_code, last_vin, _ = points[number - 1]
             wait = 0.0
@@ -135,8 +154,8 @@ def pwl(corners):
     return "[ " + " ".join(f"{time:.9g} {value:.9g}" for time, value in corners) + " ]"
 
 
-def deck_text(runs, header, netlist, optran=OPTRAN_SETTINGS[0], data="data"):
-    """One deck with a transient for each run of points; run k writes its nodes to DATA_k.txt."""
+def circuit_lines(header, netlist):
+    """The regulator with its sources, load and capacitor, and the start of the control section."""
     lines = [
         "* Lioq trim bench",
         f'.include "{header}"',
@@ -161,16 +180,29 @@ def deck_text(runs, header, netlist, optran=OPTRAN_SETTINGS[0], data="data"):
         "set wr_singlescale",
         "set wr_vecnames",
         "save " + " ".join(NODES),
-        f"option {optran[1]}",
-        f"optran 0 0 0 {optran[0]}",
     ]
+    return lines
+
+
+def source_lines(vin_corners, pin_corners):
+    return ([f"alter @vsup[pwl] = {pwl(vin_corners)}"]
+            + [f"alter @vtrim{bit}[pwl] = {pwl(corners)}" for bit, corners in enumerate(pin_corners)])
+
+
+def run_lines(points, data):
+    """One transient for a run of points at one temperature, its nodes written to DATA."""
+    _, vin_corners, pin_corners, stop = schedule(points)
+    # no plot of an earlier run is left to write, so a run whose operating
+    # point fails writes no data rather than the last run's
+    return (["destroy all", f"option temp={points[0][2]}"] + source_lines(vin_corners, pin_corners)
+            + [f"tran 1u {stop:.9g} 0 {MAX_STEP_S:.9g}", f"wrdata {data} " + " ".join(NODES)])
+
+
+def deck_text(runs, header, netlist, optran=OPTRAN_SETTINGS[0], data="data"):
+    """One deck with a transient for each run of points; run k writes its nodes to DATA_k.txt."""
+    lines = circuit_lines(header, netlist) + [f"option {optran[1]}", f"optran 0 0 0 {optran[0]}"]
     for number, points in enumerate(runs):
-        _, vin_corners, pin_corners, stop = schedule(points)
-        # no plot of an earlier run is left to write, so a run whose operating
-        # point fails writes no data rather than the last run's
-        lines += ["destroy all", f"option temp={points[0][2]}", f"alter @vsup[pwl] = {pwl(vin_corners)}"]
-        lines += [f"alter @vtrim{bit}[pwl] = {pwl(corners)}" for bit, corners in enumerate(pin_corners)]
-        lines += [f"tran 1u {stop:.9g} 0 {MAX_STEP_S:.9g}", f"wrdata {data}_{number}.txt " + " ".join(NODES)]
+        lines += run_lines(points, f"{data}_{number}.txt")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -188,20 +220,23 @@ def run_deck(runs, name, optran):
     return [path.read_text() if path.exists() else None for path in files]
 
 
-def simulate(points, name):
+def simulate(points, name, start=0):
     """VOUT at each (code, vin, temp) point, judged as settled and regulating.
 
     The points of each temperature are one transient from rest, stepped from point
     to point, and every temperature is a transient of the same deck. The points
     that a transient did not reach, because it stopped early, are run again with
-    the next operating-point setting. A point that was read is judged as read, so
-    one that does not regulate fails the bench rather than being run again.
+    the next operating-point setting, from the setting numbered start. A point
+    that was read is judged as read, so one that does not regulate fails the bench
+    rather than being run again.
     """
     done = {}
     pending = list(range(len(points)))
     for attempt, optran in enumerate(OPTRAN_SETTINGS):
         if not pending:
             break
+        if attempt < start:
+            continue
         grouped = [[pending[index] for index in group] for group in groups([points[index] for index in pending])]
         runs = [[points[index] for index in group] for group in grouped]
         deck = f"{name}_{attempt}"
@@ -217,6 +252,175 @@ def simulate(points, name):
         raise BenchError(f"ngspice failed in {name} at point {pending[0]} with every operating-point setting; "
                          f"see {name}_*.log")
     return [judge(done[index], points[index], f"{name} point {index}") for index in range(len(points))]
+
+
+# Trim inside the transient
+
+def unique(points):
+    result = []
+    for point in points:
+        if point not in result:
+            result.append(point)
+    return result
+
+
+def trim_runs(first, rest):
+    """The runs of a trim deck, one per temperature, the readings first; TRIMMED stands for the code to come."""
+    points = unique(list(first) + list(rest))
+    runs = [[points[index] for index in group] for group in groups(points)]
+    if runs[0][:len(first)] != list(first):
+        raise BenchError("the trim readings must open the transient at the trim's own temperature and supply")
+    return runs
+
+
+def resolved(point, code):
+    return (code if point[0] == TRIMMED else point[0], point[1], point[2])
+
+
+def run_schedule(points, number, first):
+    """The schedule of run number of a trim deck; run 0 pauses after the readings."""
+    return schedule(points, pause_at=len(first) if number == 0 else None)
+
+
+def trim_code(text, first, name):
+    """The trim picked from a run's first two points, and their VOUT; (None, None) if the data ends before them."""
+    values = readings(text, schedule(first)[0], name)
+    if any(value is None for value in values):
+        return None, None
+    vouts = [judge(value, point, f"{name} point {index}") for index, (value, point) in enumerate(zip(values, first))]
+    return trim.trim(first[0][0], vouts[0], first[1][0], vouts[1]), vouts
+
+
+def trim_files(name, count):
+    """What a trim deck's run writes: the data of each run, then the pause's data, scripts and code."""
+    return ([f"{name}_{number}.txt" for number in range(count)] + [f"{name}_0_trim.txt", f"{name}_resume.cir"]
+            + [f"{name}_run{number}.cir" for number in range(1, count)] + [f"{name}_code.txt"])
+
+
+def trim_deck_text(first, rest, header, netlist, optran, name):
+    """A deck that trims inside its transient at the trim's temperature, then holds the code over the others.
+
+    The transient pauses once the two readings are in. ngspice then runs the step
+    below (resume), which picks the code with the production trim and writes the
+    trim pins' sources for the rest of this transient and for the runs at the other
+    temperatures. Every schedule is fixed before the code is known, with the trim
+    pins' corners in place and only their levels left to set: a source altered to
+    new corners at the pause stopped the resumed transient with 'Timestep too
+    small', where the same corners with new levels ran as the transient without a
+    pause (tt sample 2).
+    """
+    runs = trim_runs(first, rest)
+    nodes = " ".join(NODES)
+    lines = circuit_lines(header, netlist) + [f"option {optran[1]}", f"optran 0 0 0 {optran[0]}"]
+    for number, points in enumerate(runs):
+        _, vin_corners, pin_corners, stop = run_schedule(points, number, first)
+        lines += ["destroy all", f"option temp={points[0][2]}", *source_lines(vin_corners, filled(pin_corners, 0))]
+        if number == 0:
+            lines += [f"stop when time > {schedule(first)[3]:.9g}", f"tran 1u {stop:.9g} 0 {MAX_STEP_S:.9g}",
+                      f"wrdata {name}_0_trim.txt {nodes}",
+                      f"shell {sys.executable} -m lioq.trim_bench resume {name}_plan.json", f"source {name}_resume.cir"]
+        else:
+            # the options of a run are given here: an option in a sourced script did not take
+            lines += [f"source {name}_run{number}.cir", f"tran 1u {stop:.9g} 0 {MAX_STEP_S:.9g}"]
+        lines += [f"wrdata {name}_{number}.txt {nodes}"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def resume(plan_path):
+    """The step at the pause: the code from the readings, and the trim pins' sources that carry on with it."""
+    plan_path = Path(plan_path)
+    folder = plan_path.parent
+    plan = json.loads(plan_path.read_text())
+    name = plan["name"]
+    first = [tuple(point) for point in plan["first"]]
+    rest = [tuple(point) for point in plan["rest"]]
+    data = folder / f"{name}_0_trim.txt"
+    if not data.exists():
+        raise BenchError(f"{data.name} was not written")
+    result, _ = trim_code(data.read_text(), first, data.name)
+    if result is None:
+        raise BenchError(f"{data.name} ends before the trim readings")
+    runs = trim_runs(first, rest)
+    for number, points in enumerate(runs):
+        pins = filled(run_schedule(points, number, first)[2], result.code)
+        script = ["*ng_script"] + [f"alter @vtrim{bit}[pwl] = {pwl(corners)}" for bit, corners in enumerate(pins)]
+        script += [f"echo trim bench: run {number} at code {result.code}"]
+        if number == 0:
+            # delete takes the pause's stop and the save list, so the save is given again
+            script += ["delete all", "save " + " ".join(NODES), "resume"]
+        (folder / (f"{name}_resume.cir" if number == 0 else f"{name}_run{number}.cir")).write_text("\n".join(script) + "\n")
+    (folder / f"{name}_code.txt").write_text(f"{result.code}\n")
+
+
+def run_trim_deck(first, rest, name, optran):
+    """One ngspice run of a trim deck: the text that each run wrote and then what run 0 wrote at its pause (None
+    where nothing was written), the code that its step set (None if the step did not finish), and the log.
+
+    ngspice stops at once where a script that it sources is missing, so a step that
+    failed leaves the pause's data and nothing after it.
+    """
+    folder = Path(setting("DIR"))
+    count = len(trim_runs(first, rest))
+    for file in trim_files(name, count):
+        (folder / file).unlink(missing_ok=True)
+    (folder / f"{name}_plan.json").write_text(json.dumps({"name": name, "first": first, "rest": rest}))
+    deck = folder / f"{name}.sp"
+    deck.write_text(trim_deck_text(first, rest, setting("HEADER"), setting("NETLIST"), optran, name))
+    environment = dict(os.environ, PYTHONPATH=os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")])))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, env=environment)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    texts = [path.read_text() if path.exists() else None
+             for path in [folder / f"{name}_{number}.txt" for number in range(count)] + [folder / f"{name}_0_trim.txt"]]
+    code = folder / f"{name}_code.txt"
+    return texts, code.read_text() if code.exists() else None, log
+
+
+def trim_and_hold(first, rest, name):
+    """The trim from the two readings of first, and VOUT at every point of first and rest, by point.
+
+    The points of rest whose code is TRIMMED take the code that the trim picks.
+    The readings and the points at the trim's own temperature are one transient,
+    which the deck's step trims while it is paused, so the trim costs no start of
+    its own. A transient that stops before the readings runs again whole with the
+    next operating-point setting; the points that one stopped before, once the
+    code is known, run again as simulate() runs them.
+    """
+    for attempt, optran in enumerate(OPTRAN_SETTINGS):
+        deck = f"{name}_{attempt}"
+        texts, stepped, log = run_trim_deck(first, rest, deck, optran)
+        *texts, paused = texts
+        read = texts[0] or paused
+        if read is None:
+            continue
+        result, vouts = trim_code(read, first, f"{deck}_0.txt" if texts[0] else f"{deck}_0_trim.txt")
+        if result is None:
+            continue
+        if stepped is None:
+            raise BenchError(f"{deck}: the trim step in the transient did not finish; see {deck}.log")
+        if stepped.strip() != str(result.code):
+            raise BenchError(f"{deck}: the trim step in the transient set code {stepped.strip()}, "
+                             f"where the readings give {result.code}")
+        values = dict(zip(first, vouts))
+        runs = trim_runs(first, rest)
+        for number, (points, text) in enumerate(zip(runs, texts)):
+            if text is None:
+                continue
+            if f"trim bench: run {number} at code {result.code}" not in log:
+                raise BenchError(f"{deck}: run {number} wrote data without its trim pins set; see {deck}.log")
+            windows = run_schedule(points, number, first)[0]
+            for index, (point, value) in enumerate(zip(points, readings(text, windows, f"{deck}_{number}.txt"))):
+                point = resolved(point, result.code)
+                if value is not None and point not in values:
+                    values[point] = judge(value, point, f"{deck} run {number} point {index}")
+        pending = unique(resolved(point, result.code) for points in runs for point in points)
+        pending = [point for point in pending if point not in values]
+        if pending:
+            values.update(zip(pending, simulate(pending, f"{name}_rest", start=attempt + 1)))
+        return result, values
+    raise BenchError(f"ngspice failed in {name} before the trim readings with every operating-point setting; "
+                     f"see {name}_*.log")
 
 
 def table(text, name):
@@ -302,19 +506,13 @@ def main():
     temps = (float(setting("TEMP_MIN")), temp_trim, float(setting("TEMP_MAX")))
     held = [(vin, temp) for vin in (vin_min, vin_max) for temp in temps]
 
-    # trim readings; the first is also the untrimmed output at the trim's own supply and temperature
-    first = simulate([(0, vin_max, temp_trim), (SECOND_CODE, vin_max, temp_trim)], "untrimmed")
-    result = trim.trim(0, first[0], SECOND_CODE, first[1])
-
-    # untrimmed and trimmed output over the same conditions, with the code 0
-    # reading at the trim's own conditions repeated to show the draw is the same
-    second = [(0, vin_max, temp_trim)] + [(0, vin, temp) for vin, temp in held if (vin, temp) != (vin_max, temp_trim)]
-    second += [(result.code, vin, temp) for vin, temp in held]
-    values = simulate(second, "held")
-    if abs(values[0] - first[0]) > REPEAT_TOLERANCE_V:
-        raise BenchError(f"the repeated code 0 point moved by {1e3 * (values[0] - first[0]):.3f} mV between runs")
-    untrimmed = first[:1] + values[1:len(held)]
-    trimmed = values[len(held):]
+    # trim readings, the first also the untrimmed output at the trim's own supply and
+    # temperature; then code 0 and the trimmed code over the same conditions
+    first = [(0, vin_max, temp_trim), (SECOND_CODE, vin_max, temp_trim)]
+    rest = [(0, vin, temp) for vin, temp in held] + [(TRIMMED, vin, temp) for vin, temp in held]
+    result, values = trim_and_hold(first, rest, "trim")
+    untrimmed = [values[(0, vin, temp)] for vin, temp in held]
+    trimmed = [values[(result.code, vin, temp)] for vin, temp in held]
 
     print(f"code = {result.code}")
     print(f"predicted_error_pct = {result.predicted_error_pct:.6g}")
@@ -324,7 +522,12 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
-    except (BenchError, trim.TrimError) as error:
+        if sys.argv[1:2] == ["resume"] and len(sys.argv) == 3:
+            resume(sys.argv[2])
+        elif sys.argv[1:]:
+            raise BenchError(f"unknown arguments {sys.argv[1:]}; give none, or 'resume PLAN'")
+        else:
+            main()
+    except (BenchError, trim.TrimError, OSError, ValueError) as error:
         print(f"trim bench: error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lioq import model, model_bench
+from lioq import model, model_bench, trim_bench
 from lioq.model import CODES, ModelError
 from lioq.model_bench import BenchError
 
@@ -237,6 +237,34 @@ def test_divider_ratio_outside_the_window_fails():
 
 def test_words_map_to_twos_complement_codes():
     assert [model_bench.word_code(word) for word in (0, 7, 8, 15)] == [0, 7, -8, -1]
+
+
+def test_amplifier_points_run_by_temperature_from_the_highest_supply_down():
+    points = [(1.6, -20.0, 1e-3), (1.6, 27.0, 1e-3), (3.3, -20.0, 1e-3), (3.3, 27.0, 1e-3), (2.0, -20.0, 1e-3)]
+    assert model_bench.amplifier_groups(points) == [[2, 4, 0], [3, 1]]
+
+
+def test_points_of_a_group_are_read_after_their_own_edge():
+    times = model_bench.reading_times(3, "150u")
+    first = model_bench.START_EXTRA_S + 150e-6
+    step = model_bench.VIN_EDGE_S + 150e-6
+    assert times == pytest.approx([first, first + step, first + 2 * step])
+
+
+def test_amplifier_deck_ramps_the_supply_for_a_start_with_uic(monkeypatch, tmp_path):
+    for name, value in (("VREF", "0.5"), ("HEADER", "header.spice"), ("NETLIST", "cells.spice"), ("DIR", str(tmp_path))):
+        monkeypatch.setenv(f"SIGNOFF_{name}", value)
+    points = [(1.6, 27.0, 1e-3), (3.3, 27.0, 1e-3)]
+    first, second = model_bench.reading_times(2, "150u")
+    ramped = model_bench.amplifier_deck(points, [[1, 0]], None, "1u", "150u", "klu", None).splitlines()
+    corners = [(0.0, 0.0), (model_bench.SUPPLY_RAMP_S, 3.3), (first, 3.3), (first + model_bench.VIN_EDGE_S, 1.6),
+               (second, 1.6)]
+    assert f"alter @vsup[pwl] = {trim_bench.pwl(corners)}" in ramped
+    assert f"meas tran p1_os find wave at={first:.6g}" in ramped and f"meas tran p0_os find wave at={second:.6g}" in ramped
+    assert any(line.startswith("tran 1u ") and line.endswith(" uic") for line in ramped)
+    held = model_bench.amplifier_deck(points, [[1, 0]], None, "1u", "150u", "klu", "50n 50u 0").splitlines()
+    assert f"alter @vsup[pwl] = {trim_bench.pwl([(0.0, 3.3)] + corners[2:])}" in held
+    assert "optran 0 0 0 50n 50u 0" in held and not any(line.endswith(" uic") for line in held)
 
 
 def test_amplifier_points_that_printed_everything_are_kept():

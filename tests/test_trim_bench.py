@@ -1,5 +1,7 @@
 """Schedule, reading and judging of the trim bench's transients, on data written by the tests."""
 
+import json
+
 import pytest
 
 from lioq import trim_bench
@@ -14,14 +16,16 @@ def row(time, vout, nres=0.0825, pgoff=1e-4, dis=0.015):
     return f"{time:.9e} {vout:.9e} {nres:.9e} {0.5 + pgoff:.9e} {0.5:.9e} {dis:.9e}"
 
 
-def data(points, vouts=VOUTS, changes=None, drift=0.0):
+def data(points, vouts=VOUTS, changes=None, drift=0.0, pause_at=None, code=None):
     """What ngspice would write for a run of points: each point's VOUT held over its two windows.
 
     changes maps a point to other node values, and drift is added to VOUT over each second window.
+    A point at the trimmed code reads as the point at code.
     """
-    windows = trim_bench.schedule(points)[0]
+    windows = trim_bench.schedule(points, pause_at)[0]
     lines = [HEADER]
     for point, (first, second, end) in zip(points, windows):
+        point = trim_bench.resolved(point, code)
         values = (changes or {}).get(point, {})
         vout = vouts[point]
         lines += [row(first, vout, **values), row(second, vout, **values), row(end, vout + drift, **values)]
@@ -243,19 +247,207 @@ def test_worst_error_takes_either_sign():
     assert worst_pct([1.2, 1.212]) == pytest.approx(1.0)
 
 
-def fake_simulate(moved=0.0):
-    """simulate() for main(): 1 % high untrimmed, 6 mV a code, and the trimmed code 0.8 % high at 1.6 V, 85 C."""
-    def simulate(points, name):
-        values = []
-        for code, vin, temp in points:
-            vout = 1.212 + 0.006 * code
-            if (vin, temp) == (1.6, 85.0):
-                vout += 0.0096
-            values.append(vout)
-        if name == "held":
-            values[0] += moved
-        return values
-    return simulate
+# Trim inside the transient
+
+TRIMMED = trim_bench.TRIMMED
+FIRST = [(0, 3.3, 27.0), (-8, 3.3, 27.0)]
+HELD = [(vin, temp) for vin in (1.6, 3.3) for temp in (-20.0, 27.0, 85.0)]
+REST = [(0, vin, temp) for vin, temp in HELD] + [(TRIMMED, vin, temp) for vin, temp in HELD]
+
+
+def line_vout(point):
+    """1 % high at code 0, 6 mV a code, and 0.8 % more at 1.6 V and 85 C."""
+    code, vin, temp = point
+    return 1.212 + 0.006 * code + (0.0096 if (vin, temp) == (1.6, 85.0) else 0.0)
+
+
+class Vouts(dict):
+    def __missing__(self, point):
+        return line_vout(point)
+
+
+def test_trim_runs_read_first_then_hold_each_temperature():
+    runs = trim_bench.trim_runs(FIRST, REST)
+    assert runs == [
+        [FIRST[0], FIRST[1], (TRIMMED, 3.3, 27.0), (TRIMMED, 1.6, 27.0), (0, 1.6, 27.0)],
+        [(0, 3.3, -20.0), (TRIMMED, 3.3, -20.0), (TRIMMED, 1.6, -20.0), (0, 1.6, -20.0)],
+        [(0, 3.3, 85.0), (TRIMMED, 3.3, 85.0), (TRIMMED, 1.6, 85.0), (0, 1.6, 85.0)],
+    ]
+
+
+def test_readings_that_do_not_open_their_run_fail():
+    with pytest.raises(BenchError, match="must open the transient"):
+        trim_bench.trim_runs([(0, 1.6, 27.0), (-8, 1.6, 27.0)], [(0, 3.3, 27.0)])
+
+
+def test_trimmed_code_moves_every_pin_and_waits_for_them():
+    points = [(-8, 3.3, 27.0), (TRIMMED, 3.3, 27.0), (TRIMMED, 1.6, 27.0)]
+    windows, vin, pins, _ = trim_bench.schedule(points)
+    at = windows[0][2]
+    assert windows[1][0] == pytest.approx(at + trim_bench.CODE_EDGE_S + trim_bench.CODE_SETTLE_S)
+    # every pin has its edge, whatever the code turns out to be, and none at the supply's edge
+    assert all(len(corners) == 4 for corners in pins)
+    assert all(corners[2][1] == TRIMMED for corners in pins)
+    for code in (-8, 3):
+        levels = trim_bench.pin_levels(code)
+        assert flat(corners[2] for corners in trim_bench.filled(pins, code)) == pytest.approx(
+            flat((at + trim_bench.CODE_EDGE_S, level) for level in levels))
+    assert vin[1] == pytest.approx((windows[1][2], 3.3))
+
+
+def test_pause_delays_the_point_after_the_readings():
+    points = FIRST + [(TRIMMED, 3.3, 27.0)]
+    plain = trim_bench.schedule(points)[0]
+    paused = trim_bench.schedule(points, pause_at=2)[0]
+    assert paused[:2] == plain[:2]
+    assert paused[2][0] == pytest.approx(plain[2][0] + trim_bench.TRIM_PAUSE_S)
+
+
+def test_trim_deck_pauses_after_the_readings_and_sources_each_run(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VREF", "0.5")
+    lines = trim_bench.trim_deck_text(FIRST, REST, "header.spice", "cells.spice", trim_bench.OPTRAN_SETTINGS[0],
+                                      "case").splitlines()
+    ready = trim_bench.schedule(FIRST)[3]
+    stop = lines.index(f"stop when time > {ready:.9g}")
+    assert lines[stop + 1].startswith("tran ")
+    assert lines[stop + 2].startswith("wrdata case_0_trim.txt")
+    assert lines[stop + 3].endswith("-m lioq.trim_bench resume case_plan.json")
+    assert lines[stop + 4:stop + 6] == ["source case_resume.cir", "wrdata case_0.txt " + " ".join(trim_bench.NODES)]
+    for number, temp in ((1, -20.0), (2, 85.0)):
+        source = lines.index(f"source case_run{number}.cir")
+        assert f"option temp={temp}" in lines[source - 8:source]
+        assert lines[source + 1].startswith("tran ") and lines[source + 2].startswith(f"wrdata case_{number}.txt")
+    # before the step, the trimmed points hold the levels of code 0
+    assert "trimmed" not in "\n".join(lines)
+
+
+def write_plan(folder, name="case"):
+    (folder / f"{name}_plan.json").write_text(json.dumps({"name": name, "first": FIRST, "rest": REST}))
+    return folder / f"{name}_plan.json"
+
+
+def test_resume_writes_each_run_at_the_code_that_the_readings_give(tmp_path):
+    plan = write_plan(tmp_path)
+    (tmp_path / "case_0_trim.txt").write_text(data(FIRST, Vouts()))
+    trim_bench.resume(plan)
+    # 1 % high with 6 mV a code: code -2
+    assert (tmp_path / "case_code.txt").read_text() == "-2\n"
+    script = (tmp_path / "case_resume.cir").read_text().splitlines()
+    assert script[0] == "*ng_script" and script[-1] == "resume"
+    assert "echo trim bench: run 0 at code -2" in script
+    pins = trim_bench.filled(trim_bench.run_schedule(trim_bench.trim_runs(FIRST, REST)[0], 0, FIRST)[2], -2)
+    assert script[1:5] == [f"alter @vtrim{bit}[pwl] = {trim_bench.pwl(corners)}" for bit, corners in enumerate(pins)]
+    for number in (1, 2):
+        later = (tmp_path / f"case_run{number}.cir").read_text().splitlines()
+        assert later[0] == "*ng_script" and f"echo trim bench: run {number} at code -2" in later
+        assert not any(line.startswith(("option", "tran", "resume")) for line in later)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text, None),
+    (lambda text: "\n".join(text.splitlines()[:-2]) + "\n", "ends before the trim readings"),
+    (lambda text: text.replace("8.250000000e-02", "3.000000000e-02"), "not regulating"),
+])
+def test_resume_writes_nothing_without_good_readings(tmp_path, change, message):
+    plan = write_plan(tmp_path)
+    (tmp_path / "case_0_trim.txt").write_text(change(data(FIRST, Vouts())))
+    if message is None:
+        trim_bench.resume(plan)
+        assert (tmp_path / "case_code.txt").exists()
+        return
+    with pytest.raises(BenchError, match=message):
+        trim_bench.resume(plan)
+    assert not list(tmp_path.glob("*.cir")) and not (tmp_path / "case_code.txt").exists()
+
+
+def trim_deck(calls, code=-2, echo=True, cut=None, stepped=None):
+    """run_trim_deck() for trim_and_hold(): every run's data at the code, or cut short where cut says."""
+    def run_trim_deck(first, rest, name, optran):
+        calls.append((name, optran))
+        texts = []
+        for number, points in enumerate(trim_bench.trim_runs(first, rest)):
+            text = data(points, Vouts(), pause_at=2 if number == 0 else None, code=code)
+            if cut is not None and (len(calls), number) in cut:
+                text = "\n".join(text.splitlines()[:cut[(len(calls), number)]]) + "\n"
+            texts.append(text)
+        log = "\n".join(f"trim bench: run {number} at code {code}" for number in range(len(texts))) if echo else ""
+        return texts + [texts[0]], f"{code if stepped is None else stepped}\n", log
+    return run_trim_deck
+
+
+def test_trim_and_hold_reads_every_point_at_its_code(monkeypatch):
+    calls = []
+    monkeypatch.setattr(trim_bench, "run_trim_deck", trim_deck(calls))
+    result, values = trim_bench.trim_and_hold(FIRST, REST, "case")
+    assert result.code == -2 and len(calls) == 1
+    expected = {trim_bench.resolved(point, -2) for point in FIRST + REST}
+    assert set(values) == expected
+    assert all(values[point] == pytest.approx(line_vout(point)) for point in expected)
+
+
+def test_readings_not_reached_run_the_deck_again(monkeypatch):
+    calls = []
+    monkeypatch.setattr(trim_bench, "run_trim_deck", trim_deck(calls, cut={(1, 0): 3}))
+    result, _ = trim_bench.trim_and_hold(FIRST, REST, "case")
+    assert result.code == -2
+    assert calls == [("case_0", trim_bench.OPTRAN_SETTINGS[0]), ("case_1", trim_bench.OPTRAN_SETTINGS[1])]
+
+
+def test_points_after_the_trim_not_reached_run_again_with_the_next_setting(monkeypatch):
+    calls, rerun = [], []
+
+    def simulate(points, name, start=0):
+        rerun.append((points, name, start))
+        return [line_vout(point) for point in points]
+
+    monkeypatch.setattr(trim_bench, "run_trim_deck", trim_deck(calls, cut={(1, 2): 3}))
+    monkeypatch.setattr(trim_bench, "simulate", simulate)
+    _, values = trim_bench.trim_and_hold(FIRST, REST, "case")
+    # the run at 85 C ended inside its first point
+    assert rerun == [([(0, 3.3, 85.0), (-2, 3.3, 85.0), (-2, 1.6, 85.0), (0, 1.6, 85.0)], "case_rest", 1)]
+    assert values[(-2, 1.6, 85.0)] == pytest.approx(line_vout((-2, 1.6, 85.0)))
+
+
+@pytest.mark.parametrize("options, message", [
+    ({"stepped": ""}, "set code "),
+    ({"stepped": "3"}, "set code 3, where the readings give -2"),
+    ({"echo": False}, "without its trim pins set"),
+])
+def test_trim_step_that_did_not_hold_fails(monkeypatch, options, message):
+    monkeypatch.setattr(trim_bench, "run_trim_deck", trim_deck([], **options))
+    with pytest.raises(BenchError, match=message):
+        trim_bench.trim_and_hold(FIRST, REST, "case")
+
+
+def test_trim_step_that_wrote_no_code_fails(monkeypatch):
+    def run_trim_deck(first, rest, name, optran):
+        # ngspice stops where the step's script is missing, after the pause's data
+        texts, _, log = trim_deck([])(first, rest, name, optran)
+        return [None] * (len(texts) - 1) + [texts[0]], None, log
+
+    monkeypatch.setattr(trim_bench, "run_trim_deck", run_trim_deck)
+    with pytest.raises(BenchError, match="did not finish"):
+        trim_bench.trim_and_hold(FIRST, REST, "case")
+
+
+def test_readings_that_do_not_regulate_at_the_pause_fail_without_a_rerun(monkeypatch):
+    calls = []
+
+    def run_trim_deck(first, rest, name, optran):
+        calls.append(name)
+        paused = data(first, Vouts(), changes={first[1]: {"nres": 0.03}})
+        return [None, None, None, paused], None, ""
+
+    monkeypatch.setattr(trim_bench, "run_trim_deck", run_trim_deck)
+    with pytest.raises(BenchError, match="not regulating at code -8"):
+        trim_bench.trim_and_hold(FIRST, REST, "case")
+    assert calls == ["case_0"]
+
+
+def test_deck_that_never_reaches_the_readings_fails(monkeypatch):
+    monkeypatch.setattr(trim_bench, "run_trim_deck", lambda first, rest, name, optran: ([None] * 4, None, ""))
+    with pytest.raises(BenchError, match="before the trim readings with every operating-point setting"):
+        trim_bench.trim_and_hold(FIRST, REST, "case")
 
 
 @pytest.fixture
@@ -266,20 +458,13 @@ def corner(monkeypatch):
 
 
 def test_main_prints_the_trim_and_both_spreads(monkeypatch, capsys, corner):
-    monkeypatch.setattr(trim_bench, "simulate", fake_simulate())
+    monkeypatch.setattr(trim_bench, "run_trim_deck", trim_deck([]))
     trim_bench.main()
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert int(figures["code"]) == -2
     assert float(figures["predicted_error_pct"]) == pytest.approx(0.0, abs=1e-9)
     assert float(figures["untrimmed_error_pct"]) == pytest.approx(1.8)
     assert float(figures["trimmed_error_pct"]) == pytest.approx(0.8)
-
-
-@pytest.mark.parametrize("moved", [2e-4, -2e-4])
-def test_repeated_point_that_moved_fails(monkeypatch, corner, moved):
-    monkeypatch.setattr(trim_bench, "simulate", fake_simulate(moved))
-    with pytest.raises(BenchError, match="repeated code 0 point moved"):
-        trim_bench.main()
 
 
 def test_unset_environment_fails(monkeypatch):

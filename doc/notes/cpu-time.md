@@ -110,3 +110,28 @@ The clean-clone `.ci/run` of commit 4c2044a, with every leaf and the top drawn, 
 With KLU, before the retries and the noise deck were changed, the trim bench took 2,153 CPU-s at tt (20 samples) and the wake bench 752 CPU-s at tt. The other benches at fast (quiescent with its 20 samples, regulation, load_step, line, startup, noise, enable, supply_fall, dead_start, slow_ramp, fast_fall, line_step, shutdown, model_steps) took 2,081 CPU-s in all, while the model bench stopped at the point that its KLU settings missed, which is what brought in its Sparse 1.3 settings (`signoff sim signoff/lioq.toml BENCH --corner CORNER`, 7 cores, on a build of 16:32 that predates the last regrouping of bias_gen).
 
 **The whole sign-off after these changes.** The clean-clone `.ci/run` of commit c794af3 (KLU, the S-parameter loop, the model and trim retries) took 19,360 CPU-s in the regulator's configuration, 30 minutes of them in a noise run at slow that timed out; its run folders gave loop 3,701 s (77 s a point, against 229 s in 4c2044a), trim 6,233 s, wake 2,218 s, model 932 s (it stopped at two corners), shutdown 892 s and slow_ramp 651 s. In that of commit 56c9537 the run folders added up to 19,218 s: loop 2,820 s, trim 6,625 s, model 2,259 s, wake 2,152 s, noise 958 s, shutdown 919 s. That is still about twice the target and more than two cores give in two hours, so ci_cpu_time stays open. A third of the work is starts from rest (the trim bench alone has 240 of them), and the transient operating point takes 8 to 15 Newton iterations a step at the start, where the transient that follows takes 3.
+
+## The trim inside its own transient
+The trim bench and the model bench's regulator points took four starts from rest for each sample: one transient for the two trim readings at 27 C, and one for each temperature of the points held at the trimmed code, 27 C included. The 27 C points now run on in the readings' transient. The deck sets `stop when` at the end of the second reading, and at the pause ngspice runs the bench's own step (`python3 -m lioq.trim_bench resume`), which reads the two readings from the data written so far, picks the code with the production trim (`lioq.trim`), and writes scripts that set the trim pins for the rest of that transient and for the runs at -20 and 85 C. The deck sources them and resumes. The bench then reads the code that the step wrote, checks it against its own trim of the same readings, and checks in the log that every run it reads had its pins set. Three things in ngspice 45 shaped the deck:
+
+| seen | what the deck does |
+|---|---|
+| The trim pins' sources altered at the pause to a list of corners longer than the one they ran with stopped the resumed transient with 'Timestep too small' 4 us later, at tt sample 2, where the same corners in place from the start ran through, paused or not. | Every schedule is fixed before the code is known. A point at the trimmed code moves every pin at its edges and waits for them, so the corners are the same for any code, and the step only sets their levels. |
+| An `option temp` in a sourced script did not take, and the runs after it ran at 27 C. | The options and the transients stay in the deck, and the scripts hold only the pins' sources. |
+| A missing script ends ngspice with a fatal error. | A step that fails writes no script, so nothing runs at an unknown code; the bench then reads the readings from the data written at the pause, and fails on them if they do not regulate. |
+
+The first point after the readings waits 5 us more (TRIM_PAUSE_S), so that the pause, which comes at the first time point past the readings, is over before any pin moves. The repeated code 0 point that showed that the two decks drew the same mismatch is gone with the second deck: every run of a sample is in one ngspice run now.
+
+Both benches read the same figures as before. At tt samples 1 and 2 the code, the predicted error and the untrimmed and trimmed errors agreed with the earlier bench to the six printed digits, in 101 CPU-s against 140 CPU-s (`signoff sim signoff/lioq.toml trim --corner tt --samples 2 -j 2`). The whole bench then ran at tt, slow and fast (`signoff sim ... trim --corner CORNER -j 6`, 20 samples each, the three corners one after the other with other runs beside them): every sample passed, and the worst trimmed and untrimmed errors at fast, 0.48437 % and 3.4585 %, are the figures of the clean-clone run of commit d434228. It took 894, 830 and 864 CPU-s. At fast the first operating-point setting stopped in 10 of the 20 samples, as it did before, and those ran the deck again with the next.
+
+## The model bench's amplifier runs
+Each of the amplifier's six points (two supplies, three temperatures) was a start from rest with uic, and a point that failed ran again alone with the next setting. With every leaf drawn the first setting stopped with 'Timestep too small' in the first microsecond at a third to a half of the points, and the four mismatch samples took 229 s of ngspice CPU time at tt. Each temperature is now one transient, which starts at 3.3 V, steps VIN to 1.6 V in 20 us and reads the second point 150 us later, and a start with uic ramps the supply up from 0 V over 10 us. On the four samples at tt the ramp ran all 24 transients where the plain start stopped in 14, and read every offset within 5 uV of the earlier bench, save one point still moving (14 uV, which the settling check sends round again). The first point of a transient is read 200 us after the start. The amplifier's noise run starts with the 200 ns setting, because the 1 us one stopped after about 55 s at tt and slow; at fast, where both ran, they read the offset within 23 nV. The model bench took 234, 181 and 150 CPU-s at tt, slow and fast against 410 s at tt before, with every row within its earlier figure (agreement 0.013, 0.015 and 0.003 mV; trimmed error across the 1,000 draws 1.540, 1.603 and 1.480 %).
+
+## Planted faults' builds
+Each planted fault of the regulator's configuration rebuilt every cell (`make extracted`, about 100 CPU-s), and those of the divider's, power_stage's and second_stage's configurations drew every cell again (`make layout`). The fault is planted in a copy of the project and its build, so each now remakes only the leaf that its patch touches (`make cell-extracted CELL=overshoot`, 2 to 6 s, or `make cell CELL=power_stage`). The leaves' faults passed with it (`signoff run signoff/CELL.toml --only faults`).
+
+## Tried and dropped in this round
+- The loop bench's S-parameter operating point with the supplies ramped over 20 us and 200 ns steps (`optran 0 0 0 200n 150u 20u`). It read the same margins to 0.004 deg at tt, no load, 0 pF, 3.3 V in 7.7 s against 17.1 s, but at slow 3 of the 16 points found no operating point and one left the pull-down gate 10.12 mV off its bias, over the 10 mV of the regulation check (`signoff sim signoff/lioq.toml loop --corner slow`). The same ramp with trapezoidal steps for the small step ran into NaN.
+- The shutdown bench's copies in two transients, the one that regulates first and the two with EN low after it, each with the others fed through 1e12 ohm. It took 210 s against 198 s at tt, and read the input current with EN low at 12.50 nA against 10.24 nA; the cause of the move was not traced.
+- Operating-point transients of the trim bench from the enable cell's on state (`.ic` as the loop bench gives it): 2,555 Newton iterations against 3,409 for tt sample 1's first transient, but with only the enable cell's nodes set the start stopped at the trim pins, and the saving is under a fifth of a transient.
+- Looser absolute tolerances (abstol 1e-12, vntol 1e-6, alone or together) for the same transient: 3,435 to 4,279 iterations against 3,409.

@@ -12,3 +12,5 @@ That version ran eight mismatch samples of the amplifier's loop at all six suppl
 3. Four amplifier samples, and the twenty divider samples as twenty instances in one operating point that writes its whole plot as one raw file. The samples read the taps themselves, because the switch tree carries no current.
 
 With 150 us transients and the settling check of amplifier-loop-settling.md, a whole model bench took 342 s of ngspice CPU time at tt, 432 s at slow and 426 s at fast on a loaded machine, of which the fifteen regulator points took about half and the four amplifier samples about a third. A transient that stops with 'Timestep too small' still costs up to a minute before it is run again.
+
+With every leaf drawn the balance turned: the plain start with uic stopped in 14 of the 24 transients of the four samples at tt, and the 10 us supply ramp ran all 24. The amplifier's runs now take the ramp, one transient for each temperature (cpu-time.md, the model bench's amplifier runs).
