@@ -297,4 +297,4 @@ and run for each so far.
      - medium
      - ``.ci/run`` prints the CPU time of each configuration, and each change pays for what it adds. The dead_start rows, for example, can take their release from EN, because EN going high is the same start.
      - ``.ci/run``, with a target of at most 10,000 CPU-s
-     - Built, and the budget is not met. ``make test`` prints the CPU time of each configuration. The clean-clone ``.ci/run`` of commit 98d1341 took 16,328 CPU-s: 16,039 CPU-s for the regulator's configuration and 31 to 61 s for each of the five drawn cells' own. Two cuts came with the drawn leaves: the loop bench starts the enable cell on, so its operating points take second-order steps, and the drawn cells are simulated with each transistor's fingers merged into one device (``doc/notes/cpu-time.md``). The item stands in ``signoff/pending``. With bias_gen, enable and the macro drawn, the loop and noise benches take their operating-point transients in 50 ns steps instead of 200 ns, which the drawn chains need, and the macro's configuration adds its DRC, LVS, extraction and six transients of the extracted macro (about 100 CPU-s each at tt). The clean-clone run of commit 4c2044a, the first with every leaf drawn, did not end within the CI machine's two hours. Its run folders showed Sparse 1.3's fill-in and the loop bench's four operating points per point as the causes; the regulator's configuration now solves with KLU, the loop bench measures both probes from one S-parameter analysis and its small step at the configuration's tolerance, and the noise bench starts without its supply ramp (``doc/notes/cpu-time.md``). The regulator's configuration still took 19,360 CPU-s in the clean-clone run of commit c794af3 (a 30-minute noise time-out included), about twice the target, and the item stands in ``signoff/pending``.
+     - Built, and the budget is not met. ``make test`` prints the CPU time of each configuration. The clean-clone ``.ci/run`` of commit 98d1341 took 16,328 CPU-s: 16,039 CPU-s for the regulator's configuration and 31 to 61 s for each of the five drawn cells' own. Two cuts came with the drawn leaves: the loop bench starts the enable cell on, so its operating points take second-order steps, and the drawn cells are simulated with each transistor's fingers merged into one device (``doc/notes/cpu-time.md``). The item stands in ``signoff/pending``. With bias_gen, enable and the macro drawn, the loop and noise benches take their operating-point transients in 50 ns steps instead of 200 ns, which the drawn chains need, and the macro's configuration adds its DRC, LVS, extraction and six transients of the extracted macro (about 100 CPU-s each at tt). The clean-clone run of commit 4c2044a, the first with every leaf drawn, did not end within the CI machine's two hours. Its run folders showed Sparse 1.3's fill-in and the loop bench's four operating points per point as the causes; the regulator's configuration now solves with KLU, the loop bench measures both probes from one S-parameter analysis and its small step at the configuration's tolerance, and the noise bench starts without its supply ramp (``doc/notes/cpu-time.md``). The regulator's configuration still took 19,360 CPU-s in the clean-clone run of commit c794af3 (a 30-minute noise time-out included), about twice the target, and the item stood in ``signoff/pending``. Met since: the trim is chosen inside the transient that takes its readings (three starts from rest a sample instead of four), the model's amplifier runs one transient for each temperature from a supply ramp, and each planted fault rebuilds only the leaf it patches. The clean-clone ``.ci/run`` of commit 763813c printed 7,582 CPU-s in 1,490 s of wall time on 8 cores with nothing else running, 6,944 of them in the regulator's configuration (``doc/notes/cpu-time.md``), and the item has left ``signoff/pending``.

@@ -60,7 +60,7 @@ EN, VOUT and the reference across the degeneration resistor as EN rises to 0.9 V
 
 ## Results
 
-The table is the one that `signoff run signoff/lioq.toml` wrote to `build/signoff/lioq/spec/table.md` in the `.ci/run` on a clean clone of commit d434228: all seven leaves extracted from their drawn layouts (capacitance only, each transistor's fingers merged into one device), and the nets between blocks loaded with the drawn top's wiring from `cells/top_wiring.spice`. Every row that it misses stands in `signoff/pending` (below); the run's planted faults and the configurations after the regulator's had not ended when this table was taken. The matrix is solved by KLU except in the noise analyses and the dead start's held operating point, and the loop bench measures both probes from one S-parameter analysis (`doc/notes/cpu-time.md`).
+The table is the one that `signoff run signoff/lioq.toml` wrote to `build/signoff/lioq/spec/table.md` in the `.ci/run` on a clean clone of commit 763813c: all seven leaves extracted from their drawn layouts (capacitance only, each transistor's fingers merged into one device), and the nets between blocks loaded with the drawn top's wiring from `cells/top_wiring.spice`. Every row that it misses stands in `signoff/pending` (below). The run ended with exit code 0: the regulator's configuration in SIGNOFF OPEN with its three planted faults caught, and every other configuration in SIGNOFF PASS. The matrix is solved by KLU except in the noise analyses and the dead start's held operating point, and the loop bench measures both probes from one S-parameter analysis (`doc/notes/cpu-time.md`).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -74,10 +74,10 @@ The table is the one that `signoff run signoff/lioq.toml` wrote to `build/signof
 | output at 1.6 V and 10 mA against the output at 3.3 V and 10 mA, at -20 C | at most 1 | 0.017326 | % | slow | 0.017326 | 0.017326 | met |
 | from the start of a 10 us supply ramp, no load, 100 pF, until the output stays within 2% of final | at most 50 | 39.448 | us | slow | 15.148 | 39.448 | met |
 | from the start of the same ramp until the bias generator's reference current stays within 10% of final | at most 50 | 19.348 | us | slow | 11.876 | 19.348 | met |
-| output at 1 mA against 1.2 V after one trim at 27 C, over 1.6 to 3.3 V and -20 to 85 C | at most 1.5 | 0.4843 | % | fast sample 7 | 0.024732 | 0.4843 | met |
-| reported beside the trimmed accuracy: the same conditions at trim code 0; no limit | no limit | 0.50708 | % | tt sample 1 | 0.024692 | 3.4585 | measured (stretch) |
-| trimmed output voltage, model against transistors | at most 5 | 0.0061124 | mV | slow | 0.0035452 | 0.0061124 | met |
-| worst trimmed error across 1,000 model draws | at most 0.8 | 1.604 | % | slow | 1.4823 | 1.604 | missed (stretch) |
+| output at 1 mA against 1.2 V after one trim at 27 C, over 1.6 to 3.3 V and -20 to 85 C | at most 1.5 | 0.48437 | % | fast sample 7 | 0.024691 | 0.48437 | met |
+| reported beside the trimmed accuracy: the same conditions at trim code 0; no limit | no limit | 0.50708 | % | tt sample 1 | 0.024691 | 3.4585 | measured (stretch) |
+| trimmed output voltage, model against transistors | at most 5 | 0.015059 | mV | slow | 0.0031374 | 0.015059 | met |
+| worst trimmed error across 1,000 model draws | at most 0.8 | 1.6033 | % | slow | 1.4804 | 1.6033 | missed (stretch) |
 | output noise from 10 Hz to 100 kHz, from .noise, at 1 mA and 100 pF | at most 150 | 201.28 | uVrms | fast | 173.8 | 201.28 | missed (stretch) |
 | every loop at once, broken by a probe at V1 between the error amplifier and the stages it drives | at least 45 | 59.097 | deg | tt cload=0 iload=0 vdd=3.3 | 59.097 | 118.58 | met |
 | ring of the fastest loop mode after a 5 % load step with a 0.5 ns edge, each swing in percent of the one before, which is the overshoot of the matching second-order step | at most 25 | 23.592 | % | slow cload=0 iload=0 vdd=3.3 | 1.7813 | 23.592 | met |
@@ -98,7 +98,7 @@ The table is the one that `signoff run signoff/lioq.toml` wrote to `build/signof
 | time the output spends outside 2 % of 1.2 V after the same fall | at most 10 | 13.518 | us | slow iload=0 vfall=1.6 | 0.29518 | 13.518 | missed |
 | highest output while VIN falls from 3.3 to 2.0 V in 1 us and rises back in 1 us, 10 % above nominal | at most 1.32 | 1.3248 | V | slow iload=0 | 1.2296 | 1.3248 | missed |
 | error model: largest deviation of any trim step from 0.5 % of 1.2 V (6.000 mV), from the divider's own runs at every code at -20, 27 and 85 C | at most 0.3 | 0.070847 | mV | fast | 0.0072859 | 0.070847 | met |
-| error model: reported beside its trimmed accuracy, the worst error at trim code 0 across the same 1,000 draws; no limit | no limit | 4.9241 | % | tt | 4.9013 | 4.9648 | measured (stretch) |
+| error model: reported beside its trimmed accuracy, the worst error at trim code 0 across the same 1,000 draws; no limit | no limit | 4.9229 | % | tt | 4.8995 | 4.9641 | measured (stretch) |
 | error model: output noise from 10 Hz to 100 kHz at 1 mA, from the amplifier's and the divider's own .noise runs and the noise gain | at most 150 | 201.39 | uVrms | fast | 173.58 | 201.39 | missed (stretch) |
 | from the start of an EN edge to 0.9 V in 1 us, VIN steady, until the output stays within 2 % of final, zero where it never left; 0 and 10 mA, 0 and 100 pF, after 1 ms and after 2 us with EN low | at most 50 | 52.155 | us | slow | 17.724 | 52.155 | missed |
 | the same settling for an EN edge 20 us after VIN came up with EN low, printed beside the wake-up rows | at most 50 | 55.694 | us | slow | 17.443 | 55.694 | missed (stretch) |
@@ -114,7 +114,7 @@ The table is the one that `signoff run signoff/lioq.toml` wrote to `build/signof
 
 The rows "trimmed output voltage, model against transistors", "worst trimmed error across 1,000 model draws" and the three rows whose text begins with "error model" are figures of the error model (below); the agreement row compares it with the transistors. Every other row is from the transistors.
 
-Rows of the project's own: all-loop margin, ring after a small load step, no-load current over 20 mismatch samples and at slow and fast, reference excursion during the load step, the peaks and recovery times of the supply ramp, the supply fall, the dead start and the slow ramps, the fast supply fall, the line transient, the model's trim step, untrimmed spread and noise, and the power-down rows (EN levels and the enable cell's current, wake-up settling and peak, the output and the input current with EN low). Six items stand in `signoff/pending`, each with its figure from this run and its attempts. After a 1 us fall of VIN to 1.6 V at no load the output dips to 0.910 V at slow against the row's 1.1 V, and stays outside 2 % for 13.52 us against 10 us, after three recorded attempts on that dip (`doc/notes/fast-fall-dip.md`). The line transient's peak at slow and no load is 1.3248 V against 1.32 V: VOUT rises with VIN through MP's drain junction to its well during the rising edge (`doc/notes/line-step-peak.md`). The wake after 1 ms with EN low settles in 52.16 us at slow against 50 us (`doc/notes/bias-gen-layout.md`), and the output through a 10 us supply ramp with EN low reaches 0.209 V at slow against 0.1 V (`doc/notes/off-state-ramp.md`). The whole run takes more CPU time than the target of 10,000 CPU-s, and more than two cores can give in two hours (`doc/notes/cpu-time.md`). Stretch rows missed: the wake 20 us after the supply came up (55.69 us at slow against 50 us), the output noise (201 uVrms at fast against 150 uVrms) and the model's trimmed error over its 1,000 draws. The thinnest margins among the rows met are the undershoot of the load step at slow (244.2 mV against 250 mV), the ring at slow, no load, 0 pF, 3.3 V (23.59 % against 25 %) and the falling EN threshold at fast and 1.6 V (0.427 V against 0.4 V). The trimmed accuracy over 20 samples at each corner is at most 0.484 % against 1.5 %.
+Rows of the project's own: all-loop margin, ring after a small load step, no-load current over 20 mismatch samples and at slow and fast, reference excursion during the load step, the peaks and recovery times of the supply ramp, the supply fall, the dead start and the slow ramps, the fast supply fall, the line transient, the model's trim step, untrimmed spread and noise, and the power-down rows (EN levels and the enable cell's current, wake-up settling and peak, the output and the input current with EN low). Five items stand in `signoff/pending`, each with its figure from this run and its attempts. After a 1 us fall of VIN to 1.6 V at no load the output dips to 0.910 V at slow against the row's 1.1 V, and stays outside 2 % for 13.52 us against 10 us, after three recorded attempts on that dip (`doc/notes/fast-fall-dip.md`). The line transient's peak at slow and no load is 1.3248 V against 1.32 V: VOUT rises with VIN through MP's drain junction to its well during the rising edge (`doc/notes/line-step-peak.md`). The wake after 1 ms with EN low settles in 52.16 us at slow against 50 us (`doc/notes/bias-gen-layout.md`), and the output through a 10 us supply ramp with EN low reaches 0.209 V at slow against 0.1 V (`doc/notes/off-state-ramp.md`). Stretch rows missed: the wake 20 us after the supply came up (55.69 us at slow against 50 us), the output noise (201 uVrms at fast against 150 uVrms) and the model's trimmed error over its 1,000 draws. The thinnest margins among the rows met are the undershoot of the load step at slow (244.2 mV against 250 mV), the ring at slow, no load, 0 pF, 3.3 V (23.59 % against 25 %) and the falling EN threshold at fast and 1.6 V (0.427 V against 0.4 V). The trimmed accuracy over 20 samples at each corner is at most 0.484 % against 1.5 %.
 
 The three planted circuit faults are the pull-down on VOUT drawn at 0.4u for 4u (caught by the no-load current), the divider segment XRSP3 drawn at 3.03 um for 3.33 um (caught by the model's trim step) and the switch in XMI2's source gated by OFF where ON was meant (caught by the input current with EN low, 25.3 uA against 20 nA at tt in a single `signoff sim` of the patched copy).
 
@@ -237,7 +237,7 @@ The cell's sign-off is `signoff run signoff/overshoot.toml`. Its one row is the 
 | slow, 1.6 V, -20 C | 315.4 nA | 0.667 V | 21 mV |
 | fast, 3.3 V, 85 C | 326.7 nA | 0.467 V | 12 mV |
 
-The cell's planted fault sits in the regulator's configuration. `tests/faults/overshoot_pulldown_short.patch` draws XMpd at 0.4u for 4u in the layout script and the schematic together, so LVS still matches, and the fault rebuilds the layout and its netlist with `make extracted`. A circuit fault in the schematic alone would no longer reach the benches, which now simulate the extracted cell. The no-load current row catches it (10.88 uA at tt against 4 uA in the quiescent bench on the patched copy). The patched cell fails DRC (0.4 um is under the 0.45 um that Gat.a3 allows for the thick-oxide NMOS), but the fault is aimed at the regulator's row and not at the cell's sign-off. The regulator's figures with the cell drawn and the layout's lessons are in `doc/notes/overshoot-layout.md`.
+The cell's planted fault sits in the regulator's configuration. `tests/faults/overshoot_pulldown_short.patch` draws XMpd at 0.4u for 4u in the layout script and the schematic together, so LVS still matches, and the fault rebuilds that cell's layout and netlist with `make cell-extracted CELL=overshoot`. A circuit fault in the schematic alone would no longer reach the benches, which now simulate the extracted cell. The no-load current row catches it (10.88 uA at tt against 4 uA in the quiescent bench on the patched copy). The patched cell fails DRC (0.4 um is under the 0.45 um that Gat.a3 allows for the thick-oxide NMOS), but the fault is aimed at the regulator's row and not at the cell's sign-off. The regulator's figures with the cell drawn and the layout's lessons are in `doc/notes/overshoot-layout.md`.
 
 `feedback_divider` is drawn by `layout/feedback_divider.tcl`. The cell is 99.5 um by 150.06 um (14,931 um2). The 1.2 Mohm string fills the upper part as one row of twenty 2 um wide rhigh pieces at a 3 um pitch. The ten pieces above the taps (95.77 um) and the eight below (85.14 um) share the row in the order T B T B T B T B T T B T B T B T B T, with a dummy of the upper length at each end strapped to the VSS ring. Each group is symmetric about the row's centre, and the script stops with an error if the two centroids are more than 1 nm apart (both lie at (25.5, 94.3) um). The fifteen tap segments stand in order in a row below the string at a 3.2 um pitch, and under them the tap tree steps down in four rows of switches to VFB on the bottom edge. The four level shifters sit to the right of the tree, one beside each row of switches with its preset capacitor, and the two speed-up capacitors to the right of the string. Each piece is one generator instance with its own two heads, as in the schematic, so the kit's model counts the heads the same way before and after layout, and the extracted netlist holds the 35 rhigh instances at exactly the schematic's lengths. `make layout` runs `layout/rhigh_marks.py` on this GDS too.
 
@@ -251,15 +251,15 @@ The cell's sign-off, `signoff run signoff/feedback_divider.toml` on the landed s
 | slow, 1.6 V, -20 C | 0.043918 mV | 0.043921 mV |
 | fast, 3.3 V, 85 C | 0.070845 mV | 0.070846 mV |
 
-The planted fault `tests/faults/divider_segment_short.patch` draws XRSP3 at 3.03 um for 3.33 um in the layout script and the schematic together and rebuilds the layout and its netlist with `make extracted`, so the extracted divider that the benches simulate carries the slip. LVS still matches, because the kit's LVS does not compare resistor bodies. It is the fault of both the cell's trim_step row and the regulator's model_trim_step row. Applied by hand to a copy with the layout rebuilt, it read 0.5214 mV at tt in `model_steps`, and the cell's sign-off run of the landed script catches it. The layout's lessons, among them a Magic crash while writing the GDS and a regulation stall at slow caused by coupling between the level shifters' tracks, are in `doc/notes/feedback-divider-layout.md`.
+The planted fault `tests/faults/divider_segment_short.patch` draws XRSP3 at 3.03 um for 3.33 um in the layout script and the schematic together and rebuilds the cell's layout and netlist (`make cell-extracted CELL=feedback_divider`, or `make cell CELL=feedback_divider` in the cell's own sign-off), so the extracted divider that the benches simulate carries the slip. LVS still matches, because the kit's LVS does not compare resistor bodies. It is the fault of both the cell's trim_step row and the regulator's model_trim_step row. Applied by hand to a copy with the layout rebuilt, it read 0.5214 mV at tt in `model_steps`, and the cell's sign-off run of the landed script catches it. The layout's lessons, among them a Magic crash while writing the GDS and a regulation stall at slow caused by coupling between the level shifters' tracks, are in `doc/notes/feedback-divider-layout.md`.
 
-`bias_gen` is drawn by `layout/bias_gen.tcl`. The cell is 105 um by 119.83 um (12,582 um2). Its 99 transistors are one-finger generator units in four rows of ringed groups, wired on Metal2 and Metal3 tracks in the channels between the rows and Metal4 spines across them. The unit sources and the unit sinks are interdigitated between dummies. The five long resistors are straight rhigh segments whose lengths allow for the heads, interleaved in one array, the start-up stack is thirty 0.3u/100u pieces in one n-well, and the nine MIM capacitors lie over the stack. The signal pins are Metal2 stubs on the bottom edge and the rails are Metal1 along the bottom and top edges. Its own sign-off, `signoff run signoff/bias_gen.toml`, bounds the unit current after a supply ramp at 40 to 250 nA (100.14 nA at tt, 57.21 nA at slow and 205.37 nA at fast, extracted). The planted fault `tests/faults/injection_switch_wrong_line.patch` gates XMI2S by OFF in the layout script and the schematic together and rebuilds with `make extracted`. The floorplan, the segment lengths and the fix that let the regulator's start-up converge on the extracted cell are in `doc/notes/bias-gen-layout.md`.
+`bias_gen` is drawn by `layout/bias_gen.tcl`. The cell is 105 um by 119.83 um (12,582 um2). Its 99 transistors are one-finger generator units in four rows of ringed groups, wired on Metal2 and Metal3 tracks in the channels between the rows and Metal4 spines across them. The unit sources and the unit sinks are interdigitated between dummies. The five long resistors are straight rhigh segments whose lengths allow for the heads, interleaved in one array, the start-up stack is thirty 0.3u/100u pieces in one n-well, and the nine MIM capacitors lie over the stack. The signal pins are Metal2 stubs on the bottom edge and the rails are Metal1 along the bottom and top edges. Its own sign-off, `signoff run signoff/bias_gen.toml`, bounds the unit current after a supply ramp at 40 to 250 nA (100.14 nA at tt, 57.21 nA at slow and 205.37 nA at fast, extracted). The planted fault `tests/faults/injection_switch_wrong_line.patch` gates XMI2S by OFF in the layout script and the schematic together and rebuilds the cell with `make cell-extracted CELL=bias_gen`. The floorplan, the segment lengths and the fix that let the regulator's start-up converge on the extracted cell are in `doc/notes/bias-gen-layout.md`.
 
 `enable` is drawn by `layout/enable.tcl`. The cell is 44 um by 32 um (1,408 um2). Nearly all of it is long channel: the two pull-ups are chains of 0.15u/30u pieces and the EN pull-down a chain of 0.15u/25u pieces, because the kit's DRC refuses a gate that is not a rectangle. The pieces are painted as strips of active on shared poly sheets at a pitch of 0.51 um, and the small devices, the VOUT resistor and the three MIM capacitors come from the kit's generators, the capacitors over the devices. Its own sign-off, `signoff run signoff/enable.toml`, holds the current with EN high at 3.5 to 28.1 nA against 50 nA (worst at slow and 3.3 V, extracted). The chains stopped ngspice with 'Timestep too small' at the switching edges of the enable bench with its 25 us steps, so that bench now takes steps of up to 5 us (`doc/notes/enable-layout.md`).
 
 ## Running it
 
-Two commands do all the set-up and the work. The first runs the main job, the whole sign-off of every configuration in `signoff/`. The second runs the tests: pytest, then the whole sign-off, then it prints the open items in `signoff/pending` and the CPU and wall time of each sign-off run. CI (`.ci/run`) calls the second. With every leaf and the top drawn the run takes about twice the target of 10,000 CPU-s: the clean-clone `.ci/run` of commit c794af3 printed 20,786 CPU-s in 4,177 s of wall time on 8 cores. The regulator's configuration took 19,360 CPU-s of it (30 minutes of a noise run that timed out included), the seven leaves' own configurations 28 to 400 CPU-s each and the macro's 262 CPU-s. That is more than two cores give in two hours, and it stands in `signoff/pending` (`doc/notes/cpu-time.md`).
+Two commands do all the set-up and the work. The first runs the main job, the whole sign-off of every configuration in `signoff/`. The second runs the tests: pytest, then the whole sign-off, then it prints the open items in `signoff/pending` and the CPU and wall time of each sign-off run. CI (`.ci/run`) calls the second. The clean-clone `.ci/run` of commit 763813c, with an empty HOME, printed 7,582 CPU-s (7,505 s user, 77 s system) in 1,490 s of wall time on this machine's 8 cores, with nothing else running, against the target of 10,000 CPU-s. The regulator's configuration took 6,944 CPU-s of it, the macro's 215 CPU-s and the seven leaves' own configurations 22 to 150 CPU-s each. The trim is chosen inside the transient that takes its readings, the model's amplifier runs one transient for each temperature, and each planted fault rebuilds only the leaf that it patches (`doc/notes/cpu-time.md`).
 
 ```
 make signoff
@@ -268,7 +268,7 @@ make test
 
 Both start with `make setup`, which makes a virtual environment in `build/venv` with `python3 -m venv` and installs `requirements.txt` into it. pytest, the curves and the command benches of the sign-off run from that environment, and `make clean` removes it with the rest of `build`.
 
-The regulator's rows simulate each drawn cell from its extracted netlist with the fingers of each transistor merged into one device, which `make extracted` writes into `build/extracted` after `make layout` (`doc/notes/cpu-time.md`). While designing, one bench runs at one corner with `make bench BENCH=loop CORNER=fast` (that is `signoff sim signoff/lioq.toml loop --corner fast`). `make plots` draws the layout pictures and the datasheet's curves, running the `signoff sim` commands that each caption names into `build/plots`, which took 3,408 CPU-s of runs in its last use, two at a time, with the three wake runs among them.
+The regulator's rows simulate each drawn cell from its extracted netlist with the fingers of each transistor merged into one device, which `make extracted` writes into `build/extracted` after `make layout` (`doc/notes/cpu-time.md`). A planted fault that patches one leaf rebuilds that leaf alone in the copy of the build that the fault runs in, with `make cell CELL=NAME` (its layout) or `make cell-extracted CELL=NAME` (its layout and merged netlist). While designing, one bench runs at one corner with `make bench BENCH=loop CORNER=fast` (that is `signoff sim signoff/lioq.toml loop --corner fast`). `make plots` draws the layout pictures and the datasheet's curves, running the `signoff sim` commands that each caption names into `build/plots`, which took 3,408 CPU-s of runs in its last use, two at a time, with the three wake runs among them.
 
 The project needs `signoff`, the sign-off tool installed on this machine (`signoff help`), and ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on items listed in `signoff/pending`, and each of those rows says why.
 

@@ -74,4 +74,4 @@ The start-up is slower because det and ok charge from small currents and the ext
 The wake bench at slow (EN to 0.9 V in 1 us after 1 ms off) read 52.48 us at no load and 0 pF with the first cut and 51.27 us with the present one, against the row's 50 us and the 46.6 us that the README table gives with bias_gen as a schematic. Only that first of the bench's four load and capacitance points was run, in `signoff sim signoff/lioq.toml wake --corner slow`, so the row is missed on the drawn cell and the other points are not known. The remedy left open is less wiring on det and ok, or a faster charge of det.
 
 ## The planted fault
-`tests/faults/injection_switch_wrong_line.patch` gates XMI2S by OFF where ON was meant, in the layout script's device table and in the schematic together, so LVS still matches and `make extracted` carries the slip into the netlist that the benches simulate. On a patched copy rebuilt with `make extracted`, `signoff sim signoff/lioq.toml shutdown --corner tt` read 25,256 nA with EN low against the row's 20 nA, and the output through the supply ramp with EN low rose to 0.134 V against 0.1 V.
+`tests/faults/injection_switch_wrong_line.patch` gates XMI2S by OFF where ON was meant, in the layout script's device table and in the schematic together, so LVS still matches and the fault's build (`make cell-extracted CELL=bias_gen` since the fault builds were narrowed to their leaf, `make extracted` before) carries the slip into the netlist that the benches simulate. On a patched copy rebuilt with `make extracted`, `signoff sim signoff/lioq.toml shutdown --corner tt` read 25,256 nA with EN low against the row's 20 nA, and the output through the supply ramp with EN low rose to 0.134 V against 0.1 V.
