@@ -60,49 +60,58 @@ bench: setup layout extracted
 # one cell's Magic script, run in build/layout
 magic_cell = cd build/layout && PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/$(1).tcl </dev/null
 
+# Magic writes rhigh without nSD and EXTBlock, so these cells' GDS get the marks added
+RHIGH_MARKED := overshoot feedback_divider enable bias_gen
+# cells whose configuration extracts the merged netlist only with -D merged=
+MERGED_VAR := enable lioq_ldo
+
+# one leaf drawn into build/layout
+define draw_cell
+$(call magic_cell,$(1))
+$(if $(filter $(1),$(RHIGH_MARKED)),$(KLAYOUT_PYTHON) layout/rhigh_marks.py build/layout/$(1).gds)
+endef
+
+# one drawn cell extracted into build/extracted, and its fingers merged
+define extract_cell
+signoff extract signoff/$(1).toml $(1)$(if $(filter $(1),$(MERGED_VAR)), -D merged=)
+python3 layout/merge_fingers.py build/extracted/$(1).spice build/extracted/$(1).merged.spice
+endef
+
 # drawn cells, from their Magic scripts, into build/layout
 layout:
 	rm -rf build/layout
 	mkdir -p build/layout
-	$(call magic_cell,second_stage)
-	$(call magic_cell,error_amp)
-	$(call magic_cell,power_stage)
-	$(call magic_cell,overshoot)
-	$(KLAYOUT_PYTHON) layout/rhigh_marks.py build/layout/overshoot.gds
-	$(call magic_cell,feedback_divider)
-	$(KLAYOUT_PYTHON) layout/rhigh_marks.py build/layout/feedback_divider.gds
-	$(call magic_cell,enable)
-	$(KLAYOUT_PYTHON) layout/rhigh_marks.py build/layout/enable.gds
-	$(call magic_cell,bias_gen)
-	$(KLAYOUT_PYTHON) layout/rhigh_marks.py build/layout/bias_gen.gds
+	$(call draw_cell,second_stage)
+	$(call draw_cell,error_amp)
+	$(call draw_cell,power_stage)
+	$(call draw_cell,overshoot)
+	$(call draw_cell,feedback_divider)
+	$(call draw_cell,enable)
+	$(call draw_cell,bias_gen)
 	$(call magic_cell,lioq_ldo)
 	python3 layout/top_wiring.py build/layout/lioq_ldo.ext build/layout/top_wiring.spice
 
 # The regulator's rows simulate the drawn cells with each transistor's fingers merged
 # into one device, which Magic extracts one finger at a time.
 extracted: layout build/lvs/lioq_ldo.spice
-	for cell in $(DRAWN); do \
-	  signoff extract signoff/$$cell.toml $$cell && \
-	  python3 layout/merge_fingers.py build/extracted/$$cell.spice build/extracted/$$cell.merged.spice || exit 1; \
-	done
-	signoff extract signoff/enable.toml enable -D merged=
-	python3 layout/merge_fingers.py build/extracted/enable.spice build/extracted/enable.merged.spice
-	signoff extract signoff/lioq_ldo.toml lioq_ldo -D merged=
-	python3 layout/merge_fingers.py build/extracted/lioq_ldo.spice build/extracted/lioq_ldo.merged.spice
+	$(call extract_cell,second_stage)
+	$(call extract_cell,error_amp)
+	$(call extract_cell,power_stage)
+	$(call extract_cell,overshoot)
+	$(call extract_cell,feedback_divider)
+	$(call extract_cell,bias_gen)
+	$(call extract_cell,enable)
+	$(call extract_cell,lioq_ldo)
 
 # One drawn leaf again, for a planted fault that patches that leaf alone (make
 # cell-extracted CELL=overshoot): the other cells keep what layout and extracted built.
-RHIGH_MARKED := overshoot feedback_divider enable bias_gen
-MERGED_VAR := enable
 cell:
-	@[ -n "$(filter $(CELL),$(DRAWN) enable)" ] || { echo "make cell: CELL must be one of $(DRAWN) enable" >&2; exit 1; }
+	@[ -n "$(filter $(CELL),$(LEAVES))" ] || { echo "make cell: CELL must be one of $(LEAVES)" >&2; exit 1; }
 	@[ -d build/layout ] || { echo "make cell: build/layout is missing, run make layout first" >&2; exit 1; }
-	$(call magic_cell,$(CELL))
-	$(if $(filter $(CELL),$(RHIGH_MARKED)),$(KLAYOUT_PYTHON) layout/rhigh_marks.py build/layout/$(CELL).gds)
+	$(call draw_cell,$(CELL))
 
 cell-extracted: cell
-	signoff extract signoff/$(CELL).toml $(CELL) $(if $(filter $(CELL),$(MERGED_VAR)),-D merged=)
-	python3 layout/merge_fingers.py build/extracted/$(CELL).spice build/extracted/$(CELL).merged.spice
+	$(call extract_cell,$(CELL))
 
 # The macro's LVS schematic: the top without its wiring include, which holds ideal
 # capacitors, followed by the seven leaves.

@@ -291,10 +291,20 @@ def trim_code(text, first, name):
     return trim.trim(first[0][0], vouts[0], first[1][0], vouts[1]), vouts
 
 
+def script_file(name, number):
+    """The script that the step writes for run number of a trim deck: run 0 resumes, the others start."""
+    return f"{name}_resume.cir" if number == 0 else f"{name}_run{number}.cir"
+
+
+def pins_set(number, code):
+    """The line that a script echoes once it has set run number's trim pins to code."""
+    return f"trim bench: run {number} at code {code}"
+
+
 def trim_files(name, count):
     """What a trim deck's run writes: the data of each run, then the pause's data, scripts and code."""
-    return ([f"{name}_{number}.txt" for number in range(count)] + [f"{name}_0_trim.txt", f"{name}_resume.cir"]
-            + [f"{name}_run{number}.cir" for number in range(1, count)] + [f"{name}_code.txt"])
+    return ([f"{name}_{number}.txt" for number in range(count)] + [f"{name}_0_trim.txt"]
+            + [script_file(name, number) for number in range(count)] + [f"{name}_code.txt"])
 
 
 def trim_deck_text(first, rest, header, netlist, optran, name):
@@ -318,10 +328,10 @@ def trim_deck_text(first, rest, header, netlist, optran, name):
         if number == 0:
             lines += [f"stop when time > {schedule(first)[3]:.9g}", f"tran 1u {stop:.9g} 0 {MAX_STEP_S:.9g}",
                       f"wrdata {name}_0_trim.txt {nodes}",
-                      f"shell {sys.executable} -m lioq.trim_bench resume {name}_plan.json", f"source {name}_resume.cir"]
+                      f"shell {sys.executable} -m lioq.trim_bench resume {name}_plan.json", f"source {script_file(name, 0)}"]
         else:
             # the options of a run are given here: an option in a sourced script did not take
-            lines += [f"source {name}_run{number}.cir", f"tran 1u {stop:.9g} 0 {MAX_STEP_S:.9g}"]
+            lines += [f"source {script_file(name, number)}", f"tran 1u {stop:.9g} 0 {MAX_STEP_S:.9g}"]
         lines += [f"wrdata {name}_{number}.txt {nodes}"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -345,11 +355,11 @@ def resume(plan_path):
     for number, points in enumerate(runs):
         pins = filled(run_schedule(points, number, first)[2], result.code)
         script = ["*ng_script"] + [f"alter @vtrim{bit}[pwl] = {pwl(corners)}" for bit, corners in enumerate(pins)]
-        script += [f"echo trim bench: run {number} at code {result.code}"]
+        script += [f"echo {pins_set(number, result.code)}"]
         if number == 0:
             # delete takes the pause's stop and the save list, so the save is given again
             script += ["delete all", "save " + " ".join(NODES), "resume"]
-        (folder / (f"{name}_resume.cir" if number == 0 else f"{name}_run{number}.cir")).write_text("\n".join(script) + "\n")
+        (folder / script_file(name, number)).write_text("\n".join(script) + "\n")
     (folder / f"{name}_code.txt").write_text(f"{result.code}\n")
 
 
@@ -407,7 +417,7 @@ def trim_and_hold(first, rest, name):
         for number, (points, text) in enumerate(zip(runs, texts)):
             if text is None:
                 continue
-            if f"trim bench: run {number} at code {result.code}" not in log:
+            if pins_set(number, result.code) not in log:
                 raise BenchError(f"{deck}: run {number} wrote data without its trim pins set; see {deck}.log")
             windows = run_schedule(points, number, first)[0]
             for index, (point, value) in enumerate(zip(points, readings(text, windows, f"{deck}_{number}.txt"))):
