@@ -259,7 +259,7 @@ The planted fault `tests/faults/divider_segment_short.patch` draws XRSP3 at 3.03
 
 ## Running it
 
-Two commands do all the set-up and the work. The first runs the main job, the whole sign-off of every configuration in `signoff/`. The second runs the tests: pytest, then the whole sign-off, then it prints the open items in `signoff/pending` and the CPU and wall time of each sign-off run. CI (`.ci/run`) calls the second. The clean-clone `.ci/run` of commit 763813c, with an empty HOME, printed 7,582 CPU-s (7,505 s user, 77 s system) in 1,490 s of wall time on this machine's 8 cores, with nothing else running, against the target of 10,000 CPU-s. The regulator's configuration took 6,944 CPU-s of it, the macro's 215 CPU-s and the seven leaves' own configurations 22 to 150 CPU-s each. The trim is chosen inside the transient that takes its readings, the model's amplifier runs one transient for each temperature, and each planted fault rebuilds only the leaf that it patches (`doc/notes/cpu-time.md`).
+Two commands do all the set-up and the work. The first runs the main job, the whole sign-off of every configuration in `signoff/`. The second runs the tests: pytest, then the whole sign-off, then it prints the open items in `signoff/pending` and the CPU and wall time of each sign-off run. CI (`.ci/run`) calls the second. The clean-clone `.ci/run` of commit 763813c, with an empty HOME, printed 7,582 CPU-s (7,505 s user, 77 s system) in 1,490 s of wall time on this machine's 8 cores, with nothing else running, against the target of 10,000 CPU-s. The regulator's configuration took 6,944 CPU-s of it, the macro's 215 CPU-s and the seven leaves' own configurations 22 to 150 CPU-s each. The run of commit 5194e65, the same commands written through shared Makefile definitions, printed 6,821 CPU-s and the same table. The trim is chosen inside the transient that takes its readings, the model's amplifier runs one transient for each temperature, and each planted fault rebuilds only the leaf that it patches (`doc/notes/cpu-time.md`).
 
 ```
 make signoff
