@@ -6,8 +6,8 @@ XMt    ntail VBP  VIN VIN sg13_hv_pmos w=1u l=4u    $ one unit, 100 nA static ta
 XMtd   ntail npd  VIN VIN sg13_hv_pmos w=4u l=1u    $ dynamic tail, 1:1 with XMpd
 
 * input pair, VFB on the side that feeds the mirror input
-XM1    nfb  VFB  ntail VIN sg13_hv_pmos w=16u l=2u  $ 32 um2 for offset, weak inversion for gm/I
-XM2    nfa  VREF ntail VIN sg13_hv_pmos w=16u l=2u  $ matched to XM1
+XM1    nfb  VFB  ntail VIN sg13_hv_pmos w=32u l=2u  $ 64 um2, and deep weak inversion so that the sinks and loads refer less offset
+XM2    nfa  VREF ntail VIN sg13_hv_pmos w=32u l=2u  $ matched to XM1
 
 * folding sinks
 XMsa   nfa  VBN  VSS VSS sg13_hv_nmos w=6u l=16u    $ 150 nA static, 100 nA left for the cascode; 96 um2 for offset
@@ -20,15 +20,14 @@ XMca   V1   VBNC nfa VSS sg13_hv_nmos w=32u l=1u    $ wide, so 10 uA of dynamic 
 XMcb   nmir VBNC nfb VSS sg13_hv_nmos w=32u l=1u    $ matched to XMca
 
 * PMOS mirror, plain so that it still carries the full dynamic current at 1.6 V
-XMla   V1   nmir VIN VIN sg13_hv_pmos w=8u l=2u     $ 100 nA static, 14 uA at the fast ceiling; short, so the mirror pole stays high
-XMlb   nmir nmir VIN VIN sg13_hv_pmos w=8u l=2u     $ matched to XMla
+XMla   V1   nmir VIN VIN sg13_hv_pmos w=8u l=3u     $ 100 nA static, 14 uA at the fast ceiling; 3u for offset, no longer so that the mirror pole stays high
+XMlb   nmir nmir VIN VIN sg13_hv_pmos w=8u l=3u     $ matched to XMla
 
 * dynamic bias from a 1:80 copy of MSP
 XMcc   ncp  VBP  VIN VIN sg13_hv_pmos w=3u l=1u     $ ceiling near 1.2 uA on the copy, which the plain PMOS mirror outruns at 1.6 V
 XMcp   nd   V1   ncp VIN sg13_hv_pmos w=1u l=0.4u   $ 1:80 copy of MSP (8 x 10u/0.4u)
 XMnd   nd   nd   VSS VSS sg13_hv_nmos w=4u l=4u     $ copy diode
-XMnt   ncl  nd   VSS VSS sg13_hv_nmos w=16u l=4u    $ 4x the copy toward the tail, so the input pair carries its share
-XMcl   npd  VBN  ncl VSS sg13_hv_nmos w=50u l=4u    $ ceiling near 5 uA on the dynamic tail
+XMnt   npd  nd   VSS VSS sg13_hv_nmos w=16u l=4u    $ 4x the copy toward the tail, so the input pair carries its share; the copy's ceiling bounds it
 XMpd   npd  npd  VIN VIN sg13_hv_pmos w=4u l=1u     $ tail mirror input
 
 * compensation

@@ -301,6 +301,126 @@ cover both supplies.
      - %
      - model
 
+Accuracy
+--------
+
+Before trim the output error at the trim point (27 C, 3.3 V, 1 mA, code 0) is
+set by the error amplifier's input offset, referred to the output by 1 / beta
+(2.4), and by the divider's ratio. The trim corrects an untrimmed error from
+-3.5 % (code +7) to +4.0 % (code -8), so the spread must stay near 0.8 % or
+less for four sigma about the mean to fit inside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sigma of the untrimmed error, 20 transistor samples
+     - Mean
+     - Sigma across the model's 1,000 draws
+   * - tt
+     - 0.694 %
+     - +0.19 %
+     - CI_MODEL_TT
+   * - slow
+     - 0.698 %
+     - +0.18 %
+     - CI_MODEL_SLOW
+   * - fast
+     - 0.693 %
+     - +0.19 %
+     - CI_MODEL_FAST
+
+The transistor figures are the trim bench's signed error at the trim point
+(``trim_point_error_pct``), whose standard deviation the row
+``untrimmed_sigma`` holds to 0.8 %. One of the twenty samples (sample 12,
++2.24 % at tt) sets most of that figure, and the other nineteen give 0.51 %.
+The model's draws take their random offset from twenty samples of the
+amplifier's loop at 27 C and 3.3 V and the divider's from twenty dividers.
+
+The offset comes almost wholly from error_amp. The budget below is from
+``python3 -m lioq.offset_budget`` on the extracted cells: the amplifier's loop
+at 1 mA, 27 C and 3.3 V with the kit's mismatch on one group of error_amp's
+devices at a time and off everywhere else, each figure the rms deviation of the
+offset over fixed seeds. Because the kit draws in netlist order, each group's
+seeds are samples of their own, and the groups' root-sum-square need not equal
+the sigma with every device on.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Devices
+     - Seeds
+     - tt
+     - slow
+     - fast
+   * - dynamic sinks with their diode
+     - XMsad, XMsbd, XMnd
+     - 20 at tt, 10 elsewhere
+     - 1.80 mV
+     - 1.69 mV
+     - 1.71 mV
+   * - mirror loads
+     - XMla, XMlb
+     - 20 at tt, 10 elsewhere
+     - 0.87 mV
+     - 0.84 mV
+     - 0.81 mV
+   * - input pair
+     - XM1, XM2
+     - 10
+     - 0.72 mV
+     -
+     -
+   * - static sinks
+     - XMsa, XMsb
+     - 10
+     - 0.06 mV
+     -
+     -
+   * - cascodes
+     - XMca, XMcb
+     - 10
+     - 0.05 mV
+     -
+     -
+   * - tail and dynamic bias
+     - XMt, XMtd, XMpd, XMnt, XMcc, XMcp
+     - 10
+     - 0.01 mV
+     -
+     -
+   * - root-sum-square of the groups
+     -
+     -
+     - 2.13 mV
+     -
+     -
+   * - every error_amp device
+     -
+     - 20
+     - 2.09 mV
+     -
+     -
+   * - every other block
+     - error_amp without mismatch
+     - 10
+     - 0.01 mV
+     -
+     -
+   * - everything
+     -
+     - 20
+     - 2.06 mV (0.41 %)
+     -
+     -
+
+The sinks that carry the dynamic current lead, because at 1 mA the copy of
+MSP sits at its ceiling and each sink carries six times it, against about two
+times in each side of the input pair. Before the tail's ceiling was removed
+the pair carried only the copy a side, and the same runs gave 3.74 mV for the
+sinks and 3.07 mV for the loads (``doc/notes/offset-budget.md``).
+
 Trim
 ----
 
@@ -549,6 +669,65 @@ Simulation
   (``option maxord=1``) runs through it. The project's own ramp bench does
   this for ramps longer than 10 ms.
 
+Output above the input
+----------------------
+
+Lioq has no device that blocks current from VOUT back into VIN. MP and MSP
+sit in an n-well tied to VIN, so once VOUT is above VIN their junctions on the
+VOUT side are forward biased into the well. If their gates are near VIN or
+below, their channels conduct backwards as well, with VOUT acting as the
+source. No source may hold VOUT above VIN. Where the 1.2 V domain can be held
+up from elsewhere while VIN is down, for example by a second regulator, a
+backup cell or a tester, the integrator must add a blocking device in that
+path.
+
+The backfeed bench (``benches/backfeed.sp``) holds VOUT at 1.2 V through
+1 ohm with EN tied to VSS through 10 kohm. VIN is first held at 0 V through
+1 ohm, then left floating with 1 nF and 1 Mohm to VSS. Each case is a 2 s
+transient from rest, and its figure is the mean over the last half second,
+printed only if it agrees with the half second before within 1 %. The figures
+below are from ``signoff sim signoff/lioq.toml backfeed`` with
+``--corner tt`` and ``--corner fast``, all seven leaves extracted and the nets
+between them loaded with the drawn top's wiring. The slow corner was not run,
+and neither was EN tied to VIN, which would bring EN up with a floating VIN.
+
+.. list-table::
+   :header-rows: 1
+
+   * - VIN
+     - Figure
+     - tt
+     - fast
+   * - Held at 0 V
+     - current from VOUT into VIN
+     - 36.8 mA
+     - 39.1 mA
+   * - Floating
+     - VIN
+     - 0.937 V
+     - 1.049 V
+   * - Floating
+     - current supplied by the source on VOUT
+     - 94.2 uA
+     - 153 uA
+
+With VIN held at 0 V, V1 and V2 are kicked up through the Miller capacitors
+as VOUT rises and then bleed off to VIN within about a second. MSP and MP then
+see about 1.13 V from VOUT to their gates. At tt, 32.4 mA of the 36.8 mA flows
+in the two channels and 4.4 mA in the junctions (28.9 and 2.6 mA in MP, 3.5
+and 1.8 mA in MSP), from the PSP operating-point currents saved in a copy of
+the tt run's deck. Before the gates have bled off the current is lower. A
+first version of the bench, which stopped 400 us after VOUT came up, read
+28.7 mA at tt, so a short test does not show the worst case.
+
+With VIN floating, VIN rises until the reverse current into it meets its load.
+The hold keeps V1 and V2 at VIN, so MP and MSP carry only subthreshold current
+(0.94 uA at tt) and the junctions almost none. Most of the current from the
+source flows in the enable cell's VOUT pull-down, whose switch the off line
+turns on at VIN's level. At tt the node between its resistor and its switch
+sat at 0.23 V, so about 0.97 V fell across the 10 kohm (scratch copy of the
+same deck). The divider's 1.2 Mohm takes another 1 uA.
+
 Error model
 -----------
 
@@ -564,9 +743,16 @@ amplifier's input offset with its bias generator, the second stage, the power
 stage and the overshoot network as its load, carrying 1 mA, at the three
 temperatures and at 1.6 and 3.3 V. At 1 mA the loop is three-stage, so the
 load stages must be real. The random terms come from the same block runs with
-the kit's mismatch and fixed seeds (four samples of the amplifier's loop and
-twenty dividers), and the noise from ``.noise`` of the amplifier's loop and of
-the divider at its tap, times the noise gain 1 / beta. No parameter is fitted
+the kit's mismatch and fixed seeds. A draw's offset deviation from nominal is
+d(T, VIN) = r k(T, VIN) + e(T, VIN). The term r is Gaussian with the rms
+deviation of twenty samples of the amplifier's loop at 27 C and 3.3 V, where
+the trim reads. Four of those samples are also run at every temperature and
+supply, and k is the least-squares slope of their deviation at each point on
+their own deviation at 27 C and 3.3 V, so k is 1 there. The term e is Gaussian
+with the covariance of what the slope leaves in those four samples, and is 0 at
+27 C and 3.3 V. The divider's term comes from twenty dividers, and the noise
+from ``.noise`` of the amplifier's loop and of the divider at its tap, times
+the noise gain 1 / beta. No parameter is fitted
 to the whole regulator's output. The model bench (``lioq/model_bench.py``) then
 runs the whole regulator through the production trim and compares the two at
 the code that the transistors' readings picked, at the two readings, at the
@@ -775,7 +961,8 @@ range.
      - wake-up threshold 266.8 / 315.1 / 264.9 uA
    * - error_amp
      - 106.9 x 47.6 um, 5,088 um2
-     - input pair and static sinks as cross-quads, loads and cascodes a b b a,
+     - static sinks as a cross-quad, input pair a b b a over b a a b, loads and
+       cascodes a b b a,
        dummies at both ends of every row, centroids checked
      - DC gain 59.6 / 65.2 / 54.2 dB
    * - power_stage

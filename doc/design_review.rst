@@ -298,3 +298,86 @@ and run for each so far.
      - ``.ci/run`` prints the CPU time of each configuration, and each change pays for what it adds. The dead_start rows, for example, can take their release from EN, because EN going high is the same start.
      - ``.ci/run``, with a target of at most 10,000 CPU-s
      - Built, and the budget is not met. ``make test`` prints the CPU time of each configuration. The clean-clone ``.ci/run`` of commit 98d1341 took 16,328 CPU-s: 16,039 CPU-s for the regulator's configuration and 31 to 61 s for each of the five drawn cells' own. Two cuts came with the drawn leaves: the loop bench starts the enable cell on, so its operating points take second-order steps, and the drawn cells are simulated with each transistor's fingers merged into one device (``doc/notes/cpu-time.md``). The item stands in ``signoff/pending``. With bias_gen, enable and the macro drawn, the loop and noise benches take their operating-point transients in 50 ns steps instead of 200 ns, which the drawn chains need, and the macro's configuration adds its DRC, LVS, extraction and six transients of the extracted macro (about 100 CPU-s each at tt). The clean-clone run of commit 4c2044a, the first with every leaf drawn, did not end within the CI machine's two hours. Its run folders showed Sparse 1.3's fill-in and the loop bench's four operating points per point as the causes; the regulator's configuration now solves with KLU, the loop bench measures both probes from one S-parameter analysis and its small step at the configuration's tolerance, and the noise bench starts without its supply ramp (``doc/notes/cpu-time.md``). The regulator's configuration still took 19,360 CPU-s in the clean-clone run of commit c794af3 (a 30-minute noise time-out included), about twice the target, and the item stood in ``signoff/pending``. Met since: the trim is chosen inside the transient that takes its readings (three starts from rest a sample instead of four), the model's amplifier runs one transient for each temperature from a supply ramp, and each planted fault rebuilds only the leaf it patches. The clean-clone ``.ci/run`` of commit 763813c printed 7,582 CPU-s in 1,490 s of wall time on 8 cores with nothing else running, 6,944 of them in the regulator's configuration (``doc/notes/cpu-time.md``), and the item has left ``signoff/pending``.
+
+The landed macro was reviewed a seventh time. Its clean-clone ``.ci/run`` and
+runs of held-out cases on the same netlists gave R37 to R40, R46 and R47, and a
+reading of the margin and yield plan, the cells and their notes, worked by hand,
+gave R41 to R45. The last column gives what has been built and run for each.
+R42 to R45 and R47 belong to the margin work that follows, and stand open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 16 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Shown
+   * - R37
+     - At the trim point (27 C, 3.3 V, 1 mA, code 0) the untrimmed error of the 20 trim samples had a standard deviation of 1.33 to 1.57 % at the three corners (the clean-clone run of commit e2a480d), about 7 to 8 mV at the amplifier's input against the plan's 3 mV. The trim corrects -3.5 to +4.0 %, only 2.1 to 2.4 sigma on the high side.
+     - high
+     - Find the group that sets the offset (R41) and bring the sigma to at most 0.8 % at every corner, held by a row.
+     - trim: the signed figure ``trim_point_error_pct``, and the row ``untrimmed_sigma`` on it (samples = 20, statistic = "sigma", max 0.8)
+     - Built. The tail's ceiling XMcl is gone, the input pair is 32u/2u and the mirror loads 8u/3u (``doc/notes/offset-budget.md``). ``signoff sim signoff/lioq.toml trim`` on the redrawn, extracted cell read 0.694, 0.698 and 0.693 % at tt, slow and fast. One sample (12, at +2.24 %) sets most of it, and the other 19 give 0.51 % at tt. The figures of the clean-clone run are in the README.
+   * - R38
+     - The model's random offset rested on four amplifier samples, one of which (10.5 to 12 mV) set the spread of the 1,000 draws, so the trimmed worst read 1.48 to 1.60 % against the stretch row's 0.8 %.
+     - high
+     - At least 20 amplifier samples at 27 C and 3.3 V for the random term, and the temperature and supply shape from fewer, paid for elsewhere.
+     - model at every corner, with its draws' sigma at the trim point (``model_untrimmed_sigma``) beside the trim bench's
+     - Built. Seeds 1 to 4 still run at every supply and temperature, and seeds 5 to 20 run at 27 C and 3.3 V only. A draw's offset is r k(T, VIN) + e(T, VIN), with r from the 20 samples, k the least-squares slope of the four full samples on their own trim-point deviation and e what the slope leaves (``lioq/model.py``). The 16 added samples cost 106.5 CPU-s at tt on the design before this change (``signoff sim signoff/lioq.toml model --corner tt``: 212.3 against 301.4 s).
+   * - R39
+     - The macro's planted slip (VFB's via on the VREF pin line) was caught by ``layout/top_wiring.py``'s own check of merged nets, so ``make layout`` stopped before sign-off's LVS saw it.
+     - medium
+     - The fault draws the macro's GDS without the step that writes the wiring include, and sign-off's LVS catches it.
+     - the macro's configuration, its fault entry (``build = "make top"``, ``fails = "lvs"``)
+     - Built. ``make top`` draws the top alone from the leaves in ``build/layout``. ``signoff run signoff/lioq_ldo.toml --only lvs,faults`` on a copy of the tree passed the clean LVS (346 devices, 10 ports) and caught the slip in ``lvs:lioq_ldo`` (unmatched net vfb). ``layout/top_wiring.py`` run by hand on the patched top still stops with "nets VFB, VREF are joined in the drawn top".
+   * - R40
+     - With VOUT held at 1.2 V from outside, EN low and VIN at 0 V, tens of mA flow from VOUT into VIN, and with VIN floating VIN rises to about 1 V. The datasheet said nothing of it.
+     - medium
+     - A bench that prints the reverse current in both cases, and an application note.
+     - backfeed at tt and fast, its three printed rows of the project's own; the datasheet's section Output above the input
+     - Built. ``signoff sim signoff/lioq.toml backfeed`` read 36.8 and 39.1 mA with VIN at 0 V, and VIN at 0.937 and 1.049 V with the source supplying 94.2 and 153 uA when VIN floats (tt and fast, on the design before this change). Most of the current with VIN at 0 V flows in the channels of MP and MSP, not in their junctions.
+   * - R41
+     - The plan blamed the dynamic sinks and the mirror loads without a measured budget, and a hand estimate from the kit's coefficients gave only about 3.5 mV for all of error_amp.
+     - high
+     - Size the remedy from measured shares, each a sigma over seeds, on the project's netlists before and after the change at tt, slow and fast, and account for the gap between the loop and the regulator.
+     - ``python3 -m lioq.offset_budget``, its tables in ``doc/notes/offset-budget.md`` and the datasheet
+     - Built. Before the change (extracted, commit 396a983) the dynamic sinks gave 3.74 mV and the loads 3.07 mV at tt over 20 seeds, 4.95 mV in root-sum-square of every group and 5.99 mV with every error_amp device. The hand estimate was low because the tail's ceiling held the dynamic tail at 2.4 uA instead of four times the copy, so the pair carried a sixth of a sink's current. After the change the same runs give 1.80 and 0.87 mV, 2.13 mV in all and 2.09 mV with every device, with the named groups within 10 % of that at slow and fast. The regulator's higher figure is mostly sample 12, whose error_amp draws the loop reproduces (9.99 mV).
+   * - R42
+     - The remedies for the offset spend the room that the load step needs: the undershoot at slow moves 0.27 to 0.45 mV for each fF on V1.
+     - high
+     - A budget of 10 fF on V1 shared by every change, and the load step at slow rerun with each.
+     - loop and load_step at slow
+     - This change adds 0.1 fF of wiring on V1 inside error_amp and takes 0.12 fF off it in the top, and leaves the drains on V1 as they were. The undershoot at slow fell from 244.2 to 232.5 mV (``signoff sim signoff/lioq.toml load_step --corner slow``). The rest of the budget belongs to the margin work.
+   * - R43
+     - The plan put MP's late wake at slow on a high I_th. In the loop the unit current is lowest at slow, so I_th is too, and what slows V2 is its pull-down.
+     - medium
+     - Speed V2's pull-down without lowering I_th.
+     - load_step and loop at slow; second_stage's own row
+     - Open. No change yet. The undershoot row of 225 mV at slow is not built yet and stands in ``signoff/pending``.
+   * - R44
+     - The line transient's peak was put on MP's drain junction, which explains about 6 mV of the 124 mV rise.
+     - medium
+     - Measure the currents into VOUT during the edge, then act on the active part.
+     - line_step at slow
+     - Open. No change aimed at it yet. The peak moved with this change, see the README.
+   * - R45
+     - Blanking the discharge alone leaves the fast fall's dip at 1.01 to 1.06 V at slow.
+     - medium
+     - V1 follows a falling VIN through an active pull-down triggered by dVIN/dt, with only a few fF on V1.
+     - fast_fall at every corner
+     - Open. The dip stands in ``signoff/pending``.
+   * - R46
+     - A plain ``op`` of the regulator fails every stepping method, and its fallback transient lands in the dead state, so every analysis starts from rest and the sign-off took 11,643 CPU-s in the clean-clone run of commit e2a480d.
+     - medium
+     - Cut the starts from rest, never rows or samples; each new bench pays for its CPU time.
+     - ``.ci/run`` prints each configuration's CPU time, within 10,000 CPU-s in all
+     - Built. The failure was repeated on the drawn regulator and is in ``doc/notes/op-convergence.md`` (KLU and Sparse 1.3, singular matrix at joints inside bias_gen's rhigh strings, the fallback at VOUT -70 uV and 6 uA). The CPU cuts are in ``doc/notes/cpu-time.md``; the clean-clone figure is in the README.
+   * - R47
+     - The enable cell's on line chatters on a slowly rising EN (five transitions in 6 us at fast).
+     - medium
+     - The hysteresis acts before the sense node can return.
+     - an EN bench with 1 V/ms edges that counts the on line's transitions, with a row at exactly one
+     - Open. Not built yet, and the bench stands in ``signoff/pending``.

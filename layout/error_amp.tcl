@@ -198,7 +198,7 @@ array set net {
     XMsb,d nfb    XMsb,s VSS
     XMsad,d nfa   XMsad,s VSS
     XMsbd,d nfb   XMsbd,s VSS
-    XMnt,d ncl    XMnt,s VSS
+    XMnt,d npd    XMnt,s VSS
     XMnd,d nd     XMnd,s VSS
     XMca,d V1     XMca,s nfa
     XMcb,d nmir   XMcb,s nfb
@@ -218,7 +218,7 @@ proc build {} {
 
     # spines on Metal4, by net
     set ::spine [dict create nfa 41.0 nfb 41.5 V1 61.5 nmir 49.0 ntail 38.2 npd 24.2 \
-                   ncl 4.0 VBN 35.0 nd 62.5 VFB 24.9 VREF 25.4 VBP 63.0 VBNC 64.5]
+                   VBN 35.0 nd 62.5 VFB 24.9 VREF 25.4 VBP 63.0 VBNC 64.5]
 
     # static sinks: cross-quad of 3u/16u units, XMsa and XMsb
     set sx 35.0
@@ -266,8 +266,8 @@ proc build {} {
     set span [wire_row $d_bot VSS $bottom {nfa -0.6 nfb 0.6}]
     bus $span nfa [expr {$dy - 5.64}]
     bus $span nfb [expr {$dy - 4.44}]
-    set span [wire_row $d_mid VSS "" {ncl 0.6 VSS -0.6}]
-    bus $span ncl [expr {$dy + 0.6}]
+    set span [wire_row $d_mid VSS "" {npd 0.6 VSS -0.6}]
+    bus $span npd [expr {$dy + 0.6}]
     bus $span VSS [expr {$dy - 0.6}] [expr {$dx - 19.85}] [expr {$dx + 19.85}]
     foreach x [list [expr {$dx - 19.85}] [expr {$dx + 19.85}]] {
         tap v 3 $x [expr {$dy - 0.6}]
@@ -328,31 +328,16 @@ proc build {} {
     stack 2 3 $x 20.0
     bus [dict create VBNC $x] VBNC 20.0
 
-    # tail limiter XMcl, one 5-finger device in its own ring
-    set lx 12.3
-    set ly 32.8
-    set cell [magic::gencell_makecell sg13g2::sg13_hv_nmos w 10 l 4 nf 5 guard 1 conn_gates 1 viagate 0 doports 0]
-    getcell $cell child 0 0 parent ${lx}um ${ly}um
-    identify XMcl
-    foreach offset {-10.95 -2.19 6.57} {
-        stack 2 3 [expr {$lx + $offset}] [expr {$ly + 1.0}]
-    }
-    foreach offset {-6.57 2.19 10.95} {
-        stack 2 3 [expr {$lx + $offset}] [expr {$ly - 1.0}]
-    }
-    bus [dict create npd [expr {$lx - 10.95}]] npd [expr {$ly + 1.0}]
-    bus [dict create ncl [expr {$lx + 10.95}]] ncl [expr {$ly - 1.0}]
+    # VBN from its pin to the static sinks' spine
     set vbn_y 26.5
-    tap h 2 $lx [expr {$ly - 5.22}]
-    vline metal2 $lx [expr {$ly - 5.02}] [expr {$vbn_y - 0.2}] 0.1
-    stack 2 3 $lx $vbn_y
-    bus [dict create VBN $lx] VBN $vbn_y 0.2
+    bus [dict create VBN 0.2] VBN $vbn_y
 
-    # input pair: cross-quad of 8u/2u units, XM1 on VFB and XM2 on VREF
-    set ix 31.75
+    # input pair: two rows of 8u/2u units in the orders a b b a and b a a b, XM1
+    # on VFB and XM2 on VREF
+    set ix 28.85
     set iy 36.9
-    lassign [quad p input $ix $iy 4.52 2.9 8 2 {dummy XM1 XM2 dummy} {dummy XM2 XM1 dummy} 6.05 9.11] \
-        i_up i_lo top bottom
+    lassign [quad p input $ix $iy 4.52 2.9 8 2 {dummy XM1 XM2 XM2 XM1 dummy} {dummy XM2 XM1 XM1 XM2 dummy} \
+                 8.95 9.11] i_up i_lo top bottom
     set span [wire_row $i_up VIN $top {nfb -1.0 ntail 0 nfa 1.0}]
     foreach {name offset} {nfb -1.0 ntail 0 nfa 1.0} {
         bus $span $name [expr {$iy + 4.52 + $offset}]
@@ -367,25 +352,30 @@ proc build {} {
     foreach name [list [lindex $i_lo 0] [lindex $i_lo end]] {
         tie_gate $name bottom $bottom
     }
-    # gates: the upper row's out at the top, the lower row's at the bottom
-    foreach {name side y_line} [list [lindex $i_up 1] top 46.5 [lindex $i_up 2] top 47.0 \
-                                    [lindex $i_lo 1] bottom 27.25 [lindex $i_lo 2] bottom 27.75] {
-        set x [lindex $::geometry($name) 0]
-        set yg [gate $name $side]
-        set signal [expr {[device_of $name] eq "XM1" ? "VFB" : "VREF"}]
-        set end [expr {$y_line > $yg ? $y_line + 0.2 : $y_line - 0.2}]
-        set start [expr {$y_line > $yg ? $yg - 0.2 : $yg + 0.2}]
-        tap h 2 $x $yg
-        vline metal2 $x $start $end 0.1
-        stack 2 3 $x $y_line
-        hline metal3 $y_line [expr {$x + 0.2}] [expr {[dict get $::spine $signal] - 0.2}]
-        stack 3 4 [dict get $::spine $signal] $y_line
+    # gates: the upper row's out at the top, the lower row's at the bottom, each
+    # on its signal's own Metal3 line
+    set lines {top,XM1 46.5 top,XM2 47.0 bottom,XM1 27.75 bottom,XM2 27.25}
+    foreach {units side} [list [lrange $i_up 1 end-1] top [lrange $i_lo 1 end-1] bottom] {
+        foreach name $units {
+            set x [lindex $::geometry($name) 0]
+            set yg [gate $name $side]
+            set device [device_of $name]
+            set y_line [dict get $lines $side,$device]
+            set xs [dict get $::spine [expr {$device eq "XM1" ? "VFB" : "VREF"}]]
+            set end [expr {$y_line > $yg ? $y_line + 0.2 : $y_line - 0.2}]
+            set start [expr {$y_line > $yg ? $yg - 0.2 : $yg + 0.2}]
+            tap h 2 $x $yg
+            vline metal2 $x $start $end 0.1
+            stack 2 3 $x $y_line
+            hline metal3 $y_line [expr {min($x, $xs) - 0.2}] [expr {max($x, $xs) + 0.2}]
+            stack 3 4 $xs $y_line
+        }
     }
 
-    # PMOS mirror loads: 4u/2u units, XMlb the diode
-    set lx2 47.55
+    # PMOS mirror loads: 4u/3u units, XMlb the diode
+    set lx2 50.55
     set ly2 43.42
-    lassign [ringed_row p loads $lx2 $ly2 2.9 4 2 {dummy XMla XMlb XMlb XMla dummy} 8.95 2.59] loads top
+    lassign [ringed_row p loads $lx2 $ly2 3.9 4 3 {dummy XMla XMlb XMlb XMla dummy} 11.95 2.59] loads top
     set span [wire_row $loads VIN $top {V1 0.5 nmir -0.5}]
     bus $span V1 [expr {$ly2 + 0.5}]
     bus $span nmir [expr {$ly2 - 0.5}]
@@ -450,8 +440,7 @@ proc build {} {
         V1 [expr {$cy + 1.5}] 47.4 \
         nmir [expr {$cy + 0.5}] [expr {$ly2 - 0.5}] \
         ntail [expr {$iy - 4.52}] [expr {$iy + 4.52}] \
-        npd [expr {$ly + 1.0}] [expr {$ty + 0.45}] \
-        ncl $dy [expr {$ly - 1.0}] \
+        npd [expr {$dy + 0.6}] [expr {$ty + 0.45}] \
         VBN $sy $vbn_y \
         nd $nd_y 35.3 \
         VFB 27.75 47.4 \
@@ -467,9 +456,8 @@ proc build {} {
         vline metal1 $x [expr {$sy + 4.09}] [expr {$dy - 7.63}] 0.15
     }
     hline metal1 11.0 [expr {$dx + 19.85}] [expr {$cx - 10.2}] 0.15
-    vline metal1 8.0 [expr {$dy + 7.63}] [expr {$ly - 5.59}] 0.15
-    hline metal1 44.5 [expr {$ix + 6.05}] [expr {$lx2 - 8.95}] 0.15
-    hline metal1 37.0 [expr {$ix + 6.05}] [expr {$tx - 6.2}] 0.15
+    hline metal1 44.5 [expr {$ix + 8.95}] [expr {$lx2 - 11.95}] 0.15
+    hline metal1 37.0 [expr {$ix + 8.95}] [expr {$tx - 6.2}] 0.15
     hline metal1 38.5 [expr {$tx + 6.2}] [expr {$gx - 2.7}] 0.15
     vline metal1 53.0 [expr {$gy + 2.09}] [expr {$ly2 - 2.59}] 0.15
 

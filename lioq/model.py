@@ -167,35 +167,92 @@ def trim_range_pct(divider, temp):
 
 # Mismatch
 
+TRIM_SAMPLES_MIN = 20
+FULL_SAMPLES_MIN = 2
+
+
+def grid_index(axis, value, what):
+    matches = np.flatnonzero(np.abs(axis - value) < 1e-9)
+    if matches.size != 1:
+        listed = ", ".join(f"{point:g}" for point in axis)
+        raise ModelError(f"the trim point's {what} {value:g} is not one of the offset runs' ({listed})")
+    return int(matches[0])
+
+
 @dataclass(frozen=True)
 class Mismatch:
-    """Deviations of fixed-seed block samples from nominal.
+    """Random deviations from nominal of the amplifier's offset and of the divider, from fixed-seed block samples.
 
-    offset: samples x temps x supplies, in volts, on the offset's own grid.
-    divider: samples x codes, relative change of beta, taken at one temperature
-    and applied at all of them, because every piece of the string is the same rhigh.
+    A draw's offset deviation is
+
+        d(T, VIN) = r k(T, VIN) + e(T, VIN)
+
+    r is the deviation at the trim point, Gaussian with sigma_r^2 = mean(r_j^2) over the
+    trim-point samples r_j. The full samples, run at every temperature and supply, give
+    the shape: with D_i(T, VIN) their deviations and d_i = D_i at the trim point,
+    k = sum(d_i D_i) / sum(d_i^2), the least-squares slope through nominal, so k = 1 at
+    the trim point. e is Gaussian with the covariance of the residuals E_i = D_i - k d_i,
+    taken over n - 1 of the n full samples because k used one degree of freedom, and it
+    is zero at the trim point.
+
+    trim_point: r_j in volts. slope: k, temps x supplies. residual: E_i in volts, full samples x
+    temps x supplies, on the offset's own grid. divider: samples x codes, relative change
+    of beta, taken at one temperature and applied at all of them, because every piece of
+    the string is the same rhigh.
     """
-    offset: np.ndarray
+    trim_point: np.ndarray
+    slope: np.ndarray
+    residual: np.ndarray
     divider: np.ndarray
 
     @classmethod
-    def from_samples(cls, nominal_offset, offset_samples, nominal_divider, divider_samples, temp):
-        if not offset_samples or not divider_samples:
-            raise ModelError("mismatch needs at least one sample of the amplifier and one of the divider")
-        offset = np.array([sample.volts - nominal_offset.volts for sample in offset_samples])
-        for sample in offset_samples:
+    def from_samples(cls, nominal_offset, full_samples, trim_samples, trim_at, nominal_divider, divider_samples, temp):
+        """full_samples: Offset runs on the nominal's grid. trim_samples: Vos in volts at trim_at (temp, vin)."""
+        if len(full_samples) < FULL_SAMPLES_MIN:
+            raise ModelError(f"the offset's shape over temperature and supply needs at least {FULL_SAMPLES_MIN} "
+                             f"full amplifier samples, not {len(full_samples)}")
+        if len(trim_samples) < TRIM_SAMPLES_MIN:
+            raise ModelError(f"the random offset needs at least {TRIM_SAMPLES_MIN} amplifier samples at the trim "
+                             f"point, not {len(trim_samples)}")
+        if not divider_samples:
+            raise ModelError("mismatch needs at least one sample of the divider")
+        for sample in full_samples:
             if sample.temps.shape != nominal_offset.temps.shape or np.any(sample.temps != nominal_offset.temps) \
                     or sample.vins.shape != nominal_offset.vins.shape or np.any(sample.vins != nominal_offset.vins):
                 raise ModelError("an offset sample was run at other temperatures or supplies than the nominal runs")
-        nominal = np.array([nominal_divider.ratio(code, temp) for code in CODES])
-        divider = np.array([[sample.ratio(code, temp) for code in CODES] for sample in divider_samples]) / nominal - 1
-        return cls(offset, divider)
+        row = grid_index(nominal_offset.temps, trim_at[0], "temperature")
+        column = grid_index(nominal_offset.vins, trim_at[1], "supply")
+
+        # shape from the full samples
+        full = np.array([sample.volts - nominal_offset.volts for sample in full_samples])
+        at_trim = full[:, row, column]
+        if not np.any(at_trim):
+            raise ModelError("every full amplifier sample reads the nominal offset at the trim point, "
+                             "so the slope over temperature and supply is undefined")
+        slope = np.tensordot(at_trim, full, axes=1) / float(at_trim @ at_trim)
+        # exactly 1 and 0 at the trim point, whatever the rounding of the sums
+        slope[row, column] = 1.0
+        residual = full - at_trim[:, None, None] * slope
+        residual[:, row, column] = 0.0
+
+        nominal = nominal_offset.volts[row, column]
+        trim_point = np.array([finite(value, f"trim-point offset sample {index}")
+                               for index, value in enumerate(trim_samples)])
+        ratio = np.array([nominal_divider.ratio(code, temp) for code in CODES])
+        divider = np.array([[sample.ratio(code, temp) for code in CODES] for sample in divider_samples]) / ratio - 1
+        return cls(trim_point - nominal, slope, residual, divider)
+
+    @property
+    def trim_sigma(self):
+        """sigma_r in volts, about nominal."""
+        return float(np.sqrt(np.mean(self.trim_point ** 2)))
 
     def draws(self, count, seed):
-        """Gaussian draws with the samples' covariance about nominal, as (offset, divider) arrays."""
+        """Gaussian draws about nominal, as (offset, divider) arrays."""
         rng = np.random.default_rng(seed)
-        weights = rng.standard_normal((count, self.offset.shape[0])) / math.sqrt(self.offset.shape[0])
-        offset = np.tensordot(weights, self.offset, axes=1)
+        r = self.trim_sigma * rng.standard_normal(count)
+        weights = rng.standard_normal((count, self.residual.shape[0])) / math.sqrt(self.residual.shape[0] - 1)
+        offset = r[:, None, None] * self.slope + np.tensordot(weights, self.residual, axes=1)
         weights = rng.standard_normal((count, self.divider.shape[0])) / math.sqrt(self.divider.shape[0])
         return offset, weights @ self.divider
 
@@ -204,20 +261,23 @@ class Mismatch:
 class Spread:
     trimmed_error_pct: float
     untrimmed_error_pct: float
+    untrimmed_sigma_pct: float
     codes: np.ndarray
 
 
 def spread(regulator, mismatch, conditions, trim_at, second_code, count, seed):
-    """Worst trimmed and untrimmed error over draws, each trimmed by the production trim at trim_at (temp, vin)."""
+    """Over the draws, each trimmed by the production trim at trim_at (temp, vin): the worst trimmed and untrimmed
+    error over the conditions, and the sigma of the signed untrimmed error at trim_at."""
     offsets, dividers = mismatch.draws(count, seed)
-    trimmed, untrimmed, codes = [], [], []
+    trimmed, untrimmed, at_trim, codes = [], [], [], []
     for offset, divider in zip(offsets, dividers):
         draw = Regulator(regulator.vref, regulator.offset.shifted(offset), regulator.divider.scaled(divider))
         code = production_trim(draw, *trim_at, second_code).code
         codes.append(code)
         trimmed.append(worst_error_pct(draw.vout(code, temp, vin) for temp, vin in conditions))
         untrimmed.append(worst_error_pct(draw.vout(0, temp, vin) for temp, vin in conditions))
-    return Spread(max(trimmed), max(untrimmed), np.array(codes))
+        at_trim.append(error_pct(draw.vout(0, *trim_at)))
+    return Spread(max(trimmed), max(untrimmed), float(np.std(at_trim)), np.array(codes))
 
 
 # Noise

@@ -17,8 +17,11 @@ from lioq.trim_bench import (CLOAD_F, DISCHARGE_REST_V, LOAD_A, LOGIC_HIGH_V, NR
 DIVIDER_WINDOW = (0.39, 0.45)
 NOISE_SWEEP = "dec 20 10 100k"
 
-# Fixed seeds: the amplifier's samples, the divider's samples, the model's draws
+# Fixed seeds: the amplifier's samples, the divider's samples, the model's draws.
+# A full sample's reading at the trim point is a trim-point sample of the same seed,
+# so the trim-point seeds are the full samples' and 16 more, each a single short run.
 AMPLIFIER_SEEDS = (1, 2, 3, 4)
+TRIM_POINT_SEEDS = AMPLIFIER_SEEDS + tuple(range(5, 21))
 DIVIDER_SEED = 101
 DIVIDER_SAMPLES = 20
 DRAWS = 1000
@@ -401,10 +404,10 @@ def judge_amplifier(values, point, name):
     return values["os"]
 
 
-def amplifier_offsets(points, seed):
+def amplifier_offsets(points, seed, name=None):
     """Vos at each (vin, temp, load) point: a transient for each temperature, and the points that one did not read
     run again with the next setting."""
-    name = "amplifier" if seed is None else f"amplifier_seed{seed}"
+    name = name or ("amplifier" if seed is None else f"amplifier_seed{seed}")
     done = {}
     for attempt, run in enumerate(AMPLIFIER_RUNS):
         pending = [[index for index in group if index not in done] for group in amplifier_groups(points)]
@@ -418,6 +421,12 @@ def amplifier_offsets(points, seed):
         raise BenchError(f"ngspice failed or did not settle in {name} at point {missing[0]} with every setting; "
                          f"see {name}_*.log")
     return [judge_amplifier(done[index], point, f"{name} point {index}") for index, point in enumerate(points)]
+
+
+def trim_point_offsets(point, full):
+    """Vos at the trim point for each of TRIM_POINT_SEEDS, where full maps a full sample's seed to its own reading."""
+    return [full[seed] if seed in full else amplifier_offsets([point], seed, f"amplifier_trim_seed{seed}")[0]
+            for seed in TRIM_POINT_SEEDS]
 
 
 def amplifier_noise(point):
@@ -543,16 +552,21 @@ def main():
     offset = model.Offset.from_runs({(temp, vin): vos for (temp, vin), vos
                                      in zip(conditions, amplifier_offsets(points, None))})
     stages.append(("amplifier runs", cpu_s()))
-    offset_samples = [model.Offset.from_runs({(temp, vin): vos for (temp, vin), vos
-                                              in zip(conditions, amplifier_offsets(points, seed))})
-                      for seed in AMPLIFIER_SEEDS]
+    full_samples = {seed: model.Offset.from_runs({(temp, vin): vos for (temp, vin), vos
+                                                  in zip(conditions, amplifier_offsets(points, seed))})
+                    for seed in AMPLIFIER_SEEDS}
     stages.append(("amplifier samples", cpu_s()))
+    trim_point = points[conditions.index((temp_trim, vin_max))]
+    trim_samples = trim_point_offsets(trim_point, {seed: sample.at(temp_trim, vin_max)
+                                                   for seed, sample in full_samples.items()})
+    stages.append((f"{len(trim_samples) - len(full_samples)} trim-point samples", cpu_s()))
     corner_load = LOAD_A + np.interp(corner[1], temps, [string_a[temp] for temp in temps])
     amplifier_sources = amplifier_noise((corner[0], corner[1], corner_load))
     stages.append(("amplifier noise", cpu_s()))
 
     regulator = model.Regulator(vref, offset, divider)
-    mismatch = model.Mismatch.from_samples(offset, offset_samples, divider, dividers, temp_trim)
+    mismatch = model.Mismatch.from_samples(offset, list(full_samples.values()), trim_samples, (temp_trim, vin_max),
+                                           divider, dividers, temp_trim)
 
     # agreement at the transistors' own trimmed code, and at the readings and the range's ends
     result, transistors = regulator_points(vin_min, vin_max, temps, temp_trim)
@@ -563,7 +577,6 @@ def main():
     # draws, noise, trim step
     spread = model.spread(regulator, mismatch, conditions, (temp_trim, vin_max), SECOND_CODE, DRAWS, DRAW_SEED)
     noise = model.output_noise(amplifier_sources + [tap_noise], divider.ratio(0, corner[1]))
-    at_trim = mismatch.offset[:, list(offset.temps).index(temp_trim), list(offset.vins).index(vin_max)]
 
     # curves for the datasheet
     write_curves(regulator, transistors, predicted, amplifier_sources + [tap_noise], divider.ratio(0, corner[1]),
@@ -575,8 +588,9 @@ def main():
         ("model_code", own.code),
         ("trimmed_error_pct", spread.trimmed_error_pct),
         ("untrimmed_error_pct", spread.untrimmed_error_pct),
+        ("untrimmed_sigma_pct", spread.untrimmed_sigma_pct),
         ("offset_mv", 1e3 * offset.at(temp_trim, vin_max)),
-        ("offset_sigma_mv", 1e3 * float(np.sqrt(np.mean(at_trim ** 2)))),
+        ("offset_sigma_mv", 1e3 * mismatch.trim_sigma),
         ("divider_sigma_pct", 100 * float(np.sqrt(np.mean(mismatch.divider[:, model.CODES.index(0)] ** 2)))),
         ("vout_noise_uvrms", 1e6 * noise.total_v),
     ]
@@ -586,6 +600,9 @@ def main():
     for point in sorted(transistors):
         print(f"model bench: code {point[0]:+d}, {point[1]} V, {point[2]:g} C: transistors {transistors[point]:.6f} V, "
               f"model {predicted[point]:.6f} V", file=sys.stderr)
+    for seed, volts in zip(TRIM_POINT_SEEDS, trim_samples):
+        print(f"model bench: amplifier seed {seed} at {temp_trim:g} C, {vin_max} V: offset {volts * 1e3:.4f} mV",
+              file=sys.stderr)
     for (_, before), (stage, after) in zip(stages, stages[1:]):
         print(f"model bench: {stage}: {after - before:.1f} s of ngspice CPU time", file=sys.stderr)
     print(f"model bench: ngspice CPU time {cpu_s():.1f} s", file=sys.stderr)

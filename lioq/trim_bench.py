@@ -526,6 +526,7 @@ def main():
 
     print(f"code = {result.code}")
     print(f"predicted_error_pct = {result.predicted_error_pct:.6g}")
+    print(f"trim_point_error_pct = {100 * (values[(0, vin_max, temp_trim)] / trim.TARGET_V - 1):.6g}")
     print(f"untrimmed_error_pct = {worst_pct(untrimmed):.6g}")
     print(f"trimmed_error_pct = {worst_pct(trimmed):.6g}")
 

@@ -156,25 +156,133 @@ def test_garbled_density_fails():
 
 # Mismatch draws
 
-def test_draws_have_the_samples_spread_and_are_repeatable():
-    nominal = flat_offset()
-    samples = [flat_offset(2e-3), flat_offset(-2e-3)]
+TRIM = (27.0, 3.3)
+ROW, COLUMN = TEMPS.index(TRIM[0]), VINS.index(TRIM[1])
+CONDITIONS = [(temp, vin) for temp in TEMPS for vin in VINS]
+
+
+def offset_grid(volts):
+    """An Offset from {(temp, vin): volts}, zero at the points not given."""
+    return model.Offset.from_runs({point: volts.get(point, 0.0) for point in CONDITIONS})
+
+
+def mismatch(full, trim_point, dividers=None, nominal=None, trim_at=TRIM):
+    return model.Mismatch.from_samples(nominal or flat_offset(), full, trim_point, trim_at, ideal_divider(),
+                                       dividers or [ideal_divider()], 27.0)
+
+
+def alternating(volts, count=20):
+    return [volts if index % 2 == 0 else -volts for index in range(count)]
+
+
+def test_draws_take_their_sigma_from_the_trim_point_samples_and_are_repeatable():
     dividers = [ideal_divider(1.001), ideal_divider(0.999)]
-    mismatch = model.Mismatch.from_samples(nominal, samples, ideal_divider(), dividers, 27.0)
-    offset, divider = mismatch.draws(20000, seed=3)
-    assert np.std(offset[:, 1, 1]) == pytest.approx(2e-3, rel=0.03)
+    samples = mismatch([flat_offset(2e-3), flat_offset(-2e-3)], alternating(3e-3), dividers)
+    assert samples.trim_sigma == pytest.approx(3e-3)
+    offset, divider = samples.draws(20000, seed=3)
+    # the full samples move alike everywhere, so k = 1 and e = 0 at every point
+    assert np.std(offset[:, ROW, COLUMN]) == pytest.approx(3e-3, rel=0.03)
+    assert np.array_equal(offset[:, 0, 0], offset[:, ROW, COLUMN])
     assert np.std(divider[:, CODES.index(0)]) == pytest.approx(1e-3, rel=0.03)
-    again, _ = mismatch.draws(20000, seed=3)
+    again, _ = samples.draws(20000, seed=3)
     assert np.array_equal(offset, again)
 
 
+def test_trim_point_samples_count_about_nominal():
+    nominal = offset_grid({TRIM: 1e-3})
+    full = [offset_grid({TRIM: 3e-3}), offset_grid({TRIM: -1e-3})]
+    samples = mismatch(full, [1e-3 + 4e-3] * 20, nominal=nominal)
+    assert samples.trim_sigma == pytest.approx(4e-3)
+
+
+def test_slope_carries_the_trim_point_deviation_over_temperature_and_supply():
+    # deviations that scale one shape: k is that shape and every residual is zero
+    def shape(temp, vin):
+        return 1 + 0.01 * (temp - 27.0) + 0.2 * (vin - 3.3)
+
+    full = [offset_grid({(temp, vin): d * shape(temp, vin) for temp, vin in CONDITIONS}) for d in (2e-3, -1e-3, 4e-3)]
+    samples = mismatch(full, alternating(3e-3))
+    expected = np.array([[shape(temp, vin) for vin in VINS] for temp in TEMPS])
+    assert samples.slope == pytest.approx(expected)
+    assert np.max(np.abs(samples.residual)) < 1e-15
+    offset, _ = samples.draws(100, seed=4)
+    assert offset == pytest.approx(offset[:, ROW, COLUMN][:, None, None] * expected, abs=1e-15)
+
+
+def test_residual_is_zero_at_the_trim_point_and_spreads_elsewhere():
+    # D = +2 and -2 mV everywhere, and both samples 1 mV higher at 85 C, 1.6 V:
+    # k there is (2 x 3 + (-2) x (-1)) / (2^2 + 2^2) = 1 and both residuals are +1 mV,
+    # a variance of (1 + 1) / (2 - 1) mV^2 on top of sigma_r^2
+    corner = (85.0, 1.6)
+    full = [offset_grid({**{point: d for point in CONDITIONS}, corner: d + 1e-3}) for d in (2e-3, -2e-3)]
+    samples = mismatch(full, alternating(3e-3))
+    row, column = TEMPS.index(corner[0]), VINS.index(corner[1])
+    assert samples.slope[row, column] == pytest.approx(1.0)
+    assert samples.residual[:, row, column] == pytest.approx([1e-3, 1e-3])
+    assert np.all(samples.residual[:, ROW, COLUMN] == 0)
+    offset, _ = samples.draws(20000, seed=6)
+    assert np.var(offset[:, row, column]) == pytest.approx(9e-6 + 2e-6, rel=0.04)
+    assert np.std(offset[:, ROW, COLUMN]) == pytest.approx(3e-3, rel=0.03)
+
+
 def test_spread_of_a_pure_offset_is_trimmed_to_quantisation():
-    mismatch = model.Mismatch.from_samples(flat_offset(), [flat_offset(5e-3)], ideal_divider(), [ideal_divider()], 27.0)
-    spread = model.spread(regulator(), mismatch, [(temp, vin) for temp in TEMPS for vin in VINS],
-                          (27.0, 3.3), -8, count=200, seed=5)
+    samples = mismatch([flat_offset(5e-3), flat_offset(-5e-3)], alternating(5e-3))
+    spread = model.spread(regulator(), samples, CONDITIONS, TRIM, -8, count=200, seed=5)
     # an offset that does not drift leaves at most half a step, 0.25 %
     assert spread.trimmed_error_pct <= 0.25 + 1e-9
     assert spread.untrimmed_error_pct > 1.0
+
+
+def test_untrimmed_sigma_is_the_offset_sigma_through_the_gain():
+    samples = mismatch([flat_offset(5e-3), flat_offset(-5e-3)], alternating(5e-3))
+    spread = model.spread(regulator(), samples, CONDITIONS, TRIM, -8, count=2000, seed=5)
+    # VOUT = 1.2 (1 + Vos / VREF) at code 0, so 5 mV of sigma is 1 %
+    assert spread.untrimmed_sigma_pct == pytest.approx(100 * 5e-3 / VREF, rel=0.05)
+
+
+# Bad mismatch samples
+
+def test_too_few_trim_point_samples_fail():
+    with pytest.raises(ModelError, match="at least 20 amplifier samples at the trim point, not 19"):
+        mismatch([flat_offset(2e-3), flat_offset(-2e-3)], alternating(3e-3, 19))
+
+
+def test_one_full_sample_fails():
+    with pytest.raises(ModelError, match="at least 2 full amplifier samples, not 1"):
+        mismatch([flat_offset(2e-3)], alternating(3e-3))
+
+
+def test_full_sample_on_another_grid_fails():
+    other = model.Offset.from_runs({(temp, vin): 1e-3 for temp in (-40.0, 27.0, 85.0) for vin in VINS})
+    with pytest.raises(ModelError, match="other temperatures or supplies"):
+        mismatch([flat_offset(2e-3), other], alternating(3e-3))
+
+
+@pytest.mark.parametrize("trim_at, message", [((25.0, 3.3), "temperature 25 is not one of the offset runs"),
+                                              ((27.0, 3.0), "supply 3 is not one of the offset runs")])
+def test_trim_point_off_the_grid_fails(trim_at, message):
+    with pytest.raises(ModelError, match=message):
+        mismatch([flat_offset(2e-3), flat_offset(-2e-3)], alternating(3e-3), trim_at=trim_at)
+
+
+@pytest.mark.parametrize("value, message", [(float("nan"), "sample 7 is not finite"),
+                                            ("3m", "sample 7 is not a number")])
+def test_garbled_trim_point_sample_fails(value, message):
+    trim_point = alternating(3e-3)
+    trim_point[7] = value
+    with pytest.raises(ModelError, match=message):
+        mismatch([flat_offset(2e-3), flat_offset(-2e-3)], trim_point)
+
+
+def test_full_samples_at_nominal_on_the_trim_point_fail():
+    with pytest.raises(ModelError, match="slope over temperature and supply is undefined"):
+        mismatch([offset_grid({(85.0, 1.6): 1e-3}), offset_grid({(-20.0, 1.6): 1e-3})], alternating(3e-3))
+
+
+def test_no_divider_sample_fails():
+    with pytest.raises(ModelError, match="at least one sample of the divider"):
+        model.Mismatch.from_samples(flat_offset(), [flat_offset(2e-3), flat_offset(-2e-3)], alternating(3e-3), TRIM,
+                                    ideal_divider(), [], 27.0)
 
 
 # Missing or garbled block results
@@ -237,6 +345,28 @@ def test_divider_ratio_outside_the_window_fails():
 
 def test_words_map_to_twos_complement_codes():
     assert [model_bench.word_code(word) for word in (0, 7, 8, 15)] == [0, 7, -8, -1]
+
+
+def test_trim_point_seeds_hold_the_full_samples_and_enough_others():
+    seeds = model_bench.TRIM_POINT_SEEDS
+    assert len(set(seeds)) == len(seeds) >= model.TRIM_SAMPLES_MIN
+    assert set(model_bench.AMPLIFIER_SEEDS) <= set(seeds)
+
+
+def test_trim_point_runs_only_the_seeds_without_a_full_sample(monkeypatch):
+    runs = []
+
+    def one_point(points, seed, name=None):
+        runs.append((points, seed, name))
+        return [seed * 1e-4]
+
+    monkeypatch.setattr(model_bench, "amplifier_offsets", one_point)
+    point = (3.3, 27.0, 1e-3)
+    full = {seed: -seed * 1e-3 for seed in model_bench.AMPLIFIER_SEEDS}
+    offsets = model_bench.trim_point_offsets(point, full)
+    extra = [seed for seed in model_bench.TRIM_POINT_SEEDS if seed not in full]
+    assert runs == [([point], seed, f"amplifier_trim_seed{seed}") for seed in extra]
+    assert offsets == [full[seed] if seed in full else seed * 1e-4 for seed in model_bench.TRIM_POINT_SEEDS]
 
 
 def test_amplifier_points_run_by_temperature_from_the_highest_supply_down():

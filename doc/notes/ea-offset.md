@@ -8,3 +8,5 @@ The folding sinks were 1.5u/4u and the mirror loads 4u/2u, so their current mism
 
 ## Fix
 The static sinks are 6u/16u (96 um2) and the dynamic sinks and their diode have L = 4u. The mirror loads keep L = 2u, because longer loads cost the inner loop its margin (see loop-damping.md), and are 8u wide (see trim-spread.md). The trim bench gives the spread that remains.
+
+The budget by device group and the later fix are in offset-budget.md.

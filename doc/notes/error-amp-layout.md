@@ -4,14 +4,14 @@ The cell is drawn by `layout/error_amp.tcl` from the kit's generator units, plac
 
 | group | devices | units | order |
 |---|---|---|---|
-| input pair | XM1, XM2 | 2 + 2 of 8u/2u | cross-quad in two rows |
+| input pair | XM1, XM2 | 4 + 4 of 8u/2u | two rows, a b b a over b a a b |
 | static sinks | XMsa, XMsb | 2 + 2 of 3u/16u | cross-quad in two rows |
 | dynamic sinks and copy mirror | XMsad, XMsbd, XMnt, XMnd | 6 + 6 + 4 + 1 of 4u/4u | three rows, point-symmetric about XMnd |
 | NMOS cascodes | XMca, XMcb | 4 + 4 of 8u/1u | a b b a a b b a |
-| PMOS loads | XMla, XMlb | 2 + 2 of 4u/2u | a b b a |
+| PMOS loads | XMla, XMlb | 2 + 2 of 4u/3u | a b b a |
 | tail mirror | XMtd, XMpd | 2 + 2 of 2u/1u | a b b a |
 
-XMcl is one device of five 10u/4u fingers in the generator's own ring, and XMt, XMcc and XMcp share a ring. Cc is one 29u by 29u unit beside the sinks, fed from their nfa bus, and Cm1 is one 12.5u by 12.5u unit at the end of the V1 route. The script stops with an error if the centroids of a group's devices are more than 1 nm apart.
+XMt, XMcc and XMcp share a ring. The tail's ceiling XMcl, five 10u/4u fingers in their own ring west of the input pair, was removed to cut the offset (offset-budget.md), and the input pair grew into its place. Cc is one 29u by 29u unit beside the sinks, fed from their nfa bus, and Cm1 is one 12.5u by 12.5u unit at the end of the V1 route. The script stops with an error if the centroids of a group's devices are more than 1 nm apart.
 
 ## Buses of two groups met at a spine
 The first LVS run found 7 NMOS against 9, with nfa and nfb as one net. The lower nfb bus of the dynamic group and the nfa bus of the cascodes both ran on to the spines at x = 41.0 and 41.5 um, only 0.1 um apart in height, so they overlapped there. The cascodes' nfa and nfb buses now lie at the heights of the dynamic group's lower buses, so buses of one net meet at the spines and buses of different nets keep apart.

@@ -9,7 +9,7 @@ Cascode compensation closes a local loop through MSP, the output, Cc and the fol
 ## Fix
 - The copy of MSP now feeds four times its current into each folding sink, so gmc follows gm_MSP. Cc was 1.1 pF then (1.54 pF since the direct Miller capacitor below).
 - A Miller capacitor from V2 to VOUT closes the inner loop around MP. With 1 pF the V1 margin at 1 mA was 32 deg, with 3 pF 79.6 deg. It is 4 pF since the pull-up on V2 was doubled (see load-step-slow.md), which gave 61.3 deg at 10 mA (`signoff sim` of the loop bench, tt, 3.3 V, 100 pF, schematic).
-- The PMOS mirror loads are 8u/2u with L kept short. At 4u/8u, chosen for offset, the mirror pole dropped the V1 margin at 10 mA from 81 to 45 deg (scratch A/B runs of the loop deck at tt).
+- The PMOS mirror loads were 8u/2u with L kept short. At 4u/8u, chosen for offset, the mirror pole dropped the V1 margin at 10 mA from 81 to 45 deg (scratch A/B runs of the loop deck at tt). They are 8u/3u since the offset budget (offset-budget.md), which cost 1 to 2 deg of all-loop margin at slow.
 
 ## All-loop margin at 0.1 mA with no load capacitor
 The V1 probe gave about 18 deg at 0.1 mA and 0 pF, where the VSNS probe gives 87 deg. With only the parasitic few pF on VOUT, damping needs gmc > gm_MSP Cc^2 / (C_out C1), while the outer loop at no load and 100 pF needs Cc^2 > 3 beta gm1 C1 CL / gm_MSP. C1 and Cc scale both sides alike, and with our currents the two conditions miss each other by a factor of about 20. More folding current would damp it, but it also raises the offset and drift that the sinks' mismatch gives (trim-spread.md). Attempts, each from `signoff sim` of the loop bench at 0.1 mA, 0 pF, 3.3 V on the schematic:

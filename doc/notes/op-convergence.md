@@ -34,3 +34,14 @@ Each point is judged on its second window as before (VOUT within 5 % of its code
 Two settings failed on the way. With 1 us edges on the trim pins, three of the four transients of tt sample 1 stopped with "Timestep too small, trouble with node vin" while a trim pin was still moving, and 10 ns edges ran. A 5 us step bound stopped with the same message 22 us after a code edge of slow sample 20, and 2 us saved only 5 % of the iterations, so the bound is 1 us.
 
 The readings agree with the earlier bench to tens of microvolts. At tt sample 1 every point was within 15 uV of the fresh operating point that the earlier bench read. The points at 1.6 V differ most, because the start-up coupling node of the bias generator (kn) recovers over milliseconds after the supply moves, and a fresh start at 1.6 V and a fall from 3.3 V approach the DC solution from opposite sides. At tt sample 15 and 85 C, VOUT at 1.6 V read 1.195946 V at the end of a fresh start, where the earlier bench read it, and 1.195974 V 80 us after a fall from 3.3 V, where this bench reads it, and both ran to 1.19596 V within 3 ms (scratch runs of the bench's own deck over 3 ms, on the netlists of that `signoff sim` run: extracted core, schematic elsewhere). The two-window check cannot see a drift that slow, and it is under a hundredth of the trim step either way. The comparison over whole samples and the CPU time are in cpu-time.md.
+
+## Plain op on the drawn regulator
+We tried a plain `op` again with every leaf drawn: all seven leaves extracted, and the nets between them loaded with the drawn top's wiring. The deck is the quiescent bench's circuit as `signoff sim signoff/lioq.toml quiescent --corner tt --samples 0` wrote it into its run folder, with VIN at a DC 3.3 V in place of its ramp and `op` in place of the transient, run by hand in a copy of that folder with its `.spiceinit`. The deck is not kept in the project.
+
+| solver | message | stepping | result | CPU time |
+|---|---|---|---|---|
+| KLU | `singular matrix: check node xdut.xbias.net_8_28_51_36` | dynamic gmin, true gmin and source stepping all failed | transient op: VOUT -70.4 uV, 5.97 uA from VIN | 9 s |
+| Sparse 1.3 (`option sparse`) | `singular matrix: check node xdut.xbias.net_9_335_59_2` | all failed | the same to three digits | 155 s |
+| KLU with `rshunt=1e12` | no singular matrix, but some 5,700 warnings from r3_cmc that an inner node of an rhigh body is above vmax | all failed | VOUT -70.7 uV, 6.00 uA | 14 s |
+
+Both nodes are joints inside bias_gen's cascode resistors, between two 87.58 um pieces of XRPC with KLU and between two 85.47 um pieces of XRNC with Sparse 1.3. An earlier try on the drawn leaves named a PSP noise node of a device that is off by design (`n.xdut.xos.x15.nsg13_hv_pmos#NOI`) with both solvers. So the node named moves with the netlist and the solver, but the outcome does not: every stepping method fails, and the fallback transient operating point is the dead state. The reference still reads 112 mV across the degeneration resistor there, against 82.6 mV in the live state of the same bench's transient, but VOUT sits at -70 uV. The benches therefore keep their transients from rest.

@@ -10,3 +10,6 @@ At 1 mA the copy of MSP runs at its ceiling, so the folding sinks carry several 
 1. Static sinks 6u/16u, dynamic sinks at L = 4u: 10 of 60 samples outside 5 % at code 0 (full sign-off run).
 2. The dynamic tail takes four times the copy, with a 5 uA ceiling, and each sink six times, so the cascodes keep four times the copy and the input pair carries twice the copy. At tt, 8 samples gave 0.90 to 2.67 % untrimmed and 0.57 to 1.42 % trimmed (`signoff sim` of the trim bench).
 3. At the fast corner the point at 1.6 V and 85 C still sat 2.4 % above the trim point without any mismatch. There the dynamic current of about 14 uA a side pulled the mirror input down to 0.30 V, and the NMOS cascode on that side had 64 mV across it. The NMOS cascodes are now 32u/1u and the mirror loads 8u/2u. The same point without mismatch then gave 0.13 % trimmed at fast, and the V1 margin at tt, 10 mA rose from 63 to 69 deg.
+
+## Later
+Attempt 2 never gave the pair twice the copy. The tail's ceiling XMcl, with its gate on VBN, held the dynamic tail to 2.4 uA at tt, and the pair carried about the copy a side. The ceiling is gone and the pair is larger since, see offset-budget.md.
