@@ -37,10 +37,11 @@ XRSP7 tap_p6 tap_p7 VSS rhigh w=2u l=3.20u  $ 2.35 kohm
 * Speed-up divider
 * The string carries about 0.4 pF of its own to the substrate, which alone would put the
 * tap's -3 dB point near 1.7 MHz with 33 degrees of lag at 1 MHz. These capacitors take over
-* above a few hundred kHz. Their ratio is 1.22 times 5:7 to cover the string's own
-* capacitance, and both bottom plates sit on low-impedance nodes.
+* above a few hundred kHz, and both bottom plates sit on low-impedance nodes. XCB is sized
+* from start-up runs rather than from the ratio: at 0.88 pF the tap lagged VOUT by about 10 %
+* on a fast rise, and with the input pair's larger gates the start-up peak reached 1.355 V.
 XCT tap_0 VSNS cap_cmim w=22.5u l=22.5u  $ 0.76 pF
-XCB tap_0 VSS cap_cmim w=24.15u l=24.15u  $ 0.88 pF
+XCB tap_0 VSS cap_cmim w=20.5u l=20.5u  $ 0.64 pF, so the tap tracks VOUT on a fast rise
 
 * String below the taps
 XRB0 tap_p7 bot1 VSS rhigh w=2u l=85.14u  $ 60.4 kohm each, eight pieces

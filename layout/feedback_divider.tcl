@@ -380,7 +380,9 @@ proc build {} {
     # Magic's GDS writer crashed (in its cell binning) with both of them placed
     # straight in the top cell, so they sit in a cell of their own at the origin.
     load feedback_divider_speedup
-    foreach {name side y} {XCT 22.5 59.0 XCB 24.15 86.5} {
+    # XCB's lower edge stays at 74.425 um, where the tap_0 strap from XCT meets its top plate
+    set cb 20.5
+    foreach {name side y} [list XCT 22.5 59.0 XCB $cb [expr {74.425 + $cb / 2.0}]] {
         set cell [magic::gencell_makecell sg13g2::cap_cmim w $side l $side nx 1 ny 1 doports 0]
         getcell $cell child 0 0 parent ${cap_x}um ${y}um
         identify $name
@@ -400,7 +402,7 @@ proc build {} {
     stack 2 5 80.0 44.5
     rect metal5 79.7 44.2 80.3 48.0
     tap v 5 $ring_right 86.5
-    rect metal5 [expr {$ring_right - 0.2}] 86.2 58.3 86.8
+    rect metal5 [expr {$ring_right - 0.2}] 86.2 [expr {$cap_x - $cb / 2.0 - 0.13}] 86.8
 
     # ports
     pin VSNS metal2 [expr {$right - 0.5}] 44.36 $right 44.64

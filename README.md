@@ -52,7 +52,7 @@ The datasheet (`doc/datasheet.rst`) gives the trim range and the reason VSNS has
 
 EN low puts Lioq into the dead state that its restart already handles. Every bias line is clamped to a rail, the dead-state detector is held at VSS, the hold keeps V1 and V2 at VIN so that both pass devices are off, and VOUT is pulled to VSS through about 10 kohm. Only the detector's reference stack keeps running, because a switch in it would upset the detector for hundreds of microseconds after a wake. When EN rises, the clamps let go, the detector finds the bias dead and injects, and the regulator comes up as after the release of a dead bias with VIN steady. The TRIM pins read 0000 while the 1.2 V domain is down, so the output comes up at code 0 and takes its trimmed code when that domain writes it again.
 
-The datasheet's sections Power-down and Application notes give the level of every node with EN low, the wake-up figures, the load that the VOUT pull-down puts on a source that holds VOUT up, and why EN must be driven or tied.
+The datasheet's sections Power-down and Application notes give the level of every node with EN low, the wake-up figures, the load that the VOUT pull-down puts on a source that holds VOUT up, and why EN must be driven or tied. Its section Output above the input gives the reverse current into VIN when VOUT is held up while VIN is down: no source may hold VOUT above VIN, or the integrator adds a blocking device.
 
 ![wake-up after 1 ms off](doc/plots/wake.png)
 
@@ -126,7 +126,7 @@ The error model (`lioq/model.py`) predicts the output from the blocks' own runs 
 VOUT(code, T, VIN) = (VREF + Vos(T, VIN)) / beta(code, T)
 ```
 
-beta is the divider's ratio V(VFB)/V(VSNS), from a DC sweep of the divider alone at every code and at -20, 27 and 85 C. Vos is the error amplifier's input offset, from the amplifier with its bias generator and with the second stage, the power stage and the overshoot network as its load carrying 1 mA, at the three temperatures and at 1.6 and 3.3 V. Its loop is closed through an ideal divider, so at 1 mA it runs three-stage as the regulator does. The random terms come from the same runs with the kit's mismatch and fixed seeds (four samples of the amplifier's loop, twenty dividers), and the output noise from the blocks' `.noise` runs times the noise gain 1 / beta. No parameter is fitted to the whole regulator's output.
+beta is the divider's ratio V(VFB)/V(VSNS), from a DC sweep of the divider alone at every code and at -20, 27 and 85 C. Vos is the error amplifier's input offset, from the amplifier with its bias generator and with the second stage, the power stage and the overshoot network as its load carrying 1 mA, at the three temperatures and at 1.6 and 3.3 V. Its loop is closed through an ideal divider, so at 1 mA it runs three-stage as the regulator does. The random terms come from the same runs with the kit's mismatch and fixed seeds (twenty samples of the amplifier's loop at 27 C and 3.3 V, four of which also run at every supply and temperature for the offset's shape, and twenty dividers), and the output noise from the blocks' `.noise` runs times the noise gain 1 / beta. No parameter is fitted to the whole regulator's output.
 
 The model bench (`lioq/model_bench.py`, bench `model`) makes those runs at each corner, draws 1,000 trimmed samples from the model, and runs the whole regulator through the production trim. It compares the two at the code that the transistors' readings picked, at the two trim readings, at the trimmed code over 1.6 and 3.3 V and -20, 27 and 85 C, and at codes -8 and +7 at the temperature and supply extremes, 15 points in all. A short bench (`model_steps`) takes the trim step and range from the divider's runs alone, and the planted divider fault (XRSP3 drawn at 3.03 um for 3.33 um) is caught by its row.
 
@@ -161,18 +161,18 @@ The script counts both power paths from its own geometry with `layout/path_resis
 
 | net | top wiring, fF | to VIN | to VSS | to VOUT |
 |---|---|---|---|---|
-| V1 | 15.68 | 3.14 | 5.80 | 5.81 |
+| V1 | 15.60 | 3.16 | 5.68 | 5.81 |
 | V2 | 5.62 | 2.55 | 2.05 | 0.66 |
 | HOLD | 5.81 | 4.17 | 1.12 | 0.07 |
-| VFB | 3.22 | 0.40 | 2.01 | 0.00 |
-| VBP | 51.80 | 48.94 | 1.38 | 0.33 |
+| VFB | 3.21 | 0.42 | 1.96 | 0.00 |
+| VBP | 51.81 | 48.95 | 1.38 | 0.33 |
 | VBPC | 23.13 | 21.45 | 0.88 | 0.05 |
-| VBPS | 4.78 | 3.40 | 0.97 | 0.06 |
-| VBN | 13.63 | 0.17 | 12.69 | 0.23 |
+| VBPS | 3.62 | 2.25 | 0.97 | 0.06 |
+| VBN | 13.62 | 0.17 | 12.68 | 0.23 |
 | VBNC | 21.67 | 0.24 | 20.54 | 0.05 |
-| VREF | 24.61 | 0.80 | 22.47 | 0.16 |
+| VREF | 24.65 | 0.78 | 22.51 | 0.16 |
 
-The rest of each total is coupling to other nets between the blocks, the largest being V1 to VBP (0.46 fF) and VFB to VREF (0.59 fF). Coupling into VFB and VREF from V2, VIN and VOUT is at most 0.80 fF, under the 5 fF that the plan allows, and the script stops if it is not. The figures are from `make layout` on the drawn macro (Magic's extraction of the top cell, capacitance only; wiring inside a leaf is in that leaf's own extraction).
+The rest of each total is coupling to other nets between the blocks, the largest being VFB to VREF (0.60 fF) and V1 to VBP (0.46 fF). Coupling into VFB and VREF from V2, VIN and VOUT is at most 0.78 fF, under the 5 fF that the plan allows, and the script stops if it is not. The figures are from `make layout` on the drawn macro (Magic's extraction of the top cell, capacitance only; wiring inside a leaf is in that leaf's own extraction).
 
 The macro's own sign-off, `signoff run signoff/lioq_ldo.toml`, runs DRC, LVS, extraction and the LEF check on the top cell, and the load step and the no-load current on the extracted macro, whose benches (`benches/macro/`) include no schematic top. Its planted slip, `tests/faults/macro_vfb_via_on_vref.patch`, puts the via of VFB on the VREF pin line. The fault redraws the top alone from the leaves already built (`make top`), without the step that writes the wiring include, and the macro's LVS catches it. The wiring extraction of the drawn top (`layout/top_wiring.py`) keeps its own check as a guard on its input: it stops `make layout` wherever two of the macro's nets are one.
 
