@@ -12,11 +12,14 @@ draws about 3 uA in all at no load. A 4-bit trim sets the output after one
 measurement at test. EN powers the regulator down. While it is low, every bias
 line sits at a rail, both pass devices are held off and VOUT is pulled to VSS.
 
-Every figure below names the run that made it. The tables of the regulator
+Every figure below names the run that made it. Most tables of the regulator
 are still those of the run of commit 98d1341, before bias_gen, enable and the
-macro were drawn. The section Drawn cells gives the macro's own figures, and
-the README gives the whole table of the clean-clone run of commit d434228, with
-every leaf and the top drawn and extracted. The regulator's tables here come
+macro were drawn. The sections Accuracy, Error model, Output above the input
+and Known limits, and the accuracy rows of the electrical table, are from the
+clean-clone run of commit de8c9b4, with every leaf and the top drawn and
+extracted and the error amplifier redrawn for its offset. The section Drawn
+cells gives the macro's own figures, and the README gives the whole table of
+that run. The regulator's tables here come
 from ``signoff run signoff/lioq.toml`` in the clean-clone ``.ci/run`` of
 commit 98d1341. That run simulates the five drawn leaves (error_amp,
 second_stage, power_stage, overshoot and feedback_divider) from their
@@ -103,7 +106,10 @@ Typical is the tt corner (3.3 V, 27 C). Minimum and maximum are over the tt,
 slow (ss, 1.6 V, -20 C, resistors and capacitors at their worst case) and fast
 (ff, 3.3 V, 85 C, at their best case) corners, and over the mismatch samples
 where a row has them. Every row is from the run of commit 98d1341, with EN
-tied to VIN through 10 kohm where a bench does not drive it. The enable bench
+tied to VIN through 10 kohm where a bench does not drive it, except the rows
+of the output error after and before trim and across the model's draws, which
+are from the clean-clone run of commit de8c9b4 with the redrawn error
+amplifier. The enable bench
 runs at 1.6 and 3.3 V at every corner, so minimum and maximum of the EN rows
 cover both supplies.
 
@@ -128,14 +134,14 @@ cover both supplies.
      - 1 mA, 1.6 to 3.3 V, -20 to 85 C, one trim at 27 C
      -
      -
-     - 0.383 (slow sample 13)
+     - 0.302 (slow sample 11)
      - %
      - trim, 20 samples at each corner, drawn leaves extracted
    * - Untrimmed output error
      - the same at code 0
-     - 0.069
+     - 0.032
      -
-     - 2.37 (fast sample 15)
+     - 2.27 (slow sample 12)
      - %
      - trim, the same 60 samples
    * - Line regulation
@@ -296,8 +302,8 @@ cover both supplies.
    * - Trimmed output error, 1,000 draws
      - as the trimmed output error
      -
-     - 0.414
-     - 0.453 (fast)
+     - 0.352
+     - 0.376 (fast)
      - %
      - model
 
@@ -318,22 +324,24 @@ less for four sigma about the mean to fit inside it.
      - Mean
      - Sigma across the model's 1,000 draws
    * - tt
-     - 0.694 %
-     - +0.19 %
-     - CI_MODEL_TT
+     - 0.688 %
+     - +0.15 %
+     - 0.418 %
    * - slow
-     - 0.698 %
-     - +0.18 %
-     - CI_MODEL_SLOW
+     - 0.692 %
+     - +0.15 %
+     - 0.421 %
    * - fast
-     - 0.693 %
-     - +0.19 %
-     - CI_MODEL_FAST
+     - 0.687 %
+     - +0.15 %
+     - 0.418 %
 
 The transistor figures are the trim bench's signed error at the trim point
 (``trim_point_error_pct``), whose standard deviation the row
 ``untrimmed_sigma`` holds to 0.8 %. One of the twenty samples (sample 12,
-+2.24 % at tt) sets most of that figure, and the other nineteen give 0.51 %.
++2.14 % at tt) sets most of that figure, and the other nineteen give 0.52 %.
+The figures are from the clean-clone run of commit de8c9b4 (transistors,
+extracted leaves, and the model's own draws).
 The model's draws take their random offset from twenty samples of the
 amplifier's loop at 27 C and 3.3 V and the divider's from twenty dividers.
 
@@ -686,9 +694,10 @@ The backfeed bench (``benches/backfeed.sp``) holds VOUT at 1.2 V through
 1 ohm, then left floating with 1 nF and 1 Mohm to VSS. Each case is a 2 s
 transient from rest, and its figure is the mean over the last half second,
 printed only if it agrees with the half second before within 1 %. The figures
-below are from ``signoff sim signoff/lioq.toml backfeed`` with
-``--corner tt`` and ``--corner fast``, all seven leaves extracted and the nets
-between them loaded with the drawn top's wiring. The slow corner was not run,
+below are from the backfeed rows of the clean-clone run of commit de8c9b4 at
+tt and fast, all seven leaves extracted and the nets between them loaded with
+the drawn top's wiring; ``signoff sim`` of the bench on the design before the
+redrawn error amplifier read the same within 0.03 %. The slow corner was not run,
 and neither was EN tied to VIN, which would bring EN up with a floating VIN.
 
 .. list-table::
@@ -759,8 +768,8 @@ the code that the transistors' readings picked, at the two readings, at the
 trimmed code over 1.6 and 3.3 V and -20, 27 and 85 C, and at codes -8 and +7 at
 the temperature and supply extremes.
 
-The figures are from the model bench in the run of commit 98d1341. All but
-the transistors' code are model figures.
+The figures are from the model bench in the clean-clone run of commit
+de8c9b4. All but the transistors' code are model figures.
 
 .. list-table::
    :header-rows: 1
@@ -773,28 +782,28 @@ the transistors' code are model figures.
      - Offset at 27 C, 3.3 V, and its random sigma
      - Output noise
    * - tt
-     - 2.7 uV
+     - 5.7 uV
      - 0, 0
-     - 0.414 %
-     - 2.60 %
-     - 0.36 mV, 2.90 mV
-     - 178.7 uVrms
+     - 0.352 %
+     - 1.68 %
+     - 0.15 mV, 2.06 mV
+     - 89.8 uVrms
    * - slow
-     - 4.8 uV
+     - 5.6 uV
      - 0, 0
-     - 0.406 %
-     - 2.60 %
-     - 0.22 mV, 2.91 mV
-     - 173.6 uVrms
+     - 0.356 %
+     - 1.68 %
+     - 0.10 mV, 2.08 mV
+     - 92.3 uVrms
    * - fast
-     - 5.3 uV
+     - 1.6 uV
      - 0, 0
-     - 0.453 %
-     - 2.62 %
-     - 0.54 mV, 2.92 mV
-     - 201.4 uVrms
+     - 0.376 %
+     - 1.72 %
+     - 0.21 mV, 2.06 mV
+     - 92.1 uVrms
 
-The model and the transistors agree within 5.3 uV over the 15 points at every
+The model and the transistors agree within 5.7 uV over the 15 points at every
 corner, far inside the 5 mV of the specification. That close agreement is
 expected rather than lucky: the amplifier's block run is the regulator's own
 loop with an ideal divider in the divider's place, so what the comparison tests
@@ -802,42 +811,46 @@ is that the divider's runs and the superposition of the two terms hold at every
 code, temperature and supply. A divider ratio 1 % wrong would show as 12 mV,
 because the model is judged at the transistors' code.
 
-The model's untrimmed spread over 1,000 draws, 2.60 to 2.62 %, lies above the
-worst of the trim bench's 60 transistor samples, 2.37 % (0.069 to 2.37 %), as a
-tail of 1,000 draws should lie above one of 60. The amplifier's random offset
-in it, 2.9 mV rms at the input at 27 C and 3.3 V (7.0 mV or 0.58 % at the
-output), comes with the divider's spread, the systematic offset and its drift
-over supply and temperature, and it comes from only four samples of the amplifier's loop, so it is known to about a
-third. The trimmed error over the draws, 0.41 to 0.45 %, is half a step of
-quantisation plus the random drift over supply and temperature, and it meets
-the 0.8 % stretch goal. The transistors' 60 samples gave at most 0.383 %.
+The model's untrimmed spread over 1,000 draws, 1.68 to 1.72 %, lies below the
+worst of the trim bench's 60 transistor samples, 2.27 %, because those include
+sample 12 at every corner, whose amplifier draws sit far out in the tail (the
+section Accuracy). The amplifier's random offset in the draws, 2.06 to 2.08 mV
+rms at the input at 27 C and 3.3 V (0.41 % at the output), comes from twenty
+samples of the amplifier's loop, with the divider's spread (0.10 %), the
+systematic offset and its drift over supply and temperature beside it. The
+trimmed error over the draws, 0.35 to 0.38 %, is half a step of quantisation
+plus the random drift over supply and temperature, and it meets the 0.8 %
+stretch goal. The transistors' 60 samples gave at most 0.302 %.
 
-The model's output noise, 173.6 to 201.4 uVrms, matches the regulator's
-``.noise`` run, 173.9 to 201.4 uVrms. The three largest contributors are the
-error amplifier (88 to 94 % of the noise power), the divider at its tap (6 to
-11 %) and the reference's 20 kohm source (about 0.6 %).
+The model's output noise, 89.8 to 92.3 uVrms, matches the regulator's
+``.noise`` run, 89.8 to 92.1 uVrms. The three largest contributors are the
+error amplifier (59 to 71 % of the noise power), the divider at its tap (27 to
+39 %) and the reference's 20 kohm source (about 2 %). The larger input pair
+took the amplifier's flicker noise down by half.
 
 Known limits
 ------------
 
 - The 4-bit trim spans -4.0 % to +3.5 % of 1.2 V in 0.5 % steps, not
-  +/-4 %. The worst untrimmed error of the 60 transistor samples, 2.37 %, and
-  of the model's 1,000 draws, 2.62 %, lie inside it.
-- The output noise, 173.9 to 201.4 uVrms from 10 Hz to 100 kHz, misses the
-  stretch goal of 150 uVrms. Nine tenths of it is the error amplifier's.
+  +/-4 %. The worst untrimmed error of the 60 transistor samples, 2.27 %, and
+  of the model's 1,000 draws, 1.72 %, lie inside it.
 - After a fall of VIN by 1.3 to 1.7 V in 1 us at no load, VOUT dips to
-  0.939 V at slow (0.982 V at tt) and spends at most 6.5 us outside 2 % of
-  1.2 V. The project's own row asks for at least 1.1 V and is open, with three
-  attempts recorded.
-- The line transient's peak at slow and no load, 1.318 V, is 2 mV under the
+  0.900 V at slow and spends up to 11.7 us outside 2 % of 1.2 V. The
+  project's own rows ask for at least 1.1 V and at most 10 us and are open,
+  with three attempts recorded.
+- The line transient's peak at slow and no load, 1.3167 V, is 3 mV under the
   project's bound of 1.32 V. Rises faster than 1.3 V/us were not simulated.
-- With EN low, VOUT reaches 0.0976 V at fast through a 10 us VIN ramp from
-  0 V and the 4 ms after it, against the project's bound of 0.1 V.
-- A wake 20 us after VIN came up with EN low takes 50.6 us to settle at slow
-  (no load, 0 pF), beyond the 50 us of the project's stretch row. A wake after
-  1 ms off takes at most 46.6 us.
+- With EN low, VOUT reaches 0.209 V at slow (0.189 V at tt and fast) through
+  a 10 us VIN ramp from 0 V and the 4 ms after it, against the project's bound
+  of 0.1 V, which is open.
+- A wake after 1 ms off takes up to 51.6 us to settle at slow, against the
+  project's 50 us, which is open, and a wake 20 us after VIN came up with EN
+  low takes 55.2 us, beyond the 50 us of the project's stretch row.
 - The no-load current is specified at 3.3 V and 27 C. At 85 C it reaches
   about 3.9 uA at tt and 5.5 uA at the fast corner.
+
+The figures of this list are from the clean-clone run of commit de8c9b4, the
+no-load current at 85 C from the run of commit 98d1341.
 
 Drawn cells
 -----------
@@ -964,7 +977,7 @@ range.
      - static sinks as a cross-quad, input pair a b b a over b a a b, loads and
        cascodes a b b a,
        dummies at both ends of every row, centroids checked
-     - DC gain 59.6 / 65.2 / 54.2 dB
+     - DC gain 60.1 / 68.1 / 54.5 dB
    * - power_stage
      - 46.48 x 38.75 um, 1,801 um2
      - MP in two rows of 35 fingers fed from both sides, MSP at the end that

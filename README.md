@@ -60,61 +60,66 @@ EN, VOUT and the reference across the degeneration resistor as EN rises to 0.9 V
 
 ## Results
 
-The table is the one that `signoff run signoff/lioq.toml` wrote to `build/signoff/lioq/spec/table.md` in the `.ci/run` on a clean clone of commit 763813c: all seven leaves extracted from their drawn layouts (capacitance only, each transistor's fingers merged into one device), and the nets between blocks loaded with the drawn top's wiring from `cells/top_wiring.spice`. Every row that it misses stands in `signoff/pending` (below). The run ended with exit code 0: the regulator's configuration in SIGNOFF OPEN with its three planted faults caught, and every other configuration in SIGNOFF PASS. The matrix is solved by KLU except in the noise analyses and the dead start's held operating point, and the loop bench measures both probes from one S-parameter analysis (`doc/notes/cpu-time.md`).
+The table is the one that `signoff run signoff/lioq.toml` wrote to `build/signoff/lioq/spec/table.md` in the `.ci/run` on a clean clone of commit de8c9b4: all seven leaves extracted from their drawn layouts (capacitance only, each transistor's fingers merged into one device), and the nets between blocks loaded with the drawn top's wiring from `cells/top_wiring.spice`. Every row that it misses stands in `signoff/pending` (below). The run ended with exit code 0: the regulator's configuration in SIGNOFF OPEN with its three planted faults caught, and every other configuration in SIGNOFF PASS. The matrix is solved by KLU except in the noise analyses and the dead start's held operating point, and the loop bench measures both probes from one S-parameter analysis (`doc/notes/cpu-time.md`).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| input current at no load, divider included, at 3.3 V and 27 C, taken from a settled transient | at most 4 | 3.0211 | uA | tt | 3.0211 | 3.0211 | met |
-| worst output error against 1.2 V at trim code 0, loads of 0, 1 and 10 mA; within the trim range | at most 3.5 | 0.070833 | % | tt | 0.070833 | 0.070833 | met |
-| worst output error against 1.2 V at trim code 0, loads of 0, 1 and 10 mA; within the trim range | at most 3.5 | 0.12742 | % | fast | 0.030333 | 0.12742 | met |
-| loop broken at the sense pin, at 0, 0.1, 1 and 10 mA, 0 and 100 pF, at both ends of the supply | at least 45 | 58.396 | deg | fast cload=100p iload=0 vdd=3.3 | 58.396 | 88.122 | met |
-| 0 to 10 mA in 1 us with 100 pF, drop below the output before the edge | at most 250 | 244.2 | mV | slow | 227.67 | 244.2 | met |
-| 10 to 0 mA in 1 us with 100 pF, rise above the output before the edge | at most 200 | 148.02 | mV | slow | 96.853 | 148.02 | met |
-| from the start of either edge until the output stays within 1% of its final value | at most 10 | 6.0684 | us | slow | 2.5436 | 6.0684 | met |
-| output at 1.6 V and 10 mA against the output at 3.3 V and 10 mA, at -20 C | at most 1 | 0.017326 | % | slow | 0.017326 | 0.017326 | met |
-| from the start of a 10 us supply ramp, no load, 100 pF, until the output stays within 2% of final | at most 50 | 39.448 | us | slow | 15.148 | 39.448 | met |
-| from the start of the same ramp until the bias generator's reference current stays within 10% of final | at most 50 | 19.348 | us | slow | 11.876 | 19.348 | met |
-| output at 1 mA against 1.2 V after one trim at 27 C, over 1.6 to 3.3 V and -20 to 85 C | at most 1.5 | 0.48437 | % | fast sample 7 | 0.024691 | 0.48437 | met |
-| reported beside the trimmed accuracy: the same conditions at trim code 0; no limit | no limit | 0.50708 | % | tt sample 1 | 0.024691 | 3.4585 | measured (stretch) |
-| trimmed output voltage, model against transistors | at most 5 | 0.015059 | mV | slow | 0.0031374 | 0.015059 | met |
-| worst trimmed error across 1,000 model draws | at most 0.8 | 1.6033 | % | slow | 1.4804 | 1.6033 | missed (stretch) |
-| output noise from 10 Hz to 100 kHz, from .noise, at 1 mA and 100 pF | at most 150 | 201.28 | uVrms | fast | 173.8 | 201.28 | missed (stretch) |
-| every loop at once, broken by a probe at V1 between the error amplifier and the stages it drives | at least 45 | 59.097 | deg | tt cload=0 iload=0 vdd=3.3 | 59.097 | 118.58 | met |
-| ring of the fastest loop mode after a 5 % load step with a 0.5 ns edge, each swing in percent of the one before, which is the overshoot of the matching second-order step | at most 25 | 23.592 | % | slow cload=0 iload=0 vdd=3.3 | 1.7813 | 23.592 | met |
-| input current at no load over 20 fixed-seed mismatch samples, every sample held to the limit | at most 4 | 3.4083 | uA | tt sample 19 | 2.8215 | 3.4083 | met |
-| input current at no load at the slow and fast corners, printed for integrators; the specification sets no limit there | no limit | 1.8163 | uA | slow | 1.8163 | 5.4862 | measured (stretch) |
-| largest excursion of the reference across the degeneration resistor during the 0 to 10 mA step and back, in percent of its settled value | at most 2 | 1.0762 | % | slow | 0.79354 | 1.0762 | met |
-| highest output during the 10 us supply ramp and after it, 10 % above nominal | at most 1.32 | 1.2843 | V | fast | 1.2162 | 1.2843 | met |
-| highest output of either copy, at no load and at 10 mA, through start-up and a fall of VIN from 3.3 to 1.6 V in 10 us | at most 1.32 | 1.2854 | V | fast | 1.221 | 1.2854 | met |
-| from the start of the fall until both outputs stay within 2 % of their final values; printed only if both regulate afterwards | at most 50 | 11.154 | us | slow | 5.6613 | 11.154 | met |
-| highest output after the bias is released from its dead state with VIN already steady | at most 1.32 | 1.2626 | V | fast | 1.2155 | 1.2626 | met |
-| from the release of the dead bias, with VIN steady and no capacitive kick, until the output stays within 2 % of final | at most 50 | 37.029 | us | slow | 16.03 | 37.029 | met |
-| highest output during a supply ramp from 0 V in 1 ms and in 100 ms, no load, 100 pF | at most 1.32 | 1.2402 | V | fast tramp=1m | 1.2175 | 1.2402 | met |
+| input current at no load, divider included, at 3.3 V and 27 C, taken from a settled transient | at most 4 | 3.0292 | uA | tt | 3.0292 | 3.0292 | met |
+| worst output error against 1.2 V at trim code 0, loads of 0, 1 and 10 mA; within the trim range | at most 3.5 | 0.036583 | % | tt | 0.036583 | 0.036583 | met |
+| worst output error against 1.2 V at trim code 0, loads of 0, 1 and 10 mA; within the trim range | at most 3.5 | 0.05575 | % | fast | 0.024333 | 0.05575 | met |
+| loop broken at the sense pin, at 0, 0.1, 1 and 10 mA, 0 and 100 pF, at both ends of the supply | at least 45 | 58.207 | deg | fast cload=100p iload=0 vdd=3.3 | 58.207 | 89.966 | met |
+| 0 to 10 mA in 1 us with 100 pF, drop below the output before the edge | at most 250 | 231.14 | mV | slow | 215.92 | 231.14 | met |
+| 10 to 0 mA in 1 us with 100 pF, rise above the output before the edge | at most 200 | 140.68 | mV | slow | 80.433 | 140.68 | met |
+| from the start of either edge until the output stays within 1% of its final value | at most 10 | 5.767 | us | slow | 2.6549 | 5.767 | met |
+| output at 1.6 V and 10 mA against the output at 3.3 V and 10 mA, at -20 C | at most 1 | 0.0039992 | % | slow | 0.0039992 | 0.0039992 | met |
+| from the start of a 10 us supply ramp, no load, 100 pF, until the output stays within 2% of final | at most 50 | 38.142 | us | slow | 13.319 | 38.142 | met |
+| from the start of the same ramp until the bias generator's reference current stays within 10% of final | at most 50 | 19.344 | us | slow | 11.875 | 19.344 | met |
+| output at 1 mA against 1.2 V after one trim at 27 C, over 1.6 to 3.3 V and -20 to 85 C | at most 1.5 | 0.30211 | % | slow sample 11 | 0.031691 | 0.30211 | met |
+| reported beside the trimmed accuracy: the same conditions at trim code 0; no limit | no limit | 0.052083 | % | tt sample 1 | 0.031691 | 2.2748 | measured (stretch) |
+| trimmed output voltage, model against transistors | at most 5 | 0.0057432 | mV | tt | 0.0015512 | 0.0057432 | met |
+| worst trimmed error across 1,000 model draws | at most 0.8 | 0.37575 | % | fast | 0.35248 | 0.37575 | met (stretch) |
+| output noise from 10 Hz to 100 kHz, from .noise, at 1 mA and 100 pF | at most 150 | 92.089 | uVrms | slow | 89.764 | 92.089 | met (stretch) |
+| standard deviation over the samples of the signed output error at trim code 0, 27 C, 3.3 V and 1 mA | at most 0.8 | 0.69198 | % | slow, sigma of 20 samples | 0.68684 | 0.69198 | met |
+| error model: standard deviation of the signed error at trim code 0, 27 C and 3.3 V across its 1,000 draws, beside the trim bench's sigma over its 20 samples; no limit | no limit | 0.41846 | % | tt | 0.41827 | 0.42097 | measured (stretch) |
+| every loop at once, broken by a probe at V1 between the error amplifier and the stages it drives | at least 45 | 52.421 | deg | slow cload=100p iload=100u vdd=3.3 | 52.421 | 119.22 | met |
+| ring of the fastest loop mode after a 5 % load step with a 0.5 ns edge, each swing in percent of the one before, which is the overshoot of the matching second-order step | at most 25 | 22.046 | % | slow cload=0 iload=0 vdd=3.3 | 1.6249 | 22.046 | met |
+| input current at no load over 20 fixed-seed mismatch samples, every sample held to the limit | at most 4 | 3.2522 | uA | tt sample 19 | 2.8504 | 3.2522 | met |
+| input current at no load at the slow and fast corners, printed for integrators; the specification sets no limit there | no limit | 1.8181 | uA | slow | 1.8181 | 5.4993 | measured (stretch) |
+| largest excursion of the reference across the degeneration resistor during the 0 to 10 mA step and back, in percent of its settled value | at most 2 | 1.0996 | % | slow | 0.75724 | 1.0996 | met |
+| highest output during the 10 us supply ramp and after it, 10 % above nominal | at most 1.32 | 1.242 | V | fast | 1.2021 | 1.242 | met |
+| highest output of either copy, at no load and at 10 mA, through start-up and a fall of VIN from 3.3 to 1.6 V in 10 us | at most 1.32 | 1.2436 | V | fast | 1.2175 | 1.2436 | met |
+| from the start of the fall until both outputs stay within 2 % of their final values; printed only if both regulate afterwards | at most 50 | 10.751 | us | slow | 4.4202 | 10.751 | met |
+| highest output after the bias is released from its dead state with VIN already steady | at most 1.32 | 1.2779 | V | fast | 1.2017 | 1.2779 | met |
+| from the release of the dead bias, with VIN steady and no capacitive kick, until the output stays within 2 % of final | at most 50 | 35.886 | us | slow | 15.559 | 35.886 | met |
+| highest output during a supply ramp from 0 V in 1 ms and in 100 ms, no load, 100 pF | at most 1.32 | 1.2318 | V | fast tramp=1m | 1.2017 | 1.2318 | met |
 | from VIN reaching the low end of the supply range during the ramp until the output stays within 2 % of final, zero where it is in the band by then | at most 50 | 0 | us | tt tramp=1m | 0 | 0 | met |
-| reference across the degeneration resistor 200 us after VIN falls from 3.3 V to vfall in 1 us, against its value before the fall | at most 10 | 0.32274 | % | slow iload=0 vfall=1.6 | 0.14657 | 0.32274 | met |
-| output against 1.2 V 200 us after the same fall | at most 2 | 0.10425 | % | fast iload=10m vfall=1.6 | 0.024083 | 0.10425 | met |
-| highest output through start-up and the same fall, 10 % above nominal | at most 1.32 | 1.2843 | V | fast iload=0 vfall=2.0 | 1.221 | 1.2843 | met |
-| lowest output after the same fall | at least 1.1 | 0.91018 | V | slow iload=0 vfall=1.6 | 0.91018 | 1.1774 | missed |
-| time the output spends outside 2 % of 1.2 V after the same fall | at most 10 | 13.518 | us | slow iload=0 vfall=1.6 | 0.29518 | 13.518 | missed |
-| highest output while VIN falls from 3.3 to 2.0 V in 1 us and rises back in 1 us, 10 % above nominal | at most 1.32 | 1.3248 | V | slow iload=0 | 1.2296 | 1.3248 | missed |
+| reference across the degeneration resistor 200 us after VIN falls from 3.3 V to vfall in 1 us, against its value before the fall | at most 10 | 0.32269 | % | slow iload=0 vfall=1.6 | 0.14648 | 0.32269 | met |
+| output against 1.2 V 200 us after the same fall | at most 2 | 0.061167 | % | fast iload=10m vfall=1.6 | 0.015667 | 0.061167 | met |
+| highest output through start-up and the same fall, 10 % above nominal | at most 1.32 | 1.3136 | V | tt iload=10m vfall=1.6 | 1.2198 | 1.3136 | met |
+| lowest output after the same fall | at least 1.1 | 0.90035 | V | slow iload=0 vfall=1.6 | 0.90035 | 1.18 | missed |
+| time the output spends outside 2 % of 1.2 V after the same fall | at most 10 | 11.736 | us | slow iload=0 vfall=1.6 | 1.0877 | 11.736 | missed |
+| highest output while VIN falls from 3.3 to 2.0 V in 1 us and rises back in 1 us, 10 % above nominal | at most 1.32 | 1.3167 | V | slow iload=0 | 1.2756 | 1.3167 | met |
 | error model: largest deviation of any trim step from 0.5 % of 1.2 V (6.000 mV), from the divider's own runs at every code at -20, 27 and 85 C | at most 0.3 | 0.070847 | mV | fast | 0.0072859 | 0.070847 | met |
-| error model: reported beside its trimmed accuracy, the worst error at trim code 0 across the same 1,000 draws; no limit | no limit | 4.9229 | % | tt | 4.8995 | 4.9641 | measured (stretch) |
-| error model: output noise from 10 Hz to 100 kHz at 1 mA, from the amplifier's and the divider's own .noise runs and the noise gain | at most 150 | 201.39 | uVrms | fast | 173.58 | 201.39 | missed (stretch) |
-| from the start of an EN edge to 0.9 V in 1 us, VIN steady, until the output stays within 2 % of final, zero where it never left; 0 and 10 mA, 0 and 100 pF, after 1 ms and after 2 us with EN low | at most 50 | 52.155 | us | slow | 17.724 | 52.155 | missed |
-| the same settling for an EN edge 20 us after VIN came up with EN low, printed beside the wake-up rows | at most 50 | 55.694 | us | slow | 17.443 | 55.694 | missed (stretch) |
-| highest output after each EN edge of the wake bench, the one 20 us after VIN came up included, 10 % above nominal | at most 1.32 | 1.2395 | V | fast | 1.2055 | 1.2395 | met |
-| input current with EN low at no load, with VOUT free and with VOUT held at 1.2 V through 1 kohm, the worse of the two, from the last millisecond of a 4 ms transient | at most 20 | 10.242 | nA | tt | 10.242 | 10.242 | met |
-| the same input current with EN low at the slow and fast corners, printed for integrators | no limit | 2.5312 | nA | slow | 2.5312 | 23.895 | measured (stretch) |
-| output 200 us after EN falls, no load, 100 pF | at most 0.1 | 9.959e-05 | V | fast | 7.1039e-08 | 9.959e-05 | met |
-| highest output through a 10 us VIN ramp from 0 V with EN low and for 4 ms after it, no load, 100 pF | at most 0.1 | 0.20878 | V | slow | 0.18879 | 0.20878 | missed |
+| error model: reported beside its trimmed accuracy, the worst error at trim code 0 across the same 1,000 draws; no limit | no limit | 1.6799 | % | tt | 1.6799 | 1.7208 | measured (stretch) |
+| error model: output noise from 10 Hz to 100 kHz at 1 mA, from the amplifier's and the divider's own .noise runs and the noise gain | at most 150 | 92.325 | uVrms | slow | 89.843 | 92.325 | met (stretch) |
+| from the start of an EN edge to 0.9 V in 1 us, VIN steady, until the output stays within 2 % of final, zero where it never left; 0 and 10 mA, 0 and 100 pF, after 1 ms and after 2 us with EN low | at most 50 | 51.625 | us | slow | 16.917 | 51.625 | missed |
+| the same settling for an EN edge 20 us after VIN came up with EN low, printed beside the wake-up rows | at most 50 | 55.152 | us | slow | 16.701 | 55.152 | missed (stretch) |
+| highest output after each EN edge of the wake bench, the one 20 us after VIN came up included, 10 % above nominal | at most 1.32 | 1.2309 | V | fast | 1.2009 | 1.2309 | met |
+| input current with EN low at no load, with VOUT free and with VOUT held at 1.2 V through 1 kohm, the worse of the two, from the last millisecond of a 4 ms transient | at most 20 | 10.243 | nA | tt | 10.243 | 10.243 | met |
+| the same input current with EN low at the slow and fast corners, printed for integrators | no limit | 2.5389 | nA | slow | 2.5389 | 23.953 | measured (stretch) |
+| output 200 us after EN falls, no load, 100 pF | at most 0.1 | 9.9597e-05 | V | fast | 6.9731e-08 | 9.9597e-05 | met |
+| highest output through a 10 us VIN ramp from 0 V with EN low and for 4 ms after it, no load, 100 pF | at most 0.1 | 0.2088 | V | slow | 0.18871 | 0.2088 | missed |
 | EN level at which the on line rises, on a 20 V/s ramp after a supply ramp with EN low; printed only if ON and OFF reached their rails both ways | at most 0.9 | 0.83869 | V | slow vdd=3.3 | 0.48965 | 0.83869 | met |
 | EN level at which the on line falls, on the same ramp back down | at least 0.4 | 0.4267 | V | fast vdd=1.6 | 0.4267 | 0.74663 | met |
 | rising less falling EN threshold | at least 50 | 60.376 | mV | slow vdd=1.6 | 60.376 | 113.61 | met |
 | current of the enable cell with EN high, VIN and EN pin together, the higher of EN at VIN and at 0.9 V, each averaged over the last 300 us of a 500 us hold | at most 50 | 28.725 | nA | slow vdd=3.3 | 3.8386 | 28.725 | met |
+| current from VOUT into VIN, with VOUT held at 1.2 V through 1 ohm, EN low and VIN held at 0 V through 1 ohm; MP and MSP conduct backwards, and their drain junctions to the well are forward biased | no limit | 36.772 | mA | tt | 36.772 | 39.07 | measured (stretch) |
+| VIN with the same VOUT and EN low, VIN left with 1 nF and 1 Mohm to VSS | no limit | 0.93678 | V | tt | 0.93678 | 1.0489 | measured (stretch) |
+| current that the source holding VOUT supplies while VIN floats as above | no limit | 94.189 | uA | tt | 94.189 | 153.2 | measured (stretch) |
 
-The rows "trimmed output voltage, model against transistors", "worst trimmed error across 1,000 model draws" and the three rows whose text begins with "error model" are figures of the error model (below); the agreement row compares it with the transistors. Every other row is from the transistors.
+The rows "trimmed output voltage, model against transistors", "worst trimmed error across 1,000 model draws" and the four rows whose text begins with "error model" are figures of the error model (below); the agreement row compares it with the transistors. Every other row is from the transistors.
 
-Rows of the project's own: all-loop margin, ring after a small load step, no-load current over 20 mismatch samples and at slow and fast, reference excursion during the load step, the peaks and recovery times of the supply ramp, the supply fall, the dead start and the slow ramps, the fast supply fall, the line transient, the model's trim step, untrimmed spread and noise, and the power-down rows (EN levels and the enable cell's current, wake-up settling and peak, the output and the input current with EN low). Five items stand in `signoff/pending`, each with its figure from this run and its attempts. After a 1 us fall of VIN to 1.6 V at no load the output dips to 0.910 V at slow against the row's 1.1 V, and stays outside 2 % for 13.52 us against 10 us, after three recorded attempts on that dip (`doc/notes/fast-fall-dip.md`). The line transient's peak at slow and no load is 1.3248 V against 1.32 V: VOUT rises with VIN through MP's drain junction to its well during the rising edge (`doc/notes/line-step-peak.md`). The wake after 1 ms with EN low settles in 52.16 us at slow against 50 us (`doc/notes/bias-gen-layout.md`), and the output through a 10 us supply ramp with EN low reaches 0.209 V at slow against 0.1 V (`doc/notes/off-state-ramp.md`). Stretch rows missed: the wake 20 us after the supply came up (55.69 us at slow against 50 us), the output noise (201 uVrms at fast against 150 uVrms) and the model's trimmed error over its 1,000 draws. The thinnest margins among the rows met are the undershoot of the load step at slow (244.2 mV against 250 mV), the ring at slow, no load, 0 pF, 3.3 V (23.59 % against 25 %) and the falling EN threshold at fast and 1.6 V (0.427 V against 0.4 V). The trimmed accuracy over 20 samples at each corner is at most 0.484 % against 1.5 %.
+Rows of the project's own: all-loop margin, ring after a small load step, no-load current over 20 mismatch samples and at slow and fast, reference excursion during the load step, the peaks and recovery times of the supply ramp, the supply fall, the dead start and the slow ramps, the fast supply fall, the line transient, the spread of the untrimmed error at the trim point, the model's trim step, untrimmed spread and sigma and noise, the power-down rows (EN levels and the enable cell's current, wake-up settling and peak, the output and the input current with EN low) and the reverse current with VOUT held up from outside. Four rows stand in `signoff/pending` with their figures from this run and their attempts, beside three parts of the margin plan that are not built yet. After a 1 us fall of VIN to 1.6 V at no load the output dips to 0.900 V at slow against the row's 1.1 V, and stays outside 2 % for 11.74 us against 10 us, after three recorded attempts on that dip (`doc/notes/fast-fall-dip.md`). The wake after 1 ms with EN low settles in 51.63 us at slow against 50 us (`doc/notes/bias-gen-layout.md`), and the output through a 10 us supply ramp with EN low reaches 0.209 V at slow against 0.1 V (`doc/notes/off-state-ramp.md`). Stretch rows missed: the wake 20 us after the supply came up (55.15 us at slow against 50 us). The untrimmed error at the trim point has a standard deviation of 0.687 to 0.692 % over the 20 samples against the row's 0.8 %, and the model's 1,000 draws give 0.418 to 0.421 % (`doc/notes/offset-budget.md`). The thinnest margins among the rows met are the line transient's peak at slow and no load (1.3167 V against 1.32 V), the fast fall's peak at tt and 10 mA (1.3136 V against 1.32 V), the ring at slow, no load, 0 pF, 3.3 V (22.05 % against 25 %) and the falling EN threshold at fast and 1.6 V (0.427 V against 0.4 V); the undershoot of the load step at slow reads 231.1 mV against 250 mV. The trimmed accuracy over 20 samples at each corner is at most 0.302 % against 1.5 %.
 
 The three planted circuit faults are the pull-down on VOUT drawn at 0.4u for 4u (caught by the no-load current), the divider segment XRSP3 drawn at 3.03 um for 3.33 um (caught by the model's trim step) and the switch in XMI2's source gated by OFF where ON was meant (caught by the input current with EN low, 25.3 uA against 20 nA at tt in a single `signoff sim` of the patched copy).
 
@@ -132,11 +137,11 @@ The model bench (`lioq/model_bench.py`, bench `model`) makes those runs at each 
 
 | corner | model against transistors | trim code, transistors and model | trimmed / untrimmed over 1,000 draws | largest step deviation | output noise (model) |
 |---|---|---|---|---|---|
-| tt | 2.7 uV | 0, 0 | 0.414 % / 2.60 % | 0.007 mV | 178.7 uVrms |
-| slow | 4.8 uV | 0, 0 | 0.406 % / 2.60 % | 0.044 mV | 173.6 uVrms |
-| fast | 5.3 uV | 0, 0 | 0.453 % / 2.62 % | 0.071 mV | 201.4 uVrms |
+| tt | 5.7 uV | 0, 0 | 0.352 % / 1.68 % | 0.007 mV | 89.8 uVrms |
+| slow | 5.6 uV | 0, 0 | 0.356 % / 1.68 % | 0.044 mV | 92.3 uVrms |
+| fast | 1.6 uV | 0, 0 | 0.376 % / 1.72 % | 0.071 mV | 92.1 uVrms |
 
-The figures are from the clean-clone run above, and every one but the transistors' code is a model figure. The amplifier gives 88 to 94 % of the output noise power, the divider 5 to 11 % and the reference's 20 kohm source about 0.6 %. The datasheet compares the model's spreads and noise with the transistors.
+The figures are from the clean-clone run above, and every one but the transistors' code is a model figure. The amplifier gives 59 to 71 % of the output noise power, the divider 27 to 39 % and the reference's 20 kohm source about 2 %; the amplifier's share fell with the larger input pair. The datasheet compares the model's spreads and noise with the transistors.
 
 ## Drawn cells
 
@@ -194,13 +199,13 @@ The row is bounded to 100 uA to 1 mA at every corner. The regulator's benches no
 
 ![error_amp layout](doc/plots/error_amp_layout.png)
 
-Its own sign-off, `signoff run signoff/error_amp.toml`, ended in SIGNOFF PASS in the CI run named below: no DRC violation in the kit's KLayout deck, an LVS match and 353.8 fF of extracted wiring capacitance. Its row is the open-loop DC gain from VREF to V1 with V1 on the MSP gate, VOUT held at 1.2 V, MSP at 1.1 uA and the bias from ideal 100 nA unit currents. It is bounded at 50 dB from the plan's systematic-error budget, and a stretch row keeps the first target of 60 dB, which the extracted cell misses at tt and fast because the plain PMOS mirror's output conductance sets the gain (`doc/notes/error-amp-gain.md`).
+Its own sign-off, `signoff run signoff/error_amp.toml`, ended in SIGNOFF PASS in the CI run named below: no DRC violation in the kit's KLayout deck, an LVS match of 19 devices and 10 ports and 344.0 fF of extracted wiring capacitance. Its row is the open-loop DC gain from VREF to V1 with V1 on the MSP gate, VOUT held at 1.2 V, MSP at 1.1 uA and the bias from ideal 100 nA unit currents. It is bounded at 50 dB from the plan's systematic-error budget, and a stretch row keeps the first target of 60 dB, which the extracted cell misses at fast (tt reads 60.1 dB since the loads are 8u/3u) because the plain PMOS mirror's output conductance sets the gain (`doc/notes/error-amp-gain.md`).
 
 | corner | DC gain, extracted |
 |---|---|
-| tt, 3.3 V, 27 C | 59.6 dB |
-| slow, 1.6 V, -20 C | 65.2 dB |
-| fast, 3.3 V, 85 C | 53.9 dB |
+| tt, 3.3 V, 27 C | 60.1 dB |
+| slow, 1.6 V, -20 C | 68.1 dB |
+| fast, 3.3 V, 85 C | 54.5 dB |
 
 Once power_stage, overshoot and feedback_divider were drawn, the ring at slow, no load, 0 pF and 3.3 V read 25.9 % against the row's 25 % (`signoff sim signoff/lioq.toml loop --corner slow --at cload=0 --at iload=0 --at vdd=3.3`). Most of the rise came with the drawn power stage, whose extraction puts 189 fF between VIN and VOUT where the schematic carried a 50 fF estimate. A larger Cm1 damps the ring but couples more of a rising VIN into VOUT: at 13 um and 13.5 um the ring read 24.6 % and 23.3 %, and the line transient's peak at slow 1.324 V and 1.329 V against its row's 1.32 V, where 12.5 um gives 1.319 V. No size meets both rows, so Cm1 stays at 12.5 um, and a 31 fF capacitor from V1 to VIN in power_stage (XCv1) damps the ring instead: 24.3 % at the same point, with the line transient's peak at 1.318 V and the undershoot at slow 238.9 mV (`doc/notes/loop-damping.md`, its last part).
 
@@ -259,7 +264,7 @@ The planted fault `tests/faults/divider_segment_short.patch` draws XRSP3 at 3.03
 
 ## Running it
 
-Two commands do all the set-up and the work. The first runs the main job, the whole sign-off of every configuration in `signoff/`. The second runs the tests: pytest, then the whole sign-off, then it prints the open items in `signoff/pending` and the CPU and wall time of each sign-off run. CI (`.ci/run`) calls the second. The clean-clone `.ci/run` of commit 763813c, with an empty HOME, printed 7,582 CPU-s (7,505 s user, 77 s system) in 1,490 s of wall time on this machine's 8 cores, with nothing else running, against the target of 10,000 CPU-s. The regulator's configuration took 6,944 CPU-s of it, the macro's 215 CPU-s and the seven leaves' own configurations 22 to 150 CPU-s each. The run of commit 5194e65, the same commands written through shared Makefile definitions, printed 6,821 CPU-s and the same table. The trim is chosen inside the transient that takes its readings, the model's amplifier runs one transient for each temperature, and each planted fault rebuilds only the leaf that it patches (`doc/notes/cpu-time.md`).
+Two commands do all the set-up and the work. The first runs the main job, the whole sign-off of every configuration in `signoff/`. The second runs the tests: pytest, then the whole sign-off, then it prints the open items in `signoff/pending` and the CPU and wall time of each sign-off run. CI (`.ci/run`) calls the second. The clean-clone `.ci/run` of commit de8c9b4, with an empty HOME, printed 8,694 CPU-s (8,608 s user, 86 s system) in 1,640 s of wall time on this machine's 8 cores, with nothing else running, against the target of 10,000 CPU-s. The regulator's configuration took 7,984 CPU-s of it, the macro's 177 CPU-s and the seven leaves' own configurations 25 to 211 CPU-s each. The trim is chosen inside the transient that takes its readings, the model's amplifier runs one transient for each temperature, and each planted fault rebuilds only the leaf that it patches (`doc/notes/cpu-time.md`). Against the run of commit 5194e65 (6,821 CPU-s) the regulator's configuration grew by 1,800 CPU-s: the model's sixteen added samples of the amplifier's loop and the backfeed bench account for about 400 of them, and the rest came with the redrawn error amplifier, whose trim and loop transients take longer (not traced further).
 
 ```
 make signoff
@@ -278,7 +283,7 @@ The project needs `signoff`, the sign-off tool installed on this machine (`signo
 |---|---|
 | cells/ | one subcircuit a file, the top `lioq_ldo.spice`, and `top_wiring.spice`, the capacitance of the nets between blocks in the drawn macro, which `make layout` generates and the top and the loop bench include |
 | benches/ | ngspice decks, one a locked row group, with `fixture.inc` and the regulation check `alive.inc`; `dev/` holds the blocks' own first benches, `blocks/` the bench of each drawn block's one row, and `macro/` the extracted macro's benches with their own fixture |
-| lioq/ | `trim.py`, the production trim, `trim_bench.py`, the trim command bench, `model.py`, the error model, and `model_bench.py`, its command bench |
+| lioq/ | `trim.py`, the production trim, `trim_bench.py`, the trim command bench, `model.py`, the error model, `model_bench.py`, its command bench, and `offset_budget.py`, the error amplifier's offset by device group (an analysis command, not part of the sign-off) |
 | signoff/ | the regulator's configuration, one for each drawn cell, the macro's (`lioq_ldo.toml`), the locked limits (a copy) and the open items |
 | tests/ | pytest, with the inputs it writes in `tests/cases/`, and the planted faults in `tests/faults/` |
 | layout/ | the Magic scripts of the seven drawn cells and of the macro (`lioq_ldo.tcl`), `draw.tcl` with the drawing procedures that they source, `path_resistance.tcl`, which counts the resistance and current density of a power path for the power_stage and macro scripts, `top_wiring.py`, which writes the wiring include from the macro's extraction, `merge_fingers.py`, which merges the fingers of each transistor in a drawn cell's extracted netlist into one device for the regulator's rows (`make extracted`), `rhigh_marks.py`, which adds nSD and EXTBlock over the rhigh bodies of a GDS that Magic wrote, and `plot_layout.py`, which draws a built GDS to a PNG |

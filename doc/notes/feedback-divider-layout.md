@@ -58,3 +58,6 @@ VIN reaches TopMetal1 below the last shifter. When the rows moved 11 um apart (s
 With the first drawn version, the regulator's regulation bench at slow (`signoff sim signoff/lioq.toml regulation --corner slow`) stopped with "Timestep too small" 5.94 us into the supply ramp, trouble with node vref. At that point VIN was 0.95 V and VFB was falling from about 0.69 V. The schematic top with the same divider schematic, Cw_vfb removed, ran (0.0293 %). The extracted cell had 7.4 to 7.6 fF between each bitK and bitK_n, because their tracks in the shifter ran side by side 0.6 um apart. Until VOUT comes up, bitK is held only by its capacitances, against the preset that lifts bitK_n with VIN, so that coupling lifts bitK. At VIN = 0.95 V, bit0 stood at 0.32 V, against 0.18 V on the schematic.
 
 Taking only those four capacitors out of the extracted netlist let the run through. Taking out all of the divider's wiring capacitance, or zeroing its junction areas, did as well, so the stall is as sensitive as the start-up stalls in `timestep.md`. Adding 10 fF on VFB did not help. The shifters now keep the tracks of bit and bit_n 1.6 um and 1.8 um apart, with trim_n's riser between their risers. The coupling fell to 2.0 to 2.2 fF, bit0 stands at 0.26 V at the same point, and the bench ran, with 0.0293 % at slow, as before the cell was drawn.
+
+## XCB made smaller
+XCB went from 24.15u to 20.5u (0.88 to 0.64 pF) once the error amplifier's input pair doubled, because the tap lagged VOUT on the fast rises of start-up and the peaks at fast passed 1.32 V (offset-budget.md, its last section). The capacitor keeps its lower edge at 74.425 um, where the TopMetal1 strap from XCT's top plate meets it, so its centre moved down with its size, and the Metal5 line to its bottom plate still ends 0.13 um short of the top plate's left edge, on the bottom plate's margin, as it did before.

@@ -63,24 +63,28 @@ The same command on the redrawn cell (`build/offset_budget/after_tt_extracted.md
 The schematics give 2.89 mV for every error_amp device over the same 20 seeds (`after_tt_schematic.md`), against 2.09 mV extracted. Their 90 % intervals are 2.30 to 3.92 and 1.67 to 2.84 mV, and the linear budget of the new cell, 2.35 mV at tt, lies in both.
 
 ## The regulator against the loop
-The trim bench's new figure `trim_point_error_pct` is the signed error at the trim point, and the row `untrimmed_sigma` holds its standard deviation over the 20 samples at 0.8 %. With this change it reads 0.694 % at tt and 0.698 % at slow (`signoff sim signoff/lioq.toml trim` at each corner; extracted leaves and the drawn top's wiring). That is well above the loop's 0.41 %, and most of it is one sample. Sample 12 reads +2.24 % at tt and +2.26 % at slow, and without it the other 19 give 0.51 % at tt.
+The trim bench's new figure `trim_point_error_pct` is the signed error at the trim point, and the row `untrimmed_sigma` holds its standard deviation over the 20 samples at 0.8 %. With this change it read 0.694, 0.698 and 0.693 % at tt, slow and fast (`signoff sim signoff/lioq.toml trim` at each corner; extracted leaves and the drawn top's wiring), and with the divider's XCB at 0.64 pF (the last section) 0.688, 0.692 and 0.687 % in the clean-clone run of commit de8c9b4. That is well above the loop's 0.41 %, and most of it is one sample. Sample 12 reads +2.24 % at tt in the first runs and +2.14 % in the clean-clone run, and without it the other 19 give 0.51 and 0.52 %.
 
 Three scratch runs located the difference. The regulator alone at the trim point over the same 20 seeds reproduced the trim bench's readings. With mismatch only in error_amp (which changes its draws) it gave 0.55 % over 16 seeds that ran, and with mismatch only in the other blocks 0.06 % over 11. Then the loop was built with the regulator's instance order (enable, bias_gen, then error_amp), so that error_amp draws what it draws in the regulator. With sample 12's header it read 9.99 mV, +2.0 % at the output, and printed the same draws as the regulator (XMsad's delvto -1.99 mV). The divider supplies the rest. So sample 12 is the amplifier's own mismatch and not a mechanism of the regulator: its two dynamic sinks drew -2.8 and +2.1 sigma of their threshold, and its loads -2.9 and +1.5 sigma. The 184 threshold and current-factor draws of error_amp in samples 1, 4, 12 and 19 have an rms of 1.08 sigma, so the kit draws with the spread it states. Scaled by the groups' shares above, those draws come to about 6.2, 2.7 and 0.8 mV from the sinks, the loads and the pair, which add to the 10 mV if they share one sign (the signs were not worked out). Against the loop's 2.1 mV that is a 4.8 sigma sample, far less likely than one in twenty, and we have not found why the regulator's fixed seeds hold it (the loop's seeds 1 to 20 and 21 to 40 agreed within 8 % before the change). A single sample this far out sets the figure of twenty. The model's 1,000 draws, whose random offset now comes from 20 samples of the loop, are the better estimate of the spread, and the datasheet gives both.
 
 Before the change the same gap read 1.33 to 1.57 % in the regulator against 1.0 % in the loop's root-sum-square. The divider's mismatch (0.09 % from the model bench's 20 dividers) and the other blocks (0.03 mV) account for little of it. Samples 4 and 19 took the two lowest codes then (-6 and -5, so about +3.0 and +2.5 % untrimmed, in a `signoff sim` run of the trim bench at tt on the design before the change), and samples 4, 12 and 19 were the three highest on the intermediate cell with XMcl removed and the pair at 32u/2u, so the same draws of the same devices made much of it.
 
 ## What the change costs
-Each figure is from `signoff sim signoff/lioq.toml BENCH --corner C` on the redrawn, extracted cell, against the clean-clone run of commit 763813c. V1 gains 0.1 fF of wiring inside the cell and loses 0.12 fF in the top.
+The figures are from the clean-clone runs of commit 763813c (before) and of commit de8c9b4 (after, with XCB at 0.64 pF), extracted leaves and the drawn top's wiring. V1 gains 0.1 fF of wiring inside the cell and loses 0.12 fF in the top.
 
 | row | before | after |
 |---|---|---|
-| ring, slow, no load, 0 pF | 23.59 % | 22.35 % |
-| all-loop margin, worst | 59.9 deg (slow, no load, 0 pF) | 53.8 deg (slow, 100 pF, 0.1 mA) |
-| undershoot at slow | 244.2 mV | 232.5 mV |
-| line transient's peak at slow | 1.3248 V | see the README |
+| ring, slow, no load, 0 pF, 3.3 V | 23.59 % | 22.05 % |
+| all-loop margin, worst | 59.9 deg (slow, no load, 0 pF) | 52.4 deg (slow, 100 pF, 0.1 mA) |
+| phase margin, worst | 58.4 deg (fast, no load, 100 pF) | 58.2 deg (the same point) |
+| undershoot at slow | 244.2 mV | 231.1 mV |
+| line transient's peak at slow | 1.3248 V | 1.3167 V |
 | dropout at slow | 0.024 % | 0.004 % |
+| no-load current at tt | 3.02 uA | 3.03 uA |
+| output noise, worst | 201.3 uVrms (fast) | 92.1 uVrms (slow) |
+| error_amp's DC gain, worst | 54.2 dB (fast) | 54.5 dB (fast) |
 
-The dynamic tail is now larger under load, so the V1 loop has more gain at 0.1 to 10 mA and the all-loop margin there falls by 6 to 12 deg. Its worst point moves from no load to 100 pF and 0.1 mA at slow. At no load nothing changes, because the copy then carries a few nA and the static currents are as before, and the ring there improves a little. The load step's undershoot at slow falls by 12 mV, because the pair now slews V1 with the whole dynamic tail.
+The dynamic tail is now larger under load, so the V1 loop has more gain at 0.1 to 10 mA and the all-loop margin there falls by 6 to 12 deg. Its worst point moves from no load to 100 pF and 0.1 mA at slow. At no load nothing changes, because the copy then carries a few nA and the static currents are as before, and the ring there improves a little. The load step's undershoot at slow falls by 13 mV, because the pair now slews V1 with the whole dynamic tail. The wider pair halves the amplifier's flicker noise, so the output noise now meets its stretch row. The macro's area is unchanged, because error_amp keeps its outline.
 
 ## Start-up peaks after the change
 The first clean-clone run of the new cell missed four peak rows at fast: the start-up peak read 1.3277 V, the supply fall 1.3309 V, the dead start 1.3552 V and the fast fall 1.3277 V, against 1.32 V (the run of commit 763813c had 1.284, 1.285 and 1.263 V for the first three). Scratch copies of the dead start's deck at fast with more nodes saved showed why. The whole dynamic tail now slews V1, so V1 came down to 2.44 V instead of 2.56 V and VOUT rose at about 3.3 V/us instead of 1.3 V/us. VFB followed the divider's tap exactly, but the tap lagged VOUT by 10 to 15 % on that rise, because the speed-up capacitors' ratio with the string's own capacitance and the input pair's gates sat below the resistive ratio. The start-up peak also read 1.3033 V with only XMcl removed and 1.3311 V with the wider pair and the old loads, so both parts of the change added to it.
