@@ -103,11 +103,14 @@ extracted: layout build/lvs/lioq_ldo.spice
 	$(call extract_cell,enable)
 	$(call extract_cell,lioq_ldo)
 
+# a target that redraws part of build/layout needs the rest of it there
+need_layout = @[ -d build/layout ] || { echo "make $@: build/layout is missing, run make layout first" >&2; exit 1; }
+
 # One drawn leaf again, for a planted fault that patches that leaf alone (make
 # cell-extracted CELL=overshoot): the other cells keep what layout and extracted built.
 cell:
 	@[ -n "$(filter $(CELL),$(LEAVES))" ] || { echo "make cell: CELL must be one of $(LEAVES)" >&2; exit 1; }
-	@[ -d build/layout ] || { echo "make cell: build/layout is missing, run make layout first" >&2; exit 1; }
+	$(need_layout)
 	$(call draw_cell,$(CELL))
 
 cell-extracted: cell
@@ -117,7 +120,7 @@ cell-extracted: cell
 # slip in the macro script. It writes the GDS, LEF and extraction but no wiring include,
 # because top_wiring.py refuses a top with two nets joined and the macro's LVS must see it.
 top:
-	@[ -d build/layout ] || { echo "make top: build/layout is missing, run make layout first" >&2; exit 1; }
+	$(need_layout)
 	$(call magic_cell,lioq_ldo)
 
 # The macro's LVS schematic: the top without its wiring include, which holds ideal

@@ -320,6 +320,18 @@ def amplifier_circuit(header, load_a, supply="vsup vsup 0 3.3"):
 
 
 AMPLIFIER_FIGURES = ("os", "drift", "vout", "nres", "dis", "v1")
+AMPLIFIER_SAVE = "save v(vfb) v(vref) v(vout) v(v1) v(xbias.nres) v(xos.ndis)"
+
+
+def reading_measures(prefix, at):
+    """Measures of one settled point at time at, as prefix_NAME: the offset then and SETTLE_S before, and the
+    nodes that show the loop regulates. The deck defines wave = v(vfb) - v(vref)."""
+    return [f"meas tran {prefix}_os find wave at={at:.6g}",
+            f"meas tran {prefix}_before find wave at={at - SETTLE_S:.6g}",
+            f"meas tran {prefix}_vout find v(vout) at={at:.6g}",
+            f"meas tran {prefix}_nres find v(xbias.nres) at={at:.6g}",
+            f"meas tran {prefix}_dis find v(xos.ndis) at={at:.6g}",
+            f"meas tran {prefix}_v1 find v(v1) at={at:.6g}"]
 
 
 def amplifier_groups(points):
@@ -342,7 +354,7 @@ def amplifier_deck(points, groups, seed, step, stop, solver, optran):
     lines = [f"* Lioq model bench: error amplifier at {LOAD_A * 1e3:g} mA with its stages, "
              + ("nominal devices" if seed is None else f"mismatch sample of seed {seed}")]
     lines += amplifier_circuit(header_for(seed), points[groups[0][0]][2], "vsup vsup 0 pwl(0 3.3 1 3.3)")
-    lines += [".control", f"option {solver}", "save v(vfb) v(vref) v(vout) v(v1) v(xbias.nres) v(xos.ndis)"]
+    lines += [".control", f"option {solver}", AMPLIFIER_SAVE]
     start = "uic"
     if optran is not None:
         lines += [f"optran 0 0 0 {optran}"]
@@ -359,14 +371,9 @@ def amplifier_deck(points, groups, seed, step, stop, solver, optran):
                   # a step past the last reading, which a measure at the very end of the data missed
                   f"tran {step} {times[-1] + 1e-6:.6g} 0 {step} {start}".rstrip(), "let wave = v(vfb) - v(vref)"]
         for index, at in zip(group, times):
-            lines += [f"meas tran p{index}_os find wave at={at:.6g}",
-                      f"meas tran p{index}_before find wave at={at - SETTLE_S:.6g}",
-                      f"let p{index}_drift = p{index}_os - p{index}_before",
-                      f"meas tran p{index}_vout find v(vout) at={at:.6g}",
-                      f"meas tran p{index}_nres find v(xbias.nres) at={at:.6g}",
-                      f"meas tran p{index}_dis find v(xos.ndis) at={at:.6g}",
-                      f"meas tran p{index}_v1 find v(v1) at={at:.6g}",
-                      "print " + " ".join(f"p{index}_{figure}" for figure in AMPLIFIER_FIGURES)]
+            lines += reading_measures(f"p{index}", at) + [
+                f"let p{index}_drift = p{index}_os - p{index}_before",
+                "print " + " ".join(f"p{index}_{figure}" for figure in AMPLIFIER_FIGURES)]
     return "\n".join(lines + [".endc", ".end", ""])
 
 

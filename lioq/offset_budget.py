@@ -348,17 +348,12 @@ def deck(cells, header, title, step, solver, optran, vref, vin):
     supply = f"vsup vsup 0 {vin:g}" if optran else f"vsup vsup 0 pwl(0 0 {SUPPLY_RAMP_S:g} {vin:g})"
     with circuit_settings(vref, cells):
         lines = [f"* {title}"] + model_bench.amplifier_circuit(header, LOAD_A + STRING_A, supply)
-    lines += [".control", f"option {solver}", "save v(vfb) v(vref) v(vout) v(v1) v(xbias.nres) v(xos.ndis)"]
+    lines += [".control", f"option {solver}", model_bench.AMPLIFIER_SAVE]
     if optran:
         lines.append(f"optran 0 0 0 {optran}")
-    lines += [f"tran {step} {STOP_S:g} 0 {step}" + ("" if optran else " uic"), "let wave = v(vfb) - v(vref)",
-              f"meas tran budget_os find wave at={STOP_S:g}",
-              f"meas tran budget_before find wave at={STOP_S - SETTLE_S:g}",
-              f"meas tran budget_vout find v(vout) at={STOP_S:g}",
-              f"meas tran budget_nres find v(xbias.nres) at={STOP_S:g}",
-              f"meas tran budget_dis find v(xos.ndis) at={STOP_S:g}",
-              f"meas tran budget_v1 find v(v1) at={STOP_S:g}",
-              "print " + " ".join(f"budget_{figure}" for figure in FIGURES), ".endc", ".end"]
+    lines += [f"tran {step} {STOP_S:g} 0 {step}" + ("" if optran else " uic"), "let wave = v(vfb) - v(vref)"]
+    lines += model_bench.reading_measures("budget", STOP_S)
+    lines += ["print " + " ".join(f"budget_{figure}" for figure in FIGURES), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

@@ -505,9 +505,14 @@ def judge(values, point, name):
     return vout
 
 
+def error_pct(value):
+    """Signed output error against 1.2 V, in percent."""
+    return 100 * (value / trim.TARGET_V - 1)
+
+
 def worst_pct(values):
     """Worst output error against 1.2 V, in percent."""
-    return max(100 * abs(value / trim.TARGET_V - 1) for value in values)
+    return max(abs(error_pct(value)) for value in values)
 
 
 def main():
@@ -526,7 +531,7 @@ def main():
 
     print(f"code = {result.code}")
     print(f"predicted_error_pct = {result.predicted_error_pct:.6g}")
-    print(f"trim_point_error_pct = {100 * (values[(0, vin_max, temp_trim)] / trim.TARGET_V - 1):.6g}")
+    print(f"trim_point_error_pct = {error_pct(values[(0, vin_max, temp_trim)]):.6g}")
     print(f"untrimmed_error_pct = {worst_pct(untrimmed):.6g}")
     print(f"trimmed_error_pct = {worst_pct(trimmed):.6g}")
 
