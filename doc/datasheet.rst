@@ -16,7 +16,7 @@ Every figure below names the run that made it. Most tables of the regulator
 are still those of the run of commit 98d1341, before bias_gen, enable and the
 macro were drawn. The sections Accuracy, Error model, Output above the input
 and Known limits, and the accuracy rows of the electrical table, are from the
-clean-clone run of commit de8c9b4, with every leaf and the top drawn and
+clean-clone run of commit b04dbe5, with every leaf and the top drawn and
 extracted and the error amplifier redrawn for its offset. The section Drawn
 cells gives the macro's own figures, and the README gives the whole table of
 that run. The regulator's tables here come
@@ -108,7 +108,7 @@ slow (ss, 1.6 V, -20 C, resistors and capacitors at their worst case) and fast
 where a row has them. Every row is from the run of commit 98d1341, with EN
 tied to VIN through 10 kohm where a bench does not drive it, except the rows
 of the output error after and before trim and across the model's draws, which
-are from the clean-clone run of commit de8c9b4 with the redrawn error
+are from the clean-clone run of commit b04dbe5 with the redrawn error
 amplifier. The enable bench
 runs at 1.6 and 3.3 V at every corner, so minimum and maximum of the EN rows
 cover both supplies.
@@ -340,7 +340,7 @@ The transistor figures are the trim bench's signed error at the trim point
 (``trim_point_error_pct``), whose standard deviation the row
 ``untrimmed_sigma`` holds to 0.8 %. One of the twenty samples (sample 12,
 +2.14 % at tt) sets most of that figure, and the other nineteen give 0.52 %.
-The figures are from the clean-clone run of commit de8c9b4 (transistors,
+The figures are from the clean-clone run of commit b04dbe5 (transistors,
 extracted leaves, and the model's own draws).
 The model's draws take their random offset from twenty samples of the
 amplifier's loop at 27 C and 3.3 V and the divider's from twenty dividers.
@@ -694,7 +694,7 @@ The backfeed bench (``benches/backfeed.sp``) holds VOUT at 1.2 V through
 1 ohm, then left floating with 1 nF and 1 Mohm to VSS. Each case is a 2 s
 transient from rest, and its figure is the mean over the last half second,
 printed only if it agrees with the half second before within 1 %. The figures
-below are from the backfeed rows of the clean-clone run of commit de8c9b4 at
+below are from the backfeed rows of the clean-clone run of commit b04dbe5 at
 tt and fast, all seven leaves extracted and the nets between them loaded with
 the drawn top's wiring; ``signoff sim`` of the bench on the design before the
 redrawn error amplifier read the same within 0.03 %. The slow corner was not run,
@@ -849,7 +849,7 @@ Known limits
 - The no-load current is specified at 3.3 V and 27 C. At 85 C it reaches
   about 3.9 uA at tt and 5.5 uA at the fast corner.
 
-The figures of this list are from the clean-clone run of commit de8c9b4, the
+The figures of this list are from the clean-clone run of commit b04dbe5, the
 no-load current at 85 C from the run of commit 98d1341.
 
 Drawn cells

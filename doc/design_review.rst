@@ -320,13 +320,13 @@ R42 to R45 and R47 belong to the margin work that follows, and stand open.
      - high
      - Find the group that sets the offset (R41) and bring the sigma to at most 0.8 % at every corner, held by a row.
      - trim: the signed figure ``trim_point_error_pct``, and the row ``untrimmed_sigma`` on it (samples = 20, statistic = "sigma", max 0.8)
-     - Built. The tail's ceiling XMcl is gone, the input pair is 32u/2u and the mirror loads 8u/3u (``doc/notes/offset-budget.md``). The clean-clone ``.ci/run`` of commit de8c9b4 read 0.688, 0.692 and 0.687 % at tt, slow and fast, with the divider's XCB at 0.64 pF (below). One sample (12, at +2.14 % at tt) sets most of it, and the other 19 give 0.52 %. The enlarged pair first raised four start-up peaks at fast past 1.32 V (1.3552 V at the dead start), because the divider's tap lagged VOUT on the faster rise; XCB went from 0.88 to 0.64 pF and the same run reads 1.2779 V there (``doc/notes/offset-budget.md``).
+     - Built. The tail's ceiling XMcl is gone, the input pair is 32u/2u and the mirror loads 8u/3u (``doc/notes/offset-budget.md``). The clean-clone ``.ci/run`` of commit b04dbe5 read 0.688, 0.692 and 0.687 % at tt, slow and fast, with the divider's XCB at 0.64 pF (below). One sample (12, at +2.14 % at tt) sets most of it, and the other 19 give 0.52 %. The enlarged pair first raised four start-up peaks at fast past 1.32 V (1.3552 V at the dead start), because the divider's tap lagged VOUT on the faster rise; XCB went from 0.88 to 0.64 pF and the same run reads 1.2779 V there (``doc/notes/offset-budget.md``).
    * - R38
      - The model's random offset rested on four amplifier samples, one of which (10.5 to 12 mV) set the spread of the 1,000 draws, so the trimmed worst read 1.48 to 1.60 % against the stretch row's 0.8 %.
      - high
      - At least 20 amplifier samples at 27 C and 3.3 V for the random term, and the temperature and supply shape from fewer, paid for elsewhere.
      - model at every corner, with its draws' sigma at the trim point (``model_untrimmed_sigma``) beside the trim bench's
-     - Built. Seeds 1 to 4 still run at every supply and temperature, and seeds 5 to 20 run at 27 C and 3.3 V only. A draw's offset is r k(T, VIN) + e(T, VIN), with r from the 20 samples, k the least-squares slope of the four full samples on their own trim-point deviation and e what the slope leaves (``lioq/model.py``). The 16 added samples cost 106.5 CPU-s at tt on the design before this change (``signoff sim signoff/lioq.toml model --corner tt``: 212.3 against 301.4 s). In the clean-clone run of commit de8c9b4 the random offset reads 2.06 to 2.08 mV, the draws' sigma at the trim point 0.418 to 0.421 % beside the trim bench's 0.687 to 0.692 %, and the trimmed worst over the draws 0.352 to 0.376 %, which meets the stretch row.
+     - Built. Seeds 1 to 4 still run at every supply and temperature, and seeds 5 to 20 run at 27 C and 3.3 V only. A draw's offset is r k(T, VIN) + e(T, VIN), with r from the 20 samples, k the least-squares slope of the four full samples on their own trim-point deviation and e what the slope leaves (``lioq/model.py``). The 16 added samples cost 106.5 CPU-s at tt on the design before this change (``signoff sim signoff/lioq.toml model --corner tt``: 212.3 against 301.4 s). In the clean-clone run of commit b04dbe5 the random offset reads 2.06 to 2.08 mV, the draws' sigma at the trim point 0.418 to 0.421 % beside the trim bench's 0.687 to 0.692 %, and the trimmed worst over the draws 0.352 to 0.376 %, which meets the stretch row.
    * - R39
      - The macro's planted slip (VFB's via on the VREF pin line) was caught by ``layout/top_wiring.py``'s own check of merged nets, so ``make layout`` stopped before sign-off's LVS saw it.
      - medium
@@ -338,7 +338,7 @@ R42 to R45 and R47 belong to the margin work that follows, and stand open.
      - medium
      - A bench that prints the reverse current in both cases, and an application note.
      - backfeed at tt and fast, its three printed rows of the project's own; the datasheet's section Output above the input
-     - Built. The clean-clone run of commit de8c9b4 read 36.8 and 39.1 mA with VIN at 0 V, and VIN at 0.937 and 1.049 V with the source supplying 94.2 and 153 uA when VIN floats (tt and fast). Most of the current with VIN at 0 V flows in the channels of MP and MSP, not in their junctions.
+     - Built. The clean-clone run of commit b04dbe5 read 36.8 and 39.1 mA with VIN at 0 V, and VIN at 0.937 and 1.049 V with the source supplying 94.2 and 153 uA when VIN floats (tt and fast). Most of the current with VIN at 0 V flows in the channels of MP and MSP, not in their junctions.
    * - R41
      - The plan blamed the dynamic sinks and the mirror loads without a measured budget, and a hand estimate from the kit's coefficients gave only about 3.5 mV for all of error_amp.
      - high
@@ -350,7 +350,7 @@ R42 to R45 and R47 belong to the margin work that follows, and stand open.
      - high
      - A budget of 10 fF on V1 shared by every change, and the load step at slow rerun with each.
      - loop and load_step at slow
-     - This change adds 0.1 fF of wiring on V1 inside error_amp and takes 0.12 fF off it in the top, and leaves the drains on V1 as they were. The undershoot at slow fell from 244.2 to 231.1 mV (the clean-clone run of commit de8c9b4). The rest of the budget belongs to the margin work.
+     - This change adds 0.1 fF of wiring on V1 inside error_amp and takes 0.12 fF off it in the top, and leaves the drains on V1 as they were. The undershoot at slow fell from 244.2 to 231.1 mV (the clean-clone run of commit b04dbe5). The rest of the budget belongs to the margin work.
    * - R43
      - The plan put MP's late wake at slow on a high I_th. In the loop the unit current is lowest at slow, so I_th is too, and what slows V2 is its pull-down.
      - medium
@@ -362,19 +362,19 @@ R42 to R45 and R47 belong to the margin work that follows, and stand open.
      - medium
      - Measure the currents into VOUT during the edge, then act on the active part.
      - line_step at slow
-     - Open. No change aimed at it yet, and the currents into VOUT during the edge were not measured. The peak fell with the change to error_amp and the divider, to 1.3167 V against 1.32 V in the clean-clone run of commit de8c9b4, so its row has left ``signoff/pending``.
+     - Open. No change aimed at it yet, and the currents into VOUT during the edge were not measured. The peak fell with the change to error_amp and the divider, to 1.3167 V against 1.32 V in the clean-clone run of commit b04dbe5, so its row has left ``signoff/pending``.
    * - R45
      - Blanking the discharge alone leaves the fast fall's dip at 1.01 to 1.06 V at slow.
      - medium
      - V1 follows a falling VIN through an active pull-down triggered by dVIN/dt, with only a few fF on V1.
      - fast_fall at every corner
-     - Open. The dip (0.900 V at slow, 11.74 us outside 2 % in the clean-clone run of commit de8c9b4) stands in ``signoff/pending``.
+     - Open. The dip (0.900 V at slow, 11.74 us outside 2 % in the clean-clone run of commit b04dbe5) stands in ``signoff/pending``.
    * - R46
      - A plain ``op`` of the regulator fails every stepping method, and its fallback transient lands in the dead state, so every analysis starts from rest and the sign-off took 11,643 CPU-s in the clean-clone run of commit e2a480d.
      - medium
      - Cut the starts from rest, never rows or samples; each new bench pays for its CPU time.
      - ``.ci/run`` prints each configuration's CPU time, within 10,000 CPU-s in all
-     - Built. The failure was repeated on the drawn regulator and is in ``doc/notes/op-convergence.md`` (KLU and Sparse 1.3, singular matrix at joints inside bias_gen's rhigh strings, the fallback at VOUT -70 uV and 6 uA). The CPU cuts are in ``doc/notes/cpu-time.md``. The clean-clone ``.ci/run`` of commit de8c9b4 printed 8,694 CPU-s, 7,984 of them in the regulator's configuration.
+     - Built. The failure was repeated on the drawn regulator and is in ``doc/notes/op-convergence.md`` (KLU and Sparse 1.3, singular matrix at joints inside bias_gen's rhigh strings, the fallback at VOUT -70 uV and 6 uA). The CPU cuts are in ``doc/notes/cpu-time.md``. The clean-clone ``.ci/run`` of commit b04dbe5 printed 7,464 CPU-s, 6,707 of them in the regulator's configuration (8,694 and 7,984 in the run of commit de8c9b4, the same design).
    * - R47
      - The enable cell's on line chatters on a slowly rising EN (five transitions in 6 us at fast).
      - medium

@@ -60,7 +60,7 @@ EN, VOUT and the reference across the degeneration resistor as EN rises to 0.9 V
 
 ## Results
 
-The table is the one that `signoff run signoff/lioq.toml` wrote to `build/signoff/lioq/spec/table.md` in the `.ci/run` on a clean clone of commit de8c9b4: all seven leaves extracted from their drawn layouts (capacitance only, each transistor's fingers merged into one device), and the nets between blocks loaded with the drawn top's wiring from `cells/top_wiring.spice`. Every row that it misses stands in `signoff/pending` (below). The run ended with exit code 0: the regulator's configuration in SIGNOFF OPEN with its three planted faults caught, and every other configuration in SIGNOFF PASS. The matrix is solved by KLU except in the noise analyses and the dead start's held operating point, and the loop bench measures both probes from one S-parameter analysis (`doc/notes/cpu-time.md`).
+The table is the one that `signoff run signoff/lioq.toml` wrote to `build/signoff/lioq/spec/table.md` in the `.ci/run` on a clean clone of commit b04dbe5 (the same table, line for line, as the run of commit de8c9b4, whose design it holds): all seven leaves extracted from their drawn layouts (capacitance only, each transistor's fingers merged into one device), and the nets between blocks loaded with the drawn top's wiring from `cells/top_wiring.spice`. Every row that it misses stands in `signoff/pending` (below). The run ended with exit code 0: the regulator's configuration in SIGNOFF OPEN with its three planted faults caught, and every other configuration in SIGNOFF PASS. The matrix is solved by KLU except in the noise analyses and the dead start's held operating point, and the loop bench measures both probes from one S-parameter analysis (`doc/notes/cpu-time.md`).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -264,7 +264,7 @@ The planted fault `tests/faults/divider_segment_short.patch` draws XRSP3 at 3.03
 
 ## Running it
 
-Two commands do all the set-up and the work. The first runs the main job, the whole sign-off of every configuration in `signoff/`. The second runs the tests: pytest, then the whole sign-off, then it prints the open items in `signoff/pending` and the CPU and wall time of each sign-off run. CI (`.ci/run`) calls the second. The clean-clone `.ci/run` of commit de8c9b4, with an empty HOME, printed 8,694 CPU-s (8,608 s user, 86 s system) in 1,640 s of wall time on this machine's 8 cores, with nothing else running, against the target of 10,000 CPU-s. The regulator's configuration took 7,984 CPU-s of it, the macro's 177 CPU-s and the seven leaves' own configurations 25 to 211 CPU-s each. The trim is chosen inside the transient that takes its readings, the model's amplifier runs one transient for each temperature, and each planted fault rebuilds only the leaf that it patches (`doc/notes/cpu-time.md`). Against the run of commit 5194e65 (6,821 CPU-s) the regulator's configuration grew by 1,800 CPU-s: the model's sixteen added samples of the amplifier's loop and the backfeed bench account for about 400 of them, and the rest came with the redrawn error amplifier, whose trim and loop transients take longer (not traced further).
+Two commands do all the set-up and the work. The first runs the main job, the whole sign-off of every configuration in `signoff/`. The second runs the tests: pytest, then the whole sign-off, then it prints the open items in `signoff/pending` and the CPU and wall time of each sign-off run. CI (`.ci/run`) calls the second. The clean-clone `.ci/run` of commit b04dbe5, with an empty HOME, printed 7,464 CPU-s (7,384 s user, 80 s system) in 1,486 s of wall time on this machine's 8 cores, with nothing else running, against the target of 10,000 CPU-s. The regulator's configuration took 6,707 CPU-s of it, the macro's 177 CPU-s and the seven leaves' own configurations 25 to 231 CPU-s each. The trim is chosen inside the transient that takes its readings, the model's amplifier runs one transient for each temperature, and each planted fault rebuilds only the leaf that it patches (`doc/notes/cpu-time.md`). The run of commit de8c9b4, with the same design and the same table, printed 8,694 CPU-s, 7,984 of them in the regulator's configuration, so the figure moves by about 15 % between runs of the same work on this machine.
 
 ```
 make signoff
