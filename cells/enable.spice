@@ -3,14 +3,17 @@
 
 * threshold
 XMin  sense EN  VSS VSS sg13_hv_nmos w=1u l=28u      $ W/L 1/28 keeps the falling point at fast above 0.4 V
-* Both pull-ups are chains of 0.15u/30u pieces, short enough to draw. A stack of 250u
-* pieces gated off left its inner nodes floating, and ngspice drove them below -10 V and
-* stopped with 'Timestep too small' on a supply ramp, so every piece but the switch
-* XMon25 has its gate at VSS and no inner node floats.
-* XMon25, at sense, is gated by OFF, which follows VIN on a ramp with EN low. The 0.5 pF
-* from the other pieces' channels to their gates then sits behind it; on sense it held
-* sense down on a ramp and the cell read on.
-XMon1  non1  VSS VIN   VIN sg13_hv_pmos w=0.15u l=30u  $ on-state pull-up, 25 x 30u, 3.4 to 3.7 nA at 1.6 V, 21 to 27 nA at 3.3 V
+* The pull-up is one chain of 25 0.15u/30u pieces from VIN to sense, short enough to draw,
+* with every gate at VSS so that no inner node floats. A stack of 250u pieces gated off left
+* its inner nodes floating, and ngspice drove them below -10 V and stopped with 'Timestep
+* too small' on a supply ramp.
+* While off, XMsw shorts the 16 pieces next to VIN, so 9 pieces pull sense up (2.8 times the
+* current of all 25) and set the rising threshold. XMsw opens at the VIN end as the cell
+* turns on, so the current into sense can only fall from its off-state value while the upper
+* pieces come down from VIN. With a separate on-state chain switched in at sense, its inner
+* nodes, left at VIN while off, emptied into sense as the cell turned on, and ON chattered on
+* a 1 V/ms EN edge (doc/notes/enable-chatter.md).
+XMon1  non1  VSS VIN   VIN sg13_hv_pmos w=0.15u l=30u  $ 25 x 30u, 3.4 to 3.7 nA at 1.6 V, 21 to 27 nA at 3.3 V while on
 XMon2  non2  VSS non1  VIN sg13_hv_pmos w=0.15u l=30u
 XMon3  non3  VSS non2  VIN sg13_hv_pmos w=0.15u l=30u
 XMon4  non4  VSS non3  VIN sg13_hv_pmos w=0.15u l=30u
@@ -25,8 +28,8 @@ XMon12 non12 VSS non11 VIN sg13_hv_pmos w=0.15u l=30u
 XMon13 non13 VSS non12 VIN sg13_hv_pmos w=0.15u l=30u
 XMon14 non14 VSS non13 VIN sg13_hv_pmos w=0.15u l=30u
 XMon15 non15 VSS non14 VIN sg13_hv_pmos w=0.15u l=30u
-XMon16 non16 VSS non15 VIN sg13_hv_pmos w=0.15u l=30u
-XMon17 non17 VSS non16 VIN sg13_hv_pmos w=0.15u l=30u
+XMon16 nhy   VSS non15 VIN sg13_hv_pmos w=0.15u l=30u
+XMon17 non17 VSS nhy   VIN sg13_hv_pmos w=0.15u l=30u  $ the 9 pieces that pull up while off
 XMon18 non18 VSS non17 VIN sg13_hv_pmos w=0.15u l=30u
 XMon19 non19 VSS non18 VIN sg13_hv_pmos w=0.15u l=30u
 XMon20 non20 VSS non19 VIN sg13_hv_pmos w=0.15u l=30u
@@ -34,19 +37,16 @@ XMon21 non21 VSS non20 VIN sg13_hv_pmos w=0.15u l=30u
 XMon22 non22 VSS non21 VIN sg13_hv_pmos w=0.15u l=30u
 XMon23 non23 VSS non22 VIN sg13_hv_pmos w=0.15u l=30u
 XMon24 non24 VSS non23 VIN sg13_hv_pmos w=0.15u l=30u
-XMon25 sense OFF non24 VIN sg13_hv_pmos w=0.15u l=30u
-XMhy1  nhy1  VSS VIN   VIN sg13_hv_pmos w=0.15u l=30u  $ off-state pull-up, 9 x 30u, 2.8 times XMon for the hysteresis
-XMhy2  nhy2  VSS nhy1  VIN sg13_hv_pmos w=0.15u l=30u
-XMhy3  nhy3  VSS nhy2  VIN sg13_hv_pmos w=0.15u l=30u
-XMhy4  nhy4  VSS nhy3  VIN sg13_hv_pmos w=0.15u l=30u
-XMhy5  nhy5  VSS nhy4  VIN sg13_hv_pmos w=0.15u l=30u
-XMhy6  nhy6  VSS nhy5  VIN sg13_hv_pmos w=0.15u l=30u
-XMhy7  nhy7  VSS nhy6  VIN sg13_hv_pmos w=0.15u l=30u
-XMhy8  nhy8  VSS nhy7  VIN sg13_hv_pmos w=0.15u l=30u
-XMhy9  nhy   VSS nhy8  VIN sg13_hv_pmos w=0.15u l=30u
-XMsw  sense ON  nhy VIN sg13_hv_pmos w=0.3u l=0.4u   $ connects XMhy only while off
+XMon25 sense VSS non24 VIN sg13_hv_pmos w=0.15u l=30u
+XMsw  nhy   ON  VIN VIN sg13_hv_pmos w=0.3u l=0.4u   $ shorts the upper 16 pieces only while off
+XCh   sense nhy cap_cmim w=2.5u l=2.5u               $ 9 fF; with nhy bare, the regulator's enable bench stopped with 'Timestep too small' on the supply ramp at slow and 3.3 V
 XCs   ncs   VIN cap_cmim w=17u l=17u                 $ 0.43 pF, sense follows a 10 us supply ramp; 0.22 pF let the cell read on at fast
-XMcs  sense ON  ncs VIN sg13_hv_pmos w=1u l=0.4u     $ XCs only while off, so EN falling turns off within 30 us
+XMcs  sense ON  ncs VIN sg13_hv_pmos w=1u l=0.4u     $ XCs only while off, so EN falling turns off within 50 us
+* ON's edges couple sense through XMcs against the change of state, and XCs comes back on
+* sense at the level it was left at. XCf couples sense to OFF, whose edge comes first and
+* runs the other way, so sense moves on past the trip at both edges. Without it the falling
+* edge chattered three to seven times, and 10 fF was not enough at tt and 1.6 V.
+XCf   sense OFF cap_cmim w=5.2u l=5.2u               $ 41 fF, about twice the least that kept both edges clean
 
 * sense to ON and OFF
 XMi1p n1    sense VIN VIN sg13_hv_pmos w=4u l=0.5u   $ trips with sense 0.4 to 0.8 V below VIN

@@ -151,31 +151,30 @@ proc build {} {
     rect metal1 $x0 0.6 [expr {$x0 + 0.3}] $y_i1
     rect metal1 $xpd 0.6 [expr {$xpd + 0.3}] $y_pd4
 
-    # PMOS strips: XMhy9 at the bottom up to XMhy1, then XMon1 up to XMon24 on one
-    # sheet at VSS, and XMon25 on its own gate above
+    # PMOS strips: XMon1 at the bottom up to XMon25 at the top, on one sheet at VSS
     set y_p0 7.32
-    for {set k 0} {$k < 33} {incr k} {
+    for {set k 9} {$k < 33} {incr k} {
         set y_p($k) [expr {$y_p0 + $k * $::pitch}]
         strip p $x0 $y_p($k) 30 0.15
     }
-    sheet $x0 30 $y_p(0) $y_p(32) 0.15
-    set vss_tab [tab 12.5 13.5 [expr {$y_p(0) - 0.075}] -1]
     set y_p(33) [expr {$y_p(32) + 0.69}]
     strip p $x0 $y_p(33) 30 0.15
-    sheet $x0 30 $y_p(33) $y_p(33) 0.15
-    set off_tab2 [tab 14.5 15.5 [expr {$y_p(33) + 0.075}] 1]
+    sheet $x0 30 $y_p(9) $y_p(33) 0.15
+    set vss_tab [tab 12.5 13.5 [expr {$y_p(9) - 0.075}] -1]
     set p_right [expr {$x0 + 30.44}]
-    # the VIN ends of XMhy1 and XMon1 meet on the right
-    link $p_right $y_p(8) $y_p(9)
     for {set k 9} {$k < 33} {incr k} {
         link [expr {($k - 9) % 2 == 0 ? $x0 : $p_right}] $y_p($k) $y_p([expr {$k + 1}])
     }
-    for {set k 8} {$k > 0} {incr k -1} {
-        link [expr {(8 - $k) % 2 == 0 ? $x0 : $p_right}] $y_p($k) $y_p([expr {$k - 1}])
-    }
 
-    # VIN from the meeting of XMhy1 and XMon1 across to the right tap
-    rect metal1 [expr {$p_right + 0.3}] [expr {$y_p(8) - 0.105}] 32.6 [expr {$y_p(9) + 0.105}]
+    # VIN from the end of XMon1 across to the right tap
+    rect metal1 [expr {$p_right + 0.3}] [expr {$y_p(9) - 0.105}] 32.6 [expr {$y_p(9) + 0.105}]
+
+    # nhy, between XMon16 and XMon17 on the right, by a Metal1 jog in from the joint, clear
+    # of n1's riser at the strips' end
+    set y_hy [expr {($y_p(24) + $y_p(25)) / 2.0}]
+    set x_hy [expr {$p_right - 0.5}]
+    rect metal1 [expr {$x_hy - 0.15}] [expr {$y_p(24) - 0.105}] $p_right [expr {$y_p(25) + 0.105}]
+    lift 1 2 $x_hy $y_hy
 
     # small PMOS along the top, sources up to the rail
     set top_y 27.9
@@ -185,7 +184,7 @@ proc build {} {
     device p XMi3p 15.0 $top_y 0.3 2
     device p XMsw 19.0 $top_y 0.3 0.4
     device p XMcs 21.5 $top_y 1 0.4
-    foreach {name k} {XMco 0 XMco 1 XMi1p 0 XMi2p 0 XMi3p 0} {
+    foreach {name k} {XMco 0 XMco 1 XMi1p 0 XMi2p 0 XMi3p 0 XMsw 1} {
         set x [stripe $name $k]
         vline metal2 $x $top_y 31.6 0.1
         lift 1 2 $x 31.5
@@ -242,14 +241,11 @@ proc build {} {
     vline metal2 13.0 $vss_tab 0.3 0.1
     lift 1 2 13.0 0.3
 
-    # PMOS strip ends: nhy at the bottom left, sense at the top left, OFF gate of XMon25
-    pad_up 1.5 $y_p(0) $y_p(0)
-    rise 1.5 $y_p(0) nhy
+    # PMOS strip ends: nhy from its jog, sense at the top left
+    rise $x_hy $y_hy nhy
     rect metal1 $x0 [expr {$y_p(33) - 0.105}] 2.6 [expr {$y_p(33) + 0.105}]
     pad_up 2.4 $y_p(33) $y_p(33)
     rise 2.4 $y_p(33) sense
-    lift 1 2 15.0 $off_tab2
-    rise 15.0 $off_tab2 OFF
 
     # small PMOS gates, dropped beside their drains where these go down too
     foreach {name x_to net} {XMi1p 8.56 sense XMi2p 11.085 n1 XMsw 16.19 ON XMcs 20.3 ON} {
@@ -268,18 +264,14 @@ proc build {} {
         set yg [gate_y $name bottom]
         rect metal1 [expr {$xc - 0.25}] [expr {$yg - 0.105}] [expr {$xc + 0.25}] [expr {$yg + 0.105}]
         lift 1 2 $xc $yg
-        if {$name eq "XMco"} {
-            rise $xc $yg OFF
-        } else {
-            vline metal2 $xc $yg $off_tab2 0.1
-        }
+        rise $xc $yg OFF
     }
     # the narrow devices' stripes get Metal1 outwards, for the minimum area
     foreach {name k dir} {XMi3p 0 -1 XMi3p 1 1 XMsw 0 -1 XMsw 1 1} {
         set x [stripe $name $k]
         rect metal1 [expr {min($x, $x + $dir * 0.45)}] [expr {$top_y - 0.105}] [expr {max($x, $x + $dir * 0.45)}] [expr {$top_y + 0.105}]
     }
-    foreach {name k net} {XMi1p 1 n1 XMi2p 1 OFF XMi3p 1 ON XMsw 0 nhy XMsw 1 sense XMcs 1 sense} {
+    foreach {name k net} {XMi1p 1 n1 XMi2p 1 OFF XMi3p 1 ON XMsw 0 nhy XMcs 1 sense} {
         rise [stripe $name $k] $top_y $net
     }
 
@@ -337,6 +329,26 @@ proc build {} {
         getcell $cell child 0 0 parent ${x}um ${y}um
         identify $name
     }
+    # XCf above XCs: OFF below from XMco's gate riser, sense on top from the riser at the
+    # top left
+    set cell [magic::gencell_makecell sg13g2::cap_cmim w 5.2 l 5.2 nx 1 ny 1 doports 0]
+    getcell $cell child 0 0 parent 6.6um 24.5um
+    identify XCf
+    lift 2 5 4.0 22.8
+    lift 2 5 2.4 23.0
+    rect metal5 1.9 22.69 2.71 23.31
+    rect via5 1.9 22.69 2.52 23.31
+    rect metal6 1.39 22.1 5.0 23.9
+
+    # XCh right of XCf: nhy below from its track, sense on top joined to XCf's top plate
+    set cell [magic::gencell_makecell sg13g2::cap_cmim w 2.5 l 2.5 nx 1 ny 1 doports 0]
+    getcell $cell child 0 0 parent 12.5um 24.5um
+    identify XCh
+    lift 3 5 14.0 $::track(nhy)
+    lappend ::span(nhy) 14.0
+    rect metal5 13.7 [expr {$::track(nhy) - 0.3}] 14.3 23.0
+    rect metal6 8.5 23.5 11.8 25.5
+
     # XCs bottom plate from the left tap
     lift 1 5 0.85 19.3
     rect metal5 0.65 18.4 1.05 19.5

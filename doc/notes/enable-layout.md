@@ -10,10 +10,9 @@ The pieces are painted as horizontal strips of active, each with a contact and a
 | XMpd4 | one 0.15u/25u | OFF |
 | XMpd1 to XMpd3 | three 0.15u/25u on one sheet | VIN |
 | XMi1n | one 0.15u/30u | sense |
-| XMhy9 to XMhy1, XMon1 to XMon24 | 33 0.15u/30u on one sheet | VSS |
-| XMon25 | one 0.15u/30u | OFF |
+| XMon1 to XMon25 | 25 0.15u/30u on one sheet | VSS |
 
-XMhy1 and XMon1 meet at their VIN ends in the middle of the PMOS sheet, and a Metal1 stub takes that joint to the n tap on the right. nhy leaves at the bottom left, sense at the top left. The small PMOS (XMco, XMi1p, XMi2p, XMi3p, XMsw, XMcs) sit in a row along the top with their sources up to the VIN rail, and XMsp, XMi2n, XMi3n and the rhigh XRpd sit in the substrate to the right of the strips, with XMcn in the corner beside the NMOS strips. These are generator devices without rings: the rails lie on p and n taps, and n taps run down both sides of the PMOS strips, so every device is within the 20 um of LU.a and LU.b. Gates and drains rise on Metal2 to one Metal3 track a net above the PMOS strips. The three MIM capacitors lie over the devices, XCs and XCoff along the bottom and XCon above XCoff, and TopMetal1 takes VIN from XCs's bottom plate to XCoff's top plate. Metal4 is used only below y = 26 um, and there is no TopMetal2.
+XMon1 starts at VIN on the right, where a Metal1 stub takes its end to the n tap, and sense leaves at the top left. nhy, between XMon16 and XMon17, leaves by a Metal1 jog in from their joint on the right, clear of n1's riser at the strips' end. (The off-state chain XMhy and the separate gate of XMon25 are gone since the fix in doc/notes/enable-chatter.md.) The small PMOS (XMco, XMi1p, XMi2p, XMi3p, XMsw, XMcs) sit in a row along the top with their sources up to the VIN rail, and XMsp, XMi2n, XMi3n and the rhigh XRpd sit in the substrate to the right of the strips, with XMcn in the corner beside the NMOS strips. These are generator devices without rings: the rails lie on p and n taps, and n taps run down both sides of the PMOS strips, so every device is within the 20 um of LU.a and LU.b. Gates and drains rise on Metal2 to one Metal3 track a net above the PMOS strips. The MIM capacitors lie over the devices, XCs and XCoff along the bottom, XCon above XCoff, and XCf and XCh above XCs, and TopMetal1 takes VIN from XCs's bottom plate to XCoff's top plate and sense between the top plates of XCf and XCh. Metal4 is used only below y = 26 um, and there is no TopMetal2.
 
 | port | layer | where (um, cell coordinates) |
 |---|---|---|
@@ -60,3 +59,8 @@ The item stays open.
 
 ### With the drawn cell in the regulator's rows
 On the merged netlist that the regulator's rows take, the enable bench stopped at other points again: with trapezoidal integration at tt and 1.6 V, at slow and 3.3 V and at fast and 1.6 V, and with gear and 5 us steps the cell's own configuration stopped at slow and 1.6 V on Magic's unmerged netlist. A scratch copy of that point with gmin at 1e-15 or itl4 at 100 stopped at the same instant. With 1e12 ohm from every node to ground (`.option rshunt`) it ran, and with the shunts the bench ran at all six points on the merged netlist, reading the same thresholds within 0.1 mV (0.7114 V rising at slow and 1.6 V) and 0.3 nA more current with EN high (4.09 against 3.77 nA at slow and 1.6 V), which the bench's comment gives. On Magic's own unmerged netlist the same bench still stopped at fast and 3.3 V, so the cell's configuration now simulates the merged netlist, as the regulator's rows do. The cause in the chains is still not known.
+
+## After the chatter fix
+With the single chain, XCf and XCh drawn, `signoff sim signoff/lioq.toml enable --corner tt,slow,fast` on the merged netlist (KLU) ran at all six points: 0.8381 V rising at slow and 3.3 V, 0.4263 V falling at fast and 1.6 V, 62.5 mV of hysteresis at slow and 1.6 V and 28.6 nA with EN high at slow and 3.3 V. The rising point at fast and 3.3 V reads 0.5926 V, 30 mV lower than with the split XMon25, much as the single channel read before the split.
+
+The same cell stopped the cell's own configuration (Sparse 1.3) with 'Timestep too small' at the falling edge at fast and 1.6 V (64.08 ms) in `signoff run signoff/enable.toml`, so that sign-off fails. A scratch copy of that deck ran through with another 5 fF from nhy to VSS, and not with 5 fF from nhy to VIN. Without XCh the cell's own sign-off passed, but the regulator's enable bench stopped on the supply ramp at slow and 3.3 V. This is the same unexplained stop as above, and a drawn capacitor from nhy to VSS is the next step.

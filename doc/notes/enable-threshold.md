@@ -70,3 +70,6 @@ The cell's own bench loaded ON and OFF with capacitors to VSS. In the regulator 
 - 0.22 pF from ON to VSS (XCon) and 0.29 pF from VIN to OFF (XCoff), and the EN keeper shortened to 0.15u/100u (0.50 to 0.54 uA from EN at 0.9 V with VIN at 3.3 V, 0.07 to 0.11 uA at 1.6 V, operating points of the keeper alone at tt, slow and fast). The output then stays under 0.1 V through the ramp (doc/notes/off-state-ramp.md).
 - XCs cut from 0.86 to 0.43 pF: ON rose 4.1 us earlier and the wake at slow, no load and 0 pF took 50.8 us (single-copy scratch transient). At 0.22 pF the cell read on through the ramp at fast and VOUT rose to 1.27 V, so 0.43 pF stays.
 - XMin from 1u/33u to 1u/28u: ON rose another 0.9 us earlier and the same wake took 49.9 us. The falling threshold at fast and 1.6 V went from 0.436 to 0.427 V, still above 0.4 V.
+
+## One chain for both states
+The two pull-ups are now one chain of 25 pieces: while off XMsw shorts the 16 next to VIN, so 9 pull up, and while on all 25 do, which keeps the ratio of 2.8 and both thresholds. A separate on-state chain switched in at sense made ON chatter on a slow EN edge (doc/notes/enable-chatter.md).

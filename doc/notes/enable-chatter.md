@@ -1,0 +1,27 @@
+# ON chattered on a slow EN edge
+
+## What was seen
+With EN rising at 1 V/ms and VIN steady, the on and off lines changed state several times before they settled. The EN edge bench (`benches/enable_edges.sp`, the regulator with every leaf extracted, 0 and 10 mA alike) gave these counts of crossings of VIN/2.
+
+| corner | ON, rising EN | OFF, rising EN | ON and OFF, falling EN | run |
+|---|---|---|---|---|
+| slow, 1.6 V | 3 | 3 | 1 | `signoff sim signoff/lioq.toml enable_edges --corner slow` |
+| tt, 3.3 V | 11 | 11 | 1 | scratch copy of the bench's deck at tt, 0 mA |
+| fast, 3.3 V | 5 | 5 | 1 | `signoff sim signoff/lioq.toml enable_edges --corner fast` |
+
+In that first fast run the bench counted OFF's own rise with VIN as well and printed 6. It now counts from 15 us, once VIN is up. At fast ON changed state five times in 6.5 us, between 631.3 and 637.7 us (EN 0.61 V). The cell alone in a scratch deck on its schematic, with the extracted cell's capacitances on sense, n1 and OFF, chattered the same way (5 at fast and 3 at slow, both at 3.3 V and 1.6 V).
+
+## Cause
+The on-state pull-up was a chain of 25 pieces switched onto sense by its last piece, gated by OFF. While the cell was off nothing flowed in that chain, so its 24 inner nodes sat at VIN. As the cell turned on they emptied into sense through the last piece, at up to about 25 times the chain's steady current and for a few microseconds, which is more than the off-state pull-up that was removed. On top of that, ON's rise coupled sense up by about 65 mV through the gates of XMsw and XMcs, just as XMcs took XCs off sense. With EN rising by 1 mV/us, XMin gained too little current in that time, so sense went back above the trip and the cell turned off again, until EN had risen by 7 mV. On the falling edge the off-state chain did the same in the helpful direction, which is why that edge was clean.
+
+## Fix
+The pull-up is now one chain of 25 pieces from VIN to sense, all gated at VSS. While off, XMsw shorts the 16 pieces next to VIN, so 9 pieces pull sense up, as XMhy did. When the cell turns on XMsw opens at the VIN end. The inner nodes of the upper pieces come down from VIN through the lower 9, so the current into sense can only fall from its off-state value. With this alone, the rising edge was clean at every corner and supply in the scratch deck, but the falling edge now chattered three to seven times: as ON falls it couples sense down through XMcs, and XCs comes back at the level it was left at. XCf (41 fF) from sense to OFF answers both. OFF moves first and the other way, so sense is carried on past the trip at either edge. In the scratch deck 10 fF still let the falling edge chatter three times at tt and 1.6 V, and 20 fF was the least that kept every edge clean, so XCf is about twice that.
+
+The drawn cell then stopped the regulator's enable bench with 'Timestep too small' (trouble with node vin) 6 us into the supply ramp at slow and 3.3 V, with KLU. nhy had only its wiring. A scratch copy of that deck ran through with 5 fF from nhy to VSS or 9 fF from nhy to sense, so XCh (9 fF) joins nhy to sense. It is the VIN end of the off-state chain while off, so it helps sense follow a ramp, and as the cell turns on it pulls sense down with nhy.
+
+XMhy's nine pieces and the separate gate of the last piece are gone, so the cell holds 25 strips of 30 um instead of 34. XCf and XCh lie above XCs, and the outline and ports are unchanged.
+
+## Result
+`signoff sim signoff/lioq.toml enable_edges` at slow, tt and fast on the drawn cell read exactly one change of state of ON and of OFF on each edge, at 0 and at 10 mA, and the regulator regulated after the rising edge in every run. Each corner took 129 to 150 CPU-s for both loads (tt the most), against 144 s at slow and 203 s at fast while ON chattered. The enable rows read 0.8381 V rising (slow, 3.3 V), 0.4263 V falling (fast, 1.6 V), 62.5 mV of hysteresis and 28.6 nA (doc/notes/enable-layout.md). The falling point is 0.4 mV under the 0.4267 V of the earlier cell: the bench reads EN 2 us before ON falls, and turning off now takes longer by about 15 us, which is 0.3 mV on its 20 V/s ramp.
+
+The shutdown bench at slow (`signoff sim signoff/lioq.toml shutdown --corner slow`) read 0.198 V through the ramp with EN low, against 0.209 V with the earlier cell, and 1.44 nA with EN low.
