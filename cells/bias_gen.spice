@@ -121,6 +121,8 @@ XCSSG VBPS VSS cap_cmim w=10u l=10u  $ 0.15 pF
 * carries a few percent of its current it regenerates to the operating point by itself.
 * XMSP1 releases the injection once the loop's unit current passes four times the stack
 * current, about 6 nA at slow. At rest det sits 5 to 35 mV below VIN over the corners.
+* The copy is half a unit against the whole stack current, so det charges four times as
+* fast as with an eighth against half, and the hold lets go about 6 us earlier on a wake.
 * Each 300 um device of the stack is drawn as three 100 um pieces in series.
 XMST1_1 nst1a VSS VIN VIN sg13_hv_pmos w=0.3u l=100u ng=1
 XMST1_2 nst1b VSS nst1a VIN sg13_hv_pmos w=0.3u l=100u ng=1
@@ -153,10 +155,10 @@ XMST10_1 nst10a VSS nst9 VIN sg13_hv_pmos w=0.3u l=100u ng=1
 XMST10_2 nst10b VSS nst10a VIN sg13_hv_pmos w=0.3u l=100u ng=1
 XMST10_3 nsr VSS nst10b VIN sg13_hv_pmos w=0.3u l=100u ng=1
 XMSD nsr nsr VSS VSS sg13_hv_nmos w=1u l=4u ng=1  $ stack current into a diode
-XMSM det nsr VSS VSS sg13_hv_nmos w=1u l=8u ng=1  $ half of it onto det
+XMSM det nsr VSS VSS sg13_hv_nmos w=1u l=2u ng=1  $ twice the stack current onto det, at the width of its row
 XCDT det VSS cap_cmim w=6u l=6u  $ 54 fF, det starts low
-XMSP1 nsp VBP VIN VIN sg13_hv_pmos w=0.5u l=16u ng=1  $ an eighth of a unit, against half the stack current
-XMSP1C det VBPC nsp VIN sg13_hv_pmos w=0.5u l=2u ng=1  $ an eighth of the unit cascode, so the copy starves with the loop
+XMSP1 nsp VBP VIN VIN sg13_hv_pmos w=0.5u l=4u ng=1  $ half a unit, against twice the stack current
+XMSP1C det VBPC nsp VIN sg13_hv_pmos w=1u l=1u ng=1  $ half the unit cascode, so the copy starves with the loop
 XMDTP detn det VIN VIN sg13_hv_pmos w=0.3u l=4u ng=1  $ detn is high while the bias is dead
 XMDTN detn det VSS VSS sg13_hv_nmos w=0.3u l=4u ng=1
 XMI2 VBPC detn ni2 VSS sg13_hv_nmos w=0.3u l=4u ng=1  $ a few uA while the bias is dead, off at rest

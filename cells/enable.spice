@@ -42,6 +42,12 @@ XMsw  nhy   ON  VIN VIN sg13_hv_pmos w=0.3u l=0.4u   $ shorts the upper 16 piece
 XCh   sense nhy cap_cmim w=2.5u l=2.5u               $ 9 fF; with nhy bare, the regulator's enable bench stopped with 'Timestep too small' on the supply ramp at slow and 3.3 V
 XCs   ncs   VIN cap_cmim w=17u l=17u                 $ 0.43 pF, sense follows a 10 us supply ramp; 0.22 pF let the cell read on at fast
 XMcs  sense ON  ncs VIN sg13_hv_pmos w=1u l=0.4u     $ XCs only while off, so EN falling turns off within 50 us
+* While on, XMcr holds the free plate of XCs at VIN, so XCs lifts sense when it comes back
+* at the falling edge. Left floating through a long on state, the plate leaked to 0.8 V with
+* sense at 1.19 V (fast, 1.6 V), XCs pulled sense back under the trip, and ON turned on
+* again three times before ngspice stopped with 'Timestep too small'. It must stay weak:
+* OFF falls before ON opens XMcs, and a 0.3u/7u clamp made ON chatter at the rising edge.
+XMcr  ncs   OFF VIN VIN sg13_hv_pmos w=0.15u l=30u   $ one strip, recharges XCs in tens of us
 * ON's edges couple sense through XMcs against the change of state, and XCs comes back on
 * sense at the level it was left at. XCf couples sense to OFF, whose edge comes first and
 * runs the other way, so sense moves on past the trip at both edges. Without it the falling

@@ -19,8 +19,8 @@ set devices {
     XMRT p 1 4 nrt VBP VIN         XMP5 p 1 4 VBPS VBPS VIN
     XMP1C p 2 1 vbn_core VBPC pa   XMP2C p 2 1 VBP VBPC pb
     XMP3C p 2 1 vbnc_core VBPC pc  XMP4C p 2 1 VBPC VBPC pd
-    XMP6C p 2 1 VBN VBPC pe        XMSP1 p 0.5 16 nsp VBP VIN
-    XMSP1C p 0.5 2 det VBPC nsp    XMDTP p 0.3 4 detn det VIN
+    XMP6C p 2 1 VBN VBPC pe        XMSP1 p 0.5 4 nsp VBP VIN 
+    XMSP1C p 1 1 det VBPC nsp      XMDTP p 0.3 4 detn det VIN
     XMIS p 1 0.5 ninj OFF VIN      XMI3 p 0.3 4 vbnc_core det ninj
     XMI4 p 0.3 8 vbn_core det ninj XMI5 p 0.3 8 VBN det ninj
     XMRP p 1 2 ok VREF nrr         XMG1 p 0.3 8 deadlow det ng1
@@ -29,7 +29,7 @@ set devices {
     XMCP2 p 0.3 1 VBPC ON VIN      XMCP3 p 0.3 1 VBPS ON VIN
     XMN1 n 1 4 na vbn_core VSS     XMN4 n 1 4 nd vbn_core VSS
     XMN5 n 1 4 ns vbn_core VSS     XMN6 n 1 4 ne VBN VSS
-    XMSD n 1 4 nsr nsr VSS         XMSM n 1 8 det nsr VSS
+    XMSD n 1 4 nsr nsr VSS         XMSM n 1 2 det nsr VSS
     XMRS n 1 8 ok vbn_core VSS
     XMN1C n 2 1 vbn_core vbnc_core na   XMN2C n 2 1 VBP vbnc_core nb
     XMN3C n 2 1 vbnc_core vbnc_core nc  XMN4C n 2 1 VBPC vbnc_core nd

@@ -190,6 +190,23 @@ proc build {} {
         lift 1 2 $x 31.5
     }
 
+    # XMcr on its own sheet below XMon1: VIN on the right, ncs on the left on Metal4 under
+    # XCs up to XMcs, the OFF gate from a tab below onto the riser of XCoff's bottom plate
+    set y_cr [expr {$y_p0 + 7 * $::pitch}]
+    strip p $x0 $y_cr 30 0.15
+    sheet $x0 30 $y_cr $y_cr 0.15
+    set cr_tab [tab 20.7 21.7 [expr {$y_cr - 0.075}] -1]
+    lift 1 2 21.2 $cr_tab
+    vline metal2 21.2 $cr_tab 12.0 0.1
+    rect metal1 [expr {$p_right + 0.3}] [expr {$y_cr - 0.105}] 32.6 [expr {$y_cr + 0.105}]
+    set x_cr [expr {$x0 + 0.15}]
+    rect metal1 [expr {$x_cr - 0.15}] [expr {$y_cr - 0.2}] [expr {$x_cr + 0.15}] [expr {$y_cr + 0.2}]
+    lift 1 4 $x_cr $y_cr
+    rect metal4 [expr {$x_cr - 0.2}] [expr {$y_cr - 0.2}] [expr {$x_cr + 0.2}] [expr {$y_cr + 0.2}]
+    hline metal4 $y_cr $x_cr 20.64
+    vline metal4 20.5 [expr {$y_cr - 0.14}] 23.74
+    hline metal4 23.6 20.36 [stripe XMcs 0]
+
     # small NMOS and the VOUT pull-down on the right
     device n XMsp 37.5 4.0 5 1 4
     device n XMi2n 38.3 12.0 1 0.45

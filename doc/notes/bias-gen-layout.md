@@ -75,3 +75,44 @@ The wake bench at slow (EN to 0.9 V in 1 us after 1 ms off) read 52.48 us at no 
 
 ## The planted fault
 `tests/faults/injection_switch_wrong_line.patch` gates XMI2S by OFF where ON was meant, in the layout script's device table and in the schematic together, so LVS still matches and the fault's build (`make cell-extracted CELL=bias_gen` since the fault builds were narrowed to their leaf, `make extracted` before) carries the slip into the netlist that the benches simulate. On a patched copy rebuilt with `make extracted`, `signoff sim signoff/lioq.toml shutdown --corner tt` read 25,256 nA with EN low against the row's 20 nA, and the output through the supply ramp with EN low rose to 0.134 V against 0.1 V.
+
+## Where the wake spends its time
+A scratch copy of the wake bench at slow, at no load and 0 pF (the slowest of its four points), with every leaf extracted as in commit b04dbe5, wrote the on line, det, the hold line, nres, V1, V2 and VOUT. Times are from the start of the EN edge.
+
+| phase | first wake, 20 us after the supply | wake after 1 ms off |
+|---|---|---|
+| ON high (enable cell) | 5.6 us | 6.1 us |
+| reference within 10 % (injection) | 5.8 us | 6.3 us |
+| det above VIN/2 | 17.2 us | 18.5 us |
+| hold released | 17.0 us | 18.1 us |
+| VOUT above 0.1 V | 30.5 us | 34.6 us |
+| VOUT within 2 % for good | 55.2 us | 51.6 us |
+
+The bias itself is up within a quarter of a microsecond of ON, so neither the injection nor the bias settling is the limit. det then takes 12 us to rise, charged by an eighth of a unit (7 nA at slow) against half the stack current, and the hold waits for it. After the hold lets go, the error amplifier takes about 13 us to slew V1 down from VIN to where MSP conducts. VOUT then rises at 25 to 30 mV/us with V1 nearly still, which is the amplifier's output current into its compensation, for another 17 to 25 us. Those two phases are the error amplifier's, and the first wake's slower rise of VOUT is also there.
+
+## Faster det
+XMSP1 and XMSP1C are now half a unit (0.5u/4u and 1u/1u) and XMSM is 1u/2u, twice the stack current where it took half. det charges about four times as fast, and the copy still has to pass four times the stack current (about 6 nA of unit current at slow) before det reads alive, so the release point is unchanged and there is no latch. XMSM keeps the row's 1 um width: at 2u/4u the cell grew by 0.5 um in height (12,635 um2). The cell is again 12,582 um2, and det carries 60 fF and ok 25 fF of extracted wiring.
+
+Attempts in the same scratch copy, with the devices edited in the extracted netlist:
+
+| change | det above VIN/2, 1 ms wake | settling, first wake | settling, 1 ms wake |
+|---|---|---|---|
+| as in commit b04dbe5 | 18.5 us | 55.15 us | 51.63 us |
+| XMSP1 0.5u/8u, XMSP1C 0.5u/1u, XMSM 1u/4u (a quarter unit against the whole stack current) | 13.9 us | 51.14 us | 47.22 us |
+| the same and XCDT 24 fF in place of 54 fF | 13.0 us | 50.15 us | 46.10 us |
+| XMSP1 0.5u/4u, XMSP1C 1u/1u, XMSM 2u/4u (half a unit against twice the stack current) | 11.3 us | 48.30 us | 43.36 us |
+
+The quarter unit is not enough for the first wake, so the half unit is drawn, with XMSM at 1u/2u for the row's width.
+
+`signoff run signoff/bias_gen.toml` on the redrawn cell passed DRC, LVS, extraction and its row, with unit currents of 100.14 nA at tt, 57.21 nA at slow and 205.37 nA at fast, as before.
+
+On the drawn cells, `signoff sim signoff/lioq.toml wake --corner slow` read these settling times (the row's 50 us).
+
+| load, capacitance | wake after 1 ms and after 2 us off | first wake after the supply | peak |
+|---|---|---|---|
+| 0, 0 pF | 43.85 us | 48.73 us | 1.2017 V |
+| 0, 100 pF | 26.16 us | 30.04 us | 1.2018 V |
+| 10 mA, 0 pF | 27.07 us | 27.98 us | 1.2012 V |
+| 10 mA, 100 pF | 25.54 us | 27.33 us | 1.2011 V |
+
+`signoff sim signoff/lioq.toml startup dead_start --corner slow,fast` read 31.29 us of start-up settling and 15.32 us for the reference at slow, a start-up peak of 1.2461 V at fast, and a dead start that settles in 24.16 us at slow (35.9 us before) and peaks at 1.2822 V at fast (1.278 V before). The supply-fall, quiescent and shutdown benches were not run on this cell, nor was the planted fault (its patch still applies).

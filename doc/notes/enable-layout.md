@@ -10,6 +10,7 @@ The pieces are painted as horizontal strips of active, each with a contact and a
 | XMpd4 | one 0.15u/25u | OFF |
 | XMpd1 to XMpd3 | three 0.15u/25u on one sheet | VIN |
 | XMi1n | one 0.15u/30u | sense |
+| XMcr | one 0.15u/30u | OFF |
 | XMon1 to XMon25 | 25 0.15u/30u on one sheet | VSS |
 
 XMon1 starts at VIN on the right, where a Metal1 stub takes its end to the n tap, and sense leaves at the top left. nhy, between XMon16 and XMon17, leaves by a Metal1 jog in from their joint on the right, clear of n1's riser at the strips' end. (The off-state chain XMhy and the separate gate of XMon25 are gone since the fix in doc/notes/enable-chatter.md.) The small PMOS (XMco, XMi1p, XMi2p, XMi3p, XMsw, XMcs) sit in a row along the top with their sources up to the VIN rail, and XMsp, XMi2n, XMi3n and the rhigh XRpd sit in the substrate to the right of the strips, with XMcn in the corner beside the NMOS strips. These are generator devices without rings: the rails lie on p and n taps, and n taps run down both sides of the PMOS strips, so every device is within the 20 um of LU.a and LU.b. Gates and drains rise on Metal2 to one Metal3 track a net above the PMOS strips. The MIM capacitors lie over the devices, XCs and XCoff along the bottom, XCon above XCoff, and XCf and XCh above XCs, and TopMetal1 takes VIN from XCs's bottom plate to XCoff's top plate and sense between the top plates of XCf and XCh. Metal4 is used only below y = 26 um, and there is no TopMetal2.
@@ -64,3 +65,8 @@ On the merged netlist that the regulator's rows take, the enable bench stopped a
 With the single chain, XCf and XCh drawn, `signoff sim signoff/lioq.toml enable --corner tt,slow,fast` on the merged netlist (KLU) ran at all six points: 0.8381 V rising at slow and 3.3 V, 0.4263 V falling at fast and 1.6 V, 62.5 mV of hysteresis at slow and 1.6 V and 28.6 nA with EN high at slow and 3.3 V. The rising point at fast and 3.3 V reads 0.5926 V, 30 mV lower than with the split XMon25, much as the single channel read before the split.
 
 The same cell stopped the cell's own configuration (Sparse 1.3) with 'Timestep too small' at the falling edge at fast and 1.6 V (64.08 ms) in `signoff run signoff/enable.toml`, so that sign-off fails. A scratch copy of that deck ran through with another 5 fF from nhy to VSS, and not with 5 fF from nhy to VIN. Without XCh the cell's own sign-off passed, but the regulator's enable bench stopped on the supply ramp at slow and 3.3 V. This is the same unexplained stop as above, and a drawn capacitor from nhy to VSS is the next step.
+
+## The clamp on XCs's free plate
+XMcr (doc/notes/enable-chatter.md) is one more strip on a sheet of its own, two pitches below XMon1 where the old off-state chain lay. Its VIN end is tied to the right tap by a Metal1 stub, as XMon1's is. Its ncs end, on the left under XCs, rises to Metal4, which runs along the strip, up at x = 20.5 um beside XCs and across to the via stack on XMcs's ncs stripe. The gate's tab lies below the strip, and Metal2 takes it up to the via stack of XCoff's bottom plate (OFF) at y = 12 um. The outline, the ports and the area (1408 um2) are unchanged.
+
+`signoff run signoff/enable.toml` on the redrawn cell passed DRC, LVS, extraction and its row (28.59 nA worst, slow and 3.3 V) and ran at all six points. Its bench read 0.8380 V rising at slow and 3.3 V, 0.42666 V falling at fast and 1.6 V (0.42633 V before the clamp, 0.4267 V before the chatter fix), and 62.5 mV of hysteresis at slow and 1.6 V.
