@@ -230,9 +230,103 @@ proc build {} {
     }
     rect via1 [expr {$x - 0.1}] [expr {[gate_y XMcs top] - 0.1}] [expr {$x + 0.1}] [expr {[gate_y XMcs top] + 0.1}]
 
+    # supply-fall follower. The follower XMq and the copy XMk sit one above the other under
+    # V1's pin, so that V1 reaches them without a wire of its own: the pin runs over XMq's
+    # source stripe and onto XMk's lower gate contact. Their rings hang from XMcs's ring.
+    # The common gate XMsp and the clamp XMsd join the middle row.
+    set pin_x [lindex $::geometry(XMcs) 0]
+    set vss_y 26.3
+    set nm_y 28.73
+    set nsen_y 17.1
+    set sp_x 48.79
+    set sd_x 53.49
+    device p XMq [expr {$pin_x + 0.69}] 27.57 0.5 1 1
+    device p XMk $pin_x 29.89 0.5 0.45 1
+    device n XMsp $sp_x $row2 1 1 1
+    device n XMsd $sd_x $row2 1 4 1
+    # the three rings joined on Metal1 west of the pin
+    rect metal1 [expr {$pin_x - 0.9}] [expr {[ring_top XMcs] - 0.1}] [expr {$pin_x - 0.5}] 29.15
+    # XMq's well is wider than those of XMcs and XMk, which left a notch of 1.4 um in the
+    # joined well on the west side, under the 1.5 um that NBL.b allows, so it is filled.
+    rect nwell [expr {$pin_x - 1.67}] 26.8 [expr {$pin_x - 1.2}] 28.35
+    join_rings XMCdis XMsp $row2
+    join_rings XMsp XMsd $row2
+    foreach name {XMk XMq} {
+        set x [lindex $::geometry($name) 0]
+        foreach side {top bottom} {
+            set y [gate_y $name $side]
+            rect metal1 [expr {$x - 0.25}] [expr {$y - 0.105}] [expr {$x + 0.25}] [expr {$y + 0.105}]
+        }
+    }
+    # XMk's source stripe alone is under the minimum Metal2 area at 0.5 um wide.
+    source_left XMk
+    lassign $::geometry(XMk) - y
+    set x [stripe XMk 0]
+    rect metal2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.1}] [expr {$y + 0.25}]
+    set y [gate_y XMk bottom]
+    rect via1 [expr {$pin_x - 0.1}] [expr {$y - 0.1}] [expr {$pin_x + 0.1}] [expr {$y + 0.1}]
+    # nm: XMk's drain across and down onto the middle of XMq's upper gate contact, away
+    # from the V1 pin, and east on Metal3
+    set x [stripe XMk 1]
+    set y [gate_y XMq top]
+    set xg [lindex $::geometry(XMq) 0]
+    set yj [expr {[lindex $::geometry(XMk) 1] - 0.2}]
+    hline metal2 $yj [expr {$x - 0.1}] [expr {$xg + 0.1}] 0.1
+    vline metal2 $xg [expr {$y - 0.15}] [expr {$yj + 0.1}] 0.1
+    rect via1 [expr {$xg - 0.1}] [expr {$y - 0.1}] [expr {$xg + 0.1}] [expr {$y + 0.1}]
+    set x $xg
+    stack 2 3 $x $nm_y
+    hline metal3 $nm_y [expr {$x - 0.2}] [expr {[stripe XMsp 1] + 0.2}]
+    stripe_to XMsp 1 $nm_y
+    # XMq's drain on Metal3 over the middle row, down to XMsd's ring
+    stripe_to XMq 1 $vss_y
+    set x 52.5
+    hline metal3 $vss_y [expr {[stripe XMq 1] - 0.2}] [expr {$x + 0.2}]
+    stack 2 3 $x $vss_y
+    set top_ring [ring_top XMsd]
+    rect metal1 [expr {$x - 0.25}] [expr {$top_ring - 0.08}] [expr {$x + 0.25}] [expr {$top_ring + 0.46}]
+    rect via1 [expr {$x - 0.1}] [expr {$top_ring + 0.21}] [expr {$x + 0.1}] [expr {$top_ring + 0.41}]
+    vline metal2 $x [expr {$top_ring + 0.11}] [expr {$vss_y + 0.2}] 0.1
+    gate_to XMsp bottom $sp_x $nbd_y
+    stripe_to XMsp 0 $nsen_y
+    source_left XMsd
+    diode XMsd
+    stripe_to XMsd 1 $nsen_y
+
+    # XCc and XCs: VIN on the joined bottom plates, nm and nsen onto the top plates from below
+    set cap_yc 34.9
+    set cc_x 40.0
+    set cs_x 52.4
+    set cell [magic::gencell_makecell sg13g2::cap_cmim w 4 l 4 nx 1 ny 1 doports 0]
+    getcell $cell child 0 0 parent ${cc_x}um ${cap_yc}um
+    identify XCc
+    set cell [magic::gencell_makecell sg13g2::cap_cmim w 16.2 l 5 nx 1 ny 1 doports 0]
+    getcell $cell child 0 0 parent ${cs_x}um ${cap_yc}um
+    identify XCs
+    rect metal5 [expr {$cc_x + 2.4}] [expr {$cap_yc - 1.9}] [expr {$cs_x - 8.5}] [expr {$cap_yc + 1.9}]
+    # VIN from XMq's ring up to XCc's bottom plate
+    lassign $::geometry(XMq) x y
+    set edge [expr {$x + [ring_half XMq]}]
+    rect metal1 [expr {$edge - 0.1}] [expr {$y - 0.25}] [expr {$edge + 0.98}] [expr {$y + 0.25}]
+    set x [expr {$edge + 0.73}]
+    stack 1 5 $x $y
+    rect metal5 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.4}] [expr {$cap_yc - 2.4}]
+    # a top plate from below: Metal5 pad, TopVia1, TopMetal1 up into the plate
+    foreach {x y half from} [list $cc_x $nm_y 2.0 3 57.0 [expr {$cap_yc - 4.8}] 2.5 2] {
+        stack $from 5 $x $y
+        rect metal5 [expr {$x - 0.31}] [expr {$y - 0.2}] [expr {$x + 0.31}] [expr {$y + 1.4}]
+        rect via5 [expr {$x - 0.31}] [expr {$y + 0.78}] [expr {$x + 0.31}] [expr {$y + 1.4}]
+        rect metal6 [expr {$x - 0.82}] [expr {$y + 0.36}] [expr {$x + 0.82}] [expr {$cap_yc - $half + 0.6}]
+    }
+    # nsen on Metal3 along the middle row, then up on Metal2 right of XMsd
+    set x 57.0
+    hline metal3 $nsen_y [expr {[stripe XMsp 0] - 0.2}] [expr {$x + 0.2}]
+    stack 2 3 $x $nsen_y
+    vline metal2 $x [expr {$nsen_y - 0.2}] [expr {$cap_yc - 4.6}] 0.1
+
     # buses
     hline metal3 $npg_y [expr {$left - 0.14}] [expr {$cap_x - 20.1}]
-    hline metal3 $nbd_y 0.8 [expr {$mid + 0.2}]
+    hline metal3 $nbd_y 0.8 [expr {$sp_x + 0.2}]
     hline metal3 $off_y 0 [expr {45.59 + 0.2}]
     hline metal3 $vout_high [expr {[stripe XMdis 1] - 0.2}] [expr {$vout_x + 0.2}]
     hline metal3 $ncs_y [expr {$mirror + 2.19 - 0.2}] [expr {[stripe XMcs 1] + 0.2}]
