@@ -48,6 +48,22 @@ Each figure is from `signoff sim signoff/lioq.toml BENCH --corner CORNER -j 2`, 
 
 The rise of VOUT after the edge at tt and fast stays well inside the 1.32 V row. The undershoot at slow grew by 0.7 mV, about what 2 fF on V1 costs (a bare 1 fF and 2 fF from V1 to VSS on the cell before read 231.70 mV and 232.16 mV in the same deck, and 0.1 fF to 0.5 fF moved it by up to 0.3 mV either way, which is the noise of that figure at 100 ns steps).
 
+The other benches that the follower could move were rerun once on the same netlists, with the before figures from the same commands on commit b21a408 or its README table.
+
+| bench, corner | figure | before | now |
+|---|---|---|---|
+| loop, slow (16 points) | largest ring after the small step | 22.05 % | 21.99 % |
+| loop, slow (16 points) | least margin of any loop | 52.4 deg | 52.48 deg |
+| startup, fast | peak | 1.242 V | 1.242 V |
+| dead_start, fast | peak | 1.278 V | 1.265 V |
+| quiescent, tt | no-load input current | 3.03 uA | 3.029 uA |
+| shutdown, tt | input current with EN low | 10.24 nA | 10.28 nA |
+| shutdown, slow | highest output through the ramp with EN low | 0.2088 V | 0.2100 V |
+| shutdown, tt | the same | 0.2072 V | 0.2082 V |
+| wake, slow | settling after 1 ms with EN low | 51.63 us | 51.67 us |
+
+supply_fall at slow read a peak of 1.226 V and a recovery of 10.66 us, with no figure of that corner alone from before. The two shutdown ramp figures before come from scratch copies of those decks with the cell's netlist of commit b21a408. On the ramp with EN low nm stays within 10 % of VIN and XMq stays off, and V1 and V2 follow the same path within 2 mV as before. Not run on this change: the whole sign-off of the regulator, and the regulation, line, noise, enable, trim and backfeed benches.
+
 ## Attempts
 1. 96 fF on the discharge gate, so a cut-off shorter than about 1 us does not fire it. The lowest output at slow rose from 0.968 to 1.080 V, but the settling after the 10 to 0 mA load step at slow went from 4.7 to 11.9 us, over its 10 us row, because the discharge then came on several microseconds late. Dropped.
 2. The discharge reference's gate fed from VBP through 2.5 Mohm and 0.6 pF to VSS, so a fast fall turns the reference off. After the fall the 0.6 pF held the gate above VIN and pulled VBP up through the resistor, the reference died, and VOUT went to 0 V at slow. Dropped.
