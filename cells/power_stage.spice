@@ -2,7 +2,6 @@
 .subckt power_stage VIN VOUT V1 V2 HOLD
 XMsp   VOUT V1 VIN VIN sg13_hv_pmos w=80u l=0.4u ng=8    $ 0.8 mA at 1.6 V ss -20 C with V1 at 0.35 V
 XMp    VOUT V2 VIN VIN sg13_hv_pmos w=700u l=0.4u ng=70  $ 10 mA at VSD 0.35 V, ss -20 C, V2 at 0.15 V
-XCv1   VIN V1 cap_cmim w=4.5u l=4.5u                 $ 31 fF, damps the ring at light load that the 0.24 pF Cm1 leaves, without Cm1's push on a rising VIN
 * hold of the pass devices: bias_gen pulls HOLD low while VIN lacks headroom, while the
 * bias is dead with VOUT down, and while EN is low
 XMH1   V1 HOLD VIN VIN sg13_hv_pmos w=2u l=0.5u ng=1     $ outruns the error amplifier on V1

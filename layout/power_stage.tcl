@@ -159,18 +159,9 @@ proc build {} {
     rect metal1 [expr {$hold1_x - 0.25}] [expr {$hold_y - 0.15}] [expr {$hold1_x + 0.25}] [expr {$hold_y + 0.15}]
     rect via1 [expr {$hold1_x - 0.1}] [expr {$hold_y - 0.1}] [expr {$hold1_x + 0.1}] [expr {$hold_y + 0.1}]
 
-    # V1 to VIN capacitor east of the ring, level with the lower VIN strap: its top plate
-    # joins the strap's TopMetal1, its bottom plate the V1 spine
-    set cap_side 4.5
-    set cap_x [expr {$right + 3.15}]
-    set cap_y [expr {$vin_h / 2.0}]
-    set cell [magic::gencell_makecell sg13g2::cap_cmim w $cap_side l $cap_side nx 1 ny 1 doports 0]
-    getcell $cell child 0 0 parent ${cap_x}um ${cap_y}um
-    identify XCv1
-    rect metal6 [expr {$plate_x2 - 1.0}] 0.5 $cap_x [expr {$vin_h - 0.5}]
-    stack 2 5 $v1_x 5.6
-    rect metal5 [expr {$v1_x - 0.3}] 5.0 [expr {$cap_x + $cap_side / 2.0}] 5.9
-    set right [expr {$cap_x + $cap_side / 2.0 + 0.9}]
+    # The east edge stays where the 31 fF capacitor from V1 to VIN once ended, so that the
+    # macro's floorplan holds; the pins run out to it.
+    set right [expr {$right + 6.3}]
 
     # ports
     pin VIN metal7 0 0 $bar_w $top
@@ -179,8 +170,10 @@ proc build {} {
     pin V1 metal2 [expr {$v1_x - 0.2}] [expr {$row1_y + 2.8}] $right [expr {$row1_y + 3.2}]
     pin HOLD metal2 [expr {$hold1_x - 0.15}] [expr {$hold_y - 0.2}] $right [expr {$hold_y + 0.2}]
 
-    # the kit's guard ring sets the cell's fixed bounding box, so it is set again to the whole cell
+    # The kit's guard ring sets the cell's fixed bounding box, so it is set again to the whole
+    # cell, down to the 0.35 um below the VIN strap that the capacitor's plate once took.
     select top cell
+    box values 0 -0.35 $right $top
     units internal
     property FIXED_BBOX [box values]
     units microns

@@ -1,6 +1,7 @@
 # second_stage layout from the kit's device generators, written to second_stage.gds in the working folder (um throughout)
 
 source [file join [file dirname [info script]] draw.tcl]
+set marks [file join [file dirname [file normalize [info script]]] rhigh_marks.py]
 
 # generator cell placed with its own origin at (x, y)
 proc place {device name x y args} {
@@ -15,7 +16,8 @@ proc build {} {
     units microns
     box values 0 0 0 0
 
-    # placement: the Miller capacitor below, then the mirror row, then XMs with XMc at its corner
+    # placement: the Miller capacitor below with XRz over its west column, then the mirror
+    # row, then XMs with XMc at its corner
     set cap_x 27.8
     set cap_y 28.1
     set mirror_y 59.9
@@ -50,11 +52,22 @@ proc build {} {
         error "the centroids of XMo and XMd are $offset um apart"
     }
 
-    # Miller capacitor: the generator joins the units of a column only
+    # Miller capacitor: the generator joins the units of a column only. The bottom plates
+    # (VOUT) are joined across the gap; the top plates are not, so that the east column is
+    # V2 and the west column ncm, behind XRz.
     foreach row_y [list [expr {$cap_y - 13.9}] [expr {$cap_y + 13.9}]] {
-        rect metal6 [expr {$cap_x - 1.1}] [expr {$row_y - 0.82}] [expr {$cap_x + 1.1}] [expr {$row_y + 0.82}]
         rect metal5 [expr {$cap_x - 0.3}] [expr {$row_y - 0.5}] [expr {$cap_x + 0.3}] [expr {$row_y + 0.5}]
     }
+
+    # XRz along the top of the west column, turned to run along x
+    set res_x 8.0
+    set res_y 59.6
+    set res_l 5.0
+    set cell [magic::gencell_makecell sg13g2::rhigh w 1 l $res_l bar 0 guard 0 doports 0]
+    getcell $cell 90 child 0 0 parent ${res_x}um ${res_y}um
+    identify XRz
+    set head_w [expr {$res_x - $res_l / 2.0 - 0.24}]
+    set head_e [expr {$res_x + $res_l / 2.0 + 0.24}]
 
     # mirror units: sources, and the whole of each dummy, to the ptap rings (VSS)
     for {set k 0} {$k < 5} {incr k} {
@@ -123,6 +136,20 @@ proc build {} {
     rect metal6 40.88 54.8 42.52 58.2
     rect via5 41.39 57.19 42.01 57.81
 
+    # XRz: the east head up to the V2 bus, the west head down a staircase of vias to the
+    # top plate of the west column (ncm)
+    rect metal2 [expr {$head_e - 0.2}] [expr {$res_y - 0.2}] [expr {$head_e + 0.2}] 63.1
+    set a [expr {$head_w - 0.1}]
+    rect metal2 [expr {$head_w - 0.2}] [expr {$res_y - 0.2}] [expr {$a + 0.3}] [expr {$res_y + 0.2}]
+    rect metal3 [expr {$a - 0.1}] [expr {$res_y - 0.2}] [expr {$a + 1.4}] [expr {$res_y + 0.2}]
+    rect via2 $a [expr {$res_y - 0.1}] [expr {$a + 0.2}] [expr {$res_y + 0.1}]
+    rect metal4 [expr {$a + 1.0}] [expr {$res_y - 0.2}] [expr {$a + 2.5}] [expr {$res_y + 0.2}]
+    rect via3 [expr {$a + 1.1}] [expr {$res_y - 0.1}] [expr {$a + 1.3}] [expr {$res_y + 0.1}]
+    rect metal5 [expr {$a + 2.1}] [expr {$res_y - 0.31}] [expr {$a + 3.71}] [expr {$res_y + 0.31}]
+    rect via4 [expr {$a + 2.2}] [expr {$res_y - 0.1}] [expr {$a + 2.4}] [expr {$res_y + 0.1}]
+    rect metal6 [expr {$a + 2.58}] 54.0 [expr {$a + 4.22}] [expr {$res_y + 0.7}]
+    rect via5 [expr {$a + 3.09}] [expr {$res_y - 0.31}] [expr {$a + 3.71}] [expr {$res_y + 0.31}]
+
     # ports
     set vin_x [expr {$x0 + 4.38 * 2}]
     pin VIN metal1 [expr {$vin_x - 0.25}] [expr {$pull_up_y + 5.51}] [expr {$vin_x + 0.25}] $top
@@ -138,6 +165,10 @@ proc build {} {
     select top cell
     puts "second_stage: [box values] um"
     gds write second_stage.gds
+
+    # Magic writes XRz without nSD and EXTBlock; the project's marking script adds them
+    set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
+    puts [exec $python $::marks second_stage.gds]
 }
 
 if {[catch build message]} {

@@ -64,3 +64,13 @@ No size of Cm1 meets both rows, but the V1 to VIN capacitor that did little for 
 | line transient's peak, slow, no load | at most 1.32 V | 1.3185 V | 1.3183 V |
 | undershoot, slow | at most 250 mV | 225.1 mV | 238.9 mV |
 | phase margin, fast, no load, 100 pF, 3.3 V | at least 45 deg | 59.7 deg | 58.7 deg |
+
+7. With the Miller capacitor on V2 split so that half of it sits behind XRz (10.5 kohm at slow, load-step-slow.md), V2 no longer holds the whole 4 pF to VIN through the pull-up's triode channel at no load, and the ring at no load and 0 pF fell. We then took XCv1 out of power_stage, which gives back its 31 fF on V1 and about 12 mV of undershoot at slow. Before the change the loop bench at slow read a worst ring of 22.05 % (no load, 0 pF, 3.3 V) and a worst all-loop margin of 52.4 deg (100 pF, 0.1 mA, 3.3 V), in the clean-clone run of the whole sign-off. Scratch copies of the slow deck with the extracted netlists edited, over all sixteen points of the bench:
+
+| second stage | XCv1 | worst ring, slow | worst all-loop margin, slow | undershoot, slow |
+|---|---|---|---|---|
+| 4 pF direct | 31 fF | 22.05 % | 52.4 deg | 231.1 mV |
+| 1 pF direct, 3 pF behind 10 kohm | none | 17.8 % | 51.6 deg | 205.4 mV |
+| 2 pF direct, 2 pF behind 10.9 kohm | none | 20.4 % | 51.6 deg | 212.4 mV |
+
+The drawn cell is the last row with rhigh for the resistor. With both cells drawn and extracted, `signoff sim signoff/lioq.toml loop --corner slow -j 2` reads a worst ring of 20.62 % (no load, 0 pF, 3.3 V), a worst all-loop margin of 51.49 deg (100 pF, 0.1 mA, 3.3 V) and a lowest phase margin of 68.4 deg (100 pF, no load, 3.3 V).

@@ -11,7 +11,7 @@ The cell is drawn by `layout/power_stage.tcl` from the kit's hv PMOS generator. 
 
 One ntap ring runs round everything, with its top and bottom sides under the VIN straps and tied to them by a row of Via1 cuts. The hold pull-ups take their sources from the ring sides next to them. Both gate lines of every row reach a Metal2 spine, V2 at the west end and V1 at the east end. The HOLD line runs on Metal1 along the top of the upper row.
 
-The cell is 46.48 um by 38.75 um (1,801 um2, the area that LVS prints). It was 40.18 um by 38.4 um (1,543 um2) until the 31 fF capacitor XCv1 from V1 to VIN was added east of the ring (`doc/notes/loop-damping.md`, its last part). Its top plate joins the lower VIN strap's TopMetal1 and its bottom plate the V1 spine through a via stack.
+The cell is 46.48 um by 38.75 um (1,801 um2, the area that LVS prints). It was 40.18 um by 38.4 um (1,543 um2) until the 31 fF capacitor XCv1 from V1 to VIN was added east of the ring (`doc/notes/loop-damping.md`, its sixth part). XCv1 has since been taken out again (the seventh part of the same note). The outline is kept, down to the 0.35 um under the lower VIN strap that its plate took, so that the macro's floorplan holds, and the V1 and HOLD pins run out to the old east edge.
 
 ## Pins
 
@@ -64,7 +64,7 @@ The densest pieces are the stripes, at 25 % and 26 % of the rule. The cut counts
 | slow | 0.2132 V |
 | fast | 0.0636 V |
 
-The extraction gives 317 fF of wiring, most of it VIN to VOUT (189 fF, mainly between the interleaved stripes) and V2 to VIN (64 fF). The schematic's estimate of 50 fF on VOUT is gone. With the cell drawn, `signoff sim signoff/lioq.toml load_step --corner slow` gave an undershoot of 222.83 mV (235.46 mV before), an overshoot of 145.58 mV (154.58 mV) and a settling time of 5.108 us (4.907 us). The line row at slow stayed at 0.0183 % (`signoff sim signoff/lioq.toml line --corner slow`). The larger VIN to VOUT capacitance acts as output capacitance here because VIN is an ideal source, and the capacitance on V2 slows the settling.
+The extraction gives 317 fF of wiring, most of it VIN to VOUT (189 fF, mainly between the interleaved stripes) and V2 to VIN (64 fF). Without XCv1, V1 carries 16.6 fF of wiring (18.6 fF with it). The schematic's estimate of 50 fF on VOUT is gone. With the cell drawn, `signoff sim signoff/lioq.toml load_step --corner slow` gave an undershoot of 222.83 mV (235.46 mV before), an overshoot of 145.58 mV (154.58 mV) and a settling time of 5.108 us (4.907 us). The line row at slow stayed at 0.0183 % (`signoff sim signoff/lioq.toml line --corner slow`). The larger VIN to VOUT capacitance acts as output capacitance here because VIN is an ideal source, and the capacitance on V2 slows the settling.
 
 ## Via1 at the HOLD exit
 The first DRC run reported V1.c and V1.c1 at the HOLD via. The HOLD line was 0.2 um tall, which leaves 0.005 um of Metal1 round a 0.19 um cut. The via now sits on a 0.3 um pad, and the line moved up 0.08 um to keep 0.18 um from the gate lines below it.
