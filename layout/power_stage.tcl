@@ -61,7 +61,8 @@ proc build {} {
     set plate_x1 [expr {$mp_x0 - 0.24}]
     set plate_x2 [expr {$msp_x1 + 0.24}]
 
-    # devices: MP and MSP in two rows, the hold pull-ups at the ends of the upper row
+    # devices: MP and MSP in two rows, the hold pull-ups at the ends of the upper row,
+    # the V2 clamp on ON below XMH2
     foreach row {1 2} {
         set y [set row${row}_y]
         place XMp_$row $mp_x $y w $finger_w l 0.4 nf $fingers conn_gates 1
@@ -69,6 +70,7 @@ proc build {} {
     }
     place XMH2 $hold2_x $row1_y w 10 l 0.5 nf 1
     place XMH1 $hold1_x $row1_y w 2 l 0.5 nf 1
+    place XMC2 $hold2_x $row2_y w 10 l 0.5 nf 1
 
     # one ntap ring round both rows, its top and bottom sides under the VIN straps
     set ring_y1 [expr {$vin_h / 2.0}]
@@ -159,6 +161,20 @@ proc build {} {
     rect metal1 [expr {$hold1_x - 0.25}] [expr {$hold_y - 0.15}] [expr {$hold1_x + 0.25}] [expr {$hold_y + 0.15}]
     rect via1 [expr {$hold1_x - 0.1}] [expr {$hold_y - 0.1}] [expr {$hold1_x + 0.1}] [expr {$hold_y + 0.1}]
 
+    # V2 clamp, the mirror image of XMH2 in the lower row: its gate on an ON line along the
+    # bottom of the row, out through a via at the east end
+    set on_y [expr {$row2_y - 5.7}]
+    set h 5.0
+    set xd [expr {$hold2_x + $hold_pitch / 2.0}]
+    set xs [expr {$hold2_x - $hold_pitch / 2.0}]
+    rect metal2 [expr {$xd - 0.1}] [expr {$row2_y - $h + 0.03}] [expr {$v2_x + 0.1}] [expr {$row2_y + $h - 0.03}]
+    rect metal1 [expr {$ring_w - 0.08}] [expr {$row2_y - $h + 0.07}] [expr {$xs + 0.08}] [expr {$row2_y + $h - 0.07}]
+    rect metal1 [expr {$hold2_x - 0.25}] [expr {$on_y - 0.1}] [expr {$hold2_x + 0.25}] [expr {$row2_y - $h - 0.14}]
+    rect metal1 [expr {$hold2_x - 0.25}] [expr {$row2_y + $h + 0.14}] [expr {$hold2_x + 0.25}] [expr {$row2_y + $h + 0.35}]
+    rect metal1 [expr {$hold2_x - 0.25}] [expr {$on_y - 0.1}] [expr {$hold1_x + 0.25}] [expr {$on_y + 0.1}]
+    rect metal1 [expr {$hold1_x - 0.25}] [expr {$on_y - 0.15}] [expr {$hold1_x + 0.25}] [expr {$on_y + 0.15}]
+    rect via1 [expr {$hold1_x - 0.1}] [expr {$on_y - 0.1}] [expr {$hold1_x + 0.1}] [expr {$on_y + 0.1}]
+
     # The east edge stays where the 31 fF capacitor from V1 to VIN once ended, so that the
     # macro's floorplan holds; the pins run out to it.
     set right [expr {$right + 6.3}]
@@ -169,6 +185,7 @@ proc build {} {
     pin V2 metal2 [expr {$v2_x - 0.2}] [expr {$top - 1.0}] [expr {$v2_x + 0.2}] $top
     pin V1 metal2 [expr {$v1_x - 0.2}] [expr {$row1_y + 2.8}] $right [expr {$row1_y + 3.2}]
     pin HOLD metal2 [expr {$hold1_x - 0.15}] [expr {$hold_y - 0.2}] $right [expr {$hold_y + 0.2}]
+    pin ON metal2 [expr {$hold1_x - 0.15}] [expr {$on_y - 0.2}] $right [expr {$on_y + 0.2}]
 
     # The kit's guard ring sets the cell's fixed bounding box, so it is set again to the whole
     # cell, down to the 0.35 um below the VIN strap that the capacitor's plate once took.

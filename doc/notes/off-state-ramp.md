@@ -23,3 +23,21 @@ Attempts, each a scratch copy of the fast run:
 3. 100 fF on HOLD with the 150 fF on OFF: 0.123 V.
 
 None reaches 0.1 V, because below about 0.6 V of VIN the hold's PMOS pull-ups have too little overdrive whatever their gate does. The next step is a PMOS clamp on V2 gated by ON, which sits at VSS through the whole off-state ramp: attempt 3 of the first round took the peak from 0.071 to 0.058 V with it. It needs an ON port on power_stage or a V2 port on enable, so the row stays in `signoff/pending` with its figure.
+
+## A clamp on V2 gated by ON
+ON sits at VSS through the whole ramp with EN low, so power_stage now has an ON port and a PMOS clamp from V2 to VIN on it (XMC2, 10u/0.5u, the mirror image of XMH2 in the lower row). The attempts below are scratch copies of the slow run cut to the first 40 us, with only the copy whose EN is low, on the extracted cells with the Miller capacitor split behind XRz and without XCv1 (load-step-slow.md). The cut deck reads 0.2085 V where the whole bench reads 0.2088 V.
+
+| clamp on V2 | clamp on V1 | peak at slow |
+|---|---|---|
+| none | none | 0.2085 V |
+| 10u/0.5u | none | 0.1335 V |
+| 40u/0.5u | none | 0.1229 V |
+| 100u/0.5u | none | 0.1474 V |
+| 10u/0.5u | 2u/0.5u | 0.1322 V |
+| 20u/0.5u | 2u/0.5u | 0.1208 V |
+| 40u/0.5u | 2u/0.5u | 0.1184 V |
+| 40u/0.5u | 4u/0.5u | 0.1199 V |
+
+Below about 0.9 V of VIN at slow, V2 and ON both sit near a tenth of VIN until the hold acts, 5.5 us into the ramp with VIN at 0.88 V. The clamp then has the same VSG as MP, which is 70 times wider and charges 100 pF while the clamp charges the few pF of V2. A wider clamp puts more gate on ON, which the PMOS gates couple up with VIN against XCon, so 100u did worse than 40u. V1 lags VIN too (0.2 V at 0.8 V of VIN), but MSP is a ninth of MP and a clamp on V1 gained 1 to 5 mV, so none is drawn. We draw 10u, the one finger that fits beside the V2 spine. With it, drawn and extracted, the bench reads 0.1435 V at slow (0.2088 V before) and 0.1352 V at fast (0.189 V before), against the row's 0.1 V (`signoff sim signoff/lioq.toml shutdown` at each corner). The input current with EN low is unchanged (2.55 nA at slow, 23.95 nA at fast).
+
+The row stays missed. The clamp cannot do more while ON rises with VIN and the hold acts late, so the next step lies in the enable cell and bias_gen: ON held nearer VSS on the ramp (a larger XCon, which would also let a wider clamp work) or the hold pulled down earlier.

@@ -8,8 +8,9 @@ The cell is drawn by `layout/power_stage.tcl` from the kit's hv PMOS generator. 
 | MSP | 2 x 4 fingers of 10u/0.4u | east end of both rows, facing error_amp |
 | XMH2 | 1 finger of 10u/0.5u | west end of the upper row, beside the V2 spine |
 | XMH1 | 1 finger of 2u/0.5u | east end of the upper row, beside the V1 spine |
+| XMC2 | 1 finger of 10u/0.5u | west end of the lower row, below XMH2, beside the V2 spine |
 
-One ntap ring runs round everything, with its top and bottom sides under the VIN straps and tied to them by a row of Via1 cuts. The hold pull-ups take their sources from the ring sides next to them. Both gate lines of every row reach a Metal2 spine, V2 at the west end and V1 at the east end. The HOLD line runs on Metal1 along the top of the upper row.
+One ntap ring runs round everything, with its top and bottom sides under the VIN straps and tied to them by a row of Via1 cuts. The hold pull-ups take their sources from the ring sides next to them. Both gate lines of every row reach a Metal2 spine, V2 at the west end and V1 at the east end. The HOLD line runs on Metal1 along the top of the upper row, and the ON line that gates XMC2 along the bottom of the lower row, each out through a via to its Metal2 pin on the east edge.
 
 The cell is 46.48 um by 38.75 um (1,801 um2, the area that LVS prints). It was 40.18 um by 38.4 um (1,543 um2) until the 31 fF capacitor XCv1 from V1 to VIN was added east of the ring (`doc/notes/loop-damping.md`, its sixth part). XCv1 has since been taken out again (the seventh part of the same note). The outline is kept, down to the 0.35 um under the lower VIN strap that its plate took, so that the macro's floorplan holds, and the V1 and HOLD pins run out to the old east edge.
 
@@ -24,6 +25,7 @@ The west edge lies on the macro's edge, second_stage lies north of MP and error_
 | V2 | Metal2 | north edge, top of the V2 spine |
 | V1 | Metal2 | east edge |
 | HOLD | Metal2 | east edge |
+| ON | Metal2 | east edge, level with the bottom of the lower row |
 
 Note that the VOUT pin lies under the VIN bar, so the macro must reach VOUT on TopMetal1 from the west and VIN on TopMetal2.
 
@@ -76,3 +78,6 @@ The same run reported TGO.f on the ring's top side. Magic writes the thick-oxide
 The wider tap then missed NW.e1 by 0.01 um, because the script's NWell reached only 0.8 um beyond the ring's centre line. It now reaches 1.0 um above and below.
 
 LVS matched at the first run.
+
+## ON clamp
+XMC2 and its ON line passed DRC and LVS at the first run (`signoff run signoff/power_stage.toml`, SIGNOFF PASS, planted fault caught). The ON line crosses under the V1 spine and adds 0.50 fF on V1, and the drain of XMC2 and the line add 3.7 fF from ON to V2. The drop row takes ON at VIN in its own deck, benches/blocks/power_stage_drop_on.sp, because the new port changes the cell's instance line.
