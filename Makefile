@@ -61,7 +61,7 @@ bench: setup layout extracted
 magic_cell = cd build/layout && PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/$(1).tcl </dev/null
 
 # Magic writes rhigh without nSD and EXTBlock, so these cells' GDS get the marks added
-RHIGH_MARKED := overshoot feedback_divider enable bias_gen
+RHIGH_MARKED := second_stage overshoot feedback_divider enable bias_gen
 # cells whose configuration extracts the merged netlist only with -D merged=
 MERGED_VAR := enable lioq_ldo
 

@@ -17,7 +17,7 @@ xen   vin 0 en vout on off enable
 xbias vin 0 vbp vbpc vbn vbnc vbps vref hold vout on off bias_gen
 xea   vin 0 vref vfb v1a vout vbp vbpc vbn vbnc error_amp
 xss   vin 0 v1b v2 vbps vout second_stage
-xpw   vin vout v1b v2 hold power_stage
+xpw   vin vout v1b v2 hold on power_stage
 xos   vin vout 0 vbp v1b off overshoot
 xfb   vsns 0 vfb vin vout 0 0 0 0 feedback_divider
 xwire vin 0 vout vfb hold v1a v2 vbp vbpc vbps vbn vbnc vref en on off vsns 0 0 0 0 top_wiring
@@ -57,11 +57,9 @@ bload vout 0 i = tanh(max(v(vout), 0)/0.1)*(iload + istep*(uramp(time - step_at)
 .ic v(xen.non1)={vdd} v(xen.non2)={vdd} v(xen.non3)={vdd} v(xen.non4)={vdd}
 + v(xen.non5)={vdd} v(xen.non6)={vdd} v(xen.non7)={vdd} v(xen.non8)={vdd}
 + v(xen.non9)={vdd} v(xen.non10)={vdd} v(xen.non11)={vdd} v(xen.non12)={vdd}
-+ v(xen.non13)={vdd} v(xen.non14)={vdd} v(xen.non15)={vdd} v(xen.non16)={vdd}
++ v(xen.non13)={vdd} v(xen.non14)={vdd} v(xen.non15)={vdd}
 + v(xen.non17)={vdd} v(xen.non18)={vdd} v(xen.non19)={vdd} v(xen.non20)={vdd}
 + v(xen.non21)={vdd} v(xen.non22)={vdd} v(xen.non23)={vdd} v(xen.non24)={vdd}
-+ v(xen.nhy1)={vdd} v(xen.nhy2)={vdd} v(xen.nhy3)={vdd} v(xen.nhy4)={vdd}
-+ v(xen.nhy5)={vdd} v(xen.nhy6)={vdd} v(xen.nhy7)={vdd} v(xen.nhy8)={vdd}
 + v(xen.npd1)={vdd} v(xen.npd2)={vdd} v(xen.npd3)={vdd}
 
 .control

@@ -11,8 +11,7 @@ iload vout 0 1m
 * the off state, whose supply step made this bench stop or crawl (below).
 .ic v(en)={vdd} v(xdut.on)={vdd} v(xdut.off)=0 v(xdut.xen.sense)=0 v(xdut.xen.n1)={vdd} v(xdut.xen.ncs)={vdd} v(xdut.xen.nhy)={vdd}
 .ic v(xdut.xen.non1)={vdd} v(xdut.xen.non2)={vdd} v(xdut.xen.non3)={vdd} v(xdut.xen.non4)={vdd} v(xdut.xen.non5)={vdd} v(xdut.xen.non6)={vdd} v(xdut.xen.non7)={vdd} v(xdut.xen.non8)={vdd} v(xdut.xen.non9)={vdd} v(xdut.xen.non10)={vdd} v(xdut.xen.non11)={vdd} v(xdut.xen.non12)={vdd}
-+ v(xdut.xen.non13)={vdd} v(xdut.xen.non14)={vdd} v(xdut.xen.non15)={vdd} v(xdut.xen.non16)={vdd} v(xdut.xen.non17)={vdd} v(xdut.xen.non18)={vdd} v(xdut.xen.non19)={vdd} v(xdut.xen.non20)={vdd} v(xdut.xen.non21)={vdd} v(xdut.xen.non22)={vdd} v(xdut.xen.non23)={vdd} v(xdut.xen.non24)={vdd}
-.ic v(xdut.xen.nhy1)={vdd} v(xdut.xen.nhy2)={vdd} v(xdut.xen.nhy3)={vdd} v(xdut.xen.nhy4)={vdd} v(xdut.xen.nhy5)={vdd} v(xdut.xen.nhy6)={vdd} v(xdut.xen.nhy7)={vdd} v(xdut.xen.nhy8)={vdd}
++ v(xdut.xen.non13)={vdd} v(xdut.xen.non14)={vdd} v(xdut.xen.non15)={vdd} v(xdut.xen.non17)={vdd} v(xdut.xen.non18)={vdd} v(xdut.xen.non19)={vdd} v(xdut.xen.non20)={vdd} v(xdut.xen.non21)={vdd} v(xdut.xen.non22)={vdd} v(xdut.xen.non23)={vdd} v(xdut.xen.non24)={vdd}
 + v(xdut.xen.npd1)={vdd} v(xdut.xen.npd2)={vdd} v(xdut.xen.npd3)={vdd}
 
 .control

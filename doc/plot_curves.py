@@ -24,7 +24,7 @@ CONFIG = "signoff/lioq.toml"
 CORES = 2
 WIDTH_IN = 6.4
 DPI = 100
-EXTRACTED = "schematic of bias_gen and enable with every other leaf extracted"
+EXTRACTED = "regulator with every leaf extracted and the drawn top's wiring"
 GENERATOR = "doc/plot_curves.py"
 
 QUIESCENT_VIN = ("1.6", "1.8", "2.0", "2.2", "2.4", "2.6", "2.8", "3.0", "3.3")
@@ -532,6 +532,11 @@ def draw():
 
 
 def main():
+    global CORES
+    if len(sys.argv) == 3 and sys.argv[1] == "-j" and sys.argv[2].isdigit() and int(sys.argv[2]) > 0:
+        CORES = int(sys.argv[2])
+    elif len(sys.argv) != 1:
+        raise PlotError("usage: plot_curves.py [-j JOBS]")
     run_all(RUN_LIST)
     draw()
     used = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -408,6 +408,15 @@ proc build {} {
     }
     h metal3 133.0 0.65 $enable_x(OFF)
     name ON metal3 [expr {($enable_x(ON) + $bias_x(ON)) / 2.0}] 132.0
+
+    # ON on east to the west gap and down it on Metal5, over HOLD, into power_stage's east
+    # edge for the V2 clamp
+    lassign [at xpw 0 4.9] - on_y
+    h metal3 132.0 $bias_x(ON) 50.0 0.2
+    via 3 5 50.0 132.0
+    v metal5 50.0 $on_y 132.0
+    via 2 5 50.0 $on_y
+    h metal2 $on_y 49.3 50.2 0.2
     name OFF metal3 0.65 110.0
 
     # enable's rails: VIN from the west gap's VIN shield, VSS from the west edge

@@ -1,7 +1,6 @@
 # second_stage layout from the kit's device generators, written to second_stage.gds in the working folder (um throughout)
 
 source [file join [file dirname [info script]] draw.tcl]
-set marks [file join [file dirname [file normalize [info script]]] rhigh_marks.py]
 
 # generator cell placed with its own origin at (x, y)
 proc place {device name x y args} {
@@ -165,10 +164,6 @@ proc build {} {
     select top cell
     puts "second_stage: [box values] um"
     gds write second_stage.gds
-
-    # Magic writes XRz without nSD and EXTBlock; the project's marking script adds them
-    set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
-    puts [exec $python $::marks second_stage.gds]
 }
 
 if {[catch build message]} {

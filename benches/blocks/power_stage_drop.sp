@@ -2,11 +2,12 @@ Lioq power_stage: source-drain drop of MP at 10 mA with V2 at 0.15 V
 .param vdd=3.3
 .include ../../cells/power_stage.spice
 
-* V1 and HOLD sit at VIN, so MSP and both hold pull-ups are off and MP alone carries the load
+* V1, HOLD and ON sit at VIN, so MSP, both hold pull-ups and the V2 clamp are off and MP
+* alone carries the load
 vsup vin 0 {vdd}
 vgate v2 0 0.15
 iload vout 0 10m
-xdut vin vout vin v2 vin power_stage
+xdut vin vout vin v2 vin vin power_stage
 
 .control
 op
