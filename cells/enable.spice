@@ -65,7 +65,9 @@ XMi3p ON    OFF VIN VIN sg13_hv_pmos w=0.3u l=2u     $ weaker than XMi2p, so OFF
 XMi3n ON    OFF VSS VSS sg13_hv_nmos w=1u l=0.45u
 * The PMOS clamps elsewhere couple ON up with VIN. Held low by XCon on a ramp, ON keeps
 * XMcs on, so XCs lifts sense and the cell comes up off.
-XCon  ON    VSS cap_cmim w=12u l=12u                 $ 0.22 pF, several times the PMOS gates on ON
+* With KLU, about half of the sizes near this one stopped the enable benches with 'Timestep
+* too small', so both must run at all six points after any change to this cell.
+XCon  ON    VSS cap_cmim w=19u l=12.8u               $ 0.36 pF, the most that fits above XCoff; holds ON down so that the V2 clamp acts early in a ramp
 * OFF carries the NMOS clamps and the VOUT switch, whose gates couple it to VSS. XCoff lifts it
 * with VIN, so the clamps, the hold and the pull-down act early in a ramp with EN low. With
 * OFF at half of VIN until 0.8 V, MP lifted VOUT by 0.16 V at tt on a 10 us ramp with 100 pF.
@@ -82,5 +84,5 @@ XMpd4 VSS   OFF npd3 VSS sg13_hv_nmos w=0.15u l=25u
 
 * VOUT pull-down
 XRpd  VOUT  npd VSS rhigh w=2u l=14.7u               $ 7.35 squares, 10 kohm at tt
-XMsp  npd   OFF VSS VSS sg13_hv_nmos w=20u l=1u      $ 0.3 to 0.4 kohm at 1.6 V, small against XRpd
+XMsp  npd   OFF VSS VSS sg13_hv_nmos w=6u l=1u       $ 7.5 to 15.6 kohm with XRpd; a third of the gate of 20u, so OFF follows VIN early in a ramp
 .ends enable

@@ -208,7 +208,7 @@ proc build {} {
     hline metal4 23.6 20.36 [stripe XMcs 0]
 
     # small NMOS and the VOUT pull-down on the right
-    device n XMsp 37.5 4.0 5 1 4
+    device n XMsp 37.5 4.0 1.5 1 4
     device n XMi2n 38.3 12.0 1 0.45
     device n XMi3n 40.0 14.5 1 0.45
     # XMcn sits in the corner right of the NMOS strips
@@ -340,9 +340,9 @@ proc build {} {
     vline metal2 $x_i1 $yg $y_i1 0.1
 
     # capacitors: XCs (VIN below, ncs on top) and XCoff (OFF below, VIN on top) along the
-    # bottom, XCon (VSS below, ON on top) above XCoff
-    foreach {name side x y} {XCs 17 9.5 9.5 XCoff 14 29.4 8.0 XCon 12 29.4 23.4} {
-        set cell [magic::gencell_makecell sg13g2::cap_cmim w $side l $side nx 1 ny 1 doports 0]
+    # bottom, XCon (VSS below, ON on top) above XCoff out to the east edge
+    foreach {name w l x y} {XCs 17 17 9.5 9.5 XCoff 14 14 29.4 8.0 XCon 19 12.8 32.9 23.2} {
+        set cell [magic::gencell_makecell sg13g2::cap_cmim w $w l $l nx 1 ny 1 doports 0]
         getcell $cell child 0 0 parent ${x}um ${y}um
         identify $name
     }
@@ -392,15 +392,12 @@ proc build {} {
     lift 1 2 22.6 0.3
     lift 2 5 22.6 24.9
     rect metal5 22.4 24.7 23.2 25.1
-    # XCon top plate from ON
-    set x 37.6
-    vline metal2 $x [expr {$::track(ON) - 0.2}] 24.4 0.1
-    lift 2 3 $x $::track(ON)
-    lappend ::span(ON) $x
-    lift 2 5 $x 24.2
-    rect metal5 [expr {$x - 0.31}] 23.89 [expr {$x + 1.4}] 24.51
-    rect via5 [expr {$x + 0.78}] 23.89 [expr {$x + 1.4}] 24.51
-    rect metal6 35.0 23.38 [expr {$x + 1.91}] 25.02
+    # XCon top plate from the ON port's riser, above the bottom plate
+    set x [stripe XMi3n 1]
+    lift 2 5 $x 31.13
+    rect metal5 [expr {$x - 0.31}] 30.82 [expr {$x + 1.4}] 31.44
+    rect via5 [expr {$x + 0.78}] 30.82 [expr {$x + 1.4}] 31.44
+    rect metal6 [expr {$x - 0.2}] 29.0 [expr {$x + 2.0}] 31.95
 
     # signal ports, left to right, on Metal2 up to the top edge
     rise 34.5 $::track(VOUT) VOUT

@@ -70,7 +70,7 @@ proc build {} {
     }
     place XMH2 $hold2_x $row1_y w 10 l 0.5 nf 1
     place XMH1 $hold1_x $row1_y w 2 l 0.5 nf 1
-    place XMC2 $hold2_x $row2_y w 10 l 0.5 nf 1
+    place XMC2 $hold2_x $row2_y w 10 l 0.4 nf 1
 
     # one ntap ring round both rows, its top and bottom sides under the VIN straps
     set ring_y1 [expr {$vin_h / 2.0}]

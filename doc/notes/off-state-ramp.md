@@ -41,3 +41,54 @@ ON sits at VSS through the whole ramp with EN low, so power_stage now has an ON 
 Below about 0.9 V of VIN at slow, V2 and ON both sit near a tenth of VIN until the hold acts, 5.5 us into the ramp with VIN at 0.88 V. The clamp then has the same VSG as MP, which is 70 times wider and charges 100 pF while the clamp charges the few pF of V2. A wider clamp puts more gate on ON, which the PMOS gates couple up with VIN against XCon, so 100u did worse than 40u. V1 lags VIN too (0.2 V at 0.8 V of VIN), but MSP is a ninth of MP and a clamp on V1 gained 1 to 5 mV, so none is drawn. We draw 10u, the one finger that fits beside the V2 spine. With it, drawn and extracted, the bench reads 0.1435 V at slow (0.2088 V before) and 0.1352 V at fast (0.189 V before), against the row's 0.1 V (`signoff sim signoff/lioq.toml shutdown` at each corner). The input current with EN low is unchanged (2.55 nA at slow, 23.95 nA at fast).
 
 The row stays missed. The clamp cannot do more while ON rises with VIN and the hold acts late, so the next step lies in the enable cell and bias_gen: ON held nearer VSS on the ramp (a larger XCon, which would also let a wider clamp work) or the hold pulled down earlier.
+
+## ON held lower, a shorter clamp and a lighter VOUT switch
+The clamp's drive comes from VIN less ON, and in the cut slow deck ON still sat at a tenth of VIN while the peak built up, about as high as V2, so XMC2 had no more VSG than MP. Three changes act on that without touching V1 or the on state:
+
+| device | before | now | why |
+|---|---|---|---|
+| XCon (enable) | 12u x 12u, 0.22 pF | 19u x 12.8u, 0.36 pF | holds ON nearer VSS, so XMC2 gets more VSG than MP |
+| XMC2 (power_stage) | 10u/0.5u | 10u/0.4u | more current for less gate on ON, in the same finger |
+| XMsp (enable) | 20u/1u | 6u/1u | a third of the gate on OFF, so OFF, the hold and the pull-downs follow VIN sooner |
+
+XCon now fills the free space above XCoff out to the east edge, and its top plate is reached from the ON port's riser above the bottom plate. The VOUT switch stays small against XRpd. The enable bench reads 1.2 V over 76.8 to 159 uA with VOUT held, which is 7.5 to 15.6 kohm for the whole pull-down, inside the bench's 5 to 20 kohm.
+
+The attempts below are scratch copies of the cut slow deck and its tt and fast twins, with each change edited into the extracted netlist. Rows up to the 18u x 14u one start from the cells before these changes. The rows marked as a variant start from the drawn 0.4u XMC2 with XCon drawn at 19u x 13u for slow and fast and at 19u x 12.8u for tt, and the two rows marked drawn are whole shutdown benches (`signoff sim signoff/lioq.toml shutdown`) on the drawn cells with XMsp still at 20u/1u.
+
+| XCon | XMC2 | other | slow | tt | fast |
+|---|---|---|---|---|---|
+| 12u x 12u | 10u/0.5u | before | 0.1446 V | not run | 0.1326 V |
+| 20u x 20u | 10u/0.5u | | 0.0996 V | not run | not run |
+| 17u x 12u | 10u/0.5u | | 0.1248 V | not run | not run |
+| 17u x 13u | 10u/0.5u | | 0.1209 V | not run | not run |
+| 17u x 13u | 20u/0.5u | | 0.1077 V | not run | not run |
+| 17u x 13u | 40u/0.5u | | 0.1015 V | not run | not run |
+| 17u x 17u | 20u/0.5u | | 0.0961 V | not run | not run |
+| 17u x 17u | 40u/0.5u | | 0.0882 V | not run | not run |
+| 12u x 12u | 10u/0.4u | | 0.1238 V | not run | not run |
+| 17u x 13u | 10u/0.4u | | 0.1019 V | not run | not run |
+| 18u x 14u | 10u/0.4u | | 0.0969 V | not run | 0.0966 V |
+| 19u x 13u | 10u/0.4u | drawn | 0.0977 V | not run | 0.0971 V |
+| 19u x 12.8u | 10u/0.4u | drawn | 0.0982 V | 0.1016 V | 0.0974 V |
+| variant | 10u/0.4u | XMH1 and XMH2 at 0.4u | 0.0970 V | 0.1003 V | 0.0946 V |
+| variant | 10u/0.4u | XMi3n 2u/0.45u | 0.0969 V | not run | 0.0946 V |
+| variant | 10u/0.4u | XMi3n 4u/0.45u | 0.0967 V | 0.0990 V | 0.0924 V |
+| variant | 10u/0.4u | XMsp 40u/1u | not run | 0.1095 V | not run |
+| variant | 10u/0.4u | XMsp 20u/0.5u | 0.0940 V | 0.0964 V | 0.0926 V |
+| variant | 10u/0.4u | XMsp 10u/1u | 0.0953 V | 0.0988 V | not run |
+| variant | 10u/0.4u | XMsp 6u/1u | not run | 0.0980 V | not run |
+
+A 17u square and a wider clamp do better, but neither fits. The cell's height above XCoff leaves about 13 um, and a second finger of XMC2 would move the V2 spine and its port. XMsp at 0.5u does best of the switch sizes but moves its stripes onto the OFF port's riser, so 6u/1u is drawn in the same place. The hold pull-ups at 0.4u and a wider XMi3n gain 1 to 3 mV each and are left out.
+
+The size of XCon was then set by the enable bench, not by the ramp. With 19u x 13u drawn, the regulator's enable bench stopped with 'Timestep too small' (trouble with node vin) 6.0 us into the supply ramp at slow and 3.3 V. With 18.8u x 13u it stopped at the falling EN edge at fast and 3.3 V (59.92 ms), and the cell's own sign-off (`signoff run signoff/enable.toml`) stopped 4.1 us into the supply ramp at tt and 3.3 V on the drawn 19u x 12.8u with XMsp at 6u, before a strip of TopMetal1 at XCon's top plate was widened for DRC. None of these runs showed anything out of the way on the cell's nodes before the stop, and a scratch copy of the first one ran through without KLU, so we take it for the solver's trouble with this netlist rather than a fault of the circuit. In scratch copies of the slow 3.3 V deck, with only the capacitor's size edited, about half of the sizes between 12u x 12u and 19u x 13.2u stopped the same way, the old 12u x 12u among them. 19u x 12.8u ran through at every point of both benches and is drawn. Any later change to the enable cell should rerun both benches at all six points for this reason.
+
+With the three changes drawn and extracted, `signoff sim signoff/lioq.toml shutdown --corner tt,slow,fast -j 2` reads 0.0974 V at tt, 0.0946 V at slow and 0.0942 V at fast, against 0.1448 V at slow and 0.1328 V at fast before, and the row's 0.1 V. The input current with EN low reads 10.28 nA at tt, and 2.75 nA at slow and 23.96 nA at fast as before. The extracted power stage carries the same capacitances on V1 as before, and 0.25 fF more wiring from V2 to VIN. The rest of the drawn regulator reads as follows (`signoff sim signoff/lioq.toml BENCH`, corners as given).
+
+| bench | corners | figure |
+|---|---|---|
+| enable | tt, slow, fast | rising 0.83805 V (slow, 3.3 V), falling 0.42666 V (fast, 1.6 V), hysteresis 62.42 mV (slow, 1.6 V), 28.59 nA with EN high |
+| enable_edges | slow, fast | exactly one change of state of ON and of OFF on each edge, at 0 and 10 mA |
+| wake | slow | settling 43.51 us from the EN edge (43.85 us before), 48.40 us after the supply, peak 1.2017 V |
+| load_step | slow | undershoot 212.22 mV, overshoot 138.70 mV, settling 5.61 us |
+
+`signoff run signoff/power_stage.toml` and `signoff run signoff/enable.toml` pass, and so do `signoff run signoff/lioq_ldo.toml --only drc` and `--only lvs` on the macro rebuilt with `make top`; the macro's other items and its wiring include were not rerun. The row holds with 2.6 mV to spare at tt, so capacitance that the macro adds on ON, or that it takes from OFF, will show here first.
