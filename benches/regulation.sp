@@ -7,8 +7,9 @@ rin vsup vin 1
 iload vout 0 pwl(0 0 150u 0 151u 1m 200u 1m 201u 10m 250u 10m)
 
 .control
-* Steps of up to 200 ns: the settled outputs are all that is read.
-tran 20n 250u 0 200n
+* Steps of up to 100 ns. With 200 ns the drawn enable cell's switching on the supply ramp
+* stopped KLU with 'Timestep too small' at slow (doc/notes/timestep.md).
+tran 20n 250u 0 100n
 
 meas tran v_0ma avg v(vout) from=130u to=150u
 meas tran v_1ma avg v(vout) from=180u to=200u

@@ -654,10 +654,11 @@ Floating EN
 Output held up while off
   With EN low, VOUT sees about 10 kohm to VSS. A source that holds VOUT up
   while Lioq is off, such as a second regulator on the same rail, therefore
-  supplies about 120 uA at 1.2 V with the nominal 10 kohm, and 80 to 165 uA
-  over the corners and supplies (7 to 15 kohm for the resistor and 0.14 to
-  0.38 kohm for its switch, schematic, from scratch decks recorded in the
-  same note, section "VOUT switch"). The enable bench checks at each of its
+  supplies about 120 uA at 1.2 V with the nominal 10 kohm, and 77 to 159 uA
+  over the corners and supplies (7.5 to 15.6 kohm for the resistor and its
+  6u/1u switch together, read by the regulator's enable bench with every leaf
+  extracted, ``signoff sim signoff/lioq.toml enable --corner tt,slow,fast``).
+  The enable bench checks at each of its
   points that the pull-down lies between 5 and 20 kohm. The shutdown bench
   takes the input current with EN low both with VOUT free and with VOUT held
   at 1.2 V through 1 kohm, and the table gives the higher.

@@ -56,7 +56,7 @@ Its gate is on OFF, so it holds a floating EN low while off (at most 0.25 uA bel
 The VOUT switch at l = 0.45u, with VOUT held at 1.2 V, stopped a ramp at tt and 3.3 V with 'Timestep too small', trouble with node vin. At l = 1u the same deck ran.
 
 ### Fix
-XMsp is 20u/1u, which gives 0.14 to 0.38 kohm over the corners and supplies, against 7 to 15 kohm for XRpd.
+XMsp was 20u/1u, which gives 0.14 to 0.38 kohm over the corners and supplies, against 7 to 15 kohm for XRpd. It is now 6u/1u, a third of the gate on OFF, so that OFF follows VIN sooner on a supply ramp with EN low (doc/notes/off-state-ramp.md). The whole pull-down then reads 7.5 to 15.6 kohm on the regulator's enable bench, inside its 5 to 20 kohm check.
 
 ## In the regulator
 
