@@ -12,26 +12,19 @@ draws about 3 uA in all at no load. A 4-bit trim sets the output after one
 measurement at test. EN powers the regulator down. While it is low, every bias
 line sits at a rail, both pass devices are held off and VOUT is pulled to VSS.
 
-Every figure below names the run that made it. Most tables of the regulator
-are still those of the run of commit 98d1341, before bias_gen, enable and the
-macro were drawn. The sections Accuracy, Error model, Output above the input
-and Known limits, and the accuracy rows of the electrical table, are from the
-clean-clone run of commit b04dbe5, with every leaf and the top drawn and
-extracted and the error amplifier redrawn for its offset. The section Drawn
-cells gives the macro's own figures, and the README gives the whole table of
-that run. The regulator's tables here come
-from ``signoff run signoff/lioq.toml`` in the clean-clone ``.ci/run`` of
-commit 98d1341. That run simulates the five drawn leaves (error_amp,
-second_stage, power_stage, overshoot and feedback_divider) from their
-extracted netlists (capacitance only), with each transistor's fingers merged
-into one device. bias_gen and enable are still schematics with estimated wire
-loads, and until the macro is drawn the nets between blocks carry estimated
-loads from the top-wiring include (40 fF on HOLD, 50 fF from VOUT to VIN and
-10 fF on VFB). Figures from that run say "drawn leaves extracted", and the
-curves under Typical curves are drawn from the same configuration. signoff's
-own table of the run labels every row "on the schematic", because part of
-the netlist is. Figures of the enable cell's own bench are from its schematic
-and say "schematic". Figures of the error model say "model".
+Every figure below names the run that made it. The tables of the regulator,
+and the sections Accuracy, Start-up and supply events, Power-down, Error
+model, Output above the input and Known limits, are from ``signoff run
+signoff/lioq.toml`` in the clean-clone ``.ci/run`` of commit c946a4d. That
+run simulates all seven leaves from their extracted netlists (capacitance
+only), with each transistor's fingers merged into one device, and loads the
+nets between blocks with the drawn top's wiring (``cells/top_wiring.spice``).
+signoff's own table of the run labels every row "configured". The section
+Drawn cells gives the macro's own figures from the same run, and the curves
+under Typical curves are drawn by ``make plots`` on the same commit. Figures
+of the error model say "model". The offset budget under Accuracy is from
+``python3 -m lioq.offset_budget`` on the netlists of commit b04dbe5, whose
+error amplifier is the one drawn now.
 
 Pins
 ----
@@ -102,16 +95,15 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Typical is the tt corner (3.3 V, 27 C). Minimum and maximum are over the tt,
-slow (ss, 1.6 V, -20 C, resistors and capacitors at their worst case) and fast
-(ff, 3.3 V, 85 C, at their best case) corners, and over the mismatch samples
-where a row has them. Every row is from the run of commit 98d1341, with EN
-tied to VIN through 10 kohm where a bench does not drive it, except the rows
-of the output error after and before trim and across the model's draws, which
-are from the clean-clone run of commit b04dbe5 with the redrawn error
-amplifier. The enable bench
-runs at 1.6 and 3.3 V at every corner, so minimum and maximum of the EN rows
-cover both supplies.
+Typical is the tt corner (3.3 V, 27 C, the worst tt point where a row has
+several). Minimum and maximum are over the tt, slow (ss, 1.6 V, -20 C,
+resistors and capacitors at their worst case) and fast (ff, 3.3 V, 85 C, at
+their best case) corners, and over the mismatch samples where a row has them.
+Every row is from the clean-clone run of commit c946a4d, with every leaf and
+the top drawn and extracted and EN tied to VIN through 10 kohm where a bench
+does not drive it, except the trim step and range, which are the model's. The
+enable bench runs at 1.6 and 3.3 V at every corner, so minimum and maximum of
+the EN rows cover both supplies.
 
 .. list-table::
    :header-rows: 1
@@ -126,158 +118,166 @@ cover both supplies.
    * - Output error at code 0
      - 0, 1 and 10 mA, against 1.2 V
      -
-     - 0.071
-     - 0.127 (fast)
+     - 0.036
+     - 0.056 (fast)
      - %
-     - regulation, drawn leaves extracted
+     - regulation
    * - Trimmed output error
      - 1 mA, 1.6 to 3.3 V, -20 to 85 C, one trim at 27 C
      -
      -
-     - 0.302 (slow sample 11)
+     - 0.267 (tt sample 15)
      - %
-     - trim, 20 samples at each corner, drawn leaves extracted
+     - trim, 20 samples at each corner
    * - Untrimmed output error
      - the same at code 0
-     - 0.032
+     - 0.011 (slow sample 4)
      -
-     - 2.27 (slow sample 12)
+     - 0.983 (slow sample 1)
      - %
      - trim, the same 60 samples
    * - Line regulation
      - 10 mA, 1.6 V against 3.3 V, slow, -20 C
      -
      -
-     - 0.018
+     - 0.0042
      - %
-     - line, drawn leaves extracted
+     - line
    * - No-load input current
      - 3.3 V, 27 C, divider included
      -
-     - 3.02
-     - 3.26 (tt sample 19)
+     - 3.03
+     - 3.35 (tt sample 4)
      - uA
-     - quiescent, nominal and 20 samples at tt, drawn leaves extracted
+     - quiescent, nominal and 20 samples at tt
    * - No-load input current
      - slow (1.6 V, -20 C) and fast (3.3 V, 85 C)
      - 1.82 (slow)
      -
-     - 5.49 (fast)
+     - 5.50 (fast)
      - uA
-     - quiescent, drawn leaves extracted
+     - quiescent
    * - Input current with EN low
      - no load, 3.3 V, 27 C, VOUT free and held at 1.2 V through 1 kohm, the
        higher of the two
      -
-     - 11.56
+     - 10.28
      -
      - nA
-     - shutdown, drawn leaves extracted
+     - shutdown
    * - Input current with EN low
      - the same at slow and fast
+     - 2.75 (slow)
      -
-     -
-     - 23.94 (fast)
+     - 23.96 (fast)
      - nA
-     - shutdown, drawn leaves extracted
+     - shutdown
    * - Output with EN low
      - 200 us after EN falls, no load, 100 pF
      -
      -
      - 0.0001 (fast)
      - V
-     - wake, drawn leaves extracted
+     - wake
    * - Output with EN low
      - through a 10 us VIN ramp from 0 V and 4 ms after it, no load, 100 pF
      -
-     -
-     - 0.0976 (fast)
+     - 0.0974
+     - 0.0974 (tt)
      - V
-     - shutdown, drawn leaves extracted
+     - shutdown
    * - EN rising threshold
      - 20 V/s ramp, 1.6 and 3.3 V
-     - 0.489 (fast, 1.6 V)
-     - 0.728
-     - 0.839 (slow, 3.3 V)
+     - 0.490 (fast, 1.6 V)
+     - 0.727
+     - 0.838 (slow, 3.3 V)
      - V
-     - enable, schematic
+     - enable
    * - EN falling threshold
      - the same ramp back down
      - 0.427 (fast, 1.6 V)
-     - 0.640
+     - 0.639
      - 0.747 (slow, 3.3 V)
      - V
-     - enable, schematic
+     - enable
    * - EN hysteresis
      - rising less falling threshold
-     - 59.1 (slow, 1.6 V)
-     - 87.4
-     - 91.7 (slow, 3.3 V)
+     - 62.4 (slow, 1.6 V)
+     - 87.5
+     - 91.4 (slow, 3.3 V)
      - mV
-     - enable, schematic
+     - enable
    * - Enable cell current, EN high
      - VIN and EN together, EN at VIN and at 0.9 V, the higher
-     - 3.42 (fast, 1.6 V)
-     - 23.99
-     - 27.45 (slow, 3.3 V)
+     - 3.78 (fast, 1.6 V)
+     - 25.13
+     - 28.59 (slow, 3.3 V)
      - nA
-     - enable, schematic
+     - enable
+   * - Changes of state of the on and off lines
+     - EN rising and falling at 1 V/ms, 0 and 10 mA, 100 pF, each line and
+       edge
+     - 1
+     - 1
+     - 1
+     -
+     - enable_edges
    * - Phase margin, sense pin
      - 0, 0.1, 1 and 10 mA, 0 and 100 pF, 1.6 and 3.3 V
-     - 58.7 (fast, 100 pF, no load)
-     - 62.4
+     - 59.3 (fast, 100 pF, no load)
+     - 63.4
      -
      - deg
-     - loop, 48 points at each corner, drawn leaves extracted
+     - loop, 16 points at each corner
    * - Phase margin, every loop (probe at V1)
      - the same points
-     - 58.8 (tt, 0 pF, no load)
-     -
+     - 51.5 (slow, 100 pF, 0.1 mA)
+     - 56.4
      -
      - deg
-     - loop, drawn leaves extracted
+     - loop
    * - Ring of the fastest loop mode
      - 5 % load step with a 0.5 ns edge, the same points
      -
-     - 21.8
-     - 24.3 (slow, 0 pF, no load)
+     - 18.3
+     - 20.5 (slow, 0 pF, no load)
      - %
-     - loop, drawn leaves extracted
+     - loop
    * - Load-step undershoot
      - 0 to 10 mA in 1 us, 100 pF
      -
-     - 222
-     - 239 (slow)
+     - 203.8
+     - 212.2 (slow)
      - mV
-     - load_step, drawn leaves extracted
+     - load_step
    * - Load-step overshoot
      - 10 to 0 mA in 1 us, 100 pF
      -
-     - 96
-     - 148 (slow)
+     - 85.5
+     - 138.6 (slow)
      - mV
-     - load_step, drawn leaves extracted
+     - load_step
    * - Load-step settling to 1 %
      - either edge
      -
-     - 3.8
-     - 6.0 (slow)
+     - 4.0
+     - 5.6 (slow)
      - us
-     - load_step, drawn leaves extracted
+     - load_step
    * - Start-up time to 2 %
      - 10 us ramp from 0 V, no load, 100 pF
-     - 9.4 (fast)
-     - 27.7
-     - 34.8 (slow)
+     - 8.6 (fast)
+     - 16.5
+     - 31.3 (slow)
      - us
-     - startup, drawn leaves extracted
+     - startup
    * - Output noise
      - 10 Hz to 100 kHz, 1 mA, 100 pF
-     - 173.9 (slow)
-     - 178.9
-     - 201.4 (fast)
+     - 89.8 (tt)
+     - 89.8
+     - 92.1 (slow)
      - uVrms
-     - noise (.noise), drawn leaves extracted
+     - noise (.noise)
    * - Trim step
      - any code, -20 to 85 C
      - 5.956 (slow)
@@ -324,24 +324,28 @@ less for four sigma about the mean to fit inside it.
      - Mean
      - Sigma across the model's 1,000 draws
    * - tt
-     - 0.688 %
-     - +0.15 %
-     - 0.418 %
+     - 0.381 %
+     - -0.02 %
+     - 0.417 %
    * - slow
-     - 0.692 %
-     - +0.15 %
-     - 0.421 %
+     - 0.386 %
+     - -0.03 %
+     - 0.419 %
    * - fast
-     - 0.687 %
-     - +0.15 %
-     - 0.418 %
+     - 0.378 %
+     - -0.02 %
+     - 0.417 %
 
 The transistor figures are the trim bench's signed error at the trim point
 (``trim_point_error_pct``), whose standard deviation the row
-``untrimmed_sigma`` holds to 0.8 %. One of the twenty samples (sample 12,
-+2.14 % at tt) sets most of that figure, and the other nineteen give 0.52 %.
-The figures are from the clean-clone run of commit b04dbe5 (transistors,
-extracted leaves, and the model's own draws).
+``untrimmed_sigma`` holds to 0.8 %. The twenty samples reach -0.62 to +0.92 %
+at tt. The figures are from the clean-clone run of commit c946a4d
+(transistors, every leaf extracted, and the model's own draws). The run of
+commit b04dbe5 read 0.69 %, most of it from one sample at +2.14 %. The seeds
+are the same, but the kit draws mismatch in netlist order, so once devices
+changed in the blocks before error_amp the same seeds drew other samples.
+The model's 1,000 draws, which rest on twenty amplifier samples of their own,
+lie between the two.
 The model's draws take their random offset from twenty samples of the
 amplifier's loop at 27 C and 3.3 V and the divider's from twenty dividers.
 
@@ -464,7 +468,8 @@ gives the amplifier its headroom (about 1.42 to 1.45 V), both pass devices are
 held off, so VOUT can't follow a slow VIN ramp onto the 1.2 V domain.
 
 Every figure is the worst over the tt, slow and fast corners, with 100 pF on
-VOUT, from the bench named in the last column (drawn leaves extracted).
+VOUT, from the bench named in the last column, in the clean-clone run of
+commit c946a4d (every leaf extracted).
 
 .. list-table::
    :header-rows: 1
@@ -474,35 +479,38 @@ VOUT, from the bench named in the last column (drawn leaves extracted).
      - Recovery
      - Bench
    * - 10 us ramp from 0 V to the corner's VIN, no load
-     - 1.280 V (fast)
-     - 34.8 us to within 2 % (slow)
+     - 1.244 V (fast)
+     - 31.3 us to within 2 % (slow)
      - startup
    * - 1 ms and 100 ms ramps from 0 V, no load
-     - 1.241 V (fast, 1 ms)
+     - 1.231 V (fast, 1 ms)
      - within 2 % by the time VIN reaches 1.6 V
      - slow_ramp
    * - Dead bias released with VIN already steady
-     - 1.265 V (fast)
-     - 31.0 us to within 2 % (slow)
+     - 1.281 V (fast)
+     - 19.1 us to within 2 % (slow)
      - dead_start
    * - VIN from 3.3 to 1.6 V in 10 us, no load and 10 mA
-     - 1.281 V (fast)
-     - 10.8 us to within 2 % (slow)
+     - 1.246 V (fast)
+     - 10.7 us to within 2 % (slow)
      - supply_fall
    * - VIN from 3.3 to 2.0 or 1.6 V in 1 us, no load and 10 mA
-     - 1.280 V (fast, during start-up)
-     - outside 2 % of 1.2 V for at most 6.5 us; lowest 0.939 V (slow, no load, 1.6 V), 1.085 V at 10 mA; reference back within 0.31 %
+     - 1.311 V (tt, 10 mA)
+     - outside 2 % of 1.2 V for at most 8.27 us (slow, 10 mA, 1.6 V); lowest 1.144 V (slow, no load, 2.0 V), 1.150 V at 10 mA; reference back within 0.31 %
      - fast_fall
    * - VIN 3.3 to 2.0 V and back with 1 us edges, no load and 10 mA
-     - 1.318 V (slow, no load, on the rise)
-     - within 2 % after at most 6.3 us (slow, no load, on the fall); lowest 0.986 V (slow, no load)
+     - 1.317 V (slow, no load, on the rise)
+     - within 2 % after at most 3.6 us (tt, no load, on the fall); lowest 1.098 V (slow, 10 mA)
      - line_step
 
 The fast supply fall is harder than any battery will give. At no load the
-output dips for a few microseconds because the main device's Miller capacitor
-couples the falling VIN into VOUT and the discharge comparator reads the
-moment that the sub-power device is cut off as an overshoot (see Known
-limits).
+main device's Miller capacitor couples the falling VIN into VOUT, and the
+error amplifier alone would leave the sub-power device's gate behind its
+source for a few microseconds, which the discharge comparator would read as
+an overshoot. A follower in the overshoot network takes V1 down with a
+falling VIN instead, fed by 0.12 pF from VIN, so the sub-power device keeps
+conducting through the edge. It carries no current at rest and ignores a
+rising VIN and ripple of 100 mV at 1 MHz.
 
 Power-down
 ----------
@@ -510,9 +518,14 @@ Power-down
 The enable cell turns EN into an on line and an off line at VIN levels. Its
 threshold is set by an NMOS of W/L 1/28 against a long PMOS pull-up, not by a
 CMOS inverter on VIN, so it stays between 0.4 and 0.9 V from 1.6 to 3.3 V at
-every corner. While the regulator is off, a second pull-up of 2.8 times the
-current is added, which gives the hysteresis. The pull-ups work in triode at
-the trip, so both thresholds rise with VIN (see the EN rows of Electrical
+every corner. The pull-up is one chain of 25 long pieces from VIN to the
+sense node. While the regulator is off, the 16 pieces next to VIN are
+shorted, so the chain carries 2.8 times the current, which gives the
+hysteresis. At turn-on the current into the sense node can therefore only
+fall, and small capacitors from the sense node to the off line and into the
+chain take the kick of the lines' own edges, so a slow EN edge changes the on
+and off lines exactly once each way. The chain works in triode at the trip,
+so both thresholds rise with VIN (see the EN rows of Electrical
 characteristics).
 
 EN low forces the dead state that the restart already handles. Every node then
@@ -553,7 +566,8 @@ sits at a defined level, and no device fights another.
        onto det for hundreds of microseconds after a wake
    * - Hold
      - on, with V1 and V2 at VIN, so MSP and MP are off
-     - NMOS clamps on its control lines
+     - NMOS clamps on its control lines, and a PMOS clamp on V2 gated by the on
+       line, which holds V2 up from the start of a supply ramp
    * - Overshoot network
      - pull-down and discharge gates at VSS
      - NMOS clamps
@@ -586,12 +600,12 @@ and 10 mA with 0 and 100 pF. Recovery is counted from the start of the EN edge.
      - Recovery
      - Bench
    * - EN to 0.9 V in 1 us after 1 ms off, and after a 2 us low pulse
-     - 1.242 V (fast, 10 mA, 100 pF)
-     - 46.6 us (slow, no load, 0 pF) to within 2 %
+     - 1.233 V (fast)
+     - 43.5 us (slow) to within 2 %
      - wake
    * - EN to 0.9 V in 1 us, 20 us after VIN came up with EN low
      - (same row as above)
-     - 50.6 us (slow, no load, 0 pF) to within 2 %
+     - 48.4 us (slow) to within 2 %
      - wake
 
 A low pulse on EN shorter than a few microseconds ends before the enable cell
@@ -695,10 +709,9 @@ The backfeed bench (``benches/backfeed.sp``) holds VOUT at 1.2 V through
 1 ohm, then left floating with 1 nF and 1 Mohm to VSS. Each case is a 2 s
 transient from rest, and its figure is the mean over the last half second,
 printed only if it agrees with the half second before within 1 %. The figures
-below are from the backfeed rows of the clean-clone run of commit b04dbe5 at
+below are from the backfeed rows of the clean-clone run of commit c946a4d at
 tt and fast, all seven leaves extracted and the nets between them loaded with
-the drawn top's wiring; ``signoff sim`` of the bench on the design before the
-redrawn error amplifier read the same within 0.03 %. The slow corner was not run,
+the drawn top's wiring. The slow corner was not run,
 and neither was EN tied to VIN, which would bring EN up with a floating VIN.
 
 .. list-table::
@@ -718,8 +731,8 @@ and neither was EN tied to VIN, which would bring EN up with a floating VIN.
      - 1.049 V
    * - Floating
      - current supplied by the source on VOUT
-     - 94.2 uA
-     - 153 uA
+     - 39.9 uA
+     - 79.2 uA
 
 With VIN held at 0 V, V1 and V2 are kicked up through the Miller capacitors
 as VOUT rises and then bleed off to VIN within about a second. MSP and MP then
@@ -734,9 +747,11 @@ With VIN floating, VIN rises until the reverse current into it meets its load.
 The hold keeps V1 and V2 at VIN, so MP and MSP carry only subthreshold current
 (0.94 uA at tt) and the junctions almost none. Most of the current from the
 source flows in the enable cell's VOUT pull-down, whose switch the off line
-turns on at VIN's level. At tt the node between its resistor and its switch
-sat at 0.23 V, so about 0.97 V fell across the 10 kohm (scratch copy of the
-same deck). The divider's 1.2 Mohm takes another 1 uA.
+turns on at VIN's level. With the switch at 20u/1u the source supplied 94.2 uA
+at tt (the run of commit b04dbe5), with 0.97 V across the 10 kohm; the 6u/1u
+switch, which lets the off line follow a rising VIN sooner, has little drive
+at VIN's 0.94 V and leaves less than half that current. The divider's 1.2 Mohm takes another
+1 uA.
 
 Error model
 -----------
@@ -833,25 +848,25 @@ Known limits
 ------------
 
 - The 4-bit trim spans -4.0 % to +3.5 % of 1.2 V in 0.5 % steps, not
-  +/-4 %. The worst untrimmed error of the 60 transistor samples, 2.27 %, and
-  of the model's 1,000 draws, 1.72 %, lie inside it.
-- After a fall of VIN by 1.3 to 1.7 V in 1 us at no load, VOUT dips to
-  0.900 V at slow and spends up to 11.7 us outside 2 % of 1.2 V. The
-  project's own rows ask for at least 1.1 V and at most 10 us and are open,
-  with three attempts recorded.
-- The line transient's peak at slow and no load, 1.3167 V, is 3 mV under the
+  +/-4 %. The worst untrimmed error of the 60 transistor samples, 0.98 %, and
+  of the model's 1,000 draws, 1.69 %, lie inside it.
+- Through a 10 us VIN ramp from 0 V with EN low, VOUT reaches 0.0974 V at tt
+  (0.0946 V at slow, 0.0942 V at fast), 2.6 mV under the project's bound of
+  0.1 V. Below about 0.7 V of VIN no device conducts well, and MP leaks into
+  VOUT until the on line's clamp and the hold take V2 up. Ramps faster than
+  10 us from 0 V were not simulated.
+- The line transient's peak at slow and no load, 1.3171 V, is 2.9 mV under the
   project's bound of 1.32 V. Rises faster than 1.3 V/us were not simulated.
-- With EN low, VOUT reaches 0.209 V at slow (0.189 V at tt and fast) through
-  a 10 us VIN ramp from 0 V and the 4 ms after it, against the project's bound
-  of 0.1 V, which is open.
-- A wake after 1 ms off takes up to 51.6 us to settle at slow, against the
-  project's 50 us, which is open, and a wake 20 us after VIN came up with EN
-  low takes 55.2 us, beyond the 50 us of the project's stretch row.
+- The solver stopped on some sizes of the enable cell's XCon with 'Timestep
+  too small' while the cell switched, and the regulation bench needed a finer
+  step bound at slow (see the notes on the off-state ramp and on time steps).
+  The stops examined ran through without KLU (the enable bench) or with a
+  finer step (the regulation bench), so they are taken for the solver's.
 - The no-load current is specified at 3.3 V and 27 C. At 85 C it reaches
   about 3.9 uA at tt and 5.5 uA at the fast corner.
 
-The figures of this list are from the clean-clone run of commit b04dbe5, the
-no-load current at 85 C from the run of commit 98d1341.
+The figures of this list are from the clean-clone run of commit c946a4d, the
+no-load current at 85 C at tt from the run of commit 98d1341.
 
 Drawn cells
 -----------
@@ -936,31 +951,27 @@ Magic's extraction of the top cell (capacitance only) for the wiring.
      - densest piece at 26 % of the kit's rule, which is given at 105 C and so
        holds at 85 C
      - 100 %
-   * - Wiring on V1, V2 and HOLD between the blocks
-     - 15.7, 5.6 and 5.8 fF
+   * - Wiring on V1, V2, HOLD and ON between the blocks
+     - 15.6, 5.7, 6.1 and 4.8 fF
      -
    * - PMOS bias lines to VSS (VBP, VBPC, VBPS)
-     - 1.38, 0.88 and 0.97 fF, against 48.9, 21.5 and 3.4 fF to VIN
+     - 1.43, 0.88 and 0.97 fF, against 48.9, 21.5 and 2.3 fF to VIN
      -
    * - NMOS bias lines to VIN (VBN, VBNC)
      - 0.17 and 0.24 fF
      -
    * - Coupling into VFB and VREF from V2, VIN and VOUT
-     - at most 0.80 fF
+     - at most 0.78 fF
      - 5 fF each
 
 Every leaf is drawn by its own Magic script on the kit's device generators, and
 the regulator's rows simulate them from their extracted netlists (capacitance
 only) with the drawn top's wiring. Each drawn cell has its own sign-off with
 DRC in the kit's KLayout deck, LVS, extraction and one row on the cell alone.
-The five cells drawn first passed in the clean-clone ``.ci/run`` of commit 98d1341, and the areas and
-power_stage's path resistances below are the ones that run printed. A row that
-is met prints no figure in that log, so the own-row figures are from each
-cell's earlier sign-off on its extracted cell. error_amp's gain also has a
-stretch row (at least 60 dB), which the log prints because it is missed. It
-gives 54.2 dB at fast and 54.2 to 65.2 dB over the three corners, so the fast
-figure below is from that run, and the earlier tt and slow figures fit the
-range.
+Every cell's own sign-off passed in the clean-clone ``.ci/run`` of commit
+c946a4d, and the sizes, power_stage's path resistances and the own-row figures
+below are the ones that run printed. error_amp's gain also has a stretch row
+(at least 60 dB), which the extracted cell misses at fast.
 
 .. list-table::
    :header-rows: 1
@@ -971,7 +982,8 @@ range.
      - Own row, tt / slow / fast
    * - second_stage
      - 55.6 x 76.6 um, 4,259 um2
-     - mirror common-centroid with dummies, centroids checked
+     - mirror common-centroid with dummies, centroids checked; half of the
+       Miller capacitor behind XRz (rhigh 1u by 5u) drawn above its column
      - wake-up threshold 266.8 / 315.1 / 264.9 uA
    * - error_amp
      - 106.9 x 47.6 um, 5,088 um2
@@ -983,13 +995,13 @@ range.
      - 46.48 x 38.75 um, 1,801 um2
      - MP in two rows of 35 fingers fed from both sides, MSP at the end that
        faces error_amp; VIN and VOUT paths counted to 0.125 and 0.116 ohm
-       inside the cell, at most 26 % of the current rule; XCv1 (31 fF) from V1
-       to VIN beside MSP
+       inside the cell, at most 26 % of the current rule; the V2 clamp XMC2 on
+       the on line in the lower row, mirroring XMH2
      - MP's drop at 10 mA, V2 at 0.15 V: 0.070 / 0.213 / 0.064 V
    * - overshoot
      - 215.21 x 38.48 um, 8,281 um2
      - pull-down split around its diode, the comparator's mirror around its
-       diode, centroids checked
+       diode, centroids checked; the supply-fall follower under the V1 pin
      - pull-down rest current 325.4 / 315.4 / 326.7 nA
    * - feedback_divider
      - 99.5 x 150.06 um, 14,931 um2
@@ -997,16 +1009,16 @@ range.
        a dummy at each end, checked; tap segments in order with their own heads
      - largest trim-step deviation from 6 mV: 0.0073 / 0.044 / 0.071 mV
    * - bias_gen
-     - 105 x 120.83 um, 12,687 um2
+     - 105 x 119.83 um, 12,582 um2
      - unit sources and unit sinks interdigitated between dummies, the five long
        resistors in straight segments interleaved in one array, the start-up
        stack in thirty pieces
-     - unit current after a supply ramp 100.13 / 57.21 / 205.37 nA
+     - unit current after a supply ramp 100.14 / 57.21 / 205.37 nA
    * - enable
      - 44 x 32 um, 1,408 um2
      - pull-up and pull-down chains of 25u and 30u pieces as strips on shared
-       poly
-     - current with EN high, the higher of 1.6 and 3.3 V: 24.6 / 28.1 / 21.2 nA
+       poly, the pull-up one chain with its VIN end shorted while off
+     - current with EN high, the higher of 1.6 and 3.3 V: 25.1 / 28.6 / 21.7 nA
 
 The pictures are drawn from the built GDS by ``make plots``.
 
@@ -1036,32 +1048,32 @@ in the project.
 
    Loop gain and phase at the sense pin at 0, 1 and 10 mA with 0 and 100 pF,
    tt, 3.3 V, 27 C (``signoff sim signoff/lioq.toml loop --corner tt --at
-   iload=0,1m,10m --at cload=0,100p --at vdd=3.3``, drawn leaves extracted).
+   iload=0,1m,10m --at cload=0,100p --at vdd=3.3``, every leaf extracted).
 
 .. figure:: plots/load_step.png
 
    VOUT during a 0 to 10 mA load step and back with 1 us edges and 100 pF at
    tt, slow and fast (``signoff sim signoff/lioq.toml load_step --corner tt``,
-   ``--corner slow`` and ``--corner fast``, drawn leaves extracted).
+   ``--corner slow`` and ``--corner fast``, every leaf extracted).
 
 .. figure:: plots/startup.png
 
    VIN, VOUT and the reference across the degeneration resistor after a 10 us
    supply ramp to 3.3 V, no load, 100 pF, tt, 27 C (``signoff sim
-   signoff/lioq.toml startup --corner tt``, drawn leaves extracted).
+   signoff/lioq.toml startup --corner tt``, every leaf extracted).
 
 .. figure:: plots/wake.png
 
    EN, VOUT and the reference across the degeneration resistor as EN rises to
    0.9 V in 1 us after 1 ms off, 10 mA, 100 pF, at tt, slow and fast
    (``signoff sim signoff/lioq.toml wake --corner tt``, ``--corner slow`` and
-   ``--corner fast``, drawn leaves extracted).
+   ``--corner fast``, every leaf extracted).
 
 .. figure:: plots/line_step.png
 
    VIN and VOUT while VIN falls from 3.3 to 2.0 V and rises back with 1 us
    edges, at no load and 10 mA with 100 pF, tt, 27 C (``signoff sim
-   signoff/lioq.toml line_step --corner tt --at iload=0,10m``, drawn leaves
+   signoff/lioq.toml line_step --corner tt --at iload=0,10m``, every leaf
    extracted).
 
 .. figure:: plots/trim.png
@@ -1069,12 +1081,12 @@ in the project.
    VOUT against trim code at 1 mA, 3.3 V, 27 C, tt. The line is the error
    model at every code, and the squares are the transistors at the codes that
    the model bench simulates there (``signoff sim signoff/lioq.toml model
-   --corner tt``; model, and drawn leaves extracted for the squares).
+   --corner tt``; model, and every leaf extracted for the squares).
 
 .. figure:: plots/noise.png
 
    Output noise density at 1 mA and 100 pF, tt, 3.3 V, 27 C, of the regulator
-   (``signoff sim signoff/lioq.toml noise --corner tt``, drawn leaves
+   (``signoff sim signoff/lioq.toml noise --corner tt``, every leaf
    extracted), with the model's contributors from the block ``.noise`` runs of
    ``signoff sim signoff/lioq.toml model --corner tt`` (model).
 
@@ -1083,4 +1095,4 @@ in the project.
    No-load input current, divider included, from a settled transient, against
    VIN at -20, 27 and 85 C, tt (``signoff sim signoff/lioq.toml quiescent
    --corner tt --at vdd=1.6,1.8,2.0,2.2,2.4,2.6,2.8,3.0,3.3 --at
-   temp=-20,27,85 --samples 0``, drawn leaves extracted).
+   temp=-20,27,85 --samples 0``, every leaf extracted).

@@ -303,7 +303,8 @@ The landed macro was reviewed a seventh time. Its clean-clone ``.ci/run`` and
 runs of held-out cases on the same netlists gave R37 to R40, R46 and R47, and a
 reading of the margin and yield plan, the cells and their notes, worked by hand,
 gave R41 to R45. The last column gives what has been built and run for each.
-R42 to R45 and R47 belong to the margin work that follows, and stand open.
+R42 to R45 and R47 were taken up by the margin work on the drawn macro, and the
+clean-clone run of commit c946a4d shows each.
 
 .. list-table::
    :header-rows: 1
@@ -320,13 +321,13 @@ R42 to R45 and R47 belong to the margin work that follows, and stand open.
      - high
      - Find the group that sets the offset (R41) and bring the sigma to at most 0.8 % at every corner, held by a row.
      - trim: the signed figure ``trim_point_error_pct``, and the row ``untrimmed_sigma`` on it (samples = 20, statistic = "sigma", max 0.8)
-     - Built. The tail's ceiling XMcl is gone, the input pair is 32u/2u and the mirror loads 8u/3u (``doc/notes/offset-budget.md``). The clean-clone ``.ci/run`` of commit b04dbe5 read 0.688, 0.692 and 0.687 % at tt, slow and fast, with the divider's XCB at 0.64 pF (below). One sample (12, at +2.14 % at tt) sets most of it, and the other 19 give 0.52 %. The enlarged pair first raised four start-up peaks at fast past 1.32 V (1.3552 V at the dead start), because the divider's tap lagged VOUT on the faster rise; XCB went from 0.88 to 0.64 pF and the same run reads 1.2779 V there (``doc/notes/offset-budget.md``).
+     - Built. The tail's ceiling XMcl is gone, the input pair is 32u/2u and the mirror loads 8u/3u (``doc/notes/offset-budget.md``). The clean-clone ``.ci/run`` of commit b04dbe5 read 0.688, 0.692 and 0.687 % at tt, slow and fast, with the divider's XCB at 0.64 pF (below). One sample (12, at +2.14 % at tt) sets most of it, and the other 19 give 0.52 %. The enlarged pair first raised four start-up peaks at fast past 1.32 V (1.3552 V at the dead start), because the divider's tap lagged VOUT on the faster rise; XCB went from 0.88 to 0.64 pF and the same run reads 1.2779 V there (``doc/notes/offset-budget.md``). The clean-clone run of commit c946a4d, whose blocks before error_amp changed and so drew other samples from the same seeds, reads 0.381, 0.386 and 0.378 %.
    * - R38
      - The model's random offset rested on four amplifier samples, one of which (10.5 to 12 mV) set the spread of the 1,000 draws, so the trimmed worst read 1.48 to 1.60 % against the stretch row's 0.8 %.
      - high
      - At least 20 amplifier samples at 27 C and 3.3 V for the random term, and the temperature and supply shape from fewer, paid for elsewhere.
      - model at every corner, with its draws' sigma at the trim point (``model_untrimmed_sigma``) beside the trim bench's
-     - Built. Seeds 1 to 4 still run at every supply and temperature, and seeds 5 to 20 run at 27 C and 3.3 V only. A draw's offset is r k(T, VIN) + e(T, VIN), with r from the 20 samples, k the least-squares slope of the four full samples on their own trim-point deviation and e what the slope leaves (``lioq/model.py``). The 16 added samples cost 106.5 CPU-s at tt on the design before this change (``signoff sim signoff/lioq.toml model --corner tt``: 212.3 against 301.4 s). In the clean-clone run of commit b04dbe5 the random offset reads 2.06 to 2.08 mV, the draws' sigma at the trim point 0.418 to 0.421 % beside the trim bench's 0.687 to 0.692 %, and the trimmed worst over the draws 0.352 to 0.376 %, which meets the stretch row.
+     - Built. Seeds 1 to 4 still run at every supply and temperature, and seeds 5 to 20 run at 27 C and 3.3 V only. A draw's offset is r k(T, VIN) + e(T, VIN), with r from the 20 samples, k the least-squares slope of the four full samples on their own trim-point deviation and e what the slope leaves (``lioq/model.py``). The 16 added samples cost 106.5 CPU-s at tt on the design before this change (``signoff sim signoff/lioq.toml model --corner tt``: 212.3 against 301.4 s). In the clean-clone run of commit b04dbe5 the random offset reads 2.06 to 2.08 mV, the draws' sigma at the trim point 0.418 to 0.421 % beside the trim bench's 0.687 to 0.692 %, and the trimmed worst over the draws 0.352 to 0.376 %, which meets the stretch row. The run of commit c946a4d reads 0.417 to 0.419 % and 0.344 to 0.356 %.
    * - R39
      - The macro's planted slip (VFB's via on the VREF pin line) was caught by ``layout/top_wiring.py``'s own check of merged nets, so ``make layout`` stopped before sign-off's LVS saw it.
      - medium
@@ -350,34 +351,34 @@ R42 to R45 and R47 belong to the margin work that follows, and stand open.
      - high
      - A budget of 10 fF on V1 shared by every change, and the load step at slow rerun with each.
      - loop and load_step at slow
-     - This change adds 0.1 fF of wiring on V1 inside error_amp and takes 0.12 fF off it in the top, and leaves the drains on V1 as they were. The undershoot at slow fell from 244.2 to 231.1 mV (the clean-clone run of commit b04dbe5). The rest of the budget belongs to the margin work.
+     - Built. The offset change added 0.1 fF of wiring on V1 inside error_amp and took 0.12 fF off it in the top. The margin work added 1.84 fF with the supply-fall follower in overshoot (an AC run of the extracted cell alone at slow, old cell against new) and 0.5 fF where ON crosses the V1 spine in power_stage, and took XCv1 (31 fF, with 1.7 fF of its wiring) out of power_stage, so V1 carries about 31 fF less than before, with 2.4 fF of the 10 fF spent on additions. The load step at slow was rerun with each change (``doc/notes/load-step-slow.md``, ``doc/notes/fast-fall-dip.md``). The clean-clone run of commit c946a4d reads an undershoot of 212.2 mV at slow, overshoot 138.6 mV and settling 5.61 us.
    * - R43
      - The plan put MP's late wake at slow on a high I_th. In the loop the unit current is lowest at slow, so I_th is too, and what slows V2 is its pull-down.
      - medium
      - Speed V2's pull-down without lowering I_th.
      - load_step and loop at slow; second_stage's own row
-     - Open. No change yet. The undershoot row of 225 mV at slow is not built yet and stands in ``signoff/pending``.
+     - Built. Larger copy and mirror ratios with N raised alike stopped near 217 mV whatever the ratio, and 1:4 with N = 200 rang at 27.7 % with no load. Instead half of the 4 pF Miller capacitor now hangs off V2 through XRz (rhigh, 1u by 5u, 10.5 kohm at slow), so V2 runs ahead of that half on the edge and MP wakes sooner, with the copy, the mirror and N unchanged. I_th at slow in the regulator reads 179.5 uA at 1.6 V and 148.2 uA at 3.3 V (a scratch copy of the slow load_step deck with the load ramped from 0 to 0.6 mA, MSP current where MP carries a tenth), against 179.4 uA before. The rows ``load_undershoot_margin`` (regulator) and ``macro_load_undershoot_margin`` (extracted macro) hold the undershoot to 225 mV at every corner; the clean-clone run of commit c946a4d reads 212.2 and MACRO_212.2 mV at slow, the ring at most 20.5 % (row now at most 22.5 %) and the all-loop margin at least 51.5 deg (``doc/notes/load-step-slow.md``, ``doc/notes/loop-damping.md``).
    * - R44
      - The line transient's peak was put on MP's drain junction, which explains about 6 mV of the 124 mV rise.
      - medium
      - Measure the currents into VOUT during the edge, then act on the active part.
      - line_step at slow
-     - Open. No change aimed at it yet, and the currents into VOUT during the edge were not measured. The peak fell with the change to error_amp and the divider, to 1.3167 V against 1.32 V in the clean-clone run of commit b04dbe5, so its row has left ``signoff/pending``.
+     - Measured. The charge into VOUT from the start of the rise to the peak, at slow and no load, comes 64 % from MSP while V1 lags VIN and 45 % through Cm as V2 follows VIN, with the pull-down and the divider taking 15 % back; MP's junction and the power stage's wiring give about 4 mV of the 117 mV (scratch copy of the slow line_step run, table in ``doc/notes/line-step-peak.md``). A pull-up of V1 from the supply-fall follower's sense came too late (1.3176 V against 1.3170 V) and was dropped. The row is met without a change aimed at it: 1.3171 V at slow in the clean-clone run of commit c946a4d.
    * - R45
      - Blanking the discharge alone leaves the fast fall's dip at 1.01 to 1.06 V at slow.
      - medium
      - V1 follows a falling VIN through an active pull-down triggered by dVIN/dt, with only a few fF on V1.
      - fast_fall at every corner
-     - Open. The dip (0.900 V at slow, 11.74 us outside 2 % in the clean-clone run of commit b04dbe5) stands in ``signoff/pending``.
+     - Built. A follower in overshoot takes V1 down with a falling VIN: 0.12 pF from VIN onto a sense node whose current, passed by a common-gate NMOS, pulls a node against a 1:180 copy of MSP, and a PMOS follower from that node onto V1 (0.3 fF there). Nothing flows at rest, and the discharge did not need blanking. The lowest output after the fall reads 1.144 V and the time outside 2 % 8.27 us at worst in the clean-clone run of commit c946a4d (0.900 V and 11.74 us before), and both rows have left ``signoff/pending`` (``doc/notes/fast-fall-dip.md``, attempts 4 to 7).
    * - R46
      - A plain ``op`` of the regulator fails every stepping method, and its fallback transient lands in the dead state, so every analysis starts from rest and the sign-off took 11,643 CPU-s in the clean-clone run of commit e2a480d.
      - medium
      - Cut the starts from rest, never rows or samples; each new bench pays for its CPU time.
      - ``.ci/run`` prints each configuration's CPU time, within 10,000 CPU-s in all
-     - Built. The failure was repeated on the drawn regulator and is in ``doc/notes/op-convergence.md`` (KLU and Sparse 1.3, singular matrix at joints inside bias_gen's rhigh strings, the fallback at VOUT -70 uV and 6 uA). The CPU cuts are in ``doc/notes/cpu-time.md``. The clean-clone ``.ci/run`` of commit b04dbe5 printed 7,464 CPU-s, 6,707 of them in the regulator's configuration (8,694 and 7,984 in the run of commit de8c9b4, the same design).
+     - Built. The failure was repeated on the drawn regulator and is in ``doc/notes/op-convergence.md`` (KLU and Sparse 1.3, singular matrix at joints inside bias_gen's rhigh strings, the fallback at VOUT -70 uV and 6 uA). The CPU cuts are in ``doc/notes/cpu-time.md``. The clean-clone ``.ci/run`` of commit b04dbe5 printed 7,464 CPU-s, 6,707 of them in the regulator's configuration (8,694 and 7,984 in the run of commit de8c9b4, the same design). With the EN edge bench and the margin work, the clean-clone run of commit c946a4d printed 9,458 CPU-s, 8,939 of them in the regulator's configuration.
    * - R47
      - The enable cell's on line chatters on a slowly rising EN (five transitions in 6 us at fast).
      - medium
      - The hysteresis acts before the sense node can return.
      - an EN bench with 1 V/ms edges that counts the on line's transitions, with a row at exactly one
-     - Open. Not built yet, and the bench stands in ``signoff/pending``.
+     - Built. The on-state chain of the enable cell is one chain from VIN to sense, whose 16 pieces next to VIN XMsw shorts while off, so the current into sense can only fall at turn-on; XCf (41 fF from sense to OFF) and XCh (9 fF from sense to nhy) take the kick of ON's edge, and XMcr holds XCs's free plate at VIN while on (``doc/notes/enable-chatter.md``). The bench ``enable_edges`` counts the changes of state of ON and OFF on 1 V/ms edges at 0 and 10 mA, and four rows hold each count at exactly one; every count reads 1 at every corner in the clean-clone run of commit c946a4d (3 to 11 before).

@@ -24,7 +24,7 @@ CONFIG = "signoff/lioq.toml"
 CORES = 2
 WIDTH_IN = 6.4
 DPI = 100
-EXTRACTED = "regulator with every leaf extracted and the drawn top's wiring"
+EXTRACTED = "netlist with every leaf extracted and the drawn top's wiring"
 GENERATOR = "doc/plot_curves.py"
 
 QUIESCENT_VIN = ("1.6", "1.8", "2.0", "2.2", "2.4", "2.6", "2.8", "3.0", "3.3")

@@ -28,10 +28,10 @@ Each block is one hand-written subcircuit in `cells/`, and `cells/lioq_ldo.spice
 |---|---|
 | bias_gen | rhigh-degenerated beta-multiplier, 100 nA per unit branch, cascode bias lines that follow a fast fall of VIN, capacitive start-up through diodes, a dead-state detector that works at DC and reads a copy of the reference current taken through the same cascodes, separate lines for the error amplifier and the V2 pull-up, a hold line that turns on the pull-ups on V1 and V2 in power_stage while VIN is short of the amplifier's headroom, or while the bias is dead and VOUT is still down, and clamps that hold every line at a rail while EN is low |
 | error_amp | PMOS-input folded cascode with a plain PMOS mirror. A 1:80 copy of MSP, with a ceiling near 1.2 uA, adds four times its current to the tail and six times to each folding sink, so the input pair and the cascodes scale with the load. Cc of 1.54 pF runs from VOUT to the folding node, and a direct Miller capacitor of 0.24 pF from V1 to VOUT damps the cascode loop at light load. Drawn |
-| second_stage | 1:80 copy of MSP into a 1:2 NMOS mirror that pulls V2 against a 10 uA PMOS source, which puts I_th near 400 uA at tt by hand calculation (80 x 10 uA / 2), and a 4 pF Miller capacitor from V2 to VOUT. Drawn, see below |
-| power_stage | MSP 80u/0.4u and MP 700u/0.4u, and the hold's pull-ups, XMH1 (2u/0.5u) on V1 and XMH2 (10u/0.5u) on V2, whose gates take the hold line from bias_gen, and a 31 fF capacitor from V1 to VIN that damps the ring at light load. Drawn, see below |
-| overshoot | pull-down on VOUT with its gate coupled by 2 pF and biased through 5 Mohm from its own diode; a discharge device turned on by a current comparator once MSP carries under about 0.7 uA; both gates clamped to VSS while EN is low. Drawn, see below |
-| enable | EN threshold set by an NMOS against a current-limited PMOS pull-up, with hysteresis from a second pull-up added while off, on and off lines at VIN levels, and, only while off, a weak pull-down on EN and a 10 kohm rhigh pull-down on VOUT |
+| second_stage | 1:80 copy of MSP into a 1:2 NMOS mirror that pulls V2 against a 10 uA PMOS source, which puts I_th near 400 uA at tt by hand calculation (80 x 10 uA / 2), and a 4 pF Miller capacitor from V2 to VOUT, half of it behind a 10 kohm rhigh so that V2 runs ahead of it on a load step and MP wakes sooner. Drawn, see below |
+| power_stage | MSP 80u/0.4u and MP 700u/0.4u, and the hold's pull-ups, XMH1 (2u/0.5u) on V1 and XMH2 (10u/0.5u) on V2, whose gates take the hold line from bias_gen, and a clamp XMC2 (10u/0.4u) that holds V2 at VIN from the on line, which stays low from the start of a supply ramp with EN low. Drawn, see below |
+| overshoot | pull-down on VOUT with its gate coupled by 2 pF and biased through 5 Mohm from its own diode; a discharge device turned on by a current comparator once MSP carries under about 0.7 uA; a follower that takes V1 down with a falling VIN, so MSP's gate falls with its source, and carries nothing at rest; both gates clamped to VSS while EN is low. Drawn, see below |
+| enable | EN threshold set by an NMOS against a current-limited PMOS pull-up chain, with hysteresis from shorting part of the chain while off and capacitors that hold the sense node through the switching, so each EN edge changes the on and off lines once, on and off lines at VIN levels, and, only while off, a weak pull-down on EN and a 10 kohm rhigh pull-down on VOUT |
 | feedback_divider | 1.2 Mohm rhigh string with 16 taps graded for equal output steps, a binary tree of NMOS switches, and four level shifters from the 1.2 V domain. Drawn, see below |
 
 ## Pins
@@ -56,70 +56,75 @@ The datasheet's sections Power-down and Application notes give the level of ever
 
 ![wake-up after 1 ms off](doc/plots/wake.png)
 
-EN, VOUT and the reference across the degeneration resistor as EN rises to 0.9 V in 1 us after 1 ms off, at 10 mA with 100 pF, at tt, slow and fast (`signoff sim signoff/lioq.toml wake` with `--corner tt`, `--corner slow` and `--corner fast`, bias_gen and enable as schematics and every other leaf extracted), drawn by `make plots`.
+EN, VOUT and the reference across the degeneration resistor as EN rises to 0.9 V in 1 us after 1 ms off, at 10 mA with 100 pF, at tt, slow and fast (`signoff sim signoff/lioq.toml wake` with `--corner tt`, `--corner slow` and `--corner fast`, every leaf extracted, on commit c946a4d), drawn by `make plots`.
 
 ## Results
 
-The table is the one that `signoff run signoff/lioq.toml` wrote to `build/signoff/lioq/spec/table.md` in the `.ci/run` on a clean clone of commit b04dbe5 (the same table, line for line, as the run of commit de8c9b4, whose design it holds): all seven leaves extracted from their drawn layouts (capacitance only, each transistor's fingers merged into one device), and the nets between blocks loaded with the drawn top's wiring from `cells/top_wiring.spice`. Every row that it misses stands in `signoff/pending` (below). The run ended with exit code 0: the regulator's configuration in SIGNOFF OPEN with its three planted faults caught, and every other configuration in SIGNOFF PASS. The matrix is solved by KLU except in the noise analyses and the dead start's held operating point, and the loop bench measures both probes from one S-parameter analysis (`doc/notes/cpu-time.md`).
+The table is the one that `signoff run signoff/lioq.toml` wrote to `build/signoff/lioq/spec/table.md` in the `.ci/run` on a clean clone of commit c946a4d: all seven leaves extracted from their drawn layouts (capacitance only, each transistor's fingers merged into one device), and the nets between blocks loaded with the drawn top's wiring from `cells/top_wiring.spice`. The run ended with exit code 0 and every configuration, the regulator's included, in SIGNOFF PASS, with the regulator's three planted faults caught, so `signoff/pending` holds no row. The matrix is solved by KLU except in the noise analyses and the dead start's held operating point, and the loop bench measures both probes from one S-parameter analysis (`doc/notes/cpu-time.md`).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| input current at no load, divider included, at 3.3 V and 27 C, taken from a settled transient | at most 4 | 3.0292 | uA | tt | 3.0292 | 3.0292 | met |
-| worst output error against 1.2 V at trim code 0, loads of 0, 1 and 10 mA; within the trim range | at most 3.5 | 0.036583 | % | tt | 0.036583 | 0.036583 | met |
-| worst output error against 1.2 V at trim code 0, loads of 0, 1 and 10 mA; within the trim range | at most 3.5 | 0.05575 | % | fast | 0.024333 | 0.05575 | met |
-| loop broken at the sense pin, at 0, 0.1, 1 and 10 mA, 0 and 100 pF, at both ends of the supply | at least 45 | 58.207 | deg | fast cload=100p iload=0 vdd=3.3 | 58.207 | 89.966 | met |
-| 0 to 10 mA in 1 us with 100 pF, drop below the output before the edge | at most 250 | 231.14 | mV | slow | 215.92 | 231.14 | met |
-| 10 to 0 mA in 1 us with 100 pF, rise above the output before the edge | at most 200 | 140.68 | mV | slow | 80.433 | 140.68 | met |
-| from the start of either edge until the output stays within 1% of its final value | at most 10 | 5.767 | us | slow | 2.6549 | 5.767 | met |
-| output at 1.6 V and 10 mA against the output at 3.3 V and 10 mA, at -20 C | at most 1 | 0.0039992 | % | slow | 0.0039992 | 0.0039992 | met |
-| from the start of a 10 us supply ramp, no load, 100 pF, until the output stays within 2% of final | at most 50 | 38.142 | us | slow | 13.319 | 38.142 | met |
-| from the start of the same ramp until the bias generator's reference current stays within 10% of final | at most 50 | 19.344 | us | slow | 11.875 | 19.344 | met |
-| output at 1 mA against 1.2 V after one trim at 27 C, over 1.6 to 3.3 V and -20 to 85 C | at most 1.5 | 0.30211 | % | slow sample 11 | 0.031691 | 0.30211 | met |
-| reported beside the trimmed accuracy: the same conditions at trim code 0; no limit | no limit | 0.052083 | % | tt sample 1 | 0.031691 | 2.2748 | measured (stretch) |
-| trimmed output voltage, model against transistors | at most 5 | 0.0057432 | mV | tt | 0.0015512 | 0.0057432 | met |
-| worst trimmed error across 1,000 model draws | at most 0.8 | 0.37575 | % | fast | 0.35248 | 0.37575 | met (stretch) |
-| output noise from 10 Hz to 100 kHz, from .noise, at 1 mA and 100 pF | at most 150 | 92.089 | uVrms | slow | 89.764 | 92.089 | met (stretch) |
-| standard deviation over the samples of the signed output error at trim code 0, 27 C, 3.3 V and 1 mA | at most 0.8 | 0.69198 | % | slow, sigma of 20 samples | 0.68684 | 0.69198 | met |
-| error model: standard deviation of the signed error at trim code 0, 27 C and 3.3 V across its 1,000 draws, beside the trim bench's sigma over its 20 samples; no limit | no limit | 0.41846 | % | tt | 0.41827 | 0.42097 | measured (stretch) |
-| every loop at once, broken by a probe at V1 between the error amplifier and the stages it drives | at least 45 | 52.421 | deg | slow cload=100p iload=100u vdd=3.3 | 52.421 | 119.22 | met |
-| ring of the fastest loop mode after a 5 % load step with a 0.5 ns edge, each swing in percent of the one before, which is the overshoot of the matching second-order step | at most 25 | 22.046 | % | slow cload=0 iload=0 vdd=3.3 | 1.6249 | 22.046 | met |
-| input current at no load over 20 fixed-seed mismatch samples, every sample held to the limit | at most 4 | 3.2522 | uA | tt sample 19 | 2.8504 | 3.2522 | met |
-| input current at no load at the slow and fast corners, printed for integrators; the specification sets no limit there | no limit | 1.8181 | uA | slow | 1.8181 | 5.4993 | measured (stretch) |
-| largest excursion of the reference across the degeneration resistor during the 0 to 10 mA step and back, in percent of its settled value | at most 2 | 1.0996 | % | slow | 0.75724 | 1.0996 | met |
-| highest output during the 10 us supply ramp and after it, 10 % above nominal | at most 1.32 | 1.242 | V | fast | 1.2021 | 1.242 | met |
-| highest output of either copy, at no load and at 10 mA, through start-up and a fall of VIN from 3.3 to 1.6 V in 10 us | at most 1.32 | 1.2436 | V | fast | 1.2175 | 1.2436 | met |
-| from the start of the fall until both outputs stay within 2 % of their final values; printed only if both regulate afterwards | at most 50 | 10.751 | us | slow | 4.4202 | 10.751 | met |
-| highest output after the bias is released from its dead state with VIN already steady | at most 1.32 | 1.2779 | V | fast | 1.2017 | 1.2779 | met |
-| from the release of the dead bias, with VIN steady and no capacitive kick, until the output stays within 2 % of final | at most 50 | 35.886 | us | slow | 15.559 | 35.886 | met |
-| highest output during a supply ramp from 0 V in 1 ms and in 100 ms, no load, 100 pF | at most 1.32 | 1.2318 | V | fast tramp=1m | 1.2017 | 1.2318 | met |
+| input current at no load, divider included, at 3.3 V and 27 C, taken from a settled transient | at most 4 | 3.0337 | uA | tt | 3.0337 | 3.0337 | met |
+| worst output error against 1.2 V at trim code 0, loads of 0, 1 and 10 mA; within the trim range | at most 3.5 | 0.036417 | % | tt | 0.036417 | 0.036417 | met |
+| worst output error against 1.2 V at trim code 0, loads of 0, 1 and 10 mA; within the trim range | at most 3.5 | 0.05575 | % | fast | 0.022667 | 0.05575 | met |
+| loop broken at the sense pin, at 0, 0.1, 1 and 10 mA, 0 and 100 pF, at both ends of the supply | at least 45 | 59.253 | deg | fast cload=100p iload=0 vdd=3.3 | 59.253 | 90.016 | met |
+| 0 to 10 mA in 1 us with 100 pF, drop below the output before the edge | at most 250 | 212.18 | mV | slow | 203.75 | 212.18 | met |
+| 10 to 0 mA in 1 us with 100 pF, rise above the output before the edge | at most 200 | 138.63 | mV | slow | 77.238 | 138.63 | met |
+| from the start of either edge until the output stays within 1% of its final value | at most 10 | 5.6129 | us | slow | 2.5278 | 5.6129 | met |
+| output at 1.6 V and 10 mA against the output at 3.3 V and 10 mA, at -20 C | at most 1 | 0.0042492 | % | slow | 0.0042492 | 0.0042492 | met |
+| from the start of a 10 us supply ramp, no load, 100 pF, until the output stays within 2% of final | at most 50 | 31.315 | us | slow | 8.5678 | 31.315 | met |
+| from the start of the same ramp until the bias generator's reference current stays within 10% of final | at most 50 | 15.312 | us | slow | 11.733 | 15.312 | met |
+| output at 1 mA against 1.2 V after one trim at 27 C, over 1.6 to 3.3 V and -20 to 85 C | at most 1.5 | 0.26698 | % | tt sample 15 | 0.011394 | 0.26698 | met |
+| reported beside the trimmed accuracy: the same conditions at trim code 0; no limit | no limit | 0.97355 | % | tt sample 1 | 0.011394 | 0.98265 | measured (stretch) |
+| trimmed output voltage, model against transistors | at most 5 | 0.0042845 | mV | slow | 0.0010754 | 0.0042845 | met |
+| worst trimmed error across 1,000 model draws | at most 0.8 | 0.35558 | % | fast | 0.34442 | 0.35558 | met (stretch) |
+| output noise from 10 Hz to 100 kHz, from .noise, at 1 mA and 100 pF | at most 150 | 92.083 | uVrms | slow | 89.761 | 92.083 | met (stretch) |
+| standard deviation over the samples of the signed output error at trim code 0, 27 C, 3.3 V and 1 mA | at most 0.8 | 0.38556 | % | slow, sigma of 20 samples | 0.37782 | 0.38556 | met |
+| error model: standard deviation of the signed error at trim code 0, 27 C and 3.3 V across its 1,000 draws, beside the trim bench's sigma over its 20 samples; no limit | no limit | 0.41674 | % | tt | 0.41653 | 0.41927 | measured (stretch) |
+| the locked undershoot of the 0 to 10 mA edge, held 10 % inside its 250 mV | at most 225 | 212.18 | mV | slow | 203.75 | 212.18 | met |
+| every loop at once, broken by a probe at V1 between the error amplifier and the stages it drives | at least 45 | 51.549 | deg | slow cload=100p iload=100u vdd=3.3 | 51.549 | 117.96 | met |
+| ring of the fastest loop mode after a 5 % load step with a 0.5 ns edge, each swing in percent of the one before, which is the overshoot of the matching second-order step | at most 22.5 | 20.478 | % | slow cload=0 iload=0 vdd=1.6 | 1.6942 | 20.478 | met |
+| input current at no load over 20 fixed-seed mismatch samples, every sample held to the limit | at most 4 | 3.3475 | uA | tt sample 4 | 2.8143 | 3.3475 | met |
+| input current at no load at the slow and fast corners, printed for integrators; the specification sets no limit there | no limit | 1.8175 | uA | slow | 1.8175 | 5.5006 | measured (stretch) |
+| largest excursion of the reference across the degeneration resistor during the 0 to 10 mA step and back, in percent of its settled value | at most 2 | 1.0495 | % | slow | 0.70999 | 1.0495 | met |
+| highest output during the 10 us supply ramp and after it, 10 % above nominal | at most 1.32 | 1.2444 | V | fast | 1.2027 | 1.2444 | met |
+| highest output of either copy, at no load and at 10 mA, through start-up and a fall of VIN from 3.3 to 1.6 V in 10 us | at most 1.32 | 1.2457 | V | fast | 1.2166 | 1.2457 | met |
+| from the start of the fall until both outputs stay within 2 % of their final values; printed only if both regulate afterwards | at most 50 | 10.697 | us | slow | 4.3435 | 10.697 | met |
+| highest output after the bias is released from its dead state with VIN already steady | at most 1.32 | 1.2808 | V | fast | 1.2015 | 1.2808 | met |
+| from the release of the dead bias, with VIN steady and no capacitive kick, until the output stays within 2 % of final | at most 50 | 19.15 | us | slow | 8.5854 | 19.15 | met |
+| highest output during a supply ramp from 0 V in 1 ms and in 100 ms, no load, 100 pF | at most 1.32 | 1.231 | V | fast tramp=1m | 1.2017 | 1.231 | met |
 | from VIN reaching the low end of the supply range during the ramp until the output stays within 2 % of final, zero where it is in the band by then | at most 50 | 0 | us | tt tramp=1m | 0 | 0 | met |
-| reference across the degeneration resistor 200 us after VIN falls from 3.3 V to vfall in 1 us, against its value before the fall | at most 10 | 0.32269 | % | slow iload=0 vfall=1.6 | 0.14648 | 0.32269 | met |
+| reference across the degeneration resistor 200 us after VIN falls from 3.3 V to vfall in 1 us, against its value before the fall | at most 10 | 0.31398 | % | slow iload=0 vfall=1.6 | 0.14693 | 0.31398 | met |
 | output against 1.2 V 200 us after the same fall | at most 2 | 0.061167 | % | fast iload=10m vfall=1.6 | 0.015667 | 0.061167 | met |
-| highest output through start-up and the same fall, 10 % above nominal | at most 1.32 | 1.3136 | V | tt iload=10m vfall=1.6 | 1.2198 | 1.3136 | met |
-| lowest output after the same fall | at least 1.1 | 0.90035 | V | slow iload=0 vfall=1.6 | 0.90035 | 1.18 | missed |
-| time the output spends outside 2 % of 1.2 V after the same fall | at most 10 | 11.736 | us | slow iload=0 vfall=1.6 | 1.0877 | 11.736 | missed |
-| highest output while VIN falls from 3.3 to 2.0 V in 1 us and rises back in 1 us, 10 % above nominal | at most 1.32 | 1.3167 | V | slow iload=0 | 1.2756 | 1.3167 | met |
+| highest output through start-up and the same fall, 10 % above nominal | at most 1.32 | 1.3107 | V | tt iload=10m vfall=1.6 | 1.2142 | 1.3107 | met |
+| lowest output after the same fall | at least 1.1 | 1.1443 | V | slow iload=0 vfall=2.0 | 1.1443 | 1.1826 | met |
+| time the output spends outside 2 % of 1.2 V after the same fall | at most 10 | 8.268 | us | slow iload=10m vfall=1.6 | 0.60103 | 8.268 | met |
+| highest output while VIN falls from 3.3 to 2.0 V in 1 us and rises back in 1 us, 10 % above nominal | at most 1.32 | 1.3171 | V | slow iload=0 | 1.2724 | 1.3171 | met |
 | error model: largest deviation of any trim step from 0.5 % of 1.2 V (6.000 mV), from the divider's own runs at every code at -20, 27 and 85 C | at most 0.3 | 0.070847 | mV | fast | 0.0072859 | 0.070847 | met |
-| error model: reported beside its trimmed accuracy, the worst error at trim code 0 across the same 1,000 draws; no limit | no limit | 1.6799 | % | tt | 1.6799 | 1.7208 | measured (stretch) |
-| error model: output noise from 10 Hz to 100 kHz at 1 mA, from the amplifier's and the divider's own .noise runs and the noise gain | at most 150 | 92.325 | uVrms | slow | 89.843 | 92.325 | met (stretch) |
-| from the start of an EN edge to 0.9 V in 1 us, VIN steady, until the output stays within 2 % of final, zero where it never left; 0 and 10 mA, 0 and 100 pF, after 1 ms and after 2 us with EN low | at most 50 | 51.625 | us | slow | 16.917 | 51.625 | missed |
-| the same settling for an EN edge 20 us after VIN came up with EN low, printed beside the wake-up rows | at most 50 | 55.152 | us | slow | 16.701 | 55.152 | missed (stretch) |
-| highest output after each EN edge of the wake bench, the one 20 us after VIN came up included, 10 % above nominal | at most 1.32 | 1.2309 | V | fast | 1.2009 | 1.2309 | met |
-| input current with EN low at no load, with VOUT free and with VOUT held at 1.2 V through 1 kohm, the worse of the two, from the last millisecond of a 4 ms transient | at most 20 | 10.243 | nA | tt | 10.243 | 10.243 | met |
-| the same input current with EN low at the slow and fast corners, printed for integrators | no limit | 2.5389 | nA | slow | 2.5389 | 23.953 | measured (stretch) |
-| output 200 us after EN falls, no load, 100 pF | at most 0.1 | 9.9597e-05 | V | fast | 6.9731e-08 | 9.9597e-05 | met |
-| highest output through a 10 us VIN ramp from 0 V with EN low and for 4 ms after it, no load, 100 pF | at most 0.1 | 0.2088 | V | slow | 0.18871 | 0.2088 | missed |
-| EN level at which the on line rises, on a 20 V/s ramp after a supply ramp with EN low; printed only if ON and OFF reached their rails both ways | at most 0.9 | 0.83869 | V | slow vdd=3.3 | 0.48965 | 0.83869 | met |
-| EN level at which the on line falls, on the same ramp back down | at least 0.4 | 0.4267 | V | fast vdd=1.6 | 0.4267 | 0.74663 | met |
-| rising less falling EN threshold | at least 50 | 60.376 | mV | slow vdd=1.6 | 60.376 | 113.61 | met |
-| current of the enable cell with EN high, VIN and EN pin together, the higher of EN at VIN and at 0.9 V, each averaged over the last 300 us of a 500 us hold | at most 50 | 28.725 | nA | slow vdd=3.3 | 3.8386 | 28.725 | met |
-| current from VOUT into VIN, with VOUT held at 1.2 V through 1 ohm, EN low and VIN held at 0 V through 1 ohm; MP and MSP conduct backwards, and their drain junctions to the well are forward biased | no limit | 36.772 | mA | tt | 36.772 | 39.07 | measured (stretch) |
-| VIN with the same VOUT and EN low, VIN left with 1 nF and 1 Mohm to VSS | no limit | 0.93678 | V | tt | 0.93678 | 1.0489 | measured (stretch) |
-| current that the source holding VOUT supplies while VIN floats as above | no limit | 94.189 | uA | tt | 94.189 | 153.2 | measured (stretch) |
+| error model: reported beside its trimmed accuracy, the worst error at trim code 0 across the same 1,000 draws; no limit | no limit | 1.665 | % | tt | 1.665 | 1.687 | measured (stretch) |
+| error model: output noise from 10 Hz to 100 kHz at 1 mA, from the amplifier's and the divider's own .noise runs and the noise gain | at most 150 | 92.325 | uVrms | slow | 89.846 | 92.325 | met (stretch) |
+| from the start of an EN edge to 0.9 V in 1 us, VIN steady, until the output stays within 2 % of final, zero where it never left; 0 and 10 mA, 0 and 100 pF, after 1 ms and after 2 us with EN low | at most 50 | 43.523 | us | slow | 10.882 | 43.523 | met |
+| the same settling for an EN edge 20 us after VIN came up with EN low, printed beside the wake-up rows | at most 50 | 48.403 | us | slow | 10.878 | 48.403 | met (stretch) |
+| highest output after each EN edge of the wake bench, the one 20 us after VIN came up included, 10 % above nominal | at most 1.32 | 1.2334 | V | fast | 1.2011 | 1.2334 | met |
+| input current with EN low at no load, with VOUT free and with VOUT held at 1.2 V through 1 kohm, the worse of the two, from the last millisecond of a 4 ms transient | at most 20 | 10.28 | nA | tt | 10.28 | 10.28 | met |
+| the same input current with EN low at the slow and fast corners, printed for integrators | no limit | 2.7496 | nA | slow | 2.7496 | 23.959 | measured (stretch) |
+| output 200 us after EN falls, no load, 100 pF | at most 0.1 | 0.00010587 | V | fast | 8.4362e-08 | 0.00010587 | met |
+| highest output through a 10 us VIN ramp from 0 V with EN low and for 4 ms after it, no load, 100 pF | at most 0.1 | 0.097363 | V | tt | 0.094185 | 0.097363 | met |
+| EN level at which the on line rises, on a 20 V/s ramp after a supply ramp with EN low; printed only if ON and OFF reached their rails both ways | at most 0.9 | 0.83805 | V | slow vdd=3.3 | 0.48951 | 0.83805 | met |
+| EN level at which the on line falls, on the same ramp back down | at least 0.4 | 0.42666 | V | fast vdd=1.6 | 0.42666 | 0.74663 | met |
+| rising less falling EN threshold | at least 50 | 62.421 | mV | slow vdd=1.6 | 62.421 | 91.424 | met |
+| current of the enable cell with EN high, VIN and EN pin together, the higher of EN at VIN and at 0.9 V, each averaged over the last 300 us of a 500 us hold | at most 50 | 28.592 | nA | slow vdd=3.3 | 3.7828 | 28.592 | met |
+| current from VOUT into VIN, with VOUT held at 1.2 V through 1 ohm, EN low and VIN held at 0 V through 1 ohm; MP and MSP conduct backwards, and their drain junctions to the well are forward biased | no limit | 36.759 | mA | tt | 36.759 | 39.054 | measured (stretch) |
+| VIN with the same VOUT and EN low, VIN left with 1 nF and 1 Mohm to VSS | no limit | 0.93684 | V | tt | 0.93684 | 1.049 | measured (stretch) |
+| current that the source holding VOUT supplies while VIN floats as above | no limit | 39.872 | uA | tt | 39.872 | 79.227 | measured (stretch) |
+| changes of state of the on line (crossings of VIN/2) while EN rises from 0 to 1.0 V at 1 V/ms with VIN steady; printed only if the regulator regulates after the edge | at least 1, at most 1 | 1 |  | tt iload=0 | 1 | 1 | met |
+| changes of state of the on line while EN falls back from 1.0 V to 0 V at 1 V/ms | at least 1, at most 1 | 1 |  | tt iload=0 | 1 | 1 | met |
+| changes of state of the off line on the same rising edge of EN | at least 1, at most 1 | 1 |  | tt iload=0 | 1 | 1 | met |
+| changes of state of the off line on the same falling edge of EN | at least 1, at most 1 | 1 |  | tt iload=0 | 1 | 1 | met |
 
 The rows "trimmed output voltage, model against transistors", "worst trimmed error across 1,000 model draws" and the four rows whose text begins with "error model" are figures of the error model (below); the agreement row compares it with the transistors. Every other row is from the transistors.
 
-Rows of the project's own: all-loop margin, ring after a small load step, no-load current over 20 mismatch samples and at slow and fast, reference excursion during the load step, the peaks and recovery times of the supply ramp, the supply fall, the dead start and the slow ramps, the fast supply fall, the line transient, the spread of the untrimmed error at the trim point, the model's trim step, untrimmed spread and sigma and noise, the power-down rows (EN levels and the enable cell's current, wake-up settling and peak, the output and the input current with EN low) and the reverse current with VOUT held up from outside. Four rows stand in `signoff/pending` with their figures from this run and their attempts, beside three parts of the margin plan that are not built yet. After a 1 us fall of VIN to 1.6 V at no load the output dips to 0.900 V at slow against the row's 1.1 V, and stays outside 2 % for 11.74 us against 10 us, after three recorded attempts on that dip (`doc/notes/fast-fall-dip.md`). The wake after 1 ms with EN low settles in 51.63 us at slow against 50 us (`doc/notes/bias-gen-layout.md`), and the output through a 10 us supply ramp with EN low reaches 0.209 V at slow against 0.1 V (`doc/notes/off-state-ramp.md`). Stretch rows missed: the wake 20 us after the supply came up (55.15 us at slow against 50 us). The untrimmed error at the trim point has a standard deviation of 0.687 to 0.692 % over the 20 samples against the row's 0.8 %, and the model's 1,000 draws give 0.418 to 0.421 % (`doc/notes/offset-budget.md`). The thinnest margins among the rows met are the line transient's peak at slow and no load (1.3167 V against 1.32 V), the fast fall's peak at tt and 10 mA (1.3136 V against 1.32 V), the ring at slow, no load, 0 pF, 3.3 V (22.05 % against 25 %) and the falling EN threshold at fast and 1.6 V (0.427 V against 0.4 V); the undershoot of the load step at slow reads 231.1 mV against 250 mV. The trimmed accuracy over 20 samples at each corner is at most 0.302 % against 1.5 %.
+Rows of the project's own: the undershoot held to 225 mV, 10 % inside the locked 250 mV, in this configuration and on the extracted macro, all-loop margin, ring after a small load step (at most 22.5 %, 10 % inside the first bound of 25 %), no-load current over 20 mismatch samples and at slow and fast, reference excursion during the load step, the peaks and recovery times of the supply ramp, the supply fall, the dead start and the slow ramps, the fast supply fall, the line transient, the spread of the untrimmed error at the trim point, the model's trim step, untrimmed spread and sigma and noise, the power-down rows (EN levels and the enable cell's current, the changes of state of the on and off lines on 1 V/ms EN edges, wake-up settling and peak, the output and the input current with EN low) and the reverse current with VOUT held up from outside. Every row is met. The undershoot reads 212.2 mV at slow (215.2 mV on the extracted macro), down from 231.1 mV, because half of the Miller capacitor now sits behind a resistor and the 31 fF capacitor on V1 is gone (`doc/notes/load-step-slow.md`), and the ring at most 20.5 %. After a 1 us fall of VIN the output stays at 1.144 V or above and is outside 2 % for at most 8.27 us, with a follower that takes V1 down with VIN (`doc/notes/fast-fall-dip.md`). The wake after 1 ms with EN low settles in 43.5 us at slow, and 48.4 us 20 us after the supply came up (`doc/notes/bias-gen-layout.md`). The output through a 10 us supply ramp with EN low reaches 0.0974 V at tt (`doc/notes/off-state-ramp.md`), and each EN edge changes the on and off lines exactly once (`doc/notes/enable-chatter.md`). The thinnest margins are the output through the ramp with EN low (0.0974 V against 0.1 V), the line transient's peak at slow and no load (1.3171 V against 1.32 V), the fast fall's peak at tt and 10 mA (1.3107 V against 1.32 V) and the falling EN threshold at fast and 1.6 V (0.4267 V against 0.4 V). The untrimmed error at the trim point has a standard deviation of 0.378 to 0.386 % over the 20 samples against the row's 0.8 %, and the model's 1,000 draws give 0.417 to 0.419 %. Those 20 samples are not the ones of earlier runs: the kit draws mismatch in netlist order, so the same seeds give other samples once devices change before error_amp, and the earlier draw's outlier at +2.14 % is not among them. The trimmed accuracy over 20 samples at each corner is at most 0.267 % against 1.5 %.
 
 The three planted circuit faults are the pull-down on VOUT drawn at 0.4u for 4u (caught by the no-load current), the divider segment XRSP3 drawn at 3.03 um for 3.33 um (caught by the model's trim step) and the switch in XMI2's source gated by OFF where ON was meant (caught by the input current with EN low, 25.3 uA against 20 nA at tt in a single `signoff sim` of the patched copy).
 
@@ -137,15 +142,15 @@ The model bench (`lioq/model_bench.py`, bench `model`) makes those runs at each 
 
 | corner | model against transistors | trim code, transistors and model | trimmed / untrimmed over 1,000 draws | largest step deviation | output noise (model) |
 |---|---|---|---|---|---|
-| tt | 5.7 uV | 0, 0 | 0.352 % / 1.68 % | 0.007 mV | 89.8 uVrms |
-| slow | 5.6 uV | 0, 0 | 0.356 % / 1.68 % | 0.044 mV | 92.3 uVrms |
-| fast | 1.6 uV | 0, 0 | 0.376 % / 1.72 % | 0.071 mV | 92.1 uVrms |
+| tt | 3.1 uV | 0, 0 | 0.344 % / 1.67 % | 0.007 mV | 89.8 uVrms |
+| slow | 4.3 uV | 0, 0 | 0.350 % / 1.67 % | 0.044 mV | 92.3 uVrms |
+| fast | 1.1 uV | 0, 0 | 0.356 % / 1.69 % | 0.071 mV | 92.1 uVrms |
 
 The figures are from the clean-clone run above, and every one but the transistors' code is a model figure. The amplifier gives 59 to 71 % of the output noise power, the divider 27 to 39 % and the reference's 20 kohm source about 2 %; the amplifier's share fell with the larger input pair. The datasheet compares the model's spreads and noise with the transistors.
 
 ## Drawn cells
 
-The macro `lioq_ldo` is assembled by `layout/lioq_ldo.tcl`, which reads the seven drawn leaves, places them and draws every wire between them, the shields and the pins, and writes `build/layout/lioq_ldo.gds` and its LEF, `build/layout/lioq_ldo.lef`, from Magic (`make layout`). It is 222 um by 260.1 um, 57,742 um2 against the 0.06 mm2 budget. power_stage sits on the west edge under the VIN and VOUT pins, with second_stage and error_amp east of it and overshoot along the south edge. enable and bias_gen share the north-west corner, and the divider fills the north-east corner with the signal pins on the east edge. The PMOS bias lines (VBP, VBPC, VBPS) run between VIN shields and the NMOS lines (VBN, VBNC) and VREF between VSS shields. `doc/notes/macro-layout.md` describes the channels and what the first assemblies got wrong.
+The macro `lioq_ldo` is assembled by `layout/lioq_ldo.tcl`, which reads the seven drawn leaves, places them and draws every wire between them, the shields and the pins, and writes `build/layout/lioq_ldo.gds` and its LEF, `build/layout/lioq_ldo.lef`, from Magic (`make layout`). It is 222 um by 260.1 um, 57,742 um2 against the 0.06 mm2 budget. power_stage sits on the west edge under the VIN and VOUT pins, with second_stage and error_amp east of it and overshoot along the south edge. enable and bias_gen share the north-west corner, and the divider fills the north-east corner with the signal pins on the east edge. The PMOS bias lines (VBP, VBPC, VBPS) run between VIN shields and the NMOS lines (VBN, VBNC) and VREF between VSS shields. ON runs from its line between enable and bias_gen down the west gap on Metal5, over HOLD, into power_stage's east edge, where it gates the V2 clamp. `doc/notes/macro-layout.md` describes the channels and what the first assemblies got wrong.
 
 ![lioq_ldo layout](doc/plots/lioq_ldo_layout.png)
 
@@ -166,11 +171,11 @@ The script counts both power paths from its own geometry with `layout/path_resis
 
 | net | top wiring, fF | to VIN | to VSS | to VOUT |
 |---|---|---|---|---|
-| V1 | 15.60 | 3.16 | 5.68 | 5.81 |
-| V2 | 5.62 | 2.55 | 2.05 | 0.66 |
-| HOLD | 5.81 | 4.17 | 1.12 | 0.07 |
+| V1 | 15.59 | 3.10 | 5.71 | 5.75 |
+| V2 | 5.66 | 2.55 | 2.02 | 0.65 |
+| HOLD | 6.06 | 4.15 | 1.11 | 0.05 |
 | VFB | 3.21 | 0.42 | 1.96 | 0.00 |
-| VBP | 51.81 | 48.95 | 1.38 | 0.33 |
+| VBP | 51.97 | 48.94 | 1.43 | 0.33 |
 | VBPC | 23.13 | 21.45 | 0.88 | 0.05 |
 | VBPS | 3.62 | 2.25 | 0.97 | 0.06 |
 | VBN | 13.62 | 0.17 | 12.68 | 0.23 |
@@ -181,11 +186,11 @@ The rest of each total is coupling to other nets between the blocks, the largest
 
 The macro's own sign-off, `signoff run signoff/lioq_ldo.toml`, runs DRC, LVS, extraction and the LEF check on the top cell, and the load step and the no-load current on the extracted macro, whose benches (`benches/macro/`) include no schematic top. Its planted slip, `tests/faults/macro_vfb_via_on_vref.patch`, puts the via of VFB on the VREF pin line. The fault redraws the top alone from the leaves already built (`make top`), without the step that writes the wiring include, and the macro's LVS catches it. The wiring extraction of the drawn top (`layout/top_wiring.py`) keeps its own check as a guard on its input: it stops `make layout` wherever two of the macro's nets are one.
 
-`second_stage` is drawn by `layout/second_stage.tcl`, a Magic script that places the kit's device generators and wires them (`make layout` builds `build/layout/second_stage.gds`). The cell is 55.6 um by 76.6 um (4,259 um2), and the Miller capacitor, four 26 um by 26 um cap_cmim units, takes two thirds of it. The NMOS mirror is common-centroid with dummies in the order dummy, XMo, XMd, XMo, dummy, and the script stops with an error if the centroids of XMo and XMd do not coincide. XMc shares the ntap ring of XMs.
+`second_stage` is drawn by `layout/second_stage.tcl`, a Magic script that places the kit's device generators and wires them (`make layout` builds `build/layout/second_stage.gds`). The cell is 55.6 um by 76.6 um (4,259 um2), and the Miller capacitor, four 26 um by 26 um cap_cmim units, takes two thirds of it. The NMOS mirror is common-centroid with dummies in the order dummy, XMo, XMd, XMo, dummy, and the script stops with an error if the centroids of XMo and XMd do not coincide. XMc shares the ntap ring of XMs. The east column of the Miller capacitor (XCm1, XCm2) joins V2 directly, and the west column (XCm3, XCm4) joins it through XRz, a 1u by 5u rhigh drawn above that column.
 
 ![second_stage layout](doc/plots/second_stage_layout.png)
 
-The picture is drawn by `make plots` from the built GDS. The block has its own sign-off, `signoff run signoff/second_stage.toml`, which ended in SIGNOFF PASS: no DRC violation in the kit's KLayout deck, an LVS match of 9 devices and 6 ports, 136.9 fF of extracted wiring capacitance, and the planted fault (V2 shorted to the capacitor's bottom plate) caught by LVS. Its one row is the wake-up threshold, the MSP current at which MP carries a tenth of it, with VOUT held at 1.2 V and the stage biased from an ideal 100 nA unit current. The figures are from the extracted cell.
+The picture is drawn by `make plots` from the built GDS. The block has its own sign-off, `signoff run signoff/second_stage.toml`, which ended in SIGNOFF PASS: no DRC violation in the kit's KLayout deck, an LVS match of 10 devices and 6 ports, 142.1 fF of extracted wiring capacitance, and the planted fault (V2 shorted to the capacitor's bottom plate) caught by LVS. Its one row is the wake-up threshold, the MSP current at which MP carries a tenth of it, with VOUT held at 1.2 V and the stage biased from an ideal 100 nA unit current. The figures are from the extracted cell.
 
 | corner | I_th | V2 at I_th |
 |---|---|---|
@@ -207,9 +212,9 @@ Its own sign-off, `signoff run signoff/error_amp.toml`, ended in SIGNOFF PASS in
 | slow, 1.6 V, -20 C | 68.1 dB |
 | fast, 3.3 V, 85 C | 54.5 dB |
 
-Once power_stage, overshoot and feedback_divider were drawn, the ring at slow, no load, 0 pF and 3.3 V read 25.9 % against the row's 25 % (`signoff sim signoff/lioq.toml loop --corner slow --at cload=0 --at iload=0 --at vdd=3.3`). Most of the rise came with the drawn power stage, whose extraction puts 189 fF between VIN and VOUT where the schematic carried a 50 fF estimate. A larger Cm1 damps the ring but couples more of a rising VIN into VOUT: at 13 um and 13.5 um the ring read 24.6 % and 23.3 %, and the line transient's peak at slow 1.324 V and 1.329 V against its row's 1.32 V, where 12.5 um gives 1.319 V. No size meets both rows, so Cm1 stays at 12.5 um, and a 31 fF capacitor from V1 to VIN in power_stage (XCv1) damps the ring instead: 24.3 % at the same point, with the line transient's peak at 1.318 V and the undershoot at slow 238.9 mV (`doc/notes/loop-damping.md`, its last part).
+Once power_stage, overshoot and feedback_divider were drawn, the ring at slow, no load, 0 pF and 3.3 V read 25.9 % against the row's 25 % (`signoff sim signoff/lioq.toml loop --corner slow --at cload=0 --at iload=0 --at vdd=3.3`). Most of the rise came with the drawn power stage, whose extraction puts 189 fF between VIN and VOUT where the schematic carried a 50 fF estimate. A larger Cm1 damps the ring but couples more of a rising VIN into VOUT: at 13 um and 13.5 um the ring read 24.6 % and 23.3 %, and the line transient's peak at slow 1.324 V and 1.329 V against its row's 1.32 V, where 12.5 um gives 1.319 V. No size meets both rows, so Cm1 stays at 12.5 um, and a 31 fF capacitor from V1 to VIN in power_stage (XCv1) damps the ring instead: 24.3 % at the same point, with the line transient's peak at 1.318 V and the undershoot at slow 238.9 mV. XCv1 cost about 12 mV of undershoot, and it left again when half of the Miller capacitor went behind XRz in second_stage, which damps the same ring: 20.5 % at worst over the loop bench at slow (`doc/notes/loop-damping.md`, its last part).
 
-`power_stage` is drawn by `layout/power_stage.tcl` from the kit's hv PMOS generator. The cell is 46.48 um by 38.75 um (1,801 um2, the area that LVS printed). MP and MSP stand in two rows of 10u/0.4u fingers, 35 of MP and 4 of MSP in each row, with MSP at the east end facing error_amp. Every source and drain stripe carries a 0.48 um Metal2 line over its whole finger. In the upper row the sources rise to a VIN strap above it and the drains fall to the VOUT strap between the rows, and the lower row does the same the other way round, so each row is fed from both sides. A strap is a stack of plates from Metal2 to TopMetal1 over one box, with full via arrays between them. The hold pull-ups sit at the ends of the upper row, XMH2 beside the V2 spine at the west end and XMH1 beside the V1 spine at the east end, so V1 and V2 stay short and only the hold line comes from bias_gen. One ntap ring runs round the cell. VIN arrives on a 12 um TopMetal2 bar along the west edge, which is the macro's edge, and VOUT on the TopMetal1 strap under that bar, so the macro must reach VOUT on TopMetal1 from the west. East of the ring a 4.5 um by 4.5 um cap_cmim (XCv1, 31 fF) joins V1 to VIN, its top plate on the lower VIN strap's TopMetal1 and its bottom plate on the V1 spine.
+`power_stage` is drawn by `layout/power_stage.tcl` from the kit's hv PMOS generator. The cell is 46.48 um by 38.75 um (1,801 um2, the area that LVS printed). MP and MSP stand in two rows of 10u/0.4u fingers, 35 of MP and 4 of MSP in each row, with MSP at the east end facing error_amp. Every source and drain stripe carries a 0.48 um Metal2 line over its whole finger. In the upper row the sources rise to a VIN strap above it and the drains fall to the VOUT strap between the rows, and the lower row does the same the other way round, so each row is fed from both sides. A strap is a stack of plates from Metal2 to TopMetal1 over one box, with full via arrays between them. The hold pull-ups sit at the ends of the upper row, XMH2 beside the V2 spine at the west end and XMH1 beside the V1 spine at the east end, so V1 and V2 stay short and only the hold line comes from bias_gen. One ntap ring runs round the cell. VIN arrives on a 12 um TopMetal2 bar along the west edge, which is the macro's edge, and VOUT on the TopMetal1 strap under that bar, so the macro must reach VOUT on TopMetal1 from the west. The V2 clamp XMC2, gated by ON, is the mirror image of XMH2 in the lower row, with ON on Metal1 along the bottom of that row and out at the east edge. The east edge stays where XCv1, a 31 fF capacitor from V1 to VIN, once ended, so the macro's floorplan holds.
 
 The extraction is capacitance only, so the script counts both power paths from the geometry it draws with `layout/path_resistance.tcl`. Each path is a list of metal pieces and via arrays, summed level by level with the typical sheet and cut resistances of the SG13G2 Process Specification (sections 2.13 and 2.14), and every piece is judged at 10 mA against the current rule of section 2.15 of the same document. The script stops with an error and writes no GDS if either path is over 0.25 ohm, which is the cell's share of the 0.5 ohm budget, or if any piece is over the rule. `make layout` printed these figures (script geometry, not extraction):
 
@@ -222,7 +227,7 @@ The cuts are the largest share. With the kit's highest cut resistances the same 
 
 ![power_stage layout](doc/plots/power_stage_layout.png)
 
-The cell's sign-off, `signoff run signoff/power_stage.toml`, passes DRC, LVS and extraction. The extraction gives 317 fF of wiring, most of it between VIN and VOUT (189 fF, mainly between the interleaved stripes) and between V2 and VIN (64 fF), and the schematic's 50 fF estimate on VOUT is gone. The planted fault (`tests/faults/power_stage_lower_gates_open.patch`, which leaves the lower row's gate lines off both spines) is caught by LVS. The cell's one row is MP's source-drain drop at 10 mA with V2 at 0.15 V, and V1 and HOLD at VIN so that MSP and the pull-ups are off. It is bounded at 0.35 V, the drop MP was sized for. The figures are from the extracted cell.
+The cell's sign-off, `signoff run signoff/power_stage.toml`, passes DRC, LVS and extraction. The extraction gives 327 fF of wiring (317 fF before the V2 clamp), most of it between VIN and VOUT (189 fF, mainly between the interleaved stripes) and between V2 and VIN (64 fF), and the schematic's 50 fF estimate on VOUT is gone. The planted fault (`tests/faults/power_stage_lower_gates_open.patch`, which leaves the lower row's gate lines off both spines) is caught by LVS. The cell's one row is MP's source-drain drop at 10 mA with V2 at 0.15 V, and V1 and HOLD at VIN so that MSP and the pull-ups are off. It is bounded at 0.35 V, the drop MP was sized for. The figures are from the extracted cell.
 
 | corner | drop |
 |---|---|
@@ -230,7 +235,7 @@ The cell's sign-off, `signoff run signoff/power_stage.toml`, passes DRC, LVS and
 | slow, 1.6 V, -20 C | 0.2132 V |
 | fast, 3.3 V, 85 C | 0.0636 V |
 
-`overshoot` is drawn by `layout/overshoot.tcl`. The cell is 215.21 um by 38.48 um (8,281 um2, the area figure of its sign-off). The eight rhigh pieces of the 5 Mohm gate resistor form one array along the bottom edge, each 212 um piece running the length of the cell at a 0.98 um pitch. They are joined at alternate ends, so both ends of the string (npg and nbd) come out at the left. The transistors stand in three rows above the left end of the array, and Cr (one 36 um by 36 um cap_cmim, about 2 pF) sits to their right over the middle of the array. The array uses only poly and Metal1 there, so the capacitor costs no height. Every transistor is a generator device in its own guard ring. The pull-down XMpd is two devices of five 1u/4u fingers, one on each side of its bias diode XMbd, and the comparator's mirror device XMcm is two devices of two fingers around its diode XMcd, all in one orientation. The script stops with an error if the centroid of either split device is more than 1 nm from its diode. Magic writes rhigh without nSD and EXTBlock, and the kit's DRC deck and LVS then see no resistor at all, so `make layout` runs `layout/rhigh_marks.py` on the GDS to add both layers over every rhigh body.
+`overshoot` is drawn by `layout/overshoot.tcl`. The cell is 215.21 um by 38.48 um (8,281 um2, the area figure of its sign-off). The eight rhigh pieces of the 5 Mohm gate resistor form one array along the bottom edge, each 212 um piece running the length of the cell at a 0.98 um pitch. They are joined at alternate ends, so both ends of the string (npg and nbd) come out at the left. The transistors stand in three rows above the left end of the array, and Cr (one 36 um by 36 um cap_cmim, about 2 pF) sits to their right over the middle of the array. The array uses only poly and Metal1 there, so the capacitor costs no height. Every transistor is a generator device in its own guard ring. The pull-down XMpd is two devices of five 1u/4u fingers, one on each side of its bias diode XMbd, and the comparator's mirror device XMcm is two devices of two fingers around its diode XMcd, all in one orientation. The script stops with an error if the centroid of either split device is more than 1 nm from its diode. The supply-fall follower (XCs, 0.12 pF from VIN, its common-gate device XMsp, the copy XMk and the follower XMq, with XCc holding its node at VIN on a ramp) sits with XMk and XMq under the V1 pin, so V1 gets no wire of its own and 1.84 fF more capacitance (an AC run of the extracted cell alone at slow, against the cell before). Magic writes rhigh without nSD and EXTBlock, and the kit's DRC deck and LVS then see no resistor at all, so `make layout` runs `layout/rhigh_marks.py` on the GDS to add both layers over every rhigh body.
 
 ![overshoot layout](doc/plots/overshoot_layout.png)
 
@@ -260,11 +265,11 @@ The planted fault `tests/faults/divider_segment_short.patch` draws XRSP3 at 3.03
 
 `bias_gen` is drawn by `layout/bias_gen.tcl`. The cell is 105 um by 119.83 um (12,582 um2). Its 99 transistors are one-finger generator units in four rows of ringed groups, wired on Metal2 and Metal3 tracks in the channels between the rows and Metal4 spines across them. The unit sources and the unit sinks are interdigitated between dummies. The five long resistors are straight rhigh segments whose lengths allow for the heads, interleaved in one array, the start-up stack is thirty 0.3u/100u pieces in one n-well, and the nine MIM capacitors lie over the stack. The signal pins are Metal2 stubs on the bottom edge and the rails are Metal1 along the bottom and top edges. Its own sign-off, `signoff run signoff/bias_gen.toml`, bounds the unit current after a supply ramp at 40 to 250 nA (100.14 nA at tt, 57.21 nA at slow and 205.37 nA at fast, extracted). The planted fault `tests/faults/injection_switch_wrong_line.patch` gates XMI2S by OFF in the layout script and the schematic together and rebuilds the cell with `make cell-extracted CELL=bias_gen`. The floorplan, the segment lengths and the fix that let the regulator's start-up converge on the extracted cell are in `doc/notes/bias-gen-layout.md`.
 
-`enable` is drawn by `layout/enable.tcl`. The cell is 44 um by 32 um (1,408 um2). Nearly all of it is long channel: the two pull-ups are chains of 0.15u/30u pieces and the EN pull-down a chain of 0.15u/25u pieces, because the kit's DRC refuses a gate that is not a rectangle. The pieces are painted as strips of active on shared poly sheets at a pitch of 0.51 um, and the small devices, the VOUT resistor and the three MIM capacitors come from the kit's generators, the capacitors over the devices. Its own sign-off, `signoff run signoff/enable.toml`, holds the current with EN high at 3.5 to 28.1 nA against 50 nA (worst at slow and 3.3 V, extracted). The chains stopped ngspice with 'Timestep too small' at the switching edges of the enable bench with its 25 us steps, so that bench now takes steps of up to 5 us (`doc/notes/enable-layout.md`).
+`enable` is drawn by `layout/enable.tcl`. The cell is 44 um by 32 um (1,408 um2). Nearly all of it is long channel: the pull-up is one chain of 25 0.15u/30u pieces, 16 of which XMsw shorts while off, a 0.15u/30u keeper XMcr holds XCs's free plate at VIN while on, and the EN pull-down is a chain of 0.15u/25u pieces, because the kit's DRC refuses a gate that is not a rectangle. The pieces are painted as strips of active on shared poly sheets at a pitch of 0.51 um, and the small devices, the VOUT resistor and the five MIM capacitors come from the kit's generators, the capacitors over the devices. XCon (0.36 pF from ON to VSS) fills the space above XCoff; its size was chosen among those that let the enable benches run through at all six of their points, because half of the sizes tried stopped KLU with 'Timestep too small' (`doc/notes/off-state-ramp.md`). Its own sign-off, `signoff run signoff/enable.toml`, holds the current with EN high at 3.8 to 28.6 nA against 50 nA (worst at slow and 3.3 V, extracted). The chains stopped ngspice with 'Timestep too small' at the switching edges of the enable bench with its 25 us steps, so that bench now takes steps of up to 5 us (`doc/notes/enable-layout.md`).
 
 ## Running it
 
-Two commands do all the set-up and the work. The first runs the main job, the whole sign-off of every configuration in `signoff/`. The second runs the tests: pytest, then the whole sign-off, then it prints the open items in `signoff/pending` and the CPU and wall time of each sign-off run. CI (`.ci/run`) calls the second. The clean-clone `.ci/run` of commit b04dbe5, with an empty HOME, printed 7,464 CPU-s (7,384 s user, 80 s system) in 1,486 s of wall time on this machine's 8 cores, with nothing else running, against the target of 10,000 CPU-s. The regulator's configuration took 6,707 CPU-s of it, the macro's 177 CPU-s and the seven leaves' own configurations 25 to 231 CPU-s each. The trim is chosen inside the transient that takes its readings, the model's amplifier runs one transient for each temperature, and each planted fault rebuilds only the leaf that it patches (`doc/notes/cpu-time.md`). The run of commit de8c9b4, with the same design and the same table, printed 8,694 CPU-s, 7,984 of them in the regulator's configuration, so the figure moves by about 15 % between runs of the same work on this machine.
+Two commands do all the set-up and the work. The first runs the main job, the whole sign-off of every configuration in `signoff/`. The second runs the tests: pytest, then the whole sign-off, then it prints the open items in `signoff/pending` and the CPU and wall time of each sign-off run. CI (`.ci/run`) calls the second. The clean-clone `.ci/run` of commit c946a4d, with an empty HOME, printed 9,458 CPU-s (9,377 s user, 81 s system) in 1,623 s of wall time on this machine's 8 cores, with nothing else running, against the target of 10,000 CPU-s. The regulator's configuration took 8,939 CPU-s of it, the macro's 153 CPU-s and the seven leaves' own configurations 19 to 73 CPU-s each. The trim is chosen inside the transient that takes its readings, the model's amplifier runs one transient for each temperature, and each planted fault rebuilds only the leaf that it patches (`doc/notes/cpu-time.md`). The run of commit b04dbe5, before the EN edge bench and the margin work, printed 7,464 CPU-s, and the figure moves by about 15 % between runs of the same work on this machine, so the budget now has little room.
 
 ```
 make signoff

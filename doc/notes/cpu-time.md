@@ -140,3 +140,6 @@ Each planted fault of the regulator's configuration rebuilt every cell (`make ex
 The clean-clone `.ci/run` of commit 763813c (HOME empty, CI=true, nothing else running on the 8 cores) ended with exit code 0 after 1,490 s of wall time and printed 7,582 CPU-s (7,505 s user, 77 s system), against the target of 10,000. The regulator's configuration took 6,944 CPU-s and ended in SIGNOFF OPEN with its five misses on the pending list and its three planted faults caught (the no-load current at 10.88 uA, the trim step at 0.559 mV, the input current with EN low at 25,254 nA), the macro's took 215 CPU-s, and the seven leaves' 22 to 150 CPU-s each, all in SIGNOFF PASS. Against the clean-clone run of commit d434228 every row of the regulator's table read the same but the trim bench's in its last digit (worst trimmed error 0.48437 % against 0.4843 %) and the model's, whose amplifier offsets now come from the stepped transients (agreement 0.0151 mV against 0.0061 mV at slow, trimmed error across the draws 1.6033 % against 1.604 %). The CI machine's run of commit e2a480d had printed 11,643 CPU-s, 10,778 of them in the regulator's configuration; the two machines were not compared on the same commit, so the saving is given here only as this machine's figure.
 
 The clean-clone `.ci/run` of commit 5194e65, which only changes how the Makefile and the trim bench write the same commands and files, ended with exit code 0 and printed 6,821 CPU-s (6,182 in the regulator's configuration) in 1,460 s, with the regulator's table equal to that of commit 763813c line for line.
+
+## With the margin work
+The clean-clone `.ci/run` of commit c946a4d printed 9,458 CPU-s (9,377 s user, 81 s system) in 1,623 s of wall time on 8 cores with nothing else running, 8,939 of them in the regulator's configuration, against 7,464 and 6,707 CPU-s in the run of commit b04dbe5. The EN edge bench is new (about 130 to 150 CPU-s per corner in single `signoff sim` runs), the regulation bench takes steps of up to 100 ns instead of 200 ns (timestep.md), and the other decks simulate the changed cells. The run-to-run spread of about 15 % on this machine leaves the 10,000 CPU-s budget with little room.

@@ -21,3 +21,6 @@ The figures below are from `make layout` on the drawn macro (script geometry and
 | VIN pin to MP's sources | 0.1250 ohm, all in power_stage's own path, since the pin is its TopMetal2 bar |
 | MP's drains to the VOUT pin | 0.1409 ohm: 33 TopVia2 cuts from the pin onto power_stage's VOUT strap, then the leaf's path |
 | densest piece at 10 mA | 26 % of the rule of the SG13G2 Process Specification, section 2.15, given at 105 C |
+
+## ON into power_stage
+The V2 clamp in power_stage takes its gate from ON, so ON now leaves its Metal3 line between enable and bias_gen eastward to x = 50 um, drops on Metal5 down the west gap over HOLD's Metal2 and enters power_stage's east edge on Metal2 level with the bottom of the lower row. Metal4 was not free there, because V1 crosses the gap on Metal4 at y = 79.65 um. The macro's DRC and LVS passed with it (`signoff run signoff/lioq_ldo.toml --only drc,lvs`), and the top's extraction puts 4.77 fF on ON, 0.33 fF of it to HOLD, while V1 keeps 15.59 fF of top wiring (15.60 fF before).

@@ -31,4 +31,4 @@ The stall was reproduced in 8 s with the 1 ms ramp at fast and a 2 us step bound
 So no single edge in the hold is the cause, and the bench keeps backward Euler for ramps longer than 10 ms. The 5 ms ramp at fs with a 1.2 kohm load, from the review of the drawn core, ran in gear at -20, 27 and 85 C and at 1.6 and 3.3 V (scratch copies of the slow_ramp deck, peak 1.225 to 1.229 V), and so did the same deck with the bias generator as it was before these changes, so that stall was not reproduced here.
 
 ## Regulation bench at slow with the larger XCon
-With XCon at 0.36 pF and the VOUT switch at 6u/1u in the enable cell, the regulation bench at slow stopped with 'Timestep too small' 6.3 us into its supply ramp, trouble with node vref, while the enable cell switched on (`signoff sim signoff/lioq.toml regulation --corner slow`, every leaf extracted). Copies of that run's deck with a step bound of 100 ns and of 50 ns ran through and read the same error at trim code 0 (0.0227 %), and a copy without KLU ran through as well, so the stop is the solver's and not the circuit's. The bench now takes steps of up to 100 ns.
+With XCon at 0.36 pF and the VOUT switch at 6u/1u in the enable cell, the regulation bench at slow stopped with 'Timestep too small' 6.3 us into its supply ramp, trouble with node vref, while the enable cell switched on (`signoff sim signoff/lioq.toml regulation --corner slow`, every leaf extracted). Copies of that run's deck with a step bound of 100 ns and of 50 ns ran through and read the same error at trim code 0 (0.0227 %). A copy without KLU at 200 ns was stopped before it ended, so it shows nothing. Both finer bounds ran through the same switching, so we take the stop for the solver's and not the circuit's. The bench now takes steps of up to 100 ns.
