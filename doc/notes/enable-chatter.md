@@ -44,3 +44,6 @@ XMcr (0.15u/30u, gate OFF) now holds ncs at VIN while the cell is on. When XCs c
 With the clamp, a smaller XCf was tried for the falling point (same scratch decks). With XCf gone, four of the six points stopped with 'Timestep too small' before the rising edge, and with 30 fF the point at slow and 3.3 V stopped. With 20 fF the falling point at fast and 1.6 V read 0.42674 V but the rising point at slow and 3.3 V rose from 0.83805 to 0.83825 V, and with 25 fF the falling point read 0.42673 V. XCf stays at 41 fF, so the cell's layout changes only by XMcr.
 
 With XMcr drawn, `signoff sim signoff/lioq.toml enable_edges --corner slow,fast` read exactly one change of state of ON and of OFF on each edge at 0 and 10 mA. `signoff sim signoff/lioq.toml enable --corner tt,slow,fast` ran at all six points and read 0.83805 V rising (slow, 3.3 V), 0.42666 V falling (fast, 1.6 V, against 0.42633 V before the clamp and 0.4267 V before the chatter fix), 62.5 mV of hysteresis (slow, 1.6 V) and 28.59 nA with EN high (slow, 3.3 V), with ON at most 15 mV through the supply ramp with EN low. XCf was left at 41 fF, so 0.04 mV of the falling point's margin is still missing.
+
+## The loop and noise benches after the change
+The loop bench starts its operating points with the enable cell on, from initial conditions on the cell's inner nodes. With XMhy gone and XMon16's drain renamed nhy, those lines still named non16 and nhy1 to nhy8, and every point of `signoff sim signoff/lioq.toml loop --corner slow` stopped with '.ic syntax error'. The noise bench had the same lines. Both now name only the nodes of the new chain, and the loop bench at slow then read a worst ring of 20.49 % and an all-loop margin of 51.55 deg (every leaf extracted). A change to the enable cell's node names must be carried into these two benches.
