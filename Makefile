@@ -12,6 +12,8 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 DRAWN := second_stage error_amp power_stage overshoot feedback_divider bias_gen
 # user and system time of a configuration's run and all that it waits for
 CPU_TIME = /usr/bin/time -f "CPU time of signoff run $$config: %U s user, %S s system"
+# the ten benches of that run that took the most time, from its run folders
+BENCH_TIMES = python3 -m lioq.bench_times build/signoff/$$(basename $$config .toml)
 
 .PHONY: setup signoff test pytest bench layout top extracted cell cell-extracted plots clean
 
@@ -33,6 +35,7 @@ signoff: setup layout extracted
 	  start=$$(date +%s); \
 	  $(CPU_TIME) signoff run $$config || exit $$?; \
 	  echo "wall time of signoff run $$config: $$(( $$(date +%s) - start )) s"; \
+	  $(BENCH_TIMES) || exit $$?; \
 	done
 
 # the tests: pytest, then the whole sign-off, then the open items
@@ -45,6 +48,7 @@ test: setup layout extracted
 	  $(CPU_TIME) signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
 	  code=$${PIPESTATUS[0]}; \
 	  echo "wall time of signoff run $$config: $$(( $$(date +%s) - start )) s"; \
+	  $(BENCH_TIMES) || status=1; \
 	  [ $$code -eq 0 ] || status=$$code; \
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; \

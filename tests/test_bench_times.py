@@ -1,0 +1,91 @@
+"""The report of the benches that took the most time, on sign-off folders written by the tests."""
+
+import os
+
+import pytest
+
+from lioq import bench_times
+from lioq.bench_times import TimesError
+
+START = 1_800_000_000.0
+
+
+def run_folder(root, bench, run, seconds, first=START):
+    """A run folder whose deck was written at first and whose log seconds later."""
+    folder = root / bench / run
+    folder.mkdir(parents=True)
+    deck, log = folder / "run.sp", folder / "run.log"
+    deck.write_text("* deck\n")
+    log.write_text("log\n")
+    os.utime(deck, (first, first))
+    os.utime(log, (first + seconds, first + seconds))
+    return folder
+
+
+def test_folder_time_runs_from_the_first_file_to_the_last(tmp_path):
+    folder = run_folder(tmp_path, "loop", "tt", 67.0)
+    middle = folder / "data.txt"
+    middle.write_text("1\n")
+    os.utime(middle, (START + 30, START + 30))
+    assert bench_times.folder_seconds(folder) == pytest.approx(67.0)
+
+
+def test_runs_of_a_bench_add_up(tmp_path):
+    run_folder(tmp_path / "spec", "loop", "tt_a", 60.0)
+    run_folder(tmp_path / "spec", "loop", "tt_b", 75.0, START + 500)
+    run_folder(tmp_path / "spec", "wake", "tt", 100.0)
+    totals = bench_times.bench_times(tmp_path)
+    assert totals["loop"] == (pytest.approx(135.0), 2)
+    assert totals["wake"] == (pytest.approx(100.0), 1)
+
+
+@pytest.mark.parametrize("first, second", [(300.0, 20.0), (20.0, 300.0)])
+def test_largest_bench_comes_first_in_either_order(tmp_path, first, second):
+    run_folder(tmp_path / "spec", "alpha", "tt", first)
+    run_folder(tmp_path / "spec", "beta", "tt", second)
+    lines = bench_times.report(tmp_path)
+    names = [line.split()[-1] for line in lines[1:]]
+    assert names == (["alpha", "beta"] if first > second else ["beta", "alpha"])
+    assert "320 s in all" in lines[0]
+
+
+def test_only_the_largest_are_shown(tmp_path):
+    for number in range(12):
+        run_folder(tmp_path / "spec", f"bench{number:02d}", "tt", 10.0 + number)
+    lines = bench_times.report(tmp_path)
+    assert len(lines) == 1 + bench_times.SHOWN
+    assert lines[1].split()[-1] == "bench11"
+    assert "the 10 largest of 12" in lines[0]
+
+
+def test_fault_reruns_and_builds_are_listed_apart(tmp_path):
+    run_folder(tmp_path / "spec", "quiescent", "tt", 12.0)
+    fault = tmp_path / "faults" / "pulldown_short"
+    run_folder(fault / "run" / "spec", "quiescent", "tt", 14.0)
+    command, log = fault / "build.log.cmd", fault / "build.log"
+    command.write_text("make cell-extracted CELL=overshoot\n")
+    log.write_text("built\n")
+    os.utime(command, (START, START))
+    os.utime(log, (START + 6, START + 6))
+    totals = bench_times.bench_times(tmp_path)
+    assert totals["quiescent"][0] == pytest.approx(12.0)
+    assert totals["pulldown_short: quiescent"][0] == pytest.approx(14.0)
+    assert totals["pulldown_short (build)"][0] == pytest.approx(6.0)
+
+
+def test_a_folder_without_spec_fails(tmp_path):
+    with pytest.raises(TimesError, match="no spec folder"):
+        bench_times.bench_times(tmp_path)
+    assert bench_times.main([str(tmp_path)]) == 1
+
+
+def test_a_spec_folder_without_runs_fails(tmp_path):
+    (tmp_path / "spec" / "loop").mkdir(parents=True)
+    with pytest.raises(TimesError, match="no run folder"):
+        bench_times.bench_times(tmp_path)
+
+
+def test_an_empty_run_folder_fails(tmp_path):
+    (tmp_path / "spec" / "loop" / "tt").mkdir(parents=True)
+    with pytest.raises(TimesError, match="holds no file"):
+        bench_times.bench_times(tmp_path)
