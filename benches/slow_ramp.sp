@@ -16,11 +16,13 @@ rin vsup vin 1
 * longer than 10 ms is therefore integrated by backward Euler (order 1), which
 * gets through the release in the short steps that its edge forces, with a
 * bound of 10 us: the 100 ms ramp at fast then read its peak within 0.03 mV of
-* the 2 us bound in a third of the CPU time. The 1 ms ramp, in 0.2 us steps,
-* keeps the second-order steps, which damp the output less after the release.
+* the 2 us bound in a third of the CPU time. The 1 ms ramp keeps the second-order
+* steps, which damp the output less after the release, with a bound of 0.5 us: its
+* peak read within 0.11 mV of the 0.2 us bound at every corner in under half the
+* CPU time, where 1 us stopped with 'timestep too small' at tt and fast.
 let t_stop = tramp + 200u
 let t_step = tramp/5000
-let t_bound = 2u
+let t_bound = 0.5u
 if tramp gt 10m
   option maxord=1
   let t_bound = 10u
@@ -29,7 +31,7 @@ if t_step gt t_bound
   let t_step = t_bound
 end
 let t_final = tramp + 180u
-tran $&t_step $&t_stop
+tran $&t_step $&t_stop 0 $&t_bound
 
 meas tran v_final avg v(vout) from=$&t_final to=$&t_stop
 meas tran nres_final avg v(xdut.xbias.nres) from=$&t_final to=$&t_stop

@@ -12,14 +12,14 @@ class TimesError(RuntimeError):
 
 
 def folder_seconds(folder):
-    """Time from the first file written in a run folder to the last, in seconds.
+    """Time from the first file written in a run folder to the last, in seconds; None for a folder with no file.
 
     signoff writes a run's deck first and its log last, and runs one simulator in
     each folder, so this is close to the CPU time of that run.
     """
     times = [path.stat().st_mtime for path in folder.rglob("*") if path.is_file()]
     if not times:
-        raise TimesError(f"{folder} holds no file")
+        return None
     return max(times) - min(times)
 
 
@@ -31,19 +31,27 @@ def run_folders(spec):
 
 
 def bench_times(signoff_folder):
-    """Seconds and run count of each bench, its planted faults' reruns and builds apart, by name."""
+    """Seconds and run count of each bench, its planted faults' reruns and builds apart, by name, and the run
+    folders that held no file."""
     root = Path(signoff_folder)
     spec = root / "spec"
     if not spec.is_dir():
         raise TimesError(f"{root} has no spec folder; was it written by signoff run?")
-    totals = {}
+    totals, empty = {}, []
 
     def add(name, seconds):
         total, count = totals.get(name, (0.0, 0))
         totals[name] = (total + seconds, count + 1)
 
+    def add_run(name, run):
+        seconds = folder_seconds(run)
+        if seconds is None:
+            empty.append(run)
+        else:
+            add(name, seconds)
+
     for bench, run in run_folders(spec):
-        add(bench, folder_seconds(run))
+        add_run(bench, run)
     faults = root / "faults"
     if faults.is_dir():
         for fault in sorted(path for path in faults.iterdir() if path.is_dir()):
@@ -53,20 +61,23 @@ def bench_times(signoff_folder):
             rerun = fault / "run" / "spec"
             if rerun.is_dir():
                 for bench, run in run_folders(rerun):
-                    add(f"{fault.name}: {bench}", folder_seconds(run))
+                    add_run(f"{fault.name}: {bench}", run)
     if not totals:
-        raise TimesError(f"{spec} holds no run folder")
-    return totals
+        raise TimesError(f"{spec} holds no run folder with a file in it")
+    return totals, empty
 
 
 def report(signoff_folder, shown=SHOWN):
     """The lines of the report: the benches that took the most time, largest first."""
-    totals = bench_times(signoff_folder)
+    totals, empty = bench_times(signoff_folder)
     ranked = sorted(totals.items(), key=lambda item: (-item[1][0], item[0]))
     everything = sum(seconds for seconds, _ in totals.values())
     lines = [f"benches of {Path(signoff_folder).name} by the time of their run folders "
              f"(the {min(shown, len(ranked))} largest of {len(ranked)}, {everything:.0f} s in all):"]
     lines += [f"  {seconds:8.0f} s  {count:3d} runs  {name}" for name, (seconds, count) in ranked[:shown]]
+    if empty:
+        lines.append(f"  not counted: {len(empty)} run folders that hold no file, the first "
+                     f"{empty[0].relative_to(signoff_folder)}")
     return lines
 
 

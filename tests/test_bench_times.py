@@ -34,7 +34,8 @@ def test_runs_of_a_bench_add_up(tmp_path):
     run_folder(tmp_path / "spec", "loop", "tt_a", 60.0)
     run_folder(tmp_path / "spec", "loop", "tt_b", 75.0, START + 500)
     run_folder(tmp_path / "spec", "wake", "tt", 100.0)
-    totals = bench_times.bench_times(tmp_path)
+    totals, empty = bench_times.bench_times(tmp_path)
+    assert not empty
     assert totals["loop"] == (pytest.approx(135.0), 2)
     assert totals["wake"] == (pytest.approx(100.0), 1)
 
@@ -67,7 +68,7 @@ def test_fault_reruns_and_builds_are_listed_apart(tmp_path):
     log.write_text("built\n")
     os.utime(command, (START, START))
     os.utime(log, (START + 6, START + 6))
-    totals = bench_times.bench_times(tmp_path)
+    totals, _ = bench_times.bench_times(tmp_path)
     assert totals["quiescent"][0] == pytest.approx(12.0)
     assert totals["pulldown_short: quiescent"][0] == pytest.approx(14.0)
     assert totals["pulldown_short (build)"][0] == pytest.approx(6.0)
@@ -85,7 +86,15 @@ def test_a_spec_folder_without_runs_fails(tmp_path):
         bench_times.bench_times(tmp_path)
 
 
-def test_an_empty_run_folder_fails(tmp_path):
+def test_only_empty_run_folders_fail(tmp_path):
     (tmp_path / "spec" / "loop" / "tt").mkdir(parents=True)
-    with pytest.raises(TimesError, match="holds no file"):
+    with pytest.raises(TimesError, match="no run folder with a file"):
         bench_times.bench_times(tmp_path)
+
+
+def test_an_empty_run_folder_is_named_and_not_counted(tmp_path):
+    run_folder(tmp_path / "spec", "loop", "tt", 50.0)
+    (tmp_path / "faults" / "short" / "run" / "spec" / "shutdown" / "tt").mkdir(parents=True)
+    lines = bench_times.report(tmp_path)
+    assert "50 s in all" in lines[0]
+    assert lines[-1] == "  not counted: 1 run folders that hold no file, the first faults/short/run/spec/shutdown/tt"
