@@ -52,6 +52,21 @@ SETTLE_S = 50e-6
 SETTLED_V = 10e-6
 VIN_EDGE_S = 20e-6
 
+# A mismatch sample's temperature starts from the settled state of the nominal
+# devices at that temperature, written by the nominal run, in place of a start
+# from rest. A start with uic from that state took the solver down to 20 ps steps
+# for its first microseconds, so a 2 us operating-point transient from the state
+# comes first and the run's own transient then starts from an operating point.
+# Only the start changes: each point is read at the same time after it, and must
+# have settled as before. At tt, slow and fast every sample ran from its states,
+# read each offset within 1.7 uV of the starts from rest in the clean-clone run of
+# commit 60491ec and moved the error model's figures by at most 0.0003 %, in 60 to
+# 75 % of the samples' CPU time (signoff sim of the model bench at each corner).
+# A sample that does not settle from its state runs again from rest.
+STATE_RUN = ("1u", "150u", "klu", "100n 2u 0")
+# the node of the load's level source, which KLU cannot hold to an initial value
+STATE_SKIPPED = ("v(nload)",)
+
 # Operating-point transients of the amplifier's noise run, by Sparse 1.3, tried in
 # turn. 200 ns steps come first: 1 us steps stopped with 'Timestep too small' at
 # tt and slow after about 55 s, and at fast, where both ran, they read the
@@ -350,15 +365,21 @@ def reading_times(count, stop):
     return [START_EXTRA_S + settle + number * (VIN_EDGE_S + settle) for number in range(count)]
 
 
-def amplifier_deck(points, groups, seed, step, stop, solver, optran):
+def amplifier_deck(points, groups, seed, step, stop, solver, optran, start=None, states=None):
+    """The amplifier's transients, one for each group; start is a file of .ic lines that they start from, and
+    with states every node is kept and each group's transient is written to STATES_N.raw (N its first point)."""
     lines = [f"* Lioq model bench: error amplifier at {LOAD_A * 1e3:g} mA with its stages, "
              + ("nominal devices" if seed is None else f"mismatch sample of seed {seed}")]
     lines += amplifier_circuit(header_for(seed), points[groups[0][0]][2], "vsup vsup 0 pwl(0 3.3 1 3.3)")
-    lines += [".control", f"option {solver}", AMPLIFIER_SAVE]
-    start = "uic"
+    if start is not None:
+        if len(groups) != 1 or optran is None:
+            raise BenchError("a start from a state takes one group and an operating-point transient")
+        lines += [f'.include "{start}"']
+    lines += [".control", f"option {solver}"] + ([] if states else [AMPLIFIER_SAVE])
+    uic = "uic"
     if optran is not None:
         lines += [f"optran 0 0 0 {optran}"]
-        start = ""
+        uic = ""
     for group in groups:
         times = reading_times(len(group), stop)
         corners = [(0.0, points[group[0]][0])] if optran else [(0.0, 0.0), (SUPPLY_RAMP_S, points[group[0]][0])]
@@ -369,7 +390,9 @@ def amplifier_deck(points, groups, seed, step, stop, solver, optran):
         lines += ["destroy all", f"alter @vsup[pwl] = {trim_bench.pwl(corners + [(times[-1], points[group[-1]][0])])}",
                   f"alter vload dc={load}", f"option temp={temp}",
                   # a step past the last reading, which a measure at the very end of the data missed
-                  f"tran {step} {times[-1] + 1e-6:.6g} 0 {step} {start}".rstrip(), "let wave = v(vfb) - v(vref)"]
+                  f"tran {step} {times[-1] + 1e-6:.6g} 0 {step} {uic}".rstrip(), "let wave = v(vfb) - v(vref)"]
+        if states:
+            lines += ["set filetype=binary", f"write {states}_{group[0]}.raw"]
         for index, at in zip(group, times):
             lines += reading_measures(f"p{index}", at) + [
                 f"let p{index}_drift = p{index}_os - p{index}_before",
@@ -411,28 +434,103 @@ def judge_amplifier(values, point, name):
     return values["os"]
 
 
-def amplifier_offsets(points, seed, name=None):
+def amplifier_offsets(points, seed, name=None, states=None, keep_states=False):
     """Vos at each (vin, temp, load) point: a transient for each temperature, and the points that one did not read
-    run again with the next setting."""
+    run again with the next setting.
+
+    states maps a temperature to a file of .ic lines; a group at such a temperature
+    first runs alone from that state. With keep_states, the runs from rest write
+    their transients, and the states of the settled groups are returned beside
+    the offsets as such a map.
+    """
     name = name or ("amplifier" if seed is None else f"amplifier_seed{seed}")
-    done = {}
+    done, kept = {}, {}
+    for number, group in enumerate(amplifier_groups(points)):
+        temp = points[group[0]][1]
+        if states and temp in states:
+            deck = f"{name}_state{number}"
+            log = run_deck(amplifier_deck(points, [group], seed, *STATE_RUN, start=states[temp]), deck)
+            if "KLU mode cannot create a new element" in log:
+                raise BenchError(f"{deck}: KLU refused an initial value of the state {states[temp]}; see {deck}.log")
+            done.update(complete_points(log, len(points), deck))
     for attempt, run in enumerate(AMPLIFIER_RUNS):
         pending = [[index for index in group if index not in done] for group in amplifier_groups(points)]
         pending = [group for group in pending if group]
         if not pending:
             break
         deck = f"{name}_{attempt}"
-        done.update(complete_points(run_deck(amplifier_deck(points, pending, seed, *run), deck), len(points), deck))
+        done.update(complete_points(run_deck(amplifier_deck(points, pending, seed, *run,
+                                                            states=deck if keep_states else None), deck),
+                                    len(points), deck))
+        if keep_states:
+            for group in pending:
+                if all(index in done for index in group):
+                    kept[points[group[0]][1]] = state_file(Path(setting("DIR")) / f"{deck}_{group[0]}.raw",
+                                                           reading_times(len(group), run[1])[0])
     missing = [index for index in range(len(points)) if index not in done]
     if missing:
         raise BenchError(f"ngspice failed or did not settle in {name} at point {missing[0]} with every setting; "
                          f"see {name}_*.log")
-    return [judge_amplifier(done[index], point, f"{name} point {index}") for index, point in enumerate(points)]
+    offsets = [judge_amplifier(done[index], point, f"{name} point {index}") for index, point in enumerate(points)]
+    return (offsets, kept) if keep_states else offsets
 
 
-def trim_point_offsets(point, full):
+def parse_binary_raw(data, name):
+    """Vectors of an ngspice binary raw file of real values, as (names, table with a row for each point)."""
+    marker = b"Binary:\n"
+    if marker not in data:
+        raise BenchError(f"{name}: not a binary raw file")
+    head, body = data.split(marker, 1)
+    lines = head.decode("ascii", "replace").splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        flags = next(line for line in lines if line.startswith("Flags:")).split(":")[1].split()
+        start = lines.index("Variables:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise BenchError(f"{name}: the raw file's header lacks its counts, flags or variables") from None
+    if "real" not in flags:
+        raise BenchError(f"{name}: the raw file is not of real values")
+    fields = [line.split() for line in lines[start:start + count]]
+    if len(fields) != count or any(len(field) < 3 for field in fields):
+        raise BenchError(f"{name}: the raw file lists {len(fields)} of its {count} variables")
+    if len(body) < points * count * 8:
+        raise BenchError(f"{name}: {len(body)} bytes where {points} points of {count} variables need {points * count * 8}")
+    table = np.frombuffer(body[:points * count * 8], dtype="<f8").reshape(points, count)
+    return [(field[1], field[2]) for field in fields], table
+
+
+def state_lines(variables, table, at, name):
+    """.ic lines that hold every node voltage at its value at the last point at or before time at."""
+    if not variables or variables[0] != ("time", "time"):
+        raise BenchError(f"{name}: the first variable is not time")
+    times = table[:, 0]
+    if times.size == 0 or times[0] > at or np.any(np.diff(times) <= 0):
+        raise BenchError(f"{name}: no rising time points up to {at:g} s")
+    row = table[np.searchsorted(times, at, side="right") - 1]
+    if not np.all(np.isfinite(row)):
+        raise BenchError(f"{name}: a node is not finite at {row[0]:g} s")
+    lines = [f".ic {vector}={value:.12g}" for (vector, kind), value in zip(variables, row)
+             if kind == "voltage" and vector.startswith("v(") and vector not in STATE_SKIPPED]
+    if not lines:
+        raise BenchError(f"{name}: no node voltage to start from")
+    return lines
+
+
+def state_file(raw, at):
+    """The .ic file beside a nominal run's transient, with its state at time at."""
+    if not raw.exists():
+        raise BenchError(f"{raw.name} was not written")
+    variables, table = parse_binary_raw(raw.read_bytes(), raw.name)
+    path = raw.with_suffix(".ic")
+    path.write_text("\n".join([f"* state of {raw.name} at {at:g} s"] + state_lines(variables, table, at, raw.name))
+                    + "\n")
+    return str(path)
+
+
+def trim_point_offsets(point, full, states=None):
     """Vos at the trim point for each of TRIM_POINT_SEEDS, where full maps a full sample's seed to its own reading."""
-    return [full[seed] if seed in full else amplifier_offsets([point], seed, f"amplifier_trim_seed{seed}")[0]
+    return [full[seed] if seed in full else amplifier_offsets([point], seed, f"amplifier_trim_seed{seed}", states=states)[0]
             for seed in TRIM_POINT_SEEDS]
 
 
@@ -556,16 +654,16 @@ def main():
 
     # amplifier: offset with the real stages, carrying the load and the string
     points = [(vin, temp, LOAD_A + string_a[temp]) for temp, vin in conditions]
-    offset = model.Offset.from_runs({(temp, vin): vos for (temp, vin), vos
-                                     in zip(conditions, amplifier_offsets(points, None))})
+    nominal, states = amplifier_offsets(points, None, keep_states=True)
+    offset = model.Offset.from_runs({(temp, vin): vos for (temp, vin), vos in zip(conditions, nominal)})
     stages.append(("amplifier runs", cpu_s()))
     full_samples = {seed: model.Offset.from_runs({(temp, vin): vos for (temp, vin), vos
-                                                  in zip(conditions, amplifier_offsets(points, seed))})
+                                                  in zip(conditions, amplifier_offsets(points, seed, states=states))})
                     for seed in AMPLIFIER_SEEDS}
     stages.append(("amplifier samples", cpu_s()))
     trim_point = points[conditions.index((temp_trim, vin_max))]
     trim_samples = trim_point_offsets(trim_point, {seed: sample.at(temp_trim, vin_max)
-                                                   for seed, sample in full_samples.items()})
+                                                   for seed, sample in full_samples.items()}, states)
     stages.append((f"{len(trim_samples) - len(full_samples)} trim-point samples", cpu_s()))
     corner_load = LOAD_A + np.interp(corner[1], temps, [string_a[temp] for temp in temps])
     amplifier_sources = amplifier_noise((corner[0], corner[1], corner_load))

@@ -356,16 +356,17 @@ def test_trim_point_seeds_hold_the_full_samples_and_enough_others():
 def test_trim_point_runs_only_the_seeds_without_a_full_sample(monkeypatch):
     runs = []
 
-    def one_point(points, seed, name=None):
-        runs.append((points, seed, name))
+    def one_point(points, seed, name=None, states=None):
+        runs.append((points, seed, name, states))
         return [seed * 1e-4]
 
     monkeypatch.setattr(model_bench, "amplifier_offsets", one_point)
     point = (3.3, 27.0, 1e-3)
     full = {seed: -seed * 1e-3 for seed in model_bench.AMPLIFIER_SEEDS}
-    offsets = model_bench.trim_point_offsets(point, full)
+    states = {27.0: "amplifier_0_4.ic"}
+    offsets = model_bench.trim_point_offsets(point, full, states)
     extra = [seed for seed in model_bench.TRIM_POINT_SEEDS if seed not in full]
-    assert runs == [([point], seed, f"amplifier_trim_seed{seed}") for seed in extra]
+    assert runs == [([point], seed, f"amplifier_trim_seed{seed}", states) for seed in extra]
     assert offsets == [full[seed] if seed in full else seed * 1e-4 for seed in model_bench.TRIM_POINT_SEEDS]
 
 
@@ -481,3 +482,137 @@ def test_unset_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(BenchError, match="SIGNOFF_HEADER is not set"):
         model_bench.setting("HEADER")
+
+
+# States that the samples start from
+
+def binary_raw(variables, rows, flags="real", points=None):
+    """The bytes of an ngspice binary raw file with these (name, kind) variables and rows of values."""
+    head = ["Title: case", "Date: today", "Plotname: Transient Analysis", f"Flags: {flags}",
+            f"No. Variables: {len(variables)}", f"No. Points: {len(rows) if points is None else points}", "Variables:"]
+    head += [f"\t{index}\t{name}\t{kind}" for index, (name, kind) in enumerate(variables)]
+    return ("\n".join(head) + "\nBinary:\n").encode() + np.array(rows, dtype="<f8").tobytes()
+
+
+STATE_VARIABLES = [("time", "time"), ("v(vout)", "voltage"), ("v(n.xea.x1.nsg13_hv_pmos#di)", "voltage"),
+                   ("v(nload)", "voltage"), ("i(vsup)", "current")]
+STATE_ROWS = [[0.0, 0.0, 0.0, 1e-3, 0.0], [1e-4, 1.1, 2.9, 1e-3, -1e-6], [2e-4, 1.2, 3.0, 1e-3, -2e-6],
+              [3e-4, 1.3, 3.1, 1e-3, -3e-6]]
+
+
+def test_binary_raw_file_is_read_by_point():
+    variables, table = model_bench.parse_binary_raw(binary_raw(STATE_VARIABLES, STATE_ROWS), "case")
+    assert variables == STATE_VARIABLES
+    assert table.shape == (4, 5)
+    assert table[2, 1] == pytest.approx(1.2) and table[3, 2] == pytest.approx(3.1)
+
+
+@pytest.mark.parametrize("data, message", [
+    (b"Title: case\nNo. Variables: 2\n", "not a binary raw file"),
+    (binary_raw(STATE_VARIABLES, STATE_ROWS, flags="complex"), "not of real values"),
+    (binary_raw(STATE_VARIABLES, STATE_ROWS, points=5), "bytes where 5 points"),
+    (binary_raw(STATE_VARIABLES, STATE_ROWS).replace(b"No. Points: 4\n", b""), "lacks its counts"),
+    (binary_raw(STATE_VARIABLES, STATE_ROWS).replace(b"\t4\ti(vsup)\tcurrent\n", b""), "lists 4 of its 5"),
+])
+def test_garbled_binary_raw_file_fails(data, message):
+    with pytest.raises(BenchError, match=message):
+        model_bench.parse_binary_raw(data, "case")
+
+
+def test_state_holds_every_node_voltage_at_the_last_point_up_to_the_time():
+    lines = model_bench.state_lines(STATE_VARIABLES, np.array(STATE_ROWS), 2.5e-4, "case")
+    assert lines == [".ic v(vout)=1.2", ".ic v(n.xea.x1.nsg13_hv_pmos#di)=3"]
+    assert model_bench.state_lines(STATE_VARIABLES, np.array(STATE_ROWS), 1e-4, "case")[0] == ".ic v(vout)=1.1"
+
+
+@pytest.mark.parametrize("rows, at, message", [
+    (STATE_ROWS, -1e-6, "no rising time points"),
+    ([STATE_ROWS[1], STATE_ROWS[0]], 2e-4, "no rising time points"),
+    ([STATE_ROWS[0], [1e-4, math.nan, 2.9, 1e-3, 0.0]], 2e-4, "not finite"),
+])
+def test_state_without_a_clean_point_fails(rows, at, message):
+    with pytest.raises(BenchError, match=message):
+        model_bench.state_lines(STATE_VARIABLES, np.array(rows), at, "case")
+
+
+def test_state_file_is_written_beside_its_raw_file(tmp_path):
+    raw = tmp_path / "amplifier_0_3.raw"
+    raw.write_bytes(binary_raw(STATE_VARIABLES, STATE_ROWS))
+    path = model_bench.state_file(raw, 3e-4)
+    assert path == str(tmp_path / "amplifier_0_3.ic")
+    assert (tmp_path / "amplifier_0_3.ic").read_text().splitlines()[1:] == [".ic v(vout)=1.3",
+                                                                              ".ic v(n.xea.x1.nsg13_hv_pmos#di)=3.1"]
+    with pytest.raises(BenchError, match="was not written"):
+        model_bench.state_file(tmp_path / "missing.raw", 3e-4)
+
+
+def amplifier_settings(monkeypatch, tmp_path):
+    for name, value in (("VREF", "0.5"), ("HEADER", "header.spice"), ("NETLIST", "cells.spice"), ("DIR", str(tmp_path))):
+        monkeypatch.setenv(f"SIGNOFF_{name}", value)
+    monkeypatch.setattr(model_bench, "header_for", lambda seed: "header.spice" if seed is None else f"header_seed{seed}.spice")
+
+
+def test_amplifier_deck_from_a_state_holds_the_supply_and_reads_at_the_same_times(monkeypatch, tmp_path):
+    amplifier_settings(monkeypatch, tmp_path)
+    points = [(1.6, 27.0, 1e-3), (3.3, 27.0, 1e-3)]
+    first, second = model_bench.reading_times(2, "150u")
+    deck = model_bench.amplifier_deck(points, [[1, 0]], 5, *model_bench.STATE_RUN, start="state.ic").splitlines()
+    assert '.include "state.ic"' in deck and deck.index('.include "state.ic"') < deck.index(".control")
+    assert f"optran 0 0 0 {model_bench.STATE_RUN[3]}" in deck and not any(line.endswith(" uic") for line in deck)
+    corners = [(0.0, 3.3), (first, 3.3), (first + model_bench.VIN_EDGE_S, 1.6), (second, 1.6)]
+    assert f"alter @vsup[pwl] = {trim_bench.pwl(corners)}" in deck
+    assert f"meas tran p1_os find wave at={first:.6g}" in deck
+    with pytest.raises(BenchError, match="takes one group"):
+        model_bench.amplifier_deck(points, [[1], [0]], 5, *model_bench.STATE_RUN, start="state.ic")
+
+
+def test_nominal_deck_keeps_every_node_and_writes_each_transient(monkeypatch, tmp_path):
+    amplifier_settings(monkeypatch, tmp_path)
+    points = [(3.3, 27.0, 1e-3), (3.3, -20.0, 1e-3)]
+    deck = model_bench.amplifier_deck(points, [[0], [1]], None, "1u", "150u", "klu", None, states="amp_0").splitlines()
+    assert model_bench.AMPLIFIER_SAVE not in deck
+    assert "write amp_0_0.raw" in deck and "write amp_0_1.raw" in deck
+    assert model_bench.AMPLIFIER_SAVE in model_bench.amplifier_deck(points, [[0], [1]], 3, "1u", "150u", "klu",
+                                                                    None).splitlines()
+
+
+def printed_point(index, os_v, drift=1e-7):
+    return (f"p{index}_os = {os_v:.10e}\np{index}_drift = {drift:.10e}\np{index}_vout = 1.2\np{index}_nres = 0.0825\n"
+            f"p{index}_dis = 0.0004\np{index}_v1 = 2.4\n")
+
+
+def test_sample_that_does_not_settle_from_its_state_runs_again_from_rest(monkeypatch, tmp_path):
+    amplifier_settings(monkeypatch, tmp_path)
+    decks = []
+
+    def run_deck(text, name):
+        decks.append(name)
+        if "_state" in name:
+            return printed_point(0, 2e-3, drift=5e-5)
+        return printed_point(0, 1e-3)
+
+    monkeypatch.setattr(model_bench, "run_deck", run_deck)
+    points = [(3.3, 27.0, 1e-3)]
+    assert model_bench.amplifier_offsets(points, 5, "case", {27.0: "state.ic"}) == [pytest.approx(1e-3)]
+    assert decks == ["case_state0", "case_0"]
+
+
+def test_sample_that_settles_from_its_state_runs_nothing_else(monkeypatch, tmp_path):
+    amplifier_settings(monkeypatch, tmp_path)
+    decks = []
+
+    def run_deck(text, name):
+        decks.append(name)
+        return printed_point(0, 2e-3)
+
+    monkeypatch.setattr(model_bench, "run_deck", run_deck)
+    assert model_bench.amplifier_offsets([(3.3, 27.0, 1e-3)], 5, "case", {27.0: "state.ic"}) == [pytest.approx(2e-3)]
+    assert decks == ["case_state0"]
+
+
+def test_state_that_klu_refuses_fails(monkeypatch, tmp_path):
+    amplifier_settings(monkeypatch, tmp_path)
+    monkeypatch.setattr(model_bench, "run_deck", lambda text, name: "Warning: The needed element doesn't exist in the "
+                        "matrix, but KLU mode cannot create a new element. Please specify an existing element for .ic\n")
+    with pytest.raises(BenchError, match="KLU refused"):
+        model_bench.amplifier_offsets([(3.3, 27.0, 1e-3)], 5, "case", {27.0: "state.ic"})
