@@ -66,17 +66,21 @@ bload vout 0 i = tanh(max(v(vout), 0)/0.1)*(iload + istep*(uramp(time - step_at)
 * The operating point comes from a 150 us transient from rest, because the
 * self-biased loop has a dead state that plain Newton steps can land on. At
 * slow the pull-down gate needs more than 100 us to come within 10 mV of its
-* bias. Its steps are at most 50 ns: with bias_gen and enable drawn, steps of
-* 200 and 100 ns stopped with 'Timestep too small' at tt, no load, 0 pF and 1.6 V,
-* in the chains of long pieces, where 50 ns ran through, and 200 ns steps at
-* 3.3 V ran into NaN in the first steps with Sparse 1.3 and with KLU alike.
+* bias. Its steps are 200 ns. Before the enable cell's inner nodes started at
+* their on-state levels (the .ic lines above), 200 and 100 ns steps stopped with
+* 'Timestep too small' at tt, no load, 0 pF and 1.6 V, and 200 ns steps ran into
+* NaN at 3.3 V, so the bench took 50 ns. From the on state 200 ns ran every point
+* of every corner with every margin within 0.011 deg and every ring within 0.023 %
+* of 50 ns steps, in half the Newton iterations, where 500 ns stopped at fast, no
+* load, 0 pF, 3.3 V (signoff sim of this bench at each corner against the
+* clean-clone run of commit 60491ec, every leaf extracted).
 * ngspice sets the circuit up afresh for every analysis, so each analysis
 * repeats this transient from rest. One S-parameter analysis therefore stands
 * for the four AC analyses (voltage and current injection at each probe) that
 * would each solve it again: it solves the operating point once, keeps it (plot
 * op1) for the regulation check, and gives the admittance matrix Y of the
 * circuit at the four ports, from which both injections at both probes follow.
-optran 0 0 0 50n 150u 0
+optran 0 0 0 200n 150u 0
 option keepopinfo
 sp dec 20 1 1g
 set probe_sp = $curplot
