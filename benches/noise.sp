@@ -16,7 +16,7 @@ iload vout 0 1m
 
 .control
 * The noise analysis solves its own operating point, a 150 us transient from
-* rest in 50 ns steps as in the loop bench. ngspice's noise analysis runs only
+* rest in 200 ns steps as in the loop bench. ngspice's noise analysis runs only
 * with the Sparse 1.3 solver, so this bench leaves the configuration's KLU. It
 * keeps the operating point as plot op1, and the regulation check reads it there,
 * so no separate op is run. The supplies used to ramp up over the first 10 us of
@@ -27,9 +27,12 @@ iload vout 0 1m
 * 646 s (that of commit 56c9537). From the enable cell's on state and with no
 * ramp the three corners took 37 to 40 s each and read 178.74, 173.80 and
 * 201.28 uVrms at tt, slow and fast, against 178.84, 173.92 and 201.43 with the
-* ramp in the run of commit 56c9537 (scratch copies of its run folders).
+* ramp in the run of commit 56c9537 (scratch copies of its run folders). From the
+* on state 200 ns steps read the noise at every corner within 0.01 nV of 50 ns
+* steps, in under half the CPU time (signoff sim of this bench against the
+* clean-clone run of commit 60491ec).
 option sparse
-optran 0 0 0 50n 150u 0
+optran 0 0 0 200n 150u 0
 option keepopinfo
 alter @vref_src[acmag]=1
 noise v(vout) vref_src dec 20 10 100k
