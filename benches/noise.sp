@@ -28,7 +28,7 @@ iload vout 0 1m
 * ramp the three corners took 37 to 40 s each and read 178.74, 173.80 and
 * 201.28 uVrms at tt, slow and fast, against 178.84, 173.92 and 201.43 with the
 * ramp in the run of commit 56c9537 (scratch copies of its run folders). From the
-* on state 200 ns steps read the noise at every corner within 0.01 nV of 50 ns
+* on state 200 ns steps read the noise at every corner within 0.1 nV of 50 ns
 * steps, in under half the CPU time (signoff sim of this bench against the
 * clean-clone run of commit 60491ec).
 option sparse
