@@ -15,12 +15,11 @@ ren en_src en 10k
 vload load_level 0 0
 bload vout 0 i = 0.5*(1 + tanh((v(vout) - 0.25)/0.04))*v(load_level)
 
-.control
-* Backward Euler (order 1). With the second-order steps the inner nodes of the bias
-* generator's 3 mm stack ran to several volts below VSS once the steps grew in the
-* static off state, and the run stopped with 'Timestep too small'.
-option maxord=1
+* The deck's own transient, started by 'run', takes up an option given while it is
+* paused; a 'tran' command keeps the options it started with.
+.tran 20n 1475u 0 1u
 
+.control
 * One transient for each load and capacitance, with the off times stepped inside it.
 * Four copies of the regulator in one transient took twice the CPU time of the four
 * transients, because every copy had to take the steps of the busiest one.
@@ -28,7 +27,27 @@ foreach load 0 10m
   foreach cap 0 100p
     alter vload dc=$load
     alter cl $cap
-    tran 20n 1475u 0 1u
+
+    * Backward Euler (order 1) throughout. With second-order steps the inner nodes of the
+    * bias generator's 3 mm stack ran to several volts below VSS once the steps grew in the
+    * static off state, and the output's discharge after EN falls and the wake after 1 ms
+    * off with 100 pF stopped with 'Timestep too small'. An order changed while the run
+    * was paused stopped it the same way within 5 us.
+    *
+    * At ngspice's default truncation-error factor of 7 the first-order steps were a few
+    * nanoseconds long through each wake, and nearly every second one was rejected. The
+    * factor is 20 but in the 15 us after EN first falls, where 20 throughout had stopped
+    * the run with 'Timestep too small'.
+    option maxord=1 trtol=20
+    stop when time > 175u
+    run
+    delete all
+    option trtol=7
+    stop when time > 190u
+    resume
+    delete all
+    option trtol=20
+    resume
 
     * EN, output and reference for the datasheet
     set wr_singlescale
