@@ -32,12 +32,25 @@ rhold hold_src vout_held 1k
 cl_free vout_free 0 100p
 cl_on vout_on 0 100p
 
+* The deck's own transient, started by 'run', takes up an option given while it is
+* paused; a 'tran' command keeps the options it started with.
+.tran 20n 4m 0 10u
+
 .control
 * Backward Euler (order 1). With the second-order steps the inner nodes of the bias
 * generator's 3 mm stack ran to several volts below VSS once the steps grew in the
 * static off state, and the run stopped with 'Timestep too small'.
+*
+* The output with EN low peaks during the VIN ramp (2.5 us into it at tt, 5.5 us at
+* slow), which runs at ngspice's default truncation-error factor of 7. After the ramp
+* the factor is 20: at 7 the first-order steps through the start of the copy that
+* regulates were about 10 ns long, and nearly every second one was rejected.
 option maxord=1
-tran 20n 4m 0 10u
+stop when time > 10u
+run
+delete all
+option trtol=20
+resume
 
 * the copy with EN high regulates at the end
 meas tran chk_vout avg v(vout_on) from=3.9m to=4m
