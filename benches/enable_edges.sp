@@ -13,12 +13,23 @@ ren en_src en 10k
 * driven below VSS.
 bload vout 0 i = 0.5*(1 + tanh((v(vout) - 0.25)/0.04))*{iload}
 
+* The deck's own transient, started by 'run', takes up an option given while it is
+* paused; a 'tran' command keeps the options it started with.
+.tran 100n 2230u 0 5u
+
 .control
 * Backward Euler, which the static off state needs (see the wake bench). Steps of up
 * to 5 us while nothing moves; each switching of the enable cell forces its own short
-* steps.
-option maxord=1
-tran 100n 2230u 0 5u
+* steps. At ngspice's default truncation-error factor of 7 those steps were a few
+* nanoseconds long and nearly every second one was rejected. The factor is 20 until
+* EN has come back down to 0.9 V, and 7 after: 20 throughout stopped the run with
+* 'Timestep too small' where the regulator turns off (slow, 10 mA).
+option maxord=1 trtol=20
+stop when time > 1320u
+run
+delete all
+option trtol=7
+resume
 
 * regulation at the end of the hold
 meas tran chk_vout avg v(vout) from=1170u to=1220u
