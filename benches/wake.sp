@@ -36,14 +36,16 @@ foreach load 0 10m
     *
     * At ngspice's default truncation-error factor of 7 the first-order steps were a few
     * nanoseconds long through each wake, and nearly every second one was rejected. The
-    * factor is 20 but in the 15 us after EN first falls, where 20 throughout had stopped
-    * the run with 'Timestep too small'.
+    * factor is 20 but in the 50 us after EN first falls, which hold the output's
+    * discharge (20 to 30 us after EN falls). There 20 throughout had stopped an earlier
+    * version of the bench with 'Timestep too small', and 20 with steps of up to 5 us
+    * stopped this one (tt).
     option maxord=1 trtol=20
     stop when time > 175u
     run
     delete all
     option trtol=7
-    stop when time > 190u
+    stop when time > 225u
     resume
     delete all
     option trtol=20
