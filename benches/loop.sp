@@ -70,10 +70,10 @@ bload vout 0 i = tanh(max(v(vout), 0)/0.1)*(iload + istep*(uramp(time - step_at)
 * their on-state levels (the .ic lines above), 200 and 100 ns steps stopped with
 * 'Timestep too small' at tt, no load, 0 pF and 1.6 V, and 200 ns steps ran into
 * NaN at 3.3 V, so the bench took 50 ns. From the on state 200 ns ran every point
-* of every corner with every margin within 0.011 deg and every ring within 0.023 %
-* of 50 ns steps, in half the Newton iterations, where 500 ns stopped at fast, no
-* load, 0 pF, 3.3 V (signoff sim of this bench at each corner against the
-* clean-clone run of commit 60491ec, every leaf extracted).
+* of every corner with every margin within 0.011 deg of 50 ns steps, in half the
+* Newton iterations, where 500 ns stopped at fast, no load, 0 pF, 3.3 V (signoff
+* sim of this bench at each corner against the clean-clone run of commit 60491ec,
+* every leaf extracted).
 * ngspice sets the circuit up afresh for every analysis, so each analysis
 * repeats this transient from rest. One S-parameter analysis therefore stands
 * for the four AC analyses (voltage and current injection at each probe) that
@@ -147,12 +147,15 @@ let step_max = 1/(40*f_fast)
 let step_stop = 20n + 8/f_fast
 set step_max = "$&step_max"
 set step_stop = "$&step_stop"
-* The step's own operating point is solved with trapezoidal steps, like the step.
-* With 200 ns steps it stopped with 'Timestep too small' at four fast points (at
-* reltol 1e-6), so it takes 100 ns. The step and its operating point keep the
-* configuration's reltol of 1e-4: at 1e-6 the ring at slow, no load, 0 pF, 3.3 V
-* read 23.57 % against 23.59 %, and the deck took 81 s against 56 s.
-optran 0 0 0 100n 150u 0
+* The step's own operating point is solved with trapezoidal steps, like the step,
+* in 200 ns steps. At reltol 1e-6, before the enable cell started on, 200 ns had
+* stopped with 'Timestep too small' at four fast points and the bench took 100 ns.
+* From the on state 200 ns ran every point and read every ring within 0.014 % of
+* 100 ns (signoff sim of this bench at each corner against the clean-clone run of
+* commit 60491ec). The step and its operating point keep the configuration's reltol
+* of 1e-4: at 1e-6 the ring at slow, no load, 0 pF, 3.3 V read 23.57 % against
+* 23.59 %, and the deck took 81 s against 56 s.
+optran 0 0 0 200n 150u 0
 option method=trap
 option maxord=2
 tran $step_max $step_stop 0 $step_max
