@@ -42,20 +42,25 @@ MAX_STEP_S = 1e-6
 TRIM_PAUSE_S = 5e-6
 TRIMMED = "trimmed"
 
-# Transient operating points from rest (step, stop, supply ramp) and the solver,
-# tried in turn. Each can stop with 'timestep too small' in some sample. The
-# points that a transient did not reach are run again with the next. The first
-# two stop once the start-up is over, and the transient settles the rest in its
-# longer steps. With bias_gen and enable drawn the first stopped at 85 C in most
-# samples; the second, with 50 ns steps, then ran such a sample's two runs in 55 s
-# against 72 s with 100 ns steps over 150 us, and read VOUT within 22 uV of them
-# after the first 100 us (tt sample 1). Both solve with KLU, the configuration's
-# solver, which stopped at the start more often than Sparse 1.3, so the later
-# settings are the Sparse 1.3 ones that ran every sample of every corner in the
-# clean-clone run of commit 4c2044a. Newton stays at the configuration's reltol of
-# 1e-4: at 1e-3 an untrimmed run took 3,453 iterations against 5,478 (tt sample 2),
-# but at fast the first settings failed more often, and the 20 samples took as
-# long as before.
+# Transient operating points from rest (step, stop, supply ramp) and the solver.
+# Each can stop with 'timestep too small' in some sample, nearly always at the
+# first step, where the node voltages turn to NaN. Each temperature of a sample
+# goes through the list on its own, and only the points that its transient did
+# not reach run again, with its next setting. A transient that stops at its start
+# tries the next setting in the same deck, because a new ngspice run took 4 to 6 s
+# at fast before its transient began. A sample whose 27 C readings stopped had run
+# every temperature again with the setting after, so its -20 and 85 C transients
+# took a slower setting without having stopped once (6 of the 20 fast samples in
+# the clean-clone run of commit 60491ec). The first two settings stop
+# once the start-up is over, and the transient settles the rest in its longer
+# steps. The second, with 50 ns steps, ran a sample's two runs in 55 s against
+# 72 s with 100 ns steps over 150 us, and read VOUT within 22 uV of them after the
+# first 100 us (tt sample 1). Both solve with KLU, the configuration's solver,
+# which stopped at the start more often than Sparse 1.3, so the later settings are
+# the Sparse 1.3 ones that ran every sample of every corner in the clean-clone run
+# of commit 4c2044a. Newton stays at the configuration's reltol of 1e-4: at 1e-3
+# an untrimmed run took 3,453 iterations against 5,478 (tt sample 2), but at fast
+# the first settings failed more often, and the 20 samples took as long as before.
 OPTRAN_SETTINGS = (("200n 50u 0", "klu"), ("50n 50u 0", "klu"), ("200n 50u 0", "sparse"), ("100n 150u 0", "sparse"),
                    ("50n 150u 0", "sparse"), ("100n 150u 10u", "sparse"), ("20n 100u 0", "sparse"))
 
@@ -189,68 +194,112 @@ def source_lines(vin_corners, pin_corners):
             + [f"alter @vtrim{bit}[pwl] = {pwl(corners)}" for bit, corners in enumerate(pin_corners)])
 
 
-def run_lines(points, data):
+def start_lines(optran):
+    """The solver and the transient operating point of the next transient."""
+    return [f"option {optran[1]}", f"optran 0 0 0 {optran[0]}"]
+
+
+def setting_used(number, index):
+    """The line that a deck echoes as run number starts with the setting numbered index."""
+    return f"trim bench: run {number} with setting {index}"
+
+
+def last_setting(log, number):
+    """The last setting that run number started with, from a deck's log; None if it never started."""
+    found = [int(line.rsplit(" ", 1)[1]) for line in log.splitlines()
+             if line.startswith(f"trim bench: run {number} with setting ")]
+    return max(found) if found else None
+
+
+def attempt_lines(number, index, body, again=None):
+    """Run number's transient with the setting numbered index, and with the next one if it stopped at its start.
+
+    A transient whose operating point fails leaves no time point, so the deck
+    tries the next setting at once (again in place of body, if given) rather
+    than in a new ngspice run, which parses the kit's models again.
+    """
+    lines = [*start_lines(OPTRAN_SETTINGS[index]), f"echo {setting_used(number, index)}", *body]
+    if index + 1 < len(OPTRAN_SETTINGS):
+        lines += ["if length(time) > 1", "else", *start_lines(OPTRAN_SETTINGS[index + 1]),
+                  f"echo {setting_used(number, index + 1)}", *(body if again is None else again), "end"]
+    return lines
+
+
+def run_lines(points, data, index=0, number=0):
     """One transient for a run of points at one temperature, its nodes written to DATA."""
     _, vin_corners, pin_corners, stop = schedule(points)
     # no plot of an earlier run is left to write, so a run whose operating
     # point fails writes no data rather than the last run's
-    return (["destroy all", f"option temp={points[0][2]}"] + source_lines(vin_corners, pin_corners)
-            + [f"tran 1u {stop:.9g} 0 {MAX_STEP_S:.9g}", f"wrdata {data} " + " ".join(NODES)])
+    body = (["destroy all", f"option temp={points[0][2]}"] + source_lines(vin_corners, pin_corners)
+            + [f"tran 1u {stop:.9g} 0 {MAX_STEP_S:.9g}"])
+    return attempt_lines(number, index, body) + [f"wrdata {data} " + " ".join(NODES)]
 
 
-def deck_text(runs, header, netlist, optran=OPTRAN_SETTINGS[0], data="data"):
-    """One deck with a transient for each run of points; run k writes its nodes to DATA_k.txt."""
-    lines = circuit_lines(header, netlist) + [f"option {optran[1]}", f"optran 0 0 0 {optran[0]}"]
-    for number, points in enumerate(runs):
-        lines += run_lines(points, f"{data}_{number}.txt")
+def deck_text(runs, header, netlist, settings=None, data="data"):
+    """One deck with a transient for each run of points, each from its own setting; run k writes DATA_k.txt."""
+    settings = settings or [0] * len(runs)
+    lines = circuit_lines(header, netlist)
+    for number, (points, index) in enumerate(zip(runs, settings)):
+        lines += run_lines(points, f"{data}_{number}.txt", index, number)
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def run_deck(runs, name, optran):
-    """One ngspice run of groups of points: the text that each run wrote, None where it wrote nothing."""
+def run_deck(runs, name, settings):
+    """One ngspice run of groups of points: the text that each run wrote (None where it wrote nothing), and the log."""
     folder = Path(setting("DIR"))
     files = [folder / f"{name}_{number}.txt" for number in range(len(runs))]
     for path in files:
         path.unlink(missing_ok=True)
     deck = folder / f"{name}.sp"
-    deck.write_text(deck_text(runs, setting("HEADER"), setting("NETLIST"), optran, name))
+    deck.write_text(deck_text(runs, setting("HEADER"), setting("NETLIST"), settings, name))
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    return [path.read_text() if path.exists() else None for path in files]
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    return [path.read_text() if path.exists() else None for path in files], log
 
 
-def simulate(points, name, start=0):
+def tried_after(log, number, index):
+    """How many settings run number has tried, once a deck that started it from index has run."""
+    last = last_setting(log, number)
+    return index + 1 if last is None else last + 1
+
+
+def simulate(points, name, tried=None):
     """VOUT at each (code, vin, temp) point, judged as settled and regulating.
 
     The points of each temperature are one transient from rest, stepped from point
-    to point, and every temperature is a transient of the same deck. The points
-    that a transient did not reach, because it stopped early, are run again with
-    the next operating-point setting, from the setting numbered start. A point
-    that was read is judged as read, so one that does not regulate fails the bench
-    rather than being run again.
+    to point, and every temperature is a transient of the same deck. Each
+    temperature goes through OPTRAN_SETTINGS on its own, from the first that it
+    has not tried (tried maps a temperature to that count): the points that a
+    transient did not reach, because it stopped early, are run again from that
+    temperature's next setting, and the other temperatures keep theirs. A point
+    that was read is judged as read, so one that does not regulate fails the
+    bench rather than being run again.
     """
+    settings = dict(tried or {})
     done = {}
     pending = list(range(len(points)))
-    for attempt, optran in enumerate(OPTRAN_SETTINGS):
-        if not pending:
-            break
-        if attempt < start:
-            continue
+    attempt = 0
+    while pending:
         grouped = [[pending[index] for index in group] for group in groups([points[index] for index in pending])]
         runs = [[points[index] for index in group] for group in grouped]
+        starts = [settings.get(run[0][2], 0) for run in runs]
+        for group, start in zip(grouped, starts):
+            if start >= len(OPTRAN_SETTINGS):
+                raise BenchError(f"ngspice failed in {name} at point {group[0]} with every operating-point setting; "
+                                 f"see {name}_*.log")
         deck = f"{name}_{attempt}"
-        for number, (group, text) in enumerate(zip(grouped, run_deck(runs, deck, optran))):
-            if text is None:
-                continue
-            windows = schedule(runs[number])[0]
-            for index, values in zip(group, readings(text, windows, f"{deck}_{number}.txt")):
-                if values is not None:
-                    done[index] = values
+        attempt += 1
+        texts, log = run_deck(runs, deck, starts)
+        for number, (group, run, start, text) in enumerate(zip(grouped, runs, starts, texts)):
+            values = readings(text, schedule(run)[0], f"{deck}_{number}.txt") if text is not None else [None] * len(run)
+            for index, value in zip(group, values):
+                if value is not None:
+                    done[index] = value
+            if any(value is None for value in values):
+                settings[run[0][2]] = tried_after(log, number, start)
         pending = [index for index in pending if index not in done]
-    if pending:
-        raise BenchError(f"ngspice failed in {name} at point {pending[0]} with every operating-point setting; "
-                         f"see {name}_*.log")
     return [judge(done[index], points[index], f"{name} point {index}") for index in range(len(points))]
 
 
@@ -307,7 +356,7 @@ def trim_files(name, count):
             + [script_file(name, number) for number in range(count)] + [f"{name}_code.txt"])
 
 
-def trim_deck_text(first, rest, header, netlist, optran, name):
+def trim_deck_text(first, rest, header, netlist, settings, name):
     """A deck that trims inside its transient at the trim's temperature, then holds the code over the others.
 
     The transient pauses once the two readings are in. ngspice then runs the step
@@ -321,17 +370,21 @@ def trim_deck_text(first, rest, header, netlist, optran, name):
     """
     runs = trim_runs(first, rest)
     nodes = " ".join(NODES)
-    lines = circuit_lines(header, netlist) + [f"option {optran[1]}", f"optran 0 0 0 {optran[0]}"]
-    for number, points in enumerate(runs):
+    lines = circuit_lines(header, netlist)
+    for number, (points, index) in enumerate(zip(runs, settings)):
         _, vin_corners, pin_corners, stop = run_schedule(points, number, first)
-        lines += ["destroy all", f"option temp={points[0][2]}", *source_lines(vin_corners, filled(pin_corners, 0))]
+        body = ["destroy all", f"option temp={points[0][2]}", *source_lines(vin_corners, filled(pin_corners, 0))]
         if number == 0:
-            lines += [f"stop when time > {schedule(first)[3]:.9g}", f"tran 1u {stop:.9g} 0 {MAX_STEP_S:.9g}",
-                      f"wrdata {name}_0_trim.txt {nodes}",
+            # a stop that the first try never reached still stands for the second
+            pause = f"stop when time > {schedule(first)[3]:.9g}"
+            transient = [f"tran 1u {stop:.9g} 0 {MAX_STEP_S:.9g}"]
+            lines += attempt_lines(number, index, body + [pause] + transient, body + transient)
+            lines += [f"wrdata {name}_0_trim.txt {nodes}",
                       f"shell {sys.executable} -m lioq.trim_bench resume {name}_plan.json", f"source {script_file(name, 0)}"]
         else:
             # the options of a run are given here: an option in a sourced script did not take
-            lines += [f"source {script_file(name, number)}", f"tran 1u {stop:.9g} 0 {MAX_STEP_S:.9g}"]
+            body += [f"source {script_file(name, number)}", f"tran 1u {stop:.9g} 0 {MAX_STEP_S:.9g}"]
+            lines += attempt_lines(number, index, body)
         lines += [f"wrdata {name}_{number}.txt {nodes}"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -363,7 +416,7 @@ def resume(plan_path):
     (folder / f"{name}_code.txt").write_text(f"{result.code}\n")
 
 
-def run_trim_deck(first, rest, name, optran):
+def run_trim_deck(first, rest, name, settings):
     """One ngspice run of a trim deck: the text that each run wrote and then what run 0 wrote at its pause (None
     where nothing was written), the code that its step set (None if the step did not finish), and the log.
 
@@ -376,7 +429,7 @@ def run_trim_deck(first, rest, name, optran):
         (folder / file).unlink(missing_ok=True)
     (folder / f"{name}_plan.json").write_text(json.dumps({"name": name, "first": first, "rest": rest}))
     deck = folder / f"{name}.sp"
-    deck.write_text(trim_deck_text(first, rest, setting("HEADER"), setting("NETLIST"), optran, name))
+    deck.write_text(trim_deck_text(first, rest, setting("HEADER"), setting("NETLIST"), settings, name))
     environment = dict(os.environ, PYTHONPATH=os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")])))
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, env=environment)
     log = done.stdout + done.stderr
@@ -393,19 +446,28 @@ def trim_and_hold(first, rest, name):
     The points of rest whose code is TRIMMED take the code that the trim picks.
     The readings and the points at the trim's own temperature are one transient,
     which the deck's step trims while it is paused, so the trim costs no start of
-    its own. A transient that stops before the readings runs again whole with the
-    next operating-point setting; the points that one stopped before, once the
-    code is known, run again as simulate() runs them.
+    its own. Each temperature goes through OPTRAN_SETTINGS on its own, and a
+    transient that stops at its start tries the next setting in the same deck. A
+    transient that stops before the readings runs the deck again from the
+    readings' next setting untried, and the other temperatures, which did not run,
+    keep theirs; the points that a transient stopped before, once the code is
+    known, run again as simulate() runs them, from their temperature's next setting.
     """
-    for attempt, optran in enumerate(OPTRAN_SETTINGS):
+    runs = trim_runs(first, rest)
+    tried = {points[0][2]: 0 for points in runs}
+    readings_temp = first[0][2]
+    attempt = 0
+    while tried[readings_temp] < len(OPTRAN_SETTINGS):
         deck = f"{name}_{attempt}"
-        texts, stepped, log = run_trim_deck(first, rest, deck, optran)
+        attempt += 1
+        starts = [tried[points[0][2]] for points in runs]
+        texts, stepped, log = run_trim_deck(first, rest, deck, starts)
         *texts, paused = texts
         read = texts[0] or paused
-        if read is None:
-            continue
-        result, vouts = trim_code(read, first, f"{deck}_0.txt" if texts[0] else f"{deck}_0_trim.txt")
+        result, vouts = (None, None) if read is None else trim_code(
+            read, first, f"{deck}_0.txt" if texts[0] else f"{deck}_0_trim.txt")
         if result is None:
+            tried[readings_temp] = tried_after(log, 0, starts[0])
             continue
         if stepped is None:
             raise BenchError(f"{deck}: the trim step in the transient did not finish; see {deck}.log")
@@ -413,21 +475,26 @@ def trim_and_hold(first, rest, name):
             raise BenchError(f"{deck}: the trim step in the transient set code {stepped.strip()}, "
                              f"where the readings give {result.code}")
         values = dict(zip(first, vouts))
-        runs = trim_runs(first, rest)
         for number, (points, text) in enumerate(zip(runs, texts)):
             if text is None:
+                tried[points[0][2]] = tried_after(log, number, starts[number])
                 continue
             if pins_set(number, result.code) not in log:
                 raise BenchError(f"{deck}: run {number} wrote data without its trim pins set; see {deck}.log")
             windows = run_schedule(points, number, first)[0]
+            read_all = True
             for index, (point, value) in enumerate(zip(points, readings(text, windows, f"{deck}_{number}.txt"))):
                 point = resolved(point, result.code)
-                if value is not None and point not in values:
+                if value is None:
+                    read_all = False
+                elif point not in values:
                     values[point] = judge(value, point, f"{deck} run {number} point {index}")
+            if not read_all:
+                tried[points[0][2]] = tried_after(log, number, starts[number])
         pending = unique(resolved(point, result.code) for points in runs for point in points)
         pending = [point for point in pending if point not in values]
         if pending:
-            values.update(zip(pending, simulate(pending, f"{name}_rest", start=attempt + 1)))
+            values.update(zip(pending, simulate(pending, f"{name}_rest", tried)))
         return result, values
     raise BenchError(f"ngspice failed in {name} before the trim readings with every operating-point setting; "
                      f"see {name}_*.log")

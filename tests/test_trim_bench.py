@@ -37,9 +37,14 @@ def flat(pairs):
 
 
 def fake_deck(calls, make=data):
-    def run_deck(runs, name, optran):
-        calls.append((name, optran, runs))
-        return [make(points) for points in runs]
+    """run_deck() with each run's data from make; a run that wrote nothing had tried both of its settings."""
+    def run_deck(runs, name, settings):
+        assert len(settings) == len(runs)
+        calls.append((name, settings, runs))
+        texts = [make(points) for points in runs]
+        log = "\n".join(trim_bench.setting_used(number, start + (text is None))
+                        for number, (start, text) in enumerate(zip(settings, texts)))
+        return texts, log
     return run_deck
 
 
@@ -92,11 +97,40 @@ def test_deck_clears_the_last_plot_before_each_transient(monkeypatch):
     runs = [[(0, 3.3, 27.0), (-8, 3.3, 27.0)], [(0, 1.6, -20.0)]]
     lines = trim_bench.deck_text(runs, "header.spice", "cells.spice", data="case").splitlines()
     trans = [number for number, line in enumerate(lines) if line.startswith("tran ")]
-    assert len(trans) == 2
+    # each run once with its setting and once more with the next
+    assert len(trans) == 4
     for number in trans:
         assert "destroy all" in lines[number - 7:number]
-    assert "option temp=-20.0" in lines[trans[0]:trans[1]]
-    assert lines[trans[1] + 1].startswith("wrdata case_1.txt v(vout)")
+    assert "option temp=-20.0" in lines[trans[1]:trans[2]]
+    assert lines[trans[3] + 1:trans[3] + 3] == ["end", "wrdata case_1.txt " + " ".join(trim_bench.NODES)]
+
+
+def test_transient_that_stops_at_its_start_tries_the_next_setting_in_the_deck(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VREF", "0.5")
+    settings = trim_bench.OPTRAN_SETTINGS
+    lines = trim_bench.deck_text([[(0, 3.3, 85.0)]], "header.spice", "cells.spice", [1], "case").splitlines()
+    first = lines.index("echo trim bench: run 0 with setting 1")
+    assert lines[first - 2:first] == [f"option {settings[1][1]}", f"optran 0 0 0 {settings[1][0]}"]
+    after = [number for number, line in enumerate(lines) if line.startswith("tran ")][0] + 1
+    assert lines[after:after + 5] == ["if length(time) > 1", "else", f"option {settings[2][1]}",
+                                      f"optran 0 0 0 {settings[2][0]}", "echo trim bench: run 0 with setting 2"]
+    # the last setting has none after it
+    last = len(settings) - 1
+    lines = trim_bench.deck_text([[(0, 3.3, 85.0)]], "header.spice", "cells.spice", [last], "case").splitlines()
+    assert "else" not in lines and sum(line.startswith("tran ") for line in lines) == 1
+
+
+def test_settings_tried_come_from_the_log():
+    log = "\n".join(["trim bench: run 1 with setting 0", "Error: Transient op failed, timestep too small",
+                     "trim bench: run 1 with setting 1", "trim bench: run 0 with setting 3"])
+    assert trim_bench.last_setting(log, 1) == 1
+    assert trim_bench.last_setting(log, 0) == 3
+    assert trim_bench.tried_after(log, 1, 0) == 2
+    assert trim_bench.tried_after(log, 0, 3) == 4
+    # a run that never started has still used up the setting that it was given
+    assert trim_bench.last_setting(log, 2) is None
+    assert trim_bench.tried_after(log, 2, 5) == 6
+    assert trim_bench.last_setting("trim bench: run 10 with setting 4", 1) is None
 
 
 # Reading
@@ -151,8 +185,8 @@ def test_reads_every_point_in_its_own_order(monkeypatch):
     monkeypatch.setattr(trim_bench, "run_deck", fake_deck(calls))
     assert trim_bench.simulate(POINTS, "case") == pytest.approx([1.2031, 1.161, 1.188, 1.2022])
     assert len(calls) == 1
-    name, optran, runs = calls[0]
-    assert (name, optran) == ("case_0", trim_bench.OPTRAN_SETTINGS[0])
+    name, settings, runs = calls[0]
+    assert (name, settings) == ("case_0", [0, 0])
     assert runs == [[POINTS[0], POINTS[1], POINTS[3]], [POINTS[2]]]
 
 
@@ -167,17 +201,43 @@ def test_points_not_reached_run_again_with_the_next_setting(monkeypatch):
 
     monkeypatch.setattr(trim_bench, "run_deck", fake_deck(calls, make))
     assert trim_bench.simulate(POINTS, "case") == pytest.approx([1.2031, 1.161, 1.188, 1.2022])
-    assert [(name, optran) for name, optran, _ in calls] == [("case_0", trim_bench.OPTRAN_SETTINGS[0]),
-                                                            ("case_1", trim_bench.OPTRAN_SETTINGS[1])]
+    # the first try got through its start, so the deck did not try the next setting itself
+    assert [(name, settings) for name, settings, _ in calls] == [("case_0", [0, 0]), ("case_1", [1])]
     assert calls[1][2] == [[POINTS[1], POINTS[3]]]
+
+
+def test_each_temperature_moves_to_its_next_setting_alone(monkeypatch):
+    calls = []
+
+    def make(points):
+        if len(calls) == 1 and points[0][2] == -20.0 or len(calls) == 2:
+            return None
+        return data(points)
+
+    monkeypatch.setattr(trim_bench, "run_deck", fake_deck(calls, make))
+    # 27 C has tried the first setting already, -20 C none
+    assert trim_bench.simulate(POINTS, "case", {27.0: 1}) == pytest.approx([1.2031, 1.161, 1.188, 1.2022])
+    # -20 C wrote nothing with settings 0 and 1 in the first deck, and with 2 and 3 in the second
+    assert [settings for _, settings, _ in calls] == [[1, 0], [2], [4]]
+    assert calls[1][2] == calls[2][2] == [[POINTS[2]]]
+
+
+def test_temperature_out_of_settings_fails_while_another_runs(monkeypatch):
+    last = len(trim_bench.OPTRAN_SETTINGS) - 1
+    calls = []
+    monkeypatch.setattr(trim_bench, "run_deck",
+                        fake_deck(calls, lambda points: None if points[0][2] == -20.0 else data(points)))
+    with pytest.raises(BenchError, match="at point 2 with every operating-point setting"):
+        trim_bench.simulate(POINTS, "case", {-20.0: last})
+    assert len(calls) == 1
 
 
 def test_transient_that_wrote_nothing_runs_again(monkeypatch):
     calls = []
 
-    def run_deck(runs, name, optran):
+    def run_deck(runs, name, settings):
         calls.append(name)
-        return [None if name == "case_0" else data(points) for points in runs]
+        return [None if name == "case_0" else data(points) for points in runs], ""
 
     monkeypatch.setattr(trim_bench, "run_deck", run_deck)
     assert trim_bench.simulate(POINTS, "case") == pytest.approx([1.2031, 1.161, 1.188, 1.2022])
@@ -185,7 +245,7 @@ def test_transient_that_wrote_nothing_runs_again(monkeypatch):
 
 
 def test_point_that_fails_every_setting_fails(monkeypatch):
-    monkeypatch.setattr(trim_bench, "run_deck", lambda runs, name, optran: [None for _ in runs])
+    monkeypatch.setattr(trim_bench, "run_deck", lambda runs, name, settings: ([None for _ in runs], ""))
     with pytest.raises(BenchError, match="at point 0 with every operating-point setting"):
         trim_bench.simulate(POINTS, "case")
 
@@ -305,18 +365,29 @@ def test_pause_delays_the_point_after_the_readings():
 
 def test_trim_deck_pauses_after_the_readings_and_sources_each_run(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VREF", "0.5")
-    lines = trim_bench.trim_deck_text(FIRST, REST, "header.spice", "cells.spice", trim_bench.OPTRAN_SETTINGS[0],
-                                      "case").splitlines()
+    settings = trim_bench.OPTRAN_SETTINGS
+    lines = trim_bench.trim_deck_text(FIRST, REST, "header.spice", "cells.spice", [1, 0, 0], "case").splitlines()
     ready = trim_bench.schedule(FIRST)[3]
     stop = lines.index(f"stop when time > {ready:.9g}")
-    assert lines[stop + 1].startswith("tran ")
-    assert lines[stop + 2].startswith("wrdata case_0_trim.txt")
-    assert lines[stop + 3].endswith("-m lioq.trim_bench resume case_plan.json")
-    assert lines[stop + 4:stop + 6] == ["source case_resume.cir", "wrdata case_0.txt " + " ".join(trim_bench.NODES)]
+    # the second try keeps the first one's stop, which it never reached
+    assert lines.count(f"stop when time > {ready:.9g}") == 1
+    assert lines[stop + 1].startswith("tran ") and lines[stop + 2] == "if length(time) > 1"
+    end = lines.index("end", stop)
+    assert lines[end - 1].startswith("tran ")
+    assert lines[end + 1].startswith("wrdata case_0_trim.txt")
+    assert lines[end + 2].endswith("-m lioq.trim_bench resume case_plan.json")
+    assert lines[end + 3:end + 5] == ["source case_resume.cir", "wrdata case_0.txt " + " ".join(trim_bench.NODES)]
+    # each transient starts with its own setting
+    assert lines[stop - 10:stop - 7] == [f"option {settings[1][1]}", f"optran 0 0 0 {settings[1][0]}",
+                                         "echo trim bench: run 0 with setting 1"]
     for number, temp in ((1, -20.0), (2, 85.0)):
         source = lines.index(f"source case_run{number}.cir")
         assert f"option temp={temp}" in lines[source - 8:source]
-        assert lines[source + 1].startswith("tran ") and lines[source + 2].startswith(f"wrdata case_{number}.txt")
+        assert f"optran 0 0 0 {settings[0][0]}" in lines[source - 9:source]
+        assert lines[source + 1].startswith("tran ") and lines[source + 2] == "if length(time) > 1"
+        assert lines.count(f"source case_run{number}.cir") == 2
+        end = lines.index("end", source)
+        assert lines[end + 1].startswith(f"wrdata case_{number}.txt")
     # before the step, the trimmed points hold the levels of code 0
     assert "trimmed" not in "\n".join(lines)
 
@@ -362,8 +433,8 @@ def test_resume_writes_nothing_without_good_readings(tmp_path, change, message):
 
 def trim_deck(calls, code=-2, echo=True, cut=None, stepped=None):
     """run_trim_deck() for trim_and_hold(): every run's data at the code, or cut short where cut says."""
-    def run_trim_deck(first, rest, name, optran):
-        calls.append((name, optran))
+    def run_trim_deck(first, rest, name, optrans):
+        calls.append((name, optrans))
         texts = []
         for number, points in enumerate(trim_bench.trim_runs(first, rest)):
             text = data(points, Vouts(), pause_at=2 if number == 0 else None, code=code)
@@ -390,21 +461,39 @@ def test_readings_not_reached_run_the_deck_again(monkeypatch):
     monkeypatch.setattr(trim_bench, "run_trim_deck", trim_deck(calls, cut={(1, 0): 3}))
     result, _ = trim_bench.trim_and_hold(FIRST, REST, "case")
     assert result.code == -2
-    assert calls == [("case_0", trim_bench.OPTRAN_SETTINGS[0]), ("case_1", trim_bench.OPTRAN_SETTINGS[1])]
+    # the runs at -20 and 85 C did not run, so they keep the first setting
+    assert calls == [("case_0", [0, 0, 0]), ("case_1", [1, 0, 0])]
+
+
+def test_readings_that_both_settings_of_a_deck_missed_start_after_them(monkeypatch):
+    calls = []
+
+    def run_trim_deck(first, rest, name, settings):
+        calls.append(settings)
+        if len(calls) == 1:
+            # the first setting stopped at its start, and the second, tried in the deck, before the readings
+            log = "trim bench: run 0 with setting 0\ntrim bench: run 0 with setting 1"
+            return [None] * 4, None, log
+        return trim_deck([])(first, rest, name, settings)
+
+    monkeypatch.setattr(trim_bench, "run_trim_deck", run_trim_deck)
+    assert trim_bench.trim_and_hold(FIRST, REST, "case")[0].code == -2
+    assert calls == [[0, 0, 0], [2, 0, 0]]
 
 
 def test_points_after_the_trim_not_reached_run_again_with_the_next_setting(monkeypatch):
     calls, rerun = [], []
 
-    def simulate(points, name, start=0):
-        rerun.append((points, name, start))
+    def simulate(points, name, tried=None):
+        rerun.append((points, name, tried))
         return [line_vout(point) for point in points]
 
     monkeypatch.setattr(trim_bench, "run_trim_deck", trim_deck(calls, cut={(1, 2): 3}))
     monkeypatch.setattr(trim_bench, "simulate", simulate)
     _, values = trim_bench.trim_and_hold(FIRST, REST, "case")
     # the run at 85 C ended inside its first point
-    assert rerun == [([(0, 3.3, 85.0), (-2, 3.3, 85.0), (-2, 1.6, 85.0), (0, 1.6, 85.0)], "case_rest", 1)]
+    assert rerun == [([(0, 3.3, 85.0), (-2, 3.3, 85.0), (-2, 1.6, 85.0), (0, 1.6, 85.0)], "case_rest",
+                      {27.0: 0, -20.0: 0, 85.0: 1})]
     assert values[(-2, 1.6, 85.0)] == pytest.approx(line_vout((-2, 1.6, 85.0)))
 
 
@@ -420,9 +509,9 @@ def test_trim_step_that_did_not_hold_fails(monkeypatch, options, message):
 
 
 def test_trim_step_that_wrote_no_code_fails(monkeypatch):
-    def run_trim_deck(first, rest, name, optran):
+    def run_trim_deck(first, rest, name, optrans):
         # ngspice stops where the step's script is missing, after the pause's data
-        texts, _, log = trim_deck([])(first, rest, name, optran)
+        texts, _, log = trim_deck([])(first, rest, name, optrans)
         return [None] * (len(texts) - 1) + [texts[0]], None, log
 
     monkeypatch.setattr(trim_bench, "run_trim_deck", run_trim_deck)
@@ -433,7 +522,7 @@ def test_trim_step_that_wrote_no_code_fails(monkeypatch):
 def test_readings_that_do_not_regulate_at_the_pause_fail_without_a_rerun(monkeypatch):
     calls = []
 
-    def run_trim_deck(first, rest, name, optran):
+    def run_trim_deck(first, rest, name, optrans):
         calls.append(name)
         paused = data(first, Vouts(), changes={first[1]: {"nres": 0.03}})
         return [None, None, None, paused], None, ""
@@ -445,7 +534,7 @@ def test_readings_that_do_not_regulate_at_the_pause_fail_without_a_rerun(monkeyp
 
 
 def test_deck_that_never_reaches_the_readings_fails(monkeypatch):
-    monkeypatch.setattr(trim_bench, "run_trim_deck", lambda first, rest, name, optran: ([None] * 4, None, ""))
+    monkeypatch.setattr(trim_bench, "run_trim_deck", lambda first, rest, name, optrans: ([None] * 4, None, ""))
     with pytest.raises(BenchError, match="before the trim readings with every operating-point setting"):
         trim_bench.trim_and_hold(FIRST, REST, "case")
 
