@@ -43,24 +43,26 @@ TRIM_PAUSE_S = 5e-6
 TRIMMED = "trimmed"
 
 # Transient operating points from rest (step, stop, supply ramp) and the solver.
-# Each can stop with 'timestep too small' in some sample, nearly always at the
-# first step, where the node voltages turn to NaN. Each temperature of a sample
-# goes through the list on its own, and only the points that its transient did
-# not reach run again, with its next setting. A transient that stops at its start
-# tries the next setting in the same deck, because a new ngspice run took 4 to 6 s
-# at fast before its transient began. A sample whose 27 C readings stopped had run
-# every temperature again with the setting after, so its -20 and 85 C transients
-# took a slower setting without having stopped once (6 of the 20 fast samples in
-# the clean-clone run of commit 60491ec). The first two settings stop
-# once the start-up is over, and the transient settles the rest in its longer
-# steps. The second, with 50 ns steps, ran a sample's two runs in 55 s against
-# 72 s with 100 ns steps over 150 us, and read VOUT within 22 uV of them after the
-# first 100 us (tt sample 1). Both solve with KLU, the configuration's solver,
-# which stopped at the start more often than Sparse 1.3, so the later settings are
-# the Sparse 1.3 ones that ran every sample of every corner in the clean-clone run
-# of commit 4c2044a. Newton stays at the configuration's reltol of 1e-4: at 1e-3
-# an untrimmed run took 3,453 iterations against 5,478 (tt sample 2), but at fast
-# the first settings failed more often, and the 20 samples took as long as before.
+# Each can stop with 'timestep too small' in some sample, most often inside the
+# transient operating point, once every node has turned to NaN (at fast sample 8,
+# 27 C, the first setting stopped so after 2.9 s and 2,473 iterations). Each
+# temperature of a sample goes through the list on its own, and only the points
+# that its transient did not reach run again, with its next setting. A transient
+# whose operating point failed tries the next setting at once in the same deck,
+# which spares a new ngspice run and its parse of the kit's models (0.7 s). A
+# sample whose 27 C readings stopped had run every temperature again with the
+# setting after, so its -20 and 85 C transients took a slower setting without
+# having stopped once (6 of the 20 fast samples in the clean-clone run of commit
+# 60491ec). The first two settings stop once the start-up is over, and the
+# transient settles the rest in its longer steps. The second, with 50 ns steps,
+# ran a sample's two runs in 55 s against 72 s with 100 ns steps over 150 us, and
+# read VOUT within 22 uV of them after the first 100 us (tt sample 1). Both solve
+# with KLU, the configuration's solver, which stopped at the start more often than
+# Sparse 1.3, so the later settings are the Sparse 1.3 ones that ran every sample
+# of every corner in the clean-clone run of commit 4c2044a. Newton stays at the
+# configuration's reltol of 1e-4: at 1e-3 an untrimmed run took 3,453 iterations
+# against 5,478 (tt sample 2), but at fast the first settings failed more often,
+# and the 20 samples took as long as before.
 OPTRAN_SETTINGS = (("200n 50u 0", "klu"), ("50n 50u 0", "klu"), ("200n 50u 0", "sparse"), ("100n 150u 0", "sparse"),
                    ("50n 150u 0", "sparse"), ("100n 150u 10u", "sparse"), ("20n 100u 0", "sparse"))
 
@@ -212,11 +214,11 @@ def last_setting(log, number):
 
 
 def attempt_lines(number, index, body, again=None):
-    """Run number's transient with the setting numbered index, and with the next one if it stopped at its start.
+    """Run number's transient with the setting numbered index, and with the next if its operating point failed.
 
-    A transient whose operating point fails leaves no time point, so the deck
-    tries the next setting at once (again in place of body, if given) rather
-    than in a new ngspice run, which parses the kit's models again.
+    A transient whose operating point failed leaves a plot without time points,
+    and the deck then runs the transient again with the next setting (again in
+    place of body, if given). A transient that stops later keeps what it wrote.
     """
     lines = [*start_lines(OPTRAN_SETTINGS[index]), f"echo {setting_used(number, index)}", *body]
     if index + 1 < len(OPTRAN_SETTINGS):
@@ -447,7 +449,7 @@ def trim_and_hold(first, rest, name):
     The readings and the points at the trim's own temperature are one transient,
     which the deck's step trims while it is paused, so the trim costs no start of
     its own. Each temperature goes through OPTRAN_SETTINGS on its own, and a
-    transient that stops at its start tries the next setting in the same deck. A
+    transient whose operating point failed tries the next setting in the deck. A
     transient that stops before the readings runs the deck again from the
     readings' next setting untried, and the other temperatures, which did not run,
     keep theirs; the points that a transient stopped before, once the code is

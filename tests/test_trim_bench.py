@@ -105,7 +105,7 @@ def test_deck_clears_the_last_plot_before_each_transient(monkeypatch):
     assert lines[trans[3] + 1:trans[3] + 3] == ["end", "wrdata case_1.txt " + " ".join(trim_bench.NODES)]
 
 
-def test_transient_that_stops_at_its_start_tries_the_next_setting_in_the_deck(monkeypatch):
+def test_transient_whose_operating_point_failed_tries_the_next_setting_in_the_deck(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VREF", "0.5")
     settings = trim_bench.OPTRAN_SETTINGS
     lines = trim_bench.deck_text([[(0, 3.3, 85.0)]], "header.spice", "cells.spice", [1], "case").splitlines()
@@ -471,7 +471,8 @@ def test_readings_that_both_settings_of_a_deck_missed_start_after_them(monkeypat
     def run_trim_deck(first, rest, name, settings):
         calls.append(settings)
         if len(calls) == 1:
-            # the first setting stopped at its start, and the second, tried in the deck, before the readings
+            # the first setting failed its operating point, and the second, tried in the deck,
+            # stopped before the readings
             log = "trim bench: run 0 with setting 0\ntrim bench: run 0 with setting 1"
             return [None] * 4, None, log
         return trim_deck([])(first, rest, name, settings)
