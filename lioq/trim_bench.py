@@ -36,6 +36,17 @@ VIN_EDGE_S = 20e-6
 VIN_SETTLE_S = 80e-6
 MAX_STEP_S = 1e-6
 
+# The first point after a change of temperature inside the transient waits this
+# long. At fast sample 3, code 0 and 3.3 V, VOUT was 5.5 uV off 20 us after a step
+# from 27 to -20 C and read the fresh start's 1.2004427 V after 50 us.
+TEMP_SETTLE_S = 100e-6
+
+# Kit devices whose temperature an instance parameter offsets from the
+# simulator's: the subcircuit, its device inside, and the parameter
+TEMPERATURE_DEVICES = {"sg13_hv_nmos": ("n", "nsg13_hv_nmos", "dta", "sg13g2_hv_nmos_psp"),
+                       "sg13_hv_pmos": ("n", "nsg13_hv_pmos", "dta", "sg13g2_hv_pmos_psp"),
+                       "rhigh": ("n", "nr1", "trise", None)}
+
 # The first point at the trimmed code waits this long after the two readings. The
 # transient pauses at the first time point past the readings, up to a step later,
 # and the trim pins must not move before it resumes with the code set.
@@ -45,15 +56,15 @@ TRIMMED = "trimmed"
 # Transient operating points from rest (step, stop, supply ramp) and the solver.
 # Each can stop with 'timestep too small' in some sample, most often inside the
 # transient operating point, once every node has turned to NaN (at fast sample 8,
-# 27 C, the first setting stopped so after 2.9 s and 2,473 iterations). Each
-# temperature of a sample goes through the list on its own, and only the points
-# that its transient did not reach run again, with its next setting. A transient
-# whose operating point failed tries the next setting at once in the same deck,
-# which spares a new ngspice run and its parse of the kit's models (0.7 s). A
-# sample whose 27 C readings stopped had run every temperature again with the
-# setting after, so its -20 and 85 C transients took a slower setting without
-# having stopped once (6 of the 20 fast samples in the clean-clone run of commit
-# 60491ec). The first two settings stop once the start-up is over, and the
+# 27 C, the first setting stopped so after 2.9 s and 2,473 iterations). A
+# transient whose operating point failed tries the next setting at once in the
+# same deck, which spares a new ngspice run and its parse of the kit's models
+# (0.7 s). The trim bench starts from rest once a sample, at 27 C, and steps the
+# temperature inside that transient, where every start at -20 and 85 C had been
+# another try of these settings (at fast, 7 of the 28 such starts with the first
+# setting stopped in the clean-clone run of commit 60491ec). Points that a
+# transient did not reach run again from rest, each temperature from its next
+# setting. The first two settings stop once the start-up is over, and the
 # transient settles the rest in its longer steps. The second, with 50 ns steps,
 # ran a sample's two runs in 55 s against 72 s with 100 ns steps over 150 us, and
 # read VOUT within 22 uV of them after the first 100 us (tt sample 1). Both solve
@@ -129,25 +140,27 @@ def schedule(points, pause_at=None):
     The first point is read START_SETTLE_S after the transient operating point.
     Each later point begins with its edges, which start together, and is read
     once the slower of them has settled. The point pause_at begins TRIM_PAUSE_S
-    after the one before it ends.
+    after the one before it ends, and so does a point at another temperature than
+    the one before it, which is read TEMP_SETTLE_S after that at the earliest.
     """
     windows = []
     vin_corners = [(0.0, points[0][1])]
     pin_corners = [[(0.0, level)] for level in pin_levels(points[0][0])]
     time = START_SETTLE_S
-    for number, (code, vin, _) in enumerate(points):
-        if number == pause_at:
+    for number, (code, vin, temp) in enumerate(points):
+        moved = number and temp != points[number - 1][2]
+        if number == pause_at or moved:
             time += TRIM_PAUSE_S
         if number:
             last_code, last_vin, _ = points[number - 1]
-            wait = 0.0
+            wait = TEMP_SETTLE_S if moved else 0.0
             for corners, old, new in zip(pin_corners, pin_levels(last_code), pin_levels(code)):
                 if old != new:
                     corners += [(time, old), (time + CODE_EDGE_S, new)]
-                    wait = CODE_EDGE_S + CODE_SETTLE_S
+                    wait = max(wait, CODE_EDGE_S + CODE_SETTLE_S)
             if vin != last_vin:
                 vin_corners += [(time, last_vin), (time + VIN_EDGE_S, vin)]
-                wait = VIN_EDGE_S + VIN_SETTLE_S
+                wait = max(wait, VIN_EDGE_S + VIN_SETTLE_S)
             time += wait
         windows.append((time, time + WINDOW_S, time + 2 * WINDOW_S))
         time += 2 * WINDOW_S
@@ -316,12 +329,100 @@ def unique(points):
 
 
 def trim_runs(first, rest):
-    """The runs of a trim deck, one per temperature, the readings first; TRIMMED stands for the code to come."""
+    """The run of a trim deck, the readings first; TRIMMED stands for the code to come.
+
+    Every temperature is one stretch of the same transient, in the order of
+    groups(). A stretch that ends at the supply and code where the one before it
+    ended runs backwards, so that the temperature moves alone.
+    """
     points = unique(list(first) + list(rest))
-    runs = [[points[index] for index in group] for group in groups(points)]
-    if runs[0][:len(first)] != list(first):
+    stretches = [[points[index] for index in group] for group in groups(points)]
+    if stretches[0][:len(first)] != list(first):
         raise BenchError("the trim readings must open the transient at the trim's own temperature and supply")
-    return runs
+    run = list(stretches[0])
+    for stretch in stretches[1:]:
+        if stretch[-1][:2] == run[-1][:2]:
+            stretch = stretch[::-1]
+        run += stretch
+    return [run]
+
+
+def temperature_steps(points, first):
+    """(time, temperature) of each change of temperature in a trim deck's run, at the end of the point before it."""
+    windows = run_schedule(points, 0, first)[0]
+    return [(windows[number - 1][2], points[number][2]) for number in range(1, len(points))
+            if points[number][2] != points[number - 1][2]]
+
+
+def netlist_files(path, seen=None):
+    """A netlist and the files that it includes, in order."""
+    seen = [] if seen is None else seen
+    path = Path(path)
+    seen.append(path)
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            included = path.parent / words[1].strip('"')
+            if included not in seen:
+                netlist_files(included, seen)
+    return seen
+
+
+def temperature_devices(paths, top="lioq_ldo", path="xdut"):
+    """Each kit device of the top as (device, parameter, model), from the subcircuits of paths.
+
+    The model is the device's own copy of its model card, None where it needs none.
+    """
+    cells, name = {}, None
+    for file in paths:
+        lines = []
+        for line in Path(file).read_text().splitlines():
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            else:
+                lines.append(line)
+        for line in lines:
+            words = line.split()
+            if not words:
+                continue
+            key = words[0].lower()
+            if key == ".subckt":
+                name = words[1].lower()
+                cells[name] = []
+            elif key == ".ends":
+                name = None
+            elif name is not None and key.startswith("x"):
+                nets = [word for word in words[1:] if "=" not in word]
+                if not nets:
+                    raise BenchError(f"{file}: no subcircuit in {line.strip()!r}")
+                cells[name].append((key, nets[-1].lower()))
+    if top not in cells:
+        raise BenchError(f"no subcircuit {top} in {', '.join(str(file) for file in paths)}")
+
+    def walk(cell, prefix):
+        for instance, child in cells[cell]:
+            if child in TEMPERATURE_DEVICES:
+                kind, inner, parameter, model = TEMPERATURE_DEVICES[child]
+                yield (f"{kind}.{prefix}.{instance}.{inner}", parameter,
+                       None if model is None else f"{prefix}.{instance}:{model}")
+            elif child in cells:
+                yield from walk(child, f"{prefix}.{instance}")
+            elif child != "cap_cmim":
+                raise BenchError(f"subcircuit {child} of {cell} is neither a kit device nor defined")
+
+    return list(walk(top, path))
+
+
+def temperature_lines(devices, offset):
+    """Every kit device set offset kelvin from the simulator's temperature, in a paused transient.
+
+    The PSP transistors take a changed dta only once their model is set up again,
+    and an altermod of any of its parameters does that. The capacitors' own
+    temperature coefficients (TC1 of 3.6 ppm/K) are left, as no point reads a
+    capacitance.
+    """
+    lines = [f"alter @{device}[{parameter}] = {offset:.9g}" for device, parameter, _ in devices]
+    return lines + [f"altermod @{model}[tr] = 27" for _, _, model in devices if model is not None]
 
 
 def resolved(point, code):
@@ -343,8 +444,8 @@ def trim_code(text, first, name):
 
 
 def script_file(name, number):
-    """The script that the step writes for run number of a trim deck: run 0 resumes, the others start."""
-    return f"{name}_resume.cir" if number == 0 else f"{name}_run{number}.cir"
+    """The script that the step writes for run number of a trim deck, which resumes it."""
+    return f"{name}_resume.cir"
 
 
 def pins_set(number, code):
@@ -358,37 +459,37 @@ def trim_files(name, count):
             + [script_file(name, number) for number in range(count)] + [f"{name}_code.txt"])
 
 
-def trim_deck_text(first, rest, header, netlist, settings, name):
+def trim_deck_text(first, rest, header, netlist, settings, name, devices=()):
     """A deck that trims inside its transient at the trim's temperature, then holds the code over the others.
 
     The transient pauses once the two readings are in. ngspice then runs the step
     below (resume), which picks the code with the production trim and writes the
-    trim pins' sources for the rest of this transient and for the runs at the other
-    temperatures. Every schedule is fixed before the code is known, with the trim
-    pins' corners in place and only their levels left to set: a source altered to
-    new corners at the pause stopped the resumed transient with 'Timestep too
-    small', where the same corners with new levels ran as the transient without a
-    pause (tt sample 2).
+    trim pins' sources for the rest of the transient. Every schedule is fixed
+    before the code is known, with the trim pins' corners in place and only their
+    levels left to set: a source altered to new corners at the pause stopped the
+    resumed transient with 'Timestep too small', where the same corners with new
+    levels ran as the transient without a pause (tt sample 2). The transient then
+    pauses at each change of temperature, where every kit device in devices is
+    offset from the transient's own temperature, which stays the trim's: an
+    option temp at a pause does not take.
     """
-    runs = trim_runs(first, rest)
+    points, = trim_runs(first, rest)
+    index, = settings
     nodes = " ".join(NODES)
+    _, vin_corners, pin_corners, stop = run_schedule(points, 0, first)
+    body = ["destroy all", f"option temp={points[0][2]}", *source_lines(vin_corners, filled(pin_corners, 0))]
+    transient = [f"tran 1u {stop:.9g} 0 {MAX_STEP_S:.9g}"]
+    # a stop that the first try never reached still stands for the second
     lines = circuit_lines(header, netlist)
-    for number, (points, index) in enumerate(zip(runs, settings)):
-        _, vin_corners, pin_corners, stop = run_schedule(points, number, first)
-        body = ["destroy all", f"option temp={points[0][2]}", *source_lines(vin_corners, filled(pin_corners, 0))]
-        if number == 0:
-            # a stop that the first try never reached still stands for the second
-            pause = f"stop when time > {schedule(first)[3]:.9g}"
-            transient = [f"tran 1u {stop:.9g} 0 {MAX_STEP_S:.9g}"]
-            lines += attempt_lines(number, index, body + [pause] + transient, body + transient)
-            lines += [f"wrdata {name}_0_trim.txt {nodes}",
-                      f"shell {sys.executable} -m lioq.trim_bench resume {name}_plan.json", f"source {script_file(name, 0)}"]
-        else:
-            # the options of a run are given here: an option in a sourced script did not take
-            body += [f"source {script_file(name, number)}", f"tran 1u {stop:.9g} 0 {MAX_STEP_S:.9g}"]
-            lines += attempt_lines(number, index, body)
-        lines += [f"wrdata {name}_{number}.txt {nodes}"]
-    lines += [".endc", ".end", ""]
+    lines += attempt_lines(0, index, body + [f"stop when time > {schedule(first)[3]:.9g}"] + transient, body + transient)
+    lines += [f"wrdata {name}_0_trim.txt {nodes}",
+              f"shell {sys.executable} -m lioq.trim_bench resume {name}_plan.json", f"source {script_file(name, 0)}"]
+    steps = temperature_steps(points, first)
+    for step, (_, temp) in enumerate(steps):
+        lines += temperature_lines(devices, temp - points[0][2]) + ["delete all", f"save {nodes}"]
+        lines += [f"stop when time > {steps[step + 1][0]:.9g}"] if step + 1 < len(steps) else []
+        lines += ["resume"]
+    lines += [f"wrdata {name}_0.txt {nodes}", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -406,15 +507,14 @@ def resume(plan_path):
     result, _ = trim_code(data.read_text(), first, data.name)
     if result is None:
         raise BenchError(f"{data.name} ends before the trim readings")
-    runs = trim_runs(first, rest)
-    for number, points in enumerate(runs):
-        pins = filled(run_schedule(points, number, first)[2], result.code)
-        script = ["*ng_script"] + [f"alter @vtrim{bit}[pwl] = {pwl(corners)}" for bit, corners in enumerate(pins)]
-        script += [f"echo {pins_set(number, result.code)}"]
-        if number == 0:
-            # delete takes the pause's stop and the save list, so the save is given again
-            script += ["delete all", "save " + " ".join(NODES), "resume"]
-        (folder / script_file(name, number)).write_text("\n".join(script) + "\n")
+    points, = trim_runs(first, rest)
+    pins = filled(run_schedule(points, 0, first)[2], result.code)
+    script = ["*ng_script"] + [f"alter @vtrim{bit}[pwl] = {pwl(corners)}" for bit, corners in enumerate(pins)]
+    # delete takes the pause's stop and the save list, so the save is given again, and the next pause
+    steps = temperature_steps(points, first)
+    script += [f"echo {pins_set(0, result.code)}", "delete all", "save " + " ".join(NODES)]
+    script += [f"stop when time > {steps[0][0]:.9g}"] if steps else []
+    (folder / script_file(name, 0)).write_text("\n".join(script + ["resume"]) + "\n")
     (folder / f"{name}_code.txt").write_text(f"{result.code}\n")
 
 
@@ -431,7 +531,8 @@ def run_trim_deck(first, rest, name, settings):
         (folder / file).unlink(missing_ok=True)
     (folder / f"{name}_plan.json").write_text(json.dumps({"name": name, "first": first, "rest": rest}))
     deck = folder / f"{name}.sp"
-    deck.write_text(trim_deck_text(first, rest, setting("HEADER"), setting("NETLIST"), settings, name))
+    devices = temperature_devices(netlist_files(setting("NETLIST")) + netlist_files(ROOT / "cells" / "lioq_ldo.spice"))
+    deck.write_text(trim_deck_text(first, rest, setting("HEADER"), setting("NETLIST"), settings, name, devices))
     environment = dict(os.environ, PYTHONPATH=os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")])))
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, env=environment)
     log = done.stdout + done.stderr
@@ -446,14 +547,14 @@ def trim_and_hold(first, rest, name):
     """The trim from the two readings of first, and VOUT at every point of first and rest, by point.
 
     The points of rest whose code is TRIMMED take the code that the trim picks.
-    The readings and the points at the trim's own temperature are one transient,
-    which the deck's step trims while it is paused, so the trim costs no start of
-    its own. Each temperature goes through OPTRAN_SETTINGS on its own, and a
-    transient whose operating point failed tries the next setting in the deck. A
-    transient that stops before the readings runs the deck again from the
-    readings' next setting untried, and the other temperatures, which did not run,
-    keep theirs; the points that a transient stopped before, once the code is
-    known, run again as simulate() runs them, from their temperature's next setting.
+    Every point is in one transient from rest at the trim's temperature, which the
+    deck's step trims while it is paused, so the trim costs no start of its own,
+    and which moves to each other temperature at a pause of its own. A transient
+    whose operating point failed tries the next setting of OPTRAN_SETTINGS in the
+    deck, and one that stops before the readings runs the deck again from the
+    first setting untried. The points that the transient stopped before, once the
+    code is known, run again from rest as simulate() runs them, one transient per
+    temperature.
     """
     runs = trim_runs(first, rest)
     tried = {points[0][2]: 0 for points in runs}

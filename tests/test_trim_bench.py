@@ -326,13 +326,81 @@ class Vouts(dict):
         return line_vout(point)
 
 
-def test_trim_runs_read_first_then_hold_each_temperature():
+def test_trim_run_reads_first_then_holds_each_temperature_in_turn():
     runs = trim_bench.trim_runs(FIRST, REST)
-    assert runs == [
-        [FIRST[0], FIRST[1], (TRIMMED, 3.3, 27.0), (TRIMMED, 1.6, 27.0), (0, 1.6, 27.0)],
-        [(0, 3.3, -20.0), (TRIMMED, 3.3, -20.0), (TRIMMED, 1.6, -20.0), (0, 1.6, -20.0)],
-        [(0, 3.3, 85.0), (TRIMMED, 3.3, 85.0), (TRIMMED, 1.6, 85.0), (0, 1.6, 85.0)],
+    # -20 C runs backwards, so that it starts at the supply and code where 27 C ends
+    assert runs == [[
+        FIRST[0], FIRST[1], (TRIMMED, 3.3, 27.0), (TRIMMED, 1.6, 27.0), (0, 1.6, 27.0),
+        (0, 1.6, -20.0), (TRIMMED, 1.6, -20.0), (TRIMMED, 3.3, -20.0), (0, 3.3, -20.0),
+        (0, 3.3, 85.0), (TRIMMED, 3.3, 85.0), (TRIMMED, 1.6, 85.0), (0, 1.6, 85.0),
+    ]]
+
+
+def test_temperature_moves_alone_and_waits_for_the_circuit():
+    points = [(0, 3.3, 27.0), (0, 3.3, -20.0), (-8, 1.6, 85.0)]
+    windows, vin, pins, _ = trim_bench.schedule(points)
+    step = windows[0][2] + trim_bench.TRIM_PAUSE_S
+    assert windows[1][0] == pytest.approx(step + trim_bench.TEMP_SETTLE_S)
+    # the supply and code that move with a temperature start after the pause and wait for the slower
+    later = windows[1][2] + trim_bench.TRIM_PAUSE_S
+    assert vin[1] == pytest.approx((later, 3.3))
+    assert windows[2][0] == pytest.approx(later + max(trim_bench.TEMP_SETTLE_S,
+                                                      trim_bench.VIN_EDGE_S + trim_bench.VIN_SETTLE_S))
+    steps = trim_bench.temperature_steps(points, [points[0]])
+    assert steps == [(pytest.approx(windows[0][2]), -20.0), (pytest.approx(windows[1][2]), 85.0)]
+
+
+NETLIST = """* leaves
+.subckt leaf a b
+X1 a b a b sg13_hv_nmos w=1u
++ l=2u
+X2 a b b rhigh l=10u w=0.5u
+X3 a b cap_cmim l=6u w=6u
+.ends leaf
+.subckt pair a b
+xone a b leaf
+X4 a b a b sg13_hv_pmos w=1u l=1u
+.ends pair
+"""
+
+
+def write_netlist(folder, top="xin vin 0 pair\nxwire vin 0 wiring"):
+    (folder / "cells.spice").write_text(NETLIST)
+    (folder / "wiring.spice").write_text(".subckt wiring a b\nC1 a b 1f\n.ends wiring\n")
+    (folder / "top.spice").write_text(f'.include "wiring.spice"\n.subckt lioq_ldo vin vss\n{top}\n.ends lioq_ldo\n')
+    return trim_bench.netlist_files(folder / "cells.spice") + trim_bench.netlist_files(folder / "top.spice")
+
+
+def test_every_kit_device_gets_its_temperature_parameter(tmp_path):
+    paths = write_netlist(tmp_path)
+    assert [path.name for path in paths] == ["cells.spice", "top.spice", "wiring.spice"]
+    assert trim_bench.temperature_devices(paths) == [
+        ("n.xdut.xin.xone.x1.nsg13_hv_nmos", "dta", "xdut.xin.xone.x1:sg13g2_hv_nmos_psp"),
+        ("n.xdut.xin.xone.x2.nr1", "trise", None),
+        ("n.xdut.xin.x4.nsg13_hv_pmos", "dta", "xdut.xin.x4:sg13g2_hv_pmos_psp"),
     ]
+
+
+@pytest.mark.parametrize("top, message", [
+    ("xin vin 0 nocell", "subcircuit nocell of lioq_ldo is neither"),
+    ("xin w=1u", "no subcircuit in"),
+])
+def test_netlist_with_an_unknown_subcircuit_fails(tmp_path, top, message):
+    with pytest.raises(BenchError, match=message):
+        trim_bench.temperature_devices(write_netlist(tmp_path, top))
+
+
+def test_netlist_without_the_top_fails(tmp_path):
+    with pytest.raises(BenchError, match="no subcircuit lioq_ldo"):
+        trim_bench.temperature_devices(write_netlist(tmp_path)[:1])
+
+
+def test_temperature_lines_offset_every_device_and_set_up_each_transistor_again():
+    devices = [("n.xdut.x1.nsg13_hv_nmos", "dta", "xdut.x1:sg13g2_hv_nmos_psp"), ("n.xdut.x2.nr1", "trise", None)]
+    assert trim_bench.temperature_lines(devices, -47.0) == [
+        "alter @n.xdut.x1.nsg13_hv_nmos[dta] = -47", "alter @n.xdut.x2.nr1[trise] = -47",
+        "altermod @xdut.x1:sg13g2_hv_nmos_psp[tr] = 27"]
+    assert trim_bench.temperature_lines(devices, 58.0)[1] == "alter @n.xdut.x2.nr1[trise] = 58"
 
 
 def test_readings_that_do_not_open_their_run_fail():
@@ -363,10 +431,11 @@ def test_pause_delays_the_point_after_the_readings():
     assert paused[2][0] == pytest.approx(plain[2][0] + trim_bench.TRIM_PAUSE_S)
 
 
-def test_trim_deck_pauses_after_the_readings_and_sources_each_run(monkeypatch):
+def test_trim_deck_pauses_after_the_readings_and_at_each_temperature(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VREF", "0.5")
     settings = trim_bench.OPTRAN_SETTINGS
-    lines = trim_bench.trim_deck_text(FIRST, REST, "header.spice", "cells.spice", [1, 0, 0], "case").splitlines()
+    devices = [("n.xdut.x1.nsg13_hv_nmos", "dta", "xdut.x1:sg13g2_hv_nmos_psp"), ("n.xdut.x2.nr1", "trise", None)]
+    lines = trim_bench.trim_deck_text(FIRST, REST, "header.spice", "cells.spice", [1], "case", devices).splitlines()
     ready = trim_bench.schedule(FIRST)[3]
     stop = lines.index(f"stop when time > {ready:.9g}")
     # the second try keeps the first one's stop, which it never reached
@@ -376,18 +445,20 @@ def test_trim_deck_pauses_after_the_readings_and_sources_each_run(monkeypatch):
     assert lines[end - 1].startswith("tran ")
     assert lines[end + 1].startswith("wrdata case_0_trim.txt")
     assert lines[end + 2].endswith("-m lioq.trim_bench resume case_plan.json")
-    assert lines[end + 3:end + 5] == ["source case_resume.cir", "wrdata case_0.txt " + " ".join(trim_bench.NODES)]
-    # each transient starts with its own setting
+    # at -20 and then at 85 C, each offset from the transient's 27 C
+    save = "save " + " ".join(trim_bench.NODES)
+    second = trim_bench.temperature_steps(trim_bench.trim_runs(FIRST, REST)[0], FIRST)[1][0]
+    assert lines[end + 3:] == [
+        "source case_resume.cir",
+        "alter @n.xdut.x1.nsg13_hv_nmos[dta] = -47", "alter @n.xdut.x2.nr1[trise] = -47",
+        "altermod @xdut.x1:sg13g2_hv_nmos_psp[tr] = 27", "delete all", save, f"stop when time > {second:.9g}", "resume",
+        "alter @n.xdut.x1.nsg13_hv_nmos[dta] = 58", "alter @n.xdut.x2.nr1[trise] = 58",
+        "altermod @xdut.x1:sg13g2_hv_nmos_psp[tr] = 27", "delete all", save, "resume",
+        "wrdata case_0.txt " + " ".join(trim_bench.NODES), ".endc", ".end", ""][:len(lines) - end - 3]
+    # one start from rest, and its second try
+    assert sum(line.startswith("tran ") for line in lines) == 2
     assert lines[stop - 10:stop - 7] == [f"option {settings[1][1]}", f"optran 0 0 0 {settings[1][0]}",
                                          "echo trim bench: run 0 with setting 1"]
-    for number, temp in ((1, -20.0), (2, 85.0)):
-        source = lines.index(f"source case_run{number}.cir")
-        assert f"option temp={temp}" in lines[source - 8:source]
-        assert f"optran 0 0 0 {settings[0][0]}" in lines[source - 9:source]
-        assert lines[source + 1].startswith("tran ") and lines[source + 2] == "if length(time) > 1"
-        assert lines.count(f"source case_run{number}.cir") == 2
-        end = lines.index("end", source)
-        assert lines[end + 1].startswith(f"wrdata case_{number}.txt")
     # before the step, the trimmed points hold the levels of code 0
     assert "trimmed" not in "\n".join(lines)
 
@@ -408,10 +479,10 @@ def test_resume_writes_each_run_at_the_code_that_the_readings_give(tmp_path):
     assert "echo trim bench: run 0 at code -2" in script
     pins = trim_bench.filled(trim_bench.run_schedule(trim_bench.trim_runs(FIRST, REST)[0], 0, FIRST)[2], -2)
     assert script[1:5] == [f"alter @vtrim{bit}[pwl] = {trim_bench.pwl(corners)}" for bit, corners in enumerate(pins)]
-    for number in (1, 2):
-        later = (tmp_path / f"case_run{number}.cir").read_text().splitlines()
-        assert later[0] == "*ng_script" and f"echo trim bench: run {number} at code -2" in later
-        assert not any(line.startswith(("option", "tran", "resume")) for line in later)
+    # the next pause, for the first change of temperature
+    step = trim_bench.temperature_steps(trim_bench.trim_runs(FIRST, REST)[0], FIRST)[0][0]
+    assert script[-4:] == ["delete all", "save " + " ".join(trim_bench.NODES), f"stop when time > {step:.9g}", "resume"]
+    assert sorted(path.name for path in tmp_path.glob("*.cir")) == ["case_resume.cir"]
 
 
 @pytest.mark.parametrize("change, message", [
@@ -462,7 +533,7 @@ def test_readings_not_reached_run_the_deck_again(monkeypatch):
     result, _ = trim_bench.trim_and_hold(FIRST, REST, "case")
     assert result.code == -2
     # the runs at -20 and 85 C did not run, so they keep the first setting
-    assert calls == [("case_0", [0, 0, 0]), ("case_1", [1, 0, 0])]
+    assert calls == [("case_0", [0]), ("case_1", [1])]
 
 
 def test_readings_that_both_settings_of_a_deck_missed_start_after_them(monkeypatch):
@@ -479,7 +550,7 @@ def test_readings_that_both_settings_of_a_deck_missed_start_after_them(monkeypat
 
     monkeypatch.setattr(trim_bench, "run_trim_deck", run_trim_deck)
     assert trim_bench.trim_and_hold(FIRST, REST, "case")[0].code == -2
-    assert calls == [[0, 0, 0], [2, 0, 0]]
+    assert calls == [[0], [2]]
 
 
 def test_points_after_the_trim_not_reached_run_again_with_the_next_setting(monkeypatch):
@@ -489,12 +560,12 @@ def test_points_after_the_trim_not_reached_run_again_with_the_next_setting(monke
         rerun.append((points, name, tried))
         return [line_vout(point) for point in points]
 
-    monkeypatch.setattr(trim_bench, "run_trim_deck", trim_deck(calls, cut={(1, 2): 3}))
+    # the transient ended inside its first point at 85 C, the tenth: header and three rows a point
+    monkeypatch.setattr(trim_bench, "run_trim_deck", trim_deck(calls, cut={(1, 0): 1 + 3 * 9 + 1}))
     monkeypatch.setattr(trim_bench, "simulate", simulate)
     _, values = trim_bench.trim_and_hold(FIRST, REST, "case")
-    # the run at 85 C ended inside its first point
-    assert rerun == [([(0, 3.3, 85.0), (-2, 3.3, 85.0), (-2, 1.6, 85.0), (0, 1.6, 85.0)], "case_rest",
-                      {27.0: 0, -20.0: 0, 85.0: 1})]
+    # 85 C starts from rest with the first setting, as 27 C has used up one
+    assert rerun == [([(0, 3.3, 85.0), (-2, 3.3, 85.0), (-2, 1.6, 85.0), (0, 1.6, 85.0)], "case_rest", {27.0: 1})]
     assert values[(-2, 1.6, 85.0)] == pytest.approx(line_vout((-2, 1.6, 85.0)))
 
 
