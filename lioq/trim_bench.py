@@ -38,7 +38,9 @@ MAX_STEP_S = 1e-6
 
 # The first point after a change of temperature inside the transient waits this
 # long. At fast sample 3, code 0 and 3.3 V, VOUT was 5.5 uV off 20 us after a step
-# from 27 to -20 C and read the fresh start's 1.2004427 V after 50 us.
+# from 27 to -20 C and read the 1.2004427 V of a start from rest at -20 C after
+# 50 us (a scratch deck on the netlists of the clean-clone run of commit 60491ec,
+# every leaf extracted).
 TEMP_SETTLE_S = 100e-6
 
 # Kit devices whose temperature an instance parameter offsets from the
@@ -52,6 +54,9 @@ TEMPERATURE_DEVICES = {"sg13_hv_nmos": ("n", "nsg13_hv_nmos", "dta", "sg13g2_hv_
 # and the trim pins must not move before it resumes with the code set.
 TRIM_PAUSE_S = 5e-6
 TRIMMED = "trimmed"
+
+# What ngspice prints where a resume finds no paused transient and runs the last again
+RESTART_NOTE = "Note: run starting"
 
 # Transient operating points from rest (step, stop, supply ramp) and the solver.
 # Each can stop with 'timestep too small' in some sample, most often inside the
@@ -478,17 +483,19 @@ def trim_deck_text(first, rest, header, netlist, settings, name, devices=()):
     nodes = " ".join(NODES)
     _, vin_corners, pin_corners, stop = run_schedule(points, 0, first)
     body = ["destroy all", f"option temp={points[0][2]}", *source_lines(vin_corners, filled(pin_corners, 0))]
-    transient = [f"tran 1u {stop:.9g} 0 {MAX_STEP_S:.9g}"]
-    # a stop that the first try never reached still stands for the second
+    pause = [f"stop when time > {schedule(first)[3]:.9g}", f"tran 1u {stop:.9g} 0 {MAX_STEP_S:.9g}"]
     lines = circuit_lines(header, netlist)
-    lines += attempt_lines(0, index, body + [f"stop when time > {schedule(first)[3]:.9g}"] + transient, body + transient)
+    lines += attempt_lines(0, index, body + pause, body + ["delete all", f"save {nodes}"] + pause)
     lines += [f"wrdata {name}_0_trim.txt {nodes}",
               f"shell {sys.executable} -m lioq.trim_bench resume {name}_plan.json", f"source {script_file(name, 0)}"]
+    # resume after a transient that has stopped runs it again from rest, so each
+    # step goes only where the transient is paused at its time
     steps = temperature_steps(points, first)
-    for step, (_, temp) in enumerate(steps):
-        lines += temperature_lines(devices, temp - points[0][2]) + ["delete all", f"save {nodes}"]
+    for step, (time, temp) in enumerate(steps):
+        lines += [f"if time[length(time) - 1] > {time:.9g}", *temperature_lines(devices, temp - points[0][2]),
+                  "delete all", f"save {nodes}"]
         lines += [f"stop when time > {steps[step + 1][0]:.9g}"] if step + 1 < len(steps) else []
-        lines += ["resume"]
+        lines += ["resume", "end"]
     lines += [f"wrdata {name}_0.txt {nodes}", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -565,6 +572,8 @@ def trim_and_hold(first, rest, name):
         attempt += 1
         starts = [tried[points[0][2]] for points in runs]
         texts, stepped, log = run_trim_deck(first, rest, deck, starts)
+        if RESTART_NOTE in log:
+            raise BenchError(f"{deck}: a transient started again from rest at a resume; see {deck}.log")
         *texts, paused = texts
         read = texts[0] or paused
         result, vouts = (None, None) if read is None else trim_code(

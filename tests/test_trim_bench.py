@@ -438,8 +438,6 @@ def test_trim_deck_pauses_after_the_readings_and_at_each_temperature(monkeypatch
     lines = trim_bench.trim_deck_text(FIRST, REST, "header.spice", "cells.spice", [1], "case", devices).splitlines()
     ready = trim_bench.schedule(FIRST)[3]
     stop = lines.index(f"stop when time > {ready:.9g}")
-    # the second try keeps the first one's stop, which it never reached
-    assert lines.count(f"stop when time > {ready:.9g}") == 1
     assert lines[stop + 1].startswith("tran ") and lines[stop + 2] == "if length(time) > 1"
     end = lines.index("end", stop)
     assert lines[end - 1].startswith("tran ")
@@ -447,14 +445,18 @@ def test_trim_deck_pauses_after_the_readings_and_at_each_temperature(monkeypatch
     assert lines[end + 2].endswith("-m lioq.trim_bench resume case_plan.json")
     # at -20 and then at 85 C, each offset from the transient's 27 C
     save = "save " + " ".join(trim_bench.NODES)
-    second = trim_bench.temperature_steps(trim_bench.trim_runs(FIRST, REST)[0], FIRST)[1][0]
+    first_step, second = [time for time, _ in trim_bench.temperature_steps(trim_bench.trim_runs(FIRST, REST)[0], FIRST)]
     assert lines[end + 3:] == [
-        "source case_resume.cir",
+        "source case_resume.cir", f"if time[length(time) - 1] > {first_step:.9g}",
         "alter @n.xdut.x1.nsg13_hv_nmos[dta] = -47", "alter @n.xdut.x2.nr1[trise] = -47",
         "altermod @xdut.x1:sg13g2_hv_nmos_psp[tr] = 27", "delete all", save, f"stop when time > {second:.9g}", "resume",
+        "end", f"if time[length(time) - 1] > {second:.9g}",
         "alter @n.xdut.x1.nsg13_hv_nmos[dta] = 58", "alter @n.xdut.x2.nr1[trise] = 58",
-        "altermod @xdut.x1:sg13g2_hv_nmos_psp[tr] = 27", "delete all", save, "resume",
-        "wrdata case_0.txt " + " ".join(trim_bench.NODES), ".endc", ".end", ""][:len(lines) - end - 3]
+        "altermod @xdut.x1:sg13g2_hv_nmos_psp[tr] = 27", "delete all", save, "resume", "end",
+        "wrdata case_0.txt " + " ".join(trim_bench.NODES), ".endc", ".end"]
+    # the second try sets its own stop, with the save list that delete takes
+    retry = lines[lines.index("else"):end]
+    assert retry[-4:] == ["delete all", save, f"stop when time > {ready:.9g}", lines[end - 1]]
     # one start from rest, and its second try
     assert sum(line.startswith("tran ") for line in lines) == 2
     assert lines[stop - 10:stop - 7] == [f"option {settings[1][1]}", f"optran 0 0 0 {settings[1][0]}",
@@ -577,6 +579,16 @@ def test_points_after_the_trim_not_reached_run_again_with_the_next_setting(monke
 def test_trim_step_that_did_not_hold_fails(monkeypatch, options, message):
     monkeypatch.setattr(trim_bench, "run_trim_deck", trim_deck([], **options))
     with pytest.raises(BenchError, match=message):
+        trim_bench.trim_and_hold(FIRST, REST, "case")
+
+
+def test_transient_run_again_from_rest_at_a_resume_fails(monkeypatch):
+    def run_trim_deck(first, rest, name, settings):
+        texts, code, log = trim_deck([])(first, rest, name, settings)
+        return texts, code, log + "\n" + trim_bench.RESTART_NOTE
+
+    monkeypatch.setattr(trim_bench, "run_trim_deck", run_trim_deck)
+    with pytest.raises(BenchError, match="started again from rest"):
         trim_bench.trim_and_hold(FIRST, REST, "case")
 
 
