@@ -36,26 +36,49 @@ VIN_EDGE_S = 20e-6
 VIN_SETTLE_S = 80e-6
 MAX_STEP_S = 1e-6
 
+# The first point after a change of temperature inside the transient waits this
+# long. At fast sample 3, code 0 and 3.3 V, VOUT was 5.5 uV off 20 us after a step
+# from 27 to -20 C and read the 1.2004427 V of a start from rest at -20 C after
+# 50 us (a scratch deck on the netlists of the clean-clone run of commit 60491ec,
+# every leaf extracted).
+TEMP_SETTLE_S = 100e-6
+
+# Kit devices whose temperature an instance parameter offsets from the
+# simulator's: the subcircuit, its device inside, and the parameter
+TEMPERATURE_DEVICES = {"sg13_hv_nmos": ("n", "nsg13_hv_nmos", "dta", "sg13g2_hv_nmos_psp"),
+                       "sg13_hv_pmos": ("n", "nsg13_hv_pmos", "dta", "sg13g2_hv_pmos_psp"),
+                       "rhigh": ("n", "nr1", "trise", None)}
+
 # The first point at the trimmed code waits this long after the two readings. The
 # transient pauses at the first time point past the readings, up to a step later,
 # and the trim pins must not move before it resumes with the code set.
 TRIM_PAUSE_S = 5e-6
 TRIMMED = "trimmed"
 
-# Transient operating points from rest (step, stop, supply ramp) and the solver,
-# tried in turn. Each can stop with 'timestep too small' in some sample. The
-# points that a transient did not reach are run again with the next. The first
-# two stop once the start-up is over, and the transient settles the rest in its
-# longer steps. With bias_gen and enable drawn the first stopped at 85 C in most
-# samples; the second, with 50 ns steps, then ran such a sample's two runs in 55 s
-# against 72 s with 100 ns steps over 150 us, and read VOUT within 22 uV of them
-# after the first 100 us (tt sample 1). Both solve with KLU, the configuration's
-# solver, which stopped at the start more often than Sparse 1.3, so the later
-# settings are the Sparse 1.3 ones that ran every sample of every corner in the
-# clean-clone run of commit 4c2044a. Newton stays at the configuration's reltol of
-# 1e-4: at 1e-3 an untrimmed run took 3,453 iterations against 5,478 (tt sample 2),
-# but at fast the first settings failed more often, and the 20 samples took as
-# long as before.
+# What ngspice prints where a resume finds no paused transient and runs the last again
+RESTART_NOTE = "Note: run starting"
+
+# Transient operating points from rest (step, stop, supply ramp) and the solver.
+# Each can stop with 'timestep too small' in some sample, most often inside the
+# transient operating point, once every node has turned to NaN (at fast sample 8,
+# 27 C, the first setting stopped so after 2.9 s and 2,473 iterations). A
+# transient whose operating point failed tries the next setting at once in the
+# same deck, which spares a new ngspice run and its parse of the kit's models
+# (0.7 s). The trim bench starts from rest once a sample, at 27 C, and steps the
+# temperature inside that transient, where every start at -20 and 85 C had been
+# another try of these settings (at fast, 7 of the 28 such starts with the first
+# setting stopped in the clean-clone run of commit 60491ec). Points that a
+# transient did not reach run again from rest, each temperature from its next
+# setting. The first two settings stop once the start-up is over, and the
+# transient settles the rest in its longer steps. The second, with 50 ns steps,
+# ran a sample's two runs in 55 s against 72 s with 100 ns steps over 150 us, and
+# read VOUT within 22 uV of them after the first 100 us (tt sample 1). Both solve
+# with KLU, the configuration's solver, which stopped at the start more often than
+# Sparse 1.3, so the later settings are the Sparse 1.3 ones that ran every sample
+# of every corner in the clean-clone run of commit 4c2044a. Newton stays at the
+# configuration's reltol of 1e-4: at 1e-3 an untrimmed run took 3,453 iterations
+# against 5,478 (tt sample 2), but at fast the first settings failed more often,
+# and the 20 samples took as long as before.
 OPTRAN_SETTINGS = (("200n 50u 0", "klu"), ("50n 50u 0", "klu"), ("200n 50u 0", "sparse"), ("100n 150u 0", "sparse"),
                    ("50n 150u 0", "sparse"), ("100n 150u 10u", "sparse"), ("20n 100u 0", "sparse"))
 
@@ -122,25 +145,27 @@ def schedule(points, pause_at=None):
     The first point is read START_SETTLE_S after the transient operating point.
     Each later point begins with its edges, which start together, and is read
     once the slower of them has settled. The point pause_at begins TRIM_PAUSE_S
-    after the one before it ends.
+    after the one before it ends, and so does a point at another temperature than
+    the one before it, which is read TEMP_SETTLE_S after that at the earliest.
     """
     windows = []
     vin_corners = [(0.0, points[0][1])]
     pin_corners = [[(0.0, level)] for level in pin_levels(points[0][0])]
     time = START_SETTLE_S
-    for number, (code, vin, _) in enumerate(points):
-        if number == pause_at:
+    for number, (code, vin, temp) in enumerate(points):
+        moved = number and temp != points[number - 1][2]
+        if number == pause_at or moved:
             time += TRIM_PAUSE_S
         if number:
             last_code, last_vin, _ = points[number - 1]
-            wait = 0.0
+            wait = TEMP_SETTLE_S if moved else 0.0
             for corners, old, new in zip(pin_corners, pin_levels(last_code), pin_levels(code)):
                 if old != new:
                     corners += [(time, old), (time + CODE_EDGE_S, new)]
-                    wait = CODE_EDGE_S + CODE_SETTLE_S
+                    wait = max(wait, CODE_EDGE_S + CODE_SETTLE_S)
             if vin != last_vin:
                 vin_corners += [(time, last_vin), (time + VIN_EDGE_S, vin)]
-                wait = VIN_EDGE_S + VIN_SETTLE_S
+                wait = max(wait, VIN_EDGE_S + VIN_SETTLE_S)
             time += wait
         windows.append((time, time + WINDOW_S, time + 2 * WINDOW_S))
         time += 2 * WINDOW_S
@@ -189,68 +214,112 @@ def source_lines(vin_corners, pin_corners):
             + [f"alter @vtrim{bit}[pwl] = {pwl(corners)}" for bit, corners in enumerate(pin_corners)])
 
 
-def run_lines(points, data):
+def start_lines(optran):
+    """The solver and the transient operating point of the next transient."""
+    return [f"option {optran[1]}", f"optran 0 0 0 {optran[0]}"]
+
+
+def setting_used(number, index):
+    """The line that a deck echoes as run number starts with the setting numbered index."""
+    return f"trim bench: run {number} with setting {index}"
+
+
+def last_setting(log, number):
+    """The last setting that run number started with, from a deck's log; None if it never started."""
+    found = [int(line.rsplit(" ", 1)[1]) for line in log.splitlines()
+             if line.startswith(f"trim bench: run {number} with setting ")]
+    return max(found) if found else None
+
+
+def attempt_lines(number, index, body, again=None):
+    """Run number's transient with the setting numbered index, and with the next if its operating point failed.
+
+    A transient whose operating point failed leaves a plot without time points,
+    and the deck then runs the transient again with the next setting (again in
+    place of body, if given). A transient that stops later keeps what it wrote.
+    """
+    lines = [*start_lines(OPTRAN_SETTINGS[index]), f"echo {setting_used(number, index)}", *body]
+    if index + 1 < len(OPTRAN_SETTINGS):
+        lines += ["if length(time) > 1", "else", *start_lines(OPTRAN_SETTINGS[index + 1]),
+                  f"echo {setting_used(number, index + 1)}", *(body if again is None else again), "end"]
+    return lines
+
+
+def run_lines(points, data, index=0, number=0):
     """One transient for a run of points at one temperature, its nodes written to DATA."""
     _, vin_corners, pin_corners, stop = schedule(points)
     # no plot of an earlier run is left to write, so a run whose operating
     # point fails writes no data rather than the last run's
-    return (["destroy all", f"option temp={points[0][2]}"] + source_lines(vin_corners, pin_corners)
-            + [f"tran 1u {stop:.9g} 0 {MAX_STEP_S:.9g}", f"wrdata {data} " + " ".join(NODES)])
+    body = (["destroy all", f"option temp={points[0][2]}"] + source_lines(vin_corners, pin_corners)
+            + [f"tran 1u {stop:.9g} 0 {MAX_STEP_S:.9g}"])
+    return attempt_lines(number, index, body) + [f"wrdata {data} " + " ".join(NODES)]
 
 
-def deck_text(runs, header, netlist, optran=OPTRAN_SETTINGS[0], data="data"):
-    """One deck with a transient for each run of points; run k writes its nodes to DATA_k.txt."""
-    lines = circuit_lines(header, netlist) + [f"option {optran[1]}", f"optran 0 0 0 {optran[0]}"]
-    for number, points in enumerate(runs):
-        lines += run_lines(points, f"{data}_{number}.txt")
+def deck_text(runs, header, netlist, settings=None, data="data"):
+    """One deck with a transient for each run of points, each from its own setting; run k writes DATA_k.txt."""
+    settings = settings or [0] * len(runs)
+    lines = circuit_lines(header, netlist)
+    for number, (points, index) in enumerate(zip(runs, settings)):
+        lines += run_lines(points, f"{data}_{number}.txt", index, number)
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def run_deck(runs, name, optran):
-    """One ngspice run of groups of points: the text that each run wrote, None where it wrote nothing."""
+def run_deck(runs, name, settings):
+    """One ngspice run of groups of points: the text that each run wrote (None where it wrote nothing), and the log."""
     folder = Path(setting("DIR"))
     files = [folder / f"{name}_{number}.txt" for number in range(len(runs))]
     for path in files:
         path.unlink(missing_ok=True)
     deck = folder / f"{name}.sp"
-    deck.write_text(deck_text(runs, setting("HEADER"), setting("NETLIST"), optran, name))
+    deck.write_text(deck_text(runs, setting("HEADER"), setting("NETLIST"), settings, name))
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    return [path.read_text() if path.exists() else None for path in files]
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    return [path.read_text() if path.exists() else None for path in files], log
 
 
-def simulate(points, name, start=0):
+def tried_after(log, number, index):
+    """How many settings run number has tried, once a deck that started it from index has run."""
+    last = last_setting(log, number)
+    return index + 1 if last is None else last + 1
+
+
+def simulate(points, name, tried=None):
     """VOUT at each (code, vin, temp) point, judged as settled and regulating.
 
     The points of each temperature are one transient from rest, stepped from point
-    to point, and every temperature is a transient of the same deck. The points
-    that a transient did not reach, because it stopped early, are run again with
-    the next operating-point setting, from the setting numbered start. A point
-    that was read is judged as read, so one that does not regulate fails the bench
-    rather than being run again.
+    to point, and every temperature is a transient of the same deck. Each
+    temperature goes through OPTRAN_SETTINGS on its own, from the first that it
+    has not tried (tried maps a temperature to that count): the points that a
+    transient did not reach, because it stopped early, are run again from that
+    temperature's next setting, and the other temperatures keep theirs. A point
+    that was read is judged as read, so one that does not regulate fails the
+    bench rather than being run again.
     """
+    settings = dict(tried or {})
     done = {}
     pending = list(range(len(points)))
-    for attempt, optran in enumerate(OPTRAN_SETTINGS):
-        if not pending:
-            break
-        if attempt < start:
-            continue
+    attempt = 0
+    while pending:
         grouped = [[pending[index] for index in group] for group in groups([points[index] for index in pending])]
         runs = [[points[index] for index in group] for group in grouped]
+        starts = [settings.get(run[0][2], 0) for run in runs]
+        for group, start in zip(grouped, starts):
+            if start >= len(OPTRAN_SETTINGS):
+                raise BenchError(f"ngspice failed in {name} at point {group[0]} with every operating-point setting; "
+                                 f"see {name}_*.log")
         deck = f"{name}_{attempt}"
-        for number, (group, text) in enumerate(zip(grouped, run_deck(runs, deck, optran))):
-            if text is None:
-                continue
-            windows = schedule(runs[number])[0]
-            for index, values in zip(group, readings(text, windows, f"{deck}_{number}.txt")):
-                if values is not None:
-                    done[index] = values
+        attempt += 1
+        texts, log = run_deck(runs, deck, starts)
+        for number, (group, run, start, text) in enumerate(zip(grouped, runs, starts, texts)):
+            values = readings(text, schedule(run)[0], f"{deck}_{number}.txt") if text is not None else [None] * len(run)
+            for index, value in zip(group, values):
+                if value is not None:
+                    done[index] = value
+            if any(value is None for value in values):
+                settings[run[0][2]] = tried_after(log, number, start)
         pending = [index for index in pending if index not in done]
-    if pending:
-        raise BenchError(f"ngspice failed in {name} at point {pending[0]} with every operating-point setting; "
-                         f"see {name}_*.log")
     return [judge(done[index], points[index], f"{name} point {index}") for index in range(len(points))]
 
 
@@ -265,12 +334,100 @@ def unique(points):
 
 
 def trim_runs(first, rest):
-    """The runs of a trim deck, one per temperature, the readings first; TRIMMED stands for the code to come."""
+    """The run of a trim deck, the readings first; TRIMMED stands for the code to come.
+
+    Every temperature is one stretch of the same transient, in the order of
+    groups(). A stretch that ends at the supply and code where the one before it
+    ended runs backwards, so that the temperature moves alone.
+    """
     points = unique(list(first) + list(rest))
-    runs = [[points[index] for index in group] for group in groups(points)]
-    if runs[0][:len(first)] != list(first):
+    stretches = [[points[index] for index in group] for group in groups(points)]
+    if stretches[0][:len(first)] != list(first):
         raise BenchError("the trim readings must open the transient at the trim's own temperature and supply")
-    return runs
+    run = list(stretches[0])
+    for stretch in stretches[1:]:
+        if stretch[-1][:2] == run[-1][:2]:
+            stretch = stretch[::-1]
+        run += stretch
+    return [run]
+
+
+def temperature_steps(points, first):
+    """(time, temperature) of each change of temperature in a trim deck's run, at the end of the point before it."""
+    windows = run_schedule(points, 0, first)[0]
+    return [(windows[number - 1][2], points[number][2]) for number in range(1, len(points))
+            if points[number][2] != points[number - 1][2]]
+
+
+def netlist_files(path, seen=None):
+    """A netlist and the files that it includes, in order."""
+    seen = [] if seen is None else seen
+    path = Path(path)
+    seen.append(path)
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            included = path.parent / words[1].strip('"')
+            if included not in seen:
+                netlist_files(included, seen)
+    return seen
+
+
+def temperature_devices(paths, top="lioq_ldo", path="xdut"):
+    """Each kit device of the top as (device, parameter, model), from the subcircuits of paths.
+
+    The model is the device's own copy of its model card, None where it needs none.
+    """
+    cells, name = {}, None
+    for file in paths:
+        lines = []
+        for line in Path(file).read_text().splitlines():
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            else:
+                lines.append(line)
+        for line in lines:
+            words = line.split()
+            if not words:
+                continue
+            key = words[0].lower()
+            if key == ".subckt":
+                name = words[1].lower()
+                cells[name] = []
+            elif key == ".ends":
+                name = None
+            elif name is not None and key.startswith("x"):
+                nets = [word for word in words[1:] if "=" not in word]
+                if not nets:
+                    raise BenchError(f"{file}: no subcircuit in {line.strip()!r}")
+                cells[name].append((key, nets[-1].lower()))
+    if top not in cells:
+        raise BenchError(f"no subcircuit {top} in {', '.join(str(file) for file in paths)}")
+
+    def walk(cell, prefix):
+        for instance, child in cells[cell]:
+            if child in TEMPERATURE_DEVICES:
+                kind, inner, parameter, model = TEMPERATURE_DEVICES[child]
+                yield (f"{kind}.{prefix}.{instance}.{inner}", parameter,
+                       None if model is None else f"{prefix}.{instance}:{model}")
+            elif child in cells:
+                yield from walk(child, f"{prefix}.{instance}")
+            elif child != "cap_cmim":
+                raise BenchError(f"subcircuit {child} of {cell} is neither a kit device nor defined")
+
+    return list(walk(top, path))
+
+
+def temperature_lines(devices, offset):
+    """Every kit device set offset kelvin from the simulator's temperature, in a paused transient.
+
+    The PSP transistors take a changed dta only once their model is set up again,
+    and an altermod of any of its parameters does that. The capacitors' own
+    temperature coefficients (TC1 of 3.6 ppm/K) are left, as no point reads a
+    capacitance.
+    """
+    lines = [f"alter @{device}[{parameter}] = {offset:.9g}" for device, parameter, _ in devices]
+    return lines + [f"altermod @{model}[tr] = 27" for _, _, model in devices if model is not None]
 
 
 def resolved(point, code):
@@ -292,8 +449,8 @@ def trim_code(text, first, name):
 
 
 def script_file(name, number):
-    """The script that the step writes for run number of a trim deck: run 0 resumes, the others start."""
-    return f"{name}_resume.cir" if number == 0 else f"{name}_run{number}.cir"
+    """The script that the step writes for run number of a trim deck, which resumes it."""
+    return f"{name}_resume.cir"
 
 
 def pins_set(number, code):
@@ -307,33 +464,39 @@ def trim_files(name, count):
             + [script_file(name, number) for number in range(count)] + [f"{name}_code.txt"])
 
 
-def trim_deck_text(first, rest, header, netlist, optran, name):
+def trim_deck_text(first, rest, header, netlist, settings, name, devices=()):
     """A deck that trims inside its transient at the trim's temperature, then holds the code over the others.
 
     The transient pauses once the two readings are in. ngspice then runs the step
     below (resume), which picks the code with the production trim and writes the
-    trim pins' sources for the rest of this transient and for the runs at the other
-    temperatures. Every schedule is fixed before the code is known, with the trim
-    pins' corners in place and only their levels left to set: a source altered to
-    new corners at the pause stopped the resumed transient with 'Timestep too
-    small', where the same corners with new levels ran as the transient without a
-    pause (tt sample 2).
+    trim pins' sources for the rest of the transient. Every schedule is fixed
+    before the code is known, with the trim pins' corners in place and only their
+    levels left to set: a source altered to new corners at the pause stopped the
+    resumed transient with 'Timestep too small', where the same corners with new
+    levels ran as the transient without a pause (tt sample 2). The transient then
+    pauses at each change of temperature, where every kit device in devices is
+    offset from the transient's own temperature, which stays the trim's: an
+    option temp at a pause does not take.
     """
-    runs = trim_runs(first, rest)
+    points, = trim_runs(first, rest)
+    index, = settings
     nodes = " ".join(NODES)
-    lines = circuit_lines(header, netlist) + [f"option {optran[1]}", f"optran 0 0 0 {optran[0]}"]
-    for number, points in enumerate(runs):
-        _, vin_corners, pin_corners, stop = run_schedule(points, number, first)
-        lines += ["destroy all", f"option temp={points[0][2]}", *source_lines(vin_corners, filled(pin_corners, 0))]
-        if number == 0:
-            lines += [f"stop when time > {schedule(first)[3]:.9g}", f"tran 1u {stop:.9g} 0 {MAX_STEP_S:.9g}",
-                      f"wrdata {name}_0_trim.txt {nodes}",
-                      f"shell {sys.executable} -m lioq.trim_bench resume {name}_plan.json", f"source {script_file(name, 0)}"]
-        else:
-            # the options of a run are given here: an option in a sourced script did not take
-            lines += [f"source {script_file(name, number)}", f"tran 1u {stop:.9g} 0 {MAX_STEP_S:.9g}"]
-        lines += [f"wrdata {name}_{number}.txt {nodes}"]
-    lines += [".endc", ".end", ""]
+    _, vin_corners, pin_corners, stop = run_schedule(points, 0, first)
+    body = ["destroy all", f"option temp={points[0][2]}", *source_lines(vin_corners, filled(pin_corners, 0))]
+    pause = [f"stop when time > {schedule(first)[3]:.9g}", f"tran 1u {stop:.9g} 0 {MAX_STEP_S:.9g}"]
+    lines = circuit_lines(header, netlist)
+    lines += attempt_lines(0, index, body + pause, body + ["delete all", f"save {nodes}"] + pause)
+    lines += [f"wrdata {name}_0_trim.txt {nodes}",
+              f"shell {sys.executable} -m lioq.trim_bench resume {name}_plan.json", f"source {script_file(name, 0)}"]
+    # resume after a transient that has stopped runs it again from rest, so each
+    # step goes only where the transient is paused at its time
+    steps = temperature_steps(points, first)
+    for step, (time, temp) in enumerate(steps):
+        lines += [f"if time[length(time) - 1] > {time:.9g}", *temperature_lines(devices, temp - points[0][2]),
+                  "delete all", f"save {nodes}"]
+        lines += [f"stop when time > {steps[step + 1][0]:.9g}"] if step + 1 < len(steps) else []
+        lines += ["resume", "end"]
+    lines += [f"wrdata {name}_0.txt {nodes}", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -351,19 +514,18 @@ def resume(plan_path):
     result, _ = trim_code(data.read_text(), first, data.name)
     if result is None:
         raise BenchError(f"{data.name} ends before the trim readings")
-    runs = trim_runs(first, rest)
-    for number, points in enumerate(runs):
-        pins = filled(run_schedule(points, number, first)[2], result.code)
-        script = ["*ng_script"] + [f"alter @vtrim{bit}[pwl] = {pwl(corners)}" for bit, corners in enumerate(pins)]
-        script += [f"echo {pins_set(number, result.code)}"]
-        if number == 0:
-            # delete takes the pause's stop and the save list, so the save is given again
-            script += ["delete all", "save " + " ".join(NODES), "resume"]
-        (folder / script_file(name, number)).write_text("\n".join(script) + "\n")
+    points, = trim_runs(first, rest)
+    pins = filled(run_schedule(points, 0, first)[2], result.code)
+    script = ["*ng_script"] + [f"alter @vtrim{bit}[pwl] = {pwl(corners)}" for bit, corners in enumerate(pins)]
+    # delete takes the pause's stop and the save list, so the save is given again, and the next pause
+    steps = temperature_steps(points, first)
+    script += [f"echo {pins_set(0, result.code)}", "delete all", "save " + " ".join(NODES)]
+    script += [f"stop when time > {steps[0][0]:.9g}"] if steps else []
+    (folder / script_file(name, 0)).write_text("\n".join(script + ["resume"]) + "\n")
     (folder / f"{name}_code.txt").write_text(f"{result.code}\n")
 
 
-def run_trim_deck(first, rest, name, optran):
+def run_trim_deck(first, rest, name, settings):
     """One ngspice run of a trim deck: the text that each run wrote and then what run 0 wrote at its pause (None
     where nothing was written), the code that its step set (None if the step did not finish), and the log.
 
@@ -376,7 +538,8 @@ def run_trim_deck(first, rest, name, optran):
         (folder / file).unlink(missing_ok=True)
     (folder / f"{name}_plan.json").write_text(json.dumps({"name": name, "first": first, "rest": rest}))
     deck = folder / f"{name}.sp"
-    deck.write_text(trim_deck_text(first, rest, setting("HEADER"), setting("NETLIST"), optran, name))
+    devices = temperature_devices(netlist_files(setting("NETLIST")) + netlist_files(ROOT / "cells" / "lioq_ldo.spice"))
+    deck.write_text(trim_deck_text(first, rest, setting("HEADER"), setting("NETLIST"), settings, name, devices))
     environment = dict(os.environ, PYTHONPATH=os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")])))
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, env=environment)
     log = done.stdout + done.stderr
@@ -391,21 +554,32 @@ def trim_and_hold(first, rest, name):
     """The trim from the two readings of first, and VOUT at every point of first and rest, by point.
 
     The points of rest whose code is TRIMMED take the code that the trim picks.
-    The readings and the points at the trim's own temperature are one transient,
-    which the deck's step trims while it is paused, so the trim costs no start of
-    its own. A transient that stops before the readings runs again whole with the
-    next operating-point setting; the points that one stopped before, once the
-    code is known, run again as simulate() runs them.
+    Every point is in one transient from rest at the trim's temperature, which the
+    deck's step trims while it is paused, so the trim costs no start of its own,
+    and which moves to each other temperature at a pause of its own. A transient
+    whose operating point failed tries the next setting of OPTRAN_SETTINGS in the
+    deck, and one that stops before the readings runs the deck again from the
+    first setting untried. The points that the transient stopped before, once the
+    code is known, run again from rest as simulate() runs them, one transient per
+    temperature.
     """
-    for attempt, optran in enumerate(OPTRAN_SETTINGS):
+    runs = trim_runs(first, rest)
+    tried = {points[0][2]: 0 for points in runs}
+    readings_temp = first[0][2]
+    attempt = 0
+    while tried[readings_temp] < len(OPTRAN_SETTINGS):
         deck = f"{name}_{attempt}"
-        texts, stepped, log = run_trim_deck(first, rest, deck, optran)
+        attempt += 1
+        starts = [tried[points[0][2]] for points in runs]
+        texts, stepped, log = run_trim_deck(first, rest, deck, starts)
+        if RESTART_NOTE in log:
+            raise BenchError(f"{deck}: a transient started again from rest at a resume; see {deck}.log")
         *texts, paused = texts
         read = texts[0] or paused
-        if read is None:
-            continue
-        result, vouts = trim_code(read, first, f"{deck}_0.txt" if texts[0] else f"{deck}_0_trim.txt")
+        result, vouts = (None, None) if read is None else trim_code(
+            read, first, f"{deck}_0.txt" if texts[0] else f"{deck}_0_trim.txt")
         if result is None:
+            tried[readings_temp] = tried_after(log, 0, starts[0])
             continue
         if stepped is None:
             raise BenchError(f"{deck}: the trim step in the transient did not finish; see {deck}.log")
@@ -413,21 +587,26 @@ def trim_and_hold(first, rest, name):
             raise BenchError(f"{deck}: the trim step in the transient set code {stepped.strip()}, "
                              f"where the readings give {result.code}")
         values = dict(zip(first, vouts))
-        runs = trim_runs(first, rest)
         for number, (points, text) in enumerate(zip(runs, texts)):
             if text is None:
+                tried[points[0][2]] = tried_after(log, number, starts[number])
                 continue
             if pins_set(number, result.code) not in log:
                 raise BenchError(f"{deck}: run {number} wrote data without its trim pins set; see {deck}.log")
             windows = run_schedule(points, number, first)[0]
+            read_all = True
             for index, (point, value) in enumerate(zip(points, readings(text, windows, f"{deck}_{number}.txt"))):
                 point = resolved(point, result.code)
-                if value is not None and point not in values:
+                if value is None:
+                    read_all = False
+                elif point not in values:
                     values[point] = judge(value, point, f"{deck} run {number} point {index}")
+            if not read_all:
+                tried[points[0][2]] = tried_after(log, number, starts[number])
         pending = unique(resolved(point, result.code) for points in runs for point in points)
         pending = [point for point in pending if point not in values]
         if pending:
-            values.update(zip(pending, simulate(pending, f"{name}_rest", start=attempt + 1)))
+            values.update(zip(pending, simulate(pending, f"{name}_rest", tried)))
         return result, values
     raise BenchError(f"ngspice failed in {name} before the trim readings with every operating-point setting; "
                      f"see {name}_*.log")
