@@ -8,6 +8,10 @@ rin vsup vin 1
 .control
 * Steps of up to 500 ns: the settled current reads within 0.01 nA of 20 ns steps
 * at tt (200 ns steps, and 500 ns within 1 pA of those), for under a fifth of the CPU time.
+* The truncation-error factor is 20 in place of ngspice's 7: the current read within
+* 0.03 nA at each corner in 13 to 16 % fewer Newton iterations (copies of the run
+* folders of the clean-clone run of commit 60491ec).
+option trtol=20
 tran 20n 300u 0 500n
 
 * window after ten time constants of the pull-down gate
