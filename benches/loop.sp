@@ -66,10 +66,10 @@ bload vout 0 i = tanh(max(v(vout), 0)/0.1)*(iload + istep*(uramp(time - step_at)
 * The operating point comes from a 150 us transient from rest, because the
 * self-biased loop has a dead state that plain Newton steps can land on. At
 * slow the pull-down gate needs more than 100 us to come within 10 mV of its
-* bias. Its steps are 200 ns. Before the enable cell's inner nodes started at
-* their on-state levels (the .ic lines above), 200 and 100 ns steps stopped with
+* bias. Its steps are 200 ns. Before the inner nodes of the drawn enable chains
+* started at VIN (the second .ic above), 200 and 100 ns steps stopped with
 * 'Timestep too small' at tt, no load, 0 pF and 1.6 V, and 200 ns steps ran into
-* NaN at 3.3 V, so the bench took 50 ns. From the on state 200 ns ran every point
+* NaN at 3.3 V, so the bench took 50 ns. With those nodes set 200 ns ran every point
 * of every corner with every margin within 0.011 deg of 50 ns steps, in half the
 * Newton iterations, where 500 ns stopped at fast, no load, 0 pF, 3.3 V (signoff
 * sim of this bench at each corner against the clean-clone run of commit 60491ec,
@@ -148,9 +148,10 @@ let step_stop = 20n + 8/f_fast
 set step_max = "$&step_max"
 set step_stop = "$&step_stop"
 * The step's own operating point is solved with trapezoidal steps, like the step,
-* in 200 ns steps. At reltol 1e-6, before the enable cell started on, 200 ns had
-* stopped with 'Timestep too small' at four fast points and the bench took 100 ns.
-* From the on state 200 ns ran every point and read every ring within 0.014 % of
+* in 200 ns steps. On an earlier netlist at reltol 1e-6, 200 ns had stopped with
+* 'Timestep too small' at three or four fast points and the bench took 100 ns.
+* On the drawn leaves, with the enable chains' inner nodes set and the
+* configuration's reltol, 200 ns ran every point and read every ring within 0.014 % of
 * 100 ns (signoff sim of this bench at each corner against the clean-clone run of
 * commit 60491ec). The step and its operating point keep the configuration's reltol
 * of 1e-4: at 1e-6 the ring at slow, no load, 0 pF, 3.3 V read 23.57 % against

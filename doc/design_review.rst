@@ -357,7 +357,7 @@ clean-clone run of commit c946a4d shows each.
      - medium
      - Speed V2's pull-down without lowering I_th.
      - load_step and loop at slow; second_stage's own row
-     - Built. Larger copy and mirror ratios with N raised alike stopped near 217 mV whatever the ratio, and 1:4 with N = 200 rang at 27.7 % with no load. Instead half of the 4 pF Miller capacitor now hangs off V2 through XRz (rhigh, 1u by 5u, 10.5 kohm at slow), so V2 runs ahead of that half on the edge and MP wakes sooner, with the copy, the mirror and N unchanged. I_th at slow in the regulator reads 179.5 uA at 1.6 V and 148.2 uA at 3.3 V (a scratch copy of the slow load_step deck with the load ramped from 0 to 0.6 mA, MSP current where MP carries a tenth), against 179.4 uA before. The rows ``load_undershoot_margin`` (regulator) and ``macro_load_undershoot_margin`` (extracted macro) hold the undershoot to 225 mV at every corner; the clean-clone run of commit c946a4d reads 212.2 and MACRO_212.2 mV at slow, the ring at most 20.5 % (row now at most 22.5 %) and the all-loop margin at least 51.5 deg (``doc/notes/load-step-slow.md``, ``doc/notes/loop-damping.md``).
+     - Built. Larger copy and mirror ratios with N raised alike stopped near 217 mV whatever the ratio, and 1:4 with N = 200 rang at 27.7 % with no load. Instead half of the 4 pF Miller capacitor now hangs off V2 through XRz (rhigh, 1u by 5u, 10.5 kohm at slow), so V2 runs ahead of that half on the edge and MP wakes sooner, with the copy, the mirror and N unchanged. I_th at slow in the regulator reads 179.5 uA at 1.6 V and 148.2 uA at 3.3 V (a scratch copy of the slow load_step deck with the load ramped from 0 to 0.6 mA, MSP current where MP carries a tenth), against 179.4 uA before. The rows ``load_undershoot_margin`` (regulator) and ``macro_load_undershoot_margin`` (extracted macro) hold the undershoot to 225 mV at every corner; the clean-clone run of commit c946a4d reads 212.2 and 215.2 mV at slow, the ring at most 20.5 % (row now at most 22.5 %) and the all-loop margin at least 51.5 deg (``doc/notes/load-step-slow.md``, ``doc/notes/loop-damping.md``).
    * - R44
      - The line transient's peak was put on MP's drain junction, which explains about 6 mV of the 124 mV rise.
      - medium
@@ -375,7 +375,7 @@ clean-clone run of commit c946a4d shows each.
      - medium
      - Cut the starts from rest, never rows or samples; each new bench pays for its CPU time.
      - ``.ci/run`` prints each configuration's CPU time, within 10,000 CPU-s in all
-     - Built. The failure was repeated on the drawn regulator and is in ``doc/notes/op-convergence.md`` (KLU and Sparse 1.3, singular matrix at joints inside bias_gen's rhigh strings, the fallback at VOUT -70 uV and 6 uA). The CPU cuts are in ``doc/notes/cpu-time.md``. The clean-clone ``.ci/run`` of commit b04dbe5 printed 7,464 CPU-s, 6,707 of them in the regulator's configuration (8,694 and 7,984 in the run of commit de8c9b4, the same design). With the EN edge bench and the margin work, the clean-clone run of commit c946a4d printed 9,458 CPU-s, 8,939 of them in the regulator's configuration.
+     - Built. The failure was repeated on the drawn regulator and is in ``doc/notes/op-convergence.md`` (KLU and Sparse 1.3, singular matrix at joints inside bias_gen's rhigh strings, the fallback at VOUT -70 uV and 6 uA). The CPU cuts are in ``doc/notes/cpu-time.md``. The clean-clone ``.ci/run`` of commit b04dbe5 printed 7,464 CPU-s, 6,707 of them in the regulator's configuration (8,694 and 7,984 in the run of commit de8c9b4, the same design). With the EN edge bench and the margin work, the clean-clone run of commit c946a4d printed 9,458 CPU-s, 8,939 of them in the regulator's configuration. With the benches' CPU cuts for the protection blocks, the clean-clone run of commit 6823d9f printed 4,498 CPU-s, 4,130 of them in the regulator's configuration, against 7,693 and 7,278 in the run of commit 60491ec (the same circuits) made after it on the same machine.
    * - R47
      - The enable cell's on line chatters on a slowly rising EN (five transitions in 6 us at fast).
      - medium

@@ -60,7 +60,7 @@ EN, VOUT and the reference across the degeneration resistor as EN rises to 0.9 V
 
 ## Results
 
-The table is the one that `signoff run signoff/lioq.toml` wrote to `build/signoff/lioq/spec/table.md` in the `.ci/run` on a clean clone of commit c946a4d: all seven leaves extracted from their drawn layouts (capacitance only, each transistor's fingers merged into one device), and the nets between blocks loaded with the drawn top's wiring from `cells/top_wiring.spice`. The run ended with exit code 0 and every configuration, the regulator's included, in SIGNOFF PASS, with the regulator's three planted faults caught, so `signoff/pending` holds no row. The matrix is solved by KLU except in the noise analyses and the dead start's held operating point, and the loop bench measures both probes from one S-parameter analysis (`doc/notes/cpu-time.md`).
+The table is the one that `signoff run signoff/lioq.toml` wrote to `build/signoff/lioq/spec/table.md` in the `.ci/run` on a clean clone of commit 6823d9f, whose circuits and layout are those of commit c946a4d: all seven leaves extracted from their drawn layouts (capacitance only, each transistor's fingers merged into one device), and the nets between blocks loaded with the drawn top's wiring from `cells/top_wiring.spice`. The run ended with exit code 0 and every configuration, the regulator's included, in SIGNOFF PASS, with the regulator's three planted faults caught, so `signoff/pending` holds no row. The matrix is solved by KLU except in the noise analyses and the dead start's held operating point, and the loop bench measures both probes from one S-parameter analysis (`doc/notes/cpu-time.md`).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -74,16 +74,16 @@ The table is the one that `signoff run signoff/lioq.toml` wrote to `build/signof
 | output at 1.6 V and 10 mA against the output at 3.3 V and 10 mA, at -20 C | at most 1 | 0.0042492 | % | slow | 0.0042492 | 0.0042492 | met |
 | from the start of a 10 us supply ramp, no load, 100 pF, until the output stays within 2% of final | at most 50 | 31.315 | us | slow | 8.5678 | 31.315 | met |
 | from the start of the same ramp until the bias generator's reference current stays within 10% of final | at most 50 | 15.312 | us | slow | 11.733 | 15.312 | met |
-| output at 1 mA against 1.2 V after one trim at 27 C, over 1.6 to 3.3 V and -20 to 85 C | at most 1.5 | 0.26698 | % | tt sample 15 | 0.011394 | 0.26698 | met |
-| reported beside the trimmed accuracy: the same conditions at trim code 0; no limit | no limit | 0.97355 | % | tt sample 1 | 0.011394 | 0.98265 | measured (stretch) |
-| trimmed output voltage, model against transistors | at most 5 | 0.0042845 | mV | slow | 0.0010754 | 0.0042845 | met |
-| worst trimmed error across 1,000 model draws | at most 0.8 | 0.35558 | % | fast | 0.34442 | 0.35558 | met (stretch) |
+| output at 1 mA against 1.2 V after one trim at 27 C, over 1.6 to 3.3 V and -20 to 85 C | at most 1.5 | 0.26697 | % | tt sample 15 | 0.011401 | 0.26697 | met |
+| reported beside the trimmed accuracy: the same conditions at trim code 0; no limit | no limit | 0.97354 | % | tt sample 1 | 0.011401 | 0.98264 | measured (stretch) |
+| trimmed output voltage, model against transistors | at most 5 | 0.0043943 | mV | slow | 0.00075689 | 0.0043943 | met |
+| worst trimmed error across 1,000 model draws | at most 0.8 | 0.3556 | % | fast | 0.34466 | 0.3556 | met (stretch) |
 | output noise from 10 Hz to 100 kHz, from .noise, at 1 mA and 100 pF | at most 150 | 92.083 | uVrms | slow | 89.761 | 92.083 | met (stretch) |
 | standard deviation over the samples of the signed output error at trim code 0, 27 C, 3.3 V and 1 mA | at most 0.8 | 0.38556 | % | slow, sigma of 20 samples | 0.37782 | 0.38556 | met |
-| error model: standard deviation of the signed error at trim code 0, 27 C and 3.3 V across its 1,000 draws, beside the trim bench's sigma over its 20 samples; no limit | no limit | 0.41674 | % | tt | 0.41653 | 0.41927 | measured (stretch) |
+| error model: standard deviation of the signed error at trim code 0, 27 C and 3.3 V across its 1,000 draws, beside the trim bench's sigma over its 20 samples; no limit | no limit | 0.41668 | % | tt | 0.41651 | 0.41922 | measured (stretch) |
 | the locked undershoot of the 0 to 10 mA edge, held 10 % inside its 250 mV | at most 225 | 212.18 | mV | slow | 203.75 | 212.18 | met |
 | every loop at once, broken by a probe at V1 between the error amplifier and the stages it drives | at least 45 | 51.549 | deg | slow cload=100p iload=100u vdd=3.3 | 51.549 | 117.96 | met |
-| ring of the fastest loop mode after a 5 % load step with a 0.5 ns edge, each swing in percent of the one before, which is the overshoot of the matching second-order step | at most 22.5 | 20.478 | % | slow cload=0 iload=0 vdd=1.6 | 1.6942 | 20.478 | met |
+| ring of the fastest loop mode after a 5 % load step with a 0.5 ns edge, each swing in percent of the one before, which is the overshoot of the matching second-order step | at most 22.5 | 20.476 | % | slow cload=0 iload=0 vdd=1.6 | 1.6942 | 20.476 | met |
 | input current at no load over 20 fixed-seed mismatch samples, every sample held to the limit | at most 4 | 3.3475 | uA | tt sample 4 | 2.8143 | 3.3475 | met |
 | input current at no load at the slow and fast corners, printed for integrators; the specification sets no limit there | no limit | 1.8175 | uA | slow | 1.8175 | 5.5006 | measured (stretch) |
 | largest excursion of the reference across the degeneration resistor during the 0 to 10 mA step and back, in percent of its settled value | at most 2 | 1.0495 | % | slow | 0.70999 | 1.0495 | met |
@@ -92,7 +92,7 @@ The table is the one that `signoff run signoff/lioq.toml` wrote to `build/signof
 | from the start of the fall until both outputs stay within 2 % of their final values; printed only if both regulate afterwards | at most 50 | 10.697 | us | slow | 4.3435 | 10.697 | met |
 | highest output after the bias is released from its dead state with VIN already steady | at most 1.32 | 1.2808 | V | fast | 1.2015 | 1.2808 | met |
 | from the release of the dead bias, with VIN steady and no capacitive kick, until the output stays within 2 % of final | at most 50 | 19.15 | us | slow | 8.5854 | 19.15 | met |
-| highest output during a supply ramp from 0 V in 1 ms and in 100 ms, no load, 100 pF | at most 1.32 | 1.231 | V | fast tramp=1m | 1.2017 | 1.231 | met |
+| highest output during a supply ramp from 0 V in 1 ms and in 100 ms, no load, 100 pF | at most 1.32 | 1.2311 | V | fast tramp=1m | 1.2017 | 1.2311 | met |
 | from VIN reaching the low end of the supply range during the ramp until the output stays within 2 % of final, zero where it is in the band by then | at most 50 | 0 | us | tt tramp=1m | 0 | 0 | met |
 | reference across the degeneration resistor 200 us after VIN falls from 3.3 V to vfall in 1 us, against its value before the fall | at most 10 | 0.31398 | % | slow iload=0 vfall=1.6 | 0.14693 | 0.31398 | met |
 | output against 1.2 V 200 us after the same fall | at most 2 | 0.061167 | % | fast iload=10m vfall=1.6 | 0.015667 | 0.061167 | met |
@@ -101,14 +101,14 @@ The table is the one that `signoff run signoff/lioq.toml` wrote to `build/signof
 | time the output spends outside 2 % of 1.2 V after the same fall | at most 10 | 8.268 | us | slow iload=10m vfall=1.6 | 0.60103 | 8.268 | met |
 | highest output while VIN falls from 3.3 to 2.0 V in 1 us and rises back in 1 us, 10 % above nominal | at most 1.32 | 1.3171 | V | slow iload=0 | 1.2724 | 1.3171 | met |
 | error model: largest deviation of any trim step from 0.5 % of 1.2 V (6.000 mV), from the divider's own runs at every code at -20, 27 and 85 C | at most 0.3 | 0.070847 | mV | fast | 0.0072859 | 0.070847 | met |
-| error model: reported beside its trimmed accuracy, the worst error at trim code 0 across the same 1,000 draws; no limit | no limit | 1.665 | % | tt | 1.665 | 1.687 | measured (stretch) |
+| error model: reported beside its trimmed accuracy, the worst error at trim code 0 across the same 1,000 draws; no limit | no limit | 1.6655 | % | tt | 1.6655 | 1.6872 | measured (stretch) |
 | error model: output noise from 10 Hz to 100 kHz at 1 mA, from the amplifier's and the divider's own .noise runs and the noise gain | at most 150 | 92.325 | uVrms | slow | 89.846 | 92.325 | met (stretch) |
-| from the start of an EN edge to 0.9 V in 1 us, VIN steady, until the output stays within 2 % of final, zero where it never left; 0 and 10 mA, 0 and 100 pF, after 1 ms and after 2 us with EN low | at most 50 | 43.523 | us | slow | 10.882 | 43.523 | met |
-| the same settling for an EN edge 20 us after VIN came up with EN low, printed beside the wake-up rows | at most 50 | 48.403 | us | slow | 10.878 | 48.403 | met (stretch) |
-| highest output after each EN edge of the wake bench, the one 20 us after VIN came up included, 10 % above nominal | at most 1.32 | 1.2334 | V | fast | 1.2011 | 1.2334 | met |
+| from the start of an EN edge to 0.9 V in 1 us, VIN steady, until the output stays within 2 % of final, zero where it never left; 0 and 10 mA, 0 and 100 pF, after 1 ms and after 2 us with EN low | at most 50 | 43.433 | us | slow | 10.897 | 43.433 | met |
+| the same settling for an EN edge 20 us after VIN came up with EN low, printed beside the wake-up rows | at most 50 | 48.347 | us | slow | 10.879 | 48.347 | met (stretch) |
+| highest output after each EN edge of the wake bench, the one 20 us after VIN came up included, 10 % above nominal | at most 1.32 | 1.2321 | V | fast | 1.201 | 1.2321 | met |
 | input current with EN low at no load, with VOUT free and with VOUT held at 1.2 V through 1 kohm, the worse of the two, from the last millisecond of a 4 ms transient | at most 20 | 10.28 | nA | tt | 10.28 | 10.28 | met |
-| the same input current with EN low at the slow and fast corners, printed for integrators | no limit | 2.7496 | nA | slow | 2.7496 | 23.959 | measured (stretch) |
-| output 200 us after EN falls, no load, 100 pF | at most 0.1 | 0.00010587 | V | fast | 8.4362e-08 | 0.00010587 | met |
+| the same input current with EN low at the slow and fast corners, printed for integrators | no limit | 2.7493 | nA | slow | 2.7493 | 23.959 | measured (stretch) |
+| output 200 us after EN falls, no load, 100 pF | at most 0.1 | 0.00010587 | V | fast | 8.4698e-08 | 0.00010587 | met |
 | highest output through a 10 us VIN ramp from 0 V with EN low and for 4 ms after it, no load, 100 pF | at most 0.1 | 0.097363 | V | tt | 0.094185 | 0.097363 | met |
 | EN level at which the on line rises, on a 20 V/s ramp after a supply ramp with EN low; printed only if ON and OFF reached their rails both ways | at most 0.9 | 0.83805 | V | slow vdd=3.3 | 0.48951 | 0.83805 | met |
 | EN level at which the on line falls, on the same ramp back down | at least 0.4 | 0.42666 | V | fast vdd=1.6 | 0.42666 | 0.74663 | met |
@@ -124,7 +124,7 @@ The table is the one that `signoff run signoff/lioq.toml` wrote to `build/signof
 
 The rows "trimmed output voltage, model against transistors", "worst trimmed error across 1,000 model draws" and the four rows whose text begins with "error model" are figures of the error model (below); the agreement row compares it with the transistors. Every other row is from the transistors.
 
-Rows of the project's own: the undershoot held to 225 mV, 10 % inside the locked 250 mV, in this configuration and on the extracted macro, all-loop margin, ring after a small load step (at most 22.5 %, 10 % inside the first bound of 25 %), no-load current over 20 mismatch samples and at slow and fast, reference excursion during the load step, the peaks and recovery times of the supply ramp, the supply fall, the dead start and the slow ramps, the fast supply fall, the line transient, the spread of the untrimmed error at the trim point, the model's trim step, untrimmed spread and sigma and noise, the power-down rows (EN levels and the enable cell's current, the changes of state of the on and off lines on 1 V/ms EN edges, wake-up settling and peak, the output and the input current with EN low) and the reverse current with VOUT held up from outside. Every row is met. The undershoot reads 212.2 mV at slow (215.2 mV on the extracted macro), down from 231.1 mV, because half of the Miller capacitor now sits behind a resistor and the 31 fF capacitor on V1 is gone (`doc/notes/load-step-slow.md`), and the ring at most 20.5 %. After a 1 us fall of VIN the output stays at 1.144 V or above and is outside 2 % for at most 8.27 us, with a follower that takes V1 down with VIN (`doc/notes/fast-fall-dip.md`). The wake after 1 ms with EN low settles in 43.5 us at slow, and 48.4 us 20 us after the supply came up (`doc/notes/bias-gen-layout.md`). The output through a 10 us supply ramp with EN low reaches 0.0974 V at tt (`doc/notes/off-state-ramp.md`), and each EN edge changes the on and off lines exactly once (`doc/notes/enable-chatter.md`). The thinnest margins are the output through the ramp with EN low (0.0974 V against 0.1 V), the line transient's peak at slow and no load (1.3171 V against 1.32 V), the fast fall's peak at tt and 10 mA (1.3107 V against 1.32 V) and the falling EN threshold at fast and 1.6 V (0.4267 V against 0.4 V). The untrimmed error at the trim point has a standard deviation of 0.378 to 0.386 % over the 20 samples against the row's 0.8 %, and the model's 1,000 draws give 0.417 to 0.419 %. Those 20 samples are not the ones of earlier runs: the kit draws mismatch in netlist order, so the same seeds give other samples once devices change before error_amp, and the earlier draw's outlier at +2.14 % is not among them. The trimmed accuracy over 20 samples at each corner is at most 0.267 % against 1.5 %.
+Rows of the project's own: the undershoot held to 225 mV, 10 % inside the locked 250 mV, in this configuration and on the extracted macro, all-loop margin, ring after a small load step (at most 22.5 %, 10 % inside the first bound of 25 %), no-load current over 20 mismatch samples and at slow and fast, reference excursion during the load step, the peaks and recovery times of the supply ramp, the supply fall, the dead start and the slow ramps, the fast supply fall, the line transient, the spread of the untrimmed error at the trim point, the model's trim step, untrimmed spread and sigma and noise, the power-down rows (EN levels and the enable cell's current, the changes of state of the on and off lines on 1 V/ms EN edges, wake-up settling and peak, the output and the input current with EN low) and the reverse current with VOUT held up from outside. Every row is met. The undershoot reads 212.2 mV at slow (215.2 mV on the extracted macro), down from 231.1 mV, because half of the Miller capacitor now sits behind a resistor and the 31 fF capacitor on V1 is gone (`doc/notes/load-step-slow.md`), and the ring at most 20.5 %. After a 1 us fall of VIN the output stays at 1.144 V or above and is outside 2 % for at most 8.27 us, with a follower that takes V1 down with VIN (`doc/notes/fast-fall-dip.md`). The wake after 1 ms with EN low settles in 43.4 us at slow, and 48.3 us 20 us after the supply came up (`doc/notes/bias-gen-layout.md`). The output through a 10 us supply ramp with EN low reaches 0.0974 V at tt (`doc/notes/off-state-ramp.md`), and each EN edge changes the on and off lines exactly once (`doc/notes/enable-chatter.md`). The thinnest margins are the output through the ramp with EN low (0.0974 V against 0.1 V), the line transient's peak at slow and no load (1.3171 V against 1.32 V), the fast fall's peak at tt and 10 mA (1.3107 V against 1.32 V) and the falling EN threshold at fast and 1.6 V (0.4267 V against 0.4 V). The untrimmed error at the trim point has a standard deviation of 0.378 to 0.386 % over the 20 samples against the row's 0.8 %, and the model's 1,000 draws give 0.417 to 0.419 %. Those 20 samples are not the ones of earlier runs: the kit draws mismatch in netlist order, so the same seeds give other samples once devices change before error_amp, and the earlier draw's outlier at +2.14 % is not among them. The trimmed accuracy over 20 samples at each corner is at most 0.267 % against 1.5 %.
 
 The three planted circuit faults are the pull-down on VOUT drawn at 0.4u for 4u (caught by the no-load current), the divider segment XRSP3 drawn at 3.03 um for 3.33 um (caught by the model's trim step) and the switch in XMI2's source gated by OFF where ON was meant (caught by the input current with EN low, 25.3 uA against 20 nA at tt in a single `signoff sim` of the patched copy).
 
@@ -269,7 +269,7 @@ The planted fault `tests/faults/divider_segment_short.patch` draws XRSP3 at 3.03
 
 ## Running it
 
-Two commands do all the set-up and the work. The first runs the main job, the whole sign-off of every configuration in `signoff/`. The second runs the tests: pytest, then the whole sign-off, then it prints the open items in `signoff/pending` and the CPU and wall time of each sign-off run. CI (`.ci/run`) calls the second. The clean-clone `.ci/run` of commit c946a4d, with an empty HOME, printed 9,458 CPU-s (9,377 s user, 81 s system) in 1,623 s of wall time on this machine's 8 cores, with nothing else running, against the target of 10,000 CPU-s. The regulator's configuration took 8,939 CPU-s of it, the macro's 153 CPU-s and the seven leaves' own configurations 19 to 73 CPU-s each. The trim is chosen inside the transient that takes its readings, the model's amplifier runs one transient for each temperature, and each planted fault rebuilds only the leaf that it patches (`doc/notes/cpu-time.md`). The run of commit b04dbe5, before the EN edge bench and the margin work, printed 7,464 CPU-s, and the figure moves by about 15 % between runs of the same work on this machine, so the budget now has little room.
+Two commands do all the set-up and the work. The first runs the main job, the whole sign-off of every configuration in `signoff/`. The second runs the tests: pytest, then the whole sign-off, then it prints the open items in `signoff/pending` and the CPU and wall time of each sign-off run. CI (`.ci/run`) calls the second. After each configuration it also prints the ten benches that took the most time in that run, from the times of their run folders. The clean-clone `.ci/run` of commit 6823d9f, with an empty HOME, printed 4,498 CPU-s (4,441 s user, 57 s system) in 798 s of wall time on this machine's 8 cores, with nothing else running, against the target of 10,000 CPU-s. The regulator's configuration took 4,130 CPU-s of it, the macro's 95 CPU-s and the seven leaves' own configurations 14 to 54 CPU-s each. The clean-clone run of commit 60491ec, the same circuits before the benches' CPU cuts, printed 7,693 CPU-s just after it on the same machine, so the cut run takes 58 % of its CPU time. The trim bench starts from rest once a sample and steps the temperature inside that transient, the loop bench takes its operating points in 200 ns steps, the model's mismatch samples start from the nominal run's settled states, and the power-down benches raise ngspice's truncation-error factor outside their events (`doc/notes/cpu-time.md`). The same work can cost a third more CPU time on another machine of this kind, or on this one at another time, so cuts are judged as the ratio of two runs made one after the other.
 
 ```
 make signoff

@@ -28,7 +28,7 @@ Each bench ran with `signoff sim signoff/lioq.toml BENCH --corner tt -j 1`, the 
 A trim sample takes a third of the CPU time it did and a loop point seven eighths. The loop's 29 % over the whole bench came from the load, not the bench. The new trim bench also ran at slow and fast with 20 samples each (`signoff sim -j 1`, 889 s and 823 s). Every sample passed its checks. The largest drift between the two windows of a point was 3.2 uV (slow sample 20, 3.3 V, -20 C), and the pull-down gate was at most 2.5 mV off its bias (slow sample 14, code -8). At fast the transient operating point at -20 C stopped with "Timestep too small" in 4 of the 20 samples, and those points ran again with the second setting.
 
 ## What is left
-The loop bench is now bound by its five transients from rest per point. Only a way for the four AC analyses to share one operating point would cut it further. Newton steps did not converge even from a `.nodeset` on every circuit node of a settled run, which ended in NaN (scratch run of a trim deck), and seeded Newton steps had failed before (op-convergence.md). The trim bench is bound by its four start-ups per sample, because the temperature cannot change inside a transient and the trimmed code is known only after the 27 C readings.
+The loop bench is now bound by its five transients from rest per point. Only a way for the four AC analyses to share one operating point would cut it further. Newton steps did not converge even from a `.nodeset` on every circuit node of a settled run, which ended in NaN (scratch run of a trim deck), and seeded Newton steps had failed before (op-convergence.md). The trim bench is bound by its four start-ups per sample, because the temperature cannot change inside a transient and the trimmed code is known only after the 27 C readings. (The trim bench now steps the temperature inside one transient by the devices' own offsets, see the last section.)
 
 ## Slow ramp
 The 100 ms ramp took about 430 s of CPU time at each corner, 55,000 accepted steps under the bound of 2 us that the second-order gear steps needed. It runs by backward Euler since the stall at the hold's release (timestep.md), and backward Euler gets through that release with a bound of 10 us: at fast the peak read 1.20984 V against 1.20981 V with 2 us, settled by the time VIN reached 1.6 V either way, in 129 s against 427 s of analysis time (scratch copies of the bench's deck at fast, extracted core, on the same loaded machine). With 20 us it took 105 s, so the bench stops at 10 us. At slow and tt the 100 ms ramp then peaked at 1.2124 V and 1.2126 V and was settled by 1.6 V (`signoff sim` of the slow_ramp bench, tramp = 100 ms).
@@ -143,3 +143,62 @@ The clean-clone `.ci/run` of commit 5194e65, which only changes how the Makefile
 
 ## With the margin work
 The clean-clone `.ci/run` of commit c946a4d printed 9,458 CPU-s (9,377 s user, 81 s system) in 1,623 s of wall time on 8 cores with nothing else running, 8,939 of them in the regulator's configuration, against 7,464 and 6,707 CPU-s in the run of commit b04dbe5. The EN edge bench is new (about 130 to 150 CPU-s per corner in single `signoff sim` runs), the regulation bench takes steps of up to 100 ns instead of 200 ns (timestep.md), and the other decks simulate the changed cells. The run-to-run spread of about 15 % on this machine leaves the 10,000 CPU-s budget with little room.
+
+## Room for the protection blocks
+The current limit and the power-good flag need room in the CPU budget, so the whole run was cut with every row, corner, point, sample and seed kept. The cut is measured as a ratio of two clean-clone `.ci/run`s on this machine, one after the other, each with HOME empty, CI=true and nothing else running on the 8 cores. That of commit 6823d9f, the first after the cut, printed 4,498 CPU-s (4,441 s user, 57 s system) in 798 s of wall time, and that of commit 60491ec, the same circuits and layout before the cut, printed 7,693 CPU-s (7,624 s user, 69 s system) in 1,313 s just after it, so the cut run takes 58 % of the CPU time. The regulator's configuration took 4,130 CPU-s against 7,278. A run of commit 60491ec two and a half hours earlier on the same machine, a few minutes after it came up, had printed 11,101 CPU-s in 1,890 s, with the same figures to every digit. Its regulator's configuration took 45 % more CPU time than in the later run of the same commit and the leaves' own configurations 19 to 73 % more, so a single run is no measure of a cut. The bench times below are the times of the run folders (one ngspice each) of the two later runs, which `make test` now prints for each configuration: the ten benches that took the most time, with each planted fault's reruns and build apart (`lioq/bench_times.py`).
+
+| bench | 60491ec, s | 6823d9f, s | what changed |
+|---|---|---|---|
+| trim | 2,082 | 803 | one start from rest a sample, the temperature stepped inside it; retries inside the deck |
+| loop | 1,859 | 812 | both operating-point transients in 200 ns steps |
+| wake | 755 | 482 | truncation-error factor 20 outside the output's discharge |
+| model | 559 | 361 | mismatch samples start from the nominal run's states; the regulator points as the trim bench |
+| shutdown | 350 | 273 | truncation-error factor 20 after the VIN ramp |
+| enable_edges | 288 | 193 | truncation-error factor 20 until EN is back at 0.9 V |
+| slow_ramp | 242 | 218 | the 1 ms ramp in steps of up to 0.5 us |
+| quiescent | 164 | 131 | truncation-error factor 20 |
+| injection_switch_wrong_line: shutdown | 121 | 73 | as shutdown |
+| noise | 51 | 23 | operating-point transient in 200 ns steps |
+| overshoot_pulldown_short: quiescent | 9 | 6 | as quiescent |
+| the other 15 benches, fault reruns and builds | 774 | 733 | unchanged |
+| all run folders | 7,253 | 4,108 | |
+
+Both runs had eight run folders going at once for most of their time, so the columns compare like with like. The benches that did not change took 0.73 to 1.27 times their earlier time, and 733 s against 774 s together. A single `signoff sim` on a machine with fewer runs beside it takes less CPU time than the same bench in a whole run, so the figures of single runs below are compared only as pairs run one after the other or side by side.
+
+### Loop bench
+Both operating-point transients of a point now take 200 ns steps, the S-parameter analysis's in place of 50 ns and the small step's in place of 100 ns. The earlier limits came from runs before the inner nodes of the drawn enable chains started at VIN (the loop bench's second `.ic`), or on earlier netlists at reltol 1e-6, where 200 ns and 100 ns stopped with 'Timestep too small' or ran into NaN in the first steps. Now 200 ns ran all 48 points at every corner, with every phase margin and all-loop margin within 0.011 deg and every ring within 0.014 % of the clean-clone run of 60491ec (`signoff sim signoff/lioq.toml loop --corner CORNER`, every leaf extracted). The S-parameter analysis's transient took 4,417 Newton iterations against 8,733 (slow, no load, 0 pF, 1.6 V). At 500 ns it stopped at fast, no load, 0 pF, 3.3 V, and at 1 us at every point tried. The whole run's table above gives the bench's share of the cut.
+
+The ring from the S-parameter data was built and dropped. With both breaks closed the four-port Y gives the output impedance at VOUT, and a rational fit of it (at most 15 poles, largest relative error 8e-5 over the 181 frequencies) gives the response to the step's 0.5 ns edge, judged by the same extrema rule over the same window. It would have saved the small step's transient from rest, a third of the bench at slow, and every margin read the same to the printed digit. But it read the ring about one point lower than the transient at the worst points (19.43 % against 20.48 % at slow, no load, 0 pF, 1.6 V, 17.27 % against 18.29 % at tt and 11.40 % against 12.28 % at fast), five times the 0.2 % that a tenth of the row's room allows. In scratch copies of the old deck at the slow point, 0.85 of the 1.05 points came from the size of the step: 0.2 uA is not small for the output stage at no load, and the ring read 20.32 % at 0.2 uA and 19.55 % at 0.02 uA with steps of a 160th of the period. Sampling at a fortieth of the period added 0.12 points and the drift of the unsettled operating point 0.04. The row is defined by the 5 % step, so the small-signal ring is a different figure, and the bench keeps its transient. The same scratch runs explain an older puzzle: at slow, 100 pF, no load, 3.3 V the transient's 12.70 % (three extrema) comes from the drift alone. With no step VOUT fell 164 uV over the 51 us window, 12.5 % of the step's dip, and with the drift taken out the transient read 1.95 %, as the fit does. That is why this point read 2.00 % against 12.22 % in an earlier change of the bench (above).
+
+Also tried and dropped: the small step started from the S-parameter analysis's operating point through `.ic` of all 2,427 of its values. `.ic` cannot reach the 1,989 inner nodes of the PSP devices (they do not exist when the netlist is read), VOUT started 28 mV low after a 10 us trapezoidal transient operating point, and the ring read 623 %. `snsave` and `snload` only continue a paused transient and cannot hand its state to another analysis, and an AC analysis after a transient linearises at its own operating point (a small RC and diode deck).
+
+### Trim bench
+A sample now starts from rest once, at 27 C, and the same transient moves to -20 C and then 85 C at pauses of its own. ngspice does not take an `option temp` at a pause, so the deck offsets each kit device from the simulator's 27 C: `dta` of every PSP transistor and `trise` of every rhigh body, 320 devices read from the netlists, where an unknown subcircuit fails the bench. A PSP transistor takes a new `dta` only once its model is set up again, which an `altermod` of `tr` to its own 27 does. An offset of 58 K at 27 C gave the currents of 85 C to every printed digit in a lone transistor and resistor. The capacitors' 3.6 ppm/K is left alone, because no point reads a capacitance. After a step from 27 to -20 C VOUT read the value of a start from rest within 50 us (fast sample 3), and the first point after a step waits 100 us. ngspice's `resume` after a transient that has stopped runs it again from rest ("Note: run starting"), so a temperature step goes only where the transient is paused, and a log that shows the note fails the bench. A transient whose operating point fails tries the next setting at once in the same deck, and each temperature goes through the settings on its own. Before, a failure of the 27 C readings (6 of the 20 samples at fast) had run the whole sample again, its other temperatures included.
+
+At fast, run side by side with the bench of 60491ec, the 20 samples took 345 CPU-s against 657 (`signoff sim signoff/lioq.toml trim --corner fast -j 1`), and at tt 272 CPU-s against 571. Every sample at every corner kept its trim code, the trim point's and the predicted errors read the same to every printed digit, and the trimmed and untrimmed errors moved by at most 0.00026 % (slow sample 7), against allowances of 0.12 % and 0.04 %. Slow sample 20, whose -20 C run had needed the supply-ramp setting, took 26 s in one deck against 350 s in six.
+
+Tried and dropped: shorter transient operating points (20 us, 10 us and 5 us in place of 50 us) stopped in the same samples, and the shortest sent fast sample 3 through every setting but the last. A start with uic and no operating point stopped with a singular matrix at an inner node of a bias_gen resistor.
+
+### Model bench
+Each mismatch sample of the amplifier's loop starts from the settled state of the nominal devices at its temperature, which the nominal run writes (every node voltage at the first reading, as `.ic` lines), with a 2 us transient operating point from that state before its own transient. A start with uic from the state took the solver down to 20 ps steps for its first microseconds, so the short transient operating point comes first and the sample's own transient starts from the operating point that it leaves. Each point is read at the same time after the start as before and must pass the same settling check, and a sample that does not settle from its state runs again from rest. At every corner every sample ran from its states and read each offset within 1.7 uV of the starts from rest (`signoff sim signoff/lioq.toml model --corner CORNER --samples 0`). With this change alone the model's agreement read the same to every printed digit and its trimmed error across the 1,000 draws moved by at most 0.0003 %. The 20 samples' runs took 60 to 75 % of their CPU time, judged against the stages of the same runs that did not change. The regulator points share the trim bench's transient and its cut.
+
+### Wake, shutdown and EN edge benches
+Most of the wake bench's CPU time went into its events. In a copy of the slow deck (no load, 0 pF) paused at each phase, the VIN ramp and the 20 us off took 12.5 s of the case's 77 s, the first wake 19.6 s, the 200 us after EN falls 14.2 s, the wake after 1 ms off 21.3 s, the 1 ms off state 3.5 s (804 steps of the 1 us bound at two Newton iterations each) and the on-state tails 3 s. Through the events the first-order steps were 3 to 10 ns long, and 5,048 of 11,936 time points were rejected. Second-order steps stop where these benches need them (Gear-2 throughout at the output's discharge 204 us in, Gear-2 from the wake after 1 ms off 5.5 us into it, an order changed at a pause within 5 us, trapezoidal steps 5.5 us into the first wake), so the three benches keep backward Euler and raise ngspice's truncation-error factor (trtol) from 7 to 20 outside the stretches where 20 stopped a run or moved a figure.
+
+| bench | factor 7 | factor 20 |
+|---|---|---|
+| wake | the 50 us after EN first falls, which hold the output's discharge | the rest |
+| shutdown | the 10 us VIN ramp, where the output with EN low peaks | the rest |
+| enable_edges | from 1,320 us, once EN is back at 0.9 V on its way down | up to 1,320 us |
+
+The factor changes at a pause only in the deck's own `.tran`, started by `run`: `option` writes the circuit's default task, which `run` uses and `resume` reads again, while a `tran` command copies the options into a task of its own. That is why a tolerance changed at a pause did not take in the loop bench's earlier tries (above). Against the clean-clone run of 60491ec the wake bench read the settling at most 0.13 us off, the first settling at most 0.08 us off, the peak at most 1.7 mV lower and the output 200 us after EN falls within 4 nV. The shutdown bench read its ramp peak to every printed digit and the input current with EN low within 0.4 pA, and its planted fault still read 25,254 nA. The EN edge bench counted one change of each kind at all six points. At slow the four wake cases took 101,669 Newton iterations against 148,627, the shutdown bench 15,562 against 19,687 at tt and the EN edge bench 19,452 against 27,597 at slow and no load.
+
+Tried and dropped: a factor of 7 for only the 15 us after EN falls, which stopped at 194 us at tt; a factor of 50 in the wake's VIN ramp and off state, which moved the first settling by 0.088 us; a factor of 20 throughout the shutdown bench, which read the ramp's peak 0.78 mV low, and 7 for only the first 5 us of its ramp, 0.11 mV low at slow; a factor of 20 throughout the EN edge bench, which stopped at slow, 10 mA, where the regulator turns off. The four wake cases cannot share their start, because the load still draws about 37 nA with VOUT near 0 V.
+
+### Smaller cuts
+- Noise bench: its transient operating point in 200 ns steps from the enable cell's on state, as the loop bench's. The noise read within 0.1 nV at every corner in under half the CPU time. The 200 ns steps that crawled before were taken with the supply ramp that the on-state start replaced.
+- Slow ramp: the 1 ms ramp in steps of up to 0.5 us in place of 0.2 us. The peak read within 0.11 mV at every corner in under half the CPU time, where 1 us stopped with 'Timestep too small' at tt and fast.
+- Quiescent bench: a truncation-error factor of 20. The current read within 0.03 nA at each corner in 13 to 16 % fewer Newton iterations.
+
+### The whole sign-off
+Every configuration of the cut run ended in SIGNOFF PASS, the regulator's three planted faults were caught, pytest passed 240 tests and `signoff/pending` held no row. Against the run of commit 60491ec every one of the regulator's 502 figures whose row has a limit read within a tenth of the room that its row has left, the figures of the rows without a limit moved by at most 0.00045 % (the model's untrimmed spread) and 0.4 pA (the input current with EN low at slow), and the macro's read the same to every digit. The largest moves against that tenth were the wake's first settling (0.082 us of 0.16 us, slow), the wake's peak (1.7 mV of 8.7 mV, fast), the ring (0.014 % of 0.20 %, slow, no load, 0 pF, 3.3 V) and the trimmed accuracy (0.00026 % of 0.12 %, slow sample 7); the table of every row was made by comparing the two runs' `spec/values.csv`. The model's agreement moved from 0.0031 to 0.0008 mV at tt, within its 0.5 mV. On two cores the cut run would take about 40 minutes of CI's two hours, and the protection blocks have 3,195 CPU-s on this machine before the run costs what it did before the cut.

@@ -19,7 +19,7 @@ Later, the latched dead-state detector made these transients fail at about a qua
 In a whole `signoff run` of the regulator (commit 132d414, extracted core), 32 of the trim bench's 120 group decks lost one point to "Timestep too small" in 200 ns steps, and the bench then ran every point of that group again alone, seven or eight runs for one failure. The bench was changed to keep every point that printed its four figures and to run again only the others. Each of its 13 or 14 points per sample was still its own 150 us transient operating point, which made it the largest user of CPU time in the sign-off.
 
 ## Trim points stepped in one transient
-The trim bench now runs each temperature of a sample as one transient from rest, with VIN and the trim pins as PWL sources stepped from point to point inside it, so every point after the first follows from the last live solution. The open item on seeding the trim points (`trim_seeded_points`) is resolved by this and has left `signoff/pending`. The untrimmed readings at 27 C are one deck, and the other points of the sample (both codes at both supplies and three temperatures) are a second deck with one transient per temperature, four transients from rest in all. Since then the 27 C points run on in the readings' own transient, trimmed while it is paused, and a sample takes three (cpu-time.md, the trim inside its own transient).
+The trim bench now runs each temperature of a sample as one transient from rest, with VIN and the trim pins as PWL sources stepped from point to point inside it, so every point after the first follows from the last live solution. The open item on seeding the trim points (`trim_seeded_points`) is resolved by this and has left `signoff/pending`. The untrimmed readings at 27 C are one deck, and the other points of the sample (both codes at both supplies and three temperatures) are a second deck with one transient per temperature, four transients from rest in all. Since then the 27 C points run on in the readings' own transient, trimmed while it is paused, and a sample takes three (cpu-time.md, the trim inside its own transient). It now takes one: the same transient moves to -20 and 85 C at pauses, by the temperature offsets of the kit's devices (cpu-time.md, room for the protection blocks).
 
 | step | setting |
 |---|---|
