@@ -20,7 +20,7 @@ from scipy.stats import chi2
 
 from lioq import model_bench
 from lioq.model_bench import SETTLE_S, SETTLED_V, SUPPLY_RAMP_S, BenchError
-from lioq.trim_bench import LOAD_A, ROOT
+from lioq.trim_bench import LOAD_A, ROOT, logical_lines
 
 CONFIG = ROOT / "signoff" / "lioq.toml"
 LIMITS = ROOT / "signoff" / "lioq.limits.toml"
@@ -76,20 +76,6 @@ class Instance:
     nets: tuple
     model: str
     line: int
-
-
-def logical_lines(text):
-    """A netlist's lines with continuations joined and comments dropped."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split(" $")[0].split("\t$")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+") and lines:
-            lines[-1] += " " + line.lstrip()[1:].strip()
-        else:
-            lines.append(line.strip())
-    return lines
 
 
 def parse_instance(line, index):

@@ -359,6 +359,20 @@ def temperature_steps(points, first):
             if points[number][2] != points[number - 1][2]]
 
 
+def logical_lines(text):
+    """A netlist's lines with continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(" $")[0].split("\t$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
 def netlist_files(path, seen=None):
     """A netlist and the files that it includes, in order."""
     seen = [] if seen is None else seen
@@ -380,16 +394,8 @@ def temperature_devices(paths, top="lioq_ldo", path="xdut"):
     """
     cells, name = {}, None
     for file in paths:
-        lines = []
-        for line in Path(file).read_text().splitlines():
-            if line.startswith("+") and lines:
-                lines[-1] += " " + line[1:]
-            else:
-                lines.append(line)
-        for line in lines:
+        for line in logical_lines(Path(file).read_text()):
             words = line.split()
-            if not words:
-                continue
             key = words[0].lower()
             if key == ".subckt":
                 name = words[1].lower()
