@@ -365,9 +365,10 @@ def reading_times(count, stop):
     return [START_EXTRA_S + settle + number * (VIN_EDGE_S + settle) for number in range(count)]
 
 
-def amplifier_deck(points, groups, seed, step, stop, solver, optran, start=None, states=None):
+def amplifier_deck(points, groups, seed, step, stop, solver, optran, start=None, raw_prefix=None):
     """The amplifier's transients, one for each group; start is a file of .ic lines that they start from, and
-    with states every node is kept and each group's transient is written to STATES_N.raw (N its first point)."""
+    with raw_prefix every node is kept and each group's transient is written to RAW_PREFIX_N.raw (N its first
+    point)."""
     lines = [f"* Lioq model bench: error amplifier at {LOAD_A * 1e3:g} mA with its stages, "
              + ("nominal devices" if seed is None else f"mismatch sample of seed {seed}")]
     lines += amplifier_circuit(header_for(seed), points[groups[0][0]][2], "vsup vsup 0 pwl(0 3.3 1 3.3)")
@@ -375,7 +376,7 @@ def amplifier_deck(points, groups, seed, step, stop, solver, optran, start=None,
         if len(groups) != 1 or optran is None:
             raise BenchError("a start from a state takes one group and an operating-point transient")
         lines += [f'.include "{start}"']
-    lines += [".control", f"option {solver}"] + ([] if states else [AMPLIFIER_SAVE])
+    lines += [".control", f"option {solver}"] + ([] if raw_prefix else [AMPLIFIER_SAVE])
     uic = "uic"
     if optran is not None:
         lines += [f"optran 0 0 0 {optran}"]
@@ -391,8 +392,8 @@ def amplifier_deck(points, groups, seed, step, stop, solver, optran, start=None,
                   f"alter vload dc={load}", f"option temp={temp}",
                   # a step past the last reading, which a measure at the very end of the data missed
                   f"tran {step} {times[-1] + 1e-6:.6g} 0 {step} {uic}".rstrip(), "let wave = v(vfb) - v(vref)"]
-        if states:
-            lines += ["set filetype=binary", f"write {states}_{group[0]}.raw"]
+        if raw_prefix:
+            lines += ["set filetype=binary", f"write {raw_prefix}_{group[0]}.raw"]
         for index, at in zip(group, times):
             lines += reading_measures(f"p{index}", at) + [
                 f"let p{index}_drift = p{index}_os - p{index}_before",
@@ -460,7 +461,7 @@ def amplifier_offsets(points, seed, name=None, states=None, keep_states=False):
             break
         deck = f"{name}_{attempt}"
         done.update(complete_points(run_deck(amplifier_deck(points, pending, seed, *run,
-                                                            states=deck if keep_states else None), deck),
+                                                            raw_prefix=deck if keep_states else None), deck),
                                     len(points), deck))
         if keep_states:
             for group in pending:
@@ -530,7 +531,8 @@ def state_file(raw, at):
 
 def trim_point_offsets(point, full, states=None):
     """Vos at the trim point for each of TRIM_POINT_SEEDS, where full maps a full sample's seed to its own reading."""
-    return [full[seed] if seed in full else amplifier_offsets([point], seed, f"amplifier_trim_seed{seed}", states=states)[0]
+    return [full[seed] if seed in full
+            else amplifier_offsets([point], seed, f"amplifier_trim_seed{seed}", states=states)[0]
             for seed in TRIM_POINT_SEEDS]
 
 

@@ -569,7 +569,8 @@ def test_amplifier_deck_from_a_state_holds_the_supply_and_reads_at_the_same_time
 def test_nominal_deck_keeps_every_node_and_writes_each_transient(monkeypatch, tmp_path):
     amplifier_settings(monkeypatch, tmp_path)
     points = [(3.3, 27.0, 1e-3), (3.3, -20.0, 1e-3)]
-    deck = model_bench.amplifier_deck(points, [[0], [1]], None, "1u", "150u", "klu", None, states="amp_0").splitlines()
+    deck = model_bench.amplifier_deck(points, [[0], [1]], None, "1u", "150u", "klu", None,
+                                      raw_prefix="amp_0").splitlines()
     assert model_bench.AMPLIFIER_SAVE not in deck
     assert "write amp_0_0.raw" in deck and "write amp_0_1.raw" in deck
     assert model_bench.AMPLIFIER_SAVE in model_bench.amplifier_deck(points, [[0], [1]], 3, "1u", "150u", "klu",
