@@ -201,4 +201,4 @@ Tried and dropped: a factor of 7 for only the 15 us after EN falls, which stoppe
 - Quiescent bench: a truncation-error factor of 20. The current read within 0.03 nA at each corner in 13 to 16 % fewer Newton iterations.
 
 ### The whole sign-off
-Every configuration of the cut run ended in SIGNOFF PASS, the regulator's three planted faults were caught, pytest passed 240 tests and `signoff/pending` held no row. Against the run of commit 60491ec every one of the regulator's 502 figures whose row has a limit read within a tenth of the room that its row has left, the figures of the rows without a limit moved by at most 0.00045 % (the model's untrimmed spread) and 0.4 pA (the input current with EN low at slow), and the macro's read the same to every digit. The largest moves against that tenth were the wake's first settling (0.082 us of 0.16 us, slow), the wake's peak (1.7 mV of 8.7 mV, fast), the ring (0.014 % of 0.20 %, slow, no load, 0 pF, 3.3 V) and the trimmed accuracy (0.00026 % of 0.12 %, slow sample 7); the table of every row was made by comparing the two runs' `spec/values.csv`. The model's agreement moved from 0.0031 to 0.0008 mV at tt, within its 0.5 mV. On two cores the cut run would take about 40 minutes of CI's two hours, and the protection blocks have 3,195 CPU-s on this machine before the run costs what it did before the cut.
+Every configuration of the cut run ended in SIGNOFF PASS, the regulator's three planted faults were caught, pytest passed 240 tests and `signoff/pending` held no row. Against the run of commit 60491ec every one of the regulator's 502 figures whose row has a limit read within a tenth of the room that its row has left, the figures of the rows without a limit moved by at most 0.00045 % (the model's untrimmed spread) and 0.4 pA (the input current with EN low at slow), and the macro's read the same to every digit. The largest moves against that tenth were the wake's first settling (0.082 us of 0.16 us, slow), the wake's peak (1.7 mV of 8.7 mV, fast), the ring (0.014 % of 0.20 %, slow, no load, 0 pF, 3.3 V) and the trimmed accuracy (0.00026 % of 0.12 %, slow sample 7); the table of every row was made by comparing the two runs' `spec/values.csv`. The model's agreement moved from 0.0031 to 0.0008 mV at tt, within its 0.5 mV. The clean-clone run of commit aa2aef7, which only shares the netlist line reader between the trim bench and the offset budget and renames a parameter of the model bench, read every figure of both configurations to every digit of that run's and printed 4,576 CPU-s in 824 s. On two cores the cut run would take about 40 minutes of CI's two hours, and the protection blocks have 3,195 CPU-s on this machine before the run costs what it did before the cut.
