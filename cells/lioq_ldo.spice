@@ -6,7 +6,8 @@ xen   VIN VSS EN VOUT ON OFF enable
 xbias VIN VSS VBP VBPC VBN VBNC VBPS VREF HOLD VOUT ON OFF bias_gen
 xea   VIN VSS VREF VFB V1 VOUT VBP VBPC VBN VBNC error_amp
 xss   VIN VSS V1 V2 VBPS VOUT second_stage
-xpw   VIN VOUT V1 V2 HOLD ON power_stage
+xpw   VIN VOUT V1 V2 HOLD ON ISP IMP LIFT power_stage
+xcl   VIN VSS VOUT ISP IMP LIFT ON OFF current_limit
 xos   VIN VOUT VSS VBP V1 OFF overshoot
 xfb   VSNS VSS VFB VIN VOUT TRIM0 TRIM1 TRIM2 TRIM3 feedback_divider
 xwire VIN VSS VOUT VFB HOLD V1 V2 VBP VBPC VBPS VBN VBNC VREF EN ON OFF VSNS TRIM0 TRIM1 TRIM2 TRIM3 top_wiring

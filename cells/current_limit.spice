@@ -1,0 +1,11 @@
+* current_limit: output current limit on the replicas of MSP and MP
+.subckt current_limit VIN VSS VOUT ISP IMP LIFT ON OFF
+* sense: both replicas return to VOUT through XRs
+XRsp   ISP  IMP  VSS rhigh w=1u l=1u           $ keeps the two ports apart
+XRs    IMP  VOUT VSS rhigh w=4u l=9u           $ sense
+* detector against its own threshold
+XMdet  LIFT IMP  VOUT VSS sg13_hv_nmos w=2u l=1u   $ on above its threshold
+XMdio  LIFT LIFT VIN VIN sg13_hv_pmos w=1u l=0.4u  $ lift mirror input
+* off state
+XMoff  LIFT ON   VIN VIN sg13_hv_pmos w=0.5u l=0.4u $ lifts off while EN is low
+.ends current_limit
