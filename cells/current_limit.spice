@@ -6,6 +6,11 @@ XRs    IMP  VOUT VSS rhigh w=4u l=9u           $ sense
 * detector against its own threshold
 XMdet  LIFT IMP  VOUT VSS sg13_hv_nmos w=2u l=1u   $ on above its threshold
 XMdio  LIFT LIFT VIN VIN sg13_hv_pmos w=1u l=0.4u  $ lift mirror input
+* kick on a fast rise of VOUT
+XCk    nk   VOUT cap_cmim w=11.5u l=11.5u          $ 0.2 pF
+XMkd   nk   nk   VSS  VSS sg13_hv_nmos w=1u l=1u
+XMk    LIFT nk   VSS  VSS sg13_hv_nmos w=4u l=1u
 * off state
 XMoff  LIFT ON   VIN VIN sg13_hv_pmos w=0.5u l=0.4u $ lifts off while EN is low
+XMkoff nk   OFF  VSS VSS sg13_hv_nmos w=0.3u l=1u   $ no kick while off
 .ends current_limit
