@@ -14,7 +14,11 @@ rin vsup vin 1
 * 300 us. Each short rises and falls in decades over 1 us, because a linear 1 S/us edge
 * stopped the solver at its first point with 'Timestep too small'.
 vmeas vout nload 0
-vlevel level 0 pwl(0 0 20u 0 21u 10m 750u 10m 751u 0)
+* The 10 mA comes on at 20 us in a tanh edge of about 1 us, because the corners of a PWL
+* edge there stopped the 0 pF case with 'Timestep too small', and falls linearly over the
+* same microsecond as the last short (from the time held by vtoff).
+vtoff toff 0 750u
+blevel level 0 v = 5m*(1 + tanh((time - 20.5u)/0.45u))*max(0, min(1, (v(toff) + 1u - time)/1u))
 vg g 0 pwl(0 0 150u 0 400u 41.7m 450u 0
 + 500u 0 500.1u 1m 500.4u 10m 500.7u 0.1 501u 1 600u 1 600.3u 0.1 600.6u 10m 600.9u 1m 601u 0
 + 650u 0 650.1u 1m 650.4u 10m 650.7u 0.1 651u 1 750u 1 750.3u 0.1 750.6u 10m 750.9u 1m 751u 0)
@@ -75,7 +79,7 @@ end
 * Sources that only a second case used stopped the first one with 'Timestep too small'
 * at their own edges, so the 0 pF schedule is written into the same sources here.
 alter cl 0
-alter @vlevel[pwl] = [ 0 0 20u 0 21u 10m 400u 10m 401u 0 ]
+alter vtoff dc=400u
 alter @vg[pwl] = [ 0 0 150u 0 150.1u 1m 150.4u 10m 150.7u 0.1 151u 1 250u 1 250.3u 0.1 250.6u 10m 250.9u 1m 251u 0 300u 0 300.1u 1m 300.4u 10m 300.7u 0.1 301u 1 400u 1 400.3u 0.1 400.6u 10m 400.9u 1m 401u 0 ]
 tran 20n 460u 0 0.5u
 

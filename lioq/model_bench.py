@@ -87,7 +87,7 @@ BIAS_GEN = "xbias vin 0 vbp vbpc vbn vbnc vbps vref hold vout on off bias_gen"
 
 # Noise contributors of the amplifier's loop, by instance
 NOISE_GROUPS = {"xbias": "bias_gen", "xea": "error_amp", "xss": "second_stage", "xpw": "power_stage",
-                "xos": "overshoot", "xen": "enable", "rref": "reference_source", "rin": "supply_source",
+                "xos": "overshoot", "xen": "enable", "xcl": "current_limit", "rref": "reference_source", "rin": "supply_source",
                 "ren": "enable_source"}
 
 
@@ -321,10 +321,12 @@ def amplifier_circuit(header, load_a, supply="vsup vsup 0 3.3"):
         BIAS_GEN,
         "xea vin 0 vref vfb v1 vout vbp vbpc vbn vbnc error_amp",
         "xss vin 0 v1 v2 vbps vout second_stage",
-        "xpw vin vout v1 v2 hold on power_stage",
+        "xpw vin vout v1 v2 hold on isp imp lift power_stage",
         "xos vin vout 0 vbp v1 off overshoot",
         "xen vin 0 en vout on off enable",
         "ren vin en 10k",
+        # last, so that the mismatch draws of the blocks before it stay as they were
+        "xcl vin 0 vout isp imp lift on off current_limit",
         # the divider's place, so VOUT sits at 1.2 V times (1 + Vos / VREF)
         f"efb vfb 0 vout 0 {vref / trim.TARGET_V:.12g}",
         f"cl vout 0 {CLOAD_F}",
