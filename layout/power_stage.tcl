@@ -33,7 +33,8 @@ proc build {} {
 
     # Floorplan. The west edge lies on the macro's edge and carries VIN and VOUT. MSP sits
     # at the east end of both rows, facing error_amp, with V1 and HOLD on the east edge;
-    # second_stage lies north of MP, where V2 leaves on the north edge.
+    # second_stage lies north of MP, where V2 leaves on the north edge. The outline stays
+    # at 46.48 um, and the current limit's pins share the east edge below ON.
     set pitch 0.78
     set hold_pitch 0.88
     set fingers 35
@@ -44,9 +45,12 @@ proc build {} {
     set vout_h 6.0
     set bar_w 12.0
     set ring_w 1.0
+    set right 46.48
     set hold2_x [expr {$ring_w + 0.6 + $hold_pitch / 2.0}]
     set v2_x [expr {$hold2_x + $hold_pitch / 2.0 + 0.72}]
-    set mp_x0 4.2
+    set lift2_x [expr {$v2_x + 0.72 + $pitch / 2.0}]
+    set replica2_x [expr {$lift2_x + 2 * $pitch}]
+    set mp_x0 [expr {$replica2_x + 1.5 * $pitch}]
     set mp_x [expr {$mp_x0 + $fingers * $pitch / 2.0}]
     set msp_x0 [expr {$mp_x0 + ($fingers + 2) * $pitch}]
     set msp_x [expr {$msp_x0 + $sub_fingers * $pitch / 2.0}]
@@ -54,15 +58,27 @@ proc build {} {
     set v1_x [expr {$msp_x1 + 0.82}]
     set hold1_x [expr {$v1_x + 0.7 + $hold_pitch / 2.0}]
     set ring_e [expr {$hold1_x + $hold_pitch / 2.0 + 0.6}]
-    set right [expr {$ring_e + 1.0}]
+    set imp_x [expr {$ring_e + 1.18}]
+    set isp_x [expr {$imp_x + 0.7}]
+    set lift_x [expr {$isp_x + 0.7}]
     set row2_y [expr {$vin_h + $plate_gap}]
     set row1_y [expr {$row2_y + 2 * $plate_gap + $vout_h}]
     set top [expr {$row1_y + $plate_gap + $vin_h}]
-    set plate_x1 [expr {$mp_x0 - 0.24}]
+    set plate_x1 [expr {$lift2_x + $pitch / 2.0 - 0.24}]
     set plate_x2 [expr {$msp_x1 + 0.24}]
 
+    # The current limit's devices all sit in the lower row: the V2 lift and the replica of
+    # MP between the V2 spine and MP, and the replica of MSP on the row's centre line beside
+    # the V1 spine with the V1 lift above it. The lifts' gate line runs along the top of the
+    # row, the replica of MP's drain line along its bottom.
+    set lift2_y [expr {$row2_y + 1.4}]
+    set lift1_y [expr {$row2_y + 2.7}]
+    set lift_y [expr {$row2_y + 4.2}]
+    set imp_y [expr {$row2_y - 4.5}]
+    set isp_y [expr {$row2_y - 2.3}]
+
     # devices: MP and MSP in two rows, the hold pull-ups at the ends of the upper row,
-    # the V2 clamp on ON below XMH2
+    # the V2 clamp on ON below XMH2, the replicas and lifts
     foreach row {1 2} {
         set y [set row${row}_y]
         place XMp_$row $mp_x $y w $finger_w l 0.4 nf $fingers conn_gates 1
@@ -71,6 +87,10 @@ proc build {} {
     place XMH2 $hold2_x $row1_y w 10 l 0.5 nf 1
     place XMH1 $hold1_x $row1_y w 2 l 0.5 nf 1
     place XMC2 $hold2_x $row2_y w 10 l 0.4 nf 1
+    place XMrp $replica2_x $row2_y w $finger_w l 0.4 nf 1
+    place XML2 $lift2_x $lift2_y w 4 l 0.4 nf 1
+    place XMrsp $hold1_x $row2_y w 1 l 0.4 nf 1
+    place XML1 $hold1_x $lift1_y w 1 l 0.4 nf 1
 
     # one ntap ring round both rows, its top and bottom sides under the VIN straps
     set ring_y1 [expr {$vin_h / 2.0}]
@@ -113,6 +133,18 @@ proc build {} {
             }
         }
     }
+    # The replica of MP takes its source down to the VIN strap like an MP finger, and keeps
+    # its drain stripe to the finger; the V2 lift's source goes down to the strap too.
+    set replica_s [expr {$replica2_x - $pitch / 2.0}]
+    set replica_d [expr {$replica2_x + $pitch / 2.0}]
+    rect metal2 [expr {$replica_s - 0.24}] [expr {$row2_y - $plate_gap}] \
+        [expr {$replica_s + 0.24}] [expr {$row2_y + $half - 0.03}]
+    rect metal2 [expr {$replica_d - 0.24}] [expr {$row2_y - $half + 0.03}] \
+        [expr {$replica_d + 0.24}] [expr {$row2_y + $half - 0.03}]
+    set lift2_s [expr {$lift2_x + $pitch / 2.0}]
+    rect metal2 [expr {$lift2_s - 0.24}] [expr {$row2_y - $plate_gap}] \
+        [expr {$lift2_s + 0.24}] [expr {$lift2_y + 1.97}]
+
     # the generator's via1 column on each stripe of a 10 um finger, as counted in the written GDS
     set stripe_cuts 24
 
@@ -175,9 +207,50 @@ proc build {} {
     rect metal1 [expr {$hold1_x - 0.25}] [expr {$on_y - 0.15}] [expr {$hold1_x + 0.25}] [expr {$on_y + 0.15}]
     rect via1 [expr {$hold1_x - 0.1}] [expr {$on_y - 0.1}] [expr {$hold1_x + 0.1}] [expr {$on_y + 0.1}]
 
-    # The east edge stays where the 31 fF capacitor from V1 to VIN once ended, so that the
-    # macro's floorplan holds; the pins run out to it.
-    set right [expr {$right + 6.3}]
+    # V2 lift: drain onto the V2 spine, gate up to the lifts' line
+    set lift2_d [expr {$lift2_x - $pitch / 2.0}]
+    rect metal2 [expr {$v2_x - 0.1}] [expr {$lift2_y - 1.97}] [expr {$lift2_d + 0.1}] [expr {$lift2_y + 1.97}]
+    rect metal1 [expr {$lift2_x - 0.15}] [expr {$lift2_y + 2.14}] [expr {$lift2_x + 0.15}] [expr {$lift_y + 0.15}]
+    stack 1 3 $lift2_x $lift_y
+
+    # replica of MSP: gate from its upper contact onto the V1 spine, source on the ring,
+    # drain down below the device and east past the ring
+    set gate_y [expr {$row2_y + 0.72}]
+    set xd [expr {$hold1_x - $pitch / 2.0}]
+    set xs [expr {$hold1_x + $pitch / 2.0}]
+    rect metal1 [expr {$v1_x - 0.2}] [expr {$gate_y - 0.105}] [expr {$hold1_x + 0.18}] [expr {$gate_y + 0.105}]
+    rect via1 [expr {$v1_x - 0.1}] [expr {$gate_y - 0.1}] [expr {$v1_x + 0.1}] [expr {$gate_y + 0.1}]
+    rect metal1 [expr {$xs - 0.08}] [expr {$row2_y - 0.43}] [expr {$ring_e + 0.08}] [expr {$row2_y + 0.43}]
+    rect metal2 [expr {$xd - 0.1}] [expr {$isp_y - 0.2}] [expr {$xd + 0.1}] [expr {$row2_y + 0.47}]
+    hline metal2 $isp_y [expr {$xd - 0.1}] [expr {$isp_x + 0.2}] 0.2
+
+    # V1 lift: drain onto the V1 spine, source on the ring, gate up to the lifts' line
+    rect metal2 [expr {$v1_x - 0.1}] [expr {$lift1_y - 0.47}] [expr {$xd + 0.1}] [expr {$lift1_y + 0.47}]
+    rect metal1 [expr {$xs - 0.08}] [expr {$lift1_y - 0.43}] [expr {$ring_e + 0.08}] [expr {$lift1_y + 0.43}]
+    rect metal1 [expr {$hold1_x - 0.15}] [expr {$lift1_y + 0.64}] [expr {$hold1_x + 0.15}] [expr {$lift_y + 0.15}]
+    stack 1 3 $hold1_x $lift_y
+
+    # the unused lower gate contacts widened to the least Metal1 area
+    foreach {x y} [list $lift2_x [expr {$lift2_y - 2.22}] $hold1_x [expr {$row2_y - 0.72}] \
+                       $hold1_x [expr {$lift1_y - 0.72}]] {
+        rect metal1 [expr {$x - 0.24}] [expr {$y - 0.105}] [expr {$x + 0.24}] [expr {$y + 0.105}]
+    }
+
+    # The lifts' line and the replica of MP's drain run east on Metal3 over the lower row,
+    # and all three lines go down beyond the ring to their pins below ON.
+    set imp_pin_y 1.1
+    set isp_pin_y 2.1
+    set lift_pin_y 3.1
+    hline metal3 $lift_y [expr {$lift2_x - 0.2}] [expr {$lift_x + 0.15}] 0.15
+    vline metal3 $lift_x [expr {$lift_pin_y - 0.15}] [expr {$lift_y + 0.15}] 0.15
+    stack 2 3 $lift_x $lift_pin_y
+    stack 2 3 $replica_d $imp_y
+    hline metal3 $imp_y [expr {$replica_d - 0.15}] [expr {$imp_x + 0.15}] 0.15
+    vline metal3 $imp_x [expr {$imp_pin_y - 0.15}] [expr {$imp_y + 0.15}] 0.15
+    stack 2 3 $imp_x $imp_pin_y
+    stack 2 3 $isp_x $isp_y
+    vline metal3 $isp_x [expr {$isp_pin_y - 0.15}] [expr {$isp_y + 0.15}] 0.15
+    stack 2 3 $isp_x $isp_pin_y
 
     # ports
     pin VIN metal7 0 0 $bar_w $top
@@ -186,6 +259,9 @@ proc build {} {
     pin V1 metal2 [expr {$v1_x - 0.2}] [expr {$row1_y + 2.8}] $right [expr {$row1_y + 3.2}]
     pin HOLD metal2 [expr {$hold1_x - 0.15}] [expr {$hold_y - 0.2}] $right [expr {$hold_y + 0.2}]
     pin ON metal2 [expr {$hold1_x - 0.15}] [expr {$on_y - 0.2}] $right [expr {$on_y + 0.2}]
+    pin LIFT metal2 [expr {$lift_x - 0.2}] [expr {$lift_pin_y - 0.2}] $right [expr {$lift_pin_y + 0.2}]
+    pin ISP metal2 [expr {$isp_x - 0.2}] [expr {$isp_pin_y - 0.2}] $right [expr {$isp_pin_y + 0.2}]
+    pin IMP metal2 [expr {$imp_x - 0.2}] [expr {$imp_pin_y - 0.2}] $right [expr {$imp_pin_y + 0.2}]
 
     # The kit's guard ring sets the cell's fixed bounding box, so it is set again to the whole
     # cell, down to the 0.35 um below the VIN strap that the capacitor's plate once took.
@@ -199,8 +275,9 @@ proc build {} {
     # Power paths, pin to devices. The plates of a strap carry the current only across their
     # own thickness, between arrays stacked over the same box. The TopMetal1 of a strap and
     # each stripe over a finger are fed from one end and give up their current evenly along
-    # the row, and each stripe runs through from its strap to the finger.
-    set current 10.0
+    # the row, and each stripe runs through from its strap to the finger. The pieces are
+    # judged at the current limit's held current into a short, not at the 10 mA load.
+    set current 35.0
     set row_run [expr {$plate_x2 - $plate_x1}]
     set vin_path [list \
         [list metal TopMetal2 [expr {$bar_w / 2.0}] $vin_h 2 through] \

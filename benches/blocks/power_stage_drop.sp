@@ -3,11 +3,12 @@ Lioq power_stage: source-drain drop of MP at 10 mA with V2 at 0.15 V
 .include ../../cells/power_stage.spice
 
 * V1, HOLD and ON sit at VIN, so MSP, both hold pull-ups and the V2 clamp are off and MP
-* alone carries the load
+* carries the load; the replicas return their current to VOUT, and LIFT at VIN keeps both
+* lifts off
 vsup vin 0 {vdd}
 vgate v2 0 0.15
 iload vout 0 10m
-xdut vin vout vin v2 vin vin power_stage
+xdut vin vout vin v2 vin vin vout vout vin power_stage
 
 .control
 op

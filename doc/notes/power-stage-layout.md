@@ -8,65 +8,76 @@ The cell is drawn by `layout/power_stage.tcl` from the kit's hv PMOS generator. 
 | MSP | 2 x 4 fingers of 10u/0.4u | east end of both rows, facing error_amp |
 | XMH2 | 1 finger of 10u/0.5u | west end of the upper row, beside the V2 spine |
 | XMH1 | 1 finger of 2u/0.5u | east end of the upper row, beside the V1 spine |
-| XMC2 | 1 finger of 10u/0.5u | west end of the lower row, below XMH2, beside the V2 spine |
+| XMC2 | 1 finger of 10u/0.4u | west end of the lower row, below XMH2, beside the V2 spine |
+| XMrp | 1 finger of 10u/0.4u | lower row, its drain stripe one pitch (0.78 um) west of MP's first stripe |
+| XML2 | 1 finger of 4u/0.4u | lower row, between the V2 spine and XMrp |
+| XMrsp | 1 finger of 1u/0.4u | lower row, on the row's centre line just east of the V1 spine |
+| XML1 | 1 finger of 1u/0.4u | lower row, above XMrsp |
 
-One ntap ring runs round everything, with its top and bottom sides under the VIN straps and tied to them by a row of Via1 cuts. The hold pull-ups take their sources from the ring sides next to them. Both gate lines of every row reach a Metal2 spine, V2 at the west end and V1 at the east end. The HOLD line runs on Metal1 along the top of the upper row, and the ON line that gates XMC2 along the bottom of the lower row, each out through a via to its Metal2 pin on the east edge.
+The current limit's four devices all sit in the lower row. The replica of MP (XMrp) is one more 10 um finger at MP's west end, with the same length, orientation and strap feed, so it differs from an MP finger only in its own diffusion and its drain, which stays on its finger. The replica of MSP (XMrsp) is a 1 um finger of the same length on the centre line of MSP's lower-row fingers. Both replicas and both lifts lie inside the one ntap ring.
 
-The cell is 46.48 um by 38.75 um (1,801 um2, the area that LVS prints). It was 40.18 um by 38.4 um (1,543 um2) until the 31 fF capacitor XCv1 from V1 to VIN was added east of the ring (`doc/notes/loop-damping.md`, its sixth part). XCv1 has since been taken out again (the seventh part of the same note). The outline is kept, down to the 0.35 um under the lower VIN strap that its plate took, so that the macro's floorplan holds, and the V1 and HOLD pins run out to the old east edge.
+One ntap ring runs round everything, with its top and bottom sides under the VIN straps and tied to them by a row of Via1 cuts. The hold pull-ups, XMrsp and XML1 take their sources from the ring sides next to them, and XMrp and XML2 take theirs down into the lower VIN strap. Both gate lines of every row reach a Metal2 spine, V2 at the west end and V1 at the east end. XMrp's gate contacts lie on the lower row's V2 gate lines, and XMrsp's gate reaches the V1 spine on a 1.5 um Metal1 line. The lifts' drains join the spines on Metal2. The HOLD line runs on Metal1 along the top of the upper row, and the ON line that gates XMC2 along the bottom of the lower row, each out through a via to its Metal2 pin on the east edge. The lifts' gate line (LIFT) and XMrp's drain line (IMP) run east on Metal3 over the lower row, near its top and its bottom, and XMrsp's drain (ISP) leaves below that device on Metal2. East of the ring all three step down on Metal3 across ON to their pins.
+
+The cell is 46.48 um by 38.75 um (1,801 um2, the area that LVS prints), with its bounding box from (0, -0.35) to (46.48, 38.4). It was 40.18 um by 38.4 um (1,543 um2) until the 31 fF capacitor XCv1 from V1 to VIN was added east of the ring (`doc/notes/loop-damping.md`, its sixth part). XCv1 has since been taken out again (the seventh part of the same note). The outline is kept, down to the 0.35 um under the lower VIN strap that its plate took, so that the macro's floorplan holds. The current limit's devices fit inside it: MP, MSP, the V1 spine and the east end of the ring moved 2.84 um east into the room that XCv1 had left, the ring's east side now lies at x = 42.02 um, and the new pins use the rest.
 
 ## Pins
 
 The west edge lies on the macro's edge, second_stage lies north of MP and error_amp east of MSP.
 
-| pin | layer | place |
+| pin | layer | place (cell coordinates, um) |
 |---|---|---|
 | VIN | TopMetal2, 12 um by 38.4 um | west edge, over both VIN straps, joined to them by TopVia2 |
 | VOUT | TopMetal1, the 6 um VOUT strap | west edge, under the VIN bar |
-| V2 | Metal2 | north edge, top of the V2 spine |
-| V1 | Metal2 | east edge |
-| HOLD | Metal2 | east edge |
-| ON | Metal2 | east edge, level with the bottom of the lower row |
+| V2 | Metal2 | north edge, top of the V2 spine at x = 3.2 |
+| V1 | Metal2 | east edge, y = 30.8 |
+| HOLD | Metal2 | east edge, y = 33.5 |
+| ON | Metal2 | east edge, y = 4.9, level with the bottom of the lower row |
+| LIFT | Metal2, 0.4 um | east edge, y = 3.1, from x = 44.4 |
+| ISP | Metal2, 0.4 um | east edge, y = 2.1, from x = 43.7 |
+| IMP | Metal2, 0.4 um | east edge, y = 1.1, from x = 43.0 |
+
+The three pins of the current limit lie together at the south end of the east edge, below ON with their centres 1.45 to 3.45 um above the cell's south edge, so that current_limit can reach them from the east or round the south-east corner from below.
 
 Note that the VOUT pin lies under the VIN bar, so the macro must reach VOUT on TopMetal1 from the west and VIN on TopMetal2.
 
 ## Resistance and current density
 
-The extraction is capacitance only, so the script counts each power path itself from its own geometry. `layout/path_resistance.tcl` takes a path as a list of metal pieces and via arrays, and sums them with the typical sheet and cut resistances of the SG13G2 Process Specification (sections 2.13 and 2.14). It judges every piece at 10 mA against the current rule of section 2.15 of the same document, which holds for 11 years at 105 C. The script stops with an error if either path is over 0.25 ohm or any piece is over its rule, and then writes no GDS.
+The extraction is capacitance only, so the script counts each power path itself from its own geometry. `layout/path_resistance.tcl` takes a path as a list of metal pieces and via arrays, and sums them with the typical sheet and cut resistances of the SG13G2 Process Specification (sections 2.13 and 2.14). It judges every piece at 35 mA, the most that the current limit holds into a short, against the current rule of section 2.15 of the same document, which holds for 11 years at 105 C. The script stops with an error if either path is over 0.25 ohm or any piece is over its rule, and then writes no GDS.
 
 We make these simplifications:
 - The plates of a strap carry current only across their thickness, between arrays stacked over the same box.
 - The TopMetal1 of a strap, the Metal2 plate and each finger's stripe are fed from one end and give up their current evenly along their length, so each counts a third of its end-to-end resistance.
 - The short run of a stripe from its finger to its strap carries the whole current of that stripe.
 - Every cut of an array carries an equal share.
-- The whole 10 mA is taken through MP's and MSP's stripes together. The contacts and the Metal1 of the fingers are left out, since every stripe has a Via1 cut every 0.41 um along it.
+- The whole current is taken through MP's and MSP's stripes together. The replicas and the lifts are left out, since they carry a 70th and an 80th of it or nothing. The contacts and the Metal1 of the fingers are left out, since every stripe has a Via1 cut every 0.41 um along it.
 
-The figures below were printed by `make layout` for this commit (script geometry, not extraction).
+The figures below were printed by `make cell CELL=power_stage` for this commit (script geometry, not extraction), at 35 mA.
 
 | piece | VIN | VOUT |
 |---|---|---|
-| TopMetal2 bar | 0.0066 ohm | |
-| TopVia2 | 24 cuts, 0.0458 ohm, 0.42 mA/cut of 10 | |
-| TopMetal1 straps | 0.0183 ohm, 5 mA in 5 um of 75 | 0.0444 ohm, 10 mA in 6 um of 90 |
-| TopVia1 | 380 cuts, 0.0058 ohm | 228 cuts, 0.0096 ohm, 0.044 mA/cut of 1.4 |
-| Via4, Via3, Via2 | 1,340 cuts each, 0.0067 ohm each | 804 cuts each, 0.0112 ohm each |
-| Metal2 plates | 0.0023 ohm | 0.0014 ohm |
-| Metal2 stripes | 42 stripes, 0.0172 ohm, 0.24 mA of 0.96 | 40 stripes, 0.0180 ohm, 0.25 mA of 0.96 |
-| Via1 | 1,008 cuts, 0.0089 ohm | 960 cuts, 0.0094 ohm |
-| total | 0.1250 ohm (1.25 mV) | 0.1163 ohm (1.16 mV) |
+| TopMetal2 bar | 0.0066 ohm, 17.5 mA in 5 um of 80 | |
+| TopVia2 | 24 cuts, 0.0458 ohm, 1.46 mA/cut of 10 | |
+| TopMetal1 straps | 0.0200 ohm, 17.5 mA in 5 um of 75 | 0.0482 ohm, 35 mA in 6 um of 90 |
+| TopVia1 | 400 cuts, 0.0055 ohm, 0.088 mA/cut of 1.4 | 240 cuts, 0.0092 ohm, 0.146 mA/cut of 1.4 |
+| Via4, Via3, Via2 | 1,440 cuts each, 0.0063 ohm each, 0.024 mA/cut of 0.4 | 864 cuts each, 0.0104 ohm each, 0.041 mA/cut of 0.4 |
+| Metal2 plates | 0.0021 ohm | 0.0013 ohm |
+| Metal2 stripes | 42 stripes, 0.0172 ohm, 0.83 mA of 0.96 | 40 stripes, 0.0180 ohm, 0.88 mA of 0.96 |
+| Via1 | 1,008 cuts, 0.0089 ohm, 0.035 mA/cut of 0.4 | 960 cuts, 0.0094 ohm, 0.036 mA/cut of 0.4 |
+| total | 0.1248 ohm (4.37 mV) | 0.1173 ohm (4.10 mV) |
 
-The densest pieces are the stripes, at 25 % and 26 % of the rule. The cut counts were checked once against the written GDS, where KLayout found 2,144 cuts on each of Via2 to Via4, 608 on TopVia1 and 24 on TopVia2, and 24 Via1 cuts on each of the 82 stripes. The cuts are the largest share. With the kit's highest cut resistances (20 ohm for Via1 to Via4, 4 ohm for TopVia1 and 2.2 ohm for TopVia2) the same pieces would give about 0.21 ohm for VIN and 0.18 ohm for VOUT. `tests/test_path_resistance.py` checks the count and the sum on a path with a known number of cuts at each level.
+The densest pieces are the stripes, at 87 % of the rule on VIN and 91 % on VOUT, so nothing had to be widened for 35 mA. The next densest piece is the VOUT strap's TopMetal1, at 39 %. The cut counts were checked against the written GDS, where KLayout found 2,304 cuts on each of Via3 and Via4 and on Via2 besides the 7 of the signal lines, 640 on TopVia1 and 24 on TopVia2, and 24 Via1 cuts on each of the 82 stripes of MP and MSP. The cuts are the largest share. With the kit's highest cut resistances (20 ohm for Via1 to Via4, 4 ohm for TopVia1 and 2.2 ohm for TopVia2) the same pieces give 0.209 ohm for VIN and 0.174 ohm for VOUT. `tests/test_path_resistance.py` checks the count and the sum on a path with a known number of cuts at each level.
 
 ## Results
 
-`signoff run signoff/power_stage.toml` passes DRC, LVS and extraction, and its planted fault (the lower row's gate lines left off both spines) is caught by LVS. The drop row gives MP's source-drain drop at 10 mA with V2 at 0.15 V on the extracted cell.
+`signoff run signoff/power_stage.toml` passes DRC, LVS and extraction, and its planted fault (the lower row's gate lines left off both spines) is caught by LVS. The drop row gives MP's source-drain drop at 10 mA with V2 at 0.15 V on the extracted cell. Its deck ties ISP and IMP to VOUT and LIFT to VIN, so the lifts are off and XMrp carries its 71st share of the load into VOUT beside MP. The figures before the current limit are in parentheses.
 
 | corner | drop |
 |---|---|
-| tt | 0.0704 V |
-| slow | 0.2132 V |
-| fast | 0.0636 V |
+| tt | 0.0694 V (0.0704 V) |
+| slow | 0.2088 V (0.2132 V) |
+| fast | 0.0627 V (0.0636 V) |
 
-The extraction gives 317 fF of wiring, most of it VIN to VOUT (189 fF, mainly between the interleaved stripes) and V2 to VIN (64 fF). Without XCv1, V1 carries 16.6 fF of wiring (18.6 fF with it). The schematic's estimate of 50 fF on VOUT is gone. With the cell drawn, `signoff sim signoff/lioq.toml load_step --corner slow` gave an undershoot of 222.83 mV (235.46 mV before), an overshoot of 145.58 mV (154.58 mV) and a settling time of 5.108 us (4.907 us). The line row at slow stayed at 0.0183 % (`signoff sim signoff/lioq.toml line --corner slow`). The larger VIN to VOUT capacitance acts as output capacitance here because VIN is an ideal source, and the capacitance on V2 slows the settling.
+Before the current limit, the extraction gave 317 fF of wiring, most of it VIN to VOUT (189 fF, mainly between the interleaved stripes) and V2 to VIN (64 fF). Without XCv1, V1 carries 16.6 fF of wiring (18.6 fF with it). The schematic's estimate of 50 fF on VOUT is gone. With the cell drawn, `signoff sim signoff/lioq.toml load_step --corner slow` gave an undershoot of 222.83 mV (235.46 mV before), an overshoot of 145.58 mV (154.58 mV) and a settling time of 5.108 us (4.907 us). The line row at slow stayed at 0.0183 % (`signoff sim signoff/lioq.toml line --corner slow`). The larger VIN to VOUT capacitance acts as output capacitance here because VIN is an ideal source, and the capacitance on V2 slows the settling.
 
 ## Via1 at the HOLD exit
 The first DRC run reported V1.c and V1.c1 at the HOLD via. The HOLD line was 0.2 um tall, which leaves 0.005 um of Metal1 round a 0.19 um cut. The via now sits on a 0.3 um pad, and the line moved up 0.08 um to keep 0.18 um from the gate lines below it.
@@ -80,4 +91,35 @@ The wider tap then missed NW.e1 by 0.01 um, because the script's NWell reached o
 LVS matched at the first run.
 
 ## ON clamp
-XMC2 and its ON line passed DRC and LVS at the first run (`signoff run signoff/power_stage.toml`, SIGNOFF PASS, planted fault caught). The ON line crosses under the V1 spine and adds 0.50 fF on V1, and the drain of XMC2 and the line add 3.7 fF from ON to V2. The drop row takes ON at VIN in its own deck, benches/blocks/power_stage_drop_on.sp, because the new port changes the cell's instance line.
+XMC2 and its ON line passed DRC and LVS at the first run (`signoff run signoff/power_stage.toml`, SIGNOFF PASS, planted fault caught). The ON line crosses under the V1 spine and adds 0.50 fF on V1, and the drain of XMC2 and the line add 3.7 fF from ON to V2. The drop row takes ON at VIN in its deck, benches/blocks/power_stage_drop.sp.
+
+## Current limit devices
+XMrp, XML2, XMrsp and XML1 and the three pins were drawn inside the old outline, as the floorplan above describes. LVS matched at the first run. The first DRC run reported M1.d (0.09 um2 of Metal1 at least) at the lower gate contacts of XML2, XMrsp and XML1, which nothing is wired to, because the generator's contact pad is only 0.36 um by 0.16 um. Leaving those contacts out with the generator's own option moved each device 0.095 um down against its drawn wiring, and XMrsp's gate line then came within 0.17 um of its source's Metal1 to the ring (M1.b). The contacts are therefore kept, and the script widens each to 0.48 um by 0.21 um. The second run passed DRC and LVS, and `signoff run signoff/power_stage.toml` ended in SIGNOFF PASS with the planted fault caught by LVS.
+
+The capacitance below is the sum of every extracted capacitance on the net in build/extracted/power_stage.spice, before the current limit (the cell of commit 03891a4, whose ON clamp makes it more than the 317 fF above) and after it.
+
+| net | before | after | added |
+|---|---|---|---|
+| V1 | 16.89 fF | 17.74 fF | 0.85 fF |
+| V2 | 98.29 fF | 100.74 fF | 2.45 fF |
+| ISP | | 2.66 fF | |
+| IMP | | 11.14 fF | |
+| LIFT | | 7.65 fF | |
+| all wiring | 326.8 fF | 349.5 fF | 22.7 fF |
+
+Most of V1's addition is ISP's drain line beside the V1 spine (0.41 fF) and 0.43 fF more to VIN, where XMrsp's gate line and XML1's drain lie beside their sources' Metal1. The Metal3 lines add 0.21 fF (LIFT) and 0.10 fF (IMP) where they cross the spine. V2 gains 0.76 fF to IMP and 0.59 fF to LIFT from the Metal3 lines over the lower row, 0.36 fF to each of HOLD and ON, whose lines grew by 2.84 um with the rows, and 0.32 fF net to VIN and VOUT. The V1 and V2 additions on the macro still take the top wiring on top of these.
+
+The regulator was then simulated with this extracted cell in place of the schematic power_stage (current_limit still a schematic, every other leaf extracted), with `signoff sim` on a copy of the regulator's configuration. The schematic figures come from the same command on the same configuration with power_stage as a schematic.
+
+| run | power_stage schematic | power_stage extracted |
+|---|---|---|
+| load_step, slow: undershoot | 222.67 mV | 212.23 mV |
+| load_step, slow: overshoot | 147.88 mV | 138.14 mV |
+| load_step, slow: settling | 5.542 us | 5.638 us |
+| overload, tt: knee | 20.10 mA | 20.10 mA |
+| overload, tt: held into 1 ohm, 100 pF and 0 pF | 18.94 mA and 18.94 mA | 18.94 mA and 18.94 mA |
+| overload, tt: peak after the short, 100 pF and 0 pF | 1.308 V and 1.208 V | 1.290 V and 1.208 V |
+| overload, tt: settling after the short, 100 pF and 0 pF | 1.39 us and 0.94 us | 1.25 us and 0.94 us |
+| overload, tt: peak and settling after the step from the limit to no load | 1.218 V, 0.91 us | 1.214 V, 0.92 us |
+
+As before, the drawn cell's VIN to VOUT capacitance acts as output capacitance with an ideal VIN, which lowers the undershoot and the peaks. Only these two benches at these corners were run on the new cell.
