@@ -20,8 +20,8 @@ xss   vin 0 v1b v2 vbps vout second_stage
 xpw   vin vout v1b v2 hold on isp imp lift power_stage
 xos   vin vout 0 vbp v1b off overshoot
 xfb   vsns 0 vfb vin vout 0 0 0 0 feedback_divider
-xcl   vin 0 vout isp imp lift on off current_limit
-xwire vin 0 vout vfb hold v1a v2 vbp vbpc vbps vbn vbnc vref en on off vsns 0 0 0 0 top_wiring
+xcl   vin 0 vout isp imp lift on current_limit
+xwire vin 0 vout vfb hold v1a v2 vbp vbpc vbps vbn vbnc vref en on off vsns 0 0 0 0 isp imp lift top_wiring
 .include ../cells/top_wiring.spice
 * Each break is 1 mohm at DC and in the transients, and 1e15 ohm in the small-signal
 * analysis, so the loop is closed for the operating point and open for the ports.

@@ -1,5 +1,5 @@
 * current_limit: output current limit on the replicas of MSP and MP
-.subckt current_limit VIN VSS VOUT ISP IMP LIFT ON OFF
+.subckt current_limit VIN VSS VOUT ISP IMP LIFT ON
 * sense: both replicas return to VOUT through XRs
 XRsp   ISP  IMP  VSS rhigh w=1u l=1u           $ keeps the two ports apart
 XRs    IMP  VOUT VSS rhigh w=4u l=9u           $ sense
@@ -12,5 +12,7 @@ XMkd   nk   nk   VSS  VSS sg13_hv_nmos w=1u l=1u
 XMk    LIFT nk   VSS  VSS sg13_hv_nmos w=4u l=1u
 * off state
 XMoff  LIFT ON   VIN VIN sg13_hv_pmos w=0.5u l=0.4u $ lifts off while EN is low
-XMkoff nk   OFF  VSS VSS sg13_hv_nmos w=0.3u l=1u   $ no kick while off
+* A fall of VOUT takes nk below VSS, where the diode is off. XMkoff brings it back within
+* the 100 us of a short, so that the kick is ready when the short goes.
+XMkoff nk   VSS  VSS VSS sg13_hv_nmos w=0.3u l=1u
 .ends current_limit

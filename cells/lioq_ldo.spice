@@ -10,6 +10,6 @@ xpw   VIN VOUT V1 V2 HOLD ON ISP IMP LIFT power_stage
 xos   VIN VOUT VSS VBP V1 OFF overshoot
 xfb   VSNS VSS VFB VIN VOUT TRIM0 TRIM1 TRIM2 TRIM3 feedback_divider
 * last, so that the kit's mismatch draws of the other leaves stay as they were
-xcl   VIN VSS VOUT ISP IMP LIFT ON OFF current_limit
-xwire VIN VSS VOUT VFB HOLD V1 V2 VBP VBPC VBPS VBN VBNC VREF EN ON OFF VSNS TRIM0 TRIM1 TRIM2 TRIM3 top_wiring
+xcl   VIN VSS VOUT ISP IMP LIFT ON current_limit
+xwire VIN VSS VOUT VFB HOLD V1 V2 VBP VBPC VBPS VBN VBNC VREF EN ON OFF VSNS TRIM0 TRIM1 TRIM2 TRIM3 ISP IMP LIFT top_wiring
 .ends lioq_ldo

@@ -125,7 +125,6 @@ proc build {} {
     set p_x0 9.0
     set p_pitch 2.6
     set vout_y 0.82
-    set off_y 2.0
     # every NMOS ring's diffusion ends 0.74 um beyond its device, and an NWell must keep
     # 0.62 um from it (NW.f1)
     set n_top [expr {$row_n + max($det_w, $kick_w, $kick_diode_w, $kick_off_w) / 2.0 + 0.74}]
@@ -252,9 +251,11 @@ proc build {} {
     pin VIN metal2 [expr {$x - 0.2}] [expr {$y - 0.1}] [expr {$x + 0.2}] $top
     set x [lindex $::geometry(XMoff) 0]
     pin ON metal2 [expr {$x - 0.1}] [expr {$on_y - 0.14}] $right [expr {$on_y + 0.14}]
+    # the return device's gate joined to its own ring on Metal1, so on VSS
     set x [lindex $::geometry(XMkoff) 0]
-    gate_up XMkoff bottom [expr {$off_y - 0.14}]
-    pin OFF metal2 [expr {$x - 0.1}] [expr {$off_y - 0.14}] $right [expr {$off_y + 0.14}]
+    gate_patch XMkoff bottom
+    rect metal1 [expr {$x - 0.25}] [expr {[ring_edge XMkoff bottom] - 0.1}] [expr {$x + 0.25}] \
+        [expr {[gate_y XMkoff bottom] + 0.105}]
 
     select top cell
     box values $left $bottom $right $top

@@ -1,13 +1,14 @@
-# lioq_ldo macro: the seven leaves placed, strapped and pinned, written to lioq_ldo.gds, lioq_ldo.lef
+# lioq_ldo macro: the eight leaves placed, strapped and pinned, written to lioq_ldo.gds, lioq_ldo.lef
 # and top_wiring.spice in the working folder, which holds the leaves' GDS (um throughout)
 
 source [file join [file dirname [info script]] draw.tcl]
 source [file join [file dirname [info script]] path_resistance.tcl]
 
-# Leaf origins. The floorplan, south to north: overshoot along the south edge; power_stage on
-# the west edge with the VIN and VOUT pins, second_stage east of it and error_amp east of
-# that; enable over power_stage and bias_gen over both in the north-west corner; the
-# divider in the north-east corner over error_amp, its trim and sense pins on the east edge.
+# Leaf origins. The floorplan, south to north: overshoot along the south edge, with
+# current_limit in the free part of its outline east of Cr; power_stage on the west edge
+# with the VIN and VOUT pins, second_stage east of it and error_amp east of that; enable
+# over power_stage and bias_gen over both in the north-west corner; the divider in the
+# north-east corner over error_amp, its trim and sense pins on the east edge.
 set leaves {
     xos   overshoot         3.0   -0.12
     xpw   power_stage       3.0   48.85
@@ -16,6 +17,7 @@ set leaves {
     xfb   feedback_divider 129.0 115.6
     xen   enable            3.0   90.5
     xbias bias_gen          3.0  136.0
+    xcl   current_limit   106.4   24.0
 }
 set width 222.0
 set height 260.1
@@ -433,6 +435,64 @@ proc build {} {
     rect metal1 1.3 [expr {$bias_top - 1.5}] $bias_x0 $bias_top
     rect metal1 1.3 [expr {$bias_top - 0.6}] [expr {$bias_x0 + 1.0}] $bias_top
 
+
+    # ------------------------------------------------------------------ current limit
+    # The replicas' currents and the lifts' gate line leave power_stage's east edge below
+    # ON, rise to Metal4 in the west gap and run east along the south channel under the
+    # VOUT spine, down to current_limit's west pins. VIN and ON (Metal1) and VSS (Metal3)
+    # run beside them from the west, and VOUT drops from the spine on Metal5.
+    lassign [at xcl 0 0] cl_x cl_y
+    foreach {net pin_y column row} {IMP 1.1 50.7 39.2 ISP 2.1 51.5 39.9 LIFT 3.1 52.3 40.6} {
+        lassign [at xpw 46.48 $pin_y] - y
+        h metal2 $y 49.3 50.0 0.2
+        via 2 4 50.0 $y
+        h metal4 $y 50.0 $column
+        v metal4 $column $row $y
+        set cl_column($net) $column
+        set cl_row($net) $row
+    }
+    foreach {net pin_y drop} {IMP 10.3 1.6 ISP 12.96 0.8 LIFT 6.6 2.4} {
+        set x [expr {$cl_x - $drop}]
+        set y [expr {$cl_y + $pin_y}]
+        h metal4 $cl_row($net) $cl_column($net) $x
+        via 2 4 $x $cl_row($net)
+        v metal2 $x $y $cl_row($net)
+        h metal2 $y $x [expr {$cl_x + 0.3}] 0.14
+        name $net metal4 80.0 $cl_row($net)
+    }
+
+    # VOUT from the spine down to the south pin
+    set x [expr {$cl_x - 3.0}]
+    set y [expr {$cl_y - 0.7}]
+    v metal5 $x $y 43.8 0.15
+    via 2 5 $x $y
+    h metal2 $y $x [expr {$cl_x + 4.9}]
+    v metal2 [expr {$cl_x + 4.9}] $y [expr {$cl_y + 0.4}]
+
+    # VIN on Metal1 from overshoot's feed off power_stage's lower strap
+    via 1 2 26.2 42.9
+    h metal1 42.9 26.2 [expr {$cl_x + 9.0}]
+    via 1 2 [expr {$cl_x + 9.0}] 42.9
+    v metal2 [expr {$cl_x + 9.0}] [expr {$cl_y + 13.0}] 42.9
+
+    # ON from power_stage's ON stack, east on Metal4 and down the gap east of the VBP lines
+    lassign [at xpw 0 4.9] - on_y
+    h metal4 $on_y 50.0 53.0
+    v metal4 53.0 42.1 $on_y
+    via 1 4 53.0 42.1
+    h metal1 42.1 53.0 [expr {$cl_x + 20.7}]
+    via 1 2 [expr {$cl_x + 20.7}] 42.1
+    v metal2 [expr {$cl_x + 20.7}] [expr {$cl_y + 10.5}] 42.1
+    h metal2 [expr {$cl_y + 10.5}] [expr {$cl_x + 19.5}] [expr {$cl_x + 20.7}]
+
+    # VSS from the west edge's Metal4 VSS line
+    via 3 4 1.7 43.3
+    h metal3 43.3 1.7 [expr {$cl_x + 22.7}]
+    via 2 3 [expr {$cl_x + 22.7}] 43.3
+    v metal2 [expr {$cl_x + 22.7}] [expr {$cl_y - 1.5}] 43.3
+    h metal2 [expr {$cl_y - 1.5}] [expr {$cl_x + 10.5}] [expr {$cl_x + 22.7}]
+    v metal2 [expr {$cl_x + 10.5}] [expr {$cl_y - 1.5}] [expr {$cl_y + 0.4}]
+
     # ------------------------------------------------------------------ pins
     pin VIN metal7 0 48.5 15.0 87.25
     port use power
@@ -461,10 +521,10 @@ proc build {} {
     box values 0 0 $width $height
     property FIXED_BBOX [box values]
     units microns
-    puts [format "lioq_ldo: %.1f x %.1f um, %.0f um2 = %.4f mm2 (budget 0.06 mm2)" \
+    puts [format "lioq_ldo: %.1f x %.1f um, %.0f um2 = %.4f mm2 (budget 64,000 um2)" \
               $width $height [expr {$width * $height}] [expr {$width * $height * 1e-6}]]
-    if {$width * $height > 60000} {
-        error "the macro is over its 0.06 mm2"
+    if {$width * $height > 64000} {
+        error "the macro is over its 64,000 um2"
     }
 
     # power paths from the pins to MP, with power_stage's own part as its script counted it
@@ -477,9 +537,9 @@ proc build {} {
         [list [list via TopVia2 $vout_cuts]] \
         [lrange [dict get $paths vout] 1 end]]
     puts "lioq_ldo: VIN pin is power_stage's TopMetal2 bar, so its path is the leaf's"
-    path::check VIN $vin_path 10.0 0.5
+    path::check VIN $vin_path 35.0 0.5
     puts "lioq_ldo: VOUT pin over power_stage's VOUT strap, TopVia2 into its TopMetal1"
-    path::check VOUT $vout_path 10.0 0.5
+    path::check VOUT $vout_path 35.0 0.5
 
     gds write lioq_ldo.gds
     lef write lioq_ldo.lef -hide

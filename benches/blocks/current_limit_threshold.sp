@@ -3,18 +3,17 @@ Lioq current_limit: threshold of the limit, as the output current at which the l
 
 * VOUT is held at VSS, as in the short where the limit acts. With VOUT at 1.2 V
 * and VIN at 1.6 V, LIFT cannot fall below VOUT, so the lifts stay under 0.1 nA
-* whatever the replicas carry. The on state is set (ON at VIN, OFF at VSS). The
+* whatever the replicas carry. The on state is set (ON at VIN). The
 * replicas' currents are swept together from zero, with ISP at an eighth of IMP,
 * and ctl is that IMP current in mA. One 5u/0.4u PMOS stands for the two lifts of
 * power_stage, its drain held at half the supply through vlift.
 vsup vin 0 {vdd}
 vout_src vout 0 0
 von on 0 {vdd}
-voff off 0 0
 vctl ctl 0 0
 gimp vin imp ctl 0 1m
 gisp vin isp ctl 0 0.125m
-xdut vin 0 vout isp imp lift on off current_limit
+xdut vin 0 vout isp imp lift on current_limit
 xlift drain lift vin vin sg13_hv_pmos w=5u l=0.4u ng=1
 vlift drain mid 0
 vmid mid 0 {vdd/2}
