@@ -17,11 +17,11 @@ xen   vin 0 en vout on off enable
 xbias vin 0 vbp vbpc vbn vbnc vbps vref hold vout on off bias_gen
 xea   vin 0 vref vfb v1a vout vbp vbpc vbn vbnc error_amp
 xss   vin 0 v1b v2 vbps vout second_stage
-xpw   vin vout v1b v2 hold on isp imp lift power_stage
+xpw   vin vout v1b v2 hold on isp imp lift kick power_stage
 xos   vin vout 0 vbp v1b off overshoot
 xfb   vsns 0 vfb vin vout 0 0 0 0 feedback_divider
-xcl   vin 0 vout isp imp lift on current_limit
-xwire vin 0 vout vfb hold v1a v2 vbp vbpc vbps vbn vbnc vref en on off vsns 0 0 0 0 isp imp lift top_wiring
+xcl   vin 0 vout isp imp lift kick on current_limit
+xwire vin 0 vout vfb hold v1a v2 vbp vbpc vbps vbn vbnc vref en on off vsns 0 0 0 0 isp imp lift kick top_wiring
 .include ../cells/top_wiring.spice
 * Each break is 1 mohm at DC and in the transients, and 1e15 ohm in the small-signal
 * analysis, so the loop is closed for the operating point and open for the ports.

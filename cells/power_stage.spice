@@ -1,5 +1,5 @@
 * power_stage: sub-power and main power PMOS, their replicas and lifts, and the hold that keeps both off
-.subckt power_stage VIN VOUT V1 V2 HOLD ON ISP IMP LIFT
+.subckt power_stage VIN VOUT V1 V2 HOLD ON ISP IMP LIFT KICK
 XMsp   VOUT V1 VIN VIN sg13_hv_pmos w=80u l=0.4u ng=8    $ 0.8 mA at 1.6 V ss -20 C with V1 at 0.35 V
 XMp    VOUT V2 VIN VIN sg13_hv_pmos w=700u l=0.4u ng=70  $ 10 mA at VSD 0.35 V, ss -20 C, V2 at 0.15 V
 * hold of the pass devices: bias_gen pulls HOLD low while VIN lacks headroom, while the
@@ -14,4 +14,5 @@ XMrsp  ISP V1  VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1     $ 1:80 replica of MSP, 
 XMrp   IMP V2  VIN VIN sg13_hv_pmos w=10u l=0.4u ng=1    $ 1:70 replica of MP, one of its fingers
 XML1   V1 LIFT VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1     $ V1 lift, outruns the error amplifier's ceiling
 XML2   V2 LIFT VIN VIN sg13_hv_pmos w=4u l=0.4u ng=1     $ V2 lift
+XMK2   V2 KICK VIN VIN sg13_hv_pmos w=10u l=0.4u ng=1    $ kick of V2 after a short, 10x its mirror input in current_limit
 .ends power_stage

@@ -15,7 +15,7 @@ CELLS = ROOT / "cells"
 # the include's ports, in order, as cells/lioq_ldo.spice connects them
 PORTS = ["VIN", "VSS", "VOUT", "VFB", "HOLD", "V1", "V2", "VBP", "VBPC", "VBPS",
          "VBN", "VBNC", "VREF", "EN", "ON", "OFF", "VSNS", "TRIM0", "TRIM1", "TRIM2", "TRIM3",
-         "ISP", "IMP", "LIFT"]
+         "ISP", "IMP", "LIFT", "KICK"]
 PMOS_LINES = ["VBP", "VBPC", "VBPS"]
 NMOS_LINES = ["VBN", "VBNC"]
 # nets that must see under 5 fF from each of V2, VIN and VOUT

@@ -321,12 +321,12 @@ def amplifier_circuit(header, load_a, supply="vsup vsup 0 3.3"):
         BIAS_GEN,
         "xea vin 0 vref vfb v1 vout vbp vbpc vbn vbnc error_amp",
         "xss vin 0 v1 v2 vbps vout second_stage",
-        "xpw vin vout v1 v2 hold on isp imp lift power_stage",
+        "xpw vin vout v1 v2 hold on isp imp lift kick power_stage",
         "xos vin vout 0 vbp v1 off overshoot",
         "xen vin 0 en vout on off enable",
         "ren vin en 10k",
         # last, so that the mismatch draws of the blocks before it stay as they were
-        "xcl vin 0 vout isp imp lift on current_limit",
+        "xcl vin 0 vout isp imp lift kick on current_limit",
         # the divider's place, so VOUT sits at 1.2 V times (1 + Vos / VREF)
         f"efb vfb 0 vout 0 {vref / trim.TARGET_V:.12g}",
         f"cl vout 0 {CLOAD_F}",

@@ -13,7 +13,7 @@ von on 0 {vdd}
 vctl ctl 0 0
 gimp vin imp ctl 0 1m
 gisp vin isp ctl 0 0.125m
-xdut vin 0 vout isp imp lift on current_limit
+xdut vin 0 vout isp imp lift kick on current_limit
 xlift drain lift vin vin sg13_hv_pmos w=5u l=0.4u ng=1
 vlift drain mid 0
 vmid mid 0 {vdd/2}

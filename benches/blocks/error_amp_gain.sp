@@ -23,7 +23,7 @@ vout_src vout 0 1.2
 vref_src vref 0 dc {vref} ac 1
 xdut vin 0 vref vfb v1 vout vbp vbpc vbn vbnc error_amp
 vmsp vout_pw vout 0
-xpw vin vout_pw v1 v2 vin vin vout_pw vout_pw vin power_stage
+xpw vin vout_pw v1 v2 vin vin vout_pw vout_pw vin vin power_stage
 xss vin 0 v1 v2 vbp vout second_stage
 
 * Two servos set the operating point at DC and let go of it for AC, through

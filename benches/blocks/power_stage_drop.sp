@@ -8,7 +8,7 @@ Lioq power_stage: source-drain drop of MP at 10 mA with V2 at 0.15 V
 vsup vin 0 {vdd}
 vgate v2 0 0.15
 iload vout 0 10m
-xdut vin vout vin v2 vin vin vout vout vin power_stage
+xdut vin vout vin v2 vin vin vout vout vin vin power_stage
 
 .control
 op

@@ -15,9 +15,9 @@ xdut vin 0 v1 v2 vbp vout second_stage
 * The real load on V2 is the power stage, with HOLD and ON at VIN as in the on state. A
 * second copy with MP held off gives the MSP current alone, so MP's share is the difference.
 vtotal vout tot 0
-xpw vin tot v1 v2 vin vin vout vout vin power_stage
+xpw vin tot v1 v2 vin vin vout vout vin vin power_stage
 vsub vout sub 0
-xmsp vin sub v1 vin vin vin vout vout vin power_stage
+xmsp vin sub v1 vin vin vin vout vout vin vin power_stage
 
 * With MSP off, n2 hangs on leakage alone, and at slow the first point fails every
 * Newton fallback but the transient one. The nodeset starts it where it settles.
