@@ -115,8 +115,8 @@ proc build {} {
     set off_w 0.5
     set pmos_l 0.4
 
-    # Floorplan. The resistors stand in a column on the west edge, where ISP, IMP and LIFT
-    # leave. The NMOS row and the PMOS row above it lie under the kick capacitor, whose
+    # Floorplan. The resistors stand in a column on the west edge, where ISP, IMP, LIFT and
+    # KICK leave. The NMOS row and the PMOS row above it lie under the kick capacitor, whose
     # bottom plate is VOUT; the channel between the rows holds the Metal3 buses.
     set res_x 2.2
     set row_n 3.4
@@ -130,6 +130,7 @@ proc build {} {
     set n_top [expr {$row_n + max($det_w, $kick_w, $kick_diode_w, $kick_off_w) / 2.0 + 0.74}]
     set lift_y [expr {$n_top + 0.46}]
     set bus_y [expr {$lift_y + 0.7}]
+    set kick_y [expr {$bus_y + 0.7}]
     set row_p [expr {$n_top + 0.9 + max($mirror_w, $off_w) / 2.0 + 1.36}]
     set on_y [expr {$row_p + 1.6}]
     # a longer XRs raises its IMP head and XRsp with it
@@ -142,10 +143,14 @@ proc build {} {
     device n XMkoff [expr {$n_x0 + 3 * $n_pitch}] $row_n $kick_off_w $kick_l
     device p XMdio $p_x0 $row_p $mirror_w $pmos_l
     device p XMoff [expr {$p_x0 + $p_pitch}] $row_p $off_w $pmos_l
+    device p XMkp [expr {$p_x0 + 2 * $p_pitch}] $row_p $mirror_w $pmos_l
+    device p XMkoff2 [expr {$p_x0 + 3 * $p_pitch}] $row_p $off_w $pmos_l
     join_rings XMdet XMk $row_n
     join_rings XMk XMkd $row_n
     join_rings XMkd XMkoff $row_n
     join_rings XMdio XMoff $row_p
+    join_rings XMoff XMkp $row_p
+    join_rings XMkp XMkoff2 $row_p
 
     # XRs hangs from its IMP head, so that a change of its length moves only the VOUT head;
     # XRsp stands above it, 0.8 um of poly apart
@@ -172,9 +177,8 @@ proc build {} {
     hline metal2 $vout_y $res_x [expr {$x + 0.1}]
     vline metal2 $x $vout_y $row_n 0.1
 
-    # LIFT: the detector, the kick device, the diode and the off switch on one bus
+    # LIFT: the detector, the diode and the off switch on one bus
     stripe_to XMdet 1 $lift_y
-    stripe_to XMk 1 $lift_y
     stripe_to XMdio 1 $lift_y
     stripe_to XMoff 1 $lift_y
     diode XMdio
@@ -182,6 +186,16 @@ proc build {} {
     set lift_x 0.7
     hline metal3 $lift_y [expr {$lift_x - 0.2}] [expr {[stripe XMoff 1] + 0.2}]
     stack 2 3 $lift_x $lift_y
+
+    # KICK: the kick device, its diode and its off switch on the bus above the other two
+    stripe_to XMk 1 $kick_y
+    stripe_to XMkp 1 $kick_y
+    stripe_to XMkoff2 1 $kick_y
+    diode XMkp
+    gate_patch XMkp bottom
+    source_left XMkp
+    hline metal3 $kick_y [expr {$lift_x - 0.2}] [expr {[stripe XMkoff2 1] + 0.2}]
+    stack 2 3 $lift_x $kick_y
 
     # nk: the kick device's gate, its diode and the off clamp, east to the top plate
     source_left XMk
@@ -197,13 +211,15 @@ proc build {} {
     rect metal1 [expr {$x - 0.26}] [expr {$row_n - 0.105}] [expr {$x + 0.25}] [expr {$row_n + 0.105}]
     stripe_to XMkoff 1 $bus_y
 
-    # off switch: its source stripe alone is under the minimum Metal2 area at 0.5 um wide,
+    # off switches: a source stripe alone is under the minimum Metal2 area at 0.5 um wide,
     # so that Metal2 grows away from the gate's via above it
-    source_left XMoff
-    set x [stripe XMoff 0]
-    rect metal2 [expr {$x - 0.35}] [expr {$row_p - 0.3}] [expr {$x + 0.1}] [expr {$row_p + 0.22}]
-    gate_patch XMoff bottom
-    gate_up XMoff top [expr {$on_y + 0.14}]
+    foreach name {XMoff XMkoff2} {
+        source_left $name
+        set x [stripe $name 0]
+        rect metal2 [expr {$x - 0.35}] [expr {$row_p - 0.3}] [expr {$x + 0.1}] [expr {$row_p + 0.22}]
+        gate_patch $name bottom
+        gate_up $name top [expr {$on_y + 0.14}]
+    }
     source_left XMdio
 
     # kick capacitor over both rows, VOUT onto its rim west of the MIM from the VOUT line
@@ -237,6 +253,7 @@ proc build {} {
     pin ISP metal2 $left [expr {$y - 0.185}] [expr {$res_x - $split_w / 2.0 + 0.2}] [expr {$y + 0.185}]
     pin IMP metal2 $left [expr {$imp_y - 0.185}] [expr {$res_x - $sense_w / 2.0 + 0.2}] [expr {$imp_y + 0.185}]
     pin LIFT metal2 $left [expr {$lift_y - 0.14}] [expr {$lift_x + 0.2}] [expr {$lift_y + 0.14}]
+    pin KICK metal2 $left [expr {$kick_y - 0.14}] [expr {$lift_x + 0.2}] [expr {$kick_y + 0.14}]
     set x 4.9
     pin VOUT metal2 [expr {$x - 0.2}] $bottom [expr {$x + 0.2}] $vout_y
     # VSS from the bottom side of the kick device's ring
