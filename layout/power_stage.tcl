@@ -61,16 +61,21 @@ proc build {} {
     set imp_x [expr {$ring_e + 1.18}]
     set isp_x [expr {$imp_x + 0.7}]
     set lift_x [expr {$isp_x + 0.7}]
+    set kick_x [expr {$imp_x - 0.7}]
+    set kick2_x [expr {$lift2_x + $pitch}]
+    set kick_drop_x [expr {$v2_x + 0.7}]
     set row2_y [expr {$vin_h + $plate_gap}]
     set row1_y [expr {$row2_y + 2 * $plate_gap + $vout_h}]
     set top [expr {$row1_y + $plate_gap + $vin_h}]
     set plate_x1 [expr {$lift2_x + $pitch / 2.0 - 0.24}]
     set plate_x2 [expr {$msp_x1 + 0.24}]
 
-    # The current limit's devices all sit in the lower row: the V2 lift and the replica of
+    # The current limit's replicas and lifts sit in the lower row: the V2 lift and the replica of
     # MP between the V2 spine and MP, and the replica of MSP on the row's centre line beside
     # the V1 spine with the V1 lift above it. The lifts' gate line runs along the top of the
-    # row, the replica of MP's drain line along its bottom.
+    # row, the replica of MP's drain line along its bottom. The kick of V2 stands in the
+    # upper row above the V2 lift, and its gate line runs down the west end and east under
+    # the lower VIN strap, below the V1 spine.
     set lift2_y [expr {$row2_y + 1.4}]
     set lift1_y [expr {$row2_y + 2.7}]
     set lift_y [expr {$row2_y + 4.2}]
@@ -78,7 +83,7 @@ proc build {} {
     set isp_y [expr {$row2_y - 2.3}]
 
     # devices: MP and MSP in two rows, the hold pull-ups at the ends of the upper row,
-    # the V2 clamp on ON below XMH2, the replicas and lifts
+    # the V2 clamp on ON below XMH2, the replicas, the lifts and the kick
     foreach row {1 2} {
         set y [set row${row}_y]
         place XMp_$row $mp_x $y w $finger_w l 0.4 nf $fingers conn_gates 1
@@ -91,6 +96,8 @@ proc build {} {
     place XML2 $lift2_x $lift2_y w 4 l 0.4 nf 1
     place XMrsp $hold1_x $row2_y w 1 l 0.4 nf 1
     place XML1 $hold1_x $lift1_y w 1 l 0.4 nf 1
+    # without its top contact the generator's cell is centred 0.095 um higher on its finger
+    place XMK2 $kick2_x [expr {$row1_y - 0.095}] w $finger_w l 0.4 nf 1 topc 0
 
     # one ntap ring round both rows, its top and bottom sides under the VIN straps
     set ring_y1 [expr {$vin_h / 2.0}]
@@ -144,6 +151,9 @@ proc build {} {
     set lift2_s [expr {$lift2_x + $pitch / 2.0}]
     rect metal2 [expr {$lift2_s - 0.24}] [expr {$row2_y - $plate_gap}] \
         [expr {$lift2_s + 0.24}] [expr {$lift2_y + 1.97}]
+    set kick_s [expr {$kick2_x + $pitch / 2.0}]
+    rect metal2 [expr {$kick_s - 0.24}] [expr {$row1_y - $half + 0.03}] \
+        [expr {$kick_s + 0.24}] [expr {$row1_y + $plate_gap}]
 
     # the generator's via1 column on each stripe of a 10 um finger, as counted in the written GDS
     set stripe_cuts 24
@@ -165,8 +175,19 @@ proc build {} {
         set y [set row${row}_y]
         foreach side {1 -1} {
             set yg [expr {$y + $side * 5.22}]
-            rect metal1 [expr {$v2_x - 0.2}] [expr {$yg - 0.105}] [expr {$mp_x0 + 0.1}] [expr {$yg + 0.105}]
-            rect via1 [expr {$v2_x - 0.1}] [expr {$yg - 0.1}] [expr {$v2_x + 0.1}] [expr {$yg + 0.1}]
+            if {$row == 1 && $side < 0} {
+                # The kick's gate contact sits on this line, so the line steps down
+                # round it to the spine and leaves the contact to KICK.
+                set yd [expr {$yg - 0.48}]
+                set xj [expr {$kick2_x + 0.4}]
+                rect metal1 $xj [expr {$yg - 0.105}] [expr {$mp_x0 + 0.1}] [expr {$yg + 0.105}]
+                rect metal1 $xj [expr {$yd - 0.105}] [expr {$xj + 0.21}] [expr {$yg + 0.105}]
+                rect metal1 [expr {$v2_x - 0.2}] [expr {$yd - 0.105}] [expr {$xj + 0.21}] [expr {$yd + 0.105}]
+                rect via1 [expr {$v2_x - 0.1}] [expr {$yd - 0.1}] [expr {$v2_x + 0.1}] [expr {$yd + 0.1}]
+            } else {
+                rect metal1 [expr {$v2_x - 0.2}] [expr {$yg - 0.105}] [expr {$mp_x0 + 0.1}] [expr {$yg + 0.105}]
+                rect via1 [expr {$v2_x - 0.1}] [expr {$yg - 0.1}] [expr {$v2_x + 0.1}] [expr {$yg + 0.1}]
+            }
             rect metal1 [expr {$msp_x1 - 0.1}] [expr {$yg - 0.105}] [expr {$v1_x + 0.2}] [expr {$yg + 0.105}]
             rect via1 [expr {$v1_x - 0.1}] [expr {$yg - 0.1}] [expr {$v1_x + 0.1}] [expr {$yg + 0.1}]
         }
@@ -230,6 +251,20 @@ proc build {} {
     rect metal1 [expr {$hold1_x - 0.15}] [expr {$lift1_y + 0.64}] [expr {$hold1_x + 0.15}] [expr {$lift_y + 0.15}]
     stack 1 3 $hold1_x $lift_y
 
+    # Kick of V2: drain onto the V2 spine, gate from its lower contact west to a drop
+    # beside the spine, down on Metal4 and east on Metal1 under the lower VIN strap.
+    # The top gate contact is left out for the upper V2 line that passes over it.
+    set kick_pin_y 0.1
+    set kick_gate_y [expr {$row1_y - 5.22}]
+    set kick_d [expr {$kick2_x - $pitch / 2.0}]
+    rect metal2 [expr {$v2_x - 0.1}] [expr {$kick_gate_y + 0.42}] [expr {$kick_d + 0.1}] [expr {$row1_y + $half - 0.03}]
+    hline metal1 $kick_gate_y [expr {$kick_drop_x - 0.2}] $kick2_x 0.105
+    stack 1 4 $kick_drop_x $kick_gate_y
+    vline metal4 $kick_drop_x [expr {$kick_pin_y - 0.15}] [expr {$kick_gate_y + 0.15}] 0.15
+    stack 1 4 $kick_drop_x $kick_pin_y
+    hline metal1 $kick_pin_y [expr {$kick_drop_x - 0.2}] [expr {$kick_x + 0.2}]
+    stack 1 2 $kick_x $kick_pin_y
+
     # the unused lower gate contacts widened to the least Metal1 area
     foreach {x y} [list $lift2_x [expr {$lift2_y - 2.22}] $hold1_x [expr {$row2_y - 0.72}] \
                        $hold1_x [expr {$lift1_y - 0.72}]] {
@@ -262,6 +297,7 @@ proc build {} {
     pin LIFT metal2 [expr {$lift_x - 0.2}] [expr {$lift_pin_y - 0.2}] $right [expr {$lift_pin_y + 0.2}]
     pin ISP metal2 [expr {$isp_x - 0.2}] [expr {$isp_pin_y - 0.2}] $right [expr {$isp_pin_y + 0.2}]
     pin IMP metal2 [expr {$imp_x - 0.2}] [expr {$imp_pin_y - 0.2}] $right [expr {$imp_pin_y + 0.2}]
+    pin KICK metal2 [expr {$kick_x - 0.2}] [expr {$kick_pin_y - 0.2}] $right [expr {$kick_pin_y + 0.2}]
 
     # The kit's guard ring sets the cell's fixed bounding box, so it is set again to the whole
     # cell, down to the 0.35 um below the VIN strap that the capacitor's plate once took.

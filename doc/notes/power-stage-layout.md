@@ -13,12 +13,15 @@ The cell is drawn by `layout/power_stage.tcl` from the kit's hv PMOS generator. 
 | XML2 | 1 finger of 4u/0.4u | lower row, between the V2 spine and XMrp |
 | XMrsp | 1 finger of 1u/0.4u | lower row, on the row's centre line just east of the V1 spine |
 | XML1 | 1 finger of 1u/0.4u | lower row, above XMrsp |
+| XMK2 | 1 finger of 10u/0.4u | upper row, between the V2 spine and MP, above XML2 |
 
-The current limit's four devices all sit in the lower row. The replica of MP (XMrp) is one more 10 um finger at MP's west end, with the same length, orientation and strap feed, so it differs from an MP finger only in its own diffusion and its drain, which stays on its finger. The replica of MSP (XMrsp) is a 1 um finger of the same length on the centre line of MSP's lower-row fingers. Both replicas and both lifts lie inside the one ntap ring.
+The current limit's replicas and lifts sit in the lower row, and the kick of V2 (XMK2) in the upper row. The replica of MP (XMrp) is one more 10 um finger at MP's west end, with the same length, orientation and strap feed, so it differs from an MP finger only in its own diffusion and its drain, which stays on its finger. The replica of MSP (XMrsp) is a 1 um finger of the same length on the centre line of MSP's lower-row fingers. XMK2 takes the empty place between the V2 spine and MP's first finger in the upper row, with its drain on the spine and its source stripe up to the upper VIN strap. Both replicas, both lifts and the kick lie inside the one ntap ring.
 
 One ntap ring runs round everything, with its top and bottom sides under the VIN straps and tied to them by a row of Via1 cuts. The hold pull-ups, XMrsp and XML1 take their sources from the ring sides next to them, and XMrp and XML2 take theirs down into the lower VIN strap. Both gate lines of every row reach a Metal2 spine, V2 at the west end and V1 at the east end. XMrp's gate contacts lie on the lower row's V2 gate lines, and XMrsp's gate reaches the V1 spine on a 1.5 um Metal1 line. The lifts' drains join the spines on Metal2. The HOLD line runs on Metal1 along the top of the upper row, and the ON line that gates XMC2 along the bottom of the lower row, each out through a via to its Metal2 pin on the east edge. The lifts' gate line (LIFT) and XMrp's drain line (IMP) run east on Metal3 over the lower row, near its top and its bottom, and XMrsp's drain (ISP) leaves below that device on Metal2. East of the ring all three step down on Metal3 across ON to their pins.
 
-The cell is 46.48 um by 38.75 um (1,801 um2, the area that LVS prints), with its bounding box from (0, -0.35) to (46.48, 38.4). It was 40.18 um by 38.4 um (1,543 um2) until the 31 fF capacitor XCv1 from V1 to VIN was added east of the ring (`doc/notes/loop-damping.md`, its sixth part). XCv1 has since been taken out again (the seventh part of the same note). The outline is kept, down to the 0.35 um under the lower VIN strap that its plate took, so that the macro's floorplan holds. The current limit's devices fit inside it: MP, MSP, the V1 spine and the east end of the ring moved 2.84 um east into the room that XCv1 had left, the ring's east side now lies at x = 42.02 um, and the new pins use the rest.
+The KICK line must stay clear of V1, and the V1 spine runs almost the whole height of the cell, so KICK goes round below it. XMK2 is drawn without its top gate contact, so the upper V2 gate line passes over the end of its gate. Its bottom contact carries KICK, and the upper row's lower V2 gate line steps 0.48 um down round that contact to reach the spine. From the contact, KICK runs west on Metal1 to a via stack beside the V2 spine (x = 3.9), down the west end on Metal4 outside the strap plates, and east on Metal1 under the lower VIN strap at y = 0.1, below the ring, to its pin. Its closest approach to the V1 spine is the 4.9 um below the spine's foot, with the ON line and the ring side between them.
+
+The cell is 46.48 um by 38.75 um (1,801 um2, the area that LVS prints), with its bounding box from (0, -0.35) to (46.48, 38.4). It was 40.18 um by 38.4 um (1,543 um2) until the 31 fF capacitor XCv1 from V1 to VIN was added east of the ring (`doc/notes/loop-damping.md`, its sixth part). XCv1 has since been taken out again (the seventh part of the same note). The outline is kept, down to the 0.35 um under the lower VIN strap that its plate took, so that the macro's floorplan holds. The current limit's devices fit inside it: MP, MSP, the V1 spine and the east end of the ring moved 2.84 um east into the room that XCv1 had left, the ring's east side now lies at x = 42.02 um, and the new pins use the rest. The kick took no room from the outline.
 
 ## Pins
 
@@ -35,8 +38,9 @@ The west edge lies on the macro's edge, second_stage lies north of MP and error_
 | LIFT | Metal2, 0.4 um | east edge, y = 3.1, from x = 44.4 |
 | ISP | Metal2, 0.4 um | east edge, y = 2.1, from x = 43.7 |
 | IMP | Metal2, 0.4 um | east edge, y = 1.1, from x = 43.0 |
+| KICK | Metal2, 0.4 um | east edge, y = 0.1, from x = 42.3 |
 
-The three pins of the current limit lie together at the south end of the east edge, below ON with their centres 1.45 to 3.45 um above the cell's south edge, so that current_limit can reach them from the east or round the south-east corner from below.
+The four pins of the current limit lie together at the south end of the east edge, below ON, 1.0 um apart with their centres 0.45 to 3.45 um above the cell's south edge, so that current_limit can reach them from the east or round the south-east corner from below.
 
 Note that the VOUT pin lies under the VIN bar, so the macro must reach VOUT on TopMetal1 from the west and VIN on TopMetal2.
 
@@ -49,7 +53,7 @@ We make these simplifications:
 - The TopMetal1 of a strap, the Metal2 plate and each finger's stripe are fed from one end and give up their current evenly along their length, so each counts a third of its end-to-end resistance.
 - The short run of a stripe from its finger to its strap carries the whole current of that stripe.
 - Every cut of an array carries an equal share.
-- The whole current is taken through MP's and MSP's stripes together. The replicas and the lifts are left out, since they carry a 70th and an 80th of it or nothing. The contacts and the Metal1 of the fingers are left out, since every stripe has a Via1 cut every 0.41 um along it.
+- The whole current is taken through MP's and MSP's stripes together. The replicas, the lifts and the kick are left out, since they carry a 70th and an 80th of it or nothing. The contacts and the Metal1 of the fingers are left out, since every stripe has a Via1 cut every 0.41 um along it.
 
 The figures below were printed by `make cell CELL=power_stage` for this commit (script geometry, not extraction), at 35 mA.
 
@@ -65,11 +69,11 @@ The figures below were printed by `make cell CELL=power_stage` for this commit (
 | Via1 | 1,008 cuts, 0.0089 ohm, 0.035 mA/cut of 0.4 | 960 cuts, 0.0094 ohm, 0.036 mA/cut of 0.4 |
 | total | 0.1248 ohm (4.37 mV) | 0.1173 ohm (4.10 mV) |
 
-The densest pieces are the stripes, at 87 % of the rule on VIN and 91 % on VOUT, so nothing had to be widened for 35 mA. The next densest piece is the VOUT strap's TopMetal1, at 39 %. The cut counts were checked against the written GDS, where KLayout found 2,304 cuts on each of Via3 and Via4 and on Via2 besides the 7 of the signal lines, 640 on TopVia1 and 24 on TopVia2, and 24 Via1 cuts on each of the 82 stripes of MP and MSP. The cuts are the largest share. With the kit's highest cut resistances (20 ohm for Via1 to Via4, 4 ohm for TopVia1 and 2.2 ohm for TopVia2) the same pieces give 0.209 ohm for VIN and 0.174 ohm for VOUT. `tests/test_path_resistance.py` checks the count and the sum on a path with a known number of cuts at each level.
+The densest pieces are the stripes, at 87 % of the rule on VIN and 91 % on VOUT, so nothing had to be widened for 35 mA. The next densest piece is the VOUT strap's TopMetal1, at 39 %. The cut counts were checked against the written GDS, where KLayout found 2,304 cuts on each of Via2, Via3 and Via4 besides the 9 Via2 and 2 Via3 cuts of the signal lines, 640 on TopVia1 and 24 on TopVia2, and 24 Via1 cuts on each of the 82 stripes of MP and MSP. The cuts are the largest share. With the kit's highest cut resistances (20 ohm for Via1 to Via4, 4 ohm for TopVia1 and 2.2 ohm for TopVia2) the same pieces give 0.209 ohm for VIN and 0.174 ohm for VOUT. `tests/test_path_resistance.py` checks the count and the sum on a path with a known number of cuts at each level.
 
 ## Results
 
-`signoff run signoff/power_stage.toml` passes DRC, LVS and extraction, and its planted fault (the lower row's gate lines left off both spines) is caught by LVS. The drop row gives MP's source-drain drop at 10 mA with V2 at 0.15 V on the extracted cell. Its deck ties ISP and IMP to VOUT and LIFT to VIN, so the lifts are off and XMrp carries its 71st share of the load into VOUT beside MP. The figures before the current limit are in parentheses.
+`signoff run signoff/power_stage.toml` passes DRC, LVS and extraction, and its planted fault (the lower row's gate lines left off both spines) is caught by LVS. The drop row gives MP's source-drain drop at 10 mA with V2 at 0.15 V on the extracted cell. Its deck ties ISP and IMP to VOUT and LIFT and KICK to VIN, so the lifts and the kick are off and XMrp carries its 71st share of the load into VOUT beside MP. The figures before the current limit are in parentheses.
 
 | corner | drop |
 |---|---|
@@ -123,3 +127,19 @@ The regulator was then simulated with this extracted cell in place of the schema
 | overload, tt: peak and settling after the step from the limit to no load | 1.218 V, 0.91 us | 1.214 V, 0.92 us |
 
 As before, the drawn cell's VIN to VOUT capacitance acts as output capacitance with an ideal VIN, which lowers the undershoot and the peaks. Only these two benches at these corners were run on the new cell.
+
+## Kick of V2
+XMK2, its KICK line and the KICK pin were drawn inside the outline as described above. The first run of `signoff run signoff/power_stage.toml` passed DRC and LVS (10 devices and 10 ports) and ended in SIGNOFF PASS, with the planted fault caught by LVS. The patch of that fault was regenerated for the new line numbers of the script. The drop row read 0.0694 V at tt, 0.2088 V at slow and 0.0627 V at fast, the same as before to the fourth digit, with KICK at VIN in its deck.
+
+Note that the generator centres a device drawn without its top gate contact 0.095 um higher on its finger, so the script places XMK2 that much lower to keep its finger level with MP's.
+
+The capacitance below is the sum of every extracted capacitance on the net in build/extracted/power_stage.spice from `make cell-extracted CELL=power_stage`, before XMK2 (a copy of the extraction of the cell above) and after it.
+
+| net | before | after | added |
+|---|---|---|---|
+| V1 | 17.738 fF | 17.738 fF | -0.0004 fF |
+| V2 | 100.74 fF | 103.80 fF | 3.07 fF |
+| KICK | | 10.60 fF | |
+| all wiring | 349.5 fF | 360.6 fF | 11.1 fF |
+
+V1 has no capacitance to KICK, and its other terms changed by less than 0.001 fF. Of V2's addition, 1.94 fF is to VIN and 1.04 fF to KICK. Most of KICK's own wiring is to VIN (4.58 fF) and to the substrate (3.57 fF), and its longest piece is the 39 um of Metal1 under the lower VIN strap, outside the well. A drain plate of XMK2 cut down to a 1 um link to the spine saved only 0.25 fF on V2, so the plate is kept at full height like those of XMH2 and XMC2. With the kick, the current limit adds 0.85 fF to V1 and 5.52 fF to V2 in this cell, before the top wiring. No regulator bench was run on this cell.
