@@ -1,4 +1,7 @@
-"""Typical curves of the datasheet: signoff sim runs into build/plots, PNG files into doc/plots."""
+"""Typical curves of the datasheet: signoff sim runs into build/plots, PNG files into doc/plots.
+
+plot_curves.py [-j JOBS] [PLOT ...] draws the named plots (loop, load_step, overload, ...), or all of them.
+"""
 
 import csv
 import re
@@ -87,6 +90,7 @@ RUN_LIST = [
     Run("startup", "startup", ("--corner", "tt"), 1),
     *[Run(f"wake_{corner}", "wake", ("--corner", corner), 1) for corner in CORNERS],
     Run("noise", "noise", ("--corner", "tt"), 1),
+    *[Run(f"overload_{corner}", "overload", ("--corner", corner), 1) for corner in CORNERS],
 ]
 RUN_BY_NAME = {run.name: run for run in RUN_LIST}
 
@@ -517,12 +521,47 @@ def quiescent_plot():
     return save(fig, "quiescent.png", caption, [run], EXTRACTED)
 
 
+def overload_plot():
+    runs = [RUN_BY_NAME[f"overload_{corner}"] for corner in CORNERS]
+    fig, (knee_axis, short_axis) = figure(1, 2, height=3.6)
+    current_axis = short_axis.twinx()
+    columns = ("time", "v(vout)", "i(vmeas)", "i(vsup)")
+    for color, corner, run in zip(("C0", "C3", "C2"), CORNERS, runs):
+        row_value(run, "overload_knee")
+        [(folder, params)] = point_folders(run)
+        data = wrdata(folder / "overload_100p.txt", columns, run)
+        sweep = (data["time"] >= 150e-6) & (data["time"] <= 400e-6)
+        knee_axis.plot(1e3 * data["i(vmeas)"][sweep], data["v(vout)"][sweep], color=color, lw=1.2,
+                       label=corner_label(corner, params))
+        window(short_axis, data, "v(vout)", 495e-6, 615e-6, color=color, lw=1.2)
+        inside = (data["time"] >= 495e-6) & (data["time"] <= 615e-6)
+        current_axis.plot(1e6 * data["time"][inside], 1e3 * data["i(vmeas)"][inside], color=color, lw=0.8, ls="--")
+    knee_axis.set_xlabel("output current (mA)")
+    knee_axis.set_ylabel("VOUT (V)")
+    knee_axis.set_title("load conductance rising on 10 mA", fontsize=9)
+    knee_axis.legend(fontsize=7, loc="lower left")
+    short_axis.set_xlabel("time (us)")
+    short_axis.set_ylabel("VOUT (V), solid")
+    current_axis.set_ylabel("output current (mA), dashed")
+    short_axis.set_title("1 ohm short from 500 to 600 us", fontsize=9)
+    grid(knee_axis, short_axis)
+    fig.suptitle("Current limit, 100 pF", fontsize=10)
+    caption = ("VOUT against the output current as the load conductance rises, and VOUT and the current through a "
+               f"1 ohm short held for 100 us, 100 pF, at tt, slow and fast, from "
+               f"{'; '.join(run.caption_command() for run in runs)}, on the {EXTRACTED}.")
+    return save(fig, "overload.png", caption, runs, EXTRACTED)
+
+
 PLOTTERS = (loop_plot, load_step_plot, startup_plot, wake_plot, line_step_plot, trim_plot, noise_plot,
-            quiescent_plot)
+            quiescent_plot, overload_plot)
+PLOT_RUNS = {"loop_plot": ("loop",), "load_step_plot": tuple(f"load_step_{c}" for c in CORNERS),
+             "startup_plot": ("startup",), "wake_plot": tuple(f"wake_{c}" for c in CORNERS),
+             "line_step_plot": ("line_step",), "trim_plot": ("model",), "noise_plot": ("noise", "model"),
+             "quiescent_plot": ("quiescent",), "overload_plot": tuple(f"overload_{c}" for c in CORNERS)}
 
 
-def draw():
-    drawn = [plotter() for plotter in PLOTTERS]
+def draw(plotters):
+    drawn = [plotter() for plotter in plotters]
     print("\n| plot | caption |\n|---|---|")
     for path, caption in drawn:
         size = path.stat().st_size
@@ -533,12 +572,20 @@ def draw():
 
 def main():
     global CORES
-    if len(sys.argv) == 3 and sys.argv[1] == "-j" and sys.argv[2].isdigit() and int(sys.argv[2]) > 0:
-        CORES = int(sys.argv[2])
-    elif len(sys.argv) != 1:
-        raise PlotError("usage: plot_curves.py [-j JOBS]")
-    run_all(RUN_LIST)
-    draw()
+    arguments = sys.argv[1:]
+    if arguments[:1] == ["-j"]:
+        if len(arguments) < 2 or not arguments[1].isdigit() or int(arguments[1]) < 1:
+            raise PlotError("usage: plot_curves.py [-j JOBS] [PLOT ...]")
+        CORES = int(arguments[1])
+        arguments = arguments[2:]
+    by_name = {plotter.__name__.removesuffix("_plot"): plotter for plotter in PLOTTERS}
+    unknown = [name for name in arguments if name not in by_name]
+    if unknown:
+        raise PlotError(f"no plot named {', '.join(unknown)}; the plots are {', '.join(by_name)}")
+    plotters = [by_name[name] for name in arguments] if arguments else list(PLOTTERS)
+    wanted = {run for plotter in plotters for run in PLOT_RUNS[plotter.__name__]}
+    run_all([run for run in RUN_LIST if run.name in wanted])
+    draw(plotters)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"\nplot_curves: CPU time of the runs {used.ru_utime + used.ru_stime:.0f} s")
 

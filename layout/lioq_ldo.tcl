@@ -439,7 +439,7 @@ proc build {} {
     # ------------------------------------------------------------------ current limit
     # The replicas' currents and the lifts' gate line leave power_stage's east edge below
     # ON, rise to Metal4 in the west gap and run east along the south channel under the
-    # VOUT spine, down to current_limit's west pins. VIN and ON (Metal1) and VSS (Metal3)
+    # VOUT spine, down to current_limit's west pins; the kick's line runs above them on Metal3. VIN and ON (Metal1) and VSS (Metal3)
     # run beside them from the west, and VOUT drops from the spine on Metal5.
     lassign [at xcl 0 0] cl_x cl_y
     foreach {net pin_y column row} {IMP 1.1 50.7 39.2 ISP 2.1 51.5 39.9 LIFT 3.1 52.3 40.6} {
@@ -451,7 +451,7 @@ proc build {} {
         set cl_column($net) $column
         set cl_row($net) $row
     }
-    foreach {net pin_y drop} {IMP 10.3 1.6 ISP 12.96 0.8 LIFT 6.6 2.4} {
+    foreach {net pin_y drop} {IMP 10.3 1.6 ISP 12.96 0.8 LIFT 6.6 3.2} {
         set x [expr {$cl_x - $drop}]
         set y [expr {$cl_y + $pin_y}]
         h metal4 $cl_row($net) $cl_column($net) $x
@@ -460,6 +460,19 @@ proc build {} {
         h metal2 $y $x [expr {$cl_x + 0.3}] 0.14
         name $net metal4 80.0 $cl_row($net)
     }
+
+    # KICK from power_stage's lowest pin down the west gap on Metal4, over the VSS line, and
+    # east on Metal3 above the others
+    lassign [at xpw 46.48 0.1] - y
+    h metal2 $y 49.3 50.0 0.2
+    via 2 4 50.0 $y
+    v metal4 50.0 42.7 $y
+    via 3 4 50.0 42.7
+    h metal3 42.7 50.0 [expr {$cl_x - 2.4}]
+    via 2 3 [expr {$cl_x - 2.4}] 42.7
+    v metal2 [expr {$cl_x - 2.4}] [expr {$cl_y + 8.0}] 42.7
+    h metal2 [expr {$cl_y + 8.0}] [expr {$cl_x - 2.4}] [expr {$cl_x + 0.3}] 0.14
+    name KICK metal3 80.0 42.7
 
     # VOUT from the spine down to the south pin
     set x [expr {$cl_x - 3.0}]
