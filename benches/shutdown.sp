@@ -33,8 +33,11 @@ cl_free vout_free 0 100p
 cl_on vout_on 0 100p
 
 * The deck's own transient, started by 'run', takes up an option given while it is
-* paused; a 'tran' command keeps the options it started with.
-.tran 20n 4m 0 10u
+* paused; a 'tran' command keeps the options it started with. The off state lasts 10 ms,
+* so that a node held only by leakage shows as a drift of the input current. Once all
+* three copies are static the steps reach the 50 us bound, and a bound of 10 us took
+* 12 % more CPU time for figures that agreed to four digits.
+.tran 20n 10m 0 50u
 
 .control
 * Backward Euler (order 1). With the second-order steps the inner nodes of the bias
@@ -46,6 +49,8 @@ cl_on vout_on 0 100p
 * the factor is 20: at 7 the first-order steps through the start of the copy that
 * regulates were about 10 ns long, and nearly every second one was rejected.
 option maxord=1
+save v(vout_free) v(vout_on) i(vsup_free) i(vsup_held) v(xon.xdut.xbias.nres)
++ v(xon.xdut.xos.npg) v(xon.xdut.xos.nbd) v(xon.xdut.xos.ndis)
 stop when time > 10u
 run
 delete all
@@ -53,24 +58,24 @@ option trtol=20
 resume
 
 * the copy with EN high regulates at the end
-meas tran chk_vout avg v(vout_on) from=3.9m to=4m
-meas tran chk_nres avg v(xon.xdut.xbias.nres) from=3.9m to=4m
-meas tran pg_gate avg v(xon.xdut.xos.npg) from=3.9m to=4m
-meas tran pg_bias avg v(xon.xdut.xos.nbd) from=3.9m to=4m
-meas tran chk_dis avg v(xon.xdut.xos.ndis) from=3.9m to=4m
+meas tran chk_vout avg v(vout_on) from=9.9m to=10m
+meas tran chk_nres avg v(xon.xdut.xbias.nres) from=9.9m to=10m
+meas tran pg_gate avg v(xon.xdut.xos.npg) from=9.9m to=10m
+meas tran pg_bias avg v(xon.xdut.xos.nbd) from=9.9m to=10m
+meas tran chk_dis avg v(xon.xdut.xos.ndis) from=9.9m to=10m
 let chk_target = 1.2
 let chk_pgoff = pg_gate - pg_bias
 .include alive.inc
 
 * input currents over the last two milliseconds, in two halves that must agree
-meas tran free_early avg i(vsup_free) from=2m to=3m
-meas tran free_late avg i(vsup_free) from=3m to=4m
-meas tran held_early avg i(vsup_held) from=2m to=3m
-meas tran held_late avg i(vsup_held) from=3m to=4m
+meas tran free_early avg i(vsup_free) from=8m to=9m
+meas tran free_late avg i(vsup_free) from=9m to=10m
+meas tran held_early avg i(vsup_held) from=8m to=9m
+meas tran held_late avg i(vsup_held) from=9m to=10m
 let settled = (abs(free_late - free_early) lt 0.02*abs(free_late) + 0.2n) and (abs(held_late - held_early) lt 0.02*abs(held_late) + 0.2n)
 
 * output through the ramp with EN low and after it
-meas tran vout_ramp max v(vout_free) from=0 to=4m
+meas tran vout_ramp max v(vout_free) from=0 to=10m
 if alive
   if settled
     let free_na = -1e9*free_late

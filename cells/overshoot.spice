@@ -1,5 +1,5 @@
 * overshoot: coupled pull-down on VOUT
-.subckt overshoot VIN VOUT VSS VBP V1 OFF
+.subckt overshoot VIN VOUT VSS VBP V1 OFF ON
 XMb    nbd  VBP  VIN VIN sg13_hv_pmos w=1u l=12u    $ about 33 nA for the gate bias
 XMbd   nbd  nbd  VSS VSS sg13_hv_nmos w=1u l=4u     $ bias diode, keeps the kick off VBN
 XMpd   VOUT npg VSS VSS sg13_hv_nmos w=10u l=4u     $ 10x the diode, about 330 nA at rest
@@ -42,4 +42,7 @@ XCc    nm   VIN  cap_cmim w=4u l=4u                 $ 24 fF holds nm near VIN on
 * turn XMdis on against a source that holds VOUT up.
 XMCpg  npg  OFF  VSS VSS sg13_hv_nmos w=0.3u l=1u   $ clamp, Cr pulls the gate below VSS as VOUT falls
 XMCdis ndis OFF  VSS VSS sg13_hv_nmos w=0.3u l=1u   $ clamp
+* With V1 at VIN the copy XMk is off too, and nm was left to XCc and leakage. In 4 ms off
+* it fell by up to 0.9 V, and XMq then pulled V1 below VIN against the hold.
+XMCnm  nm   ON   VIN VIN sg13_hv_pmos w=1u l=0.4u   $ clamp to VIN, drawn as XMcs
 .ends overshoot

@@ -293,6 +293,21 @@ proc build {} {
     diode XMsd
     stripe_to XMsd 1 $nsen_y
 
+    # nm clamp for the off state, drawn as XMcs west of the pin column. Its ring joins the
+    # VIN pin on Metal1, its drain the nm line, which runs on west on Metal3, and its gate
+    # the ON line to the west edge.
+    set cnm_x 28.0
+    set cnm_y 31.6
+    set on_y 33.4
+    device p XMCnm $cnm_x $cnm_y 1 0.4 1
+    source_left XMCnm
+    hline metal1 $cnm_y 23.2 [expr {$cnm_x - [ring_half XMCnm] + 0.1}] 0.15
+    stripe_to XMCnm 1 $nm_y
+    hline metal3 $nm_y [expr {[stripe XMCnm 1] - 0.2}] [expr {[lindex $::geometry(XMq) 0] + 0.2}]
+    set y [gate_y XMCnm bottom]
+    rect metal1 [expr {$cnm_x - 0.25}] [expr {$y - 0.105}] [expr {$cnm_x + 0.25}] [expr {$y + 0.105}]
+    gate_to XMCnm top $cnm_x $on_y
+
     # XCc and XCs: VIN on the joined bottom plates, nm and nsen onto the top plates from below
     set cap_yc 34.9
     set cc_x 40.0
@@ -328,6 +343,7 @@ proc build {} {
     hline metal3 $npg_y [expr {$left - 0.14}] [expr {$cap_x - 20.1}]
     hline metal3 $nbd_y 0.8 [expr {$sp_x + 0.2}]
     hline metal3 $off_y 0 [expr {45.59 + 0.2}]
+    hline metal3 $on_y 0 [expr {$cnm_x + 0.2}]
     hline metal3 $vout_high [expr {[stripe XMdis 1] - 0.2}] [expr {$vout_x + 0.2}]
     hline metal3 $ncs_y [expr {$mirror + 2.19 - 0.2}] [expr {[stripe XMcs 1] + 0.2}]
     hline metal3 $ndis_y [expr {[stripe XMcm_a 1] - 0.2}] [expr {[stripe XMCdis 1] + 0.2}]
@@ -362,6 +378,7 @@ proc build {} {
     # ports
     pin VSS metal1 0 [expr {$row1 - 0.15}] 4.15 [expr {$row1 + 0.15}]
     pin OFF metal3 0 [expr {$off_y - 0.14}] 0.5 [expr {$off_y + 0.14}]
+    pin ON metal3 0 [expr {$on_y - 0.14}] 0.5 [expr {$on_y + 0.14}]
     set x [expr {$bias_x + 11.2}]
     pin VIN metal1 [expr {$x - 0.15}] [expr {$row3 + 1.01}] [expr {$x + 0.15}] $top
     pin VBP metal2 [expr {$bias_x - 0.1}] $vbp_y [expr {$bias_x + 0.1}] $top

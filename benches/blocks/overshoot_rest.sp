@@ -11,7 +11,7 @@ imsp v1 0 {imsp}
 xmsp v1 v1 vin vin sg13_hv_pmos w=80u l=0.4u ng=8
 vout_src vout 0 1.2
 voff off 0 0
-xdut vin vout 0 vbp v1 off overshoot
+xdut vin vout 0 vbp v1 off vin overshoot
 
 * The gate starts at VSS and settles through the 5 Mohm string and Cr, about
 * 10 us, so the current is read after 14 time constants.
