@@ -235,6 +235,6 @@ XMCN4 VBNC OFF VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1
 XMCN5 det OFF VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1  $ across XCDT
 XMCN6 deadlow OFF VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1
 XMCN7 ok OFF VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1  $ hold on, V1 and V2 at VIN
-XMCN8 HOLD OFF VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1  $ hold on early in a VIN ramp, before the inverters work
+XMCN8 HOLD OFF VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1  $ hold on early in a VIN ramp, before the inverters work; 2u, the row's widest unit, for a slow NMOS
 
 .ends bias_gen

@@ -36,7 +36,7 @@ set devices {
     XMN5C n 2 1 VBPS vbnc_core ns       XMN6C n 2 1 VBN vbnc_core ne
     XMDN n 1 1 kn kn vbn_core      XMDNC n 1 1 knc knc vbnc_core
     XMG3 n 1 1 deadlow VOUT VSS    XMI2S n 1 0.5 ni2 ON VSS
-    XMCN8 n 1 0.5 HOLD OFF VSS     XMDTN n 0.3 4 detn det VSS
+    XMCN8 n 2 0.5 HOLD OFF VSS     XMDTN n 0.3 4 detn det VSS
     XMI2 n 0.3 4 VBPC detn ni2     XMRD n 0.3 1 ok deadlow VSS
     XMG2 n 0.3 1 deadlow det VSS   XMB1N n 0.3 2 okn ok VSS
     XMB2N n 0.3 2 HOLD okn VSS     XMCN1 n 0.3 1 vbn_core OFF VSS

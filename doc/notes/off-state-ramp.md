@@ -92,3 +92,65 @@ With the three changes drawn and extracted, `signoff sim signoff/lioq.toml shutd
 | load_step | slow | undershoot 212.22 mV, overshoot 138.70 mV, settling 5.61 us |
 
 `signoff run signoff/power_stage.toml` and `signoff run signoff/enable.toml` pass, and so do `signoff run signoff/lioq_ldo.toml --only drc` and `--only lvs` on the macro rebuilt with `make top`; the macro's other items and its wiring include were not rerun. The row holds with 2.6 mV to spare at tt, so capacitance that the macro adds on ON, or that it takes from OFF, will show here first.
+
+## Charge into VOUT at the NMOS and PMOS corners apart
+The peak through the ramp with EN low is a charge budget. Whatever flows into VOUT before the enable cell's pull-down gets going stays on the 100 pF, so 1 pC is 10 mV. To see where it comes from we cut the shutdown bench to its copy with EN low and the first 40 us, and put a zero-volt sensor in every leaf's VOUT port and in the drains of MP, MSP and the two replicas, integrated up to the peak. power_stage is the extracted netlist of commit 03891a4 with XMrsp, XMrp, XML1 and XML2 added as schematic devices, every other leaf is extracted and the drawn top's wiring is in. The cut deck reads 0.0973 V at tt, 0.0943 V at slow and 0.0943 V at fast, against the whole bench's 0.0974, 0.0946 and 0.0942 V in the review. Beside the three corners we ran scratch corners with the MOS corners apart: sf (slow NMOS, fast PMOS) and fs at 3.3 V and 27 C, at 3.3 V and 85 C with the bcs resistors and capacitors, and at 1.6 V and -20 C with wcs, and ss and ff at 3.3 V and 27 C, which separate the process from the supply and temperature.
+
+The charges up to the peak, in pC, before any change (the rest is error_amp, the divider, overshoot, bias_gen, and power_stage's and the top's wiring to VOUT):
+
+| corner | MOS | VIN, temp | peak | MP | MSP | Miller capacitors | replicas | enable pull-down | rest |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | tt | 3.3 V, 27 C | 97.3 mV | 5.94 | 0.81 | 2.87 | 0.10 | -0.27 | 0.27 |
+| scratch | ss | 3.3 V, 27 C | 101.9 mV | 6.16 | 0.83 | 3.15 | 0.10 | -0.34 | 0.30 |
+| scratch | ff | 3.3 V, 27 C | 92.0 mV | 5.70 | 0.79 | 2.62 | 0.10 | -0.24 | 0.23 |
+| scratch | sf | 3.3 V, 27 C | 114.5 mV | 6.27 | 2.20 | 2.84 | 0.13 | -0.23 | 0.25 |
+| scratch | fs | 3.3 V, 27 C | 81.4 mV | 4.89 | 0.31 | 2.91 | 0.08 | -0.34 | 0.30 |
+| slow | ss | 1.6 V, -20 C | 94.3 mV | 5.26 | 0.62 | 3.46 | 0.09 | -0.31 | 0.32 |
+| scratch | sf | 1.6 V, -20 C | 107.7 mV | 5.33 | 2.10 | 3.16 | 0.11 | -0.19 | 0.26 |
+| scratch | fs | 1.6 V, -20 C | 74.6 mV | 4.01 | 0.20 | 3.18 | 0.06 | -0.31 | 0.32 |
+| fast | ff | 3.3 V, 85 C | 94.3 mV | 6.37 | 0.94 | 2.06 | 0.11 | -0.21 | 0.15 |
+| scratch | sf | 3.3 V, 85 C | 115.2 mV | 6.99 | 2.19 | 2.25 | 0.14 | -0.20 | 0.15 |
+| scratch | fs | 3.3 V, 85 C | 84.1 mV | 5.58 | 0.46 | 2.34 | 0.09 | -0.28 | 0.22 |
+
+MP's channel carries most of it. Its channel current (the PSP model's ids, integrated) is 5.83 of MP's 5.94 pC at tt and 6.16 of 6.27 pC at sf, so its drain junction and overlap bring about 0.1 pC. MP conducts from 1.3 to 2.3 us into the ramp at tt, with VIN between 0.45 and 0.75 V, and peaks at 10 uA near 2 us, while V2 sits at 0.09 to 0.17 V. Until then V2 only follows VIN through MP's gate capacitance against the 4 pF Miller capacitors to VOUT, and XMC2 on the on line (at 0.06 V then) has too little VSG to pull it up. MSP is the same story on V1, which has no clamp on the on line. Its pull-up XMH1 waits for the hold line, and an NMOS (XMCN8, gated by OFF) pulls that line down. With a slow NMOS the hold comes late (0.30 V at 2.25 us at sf against 0.08 V at tt), and a fast PMOS MSP leaks more meanwhile, so MSP's share grows from 0.8 pC at tt to 2.2 pC at sf. The Miller capacitors bring 2.1 to 3.5 pC as V2 comes up to VIN. That charge moves with V2 but cannot be avoided, since V2 must end at VIN, and an earlier V2 only brings it earlier. The replicas return 0.06 to 0.14 pC through current_limit's sense resistor (XMrp 0.087 and XMrsp 0.013 pC at tt), and the lifts stay off, since XMoff holds LIFT at VIN. The enable cell's pull-down takes only 0.2 to 0.34 pC before the peak, because its switch waits for OFF.
+
+At 3.3 V and 27 C a slow NMOS adds 20 to 22 mV (ss against fs, sf against ff) and a fast PMOS 10 to 13 mV (sf against ss, ff against fs). The corner with both, sf, reads 0.1145 V, and 0.1152 V at 85 C, above the 0.1 V row, while the three locked corners pair the NMOS and PMOS alike and land between 0.094 and 0.097 V.
+
+Attempts, each a scratch copy of the cut deck with the netlist edited. The rows marked all corners were run at the nine corners above other than ss and ff at 27 C, the others at the corners named.
+
+| attempt | where | tt | sf, 27 C | other corners |
+|---|---|---|---|---|
+| none | | 97.3 mV | 114.5 mV | worst 115.2 mV (sf, 85 C) |
+| V1 clamp on ON, 1u/0.4u | power_stage | 92.1 mV | 96.4 mV | |
+| XMC2 20u/0.4u | power_stage | 81.6 mV | 99.4 mV | |
+| XMC2 40u/0.4u, all corners | power_stage | 71.8 mV | 90.3 mV | worst 90.3 mV (sf, 27 C) |
+| XMCN8 4u/0.5u | bias_gen | 92.2 mV | 104.4 mV | |
+| XMH1 and XMH2 gated by ON instead of HOLD | a bound for a hold as early as ON | | 88.5 mV | 86.0 mV (sf, 85 C) |
+| V1 clamp 1u/0.4u and XMCN8 4u, all corners | both | 90.6 mV | 96.5 mV | worst 97.4 mV (sf, 85 C) |
+| XMC2 20u and XMCN8 4u | both | | 87.6 mV | 85.1 mV (sf, 85 C) |
+| XMC2 30u and XMCN8 4u, all corners | both | 70.4 mV | 80.9 mV | worst 80.9 mV (sf, 27 C) |
+| XMC2 40u and XMCN8 4u, all corners | both | 66.9 mV | 77.4 mV | worst 77.6 mV (sf, -20 C) |
+| XMC2 40u and XMCN8 8u | both | | 74.6 mV | 69.1 mV (sf, 85 C) |
+| XMC2 40u and XMCN8 2u | both | | 80.7 mV | 79.6 mV (sf, -20 C) |
+
+A clamp on V1 takes MSP's share away (2.20 to 0.16 pC at sf) but leaves MP's, and even a hold as early as the on line leaves 88.5 mV at sf. A wider XMC2 halves MP's share at every corner (6.27 to 2.99 pC at sf with 40u), but at sf MSP's share then grows to 2.9 pC and the peak stays at 0.090 V. A wider XMCN8 brings the hold, and with it XMH1 on V1, forward at a slow NMOS, and that takes MSP's share back down, to 1.6 pC with 4u and 1.9 pC with 2u. We take XMC2 at 40u with XMCN8 at 2u/0.5u, which is off V1 and keeps bias_gen's rows of units as they are: 2u is the widest unit of XMCN8's row already, and 4u would have raised the row. XMC2's three new fingers add about 12 um2 of gate to the on line, which now rises a little further with VIN (0.083 V against 0.062 V at 2 us at tt), and their drain junctions and overlaps to V2 (3.4 um2 and 21 um of junction each), but nothing to V1. The clamp on the supply-fall follower's node nm (see the note on that node with EN low) adds gate to the on line too, and on its own raised the peak at tt from 97.3 to 98.3 mV.
+
+With XMCN8 at 2u drawn, overshoot drawn with its clamp on nm, and XMC2 at 40u as four fingers of the extracted 10u one in the scratch power_stage, the cut deck reads:
+
+| corner | MOS | VIN, temp | peak | MP | MSP | Miller capacitors |
+|---|---|---|---|---|---|---|
+| tt | tt | 3.3 V, 27 C | 68.7 mV | 3.03 | 0.70 | 3.02 |
+| scratch | ss | 3.3 V, 27 C | 72.8 mV | 3.18 | 0.72 | 3.24 |
+| scratch | ff | 3.3 V, 27 C | 64.2 mV | 2.87 | 0.67 | 2.78 |
+| scratch | sf | 3.3 V, 27 C | 81.2 mV | 3.06 | 1.90 | 3.01 |
+| scratch | fs | 3.3 V, 27 C | 60.6 mV | 2.72 | 0.25 | 2.98 |
+| slow | ss | 1.6 V, -20 C | 71.9 mV | 2.94 | 0.52 | 3.50 |
+| scratch | sf | 1.6 V, -20 C | 80.2 mV | 2.83 | 1.69 | 3.31 |
+| scratch | fs | 1.6 V, -20 C | 59.7 mV | 2.42 | 0.15 | 3.20 |
+| fast | ff | 3.3 V, 85 C | 61.4 mV | 3.04 | 0.80 | 2.24 |
+| scratch | sf | 3.3 V, 85 C | 77.5 mV | 3.22 | 2.00 | 2.43 |
+| scratch | fs | 3.3 V, 85 C | 58.2 mV | 2.92 | 0.37 | 2.47 |
+
+The whole shutdown bench on the same netlists reads 68.7 mV at tt, 71.9 mV at slow, 61.4 mV at fast and 81.3 mV at sf (3.3 V, 27 C), and with power_stage as its schematic (XMC2 at w=40u ng=4) 64.9, 67.9, 58.5 and 74.7 mV. The project's own row of at most 0.09 V, beside the 0.1 V one, holds this figure at every corner. The largest share left is MSP's at sf, where the hold still comes late. XMC2 is still one 10u finger in power_stage, whose schematic and layout are being redrawn for the current limit, and until it is four the row is missed: the cut deck with the other two changes alone reads 94.9 mV at tt, 93.4 mV at slow, 90.1 mV at fast and 107.9 mV at sf.
+
+The same netlists against the benches that the three changes touch, in scratch runs beside runs of the netlists before the changes: the load step at slow reads 212.30 mV of undershoot (212.23 mV before); wake at slow settles in 43.50 us at worst (43.48 us) and 48.42 us after the supply (48.43 us); the lowest output after a fast fall at fast is 1.1643 V (1.1654 V), 2.67 us outside 2 % (2.47 us); the line step's peak at fast is 1.2872 V as before. The EN edge bench at slow and fast counts exactly one change of state of ON and of OFF on each edge, and start-up at tt settles in 16.6 us with a peak of 1.2165 V. These figures carry the wiring of the power stage as it was drawn before the replicas, and none for the new fingers of XMC2, so they must be taken again once power_stage is drawn. The enable cell's own bench loads ON with 400 fF in place of the regulator's gates, and was left as it is.
