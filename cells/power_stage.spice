@@ -7,7 +7,7 @@ XMp    VOUT V2 VIN VIN sg13_hv_pmos w=700u l=0.4u ng=70  $ 10 mA at VSD 0.35 V, 
 XMH1   V1 HOLD VIN VIN sg13_hv_pmos w=2u l=0.5u ng=1     $ outruns the error amplifier on V1
 XMH2   V2 HOLD VIN VIN sg13_hv_pmos w=10u l=0.5u ng=1    $ outruns the second stage on V2, and lifts V2 ahead of MP on a ramp with EN low
 * ON sits at VSS through a supply ramp with EN low, where the hold comes late
-XMC2   V2 ON   VIN VIN sg13_hv_pmos w=10u l=0.4u ng=1    $ one finger beside the V2 spine, at the least length for the most drive per gate on ON
+XMC2   V2 ON   VIN VIN sg13_hv_pmos w=40u l=0.4u ng=4    $ four fingers of 10u, so V2 follows a ramp with EN low before MP leaks; the least length for the most drive per gate on ON
 
 * current limit: replicas into current_limit, lifts on its LIFT line
 XMrsp  ISP V1  VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1     $ 1:80 replica of MSP, one finger of its length
