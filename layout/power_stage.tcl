@@ -48,8 +48,8 @@ proc build {} {
     set right 46.48
     set hold2_x [expr {$ring_w + 0.6 + $hold_pitch / 2.0}]
     set v2_x [expr {$hold2_x + $hold_pitch / 2.0 + 0.72}]
-    set lift2_x [expr {$v2_x + 0.72 + $pitch / 2.0}]
-    set replica2_x [expr {$lift2_x + 2 * $pitch}]
+    set kick2_x [expr {$v2_x + 0.72 + 1.5 * $pitch}]
+    set replica2_x [expr {$kick2_x + $pitch}]
     set mp_x0 [expr {$replica2_x + 1.5 * $pitch}]
     set mp_x [expr {$mp_x0 + $fingers * $pitch / 2.0}]
     set msp_x0 [expr {$mp_x0 + ($fingers + 2) * $pitch}]
@@ -62,28 +62,29 @@ proc build {} {
     set isp_x [expr {$imp_x + 0.7}]
     set lift_x [expr {$isp_x + 0.7}]
     set kick_x [expr {$imp_x - 0.7}]
-    set kick2_x [expr {$lift2_x + $pitch}]
     set kick_drop_x [expr {$v2_x + 0.7}]
+    set half [expr {$finger_w / 2.0}]
     set row2_y [expr {$vin_h + $plate_gap}]
     set row1_y [expr {$row2_y + 2 * $plate_gap + $vout_h}]
     set top [expr {$row1_y + $plate_gap + $vin_h}]
-    set plate_x1 [expr {$lift2_x + $pitch / 2.0 - 0.24}]
+    set plate_x1 [expr {$kick2_x - $pitch / 2.0 - 0.24}]
     set plate_x2 [expr {$msp_x1 + 0.24}]
 
-    # The current limit's replicas and lifts sit in the lower row: the V2 lift and the replica of
-    # MP between the V2 spine and MP, and the replica of MSP on the row's centre line beside
-    # the V1 spine with the V1 lift above it. The lifts' gate line runs along the top of the
-    # row, the replica of MP's drain line along its bottom. The kick of V2 stands in the
-    # upper row above the V2 lift, and its gate line runs down the west end and east under
-    # the lower VIN strap, below the V1 spine.
-    set lift2_y [expr {$row2_y + 1.4}]
+    # The V2 clamp's four fingers fill the west end of the lower row, centred below the V2
+    # spine, and the V2 lift stands above them in the gap between the rows, west of the
+    # spine. The replica of MP sits between the clamp and MP, and the replica of MSP on the
+    # row's centre line beside the V1 spine with the V1 lift above it. The lifts' gate line
+    # runs along the top of the row, the replica of MP's drain line along its bottom. The
+    # kick of V2 stands in the upper row between the V2 spine and MP, and its gate line runs
+    # down the west end and east under the lower VIN strap, below the V1 spine.
+    set lift2_y [expr {$row2_y + $half + 3.6}]
     set lift1_y [expr {$row2_y + 2.7}]
     set lift_y [expr {$row2_y + 4.2}]
     set imp_y [expr {$row2_y - 4.5}]
     set isp_y [expr {$row2_y - 2.3}]
 
     # devices: MP and MSP in two rows, the hold pull-ups at the ends of the upper row,
-    # the V2 clamp on ON below XMH2, the replicas, the lifts and the kick
+    # the V2 clamp on ON at the west end of the lower row, the replicas, the lifts and the kick
     foreach row {1 2} {
         set y [set row${row}_y]
         place XMp_$row $mp_x $y w $finger_w l 0.4 nf $fingers conn_gates 1
@@ -91,12 +92,15 @@ proc build {} {
     }
     place XMH2 $hold2_x $row1_y w 10 l 0.5 nf 1
     place XMH1 $hold1_x $row1_y w 2 l 0.5 nf 1
-    place XMC2 $hold2_x $row2_y w 10 l 0.4 nf 1
+    # Without its top contact the generator's cell is centred 0.095 um higher on its finger.
+    # The clamp and the V2 lift keep only their lower gate contacts. The clamp's stripes are
+    # drawn without their Metal2, which would couple V2 to VIN along every finger.
+    place XMC2 $v2_x [expr {$row2_y - 0.095}] w $finger_w l 0.4 nf 4 conn_gates 1 topc 0 \
+        viasrc 0 viadrn 0
     place XMrp $replica2_x $row2_y w $finger_w l 0.4 nf 1
-    place XML2 $lift2_x $lift2_y w 4 l 0.4 nf 1
+    place XML2 $hold2_x [expr {$lift2_y - 0.095}] w 4 l 0.4 nf 1 topc 0
     place XMrsp $hold1_x $row2_y w 1 l 0.4 nf 1
     place XML1 $hold1_x $lift1_y w 1 l 0.4 nf 1
-    # without its top contact the generator's cell is centred 0.095 um higher on its finger
     place XMK2 $kick2_x [expr {$row1_y - 0.095}] w $finger_w l 0.4 nf 1 topc 0
 
     # one ntap ring round both rows, its top and bottom sides under the VIN straps
@@ -119,7 +123,6 @@ proc build {} {
 
     # drains and sources: Metal2 widened over every stripe, sources out to the VIN straps,
     # drains to the VOUT strap between the rows
-    set half [expr {$finger_w / 2.0}]
     set sources 0
     set drains 0
     foreach row {1 2} {
@@ -141,16 +144,13 @@ proc build {} {
         }
     }
     # The replica of MP takes its source down to the VIN strap like an MP finger, and keeps
-    # its drain stripe to the finger; the V2 lift's source goes down to the strap too.
+    # its drain stripe to the finger.
     set replica_s [expr {$replica2_x - $pitch / 2.0}]
     set replica_d [expr {$replica2_x + $pitch / 2.0}]
     rect metal2 [expr {$replica_s - 0.24}] [expr {$row2_y - $plate_gap}] \
         [expr {$replica_s + 0.24}] [expr {$row2_y + $half - 0.03}]
     rect metal2 [expr {$replica_d - 0.24}] [expr {$row2_y - $half + 0.03}] \
         [expr {$replica_d + 0.24}] [expr {$row2_y + $half - 0.03}]
-    set lift2_s [expr {$lift2_x + $pitch / 2.0}]
-    rect metal2 [expr {$lift2_s - 0.24}] [expr {$row2_y - $plate_gap}] \
-        [expr {$lift2_s + 0.24}] [expr {$lift2_y + 1.97}]
     set kick_s [expr {$kick2_x + $pitch / 2.0}]
     rect metal2 [expr {$kick_s - 0.24}] [expr {$row1_y - $half + 0.03}] \
         [expr {$kick_s + 0.24}] [expr {$row1_y + $plate_gap}]
@@ -170,7 +170,7 @@ proc build {} {
         incr bar_cuts [cuts via6 0 $y1 $bar_w [expr {$y1 + $vin_h}] 0.9 1.06 0.5]
     }
 
-    # gates: both gate lines of every row out to the V2 and V1 spines
+    # gates: both gate lines of every row joined to V2 and V1
     foreach row {1 2} {
         set y [set row${row}_y]
         foreach side {1 -1} {
@@ -184,8 +184,17 @@ proc build {} {
                 rect metal1 $xj [expr {$yd - 0.105}] [expr {$xj + 0.21}] [expr {$yg + 0.105}]
                 rect metal1 [expr {$v2_x - 0.2}] [expr {$yd - 0.105}] [expr {$xj + 0.21}] [expr {$yd + 0.105}]
                 rect via1 [expr {$v2_x - 0.1}] [expr {$yd - 0.1}] [expr {$v2_x + 0.1}] [expr {$yd + 0.1}]
+            } elseif {$row == 2 && $side < 0} {
+                # The clamp's ON contacts take this line's west end, so the line starts east
+                # of them and reaches V2 through the clamp's east drain.
+                set xe [expr {$v2_x + 2 * $pitch}]
+                set yb [expr {$y - $half + 0.27}]
+                rect metal1 [expr {$xe + 0.2}] [expr {$yg - 0.105}] [expr {$mp_x0 + 0.1}] [expr {$yg + 0.105}]
+                rect metal1 [expr {$xe + 0.2}] [expr {$yg - 0.105}] [expr {$xe + 0.38}] $yb
+                rect metal1 [expr {$xe - 0.15}] [expr {$yb - 0.2}] [expr {$xe + 0.38}] $yb
             } else {
-                rect metal1 [expr {$v2_x - 0.2}] [expr {$yg - 0.105}] [expr {$mp_x0 + 0.1}] [expr {$yg + 0.105}]
+                set xw [expr {$row == 2 ? $v2_x - 2 * $pitch - 0.15 : $v2_x - 0.2}]
+                rect metal1 $xw [expr {$yg - 0.105}] [expr {$mp_x0 + 0.1}] [expr {$yg + 0.105}]
                 rect via1 [expr {$v2_x - 0.1}] [expr {$yg - 0.1}] [expr {$v2_x + 0.1}] [expr {$yg + 0.1}]
             }
             rect metal1 [expr {$msp_x1 - 0.1}] [expr {$yg - 0.105}] [expr {$v1_x + 0.2}] [expr {$yg + 0.105}]
@@ -193,7 +202,7 @@ proc build {} {
         }
     }
     set spine_y1 [expr {$row2_y - 5.42}]
-    rect metal2 [expr {$v2_x - 0.2}] $spine_y1 [expr {$v2_x + 0.2}] $top
+    rect metal2 [expr {$v2_x - 0.2}] [expr {$row2_y + 5.02}] [expr {$v2_x + 0.2}] $top
     rect metal2 [expr {$v1_x - 0.2}] $spine_y1 [expr {$v1_x + 0.2}] [expr {$row1_y + 5.42}]
 
     # hold pull-ups: drains on the spines, sources on the ring, gates on the HOLD line
@@ -214,25 +223,38 @@ proc build {} {
     rect metal1 [expr {$hold1_x - 0.25}] [expr {$hold_y - 0.15}] [expr {$hold1_x + 0.25}] [expr {$hold_y + 0.15}]
     rect via1 [expr {$hold1_x - 0.1}] [expr {$hold_y - 0.1}] [expr {$hold1_x + 0.1}] [expr {$hold_y + 0.1}]
 
-    # V2 clamp, the mirror image of XMH2 in the lower row: its gate on an ON line along the
-    # bottom of the row, out through a via at the east end
+    # V2 clamp: drains up into the row's upper V2 gate line, which passes over the ends of
+    # its gates; sources through a via at their lower ends down to the lower VIN strap;
+    # gates joined on the ON line along the bottom of the row, out through a via at the east end
     set on_y [expr {$row2_y - 5.7}]
-    set h 5.0
-    set xd [expr {$hold2_x + $hold_pitch / 2.0}]
-    set xs [expr {$hold2_x - $hold_pitch / 2.0}]
-    rect metal2 [expr {$xd - 0.1}] [expr {$row2_y - $h + 0.03}] [expr {$v2_x + 0.1}] [expr {$row2_y + $h - 0.03}]
-    rect metal1 [expr {$ring_w - 0.08}] [expr {$row2_y - $h + 0.07}] [expr {$xs + 0.08}] [expr {$row2_y + $h - 0.07}]
-    rect metal1 [expr {$hold2_x - 0.25}] [expr {$on_y - 0.1}] [expr {$hold2_x + 0.25}] [expr {$row2_y - $h - 0.14}]
-    rect metal1 [expr {$hold2_x - 0.25}] [expr {$row2_y + $h + 0.14}] [expr {$hold2_x + 0.25}] [expr {$row2_y + $h + 0.35}]
-    rect metal1 [expr {$hold2_x - 0.25}] [expr {$on_y - 0.1}] [expr {$hold1_x + 0.25}] [expr {$on_y + 0.1}]
+    set clamp_w [expr {$v2_x - 2 * $pitch}]
+    set clamp_e [expr {$v2_x + 2 * $pitch}]
+    foreach k {0 2 4} {
+        set x [expr {$clamp_w + $k * $pitch}]
+        rect metal1 [expr {$x - 0.15}] [expr {$row2_y + $half - 0.1}] [expr {$x + 0.15}] [expr {$row2_y + 5.22}]
+    }
+    foreach k {1 3} {
+        set x [expr {$clamp_w + $k * $pitch}]
+        set yv [expr {$row2_y - $half + 0.12}]
+        rect via1 [expr {$x - 0.1}] $yv [expr {$x + 0.1}] [expr {$yv + 0.2}]
+        rect metal2 [expr {$x - 0.15}] [expr {$vin_h - 0.5}] [expr {$x + 0.15}] [expr {$yv + 0.25}]
+    }
+    rect metal2 [expr {$clamp_w + $pitch - 0.15}] [expr {$vin_h - 0.5}] $plate_x1 $vin_h
+    rect metal1 $clamp_w [expr {$on_y - 0.1}] $clamp_e [expr {$row2_y - 5.22}]
+    rect metal1 $clamp_w [expr {$on_y - 0.1}] [expr {$hold1_x + 0.25}] [expr {$on_y + 0.1}]
     rect metal1 [expr {$hold1_x - 0.25}] [expr {$on_y - 0.15}] [expr {$hold1_x + 0.25}] [expr {$on_y + 0.15}]
     rect via1 [expr {$hold1_x - 0.1}] [expr {$on_y - 0.1}] [expr {$hold1_x + 0.1}] [expr {$on_y + 0.1}]
 
-    # V2 lift: drain onto the V2 spine, gate up to the lifts' line
-    set lift2_d [expr {$lift2_x - $pitch / 2.0}]
-    rect metal2 [expr {$v2_x - 0.1}] [expr {$lift2_y - 1.97}] [expr {$lift2_d + 0.1}] [expr {$lift2_y + 1.97}]
-    rect metal1 [expr {$lift2_x - 0.15}] [expr {$lift2_y + 2.14}] [expr {$lift2_x + 0.15}] [expr {$lift_y + 0.15}]
-    stack 1 3 $lift2_x $lift_y
+    # V2 lift: drain onto the V2 spine, source on the ring, gate down to a via above the
+    # clamp and on Metal3 to the lifts' line
+    set lift2_d [expr {$hold2_x + $pitch / 2.0}]
+    set lift2_s [expr {$hold2_x - $pitch / 2.0}]
+    set lift2_via_y [expr {$row2_y + $half + 0.85}]
+    rect metal2 [expr {$lift2_d - 0.1}] [expr {$lift2_y - 1.97}] [expr {$v2_x + 0.1}] [expr {$lift2_y + 1.97}]
+    rect metal1 [expr {$ring_w - 0.08}] [expr {$lift2_y - 1.93}] [expr {$lift2_s + 0.08}] [expr {$lift2_y + 1.93}]
+    rect metal1 [expr {$hold2_x - 0.15}] $lift2_via_y [expr {$hold2_x + 0.15}] [expr {$lift2_y - 2.22}]
+    tap h 3 $hold2_x $lift2_via_y
+    vline metal3 $hold2_x $lift_y [expr {$lift2_via_y + 0.15}] 0.15
 
     # replica of MSP: gate from its upper contact onto the V1 spine, source on the ring,
     # drain down below the device and east past the ring
@@ -266,8 +288,7 @@ proc build {} {
     stack 1 2 $kick_x $kick_pin_y
 
     # the unused lower gate contacts widened to the least Metal1 area
-    foreach {x y} [list $lift2_x [expr {$lift2_y - 2.22}] $hold1_x [expr {$row2_y - 0.72}] \
-                       $hold1_x [expr {$lift1_y - 0.72}]] {
+    foreach {x y} [list $hold1_x [expr {$row2_y - 0.72}] $hold1_x [expr {$lift1_y - 0.72}]] {
         rect metal1 [expr {$x - 0.24}] [expr {$y - 0.105}] [expr {$x + 0.24}] [expr {$y + 0.105}]
     }
 
@@ -276,7 +297,7 @@ proc build {} {
     set imp_pin_y 1.1
     set isp_pin_y 2.1
     set lift_pin_y 3.1
-    hline metal3 $lift_y [expr {$lift2_x - 0.2}] [expr {$lift_x + 0.15}] 0.15
+    hline metal3 $lift_y [expr {$hold2_x - 0.15}] [expr {$lift_x + 0.15}] 0.15
     vline metal3 $lift_x [expr {$lift_pin_y - 0.15}] [expr {$lift_y + 0.15}] 0.15
     stack 2 3 $lift_x $lift_pin_y
     stack 2 3 $replica_d $imp_y

@@ -8,20 +8,20 @@ The cell is drawn by `layout/power_stage.tcl` from the kit's hv PMOS generator. 
 | MSP | 2 x 4 fingers of 10u/0.4u | east end of both rows, facing error_amp |
 | XMH2 | 1 finger of 10u/0.5u | west end of the upper row, beside the V2 spine |
 | XMH1 | 1 finger of 2u/0.5u | east end of the upper row, beside the V1 spine |
-| XMC2 | 1 finger of 10u/0.4u | west end of the lower row, below XMH2, beside the V2 spine |
+| XMC2 | 4 fingers of 10u/0.4u, one device | west end of the lower row, centred below the V2 spine |
 | XMrp | 1 finger of 10u/0.4u | lower row, its drain stripe one pitch (0.78 um) west of MP's first stripe |
-| XML2 | 1 finger of 4u/0.4u | lower row, between the V2 spine and XMrp |
+| XML2 | 1 finger of 4u/0.4u | between the rows at the west end, below XMH2, west of the V2 spine |
 | XMrsp | 1 finger of 1u/0.4u | lower row, on the row's centre line just east of the V1 spine |
 | XML1 | 1 finger of 1u/0.4u | lower row, above XMrsp |
-| XMK2 | 1 finger of 10u/0.4u | upper row, between the V2 spine and MP, above XML2 |
+| XMK2 | 1 finger of 10u/0.4u | upper row, between the V2 spine and MP |
 
 The current limit's replicas and lifts sit in the lower row, and the kick of V2 (XMK2) in the upper row. The replica of MP (XMrp) is one more 10 um finger at MP's west end, with the same length, orientation and strap feed, so it differs from an MP finger only in its own diffusion and its drain, which stays on its finger. The replica of MSP (XMrsp) is a 1 um finger of the same length on the centre line of MSP's lower-row fingers. XMK2 takes the empty place between the V2 spine and MP's first finger in the upper row, with its drain on the spine and its source stripe up to the upper VIN strap. Both replicas, both lifts and the kick lie inside the one ntap ring.
 
-One ntap ring runs round everything, with its top and bottom sides under the VIN straps and tied to them by a row of Via1 cuts. The hold pull-ups, XMrsp and XML1 take their sources from the ring sides next to them, and XMrp and XML2 take theirs down into the lower VIN strap. Both gate lines of every row reach a Metal2 spine, V2 at the west end and V1 at the east end. XMrp's gate contacts lie on the lower row's V2 gate lines, and XMrsp's gate reaches the V1 spine on a 1.5 um Metal1 line. The lifts' drains join the spines on Metal2. The HOLD line runs on Metal1 along the top of the upper row, and the ON line that gates XMC2 along the bottom of the lower row, each out through a via to its Metal2 pin on the east edge. The lifts' gate line (LIFT) and XMrp's drain line (IMP) run east on Metal3 over the lower row, near its top and its bottom, and XMrsp's drain (ISP) leaves below that device on Metal2. East of the ring all three step down on Metal3 across ON to their pins.
+One ntap ring runs round everything, with its top and bottom sides under the VIN straps and tied to them by a row of Via1 cuts. The hold pull-ups, XML2, XMrsp and XML1 take their sources from the ring sides next to them, and XMrp and XMC2 take theirs down into the lower VIN strap. Both gate lines of every row reach V2 at the west end and V1 at the east end, on a Metal2 spine except for the lower row's lower V2 line, which reaches V2 through a drain of XMC2 (see the four-finger ON clamp below). XMrp's gate contacts lie on the lower row's V2 gate lines, and XMrsp's gate reaches the V1 spine on a 1.5 um Metal1 line. The lifts' drains join the spines on Metal2. The HOLD line runs on Metal1 along the top of the upper row, and the ON line that gates XMC2 along the bottom of the lower row, each out through a via to its Metal2 pin on the east edge. The lifts' gate line (LIFT) and XMrp's drain line (IMP) run east on Metal3 over the lower row, near its top and its bottom (LIFT from a drop below XML2), and XMrsp's drain (ISP) leaves below that device on Metal2. East of the ring all three step down on Metal3 across ON to their pins.
 
 The KICK line must stay clear of V1, and the V1 spine runs almost the whole height of the cell, so KICK goes round below it. XMK2 is drawn without its top gate contact, so the upper V2 gate line passes over the end of its gate. Its bottom contact carries KICK, and the upper row's lower V2 gate line steps 0.48 um down round that contact to reach the spine. From the contact, KICK runs west on Metal1 to a via stack beside the V2 spine (x = 3.9), down the west end on Metal4 outside the strap plates, and east on Metal1 under the lower VIN strap at y = 0.1, below the ring, to its pin. Its closest approach to the V1 spine is the 4.9 um below the spine's foot, with the ON line and the ring side between them.
 
-The cell is 46.48 um by 38.75 um (1,801 um2, the area that LVS prints), with its bounding box from (0, -0.35) to (46.48, 38.4). It was 40.18 um by 38.4 um (1,543 um2) until the 31 fF capacitor XCv1 from V1 to VIN was added east of the ring (`doc/notes/loop-damping.md`, its sixth part). XCv1 has since been taken out again (the seventh part of the same note). The outline is kept, down to the 0.35 um under the lower VIN strap that its plate took, so that the macro's floorplan holds. The current limit's devices fit inside it: MP, MSP, the V1 spine and the east end of the ring moved 2.84 um east into the room that XCv1 had left, the ring's east side now lies at x = 42.02 um, and the new pins use the rest. The kick took no room from the outline.
+The cell is 46.48 um by 38.75 um (1,801 um2, the area that LVS prints), with its bounding box from (0, -0.35) to (46.48, 38.4). It was 40.18 um by 38.4 um (1,543 um2) until the 31 fF capacitor XCv1 from V1 to VIN was added east of the ring (`doc/notes/loop-damping.md`, its sixth part). XCv1 has since been taken out again (the seventh part of the same note). The outline is kept, down to the 0.35 um under the lower VIN strap that its plate took, so that the macro's floorplan holds. The current limit's devices fit inside it: MP, MSP, the V1 spine and the east end of the ring moved 2.84 um east into the room that XCv1 had left, the ring's east side now lies at x = 42.02 um, and the new pins use the rest. The kick and the four-finger ON clamp took no room from the outline.
 
 ## Pins
 
@@ -53,7 +53,7 @@ We make these simplifications:
 - The TopMetal1 of a strap, the Metal2 plate and each finger's stripe are fed from one end and give up their current evenly along their length, so each counts a third of its end-to-end resistance.
 - The short run of a stripe from its finger to its strap carries the whole current of that stripe.
 - Every cut of an array carries an equal share.
-- The whole current is taken through MP's and MSP's stripes together. The replicas, the lifts and the kick are left out, since they carry a 70th and an 80th of it or nothing. The contacts and the Metal1 of the fingers are left out, since every stripe has a Via1 cut every 0.41 um along it.
+- The whole current is taken through MP's and MSP's stripes together. The replicas, the lifts, the kick and the ON clamp are left out, since they carry a 70th and an 80th of it or nothing. The contacts and the Metal1 of the fingers are left out, since every stripe has a Via1 cut every 0.41 um along it.
 
 The figures below were printed by `make cell CELL=power_stage` for this commit (script geometry, not extraction), at 35 mA.
 
@@ -143,3 +143,24 @@ The capacitance below is the sum of every extracted capacitance on the net in bu
 | all wiring | 349.5 fF | 360.6 fF | 11.1 fF |
 
 V1 has no capacitance to KICK, and its other terms changed by less than 0.001 fF. Of V2's addition, 1.94 fF is to VIN and 1.04 fF to KICK. Most of KICK's own wiring is to VIN (4.58 fF) and to the substrate (3.57 fF), and its longest piece is the 39 um of Metal1 under the lower VIN strap, outside the well. A drain plate of XMK2 cut down to a 1 um link to the spine saved only 0.25 fF on V2, so the plate is kept at full height like those of XMH2 and XMC2. With the kick, the current limit adds 0.85 fF to V1 and 5.52 fF to V2 in this cell, before the top wiring. No regulator bench was run on this cell.
+
+## Four-finger ON clamp
+XMC2 grew from one finger to four fingers of 10u/0.4u, so that V2 follows a supply ramp with EN low before MP leaks into VOUT. It is one generator device with nf 4 at the west end of the lower row, centred below the V2 spine, in the room from the ring to XMrp that the single finger and XML2 had shared. Its outer and middle stripes are drains. The device is drawn without its top gate contact, so the lower row's upper V2 gate line runs on west over the ends of its gates, and each drain joins that line on Metal1. The V2 spine therefore stops at the line. The two sources take a via at their lower ends and Metal2 down to the lower VIN strap. The gates are joined on the generator's lower contact row, which lies on the ON line.
+
+That contact row takes the west end of the lower row's lower V2 gate line, so this line now starts just east of the clamp and reaches V2 through a short Metal1 link up to the clamp's east drain. XML2 moved to the gap between the rows at the west end, below XMH2 and west of the spine. Its source lies on the ring, its drain on the spine, and its gate goes down to a via stack above the clamp and on Metal3 to the LIFT line. The outline, every pin box, MP, MSP and the straps are unchanged, so the path figures above stand. `make cell CELL=power_stage` printed them again for this cell, 0.1248 ohm for VIN and 0.1173 ohm for VOUT, with the stripes at 87 % and 91 % of their rule.
+
+The generator's Metal2 over each stripe is left off the clamp (its via options at 0). Drawn with that Metal2, and with the sources on 0.48 um Metal2 like MP's, the clamp first added 9.3 fF on V2, 8.4 fF of it to VIN along the fingers. The first DRC run reported M3.c1 at XML2's via stack, where the Metal3 down to LIFT ended at the cut's centre; the line now runs 0.15 um past it. The second run passed DRC and LVS, with XMC2 matched at W = 40 um (a copy of the schematic with the old 10u clamp fails LVS on that width), and `signoff run signoff/power_stage.toml` ended in SIGNOFF PASS with the planted fault caught by LVS. The fault's patch was regenerated at the new lines. The drop row read 0.0694 V at tt, 0.2088 V at slow and 0.0627 V at fast, the same as before to the fourth digit.
+
+The capacitance below is the sum of every extracted capacitance on the net in build/extracted/power_stage.spice from `make cell-extracted CELL=power_stage`, before the four fingers (a copy of the extraction of the kick's cell above) and after them.
+
+| net | before | after | added |
+|---|---|---|---|
+| V1 | 17.738 fF | 17.738 fF | 0 |
+| V2 | 103.80 fF | 106.16 fF | 2.35 fF |
+| ON | 9.61 fF | 12.33 fF | 2.72 fF |
+| LIFT | 7.68 fF | 8.02 fF | 0.34 fF |
+| all wiring | 360.6 fF | 364.7 fF | 4.2 fF |
+
+Every term on V1 is the same as before to the last digit that Magic writes. Of V2's addition, 1.97 fF is to VIN and 0.42 fF to ON, and LIFT's Metal3 over the clamp adds 0.06 fF. With the four fingers, the current limit and the kick, the cell adds 0.85 fF to V1 and 7.9 fF to V2 against the cell of commit 03891a4, before the top wiring.
+
+Note that the clamp's drains are the outer stripes, so its drain diffusion on V2 is 10.6 um2 with 62.1 um of edge in the extraction, where the kit's model assumes inner drains for ng = 4 in the schematic (7.6 um2 and 41.5 um). The single finger had 3.4 um2. By the kit's junction parameters (0.81 fF/um2 of area and 0.043 fF/um of edge) the extra 3 um2 and 21 um come to about 3.3 fF at zero bias, and less with V2 below VIN. This figure is worked from the parameters and was not simulated. The inner order would leave the lower V2 line without a drain to reach. No regulator bench was run on this cell.
