@@ -7,7 +7,7 @@ xbias VIN VSS VBP VBPC VBN VBNC VBPS VREF HOLD VOUT ON OFF bias_gen
 xea   VIN VSS VREF VFB V1 VOUT VBP VBPC VBN VBNC error_amp
 xss   VIN VSS V1 V2 VBPS VOUT second_stage
 xpw   VIN VOUT V1 V2 HOLD ON ISP IMP LIFT KICK power_stage
-xos   VIN VOUT VSS VBP V1 OFF overshoot
+xos   VIN VOUT VSS VBP V1 OFF ON overshoot
 xfb   VSNS VSS VFB VIN VOUT TRIM0 TRIM1 TRIM2 TRIM3 feedback_divider
 * last, so that the kit's mismatch draws of the other leaves stay as they were
 xcl   VIN VSS VOUT ISP IMP LIFT KICK ON current_limit

@@ -498,6 +498,15 @@ proc build {} {
     v metal2 [expr {$cl_x + 20.7}] [expr {$cl_y + 10.5}] 42.1
     h metal2 [expr {$cl_y + 10.5}] [expr {$cl_x + 19.5}] [expr {$cl_x + 20.7}]
 
+    # ON on into overshoot's west pin, the clamp of its follower node: west on Metal1 from
+    # the ON line's drop, down beside the west edge on Metal2
+    lassign [at xos 0 33.4] - os_on_y
+    h metal1 42.1 2.2 53.0
+    via 1 2 2.2 42.1
+    v metal2 2.2 $os_on_y 42.1
+    via 2 3 2.2 $os_on_y
+    h metal3 $os_on_y 2.2 3.3 0.14
+
     # VSS from the west edge's Metal4 VSS line
     via 3 4 1.7 43.3
     h metal3 43.3 1.7 [expr {$cl_x + 22.7}]

@@ -322,7 +322,7 @@ def amplifier_circuit(header, load_a, supply="vsup vsup 0 3.3"):
         "xea vin 0 vref vfb v1 vout vbp vbpc vbn vbnc error_amp",
         "xss vin 0 v1 v2 vbps vout second_stage",
         "xpw vin vout v1 v2 hold on isp imp lift kick power_stage",
-        "xos vin vout 0 vbp v1 off overshoot",
+        "xos vin vout 0 vbp v1 off on overshoot",
         "xen vin 0 en vout on off enable",
         "ren vin en 10k",
         # last, so that the mismatch draws of the blocks before it stay as they were
