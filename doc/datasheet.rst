@@ -11,14 +11,18 @@ current from a copy of the sub-power current, so it is fast under load and
 draws about 3 uA in all at no load. A 4-bit trim sets the output after one
 measurement at test. EN powers the regulator down. While it is low, every bias
 line sits at a rail, both pass devices are held off and VOUT is pulled to VSS.
+A current limit holds a short on VOUT at 14 to 30 mA over the corners.
 
 Every figure below names the run that made it. The tables of the regulator,
 and the sections Accuracy, Start-up and supply events, Power-down, Error
 model, Output above the input and Known limits, are from ``signoff run
-signoff/lioq.toml`` in the clean-clone ``.ci/run`` of commit c946a4d. That
-run simulates all seven leaves from their extracted netlists (capacitance
-only), with each transistor's fingers merged into one device, and loads the
-nets between blocks with the drawn top's wiring (``cells/top_wiring.spice``).
+signoff/lioq.toml`` in the clean-clone ``.ci/run`` of commit c946a4d, before
+the current limit. The section Current limit is from the clean-clone run of
+commit b593395, which adds it, and the README's table gives that run's figure
+for every row. Both runs simulate every leaf from its extracted netlist
+(capacitance only), with each transistor's fingers merged into one device, and
+load the nets between blocks with the drawn top's wiring
+(``cells/top_wiring.spice``).
 signoff's own table of the run labels every row "configured". The section
 Drawn cells gives the macro's own figures from the same run, and the curves
 under Typical curves are drawn by ``make plots`` on the same commit. Figures
@@ -613,6 +617,70 @@ has turned the regulator off, because the cell's pull-ups carry only nanoamperes
 In the wake bench the 2 us pulse left det alive and VOUT within 2 % at every
 corner, so its recovery reads zero. At slow the first wake after the supply
 came up was the slowest of the three EN edges.
+
+Current limit
+-------------
+
+Replicas of both pass devices, in power_stage beside their gate lines, carry
+1/80 of MSP's current and 1/70 of MP's and return it to VOUT through a
+3 kohm rhigh sense resistor in current_limit. An NMOS with its source on VOUT
+turns on once the voltage across that resistor reaches its threshold, and its
+current, mirrored, drives lifts that pull V1 and V2 towards VIN until the
+output current is held. The threshold across rhigh needs no bias current, so
+the limit works through a wake, a restart and the 2 us EN pulse, and at no
+load the limit draws nothing from VIN. A short that goes leaves MP at the held
+current with no load, so a fast rise of VOUT also kicks V2 up through a
+0.2 pF capacitor and its own mirror. EN low holds the lifts and the kick off.
+
+The limit is set so that VOUT falls by no more than 1 % up to 12 mA, the
+10 mA rows plus 20 %, and so that a 1 ohm short holds at most 35 mA at every
+corner. power_stage's stripes reach the kit's current rule near 38 mA, so
+35 mA keeps 10 % to spare, and the layout scripts judge the power path's
+straps and via arrays at 35 mA. At 1.6 V the replicas run out of headroom
+near 1.2 V, so there the knee is MP's own dropout and the limit acts once VOUT
+has fallen.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Knee (VOUT down 1 %)
+     - Held into 1 ohm, 100 pF and 0 pF
+     - Peak after the short goes, 100 pF / 0 pF
+     - Back within 2 %
+   * - slow (1.6 V, -20 C)
+     - 18.40 mA (MP's dropout)
+     - 14.41 mA
+     - 1.201 / 1.201 V
+     - 1.74 us
+   * - tt (3.3 V, 27 C)
+     - 20.10 mA
+     - 18.94 mA
+     - 1.259 / 1.284 V
+     - 1.06 us
+   * - fast (3.3 V, 85 C)
+     - 27.59 mA
+     - 30.27 mA
+     - 1.270 / 1.300 V
+     - 1.15 us
+
+The figures are from the overload bench in ``signoff run signoff/lioq.toml``
+of the clean-clone ``.ci/run`` of commit b593395, with every leaf extracted
+and the drawn top's wiring. Each short is applied and removed in 1 us, once
+on top of 10 mA and once together with the whole load, so the removal covers a
+step from the limit to no load. From 20 us after it starts, the current into a
+short stays within 0.03 % of its held value. A 10 us supply ramp into a short
+at fast holds at most 30.3 mA from 20 us after the ramp. The spread of the limit
+over the corners, rhigh's corners against the MOS corner (ss MOS with bcs
+rhigh reads 22.0 mA held, ff MOS with wcs rhigh 15.9 mA, schematic runs) and
+mismatch at 3 sigma (5.5 %, so at most 32.0 mA at fast) is worked out in the
+current-limit design note.
+
+.. figure:: plots/overload.png
+
+   VOUT against the output current as a load conductance rises on top of
+   10 mA, and VOUT and the current through a 1 ohm short held for 100 us, with
+   100 pF, at tt, slow and fast.
 
 Application notes
 -----------------

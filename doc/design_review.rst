@@ -382,3 +382,55 @@ clean-clone run of commit c946a4d shows each.
      - The hysteresis acts before the sense node can return.
      - an EN bench with 1 V/ms edges that counts the on line's transitions, with a row at exactly one
      - Built. The on-state chain of the enable cell is one chain from VIN to sense, whose 16 pieces next to VIN XMsw shorts while off, so the current into sense can only fall at turn-on; XCf (41 fF from sense to OFF) and XCh (9 fF from sense to nhy) take the kick of ON's edge, and XMcr holds XCs's free plate at VIN while on (``doc/notes/enable-chatter.md``). The bench ``enable_edges`` counts the changes of state of ON and OFF on 1 V/ms edges at 0 and 10 mA, and four rows hold each count at exactly one; every count reads 1 at every corner in the clean-clone run of commit c946a4d (3 to 11 before).
+
+Review of the plan for a current limit and the landed margin work
+-----------------------------------------------------------------
+
+The plan for the current limit and power-good was reviewed by reading, before
+either block existed, and the landed macro was run again on a clean clone
+with cases its benches did not hold. R51 and R52 come from the first, R53 to
+R55 from the second. R48 to R50 concern power-good, which is not built yet.
+The last column gives what has been built and run for each; the figures come
+from single ``signoff sim signoff/lioq.toml`` runs of the drawn regulator at
+commit b593395 and from the clean-clone ``.ci/run`` of the same commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 16 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Shown
+   * - R51
+     - A current_limit leaf with V1 and V2 as ports needs a V1 branch across the macro, 4.5 to 14 fF against the 7.7 fF left of V1's 10 fF, and the undershoot at slow grows 0.3 to 0.45 mV per fF.
+     - medium
+     - The replica of MSP and the V1 lift go into power_stage beside the V1 spine, the replica of MP and the V2 lift beside the V2 spine; only the replicas' currents and the lifts' gate line cross to current_limit.
+     - load_step, loop and line_step at slow; the macro's load step
+     - Built. XMrsp (1:80) and XML1 sit at the V1 spine, XMrp (1:70), XML2 and the kick device XMK2 at the V2 spine, and ISP, IMP, LIFT and KICK leave the east edge (``doc/notes/power-stage-layout.md``). V1 gains 0.85 fF in the cell and 0.90 fF in the top wiring, 1.75 fF of the 7.7 fF; V2 gains 7.9 fF and 0.1 fF of its 50 fF. The undershoot at slow reads 212.73 mV against 212.18 mV in the clean-clone run of commit c946a4d. The line transient's peak at slow reads 1.3180 V against 1.3171 V, and 0.7 mV of it is MP's replica passing its share of MP's current into VOUT while V2 lags VIN, not V1's capacitance (``doc/notes/current-limit.md``); it stands as an open item.
+   * - R52
+     - The CPU line had too little room for the protection blocks.
+     - medium
+     - Each new bench pays for itself inside the budget, with the growth of the existing benches measured.
+     - ``.ci/run`` prints each configuration's CPU time
+     - Built for the current limit. The overload bench takes about 28 CPU-s a corner and the start into a short 11 CPU-s at fast, and current_limit's own configuration 16 CPU-s; the growth of the other benches is in the CPU-time note. The power-good part stays with power-good.
+   * - R53
+     - A 1 ohm short from 10 mA holds 152 mA at tt, beyond power_stage's current rule near 38 mA, and when it goes VOUT reaches 3.16 V.
+     - high
+     - The current limit, and a recovery row at 0 and 100 pF that also covers a step of the load from the limit to none.
+     - overload at every corner
+     - Built. The limit holds 14.4, 18.9 and 30.3 mA into 1 ohm at slow, tt and fast, with the knee at 18.4, 20.1 and 27.6 mA. After each short goes, once with the 10 mA left on and once with the whole load, VOUT peaks at most at 1.300 V (fast, no capacitor) and is back within 2 % within 1.8 us. A kick of V2 on a fast rise of VOUT, on its own line, holds the peak down (``doc/notes/current-limit.md``).
+   * - R54
+     - nm in overshoot's supply-fall follower floats while EN is low, so XMq pulls V1 down against the hold and the input current creeps.
+     - medium
+     - nm gets a driven level while off.
+     - shutdown, its input current settled over the last milliseconds of a long off state
+     - Built. XMCnm holds nm at VIN from the on line, on a new ON port of overshoot, and the shutdown bench holds EN low for 10 ms and reads the current over 8 to 9 and 9 to 10 ms (``doc/notes/follower-node-off-state.md``). On the drawn regulator it reads 24.164 nA in both windows at fast.
+   * - R55
+     - The output through a 10 us supply ramp with EN low reads 0.0974 V at tt against 0.1 V, and the charge through MP and MSP moves with the NMOS and PMOS corners apart.
+     - medium
+     - Name the devices that carry the charge and how they move, and hold the output at 0.09 V at every corner with a row of the project's own.
+     - shutdown at every corner
+     - Built. MP's channel carries most of the charge while V2 lags VIN, MSP's share grows with a slow NMOS and a fast PMOS (``doc/notes/off-state-ramp.md``). XMCN8 in bias_gen at 2u brings the hold forward, and XMC2 at four fingers of 10u takes V2 up with VIN. The drawn regulator reads 74.4, 79.5 and 64.6 mV at tt, slow and fast against the new row's 90 mV.

@@ -7,13 +7,13 @@ The design uses adaptive power transistors, after the paper of S. S. Chong and P
 ```
 VIN ──┬────────────────┬─────────────────────┬────────────────────────┐
       │                │                     │                        │
- ┌────┴─────┐ VBP,VBN  ┌┴───────────────┐ V1  ┌┴──────────────┐ V2  ┌───┴────────┐
- │ bias_gen ├────────►│ error_amp       ├──┬─►│ second_stage  ├────►│ MP         │
- │ +start-up│ VBNC     │ folded cascode  │  │  └──────┬────────┘     │ power_stage│
- └──────────┘          │ dynamic bias    │  └─────────┼─────────────►│ MSP        │
-              VREF ───►│ Cc to VOUT      │◄──── VOUT ─┴── Cm ──┐     └─────┬──────┘
-                       └───────▲─────────┘                     │           │
-                           VFB │    V1 ──►┌───────────┐        ├───────────┘
+ ┌────┴─────┐ VBP,VBN  ┌┴───────────────┐ V1  ┌┴──────────────┐ V2  ┌───┴───────────┐ ISP,IMP ┌───────────────┐
+ │ bias_gen ├────────►│ error_amp       ├──┬─►│ second_stage  ├────►│ MP, MSP       ├────────►│ current_limit │
+ │ +start-up│ VBNC     │ folded cascode  │  │  └──────┬────────┘     │ power_stage   │         │ sense, kick   │
+ └──────────┘          │ dynamic bias    │  └─────────┼─────────────►│ replicas,lifts│◄────────┤               │
+              VREF ───►│ Cc to VOUT      │◄──── VOUT ─┴── Cm ──┐     └─────┬─────────┘LIFT,KICK└───────┬───────┘
+                       └───────▲─────────┘                     │           │                         │
+                           VFB │    V1 ──►┌───────────┐        ├───────────┴─────────────────────────┘
               ┌────────────────┴────────┐ │ overshoot ├────────┤
  TRIM[3:0] ──►│ feedback_divider        │ └───────────┘        │
               │ rhigh string, 16 taps   │◄──── VSNS ───────────┘ (tied at the load)
@@ -22,17 +22,18 @@ VIN ──┬────────────────┬─────�
 
 ## Blocks
 
-Each block is one hand-written subcircuit in `cells/`, and `cells/lioq_ldo.spice` connects them. Only sg13_hv MOS, rhigh and cap_cmim are used. All seven leaves are drawn, and the regulator's benches simulate them from their extracted netlists.
+Each block is one hand-written subcircuit in `cells/`, and `cells/lioq_ldo.spice` connects them. Only sg13_hv MOS, rhigh and cap_cmim are used. All eight leaves are drawn, and the regulator's benches simulate them from their extracted netlists.
 
 | cell | contents |
 |---|---|
 | bias_gen | rhigh-degenerated beta-multiplier, 100 nA per unit branch, cascode bias lines that follow a fast fall of VIN, capacitive start-up through diodes, a dead-state detector that works at DC and reads a copy of the reference current taken through the same cascodes, separate lines for the error amplifier and the V2 pull-up, a hold line that turns on the pull-ups on V1 and V2 in power_stage while VIN is short of the amplifier's headroom, or while the bias is dead and VOUT is still down, and clamps that hold every line at a rail while EN is low |
 | error_amp | PMOS-input folded cascode with a plain PMOS mirror. A 1:80 copy of MSP, with a ceiling near 1.2 uA, adds four times its current to the tail and six times to each folding sink, so the input pair and the cascodes scale with the load. Cc of 1.54 pF runs from VOUT to the folding node, and a direct Miller capacitor of 0.24 pF from V1 to VOUT damps the cascode loop at light load. Drawn |
 | second_stage | 1:80 copy of MSP into a 1:2 NMOS mirror that pulls V2 against a 10 uA PMOS source, which puts I_th near 400 uA at tt by hand calculation (80 x 10 uA / 2), and a 4 pF Miller capacitor from V2 to VOUT, half of it behind a 10 kohm rhigh so that V2 runs ahead of it on a load step and MP wakes sooner. Drawn, see below |
-| power_stage | MSP 80u/0.4u and MP 700u/0.4u, and the hold's pull-ups, XMH1 (2u/0.5u) on V1 and XMH2 (10u/0.5u) on V2, whose gates take the hold line from bias_gen, and a clamp XMC2 (10u/0.4u) that holds V2 at VIN from the on line, which stays low from the start of a supply ramp with EN low. Drawn, see below |
-| overshoot | pull-down on VOUT with its gate coupled by 2 pF and biased through 5 Mohm from its own diode; a discharge device turned on by a current comparator once MSP carries under about 0.7 uA; a follower that takes V1 down with a falling VIN, so MSP's gate falls with its source, and carries nothing at rest; both gates clamped to VSS while EN is low. Drawn, see below |
+| power_stage | MSP 80u/0.4u and MP 700u/0.4u, and the hold's pull-ups, XMH1 (2u/0.5u) on V1 and XMH2 (10u/0.5u) on V2, whose gates take the hold line from bias_gen, a clamp XMC2 (four fingers of 10u/0.4u) that holds V2 at VIN from the on line, which stays low from the start of a supply ramp with EN low, and for the current limit a 1:80 replica of MSP and a 1:70 replica of MP, the lifts XML1 on V1 and XML2 on V2, and the kick device XMK2 on V2. Drawn, see below |
+| overshoot | pull-down on VOUT with its gate coupled by 2 pF and biased through 5 Mohm from its own diode; a discharge device turned on by a current comparator once MSP carries under about 0.7 uA; a follower that takes V1 down with a falling VIN, so MSP's gate falls with its source, and carries nothing at rest; both gates clamped to VSS, and the follower's node held at VIN, while EN is low. Drawn, see below |
 | enable | EN threshold set by an NMOS against a current-limited PMOS pull-up chain, with hysteresis from shorting part of the chain while off and capacitors that hold the sense node through the switching, so each EN edge changes the on and off lines once, on and off lines at VIN levels, and, only while off, a weak pull-down on EN and a 10 kohm rhigh pull-down on VOUT |
 | feedback_divider | 1.2 Mohm rhigh string with 16 taps graded for equal output steps, a binary tree of NMOS switches, and four level shifters from the 1.2 V domain. Drawn, see below |
+| current_limit | the replicas' currents returned to VOUT through a 3 kohm rhigh sense resistor, an NMOS on VOUT whose threshold across that resistor is the limit's reference (no bias current, so it holds through a wake and a restart), a diode that the lifts in power_stage mirror, a kick of V2 through a 0.2 pF capacitor on a fast rise of VOUT, and switches that keep the lifts and the kick off while EN is low. Drawn, see below |
 
 ## Pins
 
@@ -150,7 +151,7 @@ The figures are from the clean-clone run above, and every one but the transistor
 
 ## Drawn cells
 
-The macro `lioq_ldo` is assembled by `layout/lioq_ldo.tcl`, which reads the seven drawn leaves, places them and draws every wire between them, the shields and the pins, and writes `build/layout/lioq_ldo.gds` and its LEF, `build/layout/lioq_ldo.lef`, from Magic (`make layout`). It is 222 um by 260.1 um, 57,742 um2 against the 0.06 mm2 budget. power_stage sits on the west edge under the VIN and VOUT pins, with second_stage and error_amp east of it and overshoot along the south edge. enable and bias_gen share the north-west corner, and the divider fills the north-east corner with the signal pins on the east edge. The PMOS bias lines (VBP, VBPC, VBPS) run between VIN shields and the NMOS lines (VBN, VBNC) and VREF between VSS shields. ON runs from its line between enable and bias_gen down the west gap on Metal5, over HOLD, into power_stage's east edge, where it gates the V2 clamp. `doc/notes/macro-layout.md` describes the channels and what the first assemblies got wrong.
+The macro `lioq_ldo` is assembled by `layout/lioq_ldo.tcl`, which reads the eight drawn leaves, places them and draws every wire between them, the shields and the pins, and writes `build/layout/lioq_ldo.gds` and its LEF, `build/layout/lioq_ldo.lef`, from Magic (`make layout`). It is 222 um by 260.1 um, 57,742 um2 against the budget of 64,000 um2 with the current limit and power-good. power_stage sits on the west edge under the VIN and VOUT pins, with second_stage and error_amp east of it and overshoot along the south edge. enable and bias_gen share the north-west corner, and the divider fills the north-east corner with the signal pins on the east edge. The PMOS bias lines (VBP, VBPC, VBPS) run between VIN shields and the NMOS lines (VBN, VBNC) and VREF between VSS shields. ON runs from its line between enable and bias_gen down the west gap on Metal5, over HOLD, into power_stage's east edge, where it gates the V2 clamp. `doc/notes/macro-layout.md` describes the channels and what the first assemblies got wrong.
 
 ![lioq_ldo layout](doc/plots/lioq_ldo_layout.png)
 
@@ -167,22 +168,26 @@ The macro `lioq_ldo` is assembled by `layout/lioq_ldo.tcl`, which reads the seve
 | VREF | Metal3 | 140.6 106.86 to 222.0 107.14 |
 | EN | Metal4 | 122.0 108.45 to 222.0 108.75 |
 
-The script counts both power paths from its own geometry with `layout/path_resistance.tcl`, carrying on power_stage's own count (below): 0.1250 ohm from the VIN pin, which is power_stage's TopMetal2 bar, to MP's sources, and 0.1409 ohm from MP's drains through 33 TopVia2 cuts to the VOUT pin, at most 26 % of the kit's current rule at 10 mA. It also extracts the top cell (capacitance only) and `layout/top_wiring.py` prints the capacitance of every net between the blocks and of each bias line to the opposite rail, and writes `build/layout/top_wiring.spice`. That file is committed as `cells/top_wiring.spice`, which the schematic top and the loop bench include, so every row of `signoff/lioq.toml` sees the drawn top's wiring beside the extracted leaves; a test checks that the committed copy is the generated one.
+The script counts both power paths from its own geometry with `layout/path_resistance.tcl`, carrying on power_stage's own count (below): 0.1248 ohm from the VIN pin, which is power_stage's TopMetal2 bar, to MP's sources, and 0.1403 ohm from MP's drains through 33 TopVia2 cuts to the VOUT pin, at most 91 % of the kit's current rule at the limit's 35 mA. It also extracts the top cell (capacitance only) and `layout/top_wiring.py` prints the capacitance of every net between the blocks and of each bias line to the opposite rail, and writes `build/layout/top_wiring.spice`. That file is committed as `cells/top_wiring.spice`, which the schematic top and the loop bench include, so every row of `signoff/lioq.toml` sees the drawn top's wiring beside the extracted leaves; a test checks that the committed copy is the generated one.
 
 | net | top wiring, fF | to VIN | to VSS | to VOUT |
 |---|---|---|---|---|
-| V1 | 15.59 | 3.10 | 5.71 | 5.75 |
-| V2 | 5.66 | 2.55 | 2.02 | 0.65 |
-| HOLD | 6.06 | 4.15 | 1.11 | 0.05 |
+| V1 | 16.48 | 3.14 | 5.69 | 5.57 |
+| V2 | 5.78 | 2.65 | 2.03 | 0.65 |
+| HOLD | 6.05 | 4.20 | 1.06 | 0.05 |
 | VFB | 3.21 | 0.42 | 1.96 | 0.00 |
-| VBP | 51.97 | 48.94 | 1.43 | 0.33 |
+| VBP | 52.28 | 48.97 | 1.45 | 0.31 |
 | VBPC | 23.13 | 21.45 | 0.88 | 0.05 |
 | VBPS | 3.62 | 2.25 | 0.97 | 0.06 |
 | VBN | 13.62 | 0.17 | 12.68 | 0.23 |
 | VBNC | 21.67 | 0.24 | 20.54 | 0.05 |
 | VREF | 24.65 | 0.78 | 22.51 | 0.16 |
+| ISP | 18.66 | 0.14 | 0.47 | 2.05 |
+| IMP | 14.35 | 0.19 | 1.25 | 3.13 |
+| LIFT | 14.94 | 0.23 | 0.89 | 3.38 |
+| KICK | 14.55 | 0.59 | 9.01 | 1.55 |
 
-The rest of each total is coupling to other nets between the blocks, the largest being VFB to VREF (0.60 fF) and V1 to VBP (0.46 fF). Coupling into VFB and VREF from V2, VIN and VOUT is at most 0.78 fF, under the 5 fF that the plan allows, and the script stops if it is not. The figures are from `make layout` on the drawn macro (Magic's extraction of the top cell, capacitance only; wiring inside a leaf is in that leaf's own extraction).
+The rest of each total is coupling to other nets between the blocks, the largest being the current limit's ISP to IMP (8.08 fF) and to LIFT (7.63 fF), which run side by side, VFB to VREF (0.60 fF) and V1 to ON (0.74 fF). Coupling into VFB and VREF from V2, VIN and VOUT is at most 0.78 fF, under the 5 fF that the plan allows, and the script stops if it is not. The figures are from `make layout` on the drawn macro (Magic's extraction of the top cell, capacitance only; wiring inside a leaf is in that leaf's own extraction).
 
 The macro's own sign-off, `signoff run signoff/lioq_ldo.toml`, runs DRC, LVS, extraction and the LEF check on the top cell, and the load step and the no-load current on the extracted macro, whose benches (`benches/macro/`) include no schematic top. Its planted slip, `tests/faults/macro_vfb_via_on_vref.patch`, puts the via of VFB on the VREF pin line. The fault redraws the top alone from the leaves already built (`make top`), without the step that writes the wiring include, and the macro's LVS catches it. The wiring extraction of the drawn top (`layout/top_wiring.py`) keeps its own check as a guard on its input: it stops `make layout` wherever two of the macro's nets are one.
 

@@ -5,7 +5,9 @@ A short on VOUT pulls VFB to VSS, so the amplifier takes V1 down and the second 
 
 The reference is an NMOS threshold across rhigh. It needs no bias current, so it is valid during a wake, a restart and the 2 us EN pulse, when bias_gen is dead. XMoff holds LIFT at VIN while ON is low, so the lifts are off with EN low. The replicas' current returns to VOUT, so at no load the limit draws nothing from VIN beyond leakage.
 
-A short that goes leaves MP running at the held current into a load that has vanished. The lifts let go as the current falls, and the loop then has to take V2 up on its own. XCk (0.2 pF from VOUT) and the mirror XMkd and XMk pull LIFT down on a fast rise of VOUT, so the lifts take V1 and V2 up while the output recovers. The mirror has no bias, so it does nothing for the small steps of the loop bench. XMkoff clamps its input while EN is low.
+A short that goes leaves MP running at the held current into a load that has vanished. The lifts let go as the current falls, and the loop then has to take V2 up on its own. So a kick of V2 follows a fast rise of VOUT: XCk (0.2 pF from VOUT) drives the diode XMkd, XMk (4x) pulls the KICK line down against its own diode XMkp, and XMK2 in power_stage (10x XMkp) takes V2 up. The mirrors carry no bias, so the kick does nothing for the small steps of the loop bench. A fall of VOUT takes the capacitor's free node below VSS, where XMkd is off, and XMkoff (its gate on VSS) brings it back during the 100 us of a short, so the kick is ready when the short goes. XMkoff2 holds KICK at VIN while EN is low, as XMoff holds LIFT.
+
+The kick has its own line because a kick of both lifts held V1 near VIN after the 10 to 0 mA step, and the settling of that step at slow grew from 5.613 us to 5.709 us (extracted leaves and the drawn top, `signoff sim signoff/lioq.toml load_step --corner slow`). With the kick on V2 alone it reads 5.631 us.
 
 ## The window
 The limit must hold at most 35 mA into 1 ohm at every corner. power_stage's stripes sit at 26 % of the kit's current rule at 10 mA, so the rule is reached near 38 mA, and 35 mA keeps 10 % to spare. The output must still fall by no more than 1 % up to 12 mA, the 10 mA rows plus 20 %, at every corner. The window is therefore 2.9 to 1.
@@ -42,13 +44,33 @@ Mismatch at 3 sigma, from the kit's coefficients:
 The worst held current is then 30.3 mA x 1.055 = 32.0 mA at fast, against 35 mA. The lowest knee is the dropout at slow (18.4 mA), and where the limit sets the knee the lowest is 16.1 mA x 0.945 = 15.2 mA with ff MOS and wcs rhigh, against 12 mA. Both skewed corners land inside the window, the worst being ss with bcs rhigh at 22.0 x 1.055 = 23.2 mA held.
 
 ## After a short
-Before the kick, a short removed together with the 10 mA (the load stepping from the held limit to none) lifted VOUT to 1.308 V at tt with 100 pF and 1.347 V with no capacitor, against 1.32 V, while the removal with the 10 mA left on read 1.208 V. The held current sets the overshoot: a sense resistor 1.33 times longer held 14.3 mA at tt and gave 1.289 and 1.329 V, which would have taken the knee at slow to about 12 mA. The kick with XMk at 1u/1u gave 1.285 and 1.326 V, at 4u 1.270 and 1.308 V, and at 10u 1.268 and 1.305 V, so 4u is kept. These were runs of an earlier version of the bench, whose 0 pF case started at 100 us with its load switched on by a PWL edge. With XMkoff added and the bench as it stands, the schematic runs read:
+Before the kick, a short removed together with the 10 mA (the load stepping from the held limit to none) lifted VOUT to 1.308 V at tt with 100 pF and 1.347 V with no capacitor, against 1.32 V, while the removal with the 10 mA left on read 1.208 V (schematic power_stage and current_limit). The held current sets the overshoot: a sense resistor 1.33 times longer held 14.3 mA at tt and gave 1.289 and 1.329 V, which would have taken the knee at slow to about 12 mA. A kick of both lifts with XMk at 1u/1u gave 1.285 and 1.326 V, at 4u 1.270 and 1.308 V, and at 10u 1.268 and 1.305 V. These runs used an earlier version of the bench, whose 0 pF case started at 100 us with its load switched on by a PWL edge.
 
-| corner | peak after a short, 100 pF | no capacitor | held, 0 pF |
-|---|---|---|---|
-| slow | 1.201 V | 1.201 V | 14.4 mA |
-| tt | 1.234 V | 1.269 V | 18.9 mA |
-| fast | 1.258 V | 1.288 V | 30.3 mA |
-| ff with wcs rhigh | 1.243 V | 1.286 V | 15.9 mA |
+A kick that waits for a large step did not work. With a 100 kohm rhigh in place of XMkd (so nk must rise by a threshold before XMk conducts) the peaks stayed at 1.308 and 1.347 V, and with XMk in series with an NMOS gated by the sense voltage (so the kick acts only near the limit) at 1.307 and 1.347 V. The overshoot builds up while MP's current decays over about 0.5 us, when both of these had already let go.
 
-Every recovery is back within 2 % in under 2 us, and the current into each short stays within 0.03 % of its held value from 20 us after it starts.
+The kick on V2 alone, drawn, on the extracted leaves and the drawn top (`signoff sim signoff/lioq.toml overload` at each corner):
+
+| corner | knee | held, 100 pF | held, 0 pF | peak after a short, 100 pF | no capacitor | back within 2 % |
+|---|---|---|---|---|---|---|
+| slow | 18.40 mA | 14.41 mA | 14.41 mA | 1.201 V | 1.201 V | 1.74 us |
+| tt | 20.10 mA | 18.94 mA | 18.94 mA | 1.259 V | 1.284 V | 1.06 us |
+| fast | 27.59 mA | 30.27 mA | 30.27 mA | 1.270 V | 1.300 V | 1.15 us |
+
+The current into each short stays within 0.03 % of its held value from 20 us after it starts. A 10 us supply ramp into the short at fast holds at most 30.3 mA from 20 us after the ramp (`overload_start`).
+
+## What the limit costs the other rows
+The replicas are one more finger of MSP and of MP whose drains return to VOUT, and the lifts, the kick device and their lines add capacitance on V1 (0.85 fF in power_stage and 0.90 fF in the top wiring) and V2 (7.9 fF in power_stage, 0.1 fF in the top). Against the clean-clone run of commit c946a4d, single runs of the drawn regulator (`signoff sim signoff/lioq.toml BENCH --corner slow`) read:
+
+| figure at slow | c946a4d | with the limit |
+|---|---|---|
+| load step undershoot | 212.18 mV | 212.73 mV |
+| load step overshoot | 138.63 mV | 138.63 mV |
+| load step settling | 5.613 us | 5.631 us |
+| line transient peak, no load | 1.3171 V | 1.3180 V |
+| wake after 1 ms off | 43.48 us | 43.51 us |
+
+The line transient's peak and the load step's settling lose a little room. Attempts on the line transient, each on the same netlists:
+1. XRsp at 100 kohm, so that MSP's replica is starved during the edge: 1.3179 V. MSP's replica is not the cause.
+2. Both replicas' gates on VIN, as a test: 1.3173 V. MP's replica, with its 1:70 share of what MP passes while V2 lags VIN, gives 0.7 mV of the 0.9 mV.
+3. The replicas' currents taken to VSS through XRs, with XMdet's source on VSS: 1.3171 V, but the overload runs did not finish in four times their usual CPU time and the quiescent run stopped with 'Timestep too small' at 3.2 us, so the change was dropped. It would also cost 1.4 % of the load current at 10 mA.
+Attempts on the settling: the kick on V2 alone (5.709 to 5.631 us, kept); XML1 at 1u/1.2u, a third of its drive (5.651 us, but the lift then lost to the amplifier on V1 and the limit held 24.7 mA at tt, dropped); XMk at 2u with both lifts (5.698 us, dropped). Both figures stand as open items in `signoff/pending`.

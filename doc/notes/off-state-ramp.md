@@ -151,6 +151,9 @@ With XMCN8 at 2u drawn, overshoot drawn with its clamp on nm, and XMC2 at 40u as
 | scratch | sf | 3.3 V, 85 C | 77.5 mV | 3.22 | 2.00 | 2.43 |
 | scratch | fs | 3.3 V, 85 C | 58.2 mV | 2.92 | 0.37 | 2.47 |
 
-The whole shutdown bench on the same netlists reads 68.7 mV at tt, 71.9 mV at slow, 61.4 mV at fast and 81.3 mV at sf (3.3 V, 27 C), and with power_stage as its schematic (XMC2 at w=40u ng=4) 64.9, 67.9, 58.5 and 74.7 mV. The project's own row of at most 0.09 V, beside the 0.1 V one, holds this figure at every corner. The largest share left is MSP's at sf, where the hold still comes late. XMC2 is still one 10u finger in power_stage, whose schematic and layout are being redrawn for the current limit, and until it is four the row is missed: the cut deck with the other two changes alone reads 94.9 mV at tt, 93.4 mV at slow, 90.1 mV at fast and 107.9 mV at sf.
+The whole shutdown bench on the same netlists reads 68.7 mV at tt, 71.9 mV at slow, 61.4 mV at fast and 81.3 mV at sf (3.3 V, 27 C), and with power_stage as its schematic (XMC2 at w=40u ng=4) 64.9, 67.9, 58.5 and 74.7 mV. The project's own row of at most 0.09 V, beside the 0.1 V one, holds this figure at every corner. The largest share left is MSP's at sf, where the hold still comes late. With XMC2 at one 10u finger and the other two changes, the cut deck read 94.9 mV at tt, 93.4 mV at slow, 90.1 mV at fast and 107.9 mV at sf, so the four fingers are what meets the row.
 
 The same netlists against the benches that the three changes touch, in scratch runs beside runs of the netlists before the changes: the load step at slow reads 212.30 mV of undershoot (212.23 mV before); wake at slow settles in 43.50 us at worst (43.48 us) and 48.42 us after the supply (48.43 us); the lowest output after a fast fall at fast is 1.1643 V (1.1654 V), 2.67 us outside 2 % (2.47 us); the line step's peak at fast is 1.2872 V as before. The EN edge bench at slow and fast counts exactly one change of state of ON and of OFF on each edge, and start-up at tt settles in 16.6 us with a peak of 1.2165 V. These figures carry the wiring of the power stage as it was drawn before the replicas, and none for the new fingers of XMC2, so they must be taken again once power_stage is drawn. The enable cell's own bench loads ON with 400 fF in place of the regulator's gates, and was left as it is.
+
+## Drawn
+XMC2 is drawn as one device of four 10u fingers below the V2 spine, its outer stripes the drains (`doc/notes/power-stage-layout.md`), with the current limit's replicas, lifts and kick in the same cell and the top's wiring of the current limit and of overshoot's new ON pin. On that netlist the whole shutdown bench reads 74.4 mV at tt, 79.5 mV at slow and 64.6 mV at fast (`signoff sim signoff/lioq.toml shutdown` at each corner, commit b593395), against the row's 90 mV. The rise over the scratch netlist's 68.7, 71.9 and 61.4 mV comes with the drawn cell, whose clamp drains put more junction on V2 than the kit's model assumes for the schematic and whose extracted wiring was not in the scratch runs. The skewed corners were not run on the drawn netlist.
