@@ -2,7 +2,7 @@
 .subckt current_limit VIN VSS VOUT ISP IMP LIFT KICK ON
 * sense: both replicas return to VOUT through XRs
 XRsp   ISP  IMP  VSS rhigh w=1u l=1u           $ keeps the two ports apart
-XRs    IMP  VOUT VSS rhigh w=4u l=9u           $ sense
+XRs    IMP  VOUT VSS rhigh w=2u l=9u           $ sense, about 6 kohm against the replicas' 1:150
 * detector against its own threshold
 XMdet  LIFT IMP  VOUT VSS sg13_hv_nmos w=2u l=1u   $ on above its threshold
 XMdio  LIFT LIFT VIN VIN sg13_hv_pmos w=1u l=0.4u  $ lift mirror input

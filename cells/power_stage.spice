@@ -10,8 +10,8 @@ XMH2   V2 HOLD VIN VIN sg13_hv_pmos w=10u l=0.5u ng=1    $ outruns the second st
 XMC2   V2 ON   VIN VIN sg13_hv_pmos w=40u l=0.4u ng=4    $ four fingers of 10u, so V2 follows a ramp with EN low before MP leaks; the least length for the most drive per gate on ON
 
 * current limit: replicas into current_limit, lifts on its LIFT line
-XMrsp  ISP V1  VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1     $ 1:80 replica of MSP, one finger of its length
-XMrp   IMP V2  VIN VIN sg13_hv_pmos w=10u l=0.4u ng=1    $ 1:70 replica of MP, one of its fingers
+XMrsp  ISP V1  VIN VIN sg13_hv_pmos w=0.5u l=0.4u ng=1   $ 1:160 replica of MSP, at its length; half a micron for the least gate on V1
+XMrp   IMP V2  VIN VIN sg13_hv_pmos w=5u l=0.4u ng=1     $ 1:140 replica of MP, half a finger, so that it passes half as much into VOUT while V2 lags VIN
 XML1   V1 LIFT VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1     $ V1 lift, outruns the error amplifier's ceiling
 XML2   V2 LIFT VIN VIN sg13_hv_pmos w=4u l=0.4u ng=1     $ V2 lift
 XMK2   V2 KICK VIN VIN sg13_hv_pmos w=10u l=0.4u ng=1    $ kick of V2 after a short, 10x its mirror input in current_limit
