@@ -98,7 +98,7 @@ proc build {} {
     box values 0 0 0 0
 
     # sizes, as in the schematic
-    set sense_w 4.0
+    set sense_w 2.0
     # with XMdet's threshold, sets the limit
     set sense_l 9.0
     set split_w 1.0
@@ -118,7 +118,8 @@ proc build {} {
     # Floorplan. The resistors stand in a column on the west edge, where ISP, IMP, LIFT and
     # KICK leave. The NMOS row and the PMOS row above it lie under the kick capacitor, whose
     # bottom plate is VOUT; the channel between the rows holds the Metal3 buses.
-    set res_x 2.2
+    # the column's SalBlock on the west edge
+    set res_x [expr {$sense_w / 2.0 + 0.2}]
     set row_n 3.4
     set n_x0 7.3
     set n_pitch 3.2
@@ -250,7 +251,8 @@ proc build {} {
 
     # ports
     set y [head XRsp top]
-    pin ISP metal2 $left [expr {$y - 0.185}] [expr {$res_x - $split_w / 2.0 + 0.2}] [expr {$y + 0.185}]
+    # ISP across the whole head, so that its box has not moved since XRs was 4 um wide
+    pin ISP metal2 $left [expr {$y - 0.185}] [expr {$res_x + $split_w / 2.0 + 0.2}] [expr {$y + 0.185}]
     pin IMP metal2 $left [expr {$imp_y - 0.185}] [expr {$res_x - $sense_w / 2.0 + 0.2}] [expr {$imp_y + 0.185}]
     pin LIFT metal2 $left [expr {$lift_y - 0.14}] [expr {$lift_x + 0.2}] [expr {$lift_y + 0.14}]
     pin KICK metal2 $left [expr {$kick_y - 0.14}] [expr {$lift_x + 0.2}] [expr {$kick_y + 0.14}]
