@@ -81,7 +81,12 @@ proc build {} {
     set lift1_y [expr {$row2_y + 2.7}]
     set lift_y [expr {$row2_y + 4.2}]
     set imp_y [expr {$row2_y - 4.5}]
-    set isp_y [expr {$row2_y - 2.3}]
+
+    # The replica of MP is half a finger, in the lower half of its place, so that its one
+    # gate contact lands on the row's lower V2 line and its drain stripe reaches the IMP line.
+    set replica2_w 5.0
+    set replica2_y [expr {$row2_y - $half + $replica2_w / 2.0}]
+    set replica1_w 0.5
 
     # devices: MP and MSP in two rows, the hold pull-ups at the ends of the upper row,
     # the V2 clamp on ON at the west end of the lower row, the replicas, the lifts and the kick
@@ -97,9 +102,9 @@ proc build {} {
     # drawn without their Metal2, which would couple V2 to VIN along every finger.
     place XMC2 $v2_x [expr {$row2_y - 0.095}] w $finger_w l 0.4 nf 4 conn_gates 1 topc 0 \
         viasrc 0 viadrn 0
-    place XMrp $replica2_x $row2_y w $finger_w l 0.4 nf 1
+    place XMrp $replica2_x [expr {$replica2_y - 0.095}] w $replica2_w l 0.4 nf 1 topc 0
     place XML2 $hold2_x [expr {$lift2_y - 0.095}] w 4 l 0.4 nf 1 topc 0
-    place XMrsp $hold1_x $row2_y w 1 l 0.4 nf 1
+    place XMrsp $hold1_x $row2_y w $replica1_w l 0.4 nf 1 viasrc 0
     place XML1 $hold1_x $lift1_y w 1 l 0.4 nf 1
     place XMK2 $kick2_x [expr {$row1_y - 0.095}] w $finger_w l 0.4 nf 1 topc 0
 
@@ -147,10 +152,11 @@ proc build {} {
     # its drain stripe to the finger.
     set replica_s [expr {$replica2_x - $pitch / 2.0}]
     set replica_d [expr {$replica2_x + $pitch / 2.0}]
+    set replica_top [expr {$replica2_y + $replica2_w / 2.0 - 0.03}]
     rect metal2 [expr {$replica_s - 0.24}] [expr {$row2_y - $plate_gap}] \
-        [expr {$replica_s + 0.24}] [expr {$row2_y + $half - 0.03}]
+        [expr {$replica_s + 0.24}] $replica_top
     rect metal2 [expr {$replica_d - 0.24}] [expr {$row2_y - $half + 0.03}] \
-        [expr {$replica_d + 0.24}] [expr {$row2_y + $half - 0.03}]
+        [expr {$replica_d + 0.24}] $replica_top
     set kick_s [expr {$kick2_x + $pitch / 2.0}]
     rect metal2 [expr {$kick_s - 0.24}] [expr {$row1_y - $half + 0.03}] \
         [expr {$kick_s + 0.24}] [expr {$row1_y + $plate_gap}]
@@ -207,6 +213,7 @@ proc build {} {
 
     # hold pull-ups: drains on the spines, sources on the ring, gates on the HOLD line
     set hold_y [expr {$row1_y + 5.7}]
+    set hold_run_y [expr {$row1_y + 6.3}]
     foreach {x h drain_side} [list $hold2_x 5.0 1 $hold1_x 1.0 -1] {
         set xd [expr {$x + $drain_side * $hold_pitch / 2.0}]
         set xs [expr {$x - $drain_side * $hold_pitch / 2.0}]
@@ -216,10 +223,11 @@ proc build {} {
         set xr [expr {$drain_side > 0 ? $ring_w : $ring_e}]
         rect metal1 [expr {min($xs, $xr) - 0.08}] [expr {$row1_y - $h + 0.07}] \
             [expr {max($xs, $xr) + 0.08}] [expr {$row1_y + $h - 0.07}]
-        rect metal1 [expr {$x - 0.25}] [expr {$row1_y + $h + 0.14}] [expr {$x + 0.25}] [expr {$hold_y + 0.1}]
+        rect metal1 [expr {$x - 0.25}] [expr {$row1_y + $h + 0.14}] [expr {$x + 0.25}] [expr {$hold_run_y + 0.1}]
         rect metal1 [expr {$x - 0.25}] [expr {$row1_y - $h - 0.35}] [expr {$x + 0.25}] [expr {$row1_y - $h - 0.14}]
     }
-    rect metal1 [expr {$hold2_x - 0.25}] [expr {$hold_y - 0.1}] [expr {$hold1_x + 0.25}] [expr {$hold_y + 0.1}]
+    # Like the ON line, the HOLD line runs 0.6 um beyond its pin, clear of the gate lines.
+    rect metal1 [expr {$hold2_x - 0.25}] [expr {$hold_run_y - 0.1}] [expr {$hold1_x + 0.25}] [expr {$hold_run_y + 0.1}]
     rect metal1 [expr {$hold1_x - 0.25}] [expr {$hold_y - 0.15}] [expr {$hold1_x + 0.25}] [expr {$hold_y + 0.15}]
     rect via1 [expr {$hold1_x - 0.1}] [expr {$hold_y - 0.1}] [expr {$hold1_x + 0.1}] [expr {$hold_y + 0.1}]
 
@@ -227,6 +235,7 @@ proc build {} {
     # its gates; sources through a via at their lower ends down to the lower VIN strap;
     # gates joined on the ON line along the bottom of the row, out through a via at the east end
     set on_y [expr {$row2_y - 5.7}]
+    set on_run_y [expr {$row2_y - 6.3}]
     set clamp_w [expr {$v2_x - 2 * $pitch}]
     set clamp_e [expr {$v2_x + 2 * $pitch}]
     foreach k {0 2 4} {
@@ -240,8 +249,10 @@ proc build {} {
         rect metal2 [expr {$x - 0.15}] [expr {$vin_h - 0.5}] [expr {$x + 0.15}] [expr {$yv + 0.25}]
     }
     rect metal2 [expr {$clamp_w + $pitch - 0.15}] [expr {$vin_h - 0.5}] $plate_x1 $vin_h
-    rect metal1 $clamp_w [expr {$on_y - 0.1}] $clamp_e [expr {$row2_y - 5.22}]
-    rect metal1 $clamp_w [expr {$on_y - 0.1}] [expr {$hold1_x + 0.25}] [expr {$on_y + 0.1}]
+    # The ON line runs 0.6 um below its pin, clear of the lower gate lines, and steps up at the via.
+    rect metal1 $clamp_w [expr {$on_run_y - 0.1}] $clamp_e [expr {$row2_y - 5.22}]
+    rect metal1 $clamp_w [expr {$on_run_y - 0.1}] [expr {$hold1_x + 0.25}] [expr {$on_run_y + 0.1}]
+    rect metal1 [expr {$hold1_x - 0.25}] [expr {$on_run_y - 0.1}] [expr {$hold1_x + 0.25}] $on_y
     rect metal1 [expr {$hold1_x - 0.25}] [expr {$on_y - 0.15}] [expr {$hold1_x + 0.25}] [expr {$on_y + 0.15}]
     rect via1 [expr {$hold1_x - 0.1}] [expr {$on_y - 0.1}] [expr {$hold1_x + 0.1}] [expr {$on_y + 0.1}]
 
@@ -256,16 +267,20 @@ proc build {} {
     tap h 3 $hold2_x $lift2_via_y
     vline metal3 $hold2_x $lift_y [expr {$lift2_via_y + 0.15}] 0.15
 
-    # replica of MSP: gate from its upper contact onto the V1 spine, source on the ring,
-    # drain down below the device and east past the ring
-    set gate_y [expr {$row2_y + 0.72}]
+    # Replica of MSP: gate from its upper contact onto the V1 spine, source on the ring.
+    # The drain's Metal2 reaches east over the gate to the via up to Metal3, so that ISP
+    # keeps off the V1 spine. The source stripe has no Metal2.
+    set replica1_h [expr {$replica1_w / 2.0}]
+    set gate_y [expr {$row2_y + $replica1_h + 0.22}]
     set xd [expr {$hold1_x - $pitch / 2.0}]
     set xs [expr {$hold1_x + $pitch / 2.0}]
     rect metal1 [expr {$v1_x - 0.2}] [expr {$gate_y - 0.105}] [expr {$hold1_x + 0.18}] [expr {$gate_y + 0.105}]
     rect via1 [expr {$v1_x - 0.1}] [expr {$gate_y - 0.1}] [expr {$v1_x + 0.1}] [expr {$gate_y + 0.1}]
-    rect metal1 [expr {$xs - 0.08}] [expr {$row2_y - 0.43}] [expr {$ring_e + 0.08}] [expr {$row2_y + 0.43}]
-    rect metal2 [expr {$xd - 0.1}] [expr {$isp_y - 0.2}] [expr {$xd + 0.1}] [expr {$row2_y + 0.47}]
-    hline metal2 $isp_y [expr {$xd - 0.1}] [expr {$isp_x + 0.2}] 0.2
+    rect metal1 [expr {$xs - 0.08}] [expr {$row2_y - $replica1_h + 0.07}] [expr {$ring_e + 0.08}] [expr {$row2_y + $replica1_h - 0.07}]
+    set isp_via_x [expr {$xd + 0.3}]
+    rect metal2 [expr {$xd - 0.13}] [expr {$row2_y - 0.2}] [expr {$isp_via_x + 0.15}] [expr {$row2_y + 0.2}]
+    stack 2 3 $isp_via_x $row2_y
+    hline metal3 $row2_y [expr {$isp_via_x - 0.15}] [expr {$isp_x + 0.15}] 0.15
 
     # V1 lift: drain onto the V1 spine, source on the ring, gate up to the lifts' line
     rect metal2 [expr {$v1_x - 0.1}] [expr {$lift1_y - 0.47}] [expr {$xd + 0.1}] [expr {$lift1_y + 0.47}]
@@ -288,7 +303,7 @@ proc build {} {
     stack 1 2 $kick_x $kick_pin_y
 
     # the unused lower gate contacts widened to the least Metal1 area
-    foreach {x y} [list $hold1_x [expr {$row2_y - 0.72}] $hold1_x [expr {$lift1_y - 0.72}]] {
+    foreach {x y} [list $hold1_x [expr {$row2_y - $replica1_h - 0.22}] $hold1_x [expr {$lift1_y - 0.72}]] {
         rect metal1 [expr {$x - 0.24}] [expr {$y - 0.105}] [expr {$x + 0.24}] [expr {$y + 0.105}]
     }
 
@@ -304,8 +319,7 @@ proc build {} {
     hline metal3 $imp_y [expr {$replica_d - 0.15}] [expr {$imp_x + 0.15}] 0.15
     vline metal3 $imp_x [expr {$imp_pin_y - 0.15}] [expr {$imp_y + 0.15}] 0.15
     stack 2 3 $imp_x $imp_pin_y
-    stack 2 3 $isp_x $isp_y
-    vline metal3 $isp_x [expr {$isp_pin_y - 0.15}] [expr {$isp_y + 0.15}] 0.15
+    vline metal3 $isp_x [expr {$isp_pin_y - 0.15}] [expr {$row2_y + 0.15}] 0.15
     stack 2 3 $isp_x $isp_pin_y
 
     # ports

@@ -9,15 +9,15 @@ The cell is drawn by `layout/power_stage.tcl` from the kit's hv PMOS generator. 
 | XMH2 | 1 finger of 10u/0.5u | west end of the upper row, beside the V2 spine |
 | XMH1 | 1 finger of 2u/0.5u | east end of the upper row, beside the V1 spine |
 | XMC2 | 4 fingers of 10u/0.4u, one device | west end of the lower row, centred below the V2 spine |
-| XMrp | 1 finger of 10u/0.4u | lower row, its drain stripe one pitch (0.78 um) west of MP's first stripe |
+| XMrp | 1 finger of 5u/0.4u | lower half of the lower row, its drain stripe one pitch (0.78 um) west of MP's first stripe |
 | XML2 | 1 finger of 4u/0.4u | between the rows at the west end, below XMH2, west of the V2 spine |
-| XMrsp | 1 finger of 1u/0.4u | lower row, on the row's centre line just east of the V1 spine |
+| XMrsp | 1 finger of 0.5u/0.4u | lower row, on the row's centre line just east of the V1 spine |
 | XML1 | 1 finger of 1u/0.4u | lower row, above XMrsp |
 | XMK2 | 1 finger of 10u/0.4u | upper row, between the V2 spine and MP |
 
-The current limit's replicas and lifts sit in the lower row, and the kick of V2 (XMK2) in the upper row. The replica of MP (XMrp) is one more 10 um finger at MP's west end, with the same length, orientation and strap feed, so it differs from an MP finger only in its own diffusion and its drain, which stays on its finger. The replica of MSP (XMrsp) is a 1 um finger of the same length on the centre line of MSP's lower-row fingers. XMK2 takes the empty place between the V2 spine and MP's first finger in the upper row, with its drain on the spine and its source stripe up to the upper VIN strap. Both replicas, both lifts and the kick lie inside the one ntap ring.
+The current limit's replicas and lifts sit in the lower row, and the kick of V2 (XMK2) in the upper row. The replica of MP (XMrp) is half a 10 um finger at MP's west end, with the same length, orientation and strap feed. It fills the lower half of its place, from the bottom edge of MP's fingers to the row's centre line, so it differs from the lower half of an MP finger only in its own diffusion and its drain, which stays on its finger. The replica of MSP (XMrsp) is a 0.5 um finger of the same length on the centre line of MSP's lower-row fingers. XMK2 takes the empty place between the V2 spine and MP's first finger in the upper row, with its drain on the spine and its source stripe up to the upper VIN strap. Both replicas, both lifts and the kick lie inside the one ntap ring.
 
-One ntap ring runs round everything, with its top and bottom sides under the VIN straps and tied to them by a row of Via1 cuts. The hold pull-ups, XML2, XMrsp and XML1 take their sources from the ring sides next to them, and XMrp and XMC2 take theirs down into the lower VIN strap. Both gate lines of every row reach V2 at the west end and V1 at the east end, on a Metal2 spine except for the lower row's lower V2 line, which reaches V2 through a drain of XMC2 (see the four-finger ON clamp below). XMrp's gate contacts lie on the lower row's V2 gate lines, and XMrsp's gate reaches the V1 spine on a 1.5 um Metal1 line. The lifts' drains join the spines on Metal2. The HOLD line runs on Metal1 along the top of the upper row, and the ON line that gates XMC2 along the bottom of the lower row, each out through a via to its Metal2 pin on the east edge. The lifts' gate line (LIFT) and XMrp's drain line (IMP) run east on Metal3 over the lower row, near its top and its bottom (LIFT from a drop below XML2), and XMrsp's drain (ISP) leaves below that device on Metal2. East of the ring all three step down on Metal3 across ON to their pins.
+One ntap ring runs round everything, with its top and bottom sides under the VIN straps and tied to them by a row of Via1 cuts. The hold pull-ups, XML2, XMrsp and XML1 take their sources from the ring sides next to them, and XMrp and XMC2 take theirs down into the lower VIN strap. Both gate lines of every row reach V2 at the west end and V1 at the east end, on a Metal2 spine except for the lower row's lower V2 line, which reaches V2 through a drain of XMC2 (see the four-finger ON clamp below). XMrp is drawn without its top gate contact, and its bottom contact lies on the lower row's lower V2 gate line. XMrsp's gate reaches the V1 spine on a 1.5 um Metal1 line. The lifts' drains join the spines on Metal2. The HOLD line runs on Metal1 along the top of the upper row, and the ON line that gates XMC2 along the bottom of the lower row, each 0.6 um beyond its pin's level and clear of the gate lines, and each steps to a via and its Metal2 pin on the east edge. The lifts' gate line (LIFT) and XMrp's drain line (IMP) run east on Metal3 over the lower row, near its top and its bottom (LIFT from a drop below XML2), and XMrsp's drain (ISP) goes up to Metal3 just east of its drain stripe and runs east on the row's centre line. East of the ring all three step down on Metal3 across ON to their pins.
 
 The KICK line must stay clear of V1, and the V1 spine runs almost the whole height of the cell, so KICK goes round below it. XMK2 is drawn without its top gate contact, so the upper V2 gate line passes over the end of its gate. Its bottom contact carries KICK, and the upper row's lower V2 gate line steps 0.48 um down round that contact to reach the spine. From the contact, KICK runs west on Metal1 to a via stack beside the V2 spine (x = 3.9), down the west end on Metal4 outside the strap plates, and east on Metal1 under the lower VIN strap at y = 0.1, below the ring, to its pin. Its closest approach to the V1 spine is the 4.9 um below the spine's foot, with the ON line and the ring side between them.
 
@@ -53,7 +53,7 @@ We make these simplifications:
 - The TopMetal1 of a strap, the Metal2 plate and each finger's stripe are fed from one end and give up their current evenly along their length, so each counts a third of its end-to-end resistance.
 - The short run of a stripe from its finger to its strap carries the whole current of that stripe.
 - Every cut of an array carries an equal share.
-- The whole current is taken through MP's and MSP's stripes together. The replicas, the lifts, the kick and the ON clamp are left out, since they carry a 70th and an 80th of it or nothing. The contacts and the Metal1 of the fingers are left out, since every stripe has a Via1 cut every 0.41 um along it.
+- The whole current is taken through MP's and MSP's stripes together. The replicas, the lifts, the kick and the ON clamp are left out, since they carry a 140th and a 160th of it or nothing. The contacts and the Metal1 of the fingers are left out, since every stripe has a Via1 cut every 0.41 um along it.
 
 The figures below were printed by `make cell CELL=power_stage` for this commit (script geometry, not extraction), at 35 mA.
 
@@ -164,3 +164,27 @@ The capacitance below is the sum of every extracted capacitance on the net in bu
 Every term on V1 is the same as before to the last digit that Magic writes. Of V2's addition, 1.97 fF is to VIN and 0.42 fF to ON, and LIFT's Metal3 over the clamp adds 0.06 fF. With the four fingers, the current limit and the kick, the cell adds 0.85 fF to V1 and 7.9 fF to V2 against the cell of commit 03891a4, before the top wiring.
 
 Note that the clamp's drains are the outer stripes, so its drain diffusion on V2 is 10.6 um2 with 62.1 um of edge in the extraction, where the kit's model assumes inner drains for ng = 4 in the schematic (7.6 um2 and 41.5 um). The single finger had 3.4 um2. By the kit's junction parameters (0.81 fF/um2 of area and 0.043 fF/um of edge) the extra 3 um2 and 21 um come to about 3.3 fF at zero bias, and less with V2 below VIN. This figure is worked from the parameters and was not simulated. The inner order would leave the lower V2 line without a drain to reach. No regulator bench was run on this cell.
+
+## Replicas at half size
+The replicas were halved in the schematic (XMrsp 0.5u/0.4u, XMrp 5u/0.4u) to take gate off V1 and to let less of MP's replica current into VOUT while V2 lags VIN. The layout followed, and the wiring on V1 that the current limit had added was moved where it could be:
+- XMrp is a 5 um finger in the lower half of its place, without its top gate contact, and its source still runs down to the lower VIN strap.
+- XMrsp is a 0.5 um finger. Its source stripe has no Metal2, so the drain's Metal2 reaches east over the gate to a Via2, and ISP runs east on Metal3 on the row's centre line. It used to run 3 um down beside the V1 spine on Metal2.
+- The ON line used to run 0.28 um below the lower row's lower gate lines, along MSP's V1 line as well as MP's V2 line, and the HOLD line the same distance above the upper row's upper gate lines. Both runs moved 0.6 um away from the rows, under the plates of the VIN straps, and step back to their vias at the east end, so both pins stay where they were.
+
+The first DRC run reported M2.d (0.144 um2 of Metal2 at least) on both stripes of the 0.5 um finger, whose generator Metal2 is only as tall as the finger. The source stripe is now drawn without it and the drain's Metal2 is widened to the via. The second run passed DRC and LVS, and `signoff run signoff/power_stage.toml` ended in SIGNOFF PASS with the planted fault caught by LVS. The fault's patch was regenerated at the new lines. `make cell CELL=power_stage` printed the same path figures as before, 0.1248 ohm for VIN and 0.1173 ohm for VOUT at 35 mA, with the stripes at 87 % and 91 % of their rule. The drop row read 0.0699 V at tt, 0.2109 V at slow and 0.0632 V at fast (0.0694, 0.2088 and 0.0627 V before), because the half-size replica carries a smaller share of the load beside MP.
+
+The capacitance below is the sum of every extracted capacitance on the net in build/extracted/power_stage.spice from `make cell-extracted CELL=power_stage`, before the change (a copy of the extraction of the four-finger clamp's cell above) and after it.
+
+| net | before | after | change |
+|---|---|---|---|
+| V1 | 17.738 fF | 16.966 fF | -0.772 fF |
+| V2 | 106.16 fF | 101.41 fF | -4.75 fF |
+| ISP | 2.66 fF | 2.43 fF | -0.23 fF |
+| IMP | 11.32 fF | 8.71 fF | -2.60 fF |
+| ON | 12.33 fF | 10.52 fF | -1.81 fF |
+| HOLD | 10.61 fF | 8.48 fF | -2.13 fF |
+| all wiring | 364.7 fF | 358.7 fF | -6.0 fF |
+
+V1 now carries 0.08 fF more wiring than the cell of commit 03891a4 (16.89 fF), and 0.77 fF less than before the change. The steps were measured one at a time on the same extraction. The replicas and the new ISP route took 0.205 fF off V1 (ISP to V1 from 0.407 to 0.163 fF), the lower ON run 0.283 fF (ON to V1 from 0.510 to 0.152 fF) and the higher HOLD run 0.284 fF (HOLD to V1 from 0.794 to 0.436 fF). V1 to VIN rose from 11.302 to 11.458 fF, because the gate lines now see more of the strap plates that ON and HOLD had screened. XMrsp's own gate, half of what it was, is device capacitance and does not appear in these sums. On V2 the ON and HOLD runs took 2.47 and 2.65 fF off, and the shorter drain of XMrp 0.18 fF to IMP.
+
+Three other moves were tried and not kept. ISP taken down 0.9 um and east on Metal2 below the device gave 17.590 fF on V1, more than the Metal3 route. LIFT and IMP carried over the V1 spine on Metal4 hops saved 0.028 fF, and the Metal2 and Metal1 links of XML1 narrowed to 0.3 um saved 0.008 fF, too little for the extra cuts and jogs. No regulator bench was run on this cell.
