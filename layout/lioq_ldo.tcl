@@ -439,10 +439,11 @@ proc build {} {
     # ------------------------------------------------------------------ current limit
     # The replicas' currents and the lifts' gate line leave power_stage's east edge below
     # ON, rise to Metal4 in the west gap and run east along the south channel under the
-    # VOUT spine, down to current_limit's west pins; the kick's line runs above them on Metal3. VIN and ON (Metal1) and VSS (Metal3)
-    # run beside them from the west, and VOUT drops from the spine on Metal5.
+    # VOUT spine, down to current_limit's west pins, and the kick's line below them. VIN
+    # and ON (Metal1) and VSS (Metal3) run from the west above them, and VOUT drops from
+    # the spine on Metal5.
     lassign [at xcl 0 0] cl_x cl_y
-    foreach {net pin_y column row} {IMP 1.1 50.7 39.2 ISP 2.1 51.5 39.9 LIFT 3.1 52.3 40.6} {
+    foreach {net pin_y column row} {IMP 1.1 50.7 39.45 ISP 2.1 51.5 40.05 LIFT 3.1 52.3 40.65} {
         lassign [at xpw 46.48 $pin_y] - y
         h metal2 $y 49.3 50.0 0.2
         via 2 4 50.0 $y
@@ -461,18 +462,17 @@ proc build {} {
         name $net metal4 80.0 $cl_row($net)
     }
 
-    # KICK from power_stage's lowest pin down the west gap on Metal4, over the VSS line, and
-    # east on Metal3 above the others
+    # KICK from power_stage's lowest pin down the west gap on Metal4 and east below the
+    # others, all four under V1's Metal3 row and below the foot of its Metal4 drop
     lassign [at xpw 46.48 0.1] - y
     h metal2 $y 49.3 50.0 0.2
     via 2 4 50.0 $y
-    v metal4 50.0 42.7 $y
-    via 3 4 50.0 42.7
-    h metal3 42.7 50.0 [expr {$cl_x - 2.4}]
-    via 2 3 [expr {$cl_x - 2.4}] 42.7
-    v metal2 [expr {$cl_x - 2.4}] [expr {$cl_y + 8.0}] 42.7
+    v metal4 50.0 38.85 $y
+    h metal4 38.85 50.0 [expr {$cl_x - 2.4}]
+    via 2 4 [expr {$cl_x - 2.4}] 38.85
+    v metal2 [expr {$cl_x - 2.4}] [expr {$cl_y + 8.0}] 38.85
     h metal2 [expr {$cl_y + 8.0}] [expr {$cl_x - 2.4}] [expr {$cl_x + 0.3}] 0.14
-    name KICK metal3 80.0 42.7
+    name KICK metal4 80.0 38.85
 
     # VOUT from the spine down to the south pin
     set x [expr {$cl_x - 3.0}]
@@ -488,22 +488,24 @@ proc build {} {
     via 1 2 [expr {$cl_x + 9.0}] 42.9
     v metal2 [expr {$cl_x + 9.0}] [expr {$cl_y + 13.0}] 42.9
 
-    # ON from power_stage's ON stack, east on Metal4 and down the gap east of the VBP lines
+    # ON from power_stage's ON stack, east on Metal3 and down the gap east of the VBP lines,
+    # then on Metal1 above the VSS line, 2.6 um clear of V1's Metal3 row: beside V1's
+    # Metal4 drop on Metal4 it put 0.65 fF on V1
     lassign [at xpw 0 4.9] - on_y
-    h metal4 $on_y 50.0 53.0
-    v metal4 53.0 42.1 $on_y
-    via 1 4 53.0 42.1
-    h metal1 42.1 53.0 [expr {$cl_x + 20.7}]
-    via 1 2 [expr {$cl_x + 20.7}] 42.1
-    v metal2 [expr {$cl_x + 20.7}] [expr {$cl_y + 10.5}] 42.1
+    h metal3 $on_y 50.0 53.0
+    v metal3 53.0 44.0 $on_y
+    via 1 3 53.0 44.0
+    h metal1 44.0 53.0 [expr {$cl_x + 20.7}]
+    via 1 2 [expr {$cl_x + 20.7}] 44.0
+    v metal2 [expr {$cl_x + 20.7}] [expr {$cl_y + 10.5}] 44.0
     h metal2 [expr {$cl_y + 10.5}] [expr {$cl_x + 19.5}] [expr {$cl_x + 20.7}]
 
     # ON on into overshoot's west pin, the clamp of its follower node: west on Metal1 from
     # the ON line's drop, down beside the west edge on Metal2
     lassign [at xos 0 33.4] - os_on_y
-    h metal1 42.1 2.2 53.0
-    via 1 2 2.2 42.1
-    v metal2 2.2 $os_on_y 42.1
+    h metal1 44.0 2.2 53.0
+    via 1 2 2.2 44.0
+    v metal2 2.2 $os_on_y 44.0
     via 2 3 2.2 $os_on_y
     h metal3 $os_on_y 2.2 3.3 0.14
 

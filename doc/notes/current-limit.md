@@ -1,7 +1,7 @@
 # Current limit: the window and its spread
 
 ## Design
-A short on VOUT pulls VFB to VSS, so the amplifier takes V1 down and the second stage takes V2 down, and MP and MSP run at full drive (152 mA at tt into 1 ohm before the limit). Replicas of both pass devices in power_stage, with their gates on V1 and V2 and their drains returned to VOUT through the sense resistor XRs in `current_limit`, carry a fixed fraction of the output current: XMrsp is 1:80 of MSP (one 1u finger of its 0.4u length) and XMrp is 1:70 of MP (one of its 10u fingers). XMdet, an NMOS with its source on VOUT and its gate on the top of XRs, turns on once the replicas' current times XRs reaches its threshold. Its drain current runs through the diode XMdio and is mirrored into the two lifts in power_stage (XML1 on V1 and XML2 on V2), which pull both gates towards VIN until the output current is held.
+A short on VOUT pulls VFB to VSS, so the amplifier takes V1 down and the second stage takes V2 down, and MP and MSP run at full drive (152 mA at tt into 1 ohm before the limit). Replicas of both pass devices in power_stage, with their gates on V1 and V2 and their drains returned to VOUT through the sense resistor XRs in `current_limit`, carry a fixed fraction of the output current: XMrsp is 1:160 of MSP (0.5u at its 0.4u length) and XMrp is 1:140 of MP (half of one of its 10u fingers). XMdet, an NMOS with its source on VOUT and its gate on the top of XRs, turns on once the replicas' current times XRs reaches its threshold. Its drain current runs through the diode XMdio and is mirrored into the two lifts in power_stage (XML1 on V1 and XML2 on V2), which pull both gates towards VIN until the output current is held.
 
 The reference is an NMOS threshold across rhigh. It needs no bias current, so it is valid during a wake, a restart and the 2 us EN pulse, when bias_gen is dead. XMoff holds LIFT at VIN while ON is low, so the lifts are off with EN low. The replicas' current returns to VOUT, so at no load the limit draws nothing from VIN beyond leakage.
 
@@ -14,9 +14,9 @@ The limit must hold at most 35 mA into 1 ohm at every corner. power_stage's stri
 
 The threshold current is
 
-    I_lim = 75 x V_T(XMdet) / R(XRs)
+    I_lim = 140 x V_T(XMdet) / R(XRs)
 
-with 75 the replicas' ratio. The threshold voltage falls with temperature, and so does rhigh (-2300 ppm/K), and both are low at fast and high at slow, so the two spreads run against each other. They cancel only in part, because rhigh spreads by 25 % each way over its corners and the NMOS threshold by less.
+with 140 the ratio of MP's replica, which carries most of the current in a short. The threshold voltage falls with temperature, and so does rhigh (-2300 ppm/K), and both are low at fast and high at slow, so the two spreads run against each other. They cancel only in part, because rhigh spreads by 25 % each way over its corners and the NMOS threshold by less.
 
 At the slow corner and 1.6 V the knee is not the limit's. MP reaches its dropout near 18 mA, and at that point the replicas' drain sits at VOUT plus about 0.9 V, above VIN, so the replicas carry less than their share and the limit cannot act until VOUT has fallen. The knee at slow is therefore MP's own drive, and the limit shows only in the short. A wrong replica ratio at 1.6 V can only make the limit act later, never sooner.
 
