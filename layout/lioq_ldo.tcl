@@ -141,18 +141,19 @@ proc build {} {
 
     # ------------------------------------------------------------------ south channel
     # VBP between VIN shields, and V1 over the upper shield, from the west gap to
-    # overshoot's pins
+    # overshoot's pins; V1 1.2 um above the shield, to keep it off the shield and off the
+    # current limit's lines that pass under it
     h metal3 39.0 14.4 50.8
     h metal3 39.8 15.0 51.6
     h metal3 40.6 14.4 52.4
-    h metal3 41.4 37.6 54.5
+    h metal3 41.8 37.6 54.5
     foreach y {39.0 40.6} {
         via 2 3 26.2 $y
     }
     v metal2 15.0 38.2 39.8
     via 2 3 15.0 39.8
-    v metal2 37.6 38.2 41.4
-    via 2 3 37.6 41.4
+    v metal2 37.6 38.2 41.8
+    via 2 3 37.6 41.8
 
     # ------------------------------------------------------------------ west gap
     # between power_stage and enable on the west and second_stage on the east: HOLD, then
@@ -169,8 +170,8 @@ proc build {} {
     h metal2 82.35 49.3 50.15 0.2
     name HOLD metal2 50.0 100.0
     # V1: overshoot, power_stage, then east across second_stage on Metal4
-    via 3 4 54.5 41.4
-    v metal4 54.5 41.2 79.8
+    via 3 4 54.5 41.8
+    v metal4 54.5 41.6 79.8
     h metal4 79.65 49.9 114.2
     via 2 4 49.9 79.65
     rect metal2 49.3 79.45 50.1 79.85
@@ -509,7 +510,9 @@ proc build {} {
     via 2 3 2.2 $os_on_y
     h metal3 $os_on_y 2.2 3.3 0.14
 
-    # VSS from the west edge's Metal4 VSS line
+    # VSS from the west edge's Metal4 VSS line. A drop from error_amp's rail at the east gap
+    # took 0.15 fF off V1, but the regulator's load step at slow then stopped with
+    # 'Timestep too small' on the supply ramp, so this line stays.
     via 3 4 1.7 43.3
     h metal3 43.3 1.7 [expr {$cl_x + 22.7}]
     via 2 3 [expr {$cl_x + 22.7}] 43.3
