@@ -11,14 +11,14 @@ current from a copy of the sub-power current, so it is fast under load and
 draws about 3 uA in all at no load. A 4-bit trim sets the output after one
 measurement at test. EN powers the regulator down. While it is low, every bias
 line sits at a rail, both pass devices are held off and VOUT is pulled to VSS.
-A current limit holds a short on VOUT at 14 to 30 mA over the corners.
+A current limit holds a short on VOUT at 14 to 29 mA over the corners.
 
 Every figure below names the run that made it. The tables of the regulator,
 and the sections Accuracy, Start-up and supply events, Power-down, Error
 model, Output above the input and Known limits, are from ``signoff run
 signoff/lioq.toml`` in the clean-clone ``.ci/run`` of commit c946a4d, before
 the current limit. The section Current limit is from the clean-clone run of
-commit b593395, which adds it, and the README's table gives that run's figure
+commit 1274214, which adds it, and the README's table gives that run's figure
 for every row. Both runs simulate every leaf from its extracted netlist
 (capacitance only), with each transistor's fingers merged into one device, and
 load the nets between blocks with the drawn top's wiring
@@ -184,10 +184,11 @@ the EN rows cover both supplies.
      - V
      - wake
    * - Output with EN low
-     - through a 10 us VIN ramp from 0 V and 4 ms after it, no load, 100 pF
+     - through a 10 us VIN ramp from 0 V and 10 ms after it, no load, 100 pF
+       (run of commit 1274214)
      -
-     - 0.0974
-     - 0.0974 (tt)
+     - 0.0780
+     - 0.0780 (slow)
      - V
      - shutdown
    * - EN rising threshold
@@ -622,8 +623,8 @@ Current limit
 -------------
 
 Replicas of both pass devices, in power_stage beside their gate lines, carry
-1/80 of MSP's current and 1/70 of MP's and return it to VOUT through a
-3 kohm rhigh sense resistor in current_limit. An NMOS with its source on VOUT
+1/160 of MSP's current and 1/140 of MP's and return it to VOUT through a
+6.5 kohm rhigh sense resistor in current_limit. An NMOS with its source on VOUT
 turns on once the voltage across that resistor reaches its threshold, and its
 current, mirrored, drives lifts that pull V1 and V2 towards VIN until the
 output current is held. The threshold across rhigh needs no bias current, so
@@ -649,32 +650,34 @@ has fallen.
      - Peak after the short goes, 100 pF / 0 pF
      - Back within 2 %
    * - slow (1.6 V, -20 C)
-     - 18.40 mA (MP's dropout)
-     - 14.41 mA
-     - 1.201 / 1.201 V
-     - 1.74 us
+     - 18.37 mA (MP's dropout)
+     - 13.67 mA
+     - 1.202 / 1.202 V
+     - 1.60 us
    * - tt (3.3 V, 27 C)
-     - 20.10 mA
-     - 18.94 mA
-     - 1.259 / 1.284 V
+     - 19.08 mA
+     - 17.94 mA
+     - 1.257 / 1.280 V
      - 1.06 us
    * - fast (3.3 V, 85 C)
-     - 27.59 mA
-     - 30.27 mA
-     - 1.270 / 1.300 V
-     - 1.15 us
+     - 26.16 mA
+     - 28.67 mA
+     - 1.271 / 1.301 V
+     - 1.17 us
 
 The figures are from the overload bench in ``signoff run signoff/lioq.toml``
-of the clean-clone ``.ci/run`` of commit b593395, with every leaf extracted
+of the clean-clone ``.ci/run`` of commit 1274214, with every leaf extracted
 and the drawn top's wiring. Each short is applied and removed in 1 us, once
 on top of 10 mA and once together with the whole load, so the removal covers a
 step from the limit to no load. From 20 us after it starts, the current into a
 short stays within 0.03 % of its held value. A 10 us supply ramp into a short
-at fast holds at most 30.3 mA from 20 us after the ramp. The spread of the limit
+at fast holds at most 28.7 mA from 20 us after the ramp. The spread of the limit
 over the corners, rhigh's corners against the MOS corner (ss MOS with bcs
-rhigh reads 22.0 mA held, ff MOS with wcs rhigh 15.9 mA, schematic runs) and
-mismatch at 3 sigma (5.5 %, so at most 32.0 mA at fast) is worked out in the
-current-limit design note.
+rhigh holds 21.4 mA, ff MOS with wcs rhigh 15.1 mA, on the drawn regulator at
+scratch corners) and mismatch at 3 sigma (7.5 %, so at most about 30.8 mA at
+fast) is worked out in the current-limit design note. At ff MOS with wcs rhigh
+the output after a short goes with no capacitor peaks at 1.327 V, above the
+1.32 V that holds at the three corners of the sign-off.
 
 .. figure:: plots/overload.png
 
@@ -918,13 +921,18 @@ Known limits
 - The 4-bit trim spans -4.0 % to +3.5 % of 1.2 V in 0.5 % steps, not
   +/-4 %. The worst untrimmed error of the 60 transistor samples, 0.98 %, and
   of the model's 1,000 draws, 1.69 %, lie inside it.
-- Through a 10 us VIN ramp from 0 V with EN low, VOUT reaches 0.0974 V at tt
-  (0.0946 V at slow, 0.0942 V at fast), 2.6 mV under the project's bound of
-  0.1 V. Below about 0.7 V of VIN no device conducts well, and MP leaks into
-  VOUT until the on line's clamp and the hold take V2 up. Ramps faster than
-  10 us from 0 V were not simulated.
-- The line transient's peak at slow and no load, 1.3171 V, is 2.9 mV under the
-  project's bound of 1.32 V. Rises faster than 1.3 V/us were not simulated.
+- Through a 10 us VIN ramp from 0 V with EN low, VOUT reaches 0.0730 V at tt
+  (0.0780 V at slow, 0.0635 V at fast), under the project's bound of 0.09 V
+  (run of commit 1274214). Below about 0.7 V of VIN no device conducts well,
+  and MP leaks into VOUT until the on line's four-finger clamp and the hold
+  take V2 up. At a scratch corner with a slow NMOS and a fast PMOS the peak was
+  0.0813 V on the netlist before the drawn clamp. Ramps faster than 10 us from
+  0 V were not simulated.
+- The line transient's peak at slow and no load, 1.3178 V with the current
+  limit (1.3171 V before it), is 2.2 mV under the project's bound of 1.32 V.
+  Rises faster than 1.3 V/us were not simulated.
+- With ff MOS and wcs rhigh, a corner outside the sign-off's, the output after
+  a short goes with no capacitor peaks at 1.327 V (see Current limit).
 - The solver stopped on some sizes of the enable cell's XCon with 'Timestep
   too small' while the cell switched, and the regulation bench needed a finer
   step bound at slow (see the notes on the off-state ramp and on time steps).
@@ -939,7 +947,7 @@ no-load current at 85 C at tt from the run of commit 98d1341.
 Drawn cells
 -----------
 
-The macro is assembled by ``layout/lioq_ldo.tcl`` from the seven drawn leaves.
+The macro is assembled by ``layout/lioq_ldo.tcl`` from the eight drawn leaves.
 It measures 222 um by 260.1 um (57,742 um2), and its LEF
 (``build/layout/lioq_ldo.lef``, written by Magic) gives the pins below. The
 origin is the lower-left corner. VIN, VOUT and VSS are on TopMetal2, and the
@@ -998,7 +1006,8 @@ Magic's extraction of the top cell (capacitance only) for the wiring.
 .. figure:: plots/lioq_ldo_layout.png
 
    lioq_ldo: power_stage at the west edge under the VIN and VOUT pins,
-   second_stage and error_amp east of it, overshoot along the south edge,
+   second_stage and error_amp east of it, overshoot along the south edge with
+   current_limit in the free part of its outline,
    enable and bias_gen in the north-west corner, the divider in the north-east
    corner.
 
@@ -1009,18 +1018,19 @@ Magic's extraction of the top cell (capacitance only) for the wiring.
      - Figure
      - Budget
    * - Resistance from the VIN pin to MP's sources
-     - 0.1250 ohm (1.25 mV at 10 mA); the pin is power_stage's own TopMetal2 bar
+     - 0.1248 ohm (4.37 mV at the limit's 35 mA); the pin is power_stage's own
+       TopMetal2 bar
      - 0.5 ohm
    * - Resistance from MP's drains to the VOUT pin
-     - 0.1409 ohm (1.41 mV at 10 mA), with 33 TopVia2 cuts from the pin onto
+     - 0.1403 ohm (4.91 mV at 35 mA), with 33 TopVia2 cuts from the pin onto
        power_stage's VOUT strap
      - 0.5 ohm
-   * - Current density at 10 mA
-     - densest piece at 26 % of the kit's rule, which is given at 105 C and so
-       holds at 85 C
+   * - Current density at the limit's 35 mA
+     - densest piece, power_stage's stripes, at 91 % of the kit's rule, which
+       is given at 105 C and so holds at 85 C
      - 100 %
    * - Wiring on V1, V2, HOLD and ON between the blocks
-     - 15.6, 5.7, 6.1 and 4.8 fF
+     - 15.8, 5.8, 6.1 and 16.7 fF
      -
    * - PMOS bias lines to VSS (VBP, VBPC, VBPS)
      - 1.43, 0.88 and 0.97 fF, against 48.9, 21.5 and 2.3 fF to VIN
@@ -1038,7 +1048,8 @@ only) with the drawn top's wiring. Each drawn cell has its own sign-off with
 DRC in the kit's KLayout deck, LVS, extraction and one row on the cell alone.
 Every cell's own sign-off passed in the clean-clone ``.ci/run`` of commit
 c946a4d, and the sizes, power_stage's path resistances and the own-row figures
-below are the ones that run printed. error_amp's gain also has a stretch row
+below are the ones that run printed, except those of power_stage, overshoot and
+current_limit, which are from the clean-clone run of commit 1274214. error_amp's gain also has a stretch row
 (at least 60 dB), which the extracted cell misses at fast.
 
 .. list-table::
@@ -1062,14 +1073,17 @@ below are the ones that run printed. error_amp's gain also has a stretch row
    * - power_stage
      - 46.48 x 38.75 um, 1,801 um2
      - MP in two rows of 35 fingers fed from both sides, MSP at the end that
-       faces error_amp; VIN and VOUT paths counted to 0.125 and 0.116 ohm
-       inside the cell, at most 26 % of the current rule; the V2 clamp XMC2 on
-       the on line in the lower row, mirroring XMH2
-     - MP's drop at 10 mA, V2 at 0.15 V: 0.070 / 0.213 / 0.064 V
+       faces error_amp; VIN and VOUT paths counted to 0.125 and 0.117 ohm
+       inside the cell, at most 91 % of the current rule at 35 mA; the V2 clamp
+       XMC2, four fingers on the on line, below the V2 spine; the replica of MP
+       and the V2 lift and kick at the V2 spine, the replica of MSP and the V1
+       lift at the V1 spine
+     - MP's drop at 10 mA, V2 at 0.15 V: 0.070 / 0.211 / 0.063 V
    * - overshoot
      - 215.21 x 38.48 um, 8,281 um2
      - pull-down split around its diode, the comparator's mirror around its
-       diode, centroids checked; the supply-fall follower under the V1 pin
+       diode, centroids checked; the supply-fall follower under the V1 pin,
+       its node clamped to VIN from the on line while EN is low
      - pull-down rest current 325.4 / 315.4 / 326.7 nA
    * - feedback_divider
      - 99.5 x 150.06 um, 14,931 um2
@@ -1087,6 +1101,12 @@ below are the ones that run printed. error_amp's gain also has a stretch row
      - pull-up and pull-down chains of 25u and 30u pieces as strips on shared
        poly, the pull-up one chain with its VIN end shorted while off
      - current with EN high, the higher of 1.6 and 3.3 V: 25.1 / 28.6 / 21.7 nA
+   * - current_limit
+     - 19.88 x 13.33 um, 265 um2
+     - the two rhigh in a column on the west edge, the NMOS and PMOS rows under
+       the 0.2 pF kick capacitor, whose bottom plate is VOUT
+     - output current at which the lifts carry 10 uA, VOUT at VSS: 15.78 /
+       12.78 / 21.26 mA
 
 The pictures are drawn from the built GDS by ``make plots``.
 
@@ -1094,6 +1114,11 @@ The pictures are drawn from the built GDS by ``make plots``.
 
    power_stage: MP and MSP in two rows, VIN on TopMetal2 and VOUT on TopMetal1
    at the west edge.
+
+.. figure:: plots/current_limit_layout.png
+
+   current_limit: the sense resistor and the resistor between the replicas'
+   lines on the west edge, the transistors under the kick capacitor.
 
 .. figure:: plots/overshoot_layout.png
 

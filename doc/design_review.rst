@@ -391,8 +391,8 @@ either block existed, and the landed macro was run again on a clean clone
 with cases its benches did not hold. R51 and R52 come from the first, R53 to
 R55 from the second. R48 to R50 concern power-good, which is not built yet.
 The last column gives what has been built and run for each; the figures come
-from single ``signoff sim signoff/lioq.toml`` runs of the drawn regulator at
-commit b593395 and from the clean-clone ``.ci/run`` of the same commit.
+from the clean-clone ``.ci/run`` of commit 1274214, against the clean-clone run
+of commit aa2aef7, whose circuits are those of commit c946a4d.
 
 .. list-table::
    :header-rows: 1
@@ -409,28 +409,28 @@ commit b593395 and from the clean-clone ``.ci/run`` of the same commit.
      - medium
      - The replica of MSP and the V1 lift go into power_stage beside the V1 spine, the replica of MP and the V2 lift beside the V2 spine; only the replicas' currents and the lifts' gate line cross to current_limit.
      - load_step, loop and line_step at slow; the macro's load step
-     - Built. XMrsp (1:80) and XML1 sit at the V1 spine, XMrp (1:70), XML2 and the kick device XMK2 at the V2 spine, and ISP, IMP, LIFT and KICK leave the east edge (``doc/notes/power-stage-layout.md``). V1 gains 0.85 fF in the cell and 0.90 fF in the top wiring, 1.75 fF of the 7.7 fF; V2 gains 7.9 fF and 0.1 fF of its 50 fF. The undershoot at slow reads 212.73 mV against 212.18 mV in the clean-clone run of commit c946a4d. The line transient's peak at slow reads 1.3180 V against 1.3171 V, and 0.7 mV of it is MP's replica passing its share of MP's current into VOUT while V2 lags VIN, not V1's capacitance (``doc/notes/current-limit.md``); it stands as an open item.
+     - Built. XMrsp (1:160) and XML1 sit at the V1 spine, XMrp (1:140), XML2 and the kick device XMK2 at the V2 spine, and ISP, IMP, LIFT and KICK leave the east edge (``doc/notes/power-stage-layout.md``). V1's wiring grows by 0.08 fF in the cell and 0.19 fF in the top besides the replica's 0.5u gate and the lift's drain, well inside the 7.7 fF. The undershoot at slow reads 212.44 mV against 212.18 mV, and 215.22 mV against 215.24 mV on the extracted macro. The line transient's peak at slow reads 1.3178 V against 1.3171 V, most of it MP's replica passing its share of MP's current into VOUT while V2 lags VIN (``doc/notes/current-limit.md``); it and the other rows that lost a little room stand as open items in ``signoff/pending``.
    * - R52
      - The CPU line had too little room for the protection blocks.
      - medium
      - Each new bench pays for itself inside the budget, with the growth of the existing benches measured.
      - ``.ci/run`` prints each configuration's CPU time
-     - Built for the current limit. The overload bench takes about 28 CPU-s a corner and the start into a short 11 CPU-s at fast, and current_limit's own configuration 16 CPU-s; the growth of the other benches is in the CPU-time note. The power-good part stays with power-good.
+     - Built for the current limit. The overload bench took 67 s of run folder time for its three corners and the start into a short 6 s at fast, and current_limit's own configuration 16 CPU-s. The growth of the other benches was read from the run folders of three clean-clone runs on this machine rather than from single runs at one corner: the whole run printed 4,576 CPU-s before the limit and 4,326 CPU-s with it (commits aa2aef7 and 1274214), inside the run-to-run spread (``doc/notes/cpu-time.md``). The power-good part stays with power-good.
    * - R53
      - A 1 ohm short from 10 mA holds 152 mA at tt, beyond power_stage's current rule near 38 mA, and when it goes VOUT reaches 3.16 V.
      - high
      - The current limit, and a recovery row at 0 and 100 pF that also covers a step of the load from the limit to none.
      - overload at every corner
-     - Built. The limit holds 14.4, 18.9 and 30.3 mA into 1 ohm at slow, tt and fast, with the knee at 18.4, 20.1 and 27.6 mA. After each short goes, once with the 10 mA left on and once with the whole load, VOUT peaks at most at 1.300 V (fast, no capacitor) and is back within 2 % within 1.8 us. A kick of V2 on a fast rise of VOUT, on its own line, holds the peak down (``doc/notes/current-limit.md``).
+     - Built. The limit holds 13.7, 17.9 and 28.7 mA into 1 ohm at slow, tt and fast, with the knee at 18.4, 19.1 and 26.2 mA. After each short goes, once with the 10 mA left on and once with the whole load, VOUT peaks at most at 1.301 V (fast, no capacitor) and is back within 2 % within 1.6 us. A kick of V2 on a fast rise of VOUT, on its own line, holds the peak down (``doc/notes/current-limit.md``). At a scratch corner outside the sign-off's, ff MOS with wcs rhigh, the peak with no capacitor reads 1.327 V, an open item.
    * - R54
      - nm in overshoot's supply-fall follower floats while EN is low, so XMq pulls V1 down against the hold and the input current creeps.
      - medium
      - nm gets a driven level while off.
      - shutdown, its input current settled over the last milliseconds of a long off state
-     - Built. XMCnm holds nm at VIN from the on line, on a new ON port of overshoot, and the shutdown bench holds EN low for 10 ms and reads the current over 8 to 9 and 9 to 10 ms (``doc/notes/follower-node-off-state.md``). On the drawn regulator it reads 24.164 nA in both windows at fast.
+     - Built. XMCnm holds nm at VIN from the on line, on a new ON port of overshoot, and the shutdown bench holds EN low for 10 ms and reads the current over 8 to 9 and 9 to 10 ms (``doc/notes/follower-node-off-state.md``). In the clean-clone run the current with EN low reads 10.24 nA at tt, 2.58 nA at slow and 26.42 nA at fast, the two windows within 0.02 % of each other.
    * - R55
      - The output through a 10 us supply ramp with EN low reads 0.0974 V at tt against 0.1 V, and the charge through MP and MSP moves with the NMOS and PMOS corners apart.
      - medium
      - Name the devices that carry the charge and how they move, and hold the output at 0.09 V at every corner with a row of the project's own.
      - shutdown at every corner
-     - Built. MP's channel carries most of the charge while V2 lags VIN, MSP's share grows with a slow NMOS and a fast PMOS (``doc/notes/off-state-ramp.md``). XMCN8 in bias_gen at 2u brings the hold forward, and XMC2 at four fingers of 10u takes V2 up with VIN. The drawn regulator reads 74.4, 79.5 and 64.6 mV at tt, slow and fast against the new row's 90 mV.
+     - Built. MP's channel carries most of the charge while V2 lags VIN, MSP's share grows with a slow NMOS and a fast PMOS (``doc/notes/off-state-ramp.md``). XMCN8 in bias_gen at 2u brings the hold forward, and XMC2 at four fingers of 10u takes V2 up with VIN. The clean-clone run reads 73.0, 78.0 and 63.5 mV at tt, slow and fast against the new row's 90 mV.

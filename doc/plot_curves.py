@@ -536,6 +536,7 @@ def overload_plot():
         window(short_axis, data, "v(vout)", 495e-6, 615e-6, color=color, lw=1.2)
         inside = (data["time"] >= 495e-6) & (data["time"] <= 615e-6)
         current_axis.plot(1e6 * data["time"][inside], 1e3 * data["i(vmeas)"][inside], color=color, lw=0.8, ls="--")
+    short_axis.xaxis.set_major_locator(MultipleLocator(20))
     knee_axis.set_xlabel("output current (mA)")
     knee_axis.set_ylabel("VOUT (V)")
     knee_axis.set_title("load conductance rising on 10 mA", fontsize=9)

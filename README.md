@@ -29,11 +29,11 @@ Each block is one hand-written subcircuit in `cells/`, and `cells/lioq_ldo.spice
 | bias_gen | rhigh-degenerated beta-multiplier, 100 nA per unit branch, cascode bias lines that follow a fast fall of VIN, capacitive start-up through diodes, a dead-state detector that works at DC and reads a copy of the reference current taken through the same cascodes, separate lines for the error amplifier and the V2 pull-up, a hold line that turns on the pull-ups on V1 and V2 in power_stage while VIN is short of the amplifier's headroom, or while the bias is dead and VOUT is still down, and clamps that hold every line at a rail while EN is low |
 | error_amp | PMOS-input folded cascode with a plain PMOS mirror. A 1:80 copy of MSP, with a ceiling near 1.2 uA, adds four times its current to the tail and six times to each folding sink, so the input pair and the cascodes scale with the load. Cc of 1.54 pF runs from VOUT to the folding node, and a direct Miller capacitor of 0.24 pF from V1 to VOUT damps the cascode loop at light load. Drawn |
 | second_stage | 1:80 copy of MSP into a 1:2 NMOS mirror that pulls V2 against a 10 uA PMOS source, which puts I_th near 400 uA at tt by hand calculation (80 x 10 uA / 2), and a 4 pF Miller capacitor from V2 to VOUT, half of it behind a 10 kohm rhigh so that V2 runs ahead of it on a load step and MP wakes sooner. Drawn, see below |
-| power_stage | MSP 80u/0.4u and MP 700u/0.4u, and the hold's pull-ups, XMH1 (2u/0.5u) on V1 and XMH2 (10u/0.5u) on V2, whose gates take the hold line from bias_gen, a clamp XMC2 (four fingers of 10u/0.4u) that holds V2 at VIN from the on line, which stays low from the start of a supply ramp with EN low, and for the current limit a 1:80 replica of MSP and a 1:70 replica of MP, the lifts XML1 on V1 and XML2 on V2, and the kick device XMK2 on V2. Drawn, see below |
+| power_stage | MSP 80u/0.4u and MP 700u/0.4u, and the hold's pull-ups, XMH1 (2u/0.5u) on V1 and XMH2 (10u/0.5u) on V2, whose gates take the hold line from bias_gen, a clamp XMC2 (four fingers of 10u/0.4u) that holds V2 at VIN from the on line, which stays low from the start of a supply ramp with EN low, and for the current limit a 1:160 replica of MSP and a 1:140 replica of MP, the lifts XML1 on V1 and XML2 on V2, and the kick device XMK2 on V2. Drawn, see below |
 | overshoot | pull-down on VOUT with its gate coupled by 2 pF and biased through 5 Mohm from its own diode; a discharge device turned on by a current comparator once MSP carries under about 0.7 uA; a follower that takes V1 down with a falling VIN, so MSP's gate falls with its source, and carries nothing at rest; both gates clamped to VSS, and the follower's node held at VIN, while EN is low. Drawn, see below |
 | enable | EN threshold set by an NMOS against a current-limited PMOS pull-up chain, with hysteresis from shorting part of the chain while off and capacitors that hold the sense node through the switching, so each EN edge changes the on and off lines once, on and off lines at VIN levels, and, only while off, a weak pull-down on EN and a 10 kohm rhigh pull-down on VOUT |
 | feedback_divider | 1.2 Mohm rhigh string with 16 taps graded for equal output steps, a binary tree of NMOS switches, and four level shifters from the 1.2 V domain. Drawn, see below |
-| current_limit | the replicas' currents returned to VOUT through a 3 kohm rhigh sense resistor, an NMOS on VOUT whose threshold across that resistor is the limit's reference (no bias current, so it holds through a wake and a restart), a diode that the lifts in power_stage mirror, a kick of V2 through a 0.2 pF capacitor on a fast rise of VOUT, and switches that keep the lifts and the kick off while EN is low. Drawn, see below |
+| current_limit | the replicas' currents returned to VOUT through a 6.5 kohm rhigh sense resistor, an NMOS on VOUT whose threshold across that resistor is the limit's reference (no bias current, so it holds through a wake and a restart), a diode that the lifts in power_stage mirror, a kick of V2 through a 0.2 pF capacitor on a fast rise of VOUT, and switches that keep the lifts and the kick off while EN is low. Drawn, see below |
 
 ## Pins
 
@@ -59,69 +59,89 @@ The datasheet's sections Power-down and Application notes give the level of ever
 
 EN, VOUT and the reference across the degeneration resistor as EN rises to 0.9 V in 1 us after 1 ms off, at 10 mA with 100 pF, at tt, slow and fast (`signoff sim signoff/lioq.toml wake` with `--corner tt`, `--corner slow` and `--corner fast`, every leaf extracted, on commit c946a4d), drawn by `make plots`.
 
+## Current limit
+
+Replicas of MSP and MP in power_stage return 1/160 and 1/140 of the pass current to VOUT through a sense resistor in `current_limit`. Once the voltage across it reaches the threshold of an NMOS on VOUT, lifts in power_stage pull V1 and V2 towards VIN, so a short on VOUT is held at 13.7 mA at slow, 17.9 mA at tt and 28.7 mA at fast, under the 35 mA at which power_stage's stripes come within 10 % of the kit's current rule, while the output stays within 1 % up to 18.4, 19.1 and 26.2 mA. The reference is a threshold across rhigh and needs no bias, so it holds through a wake and a restart. When a short goes, a kick of V2 on the fast rise of VOUT keeps the output at or below 1.301 V at every corner. The datasheet's section Current limit gives the window corner by corner, and `doc/notes/current-limit.md` the spread over rhigh's corners and mismatch.
+
+![current limit](doc/plots/overload.png)
+
+VOUT against the output current as a load conductance rises on top of 10 mA, and VOUT and the current through a 1 ohm short held for 100 us, with 100 pF, at tt, slow and fast (`signoff sim signoff/lioq.toml overload` with `--corner tt`, `--corner slow` and `--corner fast`, every leaf extracted, on commit 1274214), drawn by `make plots`.
+
 ## Results
 
-The table is the one that `signoff run signoff/lioq.toml` wrote to `build/signoff/lioq/spec/table.md` in the `.ci/run` on a clean clone of commit 6823d9f, whose circuits and layout are those of commit c946a4d: all seven leaves extracted from their drawn layouts (capacitance only, each transistor's fingers merged into one device), and the nets between blocks loaded with the drawn top's wiring from `cells/top_wiring.spice`. The run ended with exit code 0 and every configuration, the regulator's included, in SIGNOFF PASS, with the regulator's three planted faults caught, so `signoff/pending` holds no row. The matrix is solved by KLU except in the noise analyses and the dead start's held operating point, and the loop bench measures both probes from one S-parameter analysis (`doc/notes/cpu-time.md`).
+The table is the one that `signoff run signoff/lioq.toml` wrote to `build/signoff/lioq/spec/table.md` in the `.ci/run` on a clean clone of commit 1274214, with the current limit: all eight leaves extracted from their drawn layouts (capacitance only, each transistor's fingers merged into one device), and the nets between blocks loaded with the drawn top's wiring from `cells/top_wiring.spice`. The run ended with exit code 0 and every configuration, the regulator's included, in SIGNOFF PASS, with every planted fault caught. `signoff/pending` holds no sign-off item, only the project's own open items: rows that lost a little room to the current limit against the run before it (commit aa2aef7), with their figures. The matrix is solved by KLU except in the noise analyses and the dead start's held operating point, and the loop bench measures both probes from one S-parameter analysis (`doc/notes/cpu-time.md`).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| input current at no load, divider included, at 3.3 V and 27 C, taken from a settled transient | at most 4 | 3.0337 | uA | tt | 3.0337 | 3.0337 | met |
-| worst output error against 1.2 V at trim code 0, loads of 0, 1 and 10 mA; within the trim range | at most 3.5 | 0.036417 | % | tt | 0.036417 | 0.036417 | met |
-| worst output error against 1.2 V at trim code 0, loads of 0, 1 and 10 mA; within the trim range | at most 3.5 | 0.05575 | % | fast | 0.022667 | 0.05575 | met |
-| loop broken at the sense pin, at 0, 0.1, 1 and 10 mA, 0 and 100 pF, at both ends of the supply | at least 45 | 59.253 | deg | fast cload=100p iload=0 vdd=3.3 | 59.253 | 90.016 | met |
-| 0 to 10 mA in 1 us with 100 pF, drop below the output before the edge | at most 250 | 212.18 | mV | slow | 203.75 | 212.18 | met |
-| 10 to 0 mA in 1 us with 100 pF, rise above the output before the edge | at most 200 | 138.63 | mV | slow | 77.238 | 138.63 | met |
-| from the start of either edge until the output stays within 1% of its final value | at most 10 | 5.6129 | us | slow | 2.5278 | 5.6129 | met |
+| input current at no load, divider included, at 3.3 V and 27 C, taken from a settled transient | at most 4 | 3.0272 | uA | tt | 3.0272 | 3.0272 | met |
+| worst output error against 1.2 V at trim code 0, loads of 0, 1 and 10 mA; within the trim range | at most 3.5 | 0.0365 | % | tt | 0.0365 | 0.0365 | met |
+| worst output error against 1.2 V at trim code 0, loads of 0, 1 and 10 mA; within the trim range | at most 3.5 | 0.055083 | % | fast | 0.022667 | 0.055083 | met |
+| loop broken at the sense pin, at 0, 0.1, 1 and 10 mA, 0 and 100 pF, at both ends of the supply | at least 45 | 59.369 | deg | fast cload=100p iload=0 vdd=3.3 | 59.369 | 90.011 | met |
+| 0 to 10 mA in 1 us with 100 pF, drop below the output before the edge | at most 250 | 212.44 | mV | slow | 203.89 | 212.44 | met |
+| 10 to 0 mA in 1 us with 100 pF, rise above the output before the edge | at most 200 | 138.67 | mV | slow | 77.475 | 138.67 | met |
+| from the start of either edge until the output stays within 1% of its final value | at most 10 | 5.6163 | us | slow | 2.5264 | 5.6163 | met |
 | output at 1.6 V and 10 mA against the output at 3.3 V and 10 mA, at -20 C | at most 1 | 0.0042492 | % | slow | 0.0042492 | 0.0042492 | met |
-| from the start of a 10 us supply ramp, no load, 100 pF, until the output stays within 2% of final | at most 50 | 31.315 | us | slow | 8.5678 | 31.315 | met |
-| from the start of the same ramp until the bias generator's reference current stays within 10% of final | at most 50 | 15.312 | us | slow | 11.733 | 15.312 | met |
-| output at 1 mA against 1.2 V after one trim at 27 C, over 1.6 to 3.3 V and -20 to 85 C | at most 1.5 | 0.26697 | % | tt sample 15 | 0.011401 | 0.26697 | met |
-| reported beside the trimmed accuracy: the same conditions at trim code 0; no limit | no limit | 0.97354 | % | tt sample 1 | 0.011401 | 0.98264 | measured (stretch) |
-| trimmed output voltage, model against transistors | at most 5 | 0.0043943 | mV | slow | 0.00075689 | 0.0043943 | met |
-| worst trimmed error across 1,000 model draws | at most 0.8 | 0.3556 | % | fast | 0.34466 | 0.3556 | met (stretch) |
-| output noise from 10 Hz to 100 kHz, from .noise, at 1 mA and 100 pF | at most 150 | 92.083 | uVrms | slow | 89.761 | 92.083 | met (stretch) |
-| standard deviation over the samples of the signed output error at trim code 0, 27 C, 3.3 V and 1 mA | at most 0.8 | 0.38556 | % | slow, sigma of 20 samples | 0.37782 | 0.38556 | met |
-| error model: standard deviation of the signed error at trim code 0, 27 C and 3.3 V across its 1,000 draws, beside the trim bench's sigma over its 20 samples; no limit | no limit | 0.41668 | % | tt | 0.41651 | 0.41922 | measured (stretch) |
-| the locked undershoot of the 0 to 10 mA edge, held 10 % inside its 250 mV | at most 225 | 212.18 | mV | slow | 203.75 | 212.18 | met |
-| every loop at once, broken by a probe at V1 between the error amplifier and the stages it drives | at least 45 | 51.549 | deg | slow cload=100p iload=100u vdd=3.3 | 51.549 | 117.96 | met |
-| ring of the fastest loop mode after a 5 % load step with a 0.5 ns edge, each swing in percent of the one before, which is the overshoot of the matching second-order step | at most 22.5 | 20.476 | % | slow cload=0 iload=0 vdd=1.6 | 1.6942 | 20.476 | met |
-| input current at no load over 20 fixed-seed mismatch samples, every sample held to the limit | at most 4 | 3.3475 | uA | tt sample 4 | 2.8143 | 3.3475 | met |
-| input current at no load at the slow and fast corners, printed for integrators; the specification sets no limit there | no limit | 1.8175 | uA | slow | 1.8175 | 5.5006 | measured (stretch) |
-| largest excursion of the reference across the degeneration resistor during the 0 to 10 mA step and back, in percent of its settled value | at most 2 | 1.0495 | % | slow | 0.70999 | 1.0495 | met |
-| highest output during the 10 us supply ramp and after it, 10 % above nominal | at most 1.32 | 1.2444 | V | fast | 1.2027 | 1.2444 | met |
-| highest output of either copy, at no load and at 10 mA, through start-up and a fall of VIN from 3.3 to 1.6 V in 10 us | at most 1.32 | 1.2457 | V | fast | 1.2166 | 1.2457 | met |
-| from the start of the fall until both outputs stay within 2 % of their final values; printed only if both regulate afterwards | at most 50 | 10.697 | us | slow | 4.3435 | 10.697 | met |
-| highest output after the bias is released from its dead state with VIN already steady | at most 1.32 | 1.2808 | V | fast | 1.2015 | 1.2808 | met |
-| from the release of the dead bias, with VIN steady and no capacitive kick, until the output stays within 2 % of final | at most 50 | 19.15 | us | slow | 8.5854 | 19.15 | met |
-| highest output during a supply ramp from 0 V in 1 ms and in 100 ms, no load, 100 pF | at most 1.32 | 1.2311 | V | fast tramp=1m | 1.2017 | 1.2311 | met |
+| from the start of a 10 us supply ramp, no load, 100 pF, until the output stays within 2% of final | at most 50 | 31.35 | us | slow | 8.563 | 31.35 | met |
+| from the start of the same ramp until the bias generator's reference current stays within 10% of final | at most 50 | 15.314 | us | slow | 11.733 | 15.314 | met |
+| output at 1 mA against 1.2 V after one trim at 27 C, over 1.6 to 3.3 V and -20 to 85 C | at most 1.5 | 0.31757 | % | fast sample 6 | 0.044766 | 0.31757 | met |
+| reported beside the trimmed accuracy: the same conditions at trim code 0; no limit | no limit | 0.80652 | % | tt sample 1 | 0.044766 | 0.81494 | measured (stretch) |
+| trimmed output voltage, model against transistors | at most 5 | 0.0053002 | mV | slow | 0.0013096 | 0.0053002 | met |
+| worst trimmed error across 1,000 model draws | at most 0.8 | 0.35993 | % | fast | 0.34739 | 0.35993 | met (stretch) |
+| output noise from 10 Hz to 100 kHz, from .noise, at 1 mA and 100 pF | at most 150 | 92.082 | uVrms | slow | 89.76 | 92.082 | met (stretch) |
+| standard deviation over the samples of the signed output error at trim code 0, 27 C, 3.3 V and 1 mA | at most 0.8 | 0.33957 | % | slow, sigma of 20 samples | 0.33359 | 0.33957 | met |
+| error model: standard deviation of the signed error at trim code 0, 27 C and 3.3 V across its 1,000 draws, beside the trim bench's sigma over its 20 samples; no limit | no limit | 0.41722 | % | tt | 0.41699 | 0.4198 | measured (stretch) |
+| the locked undershoot of the 0 to 10 mA edge, held 10 % inside its 250 mV | at most 225 | 212.44 | mV | slow | 203.89 | 212.44 | met |
+| every loop at once, broken by a probe at V1 between the error amplifier and the stages it drives | at least 45 | 51.538 | deg | slow cload=100p iload=100u vdd=3.3 | 51.538 | 117.72 | met |
+| ring of the fastest loop mode after a 5 % load step with a 0.5 ns edge, each swing in percent of the one before, which is the overshoot of the matching second-order step | at most 22.5 | 20.482 | % | slow cload=0 iload=0 vdd=1.6 | 1.694 | 20.482 | met |
+| input current at no load over 20 fixed-seed mismatch samples, every sample held to the limit | at most 4 | 3.2912 | uA | tt sample 4 | 2.8615 | 3.2912 | met |
+| input current at no load at the slow and fast corners, printed for integrators; the specification sets no limit there | no limit | 1.816 | uA | slow | 1.816 | 5.4851 | measured (stretch) |
+| largest excursion of the reference across the degeneration resistor during the 0 to 10 mA step and back, in percent of its settled value | at most 2 | 1.041 | % | slow | 0.70742 | 1.041 | met |
+| highest output during the 10 us supply ramp and after it, 10 % above nominal | at most 1.32 | 1.2439 | V | fast | 1.2026 | 1.2439 | met |
+| highest output of either copy, at no load and at 10 mA, through start-up and a fall of VIN from 3.3 to 1.6 V in 10 us | at most 1.32 | 1.2453 | V | fast | 1.2166 | 1.2453 | met |
+| from the start of the fall until both outputs stay within 2 % of their final values; printed only if both regulate afterwards | at most 50 | 10.762 | us | slow | 4.3839 | 10.762 | met |
+| highest output after the bias is released from its dead state with VIN already steady | at most 1.32 | 1.2805 | V | fast | 1.2016 | 1.2805 | met |
+| from the release of the dead bias, with VIN steady and no capacitive kick, until the output stays within 2 % of final | at most 50 | 19.232 | us | slow | 8.5856 | 19.232 | met |
+| highest output during a supply ramp from 0 V in 1 ms and in 100 ms, no load, 100 pF | at most 1.32 | 1.2312 | V | fast tramp=1m | 1.2017 | 1.2312 | met |
 | from VIN reaching the low end of the supply range during the ramp until the output stays within 2 % of final, zero where it is in the band by then | at most 50 | 0 | us | tt tramp=1m | 0 | 0 | met |
-| reference across the degeneration resistor 200 us after VIN falls from 3.3 V to vfall in 1 us, against its value before the fall | at most 10 | 0.31398 | % | slow iload=0 vfall=1.6 | 0.14693 | 0.31398 | met |
-| output against 1.2 V 200 us after the same fall | at most 2 | 0.061167 | % | fast iload=10m vfall=1.6 | 0.015667 | 0.061167 | met |
-| highest output through start-up and the same fall, 10 % above nominal | at most 1.32 | 1.3107 | V | tt iload=10m vfall=1.6 | 1.2142 | 1.3107 | met |
-| lowest output after the same fall | at least 1.1 | 1.1443 | V | slow iload=0 vfall=2.0 | 1.1443 | 1.1826 | met |
-| time the output spends outside 2 % of 1.2 V after the same fall | at most 10 | 8.268 | us | slow iload=10m vfall=1.6 | 0.60103 | 8.268 | met |
-| highest output while VIN falls from 3.3 to 2.0 V in 1 us and rises back in 1 us, 10 % above nominal | at most 1.32 | 1.3171 | V | slow iload=0 | 1.2724 | 1.3171 | met |
+| reference across the degeneration resistor 200 us after VIN falls from 3.3 V to vfall in 1 us, against its value before the fall | at most 10 | 0.31384 | % | slow iload=0 vfall=1.6 | 0.14693 | 0.31384 | met |
+| output against 1.2 V 200 us after the same fall | at most 2 | 0.061083 | % | fast iload=10m vfall=1.6 | 0.015667 | 0.061083 | met |
+| highest output through start-up and the same fall, 10 % above nominal | at most 1.32 | 1.3108 | V | tt iload=10m vfall=1.6 | 1.2137 | 1.3108 | met |
+| lowest output after the same fall | at least 1.1 | 1.1427 | V | slow iload=0 vfall=2.0 | 1.1427 | 1.1825 | met |
+| time the output spends outside 2 % of 1.2 V after the same fall | at most 10 | 8.2458 | us | slow iload=10m vfall=1.6 | 0.53657 | 8.2458 | met |
+| highest output while VIN falls from 3.3 to 2.0 V in 1 us and rises back in 1 us, 10 % above nominal | at most 1.32 | 1.3178 | V | slow iload=0 | 1.2725 | 1.3178 | met |
 | error model: largest deviation of any trim step from 0.5 % of 1.2 V (6.000 mV), from the divider's own runs at every code at -20, 27 and 85 C | at most 0.3 | 0.070847 | mV | fast | 0.0072859 | 0.070847 | met |
-| error model: reported beside its trimmed accuracy, the worst error at trim code 0 across the same 1,000 draws; no limit | no limit | 1.6655 | % | tt | 1.6655 | 1.6872 | measured (stretch) |
-| error model: output noise from 10 Hz to 100 kHz at 1 mA, from the amplifier's and the divider's own .noise runs and the noise gain | at most 150 | 92.325 | uVrms | slow | 89.846 | 92.325 | met (stretch) |
-| from the start of an EN edge to 0.9 V in 1 us, VIN steady, until the output stays within 2 % of final, zero where it never left; 0 and 10 mA, 0 and 100 pF, after 1 ms and after 2 us with EN low | at most 50 | 43.433 | us | slow | 10.897 | 43.433 | met |
-| the same settling for an EN edge 20 us after VIN came up with EN low, printed beside the wake-up rows | at most 50 | 48.347 | us | slow | 10.879 | 48.347 | met (stretch) |
-| highest output after each EN edge of the wake bench, the one 20 us after VIN came up included, 10 % above nominal | at most 1.32 | 1.2321 | V | fast | 1.201 | 1.2321 | met |
-| input current with EN low at no load, with VOUT free and with VOUT held at 1.2 V through 1 kohm, the worse of the two, from the last millisecond of a 4 ms transient | at most 20 | 10.28 | nA | tt | 10.28 | 10.28 | met |
-| the same input current with EN low at the slow and fast corners, printed for integrators | no limit | 2.7493 | nA | slow | 2.7493 | 23.959 | measured (stretch) |
-| output 200 us after EN falls, no load, 100 pF | at most 0.1 | 0.00010587 | V | fast | 8.4698e-08 | 0.00010587 | met |
-| highest output through a 10 us VIN ramp from 0 V with EN low and for 4 ms after it, no load, 100 pF | at most 0.1 | 0.097363 | V | tt | 0.094185 | 0.097363 | met |
+| error model: reported beside its trimmed accuracy, the worst error at trim code 0 across the same 1,000 draws; no limit | no limit | 1.669 | % | tt | 1.669 | 1.6915 | measured (stretch) |
+| error model: output noise from 10 Hz to 100 kHz at 1 mA, from the amplifier's and the divider's own .noise runs and the noise gain | at most 150 | 92.324 | uVrms | slow | 89.846 | 92.324 | met (stretch) |
+| from the start of an EN edge to 0.9 V in 1 us, VIN steady, until the output stays within 2 % of final, zero where it never left; 0 and 10 mA, 0 and 100 pF, after 1 ms and after 2 us with EN low | at most 50 | 43.447 | us | slow | 10.961 | 43.447 | met |
+| the same settling for an EN edge 20 us after VIN came up with EN low, printed beside the wake-up rows | at most 50 | 48.394 | us | slow | 11.015 | 48.394 | met (stretch) |
+| highest output after each EN edge of the wake bench, the one 20 us after VIN came up included, 10 % above nominal | at most 1.32 | 1.2384 | V | fast | 1.2016 | 1.2384 | met |
+| input current with EN low at no load, with VOUT free and with VOUT held at 1.2 V through 1 kohm, the worse of the two, from the last millisecond of a 10 ms transient, printed only if it agrees with the millisecond before | at most 20 | 10.236 | nA | tt | 10.236 | 10.236 | met |
+| the same input current with EN low at the slow and fast corners, printed for integrators | no limit | 2.5758 | nA | slow | 2.5758 | 26.417 | measured (stretch) |
+| output 200 us after EN falls, no load, 100 pF | at most 0.1 | 0.0001071 | V | fast | 5.5129e-07 | 0.0001071 | met |
+| highest output through a 10 us VIN ramp from 0 V with EN low and for 10 ms after it, no load, 100 pF | at most 0.1 | 0.077995 | V | slow | 0.063478 | 0.077995 | met |
+| the same output through the ramp with EN low, held 10 % inside its 0.1 V, because the charge that MP and MSP pass into VOUT before the hold acts moves with the NMOS and PMOS corners apart | at most 0.09 | 0.077995 | V | slow | 0.063478 | 0.077995 | met |
 | EN level at which the on line rises, on a 20 V/s ramp after a supply ramp with EN low; printed only if ON and OFF reached their rails both ways | at most 0.9 | 0.83805 | V | slow vdd=3.3 | 0.48951 | 0.83805 | met |
 | EN level at which the on line falls, on the same ramp back down | at least 0.4 | 0.42666 | V | fast vdd=1.6 | 0.42666 | 0.74663 | met |
 | rising less falling EN threshold | at least 50 | 62.421 | mV | slow vdd=1.6 | 62.421 | 91.424 | met |
 | current of the enable cell with EN high, VIN and EN pin together, the higher of EN at VIN and at 0.9 V, each averaged over the last 300 us of a 500 us hold | at most 50 | 28.592 | nA | slow vdd=3.3 | 3.7828 | 28.592 | met |
-| current from VOUT into VIN, with VOUT held at 1.2 V through 1 ohm, EN low and VIN held at 0 V through 1 ohm; MP and MSP conduct backwards, and their drain junctions to the well are forward biased | no limit | 36.759 | mA | tt | 36.759 | 39.054 | measured (stretch) |
-| VIN with the same VOUT and EN low, VIN left with 1 nF and 1 Mohm to VSS | no limit | 0.93684 | V | tt | 0.93684 | 1.049 | measured (stretch) |
-| current that the source holding VOUT supplies while VIN floats as above | no limit | 39.872 | uA | tt | 39.872 | 79.227 | measured (stretch) |
+| current from VOUT into VIN, with VOUT held at 1.2 V through 1 ohm, EN low and VIN held at 0 V through 1 ohm; MP and MSP conduct backwards, and their drain junctions to the well are forward biased | no limit | 36.804 | mA | tt | 36.804 | 39.128 | measured (stretch) |
+| VIN with the same VOUT and EN low, VIN left with 1 nF and 1 Mohm to VSS | no limit | 0.93703 | V | tt | 0.93703 | 1.0492 | measured (stretch) |
+| current that the source holding VOUT supplies while VIN floats as above | no limit | 39.914 | uA | tt | 39.914 | 79.29 | measured (stretch) |
 | changes of state of the on line (crossings of VIN/2) while EN rises from 0 to 1.0 V at 1 V/ms with VIN steady; printed only if the regulator regulates after the edge | at least 1, at most 1 | 1 |  | tt iload=0 | 1 | 1 | met |
 | changes of state of the on line while EN falls back from 1.0 V to 0 V at 1 V/ms | at least 1, at most 1 | 1 |  | tt iload=0 | 1 | 1 | met |
 | changes of state of the off line on the same rising edge of EN | at least 1, at most 1 | 1 |  | tt iload=0 | 1 | 1 | met |
 | changes of state of the off line on the same falling edge of EN | at least 1, at most 1 | 1 |  | tt iload=0 | 1 | 1 | met |
+| output current at which VOUT has fallen 1 % as a conductance on top of 10 mA rises slowly, 100 pF; the 10 mA rows plus 20 % | at least 12 | 18.368 | mA | slow | 18.368 | 26.163 | met |
+| current into a 1 ohm short on top of the 10 mA load, over the last 20 us of 100 us, 100 pF; inside power_stage's current rule with 10 % to spare | at most 35 | 28.667 | mA | fast | 13.67 | 28.667 | met |
+| the same short with no output capacitor | at most 35 | 28.668 | mA | fast | 13.67 | 28.668 | met |
+| largest departure of the current into each short from its held value, from 20 us after the short starts to its end, 100 pF | at most 10 | 0.0013168 | % | slow | 0.0005017 | 0.0013168 | met |
+| the same with no output capacitor | at most 10 | 0.024415 | % | tt | 0.0017557 | 0.024415 | met |
+| highest VOUT after each short goes in 1 us, once with the 10 mA left on and once with the load stepping from the limit to none, 100 pF | at most 1.32 | 1.2708 | V | fast | 1.2018 | 1.2708 | met |
+| the same with no output capacitor | at most 1.32 | 1.3005 | V | fast | 1.2018 | 1.3005 | met |
+| time from the start of each short's removal to the last exit from 2 % of the final value, 100 pF | at most 50 | 1.6047 | us | slow | 1.0632 | 1.6047 | met |
+| the same with no output capacitor | at most 50 | 1.5971 | us | slow | 1.0149 | 1.5971 | met |
+| highest current into a 1 ohm short that is on through a 10 us supply ramp, from 20 us after the ramp to 130 us, 100 pF | at most 35 | 28.714 | mA | fast | 28.714 | 28.714 | met |
+| no-load input current with the current limit, at most 30 nA over the 3.0337 uA of the clean-clone run of commit aa2aef7, before the limit | at most 3.064 | 3.0272 | uA | tt | 3.0272 | 3.0272 | met |
 
 The rows "trimmed output voltage, model against transistors", "worst trimmed error across 1,000 model draws" and the four rows whose text begins with "error model" are figures of the error model (below); the agreement row compares it with the transistors. Every other row is from the transistors.
 
@@ -172,22 +192,22 @@ The script counts both power paths from its own geometry with `layout/path_resis
 
 | net | top wiring, fF | to VIN | to VSS | to VOUT |
 |---|---|---|---|---|
-| V1 | 16.48 | 3.14 | 5.69 | 5.57 |
+| V1 | 15.77 | 2.62 | 6.00 | 5.59 |
 | V2 | 5.78 | 2.65 | 2.03 | 0.65 |
 | HOLD | 6.05 | 4.20 | 1.06 | 0.05 |
 | VFB | 3.21 | 0.42 | 1.96 | 0.00 |
-| VBP | 52.28 | 48.97 | 1.45 | 0.31 |
+| VBP | 52.34 | 48.99 | 1.46 | 0.31 |
 | VBPC | 23.13 | 21.45 | 0.88 | 0.05 |
 | VBPS | 3.62 | 2.25 | 0.97 | 0.06 |
 | VBN | 13.62 | 0.17 | 12.68 | 0.23 |
 | VBNC | 21.67 | 0.24 | 20.54 | 0.05 |
 | VREF | 24.65 | 0.78 | 22.51 | 0.16 |
-| ISP | 18.66 | 0.14 | 0.47 | 2.05 |
-| IMP | 14.35 | 0.19 | 1.25 | 3.13 |
-| LIFT | 14.94 | 0.23 | 0.89 | 3.38 |
-| KICK | 14.55 | 0.59 | 9.01 | 1.55 |
+| ISP | 22.75 | 0.17 | 0.52 | 1.83 |
+| IMP | 23.75 | 0.18 | 0.49 | 1.92 |
+| LIFT | 15.90 | 0.29 | 1.06 | 3.32 |
+| KICK | 16.85 | 0.22 | 1.73 | 3.10 |
 
-The rest of each total is coupling to other nets between the blocks, the largest being the current limit's ISP to IMP (8.08 fF) and to LIFT (7.63 fF), which run side by side, VFB to VREF (0.60 fF) and V1 to ON (0.74 fF). Coupling into VFB and VREF from V2, VIN and VOUT is at most 0.78 fF, under the 5 fF that the plan allows, and the script stops if it is not. The figures are from `make layout` on the drawn macro (Magic's extraction of the top cell, capacitance only; wiring inside a leaf is in that leaf's own extraction).
+The rest of each total is coupling to other nets between the blocks, the largest being between the current limit's four lines, which run side by side (KICK to IMP 10.69 fF, ISP to IMP 10.30 fF), VFB to VREF (0.60 fF) and V1 to VBP (0.44 fF). Coupling into VFB and VREF from V2, VIN and VOUT is at most 0.78 fF, under the 5 fF that the plan allows, and the script stops if it is not. The figures are from `make layout` on the drawn macro (Magic's extraction of the top cell, capacitance only; wiring inside a leaf is in that leaf's own extraction).
 
 The macro's own sign-off, `signoff run signoff/lioq_ldo.toml`, runs DRC, LVS, extraction and the LEF check on the top cell, and the load step and the no-load current on the extracted macro, whose benches (`benches/macro/`) include no schematic top. Its planted slip, `tests/faults/macro_vfb_via_on_vref.patch`, puts the via of VFB on the VREF pin line. The fault redraws the top alone from the leaves already built (`make top`), without the step that writes the wiring include, and the macro's LVS catches it. The wiring extraction of the drawn top (`layout/top_wiring.py`) keeps its own check as a guard on its input: it stops `make layout` wherever two of the macro's nets are one.
 
@@ -274,7 +294,7 @@ The planted fault `tests/faults/divider_segment_short.patch` draws XRSP3 at 3.03
 
 ## Running it
 
-Two commands do all the set-up and the work. The first runs the main job, the whole sign-off of every configuration in `signoff/`. The second runs the tests: pytest, then the whole sign-off, then it prints the open items in `signoff/pending` and the CPU and wall time of each sign-off run. CI (`.ci/run`) calls the second. After each configuration it also prints the ten benches that took the most time in that run, from the times of their run folders. The clean-clone `.ci/run` of commit 6823d9f, with an empty HOME, printed 4,498 CPU-s (4,441 s user, 57 s system) in 798 s of wall time on this machine's 8 cores, with nothing else running, against the target of 10,000 CPU-s. The regulator's configuration took 4,130 CPU-s of it, the macro's 95 CPU-s and the seven leaves' own configurations 14 to 54 CPU-s each. The clean-clone run of commit 60491ec, the same circuits before the benches' CPU cuts, printed 7,693 CPU-s just after it on the same machine, so the cut run takes 58 % of its CPU time. The trim bench starts from rest once a sample and steps the temperature inside that transient, the loop bench takes its operating points in 200 ns steps, the model's mismatch samples start from the nominal run's settled states, and the power-down benches raise ngspice's truncation-error factor outside their events (`doc/notes/cpu-time.md`). The same work can cost a third more CPU time on another machine of this kind, or on this one at another time, so cuts are judged as the ratio of two runs made one after the other.
+Two commands do all the set-up and the work. The first runs the main job, the whole sign-off of every configuration in `signoff/`. The second runs the tests: pytest, then the whole sign-off, then it prints the open items in `signoff/pending` and the CPU and wall time of each sign-off run. CI (`.ci/run`) calls the second. After each configuration it also prints the ten benches that took the most time in that run, from the times of their run folders. The clean-clone `.ci/run` of commit 1274214, with the current limit, with an empty HOME, printed 4,326 CPU-s (4,271 s user, 55 s system) in 761 s of wall time on this machine's 8 cores, with nothing else running, against the target of 10,000 CPU-s. The regulator's configuration took 3,951 CPU-s of it, the macro's 107 CPU-s and the eight leaves' own configurations 14 to 50 CPU-s each. The overload bench took 65 s of run folder time for its three corners and the start into a short 6 s at fast. The clean-clone run of commit 6823d9f, before the current limit, had printed 4,498 CPU-s. The clean-clone run of commit 60491ec, the same circuits before the benches' CPU cuts, printed 7,693 CPU-s just after it on the same machine, so the cut run takes 58 % of its CPU time. The trim bench starts from rest once a sample and steps the temperature inside that transient, the loop bench takes its operating points in 200 ns steps, the model's mismatch samples start from the nominal run's settled states, and the power-down benches raise ngspice's truncation-error factor outside their events (`doc/notes/cpu-time.md`). The same work can cost a third more CPU time on another machine of this kind, or on this one at another time, so cuts are judged as the ratio of two runs made one after the other.
 
 ```
 make signoff

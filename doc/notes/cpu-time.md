@@ -202,3 +202,20 @@ Tried and dropped: a factor of 7 for only the 15 us after EN falls, which stoppe
 
 ### The whole sign-off
 Every configuration of the cut run ended in SIGNOFF PASS, the regulator's three planted faults were caught, pytest passed 240 tests and `signoff/pending` held no row. Against the run of commit 60491ec every one of the regulator's 502 figures whose row has a limit read within a tenth of the room that its row has left, the figures of the rows without a limit moved by at most 0.00045 % (the model's untrimmed spread) and 0.4 pA (the input current with EN low at slow), and the macro's read the same to every digit. The largest moves against that tenth were the wake's first settling (0.082 us of 0.16 us, slow), the wake's peak (1.7 mV of 8.7 mV, fast), the ring (0.014 % of 0.20 %, slow, no load, 0 pF, 3.3 V) and the trimmed accuracy (0.00026 % of 0.12 %, slow sample 7); the table of every row was made by comparing the two runs' `spec/values.csv`. The model's agreement moved from 0.0031 to 0.0008 mV at tt, within its 0.5 mV. The clean-clone run of commit aa2aef7, which only shares the netlist line reader between the trim bench and the offset budget and renames a parameter of the model bench, read every figure of both configurations to every digit of that run's and printed 4,576 CPU-s in 824 s. On two cores the cut run would take about 40 minutes of CI's two hours, and the protection blocks have 3,195 CPU-s on this machine before the run costs what it did before the cut.
+
+## The current limit's share
+The current limit adds the overload bench (three corners), the start into a short (fast only), current_limit's own configuration, and about a dozen devices to every regulator bench. Three clean-clone `.ci/run`s on this machine, each with HOME empty, CI=true and nothing else running, give the folder times below (seconds): commit aa2aef7 before the limit, commit b593395 with the first drawn limit, and commit 1274214 with the limit as it stands (half-size replicas).
+
+| bench | aa2aef7 | b593395 | 1274214 |
+|---|---|---|---|
+| trim | 769 | 887 | 745 |
+| loop | 843 | 848 | 758 |
+| model | 389 | 471 | 424 |
+| wake | 463 | 436 | 449 |
+| shutdown | 265 | 209 | 231 |
+| overload | 0 | 65 | 67 |
+| overload_start | 0 | 6 | 6 |
+| the other benches, fault reruns and builds | 1,416 | 1,329 | 1,250 |
+| all run folders | 4,144 | 4,249 | 3,931 |
+
+The whole runs printed 4,576, 4,665 and 4,326 CPU-s. The last is the lowest of the three although it does the most work, so the limit's cost is inside the run-to-run spread of this machine: trim read 769, 887 and 745 s and loop 843, 848 and 758 s. The overload bench's transients take about 22 s a corner in the run folders, and its three corners and the start case together stay far under the 600 CPU-s given to them. current_limit's own configuration took 16 CPU-s. No cut was needed to pay for the limit, and the whole run stays at 56 % of the 7,693 CPU-s of commit 60491ec.

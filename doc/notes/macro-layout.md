@@ -30,4 +30,4 @@ current_limit (19.88 um by 13.33 um) sits at (106.4, 24.0), in the part of overs
 
 Two slips on the way: Metal4 lines of 0.28 um width joined at their centres left a corner-to-corner width of 0.198 um (M4.a, 0.2 um), so the lines are 0.3 um wide; and KICK's first drop on Metal3 crossed the VSS line on Metal3 and joined the two, which `layout/top_wiring.py` refused before LVS ran.
 
-The power paths are judged at the limit's held 35 mA: 0.1248 ohm from the VIN pin to MP's sources and 0.1403 ohm from MP's drains to the VOUT pin, with the densest piece (power_stage's stripes) at 91 % of its rule (`make layout`, script geometry). The wiring on V1 grew from 15.58 to 16.48 fF, mostly ON beside V1's Metal4 drop (0.74 fF), on V2 from 5.65 to 5.78 fF.
+The power paths are judged at the limit's held 35 mA: 0.1248 ohm from the VIN pin to MP's sources and 0.1403 ohm from MP's drains to the VOUT pin, with the densest piece (power_stage's stripes) at 91 % of its rule (`make layout`, script geometry). The first route put ON beside V1's Metal4 drop and KICK across V1's Metal3 row, and V1's wiring grew from 15.58 to 16.48 fF. ON now drops on Metal3 and runs on Metal1 above the VSS line, KICK runs below the other three, and V1's Metal3 row sits 1.2 um above the VIN shield (0.8 um before), so V1 reads 15.77 fF; V2 reads 5.78 fF against 5.65 fF. A VSS drop for current_limit from error_amp's rail at the east gap took another 0.15 fF off V1, but on that netlist the regulator's load step at slow stopped with 'Timestep too small' on the supply ramp, so VSS stays on its line along the channel.

@@ -156,4 +156,4 @@ The whole shutdown bench on the same netlists reads 68.7 mV at tt, 71.9 mV at sl
 The same netlists against the benches that the three changes touch, in scratch runs beside runs of the netlists before the changes: the load step at slow reads 212.30 mV of undershoot (212.23 mV before); wake at slow settles in 43.50 us at worst (43.48 us) and 48.42 us after the supply (48.43 us); the lowest output after a fast fall at fast is 1.1643 V (1.1654 V), 2.67 us outside 2 % (2.47 us); the line step's peak at fast is 1.2872 V as before. The EN edge bench at slow and fast counts exactly one change of state of ON and of OFF on each edge, and start-up at tt settles in 16.6 us with a peak of 1.2165 V. These figures carry the wiring of the power stage as it was drawn before the replicas, and none for the new fingers of XMC2, so they must be taken again once power_stage is drawn. The enable cell's own bench loads ON with 400 fF in place of the regulator's gates, and was left as it is.
 
 ## Drawn
-XMC2 is drawn as one device of four 10u fingers below the V2 spine, its outer stripes the drains (`doc/notes/power-stage-layout.md`), with the current limit's replicas, lifts and kick in the same cell and the top's wiring of the current limit and of overshoot's new ON pin. On that netlist the whole shutdown bench reads 74.4 mV at tt, 79.5 mV at slow and 64.6 mV at fast (`signoff sim signoff/lioq.toml shutdown` at each corner, commit b593395), against the row's 90 mV. The rise over the scratch netlist's 68.7, 71.9 and 61.4 mV comes with the drawn cell, whose clamp drains put more junction on V2 than the kit's model assumes for the schematic and whose extracted wiring was not in the scratch runs. The skewed corners were not run on the drawn netlist.
+XMC2 is drawn as one device of four 10u fingers below the V2 spine, its outer stripes the drains (`doc/notes/power-stage-layout.md`), with the current limit's replicas, lifts and kick in the same cell and the top's wiring of the current limit and of overshoot's new ON pin. On that netlist the whole shutdown bench read 74.4 mV at tt, 79.5 mV at slow and 64.6 mV at fast (`signoff sim signoff/lioq.toml shutdown` at each corner, commit b593395), and with the current limit's replicas at half size 73.0, 78.0 and 63.5 mV in the clean-clone `.ci/run` of commit 1274214, against the row's 90 mV. The rise over the scratch netlist's 68.7, 71.9 and 61.4 mV comes with the drawn cell, whose clamp drains put more junction on V2 than the kit's model assumes for the schematic and whose extracted wiring was not in the scratch runs. The skewed corners were not run on the drawn netlist.
