@@ -27,23 +27,6 @@ proc join_rings {left right y} {
     hline metal1 $y $x1 $x2 0.15
 }
 
-# the left stripe by Metal1 across to the ring
-proc source_left {name} {
-    lassign $::geometry($name) x y w
-    set edge [expr {[stripe $name 0] - 0.15}]
-    set half [expr {min($w / 2.0 - 0.05, 0.2)}]
-    rect metal1 [expr {$edge - 0.36}] [expr {$y - $half}] [expr {$edge + 0.1}] [expr {$y + $half}]
-}
-
-# a stripe on Metal2 to a Metal3 bus at y_bus
-proc stripe_to {name k y_bus} {
-    set x [stripe $name $k]
-    lassign $::geometry($name) xc y
-    set end [expr {$y_bus > $y ? $y_bus + 0.2 : $y_bus - 0.2}]
-    vline metal2 $x $y $end 0.1
-    stack 2 3 $x $y_bus
-}
-
 # a gate contact with Metal1 of the minimum area
 proc gate_patch {name side} {
     set x [lindex $::geometry($name) 0]

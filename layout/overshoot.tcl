@@ -29,23 +29,6 @@ proc source_up {name k} {
     rect via1 [expr {$x - 0.1}] [expr {$top + 0.21}] [expr {$x + 0.1}] [expr {$top + 0.41}]
 }
 
-# the outer stripe on the left by Metal1 across to the ring
-proc source_left {name} {
-    lassign $::geometry($name) x y w l
-    set edge [expr {[stripe $name 0] - 0.15}]
-    set half [expr {min($w / 2.0 - 0.05, 0.2)}]
-    rect metal1 [expr {$edge - 0.36}] [expr {$y - $half}] [expr {$edge + 0.1}] [expr {$y + $half}]
-}
-
-# a drain or source stripe on Metal2 to a Metal3 bus at y_bus
-proc stripe_to {name k y_bus} {
-    set x [stripe $name $k]
-    lassign $::geometry($name) xc y
-    set end [expr {$y_bus > $y ? $y_bus + 0.2 : $y_bus - 0.2}]
-    vline metal2 $x $y $end 0.1
-    stack 2 3 $x $y_bus
-}
-
 # a gate contact tapped at x by via1, then Metal2 to a Metal3 bus at y_bus
 proc gate_to {name side x y_bus} {
     set yg [gate_y $name $side]
