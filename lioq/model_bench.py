@@ -325,7 +325,7 @@ def amplifier_circuit(header, load_a, supply="vsup vsup 0 3.3"):
         "xos vin vout 0 vbp v1 off on overshoot",
         "xen vin 0 en vout on off enable",
         "ren vin en 10k",
-        # last, so that the mismatch draws of the blocks before it stay as they were
+        # last, so that its own devices move none of the mismatch draws of the other blocks
         "xcl vin 0 vout isp imp lift kick on current_limit",
         # the divider's place, so VOUT sits at 1.2 V times (1 + Vos / VREF)
         f"efb vfb 0 vout 0 {vref / trim.TARGET_V:.12g}",
