@@ -48,30 +48,17 @@ let v_knee = 0.99*chk_vout
 meas tran t_knee when v(vout)=v_knee fall=1 from=150u to=400u
 meas tran i_knee find i(vmeas) at=t_knee
 
-* Each short: the held current over its last 20 us, its largest departure from that
-* from 20 us after the start, and after it goes, the peak and the last time outside 2 %
-* of the final value, zero where the output never left the band.
-meas tran held1 avg i(vmeas) from=580u to=600u
-meas tran high1 max i(vmeas) from=520u to=600u
-meas tran low1 min i(vmeas) from=520u to=600u
-meas tran held2 avg i(vmeas) from=730u to=750u
-meas tran high2 max i(vmeas) from=670u to=750u
-meas tran low2 min i(vmeas) from=670u to=750u
-meas tran final1 avg v(vout) from=640u to=650u
-meas tran final2 avg v(vout) from=800u to=810u
-meas tran peak1 max v(vout) from=600u to=650u
-meas tran peak2 max v(vout) from=750u to=810u
-let outside1 = time*(abs(v(vout) - final1) gt 0.02*final1)
-let outside2 = time*(abs(v(vout) - final2) gt 0.02*final2)
-meas tran exit1 max outside1 from=600u to=650u
-meas tran exit2 max outside2 from=750u to=810u
+* the two shorts
+let short1 = 500u
+let short2 = 650u
+.include short_figures.inc
 
 if alive
   let knee_ma = 1000*i_knee
-  let held_ma = 1000*held1
-  let short_spread_pct = 100*max(max(high1 - held1, held1 - low1)/held1, max(high2 - held2, held2 - low2)/held2)
-  let recovery_peak_v = max(peak1, peak2)
-  let recovery_settle_us = 1e6*max(max(exit1 - 600u, 0), max(exit2 - 750u, 0))
+  let held_ma = 1000*held
+  let short_spread_pct = spread_pct
+  let recovery_peak_v = peak_v
+  let recovery_settle_us = settle_us
   print knee_ma held_ma short_spread_pct recovery_peak_v recovery_settle_us
 end
 
@@ -94,26 +81,15 @@ let chk_target = 1.2
 let chk_pgoff = pg_gate - pg_bias
 .include alive.inc
 
-meas tran held1 avg i(vmeas) from=230u to=250u
-meas tran high1 max i(vmeas) from=170u to=250u
-meas tran low1 min i(vmeas) from=170u to=250u
-meas tran held2 avg i(vmeas) from=380u to=400u
-meas tran high2 max i(vmeas) from=320u to=400u
-meas tran low2 min i(vmeas) from=320u to=400u
-meas tran final1 avg v(vout) from=290u to=300u
-meas tran final2 avg v(vout) from=450u to=460u
-meas tran peak1 max v(vout) from=250u to=300u
-meas tran peak2 max v(vout) from=400u to=460u
-let outside1 = time*(abs(v(vout) - final1) gt 0.02*final1)
-let outside2 = time*(abs(v(vout) - final2) gt 0.02*final2)
-meas tran exit1 max outside1 from=250u to=300u
-meas tran exit2 max outside2 from=400u to=460u
+let short1 = 150u
+let short2 = 300u
+.include short_figures.inc
 
 if alive
-  let held_0p_ma = 1000*held1
-  let short_spread_0p_pct = 100*max(max(high1 - held1, held1 - low1)/held1, max(high2 - held2, held2 - low2)/held2)
-  let recovery_peak_0p_v = max(peak1, peak2)
-  let recovery_settle_0p_us = 1e6*max(max(exit1 - 250u, 0), max(exit2 - 400u, 0))
+  let held_0p_ma = 1000*held
+  let short_spread_0p_pct = spread_pct
+  let recovery_peak_0p_v = peak_v
+  let recovery_settle_0p_us = settle_us
   print held_0p_ma short_spread_0p_pct recovery_peak_0p_v recovery_settle_0p_us
 end
 .endc
