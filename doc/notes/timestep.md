@@ -32,3 +32,6 @@ So no single edge in the hold is the cause, and the bench keeps backward Euler f
 
 ## Regulation bench at slow with the larger XCon
 With XCon at 0.36 pF and the VOUT switch at 6u/1u in the enable cell, the regulation bench at slow stopped with 'Timestep too small' 6.3 us into its supply ramp, trouble with node vref, while the enable cell switched on (`signoff sim signoff/lioq.toml regulation --corner slow`, every leaf extracted). Copies of that run's deck with a step bound of 100 ns and of 50 ns ran through and read the same error at trim code 0 (0.0227 %). A copy without KLU at 200 ns was stopped before it ended, so it shows nothing. Both finer bounds ran through the same switching, so we take the stop for the solver's and not the circuit's. The bench now takes steps of up to 100 ns.
+
+## Overload bench
+Three edges of the overload bench stopped ngspice with 'Timestep too small' at their first point, each with the trouble named at node vref: a short applied as a linear conductance ramp of 1 S in 1 us, the 10 mA load switched on by a PWL edge in the 0 pF case (at 50, 60 and 20 us in three versions of the schedule), and PWL edges of sources that only the second case used, which ngspice still steps through in the first. The shorts now rise and fall in decades over 1 us, the load comes on in a tanh edge, and the second case's schedule is written into the first case's sources with `alter`, after which the bench ran at every corner and at two scratch corners. A drop of VSS for current_limit from error_amp's rail, a change of wiring alone, also stopped the load step at slow the same way on the supply ramp, and was dropped (`doc/notes/macro-layout.md`).
