@@ -218,4 +218,4 @@ The current limit adds the overload bench (three corners), the start into a shor
 | the other benches, fault reruns and builds | 1,416 | 1,329 | 1,250 |
 | all run folders | 4,144 | 4,249 | 3,931 |
 
-The whole runs printed 4,576, 4,665 and 4,326 CPU-s. The last is the lowest of the three although it does the most work, so the limit's cost is inside the run-to-run spread of this machine: trim read 769, 887 and 745 s and loop 843, 848 and 758 s. The overload bench's transients take about 22 s a corner in the run folders, and its three corners and the start case together stay far under the 600 CPU-s given to them. current_limit's own configuration took 16 CPU-s. No cut was needed to pay for the limit, and the whole run stays at 56 % of the 7,693 CPU-s of commit 60491ec.
+The whole runs printed 4,576, 4,665 and 4,326 CPU-s. The last is the lowest of the three although it does the most work, so the limit's cost is inside the run-to-run spread of this machine: trim read 769, 887 and 745 s and loop 843, 848 and 758 s. The overload bench's transients take about 22 s a corner in the run folders, and its three corners and the start case together stay far under the 600 CPU-s given to them. current_limit's own configuration took 16 CPU-s. No cut was needed to pay for the limit. The whole run printed 56 % of the 7,693 CPU-s of commit 60491ec, but that run was made on an earlier day, so this is not a ratio of two runs made one after the other, and no cut is claimed from it.
