@@ -1108,27 +1108,497 @@ current_limit, which are from the clean-clone run of commit 1274214. error_amp's
      - output current at which the lifts carry 10 uA, VOUT at VSS: 15.78 /
        12.78 / 21.26 mA
 
-The pictures are drawn from the built GDS by ``make plots``.
+The sections below give each drawn cell's layout, its own sign-off and its
+planted fault. The pictures are drawn from the built GDS by ``make plots``.
+
+Macro wiring
+~~~~~~~~~~~~
+
+The script counts both power paths from its own geometry with
+``layout/path_resistance.tcl``, carrying on power_stage's own count (see
+power_stage): 0.1248 ohm from the VIN pin, which is power_stage's TopMetal2
+bar, to MP's sources, and 0.1403 ohm from MP's drains through 33 TopVia2 cuts
+to the VOUT pin, at most 91 % of the kit's current rule at the limit's 35 mA.
+It also extracts the top cell (capacitance only) and ``layout/top_wiring.py``
+prints the capacitance of every net between the blocks and of each bias line to
+the opposite rail, and writes ``build/layout/top_wiring.spice``. That file is
+committed as ``cells/top_wiring.spice``, which the schematic top and the loop
+bench include, so every row of ``signoff/lioq.toml`` sees the drawn top's
+wiring beside the extracted leaves; a test checks that the committed copy is
+the generated one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - top wiring, fF
+     - to VIN
+     - to VSS
+     - to VOUT
+   * - V1
+     - 15.77
+     - 2.62
+     - 6.00
+     - 5.59
+   * - V2
+     - 5.78
+     - 2.65
+     - 2.03
+     - 0.65
+   * - HOLD
+     - 6.05
+     - 4.20
+     - 1.06
+     - 0.05
+   * - VFB
+     - 3.21
+     - 0.42
+     - 1.96
+     - 0.00
+   * - VBP
+     - 52.34
+     - 48.99
+     - 1.46
+     - 0.31
+   * - VBPC
+     - 23.13
+     - 21.45
+     - 0.88
+     - 0.05
+   * - VBPS
+     - 3.62
+     - 2.25
+     - 0.97
+     - 0.06
+   * - VBN
+     - 13.62
+     - 0.17
+     - 12.68
+     - 0.23
+   * - VBNC
+     - 21.67
+     - 0.24
+     - 20.54
+     - 0.05
+   * - VREF
+     - 24.65
+     - 0.78
+     - 22.51
+     - 0.16
+   * - ISP
+     - 22.75
+     - 0.17
+     - 0.52
+     - 1.83
+   * - IMP
+     - 23.75
+     - 0.18
+     - 0.49
+     - 1.92
+   * - LIFT
+     - 15.90
+     - 0.29
+     - 1.06
+     - 3.32
+   * - KICK
+     - 16.85
+     - 0.22
+     - 1.73
+     - 3.10
+
+The rest of each total is coupling to other nets between the blocks, the
+largest being between the current limit's four lines, which run side by side
+(KICK to IMP 10.69 fF, ISP to IMP 10.30 fF), VFB to VREF (0.60 fF) and V1 to
+VBP (0.44 fF). Coupling into VFB and VREF from V2, VIN and VOUT is at most 0.78
+fF, under the 5 fF that the plan allows, and the script stops if it is not. The
+figures are from ``make layout`` on the drawn macro (Magic's extraction of the
+top cell, capacitance only; wiring inside a leaf is in that leaf's own
+extraction).
+
+The macro's own sign-off, ``signoff run signoff/lioq_ldo.toml``, runs DRC, LVS,
+extraction and the LEF check on the top cell, and the load step and the no-load
+current on the extracted macro, whose benches (``benches/macro/``) include no
+schematic top. Its planted slip, ``tests/faults/macro_vfb_via_on_vref.patch``,
+puts the via of VFB on the VREF pin line. The fault redraws the top alone from
+the leaves already built (``make top``), without the step that writes the
+wiring include, and the macro's LVS catches it. The wiring extraction of the
+drawn top (``layout/top_wiring.py``) keeps its own check as a guard on its
+input: it stops ``make layout`` wherever two of the macro's nets are one.
+
+second_stage
+~~~~~~~~~~~~
+
+``second_stage`` is drawn by ``layout/second_stage.tcl``, a Magic script that
+places the kit's device generators and wires them (``make layout`` builds
+``build/layout/second_stage.gds``). The cell is 55.6 um by 76.6 um (4,259 um2),
+and the Miller capacitor, four 26 um by 26 um cap_cmim units, takes two thirds
+of it. The NMOS mirror is common-centroid with dummies in the order dummy, XMo,
+XMd, XMo, dummy, and the script stops with an error if the centroids of XMo and
+XMd do not coincide. XMc shares the ntap ring of XMs. The east column of the
+Miller capacitor (XCm1, XCm2) joins V2 directly, and the west column (XCm3,
+XCm4) joins it through XRz, a 1u by 5u rhigh drawn above that column.
+
+.. figure:: plots/second_stage_layout.png
+
+   second_stage: the PMOS source along the top, the NMOS mirror and the copy
+   below it, and the Miller capacitor's four units under them.
+
+The picture is drawn by ``make plots`` from the built GDS. The block has its
+own sign-off, ``signoff run signoff/second_stage.toml``, which ended in SIGNOFF
+PASS: no DRC violation in the kit's KLayout deck, an LVS match of 10 devices
+and 6 ports, 142.1 fF of extracted wiring capacitance, and the planted fault
+(V2 shorted to the capacitor's bottom plate) caught by LVS. Its one row is the
+wake-up threshold, the MSP current at which MP carries a tenth of it, with VOUT
+held at 1.2 V and the stage biased from an ideal 100 nA unit current. The
+figures are from the extracted cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - I_th
+     - V2 at I_th
+   * - tt, 3.3 V, 27 C
+     - 266.8 uA
+     - 2.83 V
+   * - slow, 1.6 V, -20 C
+     - 315.1 uA
+     - 0.96 V
+   * - fast, 3.3 V, 85 C
+     - 264.9 uA
+     - 2.96 V
+
+The row is bounded to 100 uA to 1 mA at every corner. The regulator's benches
+now simulate the extracted cell. At tt, 10 mA, 100 pF and 3.3 V the loop bench
+(``signoff sim signoff/lioq.toml loop``) gave a phase margin of 83.1 deg and an
+all-loop margin of 65.3 deg on it, against 83.1 deg and 65.5 deg on the
+schematic.
+
+error_amp
+~~~~~~~~~
+
+``error_amp`` is drawn by ``layout/error_amp.tcl`` in the same way. The cell is
+106.9 um by 47.6 um (5,088 um2), and Cc (one 35.3 um by 29 um cap_cmim, 1.54
+pF) and Cm1 (12.5 um by 12.5 um, 0.24 pF) take a quarter of it. Each matched
+group is one to three rows of generator units in its own guard ring, with a
+dummy at both ends of every row. The static sinks are a cross-quad, the input
+pair stands in two rows in the orders a b b a and b a a b, the dynamic sinks
+and their copy mirror lie in three rows that are point-symmetric about the
+diode XMnd, and the cascodes, the PMOS loads and the tail mirror are in the
+order a b b a. The script stops with an error if the centroids of a group's
+devices do not coincide. The layout's lessons are in
+``doc/notes/error-amp-layout.md``.
+
+.. figure:: plots/error_amp_layout.png
+
+   error_amp: the matched groups in their guard rings, Cm1 and Cc at the east
+   end.
+
+Its own sign-off, ``signoff run signoff/error_amp.toml``, ended in SIGNOFF PASS
+in the clean-clone ``.ci/run`` of commit 1274214: no DRC violation in the kit's
+KLayout deck, an LVS match of 19 devices and 10 ports and 344.0 fF of extracted
+wiring capacitance. Its row is the open-loop DC gain from VREF to V1 with V1 on
+the MSP gate, VOUT held at 1.2 V, MSP at 1.1 uA and the bias from ideal 100 nA
+unit currents. It is bounded at 50 dB from the plan's systematic-error budget,
+and a stretch row keeps the first target of 60 dB, which the extracted cell
+misses at fast (tt reads 60.1 dB since the loads are 8u/3u) because the plain
+PMOS mirror's output conductance sets the gain
+(``doc/notes/error-amp-gain.md``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - DC gain, extracted
+   * - tt, 3.3 V, 27 C
+     - 60.1 dB
+   * - slow, 1.6 V, -20 C
+     - 68.1 dB
+   * - fast, 3.3 V, 85 C
+     - 54.5 dB
+
+Once power_stage, overshoot and feedback_divider were drawn, the ring at slow,
+no load, 0 pF and 3.3 V read 25.9 % against the row's 25 % (``signoff sim
+signoff/lioq.toml loop --corner slow --at cload=0 --at iload=0 --at vdd=3.3``).
+Most of the rise came with the drawn power stage, whose extraction puts 189 fF
+between VIN and VOUT where the schematic carried a 50 fF estimate. A larger Cm1
+damps the ring but couples more of a rising VIN into VOUT: at 13 um and 13.5 um
+the ring read 24.6 % and 23.3 %, and the line transient's peak at slow 1.324 V
+and 1.329 V against its row's 1.32 V, where 12.5 um gives 1.319 V. No size
+meets both rows, so Cm1 stays at 12.5 um, and a 31 fF capacitor from V1 to VIN
+in power_stage (XCv1) damps the ring instead: 24.3 % at the same point, with
+the line transient's peak at 1.318 V and the undershoot at slow 238.9 mV. XCv1
+cost about 12 mV of undershoot, and it left again when half of the Miller
+capacitor went behind XRz in second_stage, which damps the same ring: 20.5 % at
+worst over the loop bench at slow (``doc/notes/loop-damping.md``, its last
+part).
+
+power_stage
+~~~~~~~~~~~
+
+``power_stage`` is drawn by ``layout/power_stage.tcl`` from the kit's hv PMOS
+generator. The cell is 46.48 um by 38.75 um (1,801 um2, the area that LVS
+printed). MP and MSP stand in two rows of 10u/0.4u fingers, 35 of MP and 4 of
+MSP in each row, with MSP at the east end facing error_amp. Every source and
+drain stripe carries a 0.48 um Metal2 line over its whole finger. In the upper
+row the sources rise to a VIN strap above it and the drains fall to the VOUT
+strap between the rows, and the lower row does the same the other way round, so
+each row is fed from both sides. A strap is a stack of plates from Metal2 to
+TopMetal1 over one box, with full via arrays between them. The hold pull-ups
+sit at the ends of the upper row, XMH2 beside the V2 spine at the west end and
+XMH1 beside the V1 spine at the east end, so V1 and V2 stay short and only the
+hold line comes from bias_gen. One ntap ring runs round the cell. VIN arrives
+on a 12 um TopMetal2 bar along the west edge, which is the macro's edge, and
+VOUT on the TopMetal1 strap under that bar, so the macro must reach VOUT on
+TopMetal1 from the west. The V2 clamp XMC2, gated by ON, is the mirror image of
+XMH2 in the lower row, with ON on Metal1 along the bottom of that row and out
+at the east edge. The east edge stays where XCv1, a 31 fF capacitor from V1 to
+VIN, once ended, so the macro's floorplan holds.
+
+The extraction is capacitance only, so the script counts both power paths from
+the geometry it draws with ``layout/path_resistance.tcl``. Each path is a list
+of metal pieces and via arrays, summed level by level with the typical sheet
+and cut resistances of the SG13G2 Process Specification (sections 2.13 and
+2.14), and every piece is judged at 10 mA against the current rule of section
+2.15 of the same document. The script stops with an error and writes no GDS if
+either path is over 0.25 ohm, which is the cell's share of the 0.5 ohm budget,
+or if any piece is over the rule. ``make layout`` printed these figures (script
+geometry, not extraction):
+
+.. list-table::
+   :header-rows: 1
+
+   * - path
+     - cuts, Via1 / Via2 to Via4 each / TopVia1 / TopVia2
+     - resistance
+     - densest piece
+   * - VIN pin to MP's sources
+     - 1,008 / 1,340 / 380 / 24
+     - 0.1250 ohm (1.25 mV)
+     - Metal2 stripes, 25 % of the rule
+   * - MP's drains to VOUT pin
+     - 960 / 804 / 228 / none
+     - 0.1163 ohm (1.16 mV)
+     - Metal2 stripes, 26 % of the rule
+
+The cuts are the largest share. With the kit's highest cut resistances the same
+paths would give about 0.21 ohm and 0.18 ohm. The cut counts were compared once
+with the written GDS in KLayout, and ``tests/test_path_resistance.py`` checks
+the count and the sum on a path with a known number of cuts at each level. The
+piece-by-piece table and the simplifications are in
+``doc/notes/power-stage-layout.md``.
 
 .. figure:: plots/power_stage_layout.png
 
    power_stage: MP and MSP in two rows, VIN on TopMetal2 and VOUT on TopMetal1
    at the west edge.
 
-.. figure:: plots/current_limit_layout.png
+The cell's sign-off, ``signoff run signoff/power_stage.toml``, passes DRC, LVS
+and extraction. The extraction gives 327 fF of wiring (317 fF before the V2
+clamp), most of it between VIN and VOUT (189 fF, mainly between the interleaved
+stripes) and between V2 and VIN (64 fF), and the schematic's 50 fF estimate on
+VOUT is gone. The planted fault
+(``tests/faults/power_stage_lower_gates_open.patch``, which leaves the lower
+row's gate lines off both spines) is caught by LVS. The cell's one row is MP's
+source-drain drop at 10 mA with V2 at 0.15 V, and V1 and HOLD at VIN so that
+MSP and the pull-ups are off. It is bounded at 0.35 V, the drop MP was sized
+for. The figures are from the extracted cell.
 
-   current_limit: the sense resistor and the resistor between the replicas'
-   lines on the west edge, the transistors under the kick capacitor.
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - drop
+   * - tt, 3.3 V, 27 C
+     - 0.0704 V
+   * - slow, 1.6 V, -20 C
+     - 0.2132 V
+   * - fast, 3.3 V, 85 C
+     - 0.0636 V
+
+overshoot
+~~~~~~~~~
+
+``overshoot`` is drawn by ``layout/overshoot.tcl``. The cell is 215.21 um by
+38.48 um (8,281 um2, the area figure of its sign-off). The eight rhigh pieces
+of the 5 Mohm gate resistor form one array along the bottom edge, each 212 um
+piece running the length of the cell at a 0.98 um pitch. They are joined at
+alternate ends, so both ends of the string (npg and nbd) come out at the left.
+The transistors stand in three rows above the left end of the array, and Cr
+(one 36 um by 36 um cap_cmim, about 2 pF) sits to their right over the middle
+of the array. The array uses only poly and Metal1 there, so the capacitor costs
+no height. Every transistor is a generator device in its own guard ring. The
+pull-down XMpd is two devices of five 1u/4u fingers, one on each side of its
+bias diode XMbd, and the comparator's mirror device XMcm is two devices of two
+fingers around its diode XMcd, all in one orientation. The script stops with an
+error if the centroid of either split device is more than 1 nm from its diode.
+The supply-fall follower (XCs, 0.12 pF from VIN, its common-gate device XMsp,
+the copy XMk and the follower XMq, with XCc holding its node at VIN on a ramp)
+sits with XMk and XMq under the V1 pin, so V1 gets no wire of its own and 1.84
+fF more capacitance (an AC run of the extracted cell alone at slow, against the
+cell before). Magic writes rhigh without nSD and EXTBlock, and the kit's DRC
+deck and LVS then see no resistor at all, so ``make layout`` runs
+``layout/rhigh_marks.py`` on the GDS to add both layers over every rhigh body.
 
 .. figure:: plots/overshoot_layout.png
 
    overshoot: the 5 Mohm gate resistor along the bottom, the 2 pF coupling
    capacitor over it and the transistors at the left.
 
+The cell's sign-off is ``signoff run signoff/overshoot.toml``. Its one row is
+the pull-down's rest current into VOUT held at 1.2 V, with the discharge off,
+V1 where MSP carries its no-load 1.1 uA and VBP from an ideal 100 nA unit PMOS,
+bounded at 100 to 1000 nA. The design aims at about 330 nA, and the upper bound
+keeps it well inside the 4 uA no-load budget. The figures are from that run on
+the extracted cell. The extraction puts 36 fF from npg to VSS, where the
+schematic used to estimate 5 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - current into VOUT
+     - npg
+     - ndis
+   * - tt, 3.3 V, 27 C
+     - 325.4 nA
+     - 0.577 V
+     - 12 mV
+   * - slow, 1.6 V, -20 C
+     - 315.4 nA
+     - 0.667 V
+     - 21 mV
+   * - fast, 3.3 V, 85 C
+     - 326.7 nA
+     - 0.467 V
+     - 12 mV
+
+The cell's planted fault sits in the regulator's configuration.
+``tests/faults/overshoot_pulldown_short.patch`` draws XMpd at 0.4u for 4u in
+the layout script and the schematic together, so LVS still matches, and the
+fault rebuilds that cell's layout and netlist with ``make cell-extracted
+CELL=overshoot``. A circuit fault in the schematic alone would no longer reach
+the benches, which now simulate the extracted cell. The no-load current row
+catches it (10.88 uA at tt against 4 uA in the quiescent bench on the patched
+copy). The patched cell fails DRC (0.4 um is under the 0.45 um that Gat.a3
+allows for the thick-oxide NMOS), but the fault is aimed at the regulator's row
+and not at the cell's sign-off. The regulator's figures with the cell drawn and
+the layout's lessons are in ``doc/notes/overshoot-layout.md``.
+
+feedback_divider
+~~~~~~~~~~~~~~~~
+
+``feedback_divider`` is drawn by ``layout/feedback_divider.tcl``. The cell is
+99.5 um by 150.06 um (14,931 um2). The 1.2 Mohm string fills the upper part as
+one row of twenty 2 um wide rhigh pieces at a 3 um pitch. The ten pieces above
+the taps (95.77 um) and the eight below (85.14 um) share the row in the order T
+B T B T B T B T T B T B T B T B T, with a dummy of the upper length at each end
+strapped to the VSS ring. Each group is symmetric about the row's centre, and
+the script stops with an error if the two centroids are more than 1 nm apart
+(both lie at (25.5, 94.3) um). The fifteen tap segments stand in order in a row
+below the string at a 3.2 um pitch, and under them the tap tree steps down in
+four rows of switches to VFB on the bottom edge. The four level shifters sit to
+the right of the tree, one beside each row of switches with its preset
+capacitor, and the two speed-up capacitors to the right of the string. Each
+piece is one generator instance with its own two heads, as in the schematic, so
+the kit's model counts the heads the same way before and after layout, and the
+extracted netlist holds the 35 rhigh instances at exactly the schematic's
+lengths. ``make layout`` runs ``layout/rhigh_marks.py`` on this GDS too.
+
 .. figure:: plots/feedback_divider_layout.png
 
    feedback_divider: the string at the top, the tap segments below it, the tap
    tree at the bottom left and the level shifters at the bottom right.
+
+The cell's sign-off, ``signoff run signoff/feedback_divider.toml`` on the
+landed script, matched 93 devices and 9 ports in LVS, gave 713.3 fF of wiring
+capacitance and took 75 CPU-s with its planted fault. Its one row is the
+largest deviation of any trim step from 6.000 mV, with VOUT = VREF /
+(V(VFB)/V(VSNS)) at each of the 16 codes at -20, 27 and 85 C and VSNS and VOUT
+at 1.2 V. It is bounded at 0.3 mV, the bound of the regulator's model_trim_step
+row. The extracted column is from that run, and the schematic column from
+``signoff sim signoff/feedback_divider.toml steps --schematic`` at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - step deviation, extracted
+     - step deviation, schematic
+   * - tt, 3.3 V, 27 C
+     - 0.0072843 mV
+     - 0.0072836 mV
+   * - slow, 1.6 V, -20 C
+     - 0.043918 mV
+     - 0.043921 mV
+   * - fast, 3.3 V, 85 C
+     - 0.070845 mV
+     - 0.070846 mV
+
+The planted fault ``tests/faults/divider_segment_short.patch`` draws XRSP3 at
+3.03 um for 3.33 um in the layout script and the schematic together and
+rebuilds the cell's layout and netlist (``make cell-extracted
+CELL=feedback_divider``, or ``make cell CELL=feedback_divider`` in the cell's
+own sign-off), so the extracted divider that the benches simulate carries the
+slip. LVS still matches, because the kit's LVS does not compare resistor
+bodies. It is the fault of both the cell's trim_step row and the regulator's
+model_trim_step row. Applied by hand to a copy with the layout rebuilt, it read
+0.5214 mV at tt in ``model_steps``, and the cell's sign-off run of the landed
+script catches it. The layout's lessons, among them a Magic crash while writing
+the GDS and a regulation stall at slow caused by coupling between the level
+shifters' tracks, are in ``doc/notes/feedback-divider-layout.md``.
+
+bias_gen
+~~~~~~~~
+
+``bias_gen`` is drawn by ``layout/bias_gen.tcl``. The cell is 105 um by 119.83
+um (12,582 um2). Its 99 transistors are one-finger generator units in four rows
+of ringed groups, wired on Metal2 and Metal3 tracks in the channels between the
+rows and Metal4 spines across them. The unit sources and the unit sinks are
+interdigitated between dummies. The five long resistors are straight rhigh
+segments whose lengths allow for the heads, interleaved in one array, the
+start-up stack is thirty 0.3u/100u pieces in one n-well, and the nine MIM
+capacitors lie over the stack. The signal pins are Metal2 stubs on the bottom
+edge and the rails are Metal1 along the bottom and top edges. Its own sign-off,
+``signoff run signoff/bias_gen.toml``, bounds the unit current after a supply
+ramp at 40 to 250 nA (100.14 nA at tt, 57.21 nA at slow and 205.37 nA at fast,
+extracted). The planted fault
+``tests/faults/injection_switch_wrong_line.patch`` gates XMI2S by OFF in the
+layout script and the schematic together and rebuilds the cell with ``make
+cell-extracted CELL=bias_gen``. The floorplan, the segment lengths and the fix
+that let the regulator's start-up converge on the extracted cell are in
+``doc/notes/bias-gen-layout.md``.
+
+enable
+~~~~~~
+
+``enable`` is drawn by ``layout/enable.tcl``. The cell is 44 um by 32 um (1,408
+um2). Nearly all of it is long channel: the pull-up is one chain of 25
+0.15u/30u pieces, 16 of which XMsw shorts while off, a 0.15u/30u keeper XMcr
+holds XCs's free plate at VIN while on, and the EN pull-down is a chain of
+0.15u/25u pieces, because the kit's DRC refuses a gate that is not a rectangle.
+The pieces are painted as strips of active on shared poly sheets at a pitch of
+0.51 um, and the small devices, the VOUT resistor and the five MIM capacitors
+come from the kit's generators, the capacitors over the devices. XCon (0.36 pF
+from ON to VSS) fills the space above XCoff; its size was chosen among those
+that let the enable benches run through at all six of their points, because
+half of the sizes tried stopped KLU with 'Timestep too small'
+(``doc/notes/off-state-ramp.md``). Its own sign-off, ``signoff run
+signoff/enable.toml``, holds the current with EN high at 3.8 to 28.6 nA against
+50 nA (worst at slow and 3.3 V, extracted). The chains stopped ngspice with
+'Timestep too small' at the switching edges of the enable bench with its 25 us
+steps, so that bench now takes steps of up to 5 us
+(``doc/notes/enable-layout.md``).
+
+current_limit
+~~~~~~~~~~~~~
+
+The cell and its threshold are described in the section Current limit.
+
+.. figure:: plots/current_limit_layout.png
+
+   current_limit: the sense resistor and the resistor between the replicas'
+   lines on the west edge, the transistors under the kick capacitor.
 
 Typical curves
 --------------
