@@ -19,7 +19,7 @@ xea   vin 0 vref vfb v1a vout vbp vbpc vbn vbnc error_amp
 xss   vin 0 v1b v2 vbps vout second_stage
 xpw   vin vout v1b v2 hold on isp imp lift kick power_stage
 xos   vin vout 0 vbp v1b off on overshoot
-xfb   vsns 0 vfb vin vout 0 0 0 0 feedback_divider
+xfb   vsns 0 vfb vin vout 0 0 0 0 pgs feedback_divider
 xcl   vin 0 vout isp imp lift kick on current_limit
 xwire vin 0 vout vfb hold v1a v2 vbp vbpc vbps vbn vbnc vref en on off vsns 0 0 0 0 isp imp lift kick top_wiring
 .include ../cells/top_wiring.spice

@@ -8,7 +8,7 @@ xea   VIN VSS VREF VFB V1 VOUT VBP VBPC VBN VBNC error_amp
 xss   VIN VSS V1 V2 VBPS VOUT second_stage
 xpw   VIN VOUT V1 V2 HOLD ON ISP IMP LIFT KICK power_stage
 xos   VIN VOUT VSS VBP V1 OFF ON overshoot
-xfb   VSNS VSS VFB VIN VOUT TRIM0 TRIM1 TRIM2 TRIM3 feedback_divider
+xfb   VSNS VSS VFB VIN VOUT TRIM0 TRIM1 TRIM2 TRIM3 PGS feedback_divider
 * last, so that its own devices move none of the kit's mismatch draws of the other leaves
 xcl   VIN VSS VOUT ISP IMP LIFT KICK ON current_limit
 xwire VIN VSS VOUT VFB HOLD V1 V2 VBP VBPC VBPS VBN VBNC VREF EN ON OFF VSNS TRIM0 TRIM1 TRIM2 TRIM3 ISP IMP LIFT KICK top_wiring

@@ -55,6 +55,52 @@ proc head {name end} {
     return [expr {$end eq "top" ? $y + $offset : $y - $offset}]
 }
 
+# XRT9's column: XRT9 over XRT9L, their poly 0.4 um apart, PGS on Metal1 and
+# Metal2 across the two heads between them. The pair sits so that its centroid,
+# weighted by resistance, is at y, as the whole piece's was. Returns PGS's height.
+proc sense_column {x y} {
+    set upper 71.38
+    set lower 24.28
+    # each piece's poly runs 0.43 um past its body
+    set pitch [expr {($upper + $lower) / 2.0 + 2 * 0.43 + 0.4}]
+    set share [expr {[resistance $upper] / ([resistance $upper] + [resistance $lower])}]
+    set y_lower [expr {$y - $pitch * $share}]
+    resistor XRT9 $x [expr {$y_lower + $pitch}] $upper
+    resistor XRT9L $x $y_lower $lower
+    set y1 [head XRT9L top]
+    set y2 [head XRT9 bottom]
+    rect metal1 [expr {$x - 0.98}] [expr {$y1 - 0.145}] [expr {$x + 0.98}] [expr {$y2 + 0.145}]
+    rect metal2 [expr {$x - 0.93}] [expr {$y1 - 0.185}] [expr {$x + 0.93}] [expr {$y2 + 0.185}]
+    return [expr {($y1 + $y2) / 2.0}]
+}
+
+# a 2 um rhigh piece as the kit simulates it at tt, heads included
+proc resistance {l} {
+    return [expr {80.0 + 708.3 * $l}]
+}
+
+# centroid of a group of columns, each a list of pieces weighted by resistance
+proc group_centroid {columns} {
+    set sx 0.0
+    set sy 0.0
+    foreach column $columns {
+        set weight 0.0
+        set cx 0.0
+        set cy 0.0
+        foreach name $column {
+            lassign $::piece($name) x y l
+            set r [resistance $l]
+            set weight [expr {$weight + $r}]
+            set cx [expr {$cx + $r * $x}]
+            set cy [expr {$cy + $r * $y}]
+        }
+        set sx [expr {$sx + $cx / $weight}]
+        set sy [expr {$sy + $cy / $weight}]
+    }
+    set n [llength $columns]
+    return [list [expr {$sx / $n}] [expr {$sy / $n}]]
+}
+
 # Metal1 and Metal2 across the heads of two pieces at the same end, and on to x_to if given
 proc bridge {a b end {x_to ""}} {
     set xs [list [lindex $::piece($a) 0] [lindex $::piece($b) 0]]
@@ -222,7 +268,7 @@ proc build {} {
 
     # String: ten pieces above the taps (T) and eight below (B) interleaved in
     # one row at a 3 um pitch, each group symmetric about the row's centre, with
-    # a dummy of the upper length at each end
+    # a dummy of the upper length at each end. XRT9, the first column, is split at PGS.
     set pitch 3.0
     set string_y 94.3
     set upper 95.77
@@ -237,8 +283,13 @@ proc build {} {
         set x [expr {$position * $pitch}]
         if {$group eq "T"} {
             set name XRT[incr t -1]
-            resistor $name $x $string_y $upper
-            lappend tops $name
+            if {$name eq "XRT9"} {
+                set sense_y [sense_column $x $string_y]
+                lappend tops {XRT9 XRT9L}
+            } else {
+                resistor $name $x $string_y $upper
+                lappend tops $name
+            }
         } else {
             set name XRB[incr b -1]
             resistor $name $x $string_y $lower
@@ -251,8 +302,8 @@ proc build {} {
     resistor dummy_right [expr {18 * $pitch}] $string_y $upper
 
     # common centroid of the two groups
-    lassign [centroid $tops] tx ty
-    lassign [centroid $bottoms] bx by
+    lassign [group_centroid $tops] tx ty
+    lassign [group_centroid $bottoms] bx by
     set offset [expr {hypot($tx - $bx, $ty - $by)}]
     puts "string centroids: upper ($tx, $ty), lower ($bx, $by), offset $offset um"
     if {$offset > 0.001} {
@@ -312,8 +363,8 @@ proc build {} {
     bridge [lindex $names 14] [lindex $names 14] top [expr {15 * $tap_pitch}]
     lappend nodes [list [expr {15 * $tap_pitch}] [head [lindex $names 14] top]]
 
-    # string ends to the row: tap_m8 from XRT9, tap_p7 from XRB0
-    vline metal2 0.0 [head XRT9 bottom] [head [lindex $names 0] bottom]
+    # string ends to the row: tap_m8 from XRT9L, tap_p7 from XRB0
+    vline metal2 0.0 [head XRT9L bottom] [head [lindex $names 0] bottom]
     vline metal2 48.0 [head XRB0 bottom] [head [lindex $names 14] top]
 
     # Tap tree: four rows of switches under the taps, each row's gates on a
@@ -404,7 +455,20 @@ proc build {} {
     tap v 5 $ring_right 86.5
     rect metal5 [expr {$ring_right - 0.2}] 86.2 [expr {$cap_x - $cb / 2.0 - 0.13}] 86.8
 
+    # PGS on Metal4, east through the gap between XCT and XCB, then down the east
+    # side to the edge just above VSNS. Below that, its wire would come within
+    # the extraction's 8 um coupling halo of the top level shifter's bit_n.
+    set pgs_y 72.34
+    set pgs_x 92.72
+    set pgs_pin 45.64
+    stack 2 4 0.0 $sense_y
+    rect metal4 -0.2 [expr {$sense_y - 0.2}] 0.2 [expr {$sense_y + 0.2}]
+    vline metal4 0.0 $sense_y $pgs_y 0.1
+    hline metal4 $pgs_y -0.1 [expr {$pgs_x + 0.1}] 0.1
+    vline metal4 $pgs_x $pgs_y [expr {$pgs_pin - 0.14}] 0.1
+
     # ports
+    pin PGS metal4 [expr {$right - 0.5}] [expr {$pgs_pin - 0.14}] $right [expr {$pgs_pin + 0.14}]
     pin VSNS metal2 [expr {$right - 0.5}] 44.36 $right 44.64
     pin VFB metal3 [expr {$vfb_x - 0.14}] $bottom [expr {$vfb_x + 0.14}] [expr {$bottom + 0.5}]
     pin VOUT metal1 [expr {$shift_x + 11.45}] $bottom [expr {$shift_x + 11.75}] [expr {$bottom + 0.5}]

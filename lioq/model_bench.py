@@ -239,7 +239,7 @@ def divider_nominal(temps):
     name = "divider"
     lines = ["* Lioq model bench: feedback divider alone at every code, VSNS and VOUT at 1.2 V",
              f'.include "{header_for(None)}"', f'.include "{setting("NETLIST")}"'] + divider_supplies()
-    lines += ["xfb vsns 0 vfb vin vout trim0 trim1 trim2 trim3 feedback_divider", ".control"]
+    lines += ["xfb vsns 0 vfb vin vout trim0 trim1 trim2 trim3 pgs feedback_divider", ".control"]
     for index, temp in enumerate(temps):
         lines += [f"option temp={temp}"] + sweep_lines(f"t{index}")
     raw = Path(setting("DIR")) / f"{name}_noise.raw"
@@ -277,7 +277,7 @@ def divider_samples(seed, count, temp):
     name = f"divider_seed{seed}"
     lines = [f"* Lioq model bench: {count} feedback dividers, mismatch samples of seed {seed}",
              f'.include "{header_for(seed)}"', f'.include "{setting("NETLIST")}"'] + divider_supplies()
-    lines += [f"xfb{sample} vsns 0 vfb{sample} vin vout trim0 trim1 trim2 trim3 feedback_divider" for sample in range(count)]
+    lines += [f"xfb{sample} vsns 0 vfb{sample} vin vout trim0 trim1 trim2 trim3 pgs{sample} feedback_divider" for sample in range(count)]
     raw = Path(setting("DIR")) / f"{name}.raw"
     # the whole plot in one raw file, because a print of every tap took longer than the run
     lines += [".control", "option reltol=1e-7", f"option temp={temp}", "op", "set filetype=ascii", f"write {raw.name}",

@@ -11,7 +11,7 @@ bt0 trim0 0 v = 1.2*(floor(v(word)/1 + 1e-3) - 2*floor(v(word)/2 + 1e-3))
 bt1 trim1 0 v = 1.2*(floor(v(word)/2 + 1e-3) - 2*floor(v(word)/4 + 1e-3))
 bt2 trim2 0 v = 1.2*(floor(v(word)/4 + 1e-3) - 2*floor(v(word)/8 + 1e-3))
 bt3 trim3 0 v = 1.2*(floor(v(word)/8 + 1e-3) - 2*floor(v(word)/16 + 1e-3))
-xdut vout 0 vfb vin vout trim0 trim1 trim2 trim3 feedback_divider
+xdut vout 0 vfb vin vout trim0 trim1 trim2 trim3 pgs feedback_divider
 
 * corner parameters, read into the control block
 vpar_ref par_ref 0 {vref}
