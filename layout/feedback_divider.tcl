@@ -455,20 +455,14 @@ proc build {} {
     tap v 5 $ring_right 86.5
     rect metal5 [expr {$ring_right - 0.2}] 86.2 [expr {$cap_x - $cb / 2.0 - 0.13}] 86.8
 
-    # PGS on Metal4, east through the gap between XCT and XCB, then down the east
-    # side to the edge just above VSNS. Below that, its wire would come within
-    # the extraction's 8 um coupling halo of the top level shifter's bit_n.
-    set pgs_y 72.34
-    set pgs_x 92.72
-    set pgs_pin 45.64
+    # PGS on Metal4, west from XRT9's column over the dummy and the ring to the west
+    # edge, where power_good sits beside the cell in the macro, clear of every tap
     stack 2 4 0.0 $sense_y
     rect metal4 -0.2 [expr {$sense_y - 0.2}] 0.2 [expr {$sense_y + 0.2}]
-    vline metal4 0.0 $sense_y $pgs_y 0.1
-    hline metal4 $pgs_y -0.1 [expr {$pgs_x + 0.1}] 0.1
-    vline metal4 $pgs_x $pgs_y [expr {$pgs_pin - 0.14}] 0.1
+    hline metal4 $sense_y -6.5 0.0 0.1
 
     # ports
-    pin PGS metal4 [expr {$right - 0.5}] [expr {$pgs_pin - 0.14}] $right [expr {$pgs_pin + 0.14}]
+    pin PGS metal4 -6.5 [expr {$sense_y - 0.14}] -6.0 [expr {$sense_y + 0.14}]
     pin VSNS metal2 [expr {$right - 0.5}] 44.36 $right 44.64
     pin VFB metal3 [expr {$vfb_x - 0.14}] $bottom [expr {$vfb_x + 0.14}] [expr {$bottom + 0.5}]
     pin VOUT metal1 [expr {$shift_x + 11.45}] $bottom [expr {$shift_x + 11.75}] [expr {$bottom + 0.5}]

@@ -38,7 +38,7 @@ Cgate VFB 0 20f
 * Probe for the impedance of VFB
 Iprobe 0 VFB dc 0 ac 0
 
-X1 VSNS 0 VFB VIN VOUT TRIM0 TRIM1 TRIM2 TRIM3 feedback_divider
+X1 VSNS 0 VFB VIN VOUT TRIM0 TRIM1 TRIM2 TRIM3 PGS feedback_divider
 
 .option gear reltol=1e-5
 .control

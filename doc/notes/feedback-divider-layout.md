@@ -1,13 +1,13 @@
 # Feedback divider layout: matching, steps and the fights on the way
 
-The cell is drawn by `layout/feedback_divider.tcl` from the kit's generators. The 1.2 Mohm string fills the upper part of the cell as one row of twenty rhigh columns, 2 um wide, at a 3 um pitch. One column, XRT9, is split in two pieces for the power-good sense point PGS, which leaves on Metal4 at the east edge. The fifteen tap segments lie in order in a straight row below it, and under them the tap tree steps down in four rows of switches to VFB, which leaves on the bottom edge. The four level shifters sit to the right of the tree, one beside each row of switches, each with its preset capacitor, and the two speed-up capacitors sit to the right of the string.
+The cell is drawn by `layout/feedback_divider.tcl` from the kit's generators. The 1.2 Mohm string fills the upper part of the cell as one row of twenty rhigh columns, 2 um wide, at a 3 um pitch. One column, XRT9, is split in two pieces for the power-good sense point PGS, which leaves on Metal4 at the west edge. The fifteen tap segments lie in order in a straight row below it, and under them the tap tree steps down in four rows of switches to VFB, which leaves on the bottom edge. The four level shifters sit to the right of the tree, one beside each row of switches, each with its preset capacitor, and the two speed-up capacitors sit to the right of the string.
 
-The cell is 99.5 um by 150.06 um, 14,931 um2, the same outline as before the split. In `signoff run signoff/feedback_divider.toml` on the script with the split, LVS matched 94 devices and 10 ports, and the extraction gave 721.6 fF of wiring capacitance (713.3 fF before the split). The last of two such runs took 30 CPU-s, the planted fault included.
+The cell is 99.5 um by 150.06 um, 14,931 um2, the same outline as before the split. In `signoff run signoff/feedback_divider.toml` on the script with the split, LVS matched 94 devices and 10 ports, and the extraction gave 713.9 fF of wiring capacitance (713.3 fF before the split).
 
 | port | layer | edge |
 |---|---|---|
 | VSNS | Metal2 | right |
-| PGS | Metal4 | right, (92.5, 45.5) to (93.0, 45.78) um |
+| PGS | Metal4 | left, (-6.5, 70.33) to (-6.0, 70.61) um |
 | VFB | Metal3 | bottom |
 | VIN | TopMetal1 | bottom |
 | VOUT | Metal1 | bottom |
@@ -20,17 +20,15 @@ The ten columns above the taps (95.77 um) and the eight below (85.14 um) share o
 ## Power-good sense point
 PGS sits inside XRT9, at 0.44843 of VSNS, so it reaches VREF = 0.5 V at 1.115 V of VSNS. XRT9 is the first column of the row (x = 0), and it is drawn as two generator pieces, XRT9 (71.38 um, top9 at its top head) over XRT9L (24.28 um, tap_m8 at its bottom head), with 0.4 um between their poly. A Metal1 and Metal2 strap joins the two inner heads, and PGS is that strap, at (0, 70.47) um. The second pair of heads is worth 0.113 um of body, which the two lengths give up, so at tt the string's total and every tap fraction stay as they were (the other corners are in the trim-step section). The pair is placed so that its resistance-weighted centre stays at 94.3 um, so the column reaches 0.27 um higher and 0.88 um lower than the single piece did, and the outline does not grow.
 
-From the strap, vias go up to Metal4. The wire (0.2 um wide) rises to y = 72.34 um, runs east over the string and through the 3 um gap between the bottom plates of XCT and XCB, turns down at x = 92.72 um and ends in the pin just above VSNS on the east edge. It keeps clear of the tap row, the tree and VFB, and its one crossing of a tap's wire is under the TopMetal1 strap of tap_0 in that gap (see below). The pin is not lower on that edge because the wire would then come within the extraction's 8 um coupling halo of the top level shifter's preset capacitor, which is bit0_n. In a first placement at y = 38.6 um with a 0.28 um wire, PGS coupled 3 aF to bit0_n and 3 aF to TRIM0. The south edge is out of reach, because the further 51 um of Metal4 down the east side would add about 3.7 fF at the 74 aF/um that the route shows, so PGS would hold about 12.7 fF (an estimate, not an extraction).
+From the strap, vias go up to Metal4, and a 0.2 um wire runs 6.5 um west over the dummy and the VSS ring to the pin on the west edge. In the macro, power_good sits in the channel beside that edge, so the sense point needs no route across the cell. The wire keeps clear of the tap row, the tree, VFB and every tap's strap.
 
 | PGS's capacitance to | extracted cell |
 |---|---|
-| VSS | 6.619 fF |
-| the bodies of the string's rhigh pieces (floating nodes in the netlist) | 1.980 fF |
-| VSNS | 0.297 fF |
-| tap_0 | 0.111 fF |
-| total | 9.007 fF |
+| VSS | 0.760 fF |
+| the bodies of the string's rhigh pieces (floating nodes in the netlist) | 0.521 fF |
+| total | 1.281 fF |
 
-The figures are the sum of every capacitor on PGS in `build/extracted/feedback_divider.spice`, written by `make cell-extracted CELL=feedback_divider`, coupling included. The bound is 10 fF. The coupling to tap_0 comes from the TopMetal1 strap that joins the top plates of XCT and XCB across the gap. Any route from the string to the east edge must cross it, because the strap joins two plates that lie on either side of PGS's path. The same route at 0.28 um of width read 9.61 fF with the pin at y = 38.6 um, and 9.44 fF at 0.2 um.
+The figures are the sum of every capacitor on PGS in `build/extracted/feedback_divider.spice`, written by `make cell-extracted CELL=feedback_divider`, coupling included. The bound is 10 fF, and the macro's wire to power_good comes on top (counted by `layout/top_wiring.py`). A first route took PGS east over the string, through the gap between the bottom plates of XCT and XCB and down to a pin above VSNS on the east edge. It read 9.007 fF (6.619 fF to VSS, 1.980 fF to the string's bodies, 0.297 fF to VSNS and 0.111 fF to tap_0, where it passed under the TopMetal1 strap that joins the two capacitors' top plates), and a pin lower on that edge would have come within the extraction's 8 um coupling halo of the top level shifter's bit0_n.
 
 The row has a dummy piece of the upper length at each end, with both of its heads strapped to the VSS ring around the string. LVS drops a shorted dummy, and the extracted netlist simulates each dummy as a resistor from VSS to VSS.
 
@@ -47,11 +45,11 @@ The row `trim_step` of `signoff/feedback_divider.toml` runs `benches/blocks/feed
 
 | corner | extracted layout | schematic | extracted layout before the split |
 |---|---|---|---|
-| tt | 0.0072733 mV | 0.0072739 mV | 0.0072843 mV |
-| slow | 0.043980 mV | 0.043981 mV | 0.043918 mV |
+| tt | 0.0072731 mV | 0.0072739 mV | 0.0072843 mV |
+| slow | 0.043982 mV | 0.043981 mV | 0.043918 mV |
 | fast | 0.070991 mV | 0.070992 mV | 0.070845 mV |
 
-The layout column comes from `signoff run signoff/feedback_divider.toml` on the script with the split, and the schematic column from `signoff sim signoff/feedback_divider.toml steps --schematic` at each corner. The last column is the clean-clone run of commit 1274214, before the split. The steps move by at most 0.15 uV. At tt the two pieces add up to the single piece within 2.1 ohm, but the kit's heads do not follow the sheet corners as the bodies do. In an operating point of the lone resistors at 27 C (ngspice by hand), the pair reads 17.4 ohm less than one 95.77 um piece at wcs and 21.6 ohm more at bcs. That is 1.2e-5 and 2.4e-5 of the string, so every tap fraction moves by that much, VOUT by about -14 uV at slow and +29 uV at fast (estimated from the resistances), and the steps by 6 mV times the same fraction. The model bench's steps with the split cell drawn (`signoff sim signoff/lioq.toml model_steps --corner tt`) read 0.0072718 mV, against 0.0072859 mV in the clean-clone run. The bound is 0.3 mV.
+The layout column comes from `signoff run signoff/feedback_divider.toml` on the script with the split and PGS at the west edge, and the schematic column from `signoff sim signoff/feedback_divider.toml steps --schematic` at each corner. The last column is the clean-clone run of commit 1274214, before the split. The steps move by at most 0.15 uV. At tt the two pieces add up to the single piece within 2.1 ohm, but the kit's heads do not follow the sheet corners as the bodies do. In an operating point of the lone resistors at 27 C (ngspice by hand), the pair reads 17.4 ohm less than one 95.77 um piece at wcs and 21.6 ohm more at bcs. That is 1.2e-5 and 2.4e-5 of the string, so every tap fraction moves by that much, VOUT by about -14 uV at slow and +29 uV at fast (estimated from the resistances), and the steps by 6 mV times the same fraction. The model bench's steps with the split cell drawn (`signoff sim signoff/lioq.toml model_steps --corner tt`) read 0.0072718 mV, against 0.0072859 mV in the clean-clone run. The bound is 0.3 mV.
 
 The planted fault `tests/faults/divider_segment_short.patch` draws XRSP3 at 3.03 um in the script and the schematic alike. Applied by hand to a copy, with the layout rebuilt, it read 0.5214 mV at tt in `model_steps` (on the first drawn version and again on the landed script) and in `trim_step` (on the first drawn version). The sign-off run of the script with the split runs the same patch as its fault and catches it at 0.459 to 0.559 mV over the three corners.
 
