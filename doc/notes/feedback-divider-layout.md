@@ -54,7 +54,7 @@ The layout column comes from `signoff run signoff/feedback_divider.toml` on the 
 The planted fault `tests/faults/divider_segment_short.patch` draws XRSP3 at 3.03 um in the script and the schematic alike. Applied by hand to a copy, with the layout rebuilt, it read 0.5214 mV at tt in `model_steps` (on the first drawn version and again on the landed script) and in `trim_step` (on the first drawn version). The sign-off run of the script with the split runs the same patch as its fault and catches it at 0.459 to 0.559 mV over the three corners.
 
 ## Model and regulation after the split
-The regulator's model bench simulates the divider among the other leaves, and the regulation bench runs the whole regulator. Both were run once at tt on the extracted cells with the split (`signoff sim signoff/lioq.toml model --corner tt` and `signoff sim signoff/lioq.toml regulation --corner tt`) and are compared here with the clean-clone run of commit 1274214.
+The regulator's model bench simulates the divider among the other leaves, and the regulation bench runs the whole regulator. Both were run once at tt on the extracted cells with the split, while PGS still took the route to the east edge (`signoff sim signoff/lioq.toml model --corner tt` and `signoff sim signoff/lioq.toml regulation --corner tt`) and are compared here with the clean-clone run of commit 1274214.
 
 | figure at tt | with the split | clean clone |
 |---|---|---|
