@@ -1,5 +1,5 @@
 * Trimmed feedback divider with 16 graded taps, a tap tree and level shifters
-.subckt feedback_divider VSNS VSS VFB VIN VOUT TRIM0 TRIM1 TRIM2 TRIM3
+.subckt feedback_divider VSNS VSS VFB VIN VOUT TRIM0 TRIM1 TRIM2 TRIM3 PGS
 
 * String above the taps
 * The string is 1.2 Mohm in about 3,400 um2 of rhigh, 2 um wide, for 0.3 % of ratio mismatch
@@ -14,7 +14,8 @@ XRT5 top5 top6 VSS rhigh w=2u l=95.77u
 XRT6 top6 top7 VSS rhigh w=2u l=95.77u
 XRT7 top7 top8 VSS rhigh w=2u l=95.77u
 XRT8 top8 top9 VSS rhigh w=2u l=95.77u
-XRT9 top9 tap_m8 VSS rhigh w=2u l=95.77u
+XRT9 top9 PGS VSS rhigh w=2u l=71.38u
+XRT9L PGS tap_m8 VSS rhigh w=2u l=24.28u
 
 * Tap segments
 * Graded for equal output steps of 0.5 %, so a segment shrinks as the code rises.
