@@ -42,7 +42,12 @@ XMbo   b    cmd_n VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 XMbd   b    d    VSS  VSS sg13_hv_nmos w=0.5u l=0.5u
 XMc1   b    a    VSS  VSS sg13_hv_nmos w=1u l=1u
 XMc2   c    b    a    VSS sg13_hv_nmos w=9u l=1u
-XR     a    VSS  VSS  rhigh w=0.5u l=100u              $ 325 kohm at tt
+* 325 kohm at tt in four segments, each 24.93 um long so that their four sets of
+* heads add up to those of a single 100 um resistor
+XR1    a    r1   VSS  rhigh w=0.5u l=24.93u
+XR2    r1   r2   VSS  rhigh w=0.5u l=24.93u
+XR3    r2   r3   VSS  rhigh w=0.5u l=24.93u
+XR4    r3   VSS  VSS  rhigh w=0.5u l=24.93u
 XMcp   c    c    VIN  VIN sg13_hv_pmos w=9u l=1u
 XMco   m    c    VIN  VIN sg13_hv_pmos w=1u l=1u      $ 1:9
 XMni   m    m    VSS  VSS sg13_hv_nmos w=3.75u l=2u
