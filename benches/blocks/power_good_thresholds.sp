@@ -2,8 +2,8 @@ Lioq power_good: rising and falling thresholds of PG in VOUT, on the divider's s
 .param vdd=3.3 vref=0.5 iunit=100.1n
 
 * VBP comes from a unit PMOS diode on the corner's unit current, as bias_gen's
-* lines would give it. One source is VSNS, the divider's low side and the cell's
-* VOUT alike. The divider sits at code 0, PG carries 1 pF.
+* lines would give it, with XCPB's 0.15 pF to VIN. One source is VSNS, the
+* divider's low side and the cell's VOUT alike. The divider sits at code 0.
 vsup vin 0 {vdd}
 iunit vbp 0 {iunit}
 xunit vbp vbp vin vin sg13_hv_pmos w=1u l=4u ng=1
@@ -14,17 +14,34 @@ voff off 0 0
 xdiv vout 0 vfb vin vout 0 0 0 0 pgs feedback_divider
 xdut vin 0 vout pgs vref vbp hold off pg power_good
 cload pg 0 1p
+vout vout 0 1.0
 
-* VOUT rises through 1.07 to 1.17 V and falls through 1.15 to 1.00 V at 0.2 mV/us,
-* with quick steps between. PG lags the comparator by the filter on the way down
-* (at most 7.5 us, so 1.5 mV) and by its own slew on the way up.
-vout vout 0 pwl(0 1.07 10u 1.07 510u 1.17 520u 1.2 540u 1.2 550u 1.15 1300u 1.0)
-
+* The thresholds are read in DC, with no sweep rate behind them. A transient at
+* 0.2 mV/us read both 4 to 5 mV late, because the comparator and the filter lag
+* PGS by about 20 us near the threshold. Each sweep starts where only one state
+* exists, PG low at 1.0 V and PG high at 1.2 V, and follows its branch of the
+* hysteresis in 0.5 mV steps until PG crosses half of VOUT.
 .control
-tran 1u 1300u
-meas tran rise_v find v(vout) when v(pg)=v(vout)/2 rise=1
-meas tran fall_v find v(vout) when v(pg)=v(vout)/2 fall=1
-let hysteresis_mv = 1e3*(rise_v - fall_v)
-print rise_v fall_v hysteresis_mv
+* Plain Newton needs more than the default 100 iterations for some samples' first
+* point, and the fallback that follows leaves PG's latch in either state.
+option itl1=500
+dc vout 1.0 1.17 0.0005
+let half = v(pg) - v(vout)/2
+let low_start = v(pg)[0]
+set low_start = "$&low_start"
+meas dc rise_at when half=0 rise=1
+set rise_at = "$&rise_at"
+dc vout 1.2 1.0 -0.0005
+let half = v(pg) - v(vout)/2
+let high_start = v(pg)[0]
+meas dc fall_at when half=0 fall=1
+if ($low_start lt 0.1) and (high_start gt 1.1)
+  let rise_v = $rise_at
+  let fall_v = fall_at
+  let hysteresis_mv = 1e3*(rise_v - fall_v)
+  print rise_v fall_v hysteresis_mv
+else
+  echo "PG did not start low at 1.0 V ($low_start V) and high at 1.2 V ($&high_start V)"
+end
 .endc
 .end
