@@ -2,22 +2,22 @@
 .subckt power_good VIN VSS VOUT PGS VREF VBP HOLD OFF PG
 
 * comparator, good while PGS is above VREF
-XMt    tail VBP  VIN  VIN sg13_hv_pmos w=0.5u l=6u   $ a third of a unit, 32 nA at tt
-XMa    na   PGS  tail VIN sg13_hv_pmos w=3u l=4u     $ 12 um2 a side for the threshold's spread
+XMt    tail VBP  VIN  VIN sg13_hv_pmos w=0.5u l=6u   $ a third of a unit, 37 nA at tt
+XMa    na   PGS  tail VIN sg13_hv_pmos w=3u l=4u     $ 12 um2 a side, 3.5 mV of PGS in sigma with the mirror
 XMb    out1 VREF tail VIN sg13_hv_pmos w=3u l=4u
-XMna   na   na   VSS  VSS sg13_hv_nmos w=4u l=4u
+XMna   na   na   VSS  VSS sg13_hv_nmos w=4u l=4u     $ 16 um2 a side for the NMOS's larger spread
 XMnb   out1 na   VSS  VSS sg13_hv_nmos w=4u l=4u
 
-* hysteresis in the good state
-XMnh   na   na   nh   VSS sg13_hv_nmos w=2u l=4u     $ half of the diode again, n Vt ln 1.5 lower on the way down
+* hysteresis, only while PG is released, so the rising threshold stays at PGS = VREF
+XMnh   na   na   nh   VSS sg13_hv_nmos w=2u l=4u     $ half the diode again, n Vt ln 1.5 down on the way out
 XMhs   nh   cmd  VSS  VSS sg13_hv_nmos w=1u l=1u
 
 * second stage and filter
 XMs    out2 out1 VSS  VSS sg13_hv_nmos w=1u l=1u
-XMsp   out2 VBP  VIN  VIN sg13_hv_pmos w=0.3u l=6u   $ 20 nA at tt charges XCf after PGS falls
-XCf    out2 VSS  cap_cmim w=10u l=10u                $ 150 fF
+XMsp   out2 VBP  VIN  VIN sg13_hv_pmos w=0.3u l=6u   $ 27 nA at tt into XCf once PGS falls
+XCf    out2 VSS  cap_cmim w=10u l=10u                $ 150 fF, 3.8 to 7.3 us of filter with the gate's threshold
 
-* gating, cmd high lets PG rise
+* gating, cmd high releases PG
 XMhi_p hold_n HOLD VIN VIN sg13_hv_pmos w=0.5u l=0.5u
 XMhi_n hold_n HOLD VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 XMg1   ng1  hold_n VIN VIN sg13_hv_pmos w=0.5u l=0.5u
@@ -30,30 +30,38 @@ XMci_p cmd_n cmd VIN VIN sg13_hv_pmos w=0.5u l=0.5u
 XMci_n cmd_n cmd VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 
 * driver
-XMpu   PG   g    VOUT VOUT sg13_hv_pmos w=1u l=0.5u   $ 20 kohm at tt fully on
+* XMpu rises at the slew that the sink on g sets through XCm, whatever the load, and
+* ends fully on. cmd_n and cmd come at VIN levels, above VOUT, so they turn XMgu off.
+XMpu   PG   g    VOUT VOUT sg13_hv_pmos w=1u l=0.5u   $ 20 kohm at tt fully on, 24 kohm at slow
 XMpd   PG   cmd_n VSS VSS  sg13_hv_nmos w=1u l=0.5u
 XMgu   g    cmd  VOUT VOUT sg13_hv_pmos w=1u l=0.5u
-XCm    g    PG   cap_cmim w=11.5u l=11.5u             $ 0.2 pF, sets the slew with the sink on g
+XCm    g    PG   cap_cmim w=11.5u l=11.5u             $ 0.2 pF
 
-* slew current, an NMOS threshold across rhigh, only while PG rises
-XMib   nib  VBP  VIN  VIN sg13_hv_pmos w=0.3u l=8u   $ 15 nA at tt
+* slew current
+* XMc1's threshold stands across XR, so the current rises with VGS and falls with XR,
+* both higher at slow, and the rise time spreads 1.8:1 over the corners. XMib feeds
+* XMc1 only while cmd is high, and XMbd stops the whole branch at the end of the rise.
+XMib   nib  VBP  VIN  VIN sg13_hv_pmos w=0.3u l=8u   $ 20 nA at tt, so XMc1 sits near its threshold
 XMibs  b    cmd_n nib VIN sg13_hv_pmos w=0.5u l=0.5u
 XMbo   b    cmd_n VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 XMbd   b    d    VSS  VSS sg13_hv_nmos w=0.5u l=0.5u
 XMc1   b    a    VSS  VSS sg13_hv_nmos w=1u l=1u
-XMc2   c    b    a    VSS sg13_hv_nmos w=9u l=1u
+XMc2   c    b    a    VSS sg13_hv_nmos w=9u l=1u      $ wide, so b stays 0.14 V under VIN at slow
 * 325 kohm at tt in four segments, each 24.93 um long so that their four sets of
 * heads add up to those of a single 100 um resistor
 XR1    a    r1   VSS  rhigh w=0.5u l=24.93u
 XR2    r1   r2   VSS  rhigh w=0.5u l=24.93u
 XR3    r2   r3   VSS  rhigh w=0.5u l=24.93u
 XR4    r3   VSS  VSS  rhigh w=0.5u l=24.93u
-XMcp   c    c    VIN  VIN sg13_hv_pmos w=9u l=1u
+XMcp   c    c    VIN  VIN sg13_hv_pmos w=9u l=1u      $ 1.6 uA at tt through XR while PG rises
 XMco   m    c    VIN  VIN sg13_hv_pmos w=1u l=1u      $ 1:9
 XMni   m    m    VSS  VSS sg13_hv_nmos w=3.75u l=2u
-XMno   g    m    VSS  VSS sg13_hv_nmos w=0.5u l=2u    $ 1:7.5
+XMno   g    m    VSS  VSS sg13_hv_nmos w=0.5u l=2u    $ 1:7.5, 24 nA at tt on g
 
 * end of the rise
+* XMr copies XMpu at a twentieth. Through the slew XMpu carries 1.2 pF times the slew
+* rate, six times the sink's current, so XMr stays under XMnd's copy of the sink. Once PG
+* is up, g falls, XMr takes d high, and d holds g at VSS and stops the slew current.
 XMr    d    g    VOUT VOUT sg13_hv_pmos w=0.3u l=3u   $ 1:20 of XMpu
 XMnd   d    m    VSS  VSS sg13_hv_nmos w=0.5u l=2u
 XMdr   d    cmd_n VSS VSS  sg13_hv_nmos w=0.5u l=0.5u
