@@ -15,7 +15,7 @@ XMhs   nh   cmd  VSS  VSS sg13_hv_nmos w=1u l=1u
 * second stage and filter
 XMs    out2 out1 VSS  VSS sg13_hv_nmos w=1u l=1u
 XMsp   out2 VBP  VIN  VIN sg13_hv_pmos w=0.3u l=6u   $ 27 nA at tt into XCf once PGS falls
-XCf    out2 VSS  cap_cmim w=10u l=10u                $ 150 fF, 3.8 to 7.3 us of filter with the gate's threshold
+XCf    out2 VSS  cap_cmim w=10u l=10u                $ 150 fF, 3.5 to 6.4 us of filter to the gate's threshold
 
 * gating, cmd high releases PG
 XMhi_p hold_n HOLD VIN VIN sg13_hv_pmos w=0.5u l=0.5u

@@ -382,9 +382,10 @@ proc build {} {
     set cf_side 10.0
 
     place_rows
-    # the capacitor column east of the rows, over their ends
-    set cap_x [expr {$::row_end - 9.0}]
-    set ::width [expr {$cap_x + $cm_side + 1.2}]
+    # The capacitor column stands over the rows' east ends, its plates on the east edge,
+    # which lies 0.85 um beyond the last ring's centre line to take in its n-well.
+    set ::width [expr {$::row_end + 0.85}]
+    set cap_x [expr {$::width - $cm_side - 1.2}]
 
     # fixed spines: the west pins, then the capacitors' nets, each top plate's net
     # 1.7 um west of its plate and PG under XCm
@@ -406,7 +407,8 @@ proc build {} {
     set ::attachments [dict create]
 
     # transistor rows
-    set y [expr {0.4 + [row_half 0]}]
+    # the lowest ring's thick-oxide marker reaches 0.44 um below its centre line
+    set y [expr {0.5 + [row_half 0]}]
     for {set r 0} {$r < $::row_count} {incr r} {
         lassign [pack $r] tracks ntracks
         if {$r > 0} {

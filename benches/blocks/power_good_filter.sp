@@ -12,12 +12,12 @@ xdiv vout 0 vfb vin vout 0 0 0 0 pgs feedback_divider
 xdut vin 0 vout pgs vref vbp hold off pg power_good
 cload pg 0 1p
 
-* VOUT comes up to 1.2 V, so PG rises, and then takes one of two courses. In the
-* first run it falls at 0.2 mV/us through the falling threshold, which is read on
-* PG. In the second it dips to dip_v for dip_us (flat, between 0.1 us edges) at
-* 60 us, and at 100 us it steps to step_mv under the threshold just read and stays.
-vramp ramp 0 pwl(0 1.05 10u 1.05 20u 1.2 60u 1.2 70u 1.14 770u 1.0)
-vdip dip 0 pwl(0 1.05 10u 1.05 20u 1.2 60u 1.2 60.1u 1.2 60.2u {dip_v} {60.2u + dip_us*1u} {dip_v} {60.3u + dip_us*1u} 1.2)
+* The falling threshold is read first, in a DC sweep down from 1.2 V as in the
+* thresholds bench. Then VOUT comes up from 1.0 V to 1.2 V, so PG rises, dips to
+* dip_v for dip_us (flat, between 0.1 us edges) at 60 us, and at 100 us steps to
+* step_mv under the threshold just read and stays there.
+vramp ramp 0 1.2
+vdip dip 0 pwl(0 1.0 10u 1.0 20u 1.2 60u 1.2 60.1u 1.2 60.2u {dip_v} {60.2u + dip_us*1u} {dip_v} {60.3u + dip_us*1u} 1.2)
 vsel sel 0 pwl(0 0 100u 0 100.01u 1)
 vlevel level 0 1.0
 vmode mode 0 1
@@ -25,6 +25,7 @@ bout vout 0 v = v(mode)*v(ramp) + (1 - v(mode))*(v(dip) + v(sel)*(v(level) - v(d
 vpar_dip par_dip 0 {dip_us}
 vpar_step par_step 0 {step_mv}
 vpar_level par_level 0 {dip_v}
+.option rshunt=1e12 itl1=500
 
 .control
 op
@@ -35,11 +36,12 @@ set step_depth = "$&step_depth"
 let dip_level = v(par_level)
 set dip_level = "$&dip_level"
 
-tran 0.5u 770u
-meas tran fall_v find v(vout) when v(pg)=v(vout)/2 fall=1
+dc vramp 1.2 1.0 -0.0005
+let half = v(pg) - v(vout)/2
+meas dc fall_v when half=0 fall=1
 set fall_v = "$&fall_v"
 
-* second run, the dip and the step
+* the dip and the step
 alter vmode dc = 0
 let level = $fall_v - 1e-3*$step_depth
 alter vlevel dc = level

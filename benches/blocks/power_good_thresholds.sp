@@ -14,18 +14,22 @@ voff off 0 0
 xdiv vout 0 vfb vin vout 0 0 0 0 pgs feedback_divider
 xdut vin 0 vout pgs vref vbp hold off pg power_good
 cload pg 0 1p
-vout vout 0 1.0
+vout vout 0 0.9
+
+* From 1.0 V with the default 100 iterations and no shunt, the first point of some
+* samples failed every stepping method and ended in ngspice's transient fallback, which
+* can leave PG's latch in either state; these changes each removed some of those cases,
+* and together none was left in 60 runs. 1 Tohm on each node adds a few pA against the
+* cell's nanoamperes.
+.option rshunt=1e12 itl1=500
 
 * The thresholds are read in DC, with no sweep rate behind them. A transient at
 * 0.2 mV/us read both 4 to 5 mV late, because the comparator and the filter lag
 * PGS by about 20 us near the threshold. Each sweep starts where only one state
-* exists, PG low at 1.0 V and PG high at 1.2 V, and follows its branch of the
+* exists, PG low at 0.9 V and PG high at 1.2 V, and follows its branch of the
 * hysteresis in 0.5 mV steps until PG crosses half of VOUT.
 .control
-* Plain Newton needs more than the default 100 iterations for some samples' first
-* point, and the fallback that follows leaves PG's latch in either state.
-option itl1=500
-dc vout 1.0 1.17 0.0005
+dc vout 0.9 1.17 0.0005
 let half = v(pg) - v(vout)/2
 let low_start = v(pg)[0]
 set low_start = "$&low_start"
@@ -41,7 +45,7 @@ if ($low_start lt 0.1) and (high_start gt 1.1)
   let hysteresis_mv = 1e3*(rise_v - fall_v)
   print rise_v fall_v hysteresis_mv
 else
-  echo "PG did not start low at 1.0 V ($low_start V) and high at 1.2 V ($&high_start V)"
+  echo "PG did not start low at 0.9 V ($low_start V) and high at 1.2 V ($&high_start V)"
 end
 .endc
 .end
