@@ -1,0 +1,69 @@
+* power_good: PGS against VREF with hysteresis, a filter on the falling edge, and a slew-limited PG driver
+.subckt power_good VIN VSS VOUT PGS VREF VBP HOLD OFF PG
+
+* comparator, good while PGS is above VREF
+XMt    tail VBP  VIN  VIN sg13_hv_pmos w=0.5u l=6u   $ a third of a unit, 37 nA at tt
+XMa    na   PGS  tail VIN sg13_hv_pmos w=3u l=4u     $ 12 um2 a side, 3.5 mV of PGS in sigma with the mirror
+XMb    out1 VREF tail VIN sg13_hv_pmos w=3u l=4u
+XMna   na   na   VSS  VSS sg13_hv_nmos w=4u l=4u     $ 16 um2 a side for the NMOS's larger spread
+XMnb   out1 na   VSS  VSS sg13_hv_nmos w=4u l=4u
+
+* hysteresis, only while PG is released, so the rising threshold stays at PGS = VREF
+XMnh   na   na   nh   VSS sg13_hv_nmos w=2u l=4u     $ half the diode again, n Vt ln 1.5 down on the way out
+XMhs   nh   cmd  VSS  VSS sg13_hv_nmos w=1u l=1u
+
+* second stage and filter
+XMs    out2 out1 VSS  VSS sg13_hv_nmos w=1u l=1u
+XMsp   out2 VBP  VIN  VIN sg13_hv_pmos w=0.3u l=6u   $ 27 nA at tt into XCf once PGS falls
+XCf    out2 VSS  cap_cmim w=10u l=10u                $ 150 fF, 3.5 to 6.4 us of filter to the gate's threshold
+
+* gating, cmd high releases PG
+XMhi_p hold_n HOLD VIN VIN sg13_hv_pmos w=0.5u l=0.5u
+XMhi_n hold_n HOLD VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+XMg1   ng1  hold_n VIN VIN sg13_hv_pmos w=0.5u l=0.5u
+XMg2   ng2  out2   ng1 VIN sg13_hv_pmos w=0.5u l=0.5u
+XMg3   cmd  OFF    ng2 VIN sg13_hv_pmos w=0.5u l=0.5u
+XMgn1  cmd  out2   VSS VSS  sg13_hv_nmos w=0.5u l=0.5u
+XMgn2  cmd  hold_n VSS VSS  sg13_hv_nmos w=0.5u l=0.5u
+XMgn3  cmd  OFF    VSS VSS  sg13_hv_nmos w=0.5u l=0.5u
+XMci_p cmd_n cmd VIN VIN sg13_hv_pmos w=0.5u l=0.5u
+XMci_n cmd_n cmd VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+
+* driver
+* XMpu rises at the slew that the sink on g sets through XCm, whatever the load, and
+* ends fully on. cmd_n and cmd come at VIN levels, above VOUT, so they turn XMgu off.
+XMpu   PG   g    VOUT VOUT sg13_hv_pmos w=1u l=0.5u   $ 20 kohm at tt fully on, 24 kohm at slow
+XMpd   PG   cmd_n VSS VSS  sg13_hv_nmos w=1u l=0.5u
+XMgu   g    cmd  VOUT VOUT sg13_hv_pmos w=1u l=0.5u
+XCm    g    PG   cap_cmim w=11.5u l=11.5u             $ 0.2 pF
+
+* slew current
+* XMc1's threshold stands across XR, so the current rises with VGS and falls with XR,
+* both higher at slow, and the rise time spreads 1.8:1 over the corners. XMib feeds
+* XMc1 only while cmd is high, and XMbd stops the whole branch at the end of the rise.
+XMib   nib  VBP  VIN  VIN sg13_hv_pmos w=0.3u l=8u   $ 20 nA at tt, so XMc1 sits near its threshold
+XMibs  b    cmd_n nib VIN sg13_hv_pmos w=0.5u l=0.5u
+XMbo   b    cmd_n VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+XMbd   b    d    VSS  VSS sg13_hv_nmos w=0.5u l=0.5u
+XMc1   b    a    VSS  VSS sg13_hv_nmos w=1u l=1u
+XMc2   c    b    a    VSS sg13_hv_nmos w=9u l=1u      $ wide, so b stays 0.14 V under VIN at slow
+* 325 kohm at tt in four segments, each 24.93 um long so that their four sets of
+* heads add up to those of a single 100 um resistor
+XR1    a    r1   VSS  rhigh w=0.5u l=24.93u
+XR2    r1   r2   VSS  rhigh w=0.5u l=24.93u
+XR3    r2   r3   VSS  rhigh w=0.5u l=24.93u
+XR4    r3   VSS  VSS  rhigh w=0.5u l=24.93u
+XMcp   c    c    VIN  VIN sg13_hv_pmos w=9u l=1u      $ 1.6 uA at tt through XR while PG rises
+XMco   m    c    VIN  VIN sg13_hv_pmos w=1u l=1u      $ 1:9
+XMni   m    m    VSS  VSS sg13_hv_nmos w=3.75u l=2u
+XMno   g    m    VSS  VSS sg13_hv_nmos w=0.5u l=2u    $ 1:7.5, 24 nA at tt on g
+
+* end of the rise
+* XMr copies XMpu at a twentieth. Through the slew XMpu carries 1.2 pF times the slew
+* rate, six times the sink's current, so XMr stays under XMnd's copy of the sink. Once PG
+* is up, g falls, XMr takes d high, and d holds g at VSS and stops the slew current.
+XMr    d    g    VOUT VOUT sg13_hv_pmos w=0.3u l=3u   $ 1:20 of XMpu
+XMnd   d    m    VSS  VSS sg13_hv_nmos w=0.5u l=2u
+XMdr   d    cmd_n VSS VSS  sg13_hv_nmos w=0.5u l=0.5u
+XMgd   g    d    VSS  VSS  sg13_hv_nmos w=1u l=0.5u
+.ends power_good
