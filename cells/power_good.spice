@@ -15,7 +15,7 @@ XMhs   nh   cmd  VSS  VSS sg13_hv_nmos w=1u l=1u
 * second stage and filter
 XMs    out2 out1 VSS  VSS sg13_hv_nmos w=1u l=1u
 XMsp   out2 VBP  VIN  VIN sg13_hv_pmos w=0.3u l=6u   $ 27 nA at tt into XCf once PGS falls
-XCf    out2 VSS  cap_cmim w=10u l=10u                $ 150 fF, 3.5 to 6.4 us of filter to the gate's threshold
+XCf    out2 VSS  cap_cmim w=6.25u l=16u              $ 150 fF, 3.5 to 6.4 us of filter to the gate's threshold
 
 * gating, cmd high releases PG
 XMhi_p hold_n HOLD VIN VIN sg13_hv_pmos w=0.5u l=0.5u
@@ -35,7 +35,7 @@ XMci_n cmd_n cmd VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 XMpu   PG   g    VOUT VOUT sg13_hv_pmos w=1u l=0.5u   $ 20 kohm at tt fully on, 24 kohm at slow
 XMpd   PG   cmd_n VSS VSS  sg13_hv_nmos w=1u l=0.5u
 XMgu   g    cmd  VOUT VOUT sg13_hv_pmos w=1u l=0.5u
-XCm    g    PG   cap_cmim w=11.5u l=11.5u             $ 0.2 pF
+XCm    g    PG   cap_cmim w=6.25u l=21.16u            $ 0.2 pF
 
 * slew current
 * XMc1's threshold stands across XR, so the current rises with VGS and falls with XR,

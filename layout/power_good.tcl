@@ -2,16 +2,22 @@
 
 source [file join [file dirname [info script]] draw.tcl]
 
-# Every transistor is a one-finger generator unit, as in bias_gen. Units sit in
-# rows of ringed groups; each terminal off its group's ring net rises on Metal2
-# to a Metal3 track of its net in the channel above the row, and tracks of one
-# net in different channels meet on that net's Metal4 spines.
+# The cell fills a channel of the macro 12.2 um wide. Every transistor is a one-finger
+# generator unit, and units sit in short rows of ringed groups stacked up the cell. Each
+# terminal off its group's ring net rises on Metal2 to a Metal3 track of its net in the
+# channel above the row, and tracks of one net in different channels meet on its Metal4
+# spine, which spans only the height of its net, so that nets far apart share an x.
 
+set width 12.2
 # from a unit's channel edge to its ring's centre line, clear of the ring's implants
 set ring_gap 0.8
 set track_pitch 0.5
-# left edge of the rows; the pins' spines stand west of it
-set row_x0 4.4
+# a PMOS ring's n-well reaches 0.79 um past its centre line and must stay 1 um inside
+set pmos_x1 1.8
+set pmos_x2 10.4
+set spine_x1 0.3
+set spine_x2 11.75
+set spine_pitch 0.6
 
 # name type w l drain gate source
 set devices {
@@ -43,80 +49,176 @@ for {set k 1} {$k <= 3} {incr k} {
     set device(XMc2_$k) {n 3 1 c b a}
 }
 
-# Rows from the bottom; a group is {type ring_net units}. The mirror and the
-# hysteresis diode stand side by side, and so do the input pair.
+# Units too long for the width stand turned, gate length along y, with the drain above
+# and the source below; the value is the side of the gate contact that is wired.
+set turned {XMb west XMa east XMib east}
+
+# Rows from the bottom: {x of the first ring, c to centre the row or e to end it 1.2 um
+# from the east edge} and groups of {type ring_net units}. The input pair and the mirror
+# each stand side by side in one row, in the same orientation.
 set rows {
-    {
-        {n VSS {XMnh XMna XMnb XMs XMhs XMc1 XMc2_1 XMc2_2 XMc2_3 XMni XMno XMnd XMgd XMpd}}
-    }
-    {
-        {p VIN {XMt XMa XMb XMsp XMib XMcp_1 XMcp_2 XMcp_3 XMco}}
-    }
-    {
-        {n VSS {XMhi_n XMgn1 XMgn2 XMgn3 XMci_n XMbo XMbd XMdr}}
-        {p VIN {XMibs XMhi_p XMg1 XMg2 XMg3 XMci_p}}
-        {p VOUT {XMgu XMpu XMr}}
-    }
+    {e    {n VSS {XMgn3 XMhi_n XMgn2 XMgn1 XMci_n}}}
+    {c    {p VIN {XMhi_p XMg1 XMg2 XMg3 XMci_p}}}
+    {c    {p VIN {XMt}}}
+    {c    {p VIN {XMsp}}}
+    {0.5  {n VSS {XMs XMhs XMnh}}}
+    {0.5  {n VSS {XMna XMnb}}}
+    {c    {p VIN {XMb XMa}}}
+    {c    {p VIN {XMib XMcp_1 XMcp_2 XMcp_3}}}
+    {c    {p VIN {XMibs XMco}}}
+    {4.55 {n VSS {XMc2_1 XMc2_2 XMc2_3}}}
+    {4.55 {n VSS {XMc1 XMni}}}
+    {4.55 {n VSS {XMno XMnd}}}
+    {4.55 {n VSS {XMbo XMbd XMdr}}}
+    {4.55 {n VSS {XMgd XMpd}}}
+    {c    {p VOUT {XMgu XMpu XMr}}}
 }
 
-# spines of the west pins, in order from the edge
-set west_pins {VIN VSS VOUT VBP HOLD OFF}
+# the row whose track of PGS is drawn at the pin's height, and the row under which the
+# space that this leaves is put, so that the comparator's rows stay together
+set pgs_row 6
+set pgs_y 45.07
+set lift_row 2
+# the mirror's row, whose ring carries XCf's bottom plate
+set mirror_row 5
+# the row beside whose ring centre XR's lower heads stand
+set xr_row 9
 
-# half extent of a unit along the row, to the edge of its drain or source Metal1
+proc is_turned {name} {
+    return [dict exists $::turned $name]
+}
+
+# half extent of a unit along the row, to the edge of its Metal1
 proc half {name} {
     lassign $::device($name) type w l
+    if {[is_turned $name]} {
+        return [expr {$w / 2.0 + 0.3}]
+    }
     return [expr {$l / 2.0 + 0.34 + ($w < 0.5 ? 0.16 : 0.0)}]
 }
 
-# PMOS units stand further apart, so that the pSD that the generator grows
-# around each gate leaves no notch to the next one
+# from a unit's centre to its ring's centre line along the row
+proc margin {name} {
+    lassign $::device($name) type w l
+    if {[is_turned $name]} {
+        return [expr {$w / 2.0 + 0.7}]
+    }
+    return [expr {[half $name] + 0.75}]
+}
+
+# half height of a unit's ring, from the unit's centre to the ring's centre line
+proc rise {name} {
+    lassign $::device($name) type w l
+    if {[is_turned $name]} {
+        return [expr {$l / 2.0 + 0.34 + ($w < 0.5 ? 0.16 : 0.0) + 0.75}]
+    }
+    return [expr {$w / 2.0 + $::ring_gap}]
+}
+
+# Units stand 0.25 um apart at their Metal1. Two turned units keep 0.31 um between the
+# pSD that the generator grows around each gate, so that it leaves no notch.
 proc pitch {a b} {
     set pitch [expr {[half $a] + [half $b] + 0.25}]
     lassign $::device($a) type wa la
     lassign $::device($b) type wb lb
-    if {$type eq "p"} {
-        set pitch [expr {max($pitch, ($la + $lb) / 2.0 + 1.15)}]
+    if {[is_turned $a] && [is_turned $b]} {
+        return [expr {max($pitch, ($wa + $wb) / 2.0 + 1.11)}]
+    }
+    # a narrow turned unit's gate riser stands out to 0.57 um
+    if {[is_turned $a] && ![is_turned $b]} {
+        set pitch [expr {max($pitch, 0.57 + 0.21 + $lb / 2.0 + 0.29)}]
+    }
+    if {[is_turned $b] && ![is_turned $a]} {
+        set pitch [expr {max($pitch, 0.57 + 0.21 + $la / 2.0 + 0.29)}]
     }
     return $pitch
 }
 
-# x of every unit and ring of every group, from the rows' left edge
+# x of every unit and ring of every group
 proc place_rows {} {
     set ::row_count [llength $::rows]
-    set ::row_end 0.0
     for {set r 0} {$r < $::row_count} {incr r} {
-        set x $::row_x0
-        foreach group [lindex $::rows $r] {
+        set spec [lindex $::rows $r]
+        set groups {}
+        set x 0.0
+        foreach group [lrange $spec 1 end] {
             lassign $group type ring names
             set ring_x1 $x
-            set xc [expr {$x + 0.75 + [half [lindex $names 0]]}]
+            set xc [expr {$x + [margin [lindex $names 0]]}]
             set previous ""
-            set wmax 0
+            set dy 0.0
             foreach name $names {
                 if {$previous ne ""} {
                     set xc [expr {$xc + [pitch $previous $name]}]
                 }
                 set ::unit_x($name) $xc
                 set previous $name
-                set wmax [expr {max($wmax, [lindex $::device($name) 1])}]
+                set dy [expr {max($dy, [rise $name])}]
             }
-            set ring_x2 [expr {$xc + [half $previous] + 0.75}]
-            lappend ::groups($r) [list $type $ring $names $ring_x1 $ring_x2 $wmax]
+            set ring_x2 [expr {$xc + [margin $previous]}]
+            lappend groups [list $type $ring $names $ring_x1 $ring_x2 $dy]
             set x [expr {$ring_x2 + 2.5}]
         }
-        set ::row_end [expr {max($::row_end, $x - 2.5)}]
+        set span [expr {$x - 2.5}]
+        set x0 [lindex $spec 0]
+        if {$x0 eq "c"} {
+            set x0 [expr {($::width - $span) / 2.0}]
+        } elseif {$x0 eq "e"} {
+            set x0 [expr {$::width - 1.2 - $span}]
+        }
+        set ::groups($r) {}
+        foreach group $groups {
+            lassign $group type ring names x1 x2 dy
+            foreach name $names {
+                set ::unit_x($name) [expr {$::unit_x($name) + $x0}]
+            }
+            set x1 [expr {$x1 + $x0}]
+            set x2 [expr {$x2 + $x0}]
+            if {$type eq "p" && ($x1 < $::pmos_x1 - 1e-6 || $x2 > $::pmos_x2 + 1e-6)} {
+                error "row $r: the n-well of $names leaves the cell's margin ($x1 to $x2)"
+            }
+            if {$type eq "n" && ($x1 < 0.45 || $x2 > $::width - 0.45)} {
+                error "row $r: the ring of $names leaves the cell ($x1 to $x2)"
+            }
+            lappend ::groups($r) [list $type $ring $names $x1 $x2 $dy]
+        }
     }
 }
 
-# terminals that leave a row upwards, by net: {x kind} with kind d, s, g or ring
+# Terminals that leave a row upwards, by net: {x kind}. A turned unit's source below
+# rises beside the unit, or between the two units of a pair that share it.
 proc row_terminals {r} {
     set terms [dict create]
     foreach group $::groups($r) {
-        lassign $group type ring names x1 x2 wmax
+        lassign $group type ring names x1 x2 dy
         dict lappend terms $ring [list $x1 ring]
+        set shared [dict create]
+        foreach name $names {
+            lassign $::device($name) t w l d g s
+            if {[is_turned $name] && $s ne $ring} {
+                dict lappend shared $s $::unit_x($name)
+            }
+        }
         foreach name $names {
             lassign $::device($name) t w l d g s
             set x $::unit_x($name)
+            if {[is_turned $name]} {
+                if {$d ne $ring} {
+                    dict lappend terms $d [list $x d]
+                }
+                if {$s ne $ring} {
+                    set xs [dict get $shared $s]
+                    set riser [expr {[llength $xs] > 1 ? [mean $xs] : $x + 0.6}]
+                    set ::riser($name) $riser
+                    if {[llength $xs] == 1 || $name eq [lindex $names 0]} {
+                        dict lappend terms $s [list $riser s]
+                    }
+                }
+                if {$g ne $ring} {
+                    dict lappend terms $g [list [gate_x $name] g]
+                }
+                continue
+            }
             set offset [expr {$l / 2.0 + 0.19}]
             if {$d ne $ring} {
                 dict lappend terms $d [list [expr {$x - $offset}] d]
@@ -132,6 +234,20 @@ proc row_terminals {r} {
     return $terms
 }
 
+# x of the riser from the wired gate contact of a turned unit, which keeps clear of a
+# narrow unit's drain pad
+proc gate_x {name} {
+    lassign $::device($name) type w l
+    set side [expr {[dict get $::turned $name] eq "east" ? 1 : -1}]
+    return [expr {$::unit_x($name) + $side * max($w / 2.0 + 0.22, 0.47)}]
+}
+
+proc gate_bar {name} {
+    lassign $::device($name) type w l
+    set side [expr {[dict get $::turned $name] eq "east" ? 1 : -1}]
+    return [expr {$::unit_x($name) + $side * ($w / 2.0 + 0.22)}]
+}
+
 proc mean {values} {
     set sum 0.0
     foreach value $values {
@@ -140,41 +256,124 @@ proc mean {values} {
     return [expr {$sum / [llength $values]}]
 }
 
-# A Metal4 spine for each net that more than one place uses, on a free x near
-# the mean of its terminals. The pins' and the capacitors' nets have theirs fixed.
-proc assign_spines {} {
-    set used {}
-    dict for {net xs} $::spine {
-        lappend used {*}$xs
+# half height of row r, from its centre line to its rings' centre lines
+proc row_half {r} {
+    set dy 0.0
+    foreach group $::groups($r) {
+        set dy [expr {max($dy, [lindex $group 5])}]
     }
+    return $dy
+}
+
+# Row centre lines from the number of tracks in each channel. The rows from lift_row up
+# are lifted so that the PGS track of the input pair's row lies at the pin's height, and
+# the first row over XR clears it.
+proc place_ys {ntracks} {
+    stack_rows $ntracks 0.0
+    set lift [expr {$::pgs_y - [pgs_track_y]}]
+    if {$lift < -1e-6} {
+        error "the PGS track of row $::pgs_row lies [expr {-$lift}] um above its pin"
+    }
+    stack_rows $ntracks $lift
+}
+
+proc stack_rows {ntracks lift} {
+    # the lowest ring's implants reach 0.44 um below its centre line, clear of the pins' stubs
+    set y [expr {1.5 + [row_half 0]}]
+    for {set r 0} {$r < $::row_count} {incr r} {
+        if {$r > 0} {
+            set y [expr {$y + [row_half $r]}]
+        }
+        if {$r == $::lift_row} {
+            set y [expr {$y + $lift}]
+        }
+        if {$r == $::xr_row + $::xr_rows} {
+            # the first row over XR keeps 0.8 um from its implants
+            set y [expr {max($y, $::row_y($::xr_row) + 26.6 + [row_half $r])}]
+        }
+        set ::row_y($r) $y
+        set ::base($r) [expr {$y + [row_half $r] + 0.5}]
+        set ::channel_top($r) [expr {$::base($r) + ([lindex $ntracks $r] - 1) * $::track_pitch}]
+        set y [expr {$::channel_top($r) + 0.75}]
+    }
+    set ::rows_top [expr {$y - 0.75}]
+}
+
+proc pgs_track_y {} {
+    set track [expr {[info exists ::pgs_track] ? $::pgs_track : 0}]
+    return [expr {$::base($::pgs_row) + $track * $::track_pitch}]
+}
+
+# y of a place that a spine must reach, by net
+proc attach {net y} {
+    dict lappend ::attachments $net $y
+}
+
+# Spines: each net that more than one place uses gets a Metal4 spine over the height of
+# its places, at a free x near the mean of its terminals. Spines whose heights do not
+# overlap share an x. Fixed spines (pins, capacitor tabs) come first.
+proc assign_spines {} {
     set places [dict create]
     set xs [dict create]
+    set spans [dict create]
     for {set r 0} {$r < $::row_count} {incr r} {
         dict for {net terms} $::terms($r) {
             dict lappend places $net ch$r
             foreach term $terms {
                 dict lappend xs $net [lindex $term 0]
             }
+            dict lappend spans $net [expr {$::base($r) - 0.3}] [expr {$::channel_top($r) + 0.3}]
         }
     }
-    dict lappend places a res
-    dict lappend places PGS pin
-    dict lappend places VREF pin
+    dict for {net list} $::extra_places {
+        foreach {place y} $list {
+            dict lappend places $net $place
+            dict lappend spans $net [expr {$y - 0.3}] [expr {$y + 0.3}]
+        }
+    }
+
+    set ::spine [dict create]
+    set ::spine_span [dict create]
+    set taken $::obstacles
+    dict for {net x} $::fixed_spines {
+        set ys [dict get $spans $net]
+        set y1 [tcl::mathfunc::min {*}$ys]
+        set y2 [tcl::mathfunc::max {*}$ys]
+        dict set ::spine $net $x
+        dict set ::spine_span $net [list $y1 $y2]
+        lappend taken [list $x $y1 $y2 $net]
+    }
+
+    # the longest spines first, so that they keep the x they want
+    set order {}
     dict for {net list} $places {
         if {[dict exists $::spine $net] || [llength [lsort -unique $list]] < 2} {
             continue
         }
+        set ys [dict get $spans $net]
+        set y1 [tcl::mathfunc::min {*}$ys]
+        set y2 [tcl::mathfunc::max {*}$ys]
+        lappend order [list $net $y1 $y2 [expr {$y2 - $y1}]]
+    }
+    foreach entry [lsort -real -decreasing -index 3 $order] {
+        lassign $entry net y1 y2
         set target [mean [dict get $xs $net]]
+        set lo $::spine_x1
+        set hi $::spine_x2
+        if {[dict exists $::spine_limits $net]} {
+            lassign [dict get $::spine_limits $net] lo hi
+        }
         set best ""
-        for {set k 0} {$k < 400} {incr k} {
+        for {set k 0} {$k < 400 && $best eq ""} {incr k} {
             foreach sign {1 -1} {
-                set x [expr {round(($target + $sign * $k * 0.3) / 0.1) * 0.1}]
-                if {$x < $::row_x0 || $x > $::width - 0.6} {
+                set x [expr {round(($target + $sign * $k * 0.1) / 0.05) * 0.05}]
+                if {$x < $lo - 1e-6 || $x > $hi + 1e-6} {
                     continue
                 }
                 set free 1
-                foreach other $used {
-                    if {abs($other - $x) < 0.6} {
+                foreach other $taken {
+                    lassign $other xo yo1 yo2
+                    if {abs($xo - $x) < $::spine_pitch - 1e-6 && $yo1 < $y2 + 0.1 && $y1 < $yo2 + 0.1} {
                         set free 0
                         break
                     }
@@ -184,24 +383,21 @@ proc assign_spines {} {
                     break
                 }
             }
-            if {$best ne ""} {
-                break
-            }
         }
         if {$best eq ""} {
-            error "no room for the spine of $net"
+            set near {}
+            foreach other $taken {
+                lassign $other xo yo1 yo2 no
+                if {$yo1 < $y2 + 0.1 && $y1 < $yo2 + 0.1} {
+                    lappend near "$no [format %.2f $xo]"
+                }
+            }
+            error "no room for the spine of $net from y $y1 to $y2 between [join [lsort -real -index 1 $near] {, }]"
         }
-        dict set ::spine $net [list $best]
-        lappend used $best
+        dict set ::spine $net $best
+        dict set ::spine_span $net [list $y1 $y2]
+        lappend taken [list $best $y1 $y2 $net]
     }
-}
-
-# spines that a track of a net joins
-proc joined_spines {net xs} {
-    if {![dict exists $::spine $net]} {
-        return {}
-    }
-    return [dict get $::spine $net]
 }
 
 # left-edge packing of a channel's nets into tracks; gives {net x1 x2 track}
@@ -212,14 +408,21 @@ proc pack {r} {
         foreach term $terms {
             lappend xs [lindex $term 0]
         }
-        set all [concat $xs [joined_spines $net $xs]]
-        set x1 [expr {[tcl::mathfunc::min {*}$all] - 0.2}]
-        set x2 [expr {[tcl::mathfunc::max {*}$all] + 0.2}]
+        if {[dict exists $::spine $net]} {
+            lappend xs [dict get $::spine $net]
+        }
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
         # a track long enough for the minimum Metal3 area
         set short [expr {max(0.0, 0.6 - ($x2 - $x1)) / 2.0}]
         lappend spans [list $net [expr {$x1 - $short}] [expr {$x2 + $short}]]
     }
     set spans [lsort -real -index 1 $spans]
+    # PGS takes the lowest track, so that the pin's height fixes the row's
+    set first [lsearch -index 0 $spans PGS]
+    if {$first >= 0} {
+        set spans [linsert [lreplace $spans $first $first] 0 [lindex $spans $first]]
+    }
     set ends {}
     set result {}
     foreach span $spans {
@@ -242,46 +445,38 @@ proc pack {r} {
     return [list $result [llength $ends]]
 }
 
-# y of a place that a spine must reach, by net
-proc attach {net y} {
-    dict lappend ::attachments $net $y
-}
-
 proc unit {name x y} {
     lassign $::device($name) type w l
-    set cell [magic::gencell_makecell sg13g2::sg13_hv_${type}mos w $w l $l nf 1 guard 0 viagate 0 doports 0]
-    getcell $cell child 0 0 parent ${x}um ${y}um
+    if {[is_turned $name]} {
+        # the wide pair's source and drain vias stay clear of the gate's riser
+        set cell [magic::gencell_makecell sg13g2::sg13_hv_${type}mos w $w l $l nf 1 guard 0 viagate 0 \
+                      viasrc 40 viadrn 40 doports 0]
+        getcell $cell 90 child 0 0 parent ${x}um ${y}um
+    } else {
+        set cell [magic::gencell_makecell sg13g2::sg13_hv_${type}mos w $w l $l nf 1 guard 0 viagate 0 doports 0]
+        getcell $cell child 0 0 parent ${x}um ${y}um
+    }
     identify $name
 }
 
-# half height of row r, from its centre line to its rings' centre lines
-proc row_half {r} {
-    set dy 0.0
-    foreach group $::groups($r) {
-        set dy [expr {max($dy, [lindex $group 5] / 2.0 + $::ring_gap)}]
-    }
-    return $dy
-}
-
-# the drawn row r with its centre line at y; gives the y of its highest track
-proc draw_row {r y tracks ntracks} {
-    set base [expr {$y + [row_half $r] + 0.5}]
+# the drawn row r
+proc draw_row {r tracks} {
+    set y $::row_y($r)
     set track_y [dict create]
     foreach entry $tracks {
         lassign $entry net x1 x2 track
-        dict set track_y $net [expr {$base + $track * $::track_pitch}]
+        dict set track_y $net [expr {$::base($r) + $track * $::track_pitch}]
     }
 
     foreach group $::groups($r) {
-        lassign $group type ring names x1 x2 wmax
-        set dy [expr {$wmax / 2.0 + $::ring_gap}]
+        lassign $group type ring names x1 x2 dy
         set bottom [expr {$y - $dy}]
         set top [expr {$y + $dy}]
         ring $type $x1 $bottom $x2 $top {diff_width 0.34}
         if {$type eq "p"} {
             rect nwell $x1 $bottom $x2 $top
         }
-        set ::ring_box($ring,$r) [list $x1 $bottom $x2 $top]
+        set ::ring_box($r,$ring) [list $x1 $bottom $x2 $top]
         # the ring up to its net's track from its left side
         tap v 2 $x1 $y
         vline metal2 $x1 [expr {$y - 0.2}] [expr {[dict get $track_y $ring] + 0.2}] 0.1
@@ -292,6 +487,10 @@ proc draw_row {r y tracks ntracks} {
             lassign $::device($name) t w l d g s
             set x $::unit_x($name)
             unit $name $x $y
+            if {[is_turned $name]} {
+                draw_turned $name $x $y $ring $bottom $track_y
+                continue
+            }
             set offset [expr {$l / 2.0 + 0.19}]
             # The 0.3 um stripes hold too little Metal1, so they grow away from the gate,
             # and the contacts of a gate under 1 um long get a patch each.
@@ -340,35 +539,120 @@ proc draw_row {r y tracks ntracks} {
         lassign $entry net x1 x2 track
         set yt [dict get $track_y $net]
         hline metal3 $yt $x1 $x2
-        set xs {}
-        foreach term [dict get $::terms($r) $net] {
-            lappend xs [lindex $term 0]
-        }
-        foreach x [joined_spines $net $xs] {
-            stack 3 4 $x $yt
+        if {[dict exists $::spine $net]} {
+            stack 3 4 [dict get $::spine $net] $yt
             attach $net $yt
         }
     }
-    return [expr {$base + ($ntracks - 1) * $::track_pitch}]
+    set ::track_ys($r) $track_y
 }
 
-# A MIM capacitor of side s with its bottom plate's lower left corner at (x, y). The
-# top plate is reached from the net's spine at x - 1.7 through a Metal5 pad clear of
-# the bottom plate, a TopVia1 and a TopMetal1 tab at height y_tab.
-proc capacitor {name s x y top_net y_tab} {
-    set xc [expr {$x + $s / 2.0 + 0.6}]
-    set yc [expr {$y + $s / 2.0 + 0.6}]
-    set cell [magic::gencell_makecell sg13g2::cap_cmim w $s l $s nx 1 ny 1 doports 0]
+# A turned unit: drain above, source below, the gate contact on one side
+proc draw_turned {name x y ring bottom track_y} {
+    lassign $::device($name) t w l d g s
+    set offset [expr {$l / 2.0 + 0.19}]
+    set yd [expr {$y + $offset}]
+    set ys [expr {$y - $offset}]
+    if {$w < 0.5} {
+        rect metal1 [expr {$x - 0.105}] [expr {$yd - 0.15}] [expr {$x + 0.105}] [expr {$yd + 0.31}]
+        rect metal1 [expr {$x - 0.105}] [expr {$ys - 0.31}] [expr {$x + 0.105}] [expr {$ys + 0.15}]
+    }
+    set yt [dict get $track_y $d]
+    vline metal2 $x [expr {$yd - 0.1}] [expr {$yt + 0.2}] 0.1
+    stack 2 3 $x $yt
+
+    if {$s eq $ring} {
+        vline metal2 $x [expr {$bottom - 0.2}] [expr {$ys + 0.1}] 0.1
+        tap h 2 $x $bottom
+    } else {
+        set riser $::riser($name)
+        hline metal2 $ys [expr {min($x, $riser) - 0.1}] [expr {max($x, $riser) + 0.1}] 0.1
+        set yt [dict get $track_y $s]
+        vline metal2 $riser [expr {$ys - 0.1}] [expr {$yt + 0.2}] 0.1
+        stack 2 3 $riser $yt
+    }
+
+    set xg [gate_x $name]
+    set yg [expr {$y + $l / 2.0 - 0.5}]
+    set xb [gate_bar $name]
+    tap v 2 $xb $yg
+    # the jog covers the via's end by 0.05 um
+    set side [expr {$xg >= $xb ? 1 : -1}]
+    hline metal2 $yg [expr {$xb - $side * 0.15}] [expr {$xg + $side * 0.1}] 0.1
+    set yt [dict get $track_y $g]
+    vline metal2 $xg [expr {$yg - 0.15}] [expr {$yt + 0.2}] 0.1
+    stack 2 3 $xg $yt
+}
+
+# XR: four vertical segments at a pitch of 0.98 um west of the rows beside it, joined at
+# alternate ends on Metal2. a leaves the first one's lower head on a via stack to its
+# spine, and the last one's lower head runs on Metal2 to the ring east of it.
+set res_l 24.93
+set res_x0 0.6
+proc draw_resistor {} {
+    set y_low $::row_y($::xr_row)
+    set yc [expr {$y_low + $::res_l / 2.0 + 0.24}]
+    set y_high [expr {$yc + $::res_l / 2.0 + 0.24}]
+    for {set k 0} {$k < 4} {incr k} {
+        set x [expr {$::res_x0 + 0.98 * $k}]
+        set cell [magic::gencell_makecell sg13g2::rhigh w 0.5 l $::res_l nx 1 bar 0 guard 0 doports 0]
+        getcell $cell child 0 0 parent ${x}um ${yc}um
+        identify XR[expr {$k + 1}]
+        set head_x($k) $x
+    }
+    foreach {k yh} [list 0 $y_high 1 $y_low 2 $y_high] {
+        set xa $head_x($k)
+        set xb $head_x([expr {$k + 1}])
+        rect metal2 [expr {$xa - 0.18}] [expr {$yh - 0.185}] [expr {$xb + 0.18}] [expr {$yh + 0.185}]
+    }
+    # the head's own Metal2 is under the minimum area
+    rect metal2 [expr {$head_x(0) - 0.18}] [expr {$y_low - 0.4}] [expr {$head_x(0) + 0.18}] [expr {$y_low + 0.185}]
+    stack 2 4 $head_x(0) $y_low
+    attach a $y_low
+    lassign $::ring_box($::xr_row,VSS) rx1
+    hline metal2 $y_low [expr {$head_x(3) - 0.18}] $rx1 0.185
+    tap v 2 $rx1 $y_low
+    return [expr {$yc + $::res_l / 2.0 + 0.24 + 0.37}]
+}
+
+# A MIM capacitor of w by l um with its bottom plate's box from x to the east and from y
+# up. The top plate is reached from its net's spine beside the plate, on the side given,
+# through a Metal5 pad clear of the bottom plate, a TopVia1 and a TopMetal1 tab at y_tab.
+proc capacitor {name w l x y top_net y_tab side} {
+    set xc [expr {$x + $w / 2.0 + 0.6}]
+    set yc [expr {$y + $l / 2.0 + 0.6}]
+    set cell [magic::gencell_makecell sg13g2::cap_cmim w $w l $l nx 1 ny 1 doports 0]
     getcell $cell child 0 0 parent ${xc}um ${yc}um
     identify $name
-    set xt [expr {$x - 1.7}]
-    stack 4 5 $xt $y_tab
+    # the tab drawn for the west side, its x mirrored about the plate's centre for the east
+    set sign [expr {$side eq "west" ? 1 : -1}]
+    set edge [expr {$xc - $sign * ($w / 2.0 + 0.6)}]
+    set xs [dict get $::spine $top_net]
+    if {$sign * ($xs - ($edge - $sign * 1.7)) > 1e-6} {
+        error "the spine of $top_net stands under $name's tab"
+    }
+    stack 4 5 $xs $y_tab
     attach $top_net $y_tab
-    rect metal5 [expr {$xt - 0.2}] [expr {$y_tab - 0.31}] [expr {$xt + 1.4}] [expr {$y_tab + 0.31}]
-    rect via5 [expr {$xt + 0.78}] [expr {$y_tab - 0.31}] [expr {$xt + 1.4}] [expr {$y_tab + 0.31}]
-    rect metal6 [expr {$xt + 0.36}] [expr {$y_tab - 0.82}] [expr {$xc - $s / 2.0 + 0.4}] [expr {$y_tab + 0.82}]
-    return [list $x $y [expr {$x + $s + 1.2}] [expr {$y + $s + 1.2}]]
+    set pad_end [expr {$edge - $sign * 0.3}]
+    rect metal5 [expr {$xs - $sign * 0.2}] [expr {$y_tab - 0.31}] $pad_end [expr {$y_tab + 0.31}]
+    rect via5 [expr {$pad_end - $sign * 0.62}] [expr {$y_tab - 0.31}] $pad_end [expr {$y_tab + 0.31}]
+    rect metal6 [expr {$edge - $sign * 1.34}] [expr {$y_tab - 0.82}] [expr {$edge + $sign * 1.0}] [expr {$y_tab + 0.82}]
+    return [list $x $y [expr {$x + $w + 1.2}] [expr {$y + $l + 1.2}]]
 }
+
+# Sizes, as in the schematic: XCm 0.2 pF and XCf 150 fF as tall plates
+set cm_w 6.25
+set cm_l 21.16
+set cf_w 6.25
+set cf_l 16.0
+set cm_x [expr {$width - 0.1 - $cm_w - 1.2}]
+set cf_x 0.1
+
+# pins on the south edge, their stubs' vias 0.45 um up
+set south_pins {OFF 0.8 HOLD 1.8 VBP 2.8 VREF 4.6 VOUT 7.4}
+set pin_stack_y 0.45
+set vin_y 114.53
+set pg_x 6.0
 
 proc build {} {
     drc off
@@ -376,133 +660,148 @@ proc build {} {
     units microns
     box values 0 0 0 0
 
-    # Sizes, as in the schematic: XR's four segments, XCm and XCf
-    set res_l 24.93
-    set cm_side 11.5
-    set cf_side 10.0
-
+    set ::xr_rows 5
     place_rows
-    # The capacitor column stands over the rows' east ends, its plates on the east edge,
-    # which lies 0.85 um beyond the last ring's centre line to take in its n-well.
-    set ::width [expr {$::row_end + 0.85}]
-    set cap_x [expr {$::width - $cm_side - 1.2}]
-
-    # fixed spines: the west pins, then the capacitors' nets, each top plate's net
-    # 1.7 um west of its plate and PG under XCm
-    set ::spine [dict create]
-    set x 0.6
-    foreach net $::west_pins {
-        dict set ::spine $net [list $x]
-        set x [expr {$x + 0.6}]
-    }
-    set cf_x [expr {$cap_x + ($cm_side - $cf_side)}]
-    dict set ::spine out2 [list [expr {$cf_x - 1.7}]]
-    dict set ::spine g [list [expr {$cap_x - 1.7}]]
-    dict set ::spine PG [list [expr {$cap_x + 2.0}]]
-
     for {set r 0} {$r < $::row_count} {incr r} {
         set ::terms($r) [row_terminals $r]
     }
+
+    # Places beside the rows' channels: pins, XR's head, the capacitors' tabs and plates.
+    # Their heights come from the rows, so the spines and the rows are placed again until
+    # every channel holds its tracks.
+    set ntracks {}
+    for {set r 0} {$r < $::row_count} {incr r} {
+        lappend ntracks 1
+    }
+    for {set pass 0} {$pass < 20} {incr pass} {
+        place_ys $ntracks
+        set_places
+        assign_spines
+        set grown 0
+        set counts {}
+        for {set r 0} {$r < $::row_count} {incr r} {
+            lassign [pack $r] tracks count
+            set ::tracks($r) $tracks
+            if {$r == $::pgs_row} {
+                set ::pgs_track [lindex [lsearch -index 0 -inline $tracks PGS] 3]
+            }
+            if {$count > [lindex $ntracks $r]} {
+                set grown 1
+            }
+            lappend counts [expr {max($count, [lindex $ntracks $r])}]
+        }
+        set ntracks $counts
+        if {!$grown} {
+            # the PGS track may have moved within its channel
+            set before $::row_y($::pgs_row)
+            place_ys $ntracks
+            if {abs($::row_y($::pgs_row) - $before) < 1e-6} {
+                break
+            }
+        }
+    }
+    if {$grown} {
+        error "the channels did not settle"
+    }
+    set_places
     assign_spines
-    set ::attachments [dict create]
+    for {set r 0} {$r < $::row_count} {incr r} {
+        lassign [pack $r] ::tracks($r)
+        puts "row $r at y [format %.3f $::row_y($r)], [lindex $ntracks $r] tracks up to [format %.3f $::channel_top($r)]"
+    }
 
     # transistor rows
-    # the lowest ring's thick-oxide marker reaches 0.44 um below its centre line
-    set y [expr {0.5 + [row_half 0]}]
+    set ::attachments [dict create]
     for {set r 0} {$r < $::row_count} {incr r} {
-        lassign [pack $r] tracks ntracks
-        if {$r > 0} {
-            set y [expr {$y + [row_half $r]}]
+        draw_row $r $::tracks($r)
+    }
+
+    # n-wells of one net in rows one above the other merge where they would stand
+    # closer than the 0.62 um that NW.b asks
+    for {set r 1} {$r < $::row_count} {incr r} {
+        foreach low $::groups([expr {$r - 1}]) {
+            lassign $low type ring names lx1 ly1 lx2 ly2
+            if {$type ne "p"} {
+                continue
+            }
+            lassign $::ring_box([expr {$r - 1}],$ring) lx1 ly1 lx2 ly2
+            foreach high $::groups($r) {
+                lassign $high htype hring
+                if {$htype ne "p" || $hring ne $ring} {
+                    continue
+                }
+                lassign $::ring_box($r,$ring) hx1 hy1 hx2 hy2
+                if {$hy1 - $ly2 - 1.58 < 0.62} {
+                    rect nwell [expr {max($lx1, $hx1) - 0.79}] $ly2 [expr {min($lx2, $hx2) + 0.79}] $hy1
+                }
+            }
         }
-        set ::row_y($r) $y
-        set top [draw_row $r $y $tracks $ntracks]
-        puts "row $r at y $y, $ntracks tracks up to $top"
-        set y [expr {$top + 0.75}]
     }
 
-    # XR: four segments along x at a pitch of 0.98 um above the last channel, joined
-    # at alternate ends on Metal2; a enters on the left of the lowest, and the highest
-    # leaves to VSS on the left
-    set res_x1 [expr {$::row_x0 + 0.6}]
-    set res_xc [expr {$res_x1 + $res_l / 2.0 + 0.24}]
-    set y0 [expr {$top + 1.2}]
-    for {set k 0} {$k < 4} {incr k} {
-        set yp [expr {$y0 + 0.98 * $k}]
-        set cell [magic::gencell_makecell sg13g2::rhigh w 0.5 l $res_l nx 1 bar 0 guard 0 doports 0]
-        getcell $cell 90 child 0 0 parent ${res_xc}um ${yp}um
-        identify XR[expr {$k + 1}]
-        set head_y($k) $yp
+    set res_top [draw_resistor]
+    set first_over [expr {$::xr_row + $::xr_rows}]
+    lassign $::ring_box($first_over,[lindex [lindex $::groups($first_over) 0] 1]) bx1 by1
+    if {$res_top + 0.5 > $by1} {
+        error "XR reaches $res_top, the ring over it starts at $by1"
     }
-    set left [expr {$res_xc - $res_l / 2.0 - 0.24}]
-    set right [expr {$res_xc + $res_l / 2.0 + 0.24}]
-    foreach {k end} [list 0 $right 1 $left 2 $right] {
-        vline metal2 $end [expr {$head_y($k) - 0.185}] [expr {$head_y([expr {$k + 1}]) + 0.185}] 0.18
-    }
-    foreach {k net} {0 a 3 VSS} {
-        set yp $head_y($k)
-        rect metal2 [expr {$left - 0.3}] [expr {$yp - 0.185}] [expr {$left + 0.18}] [expr {$yp + 0.185}]
-        stack 2 3 $left $yp
-        set xsp [lindex [dict get $::spine $net] 0]
-        hline metal3 $yp [expr {min($left, $xsp) - 0.3}] [expr {max($left, $xsp) + 0.3}]
-        stack 3 4 $xsp $yp
-        attach $net $yp
-    }
-    set res_top [expr {$head_y(3) + 0.5}]
-
-    # capacitors: XCf at the foot of the column over row 0, whose ring's east side
-    # reaches its bottom plate; XCm above it, PG's spine under its bottom plate and its
-    # bottom plate on to the east edge as the PG pin
-    set height [expr {max($res_top, $y - 0.35) + 0.4}]
-    lassign $::ring_box(VSS,0) rx1 ry1 rx2 ry2
-    set cf_y 0.2
-    set box_f [capacitor XCf $cf_side $cf_x $cf_y out2 [expr {$cf_y + $cf_side - 1.0}]]
-    tap v 5 $rx2 $::row_y(0)
-    set cm_y [expr {$height - $cm_side - 1.2 - 0.2}]
-    set box_m [capacitor XCm $cm_side $cap_x $cm_y g [expr {$cm_y + 2.0}]]
-    set xpg [lindex [dict get $::spine PG] 0]
-    stack 4 5 $xpg [expr {$cm_y + 1.0}]
-    attach PG [expr {$cm_y + 1.0}]
-    lassign $box_m mx1 my1 mx2 my2
-    if {[lindex $box_f 3] + 0.6 > $my1} {
-        error "the capacitors overlap: XCf up to [lindex $box_f 3], XCm from $my1"
+    for {set r $::xr_row} {$r < $first_over} {incr r} {
+        foreach group $::groups($r) {
+            if {[lindex $group 3] < 4.5} {
+                error "row $r runs into XR"
+            }
+        }
     }
 
-    # spines, each over the whole span of its net's places; PGS and VREF on to the
-    # north edge
-    attach PGS $height
-    attach VREF $height
-    set pin_y [dict create VIN 1.0 VSS 1.6 VOUT 2.2 VBP 2.8 HOLD 3.4 OFF 4.0]
-    dict for {net y_pin} $pin_y {
-        attach $net $y_pin
+    # capacitors: XCf over the comparator, its bottom plate on the mirror's ring; XCm
+    # over the driver, its bottom plate on PG's spine
+    set box_f [capacitor XCf $::cf_w $::cf_l $::cf_x $::cf_y out2 $::cf_tab east]
+    lassign $::ring_box($::mirror_row,VSS) rx1
+    tap v 5 $rx1 $::row_y($::mirror_row)
+    set box_m [capacitor XCm $::cm_w $::cm_l $::cm_x $::cm_y g $::cm_tab west]
+    stack 4 5 $::pg_x $::cm_pg
+    attach PG $::cm_pg
+    if {[lindex $box_f 3] + 0.6 > [lindex $box_m 1]} {
+        error "the capacitors overlap: XCf up to [lindex $box_f 3], XCm from [lindex $box_m 1]"
     }
-    dict for {net xs} $::spine {
+
+    # pins
+    set height $::height
+    foreach {net x} $::south_pins {
+        set half [expr {$net eq "VOUT" ? 0.3 : 0.14}]
+        pin $net metal2 [expr {$x - $half}] 0 [expr {$x + $half}] [expr {$::pin_stack_y + 0.2}]
+        stack 2 4 $x $::pin_stack_y
+        attach $net $::pin_stack_y
+    }
+    # the pin stops under the ring's diffusion, and a strap carries it on to the ring
+    lassign $::ring_box(0,VSS) rx1 ry1
+    pin VSS metal1 9.5 0 10.5 [expr {$ry1 - 0.4}]
+    rect metal1 9.5 [expr {$ry1 - 0.4}] 10.5 [expr {$ry1 + 0.1}]
+    set xvin [dict get $::spine VIN]
+    pin VIN metal1 0 [expr {$::vin_y - 0.3}] 0.6 [expr {$::vin_y + 0.3}]
+    hline metal1 $::vin_y 0 [expr {$xvin + 0.2}] 0.3
+    stack 1 4 $xvin $::vin_y
+    attach VIN $::vin_y
+    pin PG metal2 [expr {$::pg_x - 0.14}] [expr {$height - 0.65}] [expr {$::pg_x + 0.14}] $height
+    stack 2 4 $::pg_x [expr {$height - 0.45}]
+    attach PG [expr {$height - 0.45}]
+    set xpgs [dict get $::spine PGS]
+    pin PGS metal4 $xpgs [expr {$::pgs_y - 0.14}] $::width [expr {$::pgs_y + 0.14}]
+    attach PGS $::pgs_y
+
+    # spines, each over the span of its net's places
+    dict for {net x} $::spine {
         if {![dict exists $::attachments $net]} {
             error "spine of $net reaches nothing"
         }
         set ys [dict get $::attachments $net]
         set y1 [tcl::mathfunc::min {*}$ys]
         set y2 [tcl::mathfunc::max {*}$ys]
-        foreach x $xs {
-            if {$net eq "PGS" || $net eq "VREF"} {
-                vline metal4 $x [expr {$y1 - 0.2}] $y2
-            } else {
-                vline metal4 $x [expr {$y1 - 0.2}] [expr {$y2 + 0.2}]
-            }
+        lassign [dict get $::spine_span $net] s1 s2
+        if {$y1 < $s1 - 1e-6 || $y2 > $s2 + 1e-6} {
+            error "spine of $net drawn from $y1 to $y2 outside its span $s1 to $s2"
         }
+        vline metal4 $x [expr {$y1 - 0.2}] [expr {$y2 + 0.2}]
     }
-
-    # ports: the west pins on Metal3 from the edge to their spines, PGS and VREF at
-    # the top of their spines, PG on Metal5 at the east edge
-    dict for {net y_pin} $pin_y {
-        set x [lindex [dict get $::spine $net] 0]
-        stack 3 4 $x $y_pin
-        pin $net metal3 0 [expr {$y_pin - 0.14}] [expr {$x + 0.2}] [expr {$y_pin + 0.14}]
-    }
-    foreach net {PGS VREF} {
-        set x [lindex [dict get $::spine $net] 0]
-        pin $net metal4 [expr {$x - 0.14}] [expr {$height - 0.6}] [expr {$x + 0.14}] $height
-    }
-    pin PG metal5 [expr {$mx2 - 1.0}] [expr {$my1 + 3.0}] $::width [expr {$my1 + 4.0}]
 
     select top cell
     box values 0 0 $::width $height
@@ -511,6 +810,51 @@ proc build {} {
     units microns
     puts "power_good: [box values] um"
     gds write power_good.gds
+}
+
+# Places other than channels that spines reach, at heights from the current rows, and
+# the fixed spines and the Metal4 that no spine may pass
+proc set_places {} {
+    set ::extra_places [dict create]
+    set ::fixed_spines [dict create]
+    set ::spine_limits [dict create]
+    set ::obstacles {}
+
+    # cell top: the rows, the VIN strap and PG's stub
+    set ::height [expr {max($::rows_top + 0.6, $::vin_y + 0.9)}]
+    if {$::height > 118.0} {
+        error "the cell is [format %.2f $::height] um tall"
+    }
+
+    foreach {net x} $::south_pins {
+        dict lappend ::extra_places $net pin $::pin_stack_y
+        dict set ::fixed_spines $net $x
+    }
+    dict lappend ::extra_places VIN pin $::vin_y
+    dict lappend ::extra_places PG pin [expr {$::height - 0.45}]
+    dict set ::fixed_spines PG $::pg_x
+    dict lappend ::extra_places PGS pin $::pgs_y
+    dict set ::fixed_spines PGS $::spine_x2
+
+    # XR's head on a's spine
+    dict lappend ::extra_places a res $::row_y($::xr_row)
+    dict set ::fixed_spines a $::res_x0
+
+    # XCf from the mirror's row up, XCm under the top, each tab near its plate's foot
+    set ::cf_y [expr {$::row_y($::mirror_row) - 1.0}]
+    set ::cf_tab [expr {$::cf_y + 2.0}]
+    set ::cm_y [expr {$::height - 0.2 - $::cm_l - 1.2}]
+    set ::cm_tab [expr {$::cm_y + 2.0}]
+    set ::cm_pg [expr {$::cm_y + 1.0}]
+    dict lappend ::extra_places out2 cap $::cf_tab
+    dict lappend ::extra_places g cap $::cm_tab
+    dict lappend ::extra_places PG cap $::cm_pg
+    dict set ::spine_limits out2 [list [expr {$::cf_x + $::cf_w + 1.2 + 1.7}] $::spine_x2]
+    dict set ::spine_limits g [list $::spine_x1 [expr {$::cm_x - 1.7}]]
+
+    # the via stack from the mirror's ring up to XCf's bottom plate
+    lassign [lindex $::groups($::mirror_row) 0] type ring names x1
+    lappend ::obstacles [list $x1 [expr {$::row_y($::mirror_row) - 0.3}] [expr {$::row_y($::mirror_row) + 0.3}] stack]
 }
 
 if {[catch build message]} {
