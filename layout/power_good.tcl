@@ -716,28 +716,6 @@ proc build {} {
         draw_row $r $::tracks($r)
     }
 
-    # n-wells of one net in rows one above the other merge where they would stand
-    # closer than the 0.62 um that NW.b asks
-    for {set r 1} {$r < $::row_count} {incr r} {
-        foreach low $::groups([expr {$r - 1}]) {
-            lassign $low type ring names lx1 ly1 lx2 ly2
-            if {$type ne "p"} {
-                continue
-            }
-            lassign $::ring_box([expr {$r - 1}],$ring) lx1 ly1 lx2 ly2
-            foreach high $::groups($r) {
-                lassign $high htype hring
-                if {$htype ne "p" || $hring ne $ring} {
-                    continue
-                }
-                lassign $::ring_box($r,$ring) hx1 hy1 hx2 hy2
-                if {$hy1 - $ly2 - 1.58 < 0.62} {
-                    rect nwell [expr {max($lx1, $hx1) - 0.79}] $ly2 [expr {min($lx2, $hx2) + 0.79}] $hy1
-                }
-            }
-        }
-    }
-
     set res_top [draw_resistor]
     set first_over [expr {$::xr_row + $::xr_rows}]
     lassign $::ring_box($first_over,[lindex [lindex $::groups($first_over) 0] 1]) bx1 by1
