@@ -44,9 +44,9 @@ The bias current cannot fit the window. The RC fits with only 28 % to spare, and
 At slow and 1.6 V, b sits 0.14 V under VIN, two gate voltages over VSS, so XMc2 is 9 um wide to keep its own small. This headroom is the cell's tightest spot, and the slow corner's rise figure already includes it.
 
 ## Filter and thresholds
-The thresholds are read in DC sweeps of VSNS (which also supplies the cell's VOUT) with the divider's string at code 0: up from 0.9 V, where only the PG-low state exists, and down from 1.2 V, where only the PG-high state exists, in 0.5 mV steps, each time where PG crosses half of VOUT. A first cut swept VOUT in a transient at 0.2 mV/us, and on the extracted cell it read both thresholds 3 to 5 mV late against a sweep four times slower (tt: rising 1.1203 V against 1.1170 V, falling 1.0716 V against 1.0758 V; slow: 1.1221 against 1.1176 V and 1.0778 against 1.0819 V). Near the threshold the comparator and the filter together lag by 20 to 25 us. The DC readings agree with those slow sweeps once their lag is taken out, within about 1 mV (tt 1.1151 V and 1.0777 V, slow 1.1155 V and 1.0841 V). Started at 1.0 V, the first point of a few samples failed every one of ngspice's stepping methods and fell back to a transient operating point, which can leave PG's latch in either state. The up-sweep now starts at 0.9 V, the bench shunts each node with 1 Tohm and allows 500 iterations, and no run of the sign-off fell back. It also checks that PG starts low and high where it must.
+The thresholds are read in DC sweeps of VSNS (which also supplies the cell's VOUT) with the divider's string at code 0: up from 0.9 V, where only the PG-low state exists, and down from 1.2 V, where only the PG-high state exists, in 0.5 mV steps, each time where PG crosses half of VOUT. A first cut swept VOUT in a transient at 0.2 mV/us, and on the extracted cell it read both thresholds 3 to 5 mV late against a sweep four times slower (tt: rising 1.1203 V against 1.1170 V, falling 1.0716 V against 1.0758 V; slow: 1.1221 against 1.1176 V and 1.0778 against 1.0819 V). Near the threshold the comparator and the filter together lag by 20 to 25 us. The DC readings agree with those slow sweeps once their lag is taken out, within about 1 mV (tt 1.1151 V and 1.0777 V, slow 1.1155 V and 1.0841 V). Started at 1.0 V, the first point of a few samples failed every one of ngspice's stepping methods and fell back to a transient operating point, which can leave PG's latch in either state. The up-sweep now starts at 0.9 V, the bench shunts each node with 1 Tohm and allows 500 iterations, and no run of the compact cell's sign-off fell back. It also checks that PG starts low and high where it must. On the strip cell a few runs still fall back (see Figures).
 
-The filter's time has two parts when VOUT steps to 10 mV under the falling threshold (as the DC sweep reads it at that corner) and stays there. The comparator takes 6.6 to 11.8 us to bring out1 down with so little overdrive, and out2 then takes 3.5 to 6.4 us more to reach the NOR's threshold, 0.76 V at slow and 1.25 V at 3.3 V (extracted cell, from a scratch copy of the filter bench that also reads out1, cmd and out2):
+The filter's time has two parts when VOUT steps to 10 mV under the falling threshold (as the DC sweep reads it at that corner) and stays there. The comparator takes 6.6 to 11.8 us to bring out1 down with so little overdrive, and out2 then takes 3.5 to 6.4 us more to reach the NOR's threshold, 0.76 V at slow and 1.25 V at 3.3 V (the compact cell extracted, with the divider from its schematic, from a scratch copy of the filter bench that also reads out1, cmd and out2):
 
 | corner | comparator | out2 to cmd | PG at half of VOUT |
 |---|---|---|---|
@@ -54,58 +54,72 @@ The filter's time has two parts when VOUT steps to 10 mV under the falling thres
 | tt | 11.1 us | 6.4 us | 17.5 us |
 | fast | 6.6 us | 3.5 us | 10.1 us |
 
-A dip of VOUT from 1.2 V to 1.0 V for 1.0 us (flat, with 0.1 us edges) barely starts the comparator: out2 rises by 3.6 mV at slow, 0.8 mV at tt and 10.5 mV at fast (extracted), against the NOR's 0.76 V or 1.25 V. The margin over the regulator's dips (under 1.12 V for at most 0.32 us) is therefore wide, and most of it is the comparator's own delay. The dip's length is the bench's parameter dip_us and its depth dip_v.
+A dip of VOUT from 1.2 V to 1.0 V for 1.0 us (flat, with 0.1 us edges) barely starts the comparator: out2 rises by 0.7 mV at slow, 0.4 mV at tt and 1.8 mV at fast (the strip cell extracted, in the sign-off run), against the NOR's 0.76 V or 1.25 V. The margin over the regulator's dips (under 1.12 V for at most 0.32 us) is therefore wide, and most of it is the comparator's own delay. The dip's length is the bench's parameter dip_us and its depth dip_v.
 
 ## Layout
-`layout/power_good.tcl` draws the cell in the manner of bias_gen: every transistor is a one-finger generator unit, units stand in rows of ringed groups, each terminal rises on Metal2 to a Metal3 track of its net in the channel above its row, and a net's tracks meet on its Metal4 spine. XMcp and XMc2 are three 3 um units each. The cell measures 48.73 um by 29.34 um (1,430 um2, the area figure of `signoff run signoff/power_good.toml`), inside the 90 by 34 um left free in the macro.
+The macro has room for the cell only in the channel between bias_gen and the divider, 12.2 um wide and up to 118 um tall, so `layout/power_good.tcl` draws it as a strip of 12.2 by 115.43 um (1,408 um2, the area figure of `signoff run signoff/power_good.toml`) with its lower left corner at macro (108.5, 141.0). The manner is still bias_gen's: every transistor is a one-finger generator unit, units stand in rows of ringed groups, each terminal rises on Metal2 to a Metal3 track of its net in the channel above its row, and a net's tracks meet on its Metal4 spine. In a narrow cell one x per net would run out long before the nets do, so a spine spans only the height between its net's lowest and highest places, and nets whose spans do not overlap share an x. The script places the rows, then the spines, and packs the tracks again until every channel holds its own. The result has 23 spines on 18 x positions (VBP and g, VREF and c, hold_n and tail, na and m, out2 and d share theirs).
 
-| row | devices |
-|---|---|
-| 0, NMOS on VSS | XMnh, XMna, XMnb, XMs, XMhs, XMc1, XMc2, XMni, XMno, XMnd, XMgd, XMpd |
-| 1, PMOS on VIN | XMt, XMa, XMb, XMsp, XMib, XMcp, XMco |
-| 2 | the NOR's and inverters' NMOS with XMbo, XMbd and XMdr; their PMOS with XMibs; XMgu, XMpu and XMr in an n-well on VOUT |
-| above row 2 | XR, four segments along x at a pitch of 0.98 um, joined at alternate ends on Metal2 |
-| east column | XCf over the end of row 0, its bottom plate on that row's ring; XCm above it, its bottom plate on PG's spine and on to the east edge |
+A PMOS ring must keep its n-well 1 um inside the west and east edges, which leaves 8.6 um between its centre lines. XMib (0.3u/8u) is longer than that, and the input pair would need 11.3 um side by side, so both are turned, gate length along y, with the drain above and the source below. XMb and XMa stand side by side in one ring in the same orientation, their sources joined on Metal2 and rising between them, each gate wired from its outer contact. The mirror XMna and XMnb stand side by side upright in the NMOS row under them. XMcp and XMc2 are three 3 um units each.
 
-Each top plate has a TopMetal1 tab to a Metal5 pad on its net's spine, 1.7 um west of the plate. The six west pins are Metal3 stubs from the edge to their spines, which stand west of the rows.
+| row | centre line (um) | devices |
+|---|---|---|
+| 0, NMOS on VSS | 2.55 | XMgn3, XMhi_n, XMgn2, XMgn1, XMci_n |
+| 1, PMOS on VIN | 7.40 | XMhi_p, XMg1, XMg2, XMg3, XMci_p |
+| 2, PMOS on VIN | 16.24 | XMt |
+| 3, PMOS on VIN | 20.49 | XMsp |
+| 4, NMOS on VSS | 25.49 | XMs, XMhs, XMnh |
+| 5, NMOS on VSS | 33.34 | XMna, XMnb |
+| 6, PMOS on VIN | 41.48 | XMb, XMa, turned, with the PGS track at 45.07 |
+| 7, PMOS on VIN | 52.57 | XMib turned, XMcp |
+| 8, PMOS on VIN | 61.37 | XMibs, XMco |
+| 9 to 13, NMOS on VSS beside XR | 68.22 to 89.87 | XMc2; XMc1 and XMni; XMno and XMnd; XMbo, XMbd and XMdr; XMgd and XMpd |
+| 14, PMOS on VOUT | 96.12 | XMgu, XMpu, XMr |
+
+The input pair's row is placed so that the lowest track of its channel lies at the height of the PGS pin. PGS then runs from XMa's gate on Metal2 and Metal3 to x 11.75 and leaves on Metal4 to the east edge, about 5 um of wire in all. The 3.5 um that this placement leaves is put under XMt's row, so that the comparator's rows stay together. XR's four segments stand upright at x 0.6 to 3.54 (pitch 0.98 um) from y 68.5 to 93.4, west of rows 9 to 13, joined at alternate ends on Metal2. a leaves the first segment's lower head on a via stack to its spine, and the last segment's lower head runs on Metal2 to row 9's ring.
+
+The capacitors are tall plates of the same area as before: XCf 6.25 by 16 um over the comparator (its box from (0.1, 32.34) to (7.55, 49.54), its bottom plate on the mirror's ring) and XCm 6.25 by 21.16 um over the driver ((4.65, 92.87) to (12.1, 115.23), its bottom plate on PG's spine). Each top plate has a TopMetal1 tab to a Metal5 pad on its net's spine beside the plate (out2 east of XCf, g west of XCm). The kit's cap_cmim adds only 40 aF per metre of perimeter, so the longer edges change neither value by as much as 1 aF.
+
+PGS and VREF stay in the lower half of the cell, away from PG, g and the driver at the top. On the extracted cell no capacitor joins PGS or VREF to PG or g, and PGS carries 3.86 fF of wiring in all (2.34 fF of it to VIN, 0.40 fF to VREF, 0.34 fF each to tail and VSS, 0.31 fF to na, and 0.03 fF each to cmd and cmd_n), against 4.75 fF on the compact cell. VREF carries 16.0 fF (8.0 fF of it to VSS), because its spine climbs 47 um from the south edge, partly under XCf's bottom plate.
 
 | port | layer | box in the cell (um) | edge |
 |---|---|---|---|
-| VIN | Metal3 | (0, 0.86) to (0.8, 1.14) | west |
-| VSS | Metal3 | (0, 1.46) to (1.4, 1.74) | west |
-| VOUT | Metal3 | (0, 2.06) to (2.0, 2.34) | west |
-| VBP | Metal3 | (0, 2.66) to (2.6, 2.94) | west |
-| HOLD | Metal3 | (0, 3.26) to (3.2, 3.54) | west |
-| OFF | Metal3 | (0, 3.86) to (3.8, 4.14) | west |
-| PGS | Metal4 | (14.46, 28.74) to (14.74, 29.34) | north |
-| VREF | Metal4 | (19.66, 28.74) to (19.94, 29.34) | north |
-| PG | Metal5 | (47.73, 19.44) to (48.73, 20.44), on XCm's bottom plate, which runs along the east edge from y 16.44 to 29.14 | east |
+| OFF | Metal2 | (0.66, 0) to (0.94, 0.65) | south |
+| HOLD | Metal2 | (1.66, 0) to (1.94, 0.65) | south |
+| VBP | Metal2 | (2.66, 0) to (2.94, 0.65) | south |
+| VREF | Metal2 | (4.46, 0) to (4.74, 0.65) | south |
+| VOUT | Metal2 | (7.1, 0) to (7.7, 0.65) | south |
+| VSS | Metal1 | (9.5, 0) to (10.5, 1.1), strapped on to row 0's ring | south |
+| VIN | Metal1 | (0, 114.23) to (0.6, 114.83), on a strap to VIN's spine | west |
+| PG | Metal2 | (5.86, 114.78) to (6.14, 115.43) | north, the cell's top |
+| PGS | Metal4 | (11.75, 44.93) to (12.2, 45.21) | east |
+
+Each south pin is a Metal2 stub up to a via stack at y 0.45 on its net's spine, which stands at the pin's x.
 
 ## Figures
-From `signoff run signoff/power_good.toml` on the files of this note's commit: power_good extracted, the divider from its schematic (its split with PGS is not drawn here). The thresholds are over 20 samples at each corner (least, greatest, sigma), every other row at the nominal corners.
+From `signoff run signoff/power_good.toml` on the files of this note's commit (SIGNOFF PASS): power_good and the divider with PGS both extracted. The thresholds are over 20 samples at each corner (least, greatest, sigma), every other row at the nominal corners. The compact cell's figures (48.73 by 29.34 um, the divider from its schematic) stand beside each, in brackets.
 
 | row | limit | slow | tt | fast |
 |---|---|---|---|---|
-| rising threshold | 1.08 to 1.15 V | 1.1002 to 1.1298 V, 7.7 mV | 1.1002 to 1.1293 V, 7.6 mV | 1.0998 to 1.1293 V, 7.8 mV |
-| falling threshold | at least 1.02 V | 1.0713 to 1.0973 V | 1.0653 to 1.0908 V | 1.0533 to 1.0788 V |
-| hysteresis | at least 15 mV | 25.0 to 37.5 mV | 31.5 to 43.5 mV | 42.5 to 55.5 mV |
-| PG under VOUT's lowest in a 1.0 us dip to 1.0 V | at most 100 mV | 0.49 mV | 0.62 mV | 0.61 mV |
-| PG's fall after VOUT steps 10 mV under the falling threshold | at most 30 us | 16.47 us | 17.52 us | 10.13 us |
-| fall, 90 to 10 %, 1 pF | under 1 us | 0.019 us | 0.007 us | 0.008 us |
-| rise, 10 to 90 %, 1 pF | 3 to 10 us | 7.60 us | 5.70 us | 4.15 us |
-| VOUT less PG, PG high, 1 Mohm to VSS | at most 100 mV | 23.6 mV | 20.8 mV | 19.1 mV |
-| PG low, 1 Mohm to VOUT | at most 100 mV | 3.4 mV | 2.0 mV | 2.3 mV |
-| PG while HOLD is low, VOUT at 1.2 V | at most 100 mV | 1e-8 mV | 8e-8 mV | 2e-5 mV |
-| PG while OFF is high, VOUT at 1.2 V | at most 100 mV | 4e-9 mV | 8e-8 mV | 2e-5 mV |
-| PG through a 10 us ramp of VIN from 0, HOLD low, no bias | at most 200 mV | 41.5 mV | 37.3 mV | 40.7 mV |
-| cell current, PG high | at most 150 nA at tt | | 84.3 nA | |
+| rising threshold | 1.08 to 1.15 V | 1.1002 to 1.1298 V, 7.4 mV (1.1002 to 1.1298 V, 7.7 mV) | 1.1002 to 1.1287 V, 7.3 mV (1.1002 to 1.1293 V, 7.6 mV) | 1.0998 to 1.1293 V, 7.6 mV (1.0998 to 1.1293 V, 7.8 mV) |
+| falling threshold | at least 1.02 V | 1.0693 to 1.0953 V (1.0713 to 1.0973 V) | 1.0633 to 1.0888 V (1.0653 to 1.0908 V) | 1.0508 to 1.0768 V (1.0533 to 1.0788 V) |
+| hysteresis | at least 15 mV | 27.0 to 35.5 mV (25.0 to 37.5 mV) | 33.0 to 42.0 mV (31.5 to 43.5 mV) | 44.5 to 53.5 mV (42.5 to 55.5 mV) |
+| PG under VOUT's lowest in a 1.0 us dip to 1.0 V | at most 100 mV | 0.50 mV (0.49 mV) | 0.63 mV (0.62 mV) | 0.61 mV (0.61 mV) |
+| PG's fall after VOUT steps 10 mV under the falling threshold | at most 30 us | 18.09 us (16.47 us) | 19.21 us (17.52 us) | 11.31 us (10.13 us) |
+| fall, 90 to 10 %, 1 pF | under 1 us | 0.019 us (0.019 us) | 0.007 us (0.007 us) | 0.008 us (0.008 us) |
+| rise, 10 to 90 %, 1 pF | 3 to 10 us | 7.60 us (7.60 us) | 5.70 us (5.70 us) | 4.15 us (4.15 us) |
+| VOUT less PG, PG high, 1 Mohm to VSS | at most 100 mV | 23.6 mV (23.6 mV) | 20.8 mV (20.8 mV) | 19.1 mV (19.1 mV) |
+| PG low, 1 Mohm to VOUT | at most 100 mV | 3.4 mV (3.4 mV) | 2.0 mV (2.0 mV) | 2.3 mV (2.3 mV) |
+| PG while HOLD is low, VOUT at 1.2 V | at most 100 mV | 5e-9 mV (1e-8 mV) | 8e-8 mV (8e-8 mV) | 2e-5 mV (2e-5 mV) |
+| PG while OFF is high, VOUT at 1.2 V | at most 100 mV | 4e-9 mV (4e-9 mV) | 8e-8 mV (8e-8 mV) | 2e-5 mV (2e-5 mV) |
+| PG through a 10 us ramp of VIN from 0, HOLD low, no bias | at most 200 mV | 35.8 mV (41.5 mV) | 34.6 mV (37.3 mV) | 39.8 mV (40.7 mV) |
+| cell current, PG high | at most 150 nA at tt | | 84.3 nA (84.3 nA) | |
 
-The current is VIN's and VOUT's together (VOUT's is under 1 pA). With PG low it is 37.2 nA at tt, printed beside the row by the same run. The budget is met at tt only, where the plan sets it; at fast the bias branches carry about twice as much. In the start-up case VOUT follows VIN up to 1.2 V, more than the held pass devices let through. PG peaks 1.7 to 4.6 us into the ramp, at 0.55 to 0.74 V of VIN, while XMpd's gate (cmd_n, at VIN) is only that high and g still lags VOUT (scratch copy of the hold bench).
+The current is VIN's and VOUT's together (VOUT's is under 1 pA). With PG low it is 37.2 nA at tt, printed beside the row by the same run. The budget is met at tt only, where the plan sets it; at fast the bias branches carry about twice as much. In the start-up case VOUT follows VIN up to 1.2 V, more than the held pass devices let through. On the compact cell PG peaked 1.7 to 4.6 us into the ramp, at 0.55 to 0.74 V of VIN, while XMpd's gate (cmd_n, at VIN) is only that high and g still lags VOUT (scratch copy of the hold bench, not repeated on the strip).
 
-The configuration's verdict is FAIL, and only because of the divider. Every row's bench instantiates feedback_divider, whose layout is "" here, so signoff fails each row as 'feedback_divider has no layout yet; met on the schematic' and holds the schematic to it in an item ROW/schematic, which is where the figures above come from. DRC, LVS, extraction and the planted fault pass. Once the drawn divider with PGS lands, its layout key points at it and the rows are judged on both extracted cells.
+The sampled runs draw their mismatch in netlist order, so a sample number on the strip is another draw than on the compact cell, and the thresholds are compared by their ranges and sigmas only. The filter's fall is 1.2 to 1.7 us longer than on the compact cell. Most of that is the strip's wiring on the comparator's nodes: out1 carries 10.3 fF and na 19.8 fF (7.0 and 14.6 fF compact), because their spines now climb from XMs's row through the mirror's to the pair's. With the drawn divider, the compact cell read 16.67, 17.65 and 10.21 us (`signoff sim` of the filter bench on a scratch build of the compact cell), so the divider accounts for little of it. A first order of the strip's rows, with XMt and XMsp between the mirror and the pair, put 14.6 and 23.0 fF on out1 and na and read 20.35, 21.69 and 12.89 us. 4 of the 60 threshold runs (slow samples 6 and 8, tt sample 7, fast sample 7) still fell back to ngspice's transient operating point. In each, PG started low at 0.9 V and high at 1.2 V, which the bench checks before it prints a figure.
 
 ## The planted fault
-`tests/faults/power_good_slew_sink_wide.patch` draws XMno at 5 um where 0.5 um was meant, in the layout script and in the schematic together, so the kit's LVS still matches. Ten times the sink's current reaches XCm, and XMnd's copy no longer outweighs XMr, so d ends the slew at once. The rise row then reads 0.29 to 0.41 us, under its 3 us, at every corner. It is aimed at the edges bench, three runs, because a [[fault]] reruns its row at every corner, and the thresholds' 60 sampled runs would cost about 140 CPU-s a time.
+`tests/faults/power_good_slew_sink_wide.patch` draws XMno at 5 um where 0.5 um was meant, in the layout script and in the schematic together, so the kit's LVS still matches. Ten times the sink's current reaches XCm, and XMnd's copy no longer outweighs XMr, so d ends the slew at once. The rise row then reads 0.21 us at slow, 0.21 us at tt and 0.18 us at fast, under its 3 us (0.29 to 0.41 us on the compact cell). It is aimed at the edges bench, three runs, because a [[fault]] reruns its row at every corner, and the thresholds' 60 sampled runs would cost about 140 CPU-s a time.
 
 ## Cost
-The whole configuration took 213 CPU-s (two cores, 1 min 55 s of wall time): 60 threshold runs at about 2.3 s each make 138 s, the edges bench 24 s, its rerun under the fault 24 s, the filter 14 s, the hold 8 s and the current 3 s.
+The whole configuration took 311 CPU-s, held to two cores, in 2 min 46 s of wall time. By the times of its run folders the 60 threshold runs took 166 s, the edges bench 50 s, its rerun under the fault 49 s, the filter 17 s, the hold 15 s and the current 6 s. The compact cell's configuration, with the divider from its schematic, took 213 CPU-s.
