@@ -1,20 +1,35 @@
 * power_good: PGS against VREF with hysteresis, a filter on the falling edge, and a slew-limited PG driver
-.subckt power_good VIN VSS VOUT PGS VREF VBP HOLD OFF PG
+.subckt power_good VIN VSS VOUT PGS VREF VBN HOLD OFF PG
+
+* local PMOS bias line
+* PMOS gates on the shared VBP line cost the fast fall at 10 mA and 1.6 V 36 mV of its
+* lowest output, so the cell makes its own line from a tenth of a unit on VBN, at the
+* current density of VBP's unit. The line has no capacitor to VIN: with 54 fF there, the
+* regulator's quiescent run stopped with 'Timestep too small' at VREF just after the
+* corner of the supply ramp in 5 of 20 samples.
+XMbn   bp   VBN  VSS  VSS sg13_hv_nmos w=0.3u l=12u  $ a tenth of VBN's 1u/4u unit, 10 nA at tt
+XMbp   bp   bp   VIN  VIN sg13_hv_pmos w=0.3u l=12u  $ VBP's unit density, so bp sits where VBP does
 
 * comparator, good while PGS is above VREF
-XMt    tail VBP  VIN  VIN sg13_hv_pmos w=0.5u l=6u   $ a third of a unit, 37 nA at tt
-XMa    na   PGS  tail VIN sg13_hv_pmos w=3u l=4u     $ 12 um2 a side, 3.5 mV of PGS in sigma with the mirror
-XMb    out1 VREF tail VIN sg13_hv_pmos w=3u l=4u
+XMt    tail bp   VIN  VIN sg13_hv_pmos w=0.5u l=6u   $ a third of a unit, 37 nA at tt
+* The pair sits in a well of its own on the tail, so a fast VIN step reaches neither
+* PGS nor VREF through the gates' capacitance to the well. With the well on VIN, the fall
+* to 1.6 V at 10 mA peaked 10 mV higher.
+XMa    na   PGS  tail tail sg13_hv_pmos w=3u l=4u    $ 12 um2 a side, 3.5 mV of PGS in sigma with the mirror
+XMb    out1 VREF tail tail sg13_hv_pmos w=3u l=4u
 XMna   na   na   VSS  VSS sg13_hv_nmos w=4u l=4u     $ 16 um2 a side for the NMOS's larger spread
 XMnb   out1 na   VSS  VSS sg13_hv_nmos w=4u l=4u
 
-* hysteresis, only while PG is released, so the rising threshold stays at PGS = VREF
+* hysteresis, only once PG is up, so the rising threshold stays at PGS = VREF. It is
+* switched by d, which rises at the end of PG's rise. Switched by cmd, it closed a loop
+* round the comparator that snapped within nanoseconds, and the regulator's quiescent
+* run stopped there with 'Timestep too small' at VREF in 4 of 20 samples.
 XMnh   na   na   nh   VSS sg13_hv_nmos w=2u l=4u     $ half the diode again, n Vt ln 1.5 down on the way out
-XMhs   nh   cmd  VSS  VSS sg13_hv_nmos w=1u l=1u
+XMhs   nh   d    VSS  VSS sg13_hv_nmos w=1u l=1u
 
 * second stage and filter
 XMs    out2 out1 VSS  VSS sg13_hv_nmos w=1u l=1u
-XMsp   out2 VBP  VIN  VIN sg13_hv_pmos w=0.3u l=6u   $ 27 nA at tt into XCf once PGS falls
+XMsp   out2 bp   VIN  VIN sg13_hv_pmos w=0.3u l=6u   $ 27 nA at tt into XCf once PGS falls
 XCf    out2 VSS  cap_cmim w=6.25u l=16u              $ 150 fF, 3.5 to 6.4 us of filter to the gate's threshold
 
 * gating, cmd high releases PG
@@ -22,12 +37,27 @@ XMhi_p hold_n HOLD VIN VIN sg13_hv_pmos w=0.5u l=0.5u
 XMhi_n hold_n HOLD VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 XMg1   ng1  hold_n VIN VIN sg13_hv_pmos w=0.5u l=0.5u
 XMg2   ng2  out2   ng1 VIN sg13_hv_pmos w=0.5u l=0.5u
-XMg3   cmd  OFF    ng2 VIN sg13_hv_pmos w=0.5u l=0.5u
+XMg3   cmd  off_d  ng2 VIN sg13_hv_pmos w=0.5u l=0.5u
 XMgn1  cmd  out2   VSS VSS  sg13_hv_nmos w=0.5u l=0.5u
 XMgn2  cmd  hold_n VSS VSS  sg13_hv_nmos w=0.5u l=0.5u
-XMgn3  cmd  OFF    VSS VSS  sg13_hv_nmos w=0.5u l=0.5u
+XMgn3  cmd  off_d  VSS VSS  sg13_hv_nmos w=0.5u l=0.5u
 XMci_p cmd_n cmd VIN VIN sg13_hv_pmos w=0.5u l=0.5u
+* cmd snapped within nanoseconds when the comparator flipped on a start, and the
+* regulator's quiescent run stopped there with 'Timestep too small' at VREF in 2 of 20
+* samples. 54 fF slow it to tens of nanoseconds; PG's fall on OFF does not pass cmd.
+XCcmd  cmd  VSS  cap_cmim w=6u l=6u                  $ 54 fF
 XMci_n cmd_n cmd VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+
+* off line
+* The hold turns the pass devices off a few ns after OFF passes the NMOS threshold, and
+* at 10 mA VOUT then falls 0.1 V/ns. off_n is a pseudo-NMOS gate against 10 nA, so it
+* falls near that threshold and XMpo and XMgo take PG down before the hold acts.
+XMod   off_n OFF  VSS VSS sg13_hv_nmos w=2u l=0.5u
+XMol   off_n bp   VIN VIN sg13_hv_pmos w=0.3u l=12u  $ 10 nA at tt, nothing while off, when bp sits at VIN
+XMoi_p off_d off_n VIN VIN sg13_hv_pmos w=0.5u l=0.5u
+XMoi_n off_d off_n VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+XMpo   PG   off_d VSS VSS  sg13_hv_nmos w=2u l=0.5u  $ twice XMpd, ahead of the gating
+XMgo   g    off_n VOUT VOUT sg13_hv_pmos w=1u l=0.5u $ turns XMpu off at the same time
 
 * driver
 * XMpu rises at the slew that the sink on g sets through XCm, whatever the load, and
@@ -41,7 +71,7 @@ XCm    g    PG   cap_cmim w=6.25u l=21.16u            $ 0.2 pF
 * XMc1's threshold stands across XR, so the current rises with VGS and falls with XR,
 * both higher at slow, and the rise time spreads 1.8:1 over the corners. XMib feeds
 * XMc1 only while cmd is high, and XMbd stops the whole branch at the end of the rise.
-XMib   nib  VBP  VIN  VIN sg13_hv_pmos w=0.3u l=8u   $ 20 nA at tt, so XMc1 sits near its threshold
+XMib   nib  bp   VIN  VIN sg13_hv_pmos w=0.3u l=8u   $ 20 nA at tt, so XMc1 sits near its threshold
 XMibs  b    cmd_n nib VIN sg13_hv_pmos w=0.5u l=0.5u
 XMbo   b    cmd_n VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 XMbd   b    d    VSS  VSS sg13_hv_nmos w=0.5u l=0.5u

@@ -6,9 +6,9 @@ Lioq power_good: the cell's current from VIN and VOUT with PG high and with PG l
 * current is read again over 300 to 350 us. The cell's own supplies pass through
 * ammeters, so the divider's current is not counted.
 vsup vin 0 {vdd}
-iunit vbp 0 {iunit}
-xunit vbp vbp vin vin sg13_hv_pmos w=1u l=4u ng=1
-cline vbp vin 150f
+iunit vin vbn {iunit}
+xunit vbn vbn 0 0 sg13_hv_nmos w=1u l=4u ng=1
+cline vbn 0 0.6p
 vref vref 0 {vref}
 vout vout 0 pwl(0 1.05 10u 1.05 20u 1.2 200u 1.2 210u 1.05)
 vhold hold 0 {vdd}
@@ -16,7 +16,7 @@ voff off 0 0
 xdiv vout 0 vfb vin vout 0 0 0 0 pgs feedback_divider
 vin_cell vin vin_cell 0
 vout_cell vout vout_cell 0
-xdut vin_cell 0 vout_cell pgs vref vbp hold off pg power_good
+xdut vin_cell 0 vout_cell pgs vref vbn hold off pg power_good
 cload pg 0 1p
 
 .control

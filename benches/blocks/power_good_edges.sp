@@ -4,15 +4,15 @@ Lioq power_good: PG's edges into 1 pF and its levels against 1 Mohm
 * VOUT sits at 1.2 V, so the comparator reads good. HOLD rises at 10 us and lets
 * PG rise, and OFF rises at 60 us and pulls it down.
 vsup vin 0 {vdd}
-iunit vbp 0 {iunit}
-xunit vbp vbp vin vin sg13_hv_pmos w=1u l=4u ng=1
-cline vbp vin 150f
+iunit vin vbn {iunit}
+xunit vbn vbn 0 0 sg13_hv_nmos w=1u l=4u ng=1
+cline vbn 0 0.6p
 vref vref 0 {vref}
 vout vout 0 1.2
 vhold hold 0 pwl(0 0 10u 0 10.01u {vdd})
 voff off 0 pwl(0 0 60u 0 60.01u {vdd})
 xdiv vout 0 vfb vin vout 0 0 0 0 pgs feedback_divider
-xdut vin 0 vout pgs vref vbp hold off pg power_good
+xdut vin 0 vout pgs vref vbn hold off pg power_good
 cload pg 0 1p
 * the 1 Mohm loads, left open in the first run
 rdown pg 0 1e15

@@ -2,14 +2,14 @@ Lioq power_good: PG through a dip of VOUT under the falling threshold, and its f
 .param vdd=3.3 vref=0.5 iunit=100.1n dip_us=1.0 dip_v=1.0 step_mv=10
 
 vsup vin 0 {vdd}
-iunit vbp 0 {iunit}
-xunit vbp vbp vin vin sg13_hv_pmos w=1u l=4u ng=1
-cline vbp vin 150f
+iunit vin vbn {iunit}
+xunit vbn vbn 0 0 sg13_hv_nmos w=1u l=4u ng=1
+cline vbn 0 0.6p
 vref vref 0 {vref}
 vhold hold 0 {vdd}
 voff off 0 0
 xdiv vout 0 vfb vin vout 0 0 0 0 pgs feedback_divider
-xdut vin 0 vout pgs vref vbp hold off pg power_good
+xdut vin 0 vout pgs vref vbn hold off pg power_good
 cload pg 0 1p
 
 * The falling threshold is read first, in a DC sweep down from 1.2 V as in the

@@ -3,16 +3,16 @@ Lioq power_good: PG held low while OFF is high or HOLD is low, and through a sup
 
 * First run, VOUT good at 1.2 V and the bias up: HOLD low until 40 us, then HOLD
 * high with OFF high until 80 us, then OFF low so that PG must rise.
-* Second run, the start: VIN ramps from 0 in 10 us with HOLD low and VBP without
+* Second run, the start: VIN ramps from 0 in 10 us with HOLD low and VBN without
 * its current, and VOUT follows VIN up to 1.2 V, more than the held pass devices
 * would let through.
 vsup vin 0 pwl(0 {vdd} 1 {vdd})
 vramp ramp 0 pwl(0 0 10u {vdd})
 vmode mode 0 0
 bsup vsupply 0 v = v(mode)*v(ramp) + (1 - v(mode))*v(vin)
-iunit vbp 0 {iunit}
-xunit vbp vbp vsupply vsupply sg13_hv_pmos w=1u l=4u ng=1
-cline vbp vsupply 150f
+iunit vsupply vbn {iunit}
+xunit vbn vbn 0 0 sg13_hv_nmos w=1u l=4u ng=1
+cline vbn 0 0.6p
 vref vref 0 {vref}
 bout vout 0 v = min(v(vsupply), 1.2)
 bhold hold 0 v = (1 - v(mode))*v(holdwave)
@@ -20,7 +20,7 @@ vholdwave holdwave 0 pwl(0 0 40u 0 40.01u {vdd})
 boff off 0 v = (1 - v(mode))*v(offwave)
 voffwave offwave 0 pwl(0 0 40u 0 40.01u {vdd} 80u {vdd} 80.01u 0)
 xdiv vout 0 vfb vsupply vout 0 0 0 0 pgs feedback_divider
-xdut vsupply 0 vout pgs vref vbp hold off pg power_good
+xdut vsupply 0 vout pgs vref vbn hold off pg power_good
 cload pg 0 1p
 
 .control

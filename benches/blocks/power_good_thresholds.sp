@@ -1,18 +1,18 @@
 Lioq power_good: rising and falling thresholds of PG in VOUT, on the divider's string
 .param vdd=3.3 vref=0.5 iunit=100.1n
 
-* VBP comes from a unit PMOS diode on the corner's unit current, as bias_gen's
-* lines would give it, with XCPB's 0.15 pF to VIN. One source is VSNS, the
+* VBN comes from a unit NMOS diode on the corner's unit current, as bias_gen's
+* amplifier line gives it, with XCDN's 0.6 pF to VSS. One source is VSNS, the
 * divider's low side and the cell's VOUT alike. The divider sits at code 0.
 vsup vin 0 {vdd}
-iunit vbp 0 {iunit}
-xunit vbp vbp vin vin sg13_hv_pmos w=1u l=4u ng=1
-cline vbp vin 150f
+iunit vin vbn {iunit}
+xunit vbn vbn 0 0 sg13_hv_nmos w=1u l=4u ng=1
+cline vbn 0 0.6p
 vref vref 0 {vref}
 vhold hold 0 {vdd}
 voff off 0 0
 xdiv vout 0 vfb vin vout 0 0 0 0 pgs feedback_divider
-xdut vin 0 vout pgs vref vbp hold off pg power_good
+xdut vin 0 vout pgs vref vbn hold off pg power_good
 cload pg 0 1p
 vout vout 0 0.9
 
