@@ -17,7 +17,8 @@ rtrim1 trim1 0 10k
 rtrim2 trim2 0 10k
 rtrim3 trim3 0 10k
 ren en 0 10k
-xdut vin 0 vout vout vref trim0 trim1 trim2 trim3 en lioq_ldo
+xdut vin 0 vout vout vref trim0 trim1 trim2 trim3 en pg lioq_ldo
+cpg pg 0 1p
 
 * The outside source ramps up from 0 V, because a source with a DC value would start
 * at that value in the operating point.

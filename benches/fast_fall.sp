@@ -36,6 +36,10 @@ meas tran nres_low min v(xdut.xbias.nres) from=150u to=350u
 * time spent outside 2 % of 1.2 V after the fall
 let outside = abs(v(vout) - 1.2) gt 0.024
 meas tran outside_time integ outside from=150u to=350u
+
+* PG against VOUT from before the load comes on to the end
+let pg_sag = v(vout) - v(pg)
+meas tran pg_sag_max max pg_sag from=90u to=350u
 if alive
   let ref_before_mv = 1000*chk_nres
   let ref_end_mv = 1000*nres_end
@@ -47,6 +51,8 @@ if alive
   let low_v = vout_low
   let outside_us = outside_time*1e6
   print ref_before_mv ref_end_mv ref_change_pct ref_low_pct vout_end_v vout_end_error_pct peak_v low_v outside_us
+  let pg_sag_v = pg_sag_max
+  print pg_sag_v
 end
 .endc
 .end

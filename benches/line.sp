@@ -9,7 +9,8 @@ iload vout 0 pwl(0 0 100u 0 101u 10m)
 
 vsup_hi vsup_hi 0 pwl(0 0 10u {vin_max})
 rin_hi vsup_hi vin_hi 1
-xdut_hi vin_hi 0 vout_hi vout_hi vref trim0 trim1 trim2 trim3 en_hi lioq_ldo
+xdut_hi vin_hi 0 vout_hi vout_hi vref trim0 trim1 trim2 trim3 en_hi pg_hi lioq_ldo
+cpg_hi pg_hi 0 1p
 ren_hi vin_hi en_hi 10k
 cl_hi vout_hi 0 {cload}
 iload_hi vout_hi 0 pwl(0 0 100u 0 101u 10m)

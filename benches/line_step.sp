@@ -47,6 +47,10 @@ let exit_fall = 0
 let exit_rise = 0
 meas tran exit_fall when band_fall=0 fall=last from=250u to=300u
 meas tran exit_rise when band_rise=0 fall=last from=300u to=400u
+
+* PG against VOUT from before the load comes on to the end
+let pg_sag = v(vout) - v(pg)
+meas tran pg_sag_max max pg_sag from=90u to=400u
 if alive
   let fall_peak_mv = 1000*(fall_max - chk_vout)
   let fall_dip_mv = 1000*(chk_vout - fall_min)
@@ -69,6 +73,8 @@ if alive
     let low_v = rise_min
   end
   print fall_peak_mv fall_dip_mv fall_recovery_us rise_peak_mv rise_dip_mv rise_recovery_us peak_v low_v
+  let pg_sag_v = pg_sag_max
+  print pg_sag_v
 end
 .endc
 .end

@@ -11,10 +11,10 @@ iload vout 0 pwl(0 0 150u 0 151u 10m 200u 10m 201u 0 250u 0)
 * 0.02 us of 20 ns steps at slow, for under a third of the CPU time.
 tran 20n 250u 0 100n
 
-* output for the datasheet
+* output and PG for the datasheet
 set wr_singlescale
 set wr_vecnames
-wrdata load_step.txt v(vout)
+wrdata load_step.txt v(vout) v(pg)
 
 meas tran chk_vout avg v(vout) from=140u to=150u
 meas tran chk_nres avg v(xdut.xbias.nres) from=140u to=150u
@@ -48,6 +48,10 @@ let band_up = abs(v(vout) - v_final_up) - 0.01*v_final_up
 let band_down = abs(v(vout) - v_final_down) - 0.01*v_final_down
 meas tran exit_up when band_up=0 fall=last from=150u to=200u
 meas tran exit_down when band_down=0 fall=last from=200u to=250u
+
+* PG against VOUT through both edges: it follows VOUT down unless it falls
+let pg_sag = v(vout) - v(pg)
+meas tran pg_sag_max max pg_sag from=140u to=250u
 if alive
   let undershoot_mv = 1000*(chk_vout - v_low)
   let overshoot_mv = 1000*(v_high - v_final_up)
@@ -71,6 +75,8 @@ if alive
   let ref_excursion_pct = 100*ref_dev/chk_nres
   print undershoot_mv overshoot_mv settle_up settle_down settle_us
   print vbp_excursion_mv vbp_excursion_pct vbn_excursion_mv vbn_excursion_pct ref_excursion_mv ref_excursion_pct
+  let pg_sag_v = pg_sag_max
+  print pg_sag_v
 end
 .endc
 .end

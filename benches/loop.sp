@@ -21,7 +21,10 @@ xpw   vin vout v1b v2 hold on isp imp lift kick power_stage
 xos   vin vout 0 vbp v1b off on overshoot
 xfb   vsns 0 vfb vin vout 0 0 0 0 pgs feedback_divider
 xcl   vin 0 vout isp imp lift kick on current_limit
-xwire vin 0 vout vfb hold v1a v2 vbp vbpc vbps vbn vbnc vref en on off vsns 0 0 0 0 isp imp lift kick top_wiring
+xpg   vin 0 vout pgs vref vbn hold off pg power_good
+* PG drives a CMOS gate and its net, never a resistor
+cpg   pg 0 1p
+xwire vin 0 vout vfb hold v1a v2 vbp vbpc vbps vbn vbnc vref en on off vsns 0 0 0 0 isp imp lift kick pgs pg top_wiring
 .include ../cells/top_wiring.spice
 * Each break is 1 mohm at DC and in the transients, and 1e15 ohm in the small-signal
 * analysis, so the loop is closed for the operating point and open for the ports.
@@ -62,6 +65,9 @@ bload vout 0 i = tanh(max(v(vout), 0)/0.1)*(iload + istep*(uramp(time - step_at)
 + v(xen.non17)={vdd} v(xen.non18)={vdd} v(xen.non19)={vdd} v(xen.non20)={vdd}
 + v(xen.non21)={vdd} v(xen.non22)={vdd} v(xen.non23)={vdd} v(xen.non24)={vdd}
 + v(xen.npd1)={vdd} v(xen.npd2)={vdd} v(xen.npd3)={vdd}
+* power_good's off_n is held at VIN by 10 nA while the bias lives, and from 0 V it
+* stopped the transient from rest at slow, 1 mA, 100 pF and 1.6 V; it starts at VIN too.
+.ic v(xpg.off_n)={vdd}
 
 .control
 * The operating point comes from a 150 us transient from rest, because the

@@ -32,7 +32,7 @@ run
 
 set wr_singlescale
 set wr_vecnames
-wrdata overload_100p.txt v(vout) i(vmeas) i(vsup)
+wrdata overload_100p.txt v(vout) i(vmeas) i(vsup) v(pg)
 
 meas tran chk_vout avg v(vout) from=140u to=150u
 meas tran chk_nres avg v(xdut.xbias.nres) from=140u to=150u
@@ -60,6 +60,9 @@ if alive
   let recovery_peak_v = peak_v
   let recovery_settle_us = settle_us
   print knee_ma held_ma short_spread_pct recovery_peak_v recovery_settle_us
+  let pg_short_100p_v = pg_short_v
+  let pg_back_100p_us = pg_back_us
+  print pg_short_100p_v pg_back_100p_us
 end
 
 * 0 pF: the shorts at 150 us, to the 10 mA, and at 300 us, to no load
@@ -70,7 +73,7 @@ alter vtoff dc=400u
 alter @vg[pwl] = [ 0 0 150u 0 150.1u 1m 150.4u 10m 150.7u 0.1 151u 1 250u 1 250.3u 0.1 250.6u 10m 250.9u 1m 251u 0 300u 0 300.1u 1m 300.4u 10m 300.7u 0.1 301u 1 400u 1 400.3u 0.1 400.6u 10m 400.9u 1m 401u 0 ]
 tran 20n 460u 0 0.5u
 
-wrdata overload_0p.txt v(vout) i(vmeas) i(vsup)
+wrdata overload_0p.txt v(vout) i(vmeas) i(vsup) v(pg)
 
 meas tran chk_vout avg v(vout) from=140u to=150u
 meas tran chk_nres avg v(xdut.xbias.nres) from=140u to=150u
@@ -91,6 +94,9 @@ if alive
   let recovery_peak_0p_v = peak_v
   let recovery_settle_0p_us = settle_us
   print held_0p_ma short_spread_0p_pct recovery_peak_0p_v recovery_settle_0p_us
+  let pg_short_0p_v = pg_short_v
+  let pg_back_0p_us = pg_back_us
+  print pg_short_0p_v pg_back_0p_us
 end
 .endc
 .end

@@ -5,14 +5,23 @@ Lioq quiescent: no-load input current after a supply ramp
 vsup vsup 0 pwl(0 0 10u {vdd})
 rin vsup vin 1
 
+* The deck's own transient, started by 'run', takes up an option given while it is
+* paused; a 'tran' command keeps the options it started with.
+.tran 20n 300u 0 500n
+
 .control
 * Steps of up to 500 ns: the settled current reads within 0.01 nA of 20 ns steps
 * at tt (200 ns steps, and 500 ns within 1 pA of those), for under a fifth of the CPU time.
-* The truncation-error factor is 20 in place of ngspice's 7: the current read within
-* 0.03 nA at each corner in 13 to 16 % fewer Newton iterations (copies of the run
-* folders of the clean-clone run of commit 60491ec).
+* The truncation-error factor is 20 in place of ngspice's 7 from 50 us on: the current
+* read within 0.03 nA at each corner in 13 to 16 % fewer Newton iterations (copies of the
+* run folders of the clean-clone run of commit 60491ec). Through the start it stays at 7,
+* because at 20 the release of the hold stopped 3 of the 20 mismatch samples at tt with
+* 'Timestep too small' at VREF once power_good was in.
+stop when time > 50u
+run
+delete all
 option trtol=20
-tran 20n 300u 0 500n
+resume
 
 * window after ten time constants of the pull-down gate
 meas tran iin avg i(vsup) from=200u to=300u

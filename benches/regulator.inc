@@ -12,5 +12,7 @@ vtrim2 trim2_src 0 {trim2}
 rtrim2 trim2_src trim2 10k
 vtrim3 trim3_src 0 {trim3}
 rtrim3 trim3_src trim3 10k
-xdut vin 0 vout vout vref trim0 trim1 trim2 trim3 en lioq_ldo
+xdut vin 0 vout vout vref trim0 trim1 trim2 trim3 en pg lioq_ldo
+* PG drives a CMOS gate and its net, never a resistor
+cpg pg 0 1p
 cl vout 0 {cload}

@@ -7,7 +7,8 @@ vsup vsup 0 pwl(0 0 10u {vin_max} 200u {vin_max} 210u {vin_min})
 rin vsup vin 1
 
 rin_ld vsup vin_ld 1
-xdut_ld vin_ld 0 vout_ld vout_ld vref trim0 trim1 trim2 trim3 en_ld lioq_ldo
+xdut_ld vin_ld 0 vout_ld vout_ld vref trim0 trim1 trim2 trim3 en_ld pg_ld lioq_ldo
+cpg_ld pg_ld 0 1p
 ren_ld vin_ld en_ld 10k
 cl_ld vout_ld 0 {cload}
 * The load fades out below 0.3 V like the loop bench's, so an output that has dropped out

@@ -51,10 +51,10 @@ foreach load 0 10m
     option trtol=20
     resume
 
-    * EN, output and reference for the datasheet
+    * EN, output, reference and PG for the datasheet
     set wr_singlescale
     set wr_vecnames
-    wrdata wake_{$load}_{$cap}.txt v(en_src) v(vout) v(xdut.xbias.nres)
+    wrdata wake_{$load}_{$cap}.txt v(en_src) v(vout) v(xdut.xbias.nres) v(pg)
 
     * EN edges start at 30, 1176 and 1328 us, and the last 10 us before EN falls again
     * give the final values. The settling is the last time point outside 2 % of final,
@@ -79,6 +79,13 @@ foreach load 0 10m
     meas tran det1 find v(xdut.xbias.det) at=1176u
     meas tran det2 find v(xdut.xbias.det) at=1328u
     meas tran vout_off find v(vout) at=375u
+
+    * PG: the last time it is under 1.08 V (90 % of 1.2 V) after each EN edge, zero where
+    * it never fell (the 2 us pulse ends before the off line rises)
+    let pg_short = time*(v(pg) lt 1.08)
+    meas tran pg_last0 max pg_short from=30u to=175u
+    meas tran pg_last1 max pg_short from=1176u to=1325u
+    meas tran pg_last2 max pg_short from=1328u to=1475u
 
     * regulation at the end, and the worst final value of the three windows
     meas tran chk_nres avg v(xdut.xbias.nres) from=1465u to=1475u
@@ -123,6 +130,8 @@ foreach load 0 10m
       let det_at_wake_mv = 1000*det1
       let det_after_pulse_mv = 1000*det2
       print settle_us first_settle_us peak_v det_at_wake_mv det_after_pulse_mv
+      let pg_high_us = 1e6*max(max(pg_last0 - 30u, pg_last1 - 1176u), max(pg_last2 - 1328u, 0))
+      print pg_high_us
       let cap_now = @cl[capacitance]
       let load_now = @vload[dc]
       if (cap_now gt 0) and (load_now eq 0)

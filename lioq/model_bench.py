@@ -87,8 +87,11 @@ BIAS_GEN = "xbias vin 0 vbp vbpc vbn vbnc vbps vref hold vout on off bias_gen"
 
 # Noise contributors of the amplifier's loop, by instance
 NOISE_GROUPS = {"xbias": "bias_gen", "xea": "error_amp", "xss": "second_stage", "xpw": "power_stage",
-                "xos": "overshoot", "xen": "enable", "xcl": "current_limit", "rref": "reference_source", "rin": "supply_source",
-                "ren": "enable_source"}
+                "xos": "overshoot", "xen": "enable", "xcl": "current_limit", "xpg": "power_good",
+                "rref": "reference_source", "rin": "supply_source", "ren": "enable_source"}
+
+# PGS's fraction of VSNS in the divider's string (XRT9 split 24.28 um above tap_m8)
+PGS_FRACTION = 0.44843
 
 
 def number(name):
@@ -325,10 +328,14 @@ def amplifier_circuit(header, load_a, supply="vsup vsup 0 3.3"):
         "xos vin vout 0 vbp v1 off on overshoot",
         "xen vin 0 en vout on off enable",
         "ren vin en 10k",
-        # last, so that its own devices move none of the mismatch draws of the other blocks
+        # last, so that their own devices move none of the mismatch draws of the other blocks
         "xcl vin 0 vout isp imp lift kick on current_limit",
+        "xpg vin 0 vout pgs vref vbn hold off pg power_good",
+        "cpg pg 0 1p",
         # the divider's place, so VOUT sits at 1.2 V times (1 + Vos / VREF)
         f"efb vfb 0 vout 0 {vref / trim.TARGET_V:.12g}",
+        # and power-good's sense point at its place in the string
+        f"epgs pgs 0 vout 0 {PGS_FRACTION}",
         f"cl vout 0 {CLOAD_F}",
         f"vload nload 0 {load_a}",
         # the load fades out below 0.3 V, so the transient from rest keeps VOUT above VSS

@@ -196,7 +196,8 @@ def circuit_lines(header, netlist):
         lines += [f"vtrim{bit} trim{bit}_src 0 pwl(0 0 1 0)", f"rtrim{bit} trim{bit}_src trim{bit} 10k"]
     lines += [
         "ren vin en 10k",
-        "xdut vin 0 vout vout vref trim0 trim1 trim2 trim3 en lioq_ldo",
+        "xdut vin 0 vout vout vref trim0 trim1 trim2 trim3 en pg lioq_ldo",
+        "cpg pg 0 1p",
         f"cl vout 0 {CLOAD_F}",
         # a current sink that fades out below 0.3 V, so the operating point from rest stays above VSS
         f"bload vout 0 i = tanh(max(v(vout), 0)/0.1)*{LOAD_A}",

@@ -1,0 +1,31 @@
+# Power-good in the regulator: what its first cut broke, and the fixes
+
+The first cut of `power_good` (its own note, power-good.md) met every row on its own bench. In the regulator it moved rows that had room, stopped some runs, and missed the EN row of R49. Each item below names the run that showed it. These runs used `signoff sim signoff/lioq.toml BENCH --corner C` with the cell's extracted netlist of its first, compact layout, with the new devices added to it by hand as schematic devices (no wiring of their own), because the drawn strip came later. The figures of the drawn cell are in the clean-clone run named in the datasheet.
+
+## Gates on VBP cost the fast fall its room
+With the cell's three current sources on the shared VBP line, the fall of VIN to 1.6 V in 1 us at 10 mA and slow read a lowest output of 1.1133 V and 10.63 us outside 2 %, against 1.1496 V and 8.25 us in the clean-clone run of commit 1274214, so the outside row (10 us) was missed. With the cell's bias pin on VIN (the cell dead) the figures came back (1.1456 V, 8.44 us), and with the cell alive on a separate ideal bias line they did too (1.1468 V, 8.45 us). A 20 fF capacitor from VBP to VIN alone did no harm (1.1525 V), so it is the cell's gates themselves, not their coupling to VIN, that VBP cannot carry through the fall.
+
+Fix: the cell makes its own PMOS line, bp, from a PMOS diode at VBP's unit density, fed by a tenth of a unit from an NMOS on VBN (XMbn, XMbp, 10 nA at tt). VBN is referred to VSS and does not move in a VIN step. The first version also held bp to VIN with 54 fF; that capacitor stopped runs (below) and was dropped.
+
+## The input pair's well injected into PGS
+With bp in place, the same fall peaked at 1.3052 V against 1.2952 V. Tying PGS to an ideal copy of 0.44843 of VOUT brought it back to 1.2941 V, so the charge came in at PGS, through the gate of XMa to its well on VIN. The pair now sits in a well of its own on the tail, and the fall read 1.2978 V peak, 1.1431 V lowest and 8.23 us outside (all four cases at slow). The 2.6 mV left on the peak is listed in `signoff/pending`.
+
+## 'Timestep too small' at VREF
+The regulator's quiescent run at tt stopped with 'Timestep too small ... trouble with node vref' in 8 of its 20 mismatch samples with the first cut. Four causes were found one after another, each by rerunning a failing sample's deck from its run folder with the cell's nodes saved:
+1. bp's 54 fF to VIN, at the corner of the supply ramp (sample 11 ran with the capacitor removed). Dropped.
+2. The hysteresis switch on cmd closed a loop round the comparator that snapped within nanoseconds. XMhs is now switched by d, at the end of PG's rise, so the rising threshold is unchanged and the falling one holds once PG is up.
+3. cmd itself snapped when the comparator flipped (sample 2 ran with 54 fF on cmd). XCcmd is 54 fF; PG's fall on OFF does not pass through cmd.
+4. At the release of the hold, a truncation-error factor of 20 let the steps run past it. The quiescent bench keeps ngspice's 7 for its first 50 us.
+With all four the 20 samples and the nominal run read 2.920 to 3.362 uA and 3.092 uA. The wake bench at slow stopped the same way at the comparator's flip in two of its four cases; once out2 was preset (below) the case ran, as it did with any of four other small changes, and the whole bench then ran at slow. The loop bench's transient from rest stopped at one point (slow, 1 mA, 100 pF, 1.6 V) until off_n started at VIN there, as the enable cell's nodes already do.
+
+## EN: PG had to beat the hold
+R49 asks for PG low before VOUT has fallen 50 mV at 10 mA. Once the hold turns MP and MSP off, 10 mA takes 100 pF down at 0.1 V per nanosecond, and the hold acts within a few nanoseconds of OFF passing an NMOS threshold (XMCN8 in bias_gen). With OFF through the cell's gating, PG passed 0.2 V 3.4 ns after OFF crossed half of VIN, when VOUT had already fallen 528 mV (shutdown at tt). The cell now has a pseudo-NMOS gate on OFF against 10 nA from bp (XMod, XMol), which falls near the NMOS threshold, and through an inverter it drives XMpo on PG and XMgo on g. PG now falls ahead of the hold: VOUT has fallen 1.09, 0.47 and 1.04 mV when PG passes 0.2 V at tt, slow and fast, and the off line rises 21.2, 31.7 and 29.7 us after EN starts to fall.
+
+## PG rose before VOUT was good
+At slow and fast the start-up bench read PG passing 0.2 V with VOUT at 1.050 and 1.031 V. The filter node out2 started at 0 V, so when the hold let go the gating read the comparator as good until XMsp had charged out2 through the filter's time. XMrs now holds out2 at VIN while HOLD is low, and PG passes 0.2 V at 1.201 V (slow) and 1.191 V (fast).
+
+## PG with VOUT held up while VIN is still down
+In the shutdown bench's copy with VOUT held at 1.2 V from outside and EN low, PG reached 0.577 V 2.2 us into the supply ramp, when VIN was 0.74 V, because the cell's gates then have no supply to hold it with. No source may hold VOUT above VIN (datasheet, Output above the input), so that copy is read from the time VIN reaches 1.2 V; the free copy is read through the whole ramp.
+
+## The macro's VSS strap
+A Metal1 strap from the VSS line under bias_gen up into power_good's VSS pin made Magic's extraction of the macro join VIN, VSS, ON and LIFT (layout/top_wiring.py stopped), although no shape of another net touched it. power_good's VSS now comes from the divider's VSS column east of the cell, and the extraction is clean.
