@@ -17,72 +17,104 @@ set pmos_x1 1.8
 set pmos_x2 10.4
 set spine_x1 0.3
 set spine_x2 11.75
-set spine_pitch 0.6
+# Spines are 0.28 um wide with 0.22 um between them. A via stack's 0.4 um pad on Metal4
+# keeps 0.6 um from a spine's centre.
+set spine_pitch 0.5
+set stack_pitch 0.6
+# The off line's spines run most of the cell's height and lie on the path from OFF to
+# PG, b climbs beside the gating lines, and out1 is the comparator's slowest node, so
+# their neighbours keep 0.8 um.
+set spine_clearance {off_d 0.8 off_n 0.8 b 0.8 out1 0.8}
+# Lines that swing at PG's edges keep 1 um from the bias lines, the comparator's inputs
+# and its first stage's output. bp is held by 10 nA alone, so a fast edge beside it
+# would kick every PMOS gate on it.
+set quiet {bp VBN VREF PGS out1}
+set swinging {cmd cmd_n d off_d off_n b PG g}
+set quiet_space 1.0
+# The long swinging lines stand side by side east of the middle, so that the quiet ones
+# keep the west half. off_n and off_d move at once and in opposite ways, so cmd_n, which
+# is still while OFF rises, stands between them. cmd keeps 0.9 um from out2, the NOR's
+# input. VIN stands east of VSS, which takes the place beside VBN, so that a step of VIN
+# reaches the bias line through no spine.
+set spine_ranges {
+    VIN {3.85 3.85} bp {5.5 5.5} d {6.5 6.5} off_d {7.3 7.3} cmd_n {8.1 8.1} off_n {8.9 8.9}
+    out2 {9.7 9.7} cmd {10.6 10.6}
+}
+# between the centre lines of two rings whose n-wells are on different nets
+set well_space [expr {1.8 + 2 * 0.79}]
 
 # name type w l drain gate source
 set devices {
-    XMt p 0.5 6 tail VBP VIN        XMa p 3 4 na PGS tail
-    XMb p 3 4 out1 VREF tail        XMsp p 0.3 6 out2 VBP VIN
-    XMib p 0.3 8 nib VBP VIN        XMco p 1 1 m c VIN
+    XMbn n 0.3 12 bp VBN VSS        XMbp p 0.3 12 bp bp VIN
+    XMt p 0.5 6 tail bp VIN         XMa p 3 4 na PGS tail
+    XMb p 3 4 out1 VREF tail        XMsp p 0.3 6 out2 bp VIN
+    XMib p 0.3 8 nib bp VIN         XMco p 1 1 m c VIN
     XMna n 4 4 na na VSS            XMnb n 4 4 out1 na VSS
-    XMnh n 2 4 na na nh             XMhs n 1 1 nh cmd VSS
+    XMnh n 2 4 na na nh             XMhs n 1 1 nh d VSS
     XMs n 1 1 out2 out1 VSS         XMc1 n 1 1 b a VSS
     XMni n 3.75 2 m m VSS           XMno n 0.5 2 g m VSS
     XMnd n 0.5 2 d m VSS            XMgd n 1 0.5 g d VSS
-    XMpd n 1 0.5 PG cmd_n VSS
+    XMpd n 1 0.5 PG cmd_n VSS       XMpo n 2 0.5 PG off_d VSS
+    XMod n 2 0.5 off_n OFF VSS      XMoi_n n 0.5 0.5 off_d off_n VSS
     XMhi_n n 0.5 0.5 hold_n HOLD VSS  XMgn1 n 0.5 0.5 cmd out2 VSS
-    XMgn2 n 0.5 0.5 cmd hold_n VSS    XMgn3 n 0.5 0.5 cmd OFF VSS
+    XMgn2 n 0.5 0.5 cmd hold_n VSS    XMgn3 n 0.5 0.5 cmd off_d VSS
     XMci_n n 0.5 0.5 cmd_n cmd VSS    XMbo n 0.5 0.5 b cmd_n VSS
     XMbd n 0.5 0.5 b d VSS            XMdr n 0.5 0.5 d cmd_n VSS
     XMibs p 0.5 0.5 b cmd_n nib       XMhi_p p 0.5 0.5 hold_n HOLD VIN
     XMg1 p 0.5 0.5 ng1 hold_n VIN     XMg2 p 0.5 0.5 ng2 out2 ng1
-    XMg3 p 0.5 0.5 cmd OFF ng2        XMci_p p 0.5 0.5 cmd_n cmd VIN
+    XMg3 p 0.5 0.5 cmd off_d ng2      XMci_p p 0.5 0.5 cmd_n cmd VIN
+    XMol p 0.3 12 off_n bp VIN        XMoi_p p 0.5 0.5 off_d off_n VIN
     XMgu p 1 0.5 g cmd VOUT           XMpu p 1 0.5 PG g VOUT
-    XMr p 0.3 3 d g VOUT
+    XMgo p 1 0.5 g off_n VOUT         XMr p 0.3 3 d g VOUT
 }
 foreach {name type w l d g s} $devices {
     set device($name) [list $type $w $l $d $g $s]
 }
-# XMcp and XMc2 are 9 um wide, drawn as three 3 um units each
+# XMcp is 9 um wide, drawn as two 4.5 um units, and XMc2 as three 3 um units
+for {set k 1} {$k <= 2} {incr k} {
+    set device(XMcp_$k) {p 4.5 1 c c VIN}
+}
 for {set k 1} {$k <= 3} {incr k} {
-    set device(XMcp_$k) {p 3 1 c c VIN}
     set device(XMc2_$k) {n 3 1 c b a}
 }
 
 # Units too long for the width stand turned, gate length along y, with the drain above
-# and the source below; the value is the side of the gate contact that is wired.
-set turned {XMb west XMa east XMib east}
+# and the source below on its ring; the value is the side of the gate contact that is
+# wired.
+set turned {
+    XMb west XMa east XMt east XMsp east XMbn east XMib east XMbp east XMol east XMr east
+}
 
 # Rows from the bottom: {x of the first ring, c to centre the row or e to end it 1.2 um
-# from the east edge} and groups of {type ring_net units}. The input pair and the mirror
-# each stand side by side in one row, in the same orientation.
+# from the east edge} and groups of {type ring_net units}. The input pair stands side by
+# side in one orientation in a well of its own on tail, and the mirror upright under it,
+# XMnb under XMb, so that out1 stays on the west.
 set rows {
-    {e    {n VSS {XMgn3 XMhi_n XMgn2 XMgn1 XMci_n}}}
+    {e    {n VSS {XMod XMgn3 XMhi_n XMgn2 XMgn1 XMci_n}}}
     {c    {p VIN {XMhi_p XMg1 XMg2 XMg3 XMci_p}}}
-    {c    {p VIN {XMt}}}
-    {c    {p VIN {XMsp}}}
+    {c    {p VIN {XMt XMsp XMoi_p}}}
     {0.5  {n VSS {XMs XMhs XMnh}}}
-    {0.5  {n VSS {XMna XMnb}}}
-    {c    {p VIN {XMb XMa}}}
-    {c    {p VIN {XMib XMcp_1 XMcp_2 XMcp_3}}}
-    {c    {p VIN {XMibs XMco}}}
+    {0.5  {n VSS {XMnb XMna}}}
+    {c    {p tail {XMb XMa}}}
+    {1.6  {n VSS {XMbn}} {p VIN {XMib XMbp XMol}}}
+    {c    {p VIN {XMcp_1 XMcp_2 XMco XMibs}}}
     {4.55 {n VSS {XMc2_1 XMc2_2 XMc2_3}}}
     {4.55 {n VSS {XMc1 XMni}}}
     {4.55 {n VSS {XMno XMnd}}}
-    {4.55 {n VSS {XMbo XMbd XMdr}}}
-    {4.55 {n VSS {XMgd XMpd}}}
-    {c    {p VOUT {XMgu XMpu XMr}}}
+    {4.55 {n VSS {XMbo XMbd XMdr XMoi_n}}}
+    {4.55 {n VSS {XMgd XMpd XMpo}}}
+    {c    {p VOUT {XMgo XMgu XMpu XMr}}}
 }
 
 # the row whose track of PGS is drawn at the pin's height, and the row under which the
 # space that this leaves is put, so that the comparator's rows stay together
-set pgs_row 6
+set pgs_row 5
 set pgs_y 45.07
 set lift_row 2
 # the mirror's row, whose ring carries XCf's bottom plate
-set mirror_row 5
+set mirror_row 4
 # the row beside whose ring centre XR's lower heads stand
-set xr_row 9
+set xr_row 8
 
 proc is_turned {name} {
     return [dict exists $::turned $name]
@@ -185,34 +217,22 @@ proc place_rows {} {
     }
 }
 
-# Terminals that leave a row upwards, by net: {x kind}. A turned unit's source below
-# rises beside the unit, or between the two units of a pair that share it.
+# Terminals that leave a row upwards, by net: {x kind}
 proc row_terminals {r} {
     set terms [dict create]
     foreach group $::groups($r) {
         lassign $group type ring names x1 x2 dy
         dict lappend terms $ring [list $x1 ring]
-        set shared [dict create]
-        foreach name $names {
-            lassign $::device($name) t w l d g s
-            if {[is_turned $name] && $s ne $ring} {
-                dict lappend shared $s $::unit_x($name)
-            }
-        }
         foreach name $names {
             lassign $::device($name) t w l d g s
             set x $::unit_x($name)
             if {[is_turned $name]} {
+                # a turned unit's source below has no way up but its ring
+                if {$s ne $ring} {
+                    error "the source of the turned $name is not on its ring's net $ring"
+                }
                 if {$d ne $ring} {
                     dict lappend terms $d [list $x d]
-                }
-                if {$s ne $ring} {
-                    set xs [dict get $shared $s]
-                    set riser [expr {[llength $xs] > 1 ? [mean $xs] : $x + 0.6}]
-                    set ::riser($name) $riser
-                    if {[llength $xs] == 1 || $name eq [lindex $names 0]} {
-                        dict lappend terms $s [list $riser s]
-                    }
                 }
                 if {$g ne $ring} {
                     dict lappend terms $g [list [gate_x $name] g]
@@ -282,6 +302,9 @@ proc stack_rows {ntracks lift} {
     set y [expr {1.5 + [row_half 0]}]
     for {set r 0} {$r < $::row_count} {incr r} {
         if {$r > 0} {
+            if {[wells_apart [expr {$r - 1}] $r]} {
+                set y [expr {max($y, $::row_y([expr {$r - 1}]) + [row_half [expr {$r - 1}]] + $::well_space)}]
+            }
             set y [expr {$y + [row_half $r]}]
         }
         if {$r == $::lift_row} {
@@ -297,6 +320,18 @@ proc stack_rows {ntracks lift} {
         set y [expr {$::channel_top($r) + 0.75}]
     }
     set ::rows_top [expr {$y - 0.75}]
+}
+
+# whether two rows hold n-wells of different nets, which need 1.8 um of p-well between them
+proc wells_apart {a b} {
+    foreach lower $::groups($a) {
+        foreach upper $::groups($b) {
+            if {[lindex $lower 0] eq "p" && [lindex $upper 0] eq "p" && [lindex $lower 1] ne [lindex $upper 1]} {
+                return 1
+            }
+        }
+    }
+    return 0
 }
 
 proc pgs_track_y {} {
@@ -344,7 +379,7 @@ proc assign_spines {} {
         lappend taken [list $x $y1 $y2 $net]
     }
 
-    # the longest spines first, so that they keep the x they want
+    # spines held to a range first, then the longest, so that they keep the x they want
     set order {}
     dict for {net list} $places {
         if {[dict exists $::spine $net] || [llength [lsort -unique $list]] < 2} {
@@ -353,15 +388,18 @@ proc assign_spines {} {
         set ys [dict get $spans $net]
         set y1 [tcl::mathfunc::min {*}$ys]
         set y2 [tcl::mathfunc::max {*}$ys]
-        lappend order [list $net $y1 $y2 [expr {$y2 - $y1}]]
+        set held [dict exists $::spine_limits $net]
+        lappend order [list $net $y1 $y2 [expr {$y2 - $y1}] $held]
     }
-    foreach entry [lsort -real -decreasing -index 3 $order] {
+    set order [lsort -real -decreasing -index 3 $order]
+    foreach entry [lsort -integer -decreasing -index 4 $order] {
         lassign $entry net y1 y2
         set target [mean [dict get $xs $net]]
         set lo $::spine_x1
         set hi $::spine_x2
         if {[dict exists $::spine_limits $net]} {
             lassign [dict get $::spine_limits $net] lo hi
+            set target [expr {min(max($target, $lo), $hi)}]
         }
         set best ""
         for {set k 0} {$k < 400 && $best eq ""} {incr k} {
@@ -372,8 +410,18 @@ proc assign_spines {} {
                 }
                 set free 1
                 foreach other $taken {
-                    lassign $other xo yo1 yo2
-                    if {abs($xo - $x) < $::spine_pitch - 1e-6 && $yo1 < $y2 + 0.1 && $y1 < $yo2 + 0.1} {
+                    lassign $other xo yo1 yo2 no
+                    set pitch [expr {$no eq "stack" ? $::stack_pitch : $::spine_pitch}]
+                    foreach name [list $net $no] {
+                        if {[dict exists $::spine_clearance $name]} {
+                            set pitch [expr {max($pitch, [dict get $::spine_clearance $name])}]
+                        }
+                    }
+                    if {([lsearch $::quiet $net] >= 0 && [lsearch $::swinging $no] >= 0) ||
+                        ([lsearch $::quiet $no] >= 0 && [lsearch $::swinging $net] >= 0)} {
+                        set pitch [expr {max($pitch, $::quiet_space)}]
+                    }
+                    if {abs($xo - $x) < $pitch - 1e-6 && $yo1 < $y2 + 0.1 && $y1 < $yo2 + 0.1} {
                         set free 0
                         break
                     }
@@ -547,7 +595,7 @@ proc draw_row {r tracks} {
     set ::track_ys($r) $track_y
 }
 
-# A turned unit: drain above, source below, the gate contact on one side
+# A turned unit: drain above, source below on the ring, the gate contact on one side
 proc draw_turned {name x y ring bottom track_y} {
     lassign $::device($name) t w l d g s
     set offset [expr {$l / 2.0 + 0.19}]
@@ -561,16 +609,8 @@ proc draw_turned {name x y ring bottom track_y} {
     vline metal2 $x [expr {$yd - 0.1}] [expr {$yt + 0.2}] 0.1
     stack 2 3 $x $yt
 
-    if {$s eq $ring} {
-        vline metal2 $x [expr {$bottom - 0.2}] [expr {$ys + 0.1}] 0.1
-        tap h 2 $x $bottom
-    } else {
-        set riser $::riser($name)
-        hline metal2 $ys [expr {min($x, $riser) - 0.1}] [expr {max($x, $riser) + 0.1}] 0.1
-        set yt [dict get $track_y $s]
-        vline metal2 $riser [expr {$ys - 0.1}] [expr {$yt + 0.2}] 0.1
-        stack 2 3 $riser $yt
-    }
+    vline metal2 $x [expr {$bottom - 0.2}] [expr {$ys + 0.1}] 0.1
+    tap h 2 $x $bottom
 
     set xg [gate_x $name]
     set yg [expr {$y + $l / 2.0 - 0.5}]
@@ -640,18 +680,25 @@ proc capacitor {name w l x y top_net y_tab side} {
     return [list $x $y [expr {$x + $w + 1.2}] [expr {$y + $l + 1.2}]]
 }
 
-# Sizes, as in the schematic: XCm 0.2 pF and XCf 150 fF as tall plates
+# Sizes, as in the schematic: XCm 0.2 pF and XCf 150 fF as tall plates, XCcmd 54 fF
 set cm_w 6.25
 set cm_l 21.16
 set cf_w 6.25
 set cf_l 16.0
+set cc_w 6.0
+set cc_l 6.0
 set cm_x [expr {$width - 0.1 - $cm_w - 1.2}]
 set cf_x 0.1
+set cc_x 0.1
 
 # pins on the south edge, their stubs' vias 0.45 um up
-set south_pins {OFF 0.8 HOLD 1.8 VBP 2.8 VREF 4.6 VOUT 7.4}
+set south_pins {OFF 0.8 HOLD 1.8 VBN 2.8 VREF 4.6 VOUT 7.4}
 set pin_stack_y 0.45
+# VOUT is used only at the top. It climbs on Metal5 east of the capacitors' tabs to under
+# XCm, where its spine starts, so it takes no Metal4 beside the spines below.
+set vout_x 11.2
 set vin_y 114.53
+set vin_pin_x 0.3
 set pg_x 6.0
 
 proc build {} {
@@ -730,16 +777,20 @@ proc build {} {
         }
     }
 
-    # capacitors: XCf over the comparator, its bottom plate on the mirror's ring; XCm
-    # over the driver, its bottom plate on PG's spine
+    # Capacitors: XCf over the comparator, its bottom plate on the mirror's ring; XCcmd
+    # over it, its bottom plate on VSS's spine; XCm over the driver, its bottom plate on
+    # PG's spine
     set box_f [capacitor XCf $::cf_w $::cf_l $::cf_x $::cf_y out2 $::cf_tab east]
     lassign $::ring_box($::mirror_row,VSS) rx1
     tap v 5 $rx1 $::row_y($::mirror_row)
+    set box_c [capacitor XCcmd $::cc_w $::cc_l $::cc_x $::cc_y cmd $::cc_tab east]
+    stack 4 5 [dict get $::spine VSS] $::cc_vss
+    attach VSS $::cc_vss
     set box_m [capacitor XCm $::cm_w $::cm_l $::cm_x $::cm_y g $::cm_tab west]
     stack 4 5 $::pg_x $::cm_pg
     attach PG $::cm_pg
-    if {[lindex $box_f 3] + 0.6 > [lindex $box_m 1]} {
-        error "the capacitors overlap: XCf up to [lindex $box_f 3], XCm from [lindex $box_m 1]"
+    if {[lindex $box_c 3] + 0.6 > [lindex $box_m 1]} {
+        error "the capacitors overlap: XCcmd up to [lindex $box_c 3], XCm from [lindex $box_m 1]"
     }
 
     # pins
@@ -747,6 +798,14 @@ proc build {} {
     foreach {net x} $::south_pins {
         set half [expr {$net eq "VOUT" ? 0.3 : 0.14}]
         pin $net metal2 [expr {$x - $half}] 0 [expr {$x + $half}] [expr {$::pin_stack_y + 0.2}]
+        if {$net eq "VOUT"} {
+            stack 2 5 $x $::pin_stack_y
+            hline metal5 $::pin_stack_y [expr {$x - 0.2}] [expr {$::vout_x + 0.15}] 0.15
+            vline metal5 $::vout_x $::pin_stack_y [expr {$::vout_via + 0.2}] 0.15
+            stack 4 5 $::vout_x $::vout_via
+            attach VOUT $::vout_via
+            continue
+        }
         stack 2 4 $x $::pin_stack_y
         attach $net $::pin_stack_y
     }
@@ -754,10 +813,12 @@ proc build {} {
     lassign $::ring_box(0,VSS) rx1 ry1
     pin VSS metal1 9.5 0 10.5 [expr {$ry1 - 0.4}]
     rect metal1 9.5 [expr {$ry1 - 0.4}] 10.5 [expr {$ry1 + 0.1}]
+    # VIN crosses to its spine on Metal5, over whatever the top row puts beside the pin
     set xvin [dict get $::spine VIN]
     pin VIN metal1 0 [expr {$::vin_y - 0.3}] 0.6 [expr {$::vin_y + 0.3}]
-    hline metal1 $::vin_y 0 [expr {$xvin + 0.2}] 0.3
-    stack 1 4 $xvin $::vin_y
+    stack 1 5 $::vin_pin_x $::vin_y
+    hline metal5 $::vin_y [expr {$::vin_pin_x - 0.2}] [expr {$xvin + 0.15}] 0.3
+    stack 4 5 $xvin $::vin_y
     attach VIN $::vin_y
     pin PG metal2 [expr {$::pg_x - 0.14}] [expr {$height - 0.65}] [expr {$::pg_x + 0.14}] $height
     stack 2 4 $::pg_x [expr {$height - 0.45}]
@@ -798,17 +859,23 @@ proc set_places {} {
     set ::spine_limits [dict create]
     set ::obstacles {}
 
-    # cell top: the rows, the VIN strap and PG's stub
-    set ::height [expr {max($::rows_top + 0.6, $::vin_y + 0.9)}]
+    # cell top: the rows, with room for PG's stub over their last track, and the VIN strap
+    set ::height [expr {max($::rows_top + 1.0, $::vin_y + 0.9)}]
     if {$::height > 118.0} {
         error "the cell is [format %.2f $::height] um tall"
     }
 
     foreach {net x} $::south_pins {
+        if {$net eq "VOUT"} {
+            continue
+        }
         dict lappend ::extra_places $net pin $::pin_stack_y
         dict set ::fixed_spines $net $x
     }
     dict lappend ::extra_places VIN pin $::vin_y
+    lappend ::obstacles [list $::vin_pin_x [expr {$::vin_y - 0.3}] [expr {$::vin_y + 0.3}] stack]
+    # the strap's Metal5 keeps clear of XCm's bottom plate
+    dict set ::spine_limits VIN [list $::spine_x1 [expr {$::cm_x - 0.6}]]
     dict lappend ::extra_places PG pin [expr {$::height - 0.45}]
     dict set ::fixed_spines PG $::pg_x
     dict lappend ::extra_places PGS pin $::pgs_y
@@ -818,17 +885,39 @@ proc set_places {} {
     dict lappend ::extra_places a res $::row_y($::xr_row)
     dict set ::fixed_spines a $::res_x0
 
-    # XCf from the mirror's row up, XCm under the top, each tab near its plate's foot
+    # XCf from the mirror's row up, XCcmd over it, XCm under the top, each tab near its
+    # plate's foot
     set ::cf_y [expr {$::row_y($::mirror_row) - 1.0}]
     set ::cf_tab [expr {$::cf_y + 2.0}]
+    set ::cc_y [expr {$::cf_y + $::cf_l + 1.2 + 0.6}]
+    set ::cc_tab [expr {$::cc_y + 2.0}]
+    set ::cc_vss [expr {$::cc_y + ($::cc_l + 1.2) / 2.0}]
     set ::cm_y [expr {$::height - 0.2 - $::cm_l - 1.2}]
     set ::cm_tab [expr {$::cm_y + 2.0}]
     set ::cm_pg [expr {$::cm_y + 1.0}]
+    set ::vout_via [expr {$::cm_y - 0.55}]
+    dict lappend ::extra_places VOUT metal5 $::vout_via
+    dict set ::fixed_spines VOUT $::vout_x
     dict lappend ::extra_places out2 cap $::cf_tab
     dict lappend ::extra_places g cap $::cm_tab
     dict lappend ::extra_places PG cap $::cm_pg
-    dict set ::spine_limits out2 [list [expr {$::cf_x + $::cf_w + 1.2 + 1.7}] $::spine_x2]
+    set tab_end [expr {$::vout_x - 0.6}]
+    dict set ::spine_limits out2 [list [expr {$::cf_x + $::cf_w + 1.2 + 1.7}] $tab_end]
     dict set ::spine_limits g [list $::spine_x1 [expr {$::cm_x - 1.7}]]
+    dict lappend ::extra_places cmd cap $::cc_tab
+    dict lappend ::extra_places VSS cap $::cc_vss
+    dict set ::spine_limits cmd [list [expr {$::cc_x + $::cc_w + 1.2 + 1.7}] $tab_end]
+    dict for {net range} $::spine_ranges {
+        lassign $range lo hi
+        if {[dict exists $::spine_limits $net]} {
+            lassign [dict get $::spine_limits $net] low high
+            set lo [expr {max($lo, $low)}]
+            set hi [expr {min($hi, $high)}]
+        }
+        dict set ::spine_limits $net [list $lo $hi]
+    }
+    # VSS's via stands inside XCcmd's bottom plate
+    dict set ::spine_limits VSS [list [expr {$::cc_x + 0.8}] [expr {$::cc_x + $::cc_w + 0.4}]]
 
     # the via stack from the mirror's ring up to XCf's bottom plate
     lassign [lindex $::groups($::mirror_row) 0] type ring names x1

@@ -39,12 +39,12 @@ The rise time relative to tt for three ways of setting the current into the capa
 | an RC of rhigh and MIM | 1.1 x 225.5/162.2 = 1.53 | 0.9 x 106.4/162.2 = 0.59 | 2.6 to 1 |
 | an NMOS threshold across rhigh | 1.1 x 1.390/1.194 = 1.28 | 0.9 x 0.656/0.760 = 0.78 | 1.65 to 1 |
 
-The bias current cannot fit the window. The RC fits with only 28 % to spare, and it would need a 2.5 us time constant, several megohms with the capacitor the cell can hold. The threshold across rhigh spreads least, because the gate voltage and rhigh are both higher at slow, and their ratio cancels much of either's spread. In the cell XMc1's bias comes from VBP, so its gate voltage also follows the unit current (0.601, 0.520 and 0.431 V across XR at slow, tt and fast), and the drawn cell spreads 1.83 to 1: 7.60, 5.70 and 4.15 us. The rise was centred on the window's geometric middle (5.5 us), which leaves 38 % above 3 us at fast and 24 % under 10 us at slow.
+The bias current cannot fit the window. The RC fits with only 28 % to spare, and it would need a 2.5 us time constant, several megohms with the capacitor the cell can hold. The threshold across rhigh spreads least, because the gate voltage and rhigh are both higher at slow, and their ratio cancels much of either's spread. In the cell XMc1's bias comes from VBP, so its gate voltage also follows the unit current (0.601, 0.520 and 0.431 V across XR at slow, tt and fast). The rise was centred on the window's geometric middle (5.5 us). The drawn strip of the revised circuit spreads 1.89 to 1 (7.86, 5.80 and 4.15 us), which leaves 38 % above 3 us at fast and 21 % under 10 us at slow.
 
 At slow and 1.6 V, b sits 0.14 V under VIN, two gate voltages over VSS, so XMc2 is 9 um wide to keep its own small. This headroom is the cell's tightest spot, and the slow corner's rise figure already includes it.
 
 ## Filter and thresholds
-The thresholds are read in DC sweeps of VSNS (which also supplies the cell's VOUT) with the divider's string at code 0: up from 0.9 V, where only the PG-low state exists, and down from 1.2 V, where only the PG-high state exists, in 0.5 mV steps, each time where PG crosses half of VOUT. A first cut swept VOUT in a transient at 0.2 mV/us, and on the extracted cell it read both thresholds 3 to 5 mV late against a sweep four times slower (tt: rising 1.1203 V against 1.1170 V, falling 1.0716 V against 1.0758 V; slow: 1.1221 against 1.1176 V and 1.0778 against 1.0819 V). Near the threshold the comparator and the filter together lag by 20 to 25 us. The DC readings agree with those slow sweeps once their lag is taken out, within about 1 mV (tt 1.1151 V and 1.0777 V, slow 1.1155 V and 1.0841 V). Started at 1.0 V, the first point of a few samples failed every one of ngspice's stepping methods and fell back to a transient operating point, which can leave PG's latch in either state. The up-sweep now starts at 0.9 V, the bench shunts each node with 1 Tohm and allows 500 iterations, and no run of the compact cell's sign-off fell back. It also checks that PG starts low and high where it must. On the strip cell a few runs still fall back (see Figures).
+The thresholds are read in DC sweeps of VSNS (which also supplies the cell's VOUT) with the divider's string at code 0: up from 0.9 V, where only the PG-low state exists, and down from 1.2 V, where only the PG-high state exists, in 0.5 mV steps, each time where PG crosses half of VOUT. A first cut swept VOUT in a transient at 0.2 mV/us, and on the extracted cell it read both thresholds 3 to 5 mV late against a sweep four times slower (tt: rising 1.1203 V against 1.1170 V, falling 1.0716 V against 1.0758 V; slow: 1.1221 against 1.1176 V and 1.0778 against 1.0819 V). Near the threshold the comparator and the filter together lag by 20 to 25 us. The DC readings agree with those slow sweeps once their lag is taken out, within about 1 mV (tt 1.1151 V and 1.0777 V, slow 1.1155 V and 1.0841 V). Started at 1.0 V, the first point of a few samples failed every one of ngspice's stepping methods and fell back to a transient operating point, which can leave PG's latch in either state. The up-sweep now starts at 0.9 V, the bench shunts each node with 1 Tohm and allows 500 iterations, and no run of the compact cell's sign-off fell back. It also checks that PG starts low and high where it must. On the strip a few runs still fall back (see Figures).
 
 The filter's time has two parts when VOUT steps to 10 mV under the falling threshold (as the DC sweep reads it at that corner) and stays there. The comparator takes 6.6 to 11.8 us to bring out1 down with so little overdrive, and out2 then takes 3.5 to 6.4 us more to reach the NOR's threshold, 0.76 V at slow and 1.25 V at 3.3 V (the compact cell extracted, with the divider from its schematic, from a scratch copy of the filter bench that also reads out1, cmd and out2):
 
@@ -54,72 +54,92 @@ The filter's time has two parts when VOUT steps to 10 mV under the falling thres
 | tt | 11.1 us | 6.4 us | 17.5 us |
 | fast | 6.6 us | 3.5 us | 10.1 us |
 
-A dip of VOUT from 1.2 V to 1.0 V for 1.0 us (flat, with 0.1 us edges) barely starts the comparator: out2 rises by 0.7 mV at slow, 0.4 mV at tt and 1.8 mV at fast (the strip cell extracted, in the sign-off run), against the NOR's 0.76 V or 1.25 V. The margin over the regulator's dips (under 1.12 V for at most 0.32 us) is therefore wide, and most of it is the comparator's own delay. The dip's length is the bench's parameter dip_us and its depth dip_v.
+A dip of VOUT from 1.2 V to 1.0 V for 1.0 us (flat, with 0.1 us edges) barely starts the comparator on the strip of the first circuit: out2 rose by 0.7 mV at slow, 0.4 mV at tt and 1.8 mV at fast (extracted, in its sign-off run), against the NOR's 0.76 V or 1.25 V. The revised comparator answers the dip faster at tt and fast. out2 then rises by 0.24 mV at slow, 13.8 mV at tt and 192 mV at fast on the extracted strip (sign-off run), and by 83 mV at tt and 266 mV at fast on the schematic (`signoff sim` of the filter bench), still well under the NOR's threshold. The margin over the regulator's dips (under 1.12 V for at most 0.32 us) is therefore wide, and most of it is the comparator's own delay. The dip's length is the bench's parameter dip_us and its depth dip_v.
 
 ## Layout
-The macro has room for the cell only in the channel between bias_gen and the divider, 12.2 um wide and up to 118 um tall, so `layout/power_good.tcl` draws it as a strip of 12.2 by 115.43 um (1,408 um2, the area figure of `signoff run signoff/power_good.toml`) with its lower left corner at macro (108.5, 141.0). The manner is still bias_gen's: every transistor is a one-finger generator unit, units stand in rows of ringed groups, each terminal rises on Metal2 to a Metal3 track of its net in the channel above its row, and a net's tracks meet on its Metal4 spine. In a narrow cell one x per net would run out long before the nets do, so a spine spans only the height between its net's lowest and highest places, and nets whose spans do not overlap share an x. The script places the rows, then the spines, and packs the tracks again until every channel holds its own. The result has 23 spines on 18 x positions (VBP and g, VREF and c, hold_n and tail, na and m, out2 and d share theirs).
+The macro has room for the cell only in the channel between bias_gen and the divider, 12.2 um wide and up to 118 um tall, so `layout/power_good.tcl` draws it as a strip of 12.2 by 115.43 um (1,408 um2, the area figure of `signoff run signoff/power_good.toml`) with its lower left corner at macro (108.5, 141.0). The revised circuit (local bias line bp from VBN, the input pair's well on tail, hysteresis switched by d, the early off line and XCcmd) fits the same outline, and every pin stays where it was, with VBN in VBP's place.
 
-A PMOS ring must keep its n-well 1 um inside the west and east edges, which leaves 8.6 um between its centre lines. XMib (0.3u/8u) is longer than that, and the input pair would need 11.3 um side by side, so both are turned, gate length along y, with the drain above and the source below. XMb and XMa stand side by side in one ring in the same orientation, their sources joined on Metal2 and rising between them, each gate wired from its outer contact. The mirror XMna and XMnb stand side by side upright in the NMOS row under them. XMcp and XMc2 are three 3 um units each.
+The manner is bias_gen's. Every transistor is a one-finger generator unit, units stand in rows of ringed groups, each terminal rises on Metal2 to a Metal3 track of its net in the channel above its row, and a net's tracks meet on its Metal4 spine. A spine spans only the height between its net's lowest and highest places, so nets whose spans do not overlap share an x. The script places the rows, then the spines, and packs the tracks again until every channel holds its own. The revised circuit has three more nets, and several of its nets now run most of the cell's height, so the spines stand at a pitch of 0.5 um (0.28 um wide, 0.22 um apart), and a via stack with a 0.4 um pad on Metal4 keeps 0.6 um. The result has 26 spines on 24 x positions (PG and c, na and nib share theirs).
 
 | row | centre line (um) | devices |
 |---|---|---|
-| 0, NMOS on VSS | 2.55 | XMgn3, XMhi_n, XMgn2, XMgn1, XMci_n |
-| 1, PMOS on VIN | 7.40 | XMhi_p, XMg1, XMg2, XMg3, XMci_p |
-| 2, PMOS on VIN | 16.24 | XMt |
-| 3, PMOS on VIN | 20.49 | XMsp |
-| 4, NMOS on VSS | 25.49 | XMs, XMhs, XMnh |
-| 5, NMOS on VSS | 33.34 | XMna, XMnb |
-| 6, PMOS on VIN | 41.48 | XMb, XMa, turned, with the PGS track at 45.07 |
-| 7, PMOS on VIN | 52.57 | XMib turned, XMcp |
-| 8, PMOS on VIN | 61.37 | XMibs, XMco |
-| 9 to 13, NMOS on VSS beside XR | 68.22 to 89.87 | XMc2; XMc1 and XMni; XMno and XMnd; XMbo, XMbd and XMdr; XMgd and XMpd |
-| 14, PMOS on VOUT | 96.12 | XMgu, XMpu, XMr |
+| 0, NMOS on VSS | 3.30 | XMod, XMgn3, XMhi_n, XMgn2, XMgn1, XMci_n |
+| 1, PMOS on VIN | 9.40 | XMhi_p, XMg1, XMg2, XMg3, XMci_p |
+| 2, PMOS on VIN | 18.19 | XMt and XMsp, turned, and XMoi_p |
+| 3, NMOS on VSS | 26.49 | XMs, XMhs, XMnh |
+| 4, NMOS on VSS | 33.84 | XMnb, XMna |
+| 5, PMOS on tail | 41.48 | XMb, XMa, turned, with the PGS track at 45.07 |
+| 6, NMOS on VSS and PMOS on VIN | 55.20 | XMbn; XMib, XMbp, XMol; all turned |
+| 7, PMOS on VIN | 67.75 | XMcp as two 4.5 um units, XMco, XMibs |
+| 8 to 12, NMOS on VSS beside XR | 75.35 to 98.00 | XMc2; XMc1 and XMni; XMno and XMnd; XMbo, XMbd, XMdr and XMoi_n; XMgd, XMpd and XMpo |
+| 13, PMOS on VOUT | 104.80 | XMgo, XMgu, XMpu, XMr turned |
 
-The input pair's row is placed so that the lowest track of its channel lies at the height of the PGS pin. PGS then runs from XMa's gate on Metal2 and Metal3 to x 11.75 and leaves on Metal4 to the east edge, about 5 um of wire in all. The 3.5 um that this placement leaves is put under XMt's row, so that the comparator's rows stay together. XR's four segments stand upright at x 0.6 to 3.54 (pitch 0.98 um) from y 68.5 to 93.4, west of rows 9 to 13, joined at alternate ends on Metal2. a leaves the first segment's lower head on a via stack to its spine, and the last segment's lower head runs on Metal2 to row 9's ring.
+A PMOS ring must keep its n-well 1 um inside the west and east edges, which leaves 8.6 um between its centre lines. Units longer than that stand turned, gate length along y, with the drain above and the source below on the ring: XMbn, XMbp and XMol (12 um), XMib (8 um) and the input pair. XMt and XMsp (6 um) are turned as well, so that they share one row with XMoi_p, and XMr (3 um), so that XMgo fits beside XMgu. The three 12 um units and XMib share row 6, an NMOS ring for XMbn and a PMOS ring for the rest. The pair stands side by side in one orientation in a ring of its own on tail, both sources on the ring. Its n-well is on another net than the VIN well of row 6, so the script keeps 1.8 um of p-well between the two (NW.b1), 0.63 um more than the channel gives. The mirror stands with XMnb on the west, under XMb, so that out1's three terminals (XMb's drain, XMnb's drain and XMs's gate) all lie west and its tracks stay short.
 
-The capacitors are tall plates of the same area as before: XCf 6.25 by 16 um over the comparator (its box from (0.1, 32.34) to (7.55, 49.54), its bottom plate on the mirror's ring) and XCm 6.25 by 21.16 um over the driver ((4.65, 92.87) to (12.1, 115.23), its bottom plate on PG's spine). Each top plate has a TopMetal1 tab to a Metal5 pad on its net's spine beside the plate (out2 east of XCf, g west of XCm). The kit's cap_cmim adds only 40 aF per metre of perimeter, so the longer edges change neither value by as much as 1 aF.
+XMpo stands beside XMpd in row 12 and XMgo beside XMgu in row 13, their drains on one track of PG and of g. XMod stands beside the OFF pin in row 0, XMoi_p below the pair and XMoi_n in row 11. off_d runs from the NOR in rows 0 and 1 to XMpo, and off_n from row 0 to XMgo, so both span most of the cell. The placement of the spines follows rules that the first arrangement of the revised circuit showed were needed.
 
-PGS and VREF stay in the lower half of the cell, away from PG, g and the driver at the top. On the extracted cell no capacitor joins PGS or VREF to PG or g, and PGS carries 3.86 fF of wiring in all (2.34 fF of it to VIN, 0.40 fF to VREF, 0.34 fF each to tail and VSS, 0.31 fF to na, and 0.03 fF each to cmd and cmd_n), against 4.75 fF on the compact cell. VREF carries 16.0 fF (8.0 fF of it to VSS), because its spine climbs 47 um from the south edge, partly under XCf's bottom plate.
+- Lines that swing at PG's edges (cmd, cmd_n, d, off_d, off_n, b, PG and g) keep 1 um from the quiet ones (bp, VBN, VREF, PGS and out1). In the first arrangement cmd_n ran beside bp with 7.8 fF, against some 70 fF of wiring and gates on a line that only 10 nA holds, and d ran beside VREF with 1.6 fF.
+- off_d, off_n, b and out1 keep 0.8 um from any neighbour. The long swinging lines stand at fixed x (d 6.5, off_d 7.3, cmd_n 8.1, off_n 8.9, cmd 10.6 um), so that cmd_n, which is still while OFF rises, stands between the two off lines. These move at once and in opposite ways, and side by side they would double each other's load. cmd keeps 0.9 um from out2, the NOR's input, whose coupling to cmd slows the NOR.
+- VOUT is used only in row 13. It climbs from its pin on Metal5 at x 11.2, east of the tabs of XCf and XCcmd, to a via at 92.32 under XCm, where its spine starts. In the first arrangement its spine at x 7.4 ran the whole height beside off_d, with 22 fF between them.
+- VSS stands beside VBN, and VIN one place east of it, so that a step of VIN does not reach the bias line through a spine (VBN carries 0.29 fF to VIN and 18.5 fF to VSS).
+
+VIN crosses from its pin at the west edge to its spine (x 3.85) on Metal5 at the pin's height, over whatever the top row puts beside the pin. The top rows therefore never meet the strap, and only the 118 um limit bounds the rows. The planted slip's wide XMno needs that room, because it makes row 10 4.5 um taller. XR's four segments stand upright at x 0.6 to 3.54 (pitch 0.98 um) from row 8's centre line up, joined at alternate ends on Metal2, as before.
+
+The capacitors are MIM plates over the rows. XCf (6.25 by 16 um, its box from (0.1, 32.84) to (7.55, 50.04)) stands over the comparator with its bottom plate on the mirror's ring, and XCcmd (6 by 6 um, from (0.1, 50.64) to (7.3, 57.84)) stands over it with its bottom plate on VSS's spine through a via inside the plate. XCm (6.25 by 21.16 um, from (4.65, 92.87) to (12.1, 115.23)) stands over the driver with its bottom plate on PG's spine. Each top plate has a TopMetal1 tab to a Metal5 pad on its net's spine beside the plate (out2 and cmd east of theirs, g west of XCm).
+
+PGS and VREF stay in the lower half of the cell, away from PG, g and the driver. On the extracted cell (`make cell-extracted CELL=power_good`) no capacitor joins PGS or VREF to PG or g. PGS carries 4.19 fF of wiring in all (2.47 fF of it to tail, 0.73 fF to na, 0.41 fF to VREF and 0.29 fF to VSS, and no more than 0.06 fF to any other net), against 3.86 fF on the strip of the first circuit. VREF carries 14.38 fF (3.92 fF to VIN, 3.24 fF to tail, 2.01 fF to bp, 1.92 fF to VSS and 1.48 fF to hold_n), of which 0.28 fF goes to off_d and no more than 0.07 fF to each other swinging line. The comparator's slowest node out1 carries 6.98 fF, na 20.16 fF, off_n 30.19 fF and off_d 27.77 fF.
 
 | port | layer | box in the cell (um) | edge |
 |---|---|---|---|
 | OFF | Metal2 | (0.66, 0) to (0.94, 0.65) | south |
 | HOLD | Metal2 | (1.66, 0) to (1.94, 0.65) | south |
-| VBP | Metal2 | (2.66, 0) to (2.94, 0.65) | south |
+| VBN | Metal2 | (2.66, 0) to (2.94, 0.65) | south |
 | VREF | Metal2 | (4.46, 0) to (4.74, 0.65) | south |
-| VOUT | Metal2 | (7.1, 0) to (7.7, 0.65) | south |
+| VOUT | Metal2 | (7.1, 0) to (7.7, 0.65), on Metal5 from its via stack | south |
 | VSS | Metal1 | (9.5, 0) to (10.5, 1.1), strapped on to row 0's ring | south |
-| VIN | Metal1 | (0, 114.23) to (0.6, 114.83), on a strap to VIN's spine | west |
+| VIN | Metal1 | (0, 114.23) to (0.6, 114.83), on Metal5 to VIN's spine | west |
 | PG | Metal2 | (5.86, 114.78) to (6.14, 115.43) | north, the cell's top |
 | PGS | Metal4 | (11.75, 44.93) to (12.2, 45.21) | east |
 
-Each south pin is a Metal2 stub up to a via stack at y 0.45 on its net's spine, which stands at the pin's x.
+Each south pin but VOUT is a Metal2 stub up to a via stack at y 0.45 on its net's spine, which stands at the pin's x.
 
 ## Figures
-From `signoff run signoff/power_good.toml` on the files of this note's commit (SIGNOFF PASS): power_good and the divider with PGS both extracted. The thresholds are over 20 samples at each corner (least, greatest, sigma), every other row at the nominal corners. The compact cell's figures (48.73 by 29.34 um, the divider from its schematic) stand beside each, in brackets.
+The figures are from the revised circuit, from `signoff run signoff/power_good.toml` on the files of this note's commit, with power_good and the divider with PGS both extracted. The run ends in SIGNOFF FAIL, on the filter's fall at slow alone (see below). The thresholds are over 20 samples at each corner (least, greatest, sigma), every other row at the nominal corners. The strip of the first circuit's figures, from its own sign-off run, stand beside each, in brackets.
 
 | row | limit | slow | tt | fast |
 |---|---|---|---|---|
-| rising threshold | 1.08 to 1.15 V | 1.1002 to 1.1298 V, 7.4 mV (1.1002 to 1.1298 V, 7.7 mV) | 1.1002 to 1.1287 V, 7.3 mV (1.1002 to 1.1293 V, 7.6 mV) | 1.0998 to 1.1293 V, 7.6 mV (1.0998 to 1.1293 V, 7.8 mV) |
-| falling threshold | at least 1.02 V | 1.0693 to 1.0953 V (1.0713 to 1.0973 V) | 1.0633 to 1.0888 V (1.0653 to 1.0908 V) | 1.0508 to 1.0768 V (1.0533 to 1.0788 V) |
-| hysteresis | at least 15 mV | 27.0 to 35.5 mV (25.0 to 37.5 mV) | 33.0 to 42.0 mV (31.5 to 43.5 mV) | 44.5 to 53.5 mV (42.5 to 55.5 mV) |
-| PG under VOUT's lowest in a 1.0 us dip to 1.0 V | at most 100 mV | 0.50 mV (0.49 mV) | 0.63 mV (0.62 mV) | 0.61 mV (0.61 mV) |
-| PG's fall after VOUT steps 10 mV under the falling threshold | at most 30 us | 18.09 us (16.47 us) | 19.21 us (17.52 us) | 11.31 us (10.13 us) |
-| fall, 90 to 10 %, 1 pF | under 1 us | 0.019 us (0.019 us) | 0.007 us (0.007 us) | 0.008 us (0.008 us) |
-| rise, 10 to 90 %, 1 pF | 3 to 10 us | 7.60 us (7.60 us) | 5.70 us (5.70 us) | 4.15 us (4.15 us) |
+| rising threshold | 1.08 to 1.15 V | 1.1002 to 1.1338 V, 8.6 mV (1.1002 to 1.1298 V, 7.4 mV) | 1.0998 to 1.1338 V, 8.7 mV (1.1002 to 1.1287 V, 7.3 mV) | 1.0987 to 1.1338 V, 9.0 mV (1.0998 to 1.1293 V, 7.6 mV) |
+| falling threshold | at least 1.02 V | 1.0702 to 1.1002 V (1.0693 to 1.0953 V) | 1.0617 to 1.0917 V (1.0633 to 1.0888 V) | 1.0473 to 1.0782 V (1.0508 to 1.0768 V) |
+| hysteresis | at least 15 mV | 27.0 to 34.5 mV (27.0 to 35.5 mV) | 34.5 to 43.5 mV (33.0 to 42.0 mV) | 48.0 to 56.5 mV (44.5 to 53.5 mV) |
+| PG under VOUT's lowest in a 1.0 us dip to 1.0 V | at most 100 mV | 0.48 mV (0.50 mV) | 0.62 mV (0.63 mV) | 0.60 mV (0.61 mV) |
+| PG's fall after VOUT steps 10 mV under the falling threshold | at most 30 us | 34.74 us, missed (18.09 us) | 19.23 us (19.21 us) | 7.83 us (11.31 us) |
+| fall, 90 to 10 %, 1 pF | under 1 us | 0.0067 us (0.019 us) | 0.0024 us (0.007 us) | 0.0026 us (0.008 us) |
+| rise, 10 to 90 %, 1 pF | 3 to 10 us | 7.86 us (7.60 us) | 5.80 us (5.70 us) | 4.15 us (4.15 us) |
 | VOUT less PG, PG high, 1 Mohm to VSS | at most 100 mV | 23.6 mV (23.6 mV) | 20.8 mV (20.8 mV) | 19.1 mV (19.1 mV) |
-| PG low, 1 Mohm to VOUT | at most 100 mV | 3.4 mV (3.4 mV) | 2.0 mV (2.0 mV) | 2.3 mV (2.3 mV) |
-| PG while HOLD is low, VOUT at 1.2 V | at most 100 mV | 5e-9 mV (1e-8 mV) | 8e-8 mV (8e-8 mV) | 2e-5 mV (2e-5 mV) |
-| PG while OFF is high, VOUT at 1.2 V | at most 100 mV | 4e-9 mV (4e-9 mV) | 8e-8 mV (8e-8 mV) | 2e-5 mV (2e-5 mV) |
-| PG through a 10 us ramp of VIN from 0, HOLD low, no bias | at most 200 mV | 35.8 mV (41.5 mV) | 34.6 mV (37.3 mV) | 39.8 mV (40.7 mV) |
-| cell current, PG high | at most 150 nA at tt | | 84.3 nA (84.3 nA) | |
+| PG low, 1 Mohm to VOUT | at most 100 mV | 1.1 mV (3.4 mV) | 0.65 mV (2.0 mV) | 0.74 mV (2.3 mV) |
+| PG while HOLD is low, VOUT at 1.2 V | at most 100 mV | 6e-9 mV (5e-9 mV) | 8e-8 mV (8e-8 mV) | 2e-5 mV (2e-5 mV) |
+| PG while OFF is high, VOUT at 1.2 V | at most 100 mV | 1e-9 mV (4e-9 mV) | 3e-8 mV (8e-8 mV) | 6e-6 mV (2e-5 mV) |
+| PG through a 10 us ramp of VIN from 0, HOLD low, no bias | at most 200 mV | 40.5 mV (35.8 mV) | 35.9 mV (34.6 mV) | 38.3 mV (39.8 mV) |
+| cell current, PG high | at most 150 nA at tt | | 62.6 nA (84.3 nA) | |
 
-The current is VIN's and VOUT's together (VOUT's is under 1 pA). With PG low it is 37.2 nA at tt, printed beside the row by the same run. The budget is met at tt only, where the plan sets it; at fast the bias branches carry about twice as much. In the start-up case VOUT follows VIN up to 1.2 V, more than the held pass devices let through. On the compact cell PG peaked 1.7 to 4.6 us into the ramp, at 0.55 to 0.74 V of VIN, while XMpd's gate (cmd_n, at VIN) is only that high and g still lags VOUT (scratch copy of the hold bench, not repeated on the strip).
+The current is VIN's and VOUT's together (VOUT's is about 1 pA). With PG low it is 32.0 nA at tt, printed beside the row by the same run. The budget is met at tt only, where the plan sets it. XMpo pulls beside XMpd, so PG's low level is about a third of the first circuit's, and the edges bench declares low_mv as printed in mV. In the start-up case VOUT follows VIN up to 1.2 V, more than the held pass devices let through. 3 of the 60 threshold runs (slow samples 1, 2 and 14) fell back to ngspice's transient operating point. In each, PG started low at 0.9 V and high at 1.2 V, which the bench checks before it prints a figure. The sampled runs draw their mismatch in netlist order, so the thresholds are compared by their ranges and sigmas only.
 
-The sampled runs draw their mismatch in netlist order, so a sample number on the strip is another draw than on the compact cell, and the thresholds are compared by their ranges and sigmas only. The filter's fall is 1.2 to 1.7 us longer than on the compact cell. Most of that is the strip's wiring on the comparator's nodes: out1 carries 10.3 fF and na 19.8 fF (7.0 and 14.6 fF compact), because their spines now climb from XMs's row through the mirror's to the pair's. With the drawn divider, the compact cell read 16.67, 17.65 and 10.21 us (`signoff sim` of the filter bench on a scratch build of the compact cell), so the divider accounts for little of it. A first order of the strip's rows, with XMt and XMsp between the mirror and the pair, put 14.6 and 23.0 fF on out1 and na and read 20.35, 21.69 and 12.89 us. 4 of the 60 threshold runs (slow samples 6 and 8, tt sample 7, fast sample 7) still fell back to ngspice's transient operating point. In each, PG started low at 0.9 V and high at 1.2 V, which the bench checks before it prints a figure.
+PG's fall from OFF now goes through the off line, not the NOR. From a scratch copy of the edges bench (OFF rises in 10 ns, VOUT at 1.2 V, 1 pF on PG, `signoff sim` on the extracted cells and on the schematic), PG reaches 0.6 V 10.43 ns after OFF passes 0.5 V at slow and 4.06 ns at tt, against 6.07 and 2.39 ns on the schematic. off_n falls through 0.6 V after 3.36 ns at slow (2.28 ns on the schematic) and off_d rises through it after 5.01 ns (2.65 ns). Most of the difference is off_n's and off_d's wiring, 30.2 and 27.8 fF, because the NOR at the bottom of the cell takes off_d and XMpo and XMgo stand at the top. The first arrangement, with off_d at 48.8 fF, read 12.28 and 4.28 ns. The shutdown row on the regulator, which must see PG fall before VOUT has fallen 50 mV at 10 mA, was not run for this cell.
+
+### The filter's fall at slow
+The row misses at slow by 4.7 us, and the cause is the revised circuit's comparator. With 10 mV of overdrive out1, the first stage's high-impedance output, settles slowly, and the revised comparator is slower there than the first. Its schematic reads 26.15 us at slow, against 16.5 us for the first circuit on the compact extracted cell. Every femtofarad on out1 now costs about 1.2 us at slow, where on the first circuit 3.3 fF more cost 1.6 us. From a scratch copy of the filter bench with a 400 us window, on the extracted cells (`signoff sim`, slow), and from the same deck run with parts of power_good's wiring taken out of its netlist:
+
+| netlist | PG's fall after the step |
+|---|---|
+| schematic | 26.15 us |
+| extracted strip, as signed off | 34.74 us |
+| extracted strip, out1's 11 couplings (6.98 fF) removed | 26.28 us |
+| extracted strip, all of power_good's wiring removed | 24.23 us |
+
+The arrangement of the first sign-off run put 13.0 fF on out1, whose spine ran beside OFF's full-height spine and whose tracks crossed the mirror, and it read 42.68 us, past the sign-off bench's 40 us window. The one signed off here turns the mirror round so that out1's terminals all lie west, keeps every spine 0.8 um from out1, and has XMod beside the OFF pin so that OFF no longer crosses the middle. out1 then carries 6.98 fF, what the compact cell's out1 carried (7.0 fF), and the row reads 34.74 us. With out1's wiring at the compact cell's, any drawing of the revised circuit would read about as much, so the layout was not taken further. The row stays missed until the comparator is faster at slow near its threshold.
 
 ## The planted fault
-`tests/faults/power_good_slew_sink_wide.patch` draws XMno at 5 um where 0.5 um was meant, in the layout script and in the schematic together, so the kit's LVS still matches. Ten times the sink's current reaches XCm, and XMnd's copy no longer outweighs XMr, so d ends the slew at once. The rise row then reads 0.21 us at slow, 0.21 us at tt and 0.18 us at fast, under its 3 us (0.29 to 0.41 us on the compact cell). It is aimed at the edges bench, three runs, because a [[fault]] reruns its row at every corner, and the thresholds' 60 sampled runs would cost about 140 CPU-s a time.
+`tests/faults/power_good_slew_sink_wide.patch` draws XMno at 5 um where 0.5 um was meant, in the layout script and in the schematic together, so the kit's LVS still matches. Ten times the sink's current reaches XCm, and XMnd's copy no longer outweighs XMr, so d ends the slew at once. On the revised strip the rise row then reads 0.77 us at slow, 0.50 us at tt and 0.36 us at fast, under its 3 us (0.21 us at each corner on the strip of the first circuit). The wide XMno makes its row 4.5 um taller, so the patched cell is 116.05 um tall, still inside 118 um. It is aimed at the edges bench, three runs, because a [[fault]] reruns its row at every corner, and the thresholds' 60 sampled runs would cost about 180 CPU-s a time.
 
 ## Cost
-The whole configuration took 311 CPU-s, held to two cores, in 2 min 46 s of wall time. By the times of its run folders the 60 threshold runs took 166 s, the edges bench 50 s, its rerun under the fault 49 s, the filter 17 s, the hold 15 s and the current 6 s. The compact cell's configuration, with the divider from its schematic, took 213 CPU-s.
+The whole configuration took 385 CPU-s (380 s user and 5.5 s system), held to two cores, in 3 min 21 s of wall time. By the times of its run folders the 60 threshold runs took 182 s, the hold bench 80 s, the edges bench 47 s, its rerun under the fault 43 s, the filter 21 s and the current 5 s. The strip of the first circuit took 311 CPU-s.
