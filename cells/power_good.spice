@@ -11,7 +11,9 @@ XMbn   bp   VBN  VSS  VSS sg13_hv_nmos w=0.3u l=12u  $ a tenth of VBN's 1u/4u un
 XMbp   bp   bp   VIN  VIN sg13_hv_pmos w=0.3u l=12u  $ VBP's unit density, so bp sits where VBP does
 
 * comparator, good while PGS is above VREF
-XMt    tail bp   VIN  VIN sg13_hv_pmos w=0.5u l=6u   $ a third of a unit, 37 nA at tt
+* The tail is two thirds of a unit: at a third, PG's fall 10 mV under the falling
+* threshold took 34.7 us at slow on the drawn cell, against 30 us.
+XMt    tail bp   VIN  VIN sg13_hv_pmos w=1u l=6u     $ two thirds of a unit, 74 nA at tt
 * The pair sits in a well of its own on the tail, so a fast VIN step reaches neither
 * PGS nor VREF through the gates' capacitance to the well. With the well on VIN, the fall
 * to 1.6 V at 10 mA peaked 10 mV higher.
@@ -31,6 +33,10 @@ XMhs   nh   d    VSS  VSS sg13_hv_nmos w=1u l=1u
 XMs    out2 out1 VSS  VSS sg13_hv_nmos w=1u l=1u
 XMsp   out2 bp   VIN  VIN sg13_hv_pmos w=0.3u l=6u   $ 27 nA at tt into XCf once PGS falls
 XCf    out2 VSS  cap_cmim w=6.25u l=16u              $ 150 fF, 3.5 to 6.4 us of filter to the gate's threshold
+* out2 starts high, so PG rises on a start only once the comparator reads VOUT good.
+* Left to XMsp, it charged through the filter's time after the hold let go, and PG rose
+* with VOUT at 1.03 V at fast and 1.05 V at slow.
+XMrs   out2 HOLD VIN  VIN sg13_hv_pmos w=0.5u l=0.5u
 
 * gating, cmd high releases PG
 XMhi_p hold_n HOLD VIN VIN sg13_hv_pmos w=0.5u l=0.5u

@@ -1,4 +1,4 @@
-# lioq_ldo macro: the eight leaves placed, strapped and pinned, written to lioq_ldo.gds, lioq_ldo.lef
+# lioq_ldo macro: the nine leaves placed, strapped and pinned, written to lioq_ldo.gds, lioq_ldo.lef
 # and top_wiring.spice in the working folder, which holds the leaves' GDS (um throughout)
 
 source [file join [file dirname [info script]] draw.tcl]
@@ -8,7 +8,9 @@ source [file join [file dirname [info script]] path_resistance.tcl]
 # current_limit in the free part of its outline east of Cr; power_stage on the west edge
 # with the VIN and VOUT pins, second_stage east of it and error_amp east of that; enable
 # over power_stage and bias_gen over both in the north-west corner; the divider in the
-# north-east corner over error_amp, its trim and sense pins on the east edge.
+# north-east corner over error_amp, its trim and sense pins on the east edge; power_good
+# in the channel between bias_gen and the divider, beside the divider's PGS pin, with PG
+# led along a strip over the north edge to the east edge.
 set leaves {
     xos   overshoot         3.0   -0.12
     xpw   power_stage       3.0   48.85
@@ -18,9 +20,10 @@ set leaves {
     xen   enable            3.0   90.5
     xbias bias_gen          3.0  136.0
     xcl   current_limit   106.4   24.0
+    xpg   power_good      108.5  141.0
 }
 set width 222.0
-set height 260.1
+set height 262.0
 
 # the leaves' pins that the north channel meets, in leaf coordinates: bias_gen's on its south
 # edge and enable's on its north edge
@@ -520,6 +523,56 @@ proc build {} {
     h metal2 [expr {$cl_y - 1.5}] [expr {$cl_x + 10.5}] [expr {$cl_x + 22.7}]
     v metal2 [expr {$cl_x + 10.5}] [expr {$cl_y - 1.5}] [expr {$cl_y + 0.4}]
 
+    # ------------------------------------------------------------------ power-good
+    # power_good's pins, in its own coordinates: OFF, HOLD, VBN, VREF and VOUT on Metal2
+    # and VSS on Metal1 along its south edge, VIN on Metal1 at its west edge level with
+    # bias_gen's top rail, PG on Metal2 at its north edge and PGS on Metal4 at its east edge,
+    # level with the divider's PGS pin
+    lassign [at xpg 0 0] pg_x pg_y
+    set pg_south [expr {$pg_y - 0.4}]
+    # OFF, HOLD and VBN on Metal4 rows just inside bias_gen's south edge, from their pins'
+    # Metal2 rises east to power_good, 1.6 um apart, the row that starts furthest east
+    # lowest, so none crosses another
+    foreach {net start_y row x} {OFF 136.0 139.8 0.8 HOLD 136.0 138.2 1.8 VBN 135.0 136.6 2.8} {
+        set x0 $bias_x($net)
+        set x1 [expr {$pg_x + $x}]
+        via 2 4 $x0 $start_y
+        v metal4 $x0 $start_y $row
+        h metal4 $row $x0 $x1
+        v metal4 $x1 $row $pg_south
+        via 2 4 $x1 $pg_south
+        v metal2 $x1 $pg_south [expr {$pg_y + 0.3}]
+    }
+    # VREF from the end of its north-channel row, and VOUT from the top of bias_gen's Metal4
+    # rise, east under the rows and up on Metal5 over them
+    set x [expr {$pg_x + 4.6}]
+    via 3 5 $x 134.8
+    v metal5 $x 134.8 $pg_south
+    via 2 5 $x $pg_south
+    v metal2 $x $pg_south [expr {$pg_y + 0.3}]
+    set x [expr {$pg_x + 7.4}]
+    h metal4 135.5 $bias_x(VOUT) $x
+    via 4 5 $x 135.5
+    v metal5 $x 135.5 $pg_south
+    via 2 5 $x $pg_south
+    v metal2 $x $pg_south [expr {$pg_y + 0.3}] 0.3
+    # VSS from the divider's VSS column east of the cell, VIN from bias_gen's top rail
+    rect metal1 [expr {$pg_x + 9.5}] [expr {$pg_y - 0.7}] [expr {$pg_x + 10.5}] [expr {$pg_y + 0.3}]
+    h metal1 [expr {$pg_y - 0.5}] [expr {$pg_x + 10.0}] $column_x(VSS,107.8) 0.2
+    via 1 2 $column_x(VSS,107.8) [expr {$pg_y - 0.5}]
+    rect metal1 [expr {$bias_x0 + 104.5}] [expr {$bias_top - 0.6}] [expr {$pg_x + 0.5}] $bias_top
+    # PGS across to the divider's west pin
+    lassign [at xfb -6.5 70.47] fb_pgs_x fb_pgs_y
+    h metal4 $fb_pgs_y [expr {$pg_x + 11.7}] [expr {$fb_pgs_x + 0.5}] 0.14
+    name PGS metal4 [expr {$fb_pgs_x - 0.5}] $fb_pgs_y
+    # PG up from power_good's north edge and east on Metal3 over the divider's top to its pin
+    lassign [at xpg 6.0 115.43] pg_out_x pg_out_y
+    set pg_row [expr {$height - 1.0}]
+    v metal2 $pg_out_x [expr {$pg_out_y - 0.3}] $pg_row
+    via 2 3 $pg_out_x $pg_row
+    h metal3 $pg_row $pg_out_x $width
+    name PG metal3 180.0 $pg_row
+
     # ------------------------------------------------------------------ pins
     pin VIN metal7 0 48.5 15.0 87.25
     port use power
@@ -542,6 +595,9 @@ proc build {} {
     pin EN metal4 [expr {$width - 0.5}] 108.46 $width 108.74
     port use signal
     port class input
+    pin PG metal3 [expr {$width - 0.5}] [expr {$pg_row - 0.14}] $width [expr {$pg_row + 0.14}]
+    port use signal
+    port class output
 
     # the macro's outline
     select top cell

@@ -46,8 +46,9 @@ set well_space [expr {1.8 + 2 * 0.79}]
 # name type w l drain gate source
 set devices {
     XMbn n 0.3 12 bp VBN VSS        XMbp p 0.3 12 bp bp VIN
-    XMt p 0.5 6 tail bp VIN         XMa p 3 4 na PGS tail
+    XMt p 1 6 tail bp VIN           XMa p 3 4 na PGS tail
     XMb p 3 4 out1 VREF tail        XMsp p 0.3 6 out2 bp VIN
+    XMrs p 0.5 0.5 out2 HOLD VIN
     XMib p 0.3 8 nib bp VIN         XMco p 1 1 m c VIN
     XMna n 4 4 na na VSS            XMnb n 4 4 out1 na VSS
     XMnh n 2 4 na na nh             XMhs n 1 1 nh d VSS
@@ -92,7 +93,7 @@ set turned {
 set rows {
     {e    {n VSS {XMod XMgn3 XMhi_n XMgn2 XMgn1 XMci_n}}}
     {c    {p VIN {XMhi_p XMg1 XMg2 XMg3 XMci_p}}}
-    {c    {p VIN {XMt XMsp XMoi_p}}}
+    {c    {p VIN {XMt XMsp XMrs XMoi_p}}}
     {0.5  {n VSS {XMs XMhs XMnh}}}
     {0.5  {n VSS {XMnb XMna}}}
     {c    {p tail {XMb XMa}}}

@@ -15,11 +15,11 @@ CELLS = ROOT / "cells"
 # the include's ports, in order, as cells/lioq_ldo.spice connects them
 PORTS = ["VIN", "VSS", "VOUT", "VFB", "HOLD", "V1", "V2", "VBP", "VBPC", "VBPS",
          "VBN", "VBNC", "VREF", "EN", "ON", "OFF", "VSNS", "TRIM0", "TRIM1", "TRIM2", "TRIM3",
-         "ISP", "IMP", "LIFT", "KICK"]
+         "ISP", "IMP", "LIFT", "KICK", "PGS", "PG"]
 PMOS_LINES = ["VBP", "VBPC", "VBPS"]
 NMOS_LINES = ["VBN", "VBNC"]
-# nets that must see under 5 fF from each of V2, VIN and VOUT
-QUIET = ["VFB", "VREF"]
+# nets that must see under 5 fF from each of these
+QUIET = {"VFB": ("V2", "VIN", "VOUT"), "VREF": ("V2", "VIN", "VOUT", "PG"), "PGS": ("V2", "VIN", "VOUT", "PG")}
 QUIET_MAX_FF = 5.0
 # couplings under this are left out of the include
 SMALLEST_FF = 0.01
@@ -172,8 +172,8 @@ def main():
     for n in NMOS_LINES:
         print(f"NMOS line {n} to VIN, the opposite rail: {between(n, 'VIN'):.2f} fF")
     over = []
-    for n in QUIET:
-        for source in ("V2", "VIN", "VOUT"):
+    for n, sources in QUIET.items():
+        for source in sources:
             value = between(n, source)
             print(f"coupling into {n} from {source}: {value:.2f} fF (at most {QUIET_MAX_FF:g})")
             if value >= QUIET_MAX_FF:

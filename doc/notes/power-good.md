@@ -3,9 +3,11 @@
 ## Design
 `power_good` compares PGS, the tap inside XRT9 of the divider's string (0.44843 of VSNS), against VREF, and drives PG between VSS and VOUT. PG rises when VOUT has come up past 1.115 V and falls a filter time after VOUT has dropped under the falling threshold. It is held low while OFF is high or HOLD is low, so a comparator without bias can never raise it.
 
-The comparator is a PMOS pair (XMa on PGS, XMb on VREF) on a third of a unit from VBP, with an NMOS mirror load whose diode is on the PGS side. Its output out1 drives XMs, a plain NMOS against XMsp, a tenth of a unit (27 nA at tt). While PGS is above VREF, XMs holds out2 at VSS. Once PGS falls, XMsp charges XCf (150 fF) and out2 rises until the NOR gate that makes cmd flips. The filter acts on the falling edge only: once PGS is back above VREF, XMs, far stronger than XMsp, empties XCf.
+The comparator is a PMOS pair (XMa on PGS, XMb on VREF) on two thirds of a unit, in a well of its own on the tail, with an NMOS mirror load whose diode is on the PGS side. The cell makes its own PMOS bias line bp: XMbn takes a tenth of a unit from VBN and XMbp, a PMOS diode at the density of VBP's unit, turns it into bp, so that XMt, XMsp, XMib and XMol sit as they would on VBP. Its output out1 drives XMs, a plain NMOS against XMsp, a tenth of a unit (27 nA at tt). While PGS is above VREF, XMs holds out2 at VSS. Once PGS falls, XMsp charges XCf (150 fF) and out2 rises until the NOR gate that makes cmd flips. The filter acts on the falling edge only: once PGS is back above VREF, XMs, far stronger than XMsp, empties XCf. XMrs holds out2 at VIN while HOLD is low, so the cell starts from the bad side.
 
-cmd is the NOR of out2, the inverted HOLD and OFF, all at VIN levels, and cmd_n is its complement. Hysteresis comes from cmd as well: XMhs puts XMnh, half of the mirror's diode again, beside the diode while cmd is high. The mirror then copies two thirds of the PGS side's current, so the pair must tip by n Vt ln 1.5 before out1 falls, and the falling threshold moves down by 31 to 49 mV of VOUT (mean over the samples at slow and fast). With PG low there is no hysteresis, so the rising threshold stays at PGS = VREF.
+cmd is the NOR of out2, the inverted HOLD and off_d, all at VIN levels, and cmd_n is its complement; XCcmd (54 fF) keeps cmd from snapping. Hysteresis comes from d, which rises at the end of PG's rise: XMhs puts XMnh, half of the mirror's diode again, beside the diode. The mirror then copies two thirds of the PGS side's current, so the pair must tip by n Vt ln 1.5 before out1 falls, and the falling threshold moves down by 27 to 57 mV of VOUT over the samples and corners. With PG low there is no hysteresis, so the rising threshold stays at PGS = VREF.
+
+OFF also takes a short way to PG. off_n is a pseudo-NMOS gate, XMod on OFF against 10 nA from XMol, so it falls near the NMOS threshold, and through the inverter XMoi its complement off_d turns on XMpo on PG and XMgo on g. In the regulator the hold turns the pass devices off a few nanoseconds after OFF passes that threshold, and at 10 mA VOUT then falls 0.1 V per nanosecond, so PG must already be low (the regulator note, power-good-regulator.md).
 
 The driver is a Miller integrator. XMpu (1u/0.5u from VOUT) pulls PG up with its gate on g, and XCm (0.2 pF) joins g to PG. While cmd is low, XMgu holds g at VOUT and XMpd holds PG at VSS. When cmd rises, a sink XMno pulls g down. g first falls to where XMpu conducts, then stays there while PG rises at the sink's current over XCm, whatever the load, and PG's 10 to 90 % time is 0.96 V x 0.2 pF over that current. Once PG is up, XMpu leaves saturation and g falls again. XMr, a twentieth of XMpu on the same gate, then carries more than XMnd's copy of the sink and takes d high. d holds g at VSS through XMgd, so XMpu is fully on (20 kohm at tt), and it stops the slew current through XMbd. During the slew XMpu carries 1.2 pF times the slew rate, six times the sink's current, so XMr's share stays a third of XMnd's and d cannot trip early into 1 pF.
 
@@ -13,13 +15,13 @@ The sink's current is an NMOS threshold across rhigh. XMc1 (1u/1u) runs on 20 nA
 
 | port | use |
 |---|---|
-| VIN, VSS | comparator, filter, gate and the slew current |
-| VOUT | supply of the driver, XMpu, XMgu and XMr |
+| VIN, VSS | comparator, filter, gates, the bias line and the slew current |
+| VOUT | supply of the driver, XMpu, XMgu, XMgo and XMr |
 | PGS | gate of XMa only |
 | VREF | gate of XMb only |
-| VBP | gates of XMt, XMsp and XMib |
-| HOLD | low holds PG low, through the NOR |
-| OFF | high holds PG low, through the NOR |
+| VBN | gate of XMbn, the cell's own bias line |
+| HOLD | low holds PG low, through the NOR, and presets out2 |
+| OFF | high holds PG low, through off_n to XMpo and the NOR |
 | PG | output, VSS to VOUT |
 
 ## Spread of the rise, corner by corner
