@@ -11,9 +11,9 @@ XMbn   bp   VBN  VSS  VSS sg13_hv_nmos w=0.3u l=12u  $ a tenth of VBN's 1u/4u un
 XMbp   bp   bp   VIN  VIN sg13_hv_pmos w=0.3u l=12u  $ VBP's unit density, so bp sits where VBP does
 
 * comparator, good while PGS is above VREF
-* The tail is two thirds of a unit: at a third, PG's fall 10 mV under the falling
-* threshold took 34.7 us at slow on the drawn cell, against 30 us.
-XMt    tail bp   VIN  VIN sg13_hv_pmos w=1u l=6u     $ two thirds of a unit, 74 nA at tt
+* The tail is a whole unit: at a third, PG's fall 10 mV under the falling threshold
+* took 34.7 us at slow on the drawn cell, and at two thirds 32.6 us, against 30 us.
+XMt    tail bp   VIN  VIN sg13_hv_pmos w=1u l=4u     $ a unit, 110 nA at tt
 * The pair sits in a well of its own on the tail, so a fast VIN step reaches neither
 * PGS nor VREF through the gates' capacitance to the well. With the well on VIN, the fall
 * to 1.6 V at 10 mA peaked 10 mV higher.
@@ -35,8 +35,11 @@ XMsp   out2 bp   VIN  VIN sg13_hv_pmos w=0.3u l=6u   $ 27 nA at tt into XCf once
 XCf    out2 VSS  cap_cmim w=6.25u l=16u              $ 150 fF, 3.5 to 6.4 us of filter to the gate's threshold
 * out2 starts high, so PG rises on a start only once the comparator reads VOUT good.
 * Left to XMsp, it charged through the filter's time after the hold let go, and PG rose
-* with VOUT at 1.03 V at fast and 1.05 V at slow.
-XMrs   out2 HOLD VIN  VIN sg13_hv_pmos w=0.5u l=0.5u
+* with VOUT at 1.03 V at fast and 1.05 V at slow. The preset is off while OFF is high:
+* there the unbiased comparator let XMs draw on it, and the shutdown bench's input
+* current at slow did not settle.
+XMrs   out2 HOLD nrs  VIN sg13_hv_pmos w=0.5u l=0.5u
+XMrs2  nrs  OFF  VIN  VIN sg13_hv_pmos w=0.5u l=0.5u
 
 * gating, cmd high releases PG
 XMhi_p hold_n HOLD VIN VIN sg13_hv_pmos w=0.5u l=0.5u
@@ -62,8 +65,8 @@ XMod   off_n OFF  VSS VSS sg13_hv_nmos w=2u l=0.5u
 XMol   off_n bp   VIN VIN sg13_hv_pmos w=0.3u l=12u  $ 10 nA at tt, nothing while off, when bp sits at VIN
 XMoi_p off_d off_n VIN VIN sg13_hv_pmos w=0.5u l=0.5u
 XMoi_n off_d off_n VSS VSS sg13_hv_nmos w=0.5u l=0.5u
-XMpo   PG   off_d VSS VSS  sg13_hv_nmos w=2u l=0.5u  $ twice XMpd, ahead of the gating
-XMgo   g    off_n VOUT VOUT sg13_hv_pmos w=1u l=0.5u $ turns XMpu off at the same time
+XMpo   PG   off_d VSS VSS  sg13_hv_nmos w=4u l=0.5u  $ four times XMpd, ahead of the gating
+XMgo   g    off_n VOUT VOUT sg13_hv_pmos w=2u l=0.5u $ turns XMpu off at the same time, against XCm
 
 * driver
 * XMpu rises at the slew that the sink on g sets through XCm, whatever the load, and

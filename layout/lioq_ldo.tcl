@@ -561,9 +561,13 @@ proc build {} {
     h metal1 [expr {$pg_y - 0.5}] [expr {$pg_x + 10.0}] $column_x(VSS,107.8) 0.2
     via 1 2 $column_x(VSS,107.8) [expr {$pg_y - 0.5}]
     rect metal1 [expr {$bias_x0 + 104.5}] [expr {$bias_top - 0.6}] [expr {$pg_x + 0.5}] $bias_top
-    # PGS across to the divider's west pin
+    # PGS across to the divider's west pin, 2 um lower than power_good's
     lassign [at xfb -6.5 70.47] fb_pgs_x fb_pgs_y
-    h metal4 $fb_pgs_y [expr {$pg_x + 11.7}] [expr {$fb_pgs_x + 0.5}] 0.14
+    lassign [at xpg 12.2 47.07] - pg_pgs_y
+    set jog [expr {$fb_pgs_x - 0.6}]
+    h metal4 $pg_pgs_y [expr {$pg_x + 11.7}] $jog 0.14
+    v metal4 $jog $fb_pgs_y $pg_pgs_y 0.14
+    h metal4 $fb_pgs_y $jog [expr {$fb_pgs_x + 0.5}] 0.14
     name PGS metal4 [expr {$fb_pgs_x - 0.5}] $fb_pgs_y
     # PG up from power_good's north edge and east on Metal3 over the divider's top to its pin
     lassign [at xpg 6.0 115.43] pg_out_x pg_out_y

@@ -46,16 +46,17 @@ set well_space [expr {1.8 + 2 * 0.79}]
 # name type w l drain gate source
 set devices {
     XMbn n 0.3 12 bp VBN VSS        XMbp p 0.3 12 bp bp VIN
-    XMt p 1 6 tail bp VIN           XMa p 3 4 na PGS tail
+    XMt p 1 4 tail bp VIN           XMa p 3 4 na PGS tail
     XMb p 3 4 out1 VREF tail        XMsp p 0.3 6 out2 bp VIN
-    XMrs p 0.5 0.5 out2 HOLD VIN
+    XMrs p 0.5 0.5 out2 HOLD nrs
+    XMrs2 p 0.5 0.5 nrs OFF VIN
     XMib p 0.3 8 nib bp VIN         XMco p 1 1 m c VIN
     XMna n 4 4 na na VSS            XMnb n 4 4 out1 na VSS
     XMnh n 2 4 na na nh             XMhs n 1 1 nh d VSS
     XMs n 1 1 out2 out1 VSS         XMc1 n 1 1 b a VSS
     XMni n 3.75 2 m m VSS           XMno n 0.5 2 g m VSS
     XMnd n 0.5 2 d m VSS            XMgd n 1 0.5 g d VSS
-    XMpd n 1 0.5 PG cmd_n VSS       XMpo n 2 0.5 PG off_d VSS
+    XMpd n 1 0.5 PG cmd_n VSS       XMpo n 4 0.5 PG off_d VSS
     XMod n 2 0.5 off_n OFF VSS      XMoi_n n 0.5 0.5 off_d off_n VSS
     XMhi_n n 0.5 0.5 hold_n HOLD VSS  XMgn1 n 0.5 0.5 cmd out2 VSS
     XMgn2 n 0.5 0.5 cmd hold_n VSS    XMgn3 n 0.5 0.5 cmd off_d VSS
@@ -66,7 +67,7 @@ set devices {
     XMg3 p 0.5 0.5 cmd off_d ng2      XMci_p p 0.5 0.5 cmd_n cmd VIN
     XMol p 0.3 12 off_n bp VIN        XMoi_p p 0.5 0.5 off_d off_n VIN
     XMgu p 1 0.5 g cmd VOUT           XMpu p 1 0.5 PG g VOUT
-    XMgo p 1 0.5 g off_n VOUT         XMr p 0.3 3 d g VOUT
+    XMgo p 2 0.5 g off_n VOUT         XMr p 0.3 3 d g VOUT
 }
 foreach {name type w l d g s} $devices {
     set device($name) [list $type $w $l $d $g $s]
@@ -93,7 +94,7 @@ set turned {
 set rows {
     {e    {n VSS {XMod XMgn3 XMhi_n XMgn2 XMgn1 XMci_n}}}
     {c    {p VIN {XMhi_p XMg1 XMg2 XMg3 XMci_p}}}
-    {c    {p VIN {XMt XMsp XMrs XMoi_p}}}
+    {c    {p VIN {XMt XMsp XMrs XMrs2 XMoi_p}}}
     {0.5  {n VSS {XMs XMhs XMnh}}}
     {0.5  {n VSS {XMnb XMna}}}
     {c    {p tail {XMb XMa}}}
@@ -110,7 +111,7 @@ set rows {
 # the row whose track of PGS is drawn at the pin's height, and the row under which the
 # space that this leaves is put, so that the comparator's rows stay together
 set pgs_row 5
-set pgs_y 45.07
+set pgs_y 47.07
 set lift_row 2
 # the mirror's row, whose ring carries XCf's bottom plate
 set mirror_row 4

@@ -19,7 +19,9 @@ The regulator's quiescent run at tt stopped with 'Timestep too small ... trouble
 With all four the 20 samples and the nominal run read 2.920 to 3.362 uA and 3.092 uA. The wake bench at slow stopped the same way at the comparator's flip in two of its four cases; once out2 was preset (below) the case ran, as it did with any of four other small changes, and the whole bench then ran at slow. The loop bench's transient from rest stopped at one point (slow, 1 mA, 100 pF, 1.6 V) until off_n started at VIN there, as the enable cell's nodes already do.
 
 ## EN: PG had to beat the hold
-R49 asks for PG low before VOUT has fallen 50 mV at 10 mA. Once the hold turns MP and MSP off, 10 mA takes 100 pF down at 0.1 V per nanosecond, and the hold acts within a few nanoseconds of OFF passing an NMOS threshold (XMCN8 in bias_gen). With OFF through the cell's gating, PG passed 0.2 V 3.4 ns after OFF crossed half of VIN, when VOUT had already fallen 528 mV (shutdown at tt). The cell now has a pseudo-NMOS gate on OFF against 10 nA from bp (XMod, XMol), which falls near the NMOS threshold, and through an inverter it drives XMpo on PG and XMgo on g. PG now falls ahead of the hold: VOUT has fallen 1.09, 0.47 and 1.04 mV when PG passes 0.2 V at tt, slow and fast, and the off line rises 21.2, 31.7 and 29.7 us after EN starts to fall.
+R49 asks for PG low before VOUT has fallen 50 mV at 10 mA. Once the hold turns MP and MSP off, 10 mA takes 100 pF down at 0.1 V per nanosecond, and the hold acts within a few nanoseconds of OFF passing an NMOS threshold (XMCN8 in bias_gen). With OFF through the cell's gating, PG passed 0.2 V 3.4 ns after OFF crossed half of VIN, when VOUT had already fallen 528 mV (shutdown at tt). The cell now has a pseudo-NMOS gate on OFF against 10 nA from bp (XMod, XMol), which falls near the NMOS threshold, and through an inverter it drives XMpo on PG and XMgo on g. With the cell's first wiring and the new devices added by hand, PG fell ahead of the hold: VOUT had fallen 1.09, 0.47 and 1.04 mV when PG passed 0.2 V at tt, slow and fast, and the off line rose 21.2, 31.7 and 29.7 us after EN started to fall.
+
+On the drawn strip the row misses. off_n and off_d must span the cell, from XMod beside the OFF pin at the bottom to XMpo and XMgo at the top, and each carries about 30 fF, so OFF to PG takes twice the schematic's time (10.4 ns at slow in the cell's own edges bench). VOUT had fallen 106.5 mV at slow and 126.2 mV at fast when PG passed 0.2 V. With XMpo at 4u and XMgo at 2u (XMgo must pull g up against XCm while PG falls) it reads 55.5 mV at tt, 33.1 mV at slow and 67.6 mV at fast (shutdown at each corner, the drawn cell). Three attempts are recorded: PG through the NOR (528 mV at tt), the early path (met on the first wiring, missed on the strip) and the larger XMpo and XMgo. The row stands in `signoff/pending` with these figures. What is left is a layout with the off path's devices side by side at the top of the cell, OFF brought up to them, and the NOR fed from OFF, or a hold that lets go of the pass devices a few nanoseconds later; neither has been tried.
 
 ## PG rose before VOUT was good
 At slow and fast the start-up bench read PG passing 0.2 V with VOUT at 1.050 and 1.031 V. The filter node out2 started at 0 V, so when the hold let go the gating read the comparator as good until XMsp had charged out2 through the filter's time. XMrs now holds out2 at VIN while HOLD is low, and PG passes 0.2 V at 1.201 V (slow) and 1.191 V (fast).

@@ -67,14 +67,16 @@ The manner is bias_gen's. Every transistor is a one-finger generator unit, units
 |---|---|---|
 | 0, NMOS on VSS | 3.30 | XMod, XMgn3, XMhi_n, XMgn2, XMgn1, XMci_n |
 | 1, PMOS on VIN | 9.40 | XMhi_p, XMg1, XMg2, XMg3, XMci_p |
-| 2, PMOS on VIN | 18.19 | XMt and XMsp, turned, and XMoi_p |
+| 2, PMOS on VIN | 18.19 | XMt and XMsp, turned, XMrs, XMrs2 and XMoi_p |
 | 3, NMOS on VSS | 26.49 | XMs, XMhs, XMnh |
 | 4, NMOS on VSS | 33.84 | XMnb, XMna |
-| 5, PMOS on tail | 41.48 | XMb, XMa, turned, with the PGS track at 45.07 |
+| 5, PMOS on tail | 41.48 | XMb, XMa, turned, with the PGS track at 47.07 |
 | 6, NMOS on VSS and PMOS on VIN | 55.20 | XMbn; XMib, XMbp, XMol; all turned |
 | 7, PMOS on VIN | 67.75 | XMcp as two 4.5 um units, XMco, XMibs |
 | 8 to 12, NMOS on VSS beside XR | 75.35 to 98.00 | XMc2; XMc1 and XMni; XMno and XMnd; XMbo, XMbd, XMdr and XMoi_n; XMgd, XMpd and XMpo |
 | 13, PMOS on VOUT | 104.80 | XMgo, XMgu, XMpu, XMr turned |
+
+The centre lines are those of the drawing before out2's preset took its two devices in row 2, which moved the rows above it up; since then the PGS track and pin stand at 47.07 um, 2 um above the divider's PGS pin, and the macro joins the two with a jog on Metal4. The cell is 115.55 um tall with XMpo at 4u and XMgo at 2u.
 
 A PMOS ring must keep its n-well 1 um inside the west and east edges, which leaves 8.6 um between its centre lines. Units longer than that stand turned, gate length along y, with the drain above and the source below on the ring: XMbn, XMbp and XMol (12 um), XMib (8 um) and the input pair. XMt and XMsp (6 um) are turned as well, so that they share one row with XMoi_p, and XMr (3 um), so that XMgo fits beside XMgu. The three 12 um units and XMib share row 6, an NMOS ring for XMbn and a PMOS ring for the rest. The pair stands side by side in one orientation in a ring of its own on tail, both sources on the ring. Its n-well is on another net than the VIN well of row 6, so the script keeps 1.8 um of p-well between the two (NW.b1), 0.63 um more than the channel gives. The mirror stands with XMnb on the west, under XMb, so that out1's three terminals (XMb's drain, XMnb's drain and XMs's gate) all lie west and its tracks stay short.
 
@@ -106,30 +108,30 @@ PGS and VREF stay in the lower half of the cell, away from PG, g and the driver.
 Each south pin but VOUT is a Metal2 stub up to a via stack at y 0.45 on its net's spine, which stands at the pin's x.
 
 ## Figures
-The figures are from the revised circuit, from `signoff run signoff/power_good.toml` on the files of this note's commit, with power_good and the divider with PGS both extracted. The run ends in SIGNOFF FAIL, on the filter's fall at slow alone (see below). The thresholds are over 20 samples at each corner (least, greatest, sigma), every other row at the nominal corners. The strip of the first circuit's figures, from its own sign-off run, stand beside each, in brackets.
+The figures are from the revised circuit with the tail at a unit, out2's preset, XMpo at 4u and XMgo at 2u, from `signoff run signoff/power_good.toml` on the files of the commit that brought them, with power_good and the divider with PGS both extracted. The run ends in SIGNOFF PASS. The thresholds are over 20 samples at each corner (least, greatest, and for the rising one sigma), every other row at the nominal corners.
 
 | row | limit | slow | tt | fast |
 |---|---|---|---|---|
-| rising threshold | 1.08 to 1.15 V | 1.1002 to 1.1338 V, 8.6 mV (1.1002 to 1.1298 V, 7.4 mV) | 1.0998 to 1.1338 V, 8.7 mV (1.1002 to 1.1287 V, 7.3 mV) | 1.0987 to 1.1338 V, 9.0 mV (1.0998 to 1.1293 V, 7.6 mV) |
-| falling threshold | at least 1.02 V | 1.0702 to 1.1002 V (1.0693 to 1.0953 V) | 1.0617 to 1.0917 V (1.0633 to 1.0888 V) | 1.0473 to 1.0782 V (1.0508 to 1.0768 V) |
-| hysteresis | at least 15 mV | 27.0 to 34.5 mV (27.0 to 35.5 mV) | 34.5 to 43.5 mV (33.0 to 42.0 mV) | 48.0 to 56.5 mV (44.5 to 53.5 mV) |
-| PG under VOUT's lowest in a 1.0 us dip to 1.0 V | at most 100 mV | 0.48 mV (0.50 mV) | 0.62 mV (0.63 mV) | 0.60 mV (0.61 mV) |
-| PG's fall after VOUT steps 10 mV under the falling threshold | at most 30 us | 34.74 us, missed (18.09 us) | 19.23 us (19.21 us) | 7.83 us (11.31 us) |
-| fall, 90 to 10 %, 1 pF | under 1 us | 0.0067 us (0.019 us) | 0.0024 us (0.007 us) | 0.0026 us (0.008 us) |
-| rise, 10 to 90 %, 1 pF | 3 to 10 us | 7.86 us (7.60 us) | 5.80 us (5.70 us) | 4.15 us (4.15 us) |
-| VOUT less PG, PG high, 1 Mohm to VSS | at most 100 mV | 23.6 mV (23.6 mV) | 20.8 mV (20.8 mV) | 19.1 mV (19.1 mV) |
-| PG low, 1 Mohm to VOUT | at most 100 mV | 1.1 mV (3.4 mV) | 0.65 mV (2.0 mV) | 0.74 mV (2.3 mV) |
-| PG while HOLD is low, VOUT at 1.2 V | at most 100 mV | 6e-9 mV (5e-9 mV) | 8e-8 mV (8e-8 mV) | 2e-5 mV (2e-5 mV) |
-| PG while OFF is high, VOUT at 1.2 V | at most 100 mV | 1e-9 mV (4e-9 mV) | 3e-8 mV (8e-8 mV) | 6e-6 mV (2e-5 mV) |
-| PG through a 10 us ramp of VIN from 0, HOLD low, no bias | at most 200 mV | 40.5 mV (35.8 mV) | 35.9 mV (34.6 mV) | 38.3 mV (39.8 mV) |
-| cell current, PG high | at most 150 nA at tt | | 62.6 nA (84.3 nA) | |
+| rising threshold | 1.08 to 1.15 V | 1.0982 to 1.1293 V, 8.2 mV | 1.0967 to 1.1293 V, 8.7 mV | 1.0947 to 1.1293 V, 9.1 mV |
+| falling threshold | at least 1.02 V | 1.0688 to 1.0967 V | 1.0557 to 1.0848 V | 1.0328 to 1.0642 V |
+| hysteresis | at least 15 mV | 27.5 to 36.5 mV | 39.0 to 48.5 mV | 59.0 to 70.0 mV |
+| PG under VOUT's lowest in a 1.0 us dip to 1.0 V | at most 100 mV | 0.48 mV | 0.61 mV | 0.59 mV |
+| PG's fall after VOUT steps 10 mV under the falling threshold | at most 30 us | 28.32 us | 16.37 us | 6.53 us |
+| fall, 90 to 10 %, 1 pF | under 1 us | 0.0043 us | 0.0016 us | 0.0017 us |
+| rise, 10 to 90 %, 1 pF | 3 to 10 us | 7.86 us | 5.80 us | 4.15 us |
+| VOUT less PG, PG high, 1 Mohm to VSS | at most 100 mV | 23.6 mV | 20.8 mV | 19.1 mV |
+| PG low, 1 Mohm to VOUT | at most 100 mV | 0.67 mV | 0.38 mV | 0.43 mV |
+| PG while HOLD is low, VOUT at 1.2 V | at most 100 mV | 6e-09 mV | 8e-08 mV | 2e-05 mV |
+| PG while OFF is high, VOUT at 1.2 V | at most 100 mV | 8e-10 mV | 2e-08 mV | 4e-06 mV |
+| PG through a 10 us ramp of VIN from 0, HOLD low, no bias | at most 200 mV | 43.1 mV | 37.9 mV | 38.4 mV |
+| cell current, PG high | at most 150 nA at tt | | 101.8 nA | |
 
-The current is VIN's and VOUT's together (VOUT's is about 1 pA). With PG low it is 32.0 nA at tt, printed beside the row by the same run. The budget is met at tt only, where the plan sets it. XMpo pulls beside XMpd, so PG's low level is about a third of the first circuit's, and the edges bench declares low_mv as printed in mV. In the start-up case VOUT follows VIN up to 1.2 V, more than the held pass devices let through. 3 of the 60 threshold runs (slow samples 1, 2 and 14) fell back to ngspice's transient operating point. In each, PG started low at 0.9 V and high at 1.2 V, which the bench checks before it prints a figure. The sampled runs draw their mismatch in netlist order, so the thresholds are compared by their ranges and sigmas only.
+The current is VIN's and VOUT's together (VOUT's is about 1 pA). The budget is met at tt only, where the plan sets it. XMpo pulls beside XMpd, so PG's low level is about a third of the first circuit's, and the edges bench declares low_mv as printed in mV. In the start-up case VOUT follows VIN up to 1.2 V, more than the held pass devices let through. 3 of the 60 threshold runs (slow samples 1, 2 and 14) fell back to ngspice's transient operating point. In each, PG started low at 0.9 V and high at 1.2 V, which the bench checks before it prints a figure. The sampled runs draw their mismatch in netlist order, so the thresholds are compared by their ranges and sigmas only.
 
 PG's fall from OFF now goes through the off line, not the NOR. From a scratch copy of the edges bench (OFF rises in 10 ns, VOUT at 1.2 V, 1 pF on PG, `signoff sim` on the extracted cells and on the schematic), PG reaches 0.6 V 10.43 ns after OFF passes 0.5 V at slow and 4.06 ns at tt, against 6.07 and 2.39 ns on the schematic. off_n falls through 0.6 V after 3.36 ns at slow (2.28 ns on the schematic) and off_d rises through it after 5.01 ns (2.65 ns). Most of the difference is off_n's and off_d's wiring, 30.2 and 27.8 fF, because the NOR at the bottom of the cell takes off_d and XMpo and XMgo stand at the top. The first arrangement, with off_d at 48.8 fF, read 12.28 and 4.28 ns. The shutdown row on the regulator, which must see PG fall before VOUT has fallen 50 mV at 10 mA, was not run for this cell.
 
 ### The filter's fall at slow
-The row misses at slow by 4.7 us, and the cause is the revised circuit's comparator. With 10 mV of overdrive out1, the first stage's high-impedance output, settles slowly, and the revised comparator is slower there than the first. Its schematic reads 26.15 us at slow, against 16.5 us for the first circuit on the compact extracted cell. Every femtofarad on out1 now costs about 1.2 us at slow, where on the first circuit 3.3 fF more cost 1.6 us. From a scratch copy of the filter bench with a 400 us window, on the extracted cells (`signoff sim`, slow), and from the same deck run with parts of power_good's wiring taken out of its netlist:
+With the tail at a third of a unit the row missed at slow, at 34.74 us, and the cause was the revised circuit's comparator. With 10 mV of overdrive out1, the first stage's high-impedance output, settles slowly, and the revised comparator is slower there than the first. Its schematic reads 26.15 us at slow, against 16.5 us for the first circuit on the compact extracted cell. Every femtofarad on out1 now costs about 1.2 us at slow, where on the first circuit 3.3 fF more cost 1.6 us. From a scratch copy of the filter bench with a 400 us window, on the extracted cells (`signoff sim`, slow), and from the same deck run with parts of power_good's wiring taken out of its netlist:
 
 | netlist | PG's fall after the step |
 |---|---|
@@ -138,7 +140,7 @@ The row misses at slow by 4.7 us, and the cause is the revised circuit's compara
 | extracted strip, out1's 11 couplings (6.98 fF) removed | 26.28 us |
 | extracted strip, all of power_good's wiring removed | 24.23 us |
 
-The arrangement of the first sign-off run put 13.0 fF on out1, whose spine ran beside OFF's full-height spine and whose tracks crossed the mirror, and it read 42.68 us, past the sign-off bench's 40 us window. The one signed off here turns the mirror round so that out1's terminals all lie west, keeps every spine 0.8 um from out1, and has XMod beside the OFF pin so that OFF no longer crosses the middle. out1 then carries 6.98 fF, what the compact cell's out1 carried (7.0 fF), and the row reads 34.74 us. With out1's wiring at the compact cell's, any drawing of the revised circuit would read about as much, so the layout was not taken further. The row stays missed until the comparator is faster at slow near its threshold.
+The arrangement of the first sign-off run put 13.0 fF on out1, whose spine ran beside OFF's full-height spine and whose tracks crossed the mirror, and it read 42.68 us, past the sign-off bench's 40 us window. The one signed off here turns the mirror round so that out1's terminals all lie west, keeps every spine 0.8 um from out1, and has XMod beside the OFF pin so that OFF no longer crosses the middle. out1 then carries 6.98 fF, what the compact cell's out1 carried (7.0 fF), and the row reads 34.74 us. With out1's wiring at the compact cell's, any drawing of the revised circuit would read about as much, so the layout was not taken further. With the tail at two thirds of a unit (XMt 1u/6u) it read 29.90 us, and after out2's preset took its second device and PGS's pin moved up 2 um, 32.62 us. The tail now carries a whole unit (XMt 1u/4u), and the row reads 28.32 us at slow. The cell's current at tt rose from 62.6 to 101.8 nA, under its 150 nA.
 
 ## The planted fault
 `tests/faults/power_good_slew_sink_wide.patch` draws XMno at 5 um where 0.5 um was meant, in the layout script and in the schematic together, so the kit's LVS still matches. Ten times the sink's current reaches XCm, and XMnd's copy no longer outweighs XMr, so d ends the slew at once. On the revised strip the rise row then reads 0.77 us at slow, 0.50 us at tt and 0.36 us at fast, under its 3 us (0.21 us at each corner on the strip of the first circuit). The wide XMno makes its row 4.5 um taller, so the patched cell is 116.05 um tall, still inside 118 um. It is aimed at the edges bench, three runs, because a [[fault]] reruns its row at every corner, and the thresholds' 60 sampled runs would cost about 180 CPU-s a time.
