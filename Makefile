@@ -157,7 +157,7 @@ plots: setup layout extracted
 	$(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/enable.gds doc/plots/enable_layout.png 640
 	$(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/bias_gen.gds doc/plots/bias_gen_layout.png 640
 	$(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/current_limit.gds doc/plots/current_limit_layout.png 640
-	$(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/power_good.gds doc/plots/power_good_layout.png 200
+	$(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/power_good.gds doc/plots/power_good_layout.png 160
 	python3 doc/plot_curves.py
 
 clean:

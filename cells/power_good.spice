@@ -104,5 +104,9 @@ XMno   g    m    VSS  VSS sg13_hv_nmos w=0.5u l=2u    $ 1:7.5, 24 nA at tt on g
 XMr    d    g    VOUT VOUT sg13_hv_pmos w=0.3u l=3u   $ 1:20 of XMpu
 XMnd   d    m    VSS  VSS sg13_hv_nmos w=0.5u l=2u
 XMdr   d    cmd_n VSS VSS  sg13_hv_nmos w=0.5u l=0.5u
-XMgd   g    d    VSS  VSS  sg13_hv_nmos w=1u l=0.5u
+* XMgd is weak: at 1u/0.5u the latch of d and g snapped within nanoseconds at the end
+* of every rise, and the regulator's runs stopped there with 'Timestep too small' at
+* VREF (the quiescent run's sample 11, the loop bench's starts from rest with no
+* capacitor). It only has to hold g at VSS once PG is up.
+XMgd   g    d    VSS  VSS  sg13_hv_nmos w=0.3u l=2u
 .ends power_good

@@ -553,12 +553,50 @@ def overload_plot():
     return save(fig, "overload.png", caption, runs, EXTRACTED)
 
 
+def power_good_plot():
+    runs = [RUN_BY_NAME[name] for name in ("startup", "load_step_tt", "overload_tt", "wake_tt")]
+    start, step, short, wake = runs
+    row_value(start, "startup_pg_high")
+    row_value(step, "load_step_pg")
+    row_value(short, "overload_pg_back")
+    row_values(wake, "wake_pg_high", 4)
+    folders = [point_folders(run)[0][0] for run in runs]
+    traces = (
+        (wrdata(folders[0] / "startup.txt", ("time", "v(vin)", "v(vout)", "v(pg)"), start), "v(vin)", "VIN",
+         0, 60e-6, "start-up, no load"),
+        (wrdata(folders[1] / "load_step.txt", ("time", "v(vout)", "v(pg)"), step), None, None,
+         145e-6, 165e-6, "0 to 10 mA in 1 us"),
+        (wrdata(folders[2] / "overload_100p.txt", ("time", "v(vout)", "v(pg)"), short), None, None,
+         490e-6, 640e-6, "1 ohm short, 500 to 600 us"),
+        (wrdata(folders[3] / "wake_10m_100p.txt", ("time", "v(en_src)", "v(vout)", "v(pg)"), wake), "v(en_src)", "EN",
+         170e-6, 230e-6, "EN low at 175 us, 10 mA"),
+    )
+    fig, axes = figure(1, 4, height=3.0, sharey=True)
+    for axis, (data, extra, label, first, last, title) in zip(axes, traces):
+        if extra:
+            window(axis, data, extra, first, last, color="0.3", lw=1.0, ls="--", label=label)
+        window(axis, data, "v(vout)", first, last, color="C3", lw=1.2, label="VOUT")
+        window(axis, data, "v(pg)", first, last, color="C0", lw=1.2, label="PG")
+        axis.set_title(title, fontsize=8)
+        axis.set_xlabel("time (us)")
+        axis.legend(fontsize=6, loc="lower right")
+    axes[0].set_ylabel("voltage (V)")
+    axes[0].set_ylim(-0.1, 3.5)
+    grid(*axes)
+    fig.suptitle("PG, 1 pF, with 100 pF on VOUT, tt", fontsize=10)
+    caption = ("VIN or EN, VOUT and PG through a start-up, a 0 to 10 mA load step, a 1 ohm short held for 100 us and "
+               f"EN falling at 10 mA, all at tt with 100 pF, from {'; '.join(run.caption_command() for run in runs)}, "
+               f"on the {EXTRACTED}.")
+    return save(fig, "power_good.png", caption, runs, EXTRACTED)
+
+
 PLOTTERS = (loop_plot, load_step_plot, startup_plot, wake_plot, line_step_plot, trim_plot, noise_plot,
-            quiescent_plot, overload_plot)
+            quiescent_plot, overload_plot, power_good_plot)
 PLOT_RUNS = {"loop_plot": ("loop",), "load_step_plot": tuple(f"load_step_{c}" for c in CORNERS),
              "startup_plot": ("startup",), "wake_plot": tuple(f"wake_{c}" for c in CORNERS),
              "line_step_plot": ("line_step",), "trim_plot": ("model",), "noise_plot": ("noise", "model"),
-             "quiescent_plot": ("quiescent",), "overload_plot": tuple(f"overload_{c}" for c in CORNERS)}
+             "quiescent_plot": ("quiescent",), "overload_plot": tuple(f"overload_{c}" for c in CORNERS),
+             "power_good_plot": ("startup", "load_step_tt", "overload_tt", "wake_tt")}
 
 
 def draw(plotters):

@@ -533,7 +533,7 @@ proc build {} {
     # OFF, HOLD and VBN on Metal4 rows just inside bias_gen's south edge, from their pins'
     # Metal2 rises east to power_good, 1.6 um apart, the row that starts furthest east
     # lowest, so none crosses another
-    foreach {net start_y row x} {OFF 136.0 139.8 0.8 HOLD 136.0 138.2 1.8 VBN 135.0 136.6 2.8} {
+    foreach {net start_y row x} {OFF 136.0 139.8 0.8 HOLD 136.3 138.2 1.8 VBN 135.0 136.6 2.8} {
         set x0 $bias_x($net)
         set x1 [expr {$pg_x + $x}]
         via 2 4 $x0 $start_y
@@ -565,9 +565,9 @@ proc build {} {
     lassign [at xfb -6.5 70.47] fb_pgs_x fb_pgs_y
     lassign [at xpg 12.2 47.07] - pg_pgs_y
     set jog [expr {$fb_pgs_x - 0.6}]
-    h metal4 $pg_pgs_y [expr {$pg_x + 11.7}] $jog 0.14
-    v metal4 $jog $fb_pgs_y $pg_pgs_y 0.14
-    h metal4 $fb_pgs_y $jog [expr {$fb_pgs_x + 0.5}] 0.14
+    h metal4 $pg_pgs_y [expr {$pg_x + 11.7}] [expr {$jog + 0.14}] 0.14
+    v metal4 $jog [expr {$fb_pgs_y - 0.14}] [expr {$pg_pgs_y + 0.14}] 0.14
+    h metal4 $fb_pgs_y [expr {$jog - 0.14}] [expr {$fb_pgs_x + 0.5}] 0.14
     name PGS metal4 [expr {$fb_pgs_x - 0.5}] $fb_pgs_y
     # PG up from power_good's north edge and east on Metal3 over the divider's top to its pin
     lassign [at xpg 6.0 115.43] pg_out_x pg_out_y

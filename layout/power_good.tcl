@@ -55,7 +55,7 @@ set devices {
     XMnh n 2 4 na na nh             XMhs n 1 1 nh d VSS
     XMs n 1 1 out2 out1 VSS         XMc1 n 1 1 b a VSS
     XMni n 3.75 2 m m VSS           XMno n 0.5 2 g m VSS
-    XMnd n 0.5 2 d m VSS            XMgd n 1 0.5 g d VSS
+    XMnd n 0.5 2 d m VSS            XMgd n 0.3 2 g d VSS
     XMpd n 1 0.5 PG cmd_n VSS       XMpo n 4 0.5 PG off_d VSS
     XMod n 2 0.5 off_n OFF VSS      XMoi_n n 0.5 0.5 off_d off_n VSS
     XMhi_n n 0.5 0.5 hold_n HOLD VSS  XMgn1 n 0.5 0.5 cmd out2 VSS
@@ -85,6 +85,7 @@ for {set k 1} {$k <= 3} {incr k} {
 # wired.
 set turned {
     XMb west XMa east XMt east XMsp east XMbn east XMib east XMbp east XMol east XMr east
+    XMgd east
 }
 
 # Rows from the bottom: {x of the first ring, c to centre the row or e to end it 1.2 um

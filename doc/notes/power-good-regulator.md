@@ -18,6 +18,9 @@ The regulator's quiescent run at tt stopped with 'Timestep too small ... trouble
 4. At the release of the hold, a truncation-error factor of 20 let the steps run past it. The quiescent bench keeps ngspice's 7 for its first 50 us.
 With all four the 20 samples and the nominal run read 2.920 to 3.362 uA and 3.092 uA. The wake bench at slow stopped the same way at the comparator's flip in two of its four cases; once out2 was preset (below) the case ran, as it did with any of four other small changes, and the whole bench then ran at slow. The loop bench's transient from rest stopped at one point (slow, 1 mA, 100 pF, 1.6 V) until off_n started at VIN there, as the enable cell's nodes already do.
 
+## The first clean-clone run
+The clean-clone `.ci/run` of commit 7e5f673, the first with the drawn strip, stopped with 'Timestep too small' at VREF in 24 of the regulator's 72 rows: five points of the loop bench (every one with no capacitor), the quiescent run's sample 11, the EN edge bench at slow and 10 mA, and the overload bench at slow. Rerunning the failing quiescent sample from its run folder with the cell's nodes saved showed it stopping at the end of PG's rise, where the latch of d and g snapped within nanoseconds. 54 fF on d let the sample run; with no room for a plate in the strip, XMgd went from 1u/0.5u to 0.3u/2u, which slows the same snap, and the sample, the overload bench at slow and the EN edge bench at slow and 10 mA then ran through (`signoff sim` of each). Of the loop bench's points, tt with 100 uA, no capacitor and 3.3 V still stopped, at its first time point, because power_good's nodes that its gates hold at VIN while the bias is held started at 0 V; with them started at VIN (as the enable cell's nodes already are) that point and the two others that had stopped ran. The macro's DRC in that run found a Metal2 notch at HOLD's via inside bias_gen's south edge and a Metal4 jog in PGS's wire narrower than the rule; both were redrawn and the macro's DRC and LVS passed.
+
 ## EN: PG had to beat the hold
 R49 asks for PG low before VOUT has fallen 50 mV at 10 mA. Once the hold turns MP and MSP off, 10 mA takes 100 pF down at 0.1 V per nanosecond, and the hold acts within a few nanoseconds of OFF passing an NMOS threshold (XMCN8 in bias_gen). With OFF through the cell's gating, PG passed 0.2 V 3.4 ns after OFF crossed half of VIN, when VOUT had already fallen 528 mV (shutdown at tt). The cell now has a pseudo-NMOS gate on OFF against 10 nA from bp (XMod, XMol), which falls near the NMOS threshold, and through an inverter it drives XMpo on PG and XMgo on g. With the cell's first wiring and the new devices added by hand, PG fell ahead of the hold: VOUT had fallen 1.09, 0.47 and 1.04 mV when PG passed 0.2 V at tt, slow and fast, and the off line rose 21.2, 31.7 and 29.7 us after EN started to fall.
 
