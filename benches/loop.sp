@@ -67,9 +67,11 @@ bload vout 0 i = tanh(max(v(vout), 0)/0.1)*(iload + istep*(uramp(time - step_at)
 + v(xen.npd1)={vdd} v(xen.npd2)={vdd} v(xen.npd3)={vdd}
 * power_good's off_n is held at VIN by 10 nA while the bias lives, and from 0 V it
 * stopped the transient from rest at slow, 1 mA, 100 pF and 1.6 V. It starts at VIN, as
-* do the nodes that its gates hold at VIN while the bias is held, without which the first
-* time point stopped at tt, 100 uA, no capacitor, 3.3 V.
+* do the nodes that its gates hold at VIN while the bias is held and the nodes of its PMOS
+* diodes, without which the first time point stopped at some points (tt, 100 uA, no
+* capacitor, 3.3 V among them).
 .ic v(xpg.off_n)={vdd} v(xpg.out2)={vdd} v(xpg.nrs)={vdd} v(xpg.hold_n)={vdd} v(xpg.cmd_n)={vdd}
++ v(xpg.bp)={vdd} v(xpg.c)={vdd} v(xpg.nib)={vdd}
 
 .control
 * The operating point comes from a 150 us transient from rest, because the

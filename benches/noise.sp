@@ -13,6 +13,10 @@ iload vout 0 1m
 .ic v(xdut.xen.non1)={vdd} v(xdut.xen.non2)={vdd} v(xdut.xen.non3)={vdd} v(xdut.xen.non4)={vdd} v(xdut.xen.non5)={vdd} v(xdut.xen.non6)={vdd} v(xdut.xen.non7)={vdd} v(xdut.xen.non8)={vdd} v(xdut.xen.non9)={vdd} v(xdut.xen.non10)={vdd} v(xdut.xen.non11)={vdd} v(xdut.xen.non12)={vdd}
 + v(xdut.xen.non13)={vdd} v(xdut.xen.non14)={vdd} v(xdut.xen.non15)={vdd} v(xdut.xen.non17)={vdd} v(xdut.xen.non18)={vdd} v(xdut.xen.non19)={vdd} v(xdut.xen.non20)={vdd} v(xdut.xen.non21)={vdd} v(xdut.xen.non22)={vdd} v(xdut.xen.non23)={vdd} v(xdut.xen.non24)={vdd}
 + v(xdut.xen.npd1)={vdd} v(xdut.xen.npd2)={vdd} v(xdut.xen.npd3)={vdd}
+* power_good's held nodes start where its gates hold them while the bias is held, as in
+* the loop bench, so the transient from rest does not stop at its first time point.
+.ic v(xdut.xpg.off_n)={vdd} v(xdut.xpg.out2)={vdd} v(xdut.xpg.nrs)={vdd} v(xdut.xpg.hold_n)={vdd}
++ v(xdut.xpg.cmd_n)={vdd} v(xdut.xpg.bp)={vdd} v(xdut.xpg.c)={vdd} v(xdut.xpg.nib)={vdd}
 
 .control
 * The noise analysis solves its own operating point, a 150 us transient from

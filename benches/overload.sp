@@ -24,7 +24,9 @@ vg g 0 pwl(0 0 150u 0 400u 41.7m 450u 0
 + 650u 0 650.1u 1m 650.4u 10m 650.7u 0.1 651u 1 750u 1 750.3u 0.1 750.6u 10m 750.9u 1m 751u 0)
 bload nload 0 i = 0.5*(1 + tanh((v(nload) - 0.25)/0.04))*v(level) + v(nload)*v(g)
 
-.tran 20n 810u 0 0.5u
+* Steps of up to 200 ns: with 500 ns the slow corner stopped with 'Timestep too small'
+* at VREF at 445 us, where VOUT comes back from the knee and PG rises.
+.tran 20n 810u 0 0.2u
 
 .control
 * 100 pF
@@ -71,7 +73,7 @@ end
 alter cl 0
 alter vtoff dc=400u
 alter @vg[pwl] = [ 0 0 150u 0 150.1u 1m 150.4u 10m 150.7u 0.1 151u 1 250u 1 250.3u 0.1 250.6u 10m 250.9u 1m 251u 0 300u 0 300.1u 1m 300.4u 10m 300.7u 0.1 301u 1 400u 1 400.3u 0.1 400.6u 10m 400.9u 1m 401u 0 ]
-tran 20n 460u 0 0.5u
+tran 20n 460u 0 0.2u
 
 wrdata overload_0p.txt v(vout) i(vmeas) i(vsup) v(pg)
 
