@@ -63,7 +63,7 @@ XMci_n cmd_n cmd VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 * falls near that threshold and XMpo and XMgo take PG down before the hold acts.
 XMod   off_n OFF  VSS VSS sg13_hv_nmos w=2u l=0.5u
 XMol   off_n bp   VIN VIN sg13_hv_pmos w=0.3u l=12u  $ 10 nA at tt, nothing while off, when bp sits at VIN
-XMoi_p off_d off_n VIN VIN sg13_hv_pmos w=0.5u l=0.5u
+XMoi_p off_d off_n VIN VIN sg13_hv_pmos w=2u l=0.5u  $ off_d spans the strip (30 fF); at 0.5u VOUT had fallen 64 mV at fast when PG passed 0.2 V
 XMoi_n off_d off_n VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 XMpo   PG   off_d VSS VSS  sg13_hv_nmos w=4u l=0.5u  $ four times XMpd, ahead of the gating
 XMgo   g    off_n VOUT VOUT sg13_hv_pmos w=2u l=0.5u $ turns XMpu off at the same time, against XCm

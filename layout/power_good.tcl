@@ -65,7 +65,7 @@ set devices {
     XMibs p 0.5 0.5 b cmd_n nib       XMhi_p p 0.5 0.5 hold_n HOLD VIN
     XMg1 p 0.5 0.5 ng1 hold_n VIN     XMg2 p 0.5 0.5 ng2 out2 ng1
     XMg3 p 0.5 0.5 cmd off_d ng2      XMci_p p 0.5 0.5 cmd_n cmd VIN
-    XMol p 0.3 12 off_n bp VIN        XMoi_p p 0.5 0.5 off_d off_n VIN
+    XMol p 0.3 12 off_n bp VIN        XMoi_p p 2 0.5 off_d off_n VIN
     XMgu p 1 0.5 g cmd VOUT           XMpu p 1 0.5 PG g VOUT
     XMgo p 2 0.5 g off_n VOUT         XMr p 0.3 3 d g VOUT
 }
