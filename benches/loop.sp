@@ -77,21 +77,23 @@ bload vout 0 i = tanh(max(v(vout), 0)/0.1)*(iload + istep*(uramp(time - step_at)
 * The operating point comes from a 150 us transient from rest, because the
 * self-biased loop has a dead state that plain Newton steps can land on. At
 * slow the pull-down gate needs more than 100 us to come within 10 mV of its
-* bias. Its steps are 200 ns. Before the inner nodes of the drawn enable chains
+* bias. Its steps are 100 ns. Before the inner nodes of the drawn enable chains
 * started at VIN (the second .ic above), 200 and 100 ns steps stopped with
 * 'Timestep too small' at tt, no load, 0 pF and 1.6 V, and 200 ns steps ran into
 * NaN at 3.3 V, so the bench took 50 ns. With those nodes set 200 ns ran every point
 * of every corner with every margin within 0.011 deg of 50 ns steps, in half the
 * Newton iterations, where 500 ns stopped at fast, no load, 0 pF, 3.3 V (signoff
 * sim of this bench at each corner against the clean-clone run of commit 60491ec,
-* every leaf extracted).
+* every leaf extracted). With power_good in, 200 ns ran into NaN at the end of PG's
+* rise, 25 to 26 us into the transient, at one point of the clean-clone run of
+* commit f973673 (tt, 100 uA, 100 pF, 1.6 V); 100 ns ran it, for a tenth more time.
 * ngspice sets the circuit up afresh for every analysis, so each analysis
 * repeats this transient from rest. One S-parameter analysis therefore stands
 * for the four AC analyses (voltage and current injection at each probe) that
 * would each solve it again: it solves the operating point once, keeps it (plot
 * op1) for the regulation check, and gives the admittance matrix Y of the
 * circuit at the four ports, from which both injections at both probes follow.
-optran 0 0 0 200n 150u 0
+optran 0 0 0 100n 150u 0
 option keepopinfo
 sp dec 20 1 1g
 set probe_sp = $curplot
@@ -147,29 +149,26 @@ meas ac f180 when sns_deg=-180 fall=1
 meas ac gain_at_f180 find sns_db at=f180
 set ac_plot = $curplot
 
-* small load step, in trapezoidal steps of a fortieth of the faster unity-gain
+* small load step, in second-order Gear steps of a 160th of the faster unity-gain
 * period, over eight such periods
 let f_fast = {$ac_plot}.unity_gain_hz
 let f_v1 = {$ac_plot}.v1_ugf
 if f_v1 gt f_fast
   let f_fast = f_v1
 end
-let step_max = 1/(40*f_fast)
+let step_max = 1/(160*f_fast)
 let step_stop = 20n + 8/f_fast
 set step_max = "$&step_max"
 set step_stop = "$&step_stop"
-* The step's own operating point is solved with trapezoidal steps, like the step,
-* in 200 ns steps. On an earlier netlist at reltol 1e-6, 200 ns had stopped with
-* 'Timestep too small' at three or four fast points and the bench took 100 ns.
-* On the drawn leaves, with the enable chains' inner nodes set and the
-* configuration's reltol, 200 ns ran every point and read every ring within 0.014 % of
-* 100 ns (signoff sim of this bench at each corner against the clean-clone run of
-* commit 60491ec). The step and its operating point keep the configuration's reltol
-* of 1e-4: at 1e-6 the ring at slow, no load, 0 pF, 3.3 V read 23.57 % against
-* 23.59 %, and the deck took 81 s against 56 s.
-optran 0 0 0 200n 150u 0
-option method=trap
-option maxord=2
+* The step and its own operating point take the same Gear steps as the S-parameter
+* analysis. With trapezoidal steps, as the bench had until commit f973673, the
+* transient from rest ran into NaN at four of the 48 points in that commit's
+* clean-clone run, and in 100 ns steps at tt, 10 mA, 100 pF and 3.3 V within its first
+* 10 us. The ring settles as the Gear steps shrink: at slow, no load, 0 pF and 1.6 V
+* it read 23.34, 22.84 and 22.81 % in steps of a 40th, a 160th and a 320th of the
+* period, against 22.95 % in trapezoidal steps of a 40th (scratch copies of that
+* point's run folder, before XRv).
+optran 0 0 0 100n 150u 0
 tran $step_max $step_stop 0 $step_max
 meas tran v_before avg v(vout) from=0 to=20n
 meas tran v_dip min v(vout) from=20n to=$step_stop

@@ -20,7 +20,7 @@ iload vout 0 1m
 
 .control
 * The noise analysis solves its own operating point, a 150 us transient from
-* rest in 200 ns steps as in the loop bench. ngspice's noise analysis runs only
+* rest in 100 ns steps as in the loop bench. ngspice's noise analysis runs only
 * with the Sparse 1.3 solver, so this bench leaves the configuration's KLU. It
 * keeps the operating point as plot op1, and the regulation check reads it there,
 * so no separate op is run. The supplies used to ramp up over the first 10 us of
@@ -34,9 +34,11 @@ iload vout 0 1m
 * ramp in the run of commit 56c9537 (scratch copies of its run folders). From the
 * on state 200 ns steps read the noise at every corner within 0.1 nV of 50 ns
 * steps, in under half the CPU time (signoff sim of this bench against the
-* clean-clone run of commit 60491ec).
+* clean-clone run of commit 60491ec). With power_good in, 200 ns stopped with
+* 'Timestep too small' at slow in the clean-clone run of commit f973673, and
+* 100 ns ran every corner.
 option sparse
-optran 0 0 0 200n 150u 0
+optran 0 0 0 100n 150u 0
 option keepopinfo
 alter @vref_src[acmag]=1
 noise v(vout) vref_src dec 20 10 100k
