@@ -66,14 +66,20 @@ XMol   off_n bp   VIN VIN sg13_hv_pmos w=0.3u l=12u  $ 10 nA at tt, nothing whil
 XMoi_p off_d off_n VIN VIN sg13_hv_pmos w=2u l=0.5u  $ off_d spans the strip (30 fF); at 0.5u VOUT had fallen 64 mV at fast when PG passed 0.2 V
 XMoi_n off_d off_n VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 XMpo   PG   off_d VSS VSS  sg13_hv_nmos w=4u l=0.5u  $ four times XMpd, ahead of the gating
-XMgo   g    off_n VOUT VOUT sg13_hv_pmos w=2u l=0.5u $ turns XMpu off at the same time, against XCm
+XMgo   g    off_n vp   vp   sg13_hv_pmos w=2u l=0.5u $ turns XMpu off at the same time, against XCm
 
 * driver
+* The driver and its gate's pull-ups run from vp, behind XRv. Straight on VOUT, PG's
+* 1 pF and XCm stood on VOUT through XMpu alone, and the ring of the loop at no load and
+* no capacitor read 22.95 % at slow against 20.48 % without the cell; through 40 kohm it
+* read 20.64 %. XRv adds its drop to PG's with 1 Mohm to VSS, 1.2 uA through about 43 kohm
+* at slow on top of XMpu's 24 kohm, against the 0.1 V of that row.
+XRv    VOUT vp   VSS  rhigh w=0.5u l=10u              $ 33 kohm at tt, damps PG's load as seen from VOUT
 * XMpu rises at the slew that the sink on g sets through XCm, whatever the load, and
 * ends fully on. cmd_n and cmd come at VIN levels, above VOUT, so they turn XMgu off.
-XMpu   PG   g    VOUT VOUT sg13_hv_pmos w=1u l=0.5u   $ 20 kohm at tt fully on, 24 kohm at slow
+XMpu   PG   g    vp   vp   sg13_hv_pmos w=1u l=0.5u   $ 20 kohm at tt fully on, 24 kohm at slow
 XMpd   PG   cmd_n VSS VSS  sg13_hv_nmos w=1u l=0.5u
-XMgu   g    cmd  VOUT VOUT sg13_hv_pmos w=1u l=0.5u
+XMgu   g    cmd  vp   vp   sg13_hv_pmos w=1u l=0.5u
 XCm    g    PG   cap_cmim w=6.25u l=21.16u            $ 0.2 pF
 
 * slew current
@@ -101,7 +107,7 @@ XMno   g    m    VSS  VSS sg13_hv_nmos w=0.5u l=2u    $ 1:7.5, 24 nA at tt on g
 * XMr copies XMpu at a twentieth. Through the slew XMpu carries 1.2 pF times the slew
 * rate, six times the sink's current, so XMr stays under XMnd's copy of the sink. Once PG
 * is up, g falls, XMr takes d high, and d holds g at VSS and stops the slew current.
-XMr    d    g    VOUT VOUT sg13_hv_pmos w=0.3u l=3u   $ 1:20 of XMpu
+XMr    d    g    vp   vp   sg13_hv_pmos w=0.3u l=3u   $ 1:20 of XMpu
 XMnd   d    m    VSS  VSS sg13_hv_nmos w=0.5u l=2u
 XMdr   d    cmd_n VSS VSS  sg13_hv_nmos w=0.5u l=0.5u
 * XMgd is weak: at 1u/0.5u the latch of d and g snapped within nanoseconds at the end

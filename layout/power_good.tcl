@@ -66,8 +66,8 @@ set devices {
     XMg1 p 0.5 0.5 ng1 hold_n VIN     XMg2 p 0.5 0.5 ng2 out2 ng1
     XMg3 p 0.5 0.5 cmd off_d ng2      XMci_p p 0.5 0.5 cmd_n cmd VIN
     XMol p 0.3 12 off_n bp VIN        XMoi_p p 2 0.5 off_d off_n VIN
-    XMgu p 1 0.5 g cmd VOUT           XMpu p 1 0.5 PG g VOUT
-    XMgo p 2 0.5 g off_n VOUT         XMr p 0.3 3 d g VOUT
+    XMgu p 1 0.5 g cmd vp             XMpu p 1 0.5 PG g vp
+    XMgo p 2 0.5 g off_n vp           XMr p 0.3 3 d g vp
 }
 foreach {name type w l d g s} $devices {
     set device($name) [list $type $w $l $d $g $s]
@@ -106,7 +106,7 @@ set rows {
     {4.55 {n VSS {XMno XMnd}}}
     {4.55 {n VSS {XMbo XMbd XMdr XMoi_n}}}
     {4.55 {n VSS {XMgd XMpd XMpo}}}
-    {c    {p VOUT {XMgo XMgu XMpu XMr}}}
+    {c    {p vp {XMgo XMgu XMpu XMr}}}
 }
 
 # the row whose track of PGS is drawn at the pin's height, and the row under which the
@@ -658,6 +658,25 @@ proc draw_resistor {} {
     return [expr {$yc + $::res_l / 2.0 + 0.24 + 0.37}]
 }
 
+# XRv: one upright segment at VOUT's x in the strip east of the top two rows, its upper
+# head level with the top ring's north side. VOUT's spine ends at the lower head, and vp's
+# spine runs from the upper head to the top row's channel.
+set xrv_l 10.0
+proc draw_vp_resistor {} {
+    set x $::vout_x
+    set yc [expr {($::xrv_low + $::xrv_high) / 2.0}]
+    set cell [magic::gencell_makecell sg13g2::rhigh w 0.5 l $::xrv_l nx 1 bar 0 guard 0 doports 0]
+    getcell $cell child 0 0 parent ${x}um ${yc}um
+    identify XRv
+    # the heads' own Metal2 is under the minimum area
+    rect metal2 [expr {$x - 0.18}] [expr {$::xrv_low - 0.4}] [expr {$x + 0.18}] [expr {$::xrv_low + 0.185}]
+    rect metal2 [expr {$x - 0.18}] [expr {$::xrv_high - 0.185}] [expr {$x + 0.18}] [expr {$::xrv_high + 0.4}]
+    stack 2 4 $x $::xrv_low
+    attach VOUT $::xrv_low
+    stack 2 4 $x $::xrv_high
+    attach vp $::xrv_high
+}
+
 # A MIM capacitor of w by l um with its bottom plate's box from x to the east and from y
 # up. The top plate is reached from its net's spine beside the plate, on the side given,
 # through a Metal5 pad clear of the bottom plate, a TopVia1 and a TopMetal1 tab at y_tab.
@@ -697,8 +716,8 @@ set cc_x 0.1
 # pins on the south edge, their stubs' vias 0.45 um up
 set south_pins {OFF 0.8 HOLD 1.8 VBN 2.8 VREF 4.6 VOUT 7.4}
 set pin_stack_y 0.45
-# VOUT is used only at the top. It climbs on Metal5 east of the capacitors' tabs to under
-# XCm, where its spine starts, so it takes no Metal4 beside the spines below.
+# VOUT is used only by XRv's lower head. It climbs on Metal5 east of the capacitors' tabs
+# to under XCm, where its spine starts, so it takes no Metal4 beside the spines below.
 set vout_x 11.2
 set vin_y 114.53
 set vin_pin_x 0.3
@@ -716,8 +735,8 @@ proc build {} {
         set ::terms($r) [row_terminals $r]
     }
 
-    # Places beside the rows' channels: pins, XR's head, the capacitors' tabs and plates.
-    # Their heights come from the rows, so the spines and the rows are placed again until
+    # Places beside the rows' channels: pins, the resistors' heads, the capacitors' tabs and
+    # plates. Their heights come from the rows, so the spines and the rows are placed again until
     # every channel holds its tracks.
     set ntracks {}
     for {set r 0} {$r < $::row_count} {incr r} {
@@ -776,6 +795,22 @@ proc build {} {
         foreach group $::groups($r) {
             if {[lindex $group 3] < 4.5} {
                 error "row $r runs into XR"
+            }
+        }
+    }
+
+    draw_vp_resistor
+    # XRv's EXTBlock keeps 0.31 um from the rings' implants and n-wells
+    set xrv_x1 [expr {$::vout_x - 0.43 - 0.31}]
+    set xrv_y1 [expr {$::xrv_low - 0.37 - 0.31}]
+    set xrv_y2 [expr {$::xrv_high + 0.37 + 0.31}]
+    for {set r 0} {$r < $::row_count} {incr r} {
+        foreach group $::groups($r) {
+            lassign $group type ring names x1 x2
+            set out [expr {$type eq "p" ? 0.79 : 0.44}]
+            set half [expr {[row_half $r] + $out}]
+            if {$x2 + $out > $xrv_x1 && $::row_y($r) - $half < $xrv_y2 && $::row_y($r) + $half > $xrv_y1} {
+                error "row $r runs into XRv"
             }
         }
     }
@@ -888,6 +923,14 @@ proc set_places {} {
     dict lappend ::extra_places a res $::row_y($::xr_row)
     dict set ::fixed_spines a $::res_x0
 
+    # XRv's heads on VOUT's x, VOUT below and vp above
+    set top [expr {$::row_count - 1}]
+    set ::xrv_high [expr {$::row_y($top) + [row_half $top]}]
+    set ::xrv_low [expr {$::xrv_high - $::xrv_l - 0.48}]
+    dict lappend ::extra_places VOUT res $::xrv_low
+    dict lappend ::extra_places vp res $::xrv_high
+    dict set ::fixed_spines vp $::vout_x
+
     # XCf from the mirror's row up, XCcmd over it, XCm under the top, each tab near its
     # plate's foot
     set ::cf_y [expr {$::row_y($::mirror_row) - 1.0}]
@@ -901,6 +944,7 @@ proc set_places {} {
     set ::vout_via [expr {$::cm_y - 0.55}]
     dict lappend ::extra_places VOUT metal5 $::vout_via
     dict set ::fixed_spines VOUT $::vout_x
+
     dict lappend ::extra_places out2 cap $::cf_tab
     dict lappend ::extra_places g cap $::cm_tab
     dict lappend ::extra_places PG cap $::cm_pg
