@@ -36,16 +36,48 @@ foreach load 0 10m
     *
     * At ngspice's default truncation-error factor of 7 the first-order steps were a few
     * nanoseconds long through each wake, and nearly every second one was rejected. The
-    * factor is 20 but in the 50 us after EN first falls, which hold the output's
-    * discharge (20 to 30 us after EN falls). There 20 throughout had stopped an earlier
+    * factor is 20 in the static stretches, with EN steady. It is 7 from each EN edge
+    * until PG has answered, and in the 50 us after EN first falls, which hold the
+    * output's discharge (20 to 30 us after EN falls). There 20 had stopped an earlier
     * version of the bench with 'Timestep too small', and 20 with steps of up to 5 us
-    * stopped this one (tt).
+    * stopped another (tt). With power_good in, 20 through the first wake stopped the
+    * run at slow, 10 mA and no capacitor with 'Timestep too small' as power_good's
+    * comparator turned, 27 us after EN rose; 7, 10 and 15 there ran through.
+    * supply ramp, off state
     option maxord=1 trtol=20
-    stop when time > 175u
+    stop when time > 30u
     run
+    * first wake and PG's rise
+    delete all
+    option trtol=7
+    stop when time > 100u
+    resume
+    delete all
+    option trtol=20
+    stop when time > 175u
+    resume
+    * EN low: the output's discharge
     delete all
     option trtol=7
     stop when time > 225u
+    resume
+    delete all
+    option trtol=20
+    stop when time > 1176u
+    resume
+    * wake after 1 ms off
+    delete all
+    option trtol=7
+    stop when time > 1260u
+    resume
+    delete all
+    option trtol=20
+    stop when time > 1326u
+    resume
+    * 2 us low pulse and its wake
+    delete all
+    option trtol=7
+    stop when time > 1410u
     resume
     delete all
     option trtol=20
