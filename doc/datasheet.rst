@@ -18,8 +18,9 @@ and the sections Accuracy, Start-up and supply events, Power-down, Error
 model, Output above the input and Known limits, are from ``signoff run
 signoff/lioq.toml`` in the clean-clone ``.ci/run`` of commit c946a4d, before
 the current limit. The section Current limit is from the clean-clone run of
-commit 1274214, which adds it, and the README's table gives that run's figure
-for every row. Both runs simulate every leaf from its extracted netlist
+commit 1274214, which adds it, and the section Power-good from that of commit
+ce84224, which adds power-good; the README's table gives the latter run's figure
+for every row. The runs simulate every leaf from its extracted netlist
 (capacitance only), with each transistor's fingers merged into one device, and
 load the nets between blocks with the drawn top's wiring
 (``cells/top_wiring.spice``).
@@ -685,6 +686,169 @@ the output after a short goes with no capacitor peaks at 1.327 V, above the
    10 mA, and VOUT and the current through a 1 ohm short held for 100 us, with
    100 pF, at tt, slow and fast.
 
+Power-good
+----------
+
+PG tells the always-on domain that its rail is good, so the domain can take it
+as its reset without a level shifter: it swings between VSS and VOUT. A
+comparator in ``power_good`` compares PGS, a point inside the divider's string
+above the trim taps (0.44843 of VSNS, split out of XRT9), with VREF, so PG rises
+as VOUT passes about 1.115 V whatever the trim code. Once PG is up, hysteresis
+moves the falling threshold 27.5 to 70 mV lower, and a filter holds PG high
+through the dips of a load step or a line transient: PG falls only once VOUT has
+stayed under the falling threshold for its filter time. PG is held low while EN
+is low, through a path from the off line that takes it down within nanoseconds of
+the off line rising and before the hold turns the pass devices off (at 10 mA VOUT
+has then fallen at most 17.3 mV, against the 50 mV that the EN row allows, see below),
+and while the bias is dead or VIN is short of the amplifier's headroom. The cell
+draws its bias from a tenth of a unit on VBN and adds about 0.1 uA to the no-load
+current.
+
+PG's driver and its gate's pull-ups run from VOUT through XRv (rhigh, about
+33 kohm at tt), so PG's 1 pF load and the driver's Miller capacitor do not stand
+on VOUT through the driver's channel alone, where they rang with the loop at no
+load and no capacitor. PG's rise is set by an NMOS threshold across rhigh, whose
+corner spreads run against each other, so it takes 4.2 to 7.9 us into 1 pF at
+every corner, slow enough that the 1.2 pC it takes from VOUT moves VOUT by well
+under a millivolt, and its fall takes a few nanoseconds. PG is meant for a CMOS
+gate: 1 Mohm from PG to VSS pulls it 44 to 76 mV under VOUT through XRv and the
+driver, and a resistive load adds its current to the no-load figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rising threshold, 20 samples
+     - Falling threshold, 20 samples
+     - Filter (fall 10 mV under)
+     - Rise / fall into 1 pF
+     - PG under VOUT, 1 Mohm to VSS
+   * - slow (1.6 V, -20 C)
+     - 1.0982 to 1.1293 V
+     - 1.0688 to 1.0973 V
+     - 28.33 us
+     - 7.87 us / 3.3 ns
+     - 76.4 mV
+   * - tt (3.3 V, 27 C)
+     - 1.0967 to 1.1293 V
+     - 1.0553 to 1.0853 V
+     - 16.38 us
+     - 5.81 us / 1.2 ns
+     - 58.8 mV
+   * - fast (3.3 V, 85 C)
+     - 1.0947 to 1.1293 V
+     - 1.0328 to 1.0648 V
+     - 6.53 us
+     - 4.16 us / 1.3 ns
+     - 44.3 mV
+
+The thresholds and edges are from ``signoff run signoff/power_good.toml`` in the
+clean-clone ``.ci/run`` of commit ce84224, on the extracted cell with the extracted divider, its string swept in DC steps at
+its top, the bias from an NMOS unit diode on the corner's unit current (from
+bias_gen's own row) and PG loaded with 1 pF. The filter figure is the time
+from VOUT stepping to 10 mV under the falling threshold until PG crosses half of
+VOUT; a dip of 1 us to 1.0 V leaves PG within a millivolt of VOUT. The cell
+draws 101.8 nA at tt with PG high.
+
+On the regulator, every bench loads PG with 1 pF, and PG's figures come from the
+benches that run each event (``signoff run signoff/lioq.toml`` of the clean-clone
+``.ci/run`` of commit ce84224, every leaf extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow
+     - tt
+     - fast
+     - Row
+   * - VOUT when PG passes 0.2 V on a start-up
+     - 1.201 V
+     - 1.198 V
+     - 1.192 V
+     - at least 1.08 V
+   * - PG at 1.08 V after the start of the supply ramp
+     - 51.6 us
+     - 28.8 us
+     - 15.4 us
+     - at most 80 us
+   * - PG's own move of VOUT at its rise
+     - 0.26 mV
+     - 0.38 mV
+     - 0.50 mV
+     - at most 5 mV
+   * - PG's own move of VREF at its rise
+     - 0.022 mV
+     - 0.015 mV
+     - 0.044 mV
+     - at most 1 mV
+   * - PG at 1.08 V after an EN edge, worst of the wake bench
+     - 68.6 us
+     - 43.2 us
+     - 22.0 us
+     - at most 80 us
+   * - highest PG with EN low
+     - 0.0058 V
+     - 0.0050 V
+     - 0.0039 V
+     - at most 0.2 V
+   * - off line at half of VIN after EN starts to fall
+     - 31.7 us
+     - 21.2 us
+     - 29.7 us
+     - printed
+   * - PG under 0.2 V after the off line
+     - 0.008 us
+     - 0.000 us
+     - 0.000 us
+     - at most 1 us
+   * - VOUT's fall when PG is under 0.2 V, 10 mA
+     - 1.9 mV
+     - 14.0 mV
+     - 17.3 mV
+     - at most 50 mV
+   * - VOUT less PG through the load step
+     - 0.077 V
+     - 0.056 V
+     - 0.059 V
+     - at most 0.1 V
+   * - VOUT less PG through the fast fall
+     - 0.082 V
+     - 0.056 V
+     - 0.058 V
+     - at most 0.1 V
+   * - VOUT less PG through the line transient
+     - 0.082 V
+     - 0.056 V
+     - 0.058 V
+     - at most 0.1 V
+   * - highest PG in a held 1 ohm short, 100 / 0 pF
+     - 4.3e-08 / 4.3e-08 V
+     - 2.5e-08 / 2.5e-08 V
+     - 9.5e-08 / 9.5e-08 V
+     - at most 0.2 V
+   * - PG back at 1.08 V after the short, 100 / 0 pF
+     - 21.9 / 21.9 us
+     - 13.1 / 13.1 us
+     - 8.6 / 8.6 us
+     - at most 50 us
+
+That run ended with every configuration in SIGNOFF PASS. The rows of VOUT less PG
+take the largest difference at any instant of each event; PG follows VOUT through
+XRv and the driver, about 65 kohm at slow into its 1 pF, so they include PG's lag
+behind VOUT's fastest edges. In the held short PG is at VSS, and it comes back 8.6 to
+21.9 us after the short goes. The no-load input current with the cell is 3.1327 uA
+at tt, against 3.0272 uA in the run of commit 1274214 before power-good, under the
+row's 150 nA for the cell and the locked 4 uA.
+
+.. figure:: plots/power_good.png
+
+   VIN, EN, VOUT and PG through a start-up, a 0 to 10 mA load step, a 1 ohm short
+   held for 100 us and EN low, at tt with 100 pF on VOUT and 1 pF on PG
+   (``signoff sim signoff/lioq.toml`` of startup, load_step, overload and wake
+   with ``--corner tt``, every leaf extracted, on commit 77cca7b, before XMoi_p
+   at 2u and XRv).
+
 Application notes
 -----------------
 
@@ -947,8 +1111,8 @@ no-load current at 85 C at tt from the run of commit 98d1341.
 Drawn cells
 -----------
 
-The macro is assembled by ``layout/lioq_ldo.tcl`` from the eight drawn leaves.
-It measures 222 um by 260.1 um (57,742 um2), and its LEF
+The macro is assembled by ``layout/lioq_ldo.tcl`` from the nine drawn leaves.
+It measures 222 um by 262 um (58,164 um2), and its LEF
 (``build/layout/lioq_ldo.lef``, written by Magic) gives the pins below. The
 origin is the lower-left corner. VIN, VOUT and VSS are on TopMetal2, and the
 signal pins end on the east edge. The figures in this section are from ``make
@@ -1002,6 +1166,10 @@ Magic's extraction of the top cell (capacitance only) for the wiring.
      - input
      - Metal4
      - 122.0, 108.45 to 222.0, 108.75
+   * - PG
+     - output, signal
+     - Metal3
+     - 114.6, 260.85 to 222.0, 261.15
 
 .. figure:: plots/lioq_ldo_layout.png
 
@@ -1107,6 +1275,13 @@ current_limit, which are from the clean-clone run of commit 1274214. error_amp's
        the 0.2 pF kick capacitor, whose bottom plate is VOUT
      - output current at which the lifts carry 10 uA, VOUT at VSS: 15.78 /
        12.78 / 21.26 mA
+   * - power_good
+     - 12.2 x 115.55 um, 1,410 um2
+     - short rows of ringed units stacked up a 12.2 um channel, spines that share
+       an x where their nets lie apart; the input pair side by side in a well of
+       its own on the tail, the mirror under it
+     - rising threshold over 20 samples 1.0973 to 1.1328 V at the three corners
+       (the other rows in the section power_good)
 
 The sections below give each drawn cell's layout, its own sign-off and its
 planted fault. The pictures are drawn from the built GDS by ``make plots``.
@@ -1502,17 +1677,23 @@ the right of the tree, one beside each row of switches with its preset
 capacitor, and the two speed-up capacitors to the right of the string. Each
 piece is one generator instance with its own two heads, as in the schematic, so
 the kit's model counts the heads the same way before and after layout, and the
-extracted netlist holds the 35 rhigh instances at exactly the schematic's
+extracted netlist holds the 36 rhigh instances at exactly the schematic's
 lengths. ``make layout`` runs ``layout/rhigh_marks.py`` on this GDS too.
+XRT9, the first column, is drawn as two pieces, 71.38 um over 24.28 um, and
+power-good's sense point PGS is the strap between their heads. It leaves on
+Metal4 across the dummy and the ring to a pin on the west edge, where power_good
+stands in the macro, and carries 1.28 fF on the extracted cell. The two lengths
+give up the 0.113 um that the second pair of heads is worth, so the string's
+total and every tap fraction are those of the single piece at tt.
 
 .. figure:: plots/feedback_divider_layout.png
 
    feedback_divider: the string at the top, the tap segments below it, the tap
    tree at the bottom left and the level shifters at the bottom right.
 
-The cell's sign-off, ``signoff run signoff/feedback_divider.toml`` on the
-landed script, matched 93 devices and 9 ports in LVS, gave 713.3 fF of wiring
-capacitance and took 75 CPU-s with its planted fault. Its one row is the
+The cell's sign-off, ``signoff run signoff/feedback_divider.toml`` with XRT9
+split, matched 94 devices and 10 ports in LVS and gave 713.9 fF of wiring
+capacitance. Its one row is the
 largest deviation of any trim step from 6.000 mV, with VOUT = VREF /
 (V(VFB)/V(VSNS)) at each of the 16 codes at -20, 27 and 85 C and VSNS and VOUT
 at 1.2 V. It is bounded at 0.3 mV, the bound of the regulator's model_trim_step
@@ -1526,14 +1707,14 @@ row. The extracted column is from that run, and the schematic column from
      - step deviation, extracted
      - step deviation, schematic
    * - tt, 3.3 V, 27 C
-     - 0.0072843 mV
-     - 0.0072836 mV
+     - 0.0072731 mV
+     - 0.0072739 mV
    * - slow, 1.6 V, -20 C
-     - 0.043918 mV
-     - 0.043921 mV
+     - 0.043982 mV
+     - 0.043981 mV
    * - fast, 3.3 V, 85 C
-     - 0.070845 mV
-     - 0.070846 mV
+     - 0.070991 mV
+     - 0.070992 mV
 
 The planted fault ``tests/faults/divider_segment_short.patch`` draws XRSP3 at
 3.03 um for 3.33 um in the layout script and the schematic together and
@@ -1599,6 +1780,32 @@ The cell and its threshold are described in the section Current limit.
 
    current_limit: the sense resistor and the resistor between the replicas'
    lines on the west edge, the transistors under the kick capacitor.
+
+power_good
+~~~~~~~~~~
+
+``power_good`` is drawn by ``layout/power_good.tcl`` as a strip of 12.2 um by
+115.55 um for the channel between bias_gen and the divider. Every transistor is
+a one-finger generator unit, units stand in short rows of ringed groups stacked
+up the cell, and a net's Metal3 tracks meet on a Metal4 spine that spans only
+its own rows, so nets that lie apart share an x. The input pair stands side by
+side in one orientation in a ring of its own on the tail, the mirror upright
+under it, and the pair's row places PGS's track level with its pin on the east
+edge. XR's four segments stand upright on the west side, and XCf, XCcmd and XCm
+are tall plates over the rows. XRv, which feeds the driver's supply vp from VOUT, stands upright on the east side beside the top two rows, whose ring is on vp. OFF, HOLD, VBN, VREF and VOUT enter on the south
+edge, VIN on the west edge level with bias_gen's top rail, and PG leaves on the
+north edge. The cell's own sign-off, ``signoff run signoff/power_good.toml``,
+runs DRC, LVS and extraction on it and on the divider, the rows of the section
+Power-good, and the planted slip ``tests/faults/power_good_slew_sink_short.patch``
+(XMno drawn 0.5 um long for 2 um in the script and the schematic alike), which
+the rise row catches. The design, the spread of the rise and the layout's
+lessons are in ``doc/notes/power-good.md``.
+
+.. figure:: plots/power_good_layout.png
+
+   power_good: the gating and filter rows at the bottom, the comparator above
+   them with PGS on the east edge, the slew-current rows beside XR and the
+   driver and XRv at the top (``make plots`` from the GDS of ``make layout``, commit ce84224).
 
 Typical curves
 --------------

@@ -389,7 +389,8 @@ Review of the plan for a current limit and the landed margin work
 The plan for the current limit and power-good was reviewed by reading, before
 either block existed, and the landed macro was run again on a clean clone
 with cases its benches did not hold. R51 and R52 come from the first, R53 to
-R55 from the second. R48 to R50 concern power-good, which is not built yet.
+R55 from the second. R48 to R50 concern power-good, which the next section
+takes up with R52's share for it.
 The last column gives what has been built and run for each; the figures come
 from the clean-clone ``.ci/run`` of commit 1274214, against the clean-clone run
 of commit aa2aef7, whose circuits are those of commit c946a4d.
@@ -434,3 +435,49 @@ of commit aa2aef7, whose circuits are those of commit c946a4d.
      - Name the devices that carry the charge and how they move, and hold the output at 0.09 V at every corner with a row of the project's own.
      - shutdown at every corner
      - Built. MP's channel carries most of the charge while V2 lags VIN, MSP's share grows with a slow NMOS and a fast PMOS (``doc/notes/off-state-ramp.md``). XMCN8 in bias_gen at 2u brings the hold forward, and XMC2 at four fingers of 10u takes V2 up with VIN. The clean-clone run reads 73.0, 78.0 and 63.5 mV at tt, slow and fast against the new row's 90 mV.
+
+Power-good
+----------
+
+R48 to R50 and the part of R52 that concerns power-good were taken up when
+the power_good leaf was built. The last column gives what was built and the
+run that shows it; the regulator's figures come from the clean-clone
+``.ci/run`` named in the datasheet's section Power-good, and the cell's from
+``signoff run signoff/power_good.toml`` on its drawn cell with the drawn
+divider.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 16 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Shown
+   * - R48
+     - The sense point in the lower string reaches VREF only at 1.24 V, so PG would never rise.
+     - high
+     - Split XRT9 about 17 kohm above tap_m8 and take PGS there.
+     - the power_good cell's thresholds at every corner and over 20 samples; startup and wake print PG
+     - Built. XRT9 is drawn as 71.38 um over 24.28 um with PGS between them, at 0.44843 of VSNS, and leaves on the divider's west edge (1.28 fF on the extracted cell); the divider's sign-off passes again with the trim step at 0.0073, 0.044 and 0.071 mV. On the cell's bench PG rises at 1.0947 to 1.1293 V of VOUT over 20 samples at each corner, and a start-up releases PG with VOUT at 1.192 to 1.201 V (``doc/notes/power-good.md``, ``doc/notes/feedback-divider-layout.md``).
+   * - R49
+     - PG was to fall within 10 us of EN falling, but the off line rises 17 to 42 us after EN falls.
+     - medium
+     - PG falls within 1 us of the off line rising, before VOUT has fallen 50 mV at 10 mA, with the EN-to-off time printed.
+     - shutdown at every corner
+     - Built, and met on the drawn cell after four attempts. A pseudo-NMOS path from OFF takes PG down through XMpo and XMgo ahead of the hold, which turns the pass devices off a few nanoseconds after OFF passes an NMOS threshold, while 10 mA takes 100 pF down 0.1 V/ns. On the drawn strip the row first missed (VOUT had fallen 31.0, 51.0 and 64.0 mV at slow, tt and fast in the clean-clone run of commit f973673); with XMoi_p, which drives off_d across the strip, at 2u/0.5u, VOUT has fallen 1.9, 14.0 and 17.3 mV at slow, tt and fast when PG passes 0.2 V, PG is under 0.2 V within 0.008 us of the off line, and the off line rises 21.2 to 31.7 us after EN falls (``doc/notes/power-good-regulator.md``).
+   * - R50
+     - A rise of PG in under 1 us onto a nearly settled VOUT dips it by 7 to 12 mV.
+     - medium
+     - The rise takes 3 to 10 us into 1 pF; every regulator bench loads PG with 1 pF only.
+     - startup prints VOUT's and VREF's moves at PG's edge; the cell's bench prints both edges
+     - Built. PG's rise is set by an NMOS threshold across rhigh and takes 7.87, 5.81 and 4.16 us into 1 pF at slow, tt and fast on the cell's bench; its fall takes 1.2 to 3.3 ns. On a start-up PG's own share of VOUT's move at its rise is 0.26 to 0.50 mV and of VREF's 0.015 to 0.044 mV (a second start with PG's load at 1 fF subtracted). Every regulator bench loads PG with 1 pF. The driver runs from VOUT through XRv (33 kohm at tt), because PG's 1 pF and the driver's Miller capacitor on VOUT through the driver's channel alone took the ring at slow, no load and no capacitor to 22.95 % against the row's 22.5 %; with XRv it reads 20.31 %.
+   * - R52
+     - The CPU line had too little room for power-good's thresholds read on the regulator.
+     - medium
+     - Thresholds, hysteresis, filter and drive are read on the cell's own bench; the regulator's benches print PG beside their own figures.
+     - ``.ci/run`` prints each configuration's CPU time
+     - Built; the CPU bound is missed and stands in ``signoff/pending``. The thresholds, hysteresis, filter and drive are read on the cell's own configuration (403 CPU-s, its 20 samples at three corners included), and no bench runs the regulator for PG alone. The whole run is still under the 10,000 CPU-s of that row, but not within two thirds of the CPU time of commit 60491ec on the same machine, the bound that the CPU cut set: the clean-clone run of commit ce84224 printed 8,498 CPU-s with nothing else running, against about 5,130, and 4,326 CPU-s before power-good. Every bench carries the cell, and those that only carry it grew by 24 to 64 %; the loop bench's two transients from rest a point need 100 ns steps, and three cuts of it are recorded as failed (``doc/notes/cpu-time.md``).
+

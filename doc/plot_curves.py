@@ -16,7 +16,7 @@ from pathlib import Path
 import matplotlib
 import matplotlib.pyplot as plt
 import numpy as np
-from matplotlib.ticker import MultipleLocator
+from matplotlib.ticker import MaxNLocator, MultipleLocator
 
 matplotlib.use("Agg")
 
@@ -336,7 +336,7 @@ def load_step_plot():
     for color, corner, run in zip(("C0", "C3", "C2"), CORNERS, runs):
         row_value(run, "load_undershoot")
         [(folder, params)] = point_folders(run)
-        data = wrdata(folder / "load_step.txt", ("time", "v(vout)"), run)
+        data = wrdata(folder / "load_step.txt", ("time", "v(vout)", "v(pg)"), run)
         for axis, edge in zip(axes, (150e-6, 200e-6)):
             window(axis, data, "v(vout)", edge - 2e-6, edge + 12e-6, color=color, lw=1.2,
                    label=corner_label(corner, params))
@@ -357,7 +357,7 @@ def startup_plot():
     run = RUN_BY_NAME["startup"]
     row_value(run, "startup")
     [(folder, params)] = point_folders(run)
-    data = wrdata(folder / "startup.txt", ("time", "v(vin)", "v(vout)", "v(xdut.xbias.nres)"), run)
+    data = wrdata(folder / "startup.txt", ("time", "v(vin)", "v(vout)", "v(xdut.xbias.nres)", "v(pg)", "v(vref)"), run)
     data["nres_mv"] = 1e3 * data["v(xdut.xbias.nres)"]
     fig, (voltage_axis, reference_axis) = figure(2, 1, height=4.4, sharex=True, gridspec_kw={"height_ratios": (2, 1)})
     stop = 60e-6
@@ -379,7 +379,7 @@ def startup_plot():
 
 def wake_plot():
     runs = [RUN_BY_NAME[f"wake_{corner}"] for corner in CORNERS]
-    columns = ("time", "v(en_src)", "v(vout)", "v(xdut.xbias.nres)")
+    columns = ("time", "v(en_src)", "v(vout)", "v(xdut.xbias.nres)", "v(pg)")
     fig, (voltage_axis, reference_axis) = figure(2, 1, height=4.4, sharex=True, gridspec_kw={"height_ratios": (2, 1)})
     start, stop = 1170e-6, 1240e-6
     for color, corner, run in zip(("C0", "C3", "C2"), CORNERS, runs):
@@ -525,7 +525,7 @@ def overload_plot():
     runs = [RUN_BY_NAME[f"overload_{corner}"] for corner in CORNERS]
     fig, (knee_axis, short_axis) = figure(1, 2, height=3.6)
     current_axis = short_axis.twinx()
-    columns = ("time", "v(vout)", "i(vmeas)", "i(vsup)")
+    columns = ("time", "v(vout)", "i(vmeas)", "i(vsup)", "v(pg)")
     for color, corner, run in zip(("C0", "C3", "C2"), CORNERS, runs):
         row_value(run, "overload_knee")
         [(folder, params)] = point_folders(run)
@@ -562,25 +562,29 @@ def power_good_plot():
     row_values(wake, "wake_pg_high", 4)
     folders = [point_folders(run)[0][0] for run in runs]
     traces = (
-        (wrdata(folders[0] / "startup.txt", ("time", "v(vin)", "v(vout)", "v(pg)"), start), "v(vin)", "VIN",
+        (wrdata(folders[0] / "startup.txt", ("time", "v(vin)", "v(vout)", "v(xdut.xbias.nres)", "v(pg)", "v(vref)"), start), "v(vin)", "VIN",
          0, 60e-6, "start-up, no load"),
         (wrdata(folders[1] / "load_step.txt", ("time", "v(vout)", "v(pg)"), step), None, None,
          145e-6, 165e-6, "0 to 10 mA in 1 us"),
-        (wrdata(folders[2] / "overload_100p.txt", ("time", "v(vout)", "v(pg)"), short), None, None,
+        (wrdata(folders[2] / "overload_100p.txt", ("time", "v(vout)", "i(vmeas)", "i(vsup)", "v(pg)"), short), None, None,
          490e-6, 640e-6, "1 ohm short, 500 to 600 us"),
-        (wrdata(folders[3] / "wake_10m_100p.txt", ("time", "v(en_src)", "v(vout)", "v(pg)"), wake), "v(en_src)", "EN",
+        (wrdata(folders[3] / "wake_10m_100p.txt", ("time", "v(en_src)", "v(vout)", "v(xdut.xbias.nres)", "v(pg)"), wake), "v(en_src)", "EN",
          170e-6, 230e-6, "EN low at 175 us, 10 mA"),
     )
-    fig, axes = figure(1, 4, height=3.0, sharey=True)
+    fig, grid_axes = figure(2, 2, height=4.8, sharey=True)
+    axes = grid_axes.flatten()
     for axis, (data, extra, label, first, last, title) in zip(axes, traces):
         if extra:
             window(axis, data, extra, first, last, color="0.3", lw=1.0, ls="--", label=label)
         window(axis, data, "v(vout)", first, last, color="C3", lw=1.2, label="VOUT")
         window(axis, data, "v(pg)", first, last, color="C0", lw=1.2, label="PG")
         axis.set_title(title, fontsize=8)
+        axis.xaxis.set_major_locator(MaxNLocator(5))
+        axis.legend(fontsize=6, loc="center right")
+    for axis in axes[2:]:
         axis.set_xlabel("time (us)")
-        axis.legend(fontsize=6, loc="lower right")
-    axes[0].set_ylabel("voltage (V)")
+    for axis in axes[::2]:
+        axis.set_ylabel("voltage (V)")
     axes[0].set_ylim(-0.1, 3.5)
     grid(*axes)
     fig.suptitle("PG, 1 pF, with 100 pF on VOUT, tt", fontsize=10)

@@ -10,19 +10,19 @@ VIN ──┬────────────────┬─────�
  ┌────┴─────┐ VBP,VBN  ┌┴───────────────┐ V1  ┌┴──────────────┐ V2  ┌───┴───────────┐ ISP,IMP ┌───────────────┐
  │ bias_gen ├────────►│ error_amp       ├──┬─►│ second_stage  ├────►│ MP, MSP       ├────────►│ current_limit │
  │ +start-up│ VBNC     │ folded cascode  │  │  └──────┬────────┘     │ power_stage   │         │ sense, kick   │
- └──────────┘          │ dynamic bias    │  └─────────┼─────────────►│ replicas,lifts│◄────────┤               │
-              VREF ───►│ Cc to VOUT      │◄──── VOUT ─┴── Cm ──┐     └─────┬─────────┘LIFT,KICK└───────┬───────┘
-                       └───────▲─────────┘                     │           │                         │
-                           VFB │    V1 ──►┌───────────┐        ├───────────┴─────────────────────────┘
-              ┌────────────────┴────────┐ │ overshoot ├────────┤
- TRIM[3:0] ──►│ feedback_divider        │ └───────────┘        │
-              │ rhigh string, 16 taps   │◄──── VSNS ───────────┘ (tied at the load)
-              └─────────────────────────┘
+ └──┬───────┘          │ dynamic bias    │  └─────────┼─────────────►│ replicas,lifts│◄────────┤               │
+    │ VBN,HOLD VREF ──►│ Cc to VOUT      │◄──── VOUT ─┴── Cm ──┐     └─────┬─────────┘LIFT,KICK└───────┬───────┘
+    │ ┌────────────┐   └───────▲─────────┘                     │           │                         │
+    └►│ power_good ├─► PG  VFB │    V1 ──►┌───────────┐        ├───────────┴─────────────────────────┘
+      │ comparator │ ┌─────────┴────────┐ │ overshoot ├────────┤
+      │ filter     │◄┤ feedback_divider │ └───────────┘        │
+      └────────────┘ │ rhigh, 16 taps   │◄──── VSNS ───────────┘ (tied at the load)
+        PGS, VREF    └──────▲───────────┘
+                  TRIM[3:0] ┘
 ```
-
 ## Blocks
 
-Each block is one hand-written subcircuit in `cells/`, and `cells/lioq_ldo.spice` connects them. Only sg13_hv MOS, rhigh and cap_cmim are used. All eight leaves are drawn, and the regulator's benches simulate them from their extracted netlists.
+Each block is one hand-written subcircuit in `cells/`, and `cells/lioq_ldo.spice` connects them. Only sg13_hv MOS, rhigh and cap_cmim are used. All nine leaves are drawn, and the regulator's benches simulate them from their extracted netlists.
 
 | cell | contents |
 |---|---|
@@ -32,8 +32,9 @@ Each block is one hand-written subcircuit in `cells/`, and `cells/lioq_ldo.spice
 | power_stage | MSP 80u/0.4u and MP 700u/0.4u, and the hold's pull-ups, XMH1 (2u/0.5u) on V1 and XMH2 (10u/0.5u) on V2, whose gates take the hold line from bias_gen, a clamp XMC2 (four fingers of 10u/0.4u) that holds V2 at VIN from the on line, which stays low from the start of a supply ramp with EN low, and for the current limit a 1:160 replica of MSP and a 1:140 replica of MP, the lifts XML1 on V1 and XML2 on V2, and the kick device XMK2 on V2. Drawn |
 | overshoot | pull-down on VOUT with its gate coupled by 2 pF and biased through 5 Mohm from its own diode; a discharge device turned on by a current comparator once MSP carries under about 0.7 uA; a follower that takes V1 down with a falling VIN, so MSP's gate falls with its source, and carries nothing at rest; both gates clamped to VSS, and the follower's node held at VIN, while EN is low. Drawn |
 | enable | EN threshold set by an NMOS against a current-limited PMOS pull-up chain, with hysteresis from shorting part of the chain while off and capacitors that hold the sense node through the switching, so each EN edge changes the on and off lines once, on and off lines at VIN levels, and, only while off, a weak pull-down on EN and a 10 kohm rhigh pull-down on VOUT |
-| feedback_divider | 1.2 Mohm rhigh string with 16 taps graded for equal output steps, a binary tree of NMOS switches, and four level shifters from the 1.2 V domain. Drawn |
+| feedback_divider | 1.2 Mohm rhigh string with 16 taps graded for equal output steps, a binary tree of NMOS switches, four level shifters from the 1.2 V domain, and power-good's sense point PGS inside the string above the taps, where it reaches VREF at 1.115 V of VOUT. Drawn |
 | current_limit | the replicas' currents returned to VOUT through a 6.5 kohm rhigh sense resistor, an NMOS on VOUT whose threshold across that resistor is the limit's reference (no bias current, so it holds through a wake and a restart), a diode that the lifts in power_stage mirror, a kick of V2 through a 0.2 pF capacitor on a fast rise of VOUT, and switches that keep the lifts and the kick off while EN is low. Drawn |
+| power_good | a PMOS pair comparing PGS with VREF on its own bias line from VBN, hysteresis once PG is up, a filter that delays only PG's fall, a driver fed from VOUT through 33 kohm of rhigh, whose rise is set by an NMOS threshold across rhigh, and a fast path that takes PG low from the off line. PG is low while EN is low and while the hold is on. Drawn |
 
 ## Pins
 
@@ -46,6 +47,7 @@ Each block is one hand-written subcircuit in `cells/`, and `cells/lioq_ldo.spice
 | VREF | input | 0.5 V reference, sees only a gate |
 | TRIM0 to TRIM3 | input | trim code in two's complement, levels of the 1.2 V domain, 0000 nominal, one step +0.5 % |
 | EN | input | enable, active high, on at 0.9 V and above and off at 0.4 V and below, a gate input that may sit above VIN, driven or tied |
+| PG | output | power-good, high at VOUT's level once VOUT has risen past 1.08 to 1.15 V, low once it has stayed under the falling threshold through the filter, while EN is low and while the bias is held; for a CMOS gate, not a resistive load |
 
 The datasheet (`doc/datasheet.rst`) gives the trim range and the reason VSNS has no internal tie.
 
@@ -67,59 +69,67 @@ Replicas of MSP and MP in power_stage return 1/160 and 1/140 of the pass current
 
 VOUT against the output current as a load conductance rises on top of 10 mA, and VOUT and the current through a 1 ohm short held for 100 us, with 100 pF, at tt, slow and fast (`signoff sim signoff/lioq.toml overload` with `--corner tt`, `--corner slow` and `--corner fast`, every leaf extracted, on commit 1274214), drawn by `make plots`.
 
+## Power-good
+
+PG is the always-on domain's reset. It swings between VSS and VOUT, so the domain takes it without a level shifter, and it is meant for a CMOS gate. `power_good` compares PGS, a point of the divider's string above the trim taps, with VREF, so PG rises as VOUT passes 1.095 to 1.129 V (20 samples at each corner) whatever the trim code, and falls once VOUT has stayed under a threshold 27.5 to 70 mV lower for the filter's 6.5 to 28.3 us. PG stays high through the load step, the line transient and the fast fall of VIN, falls in a held short and comes back after it, and is held low while EN is low and while the bias is held. With EN falling at 10 mA it is low before VOUT has fallen 17.3 mV, against the 50 mV allowed. It rises in 4.2 to 7.9 us into 1 pF and falls in nanoseconds. The cell adds about 0.1 uA to the no-load current. The datasheet's section Power-good gives the figures corner by corner and on the regulator, and a timing figure. The cell's figures are from `signoff run signoff/power_good.toml` on the drawn cell and the drawn divider, the regulator's from its own benches with every leaf extracted, both in the clean-clone `.ci/run` of commit ce84224.
+
+![power-good](doc/plots/power_good.png)
+
+VIN or EN, VOUT and PG through a start-up, a 0 to 10 mA load step, a 1 ohm short held for 100 us and EN falling at 10 mA, at tt with 100 pF on VOUT and 1 pF on PG (`signoff sim signoff/lioq.toml` of startup, load_step, overload and wake with `--corner tt`, every leaf extracted, on commit 77cca7b), drawn by `make plots`.
+
 ## Results
 
-The table is the one that `signoff run signoff/lioq.toml` wrote to `build/signoff/lioq/spec/table.md` in the `.ci/run` on a clean clone of commit 1274214, with the current limit: all eight leaves extracted from their drawn layouts (capacitance only, each transistor's fingers merged into one device), and the nets between blocks loaded with the drawn top's wiring from `cells/top_wiring.spice`. The run ended with exit code 0 and every configuration, the regulator's included, in SIGNOFF PASS, with every planted fault caught. `signoff/pending` holds no sign-off item, only the project's own open items: rows that lost a little room to the current limit against the run before it (commit aa2aef7), with their figures. The matrix is solved by KLU except in the noise analyses and the dead start's held operating point, and the loop bench measures both probes from one S-parameter analysis (`doc/notes/cpu-time.md`).
+The table is the one that `signoff run signoff/lioq.toml` wrote to `build/signoff/lioq/spec/table.md` in the `.ci/run` on a clean clone of commit ce84224, with the current limit and power-good: all nine leaves extracted from their drawn layouts (capacitance only, each transistor's fingers merged into one device), and the nets between blocks loaded with the drawn top's wiring from `cells/top_wiring.spice`. The run ended with exit code 0 and every configuration, the regulator's included, in SIGNOFF PASS, with every planted fault caught. `signoff/pending` holds no sign-off item, only the project's own open items: rows that lost room to the current limit against the run before it (commit aa2aef7) and to power-good against the run of commit 1274214, with their figures, and the CPU time of the whole run, which is over the bound that the CPU cut set (below). The matrix is solved by KLU except in the noise analyses and the dead start's held operating point, and the loop bench measures both probes from one S-parameter analysis (`doc/notes/cpu-time.md`).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| input current at no load, divider included, at 3.3 V and 27 C, taken from a settled transient | at most 4 | 3.0272 | uA | tt | 3.0272 | 3.0272 | met |
-| worst output error against 1.2 V at trim code 0, loads of 0, 1 and 10 mA; within the trim range | at most 3.5 | 0.0365 | % | tt | 0.0365 | 0.0365 | met |
-| worst output error against 1.2 V at trim code 0, loads of 0, 1 and 10 mA; within the trim range | at most 3.5 | 0.055083 | % | fast | 0.022667 | 0.055083 | met |
-| loop broken at the sense pin, at 0, 0.1, 1 and 10 mA, 0 and 100 pF, at both ends of the supply | at least 45 | 59.369 | deg | fast cload=100p iload=0 vdd=3.3 | 59.369 | 90.011 | met |
-| 0 to 10 mA in 1 us with 100 pF, drop below the output before the edge | at most 250 | 212.44 | mV | slow | 203.89 | 212.44 | met |
-| 10 to 0 mA in 1 us with 100 pF, rise above the output before the edge | at most 200 | 138.67 | mV | slow | 77.475 | 138.67 | met |
-| from the start of either edge until the output stays within 1% of its final value | at most 10 | 5.6163 | us | slow | 2.5264 | 5.6163 | met |
+| input current at no load, divider included, at 3.3 V and 27 C, taken from a settled transient | at most 4 | 3.1327 | uA | tt | 3.1327 | 3.1327 | met |
+| worst output error against 1.2 V at trim code 0, loads of 0, 1 and 10 mA; within the trim range | at most 3.5 | 0.036667 | % | tt | 0.036667 | 0.036667 | met |
+| worst output error against 1.2 V at trim code 0, loads of 0, 1 and 10 mA; within the trim range | at most 3.5 | 0.0575 | % | fast | 0.02125 | 0.0575 | met |
+| loop broken at the sense pin, at 0, 0.1, 1 and 10 mA, 0 and 100 pF, at both ends of the supply | at least 45 | 59.075 | deg | fast cload=100p iload=0 vdd=3.3 | 59.075 | 89.374 | met |
+| 0 to 10 mA in 1 us with 100 pF, drop below the output before the edge | at most 250 | 212.58 | mV | slow | 203.99 | 212.58 | met |
+| 10 to 0 mA in 1 us with 100 pF, rise above the output before the edge | at most 200 | 137.65 | mV | slow | 77.274 | 137.65 | met |
+| from the start of either edge until the output stays within 1% of its final value | at most 10 | 5.6233 | us | slow | 2.5428 | 5.6233 | met |
 | output at 1.6 V and 10 mA against the output at 3.3 V and 10 mA, at -20 C | at most 1 | 0.0042492 | % | slow | 0.0042492 | 0.0042492 | met |
-| from the start of a 10 us supply ramp, no load, 100 pF, until the output stays within 2% of final | at most 50 | 31.35 | us | slow | 8.563 | 31.35 | met |
-| from the start of the same ramp until the bias generator's reference current stays within 10% of final | at most 50 | 15.314 | us | slow | 11.733 | 15.314 | met |
-| output at 1 mA against 1.2 V after one trim at 27 C, over 1.6 to 3.3 V and -20 to 85 C | at most 1.5 | 0.31757 | % | fast sample 6 | 0.044766 | 0.31757 | met |
-| reported beside the trimmed accuracy: the same conditions at trim code 0; no limit | no limit | 0.80652 | % | tt sample 1 | 0.044766 | 0.81494 | measured (stretch) |
-| trimmed output voltage, model against transistors | at most 5 | 0.0053002 | mV | slow | 0.0013096 | 0.0053002 | met |
-| worst trimmed error across 1,000 model draws | at most 0.8 | 0.35993 | % | fast | 0.34739 | 0.35993 | met (stretch) |
-| output noise from 10 Hz to 100 kHz, from .noise, at 1 mA and 100 pF | at most 150 | 92.082 | uVrms | slow | 89.76 | 92.082 | met (stretch) |
-| standard deviation over the samples of the signed output error at trim code 0, 27 C, 3.3 V and 1 mA | at most 0.8 | 0.33957 | % | slow, sigma of 20 samples | 0.33359 | 0.33957 | met |
-| error model: standard deviation of the signed error at trim code 0, 27 C and 3.3 V across its 1,000 draws, beside the trim bench's sigma over its 20 samples; no limit | no limit | 0.41722 | % | tt | 0.41699 | 0.4198 | measured (stretch) |
-| the locked undershoot of the 0 to 10 mA edge, held 10 % inside its 250 mV | at most 225 | 212.44 | mV | slow | 203.89 | 212.44 | met |
-| every loop at once, broken by a probe at V1 between the error amplifier and the stages it drives | at least 45 | 51.538 | deg | slow cload=100p iload=100u vdd=3.3 | 51.538 | 117.72 | met |
-| ring of the fastest loop mode after a 5 % load step with a 0.5 ns edge, each swing in percent of the one before, which is the overshoot of the matching second-order step | at most 22.5 | 20.482 | % | slow cload=0 iload=0 vdd=1.6 | 1.694 | 20.482 | met |
-| input current at no load over 20 fixed-seed mismatch samples, every sample held to the limit | at most 4 | 3.2912 | uA | tt sample 4 | 2.8615 | 3.2912 | met |
-| input current at no load at the slow and fast corners, printed for integrators; the specification sets no limit there | no limit | 1.816 | uA | slow | 1.816 | 5.4851 | measured (stretch) |
-| largest excursion of the reference across the degeneration resistor during the 0 to 10 mA step and back, in percent of its settled value | at most 2 | 1.041 | % | slow | 0.70742 | 1.041 | met |
-| highest output during the 10 us supply ramp and after it, 10 % above nominal | at most 1.32 | 1.2439 | V | fast | 1.2026 | 1.2439 | met |
-| highest output of either copy, at no load and at 10 mA, through start-up and a fall of VIN from 3.3 to 1.6 V in 10 us | at most 1.32 | 1.2453 | V | fast | 1.2166 | 1.2453 | met |
-| from the start of the fall until both outputs stay within 2 % of their final values; printed only if both regulate afterwards | at most 50 | 10.762 | us | slow | 4.3839 | 10.762 | met |
-| highest output after the bias is released from its dead state with VIN already steady | at most 1.32 | 1.2805 | V | fast | 1.2016 | 1.2805 | met |
-| from the release of the dead bias, with VIN steady and no capacitive kick, until the output stays within 2 % of final | at most 50 | 19.232 | us | slow | 8.5856 | 19.232 | met |
-| highest output during a supply ramp from 0 V in 1 ms and in 100 ms, no load, 100 pF | at most 1.32 | 1.2312 | V | fast tramp=1m | 1.2017 | 1.2312 | met |
+| from the start of a 10 us supply ramp, no load, 100 pF, until the output stays within 2% of final | at most 50 | 31.224 | us | slow | 8.547 | 31.224 | met |
+| from the start of the same ramp until the bias generator's reference current stays within 10% of final | at most 50 | 15.331 | us | slow | 11.733 | 15.331 | met |
+| output at 1 mA against 1.2 V after one trim at 27 C, over 1.6 to 3.3 V and -20 to 85 C | at most 1.5 | 0.31 | % | tt sample 2 | 0.037709 | 0.31 | met |
+| reported beside the trimmed accuracy: the same conditions at trim code 0; no limit | no limit | 0.85079 | % | tt sample 1 | 0.037709 | 0.86117 | measured (stretch) |
+| trimmed output voltage, model against transistors | at most 5 | 0.0053171 | mV | slow | 0.0013104 | 0.0053171 | met |
+| worst trimmed error across 1,000 model draws | at most 0.8 | 0.39267 | % | fast | 0.38079 | 0.39267 | met (stretch) |
+| output noise from 10 Hz to 100 kHz, from .noise, at 1 mA and 100 pF | at most 150 | 92.081 | uVrms | slow | 89.761 | 92.081 | met (stretch) |
+| standard deviation over the samples of the signed output error at trim code 0, 27 C, 3.3 V and 1 mA | at most 0.8 | 0.34622 | % | slow, sigma of 20 samples | 0.3396 | 0.34622 | met |
+| error model: standard deviation of the signed error at trim code 0, 27 C and 3.3 V across its 1,000 draws, beside the trim bench's sigma over its 20 samples; no limit | no limit | 0.41373 | % | tt | 0.41351 | 0.4163 | measured (stretch) |
+| the locked undershoot of the 0 to 10 mA edge, held 10 % inside its 250 mV | at most 225 | 212.58 | mV | slow | 203.99 | 212.58 | met |
+| every loop at once, broken by a probe at V1 between the error amplifier and the stages it drives | at least 45 | 51.903 | deg | slow cload=100p iload=100u vdd=3.3 | 51.903 | 117.7 | met |
+| ring of the fastest loop mode after a 5 % load step with a 0.5 ns edge, each swing in percent of the one before, which is the overshoot of the matching second-order step | at most 22.5 | 20.311 | % | slow cload=0 iload=0 vdd=1.6 | 1.6929 | 20.311 | met |
+| input current at no load over 20 fixed-seed mismatch samples, every sample held to the limit | at most 4 | 3.4103 | uA | tt sample 4 | 2.9477 | 3.4103 | met |
+| input current at no load at the slow and fast corners, printed for integrators; the specification sets no limit there | no limit | 1.8569 | uA | slow | 1.8569 | 5.765 | measured (stretch) |
+| largest excursion of the reference across the degeneration resistor during the 0 to 10 mA step and back, in percent of its settled value | at most 2 | 1.038 | % | slow | 0.70931 | 1.038 | met |
+| highest output during the 10 us supply ramp and after it, 10 % above nominal | at most 1.32 | 1.247 | V | fast | 1.2032 | 1.247 | met |
+| highest output of either copy, at no load and at 10 mA, through start-up and a fall of VIN from 3.3 to 1.6 V in 10 us | at most 1.32 | 1.2494 | V | fast | 1.2189 | 1.2494 | met |
+| from the start of the fall until both outputs stay within 2 % of their final values; printed only if both regulate afterwards | at most 50 | 10.777 | us | slow | 4.4193 | 10.777 | met |
+| highest output after the bias is released from its dead state with VIN already steady | at most 1.32 | 1.2845 | V | fast | 1.2017 | 1.2845 | met |
+| from the release of the dead bias, with VIN steady and no capacitive kick, until the output stays within 2 % of final | at most 50 | 19.203 | us | slow | 8.7295 | 19.203 | met |
+| highest output during a supply ramp from 0 V in 1 ms and in 100 ms, no load, 100 pF | at most 1.32 | 1.2343 | V | fast tramp=1m | 1.2022 | 1.2343 | met |
 | from VIN reaching the low end of the supply range during the ramp until the output stays within 2 % of final, zero where it is in the band by then | at most 50 | 0 | us | tt tramp=1m | 0 | 0 | met |
 | reference across the degeneration resistor 200 us after VIN falls from 3.3 V to vfall in 1 us, against its value before the fall | at most 10 | 0.31384 | % | slow iload=0 vfall=1.6 | 0.14693 | 0.31384 | met |
-| output against 1.2 V 200 us after the same fall | at most 2 | 0.061083 | % | fast iload=10m vfall=1.6 | 0.015667 | 0.061083 | met |
-| highest output through start-up and the same fall, 10 % above nominal | at most 1.32 | 1.3108 | V | tt iload=10m vfall=1.6 | 1.2137 | 1.3108 | met |
-| lowest output after the same fall | at least 1.1 | 1.1427 | V | slow iload=0 vfall=2.0 | 1.1427 | 1.1825 | met |
-| time the output spends outside 2 % of 1.2 V after the same fall | at most 10 | 8.2458 | us | slow iload=10m vfall=1.6 | 0.53657 | 8.2458 | met |
-| highest output while VIN falls from 3.3 to 2.0 V in 1 us and rises back in 1 us, 10 % above nominal | at most 1.32 | 1.3178 | V | slow iload=0 | 1.2725 | 1.3178 | met |
-| error model: largest deviation of any trim step from 0.5 % of 1.2 V (6.000 mV), from the divider's own runs at every code at -20, 27 and 85 C | at most 0.3 | 0.070847 | mV | fast | 0.0072859 | 0.070847 | met |
-| error model: reported beside its trimmed accuracy, the worst error at trim code 0 across the same 1,000 draws; no limit | no limit | 1.669 | % | tt | 1.669 | 1.6915 | measured (stretch) |
-| error model: output noise from 10 Hz to 100 kHz at 1 mA, from the amplifier's and the divider's own .noise runs and the noise gain | at most 150 | 92.324 | uVrms | slow | 89.846 | 92.324 | met (stretch) |
-| from the start of an EN edge to 0.9 V in 1 us, VIN steady, until the output stays within 2 % of final, zero where it never left; 0 and 10 mA, 0 and 100 pF, after 1 ms and after 2 us with EN low | at most 50 | 43.447 | us | slow | 10.961 | 43.447 | met |
-| the same settling for an EN edge 20 us after VIN came up with EN low, printed beside the wake-up rows | at most 50 | 48.394 | us | slow | 11.015 | 48.394 | met (stretch) |
-| highest output after each EN edge of the wake bench, the one 20 us after VIN came up included, 10 % above nominal | at most 1.32 | 1.2384 | V | fast | 1.2016 | 1.2384 | met |
-| input current with EN low at no load, with VOUT free and with VOUT held at 1.2 V through 1 kohm, the worse of the two, from the last millisecond of a 10 ms transient, printed only if it agrees with the millisecond before | at most 20 | 10.236 | nA | tt | 10.236 | 10.236 | met |
-| the same input current with EN low at the slow and fast corners, printed for integrators | no limit | 2.5758 | nA | slow | 2.5758 | 26.417 | measured (stretch) |
-| output 200 us after EN falls, no load, 100 pF | at most 0.1 | 0.0001071 | V | fast | 5.5129e-07 | 0.0001071 | met |
-| highest output through a 10 us VIN ramp from 0 V with EN low and for 10 ms after it, no load, 100 pF | at most 0.1 | 0.077995 | V | slow | 0.063478 | 0.077995 | met |
-| the same output through the ramp with EN low, held 10 % inside its 0.1 V, because the charge that MP and MSP pass into VOUT before the hold acts moves with the NMOS and PMOS corners apart | at most 0.09 | 0.077995 | V | slow | 0.063478 | 0.077995 | met |
+| output against 1.2 V 200 us after the same fall | at most 2 | 0.0635 | % | fast iload=10m vfall=1.6 | 0.0145 | 0.0635 | met |
+| highest output through start-up and the same fall, 10 % above nominal | at most 1.32 | 1.313 | V | tt iload=10m vfall=1.6 | 1.2131 | 1.313 | met |
+| lowest output after the same fall | at least 1.1 | 1.1431 | V | slow iload=0 vfall=2.0 | 1.1431 | 1.1825 | met |
+| time the output spends outside 2 % of 1.2 V after the same fall | at most 10 | 8.258 | us | slow iload=10m vfall=1.6 | 0.54411 | 8.258 | met |
+| highest output while VIN falls from 3.3 to 2.0 V in 1 us and rises back in 1 us, 10 % above nominal | at most 1.32 | 1.3168 | V | slow iload=0 | 1.2733 | 1.3168 | met |
+| error model: largest deviation of any trim step from 0.5 % of 1.2 V (6.000 mV), from the divider's own runs at every code at -20, 27 and 85 C | at most 0.3 | 0.070994 | mV | fast | 0.0072718 | 0.070994 | met |
+| error model: reported beside its trimmed accuracy, the worst error at trim code 0 across the same 1,000 draws; no limit | no limit | 1.7735 | % | tt | 1.7735 | 1.7982 | measured (stretch) |
+| error model: output noise from 10 Hz to 100 kHz at 1 mA, from the amplifier's and the divider's own .noise runs and the noise gain | at most 150 | 92.322 | uVrms | slow | 89.846 | 92.322 | met (stretch) |
+| from the start of an EN edge to 0.9 V in 1 us, VIN steady, until the output stays within 2 % of final, zero where it never left; 0 and 10 mA, 0 and 100 pF, after 1 ms and after 2 us with EN low | at most 50 | 43.422 | us | slow | 11.186 | 43.422 | met |
+| the same settling for an EN edge 20 us after VIN came up with EN low, printed beside the wake-up rows | at most 50 | 48.399 | us | slow | 11.083 | 48.399 | met (stretch) |
+| highest output after each EN edge of the wake bench, the one 20 us after VIN came up included, 10 % above nominal | at most 1.32 | 1.2441 | V | fast | 1.2018 | 1.2441 | met |
+| input current with EN low at no load, with VOUT free and with VOUT held at 1.2 V through 1 kohm, the worse of the two, from the last millisecond of a 10 ms transient, printed only if it agrees with the millisecond before | at most 20 | 10.238 | nA | tt | 10.238 | 10.238 | met |
+| the same input current with EN low at the slow and fast corners, printed for integrators | no limit | 2.7581 | nA | slow | 2.7581 | 26.952 | measured (stretch) |
+| output 200 us after EN falls, no load, 100 pF | at most 0.1 | 0.00010727 | V | fast | 1.0075e-06 | 0.00010727 | met |
+| highest output through a 10 us VIN ramp from 0 V with EN low and for 10 ms after it, no load, 100 pF | at most 0.1 | 0.080496 | V | slow | 0.065836 | 0.080496 | met |
+| the same output through the ramp with EN low, held 10 % inside its 0.1 V, because the charge that MP and MSP pass into VOUT before the hold acts moves with the NMOS and PMOS corners apart | at most 0.09 | 0.080496 | V | slow | 0.065836 | 0.080496 | met |
 | EN level at which the on line rises, on a 20 V/s ramp after a supply ramp with EN low; printed only if ON and OFF reached their rails both ways | at most 0.9 | 0.83805 | V | slow vdd=3.3 | 0.48951 | 0.83805 | met |
 | EN level at which the on line falls, on the same ramp back down | at least 0.4 | 0.42666 | V | fast vdd=1.6 | 0.42666 | 0.74663 | met |
 | rising less falling EN threshold | at least 50 | 62.421 | mV | slow vdd=1.6 | 62.421 | 91.424 | met |
@@ -131,21 +141,37 @@ The table is the one that `signoff run signoff/lioq.toml` wrote to `build/signof
 | changes of state of the on line while EN falls back from 1.0 V to 0 V at 1 V/ms | at least 1, at most 1 | 1 |  | tt iload=0 | 1 | 1 | met |
 | changes of state of the off line on the same rising edge of EN | at least 1, at most 1 | 1 |  | tt iload=0 | 1 | 1 | met |
 | changes of state of the off line on the same falling edge of EN | at least 1, at most 1 | 1 |  | tt iload=0 | 1 | 1 | met |
-| output current at which VOUT has fallen 1 % as a conductance on top of 10 mA rises slowly, 100 pF; the 10 mA rows plus 20 % | at least 12 | 18.368 | mA | slow | 18.368 | 26.163 | met |
+| output current at which VOUT has fallen 1 % as a conductance on top of 10 mA rises slowly, 100 pF; the 10 mA rows plus 20 % | at least 12 | 18.369 | mA | slow | 18.369 | 26.163 | met |
 | current into a 1 ohm short on top of the 10 mA load, over the last 20 us of 100 us, 100 pF; inside power_stage's current rule with 10 % to spare | at most 35 | 28.667 | mA | fast | 13.67 | 28.667 | met |
-| the same short with no output capacitor | at most 35 | 28.668 | mA | fast | 13.67 | 28.668 | met |
-| largest departure of the current into each short from its held value, from 20 us after the short starts to its end, 100 pF | at most 10 | 0.0013168 | % | slow | 0.0005017 | 0.0013168 | met |
-| the same with no output capacitor | at most 10 | 0.024415 | % | tt | 0.0017557 | 0.024415 | met |
-| highest VOUT after each short goes in 1 us, once with the 10 mA left on and once with the load stepping from the limit to none, 100 pF | at most 1.32 | 1.2708 | V | fast | 1.2018 | 1.2708 | met |
-| the same with no output capacitor | at most 1.32 | 1.3005 | V | fast | 1.2018 | 1.3005 | met |
-| time from the start of each short's removal to the last exit from 2 % of the final value, 100 pF | at most 50 | 1.6047 | us | slow | 1.0632 | 1.6047 | met |
-| the same with no output capacitor | at most 50 | 1.5971 | us | slow | 1.0149 | 1.5971 | met |
+| the same short with no output capacitor | at most 35 | 28.668 | mA | fast | 13.671 | 28.668 | met |
+| largest departure of the current into each short from its held value, from 20 us after the short starts to its end, 100 pF | at most 10 | 0.0011163 | % | fast | 0.0005017 | 0.0011163 | met |
+| the same with no output capacitor | at most 10 | 0.024471 | % | tt | 0.0035844 | 0.024471 | met |
+| highest VOUT after each short goes in 1 us, once with the 10 mA left on and once with the load stepping from the limit to none, 100 pF | at most 1.32 | 1.2736 | V | fast | 1.2026 | 1.2736 | met |
+| the same with no output capacitor | at most 1.32 | 1.3039 | V | fast | 1.2026 | 1.3039 | met |
+| time from the start of each short's removal to the last exit from 2 % of the final value, 100 pF | at most 50 | 1.6149 | us | slow | 1.0625 | 1.6149 | met |
+| the same with no output capacitor | at most 50 | 1.5605 | us | slow | 1.016 | 1.5605 | met |
 | highest current into a 1 ohm short that is on through a 10 us supply ramp, from 20 us after the ramp to 130 us, 100 pF | at most 35 | 28.714 | mA | fast | 28.714 | 28.714 | met |
-| no-load input current with the current limit, at most 30 nA over the 3.0337 uA of the clean-clone run of commit aa2aef7, before the limit | at most 3.064 | 3.0272 | uA | tt | 3.0272 | 3.0272 | met |
+| VOUT when PG first passes 0.2 V on a 10 us supply ramp from 0 V, no load, 100 pF: PG is held low until VOUT is past the lowest rising threshold | at least 1.08 | 1.1925 | V | fast | 1.1925 | 1.2012 | met |
+| time from the start of the supply ramp until PG reaches 1.08 V (90 % of 1.2 V) | at most 80 | 51.596 | us | slow | 15.444 | 51.596 | met |
+| VOUT's highest less lowest level through PG's rising edge, from PG at 0.12 V to 10 us after it reaches 1.08 V | at most 5 | 0.50039 | mV | fast | 0.26406 | 0.50039 | met |
+| VREF's largest departure from its final level through the same edge, VREF behind 20 kohm and 1 pF | at most 1 | 0.044187 | mV | fast | 0.01512 | 0.044187 | met |
+| time from the start of each EN edge of the wake bench until PG is last under 1.08 V, zero where it never fell | at most 80 | 68.623 | us | slow | 18.794 | 68.623 | met |
+| highest PG with EN low through a 10 us supply ramp from 0 V and the 10 ms after it with VOUT free, and with VOUT held at 1.2 V from outside from the time VIN reaches 1.2 V | at most 0.2 | 0.0057596 | V | slow | 0.0038766 | 0.0057596 | met |
+| time from the off line crossing half of VIN after EN falls, at 10 mA and 100 pF, until PG is under 0.2 V, zero where it was already | at most 1 | 0.0077 | us | slow | 0 | 0.0077 | met |
+| fall of VOUT from its level before EN falls to its level when PG passes 0.2 V, same case | at most 50 | 17.289 | mV | fast | 1.915 | 17.289 | met |
+| time from the start of EN's fall to the off line crossing half of VIN, printed beside the PG rows; no limit | no limit | 21.167 | us | tt | 21.167 | 31.658 | measured (stretch) |
+| largest VOUT less PG through the 0 to 10 mA step and back: PG follows VOUT and does not fall | at most 0.1 | 0.07704 | V | slow | 0.055962 | 0.07704 | met |
+| largest VOUT less PG from before the load comes on to the end of the fast fall bench | at most 0.1 | 0.081573 | V | slow iload=10m vfall=2.0 | 0.0068282 | 0.081573 | met |
+| largest VOUT less PG from before the load comes on to the end of the line transient | at most 0.1 | 0.081573 | V | slow iload=10m | 0.011209 | 0.081573 | met |
+| highest PG over the last 20 us of each held 1 ohm short, 100 pF | at most 0.2 | 9.5038e-08 | V | fast | 2.4876e-08 | 9.5038e-08 | met |
+| the same with no output capacitor | at most 0.2 | 9.5056e-08 | V | fast | 2.4796e-08 | 9.5056e-08 | met |
+| time from the start of each short's removal until PG is back at 1.08 V, before the next event 50 us later, 100 pF | at most 50 | 21.874 | us | slow | 8.6173 | 21.874 | met |
+| the same with no output capacitor | at most 50 | 21.874 | us | slow | 8.6302 | 21.874 | met |
+| no-load input current with the current limit and power-good, at most 150 nA over the 3.0272 uA of the clean-clone run of commit 1274214, with the limit and before power-good | at most 3.1772 | 3.1327 | uA | tt | 3.1327 | 3.1327 | met |
 
 The rows "trimmed output voltage, model against transistors", "worst trimmed error across 1,000 model draws" and the four rows whose text begins with "error model" are figures of the error model (below); the agreement row compares it with the transistors. Every other row is from the transistors.
 
-Rows of the project's own: the undershoot held to 225 mV, 10 % inside the locked 250 mV, in this configuration and on the extracted macro, all-loop margin, ring after a small load step (at most 22.5 %, 10 % inside the first bound of 25 %), no-load current over 20 mismatch samples and at slow and fast, reference excursion during the load step, the peaks and recovery times of the supply ramp, the supply fall, the dead start and the slow ramps, the fast supply fall, the line transient, the spread of the untrimmed error at the trim point, the model's trim step, untrimmed spread and sigma and noise, the power-down rows (EN levels and the enable cell's current, the changes of state of the on and off lines on 1 V/ms EN edges, wake-up settling and peak, the output and the input current with EN low) and the reverse current with VOUT held up from outside. Every row is met. The undershoot reads 212.2 mV at slow (215.2 mV on the extracted macro), down from 231.1 mV, because half of the Miller capacitor now sits behind a resistor and the 31 fF capacitor on V1 is gone (`doc/notes/load-step-slow.md`), and the ring at most 20.5 %. After a 1 us fall of VIN the output stays at 1.144 V or above and is outside 2 % for at most 8.27 us, with a follower that takes V1 down with VIN (`doc/notes/fast-fall-dip.md`). The wake after 1 ms with EN low settles in 43.4 us at slow, and 48.3 us 20 us after the supply came up (`doc/notes/bias-gen-layout.md`). The output through a 10 us supply ramp with EN low reaches 0.0974 V at tt (`doc/notes/off-state-ramp.md`), and each EN edge changes the on and off lines exactly once (`doc/notes/enable-chatter.md`). The thinnest margins are the output through the ramp with EN low (0.0974 V against 0.1 V), the line transient's peak at slow and no load (1.3171 V against 1.32 V), the fast fall's peak at tt and 10 mA (1.3107 V against 1.32 V) and the falling EN threshold at fast and 1.6 V (0.4267 V against 0.4 V). The untrimmed error at the trim point has a standard deviation of 0.378 to 0.386 % over the 20 samples against the row's 0.8 %, and the model's 1,000 draws give 0.417 to 0.419 %. Those 20 samples are not the ones of earlier runs: the kit draws mismatch in netlist order, so the same seeds give other samples once devices change before error_amp, and the earlier draw's outlier at +2.14 % is not among them. The trimmed accuracy over 20 samples at each corner is at most 0.267 % against 1.5 %.
+Rows of the project's own: the undershoot held to 225 mV, 10 % inside the locked 250 mV, in this configuration and on the extracted macro, all-loop margin, ring after a small load step (at most 22.5 %, 10 % inside the first bound of 25 %), no-load current over 20 mismatch samples and at slow and fast, reference excursion during the load step, the peaks and recovery times of the supply ramp, the supply fall, the dead start and the slow ramps, the fast supply fall, the line transient, the spread of the untrimmed error at the trim point, the model's trim step, untrimmed spread and sigma and noise, the power-down rows (EN levels and the enable cell's current, the changes of state of the on and off lines on 1 V/ms EN edges, wake-up settling and peak, the output and the input current with EN low) and the reverse current with VOUT held up from outside. Every row is met. Against the run of commit 1274214, before power-good, the rows that lost room are listed with their figures in `signoff/pending`. The undershoot reads 212.6 mV at slow (215.3 mV on the extracted macro), down from 231.1 mV before half of the Miller capacitor sat behind a resistor and the 31 fF capacitor on V1 went (`doc/notes/load-step-slow.md`), and the ring at most 20.3 %, with power_good's driver fed through XRv (`doc/notes/power-good-regulator.md`). After a 1 us fall of VIN the output stays at 1.143 V or above and is outside 2 % for at most 8.26 us, with a follower that takes V1 down with VIN (`doc/notes/fast-fall-dip.md`). The wake after 1 ms with EN low settles in 43.4 us at slow, and 48.4 us 20 us after the supply came up (`doc/notes/bias-gen-layout.md`). The output through a 10 us supply ramp with EN low reaches 0.0805 V at slow against the project's 0.09 V (`doc/notes/off-state-ramp.md`), and each EN edge changes the on and off lines exactly once (`doc/notes/enable-chatter.md`). The thinnest margins are the line transient's peak at slow and no load (1.3168 V against 1.32 V), the fast fall's peak at tt and 10 mA (1.3130 V against 1.32 V), the output through the ramp with EN low (0.0805 V against 0.09 V) and the falling EN threshold at fast and 1.6 V (0.4267 V against 0.4 V). The untrimmed error at the trim point has a standard deviation of 0.340 to 0.346 % over the 20 samples against the row's 0.8 %, and the model's 1,000 draws give 0.414 to 0.416 %. Those 20 samples are not the ones of earlier runs: the kit draws mismatch in netlist order, so the same seeds give other samples once devices change before error_amp, and the earlier draw's outlier at +2.14 % is not among them. The trimmed accuracy over 20 samples at each corner is at most 0.310 % against 1.5 %.
 
 The three planted circuit faults are the pull-down on VOUT drawn at 0.4u for 4u (caught by the no-load current), the divider segment XRSP3 drawn at 3.03 um for 3.33 um (caught by the model's trim step) and the switch in XMI2's source gated by OFF where ON was meant (caught by the input current with EN low, 25.3 uA against 20 nA at tt in a single `signoff sim` of the patched copy).
 
@@ -171,7 +197,7 @@ The figures are from the clean-clone run above, and every one but the transistor
 
 ## Drawn cells
 
-The macro `lioq_ldo` is assembled by `layout/lioq_ldo.tcl`, which reads the eight drawn leaves, places them and draws every wire between them, the shields and the pins, and writes `build/layout/lioq_ldo.gds` and its LEF, `build/layout/lioq_ldo.lef`, from Magic (`make layout`). It is 222 um by 260.1 um, 57,742 um2 against the budget of 64,000 um2 with the current limit and power-good. power_stage sits on the west edge under the VIN and VOUT pins, with second_stage and error_amp east of it and overshoot along the south edge. enable and bias_gen share the north-west corner, and the divider fills the north-east corner with the signal pins on the east edge. The PMOS bias lines (VBP, VBPC, VBPS) run between VIN shields and the NMOS lines (VBN, VBNC) and VREF between VSS shields. ON runs from its line between enable and bias_gen down the west gap on Metal5, over HOLD, into power_stage's east edge, where it gates the V2 clamp. `doc/notes/macro-layout.md` describes the channels and what the first assemblies got wrong.
+The macro `lioq_ldo` is assembled by `layout/lioq_ldo.tcl`, which reads the nine drawn leaves, places them and draws every wire between them, the shields and the pins, and writes `build/layout/lioq_ldo.gds` and its LEF, `build/layout/lioq_ldo.lef`, from Magic (`make layout`). It is 222 um by 262 um, 58,164 um2 against the budget of 64,000 um2 with the current limit and power-good. power_stage sits on the west edge under the VIN and VOUT pins, with second_stage and error_amp east of it and overshoot along the south edge. enable and bias_gen share the north-west corner, and the divider fills the north-east corner with the signal pins on the east edge. power_good stands in the channel between bias_gen and the divider, beside the divider's PGS pin, and PG runs along a strip over the north edge to its pin on the east edge. The PMOS bias lines (VBP, VBPC, VBPS) run between VIN shields and the NMOS lines (VBN, VBNC) and VREF between VSS shields. ON runs from its line between enable and bias_gen down the west gap on Metal5, over HOLD, into power_stage's east edge, where it gates the V2 clamp. `doc/notes/macro-layout.md` describes the channels and what the first assemblies got wrong.
 
 ![lioq_ldo layout](doc/plots/lioq_ldo_layout.png)
 
@@ -187,6 +213,7 @@ The macro `lioq_ldo` is assembled by `layout/lioq_ldo.tcl`, which reads the eigh
 | TRIM3 | Metal3 | 194.2 118.96 to 222.0 119.24 |
 | VREF | Metal3 | 140.6 106.86 to 222.0 107.14 |
 | EN | Metal4 | 122.0 108.45 to 222.0 108.75 |
+| PG | Metal3 | 114.6 260.85 to 222.0 261.15 |
 
 The macro's own sign-off, `signoff run signoff/lioq_ldo.toml`, runs DRC, LVS, extraction and the LEF check on the top cell, and the load step and the no-load current on the extracted macro.
 
@@ -194,7 +221,7 @@ Each leaf is drawn by its own Magic script in `layout/` from the kit's device ge
 
 ## Running it
 
-Two commands do all the set-up and the work. The first runs the main job, the whole sign-off of every configuration in `signoff/`. The second runs the tests: pytest, then the whole sign-off, then it prints the open items in `signoff/pending` and the CPU and wall time of each sign-off run. CI (`.ci/run`) calls the second. After each configuration it also prints the ten benches that took the most time in that run, from the times of their run folders. The clean-clone `.ci/run` of commit 1274214, with the current limit, with an empty HOME, printed 4,326 CPU-s (4,271 s user, 55 s system) in 761 s of wall time on this machine's 8 cores, with nothing else running, against the target of 10,000 CPU-s. The regulator's configuration took 3,951 CPU-s of it, the macro's 107 CPU-s and the eight leaves' own configurations 14 to 50 CPU-s each. The overload bench took 65 s of run folder time for its three corners and the start into a short 6 s at fast. The clean-clone run of commit 6823d9f, before the current limit, had printed 4,498 CPU-s. The clean-clone run of commit 60491ec, the same circuits before the benches' CPU cuts, printed 7,693 CPU-s just after it on the same machine, so the cut run takes 58 % of its CPU time. The trim bench starts from rest once a sample and steps the temperature inside that transient, the loop bench takes its operating points in 200 ns steps, the model's mismatch samples start from the nominal run's settled states, and the power-down benches raise ngspice's truncation-error factor outside their events (`doc/notes/cpu-time.md`). The same work can cost a third more CPU time on another machine of this kind, or on this one at another time, so cuts are judged as the ratio of two runs made one after the other.
+Two commands do all the set-up and the work. The first runs the main job, the whole sign-off of every configuration in `signoff/`. The second runs the tests: pytest, then the whole sign-off, then it prints the open items in `signoff/pending` and the CPU and wall time of each sign-off run. CI (`.ci/run`) calls the second. After each configuration it also prints the ten benches that took the most time in that run, from the times of their run folders. The clean-clone `.ci/run` of commit ce84224, with the current limit and power-good, with an empty HOME, printed 8,498 CPU-s (8,421 s user, 77 s system) in 1,461 s of wall time on this machine's 8 cores, with nothing else running, against the target of 10,000 CPU-s; on two cores that is about 70 minutes of CI's two hours. The regulator's configuration took 7,704 CPU-s of it, power_good's own 403 CPU-s, the macro's 121 CPU-s and the other leaves' configurations 13 to 49 CPU-s each. The loop bench's run folders took 2,413 s, trim 1,018 s, wake 885 s and shutdown 751 s. That is over the bound that the CPU cut set, two thirds of the CPU time of commit 60491ec on the same machine (about 5,130 CPU-s against its 7,693 here), and the item stands in `signoff/pending` with the cuts tried. The clean-clone run of commit 1274214, with the current limit and before power-good, printed 4,326 CPU-s in 761 s. The clean-clone run of commit 6823d9f, before the current limit, had printed 4,498 CPU-s. The clean-clone run of commit 60491ec, the same circuits before the benches' CPU cuts, printed 7,693 CPU-s just after it on the same machine, so the cut run takes 58 % of its CPU time. The trim bench starts from rest once a sample and steps the temperature inside that transient, the loop bench takes its operating points in 100 ns steps (200 ns before power-good), the model's mismatch samples start from the nominal run's settled states, and the power-down benches raise ngspice's truncation-error factor outside their events (`doc/notes/cpu-time.md`). The same work can cost a third more CPU time on another machine of this kind, or on this one at another time, so cuts are judged as the ratio of two runs made one after the other.
 
 ```
 make signoff
@@ -216,7 +243,7 @@ The project needs `signoff`, the sign-off tool installed on this machine (`signo
 | lioq/ | `trim.py`, the production trim, `trim_bench.py`, the trim command bench, `model.py`, the error model, `model_bench.py`, its command bench, and `offset_budget.py`, the error amplifier's offset by device group (an analysis command, not part of the sign-off) |
 | signoff/ | the regulator's configuration, one for each drawn cell, the macro's (`lioq_ldo.toml`), the locked limits (a copy) and the open items |
 | tests/ | pytest, with the inputs it writes in `tests/cases/`, and the planted faults in `tests/faults/` |
-| layout/ | the Magic scripts of the seven drawn cells and of the macro (`lioq_ldo.tcl`), `draw.tcl` with the drawing procedures that they source, `path_resistance.tcl`, which counts the resistance and current density of a power path for the power_stage and macro scripts, `top_wiring.py`, which writes the wiring include from the macro's extraction, `merge_fingers.py`, which merges the fingers of each transistor in a drawn cell's extracted netlist into one device for the regulator's rows (`make extracted`), `rhigh_marks.py`, which adds nSD and EXTBlock over the rhigh bodies of a GDS that Magic wrote, and `plot_layout.py`, which draws a built GDS to a PNG |
+| layout/ | the Magic scripts of the nine drawn cells and of the macro (`lioq_ldo.tcl`), `draw.tcl` with the drawing procedures that they source, `path_resistance.tcl`, which counts the resistance and current density of a power path for the power_stage and macro scripts, `top_wiring.py`, which writes the wiring include from the macro's extraction, `merge_fingers.py`, which merges the fingers of each transistor in a drawn cell's extracted netlist into one device for the regulator's rows (`make extracted`), `rhigh_marks.py`, which adds nSD and EXTBlock over the rhigh bodies of a GDS that Magic wrote, and `plot_layout.py`, which draws a built GDS to a PNG |
 | doc/ | datasheet, design review table, notes on design failures in `doc/notes/`, `plot_curves.py`, which draws the datasheet's curves, and the curves and layout pictures in `doc/plots/` |
 
 The trim uses only the standard library. The error model needs numpy and scipy, the tests pytest and the curves matplotlib (`requirements.txt`). These go into the virtual environment because Debian's own python3 refuses a system-wide `pip install` (PEP 668), and `.ci/run` installs Debian's python3-venv where `python3 -m venv` can't run.

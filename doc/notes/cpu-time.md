@@ -219,3 +219,33 @@ The current limit adds the overload bench (three corners), the start into a shor
 | all run folders | 4,144 | 4,249 | 3,931 |
 
 The whole runs printed 4,576, 4,665 and 4,326 CPU-s. The last is the lowest of the three although it does the most work, so the limit's cost is inside the run-to-run spread of this machine: trim read 769, 887 and 745 s and loop 843, 848 and 758 s. The overload bench's transients take about 22 s a corner in the run folders, and its three corners and the start case together stay far under the 600 CPU-s given to them. current_limit's own configuration took 16 CPU-s. No cut was needed to pay for the limit. The whole run printed 56 % of the 7,693 CPU-s of commit 60491ec, but that run was made on an earlier day, so this is not a ratio of two runs made one after the other, and no cut is claimed from it.
+
+## Power-good's share
+Power-good adds its cell to every regulator bench, a second start to the start-up bench (for PG's own share of VOUT's move), a fourth copy to the shutdown bench (EN falling at 10 mA), finer steps to the overload bench, and its own configuration. With it the loop and noise benches take their transients from rest in 100 ns steps, the loop's small step takes Gear steps of a 160th of the period (timestep.md), and the wake bench keeps ngspice's default truncation-error factor from each EN edge until PG has answered.
+
+The clean-clone `.ci/run` of commit ce84224, with an empty HOME and nothing else running on the 8 cores, printed 8,498 CPU-s (8,421 s user, 77 s system) in 1,461 s of wall time, against 4,326 CPU-s for commit 1274214, before power-good. The regulator's configuration took 7,704 CPU-s against 3,951, power_good's own 403 CPU-s (its thresholds over 20 samples at three corners take 180 s of it) and the macro's 121 CPU-s. The runs of commits 77cca7b, f973673 and b720a28 printed 7,289, 7,399 and 8,367 CPU-s, each with other runs sharing the machine for part of it, and ended in SIGNOFF FAIL, so some of their runs stopped early.
+
+| bench | 1274214 | ce84224 |
+|---|---|---|
+| loop | 758 | 2,413 |
+| trim | 745 | 1,018 |
+| wake | 449 | 885 |
+| shutdown | 231 | 751 |
+| model | 424 | 655 |
+| slow_ramp | 191 | 265 |
+| enable_edges | 177 | 239 |
+| fast_fall | 172 | 213 |
+| quiescent | 129 | 211 |
+| all run folders | 3,931 | 7,685 |
+
+The figures are the run-folder times that `make test` prints (seconds of one ngspice each). The benches that only carry the cell grew by 24 to 64 %, more than the cell's 49 transistors against the regulator's some 2,400 equations would suggest: the cell's nodes carry nanoampere currents, and its edges (the comparator's turn, PG's rise and its end, the off line's path) each take the solver through short steps. The loop bench tripled: a point now runs two 150 us transients from rest in 100 ns steps, about 9 s each of a point's 23 s when run alone (slow, no load, 0 pF, 1.6 V, a scratch copy of its run folder), and the small step about 4.5 s. The shutdown bench grew most after it, by its fourth copy, and the wake bench by its finer steps through the EN edges.
+
+The whole run is still under the 10,000 CPU-s of the sign-off's budget, about 70 minutes on two cores, but over the bound that the CPU cut set: two thirds of the CPU time of commit 60491ec on the same machine, about 5,130 CPU-s against the 7,693 that it took here. The item stands in `signoff/pending`. Three cuts of the loop bench were tried on that scratch copy, and none held:
+
+| cut | result |
+|---|---|
+| the small step's operating point by Newton steps from the S-parameter analysis's state (`optran 1 0 0`) | Newton did not converge, and the fallback transient from that state stopped with 'Timestep too small' |
+| both transients from rest in 200 ns steps again | the first stopped with 'Timestep too small' |
+| both transients from rest over 100 us | 10 of the 16 points at slow failed the settled-state check (`signoff sim` of the loop bench at slow) |
+
+With trapezoidal steps of a 40th for the small step the point took 19.2 s against 23.4 s, but that method's own transient from rest had run into NaN at four points of the run of commit f973673, so it was not taken up again. A saving of the size needed would have to remove one of the two transients from rest a point, or the cell's short steps in every bench.

@@ -21,10 +21,35 @@ With all four the 20 samples and the nominal run read 2.920 to 3.362 uA and 3.09
 ## The first clean-clone run
 The clean-clone `.ci/run` of commit 7e5f673, the first with the drawn strip, stopped with 'Timestep too small' at VREF in 24 of the regulator's 72 rows: five points of the loop bench (every one with no capacitor), the quiescent run's sample 11, the EN edge bench at slow and 10 mA, and the overload bench at slow. Rerunning the failing quiescent sample from its run folder with the cell's nodes saved showed it stopping at the end of PG's rise, where the latch of d and g snapped within nanoseconds. 54 fF on d let the sample run; with no room for a plate in the strip, XMgd went from 1u/0.5u to 0.3u/2u, which slows the same snap, and the sample, the overload bench at slow and the EN edge bench at slow and 10 mA then ran through (`signoff sim` of each). Of the loop bench's points, tt with 100 uA, no capacitor and 3.3 V still stopped, at its first time point, because power_good's nodes that its gates hold at VIN while the bias is held started at 0 V; with them started at VIN (as the enable cell's nodes already are) that point and the two others that had stopped ran. The macro's DRC in that run found a Metal2 notch at HOLD's via inside bias_gen's south edge and a Metal4 jog in PGS's wire narrower than the rule; both were redrawn and the macro's DRC and LVS passed.
 
+## The second clean-clone run
+The run of commit 77cca7b still stopped in three of the loop bench's points (tt with 100 uA and 100 pF at 3.3 V, fast and slow with 10 mA and 100 pF at 1.6 V), in the noise bench at fast, and in the overload bench at slow. The loop and noise points stopped at their first time point: power_good's PMOS diodes (bp and the slew branch's c) and the nodes next to them started at 0 V with VIN at full, so the first step drew milliamperes through them. With those nodes started at VIN as well, the three loop points and the noise run at fast ran (`signoff sim` of each). The overload bench stopped at 445 us at slow, where VOUT comes back from the knee and PG rises; a scratch copy of its deck ran past that point with steps of up to 200 ns and stopped again with 500 ns and with a truncation-error factor of 1, so the bench now takes steps of up to 200 ns. The same run read the fast fall's and the line transient's PG rows as errors, because those rows lacked the reason line that the benches' other rows give for a deck that drives VIN itself; they have it now.
+
 ## EN: PG had to beat the hold
 R49 asks for PG low before VOUT has fallen 50 mV at 10 mA. Once the hold turns MP and MSP off, 10 mA takes 100 pF down at 0.1 V per nanosecond, and the hold acts within a few nanoseconds of OFF passing an NMOS threshold (XMCN8 in bias_gen). With OFF through the cell's gating, PG passed 0.2 V 3.4 ns after OFF crossed half of VIN, when VOUT had already fallen 528 mV (shutdown at tt). The cell now has a pseudo-NMOS gate on OFF against 10 nA from bp (XMod, XMol), which falls near the NMOS threshold, and through an inverter it drives XMpo on PG and XMgo on g. With the cell's first wiring and the new devices added by hand, PG fell ahead of the hold: VOUT had fallen 1.09, 0.47 and 1.04 mV when PG passed 0.2 V at tt, slow and fast, and the off line rose 21.2, 31.7 and 29.7 us after EN started to fall.
 
-On the drawn strip the row misses. off_n and off_d must span the cell, from XMod beside the OFF pin at the bottom to XMpo and XMgo at the top, and each carries about 30 fF, so OFF to PG takes twice the schematic's time (10.4 ns at slow in the cell's own edges bench). VOUT had fallen 106.5 mV at slow and 126.2 mV at fast when PG passed 0.2 V. With XMpo at 4u and XMgo at 2u (XMgo must pull g up against XCm while PG falls) it reads 55.5 mV at tt, 33.1 mV at slow and 67.6 mV at fast (shutdown at each corner, the drawn cell). Three attempts are recorded: PG through the NOR (528 mV at tt), the early path (met on the first wiring, missed on the strip) and the larger XMpo and XMgo. The row stands in `signoff/pending` with these figures. What is left is a layout with the off path's devices side by side at the top of the cell, OFF brought up to them, and the NOR fed from OFF, or a hold that lets go of the pass devices a few nanoseconds later; neither has been tried.
+On the drawn strip the row first missed. off_n and off_d must span the cell, from XMod beside the OFF pin at the bottom to XMpo and XMgo at the top, and each carries about 30 fF, so OFF to PG took twice the schematic's time (10.4 ns at slow in the cell's own edges bench). VOUT had fallen 106.5 mV at slow and 126.2 mV at fast when PG passed 0.2 V. With XMpo at 4u and XMgo at 2u (XMgo must pull g up against XCm while PG falls) it read 55.5 mV at tt, 33.1 mV at slow and 67.6 mV at fast, and 51.0, 31.0 and 64.0 mV in the clean-clone run of commit f973673. Those three attempts were PG through the NOR (528 mV at tt), the early path (met on the first wiring, missed on the strip) and the larger XMpo and XMgo.
+
+The fourth attempt found the slow stage. off_d's rise is driven by XMoi_p, a 0.5u/0.5u PMOS, into the 30 fF of off_d's spine and XMpo's gate, and it took most of the delay. At 2u/0.5u the unit only grows along its gate width, so its row keeps its height and the strip its outline. VOUT has now fallen 16.3, 3.6 and 20.7 mV at tt, slow and fast when PG passes 0.2 V (shutdown at each corner on the drawn cell), and the row has left `signoff/pending`. With XRv in the cell (below), the clean-clone run of commit ce84224 reads 14.0, 1.9 and 17.3 mV. The cell's own rows all still pass (`signoff run signoff/power_good.toml`), and its edges bench reads PG's fall at 1.3 to 3.7 ns.
+
+## The third clean-clone run
+The run of commit f973673 stopped at five of the loop bench's 48 points and in the noise bench at slow. At one loop point (tt, 100 uA, 100 pF, 1.6 V) and in the noise run the operating point's transient from rest ran into NaN. Cut short at 10 to 120 us, that point's transient ran to 25 us and failed by 26 us, where PG's rise ends and d switches the hysteresis in. In 100 ns steps the same transient ran, for a tenth more CPU time (17.8 s against 16.1 s for a point that ran at 200 ns). At the other four points the S-parameter analysis ran and the small step's own transient from rest failed. That one used trapezoidal steps, and in 100 ns steps it also failed at tt, 10 mA, 100 pF and 3.3 V, within its first 10 us. The step now runs in Gear steps like the S-parameter analysis, so both transients from rest are the same solve. Gear steps of a 40th of the period read the ring of that slow point at 23.34 % against 22.95 % in trapezoidal steps of a 40th, and the figure settles as the steps shrink (22.84 % at a 160th, 22.81 % at a 320th), so the step takes a 160th. The noise bench takes 100 ns steps too.
+
+## The ring at no load
+The same run hid a miss behind the stopped points. With power_good in, the ring of the fastest loop mode at slow, no load, no capacitor and 1.6 V read 22.95 %, against 20.48 % in the run of commit 1274214 and the row's 22.5 %. Scratch copies of that point's run folder (trapezoidal steps of a 40th, as the bench then had) showed where it came from:
+
+| change to the deck | ring |
+|---|---|
+| none | 22.95 % |
+| PG's 1 pF load at 1 fF | 21.17 % |
+| power_good's VOUT pin on an ideal copy of VOUT | 20.46 % |
+| that copy, with 1.2 pF from VOUT to VSS instead | 23.38 % |
+| 40 kohm between VOUT and power_good's VOUT pin | 20.64 % |
+| 100 kohm there | 18.97 % |
+
+PG's load and XCm hang on VOUT through XMpu alone (20 kohm), so at no load and no capacitor they add about 1.2 pF to the output's own node. Behind some tens of kilohms they damp the mode instead. The cell now has XRv, 33 kohm at tt, between VOUT and the driver's supply vp, which carries XMpu, XMgo, XMgu and XMr and their well. Its drop adds to PG's with 1 Mohm to VSS, about 1.2 uA through 43 kohm at slow against that row's 0.1 V. With XRv drawn, `signoff run signoff/power_good.toml` reads that drop at 76.4 mV at slow (23.6 mV before), and `signoff sim signoff/lioq.toml loop` reads the ring at 20.31 % at slow, 16.72 % at tt and 8.57 % at fast, with the phase margin at least 68.0, 63.2 and 59.1 deg and the all-loop margin at least 51.9, 56.8 and 56.9 deg (the bench's small step in Gear steps of a 160th, commit d0f10a8).
+
+## The fourth clean-clone run
+The run of commit d0f10a8, the first with XRv, stopped in pytest: the committed wiring include no longer matched the drawn top, whose VIN, VOUT and PG loads had moved by 0.1 fF with the cell's new top row, so `cells/top_wiring.spice` was written again from `make layout`. The run of commit b720a28 then stopped in the wake bench at slow, 10 mA and no capacitor, with 'Timestep too small' at VREF 27 us after EN first rose, where power_good's comparator turns as VOUT settles. A scratch copy of that run's deck, that case alone, stopped at the same time point; with 20 fF on the comparator's output or on the gating's hold_n it ran, and with the truncation-error factor at 7, 10 or 15 instead of 20 through the first wake it ran as well. The bench takes ngspice's default of 7 from each EN edge until PG has answered and keeps 20 in the static stretches (timestep.md), and the run of commit ce84224 ended with every configuration in SIGNOFF PASS. The finer steps read the wake's peak at fast 1.5 mV higher than the coarser ones (1.2441 V against 1.2426 V) and cost the bench about 220 s of run folder time against the run of commit b720a28 (cpu-time.md).
 
 ## PG rose before VOUT was good
 At slow and fast the start-up bench read PG passing 0.2 V with VOUT at 1.050 and 1.031 V. The filter node out2 started at 0 V, so when the hold let go the gating read the comparator as good until XMsp had charged out2 through the filter's time. XMrs now holds out2 at VIN while HOLD is low, and PG passes 0.2 V at 1.201 V (slow) and 1.191 V (fast).

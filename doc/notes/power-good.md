@@ -3,20 +3,20 @@
 ## Design
 `power_good` compares PGS, the tap inside XRT9 of the divider's string (0.44843 of VSNS), against VREF, and drives PG between VSS and VOUT. PG rises when VOUT has come up past 1.115 V and falls a filter time after VOUT has dropped under the falling threshold. It is held low while OFF is high or HOLD is low, so a comparator without bias can never raise it.
 
-The comparator is a PMOS pair (XMa on PGS, XMb on VREF) on two thirds of a unit, in a well of its own on the tail, with an NMOS mirror load whose diode is on the PGS side. The cell makes its own PMOS bias line bp: XMbn takes a tenth of a unit from VBN and XMbp, a PMOS diode at the density of VBP's unit, turns it into bp, so that XMt, XMsp, XMib and XMol sit as they would on VBP. Its output out1 drives XMs, a plain NMOS against XMsp, a tenth of a unit (27 nA at tt). While PGS is above VREF, XMs holds out2 at VSS. Once PGS falls, XMsp charges XCf (150 fF) and out2 rises until the NOR gate that makes cmd flips. The filter acts on the falling edge only: once PGS is back above VREF, XMs, far stronger than XMsp, empties XCf. XMrs holds out2 at VIN while HOLD is low, so the cell starts from the bad side.
+The comparator is a PMOS pair (XMa on PGS, XMb on VREF) on two thirds of a unit, in a well of its own on the tail, with an NMOS mirror load whose diode is on the PGS side. The cell makes its own PMOS bias line bp: XMbn takes a tenth of a unit from VBN and XMbp, a PMOS diode at the density of VBP's unit, turns it into bp, so that XMt, XMsp, XMib and XMol sit as they would on VBP. Its output out1 drives XMs, a plain NMOS against XMsp, a tenth of a unit (27 nA at tt). While PGS is above VREF, XMs holds out2 at VSS. Once PGS falls, XMsp charges XCf (150 fF) and out2 rises until the NOR gate that makes cmd flips. The filter acts on the falling edge only: once PGS is back above VREF, XMs, far stronger than XMsp, empties XCf. XMrs holds out2 at VIN while HOLD is low and OFF is low (XMrs2), so the cell starts from the bad side; with EN low it is off, because there the unbiased comparator let XMs draw on it.
 
 cmd is the NOR of out2, the inverted HOLD and off_d, all at VIN levels, and cmd_n is its complement; XCcmd (54 fF) keeps cmd from snapping. Hysteresis comes from d, which rises at the end of PG's rise: XMhs puts XMnh, half of the mirror's diode again, beside the diode. The mirror then copies two thirds of the PGS side's current, so the pair must tip by n Vt ln 1.5 before out1 falls, and the falling threshold moves down by 27 to 57 mV of VOUT over the samples and corners. With PG low there is no hysteresis, so the rising threshold stays at PGS = VREF.
 
 OFF also takes a short way to PG. off_n is a pseudo-NMOS gate, XMod on OFF against 10 nA from XMol, so it falls near the NMOS threshold, and through the inverter XMoi its complement off_d turns on XMpo on PG and XMgo on g. In the regulator the hold turns the pass devices off a few nanoseconds after OFF passes that threshold, and at 10 mA VOUT then falls 0.1 V per nanosecond, so PG must already be low (the regulator note, power-good-regulator.md).
 
-The driver is a Miller integrator. XMpu (1u/0.5u from VOUT) pulls PG up with its gate on g, and XCm (0.2 pF) joins g to PG. While cmd is low, XMgu holds g at VOUT and XMpd holds PG at VSS. When cmd rises, a sink XMno pulls g down. g first falls to where XMpu conducts, then stays there while PG rises at the sink's current over XCm, whatever the load, and PG's 10 to 90 % time is 0.96 V x 0.2 pF over that current. Once PG is up, XMpu leaves saturation and g falls again. XMr, a twentieth of XMpu on the same gate, then carries more than XMnd's copy of the sink and takes d high. d holds g at VSS through XMgd, so XMpu is fully on (20 kohm at tt), and it stops the slew current through XMbd. During the slew XMpu carries 1.2 pF times the slew rate, six times the sink's current, so XMr's share stays a third of XMnd's and d cannot trip early into 1 pF.
+The driver is a Miller integrator. It runs from vp, which XRv (rhigh 0.5u/10u, about 33 kohm at tt) feeds from VOUT, so PG's 1 pF and XCm do not stand on VOUT through XMpu's channel alone; straight on VOUT they rang with the regulator's loop at no load and no capacitor (power-good-regulator.md). XMpu (1u/0.5u from vp) pulls PG up with its gate on g, and XCm (0.2 pF) joins g to PG. While cmd is low, XMgu holds g at vp and XMpd holds PG at VSS. When cmd rises, a sink XMno pulls g down. g first falls to where XMpu conducts, then stays there while PG rises at the sink's current over XCm, whatever the load, and PG's 10 to 90 % time is 0.96 V x 0.2 pF over that current. Once PG is up, XMpu leaves saturation and g falls again. XMr, a twentieth of XMpu on the same gate, then carries more than XMnd's copy of the sink and takes d high. d holds g at VSS through XMgd, so XMpu is fully on (20 kohm at tt); XMgd is a weak 0.3u/2u, so that this latch does not snap, and it stops the slew current through XMbd. During the slew XMpu carries 1.2 pF times the slew rate, six times the sink's current, so XMr's share stays a third of XMnd's and d cannot trip early into 1 pF.
 
 The sink's current is an NMOS threshold across rhigh. XMc1 (1u/1u) runs on 20 nA from XMib, and XMc2, a follower on XMc1's drain, holds XMc1's gate voltage across XR (325 kohm at tt, four 24.93 um segments), so XR and XMc2 carry that voltage over XR, 1.6 uA at tt. XMcp and XMco divide it by 9 and XMni and XMno by 7.5, so 24 nA reaches g at tt. The branch takes current only while PG rises: XMibs opens on cmd, and d pulls b to VSS once the rise has ended. At rest with PG high, only XMib's 20 nA still flows, into XMbd.
 
 | port | use |
 |---|---|
 | VIN, VSS | comparator, filter, gates, the bias line and the slew current |
-| VOUT | supply of the driver, XMpu, XMgu, XMgo and XMr |
+| VOUT | XRv only, which feeds vp, the supply and well of the driver, XMpu, XMgu, XMgo and XMr |
 | PGS | gate of XMa only |
 | VREF | gate of XMb only |
 | VBN | gate of XMbn, the cell's own bias line |
@@ -84,7 +84,7 @@ XMpo stands beside XMpd in row 12 and XMgo beside XMgu in row 13, their drains o
 
 - Lines that swing at PG's edges (cmd, cmd_n, d, off_d, off_n, b, PG and g) keep 1 um from the quiet ones (bp, VBN, VREF, PGS and out1). In the first arrangement cmd_n ran beside bp with 7.8 fF, against some 70 fF of wiring and gates on a line that only 10 nA holds, and d ran beside VREF with 1.6 fF.
 - off_d, off_n, b and out1 keep 0.8 um from any neighbour. The long swinging lines stand at fixed x (d 6.5, off_d 7.3, cmd_n 8.1, off_n 8.9, cmd 10.6 um), so that cmd_n, which is still while OFF rises, stands between the two off lines. These move at once and in opposite ways, and side by side they would double each other's load. cmd keeps 0.9 um from out2, the NOR's input, whose coupling to cmd slows the NOR.
-- VOUT is used only in row 13. It climbs from its pin on Metal5 at x 11.2, east of the tabs of XCf and XCcmd, to a via at 92.32 under XCm, where its spine starts. In the first arrangement its spine at x 7.4 ran the whole height beside off_d, with 22 fF between them.
+- VOUT is used only by XRv's lower head. It climbs from its pin on Metal5 at x 11.2, east of the tabs of XCf and XCcmd, to under XCm, where its spine starts and ends at that head. XRv stands upright at the same x in the strip east of the top two rows, its upper head level with the top ring's north side, and vp's spine runs from the upper head to row 13's channel; row 13's ring is on vp. In the first arrangement its spine at x 7.4 ran the whole height beside off_d, with 22 fF between them.
 - VSS stands beside VBN, and VIN one place east of it, so that a step of VIN does not reach the bias line through a spine (VBN carries 0.29 fF to VIN and 18.5 fF to VSS).
 
 VIN crosses from its pin at the west edge to its spine (x 3.85) on Metal5 at the pin's height, over whatever the top row puts beside the pin. The top rows therefore never meet the strap, and only the 118 um limit bounds the rows. The planted slip's wide XMno needs that room, because it makes row 10 4.5 um taller. XR's four segments stand upright at x 0.6 to 3.54 (pitch 0.98 um) from row 8's centre line up, joined at alternate ends on Metal2, as before.
@@ -108,22 +108,22 @@ PGS and VREF stay in the lower half of the cell, away from PG, g and the driver.
 Each south pin but VOUT is a Metal2 stub up to a via stack at y 0.45 on its net's spine, which stands at the pin's x.
 
 ## Figures
-The figures are from the revised circuit with the tail at a unit, out2's preset, XMpo at 4u and XMgo at 2u, from `signoff run signoff/power_good.toml` on the files of the commit that brought them, with power_good and the divider with PGS both extracted. The run ends in SIGNOFF PASS. The thresholds are over 20 samples at each corner (least, greatest, and for the rising one sigma), every other row at the nominal corners.
+The figures are from the revised circuit with the tail at a unit, out2's preset, XMpo at 4u, XMgo at 2u, XMgd at 0.3u/2u, XMoi_p at 2u and XRv, from `signoff run signoff/power_good.toml` on the files of the commit that brought them, with power_good and the divider with PGS both extracted. The run ends in SIGNOFF PASS. The thresholds are over 20 samples at each corner (least, greatest, and for the rising one sigma), every other row at the nominal corners.
 
 | row | limit | slow | tt | fast |
 |---|---|---|---|---|
-| rising threshold | 1.08 to 1.15 V | 1.0982 to 1.1293 V, 8.2 mV | 1.0967 to 1.1293 V, 8.7 mV | 1.0947 to 1.1293 V, 9.1 mV |
-| falling threshold | at least 1.02 V | 1.0688 to 1.0967 V | 1.0557 to 1.0848 V | 1.0328 to 1.0642 V |
-| hysteresis | at least 15 mV | 27.5 to 36.5 mV | 39.0 to 48.5 mV | 59.0 to 70.0 mV |
-| PG under VOUT's lowest in a 1.0 us dip to 1.0 V | at most 100 mV | 0.48 mV | 0.61 mV | 0.59 mV |
-| PG's fall after VOUT steps 10 mV under the falling threshold | at most 30 us | 28.32 us | 16.37 us | 6.53 us |
-| fall, 90 to 10 %, 1 pF | under 1 us | 0.0043 us | 0.0016 us | 0.0017 us |
-| rise, 10 to 90 %, 1 pF | 3 to 10 us | 7.86 us | 5.80 us | 4.15 us |
-| VOUT less PG, PG high, 1 Mohm to VSS | at most 100 mV | 23.6 mV | 20.8 mV | 19.1 mV |
+| rising threshold | 1.08 to 1.15 V | 1.0982 to 1.1293 V, 8.4 mV | 1.0967 to 1.1293 V, 8.8 mV | 1.0947 to 1.1293 V, 9.3 mV |
+| falling threshold | at least 1.02 V | 1.0688 to 1.0973 V | 1.0553 to 1.0853 V | 1.0328 to 1.0648 V |
+| hysteresis | at least 15 mV | 27.5 to 36.5 mV | 39 to 49 mV | 59.5 to 70 mV |
+| PG under VOUT's lowest in a 1.0 us dip to 1.0 V | at most 100 mV | -0.003 mV | 0.018 mV | 0.24 mV |
+| PG's fall after VOUT steps 10 mV under the falling threshold | at most 30 us | 28.33 us | 16.38 us | 6.53 us |
+| fall, 90 to 10 %, 1 pF | under 1 us | 0.0033 us | 0.0012 us | 0.0013 us |
+| rise, 10 to 90 %, 1 pF | 3 to 10 us | 7.87 us | 5.81 us | 4.16 us |
+| VOUT less PG, PG high, 1 Mohm to VSS | at most 100 mV | 76.4 mV | 58.8 mV | 44.3 mV |
 | PG low, 1 Mohm to VOUT | at most 100 mV | 0.67 mV | 0.38 mV | 0.43 mV |
-| PG while HOLD is low, VOUT at 1.2 V | at most 100 mV | 6e-09 mV | 8e-08 mV | 2e-05 mV |
-| PG while OFF is high, VOUT at 1.2 V | at most 100 mV | 8e-10 mV | 2e-08 mV | 4e-06 mV |
-| PG through a 10 us ramp of VIN from 0, HOLD low, no bias | at most 200 mV | 43.1 mV | 37.9 mV | 38.4 mV |
+| PG while HOLD is low, VOUT at 1.2 V | at most 100 mV | 9e-09 mV | 8e-08 mV | 2e-05 mV |
+| PG while OFF is high, VOUT at 1.2 V | at most 100 mV | 1e-09 mV | 2e-08 mV | 4e-06 mV |
+| PG through a 10 us ramp of VIN from 0, HOLD low, no bias | at most 200 mV | 39.3 mV | 34.9 mV | 35.2 mV |
 | cell current, PG high | at most 150 nA at tt | | 101.8 nA | |
 
 The current is VIN's and VOUT's together (VOUT's is about 1 pA). The budget is met at tt only, where the plan sets it. XMpo pulls beside XMpd, so PG's low level is about a third of the first circuit's, and the edges bench declares low_mv as printed in mV. In the start-up case VOUT follows VIN up to 1.2 V, more than the held pass devices let through. 3 of the 60 threshold runs (slow samples 1, 2 and 14) fell back to ngspice's transient operating point. In each, PG started low at 0.9 V and high at 1.2 V, which the bench checks before it prints a figure. The sampled runs draw their mismatch in netlist order, so the thresholds are compared by their ranges and sigmas only.
@@ -143,7 +143,7 @@ With the tail at a third of a unit the row missed at slow, at 34.74 us, and the 
 The arrangement of the first sign-off run put 13.0 fF on out1, whose spine ran beside OFF's full-height spine and whose tracks crossed the mirror, and it read 42.68 us, past the sign-off bench's 40 us window. The one signed off here turns the mirror round so that out1's terminals all lie west, keeps every spine 0.8 um from out1, and has XMod beside the OFF pin so that OFF no longer crosses the middle. out1 then carries 6.98 fF, what the compact cell's out1 carried (7.0 fF), and the row reads 34.74 us. With out1's wiring at the compact cell's, any drawing of the revised circuit would read about as much, so the layout was not taken further. With the tail at two thirds of a unit (XMt 1u/6u) it read 29.90 us, and after out2's preset took its second device and PGS's pin moved up 2 um, 32.62 us. The tail now carries a whole unit (XMt 1u/4u), and the row reads 28.32 us at slow. The cell's current at tt rose from 62.6 to 101.8 nA, under its 150 nA.
 
 ## The planted fault
-`tests/faults/power_good_slew_sink_wide.patch` draws XMno at 5 um where 0.5 um was meant, in the layout script and in the schematic together, so the kit's LVS still matches. Ten times the sink's current reaches XCm, and XMnd's copy no longer outweighs XMr, so d ends the slew at once. On the revised strip the rise row then reads 0.77 us at slow, 0.50 us at tt and 0.36 us at fast, under its 3 us (0.21 us at each corner on the strip of the first circuit). The wide XMno makes its row 4.5 um taller, so the patched cell is 116.05 um tall, still inside 118 um. It is aimed at the edges bench, three runs, because a [[fault]] reruns its row at every corner, and the thresholds' 60 sampled runs would cost about 180 CPU-s a time.
+`tests/faults/power_good_slew_sink_short.patch` draws XMno 0.5 um long where 2 um was meant, in the layout script and in the schematic together, so the kit's LVS still matches and the strip keeps its height. XMno then no longer copies XMni at 1:7.5, and in the configuration's rerun of the edges bench PG's rise reads 12.13 us at slow, 4.18 us at tt and 1.81 us at fast, outside its 3 to 10 us at two corners (`signoff run signoff/power_good.toml` with XRv in the cell). It is aimed at the edges bench, three runs, because a [[fault]] reruns its row at every corner, and the thresholds' 60 sampled runs would cost about 180 CPU-s a time.
 
 ## Cost
 The whole configuration took 385 CPU-s (380 s user and 5.5 s system), held to two cores, in 3 min 21 s of wall time. By the times of its run folders the 60 threshold runs took 182 s, the hold bench 80 s, the edges bench 47 s, its rerun under the fault 43 s, the filter 21 s and the current 5 s. The strip of the first circuit took 311 CPU-s.

@@ -35,3 +35,9 @@ With XCon at 0.36 pF and the VOUT switch at 6u/1u in the enable cell, the regula
 
 ## Overload bench
 Three edges of the overload bench stopped ngspice with 'Timestep too small' at their first point, each with the trouble named at node vref: a short applied as a linear conductance ramp of 1 S in 1 us, the 10 mA load switched on by a PWL edge in the 0 pF case (at 50, 60 and 20 us in three versions of the schedule), and PWL edges of sources that only the second case used, which ngspice still steps through in the first. The shorts now rise and fall in decades over 1 us, the load comes on in a tanh edge, and the second case's schedule is written into the first case's sources with `alter`, after which the bench ran at every corner and at two scratch corners. A drop of VSS for current_limit from error_amp's rail, a change of wiring alone, also stopped the load step at slow the same way on the supply ramp, and was dropped (`doc/notes/macro-layout.md`).
+
+## Loop and noise benches with power_good
+With power_good in the regulator, the clean-clone run of commit f973673 lost five of the loop bench's 48 points and the noise bench at slow. Their operating points come from a transient from rest (`optran`), and a stop there voids the run. Two causes were found in scratch copies of the run folders. In 200 ns steps the transient from rest ran into NaN at the end of PG's rise (tt, 100 uA, 100 pF, 1.6 V, between 25 and 26 us), where 100 ns ran it for a tenth more time. At the other four points the small step's own transient from rest, which the bench then took with trapezoidal steps, ran into NaN, and with 100 ns it did so at another point within its first 10 us. Both transients from rest now take Gear steps of 100 ns, the same solve, and the small step after them takes Gear steps of a 160th of the faster unity-gain period, where the ring had settled to within 0.03 % of a 320th. The noise bench takes 100 ns steps as well. All 48 loop points and the three noise corners ran (`signoff sim` of each bench at each corner). The power_good note, power-good-regulator.md, gives the figures.
+
+## Wake bench with power_good
+With XRv in power_good, the wake bench at slow, 10 mA and no capacitor stopped with 'Timestep too small' at VREF 27 us after EN first rose (clean-clone run of commit b720a28), in first-order steps at a truncation-error factor of 20, as power_good's comparator turned with VOUT settling at 1.202 V. The time point before the stop was 153 ns long, and no node had moved abruptly. A scratch copy of that case alone stopped at the same time point; at a factor of 7, 10 or 15 through the first wake it ran, as it did with 20 fF added on the comparator's output or on hold_n. The bench now takes the factor of 7 from each EN edge until PG has answered (30 to 100 us, 1176 to 1260 us and 1326 to 1410 us) besides the 50 us after EN first falls, and 20 in the static stretches. All twelve cases ran at every corner (`signoff sim` of the bench at each corner, then the clean-clone run of commit ce84224).
