@@ -143,3 +143,96 @@ proc stripe_to {name k y_bus} {
     vline metal2 $x $y $end 0.1
     stack 2 3 $x $y_bus
 }
+
+# The wiring of a one-finger unit at (x, y) in a ringed row from bottom to top: its
+# drain and source drop on Metal2 to a tap on the ring where the ring is their net and
+# rise to their Metal3 track otherwise, and its gate goes up to the ring's top on Metal1
+# or to its track. track_y gives each net's track. It returns the x of the taps it put on
+# the ring, for close_tap_notches.
+proc wire_unit {x y w l d g s ring bottom top track_y} {
+    set taps {}
+    set offset [expr {$l / 2.0 + 0.19}]
+    # The 0.3 um stripes hold too little Metal1, so they grow away from the gate,
+    # and the contacts of a gate under 1 um long get a patch each.
+    if {$w < 0.5} {
+        rect metal1 [expr {$x - $offset - 0.31}] [expr {$y - 0.105}] [expr {$x - $offset + 0.15}] [expr {$y + 0.105}]
+        rect metal1 [expr {$x + $offset - 0.15}] [expr {$y - 0.105}] [expr {$x + $offset + 0.31}] [expr {$y + 0.105}]
+    }
+    set yg [expr {$y + $w / 2.0 + 0.22}]
+    set yb [expr {$y - $w / 2.0 - 0.22}]
+    if {$l < 1} {
+        foreach yc [list $yg $yb] {
+            rect metal1 [expr {$x - 0.25}] [expr {$yc - 0.105}] [expr {$x + 0.25}] [expr {$yc + 0.105}]
+        }
+    }
+    foreach {side net} [list d $d s $s] {
+        set xt [expr {$side eq "d" ? $x - $offset : $x + $offset}]
+        if {$net eq $ring} {
+            vline metal2 $xt [expr {$bottom - 0.2}] $y 0.1
+            tap h 2 $xt $bottom
+            lappend taps $xt
+        } else {
+            set yt [dict get $track_y $net]
+            vline metal2 $xt $y [expr {$yt + 0.2}] 0.1
+            stack 2 3 $xt $yt
+        }
+    }
+    if {$g eq $ring} {
+        vline metal1 $x $yg $top 0.15
+    } else {
+        set yt [dict get $track_y $g]
+        tap h 2 $x $yg
+        vline metal2 $x [expr {$yg - 0.15}] [expr {$yt + 0.2}] 0.1
+        stack 2 3 $x $yt
+    }
+    return $taps
+}
+
+# close the notch between two taps on a ring's bottom side that nearly touch
+proc close_tap_notches {taps bottom} {
+    set taps [lsort -real $taps]
+    foreach a [lrange $taps 0 end-1] b [lrange $taps 1 end] {
+        if {$b - $a < 0.7} {
+            rect metal1 $a [expr {$bottom - 0.105}] $b [expr {$bottom + 0.105}]
+        }
+    }
+}
+
+# Left-edge packing of spans {net x1 x2}, in the order given, into tracks that keep
+# more than 0.3 um between the spans that share one; gives {{net x1 x2 track} ...} and the number
+# of tracks.
+proc left_edge_tracks {spans} {
+    set ends {}
+    set result {}
+    foreach span $spans {
+        lassign $span net x1 x2
+        set track -1
+        for {set t 0} {$t < [llength $ends]} {incr t} {
+            if {[lindex $ends $t] + 0.3 < $x1} {
+                set track $t
+                break
+            }
+        }
+        if {$track < 0} {
+            set track [llength $ends]
+            lappend ends $x2
+        } else {
+            lset ends $track $x2
+        }
+        lappend result [list $net $x1 $x2 $track]
+    }
+    return [list $result [llength $ends]]
+}
+
+# The ring of a group of units in a row, from bottom to top with its n-well for PMOS,
+# and its rise on Metal2 from its left side at the row's centre line y to its net's
+# Metal3 track at track_y.
+proc group_ring {type x1 bottom x2 top y track_y} {
+    ring $type $x1 $bottom $x2 $top {diff_width 0.34}
+    if {$type eq "p"} {
+        rect nwell $x1 $bottom $x2 $top
+    }
+    tap v 2 $x1 $y
+    vline metal2 $x1 [expr {$y - 0.2}] [expr {$track_y + 0.2}] 0.1
+    stack 2 3 $x1 $track_y
+}

@@ -474,26 +474,7 @@ proc pack {r} {
     if {$first >= 0} {
         set spans [linsert [lreplace $spans $first $first] 0 [lindex $spans $first]]
     }
-    set ends {}
-    set result {}
-    foreach span $spans {
-        lassign $span net x1 x2
-        set track -1
-        for {set t 0} {$t < [llength $ends]} {incr t} {
-            if {[lindex $ends $t] + 0.3 < $x1} {
-                set track $t
-                break
-            }
-        }
-        if {$track < 0} {
-            set track [llength $ends]
-            lappend ends $x2
-        } else {
-            lset ends $track $x2
-        }
-        lappend result [list $net $x1 $x2 $track]
-    }
-    return [list $result [llength $ends]]
+    return [left_edge_tracks $spans]
 }
 
 proc unit {name x y} {
@@ -523,15 +504,8 @@ proc draw_row {r tracks} {
         lassign $group type ring names x1 x2 dy
         set bottom [expr {$y - $dy}]
         set top [expr {$y + $dy}]
-        ring $type $x1 $bottom $x2 $top {diff_width 0.34}
-        if {$type eq "p"} {
-            rect nwell $x1 $bottom $x2 $top
-        }
         set ::ring_box($r,$ring) [list $x1 $bottom $x2 $top]
-        # the ring up to its net's track from its left side
-        tap v 2 $x1 $y
-        vline metal2 $x1 [expr {$y - 0.2}] [expr {[dict get $track_y $ring] + 0.2}] 0.1
-        stack 2 3 $x1 [dict get $track_y $ring]
+        group_ring $type $x1 $bottom $x2 $top $y [dict get $track_y $ring]
 
         set taps {}
         foreach name $names {
@@ -542,48 +516,9 @@ proc draw_row {r tracks} {
                 draw_turned $name $x $y $ring $bottom $track_y
                 continue
             }
-            set offset [expr {$l / 2.0 + 0.19}]
-            # The 0.3 um stripes hold too little Metal1, so they grow away from the gate,
-            # and the contacts of a gate under 1 um long get a patch each.
-            if {$w < 0.5} {
-                rect metal1 [expr {$x - $offset - 0.31}] [expr {$y - 0.105}] [expr {$x - $offset + 0.15}] [expr {$y + 0.105}]
-                rect metal1 [expr {$x + $offset - 0.15}] [expr {$y - 0.105}] [expr {$x + $offset + 0.31}] [expr {$y + 0.105}]
-            }
-            set yg [expr {$y + $w / 2.0 + 0.22}]
-            set yb [expr {$y - $w / 2.0 - 0.22}]
-            if {$l < 1} {
-                foreach yc [list $yg $yb] {
-                    rect metal1 [expr {$x - 0.25}] [expr {$yc - 0.105}] [expr {$x + 0.25}] [expr {$yc + 0.105}]
-                }
-            }
-            foreach {side net} [list d $d s $s] {
-                set xt [expr {$side eq "d" ? $x - $offset : $x + $offset}]
-                if {$net eq $ring} {
-                    vline metal2 $xt [expr {$bottom - 0.2}] $y 0.1
-                    tap h 2 $xt $bottom
-                    lappend taps $xt
-                } else {
-                    set yt [dict get $track_y $net]
-                    vline metal2 $xt $y [expr {$yt + 0.2}] 0.1
-                    stack 2 3 $xt $yt
-                }
-            }
-            if {$g eq $ring} {
-                vline metal1 $x $yg $top 0.15
-            } else {
-                set yt [dict get $track_y $g]
-                tap h 2 $x $yg
-                vline metal2 $x [expr {$yg - 0.15}] [expr {$yt + 0.2}] 0.1
-                stack 2 3 $x $yt
-            }
+            lappend taps {*}[wire_unit $x $y $w $l $d $g $s $ring $bottom $top $track_y]
         }
-        # close the notch between two taps that nearly touch
-        set taps [lsort -real $taps]
-        foreach a [lrange $taps 0 end-1] b [lrange $taps 1 end] {
-            if {$b - $a < 0.7} {
-                rect metal1 $a [expr {$bottom - 0.105}] $b [expr {$bottom + 0.105}]
-            }
-        }
+        close_tap_notches $taps $bottom
     }
 
     foreach entry $tracks {
