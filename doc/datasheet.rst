@@ -710,7 +710,7 @@ on VOUT through the driver's channel alone, where they rang with the loop at no
 load and no capacitor. PG's rise is set by an NMOS threshold across rhigh, whose
 corner spreads run against each other, so it takes 4.2 to 7.9 us into 1 pF at
 every corner, slow enough that the 1.2 pC it takes from VOUT moves VOUT by well
-under a millivolt, and its fall takes a few nanoseconds. PG is meant for a CMOS
+under a millivolt, and its fall takes a few nanoseconds. As the rise starts, XMpd lets PG go while g's first fall reaches PG through XCm, so PG dips below VSS before it rises, by 86 mV at tt on a start-up (the figure below). In a held short PG stays about 0.25 V above the collapsed VOUT until the filter lets XMpd take it down, some 10 us at tt. PG is meant for a CMOS
 gate: 1 Mohm from PG to VSS pulls it 44 to 76 mV under VOUT through XRv and the
 driver, and a resistive load adds its current to the no-load figure.
 
@@ -846,8 +846,8 @@ row's 150 nA for the cell and the locked 4 uA.
    VIN, EN, VOUT and PG through a start-up, a 0 to 10 mA load step, a 1 ohm short
    held for 100 us and EN low, at tt with 100 pF on VOUT and 1 pF on PG
    (``signoff sim signoff/lioq.toml`` of startup, load_step, overload and wake
-   with ``--corner tt``, every leaf extracted, on commit 77cca7b, before XMoi_p
-   at 2u and XRv).
+   with ``--corner tt``, every leaf extracted, on commit ddf0267), drawn by
+   ``make plots``.
 
 Application notes
 -----------------

@@ -75,7 +75,7 @@ PG is the always-on domain's reset. It swings between VSS and VOUT, so the domai
 
 ![power-good](doc/plots/power_good.png)
 
-VIN or EN, VOUT and PG through a start-up, a 0 to 10 mA load step, a 1 ohm short held for 100 us and EN falling at 10 mA, at tt with 100 pF on VOUT and 1 pF on PG (`signoff sim signoff/lioq.toml` of startup, load_step, overload and wake with `--corner tt`, every leaf extracted, on commit 77cca7b), drawn by `make plots`.
+VIN or EN, VOUT and PG through a start-up, a 0 to 10 mA load step, a 1 ohm short held for 100 us and EN falling at 10 mA, at tt with 100 pF on VOUT and 1 pF on PG (`signoff sim signoff/lioq.toml` of startup, load_step, overload and wake with `--corner tt`, every leaf extracted, on commit ddf0267), drawn by `make plots`.
 
 ## Results
 
