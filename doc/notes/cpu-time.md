@@ -240,12 +240,13 @@ The clean-clone `.ci/run` of commit ce84224, with an empty HOME and nothing else
 
 The figures are the run-folder times that `make test` prints (seconds of one ngspice each). The benches that only carry the cell grew by 24 to 64 %, more than the cell's 49 transistors against the regulator's some 2,400 equations would suggest: the cell's nodes carry nanoampere currents, and its edges (the comparator's turn, PG's rise and its end, the off line's path) each take the solver through short steps. The loop bench tripled: a point now runs two 150 us transients from rest in 100 ns steps, about 9 s each of a point's 23 s when run alone (slow, no load, 0 pF, 1.6 V, a scratch copy of its run folder), and the small step about 4.5 s. The shutdown bench grew most after it, by its fourth copy, and the wake bench by its finer steps through the EN edges.
 
-The whole run is still under the 10,000 CPU-s of the sign-off's budget, about 70 minutes on two cores, but over the bound that the CPU cut set: two thirds of the CPU time of commit 60491ec on the same machine, about 5,130 CPU-s against the 7,693 that it took here. The item stands in `signoff/pending`. Three cuts of the loop bench were tried on that scratch copy, and none held:
+The whole run is still under the 10,000 CPU-s of the sign-off's budget, about 70 minutes on two cores, but over the bound that the CPU cut set: two thirds of the CPU time of commit 60491ec on the same machine, about 5,130 CPU-s against the 7,693 that it took here. The item stands in `signoff/pending`. Four cuts of the loop bench were tried on that scratch copy (the third with `signoff sim` at slow), and none held:
 
 | cut | result |
 |---|---|
 | the small step's operating point by Newton steps from the S-parameter analysis's state (`optran 1 0 0`) | Newton did not converge, and the fallback transient from that state stopped with 'Timestep too small' |
 | both transients from rest in 200 ns steps again | the first stopped with 'Timestep too small' |
 | both transients from rest over 100 us | 10 of the 16 points at slow failed the settled-state check (`signoff sim` of the loop bench at slow) |
+| the small step's transient from rest cut to 1 us, in case ngspice started it from the state that the S-parameter analysis left | it starts from rest: VOUT read 0.73 V before the step |
 
 With trapezoidal steps of a 40th for the small step the point took 19.2 s against 23.4 s, but that method's own transient from rest had run into NaN at four points of the run of commit f973673, so it was not taken up again. A saving of the size needed would have to remove one of the two transients from rest a point, or the cell's short steps in every bench.
