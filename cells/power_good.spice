@@ -72,8 +72,9 @@ XMgo   g    off_n vp   vp   sg13_hv_pmos w=2u l=0.5u $ turns XMpu off at the sam
 * The driver and its gate's pull-ups run from vp, behind XRv. Straight on VOUT, PG's
 * 1 pF and XCm stood on VOUT through XMpu alone, and the ring of the loop at no load and
 * no capacitor read 22.95 % at slow against 20.48 % without the cell; through 40 kohm it
-* read 20.64 %, and with XRv drawn 20.31 % (the loop bench at slow, Gear steps). XRv adds its drop to PG's with 1 Mohm to VSS, 1.2 uA through about 43 kohm
-* at slow on top of XMpu's 24 kohm, against the 0.1 V of that row.
+* read 20.64 %, and with XRv drawn 20.31 % (the loop bench at slow, Gear steps). XRv
+* adds its drop to PG's with 1 Mohm to VSS, 1.2 uA through about 43 kohm at slow on top
+* of XMpu's 24 kohm, against the 0.1 V of that row.
 XRv    VOUT vp   VSS  rhigh w=0.5u l=10u              $ 33 kohm at tt, damps PG's load as seen from VOUT
 * XMpu rises at the slew that the sink on g sets through XCm, whatever the load, and
 * ends fully on. cmd_n and cmd come at VIN levels, above VOUT, so they turn XMgu off.

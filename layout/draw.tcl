@@ -199,8 +199,8 @@ proc close_tap_notches {taps bottom} {
 }
 
 # Left-edge packing of spans {net x1 x2}, in the order given, into tracks that keep
-# more than 0.3 um between the spans that share one; gives {{net x1 x2 track} ...} and the number
-# of tracks.
+# more than 0.3 um between the spans that share one; gives {{net x1 x2 track} ...} and
+# the number of tracks.
 proc left_edge_tracks {spans} {
     set ends {}
     set result {}

@@ -670,9 +670,9 @@ proc build {} {
         set ::terms($r) [row_terminals $r]
     }
 
-    # Places beside the rows' channels: pins, the resistors' heads, the capacitors' tabs and
-    # plates. Their heights come from the rows, so the spines and the rows are placed again until
-    # every channel holds its tracks.
+    # Places beside the rows' channels: pins, the resistors' heads, the capacitors' tabs
+    # and plates. Their heights come from the rows, so the spines and the rows are placed
+    # again until every channel holds its tracks.
     set ntracks {}
     for {set r 0} {$r < $::row_count} {incr r} {
         lappend ntracks 1
@@ -879,7 +879,6 @@ proc set_places {} {
     set ::vout_via [expr {$::cm_y - 0.55}]
     dict lappend ::extra_places VOUT metal5 $::vout_via
     dict set ::fixed_spines VOUT $::vout_x
-
     dict lappend ::extra_places out2 cap $::cf_tab
     dict lappend ::extra_places g cap $::cm_tab
     dict lappend ::extra_places PG cap $::cm_pg
