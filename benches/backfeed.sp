@@ -66,5 +66,6 @@ if abs(vout_floating - 1.2) lt 0.1
 else
   echo "VOUT not held at 1.2 V with VIN floating: $&vout_floating V"
 end
+rusage all
 .endc
 .end

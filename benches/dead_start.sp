@@ -53,5 +53,6 @@ if alive
   let injector_vsg_mv = 1000*(vin_final - det_final)
   print start_nres_mv settle_us bias_settle_us peak_v nres_mv injector_vsg_mv
 end
+rusage all
 .endc
 .end

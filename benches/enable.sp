@@ -92,5 +92,6 @@ if switched
 else
   echo "did not switch: rise at $&t_rise s, fall at $&t_fall s, rails off $&rails_off, rails on $&rails_on, pull-down $&pulls"
 end
+rusage all
 .endc
 .end

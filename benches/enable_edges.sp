@@ -59,5 +59,6 @@ let off_fall_edges = floor(mean(off_step*late)*length(off_step) + 0.5)
 if alive
   print on_rise_edges on_fall_edges off_rise_edges off_fall_edges
 end
+rusage all
 .endc
 .end

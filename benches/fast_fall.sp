@@ -54,5 +54,6 @@ if alive
   let pg_sag_v = pg_sag_max
   print pg_sag_v
 end
+rusage all
 .endc
 .end

@@ -40,5 +40,6 @@ if alive
   let error_pct = 100*abs(v_low/v_high - 1)
   print error_pct
 end
+rusage all
 .endc
 .end

@@ -241,5 +241,6 @@ if alive_ok
   let ring_extrema = found
   print phase_margin_deg unity_gain_hz all_loop_margin_deg all_loop_ugf_hz gain_margin_db step_ring_pct ring_extrema
 end
+rusage all
 .endc
 .end

@@ -65,5 +65,6 @@ if alive_ok
   let vout_uvrms = 1e6*onoise_total
   print vout_uvrms
 end
+rusage all
 .endc
 .end

@@ -100,5 +100,6 @@ if alive
   let pg_back_0p_us = pg_back_us
   print pg_short_0p_v pg_back_0p_us
 end
+rusage all
 .endc
 .end

@@ -31,5 +31,6 @@ if alive
   let start_recovery_peak_v = peak
   print start_high_ma start_held_ma start_recovery_peak_v
 end
+rusage all
 .endc
 .end

@@ -34,5 +34,6 @@ if alive
   let error_pct = 100*abs(chk_vout/1.2 - 1)
   print error_pct
 end
+rusage all
 .endc
 .end

@@ -133,5 +133,6 @@ if alive
   let vout_fall_at_pg_mv = 1000*(drop_vout_before - drop_vout_at_pg)
   print pg_off_max_v en_to_off_us pg_after_off_us vout_fall_at_pg_mv
 end
+rusage all
 .endc
 .end

@@ -58,5 +58,6 @@ if alive
   end
   print peak_v settle_us
 end
+rusage all
 .endc
 .end

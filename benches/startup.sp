@@ -72,5 +72,6 @@ if $regulating
   let pg_edge_vref_mv = 1000*vref_edge
   print pg_edge_vout_mv pg_edge_vref_mv
 end
+rusage all
 .endc
 .end

@@ -82,5 +82,6 @@ if alive
   let dip_ld_mv = 1000*(v_final_ld - vout_low_ld)
   print peak_v recovery_us dip_mv dip_ld_mv
 end
+rusage all
 .endc
 .end

@@ -173,5 +173,6 @@ foreach load 0 10m
     end
   end
 end
+rusage all
 .endc
 .end

@@ -1,14 +1,58 @@
-"""The benches of one sign-off run that took the most time, read from the times of their run folders."""
+"""The benches of one sign-off run that took the most time, from the times of their run folders and the
+solver counts in their ngspice logs."""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
 SHOWN = 10
 
+# ngspice's own counts, printed by 'rusage all' at the end of every deck; each is a
+# running total over the analyses of the run, so the last report of a log holds it
+ITERATIONS = "Total iterations"
+ACCEPTED = "Accepted timepoints"
+
 
 class TimesError(RuntimeError):
     """A sign-off folder without the run folders that the report reads."""
+
+
+class CountsError(TimesError):
+    """An ngspice log without readable solver counts."""
+
+
+def log_counts(text, name="log"):
+    """Newton iterations and accepted time points of one ngspice log, from its last rusage report."""
+    found = {}
+    for line in text.splitlines():
+        for label in (ITERATIONS, ACCEPTED):
+            if line.startswith(label):
+                match = re.fullmatch(rf"{label} = (\d+)\s*", line)
+                if not match:
+                    raise CountsError(f"{name}: unreadable count {line.strip()!r}")
+                found[label] = int(match.group(1))
+    for label in (ITERATIONS, ACCEPTED):
+        if label not in found:
+            raise CountsError(f"{name}: no '{label}' line; does the deck end with 'rusage all'?")
+    return found[ITERATIONS], found[ACCEPTED]
+
+
+def folder_counts(folder):
+    """Newton iterations and accepted time points summed over the ngspice runs of a run folder.
+
+    A log is an ngspice run's where its deck (the same name ending in .sp) lies beside
+    it; a bench's command writes its own log, which holds no counts.
+    """
+    logs = sorted(path for path in Path(folder).rglob("*.log") if path.with_suffix(".sp").is_file())
+    if not logs:
+        raise CountsError(f"{folder} holds no ngspice log beside its deck")
+    iterations = accepted = 0
+    for log in logs:
+        more_iterations, more_accepted = log_counts(log.read_text(errors="replace"), log)
+        iterations += more_iterations
+        accepted += more_accepted
+    return iterations, accepted
 
 
 def folder_seconds(folder):
@@ -31,24 +75,24 @@ def run_folders(spec):
 
 
 def bench_times(signoff_folder):
-    """Seconds and run count of each bench, its planted faults' reruns and builds apart, by name, and the run
-    folders that held no file."""
+    """Seconds, run count, Newton iterations and accepted time points of each bench, its planted faults' reruns
+    and builds apart, by name, and the run folders that held no file."""
     root = Path(signoff_folder)
     spec = root / "spec"
     if not spec.is_dir():
         raise TimesError(f"{root} has no spec folder; was it written by signoff run?")
     totals, empty = {}, []
 
-    def add(name, seconds):
-        total, count = totals.get(name, (0.0, 0))
-        totals[name] = (total + seconds, count + 1)
+    def add(name, seconds, iterations=0, accepted=0):
+        total, count, total_iterations, total_accepted = totals.get(name, (0.0, 0, 0, 0))
+        totals[name] = (total + seconds, count + 1, total_iterations + iterations, total_accepted + accepted)
 
     def add_run(name, run):
         seconds = folder_seconds(run)
         if seconds is None:
             empty.append(run)
         else:
-            add(name, seconds)
+            add(name, seconds, *folder_counts(run))
 
     for bench, run in run_folders(spec):
         add_run(bench, run)
@@ -71,10 +115,12 @@ def report(signoff_folder, shown=SHOWN):
     """The lines of the report: the benches that took the most time, largest first."""
     totals, empty = bench_times(signoff_folder)
     ranked = sorted(totals.items(), key=lambda item: (-item[1][0], item[0]))
-    everything = sum(seconds for seconds, _ in totals.values())
+    seconds_all, _, iterations_all, accepted_all = (sum(column) for column in zip(*totals.values()))
     lines = [f"benches of {Path(signoff_folder).name} by the time of their run folders "
-             f"(the {min(shown, len(ranked))} largest of {len(ranked)}, {everything:.0f} s in all):"]
-    lines += [f"  {seconds:8.0f} s  {count:3d} runs  {name}" for name, (seconds, count) in ranked[:shown]]
+             f"(the {min(shown, len(ranked))} largest of {len(ranked)}; {seconds_all:.0f} s, "
+             f"{iterations_all} Newton iterations and {accepted_all} accepted time points in all):"]
+    lines += [f"  {seconds:8.0f} s  {count:3d} runs  {iterations:9d} iterations  {accepted:8d} time points  {name}"
+              for name, (seconds, count, iterations, accepted) in ranked[:shown]]
     if empty:
         lines.append(f"  not counted: {len(empty)} run folders that hold no file, the first "
                      f"{empty[0].relative_to(signoff_folder)}")

@@ -250,7 +250,7 @@ def divider_nominal(temps):
     # divider's noise goes back to Sparse 1.3.
     lines += [f"option temp={setting('TEMP')}", "alter vword dc=0", "option sparse", f"noise v(vfb) vsns {NOISE_SWEEP}",
               "setplot previous", "set filetype=ascii", f"write {raw.name} frequency onoise_spectrum inoise_spectrum",
-              ".endc", ".end", ""]
+              "rusage all", ".endc", ".end", ""]
     if raw.exists():
         raw.unlink()
     log = run_deck("\n".join(lines), name)
@@ -284,7 +284,7 @@ def divider_samples(seed, count, temp):
     raw = Path(setting("DIR")) / f"{name}.raw"
     # the whole plot in one raw file, because a print of every tap took longer than the run
     lines += [".control", "option reltol=1e-7", f"option temp={temp}", "op", "set filetype=ascii", f"write {raw.name}",
-              ".endc", ".end", ""]
+              "rusage all", ".endc", ".end", ""]
     if raw.exists():
         raw.unlink()
     run_deck("\n".join(lines), name)
@@ -407,7 +407,7 @@ def amplifier_deck(points, groups, seed, step, stop, solver, optran, start=None,
             lines += reading_measures(f"p{index}", at) + [
                 f"let p{index}_drift = p{index}_os - p{index}_before",
                 "print " + " ".join(f"p{index}_{figure}" for figure in AMPLIFIER_FIGURES)]
-    return "\n".join(lines + [".endc", ".end", ""])
+    return "\n".join(lines + ["rusage all", ".endc", ".end", ""])
 
 
 def spice_seconds(text):
@@ -563,7 +563,7 @@ def amplifier_noise(point):
             "setplot op1", "let n_os = v(vfb) - v(vref)", "let n_vout = v(vout)",
             "let n_nres = v(xbias.nres)", "let n_dis = v(xos.ndis)", "let n_v1 = v(v1)",
             "print n_os n_vout n_nres n_dis n_v1",
-            ".endc", ".end", ""]
+            "rusage all", ".endc", ".end", ""]
         if raw.exists():
             raw.unlink()
         run = f"{name}_{attempt}"

@@ -339,7 +339,7 @@ def deck(cells, header, title, step, solver, optran, vref, vin):
         lines.append(f"optran 0 0 0 {optran}")
     lines += [f"tran {step} {STOP_S:g} 0 {step}" + ("" if optran else " uic"), "let wave = v(vfb) - v(vref)"]
     lines += model_bench.reading_measures("budget", STOP_S)
-    lines += ["print " + " ".join(f"budget_{figure}" for figure in FIGURES), ".endc", ".end"]
+    lines += ["print " + " ".join(f"budget_{figure}" for figure in FIGURES), "rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

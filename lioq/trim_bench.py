@@ -262,7 +262,7 @@ def deck_text(runs, header, netlist, settings=None, data="data"):
     lines = circuit_lines(header, netlist)
     for number, (points, index) in enumerate(zip(runs, settings)):
         lines += run_lines(points, f"{data}_{number}.txt", index, number)
-    lines += [".endc", ".end", ""]
+    lines += ["rusage all", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -503,7 +503,7 @@ def trim_deck_text(first, rest, header, netlist, settings, name, devices=()):
                   "delete all", f"save {nodes}"]
         lines += [f"stop when time > {steps[step + 1][0]:.9g}"] if step + 1 < len(steps) else []
         lines += ["resume", "end"]
-    lines += [f"wrdata {name}_0.txt {nodes}", ".endc", ".end", ""]
+    lines += [f"wrdata {name}_0.txt {nodes}", "rusage all", ".endc", ".end", ""]
     return "\n".join(lines)
 
 

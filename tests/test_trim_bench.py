@@ -453,7 +453,7 @@ def test_trim_deck_pauses_after_the_readings_and_at_each_temperature(monkeypatch
         "end", f"if time[length(time) - 1] > {second:.9g}",
         "alter @n.xdut.x1.nsg13_hv_nmos[dta] = 58", "alter @n.xdut.x2.nr1[trise] = 58",
         "altermod @xdut.x1:sg13g2_hv_nmos_psp[tr] = 27", "delete all", save, "resume", "end",
-        "wrdata case_0.txt " + " ".join(trim_bench.NODES), ".endc", ".end"]
+        "wrdata case_0.txt " + " ".join(trim_bench.NODES), "rusage all", ".endc", ".end"]
     # the second try sets its own stop, with the save list that delete takes
     retry = lines[lines.index("else"):end]
     assert retry[-4:] == ["delete all", save, f"stop when time > {ready:.9g}", lines[end - 1]]

@@ -30,5 +30,6 @@ if released and live
 else
   echo "reference not alive: hold $&hold_end V, unit current $&iunit A"
 end
+rusage all
 .endc
 .end

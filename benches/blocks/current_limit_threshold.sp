@@ -39,5 +39,6 @@ if (lift_off lt 10n) and (lift_on gt 20u)
 else
   echo "limit not working: lift $&lift_off A with no replica current, $&lift_on A at the top"
 end
+rusage all
 .endc
 .end

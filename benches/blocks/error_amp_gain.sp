@@ -62,5 +62,6 @@ if alive_ok
 else
   echo "error amplifier not at its operating point: MSP $&msp_ua uA, V1 $&v1_v V, VFB - VREF $&offset_mv mV"
 end
+rusage all
 .endc
 .end

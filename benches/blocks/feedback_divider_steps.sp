@@ -68,5 +68,6 @@ if $alive
 else
   echo "divider not working: V(VFB)/V(VSNS) left 0.39 to 0.45 at some code"
 end
+rusage all
 .endc
 .end

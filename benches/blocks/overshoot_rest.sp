@@ -37,5 +37,6 @@ if settled and started and quiet
 else
   echo "pull-down bias not settled: npg $&npg_end V, nbd $&nbd_end V, ndis $&ndis_end V"
 end
+rusage all
 .endc
 .end

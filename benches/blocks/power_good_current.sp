@@ -36,5 +36,6 @@ if (pg_high gt 1.1) and (pg_low lt 0.1)
 else
   echo "PG did not switch: $&pg_high V at 190 us, $&pg_low V at 340 us"
 end
+rusage all
 .endc
 .end

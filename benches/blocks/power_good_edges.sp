@@ -53,5 +53,6 @@ if ($pg_top gt 1.19) and ($high_v gt 1.0) and (high_up gt 1.19)
 else
   echo "PG did not come up: $pg_top V unloaded, $high_v V against 1 Mohm to VSS"
 end
+rusage all
 .endc
 .end

@@ -61,5 +61,6 @@ if rose lt 60u
 else
   echo "PG did not rise before the dip"
 end
+rusage all
 .endc
 .end

@@ -45,5 +45,6 @@ if ($rose gt 80u) and ($rose lt 120u)
 else
   echo "PG did not rise after OFF fell"
 end
+rusage all
 .endc
 .end

@@ -47,5 +47,6 @@ if ($low_start lt 0.1) and (high_start gt 1.1)
 else
   echo "PG did not start low at 0.9 V ($low_start V) and high at 1.2 V ($&high_start V)"
 end
+rusage all
 .endc
 .end

@@ -20,5 +20,6 @@ if v(vout) gt 0
 else
   echo "power stage does not carry the load: VOUT at $&v(vout) V"
 end
+rusage all
 .endc
 .end

@@ -46,5 +46,6 @@ if alive
 else
   echo "second stage not working: V2 $&v2_off V with MSP off, $&v2_on V at full MSP current"
 end
+rusage all
 .endc
 .end

@@ -48,5 +48,6 @@ if alive
   end
   print undershoot_mv overshoot_mv settle_up settle_down settle_us
 end
+rusage all
 .endc
 .end

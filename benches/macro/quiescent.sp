@@ -22,5 +22,6 @@ if alive
   let iq_ua = -iin*1e6
   print iq_ua
 end
+rusage all
 .endc
 .end
