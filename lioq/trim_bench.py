@@ -508,10 +508,23 @@ def trim_deck_text(first, rest, header, netlist, settings, name, devices=()):
 
 
 def resume(plan_path):
-    """The step at the pause: the code from the readings, and the trim pins' sources that carry on with it."""
+    """The step at the pause: the code from the readings, and the trim pins' sources that carry on with it.
+
+    A step that fails writes a script that ends the run instead, after ngspice has
+    printed its counts, so nothing runs at an unknown code.
+    """
     plan_path = Path(plan_path)
     folder = plan_path.parent
     plan = json.loads(plan_path.read_text())
+    name = plan["name"]
+    try:
+        trim_step(folder, plan)
+    except (BenchError, trim.TrimError, OSError, ValueError):
+        (folder / script_file(name, 0)).write_text("*ng_script\nrusage all\nquit\n")
+        raise
+
+
+def trim_step(folder, plan):
     name = plan["name"]
     first = [tuple(point) for point in plan["first"]]
     rest = [tuple(point) for point in plan["rest"]]
@@ -536,8 +549,8 @@ def run_trim_deck(first, rest, name, settings):
     """One ngspice run of a trim deck: the text that each run wrote and then what run 0 wrote at its pause (None
     where nothing was written), the code that its step set (None if the step did not finish), and the log.
 
-    ngspice stops at once where a script that it sources is missing, so a step that
-    failed leaves the pause's data and nothing after it.
+    A step that failed ends the run with its script, so it leaves the pause's data
+    and nothing after it.
     """
     folder = Path(setting("DIR"))
     count = len(trim_runs(first, rest))

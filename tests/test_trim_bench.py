@@ -492,7 +492,7 @@ def test_resume_writes_each_run_at_the_code_that_the_readings_give(tmp_path):
     (lambda text: "\n".join(text.splitlines()[:-2]) + "\n", "ends before the trim readings"),
     (lambda text: text.replace("8.250000000e-02", "3.000000000e-02"), "not regulating"),
 ])
-def test_resume_writes_nothing_without_good_readings(tmp_path, change, message):
+def test_resume_ends_the_run_without_good_readings(tmp_path, change, message):
     plan = write_plan(tmp_path)
     (tmp_path / "case_0_trim.txt").write_text(change(data(FIRST, Vouts())))
     if message is None:
@@ -501,7 +501,16 @@ def test_resume_writes_nothing_without_good_readings(tmp_path, change, message):
         return
     with pytest.raises(BenchError, match=message):
         trim_bench.resume(plan)
-    assert not list(tmp_path.glob("*.cir")) and not (tmp_path / "case_code.txt").exists()
+    # no code and no pins: the script prints ngspice's counts and ends the run
+    assert (tmp_path / "case_resume.cir").read_text().splitlines() == ["*ng_script", "rusage all", "quit"]
+    assert not (tmp_path / "case_code.txt").exists()
+
+
+def test_resume_ends_the_run_without_the_pause_data(tmp_path):
+    plan = write_plan(tmp_path)
+    with pytest.raises(BenchError, match="was not written"):
+        trim_bench.resume(plan)
+    assert (tmp_path / "case_resume.cir").read_text().splitlines()[-1] == "quit"
 
 
 def trim_deck(calls, code=-2, echo=True, cut=None, stepped=None):
