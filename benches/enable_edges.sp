@@ -22,13 +22,15 @@ bload vout 0 i = 0.5*(1 + tanh((v(vout) - 0.25)/0.04))*{iload}
 * to 5 us while nothing moves; each switching of the enable cell forces its own short
 * steps. At ngspice's default truncation-error factor of 7 those steps were a few
 * nanoseconds long and nearly every second one was rejected. The factor is 20 until
-* EN has come back down to 0.9 V, and 7 after: 20 throughout stopped the run with
-* 'Timestep too small' where the regulator turns off (slow, 10 mA).
+* EN has come back down to 0.9 V, and 12 after: 20 throughout stopped the run with
+* 'Timestep too small' where the regulator turns off (slow, 10 mA). There 7 took
+* 27,813 Newton iterations, 12 took 25,878 and 15 took 25,266, with the same edges,
+* and 12 ran both loads at every corner in 7 to 8 % fewer iterations than 7.
 option maxord=1 trtol=20
 stop when time > 1320u
 run
 delete all
-option trtol=7
+option trtol=12
 resume
 
 * regulation at the end of the hold

@@ -2,13 +2,15 @@ Lioq shutdown: input current and output with EN low
 .param vref=0.5 vdd=3.3
 .include ../cells/lioq_ldo.spice
 
-* Four copies, each with its own supply so that its input current can be read, and
+* Three copies, each with its own supply so that its input current can be read, and
 * VIN ramped from 0 V in 10 us:
 * free:  EN low from the start, VOUT free with 100 pF
 * held:  EN low from the start, VOUT held at 1.2 V through 1 kohm from outside
 * on:    EN tied to VIN, no load, 100 pF, which shows that the same netlist regulates
-* drop:  EN with VIN until it falls in 1 us at 200 us, 10 mA, 100 pF, for the off line
-*        and PG after it
+* EN falling at 10 mA, for the off line and PG, is read in the wake bench's case at
+* 10 mA and 100 pF. As a fourth copy here it enlarged the matrix for the whole 10 ms,
+* where its events end within 300 us: the bench took 30,132, 33,091 and 41,200 Newton
+* iterations at tt, slow and fast with it, and 18,887, 20,730 and 21,047 without.
 .subckt shutdown_copy vsup en_src vref_src vout
 rin vsup vin 1
 rref vref_src vref 20k
@@ -26,26 +28,19 @@ vref_src vref_src 0 {vref}
 vsup_free vsup_free 0 pwl(0 0 10u {vdd})
 vsup_held vsup_held 0 pwl(0 0 10u {vdd})
 vsup_on vsup_on 0 pwl(0 0 10u {vdd})
-vsup_drop vsup_drop 0 pwl(0 0 10u {vdd})
-ven_drop en_drop 0 pwl(0 0 10u {vdd} 200u {vdd} 201u 0)
 ven_low en_low 0 0
 xfree vsup_free en_low vref_src vout_free shutdown_copy
 xheld vsup_held en_low vref_src vout_held shutdown_copy
 xon vsup_on vsup_on vref_src vout_on shutdown_copy
-xdrop vsup_drop en_drop vref_src vout_drop shutdown_copy
 vhold hold_src 0 1.2
 rhold hold_src vout_held 1k
 cl_free vout_free 0 100p
 cl_on vout_on 0 100p
-cl_drop vout_drop 0 100p
-* The load fades out smoothly below 0.4 V, as in the wake bench, so the output that EN
-* turns off is not driven below VSS.
-bload_drop vout_drop 0 i = 0.5*(1 + tanh((v(vout_drop) - 0.25)/0.04))*10m
 
 * The deck's own transient, started by 'run', takes up an option given while it is
 * paused; a 'tran' command keeps the options it started with. The off state lasts 10 ms,
 * so that a node held only by leakage shows as a drift of the input current. Once all
-* four copies are static the steps reach the 50 us bound, and a bound of 10 us took
+* three copies are static the steps reach the 50 us bound, and a bound of 10 us took
 * 12 % more CPU time for figures that agreed to four digits.
 .tran 20n 10m 0 50u
 
@@ -61,19 +56,9 @@ bload_drop vout_drop 0 i = 0.5*(1 + tanh((v(vout_drop) - 0.25)/0.04))*10m
 option maxord=1
 save v(vout_free) v(vout_on) i(vsup_free) i(vsup_held) v(xon.xdut.xbias.nres)
 + v(xon.xdut.xos.npg) v(xon.xdut.xos.nbd) v(xon.xdut.xos.ndis)
-+ v(xfree.pg) v(xheld.pg) v(xheld.vin) v(vout_drop) v(xdrop.pg) v(xdrop.vin) v(xdrop.xdut.off)
++ v(xfree.pg) v(xheld.pg) v(xheld.vin)
 stop when time > 10u
 run
-delete all
-option trtol=20
-stop when time > 200u
-resume
-* The factor is back at 7 for the 50 us after EN falls in the drop copy, which hold its
-* off line's rise and the output's discharge, as in the wake bench.
-delete all
-option trtol=7
-stop when time > 250u
-resume
 delete all
 option trtol=20
 resume
@@ -104,14 +89,6 @@ meas tran vout_ramp max v(vout_free) from=0 to=10m
 meas tran pg_free_max max v(xfree.pg) from=0 to=10m
 meas tran t_held_vin when v(xheld.vin)=1.2 rise=1 from=0 to=10m
 meas tran pg_held_max max v(xheld.pg) from=$&t_held_vin to=10m
-
-* the drop copy: EN starts to fall at 200 us, the off line crosses half of VIN, and PG
-* falls under 0.2 V; the output's fall is read at that point
-meas tran drop_vout_before avg v(vout_drop) from=190u to=200u
-let off_half = v(xdrop.xdut.off) - 0.5*v(xdrop.vin)
-meas tran t_drop_off when off_half=0 rise=1 from=200u to=10m
-meas tran t_drop_pg when v(xdrop.pg)=0.2 fall=1 from=200u to=10m
-meas tran drop_vout_at_pg find v(vout_drop) at=t_drop_pg
 if alive
   if settled
     let free_na = -1e9*free_late
@@ -127,11 +104,7 @@ if alive
   let ramp_peak_v = vout_ramp
   print ramp_peak_v
   let pg_off_max_v = max(pg_free_max, pg_held_max)
-  let en_to_off_us = 1e6*(t_drop_off - 200u)
-  * zero where PG was already low when the off line rose
-  let pg_after_off_us = 1e6*max(t_drop_pg - t_drop_off, 0)
-  let vout_fall_at_pg_mv = 1000*(drop_vout_before - drop_vout_at_pg)
-  print pg_off_max_v en_to_off_us pg_after_off_us vout_fall_at_pg_mv
+  print pg_off_max_v
 end
 rusage all
 .endc

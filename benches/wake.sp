@@ -35,22 +35,36 @@ foreach load 0 10m
     * was paused stopped it the same way within 5 us.
     *
     * At ngspice's default truncation-error factor of 7 the first-order steps were a few
-    * nanoseconds long through each wake, and nearly every second one was rejected. The
-    * factor is 20 in the static stretches, with EN steady. It is 7 from each EN edge
-    * until PG has answered, and in the 50 us after EN first falls, which hold the
-    * output's discharge (20 to 30 us after EN falls). There 20 had stopped an earlier
-    * version of the bench with 'Timestep too small', and 20 with steps of up to 5 us
-    * stopped another (tt). With power_good in, 20 through the first wake stopped the
-    * run at slow, 10 mA and no capacitor with 'Timestep too small' as power_good's
-    * comparator turned, 27 us after EN rose; 7, 10 and 15 there ran through.
-    * supply ramp, off state
+    * nanoseconds long through each wake, and nearly every second one was rejected, so
+    * the factor is 20 with EN steady. There 20 had stopped an earlier version of the
+    * bench with 'Timestep too small' in the output's discharge (20 to 30 us after EN
+    * falls), and 20 with steps of up to 5 us stopped another (tt). With power_good in,
+    * 20 stopped the first wake at slow, 10 mA and no capacitor as power_good's
+    * comparator turned, 27 us after EN rose, with VOUT just up; 7, 10 and 15 there ran
+    * through. So the factor is 12 in the 50 us after EN first falls and in the 10 us
+    * after VOUT passes 0.6 V in each wake from off. VOUT passes 0.6 V 11 to 43 us after
+    * EN rises, with the load and the corner, so that window follows VOUT and not the
+    * clock.
+    *
+    * With 7 there and from each EN edge until PG had answered (to 100, 1260 and
+    * 1410 us), the four cases took 209,978, 183,088 and 206,014 Newton iterations at tt,
+    * slow and fast. With 7 in the stretches above they took 161,598, 144,425 and
+    * 159,092, and with 12 there 145,980, 130,336 and 143,112. Against the first, every
+    * settling time moved by at most 0.23 us, every peak by at most 0.7 mV, PG's rise by
+    * at most 0.8 us and VOUT's fall when PG is low by at most 0.4 mV (signoff sim of the
+    * bench at each corner).
     option maxord=1 trtol=20
     stop when time > 30u
     run
-    * first wake and PG's rise
+    * first wake. With no load and no capacitor VOUT passes 0.6 V in the supply ramp
+    * (0.606 V at slow), so the trigger waits for EN.
     delete all
-    option trtol=7
-    stop when time > 100u
+    stop when v(vout) > 0.6
+    resume
+    delete all
+    option trtol=12
+    let window_end = time[length(time) - 1] + 10u
+    stop when time > $&window_end
     resume
     delete all
     option trtol=20
@@ -58,7 +72,7 @@ foreach load 0 10m
     resume
     * EN low: the output's discharge
     delete all
-    option trtol=7
+    option trtol=12
     stop when time > 225u
     resume
     delete all
@@ -67,17 +81,12 @@ foreach load 0 10m
     resume
     * wake after 1 ms off
     delete all
-    option trtol=7
-    stop when time > 1260u
+    stop when v(vout) > 0.6
     resume
     delete all
-    option trtol=20
-    stop when time > 1326u
-    resume
-    * 2 us low pulse and its wake
-    delete all
-    option trtol=7
-    stop when time > 1410u
+    option trtol=12
+    let window_end = time[length(time) - 1] + 10u
+    stop when time > $&window_end
     resume
     delete all
     option trtol=20
@@ -169,6 +178,20 @@ foreach load 0 10m
       if (cap_now gt 0) and (load_now eq 0)
         let off_output_v = vout_off
         print off_output_v
+      end
+
+      * EN's first fall at 10 mA and 100 pF: the off line crosses half of VIN, PG falls
+      * under 0.2 V, and VOUT's fall from its final level is read at that point
+      if (cap_now gt 0) and (load_now gt 0)
+        let off_half = v(xdut.off) - 0.5*v(vin)
+        meas tran t_drop_off when off_half=0 rise=1 from=175u to=1176u
+        meas tran t_drop_pg when v(pg)=0.2 fall=1 from=175u to=1176u
+        meas tran drop_vout_at_pg find v(vout) at=t_drop_pg
+        let en_to_off_us = 1e6*(t_drop_off - 175u)
+        * zero where PG was already low when the off line rose
+        let pg_after_off_us = 1e6*max(t_drop_pg - t_drop_off, 0)
+        let vout_fall_at_pg_mv = 1000*(fin0 - drop_vout_at_pg)
+        print en_to_off_us pg_after_off_us vout_fall_at_pg_mv
       end
     end
   end
