@@ -34,7 +34,12 @@ CODE_EDGE_S = 10e-9
 CODE_SETTLE_S = 40e-6
 VIN_EDGE_S = 20e-6
 VIN_SETTLE_S = 80e-6
-MAX_STEP_S = 1e-6
+# Steps of up to 2 us between the edges: against 1 us every sample at every corner
+# kept its code, the trimmed errors moved by at most 0.00002 % and the untrimmed sigma
+# by under 1e-6 %, in 552,013 Newton iterations for the 60 samples against 610,605
+# (signoff sim of this bench at tt, slow and fast, against the sign-off run of commit
+# 14861eb).
+MAX_STEP_S = 2e-6
 
 # The first point after a change of temperature inside the transient waits this
 # long. At fast sample 3, code 0 and 3.3 V, VOUT was 5.5 uV off 20 us after a step
