@@ -168,6 +168,20 @@ set step_stop = "$&step_stop"
 * it read 23.34, 22.84 and 22.81 % in steps of a 40th, a 160th and a 320th of the
 * period, against 22.95 % in trapezoidal steps of a 40th (scratch copies of that
 * point's run folder, before XRv).
+* The step and its own transient from rest solve at abstol 1e-12, not the
+* configured 1e-13, where the Newton steps of that transient scarcely converge
+* wherever a few picoamperes move (tt, 1 mA, 100 pF, 3.3 V: 20,465 iterations
+* against 6,660, VOUT within 20 nV). The S-parameter analysis keeps 1e-13, because
+* the step's bound and window follow from its unity-gain frequencies: at tt, no
+* load, 100 pF and 3.3 V a shift of 3e-6 in the faster one, from abstol 1e-12 in
+* both transients, moved the ring from 1.92 % (two extrema, the 2 % bound) to
+* 6.20 % (three). With the step's run alone at 1e-12 every margin and ring of the
+* 48 points read within 0.4 % of its row's room of the unchanged bench, in 85 % of
+* its Newton iterations (signoff sim of this bench at each corner, against the
+* unchanged bench in a sign-off run of the same netlists). A truncation-error
+* factor of 20 or 50 as well stopped the transient from rest with 'Timestep too
+* small' at tt and 3.3 V.
+option abstol=1e-12
 optran 0 0 0 100n 150u 0
 tran $step_max $step_stop 0 $step_max
 meas tran v_before avg v(vout) from=0 to=20n
