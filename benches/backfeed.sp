@@ -28,11 +28,19 @@ rhold hold vout 1
 .control
 * Backward Euler, as in the other benches of the off state. With VIN grounded, V1 and
 * V2 are kicked up through the Miller capacitors as VOUT rises and then bleed off to VIN
-* over about a second, so the run goes on to 2 s in steps of up to 100 ms.
-option maxord=1
+* over about a second, so the run goes on to 2 s.
+* ngspice's truncation-error factor is 20 in place of 7 in both runs: at tt the figures
+* read the same to every printed digit but the reverse current (36.80488 mA against
+* 36.80409 mA), and the floating run took 7,034 Newton iterations against 10,503.
+option maxord=1 trtol=20
 
 * VIN grounded: the current from VOUT into VIN, once two halves of the last second agree
-tran 20n 2 0 100m
+* Steps of up to 1 ms here, where the floating run keeps 100 ms. Through the slow bleed
+* the grounded run took steps of about 2 ms at some 27 Newton iterations each. At tt it
+* took 15,722 iterations with this bound and the factor of 20 against 34,454, while at
+* fast the two runs together took 8,966 against 8,914 with the same figures to every
+* printed digit. With 1 ms the floating run took 32,965 iterations against 10,503 at tt.
+tran 20n 2 0 1m
 meas tran reverse_early avg i(vsup) from=1 to=1.5
 meas tran reverse_late avg i(vsup) from=1.5 to=2
 meas tran vout_grounded avg v(vout) from=1.5 to=2
