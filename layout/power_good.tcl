@@ -36,9 +36,18 @@ set quiet_space 1.0
 # is still while OFF rises, stands between them. cmd keeps 0.9 um from out2, the NOR's
 # input. VIN stands east of VSS, which takes the place beside VBN, so that a step of VIN
 # reaches the bias line through no spine.
+# cmd stands between cmd_n and off_n. With cmd_n beside off_n (9.5 fF), cmd_n's fall pulled
+# off_n back under off_d's threshold whenever off_n, held by 10 nA, was still rising
+# through it as the gating let PG go, and the off line, the NOR and cmd_n's inverter rang
+# at about 7 MHz for over a microsecond (the loop bench's start from rest at 1.6 V took
+# 1,300 more time points of 0.2 ns there). cmd's rise pushes off_n the other way, so the
+# crossing latches. With cmd on off_n's east side and cmd_n still on its west the ring
+# stopped too, but off_n's added load let VOUT fall 5 mV more at fast before PG passed
+# 0.2 V in the shutdown bench, and the overload bench at slow stopped with 'Timestep too
+# small'.
 set spine_ranges {
-    VIN {3.85 3.85} bp {5.5 5.5} d {6.5 6.5} off_d {7.3 7.3} cmd_n {8.1 8.1} off_n {8.9 8.9}
-    out2 {9.7 9.7} cmd {10.6 10.6}
+    VIN {3.85 3.85} bp {5.5 5.5} d {6.5 6.5} off_d {7.3 7.3} cmd_n {8.1 8.1} cmd {9.0 9.0}
+    off_n {9.8 9.8} out2 {10.6 10.6}
 }
 # between the centre lines of two rings whose n-wells are on different nets
 set well_space [expr {1.8 + 2 * 0.79}]

@@ -83,7 +83,7 @@ A PMOS ring must keep its n-well 1 um inside the west and east edges, which leav
 XMpo stands beside XMpd in row 12 and XMgo beside XMgu in row 13, their drains on one track of PG and of g. XMod stands beside the OFF pin in row 0, XMoi_p below the pair and XMoi_n in row 11. off_d runs from the NOR in rows 0 and 1 to XMpo, and off_n from row 0 to XMgo, so both span most of the cell. The placement of the spines follows rules that the first arrangement of the revised circuit showed were needed.
 
 - Lines that swing at PG's edges (cmd, cmd_n, d, off_d, off_n, b, PG and g) keep 1 um from the quiet ones (bp, VBN, VREF, PGS and out1). In the first arrangement cmd_n ran beside bp with 7.8 fF, against some 70 fF of wiring and gates on a line that only 10 nA holds, and d ran beside VREF with 1.6 fF.
-- off_d, off_n, b and out1 keep 0.8 um from any neighbour. The long swinging lines stand at fixed x (d 6.5, off_d 7.3, cmd_n 8.1, off_n 8.9, cmd 10.6 um), so that cmd_n, which is still while OFF rises, stands between the two off lines. These move at once and in opposite ways, and side by side they would double each other's load. cmd keeps 0.9 um from out2, the NOR's input, whose coupling to cmd slows the NOR.
+- off_d, off_n, b and out1 keep 0.8 um from any neighbour. The long swinging lines stand at fixed x (d 6.5, off_d 7.3, cmd_n 8.1, cmd 9.0, off_n 9.8, out2 10.6 um), so that cmd_n and cmd, which are still while OFF rises, stand between the two off lines. These move at once and in opposite ways, and side by side they would double each other's load. cmd keeps 1.6 um from out2, the NOR's input, whose coupling to cmd slows the NOR. cmd_n must not stand beside off_n, because its fall pulls off_n down just as off_n's own rise lets cmd go up (see Solver cost below).
 - VOUT is used only by XRv's lower head. It climbs from its pin on Metal5 at x 11.2, east of the tabs of XCf and XCcmd, to under XCm, where its spine starts and ends at that head. XRv stands upright at the same x in the strip east of the top two rows, its upper head level with the top ring's north side, and vp's spine runs from the upper head to row 13's channel; row 13's ring is on vp. In the first arrangement its spine at x 7.4 ran the whole height beside off_d, with 22 fF between them.
 - VSS stands beside VBN, and VIN one place east of it, so that a step of VIN does not reach the bias line through a spine (VBN carries 0.29 fF to VIN and 18.5 fF to VSS).
 
@@ -108,7 +108,7 @@ PGS and VREF stay in the lower half of the cell, away from PG, g and the driver.
 Each south pin but VOUT is a Metal2 stub up to a via stack at y 0.45 on its net's spine, which stands at the pin's x.
 
 ## Figures
-The figures are from the revised circuit with the tail at a unit, out2's preset, XMpo at 4u, XMgo at 2u, XMgd at 0.3u/2u, XMoi_p at 2u and XRv, from `signoff run signoff/power_good.toml` on the files of the commit that brought them, with power_good and the divider with PGS both extracted. The run ends in SIGNOFF PASS. The thresholds are over 20 samples at each corner (least, greatest, and for the rising one sigma), every other row at the nominal corners.
+The figures are from the revised circuit with the tail at a unit, out2's preset, XMpo at 4u, XMgo at 2u, XMgd at 0.3u/2u, XMoi_p at 2u, XRv and cmd's spine beside off_n, from `signoff run signoff/power_good.toml` on the files of the commit that brought them, with power_good and the divider with PGS both extracted. The run ends in SIGNOFF PASS. The thresholds are over 20 samples at each corner (least, greatest, and for the rising one sigma), every other row at the nominal corners.
 
 | row | limit | slow | tt | fast |
 |---|---|---|---|---|
@@ -116,14 +116,14 @@ The figures are from the revised circuit with the tail at a unit, out2's preset,
 | falling threshold | at least 1.02 V | 1.0688 to 1.0973 V | 1.0553 to 1.0853 V | 1.0328 to 1.0648 V |
 | hysteresis | at least 15 mV | 27.5 to 36.5 mV | 39 to 49 mV | 59.5 to 70 mV |
 | PG under VOUT's lowest in a 1.0 us dip to 1.0 V | at most 100 mV | -0.003 mV | 0.018 mV | 0.24 mV |
-| PG's fall after VOUT steps 10 mV under the falling threshold | at most 30 us | 28.33 us | 16.38 us | 6.53 us |
-| fall, 90 to 10 %, 1 pF | under 1 us | 0.0033 us | 0.0012 us | 0.0013 us |
+| PG's fall after VOUT steps 10 mV under the falling threshold | at most 30 us | 28.31 us | 16.23 us | 6.47 us |
+| fall, 90 to 10 %, 1 pF | under 1 us | 0.0034 us | 0.0012 us | 0.0013 us |
 | rise, 10 to 90 %, 1 pF | 3 to 10 us | 7.87 us | 5.81 us | 4.16 us |
 | VOUT less PG, PG high, 1 Mohm to VSS | at most 100 mV | 76.4 mV | 58.8 mV | 44.3 mV |
 | PG low, 1 Mohm to VOUT | at most 100 mV | 0.67 mV | 0.38 mV | 0.43 mV |
 | PG while HOLD is low, VOUT at 1.2 V | at most 100 mV | 9e-09 mV | 8e-08 mV | 2e-05 mV |
 | PG while OFF is high, VOUT at 1.2 V | at most 100 mV | 1e-09 mV | 2e-08 mV | 4e-06 mV |
-| PG through a 10 us ramp of VIN from 0, HOLD low, no bias | at most 200 mV | 39.3 mV | 34.9 mV | 35.2 mV |
+| PG through a 10 us ramp of VIN from 0, HOLD low, no bias | at most 200 mV | 42.4 mV | 37.5 mV | 33.7 mV |
 | cell current, PG high | at most 150 nA at tt | | 101.8 nA | |
 
 The current is VIN's and VOUT's together (VOUT's is about 1 pA). The budget is met at tt only, where the plan sets it. XMpo pulls beside XMpd, so PG's low level is about a third of the first circuit's, and the edges bench declares low_mv as printed in mV. In the start-up case VOUT follows VIN up to 1.2 V, more than the held pass devices let through. 3 of the 60 threshold runs (slow samples 1, 2 and 14) fell back to ngspice's transient operating point. In each, PG started low at 0.9 V and high at 1.2 V, which the bench checks before it prints a figure. The sampled runs draw their mismatch in netlist order, so the thresholds are compared by their ranges and sigmas only.
@@ -140,7 +140,57 @@ With the tail at a third of a unit the row missed at slow, at 34.74 us, and the 
 | extracted strip, out1's 11 couplings (6.98 fF) removed | 26.28 us |
 | extracted strip, all of power_good's wiring removed | 24.23 us |
 
-The arrangement of the first sign-off run put 13.0 fF on out1, whose spine ran beside OFF's full-height spine and whose tracks crossed the mirror, and it read 42.68 us, past the sign-off bench's 40 us window. The one signed off here turns the mirror round so that out1's terminals all lie west, keeps every spine 0.8 um from out1, and has XMod beside the OFF pin so that OFF no longer crosses the middle. out1 then carries 6.98 fF, what the compact cell's out1 carried (7.0 fF), and the row reads 34.74 us. With out1's wiring at the compact cell's, any drawing of the revised circuit would read about as much, so the layout was not taken further. With the tail at two thirds of a unit (XMt 1u/6u) it read 29.90 us, and after out2's preset took its second device and PGS's pin moved up 2 um, 32.62 us. The tail now carries a whole unit (XMt 1u/4u), and the row reads 28.32 us at slow. The cell's current at tt rose from 62.6 to 101.8 nA, under its 150 nA.
+The arrangement of the first sign-off run put 13.0 fF on out1, whose spine ran beside OFF's full-height spine and whose tracks crossed the mirror, and it read 42.68 us, past the sign-off bench's 40 us window. The one signed off here turns the mirror round so that out1's terminals all lie west, keeps every spine 0.8 um from out1, and has XMod beside the OFF pin so that OFF no longer crosses the middle. out1 then carries 6.98 fF, what the compact cell's out1 carried (7.0 fF), and the row reads 34.74 us. With out1's wiring at the compact cell's, any drawing of the revised circuit would read about as much, so the layout was not taken further. With the tail at two thirds of a unit (XMt 1u/6u) it read 29.90 us, and after out2's preset took its second device and PGS's pin moved up 2 um, 32.62 us. The tail now carries a whole unit (XMt 1u/4u), and the row reads 28.32 us at slow, and 28.31 us with cmd's spine beside off_n. The cell's current at tt rose from 62.6 to 101.8 nA, under its 150 nA.
+
+## Solver cost in the regulator's benches
+Every regulator bench carries the cell, and each of its edges takes the solver through short steps. We counted them in scratch copies of run folders that save the cell's nodes, against the same deck with the cell replaced by a stub (PG on 1 Gohm, no devices). The counts are ngspice's own (`rusage`), and the iterations per stretch come from copies paused at each boundary.
+
+In the quiescent bench at tt (3.3 V) the cell adds 1,371 of the 5,674 Newton iterations, 187 of the 1,273 accepted and 115 of the 348 rejected time points. Nearly all of it lies in a few stretches of the start:
+
+| stretch | what the cell does | accepted points, cell / stub | iterations, cell / stub |
+|---|---|---|---|
+| 0 to 10 us | supply ramp, out2 preset, off_n following VIN | 326 / 290 | 1,917 / 1,677 |
+| 10 to 12.5 us | the hold lets go | 109 / 97 | 641 / 485 |
+| 12.5 to 17 us | the regulator starts | 101 / 93 | 544 / 500 |
+| 17 to 18 us | the comparator turns, out2 falls, cmd and cmd_n switch, the slew branch starts | 91 / 7 | 507 / 38 |
+| 18 to 30.5 us | PG's rise | 57 / 42 | 311 / 216 |
+| 30.5 to 32 us | the end of the rise, the latch of d and g | 35 / 4 | 355 / 58 |
+| 32 to 300 us | PG high | 553 / 552 | 1,535 / 1,528 |
+
+The accepted points are from the unpaused runs. The pauses themselves add 2 to 4 % to a run's iterations (5,810 against 5,674 with the cell).
+
+Slowing these edges did not help. At the configuration's relative tolerance an edge takes roughly the same number of steps whatever its length, so a slower edge moves its points rather than removing them. Tried on the extracted cell in the same deck, none of these changed the bench's iterations by more than 4 %: 100 fF, 300 fF or 1 pF on cmd_n, 1 pF on cmd and cmd_n together, 1 pF on out1, out2, nh, or on b, m and c, 100 fF on d, and XMci_n at 4 um, XMhs at 4 um, XMgd at 8 um or XMs at 4 um long.
+
+The large cost was a ring at 1.6 V. The loop bench starts the enable cell on, so OFF is low from the first step, but off_n is pulled down in the first nanoseconds and then waits for the bias, rising at XMol's 10 nA (5.7 nA at slow). By then the comparator has turned and HOLD is high, so when off_n passes off_d's threshold the NOR raises cmd and cmd_n falls. cmd_n ran beside off_n with 9.5 fF, against off_n's 30 fF, and its fall pulled off_n back under the threshold. The off line, the NOR and cmd_n's inverter then made a three-stage ring oscillator closed through that capacitance, at about 7 MHz, until off_n had risen clear of it 1 to 1.5 us later. At tt, 100 uA, 100 pF and 1.6 V the transient from rest took 1,383 accepted points of 0.2 to 0.3 ns between 11.0 and 12.5 us, where it takes 66 with the arrangement below. PG stayed within 3 mV of VSS throughout, because off_d holds XMpo on for most of each cycle, but the ring is a real one and not the solver's.
+
+cmd's spine now stands between cmd_n's and off_n's (x 9.0, with off_n at 9.8 and out2 at 10.6), so that cmd's rise pushes off_n up and the crossing latches. On the extracted strip cmd carries 11.2 fF to off_n and cmd_n 0.1 fF (9.5 fF before), cmd's coupling to tail fell from 4.5 to 0.1 fF, and out2's to tail rose from 1.2 to 3.7 fF. off_n carries 30.8 fF of wiring in all against 30.3 fF. The outline, the pins, the devices and the macro's wiring are unchanged. A first arrangement, with cmd at 9.7 on off_n's east and cmd_n still on its west, also ended the ring, but off_n then carried 33.5 fF, VOUT fell 22.3 mV instead of 17.3 mV at fast before PG passed 0.2 V in the shutdown bench (a move of 15 % of that row's room of 32.7 mV), and the overload bench at slow stopped with 'Timestep too small' at VREF 464 us in. The transient from rest of the loop bench (a `tran` with UIC in 100 ns steps over 150 us, scratch copies of each point's deck with only power_good's netlist changed) gave these counts:
+
+| points | iterations, before | after | accepted points, before | after | rejected, before | after |
+|---|---|---|---|---|---|---|
+| the 21 points at 1.6 V that rang (every one but no load and no capacitor) | 278,432 | 120,521 | 67,431 | 37,685 | 18,543 | 3,897 |
+| the other 27 | 391,252 | 390,789 | 56,016 | 55,995 | 7,663 | 7,631 |
+| all 48 | 669,684 | 511,310 | 123,447 | 93,680 | 26,206 | 11,528 |
+
+One of the 48 copies, tt, 10 mA, 100 pF and 1.6 V, stopped with 'Timestep too small' at 11.02 us, where off_n crosses and cmd starts to rise, in 47 ns steps. With a bound of 99 ns or 200 ns in place of 100 ns the same copy ran, and the loop bench's own transient from rest at that point ran too (`signoff sim` of that point, 15,027 iterations against 29,291 in the baseline run), so we take the stop for the solver's and not the circuit's, but the crossing is a latch now and a bench that steps onto it badly can still stop there. At 3.3 V the transients take 6,000 to 30,000 iterations each, and that cost is the regulator's own: with the stub, the point at tt, 100 uA, no capacitor and 3.3 V took as many iterations after 50 us as with the cell.
+
+In the regulator's benches that carry PG rows (`signoff sim` of each at the corner nearest its PG row's limit, against a full `signoff run signoff/lioq.toml` of the design before the change) the change gave:
+
+| bench, corner | iterations, before | after | accepted points, before | after |
+|---|---|---|---|---|
+| loop, tt, 100 uA, 100 pF, 1.6 V | 29,010 | 14,626 | 1,306 | 1,306 |
+| loop, tt, 10 mA, 100 pF, 1.6 V | 29,291 | 15,027 | 1,308 | 1,308 |
+| shutdown, fast | 41,200 | 33,413 | 6,862 | 5,584 |
+| shutdown, tt | 30,132 | 30,642 | 5,293 | 5,362 |
+| wake, slow | 183,088 | 184,353 | 34,199 | 34,401 |
+| overload, slow | 32,906 | 32,834 | 8,975 | 8,994 |
+| fast_fall, slow | 47,277 | 47,325 | 16,331 | 16,362 |
+| line_step, slow | 26,263 | 26,240 | 9,241 | 9,249 |
+| startup, slow | 14,464 | 14,654 | 4,704 | 4,713 |
+| startup, fast | 14,577 | 14,363 | 4,811 | 4,812 |
+| load_step, slow | 9,156 | 9,373 | 2,986 | 2,995 |
+| quiescent, tt | 5,674 | 5,734 | 1,273 | 1,276 |
+
+(The loop bench counts accepted points of its small step only.) Every one of the 94 figures that these runs print moved by at most 3.6 % of its row's room, the most being VOUT's fall when PG passes 0.2 V in the shutdown bench at fast (17.29 to 18.48 mV against 50 mV). The other benches, the wake bench above all, keep the cost of the edges in the first table.
 
 ## The planted fault
 `tests/faults/power_good_slew_sink_short.patch` draws XMno 0.5 um long where 2 um was meant, in the layout script and in the schematic together, so the kit's LVS still matches and the strip keeps its height. XMno then no longer copies XMni at 1:7.5, and in the configuration's rerun of the edges bench PG's rise reads 12.13 us at slow, 4.18 us at tt and 1.81 us at fast, outside its 3 to 10 us at two corners (`signoff run signoff/power_good.toml` with XRv in the cell). It is aimed at the edges bench, three runs, because a [[fault]] reruns its row at every corner, and the thresholds' 60 sampled runs would cost about 180 CPU-s a time.
