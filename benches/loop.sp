@@ -93,6 +93,16 @@ bload vout 0 i = tanh(max(v(vout), 0)/0.1)*(iload + istep*(uramp(time - step_at)
 * would each solve it again: it solves the operating point once, keeps it (plot
 * op1) for the regulation check, and gives the admittance matrix Y of the
 * circuit at the four ports, from which both injections at both probes follow.
+* Both transients from rest, and the small step, solve at abstol 1e-12 in place of
+* the configured 1e-13. At 1e-13 their Newton steps scarcely converge wherever a few
+* picoamperes move: at tt, 1 mA, 100 pF and 3.3 V the small step's transient from
+* rest took 20,465 iterations against 6,660, and ended with VOUT within 20 nV and the
+* pull-down gate within 0.3 uV. With power_good's cmd spine moved off off_n, the 48
+* points took 706,839 Newton iterations at 1e-12 against 926,446 at 1e-13, every
+* margin within 0.01 deg and every ring within 0.02 points (signoff sim of this bench
+* at each corner). 200 ns steps for the small step's transient from rest, at 1e-12,
+* stopped three points with 'Transient op failed' (tt, no load, 0 pF, 1.6 V among them).
+option abstol=1e-12
 optran 0 0 0 100n 150u 0
 option keepopinfo
 sp dec 20 1 1g
@@ -168,20 +178,13 @@ set step_stop = "$&step_stop"
 * it read 23.34, 22.84 and 22.81 % in steps of a 40th, a 160th and a 320th of the
 * period, against 22.95 % in trapezoidal steps of a 40th (scratch copies of that
 * point's run folder, before XRv).
-* The step and its own transient from rest solve at abstol 1e-12, not the
-* configured 1e-13, where the Newton steps of that transient scarcely converge
-* wherever a few picoamperes move (tt, 1 mA, 100 pF, 3.3 V: 20,465 iterations
-* against 6,660, VOUT within 20 nV). The S-parameter analysis keeps 1e-13, because
-* the step's bound and window follow from its unity-gain frequencies: at tt, no
-* load, 100 pF and 3.3 V a shift of 3e-6 in the faster one, from abstol 1e-12 in
-* both transients, moved the ring from 1.92 % (two extrema, the 2 % bound) to
-* 6.20 % (three). With the step's run alone at 1e-12 every margin and ring of the
-* 48 points read within 0.4 % of its row's room of the unchanged bench, in 85 % of
-* its Newton iterations (signoff sim of this bench at each corner, against the
-* unchanged bench in a sign-off run of the same netlists). A truncation-error
-* factor of 20 or 50 as well stopped the transient from rest with 'Timestep too
-* small' at tt and 3.3 V.
-option abstol=1e-12
+* The ring at tt, no load, 100 pF and 3.3 V sits at the 2 % resolution: VOUT wanders
+* about 20 uV after the dip, and its third extremum lies within 1 uV of the rule's
+* threshold. Any change moves it between 1.92 % (two extrema, the bound) and 6.20 %
+* (three): a shift of 3e-6 in the unity-gain frequency that sets the step's bound, or
+* power_good's wiring with VOUT's response the same within 0.6 uV. A truncation-error
+* factor of 20 or 50 stopped the transient from rest with 'Timestep too small' at tt
+* and 3.3 V.
 optran 0 0 0 100n 150u 0
 tran $step_max $step_stop 0 $step_max
 meas tran v_before avg v(vout) from=0 to=20n
