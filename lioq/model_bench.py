@@ -72,6 +72,14 @@ STATE_SKIPPED = ("v(nload)",)
 # tt and slow after about 55 s, and at fast, where both ran, they read the
 # offset within 23 nV of each other.
 NOISE_RUNS = tuple(SPARSE_RUNS[index] for index in (1, 0, 2, 3, 4))
+# The noise run's transient from rest solves at abstol 1e-12 in place of the
+# configuration's 1e-13, at which its Newton steps scarcely converged where picoamperes
+# move: at tt the 200 ns and 1 us settings then stopped with 'Timestep too small' after
+# 36,917 and 35,451 iterations and the 100 ns one ran in 7,156. At 1e-12 the 200 ns
+# setting ran at tt, slow and fast in 5,836, 5,049 and 5,441 iterations, with the
+# offset within 1.4 nV of the runs at 1e-13 at slow and fast (scratch copies of the
+# bench's decks of the sign-off run of commit 14861eb).
+NOISE_ABSTOL = 1e-12
 
 # A start with uic ramps VIN up from 0 V over SUPPLY_RAMP_S. With the supply there
 # at once, the start stopped with 'Timestep too small' within its first
@@ -555,7 +563,8 @@ def amplifier_noise(point):
         lines = [f"* Lioq model bench: noise of the error amplifier's loop at {LOAD_A * 1e3:g} mA"]
         lines += amplifier_circuit(header_for(None), load) + [
             # Sparse 1.3, the one solver that ngspice's noise analysis takes, for this deck
-            ".control", "option sparse", f"optran 0 0 0 {step} {stop} 0", f"alter vsup dc={vin}",
+            ".control", "option sparse", f"option abstol={NOISE_ABSTOL}", f"optran 0 0 0 {step} {stop} 0",
+            f"alter vsup dc={vin}",
             # the noise analysis keeps the operating point that its transient from rest
             # solved (plot op1), so no separate op repeats that transient
             f"option temp={temp}", "option keepopinfo",
