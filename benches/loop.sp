@@ -77,7 +77,7 @@ bload vout 0 i = tanh(max(v(vout), 0)/0.1)*(iload + istep*(uramp(time - step_at)
 * The operating point comes from a 150 us transient from rest, because the
 * self-biased loop has a dead state that plain Newton steps can land on. At
 * slow the pull-down gate needs more than 100 us to come within 10 mV of its
-* bias. Its steps are 100 ns. Before the inner nodes of the drawn enable chains
+* bias. Its steps are 150 ns (below). Before the inner nodes of the drawn enable chains
 * started at VIN (the second .ic above), 200 and 100 ns steps stopped with
 * 'Timestep too small' at tt, no load, 0 pF and 1.6 V, and 200 ns steps ran into
 * NaN at 3.3 V, so the bench took 50 ns. With those nodes set 200 ns ran every point
@@ -100,10 +100,12 @@ bload vout 0 i = tanh(max(v(vout), 0)/0.1)*(iload + istep*(uramp(time - step_at)
 * pull-down gate within 0.3 uV. With power_good's cmd spine moved off off_n, the 48
 * points took 706,839 Newton iterations at 1e-12 against 926,446 at 1e-13, every
 * margin within 0.01 deg and every ring within 0.02 points (signoff sim of this bench
-* at each corner). 200 ns steps for the small step's transient from rest, at 1e-12,
+* at each corner). Both transients from rest then take steps of up to 150 ns: all 48
+* points ran with every margin within 0.004 deg and every ring within 0.03 points of
+* 100 ns, in 605,811 iterations. 200 ns for the small step's transient from rest
 * stopped three points with 'Transient op failed' (tt, no load, 0 pF, 1.6 V among them).
 option abstol=1e-12
-optran 0 0 0 100n 150u 0
+optran 0 0 0 150n 150u 0
 option keepopinfo
 sp dec 20 1 1g
 set probe_sp = $curplot
@@ -185,7 +187,7 @@ set step_stop = "$&step_stop"
 * power_good's wiring with VOUT's response the same within 0.6 uV. A truncation-error
 * factor of 20 or 50 stopped the transient from rest with 'Timestep too small' at tt
 * and 3.3 V.
-optran 0 0 0 100n 150u 0
+optran 0 0 0 150n 150u 0
 tran $step_max $step_stop 0 $step_max
 meas tran v_before avg v(vout) from=0 to=20n
 meas tran v_dip min v(vout) from=20n to=$step_stop
