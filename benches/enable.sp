@@ -21,7 +21,7 @@ rhold vhold vout 10
 .option rshunt=1e12
 
 .control
-* Steps of up to 10 us, and 1e12 ohm from every node to ground (the rshunt option
+* Steps of up to 5 us, and 1e12 ohm from every node to ground (the rshunt option
 * above). With the pull-ups drawn as chains of 30u pieces, ngspice stopped with
 * 'Timestep too small' as a chain switched onto sense, at some corners and supplies,
 * with steps of 5, 10 and 25 us and with gear and trapezoidal integration alike. The
@@ -29,13 +29,12 @@ rhold vhold vout 10
 * the cell's current (4.09 against 3.77 nA at slow and 1.6 V), and leave the thresholds
 * within 0.1 mV. The schematic's thresholds read within 0.6 mV of 25 us steps, and
 * within 3 mV of a ramp four times slower.
-* With the shunts, 10 us read every threshold within 0.18 mV, the hysteresis within
-* 0.18 mV and the current within 0.02 pA of 5 us at tt, slow and fast, in 131,000
-* Newton iterations against 208,000. At the skewed corners sf and fs (27 C, a
-* scratch configuration beside the sign-off's) 5 us stopped with 'Timestep too small'
-* at fs and 3.3 V, 70.5 ms in, and 10 us ran all four points; 20 us stopped at tt and
-* 1.6 V, 15.9 ms in.
-tran 1u 71.53m 0 10u
+* With the shunts, 10 us ran the regulator's configuration at every corner, thresholds
+* within 0.18 mV of 5 us in 131,000 Newton iterations against 208,000, and the skewed
+* corners sf and fs (27 C, a scratch configuration), where 5 us stops at fs and 3.3 V
+* 70.5 ms in; but it stopped the enable cell's own configuration at tt and 1.6 V,
+* 15.9 ms in (clean-clone run of commit 9905a86), so the bench keeps 5 us.
+tran 1u 71.53m 0 5u
 
 let ivdd = -i(vsup) - i(ven)
 let ipull = -i(vhold)
