@@ -17,6 +17,11 @@ rin vsup vin 1
 * run folders of the clean-clone run of commit 60491ec). Through the start it stays at 7,
 * because at 20 the release of the hold stopped 3 of the 20 mismatch samples at tt with
 * 'Timestep too small' at VREF once power_good was in.
+* The run solves at abstol 1e-12 in place of the configured 1e-13. With power_good's
+* cmd spine moved off off_n, the start at fast stopped with 'Timestep too small' at
+* VREF 17 us in, at the comparator's turn, and at 1e-12 it ran and read the current
+* within 1 pA, as 400 ns steps or a factor of 5 through the start did too.
+option abstol=1e-12
 stop when time > 50u
 run
 delete all
