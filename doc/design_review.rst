@@ -466,7 +466,7 @@ divider.
      - PG was to fall within 10 us of EN falling, but the off line rises 17 to 42 us after EN falls.
      - medium
      - PG falls within 1 us of the off line rising, before VOUT has fallen 50 mV at 10 mA, with the EN-to-off time printed.
-     - shutdown at every corner
+     - the wake bench's case at 10 mA and 100 pF, whose EN falls from 0.9 V, at every corner (until the sign-off's cost was cut, a fourth copy in the shutdown bench with EN falling from VIN)
      - Built, and met on the drawn cell after four attempts. A pseudo-NMOS path from OFF takes PG down through XMpo and XMgo ahead of the hold, which turns the pass devices off a few nanoseconds after OFF passes an NMOS threshold, while 10 mA takes 100 pF down 0.1 V/ns. On the drawn strip the row first missed (VOUT had fallen 31.0, 51.0 and 64.0 mV at slow, tt and fast in the clean-clone run of commit f973673); with XMoi_p, which drives off_d across the strip, at 2u/0.5u, VOUT has fallen 1.9, 14.0 and 17.3 mV at slow, tt and fast when PG passes 0.2 V, PG is under 0.2 V within 0.008 us of the off line, and the off line rises 21.2 to 31.7 us after EN falls (``doc/notes/power-good-regulator.md``).
    * - R50
      - A rise of PG in under 1 us onto a nearly settled VOUT dips it by 7 to 12 mV.
@@ -479,5 +479,55 @@ divider.
      - medium
      - Thresholds, hysteresis, filter and drive are read on the cell's own bench; the regulator's benches print PG beside their own figures.
      - ``.ci/run`` prints each configuration's CPU time
-     - Built; the CPU bound is missed and stands in ``signoff/pending``. The thresholds, hysteresis, filter and drive are read on the cell's own configuration (403 CPU-s, its 20 samples at three corners included), and no bench runs the regulator for PG alone. The whole run is still under the 10,000 CPU-s of that row, but not within two thirds of the CPU time of commit 60491ec on the same machine, the bound that the CPU cut set: the clean-clone run of commit ce84224 printed 8,498 CPU-s with nothing else running, against about 5,130, and 4,326 CPU-s before power-good. Every bench carries the cell, and those that only carry it grew by 24 to 64 %; the loop bench's two transients from rest a point need 100 ns steps, and three cuts of it are recorded as failed (``doc/notes/cpu-time.md``).
+     - Built; the CPU bound is missed and stands in ``signoff/pending``. The thresholds, hysteresis, filter and drive are read on the cell's own configuration (403 CPU-s, its 20 samples at three corners included), and no bench runs the regulator for PG alone. The whole run is still under the 10,000 CPU-s of that row, but not within two thirds of the CPU time of commit 60491ec on the same machine, the bound that the CPU cut set: the clean-clone run of commit ce84224 printed 8,498 CPU-s with nothing else running, against about 5,130, and 4,326 CPU-s before power-good. Every bench carries the cell, and those that only carry it grew by 24 to 64 %; the loop bench's two transients from rest a point need 100 ns steps, and three cuts of it are recorded as failed (``doc/notes/cpu-time.md``). The cut that followed is R59's, below.
 
+
+Review of the plans for the sign-off's cost, the no-load current and the views
+-------------------------------------------------------------------------------
+
+The plans for cutting the sign-off's cost, for a lower no-load current and for
+the integrators' views were reviewed by reading and by runs of the landed
+netlists, before any of their work was built. R59 concerns the sign-off's cost
+and was taken up first; the others stay open until their work is built, and
+their last column says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 16 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Shown
+   * - R56
+     - PSRR read from an .ac at the loop bench's operating points is the open loop's: the bench's breaks are 1e15 ohm in any small-signal analysis and its four ports carry 1 V each, so VOUT/VIN at tt, 1 mA, 100 pF and 3.3 V read +46.2 dB at 10 Hz where the closed loop reads -69.8 dB. Each added analysis would also repeat the transient from rest.
+     - high
+     - VIN as a fifth port of the S-parameter analysis with both breaks closed in the reduction, or an .ac in a bench without breaks, checked once against a closed-loop .ac within 1 dB, at no added start in the loop bench.
+     - the PSRR figures at 10 Hz, 1 kHz and 100 kHz and a one-point comparison with a closed-loop deck (tt, 1 mA, 100 pF)
+     - Not yet run. No PSRR figure is printed yet; the datasheet's PSRR is part of the datasheet work.
+   * - R57
+     - The no-load target of the plan could not be reached by the ways it listed, and removing the pull-down on VOUT cuts MSP's gm at no load and the margin at no load and 100 pF from 59.1 to about 51.5 deg at fast.
+     - high
+     - The target is the no-load current at most 2.7 uA at tt with the undershoot no worse, the margin at no load and 100 pF at least 55 deg at fast, and the wake after the supply a gating row.
+     - quiescent at tt and over 20 samples, load_step and loop at slow, loop at fast, wake at slow
+     - Not yet run. The no-load current reads 3.1327 uA at tt (``signoff/pending``).
+   * - R58
+     - A figure of merit that multiplies the undershoot at slow by the no-load current at tt describes no part, and no bench can print it.
+     - medium
+     - The load_step bench prints its own settled no-load input current and the figure of merit at every corner, with no limit.
+     - load_step at three corners
+     - Not yet run.
+   * - R59
+     - A CPU ratio alone can be decided by the machine's state: the same build read 7,693 and 11,101 CPU-s on one machine. The room that the CPU cut had won was gone once power-good was in, and a ring read from the S-parameter data reads about one point low.
+     - medium
+     - The bound holds in CPU time and in summed Newton iterations against commit 60491ec's; every bench that later work adds is paid by a cut in the same change; the ring stays defined by the 5 % transient step.
+     - ``.ci/run`` prints the CPU time and the regulator's summed iterations; ``make test`` prints each bench's
+     - Built; the bound is missed and stands in ``signoff/pending``. Every deck ends with ``rusage all``, ``make test`` prints each bench's Newton iterations and accepted time points beside its run-folder time (``lioq/bench_times.py``, tested on logs with known counts and on logs without them or garbled, which fail), and ``.ci/run`` ends with the regulator's sums. Run one after the other on this machine, commit 60491ec with the counts added printed 7,778 CPU-s and 4,398,293 iterations, and commit 9905a86 7,840 CPU-s (101 %) and 3,189,310 iterations (72.5 %); the green clean-clone run of commit ecc74d9, 48 minutes later, printed 8,272 CPU-s and 3,261,824 iterations. The loop bench went from 1,459,134 to 605,811 iterations, after power_good's cmd spine moved off off_n, where it had rung at 1.6 V, and with abstol 1e-12 and 150 ns steps in its transients from rest; the wake, shutdown, trim, model, slow-ramp and backfeed benches were cut too. An iteration costs about a third more than in 60491ec, with 2,926 equations against 2,420. The ring stays the 5 % transient step's; at tt, no load, 100 pF and 3.3 V it sits at the rule's resolution and reads 6.20 % against 1.92 %, an open item. Every other figure with a limit moved toward it by at most 2 % of its row's room (``doc/notes/cpu-time.md``).
+   * - R60
+     - The pin model's agreement row could pass while the model is wrong: the regulation bench prints no VOUT at the trim codes, the wake is the datasheet's own figure, and the held current, thresholds, EN levels and drop-out were never compared. A real output in Icarus starts at 0.0, so a test on X never fires.
+     - medium
+     - A command bench makes its own transistor figures in one tt transient and compares every constant the model carries; VOUT is checked for NaN and its off-state value, PG for X.
+     - the command bench, with test cases of a wrong held current and a flipped trim sign that must fail
+     - Not yet run. There is no pin model yet.

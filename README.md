@@ -79,62 +79,62 @@ VIN or EN, VOUT and PG through a start-up, a 0 to 10 mA load step, a 1 ohm short
 
 ## Results
 
-The table is the one that `signoff run signoff/lioq.toml` wrote to `build/signoff/lioq/spec/table.md` in the `.ci/run` on a clean clone of commit ce84224, with the current limit and power-good: all nine leaves extracted from their drawn layouts (capacitance only, each transistor's fingers merged into one device), and the nets between blocks loaded with the drawn top's wiring from `cells/top_wiring.spice`. The run ended with exit code 0 and every configuration, the regulator's included, in SIGNOFF PASS, with every planted fault caught. `signoff/pending` holds no sign-off item, only the project's own open items: rows that lost room to the current limit against the run before it (commit aa2aef7) and to power-good against the run of commit 1274214, with their figures, and the CPU time of the whole run, which is over the bound that the CPU cut set (below). The matrix is solved by KLU except in the noise analyses and the dead start's held operating point, and the loop bench measures both probes from one S-parameter analysis (`doc/notes/cpu-time.md`).
+The table is the one that `signoff run signoff/lioq.toml` wrote to `build/signoff/lioq/spec/table.md` in the `.ci/run` on a clean clone of commit ecc74d9, with the current limit, power-good and the cut of the sign-off's cost: all nine leaves extracted from their drawn layouts (capacitance only, each transistor's fingers merged into one device), and the nets between blocks loaded with the drawn top's wiring from `cells/top_wiring.spice`. The run ended with exit code 0 and every configuration, the regulator's included, in SIGNOFF PASS, with every planted fault caught. `signoff/pending` holds no sign-off item, only the project's own open items: rows that lost room to the current limit against the run before it (commit aa2aef7) and to power-good against the run of commit 1274214, with their figures, the CPU time and Newton iterations of the whole run, which are over the bound that the CPU cut set (below), a ring at the 2 % rule's resolution that moved by more than a tenth of its room, and a stop of the EN bench at a corner outside the sign-off's. The matrix is solved by KLU except in the noise analyses and the dead start's held operating point, and the loop bench measures both probes from one S-parameter analysis (`doc/notes/cpu-time.md`).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | input current at no load, divider included, at 3.3 V and 27 C, taken from a settled transient | at most 4 | 3.1327 | uA | tt | 3.1327 | 3.1327 | met |
 | worst output error against 1.2 V at trim code 0, loads of 0, 1 and 10 mA; within the trim range | at most 3.5 | 0.036667 | % | tt | 0.036667 | 0.036667 | met |
 | worst output error against 1.2 V at trim code 0, loads of 0, 1 and 10 mA; within the trim range | at most 3.5 | 0.0575 | % | fast | 0.02125 | 0.0575 | met |
-| loop broken at the sense pin, at 0, 0.1, 1 and 10 mA, 0 and 100 pF, at both ends of the supply | at least 45 | 59.075 | deg | fast cload=100p iload=0 vdd=3.3 | 59.075 | 89.374 | met |
-| 0 to 10 mA in 1 us with 100 pF, drop below the output before the edge | at most 250 | 212.58 | mV | slow | 203.99 | 212.58 | met |
-| 10 to 0 mA in 1 us with 100 pF, rise above the output before the edge | at most 200 | 137.65 | mV | slow | 77.274 | 137.65 | met |
-| from the start of either edge until the output stays within 1% of its final value | at most 10 | 5.6233 | us | slow | 2.5428 | 5.6233 | met |
+| loop broken at the sense pin, at 0, 0.1, 1 and 10 mA, 0 and 100 pF, at both ends of the supply | at least 45 | 59.076 | deg | fast cload=100p iload=0 vdd=3.3 | 59.076 | 89.375 | met |
+| 0 to 10 mA in 1 us with 100 pF, drop below the output before the edge | at most 250 | 212.59 | mV | slow | 203.47 | 212.59 | met |
+| 10 to 0 mA in 1 us with 100 pF, rise above the output before the edge | at most 200 | 137.65 | mV | slow | 77.242 | 137.65 | met |
+| from the start of either edge until the output stays within 1% of its final value | at most 10 | 5.6233 | us | slow | 2.5449 | 5.6233 | met |
 | output at 1.6 V and 10 mA against the output at 3.3 V and 10 mA, at -20 C | at most 1 | 0.0042492 | % | slow | 0.0042492 | 0.0042492 | met |
-| from the start of a 10 us supply ramp, no load, 100 pF, until the output stays within 2% of final | at most 50 | 31.224 | us | slow | 8.547 | 31.224 | met |
+| from the start of a 10 us supply ramp, no load, 100 pF, until the output stays within 2% of final | at most 50 | 31.224 | us | slow | 8.5472 | 31.224 | met |
 | from the start of the same ramp until the bias generator's reference current stays within 10% of final | at most 50 | 15.331 | us | slow | 11.733 | 15.331 | met |
 | output at 1 mA against 1.2 V after one trim at 27 C, over 1.6 to 3.3 V and -20 to 85 C | at most 1.5 | 0.31 | % | tt sample 2 | 0.037709 | 0.31 | met |
 | reported beside the trimmed accuracy: the same conditions at trim code 0; no limit | no limit | 0.85079 | % | tt sample 1 | 0.037709 | 0.86117 | measured (stretch) |
-| trimmed output voltage, model against transistors | at most 5 | 0.0053171 | mV | slow | 0.0013104 | 0.0053171 | met |
-| worst trimmed error across 1,000 model draws | at most 0.8 | 0.39267 | % | fast | 0.38079 | 0.39267 | met (stretch) |
+| trimmed output voltage, model against transistors | at most 5 | 0.0052921 | mV | slow | 0.0012826 | 0.0052921 | met |
+| worst trimmed error across 1,000 model draws | at most 0.8 | 0.39272 | % | fast | 0.38079 | 0.39272 | met (stretch) |
 | output noise from 10 Hz to 100 kHz, from .noise, at 1 mA and 100 pF | at most 150 | 92.081 | uVrms | slow | 89.761 | 92.081 | met (stretch) |
 | standard deviation over the samples of the signed output error at trim code 0, 27 C, 3.3 V and 1 mA | at most 0.8 | 0.34622 | % | slow, sigma of 20 samples | 0.3396 | 0.34622 | met |
-| error model: standard deviation of the signed error at trim code 0, 27 C and 3.3 V across its 1,000 draws, beside the trim bench's sigma over its 20 samples; no limit | no limit | 0.41373 | % | tt | 0.41351 | 0.4163 | measured (stretch) |
-| the locked undershoot of the 0 to 10 mA edge, held 10 % inside its 250 mV | at most 225 | 212.58 | mV | slow | 203.99 | 212.58 | met |
+| error model: standard deviation of the signed error at trim code 0, 27 C and 3.3 V across its 1,000 draws, beside the trim bench's sigma over its 20 samples; no limit | no limit | 0.41373 | % | tt | 0.41351 | 0.41632 | measured (stretch) |
+| the locked undershoot of the 0 to 10 mA edge, held 10 % inside its 250 mV | at most 225 | 212.59 | mV | slow | 203.47 | 212.59 | met |
 | every loop at once, broken by a probe at V1 between the error amplifier and the stages it drives | at least 45 | 51.903 | deg | slow cload=100p iload=100u vdd=3.3 | 51.903 | 117.7 | met |
-| ring of the fastest loop mode after a 5 % load step with a 0.5 ns edge, each swing in percent of the one before, which is the overshoot of the matching second-order step | at most 22.5 | 20.311 | % | slow cload=0 iload=0 vdd=1.6 | 1.6929 | 20.311 | met |
+| ring of the fastest loop mode after a 5 % load step with a 0.5 ns edge, each swing in percent of the one before, which is the overshoot of the matching second-order step | at most 22.5 | 20.32 | % | slow cload=0 iload=0 vdd=1.6 | 1.6929 | 20.32 | met |
 | input current at no load over 20 fixed-seed mismatch samples, every sample held to the limit | at most 4 | 3.4103 | uA | tt sample 4 | 2.9477 | 3.4103 | met |
 | input current at no load at the slow and fast corners, printed for integrators; the specification sets no limit there | no limit | 1.8569 | uA | slow | 1.8569 | 5.765 | measured (stretch) |
-| largest excursion of the reference across the degeneration resistor during the 0 to 10 mA step and back, in percent of its settled value | at most 2 | 1.038 | % | slow | 0.70931 | 1.038 | met |
-| highest output during the 10 us supply ramp and after it, 10 % above nominal | at most 1.32 | 1.247 | V | fast | 1.2032 | 1.247 | met |
-| highest output of either copy, at no load and at 10 mA, through start-up and a fall of VIN from 3.3 to 1.6 V in 10 us | at most 1.32 | 1.2494 | V | fast | 1.2189 | 1.2494 | met |
-| from the start of the fall until both outputs stay within 2 % of their final values; printed only if both regulate afterwards | at most 50 | 10.777 | us | slow | 4.4193 | 10.777 | met |
+| largest excursion of the reference across the degeneration resistor during the 0 to 10 mA step and back, in percent of its settled value | at most 2 | 1.0378 | % | slow | 0.70927 | 1.0378 | met |
+| highest output during the 10 us supply ramp and after it, 10 % above nominal | at most 1.32 | 1.2469 | V | fast | 1.2032 | 1.2469 | met |
+| highest output of either copy, at no load and at 10 mA, through start-up and a fall of VIN from 3.3 to 1.6 V in 10 us | at most 1.32 | 1.2495 | V | fast | 1.2189 | 1.2495 | met |
+| from the start of the fall until both outputs stay within 2 % of their final values; printed only if both regulate afterwards | at most 50 | 10.779 | us | slow | 4.4199 | 10.779 | met |
 | highest output after the bias is released from its dead state with VIN already steady | at most 1.32 | 1.2845 | V | fast | 1.2017 | 1.2845 | met |
-| from the release of the dead bias, with VIN steady and no capacitive kick, until the output stays within 2 % of final | at most 50 | 19.203 | us | slow | 8.7295 | 19.203 | met |
+| from the release of the dead bias, with VIN steady and no capacitive kick, until the output stays within 2 % of final | at most 50 | 19.201 | us | slow | 8.7267 | 19.201 | met |
 | highest output during a supply ramp from 0 V in 1 ms and in 100 ms, no load, 100 pF | at most 1.32 | 1.2343 | V | fast tramp=1m | 1.2022 | 1.2343 | met |
 | from VIN reaching the low end of the supply range during the ramp until the output stays within 2 % of final, zero where it is in the band by then | at most 50 | 0 | us | tt tramp=1m | 0 | 0 | met |
-| reference across the degeneration resistor 200 us after VIN falls from 3.3 V to vfall in 1 us, against its value before the fall | at most 10 | 0.31384 | % | slow iload=0 vfall=1.6 | 0.14693 | 0.31384 | met |
+| reference across the degeneration resistor 200 us after VIN falls from 3.3 V to vfall in 1 us, against its value before the fall | at most 10 | 0.31381 | % | slow iload=0 vfall=1.6 | 0.14693 | 0.31381 | met |
 | output against 1.2 V 200 us after the same fall | at most 2 | 0.0635 | % | fast iload=10m vfall=1.6 | 0.0145 | 0.0635 | met |
-| highest output through start-up and the same fall, 10 % above nominal | at most 1.32 | 1.313 | V | tt iload=10m vfall=1.6 | 1.2131 | 1.313 | met |
-| lowest output after the same fall | at least 1.1 | 1.1431 | V | slow iload=0 vfall=2.0 | 1.1431 | 1.1825 | met |
-| time the output spends outside 2 % of 1.2 V after the same fall | at most 10 | 8.258 | us | slow iload=10m vfall=1.6 | 0.54411 | 8.258 | met |
-| highest output while VIN falls from 3.3 to 2.0 V in 1 us and rises back in 1 us, 10 % above nominal | at most 1.32 | 1.3168 | V | slow iload=0 | 1.2733 | 1.3168 | met |
+| highest output through start-up and the same fall, 10 % above nominal | at most 1.32 | 1.3126 | V | tt iload=10m vfall=1.6 | 1.2132 | 1.3126 | met |
+| lowest output after the same fall | at least 1.1 | 1.1432 | V | slow iload=0 vfall=2.0 | 1.1432 | 1.1826 | met |
+| time the output spends outside 2 % of 1.2 V after the same fall | at most 10 | 8.2778 | us | slow iload=10m vfall=1.6 | 0.5387 | 8.2778 | met |
+| highest output while VIN falls from 3.3 to 2.0 V in 1 us and rises back in 1 us, 10 % above nominal | at most 1.32 | 1.3168 | V | slow iload=0 | 1.2732 | 1.3168 | met |
 | error model: largest deviation of any trim step from 0.5 % of 1.2 V (6.000 mV), from the divider's own runs at every code at -20, 27 and 85 C | at most 0.3 | 0.070994 | mV | fast | 0.0072718 | 0.070994 | met |
 | error model: reported beside its trimmed accuracy, the worst error at trim code 0 across the same 1,000 draws; no limit | no limit | 1.7735 | % | tt | 1.7735 | 1.7982 | measured (stretch) |
 | error model: output noise from 10 Hz to 100 kHz at 1 mA, from the amplifier's and the divider's own .noise runs and the noise gain | at most 150 | 92.322 | uVrms | slow | 89.846 | 92.322 | met (stretch) |
-| from the start of an EN edge to 0.9 V in 1 us, VIN steady, until the output stays within 2 % of final, zero where it never left; 0 and 10 mA, 0 and 100 pF, after 1 ms and after 2 us with EN low | at most 50 | 43.422 | us | slow | 11.186 | 43.422 | met |
-| the same settling for an EN edge 20 us after VIN came up with EN low, printed beside the wake-up rows | at most 50 | 48.399 | us | slow | 11.083 | 48.399 | met (stretch) |
-| highest output after each EN edge of the wake bench, the one 20 us after VIN came up included, 10 % above nominal | at most 1.32 | 1.2441 | V | fast | 1.2018 | 1.2441 | met |
+| from the start of an EN edge to 0.9 V in 1 us, VIN steady, until the output stays within 2 % of final, zero where it never left; 0 and 10 mA, 0 and 100 pF, after 1 ms and after 2 us with EN low | at most 50 | 43.465 | us | slow | 11.067 | 43.465 | met |
+| the same settling for an EN edge 20 us after VIN came up with EN low, printed beside the wake-up rows | at most 50 | 48.34 | us | slow | 11.085 | 48.34 | met (stretch) |
+| highest output after each EN edge of the wake bench, the one 20 us after VIN came up included, 10 % above nominal | at most 1.32 | 1.2432 | V | fast | 1.2018 | 1.2432 | met |
 | input current with EN low at no load, with VOUT free and with VOUT held at 1.2 V through 1 kohm, the worse of the two, from the last millisecond of a 10 ms transient, printed only if it agrees with the millisecond before | at most 20 | 10.238 | nA | tt | 10.238 | 10.238 | met |
 | the same input current with EN low at the slow and fast corners, printed for integrators | no limit | 2.7581 | nA | slow | 2.7581 | 26.952 | measured (stretch) |
-| output 200 us after EN falls, no load, 100 pF | at most 0.1 | 0.00010727 | V | fast | 1.0075e-06 | 0.00010727 | met |
-| highest output through a 10 us VIN ramp from 0 V with EN low and for 10 ms after it, no load, 100 pF | at most 0.1 | 0.080496 | V | slow | 0.065836 | 0.080496 | met |
-| the same output through the ramp with EN low, held 10 % inside its 0.1 V, because the charge that MP and MSP pass into VOUT before the hold acts moves with the NMOS and PMOS corners apart | at most 0.09 | 0.080496 | V | slow | 0.065836 | 0.080496 | met |
+| output 200 us after EN falls, no load, 100 pF | at most 0.1 | 0.00010727 | V | fast | 1.0089e-06 | 0.00010727 | met |
+| highest output through a 10 us VIN ramp from 0 V with EN low and for 10 ms after it, no load, 100 pF | at most 0.1 | 0.080531 | V | slow | 0.065809 | 0.080531 | met |
+| the same output through the ramp with EN low, held 10 % inside its 0.1 V, because the charge that MP and MSP pass into VOUT before the hold acts moves with the NMOS and PMOS corners apart | at most 0.09 | 0.080531 | V | slow | 0.065809 | 0.080531 | met |
 | EN level at which the on line rises, on a 20 V/s ramp after a supply ramp with EN low; printed only if ON and OFF reached their rails both ways | at most 0.9 | 0.83805 | V | slow vdd=3.3 | 0.48951 | 0.83805 | met |
 | EN level at which the on line falls, on the same ramp back down | at least 0.4 | 0.42666 | V | fast vdd=1.6 | 0.42666 | 0.74663 | met |
 | rising less falling EN threshold | at least 50 | 62.421 | mV | slow vdd=1.6 | 62.421 | 91.424 | met |
 | current of the enable cell with EN high, VIN and EN pin together, the higher of EN at VIN and at 0.9 V, each averaged over the last 300 us of a 500 us hold | at most 50 | 28.592 | nA | slow vdd=3.3 | 3.7828 | 28.592 | met |
-| current from VOUT into VIN, with VOUT held at 1.2 V through 1 ohm, EN low and VIN held at 0 V through 1 ohm; MP and MSP conduct backwards, and their drain junctions to the well are forward biased | no limit | 36.804 | mA | tt | 36.804 | 39.128 | measured (stretch) |
+| current from VOUT into VIN, with VOUT held at 1.2 V through 1 ohm, EN low and VIN held at 0 V through 1 ohm; MP and MSP conduct backwards, and their drain junctions to the well are forward biased | no limit | 36.805 | mA | tt | 36.805 | 39.128 | measured (stretch) |
 | VIN with the same VOUT and EN low, VIN left with 1 nF and 1 Mohm to VSS | no limit | 0.93703 | V | tt | 0.93703 | 1.0492 | measured (stretch) |
 | current that the source holding VOUT supplies while VIN floats as above | no limit | 39.914 | uA | tt | 39.914 | 79.29 | measured (stretch) |
 | changes of state of the on line (crossings of VIN/2) while EN rises from 0 to 1.0 V at 1 V/ms with VIN steady; printed only if the regulator regulates after the edge | at least 1, at most 1 | 1 |  | tt iload=0 | 1 | 1 | met |
@@ -145,28 +145,28 @@ The table is the one that `signoff run signoff/lioq.toml` wrote to `build/signof
 | current into a 1 ohm short on top of the 10 mA load, over the last 20 us of 100 us, 100 pF; inside power_stage's current rule with 10 % to spare | at most 35 | 28.667 | mA | fast | 13.67 | 28.667 | met |
 | the same short with no output capacitor | at most 35 | 28.668 | mA | fast | 13.671 | 28.668 | met |
 | largest departure of the current into each short from its held value, from 20 us after the short starts to its end, 100 pF | at most 10 | 0.0011163 | % | fast | 0.0005017 | 0.0011163 | met |
-| the same with no output capacitor | at most 10 | 0.024471 | % | tt | 0.0035844 | 0.024471 | met |
-| highest VOUT after each short goes in 1 us, once with the 10 mA left on and once with the load stepping from the limit to none, 100 pF | at most 1.32 | 1.2736 | V | fast | 1.2026 | 1.2736 | met |
+| the same with no output capacitor | at most 10 | 0.024415 | % | tt | 0.0035844 | 0.024415 | met |
+| highest VOUT after each short goes in 1 us, once with the 10 mA left on and once with the load stepping from the limit to none, 100 pF | at most 1.32 | 1.2735 | V | fast | 1.2026 | 1.2735 | met |
 | the same with no output capacitor | at most 1.32 | 1.3039 | V | fast | 1.2026 | 1.3039 | met |
-| time from the start of each short's removal to the last exit from 2 % of the final value, 100 pF | at most 50 | 1.6149 | us | slow | 1.0625 | 1.6149 | met |
-| the same with no output capacitor | at most 50 | 1.5605 | us | slow | 1.016 | 1.5605 | met |
+| time from the start of each short's removal to the last exit from 2 % of the final value, 100 pF | at most 50 | 1.6075 | us | slow | 1.0634 | 1.6075 | met |
+| the same with no output capacitor | at most 50 | 1.5741 | us | slow | 1.0217 | 1.5741 | met |
 | highest current into a 1 ohm short that is on through a 10 us supply ramp, from 20 us after the ramp to 130 us, 100 pF | at most 35 | 28.714 | mA | fast | 28.714 | 28.714 | met |
-| VOUT when PG first passes 0.2 V on a 10 us supply ramp from 0 V, no load, 100 pF: PG is held low until VOUT is past the lowest rising threshold | at least 1.08 | 1.1925 | V | fast | 1.1925 | 1.2012 | met |
-| time from the start of the supply ramp until PG reaches 1.08 V (90 % of 1.2 V) | at most 80 | 51.596 | us | slow | 15.444 | 51.596 | met |
-| VOUT's highest less lowest level through PG's rising edge, from PG at 0.12 V to 10 us after it reaches 1.08 V | at most 5 | 0.50039 | mV | fast | 0.26406 | 0.50039 | met |
-| VREF's largest departure from its final level through the same edge, VREF behind 20 kohm and 1 pF | at most 1 | 0.044187 | mV | fast | 0.01512 | 0.044187 | met |
-| time from the start of each EN edge of the wake bench until PG is last under 1.08 V, zero where it never fell | at most 80 | 68.623 | us | slow | 18.794 | 68.623 | met |
-| highest PG with EN low through a 10 us supply ramp from 0 V and the 10 ms after it with VOUT free, and with VOUT held at 1.2 V from outside from the time VIN reaches 1.2 V | at most 0.2 | 0.0057596 | V | slow | 0.0038766 | 0.0057596 | met |
-| time from the off line crossing half of VIN after EN falls, at 10 mA and 100 pF, until PG is under 0.2 V, zero where it was already | at most 1 | 0.0077 | us | slow | 0 | 0.0077 | met |
-| fall of VOUT from its level before EN falls to its level when PG passes 0.2 V, same case | at most 50 | 17.289 | mV | fast | 1.915 | 17.289 | met |
-| time from the start of EN's fall to the off line crossing half of VIN, printed beside the PG rows; no limit | no limit | 21.167 | us | tt | 21.167 | 31.658 | measured (stretch) |
-| largest VOUT less PG through the 0 to 10 mA step and back: PG follows VOUT and does not fall | at most 0.1 | 0.07704 | V | slow | 0.055962 | 0.07704 | met |
-| largest VOUT less PG from before the load comes on to the end of the fast fall bench | at most 0.1 | 0.081573 | V | slow iload=10m vfall=2.0 | 0.0068282 | 0.081573 | met |
-| largest VOUT less PG from before the load comes on to the end of the line transient | at most 0.1 | 0.081573 | V | slow iload=10m | 0.011209 | 0.081573 | met |
-| highest PG over the last 20 us of each held 1 ohm short, 100 pF | at most 0.2 | 9.5038e-08 | V | fast | 2.4876e-08 | 9.5038e-08 | met |
-| the same with no output capacitor | at most 0.2 | 9.5056e-08 | V | fast | 2.4796e-08 | 9.5056e-08 | met |
-| time from the start of each short's removal until PG is back at 1.08 V, before the next event 50 us later, 100 pF | at most 50 | 21.874 | us | slow | 8.6173 | 21.874 | met |
-| the same with no output capacitor | at most 50 | 21.874 | us | slow | 8.6302 | 21.874 | met |
+| VOUT when PG first passes 0.2 V on a 10 us supply ramp from 0 V, no load, 100 pF: PG is held low until VOUT is past the lowest rising threshold | at least 1.08 | 1.1919 | V | fast | 1.1919 | 1.2012 | met |
+| time from the start of the supply ramp until PG reaches 1.08 V (90 % of 1.2 V) | at most 80 | 52.116 | us | slow | 15.53 | 52.116 | met |
+| VOUT's highest less lowest level through PG's rising edge, from PG at 0.12 V to 10 us after it reaches 1.08 V | at most 5 | 0.52219 | mV | fast | 0.27175 | 0.52219 | met |
+| VREF's largest departure from its final level through the same edge, VREF behind 20 kohm and 1 pF | at most 1 | 0.050183 | mV | fast | 0.013231 | 0.050183 | met |
+| time from the start of each EN edge of the wake bench until PG is last under 1.08 V, zero where it never fell | at most 80 | 69.033 | us | slow | 18.896 | 69.033 | met |
+| highest PG with EN low through a 10 us supply ramp from 0 V and the 10 ms after it with VOUT free, and with VOUT held at 1.2 V from outside from the time VIN reaches 1.2 V | at most 0.2 | 0.0065676 | V | slow | 0.0038736 | 0.0065676 | met |
+| time from the off line crossing half of VIN after EN falls from 0.9 V in 1 us (the wake bench's first fall), at 10 mA and 100 pF, until PG is under 0.2 V, zero where it was already | at most 1 | 0.0076 | us | slow | 0 | 0.0076 | met |
+| fall of VOUT from its level before EN falls to its level when PG passes 0.2 V, same case | at most 50 | 16.506 | mV | fast | 1.69 | 16.506 | met |
+| time from the start of EN's fall to the off line crossing half of VIN, printed beside the PG rows; no limit | no limit | 20.283 | us | tt | 20.283 | 30.078 | measured (stretch) |
+| largest VOUT less PG through the 0 to 10 mA step and back: PG follows VOUT and does not fall | at most 0.1 | 0.077012 | V | slow | 0.055556 | 0.077012 | met |
+| largest VOUT less PG from before the load comes on to the end of the fast fall bench | at most 0.1 | 0.081634 | V | slow iload=10m vfall=2.0 | 0.0067671 | 0.081634 | met |
+| largest VOUT less PG from before the load comes on to the end of the line transient | at most 0.1 | 0.081634 | V | slow iload=10m | 0.011349 | 0.081634 | met |
+| highest PG over the last 20 us of each held 1 ohm short, 100 pF | at most 0.2 | 8.3273e-08 | V | fast | 1.7019e-08 | 8.3273e-08 | met |
+| the same with no output capacitor | at most 0.2 | 8.3274e-08 | V | fast | 1.7033e-08 | 8.3274e-08 | met |
+| time from the start of each short's removal until PG is back at 1.08 V, before the next event 50 us later, 100 pF | at most 50 | 22.401 | us | slow | 8.8408 | 22.401 | met |
+| the same with no output capacitor | at most 50 | 22.408 | us | slow | 8.8769 | 22.408 | met |
 | no-load input current with the current limit and power-good, at most 150 nA over the 3.0272 uA of the clean-clone run of commit 1274214, with the limit and before power-good | at most 3.1772 | 3.1327 | uA | tt | 3.1327 | 3.1327 | met |
 
 The rows "trimmed output voltage, model against transistors", "worst trimmed error across 1,000 model draws" and the four rows whose text begins with "error model" are figures of the error model (below); the agreement row compares it with the transistors. Every other row is from the transistors.
@@ -221,7 +221,7 @@ Each leaf is drawn by its own Magic script in `layout/` from the kit's device ge
 
 ## Running it
 
-Two commands do all the set-up and the work. The first runs the main job, the whole sign-off of every configuration in `signoff/`. The second runs the tests: pytest, then the whole sign-off, then it prints the open items in `signoff/pending` and the CPU and wall time of each sign-off run. CI (`.ci/run`) calls the second. After each configuration it also prints the ten benches that took the most time in that run, from the times of their run folders. The clean-clone `.ci/run` of commit ce84224, with the current limit and power-good, with an empty HOME, printed 8,498 CPU-s (8,421 s user, 77 s system) in 1,461 s of wall time on this machine's 8 cores, with nothing else running, against the target of 10,000 CPU-s; on two cores that is about 70 minutes of CI's two hours. The regulator's configuration took 7,704 CPU-s of it, power_good's own 403 CPU-s, the macro's 121 CPU-s and the other leaves' configurations 13 to 49 CPU-s each. The loop bench's run folders took 2,413 s, trim 1,018 s, wake 885 s and shutdown 751 s. That is over the bound that the CPU cut set, two thirds of the CPU time of commit 60491ec on the same machine (about 5,130 CPU-s against its 7,693 here), and the item stands in `signoff/pending` with the cuts tried. The clean-clone run of commit 1274214, with the current limit and before power-good, printed 4,326 CPU-s in 761 s. The clean-clone run of commit 6823d9f, before the current limit, had printed 4,498 CPU-s. The clean-clone run of commit 60491ec, the same circuits before the benches' CPU cuts, printed 7,693 CPU-s just after it on the same machine, so the cut run takes 58 % of its CPU time. The trim bench starts from rest once a sample and steps the temperature inside that transient, the loop bench takes its operating points in 100 ns steps (200 ns before power-good), the model's mismatch samples start from the nominal run's settled states, and the power-down benches raise ngspice's truncation-error factor outside their events (`doc/notes/cpu-time.md`). The same work can cost a third more CPU time on another machine of this kind, or on this one at another time, so cuts are judged as the ratio of two runs made one after the other.
+Two commands do all the set-up and the work. The first runs the main job, the whole sign-off of every configuration in `signoff/`. The second runs the tests: pytest, then the whole sign-off, then it prints the open items in `signoff/pending` and the CPU and wall time of each sign-off run. CI (`.ci/run`) calls the second. After each configuration it also prints the ten benches that took the most time in that run, from the times of their run folders, with the Newton iterations and accepted time points that ngspice's own counts (`rusage all` at the end of every deck) give for each, and `.ci/run` ends with the regulator's sums. The clean-clone `.ci/run` of commit ecc74d9, with an empty HOME and nothing else running on this machine's 8 cores, printed 8,272 CPU-s in 1,386 s of wall time, the regulator's configuration 3,261,824 Newton iterations. Run one after the other, commit 60491ec with the counts added printed 7,778 CPU-s and 4,398,293 iterations and commit 9905a86, two bench settings before ecc74d9, 7,840 CPU-s (101 %) and 3,189,310 iterations (72.5 %), against the bound of two thirds of each, so the item stands in `signoff/pending`. `doc/notes/cpu-time.md` gives the cut bench by bench, what was tried, and the rule that every bench added later is paid by a cut of the same count.
 
 ```
 make signoff

@@ -118,7 +118,7 @@ The trim bench and the model bench's regulator points took four starts from rest
 |---|---|
 | The trim pins' sources altered at the pause to a list of corners longer than the one they ran with stopped the resumed transient with 'Timestep too small' 4 us later, at tt sample 2, where the same corners in place from the start ran through, paused or not. | Every schedule is fixed before the code is known. A point at the trimmed code moves every pin at its edges and waits for them, so the corners are the same for any code, and the step only sets their levels. |
 | An `option temp` in a sourced script did not take, and the runs after it ran at 27 C. | The options and the transients stay in the deck, and the scripts hold only the pins' sources. |
-| A missing script ends ngspice with a fatal error. | A step that fails writes no script, so nothing runs at an unknown code; the bench then reads the readings from the data written at the pause, and fails on them if they do not regulate. |
+| A missing script ends ngspice with a fatal error, before the deck has printed its solver counts. | A step that fails writes a script that prints ngspice's counts and quits, so nothing runs at an unknown code; the bench then reads the readings from the data written at the pause, and fails on them if they do not regulate. |
 
 The first point after the readings waits 5 us more (TRIM_PAUSE_S), so that the pause, which comes at the first time point past the readings, is over before any pin moves. The repeated code 0 point that showed that the two decks drew the same mismatch is gone with the second deck: every run of a sample is in one ngspice run now.
 
@@ -250,3 +250,79 @@ The whole run is still under the 10,000 CPU-s of the sign-off's budget, about 70
 | the small step's transient from rest cut to 1 us, in case ngspice started it from the state that the S-parameter analysis left | it starts from rest: VOUT read 0.73 V before the step |
 
 With trapezoidal steps of a 40th for the small step the point took 19.2 s against 23.4 s, but that method's own transient from rest had run into NaN at four points of the run of commit f973673, so it was not taken up again. A saving of the size needed would have to remove one of the two transients from rest a point, or the cell's short steps in every bench.
+
+## Power-good's share taken out
+The cost is now counted as well as timed. Every deck ends with `rusage all`, and `lioq/bench_times.py` sums ngspice's "Total iterations" and "Accepted timepoints" over each bench's run folders, beside their times; `make test` prints both for every configuration and `.ci/run` prints the regulator's sum at its end. A log beside a deck that has no readable counts fails the report. The counts depend on the decks and netlists only, so they compare runs made on different machines or at different times. Each count is a running total over the analyses of one ngspice run: the iterations include those of the transients from rest that solve an operating point, while the accepted time points are those of the transient analyses alone.
+
+The run before the cut is `signoff run signoff/lioq.toml` of commit 75a5d2f in a worktree whose decks printed the same counts (commit 14861eb), with its model bench run apart because that worktree's first run lacked the venv. Each bench below was changed and compared against it at tt, slow and fast with `signoff sim`, and the whole sign-off was then run once on a clean clone (last section).
+
+| bench | before, iterations | after | what changed |
+|---|---|---|---|
+| loop | 1,459,134 | 605,811 | power_good's cmd spine moved off off_n (a ring at 1.6 V, below); both transients from rest at abstol 1e-12 and in steps of up to 150 ns |
+| trim | 610,605 | 536,230 | steps of up to 2 us between the edges |
+| wake | 599,080 | 419,428 | truncation-error factor 12 through the discharge and for 10 us after VOUT passes 0.6 V in each wake, 20 elsewhere |
+| model | 486,240 | 415,601 | the amplifier's noise run at abstol 1e-12, which runs its first setting at every corner |
+| slow_ramp | 176,844 | 146,491 | the 100 ms ramp in steps of up to 20 us, factor 20 outside the hold's release |
+| enable_edges | 158,923 | 146,956 | factor 12 in place of 7 after EN is back at 0.9 V |
+| shutdown | 104,423 | 60,664 | three copies again; EN falling at 10 mA is read in the wake bench |
+| backfeed | 53,871 | 31,722 | factor 20, and 1 ms steps in the grounded run |
+| quiescent | 128,767 | 128,039 | abstol 1e-12, which runs the start at fast again |
+
+The after column is the clean-clone run of commit ecc74d9 (below), whose counts are those of each bench's comparison runs.
+
+### Loop bench
+Two things cost the loop bench its transients from rest. At 1.6 V power_good rang: the loop bench starts the enable cell on, so off_n rises on XMol's 10 nA once the bias lives, and when it crossed off_d's threshold the NOR raised cmd and cmd_n fell. cmd_n's spine ran beside off_n's with 9.5 fF against off_n's 30 fF, so its fall pulled off_n back under the threshold, and the off line, the NOR and cmd_n's inverter oscillated at about 7 MHz for 1 to 1.5 us. At tt, 100 uA, 100 pF and 1.6 V one transient from rest took 1,383 accepted points of 0.2 to 0.3 ns between 11.0 and 12.5 us. It rang at 21 of the 24 points at 1.6 V. PG stayed within 3 mV of VSS, so no row saw it. cmd's spine now stands between cmd_n's and off_n's, so that cmd's rise pushes off_n up and the crossing latches (`doc/notes/power-good.md`). At 3.3 V the cost was the tolerance: at abstol 1e-13 the Newton steps of the transients from rest scarcely converge where a few picoamperes move, and at tt, 1 mA, 100 pF and 3.3 V one took 20,465 iterations against 6,660 at 1e-12, ending with VOUT within 20 nV. With both, the steps of the transients from rest could go from 100 to 150 ns.
+
+| loop bench, 48 points | iterations |
+|---|---|
+| before | 1,459,134 |
+| the small step's run at abstol 1e-12 | 1,236,674 |
+| with the cell's spines moved as well | 926,446 |
+| both transients from rest at abstol 1e-12 | 706,839 |
+| both in steps of up to 150 ns | 605,811 |
+
+Every margin read within 0.01 deg and every ring within 0.05 points of the bench before, save one. At tt, no load, 100 pF and 3.3 V the ring reads 6.20 % against 1.92 %, 21 % of the row's room. That point's ring sits at the rule's resolution: after the dip VOUT wanders about 20 uV, and its third extremum lies within 1 uV of the 2 % threshold, so any change moves it between two extrema (the bound, 1.92 %) and three (6.20 %). The cell's spines alone moved it, with VOUT's response within 0.6 uV of the run before, and so did a shift of 3e-6 in the unity-gain frequency that sets the step's bound. It stands in `signoff/pending`.
+
+Tried and dropped, on scratch copies of run folders unless `signoff sim` is named:
+- The S-parameter analysis and the small step sharing one transient from rest. An `optran` after a 150 us transient started again from rest (VOUT 0.674 V after 1 us); `optran 1 0 0` from that state found a singular matrix at PSP and rhigh inner nodes; `gshunt`, `itl1`, `noopac` and `rshunt=1e12` changed nothing.
+- `.ic` of all 484 external nodes from a settled operating point (`wrnodev`): a 5 us transient from rest from it ended at VOUT 0.092 V, and with uic it was singular at an rhigh inner node.
+- The pull-down gate held to its bias until PG is high, with 80 or 100 us transients from rest: at slow, no load, 0 pF and 3.3 V the ring read 28.67 % against 20.02 %. At 150 us bias_gen's stack, the kick line, the overshoot cell's sense node, power_good's c and m and VBPC still drift, VBPC by about 1 mV.
+- abstol 1e-12 with a truncation-error factor of 20 or 50: 'Timestep too small' at tt and 3.3 V (`signoff sim`).
+- 200 ns steps for the small step's transient from rest at abstol 1e-12: three points stopped with 'Transient op failed' (`signoff sim`).
+- The noise bench's transient from rest at abstol 1e-12 saved 2 % and was left as it is.
+
+### power_good's other edges
+Against a stub of the cell (PG on 1 Gohm), the cell adds 1,371 of the quiescent bench's 5,674 iterations at tt, nearly all in the start: the comparator's turn with out2, cmd and cmd_n (469), the end of PG's rise and the latch of d and g (297), the supply ramp (240) and the hold's release (156). Slowing those edges did not pay: at reltol 1e-4 an edge takes about the same number of steps whatever its length. Added capacitance (100 fF to 1 pF on cmd_n, cmd, out1, out2, nh, b, m, c or d) and longer devices (XMci_n, XMhs, XMgd, XMs) each moved the quiescent bench's iterations by 4 % or less, and were not taken.
+
+### Power-down benches
+The shutdown bench's fourth copy (EN falling at 10 mA) enlarged the matrix for the whole 10 ms, where its events end within 300 us. Its rows are now read in the wake bench's 10 mA, 100 pF case, whose EN already falls at 175 us, from 0.9 V in 1 us instead of from VIN. The off line then crosses half of VIN about 1 us earlier (a printed figure), and VOUT's fall when PG passes 0.2 V reads 14.37, 1.80 and 17.25 mV at tt, slow and fast against 14.05, 1.92 and 17.29 mV. A deck of its own for that copy (300 us) cost 22,253 to 26,329 iterations a corner against the 11,245 to 20,153 it took out of the shutdown bench. In the wake bench the factor of 7 from each EN edge until PG had answered moved to 12 over what the edges need: the discharge (175 to 225 us) and the 10 us after VOUT passes 0.6 V in each wake from off, which comes 11 to 43 us after EN rises with the load and the corner, so the pause is on VOUT (`stop when v(vout) > 0.6`), armed once EN has risen. Against the bench before, every settling moved by at most 0.23 us, every peak by at most 0.7 mV and PG's rise by at most 0.8 us. A window of 7 by the clock missed the case at no load and 0 pF, where VOUT comes up 47 us after EN. The EN edge bench takes 12 after EN is back at 0.9 V: 7 took 27,813 iterations there at slow, 10 mA, 12 took 25,878 and 15 took 25,266, and 20 is known to stop it. abstol 1e-12 in the EN edge bench stopped 4 of its 6 runs with 'Timestep too small'.
+
+The planted fault on the injection switch reruns the shutdown bench at tt, now with three copies; a copy of the project with the patch read 25,254 nA against the 20 nA row, as before.
+
+### Other benches
+- EN bench: steps of up to 10 us read every threshold within 0.18 mV of 5 us at every corner in the regulator's configuration (131,000 iterations against 208,000), and ran the four points of scratch corners sf and fs (27 C), where 5 us stops at fs and 3.3 V 70.5 ms in. But the enable cell's own configuration, which runs the same deck, stopped at tt and 1.6 V 15.9 ms in (clean-clone run of commit 9905a86), so the bench keeps 5 us. 20 us stopped at tt and 1.6 V in the regulator's configuration.
+- Trim bench: steps of up to 2 us kept every sample's code at every corner and moved the trimmed errors by at most 0.00002 %. A start with the enable cell on (the loop bench's `.ic`) ran every first transient from rest with its first setting, but 9 of the 60 transients then stopped with 'Timestep too small' just after the trim step's pause (280 us), and the bench took 600,372 iterations against 536,230.
+- Model bench: at abstol 1e-13 the amplifier's noise run at tt stopped with its 200 ns and 1 us settings after 36,917 and 35,451 iterations and ran with 100 ns in 7,156, which at slow stops in turn; at 1e-12 the 200 ns setting runs at all three corners in about 5,500, the offset within 1.4 nV. abstol 1e-12 in the amplifier's mismatch samples and nominal runs changed their iterations by under 0.2 %.
+- Slow ramp: on the 100 ms ramp the hold line chatters for some 15 us where it lets go, and that release takes most of the iterations. The factor is 20 on the quasi-static ramp and 7 from VIN at 1 V until 50 us after VOUT reaches 1.1 V, set by VIN and VOUT because the release comes at 1.41 to 1.43 V; the peak moved by at most 0.07 mV. 20 throughout read the peak 19 mV low at fast, 12 through the release stopped at slow when switched at the first inverter's threshold, and 50 us steps stopped at fast in the release.
+- Backfeed bench: factor 20 in both runs, and 1 ms steps in the grounded run, whose 2 ms steps through the slow bleed took some 27 iterations each.
+- Quiescent bench: with power_good's cmd spine moved, its start at fast stopped with 'Timestep too small' at VREF 17 us in, at the comparator's turn, which the clean-clone run of commit 9905a86 showed as a stretch row not measured. At abstol 1e-12 every run at tt, slow and fast ran, the 20 samples at each of the three corners too, with the current within 5 pA (1.856949 against 1.856944 uA at slow, the others the same to every printed digit); 400 ns steps, or a factor of 5 through the start, also ran the fast corner. 2 us steps read every sample within 0.08 nA in 12 % fewer iterations, but in mismatch samples at slow, which the sign-off does not run, 3 of 16 stopped with 'Timestep too small' at VREF, so the bench keeps 500 ns. A factor of 12 through the start stopped 5 of the 20 samples at tt.
+- Overload bench: a factor of 20 through the knee stopped at tt at 229 us, and 12 with 20 elsewhere stopped at fast at the first short's onset. fast_fall, line_step, startup, supply_fall, load_step, regulation, dead_start and line spend their iterations at their step bounds, which the rows with least room set.
+- A trim step that fails at the pause now ends its ngspice run with a script that prints the counts and quits; before, the missing script ended the run with a fatal error and no counts, as two decks of the run before did.
+
+### The whole sign-off
+Run one after the other on this machine, each as `.ci/run` in a clean clone with HOME empty, CI=true and nothing else running, commit 60491ec with `rusage all` added to its decks and nothing else changed, then commit 9905a86:
+
+| run | CPU time | wall time | regulator's configuration | its Newton iterations |
+|---|---|---|---|---|
+| 60491ec, with the counts | 7,778 CPU-s | 1,290 s | 7,374 CPU-s | 4,398,293 |
+| 9905a86 | 7,840 CPU-s | 1,332 s | 7,012 CPU-s | 3,189,310 |
+| ecc74d9, 48 minutes later | 8,272 CPU-s | 1,386 s | 7,417 CPU-s | 3,261,824 |
+
+17 decks of 60491ec's run (16 of its trim bench, one of its model bench) ended with a fatal error and printed no counts, so its sum is a little low and the bound it sets a little tight. The run of 9905a86 ended with the enable cell's own configuration failed, at 10 us steps in the EN bench (above), and with the quiescent bench's fast corner not measured, a stretch row; commit ecc74d9 took the EN bench back to 5 us and gave the quiescent bench abstol 1e-12, and its run ended with exit code 0 and every configuration in SIGNOFF PASS, every planted fault caught and pytest's 248 tests passed. Its 72,514 more iterations are the EN bench's 5 us steps and the quiescent bench, and the rest of its CPU time the machine's state.
+
+The cut takes the regulator's iterations to 72.5 % of 60491ec's (74.2 % in the green run), against the bound of two thirds, and its CPU time to 101 %, so both bounds are missed and the item stays in `signoff/pending`. The two ratios differ because an iteration now costs more: the regulator's matrix has 2,926 equations against 2,420, with the current limit and power-good, and in the loop bench's logs an iteration of analysis takes 2.14 ms against 1.55 ms, in the wake bench's 1.90 against 1.41 ms and in the trim bench's 1.85 against 1.62 ms. The loop bench also spends some 6 s a point outside its analyses (1,577 s of run folders against 1,299 s of analysis), most of it the control language's scan for the ring's extrema over the small step's 1,300 time points, where 60491ec's 340 took 2 s. The green run was not repeated on two cores; scaled from the two-core run of commit 75a5d2f (9,513 CPU-s in 5,040 s), it would take about an hour of CI's two.
+
+Against the run before the cut (75a5d2f's with the counts), every one of the regulator's 551 figures with a limit moved toward its limit by at most 2 % of its row's room, save the ring at tt, no load, 100 pF and 3.3 V (21 %, above), compared row by row from the two runs' `spec/values.csv`; the largest move away from a limit was the fast fall's peak at tt, 10 mA and 1.6 V, 1.3126 against 1.3130 V (7 % of the room). The largest moves toward a limit were PG's return after a short at slow (21.87 against 22.41 us, 1.9 % of the room), PG's rise after the supply at slow (51.60 against 52.12 us, 1.8 %) and the ring at slow, no load, 0 pF, 3.3 V (20.02 against 20.06 %, 1.4 %), all from power_good's wiring.
+
+### From now on
+The bound holds only if it keeps holding. Every bench or configuration that later work adds is paid by a cut of the same count, in Newton iterations summed as `make test` prints them, in the same change, and that change gives both counts here.

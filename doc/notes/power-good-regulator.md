@@ -31,6 +31,8 @@ On the drawn strip the row first missed. off_n and off_d must span the cell, fro
 
 The fourth attempt found the slow stage. off_d's rise is driven by XMoi_p, a 0.5u/0.5u PMOS, into the 30 fF of off_d's spine and XMpo's gate, and it took most of the delay. At 2u/0.5u the unit only grows along its gate width, so its row keeps its height and the strip its outline. VOUT has now fallen 16.3, 3.6 and 20.7 mV at tt, slow and fast when PG passes 0.2 V (shutdown at each corner on the drawn cell), and the row has left `signoff/pending`. With XRv in the cell (below), the clean-clone run of commit ce84224 reads 14.0, 1.9 and 17.3 mV. The cell's own rows all still pass (`signoff run signoff/power_good.toml`), and its edges bench reads PG's fall at 1.3 to 3.7 ns.
 
+The row is now read in the wake bench's case at 10 mA and 100 pF, whose EN falls at 175 us from 0.9 V in 1 us, in place of a fourth copy in the shutdown bench with EN falling from VIN. That copy enlarged the shutdown bench's matrix for the whole 10 ms, where its events end within 300 us (`doc/notes/cpu-time.md`). The off line crosses half of VIN about 1 us earlier from 0.9 V, and once it does, the path to PG is the same: against the fourth copy VOUT's fall when PG passes 0.2 V read 14.37, 1.80 and 17.25 mV at tt, slow and fast against 14.05, 1.92 and 17.29 mV (`signoff sim` of each bench at each corner, before power_good's cmd spine moved).
+
 ## The third clean-clone run
 The run of commit f973673 stopped at five of the loop bench's 48 points and in the noise bench at slow. At one loop point (tt, 100 uA, 100 pF, 1.6 V) and in the noise run the operating point's transient from rest ran into NaN. Cut short at 10 to 120 us, that point's transient ran to 25 us and failed by 26 us, where PG's rise ends and d switches the hysteresis in. In 100 ns steps the same transient ran, for a tenth more CPU time (17.8 s against 16.1 s for a point that ran at 200 ns). At the other four points the S-parameter analysis ran and the small step's own transient from rest failed. That one used trapezoidal steps, and in 100 ns steps it also failed at tt, 10 mA, 100 pF and 3.3 V, within its first 10 us. The step now runs in Gear steps like the S-parameter analysis, so both transients from rest are the same solve. Gear steps of a 40th of the period read the ring of that slow point at 23.34 % against 22.95 % in trapezoidal steps of a 40th, and the figure settles as the steps shrink (22.84 % at a 160th, 22.81 % at a 320th), so the step takes a 160th. The noise bench takes 100 ns steps too.
 
