@@ -95,6 +95,10 @@ class BenchError(RuntimeError):
     """A simulation that failed, or a point where the regulator was not alive or not settled."""
 
 
+# what the bench and its step report as a failure rather than a crash
+FAILURES = (BenchError, trim.TrimError, OSError, ValueError)
+
+
 def setting(name):
     value = os.environ.get(f"SIGNOFF_{name}")
     if value is None or value == "":
@@ -523,14 +527,13 @@ def resume(plan_path):
     plan = json.loads(plan_path.read_text())
     name = plan["name"]
     try:
-        trim_step(folder, plan)
-    except (BenchError, trim.TrimError, OSError, ValueError):
+        trim_step(folder, plan, name)
+    except FAILURES:
         (folder / script_file(name, 0)).write_text("*ng_script\nrusage all\nquit\n")
         raise
 
 
-def trim_step(folder, plan):
-    name = plan["name"]
+def trim_step(folder, plan, name):
     first = [tuple(point) for point in plan["first"]]
     rest = [tuple(point) for point in plan["rest"]]
     data = folder / f"{name}_0_trim.txt"
@@ -748,6 +751,6 @@ if __name__ == "__main__":
             raise BenchError(f"unknown arguments {sys.argv[1:]}; give none, or 'resume PLAN'")
         else:
             main()
-    except (BenchError, trim.TrimError, OSError, ValueError) as error:
+    except FAILURES as error:
         print(f"trim bench: error: {error}", file=sys.stderr)
         sys.exit(1)
