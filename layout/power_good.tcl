@@ -32,10 +32,10 @@ set quiet {bp VBN VREF PGS out1}
 set swinging {cmd cmd_n d off_d off_n b PG g}
 set quiet_space 1.0
 # The long swinging lines stand side by side east of the middle, so that the quiet ones
-# keep the west half. off_n and off_d move at once and in opposite ways, so cmd_n, which
-# is still while OFF rises, stands between them. cmd keeps 0.9 um from out2, the NOR's
-# input. VIN stands east of VSS, which takes the place beside VBN, so that a step of VIN
-# reaches the bias line through no spine.
+# keep the west half. off_n and off_d move at once and in opposite ways, so cmd_n and
+# cmd, which are still while OFF rises, stand between them. cmd keeps 1.6 um from out2,
+# the NOR's input. VIN stands east of VSS, which takes the place beside VBN, so that a
+# step of VIN reaches the bias line through no spine.
 # cmd stands between cmd_n and off_n. With cmd_n beside off_n (9.5 fF), cmd_n's fall pulled
 # off_n back under off_d's threshold whenever off_n, held by 10 nA, was still rising
 # through it as the gating let PG go, and the off line, the NOR and cmd_n's inverter rang
