@@ -25,12 +25,15 @@ bload vout 0 i = 0.5*(1 + tanh((v(vout) - 0.25)/0.04))*{iload}
 * EN has come back down to 0.9 V, and 12 after: 20 throughout stopped the run with
 * 'Timestep too small' where the regulator turns off (slow, 10 mA). There 7 took
 * 27,813 Newton iterations, 12 took 25,878 and 15 took 25,266, with the same edges,
-* and 12 ran both loads at every corner in 7 to 8 % fewer iterations than 7.
+* and 12 ran both loads at every corner in 7 to 8 % fewer iterations than 7. With MSP
+* at 120u, 12 stopped at fast and 10 mA as the regulator turned off (1.74 ms), where 10
+* and 15 ran both loads at every corner with the same edges; 15 took 4 to 6 % fewer
+* iterations than 10.
 option maxord=1 trtol=20
 stop when time > 1320u
 run
 delete all
-option trtol=12
+option trtol=15
 resume
 
 * regulation at the end of the hold

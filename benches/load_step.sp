@@ -7,9 +7,12 @@ rin vsup vin 1
 iload vout 0 pwl(0 0 150u 0 151u 10m 200u 10m 201u 0 250u 0)
 
 .control
-* Steps of up to 100 ns: undershoot, overshoot and settling read within 0.7 mV and
-* 0.02 us of 20 ns steps at slow, for under a third of the CPU time.
-tran 20n 250u 0 100n
+* Steps of up to 150 ns: over the thirteen runs of every corner and crossing of the
+* supply and temperature ends, undershoot, overshoot and settling read within 0.37 mV
+* and 0.01 us of 100 ns steps, in this bench and the macro's, in 84 % of the Newton
+* iterations (100 ns had read within 0.7 mV and 0.02 us of 20 ns at slow). 200 ns
+* stopped the start-up at tt, -20 C and 1.6 V with 'Timestep too small'.
+tran 20n 250u 0 150n
 
 * output and PG for the datasheet
 set wr_singlescale

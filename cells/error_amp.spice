@@ -25,13 +25,13 @@ XMlb   nmir nmir VIN VIN sg13_hv_pmos w=8u l=3u     $ matched to XMla
 
 * dynamic bias from a 1:80 copy of MSP
 XMcc   ncp  VBP  VIN VIN sg13_hv_pmos w=3u l=1u     $ ceiling near 1.2 uA on the copy, which the plain PMOS mirror outruns at 1.6 V
-XMcp   nd   V1   ncp VIN sg13_hv_pmos w=1u l=0.4u   $ 1:80 copy of MSP (8 x 10u/0.4u)
+XMcp   nd   V1   ncp VIN sg13_hv_pmos w=1.5u l=0.4u $ 1:80 copy of MSP (12 x 10u/0.4u)
 XMnd   nd   nd   VSS VSS sg13_hv_nmos w=4u l=4u     $ copy diode
 XMnt   npd  nd   VSS VSS sg13_hv_nmos w=16u l=4u    $ 4x the copy toward the tail, so the input pair carries its share; the copy's ceiling bounds it
 XMpd   npd  npd  VIN VIN sg13_hv_pmos w=4u l=1u     $ tail mirror input
 
 * compensation
 XCc    nfa  VOUT cap_cmim w=35.3u l=29u             $ 1.54 pF from VOUT into the folding node, 60 deg at fast, no load, 100 pF
-XCm1   V1   VOUT cap_cmim w=12.5u l=12.5u           $ 0.24 pF direct Miller across MSP damps the cascode loop at light load
+XCm1   V1   VOUT cap_cmim w=12.5u l=11.9u           $ 0.22 pF direct Miller across MSP damps the cascode loop at light load; V1 swings against it on a load step
 
 .ends error_amp

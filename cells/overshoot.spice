@@ -19,7 +19,7 @@ XRb8   nrb7 nbd  VSS rhigh w=0.5u l=212u
 * copy wins and holds ndis at VSS; once MSP carries less than about 0.7 uA the
 * source wins and ndis rises to VIN. Comparing currents keeps the threshold
 * below the rest current at every corner, where a voltage on V1 could not.
-XMcs   ncs  V1   VIN VIN sg13_hv_pmos w=1u l=0.4u   $ 1:80 copy of MSP, about 18 nA at rest
+XMcs   ncs  V1   VIN VIN sg13_hv_pmos w=1.5u l=0.4u $ 1:80 copy of MSP, about 18 nA at rest
 XMcd   ncs  ncs  VSS VSS sg13_hv_nmos w=1u l=4u     $ copy diode
 XMcm   ndis ncs  VSS VSS sg13_hv_nmos w=4u l=4u     $ four times the copy
 XMref  ndis VBP  VIN VIN sg13_hv_pmos w=1u l=12u    $ about 33 nA reference, matched to XMb
@@ -33,7 +33,7 @@ XMdis  VOUT ndis VSS VSS sg13_hv_nmos w=10u l=1u    $ discharge device, mA when 
 XCs    nsen VIN  cap_cmim w=16.2u l=5u              $ 0.12 pF, about 0.2 uA on a 1.7 V/us fall
 XMsd   nsen nsen VSS VSS sg13_hv_nmos w=1u l=4u     $ clamp on a rising VIN; nsen then rests near 0.45 V, so a fall under about 0.5 V never reaches XMsp
 XMsp   nm   nbd  nsen VSS sg13_hv_nmos w=1u l=1u    $ common gate on the bias diode, on once nsen falls below VSS
-XMk    nm   V1   VIN VIN sg13_hv_pmos w=0.5u l=0.45u $ copy of MSP, about 1:180, holds nm at VIN; small for V1, and 0.45u so that its stripes clear the V1 pin
+XMk    nm   V1   VIN VIN sg13_hv_pmos w=0.75u l=0.45u $ copy of MSP, about 1:180, holds nm at VIN; small for V1, and 0.45u so that its stripes clear the V1 pin
 XMq    VSS  nm   V1  VIN sg13_hv_pmos w=0.5u l=1u   $ follower onto V1, 0.3 fF on it; 1u so that its source stripe lies under the V1 pin
 XCc    nm   VIN  cap_cmim w=4u l=4u                 $ 24 fF holds nm near VIN on the start-up ramp, while V1 sits at VIN and XMk is off
 

@@ -1,6 +1,6 @@
 * second_stage: non-inverting gain stage that wakes the main power device above I_th
 .subckt second_stage VIN VSS V1 V2 VBP VOUT
-XMc    n2   V1   VIN VIN sg13_hv_pmos w=1u l=0.4u    $ 1:80 copy of MSP
+XMc    n2   V1   VIN VIN sg13_hv_pmos w=1.5u l=0.4u  $ 1:80 copy of MSP
 XMd    n2   n2   VSS VSS sg13_hv_nmos w=1u l=1u      $ mirror input, between the two output units
 XMo1   V2   n2   VSS VSS sg13_hv_nmos w=1u l=1u      $ 1:2 pull-down on V2, one of two units around XMd
 XMo2   V2   n2   VSS VSS sg13_hv_nmos w=1u l=1u      $ the other unit, so the centroids coincide

@@ -531,3 +531,30 @@ their last column says so.
      - A command bench makes its own transistor figures in one tt transient and compares every constant the model carries; VOUT is checked for NaN and its off-state value, PG for X.
      - the command bench, with test cases of a wrong held current and a flipped trim sign that must fail
      - Not yet run. There is no pin model yet.
+
+
+Load step at the ends of the supply and temperature ranges
+-----------------------------------------------------------
+
+The sign-off's corners run the slow MOS cold and the fast MOS hot, and the
+load-step rows swept neither the supply nor the temperature, so no run had put
+the slow MOS at 85 C. The finding came from a run of the project's own load-step
+bench at that crossing. The last column is from ``signoff sim`` of the named
+benches on the drawn and extracted cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 16 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Shown
+   * - R63
+     - ss, 1.6 V, 85 C: the 0 to 10 mA edge dips 304.77 mV (308.23 mV on the extracted macro) against 250 mV. MSP carries at most 1.7 mA there, and MP wakes 185 ns into the edge, because the 1:80 copy that pulls V2 down runs short of drive hot while the V2 pull-up, a copy of the bias unit, nearly doubles from -20 C.
+     - high
+     - Rows on undershoot, overshoot and settling at every crossing of 1.6 and 3.3 V with -20 and 85 C at each corner, in the regulator's configuration and on the macro. MSP at 120u with each copy at its ratio, MP at 660u in the same two rows, Cm1 at 0.22 pF.
+     - load_step at twelve crossings in both configurations; loop at every corner and at 85 C for tt and slow; line_step at slow
+     - Built. The worst crossing is ss, 1.6 V, 85 C at 236.19 mV (238.95 mV on the macro); overshoot and settling hold at 139.61 mV and 5.70 us, both at slow. The phase margin reads at least 60.22 deg, the all-loop margin at least 49.82 deg against 51.90 deg before, the ring at most 20.24 % and the line transient's peak 1.3173 V (``doc/notes/load-step-hot.md``).

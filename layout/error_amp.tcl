@@ -396,7 +396,7 @@ proc build {} {
     set gy 37.94
     unit p XMt $gx $gy 0 1 4
     unit p XMcc [expr {$gx + 3.48}] $gy 1 3 1
-    unit p XMcp [expr {$gx + 5.16}] $gy 1 1 0.4
+    unit p XMcp [expr {$gx + 5.16}] $gy 1 1.5 0.4
     set top [expr {$gy + 2.09}]
     ring p [expr {$gx - 2.7}] [expr {$gy - 2.09}] [expr {$gx + 6.06}] $top
     stack 2 3 [terminal XMt d] $gy
@@ -462,7 +462,7 @@ proc build {} {
     vline metal1 53.0 [expr {$gy + 2.09}] [expr {$ly2 - 2.59}] 0.15
 
     # compensation: Cc beside the folding node, Cm1 beside V1, bottom plates on VOUT
-    foreach {name width length x y} {XCc 35.3 29 88.65 15.7 XCm1 12.5 12.5 77.25 38.25} {
+    foreach {name width length x y} {XCc 35.3 29 88.65 15.7 XCm1 12.5 11.9 77.25 37.95} {
         set cell [magic::gencell_makecell sg13g2::cap_cmim w $width l $length nx 1 ny 1 doports 0]
         getcell $cell child 0 0 parent ${x}um ${y}um
         identify $name

@@ -189,7 +189,7 @@ proc build {} {
     set bias_x 12.0
     device p XMb $bias_x $row3 1 12 1
     device p XMref [expr {$bias_x + 14.2}] $row3 1 12 1
-    device p XMcs [expr {$bias_x + 22.6}] $row3 1 0.4 1
+    device p XMcs [expr {$bias_x + 22.6}] [expr {$row3 - 0.25}] 1.5 0.4 1
     foreach name {XMb XMref XMcs} {
         source_left $name
     }
@@ -224,7 +224,7 @@ proc build {} {
     set sp_x 48.79
     set sd_x 53.49
     device p XMq [expr {$pin_x + 0.69}] 27.57 0.5 1 1
-    device p XMk $pin_x 29.89 0.5 0.45 1
+    device p XMk $pin_x 30.015 0.75 0.45 1
     device n XMsp $sp_x $row2 1 1 1
     device n XMsd $sd_x $row2 1 4 1
     # the three rings joined on Metal1 west of the pin
@@ -253,7 +253,8 @@ proc build {} {
     set x [stripe XMk 1]
     set y [gate_y XMq top]
     set xg [lindex $::geometry(XMq) 0]
-    set yj [expr {[lindex $::geometry(XMk) 1] - 0.2}]
+    lassign $::geometry(XMk) - yk wk
+    set yj [expr {$yk - $wk / 2.0 + 0.05}]
     hline metal2 $yj [expr {$x - 0.1}] [expr {$xg + 0.1}] 0.1
     vline metal2 $xg [expr {$y - 0.15}] [expr {$yj + 0.1}] 0.1
     rect via1 [expr {$xg - 0.1}] [expr {$y - 0.1}] [expr {$xg + 0.1}] [expr {$y + 0.1}]

@@ -37,8 +37,8 @@ proc build {} {
     # at 46.48 um, and the current limit's pins share the east edge below ON.
     set pitch 0.78
     set hold_pitch 0.88
-    set fingers 35
-    set sub_fingers 4
+    set fingers 33
+    set sub_fingers 6
     set finger_w 10.0
     set plate_gap 5.6
     set vin_h 5.0
@@ -84,9 +84,9 @@ proc build {} {
 
     # The replica of MP is half a finger, in the lower half of its place, so that its one
     # gate contact lands on the row's lower V2 line and its drain stripe reaches the IMP line.
-    set replica2_w 5.0
+    set replica2_w 4.7
     set replica2_y [expr {$row2_y - $half + $replica2_w / 2.0}]
-    set replica1_w 0.5
+    set replica1_w 0.75
 
     # devices: MP and MSP in two rows, the hold pull-ups at the ends of the upper row,
     # the V2 clamp on ON at the west end of the lower row, the replicas, the lifts and the kick

@@ -25,8 +25,10 @@ proc build {} {
     set pull_up_x 23.68
     set pull_up_y 69.9
     # XMc shares the left column and bottom rail of its ring with the ring of XMs
+    set copy_w 1.5
     set copy_x [expr {$pull_up_x + 23.31}]
-    set copy_y [expr {$pull_up_y - 4.5}]
+    set copy_y [expr {$pull_up_y - 5.09 + $copy_w / 2.0}]
+    set copy_gate [expr {$copy_w / 2.0 + 0.22}]
     set right 55.6
     set top 76.6
 
@@ -40,7 +42,7 @@ proc build {} {
             w 1 l 1 nf 1 guard 1 viagate 0
     }
     place sg13_hv_pmos XMs $pull_up_x $pull_up_y w 10 l 4 nf 10 guard 1 viagate 0
-    place sg13_hv_pmos XMc $copy_x $copy_y w 1 l 0.4 nf 1 guard 1 viagate 0 glc 0
+    place sg13_hv_pmos XMc $copy_x $copy_y w $copy_w l 0.4 nf 1 guard 1 viagate 0 glc 0
 
     # common centroid of the mirror
     lassign [centroid {XMo1 XMo2}] ox oy
@@ -114,11 +116,14 @@ proc build {} {
 
     # XMc: source to its ring, gate up and out to V1
     rect metal1 [expr {$copy_x - 0.82}] [expr {$copy_y - 0.2}] [expr {$copy_x - 0.54}] [expr {$copy_y + 0.2}]
-    rect metal1 [expr {$copy_x - 0.215}] [expr {$copy_y + 0.615}] [expr {$copy_x + 0.215}] [expr {$copy_y + 0.825}]
-    rect via1 [expr {$copy_x - 0.1}] [expr {$copy_y + 0.62}] [expr {$copy_x + 0.1}] [expr {$copy_y + 0.82}]
-    rect metal2 [expr {$copy_x - 0.1}] [expr {$copy_y + 0.575}] [expr {$copy_x + 0.1}] [expr {$copy_y + 2.0}]
+    set v1_y [expr {$pull_up_y - 2.5}]
+    set yg [expr {$copy_y + $copy_gate}]
+    rect metal1 [expr {$copy_x - 0.215}] [expr {$yg - 0.105}] [expr {$copy_x + 0.215}] [expr {$yg + 0.105}]
+    rect via1 [expr {$copy_x - 0.1}] [expr {$yg - 0.1}] [expr {$copy_x + 0.1}] [expr {$yg + 0.1}]
+    rect metal2 [expr {$copy_x - 0.1}] [expr {$yg - 0.145}] [expr {$copy_x + 0.1}] $v1_y
     # the unused lower gate contact is too small alone
-    rect metal1 [expr {$copy_x - 0.25}] [expr {$copy_y - 0.825}] [expr {$copy_x + 0.25}] [expr {$copy_y - 0.615}]
+    set yg [expr {$copy_y - $copy_gate}]
+    rect metal1 [expr {$copy_x - 0.25}] [expr {$yg - 0.105}] [expr {$copy_x + 0.25}] [expr {$yg + 0.105}]
 
     # V2: upper bus under XMs, joined at x = 30 to the lower bus above the capacitor
     rect metal2 0 62.9 [expr {$x0 + 4.38 * 9 + 0.1}] 63.3
@@ -155,7 +160,7 @@ proc build {} {
     rect metal1 [expr {$pull_up_x + 2.09}] [expr {$pull_up_y + 5.115}] [expr {$pull_up_x + 2.29}] [expr {$pull_up_y + 5.325}]
     rect via1 [expr {$pull_up_x + 2.09}] [expr {$pull_up_y + 5.12}] [expr {$pull_up_x + 2.29}] [expr {$pull_up_y + 5.32}]
     pin VBP metal2 [expr {$pull_up_x + 2.09}] [expr {$pull_up_y + 5.075}] [expr {$pull_up_x + 2.29}] $top
-    pin V1 metal2 [expr {$copy_x - 0.1}] [expr {$copy_y + 1.6}] $right [expr {$copy_y + 2.0}]
+    pin V1 metal2 [expr {$copy_x - 0.1}] [expr {$v1_y - 0.4}] $right $v1_y
     pin VSS metal1 [expr {$mirror_x0 + 4 * $unit_pitch + 1.12}] [expr {$mirror_y - 0.2}] $right [expr {$mirror_y + 0.2}]
     pin V2 metal2 0 62.9 1.0 63.3
     set tab_x [expr {$cap_x - 13.9}]

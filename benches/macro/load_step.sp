@@ -7,7 +7,8 @@ rin vsup vin 1
 iload vout 0 pwl(0 0 150u 0 151u 10m 200u 10m 201u 0 250u 0)
 
 .control
-tran 20n 250u 0 100n
+* steps of up to 150 ns, as in the regulator's load step bench
+tran 20n 250u 0 150n
 
 * The extracted netlist is flat, so the probes inside the leaves carry the
 * instance name with an underscore.
