@@ -14,22 +14,24 @@ line sits at a rail, both pass devices are held off and VOUT is pulled to VSS.
 A current limit holds a short on VOUT at 14 to 29 mA over the corners.
 
 Every figure below names the run that made it. The tables of the regulator,
-and the sections Accuracy, Start-up and supply events, Power-down, Error
-model, Output above the input and Known limits, are from ``signoff run
-signoff/lioq.toml`` in the clean-clone ``.ci/run`` of commit c946a4d, before
-the current limit. The section Current limit is from the clean-clone run of
-commit 1274214, which adds it, and the section Power-good from that of commit
-ce84224, which adds power-good; the README's table gives the latter run's figure
-for every row. The runs simulate every leaf from its extracted netlist
+and the sections Accuracy, Start-up and supply events, Power-down, Current
+limit, the regulator's part of Power-good, Error model, Output above the input
+and Known limits, are from ``signoff run signoff/lioq.toml`` in the clean-clone
+``.ci/run`` of commit d987ccc, with MSP at 120u, the current limit and
+power-good; the README's table gives that run's figure for every row. The
+power_good cell's own figures are from the clean-clone run of commit ce84224,
+whose cell is the one drawn now. The runs simulate every leaf from its extracted netlist
 (capacitance only), with each transistor's fingers merged into one device, and
 load the nets between blocks with the drawn top's wiring
 (``cells/top_wiring.spice``).
 signoff's own table of the run labels every row "configured". The section
-Drawn cells gives the macro's own figures from the same run, and the curves
-under Typical curves are drawn by ``make plots`` on the same commit. Figures
-of the error model say "model". The offset budget under Accuracy is from
-``python3 -m lioq.offset_budget`` on the netlists of commit b04dbe5, whose
-error amplifier is the one drawn now.
+Drawn cells gives the macro's own figures from the same run. The curves under
+Typical curves were drawn by ``make plots`` on the commits their captions
+name, before MSP was widened, and were not drawn again. Figures of the error
+model say "model". The offset budget under Accuracy is from ``python3 -m
+lioq.offset_budget`` on the netlists of commit b04dbe5, before MSP and the
+amplifier's copy XMcp were widened by half and Cm1 went from 0.24 to 0.22 pF,
+and was not run again.
 
 Pins
 ----
@@ -104,11 +106,13 @@ Typical is the tt corner (3.3 V, 27 C, the worst tt point where a row has
 several). Minimum and maximum are over the tt, slow (ss, 1.6 V, -20 C,
 resistors and capacitors at their worst case) and fast (ff, 3.3 V, 85 C, at
 their best case) corners, and over the mismatch samples where a row has them.
-Every row is from the clean-clone run of commit c946a4d, with every leaf and
+Every row is from the clean-clone run of commit d987ccc, with every leaf and
 the top drawn and extracted and EN tied to VIN through 10 kohm where a bench
 does not drive it, except the trim step and range, which are the model's. The
-enable bench runs at 1.6 and 3.3 V at every corner, so minimum and maximum of
-the EN rows cover both supplies.
+rows at the supply and temperature ends run the load step at every crossing of
+1.6 and 3.3 V with -20 and 85 C at each corner, and their typical figure is
+the worst of tt's four crossings. The enable bench runs at 1.6 and 3.3 V at
+every corner, so minimum and maximum of the EN rows cover both supplies.
 
 .. list-table::
    :header-rows: 1
@@ -123,58 +127,58 @@ the EN rows cover both supplies.
    * - Output error at code 0
      - 0, 1 and 10 mA, against 1.2 V
      -
-     - 0.036
-     - 0.056 (fast)
+     - 0.040
+     - 0.073 (fast)
      - %
      - regulation
    * - Trimmed output error
      - 1 mA, 1.6 to 3.3 V, -20 to 85 C, one trim at 27 C
      -
      -
-     - 0.267 (tt sample 15)
+     - 0.272 (tt sample 12)
      - %
      - trim, 20 samples at each corner
    * - Untrimmed output error
      - the same at code 0
-     - 0.011 (slow sample 4)
+     - 0.026 (fast sample 4)
      -
-     - 0.983 (slow sample 1)
+     - 0.948 (fast sample 18)
      - %
      - trim, the same 60 samples
    * - Line regulation
      - 10 mA, 1.6 V against 3.3 V, slow, -20 C
      -
      -
-     - 0.0042
+     - 0.0032
      - %
      - line
    * - No-load input current
      - 3.3 V, 27 C, divider included
      -
-     - 3.03
-     - 3.35 (tt sample 4)
+     - 3.08
+     - 3.52 (tt sample 3)
      - uA
      - quiescent, nominal and 20 samples at tt
    * - No-load input current
      - slow (1.6 V, -20 C) and fast (3.3 V, 85 C)
-     - 1.82 (slow)
+     - 1.86 (slow)
      -
-     - 5.50 (fast)
+     - 5.63 (fast)
      - uA
      - quiescent
    * - Input current with EN low
      - no load, 3.3 V, 27 C, VOUT free and held at 1.2 V through 1 kohm, the
        higher of the two
      -
-     - 10.28
+     - 10.24
      -
      - nA
      - shutdown
    * - Input current with EN low
      - the same at slow and fast
-     - 2.75 (slow)
+     - 2.76 (slow)
      -
-     - 23.96 (fast)
+     - 27.00 (fast)
      - nA
      - shutdown
    * - Output with EN low
@@ -186,10 +190,9 @@ the EN rows cover both supplies.
      - wake
    * - Output with EN low
      - through a 10 us VIN ramp from 0 V and 10 ms after it, no load, 100 pF
-       (run of commit 1274214)
      -
-     - 0.0780
-     - 0.0780 (slow)
+     - 0.0733
+     - 0.0779 (slow)
      - V
      - shutdown
    * - EN rising threshold
@@ -230,58 +233,79 @@ the EN rows cover both supplies.
      - enable_edges
    * - Phase margin, sense pin
      - 0, 0.1, 1 and 10 mA, 0 and 100 pF, 1.6 and 3.3 V
-     - 59.3 (fast, 100 pF, no load)
-     - 63.4
+     - 60.2 (fast, 100 pF, no load)
+     - 64.1
      -
      - deg
      - loop, 16 points at each corner
    * - Phase margin, every loop (probe at V1)
      - the same points
-     - 51.5 (slow, 100 pF, 0.1 mA)
-     - 56.4
+     - 49.8 (slow, 100 pF, 0.1 mA)
+     - 54.7
      -
      - deg
      - loop
    * - Ring of the fastest loop mode
      - 5 % load step with a 0.5 ns edge, the same points
      -
-     - 18.3
-     - 20.5 (slow, 0 pF, no load)
+     - 15.8
+     - 20.2 (slow, 0 pF, no load)
      - %
      - loop
    * - Load-step undershoot
      - 0 to 10 mA in 1 us, 100 pF
      -
-     - 203.8
-     - 212.2 (slow)
+     - 195.6
+     - 200.8 (fast)
      - mV
      - load_step
    * - Load-step overshoot
      - 10 to 0 mA in 1 us, 100 pF
      -
-     - 85.5
-     - 138.6 (slow)
+     - 84.4
+     - 139.6 (slow)
      - mV
      - load_step
    * - Load-step settling to 1 %
      - either edge
      -
      - 4.0
-     - 5.6 (slow)
+     - 5.7 (slow)
+     - us
+     - load_step
+   * - Load-step undershoot, supply and temperature ends
+     - 0 to 10 mA in 1 us, 100 pF, 1.6 and 3.3 V, -20 and 85 C at each corner
+     - 165.7 (fast, 3.3 V, -20 C)
+     - 223.3 (tt, 1.6 V, 85 C)
+     - 236.2 (ss, 1.6 V, 85 C)
+     - mV
+     - load_step, 12 crossings
+   * - Load-step overshoot, supply and temperature ends
+     - 10 to 0 mA in 1 us, the same crossings
+     - 64.9 (fast, 3.3 V, -20 C)
+     - 96.5 (tt, 1.6 V, -20 C)
+     - 139.6 (ss, 1.6 V, -20 C)
+     - mV
+     - load_step
+   * - Load-step settling, supply and temperature ends
+     - either edge, the same crossings
+     - 2.5 (fast, 3.3 V, 85 C)
+     - 4.8 (tt, 1.6 V, -20 C)
+     - 5.7 (ss, 1.6 V, -20 C)
      - us
      - load_step
    * - Start-up time to 2 %
      - 10 us ramp from 0 V, no load, 100 pF
      - 8.6 (fast)
-     - 16.5
+     - 17.0
      - 31.3 (slow)
      - us
      - startup
    * - Output noise
      - 10 Hz to 100 kHz, 1 mA, 100 pF
-     - 89.8 (tt)
-     - 89.8
-     - 92.1 (slow)
+     - 90.0 (tt)
+     - 90.0
+     - 92.4 (slow)
      - uVrms
      - noise (.noise)
    * - Trim step
@@ -308,8 +332,8 @@ the EN rows cover both supplies.
    * - Trimmed output error, 1,000 draws
      - as the trimmed output error
      -
-     - 0.352
-     - 0.376 (fast)
+     - 0.308
+     - 0.348 (fast)
      - %
      - model
 
@@ -330,28 +354,28 @@ less for four sigma about the mean to fit inside it.
      - Mean
      - Sigma across the model's 1,000 draws
    * - tt
-     - 0.381 %
-     - -0.02 %
-     - 0.417 %
+     - 0.443 %
+     - +0.11 %
+     - 0.307 %
    * - slow
-     - 0.386 %
-     - -0.03 %
-     - 0.419 %
+     - 0.446 %
+     - +0.10 %
+     - 0.311 %
    * - fast
-     - 0.378 %
-     - -0.02 %
-     - 0.417 %
+     - 0.442 %
+     - +0.13 %
+     - 0.305 %
 
 The transistor figures are the trim bench's signed error at the trim point
 (``trim_point_error_pct``), whose standard deviation the row
-``untrimmed_sigma`` holds to 0.8 %. The twenty samples reach -0.62 to +0.92 %
-at tt. The figures are from the clean-clone run of commit c946a4d
+``untrimmed_sigma`` holds to 0.8 %. The twenty samples reach -0.62 to +0.88 %
+at tt. The figures are from the clean-clone run of commit d987ccc
 (transistors, every leaf extracted, and the model's own draws). The run of
-commit b04dbe5 read 0.69 %, most of it from one sample at +2.14 %. The seeds
-are the same, but the kit draws mismatch in netlist order, so once devices
-changed in the blocks before error_amp the same seeds drew other samples.
-The model's 1,000 draws, which rest on twenty amplifier samples of their own,
-lie between the two.
+commit c946a4d read 0.378 to 0.386 %, and that of commit b04dbe5 0.69 %, most
+of it from one sample at +2.14 %. The seeds are the same, but the kit draws
+mismatch in netlist order, and the extracted error_amp now lists the copy XMcp
+first, so the same seeds draw other samples. The model's 1,000 draws rest on
+twenty amplifier samples of their own, and read lower this time.
 The model's draws take their random offset from twenty samples of the
 amplifier's loop at 27 C and 3.3 V and the divider's from twenty dividers.
 
@@ -475,7 +499,7 @@ held off, so VOUT can't follow a slow VIN ramp onto the 1.2 V domain.
 
 Every figure is the worst over the tt, slow and fast corners, with 100 pF on
 VOUT, from the bench named in the last column, in the clean-clone run of
-commit c946a4d (every leaf extracted).
+commit d987ccc (every leaf extracted).
 
 .. list-table::
    :header-rows: 1
@@ -493,20 +517,20 @@ commit c946a4d (every leaf extracted).
      - within 2 % by the time VIN reaches 1.6 V
      - slow_ramp
    * - Dead bias released with VIN already steady
-     - 1.281 V (fast)
-     - 19.1 us to within 2 % (slow)
+     - 1.277 V (fast)
+     - 19.3 us to within 2 % (slow)
      - dead_start
    * - VIN from 3.3 to 1.6 V in 10 us, no load and 10 mA
      - 1.246 V (fast)
-     - 10.7 us to within 2 % (slow)
+     - 10.4 us to within 2 % (slow)
      - supply_fall
    * - VIN from 3.3 to 2.0 or 1.6 V in 1 us, no load and 10 mA
-     - 1.311 V (tt, 10 mA)
-     - outside 2 % of 1.2 V for at most 8.27 us (slow, 10 mA, 1.6 V); lowest 1.144 V (slow, no load, 2.0 V), 1.150 V at 10 mA; reference back within 0.31 %
+     - 1.310 V (tt, 10 mA)
+     - outside 2 % of 1.2 V for at most 8.27 us (tt, no load, 1.6 V); lowest 1.143 V (slow, no load, 2.0 V), 1.153 V at 10 mA; reference back within 0.31 %
      - fast_fall
    * - VIN 3.3 to 2.0 V and back with 1 us edges, no load and 10 mA
      - 1.317 V (slow, no load, on the rise)
-     - within 2 % after at most 3.6 us (tt, no load, on the fall); lowest 1.098 V (slow, 10 mA)
+     - within 2 % after at most 4.4 us (tt, no load, on the fall); lowest 1.098 V (slow, 10 mA)
      - line_step
 
 The fast supply fall is harder than any battery will give. At no load the
@@ -606,7 +630,7 @@ and 10 mA with 0 and 100 pF. Recovery is counted from the start of the EN edge.
      - Recovery
      - Bench
    * - EN to 0.9 V in 1 us after 1 ms off, and after a 2 us low pulse
-     - 1.233 V (fast)
+     - 1.241 V (fast)
      - 43.5 us (slow) to within 2 %
      - wake
    * - EN to 0.9 V in 1 us, 20 us after VIN came up with EN low
@@ -651,31 +675,31 @@ has fallen.
      - Peak after the short goes, 100 pF / 0 pF
      - Back within 2 %
    * - slow (1.6 V, -20 C)
-     - 18.37 mA (MP's dropout)
-     - 13.67 mA
-     - 1.202 / 1.202 V
-     - 1.60 us
+     - 18.28 mA (MP's dropout)
+     - 13.73 mA
+     - 1.203 / 1.203 V
+     - 1.65 us
    * - tt (3.3 V, 27 C)
-     - 19.08 mA
-     - 17.94 mA
-     - 1.257 / 1.280 V
+     - 19.10 mA
+     - 17.99 mA
+     - 1.257 / 1.281 V
      - 1.06 us
    * - fast (3.3 V, 85 C)
-     - 26.16 mA
-     - 28.67 mA
-     - 1.271 / 1.301 V
-     - 1.17 us
+     - 26.21 mA
+     - 28.77 mA
+     - 1.273 / 1.303 V
+     - 1.18 us
 
 The figures are from the overload bench in ``signoff run signoff/lioq.toml``
-of the clean-clone ``.ci/run`` of commit 1274214, with every leaf extracted
+of the clean-clone ``.ci/run`` of commit d987ccc, with every leaf extracted
 and the drawn top's wiring. Each short is applied and removed in 1 us, once
 on top of 10 mA and once together with the whole load, so the removal covers a
 step from the limit to no load. From 20 us after it starts, the current into a
 short stays within 0.03 % of its held value. A 10 us supply ramp into a short
-at fast holds at most 28.7 mA from 20 us after the ramp. The spread of the limit
+at fast holds at most 28.8 mA from 20 us after the ramp. The spread of the limit
 over the corners, rhigh's corners against the MOS corner (ss MOS with bcs
 rhigh holds 21.4 mA, ff MOS with wcs rhigh 15.1 mA, on the drawn regulator at
-scratch corners) and mismatch at 3 sigma (7.5 %, so at most about 30.8 mA at
+scratch corners of commit 1274214, before MSP was widened) and mismatch at 3 sigma (7.5 %, so at most about 30.8 mA at
 fast) is worked out in the current-limit design note. At ff MOS with wcs rhigh
 the output after a short goes with no capacitor peaks at 1.327 V, above the
 1.32 V that holds at the three corners of the sign-off.
@@ -699,7 +723,7 @@ through the dips of a load step or a line transient: PG falls only once VOUT has
 stayed under the falling threshold for its filter time. PG is held low while EN
 is low, through a path from the off line that takes it down within nanoseconds of
 the off line rising and before the hold turns the pass devices off (at 10 mA VOUT
-has then fallen at most 17.3 mV, against the 50 mV that the EN row allows, see below),
+has then fallen at most 16.3 mV, against the 50 mV that the EN row allows, see below),
 and while the bias is dead or VIN is short of the amplifier's headroom. The cell
 draws its bias from a tenth of a unit on VBN and adds about 0.1 uA to the no-load
 current.
@@ -752,7 +776,7 @@ draws 101.8 nA at tt with PG high.
 
 On the regulator, every bench loads PG with 1 pF, and PG's figures come from the
 benches that run each event (``signoff run signoff/lioq.toml`` of the clean-clone
-``.ci/run`` of commit ce84224, every leaf extracted):
+``.ci/run`` of commit d987ccc, every leaf extracted):
 
 .. list-table::
    :header-rows: 1
@@ -765,37 +789,37 @@ benches that run each event (``signoff run signoff/lioq.toml`` of the clean-clon
    * - VOUT when PG passes 0.2 V on a start-up
      - 1.201 V
      - 1.198 V
-     - 1.192 V
+     - 1.191 V
      - at least 1.08 V
    * - PG at 1.08 V after the start of the supply ramp
-     - 51.6 us
-     - 28.8 us
-     - 15.4 us
+     - 52.2 us
+     - 29.6 us
+     - 15.6 us
      - at most 80 us
    * - PG's own move of VOUT at its rise
-     - 0.26 mV
+     - 0.27 mV
      - 0.38 mV
-     - 0.50 mV
+     - 0.54 mV
      - at most 5 mV
    * - PG's own move of VREF at its rise
-     - 0.022 mV
-     - 0.015 mV
-     - 0.044 mV
+     - 0.026 mV
+     - 0.011 mV
+     - 0.047 mV
      - at most 1 mV
    * - PG at 1.08 V after an EN edge, worst of the wake bench
-     - 68.6 us
-     - 43.2 us
-     - 22.0 us
+     - 68.4 us
+     - 44.1 us
+     - 22.4 us
      - at most 80 us
    * - highest PG with EN low
-     - 0.0058 V
-     - 0.0050 V
+     - 0.0066 V
+     - 0.0055 V
      - 0.0039 V
      - at most 0.2 V
    * - off line at half of VIN after EN starts to fall
-     - 31.7 us
-     - 21.2 us
-     - 29.7 us
+     - 30.1 us
+     - 20.3 us
+     - 28.7 us
      - printed
    * - PG under 0.2 V after the off line
      - 0.008 us
@@ -803,43 +827,43 @@ benches that run each event (``signoff run signoff/lioq.toml`` of the clean-clon
      - 0.000 us
      - at most 1 us
    * - VOUT's fall when PG is under 0.2 V, 10 mA
-     - 1.9 mV
-     - 14.0 mV
-     - 17.3 mV
+     - 1.7 mV
+     - 13.5 mV
+     - 16.3 mV
      - at most 50 mV
    * - VOUT less PG through the load step
-     - 0.077 V
-     - 0.056 V
-     - 0.059 V
+     - 0.068 V
+     - 0.049 V
+     - 0.055 V
      - at most 0.1 V
    * - VOUT less PG through the fast fall
-     - 0.082 V
-     - 0.056 V
-     - 0.058 V
+     - 0.072 V
+     - 0.050 V
+     - 0.055 V
      - at most 0.1 V
    * - VOUT less PG through the line transient
-     - 0.082 V
-     - 0.056 V
-     - 0.058 V
+     - 0.072 V
+     - 0.050 V
+     - 0.055 V
      - at most 0.1 V
    * - highest PG in a held 1 ohm short, 100 / 0 pF
-     - 4.3e-08 / 4.3e-08 V
-     - 2.5e-08 / 2.5e-08 V
-     - 9.5e-08 / 9.5e-08 V
+     - 3.2e-08 / 3.2e-08 V
+     - 1.7e-08 / 1.7e-08 V
+     - 8.3e-08 / 8.4e-08 V
      - at most 0.2 V
    * - PG back at 1.08 V after the short, 100 / 0 pF
-     - 21.9 / 21.9 us
-     - 13.1 / 13.1 us
-     - 8.6 / 8.6 us
+     - 22.4 / 22.5 us
+     - 13.5 / 13.5 us
+     - 8.9 / 8.9 us
      - at most 50 us
 
 That run ended with every configuration in SIGNOFF PASS. The rows of VOUT less PG
 take the largest difference at any instant of each event; PG follows VOUT through
 XRv and the driver, about 65 kohm at slow into its 1 pF, so they include PG's lag
-behind VOUT's fastest edges. In the held short PG is at VSS, and it comes back 8.6 to
-21.9 us after the short goes. The no-load input current with the cell is 3.1327 uA
-at tt, against 3.0272 uA in the run of commit 1274214 before power-good, under the
-row's 150 nA for the cell and the locked 4 uA.
+behind VOUT's fastest edges. In the held short PG is at VSS, and it comes back 8.9 to
+22.5 us after the short goes. The no-load input current with the cell is 3.0769 uA
+at tt, against 3.0272 uA in the run of commit 1274214 before power-good and the
+wider MSP, under the row's 150 nA for the cell and the locked 4 uA.
 
 .. figure:: plots/power_good.png
 
@@ -944,9 +968,9 @@ The backfeed bench (``benches/backfeed.sp``) holds VOUT at 1.2 V through
 1 ohm, then left floating with 1 nF and 1 Mohm to VSS. Each case is a 2 s
 transient from rest, and its figure is the mean over the last half second,
 printed only if it agrees with the half second before within 1 %. The figures
-below are from the backfeed rows of the clean-clone run of commit c946a4d at
-tt and fast, all seven leaves extracted and the nets between them loaded with
-the drawn top's wiring. The slow corner was not run,
+below are from the backfeed rows of the clean-clone run of commit d987ccc at
+tt and fast, every leaf extracted and the nets between them loaded with the
+drawn top's wiring. The slow corner was not run,
 and neither was EN tied to VIN, which would bring EN up with a floating VIN.
 
 .. list-table::
@@ -958,8 +982,8 @@ and neither was EN tied to VIN, which would bring EN up with a floating VIN.
      - fast
    * - Held at 0 V
      - current from VOUT into VIN
-     - 36.8 mA
-     - 39.1 mA
+     - 37.1 mA
+     - 39.4 mA
    * - Floating
      - VIN
      - 0.937 V
@@ -967,14 +991,14 @@ and neither was EN tied to VIN, which would bring EN up with a floating VIN.
    * - Floating
      - current supplied by the source on VOUT
      - 39.9 uA
-     - 79.2 uA
+     - 79.3 uA
 
 With VIN held at 0 V, V1 and V2 are kicked up through the Miller capacitors
 as VOUT rises and then bleed off to VIN within about a second. MSP and MP then
-see about 1.13 V from VOUT to their gates. At tt, 32.4 mA of the 36.8 mA flows
-in the two channels and 4.4 mA in the junctions (28.9 and 2.6 mA in MP, 3.5
-and 1.8 mA in MSP), from the PSP operating-point currents saved in a copy of
-the tt run's deck. Before the gates have bled off the current is lower. A
+see about 1.13 V from VOUT to their gates. At tt, with MSP at 80u and MP at
+700u, 32.4 mA of the 36.8 mA then read flowed in the two channels and 4.4 mA in
+the junctions (28.9 and 2.6 mA in MP, 3.5 and 1.8 mA in MSP), from the PSP
+operating-point currents saved in a copy of the tt deck of commit c946a4d. Before the gates have bled off the current is lower. A
 first version of the bench, which stopped 400 us after VOUT came up, read
 28.7 mA at tt, so a short test does not show the worst case.
 
@@ -1020,7 +1044,7 @@ trimmed code over 1.6 and 3.3 V and -20, 27 and 85 C, and at codes -8 and +7 at
 the temperature and supply extremes.
 
 The figures are from the model bench in the clean-clone run of commit
-de8c9b4. All but the transistors' code are model figures.
+d987ccc. All but the transistors' code are model figures.
 
 .. list-table::
    :header-rows: 1
@@ -1033,28 +1057,28 @@ de8c9b4. All but the transistors' code are model figures.
      - Offset at 27 C, 3.3 V, and its random sigma
      - Output noise
    * - tt
-     - 5.7 uV
-     - 0, 0
-     - 0.352 %
-     - 1.68 %
-     - 0.15 mV, 2.06 mV
-     - 89.8 uVrms
-   * - slow
-     - 5.6 uV
-     - 0, 0
-     - 0.356 %
-     - 1.68 %
-     - 0.10 mV, 2.08 mV
-     - 92.3 uVrms
-   * - fast
      - 1.6 uV
      - 0, 0
-     - 0.376 %
-     - 1.72 %
-     - 0.21 mV, 2.06 mV
+     - 0.308 %
+     - 1.26 %
+     - 0.20 mV, 1.50 mV
+     - 90.1 uVrms
+   * - slow
+     - 5.5 uV
+     - 0, 0
+     - 0.316 %
+     - 1.28 %
+     - 0.14 mV, 1.51 mV
+     - 92.7 uVrms
+   * - fast
+     - 1.4 uV
+     - 0, 0
+     - 0.348 %
+     - 1.25 %
+     - 0.28 mV, 1.48 mV
      - 92.1 uVrms
 
-The model and the transistors agree within 5.7 uV over the 15 points at every
+The model and the transistors agree within 5.5 uV over the 15 points at every
 corner, far inside the 5 mV of the specification. That close agreement is
 expected rather than lucky: the amplifier's block run is the regulator's own
 loop with an ideal divider in the divider's place, so what the comparison tests
@@ -1062,19 +1086,20 @@ is that the divider's runs and the superposition of the two terms hold at every
 code, temperature and supply. A divider ratio 1 % wrong would show as 12 mV,
 because the model is judged at the transistors' code.
 
-The model's untrimmed spread over 1,000 draws, 1.68 to 1.72 %, lies below the
-worst of the trim bench's 60 transistor samples, 2.27 %, because those include
-sample 12 at every corner, whose amplifier draws sit far out in the tail (the
-section Accuracy). The amplifier's random offset in the draws, 2.06 to 2.08 mV
-rms at the input at 27 C and 3.3 V (0.41 % at the output), comes from twenty
+The model's untrimmed spread over 1,000 draws, 1.25 to 1.28 %, lies above the
+worst of the trim bench's 60 transistor samples, 0.95 %, as the tail of 1,000
+draws should. The amplifier's random offset in the draws, 1.48 to 1.51 mV rms
+at the input at 27 C and 3.3 V (0.30 % at the output), comes from twenty
 samples of the amplifier's loop, with the divider's spread (0.10 %), the
-systematic offset and its drift over supply and temperature beside it. The
-trimmed error over the draws, 0.35 to 0.38 %, is half a step of quantisation
+systematic offset and its drift over supply and temperature beside it. Those
+twenty samples are a new draw since the extraction moved XMcp to the head of
+error_amp's devices, and the run of commit c946a4d read 2.06 to 2.08 mV. The
+trimmed error over the draws, 0.31 to 0.35 %, is half a step of quantisation
 plus the random drift over supply and temperature, and it meets the 0.8 %
-stretch goal. The transistors' 60 samples gave at most 0.302 %.
+stretch goal. The transistors' 60 samples gave at most 0.272 %.
 
-The model's output noise, 89.8 to 92.3 uVrms, matches the regulator's
-``.noise`` run, 89.8 to 92.1 uVrms. The three largest contributors are the
+The model's output noise, 90.1 to 92.7 uVrms, matches the regulator's
+``.noise`` run, 90.0 to 92.4 uVrms. The three largest contributors are the
 error amplifier (59 to 71 % of the noise power), the divider at its tap (27 to
 39 %) and the reference's 20 kohm source (about 2 %). The larger input pair
 took the amplifier's flicker noise down by half.
@@ -1083,29 +1108,32 @@ Known limits
 ------------
 
 - The 4-bit trim spans -4.0 % to +3.5 % of 1.2 V in 0.5 % steps, not
-  +/-4 %. The worst untrimmed error of the 60 transistor samples, 0.98 %, and
-  of the model's 1,000 draws, 1.69 %, lie inside it.
-- Through a 10 us VIN ramp from 0 V with EN low, VOUT reaches 0.0730 V at tt
-  (0.0780 V at slow, 0.0635 V at fast), under the project's bound of 0.09 V
-  (run of commit 1274214). Below about 0.7 V of VIN no device conducts well,
+  +/-4 %. The worst untrimmed error of the 60 transistor samples, 0.95 %, and
+  of the model's 1,000 draws, 1.28 %, lie inside it.
+- Through a 10 us VIN ramp from 0 V with EN low, VOUT reaches 0.0733 V at tt
+  (0.0779 V at slow, 0.0643 V at fast), under the project's bound of 0.09 V. Below about 0.7 V of VIN no device conducts well,
   and MP leaks into VOUT until the on line's four-finger clamp and the hold
   take V2 up. At a scratch corner with a slow NMOS and a fast PMOS the peak was
   0.0813 V on the netlist before the drawn clamp. Ramps faster than 10 us from
   0 V were not simulated.
-- The line transient's peak at slow and no load, 1.3178 V with the current
-  limit (1.3171 V before it), is 2.2 mV under the project's bound of 1.32 V.
+- The line transient's peak at slow and no load, 1.3173 V, is 2.7 mV under the
+  project's bound of 1.32 V.
   Rises faster than 1.3 V/us were not simulated.
 - With ff MOS and wcs rhigh, a corner outside the sign-off's, the output after
-  a short goes with no capacitor peaks at 1.327 V (see Current limit).
+  a short goes with no capacitor peaked at 1.327 V before MSP was widened (see
+  Current limit); that corner was not run again.
+- The load step's worst crossing of the supply and temperature ends is the slow
+  MOS hot at 1.6 V (236.2 mV against 250 mV). The corners of the sign-off run
+  the slow MOS only cold, so the rows at the crossings hold it.
 - The solver stopped on some sizes of the enable cell's XCon with 'Timestep
   too small' while the cell switched, and the regulation bench needed a finer
   step bound at slow (see the notes on the off-state ramp and on time steps).
   The stops examined ran through without KLU (the enable bench) or with a
   finer step (the regulation bench), so they are taken for the solver's.
 - The no-load current is specified at 3.3 V and 27 C. At 85 C it reaches
-  about 3.9 uA at tt and 5.5 uA at the fast corner.
+  about 3.9 uA at tt and 5.6 uA at the fast corner.
 
-The figures of this list are from the clean-clone run of commit c946a4d, the
+The figures of this list are from the clean-clone run of commit d987ccc, the
 no-load current at 85 C at tt from the run of commit 98d1341.
 
 Drawn cells
@@ -1215,10 +1243,9 @@ the regulator's rows simulate them from their extracted netlists (capacitance
 only) with the drawn top's wiring. Each drawn cell has its own sign-off with
 DRC in the kit's KLayout deck, LVS, extraction and one row on the cell alone.
 Every cell's own sign-off passed in the clean-clone ``.ci/run`` of commit
-c946a4d, and the sizes, power_stage's path resistances and the own-row figures
-below are the ones that run printed, except those of power_stage, overshoot and
-current_limit, which are from the clean-clone run of commit 1274214. error_amp's gain also has a stretch row
-(at least 60 dB), which the extracted cell misses at fast.
+d987ccc, and the sizes, power_stage's path resistances and the own-row figures
+below are the ones that run printed. error_amp's gain also has a stretch row
+(at least 60 dB), which the extracted cell misses at tt and fast.
 
 .. list-table::
    :header-rows: 1
@@ -1231,22 +1258,22 @@ current_limit, which are from the clean-clone run of commit 1274214. error_amp's
      - 55.6 x 76.6 um, 4,259 um2
      - mirror common-centroid with dummies, centroids checked; half of the
        Miller capacitor behind XRz (rhigh 1u by 5u) drawn above its column
-     - wake-up threshold 266.8 / 315.1 / 264.9 uA
+     - wake-up threshold 271.1 / 317.2 / 271.4 uA
    * - error_amp
      - 106.9 x 47.6 um, 5,088 um2
      - static sinks as a cross-quad, input pair a b b a over b a a b, loads and
        cascodes a b b a,
        dummies at both ends of every row, centroids checked
-     - DC gain 60.1 / 68.1 / 54.5 dB
+     - DC gain 59.1 / 67.8 / 53.4 dB
    * - power_stage
      - 46.48 x 38.75 um, 1,801 um2
-     - MP in two rows of 35 fingers fed from both sides, MSP at the end that
-       faces error_amp; VIN and VOUT paths counted to 0.125 and 0.117 ohm
+     - MP in two rows of 33 fingers fed from both sides, MSP's six a row at the
+       end that faces error_amp; VIN and VOUT paths counted to 0.125 and 0.117 ohm
        inside the cell, at most 91 % of the current rule at 35 mA; the V2 clamp
        XMC2, four fingers on the on line, below the V2 spine; the replica of MP
        and the V2 lift and kick at the V2 spine, the replica of MSP and the V1
        lift at the V1 spine
-     - MP's drop at 10 mA, V2 at 0.15 V: 0.070 / 0.211 / 0.063 V
+     - MP's drop at 10 mA, V2 at 0.15 V: 0.074 / 0.231 / 0.067 V
    * - overshoot
      - 215.21 x 38.48 um, 8,281 um2
      - pull-down split around its diode, the comparator's mirror around its
@@ -1280,7 +1307,7 @@ current_limit, which are from the clean-clone run of commit 1274214. error_amp's
      - short rows of ringed units stacked up a 12.2 um channel, spines that share
        an x where their nets lie apart; the input pair side by side in a well of
        its own on the tail, the mirror under it
-     - rising threshold over 20 samples 1.0973 to 1.1328 V at the three corners
+     - rising threshold over 20 samples 1.0948 to 1.1293 V at the three corners
        (the other rows in the section power_good)
 
 The sections below give each drawn cell's layout, its own sign-off and its
@@ -1421,7 +1448,7 @@ XCm4) joins it through XRz, a 1u by 5u rhigh drawn above that column.
 The picture is drawn by ``make plots`` from the built GDS. The block has its
 own sign-off, ``signoff run signoff/second_stage.toml``, which ended in SIGNOFF
 PASS: no DRC violation in the kit's KLayout deck, an LVS match of 10 devices
-and 6 ports, 142.1 fF of extracted wiring capacitance, and the planted fault
+and 6 ports, 142.3 fF of extracted wiring capacitance, and the planted fault
 (V2 shorted to the capacitor's bottom plate) caught by LVS. Its one row is the
 wake-up threshold, the MSP current at which MP carries a tenth of it, with VOUT
 held at 1.2 V and the stage biased from an ideal 100 nA unit current. The
@@ -1434,16 +1461,18 @@ figures are from the extracted cell.
      - I_th
      - V2 at I_th
    * - tt, 3.3 V, 27 C
-     - 266.8 uA
+     - 271.1 uA
      - 2.83 V
    * - slow, 1.6 V, -20 C
-     - 315.1 uA
+     - 317.2 uA
      - 0.96 V
    * - fast, 3.3 V, 85 C
-     - 264.9 uA
+     - 271.4 uA
      - 2.96 V
 
-The row is bounded to 100 uA to 1 mA at every corner. The regulator's benches
+The currents are from the clean-clone run of commit d987ccc, with MSP and the
+copy XMc both widened by half, and the V2 levels from the run before it, which
+were not read again. The row is bounded to 100 uA to 1 mA at every corner. The regulator's benches
 now simulate the extracted cell. At tt, 10 mA, 100 pF and 3.3 V the loop bench
 (``signoff sim signoff/lioq.toml loop``) gave a phase margin of 83.1 deg and an
 all-loop margin of 65.3 deg on it, against 83.1 deg and 65.5 deg on the
@@ -1454,7 +1483,7 @@ error_amp
 
 ``error_amp`` is drawn by ``layout/error_amp.tcl`` in the same way. The cell is
 106.9 um by 47.6 um (5,088 um2), and Cc (one 35.3 um by 29 um cap_cmim, 1.54
-pF) and Cm1 (12.5 um by 12.5 um, 0.24 pF) take a quarter of it. Each matched
+pF) and Cm1 (12.5 um by 11.9 um, 0.22 pF) take a quarter of it. Each matched
 group is one to three rows of generator units in its own guard ring, with a
 dummy at both ends of every row. The static sinks are a cross-quad, the input
 pair stands in two rows in the orders a b b a and b a a b, the dynamic sinks
@@ -1470,15 +1499,15 @@ devices do not coincide. The layout's lessons are in
    end.
 
 Its own sign-off, ``signoff run signoff/error_amp.toml``, ended in SIGNOFF PASS
-in the clean-clone ``.ci/run`` of commit 1274214: no DRC violation in the kit's
-KLayout deck, an LVS match of 19 devices and 10 ports and 344.0 fF of extracted
-wiring capacitance. Its row is the open-loop DC gain from VREF to V1 with V1 on
-the MSP gate, VOUT held at 1.2 V, MSP at 1.1 uA and the bias from ideal 100 nA
+in the clean-clone ``.ci/run`` of commit d987ccc: no DRC violation in the kit's
+KLayout deck and an LVS match of 19 devices and 10 ports. Its row is the
+open-loop DC gain from VREF to V1 with V1 on the MSP gate, VOUT held at 1.2 V, MSP at 1.1 uA and the bias from ideal 100 nA
 unit currents. It is bounded at 50 dB from the plan's systematic-error budget,
 and a stretch row keeps the first target of 60 dB, which the extracted cell
-misses at fast (tt reads 60.1 dB since the loads are 8u/3u) because the plain
-PMOS mirror's output conductance sets the gain
-(``doc/notes/error-amp-gain.md``).
+misses at tt and fast, because the plain PMOS mirror's output conductance sets
+the gain (``doc/notes/error-amp-gain.md``). With MSP and the copy XMcp widened
+by half the cell reads 59.1 and 53.4 dB there, against 60.1 and 54.5 dB before;
+the cause of that 1 dB was not traced.
 
 .. list-table::
    :header-rows: 1
@@ -1486,11 +1515,11 @@ PMOS mirror's output conductance sets the gain
    * - corner
      - DC gain, extracted
    * - tt, 3.3 V, 27 C
-     - 60.1 dB
+     - 59.1 dB
    * - slow, 1.6 V, -20 C
-     - 68.1 dB
+     - 67.8 dB
    * - fast, 3.3 V, 85 C
-     - 54.5 dB
+     - 53.4 dB
 
 Once power_stage, overshoot and feedback_divider were drawn, the ring at slow,
 no load, 0 pF and 3.3 V read 25.9 % against the row's 25 % (``signoff sim
@@ -1506,14 +1535,16 @@ the line transient's peak at 1.318 V and the undershoot at slow 238.9 mV. XCv1
 cost about 12 mV of undershoot, and it left again when half of the Miller
 capacitor went behind XRz in second_stage, which damps the same ring: 20.5 % at
 worst over the loop bench at slow (``doc/notes/loop-damping.md``, its last
-part).
+part). With MSP widened by half, Cm1 went to 12.5 um by 11.9 um, which keeps
+the line transient's peak at slow at 1.3173 V and the ring at most 20.24 %
+(``doc/notes/load-step-hot.md``).
 
 power_stage
 ~~~~~~~~~~~
 
 ``power_stage`` is drawn by ``layout/power_stage.tcl`` from the kit's hv PMOS
 generator. The cell is 46.48 um by 38.75 um (1,801 um2, the area that LVS
-printed). MP and MSP stand in two rows of 10u/0.4u fingers, 35 of MP and 4 of
+printed). MP and MSP stand in two rows of 10u/0.4u fingers, 33 of MP and 6 of
 MSP in each row, with MSP at the east end facing error_amp. Every source and
 drain stripe carries a 0.48 um Metal2 line over its whole finger. In the upper
 row the sources rise to a VIN strap above it and the drains fall to the VOUT
@@ -1569,8 +1600,8 @@ piece-by-piece table and the simplifications are in
    at the west edge.
 
 The cell's sign-off, ``signoff run signoff/power_stage.toml``, passes DRC, LVS
-and extraction. The extraction gives 327 fF of wiring (317 fF before the V2
-clamp), most of it between VIN and VOUT (189 fF, mainly between the interleaved
+and extraction. The extraction gives 358.6 fF of wiring with MSP's six fingers a
+row (327 fF with four, 317 fF before the V2 clamp), most of it between VIN and VOUT (189 fF, mainly between the interleaved
 stripes) and between V2 and VIN (64 fF), and the schematic's 50 fF estimate on
 VOUT is gone. The planted fault
 (``tests/faults/power_stage_lower_gates_open.patch``, which leaves the lower
@@ -1585,11 +1616,11 @@ for. The figures are from the extracted cell.
    * - corner
      - drop
    * - tt, 3.3 V, 27 C
-     - 0.0704 V
+     - 0.0742 V
    * - slow, 1.6 V, -20 C
-     - 0.2132 V
+     - 0.2309 V
    * - fast, 3.3 V, 85 C
-     - 0.0636 V
+     - 0.0671 V
 
 overshoot
 ~~~~~~~~~
@@ -1611,7 +1642,9 @@ The supply-fall follower (XCs, 0.12 pF from VIN, its common-gate device XMsp,
 the copy XMk and the follower XMq, with XCc holding its node at VIN on a ramp)
 sits with XMk and XMq under the V1 pin, so V1 gets no wire of its own and 1.84
 fF more capacitance (an AC run of the extracted cell alone at slow, against the
-cell before). Magic writes rhigh without nSD and EXTBlock, and the kit's DRC
+cell before). Since MSP was widened by half, the discharge comparator's copy
+XMcs is 1.5u and the follower's copy XMk 0.75u, so both keep their ratios to
+MSP. Magic writes rhigh without nSD and EXTBlock, and the kit's DRC
 deck and LVS then see no resistor at all, so ``make layout`` runs
 ``layout/rhigh_marks.py`` on the GDS to add both layers over every rhigh body.
 

@@ -539,8 +539,9 @@ Load step at the ends of the supply and temperature ranges
 The sign-off's corners run the slow MOS cold and the fast MOS hot, and the
 load-step rows swept neither the supply nor the temperature, so no run had put
 the slow MOS at 85 C. The finding came from a run of the project's own load-step
-bench at that crossing. The last column is from ``signoff sim`` of the named
-benches on the drawn and extracted cells.
+bench at that crossing. The last column is from the clean-clone ``.ci/run`` of
+commit d987ccc, every leaf and the macro drawn and extracted, which ended with
+every configuration in SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1

@@ -328,4 +328,4 @@ Against the run before the cut (75a5d2f's with the counts), every one of the reg
 The bound holds only if it keeps holding. Every bench or configuration that later work adds is paid by a cut of the same count, in Newton iterations summed as `make test` prints them, in the same change, and that change gives both counts here.
 
 ### Load step at the ends of the supply and temperature ranges
-The load-step rows at each crossing of 1.6 and 3.3 V with -20 and 85 C (load-step-hot.md) run the bench fifteen times a configuration in place of three, two of the fifteen being the slow and fast corners' own points again. The bench now takes steps of up to 150 ns in place of 100 ns: over the thirteen distinct runs of each configuration every undershoot, overshoot and settling read within 0.37 mV and 0.01 us of 100 ns, in 84 % of the iterations (101,119 against 120,282 in the regulator's configuration, 100,966 against 120,438 on the macro, scratch copies of the `signoff sim` run folders with only the step changed). 200 ns stopped the start-up at tt, -20 C and 1.6 V, and 500 ns at slow. The bench's fifteen runs take 116,347 iterations in the regulator's configuration and 116,350 on the macro, against 27,893 and 27,803 for the three runs before (`signoff sim` of the bench, the earlier ones on commit 09610fd), so the change adds about 88,500 iterations to each configuration, 2.7 % of the regulator's last sum, and the cut pays for about a fifth of it. The EN edge bench's factor after EN is back at 0.9 V went from 12 to 15, because 12 stopped at fast and 10 mA with the wider MSP; 15 took 4 to 6 % fewer iterations than 10, the other setting that ran all six. No other cut was found in this change, so the item stays in `signoff/pending` with the larger sum.
+The load-step rows at each crossing of 1.6 and 3.3 V with -20 and 85 C (load-step-hot.md) run the bench fifteen times a configuration in place of three, two of the fifteen being the slow and fast corners' own points again. The bench now takes steps of up to 150 ns in place of 100 ns: over the thirteen distinct runs of each configuration every undershoot, overshoot and settling read within 0.37 mV and 0.01 us of 100 ns, in 84 % of the iterations (101,119 against 120,282 in the regulator's configuration, 100,966 against 120,438 on the macro, scratch copies of the `signoff sim` run folders with only the step changed). 200 ns stopped the start-up at tt, -20 C and 1.6 V, and 500 ns at slow. The bench's fifteen runs take 116,347 iterations in the regulator's configuration and 116,350 on the macro, against 27,893 and 27,803 for the three runs before (`signoff sim` of the bench, the earlier ones on commit 09610fd), so the change adds about 88,500 iterations to each configuration, 2.7 % of the regulator's last sum, and the cut pays for about a fifth of it. The EN edge bench's factor after EN is back at 0.9 V went from 12 to 15, because 12 stopped at fast and 10 mA with the wider MSP; 15 took 4 to 6 % fewer iterations than 10, the other setting that ran all six. No other cut was found in this change, so the item stays in `signoff/pending` with the larger sum. The clean-clone `.ci/run` of commit d987ccc, with HOME empty, CI=true and nothing else running on 8 cores, ended with every configuration in SIGNOFF PASS and printed 8,884 CPU-s in 1,500 s of wall time, the regulator's configuration 3,352,782 iterations, 90,958 more than the green run of commit ecc74d9; it was not run beside 60491ec, so its CPU ratio (114 % of 60491ec's 7,778 CPU-s) carries the machine's state as well.

@@ -34,7 +34,7 @@ The copies follow MSP: the second stage's, the error amplifier's (1:80), the dis
 On V1 the change adds 51.8 fF of MSP gate at the no-load bias (tt, 3.3 V, 27 C, 103.5 fF against 155.3 fF from a deck of the two devices alone), about 2.6 fF of the copies' gates and 5.0 fF of wiring in the leaves, and Cm1 gives up 11 fF. The top's wiring on V1 is unchanged.
 
 ## Fix
-Drawn and extracted, the figures below are from `signoff sim` of each bench on the drawn cells.
+Drawn and extracted, the figures below are from `signoff sim` of each bench on the drawn cells, and the clean-clone `.ci/run` of commit d987ccc printed the same figures, with every configuration in SIGNOFF PASS.
 
 | figure | row | before | now |
 |---|---|---|---|
