@@ -189,6 +189,7 @@ proc build {} {
     set bias_x 12.0
     device p XMb $bias_x $row3 1 12 1
     device p XMref [expr {$bias_x + 14.2}] $row3 1 12 1
+    # XMcs grows downward from the 1 um copy it was, so its ring keeps clear of XMq's
     device p XMcs [expr {$bias_x + 22.6}] [expr {$row3 - 0.25}] 1.5 0.4 1
     foreach name {XMb XMref XMcs} {
         source_left $name
@@ -224,6 +225,7 @@ proc build {} {
     set sp_x 48.79
     set sd_x 53.49
     device p XMq [expr {$pin_x + 0.69}] 27.57 0.5 1 1
+    # XMk grows upward from the 0.5 um copy it was, so its lower edge and nm's jog stay put
     device p XMk $pin_x 30.015 0.75 0.45 1
     device n XMsp $sp_x $row2 1 1 1
     device n XMsd $sd_x $row2 1 4 1

@@ -82,7 +82,7 @@ proc build {} {
     set lift_y [expr {$row2_y + 4.2}]
     set imp_y [expr {$row2_y - 4.5}]
 
-    # The replica of MP is half a finger, in the lower half of its place, so that its one
+    # The replica of MP is just under half a finger (1:140 of MP), in the lower half of its place, so that its one
     # gate contact lands on the row's lower V2 line and its drain stripe reaches the IMP line.
     set replica2_w 4.7
     set replica2_y [expr {$row2_y - $half + $replica2_w / 2.0}]
