@@ -76,7 +76,7 @@ Operating conditions
      - Note
    * - VIN
      - 1.6 to 3.3 V
-     -
+     - stays in range once up (see Start-up and supply events)
    * - Temperature
      - -20 to 85 C
      -
@@ -541,6 +541,13 @@ an overshoot. A follower in the overshoot network takes V1 down with a
 falling VIN instead, fed by 0.12 pF from VIN, so the sub-power device keeps
 conducting through the edge. It carries no current at rest and ignores a
 rising VIN and ripple of 100 mV at 1 MHz.
+
+VIN must stay within 1.6 to 3.3 V once it is up. A dip below the range that
+returns within microseconds, while VOUT is still charged, fails at -20 C.
+As VIN comes back through the amplifier's headroom the hold lets go, because
+VOUT is not down, while the bias is still restarting, and VOUT follows VIN far
+above 1.32 V before the restarted loop takes V1 and V2 back up. No bench of
+the sign-off takes VIN below the range once it is up.
 
 Power-down
 ----------

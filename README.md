@@ -40,7 +40,7 @@ Each block is one hand-written subcircuit in `cells/`, and `cells/lioq_ldo.spice
 
 | pin | type | description |
 |---|---|---|
-| VIN | supply | 1.6 to 3.3 V |
+| VIN | supply | 1.6 to 3.3 V, stays in range once up (see the datasheet's Start-up and supply events) |
 | VSS | ground | |
 | VOUT | output | 1.2 V, 0 to 10 mA, 0 to 100 pF |
 | VSNS | input | feedback sense, tied to VOUT at the load |
